@@ -1,0 +1,46 @@
+# soslice -- receiver slice of a FlexRay-style bus driver on SKY130.
+#   make              the main job: full flow of the receiver slice and its report
+#   make test         the test suite (what CI runs)
+#   make sim-BLOCK    simulate a block's benches (GRID=typ|short|full, LEVEL=sch|pex)
+#   make check-BLOCK  simulate and hold every figure against spec/spec-table.tsv
+# Parallel: make -j N check-comp_a check-comp_b ...; within one block the flow runs JOBS ngspice at once.
+SHELL  := /bin/bash
+TCLSH  ?= tclsh
+GRID   ?= short
+LEVEL  ?= sch
+JOBS   ?= $(shell nproc 2>/dev/null || echo 2)
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+FLOW   := $(TCLSH) flow/soslice.tcl
+
+BLOCKS := $(patsubst blocks/%/block.tcl,%,$(wildcard blocks/*/block.tcl))
+
+.PHONY: all main setup test spec models clean $(addprefix sim-,$(BLOCKS)) $(addprefix check-,$(BLOCKS))
+
+all: main
+
+main: spec
+	$(TCLSH) flow/main.tcl
+
+setup:
+	bash .ci/setup
+
+spec:
+	$(FLOW) spec
+
+models:
+	$(FLOW) models
+
+sim-%:
+	$(FLOW) sim $* -grid $(GRID) -level $(LEVEL) -j $(JOBS)
+
+check-%:
+	$(FLOW) check $* -grid $(GRID) -level $(LEVEL) -j $(JOBS)
+
+test:
+	$(TCLSH) tests/all.tcl
+
+clean:
+	rm -rf build
+
+-include flow/signoff/signoff.mk

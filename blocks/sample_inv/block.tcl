@@ -1,0 +1,10 @@
+# sample_inv: the sample block of the flow (a plain 3.3 V inverter). The delays are mapped onto receiver-delay
+# rows so that the checker can be exercised on real simulations.
+bench delay -file benches/delay.spice -vars {PATTERN tests/cases/alternating.pat RATE {10 40} EDGE {3.75n 18.75n} RLOAD 40 CM 1.65 SWING 2.4}
+bench mc -file benches/mc.spice -mc 1 -grid typ
+figure tpd_fall_10 -bench delay -when {RATE 10} -result tphl
+figure tpd_rise_10 -bench delay -when {RATE 10} -result tplh
+figure tpd_fall_40 -bench delay -when {RATE 40} -result tphl
+figure tpd_mismatch_10 -bench delay -when {RATE 10 EDGE 3.75n} -expr {abs($tplh - $tphl)}
+figure idd_comp -bench delay -when {RATE 40} -result idd
+figure offset_3sigma -bench mc -result vm -stat sigma3

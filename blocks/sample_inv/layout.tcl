@@ -1,0 +1,94 @@
+# sample_inv layout -- 3.3 V inverter drawn with the soslice placement helpers.
+# Run by the sign-off driver:  tclsh flow/signoff/signoff.tcl layout sample_inv
+# (the driver sources flow/signoff/place.tcl and cd's into build/<block>/layout).
+# No coordinate below is tied to one W/L: everything is derived from the
+# generated devices' bounding boxes and terminal rectangles.
+#
+# Fault hooks (place::fault NAME, enabled with the driver's -fault NAME):
+#   size    nfet drawn with w=1.2 (layout-only mis-size, LVS must fail)
+#   spacing pfet row pushed too close to the nfet row (DRC must fail)
+#   short   metal1 bridge between in and out (LVS must fail)
+#   open    drain strap (metal2) left out (LVS must fail)
+
+set wn 1
+set wp 2
+set ln 0.5
+set lp 0.5
+if {[place::fault size]} { set wn 1.2 }
+
+# row gap between the nfet p-tap ring and the pfet n-well (um); the HV
+# rule n-well to MV p-tap must hold, DRC proves it.
+set gap 0.60
+if {[place::fault spacing]} { set gap 0.10 }
+
+set dev {nf 1 guard 1 full_metal 1 viagb 0 viagt 0 viagl 0 viagr 0}
+place::start sample_inv
+place::device XMN sky130_fd_pr__nfet_g5v0d10v5 [list w $wn l $ln {*}$dev]
+place::device XMP sky130_fd_pr__pfet_g5v0d10v5 [list w $wp l $lp {*}$dev]
+
+# ---- placement: nfet at origin, pfet above it, gate centres aligned
+place::moveto XMN 0 0
+set bn [place::bbox XMN]
+set bp [place::bbox XMP]
+set dx [expr {[place::cx [place::term XMN g_top]] - [place::cx [place::term XMP g_bot]]}]
+place::moveto XMP [expr {[lindex $bp 0] + $dx}] \
+                  [expr {[lindex $bn 3] + $gap}]
+
+set m1w 0.30   ;# signal metal width
+set rw  0.48   ;# rail width
+
+# ---- gate: metal1 from nfet top gate contact to pfet bottom gate contact
+set gn [place::term XMN g_top]
+set gp [place::term XMP g_bot]
+set xg [place::cx $gn]
+place::vwire metal1 $xg [lindex $gn 1] [lindex $gp 3] $m1w
+set inrect [list [expr {$xg - $m1w/2}] [lindex $gn 3] [expr {$xg + $m1w/2}] [lindex $gp 1]]
+
+# ---- drains: via1 on each drain stripe, metal2 strap between them
+set dn [place::term XMN d]
+set dp [place::term XMP d]
+place::via1 [place::cx $dn] [place::cy $dn]
+place::via1 [place::cx $dp] [place::cy $dp]
+set xo [place::cx $dn]
+if {![place::fault open]} {
+    place::vwire metal2 $xo [place::cy $dn] [place::cy $dp] $m1w
+}
+set outrect [list [expr {$xo - $m1w/2}] [place::cy $dn] [expr {$xo + $m1w/2}] [place::cy $dp]]
+if {[place::fault open]} {
+    set outrect [list [expr {$xo - 0.16}] [expr {[place::cy $dp] - 0.16}] [expr {$xo + 0.16}] [expr {[place::cy $dp] + 0.16}]]
+}
+
+# ---- sources to guard ring (body): metal1 from source stripe to ring side
+foreach {inst} {XMN XMP} {
+    set s [place::term $inst s]
+    set rl [place::term $inst ring_l]
+    set y [place::cy $s]
+    place::mcon [place::cx $rl] $y
+    place::hwire metal1 $y [place::cx $rl] [place::cx $s] 0.29
+}
+
+# ---- rails on the outer ring sides, spanning the cell width
+set cb [place::cellbbox]
+set x0 [lindex $cb 0]
+set x1 [lindex $cb 2]
+set rb [place::term XMN ring_b]
+set rt [place::term XMP ring_t]
+place::ringtap XMN b 3
+place::ringtap XMP t 3
+place::hwire metal1 [place::cy $rb] $x0 $x1 $rw
+place::hwire metal1 [place::cy $rt] $x0 $x1 $rw
+set h [expr {$rw / 2}]
+set vssrect [list $x0 [expr {[place::cy $rb] - $h}] $x1 [expr {[place::cy $rb] + $h}]]
+set vddrect [list $x0 [expr {[place::cy $rt] - $h}] $x1 [expr {[place::cy $rt] + $h}]]
+
+if {[place::fault short]} {
+    # metal1 bridge from the gate strap to the drain via landing
+    place::hwire metal1 [place::cy $inrect] $xg $xo 0.3
+    place::vwire metal1 $xo [place::cy $dn] [place::cy $inrect] 0.32
+}
+
+# ---- pins, names exactly as in sample_inv.spice
+place::pin in  metal1 $inrect  signal
+place::pin out metal2 $outrect signal
+place::pin vdd metal1 $vddrect power
+place::pin vss metal1 $vssrect ground

@@ -1,0 +1,93 @@
+# block.tcl -- load a block's declaration (blocks/<block>/block.tcl) and its condition grid.
+namespace eval ::soslice::block {
+    variable grids {
+        typ   {{tt 27 3.3}}
+        short {{tt 27 3.3} {ss 125 2.97} {ff -40 3.63}}
+    }
+    variable nmc {typ 30 short 30 full 200}
+}
+
+proc ::soslice::block::grid {name} {
+    variable grids
+    if {$name eq "full"} {
+        set g {}
+        foreach c {tt ss ff sf fs} { foreach t {-40 27 125} { foreach v {2.97 3.3 3.63} { lappend g [list $c $t $v] } } }
+        return $g
+    }
+    if {![dict exists $grids $name]} { ::soslice::fail "unknown grid '$name' (known: typ short full)" }
+    return [dict get $grids $name]
+}
+
+proc ::soslice::block::dir {block} {
+    set d [file join $::soslice::root blocks $block]
+    if {![file isdirectory $d]} { ::soslice::fail "no block folder blocks/$block" }
+    return $d
+}
+
+# Evaluate blocks/<block>/block.tcl (or -blockdir) and return its declaration dict:
+#   netlist, benches {name {file .. mc .. vars .. grid ..}}, figures {list of dicts}
+proc ::soslice::block::load {block {bdir ""}} {
+    if {$bdir eq ""} { set bdir [dir $block] }
+    set decl [file join $bdir block.tcl]
+    if {![file readable $decl]} { ::soslice::fail "blocks/$block has no block.tcl" }
+    set i [interp create]
+    $i eval [list set blockdir $bdir]
+    set ::soslice::block::cur [dict create block $block dir $bdir netlist [file join $bdir $block.spice] benches {} figures {}]
+    $i alias bench ::soslice::block::decl_bench
+    $i alias figure ::soslice::block::decl_figure
+    $i alias netlist ::soslice::block::decl_netlist
+    if {[catch {$i eval [::soslice::readfile $decl]} err]} {
+        interp delete $i
+        ::soslice::fail "blocks/$block/block.tcl: $err"
+    }
+    interp delete $i
+    set d $::soslice::block::cur
+    if {![file readable [dict get $d netlist]]} { ::soslice::fail "block $block: netlist [dict get $d netlist] missing" }
+    return $d
+}
+
+proc ::soslice::block::opts {what allowed args} {
+    if {[llength $args] % 2} { ::soslice::fail "$what: options must come in pairs: $args" }
+    set o [dict create]
+    foreach {k v} $args {
+        set k [string trimleft $k -]
+        if {$k ni $allowed} { ::soslice::fail "$what: unknown option -$k (allowed: [join $allowed {, }])" }
+        dict set o $k $v
+    }
+    return $o
+}
+
+proc ::soslice::block::decl_netlist {path} {
+    variable cur
+    dict set cur netlist [file join [dict get $cur dir] $path]
+}
+
+proc ::soslice::block::decl_bench {name args} {
+    variable cur
+    set o [opts "bench $name" {file mc vars grid} {*}$args]
+    if {![dict exists $o file]} { ::soslice::fail "bench $name: -file is required" }
+    set f [file join [dict get $cur dir] [dict get $o file]]
+    if {![file readable $f]} { ::soslice::fail "bench $name: template $f not found" }
+    set b [dict create file $f mc 0 vars {} grid ""]
+    set b [dict merge $b $o]
+    dict set b file $f
+    if {[dict get $b grid] ni {"" typ short full}} { ::soslice::fail "bench $name: -grid must be typ, short or full" }
+    dict set cur benches $name $b
+}
+
+proc ::soslice::block::decl_figure {row args} {
+    variable cur
+    set o [opts "figure $row" {bench when result expr stat decode} {*}$args]
+    if {![dict exists $o bench] && ![dict exists $o decode]} { ::soslice::fail "figure $row: -bench is required" }
+    if {[dict exists $o bench] && ![dict exists [dict get $cur benches] [dict get $o bench]]} {
+        ::soslice::fail "figure $row: bench '[dict get $o bench]' is not declared (declare benches first)"
+    }
+    set n 0
+    foreach k {result expr decode} { if {[dict exists $o $k]} { incr n } }
+    if {$n != 1} { ::soslice::fail "figure $row: give exactly one of -result, -expr, -decode" }
+    set f [dict merge [dict create row $row when {} stat value] $o]
+    if {[dict get $f stat] ni {value mean sigma3 max min absmax}} {
+        ::soslice::fail "figure $row: -stat must be value, mean, sigma3, max, min or absmax"
+    }
+    dict lappend cur figures $f
+}

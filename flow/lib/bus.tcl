@@ -1,0 +1,212 @@
+# bus.tcl -- FlexRay-like bus source for benches, and the decoders that read bench waveforms.
+#
+# A pattern file (tests/cases/*.pat) is a list of bus symbols, one per bit time:
+#   I = Idle (BP = BM = CM), 1 = Data_1, 0 = Data_0, L = low-power Idle (BP = BM = 0 V).
+# 'X*n' repeats symbol X n times; '#' starts a comment.
+# The source: each line is an ideal PWL source behind RS = 10 ohm, into RLOAD || 100 pF between BP
+# and BM. The source amplitude is scaled so that |uBus| = SWING across the load in steady state. An
+# edge is a linear ramp lasting EDGE/0.6, so that its 20-80 % time at the source is EDGE.
+namespace eval ::soslice::bus {
+    variable rs 10.0
+    variable cload 100e-12
+}
+
+proc ::soslice::bus::read_pattern {path} {
+    if {[file pathtype $path] ne "absolute"} { set path [file join $::soslice::root $path] }
+    if {![file readable $path]} { ::soslice::fail "bus pattern $path not found" }
+    set syms {}
+    set n 0
+    foreach line [split [::soslice::readfile $path] \n] {
+        incr n
+        regsub {#.*$} $line {} line
+        foreach tok $line {
+            if {![regexp {^([I01L])(?:\*([0-9]+))?$} $tok -> s rep]} {
+                ::soslice::fail "[file tail $path]:$n: bad symbol '$tok' (use I 0 1 L, optionally X*n)"
+            }
+            if {$rep eq ""} { set rep 1 }
+            for {set i 0} {$i < $rep} {incr i} { lappend syms $s }
+        }
+    }
+    if {![llength $syms]} { ::soslice::fail "bus pattern $path is empty" }
+    return $syms
+}
+
+proc ::soslice::bus::num {v} {
+    # SPICE-style suffixes in bench variables: 3.75n, 10M, 40
+    if {[regexp -nocase {^([-+0-9.eE]+)(meg|[fpnumkgt])?$} $v -> x s]} {
+        set m [dict create f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12]
+        return [expr {$s eq "" ? double($x) : $x * [dict get $m [string tolower $s]]}]
+    }
+    ::soslice::fail "bad number '$v'"
+}
+
+# Levels of BP and BM at the source for one symbol.
+proc ::soslice::bus::levels {sym cm vsd} {
+    switch -- $sym {
+        I { return [list $cm $cm] }
+        L { return [list 0.0 0.0] }
+        1 { return [list [expr {$cm + $vsd/2}] [expr {$cm - $vsd/2}]] }
+        0 { return [list [expr {$cm - $vsd/2}] [expr {$cm + $vsd/2}]] }
+    }
+}
+
+# Writes the include file; returns {path tstop tbit}.
+# combo holds PATTERN and optionally RATE (Mbit/s, default 10), EDGE (default 3.75n),
+# SWING (V, default 0.6), RLOAD (ohm, default 40), CM (V, default 2.0).
+proc ::soslice::bus::source_include {dir tag combo vdd} {
+    variable rs
+    variable cload
+    set get {{k d} {upvar combo c; expr {[dict exists $c $k] ? [dict get $c $k] : $d}}}
+    set syms [read_pattern [apply $get PATTERN ""]]
+    set rate [expr {[num [apply $get RATE 10]] * 1e6}]
+    set edge [num [apply $get EDGE 3.75n]]
+    set swing [num [apply $get SWING 0.6]]
+    set rl [num [apply $get RLOAD 40]]
+    set cm [num [apply $get CM 2.0]]
+    if {$rate <= 0 || $edge <= 0 || $rl <= 0} { ::soslice::fail "bus source: RATE, EDGE and RLOAD must be positive" }
+    set tbit [expr {1.0 / $rate}]
+    set tr [expr {$edge / 0.6}]
+    set vsd [expr {$swing * ($rl + 2*$rs) / $rl}]
+    # Each change ramps linearly over tr from the present value; a change that comes before the
+    # previous ramp has ended starts from where that ramp had got to (a slow edge at a high rate
+    # then never reaches full swing, as on a real bus).
+    set prev [lindex $syms 0]
+    lassign [levels $prev $cm $vsd] p m
+    set pp [list 0 $p]
+    set pm [list 0 $m]
+    set ramp ""
+    set k 0
+    foreach s $syms {
+        if {$s ne $prev} {
+            set t0 [expr {$k * $tbit}]
+            set cut 0
+            if {$ramp ne ""} {
+                lassign $ramp r0 rp0 rm0 rp1 rm1
+                set x [expr {($t0 - $r0) / $tr}]
+                if {$x < 1.0} {
+                    # the open ramp is cut: its end point becomes the value reached at t0
+                    set p [expr {$rp0 + $x * ($rp1 - $rp0)}]
+                    set m [expr {$rm0 + $x * ($rm1 - $rm0)}]
+                    set pp [lreplace $pp end-1 end [format %.6g $t0] [format %.6g $p]]
+                    set pm [lreplace $pm end-1 end [format %.6g $t0] [format %.6g $m]]
+                    set cut 1
+                }
+            }
+            lassign [levels $s $cm $vsd] np nm
+            if {!$cut} {
+                lappend pp [format %.6g $t0] [format %.6g $p]
+                lappend pm [format %.6g $t0] [format %.6g $m]
+            }
+            lappend pp [format %.6g [expr {$t0 + $tr}]] $np
+            lappend pm [format %.6g [expr {$t0 + $tr}]] $nm
+            set ramp [list $t0 $p $m $np $nm]
+            set p $np
+            set m $nm
+            set prev $s
+        }
+        incr k
+    }
+    set tstop [expr {[llength $syms] * $tbit}]
+    set path [file join $dir $tag.bus.spice]
+    set t "* FlexRay-like bus source (soslice flow): [file tail [dict get $combo PATTERN]], [llength $syms] bits\n"
+    append t "* rate [expr {$rate/1e6}] Mbit/s, edge 20-80 % $edge s, |uBus| $swing V into $rl ohm || 100 pF, CM $cm V\n"
+    append t "VBPSRC bp_src 0 PWL([join $pp { }])\n"
+    append t "VBMSRC bm_src 0 PWL([join $pm { }])\n"
+    append t "RSBP bp_src bp $rs\nRSBM bm_src bm $rs\nRLBUS bp bm $rl\nCLBUS bp bm $cload\n"
+    ::soslice::writefile $path $t
+    return [list $path $tstop $tbit]
+}
+
+# ---------------------------------------------------------------------------------------------
+# Decoders used by 'figure -decode NAME': each takes the run dict and returns a value in SI.
+namespace eval ::soslice::decode {
+    variable t_act_max 450e-9
+    variable t_idle_max 400e-9
+    variable tpd_max 30e-9
+}
+
+# Reads an ngspice 'wrdata' file: columns t v1 t v2 ...; returns {times {v1 list} {v2 list} ...}
+proc ::soslice::decode::wrdata {path} {
+    if {![file readable $path]} { ::soslice::fail "waveform file [file tail $path] not written by the bench" }
+    set ts {}
+    set cols {}
+    foreach line [split [::soslice::readfile $path] \n] {
+        set f [string trim $line]
+        if {$f eq "" || ![string is double -strict [lindex $f 0]]} continue
+        lappend ts [lindex $f 0]
+        set i 0
+        foreach {t v} $f { lappend col($i) $v; incr i }
+    }
+    if {![llength $ts]} { ::soslice::fail "waveform file [file tail $path] is empty" }
+    set out [list $ts]
+    for {set j 0} {$j < $i} {incr j} { lappend out $col($j) }
+    return $out
+}
+
+# Value of a sampled waveform at time t (last sample at or before t).
+proc ::soslice::decode::at {ts vs t} {
+    set lo 0
+    set hi [expr {[llength $ts] - 1}]
+    if {$t <= [lindex $ts 0]} { return [lindex $vs 0] }
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $ts $mid] <= $t} { set lo $mid } else { set hi $mid }
+    }
+    return [lindex $vs $lo]
+}
+
+# PRBS proof: Rdata and Ridle (wrdata columns 1 and 2) against the pattern.
+# Data bits are sampled at the best fixed phase within the delay budget (as a receiver's bit
+# sampler would); data bits in the first t_act_max of an activity segment and idle bits in the
+# first t_idle_max of an idle segment are excused (reaction times), all others count.
+# Returns the number of wrong bits (data and idle together).
+proc ::soslice::decode::prbs {run} {
+    variable t_act_max
+    variable t_idle_max
+    variable tpd_max
+    set vars [dict get $run vars]
+    set syms [::soslice::bus::read_pattern [dict get $vars PATTERN]]
+    set tbit [expr {1.0 / ([::soslice::bus::num [dict get $vars RATE]] * 1e6)}]
+    lassign [wrdata [dict get $run data]] ts rd ri
+    set vth [expr {[dict get $run vdd] / 2.0}]
+    # segment start time of each bit
+    set segstart {}
+    set prevkind ""
+    set k 0
+    foreach s $syms {
+        set kind [expr {$s in {0 1} ? "data" : "idle"}]
+        if {$kind ne $prevkind} { set st [expr {$k * $tbit}]; set prevkind $kind }
+        lappend segstart $st
+        incr k
+    }
+    set best ""
+    for {set d 0.0} {$d <= $tpd_max + 0.5*$tbit} {set d [expr {$d + 0.5e-9}]} {
+        set err 0
+        set k 0
+        foreach s $syms st $segstart {
+            set t [expr {($k + 0.5) * $tbit + $d}]
+            incr k
+            if {$t > [lindex $ts end]} { incr err; continue }
+            set r [expr {[at $ts $rd $t] > $vth}]
+            set i [expr {[at $ts $ri $t] > $vth}]
+            if {$s in {0 1}} {
+                if {$t - $st < $t_act_max} continue
+                if {$r != $s || $i != 0} { incr err }
+            } else {
+                if {$t - $st < $t_idle_max} continue
+                if {$r != 1 || $i != 1} { incr err }
+            }
+        }
+        if {$best eq "" || $err < $best} { set best $err }
+    }
+    return $best
+}
+
+# Layout area from the sign-off flow (build/<block>/area.txt: 'area_um2 <value>'), in um2.
+proc ::soslice::decode::area {run} {
+    set p [file join $::soslice::root build [dict get $run block] area.txt]
+    if {![file readable $p]} { ::soslice::fail "no layout area for [dict get $run block] (run make layout-[dict get $run block])" }
+    set t [::soslice::readfile $p]
+    if {![regexp {area_um2\s+([0-9.eE+-]+)} $t -> a]} { ::soslice::fail "area file $p malformed" }
+    return $a
+}

@@ -1,0 +1,121 @@
+# check.tcl -- hold every measured figure against the specification table.
+namespace eval ::soslice::check {}
+
+proc ::soslice::check::stat {name vals} {
+    set n [llength $vals]
+    if {$n == 0} { ::soslice::fail "no values" }
+    switch -- $name {
+        value  { if {$n != 1} { ::soslice::fail "$n values where one was expected (use -stat)" }; return [lindex $vals 0] }
+        mean   { return [expr {[tcl::mathop::+ {*}$vals] / double($n)}] }
+        sigma3 {
+            if {$n < 2} { ::soslice::fail "sigma needs at least 2 samples" }
+            set m [expr {[tcl::mathop::+ {*}$vals] / double($n)}]
+            set s 0.0
+            foreach v $vals { set s [expr {$s + ($v - $m) ** 2}] }
+            return [expr {3.0 * sqrt($s / ($n - 1))}]
+        }
+        max    { return [tcl::mathfunc::max {*}$vals] }
+        min    { return [tcl::mathfunc::min {*}$vals] }
+        absmax { return [tcl::mathfunc::max {*}[lmap v $vals {expr {abs($v)}}]] }
+    }
+}
+
+proc ::soslice::check::matches {run when} {
+    dict for {k v} $when {
+        if {![dict exists $run vars $k] || [dict get $run vars $k] ne $v} { return 0 }
+    }
+    return 1
+}
+
+# Value of one figure on one run, in SI. Errors are raised as Tcl errors.
+proc ::soslice::check::value {fig run} {
+    if {[llength [dict get $run errors]]} { ::soslice::fail [lindex [dict get $run errors] 0] }
+    set res [dict get $run results]
+    if {[dict exists $fig result]} {
+        set name [dict get $fig result]
+        if {![dict exists $res $name]} { ::soslice::fail "result '$name' not printed by the bench" }
+        return [stat [dict get $fig stat] [dict get $res $name]]
+    }
+    if {[dict exists $fig expr]} {
+        set e [dict get $fig expr]
+        foreach v [regexp -all -inline {\$[A-Za-z_][A-Za-z0-9_]*} $e] {
+            set n [string range $v 1 end]
+            if {![dict exists $res $n]} { ::soslice::fail "result '$n' not printed by the bench" }
+        }
+        return [::soslice::check::evalexpr $e $res]
+    }
+    return [::soslice::decode::[dict get $fig decode] $run]
+}
+
+proc ::soslice::check::evalexpr {e res} {
+    dict for {k v} $res { set $k [lindex $v 0] }
+    return [expr $e]
+}
+
+proc ::soslice::check::fmt {v} {
+    if {$v eq "" || ![string is double -strict $v]} { return $v }
+    return [format %.4g $v]
+}
+
+# Returns {lines nfail nunmeasured table} ; table: list of {row cond value verdict margin}
+proc ::soslice::check::run {decl runs rows level} {
+    set lines {}
+    set nfail 0
+    set nbad 0
+    set table {}
+    set covered {}
+    foreach fig [dict get $decl figures] {
+        set id [dict get $fig row]
+        if {![dict exists $rows $id]} { ::soslice::fail "figure names row '$id', which is not in the spec table" }
+        set row [dict get $rows $id]
+        lappend covered $id
+        set unit [dict get $row unit]
+        set lim "[dict get $row min]..[dict get $row max] $unit"
+        set got 0
+        set pool $runs
+        if {![dict exists $fig bench]} {
+            # a figure without bench (layout area): one evaluation, no simulation condition
+            set pool [list [dict create block [dict get $decl block] bench "" corner layout temp - vdd - vars {} errors {} results {}]]
+            dict set fig bench ""
+        }
+        foreach r $pool {
+            if {[dict get $r bench] ne [dict get $fig bench]} continue
+            if {![matches $r [dict get $fig when]]} continue
+            incr got
+            set cond "[dict get $r corner]/[dict get $r temp]C/[dict get $r vdd]V"
+            dict for {k v} [dict get $r vars] {
+                if {![dict exists $fig when $k]} { append cond " $k=[file tail $v]" }
+            }
+            if {[catch {value $fig $r} si]} {
+                incr nbad
+                lappend lines [format "%-16s %-5s %-44s %12s  limit %-22s client %-24s %9s  %s" $id $level $cond "-" $lim [dict get $row client] "-" "UNMEASURED: $si"]
+                lappend table [list $id $cond "" UNMEASURED ""]
+                continue
+            }
+            set v [expr {$si * [::soslice::spec::factor $unit]}]
+            lassign [::soslice::spec::judge $row $v] verdict margin
+            if {$verdict eq "FAIL"} { incr nfail }
+            lappend lines [format "%-16s %-5s %-44s %12s  limit %-22s client %-24s %9s  %s" $id $level $cond "[fmt $v] $unit" $lim [dict get $row client] [fmt $margin] $verdict]
+            lappend table [list $id $cond $v $verdict $margin]
+        }
+        if {!$got} {
+            incr nbad
+            lappend lines [format "%-16s %-5s %-44s %12s  %s" $id $level "-" "-" "UNMEASURED: no run of bench [dict get $fig bench] matches [dict get $fig when]"]
+        }
+    }
+    return [list $lines $nfail $nbad $table [lsort -unique $covered]]
+}
+
+# Worst (least margin) entry per row from a table.
+proc ::soslice::check::worst {table} {
+    set w [dict create]
+    foreach e $table {
+        lassign $e id cond v verdict margin
+        if {$verdict eq "UNMEASURED"} { dict set w $id $e; continue }
+        if {![dict exists $w $id]} { dict set w $id $e; continue }
+        set old [dict get $w $id]
+        if {[lindex $old 3] eq "UNMEASURED"} continue
+        if {$margin < [lindex $old 4]} { dict set w $id $e }
+    }
+    return $w
+}

@@ -1,0 +1,164 @@
+# sim.tcl -- expand a block's benches over the grid, run ngspice in parallel, collect results.
+namespace eval ::soslice::sim {
+    variable errpat {(?i)(^|\s)error\s*:|timestep too small|simulation\(s\) aborted|doAnalyses:|singular matrix|failed!|no such vector|fatal}
+}
+
+# Cartesian product of a vars dict {VAR {v1 v2} ...} -> list of dicts.
+proc ::soslice::sim::combos {vars} {
+    set out [list [dict create]]
+    dict for {k vals} $vars {
+        set next {}
+        foreach c $out { foreach v $vals { lappend next [dict merge $c [dict create $k $v]] } }
+        set out $next
+    }
+    return $out
+}
+
+proc ::soslice::sim::tag {cond combo} {
+    lassign $cond c t v
+    set s "${c}_T${t}_V${v}"
+    dict for {k val} $combo { append s "_${k}[regsub -all {[^A-Za-z0-9.+-]} [file tail $val] {}]" }
+    return [string map {- m} $s]
+}
+
+# Build the list of runs for a block at a level over a grid.
+proc ::soslice::sim::plan {decl level gridname} {
+    set block [dict get $decl block]
+    set lib [::soslice::models::reduced_lib]
+    set dut [dut $decl $level]
+    set out [::soslice::build_dir $block $level]
+    set nmc [dict get $::soslice::block::nmc $gridname]
+    set runs {}
+    dict for {bname b} [dict get $decl benches] {
+        set g [dict get $b grid]
+        if {$g eq "" || $gridname eq "typ"} { set g $gridname } elseif {$g eq "full"} { set g $gridname }
+        # a bench declared -grid typ/short never runs on a larger grid than declared
+        if {[dict get $b grid] eq "typ"} { set g typ }
+        if {[dict get $b grid] eq "short" && $gridname eq "full"} { set g short }
+        set tmpl [::soslice::readfile [dict get $b file]]
+        foreach cond [::soslice::block::grid $g] {
+            lassign $cond corner temp vdd
+            ::soslice::models::check_corner $corner
+            set section [expr {[dict get $b mc] ? "${corner}_mm" : $corner}]
+            foreach combo [combos [dict get $b vars]] {
+                set tg [tag $cond $combo]
+                set deck [file join $out $bname $tg.spice]
+                set data [file join $out $bname $tg.data]
+                set map [list @LIB@ $lib @CORNER@ $section @TEMP@ $temp @VDD@ $vdd @DUT@ $dut \
+                             @ROOT@ $::soslice::root @SEED@ 4242 @NMC@ $nmc @WRDATA@ $data \
+                             @BLOCKDIR@ [dict get $decl dir]]
+                if {[dict exists $combo PATTERN]} {
+                    lassign [::soslice::bus::source_include $out/$bname $tg $combo $vdd] bus tstop tbit
+                    lappend map @BUS@ $bus @TSTOP@ $tstop @TBIT@ $tbit
+                }
+                dict for {k v} $combo { lappend map @$k@ $v }
+                set text [string map $map $tmpl]
+                if {[regexp {@[A-Z][A-Z0-9_]*@} $text left]} {
+                    ::soslice::fail "bench $bname: placeholder $left has no value (declare it in -vars)"
+                }
+                ::soslice::writefile $deck $text
+                lappend runs [dict create block $block bench $bname corner $corner temp $temp vdd $vdd vars $combo \
+                                  deck $deck log [file rootname $deck].log data $data level $level]
+            }
+        }
+    }
+    return $runs
+}
+
+proc ::soslice::sim::dut {decl level} {
+    set block [dict get $decl block]
+    switch -- $level {
+        sch { return [dict get $decl netlist] }
+        pex {
+            set p [file join $::soslice::root build $block pex $block.pex.spice]
+            if {![file readable $p]} { ::soslice::fail "no extracted netlist for $block (run make pex-$block first)" }
+            return $p
+        }
+        default { ::soslice::fail "unknown level '$level' (sch or pex)" }
+    }
+}
+
+# Run all runs with at most $jobs ngspice processes at once. Returns runs with results.
+proc ::soslice::sim::run {runs jobs} {
+    variable pending $runs
+    variable active 0
+    variable done {}
+    ::soslice::need_tool ngspice
+    while {[llength $pending] || $active} {
+        while {$active < $jobs && [llength $pending]} {
+            set pending [lassign $pending r]
+            start $r
+        }
+        vwait ::soslice::sim::active
+    }
+    return $done
+}
+
+proc ::soslice::sim::start {r} {
+    variable active
+    set fh [open "|ngspice -b [list [dict get $r deck]] 2>@1" r]
+    fconfigure $fh -blocking 0
+    dict set r t0 [clock milliseconds]
+    set ::soslice::sim::buf($fh) ""
+    fileevent $fh readable [list ::soslice::sim::drain $fh $r]
+    incr active
+}
+
+proc ::soslice::sim::drain {fh r} {
+    variable active
+    variable done
+    append ::soslice::sim::buf($fh) [read $fh]
+    if {![eof $fh]} return
+    fconfigure $fh -blocking 1
+    set rc 0
+    if {[catch {close $fh} err opts]} { set rc 1 }
+    set text $::soslice::sim::buf($fh)
+    unset ::soslice::sim::buf($fh)
+    ::soslice::writefile [dict get $r log] $text
+    dict set r seconds [expr {([clock milliseconds] - [dict get $r t0]) / 1000.0}]
+    lappend done [parse $r $text $rc]
+    incr active -1
+}
+
+# Parse RESULT lines; record errors (non-convergence, failed meas, empty values).
+proc ::soslice::sim::parse {r text rc} {
+    variable errpat
+    set res [dict create]
+    set errs {}
+    foreach line [split $text \n] {
+        if {[regexp {^RESULT\s+(\S+)\s*(.*)$} $line -> name val]} {
+            set val [string trim $val]
+            if {$val eq "" || ![string is double -strict $val]} {
+                lappend errs "result $name not measured"
+            } else {
+                dict lappend res $name $val
+            }
+        } elseif {[regexp $errpat $line]} {
+            lappend errs [string trim $line]
+        }
+    }
+    if {$rc && ![llength $errs]} { lappend errs "ngspice exited with an error" }
+    if {![regexp {RESULT} $text] && ![llength $errs]} { lappend errs "bench printed no RESULT line" }
+    dict set r results $res
+    dict set r errors [lrange [lsort -unique $errs] 0 4]
+    return $r
+}
+
+# Results file: one line per run and result name.
+proc ::soslice::sim::save {runs path} {
+    set t "# bench\tcorner\ttemp\tvdd\tvars\tresult\tvalues\n"
+    foreach r [lsort -command ::soslice::sim::cmp $runs] {
+        set vars [dict get $r vars]
+        dict for {k v} [dict get $r results] {
+            append t "[dict get $r bench]\t[dict get $r corner]\t[dict get $r temp]\t[dict get $r vdd]\t$vars\t$k\t$v\n"
+        }
+        foreach e [dict get $r errors] {
+            append t "[dict get $r bench]\t[dict get $r corner]\t[dict get $r temp]\t[dict get $r vdd]\t$vars\tERROR\t[list $e]\n"
+        }
+    }
+    ::soslice::writefile $path $t
+}
+
+proc ::soslice::sim::cmp {a b} {
+    return [string compare [dict get $a deck] [dict get $b deck]]
+}

@@ -1,0 +1,45 @@
+#!/usr/bin/env tclsh
+# main.tcl -- the main job (make): the full flow of the receiver slice.
+# For every block in build order: schematic check over the grid, layout sign-off (DRC, LVS, PEX,
+# LEF, area, picture) where the block has a layout, then the check on the extracted netlist.
+# Writes build/main-summary.txt; exits non-zero when any stage fails or a piece is missing.
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib env.tcl]
+set grid [expr {[info exists ::env(GRID)] ? $::env(GRID) : "short"}]
+set order {bias comp_a comp_b comp_c slice}
+set tclsh [info nameofexecutable]
+set rows {}
+set bad 0
+proc stage {name cmd} {
+    global rows bad
+    set t0 [clock milliseconds]
+    set rc [catch {exec {*}$cmd >@stdout 2>@stderr}]
+    set s [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    lappend rows [list $name [expr {$rc ? "FAIL" : "PASS"}] $s]
+    if {$rc} { incr bad }
+    return $rc
+}
+foreach b $order {
+    set d [file join $::soslice::root blocks $b]
+    if {![file exists [file join $d block.tcl]]} {
+        lappend rows [list "$b" MISSING 0]
+        incr bad
+        continue
+    }
+    stage "check $b sch" [list $tclsh [file join $here soslice.tcl] check $b -grid $grid]
+    if {[file exists [file join $d layout.tcl]]} {
+        if {![stage "signoff $b" [list $tclsh [file join $here signoff signoff.tcl] all $b]]} {
+            stage "check $b pex" [list $tclsh [file join $here soslice.tcl] check $b -grid $grid -level pex]
+        }
+    } else {
+        lappend rows [list "layout $b" MISSING 0]
+        incr bad
+    }
+}
+set t "stage\tverdict\tseconds\n"
+foreach r $rows { append t [join $r \t] \n }
+::soslice::writefile [file join [::soslice::build_dir] main-summary.txt] $t
+puts "\n== main job summary (grid $grid)"
+foreach r $rows { puts [format "  %-24s %-8s %8s s" {*}$r] }
+puts "main: [expr {[llength $rows] - $bad}] stages passed, $bad failed or missing"
+exit [expr {$bad ? 1 : 0}]

@@ -1,0 +1,450 @@
+#!/usr/bin/env tclsh
+# soslice layout sign-off driver.
+#
+#   tclsh flow/signoff/signoff.tcl <stage> <block> ?-blockdir DIR? ?-builddir DIR? ?-fault NAME ...?
+#
+# stages: layout drc lvs pex lef area picture all
+# See flow/signoff/README.md.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+
+proc usage {} {
+    puts stderr "usage: tclsh flow/signoff/signoff.tcl <layout|drc|lvs|pex|lef|area|picture|all> <block> ?-blockdir DIR? ?-builddir DIR? ?-fault NAME?..."
+    exit 2
+}
+proc die {msg} { puts stderr "signoff: $msg"; exit 1 }
+
+if {[llength $argv] < 2} usage
+lassign $argv stage block
+set blockdir [file join $root blocks $block]
+set builddir ""
+set faults {}
+foreach {k v} [lrange $argv 2 end] {
+    switch -- $k {
+        -blockdir { set blockdir [file normalize $v] }
+        -builddir { set builddir [file normalize $v] }
+        -fault    { lappend faults $v }
+        default   usage
+    }
+}
+if {![info exists ::env(PDK_ROOT)]} { die "PDK_ROOT is not set" }
+set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+set tech [file join $::env(PDK_ROOT) $pdk libs.tech]
+set rcfile [file join $tech magic $pdk.magicrc]
+
+# build directory: build/<block> for the real block; a scratch block dir or a
+# fault run gets its own directory so it never clobbers the real results.
+set scratch [expr {$blockdir ne [file normalize [file join $root blocks $block]]}]
+if {$builddir eq ""} {
+    set builddir [file join $root build $block]
+    if {$scratch} {
+        set tag [string map {/ _ . _} [string trimleft [file dirname $blockdir] /]]
+        set builddir [file join $root build scratch $tag $block]
+    }
+    if {[llength $faults]} { append builddir "-fault-[join [lsort $faults] -]" }
+}
+# committed views (LEF, PNG) go into the block dir, except for fault runs
+set viewdir [expr {[llength $faults] ? $builddir : $blockdir}]
+set netlist [file join $blockdir $block.spice]
+set layoutdir [file join $builddir layout]
+
+foreach f [list [file join $blockdir layout.tcl] $netlist] {
+    if {![file exists $f]} { die "missing $f" }
+}
+
+# ---------------------------------------------------------------- helpers
+proc readfile {f} { set h [open $f r]; set t [read $h]; close $h; return $t }
+proc writefile {f t} { file mkdir [file dirname $f]; set h [open $f w]; puts -nonewline $h $t; close $h }
+
+# pins of .subckt <block> in the schematic netlist (handles + continuations)
+proc netlist_pins {file cell} {
+    set txt [regsub -all {\n\+} [readfile $file] " "]
+    foreach line [split $txt \n] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)\$" $line -> rest]} {
+            set pins {}
+            foreach t $rest {
+                if {[string first = $t] >= 0} break
+                lappend pins $t
+            }
+            return $pins
+        }
+    }
+    error "no .subckt $cell in $file"
+}
+
+# run a program, log to file, return {exitcode output}
+proc run {log args} {
+    set rc [catch {exec {*}$args 2>@1} out opt]
+    if {$rc} {
+        set code [lindex [dict get $opt -errorcode] 0]
+        if {$code eq "CHILDSTATUS"} { set rc [lindex [dict get $opt -errorcode] 2] } else { set rc 1 }
+    }
+    writefile $log $out
+    return [list $rc $out]
+}
+
+# run magic in batch on a script text inside directory dir
+proc magic_run {dir name script} {
+    global rcfile
+    file mkdir $dir
+    set sf [file join $dir $name.tcl]
+    writefile $sf "$script\nquit -noprompt\n"
+    set pwd [pwd]
+    cd $dir
+    lassign [run [file join $dir $name.log] magic -dnull -noconsole -rcfile $rcfile $sf < /dev/null] rc out
+    cd $pwd
+    if {$rc} { die "magic failed ($name), see [file join $dir $name.log]" }
+    return $out
+}
+
+proc timed {what body} {
+    set t0 [clock milliseconds]
+    uplevel 1 $body
+    puts [format "TIME %s %s: %.1f s" $what $::block [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
+
+# copy the layout views into a stage directory (each stage works on its own copy)
+proc stage_dir {name} {
+    global builddir layoutdir
+    set d [file join $builddir $name]
+    file mkdir $d
+    foreach f [glob -nocomplain -directory $d *.mag *.ext *.res.ext *.sim *.nodes] { file delete $f }
+    foreach f [glob -directory $layoutdir *.mag] { file copy -force $f $d }
+    return $d
+}
+
+# ---------------------------------------------------------------- stages
+proc stage_layout {} {
+    global here blockdir block layoutdir faults netlist
+    file delete -force $layoutdir
+    file mkdir $layoutdir
+    set pins [netlist_pins $netlist $block]
+    set s ""
+    append s "set ::signoff_faults [list $faults]\n"
+    append s "source [list [file join $here place.tcl]]\n"
+    append s "source [list [file join $blockdir layout.tcl]]\n"
+    append s "load $block\n"
+    append s {
+set ports {}
+for {set p [port first]} {$p >= 0 && $p ne ""} {set p [port $p next]} {
+    lappend ports [port $p name]
+    if {[llength $ports] > 1000} break
+}
+}
+    append s "set pins [list $pins]\n"
+    append s {
+foreach p $pins {
+    if {$p ni $ports} { puts "SIGNOFF-ERROR pin $p of the netlist has no port label in the layout" ; quit -noprompt }
+}
+foreach p $ports {
+    if {$p ni $pins} { puts "SIGNOFF-ERROR port $p in the layout is not a pin of the netlist" ; quit -noprompt }
+}
+set i 0
+foreach p $pins { port $p index [incr i] }
+select top cell
+writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
+gds write $block.gds
+puts "SIGNOFF-OK layout"
+}
+    set s [string map [list {$block} $block] $s]
+    set out [magic_run $layoutdir layout_run $s]
+    if {[regexp {SIGNOFF-ERROR ([^\n]*)} $out -> msg]} { die "layout $block: $msg" }
+    if {![regexp {SIGNOFF-OK layout} $out]} { die "layout $block: magic did not finish, see $layoutdir/layout_run.log" }
+    writefile [file join $layoutdir stamp] "faults $faults\n"
+    puts "LAYOUT $block: [file join $layoutdir $block.mag]"
+}
+
+# layout is (re)made when missing or older than its sources / other faults
+proc need_layout {} {
+    global layoutdir block blockdir here faults
+    set mag [file join $layoutdir $block.mag]
+    set stamp [file join $layoutdir stamp]
+    set redo [expr {![file exists $mag] || ![file exists $stamp]}]
+    if {!$redo} {
+        set t [file mtime $mag]
+        foreach f [list [file join $blockdir layout.tcl] [file join $here place.tcl] [file join $blockdir $block.spice]] {
+            if {[file mtime $f] > $t} { set redo 1 }
+        }
+        if {[readfile $stamp] ne "faults $faults\n"} { set redo 1 }
+    }
+    if {$redo} { timed layout stage_layout }
+}
+
+proc stage_drc {} {
+    global block builddir tech pdk
+    set d [stage_dir drc]
+    set s [string map [list @B@ $block] {
+load @B@
+set u0 [units]
+units internal
+box 0 0 1um 1um
+set S [lindex [box values] 2]
+units {*}$u0
+drc style drc(full)
+select top cell
+drc check
+drc catchup
+set n [drc list count total]
+set f [open drc.txt w]
+puts $f "count $n"
+foreach {why boxes} [drc listall why] {
+    set ex {}
+    foreach b [lrange $boxes 0 2] { set u {}; foreach v $b { lappend u [expr {$v * 1.0 / $S}] }; lappend ex $u }
+    puts $f "why [list $why] [llength $boxes] [list $ex]"
+}
+close $f
+puts "SIGNOFF-OK drc"
+}]
+    set out [magic_run $d drc_run $s]
+    if {![regexp {SIGNOFF-OK drc} $out]} { die "drc $block: magic did not finish, see $d/drc_run.log" }
+    set n 0
+    set whys {}
+    foreach line [split [readfile [file join $d drc.txt]] \n] {
+        if {[regexp {^count (\d+)} $line -> c]} { set n [expr {$n + $c}] }
+        if {[regexp {^why (.*)$} $line -> w]} { lappend whys $w }
+    }
+    # the count per rule from listall is authoritative if larger
+    set nl 0
+    foreach w $whys { incr nl [lindex $w 1] }
+    if {$nl > $n} { set n $nl }
+    puts "DRC $block: $n errors"
+    foreach w $whys {
+        puts [format "  %4d x %s  at (um) %s" [lindex $w 1] [lindex $w 0] [lindex $w 2]]
+    }
+    # second opinion: the kit's KLayout deck (informational)
+    set deck [file join $tech klayout drc ${pdk}_mr.drc]
+    set gds [file join $builddir layout $block.gds]
+    if {[file exists $deck] && [auto_execok klayout] ne ""} {
+        set rep [file join $d klayout.lyrdb]
+        file delete $rep
+        lassign [run [file join $d klayout.log] klayout -b -r $deck -rd input=$gds -rd top_cell=$block \
+                     -rd report=$rep -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=0 -rd seal=0 -rd thr=2] rc out
+        if {[file exists $rep]} {
+            set txt [readfile $rep]
+            set k [regexp -all {<item>} $txt]
+            # rule names of the items
+            set cats [dict create]
+            foreach {- c} [regexp -all -inline {<item>\s*(?:<tags>[^<]*</tags>\s*)?<category>'?([^<']*)'?</category>} $txt] {
+                dict incr cats $c
+            }
+            puts "DRC-KLAYOUT $block: $k items (informational, [file tail $deck] feol+beol+offgrid)"
+            dict for {c m} $cats { puts "  $m x $c" }
+        } else {
+            puts "DRC-KLAYOUT $block: deck did not run (rc $rc), see [file join $d klayout.log]"
+        }
+    } else {
+        puts "DRC-KLAYOUT $block: not run (no deck or no klayout)"
+    }
+    if {$n > 0} { set ::fail 1 }
+}
+
+proc stage_lvs {} {
+    global block builddir tech pdk netlist
+    set d [stage_dir lvs]
+    set s [string map [list @B@ $block] {
+load @B@
+select top cell
+extract all
+ext2spice lvs
+ext2spice -o @B@.lvs.spice
+puts "SIGNOFF-OK lvs"
+}]
+    set out [magic_run $d lvs_run $s]
+    if {![regexp {SIGNOFF-OK lvs} $out]} { die "lvs $block: extraction failed, see $d/lvs_run.log" }
+    set setup [file join $tech netgen ${pdk}_setup.tcl]
+    set rep [file join $d lvs.report]
+    file delete $rep [file join $d lvs.json]
+    set pwd [pwd]; cd $d
+    lassign [run [file join $d netgen.log] netgen -batch lvs "$block.lvs.spice $block" "$netlist $block" $setup $rep -json] rc out
+    cd $pwd
+    if {![file exists $rep]} { puts "LVS $block: FAIL (netgen did not write a report, see $d/netgen.log)"; set ::fail 1; return }
+    set txt [readfile $rep]
+    # the top-cell comparison is the last one in the report
+    set reasons {}
+    set last [string last "Subcircuit summary:" $txt]
+    set top [expr {$last >= 0 ? [string range $txt $last end] : $txt}]
+    if {![regexp {Circuits match uniquely\.} $top] && ![regexp {Final result: Circuits match uniquely\.} $txt]} {
+        if {[regexp {Circuits match correctly\.} $top]} {
+            lappend reasons "circuits match but not uniquely (symmetries)"
+        } else {
+            lappend reasons "netlists do not match"
+        }
+    }
+    if {[regexp {Property errors were found} $txt]} { lappend reasons "property errors" }
+    if {[regexp {Netlists do not match} $txt]} { lappend reasons "netlists do not match" }
+    if {[regexp {[Pp]in (?:matching|lists?) .*(?:fail|mismatch)|failed pin matching|\*\*Mismatch\*\*} $txt]} {
+        lappend reasons "pin mismatch"
+    } elseif {![regexp {Cell pin lists are equivalent\.} $top]} {
+        lappend reasons "pin lists not equivalent"
+    }
+    # every schematic pin must appear as a top-level port of the extraction
+    set xpins [netlist_pins [file join $d $block.lvs.spice] $block]
+    foreach p [netlist_pins $netlist $block] {
+        if {$p ni $xpins} { lappend reasons "pin $p not extracted" }
+    }
+    foreach p $xpins {
+        if {$p ni [netlist_pins $netlist $block]} { lappend reasons "extra extracted pin $p" }
+    }
+    set reasons [lsort -unique $reasons]
+    if {[llength $reasons]} {
+        puts "LVS $block: FAIL ([join $reasons {; }]) report $rep"
+        foreach line [split $txt \n] {
+            if {[regexp {Property|mismatch|Mismatch|do not match|\(no matching|has no match|Net:|fails|circuit1:| vs\. } $line]} { puts "  $line" }
+        }
+        set ::fail 1; return
+    }
+    regexp {Number of devices:\s*(\d+)} $top -> ndev
+    puts "LVS $block: PASS (unique match, no property errors, pins equivalent; [expr {[info exists ndev] ? $ndev : {?}}] devices)"
+}
+
+proc parse_value {v} {
+    set m [dict create T 1e12 G 1e9 MEG 1e6 K 1e3 M 1e-3 MIL 25.4e-6 U 1e-6 N 1e-9 P 1e-12 F 1e-15 A 1e-18]
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:[eE][-+]?\d+)?)([a-zA-Z]*)$} $v -> num suf]} { return "" }
+    set suf [string toupper $suf]
+    foreach k {MEG MIL T G K M U N P F A} {
+        if {[string match $k* $suf]} { return [expr {$num * [dict get $m $k]}] }
+    }
+    return [expr {double($num)}]
+}
+
+proc stage_pex {} {
+    global block builddir netlist
+    set d [stage_dir pex]
+    set s [string map [list @B@ $block] {
+load @B@
+select top cell
+flatten @B@_flat
+load @B@_flat
+select top cell
+extract do resistance
+extract all
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice -o @B@.raw.pex.spice
+puts "SIGNOFF-OK pex"
+}]
+    set out [magic_run $d pex_run $s]
+    if {![regexp {SIGNOFF-OK pex} $out]} { die "pex $block: magic failed, see $d/pex_run.log" }
+    set raw [readfile [file join $d $block.raw.pex.spice]]
+    set spins [netlist_pins $netlist $block]
+    set xpins [netlist_pins [file join $d $block.raw.pex.spice] ${block}_flat]
+    if {[lsort $xpins] ne [lsort $spins]} { die "pex $block: extracted pins {$xpins} differ from netlist pins {$spins}" }
+    if {$xpins eq $spins} {
+        # same order: just rename the flat subckt to <block>
+        set txt [regsub -all -line "^(\\.subckt|\\.ends)\\s+${block}_flat\\y" $raw "\\1 $block"]
+        set txt [regsub -all -line "^\\.ends\\s*\$" $txt ".ends"]
+    } else {
+        # reorder through a wrapper with the schematic's pin order
+        set txt "$raw\n.subckt $block $spins\nXpex $xpins ${block}_flat\n.ends $block\n"
+    }
+    set txt "* $block extracted by flow/signoff (magic flatten + extresist, cthresh 0 rthresh 0)\n$txt"
+    # no negative capacitors
+    set nneg 0; set ncap 0; set nres 0; set ctot 0.0
+    foreach line [split [regsub -all {\n\+} $txt " "] \n] {
+        if {[regexp -nocase {^\s*(c\S*)\s+\S+\s+\S+\s+(\S+)} $line -> nm val]} {
+            if {[string match -nocase *=* $val]} continue
+            set v [parse_value $val]
+            if {$v eq ""} continue
+            incr ncap
+            set ctot [expr {$ctot + $v}]
+            if {$v < 0} { incr nneg; puts "  negative capacitor: $line" }
+        } elseif {[regexp -nocase {^\s*r\S*\s} $line]} { incr nres }
+    }
+    file mkdir [file join $builddir pex]
+    set outf [file join $builddir pex $block.pex.spice]
+    writefile $outf $txt
+    if {$nneg} { puts "PEX $block: FAIL ($nneg negative capacitors) $outf"; set ::fail 1; return }
+    puts [format "PEX %s: %s (%d R, %d C, total C %.3f fF, pins %s)" $block $outf $nres $ncap [expr {$ctot*1e15}] $spins]
+}
+
+proc stage_lef {} {
+    global block builddir netlist viewdir
+    set d [stage_dir lef]
+    set lef [file join $viewdir $block.lef]
+    set s [string map [list @B@ $block @L@ [file join $d $block.lef]] {
+load @B@
+select top cell
+lef write @L@ -hide
+puts "SIGNOFF-OK lef"
+}]
+    set out [magic_run $d lef_run $s]
+    if {![regexp {SIGNOFF-OK lef} $out] || ![file exists [file join $d $block.lef]]} { die "lef $block: magic failed, see $d/lef_run.log" }
+    set txt [readfile [file join $d $block.lef]]
+    set bad {}
+    foreach p [netlist_pins $netlist $block] {
+        if {![regexp "PIN $p\\s*\n(.*?)END $p\\y" $txt -> body] || ![regexp {PORT.*?RECT} $body]} {
+            lappend bad $p
+        }
+    }
+    if {[llength $bad]} { puts "LEF $block: FAIL (no PIN/PORT/RECT for: $bad)"; set ::fail 1; return }
+    file copy -force [file join $d $block.lef] $lef
+    regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} $txt -> w h
+    puts "LEF $block: $lef (SIZE $w x $h um, pins ok)"
+}
+
+proc stage_area {} {
+    global block builddir
+    set d [stage_dir area]
+    set s [string map [list @B@ $block] {
+load @B@
+select top cell
+units microns
+set f [open bbox.txt w]
+puts $f [box values]
+close $f
+puts "SIGNOFF-OK area"
+}]
+    magic_run $d area_run $s
+    lassign [readfile [file join $d bbox.txt]] x0 y0 x1 y1
+    set a [expr {($x1 - $x0) * ($y1 - $y0)}]
+    set f [file join $builddir area.txt]
+    writefile $f [format "area_um2 %.3f\n" $a]
+    puts [format "AREA %s: %.3f um2 (%.3f x %.3f um) -> %s" $block $a [expr {$x1-$x0}] [expr {$y1-$y0}] $f]
+}
+
+proc stage_picture {} {
+    global block builddir here tech pdk viewdir
+    set gds [file join $builddir layout $block.gds]
+    set png [file join $viewdir layout.png]
+    set lyp [file join $tech klayout tech $pdk.lyp]
+    set d [file join $builddir picture]
+    file mkdir $d
+    lassign [run [file join $d klayout.log] klayout -zz -r [file join $here picture.rb] \
+                 -rd input=$gds -rd output=$png -rd lyp=$lyp -rd size=480] rc out
+    if {$rc || ![file exists $png]} { die "picture $block: klayout failed, see $d/klayout.log" }
+    set sz [file size $png]
+    if {$sz > 200000} { die "picture $block: $png is $sz bytes (> 200 KB)" }
+    puts "PICTURE $block: $png ($sz bytes)"
+}
+
+# ---------------------------------------------------------------- main
+set stages {layout drc lvs pex lef area picture}
+if {$stage eq "all"} {
+    set todo $stages
+} elseif {$stage in $stages} {
+    set todo [list $stage]
+} else usage
+
+set ::fail 0
+foreach st $todo {
+    if {$st eq "layout"} {
+        timed layout stage_layout
+        continue
+    }
+    need_layout
+    if {$stage eq "all"} {
+        # keep going over all stages, report the overall status at the end
+        set rc [catch {exec [info nameofexecutable] [info script] $st $block -blockdir $blockdir -builddir $builddir \
+                          {*}[concat {*}[lmap f $faults {list -fault $f}]] 2>@1} out]
+        puts $out
+        if {$rc} { incr fail }
+    } else {
+        timed $st stage_$st
+    }
+}
+if {$fail} { puts "SIGNOFF $block: $fail stage(s) failed"; exit 1 }

@@ -1,0 +1,87 @@
+#!/usr/bin/env tclsh
+# soslice.tcl -- the flow's command line.
+#   tclsh flow/soslice.tcl spec ?-spec FILE?
+#   tclsh flow/soslice.tcl models
+#   tclsh flow/soslice.tcl sim   BLOCK ?-grid typ|short|full? ?-level sch|pex? ?-j N? ?-blockdir DIR?
+#   tclsh flow/soslice.tcl check BLOCK ?same options? ?-spec FILE?
+# Exit status: 0 all PASS; 1 a figure FAILed or could not be measured; 2 bad input or tool error.
+set here [file dirname [file normalize [info script]]]
+foreach f {env models spec block sim check bus} { source [file join $here lib $f.tcl] }
+
+proc ::soslice::cli_opts {argv defaults} {
+    if {[llength $argv] % 2} { ::soslice::fail "options must come in pairs: $argv" }
+    set o $defaults
+    foreach {k v} $argv {
+        set k [string trimleft $k -]
+        if {![dict exists $defaults $k]} { ::soslice::fail "unknown option -$k (known: -[join [dict keys $defaults] {, -}])" }
+        dict set o $k $v
+    }
+    return $o
+}
+
+proc ::soslice::main {argv} {
+    set cmd [lindex $argv 0]
+    switch -- $cmd {
+        spec {
+            set o [cli_opts [lrange $argv 1 end] {spec ""}]
+            set rows [spec::load [dict get $o spec]]
+            spec::check_required $rows
+            puts "spec table: [dict size $rows] rows, all required rows present, revisions well-formed"
+            return 0
+        }
+        models {
+            puts [models::reduced_lib]
+            return 0
+        }
+        sim - check {
+            set block [lindex $argv 1]
+            if {$block eq "" || [string index $block 0] eq "-"} { fail "usage: $cmd BLOCK ?options?" }
+            set o [cli_opts [lrange $argv 2 end] [dict create grid short level sch j [nproc] blockdir "" spec ""]]
+            set rows [spec::load [dict get $o spec]]
+            set decl [block::load $block [dict get $o blockdir]]
+            block::grid [dict get $o grid]
+            foreach fig [dict get $decl figures] {
+                if {![dict exists $rows [dict get $fig row]]} {
+                    fail "blocks/$block/block.tcl: figure names row '[dict get $fig row]', which is not in the spec table"
+                }
+            }
+            need_tool ngspice
+            set t0 [clock milliseconds]
+            set runs [sim::plan $decl [dict get $o level] [dict get $o grid]]
+            set runs [sim::run $runs [dict get $o j]]
+            set out [build_dir $block [dict get $o level]]
+            sim::save $runs [file join $out results.tsv]
+            set nerr 0
+            foreach r $runs {
+                if {[llength [dict get $r errors]]} {
+                    incr nerr
+                    puts "sim error: [dict get $r bench] [dict get $r corner]/[dict get $r temp]C/[dict get $r vdd]V [dict get $r vars]: [lindex [dict get $r errors] 0] (log: [dict get $r log])"
+                }
+            }
+            set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+            puts "sim $block [dict get $o level] [dict get $o grid]: [llength $runs] runs, $nerr with errors, $secs s"
+            if {$cmd eq "sim"} { return [expr {$nerr ? 1 : 0}] }
+            lassign [check::run $decl $runs $rows [dict get $o level]] lines nfail nbad table covered
+            set hdr [format "%-16s %-5s %-44s %12s  %-28s %-31s %9s  %s" row level condition measured limit client margin verdict]
+            set text [join [concat [list $hdr] $lines] \n]
+            puts $text
+            set npass [expr {[llength $lines] - $nfail - $nbad}]
+            set summary "check $block [dict get $o level] [dict get $o grid]: [llength $lines] figures, $npass PASS, $nfail FAIL, $nbad UNMEASURED"
+            puts $summary
+            writefile [file join $out check-[dict get $o grid].txt] "$text\n$summary\n"
+            writefile [file join $out check-[dict get $o grid].worst] [check::worst $table]
+            return [expr {($nfail || $nbad) ? 1 : 0}]
+        }
+        default {
+            fail "unknown command '$cmd' (spec, models, sim, check)"
+        }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {::soslice::main $argv} rc opts]} {
+        if {[dict get $opts -errorcode] eq "SOSLICE"} { ::soslice::die $rc }
+        ::soslice::die "internal: $rc\n[dict get $opts -errorinfo]"
+    }
+    exit $rc
+}

@@ -1,0 +1,54 @@
+# bus.test -- the bus source and the PRBS decoder.
+source [file join [file dirname [info script]] common.tcl]
+
+test bus-1 {the PRBS burst case holds 127 data bits and every bus state} -body {
+    set s [::soslice::bus::read_pattern tests/cases/prbs7_burst.pat]
+    set n 0
+    foreach x $s { if {$x in {0 1}} { incr n } }
+    list $n [expr {"I" in $s}] [expr {"L" in $s}] [expr {"0" in $s}] [expr {"1" in $s}]
+} -result {127 1 1 1 1}
+
+test bus-2 {a bad symbol in a pattern names file, line and symbol} -body {
+    set d [tmpdir bus]
+    ::soslice::writefile $d/bad.pat "I*4\n1 0 X\n"
+    failmsg { ::soslice::bus::read_pattern $d/bad.pat }
+} -result {bad.pat:2: bad symbol 'X' (use I 0 1 L, optionally X*n)}
+
+test bus-3 {source levels: Data_1 gives +SWING across the load, LP idle both lines at 0} -body {
+    set d [tmpdir bus3]
+    ::soslice::writefile $d/p.pat "I 1 0 L"
+    lassign [::soslice::bus::source_include $d t [dict create PATTERN $d/p.pat RATE 10 EDGE 3.75n SWING 0.6 RLOAD 40] 3.3] path tstop tbit
+    set t [::soslice::readfile $path]
+    regexp {VBPSRC bp_src 0 PWL\(([^)]*)\)} $t -> bp
+    # at 150 ns (bit 1, Data_1) the source is CM + vsd/2, vsd = 0.6*(40+20)/40 = 0.9
+    list [format %.3g $tstop] [lindex $bp 7] [lindex $bp end]
+} -result {4e-07 2.45 0.0}
+
+proc synth {d syms tbit rdelay idelay {flip -1}} {
+    # ideal receiver outputs as wrdata columns: t rdata t ridle
+    set lines {}
+    set k 0
+    set idle 1
+    foreach s $syms {
+        for {set j 0} {$j < 10} {incr j} {
+            set t [expr {($k + $j/10.0) * $tbit + $rdelay}]
+            set rd [expr {$s eq "0" ? 0 : 1}]
+            if {$k == $flip} { set rd [expr {!$rd}] }
+            set ri [expr {$s in {I L}}]
+            lappend lines "$t [expr {3.3*$rd}] $t [expr {3.3*$ri}]"
+        }
+        incr k
+    }
+    ::soslice::writefile $d/w.data [join $lines \n]
+}
+
+test bus-4 {the PRBS decoder counts zero on ideal outputs and one on a flipped bit} -body {
+    set d [tmpdir bus4]
+    set syms [::soslice::bus::read_pattern tests/cases/prbs7_burst.pat]
+    set run [dict create vdd 3.3 data $d/w.data vars [dict create PATTERN tests/cases/prbs7_burst.pat RATE 10]]
+    synth $d $syms 100e-9 12e-9 0
+    set a [::soslice::decode::prbs $run]
+    synth $d $syms 100e-9 12e-9 0 60
+    set b [::soslice::decode::prbs $run]
+    list $a $b
+} -result {0 1}

@@ -1,0 +1,3 @@
+# Alternating data for delay and edge-mismatch benches: settle in Data_0, then 1 0 1 0 ...
+0*4
+1 0 1 0 1 0 1 0

@@ -1,0 +1,29 @@
+# common.tcl -- shared set-up for the test files.
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+set ::repo [file dirname [file dirname [file normalize [info script]]]]
+if {![namespace exists ::soslice::sim]} {
+    foreach f {env models spec block sim check bus} { source [file join $::repo flow lib $f.tcl] }
+}
+set ::flow [list [info nameofexecutable] [file join $::repo flow soslice.tcl]]
+# Run the flow's command line; returns {exitcode output}.
+proc flowrun {args} {
+    set rc [catch {exec {*}$::flow {*}$args 2>@1} out opts]
+    if {$rc} {
+        set ec [lindex [dict get $opts -errorcode] 0]
+        regsub {\n?child process exited abnormally$} $out {} out
+        if {$ec eq "CHILDSTATUS"} { return [list [lindex [dict get $opts -errorcode] 2] $out] }
+        return [list 99 $out]
+    }
+    return [list 0 $out]
+}
+proc tmpdir {name} {
+    set d [file join $::repo build tests $name]
+    file delete -force $d
+    file mkdir $d
+    return $d
+}
+proc failmsg {script} {
+    if {[catch {uplevel 1 $script} msg]} { return $msg }
+    return "NO ERROR"
+}

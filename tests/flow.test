@@ -1,0 +1,86 @@
+# flow.test -- the flow end to end on the demo block, and its clear errors on bad input.
+source [file join [file dirname [info script]] common.tcl]
+set demo [file join $::repo blocks sample_inv]
+
+proc one_run {template} {
+    set d [tmpdir err]
+    set deck $d/[file tail $template]
+    ::soslice::writefile $deck [string map [list @LIB@ [::soslice::models::reduced_lib] @CORNER@ tt] [::soslice::readfile $template]]
+    lindex [::soslice::sim::run [list [dict create bench x corner tt temp 27 vdd 3.3 vars {} deck $deck log $deck.log data "" level sch]] 1] 0
+}
+
+test flow-1 {the demo block runs through the short grid and passes the real table} -body {
+    lassign [flowrun check sample_inv -blockdir $demo -grid short] rc out
+    set last [lindex [split [string trim $out] \n] end]
+    list $rc [regexp {check sample_inv sch short: ([0-9]+) figures, \1 PASS, 0 FAIL, 0 UNMEASURED} $last] [regexp {ss/125C/2.97V} $out] [regexp {ff/-40C/3.63V} $out]
+} -result {0 1 1 1}
+
+test flow-2 {the checker fails on a figure outside its limit (tests/cases/spec-tight.tsv)} -body {
+    lassign [flowrun check sample_inv -blockdir $demo -grid typ -spec [file join $::repo tests cases spec-tight.tsv]] rc out
+    list $rc [regexp -line {^tpd_rise_10 .* limit -\.\.0\.5 ns +client < 100 ns +-[0-9.]+ +FAIL$} $out]
+} -result {1 1}
+
+test flow-3 {Monte Carlo with a fixed seed repeats bit for bit; another seed differs} -body {
+    set decl [::soslice::block::load sample_inv $demo]
+    set runs [::soslice::sim::plan $decl sch typ]
+    set mc [lsearch -inline -index 3 [lmap r $runs {list [dict get $r deck] [dict get $r bench] x [dict get $r bench]}] mc]
+    set deck [lindex $mc 0]
+    set r1 [lindex [::soslice::sim::run [list [dict create bench mc corner tt temp 27 vdd 3.3 vars {} deck $deck log $deck.1.log data "" level sch]] 1] 0]
+    set r2 [lindex [::soslice::sim::run [list [dict create bench mc corner tt temp 27 vdd 3.3 vars {} deck $deck log $deck.2.log data "" level sch]] 1] 0]
+    set t [::soslice::readfile $deck]
+    ::soslice::writefile $deck.s2.spice [string map {"setseed 4242" "setseed 4243"} $t]
+    set r3 [lindex [::soslice::sim::run [list [dict create bench mc corner tt temp 27 vdd 3.3 vars {} deck $deck.s2.spice log $deck.3.log data "" level sch]] 1] 0]
+    set a [dict get $r1 results vm]
+    list [llength $a] [expr {$a eq [dict get $r2 results vm]}] [expr {$a ne [dict get $r3 results vm]}] [llength [lsort -unique $a]]
+} -result {30 1 1 30}
+
+test flow-4 {a missing PDK_ROOT gives one clear line and exit 2} -body {
+    set save $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    try { lassign [flowrun check sample_inv -blockdir $demo -grid typ] rc out } finally { set ::env(PDK_ROOT) $save }
+    list $rc [string trim $out]
+} -result {2 {soslice: error: PDK_ROOT is not set (expected e.g. /opt/pdk with sky130A inside)}}
+
+test flow-5 {a missing ngspice gives one clear line and exit 2} -body {
+    set save $::env(PATH)
+    set ::env(PATH) /nonexistent
+    try { lassign [flowrun check sample_inv -blockdir $demo -grid typ] rc out } finally { set ::env(PATH) $save }
+    list $rc [string trim $out]
+} -result {2 {soslice: error: required tool 'ngspice' is not on PATH (run the README set-up command)}}
+
+test flow-6 {an unknown grid and an unknown option are refused} -body {
+    lassign [flowrun check sample_inv -blockdir $demo -grid huge] rc1 out1
+    lassign [flowrun check sample_inv -blockdir $demo -speed 3] rc2 out2
+    list $rc1 [string trim $out1] $rc2 [string trim $out2]
+} -result {2 {soslice: error: unknown grid 'huge' (known: typ short full)} 2 {soslice: error: unknown option -speed (known: -grid, -level, -j, -blockdir, -spec)}}
+
+test flow-7 {an ngspice run that did not converge is an error, never a result} -body {
+    set r [one_run [file join $::repo tests cases nonconverge.spice]]
+    list [dict size [dict get $r results]] [expr {[llength [dict get $r errors]] > 0}]
+} -result {0 1}
+
+test flow-8 {a failed meas is an error and the figure is UNMEASURED} -body {
+    set r [one_run [file join $::repo tests cases badmeas.spice]]
+    set fig [dict create row x when {} stat value result tx]
+    list [string match "*out of interval*" [join [dict get $r errors]]] [failmsg {::soslice::check::value $fig $r}]
+} -match glob -result {1 *}
+
+test flow-9 {a bench placeholder without a value is refused} -body {
+    set d [tmpdir ph]
+    file copy -force {*}[glob $demo/*] $d
+    ::soslice::writefile $d/block.tcl "bench mc -file benches/mc.spice -grid typ\nfigure offset_3sigma -bench mc -result vm -stat sigma3\n"
+    ::soslice::writefile $d/benches/mc.spice "[::soslice::readfile $d/benches/mc.spice]\n* @NOPE@\n"
+    failmsg { ::soslice::sim::plan [::soslice::block::load sample_inv $d] sch typ }
+} -result {bench mc: placeholder @NOPE@ has no value (declare it in -vars)}
+
+test flow-10 {a figure naming a row that is not in the table is refused} -body {
+    set d [tmpdir row]
+    file copy -force {*}[glob $demo/*] $d
+    ::soslice::writefile $d/block.tcl "bench mc -file benches/mc.spice -grid typ\nfigure no_such_row -bench mc -result vm -stat sigma3\n"
+    lassign [flowrun check sample_inv -blockdir $d -grid typ] rc out
+    list $rc [string trim $out]
+} -result {2 {soslice: error: blocks/sample_inv/block.tcl: figure names row 'no_such_row', which is not in the spec table}}
+
+test flow-11 {the Monte Carlo statistics} -body {
+    list [::soslice::check::stat mean {1 2 3}] [::soslice::check::stat sigma3 {1 2 3}] [failmsg {::soslice::check::stat value {1 2}}]
+} -result {2.0 3.0 {2 values where one was expected (use -stat)}}

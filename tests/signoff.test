@@ -1,0 +1,37 @@
+# signoff.test -- the layout sign-off flow on the sample block, and the faults it must catch.
+source [file join [file dirname [info script]] common.tcl]
+set ::signoff [list [info nameofexecutable] [file join $::repo flow signoff signoff.tcl]]
+proc so {args} {
+    set rc [catch {exec {*}$::signoff {*}$args 2>@1} out opts]
+    regsub {\n?child process exited abnormally$} $out {} out
+    return [list [expr {$rc ? 1 : 0}] $out]
+}
+
+test signoff-1 {sample_inv: DRC zero on drc(full), LVS unique with no property errors, PEX, LEF} -body {
+    set r {}
+    foreach st {layout drc lvs pex lef area} {
+        lassign [so $st sample_inv] rc out
+        lappend r $st $rc
+    }
+    lassign [so drc sample_inv] rc out
+    lappend r [regexp {DRC sample_inv: 0 errors} $out]
+    lassign [so lvs sample_inv] rc out
+    lappend r [regexp {LVS sample_inv: PASS} $out]
+} -result {layout 0 drc 0 lvs 0 pex 0 lef 0 area 0 1 1}
+
+test signoff-2 {sample_inv: the extracted netlist meets the same figures (typ grid)} -body {
+    lassign [flowrun check sample_inv -level pex -grid typ] rc out
+    list $rc [regexp {check sample_inv pex typ: ([0-9]+) figures, \1 PASS} $out]
+} -result {0 1}
+
+foreach {fault stage pat} {
+    spacing drc  {DRC sample_inv: [1-9][0-9]* errors}
+    size    lvs  {LVS sample_inv: FAIL.*[Pp]ropert}
+    short   lvs  {LVS sample_inv: FAIL}
+    open    lvs  {LVS sample_inv: FAIL}
+} {
+    test signoff-fault-$fault "a planted layout fault ($fault) is caught by $stage" -body {
+        lassign [so $stage sample_inv -fault $fault] rc out
+        list $rc [regexp $pat $out]
+    } -result {1 1}
+}
