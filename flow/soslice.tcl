@@ -6,7 +6,7 @@
 #   tclsh flow/soslice.tcl check BLOCK ?same options? ?-spec FILE?
 # Exit status: 0 all PASS; 1 a figure FAILed or could not be measured; 2 bad input or tool error.
 set here [file dirname [file normalize [info script]]]
-foreach f {env models spec block sim check bus} { source [file join $here lib $f.tcl] }
+foreach f {env models spec block sim check bus datasheet} { source [file join $here lib $f.tcl] }
 
 proc ::soslice::cli_opts {argv defaults} {
     if {[llength $argv] % 2} { ::soslice::fail "options must come in pairs: $argv" }
@@ -70,10 +70,20 @@ proc ::soslice::main {argv} {
             puts $summary
             writefile [file join $out check-[dict get $o grid].txt] "$text\n$summary\n"
             writefile [file join $out check-[dict get $o grid].worst] [check::worst $table]
+            if {[dict get $o level] eq "sch" && [dict get $o blockdir] eq ""} {
+                foreach p [datasheet::plots $decl $runs] { puts "plot: $p" }
+            }
             return [expr {($nfail || $nbad) ? 1 : 0}]
         }
+        datasheet {
+            set block [lindex $argv 1]
+            set o [cli_opts [lrange $argv 2 end] [dict create grid short spec ""]]
+            set rows [spec::load [dict get $o spec]]
+            puts [datasheet::write [block::load $block] $rows [dict get $o grid]]
+            return 0
+        }
         default {
-            fail "unknown command '$cmd' (spec, models, sim, check)"
+            fail "unknown command '$cmd' (spec, models, sim, check, datasheet)"
         }
     }
 }

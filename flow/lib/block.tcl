@@ -36,6 +36,7 @@ proc ::soslice::block::load {block {bdir ""}} {
     $i alias bench ::soslice::block::decl_bench
     $i alias figure ::soslice::block::decl_figure
     $i alias netlist ::soslice::block::decl_netlist
+    $i alias plot ::soslice::block::decl_plot
     if {[catch {$i eval [::soslice::readfile $decl]} err]} {
         interp delete $i
         ::soslice::fail "blocks/$block/block.tcl: $err"
@@ -90,4 +91,12 @@ proc ::soslice::block::decl_figure {row args} {
         ::soslice::fail "figure $row: -stat must be value, mean, sigma3, max, min or absmax"
     }
     dict lappend cur figures $f
+}
+
+proc ::soslice::block::decl_plot {name args} {
+    variable cur
+    set o [opts "plot $name" {bench when signals title ylabel} {*}$args]
+    foreach k {bench signals} { if {![dict exists $o $k]} { ::soslice::fail "plot $name: -$k is required" } }
+    set p [dict merge [dict create name $name when {} title $name ylabel V] $o]
+    dict lappend cur plots $p
 }

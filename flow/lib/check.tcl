@@ -83,8 +83,12 @@ proc ::soslice::check::run {decl runs rows level} {
             if {![matches $r [dict get $fig when]]} continue
             incr got
             set cond "[dict get $r corner]/[dict get $r temp]C/[dict get $r vdd]V"
+            if {[dict get $r corner] eq "layout"} { set cond layout }
             dict for {k v} [dict get $r vars] {
-                if {![dict exists $fig when $k]} { append cond " $k=[file tail $v]" }
+                # name the bench variables that take more than one value and the figure leaves free
+                if {![dict exists $fig when $k] && [llength [dict get $decl benches [dict get $r bench] vars $k]] > 1} {
+                    append cond " $k=[file tail $v]"
+                }
             }
             if {[catch {value $fig $r} si]} {
                 incr nbad

@@ -431,6 +431,7 @@ if {$stage eq "all"} {
 } else usage
 
 set ::fail 0
+set ::summary ""
 foreach st $todo {
     if {$st eq "layout"} {
         timed layout stage_layout
@@ -442,9 +443,16 @@ foreach st $todo {
         set rc [catch {exec [info nameofexecutable] [info script] $st $block -blockdir $blockdir -builddir $builddir \
                           {*}[concat {*}[lmap f $faults {list -fault $f}]] 2>@1} out]
         puts $out
+        append ::summary $out \n
         if {$rc} { incr fail }
     } else {
         timed $st stage_$st
     }
+}
+if {$stage eq "all"} {
+    # the result lines of every stage, for the datasheet
+    set keep [lsearch -all -inline -regexp [split $::summary \n] {^(DRC|DRC-KLAYOUT|LVS|PEX|LEF|AREA|PICTURE|TIME) }]
+    lappend keep "SIGNOFF $block: [expr {$fail ? "$fail stage(s) failed" : "all stages passed"}]"
+    writefile [file join $builddir signoff.txt] "[join $keep \n]\n"
 }
 if {$fail} { puts "SIGNOFF $block: $fail stage(s) failed"; exit 1 }

@@ -15,5 +15,6 @@ echo RESULT tphl $&tphl
 echo RESULT tplh $&tplh
 let idd = -iavg
 echo RESULT idd $&idd
+wrdata @WRDATA@ v(bp) v(out)
 .endc
 .end

@@ -47,6 +47,16 @@ Evaluated by the flow. Commands:
     bench NAME -file benches/x.spice ?-mc 1? ?-vars {VAR {v1 v2} ...}? ?-grid full|short|typ?
     figure ROWID -bench NAME ?-when {VAR value ...}? (-result RES | -expr {tcl expr on $RES names}) ?-stat value|mean|sigma3|max|min?
 
+    plot NAME -bench NAME ?-when {VAR value ...}? -signals {label ...} ?-title T? ?-ylabel Y?
+    figure ROWID -decode area          ;# the layout area from the sign-off flow (build/<block>/area.txt)
+    figure ROWID -bench NAME -decode prbs  ;# bit errors of Rdata/Ridle (wrdata columns 1, 2) against PATTERN
+
+A plot is drawn (gnuplot, PNG into `blocks/<block>/plots/`) from the bench's `wrdata @WRDATA@ v(a) v(b) ...`
+file at tt/27 C/3.3 V after each schematic-level check. A bench that uses `PATTERN` in `-vars` gets
+`@BUS@` (include it: it defines the bus source driving nodes `bp` and `bm` with the load), `@TSTOP@`
+and `@TBIT@`; bus variables: `RATE` (Mbit/s), `EDGE` (20-80 %), `SWING` (V across the load), `RLOAD`,
+`CM` (see `flow/lib/bus.tcl`).
+
 A bench runs once per grid condition (corner x temperature x VDD) and per combination of its
 variables. `figure` maps results to a row of `spec/spec-table.tsv`; the value is converted from SI
 into the row's unit (mV, ns, uA, V, um2, bool, bits). `-stat` reduces a Monte Carlo list.
