@@ -38,8 +38,17 @@ proc ::soslice::main {argv} {
             if {$block eq "" || [string index $block 0] eq "-"} { fail "usage: $cmd BLOCK ?options?" }
             set o [cli_opts [lrange $argv 2 end] [dict create grid short level sch j [nproc] blockdir "" spec ""]]
             set rows [spec::load [dict get $o spec]]
+            if {[dict get $o blockdir] ne ""} {
+                set bd [file normalize [dict get $o blockdir]]
+                if {$bd ne [file normalize [file join $::soslice::root blocks $block]]} {
+                    set ::soslice::buildtag [string map {/ _ . _} [string trimleft [file dirname $bd] /]]
+                }
+            }
             set decl [block::load $block [dict get $o blockdir]]
             block::grid [dict get $o grid]
+            if {$cmd eq "check" && ![llength [dict get $decl figures]]} {
+                fail "blocks/$block/block.tcl declares no figure: a check with nothing to hold against the table cannot fail"
+            }
             foreach fig [dict get $decl figures] {
                 if {![dict exists $rows [dict get $fig row]]} {
                     fail "blocks/$block/block.tcl: figure names row '[dict get $fig row]', which is not in the spec table"

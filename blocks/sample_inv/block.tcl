@@ -10,3 +10,5 @@ figure idd_comp -bench delay -when {RATE 40} -result idd
 figure offset_3sigma -bench mc -result vm -stat sigma3
 plot delay_10 -bench delay -when {RATE 10 EDGE 3.75n} -signals {BP out} -title "sample_inv: bus line BP and output"
 figure area_comp -decode area
+# planted fault (CI proves its teeth): the pfet starved from 2/0.5 to 0.42/20 um makes the rising output too slow
+fault pfet-missized -edit {{^(XMP .* w=)2 l=0.5} {\10.42 l=20}} -expect tpd_rise_10 -note "XMP W/L 2/0.5 -> 0.42/20 um"

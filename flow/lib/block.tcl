@@ -37,6 +37,7 @@ proc ::soslice::block::load {block {bdir ""}} {
     $i alias figure ::soslice::block::decl_figure
     $i alias netlist ::soslice::block::decl_netlist
     $i alias plot ::soslice::block::decl_plot
+    $i alias fault ::soslice::block::decl_fault
     if {[catch {$i eval [::soslice::readfile $decl]} err]} {
         interp delete $i
         ::soslice::fail "blocks/$block/block.tcl: $err"
@@ -99,4 +100,15 @@ proc ::soslice::block::decl_plot {name args} {
     foreach k {bench signals} { if {![dict exists $o $k]} { ::soslice::fail "plot $name: -$k is required" } }
     set p [dict merge [dict create name $name when {} title $name ylabel V] $o]
     dict lappend cur plots $p
+}
+
+# A planted netlist fault (issue 7): 'fault NAME -edit {REGEXP REPLACEMENT} -expect ROWID -note TEXT'.
+# The flow applies the regsub to a scratch copy of the netlist (never the committed one) and the
+# check of row ROWID must then FAIL.
+proc ::soslice::block::decl_fault {name args} {
+    variable cur
+    set o [opts "fault $name" {edit expect note grid} {*}$args]
+    foreach k {edit expect} { if {![dict exists $o $k]} { ::soslice::fail "fault $name: -$k is required" } }
+    if {[llength [dict get $o edit]] != 2} { ::soslice::fail "fault $name: -edit takes {REGEXP REPLACEMENT}" }
+    dict lappend cur faults [dict merge [dict create name $name note "" grid typ] $o]
 }

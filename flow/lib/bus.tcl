@@ -204,7 +204,7 @@ proc ::soslice::decode::prbs {run} {
 
 # Layout area from the sign-off flow (build/<block>/area.txt: 'area_um2 <value>'), in um2.
 proc ::soslice::decode::area {run} {
-    set p [file join $::soslice::root build [dict get $run block] area.txt]
+    set p [file join [::soslice::build_dir [dict get $run block]] area.txt]
     if {![file readable $p]} { ::soslice::fail "no layout area for [dict get $run block] (run make layout-[dict get $run block])" }
     set t [::soslice::readfile $p]
     if {![regexp {area_um2\s+([0-9.eE+-]+)} $t -> a]} { ::soslice::fail "area file $p malformed" }

@@ -46,9 +46,17 @@ proc ::soslice::cache_dir {} {
     return [file normalize $d]
 }
 
+# A run on a scratch copy of a block (-blockdir) builds under build/scratch/<tag>/ so that it
+# never overwrites the real block's results.
+set ::soslice::buildtag ""
 proc ::soslice::build_dir {args} {
     variable root
-    set d [file join $root build {*}$args]
+    variable buildtag
+    if {$buildtag ne ""} {
+        set d [file join $root build scratch $buildtag {*}$args]
+    } else {
+        set d [file join $root build {*}$args]
+    }
     file mkdir $d
     return $d
 }

@@ -70,7 +70,7 @@ proc ::soslice::sim::dut {decl level} {
     switch -- $level {
         sch { return [dict get $decl netlist] }
         pex {
-            set p [file join $::soslice::root build $block pex $block.pex.spice]
+            set p [file join [::soslice::build_dir $block pex] $block.pex.spice]
             if {![file readable $p]} { ::soslice::fail "no extracted netlist for $block (run make pex-$block first)" }
             return $p
         }
