@@ -9,7 +9,10 @@ proc one_run {template} {
     lindex [::soslice::sim::run [list [dict create bench x corner tt temp 27 vdd 3.3 vars {} deck $deck log $deck.log data "" level sch]] 1] 0
 }
 
-test flow-1 {the demo block runs through the short grid and passes the real table} -body {
+test flow-1 {the demo block runs through the short grid and passes the real table} -setup {
+    # the area row reads the sign-off flow's area
+    exec [info nameofexecutable] [file join $::repo flow signoff signoff.tcl] area sample_inv
+} -body {
     lassign [flowrun check sample_inv -blockdir $demo -grid short] rc out
     set last [lindex [split [string trim $out] \n] end]
     list $rc [regexp {check sample_inv sch short: ([0-9]+) figures, \1 PASS, 0 FAIL, 0 UNMEASURED} $last] [regexp {ss/125C/2.97V} $out] [regexp {ff/-40C/3.63V} $out]
