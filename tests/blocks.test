@@ -3,7 +3,14 @@
 source [file join [file dirname [info script]] common.tcl]
 set ::signoff [list [info nameofexecutable] [file join $::repo flow signoff signoff.tcl]]
 
-foreach block {bias comp_a comp_b comp_c slice} {
+# A block enters CI when its designer lists it in tests/cases/blocks-in-ci.txt (its schematic
+# check, sign-off and extracted check pass); from then on a regression fails CI.
+set ::ci_blocks {}
+foreach line [split [::soslice::readfile [file join $::repo tests cases blocks-in-ci.txt]] \n] {
+    regsub {#.*$} $line {} line
+    lappend ::ci_blocks {*}$line
+}
+foreach block $::ci_blocks {
     set dir [file join $::repo blocks $block]
     if {![file exists [file join $dir block.tcl]]} continue
     test block-$block-sch "$block: schematic figures meet the table (short grid)" -body {

@@ -1,0 +1,5 @@
+# bias -- threshold-referenced self-biased current source for the comparators (10 uA per output).
+# No row of the spec table belongs to the bias block alone: its current is counted in idd_comp
+# (comp_a/b/c current benches add bias total / 4). The start-up bench is run over the grid so that a
+# failure to start (no current, or the locked high-current state) shows as a missing/odd result.
+bench startup -file benches/startup.spice

@@ -1,0 +1,77 @@
+* comp_b delay, edge mismatch and supply current on the flow's bus source (RS 10 ohm per line,
+* RLOAD || 100 pF). The sampling clock is asynchronous to the data: its period is tbit/(n + 1/16),
+* n = round(tbit/2.5 ns), NE = number of edges (8 at 10, 16 at 40 Mbit/s), so the edges fall on NE phases spread over one clock
+* period and the sampling uncertainty shows in the spread of the per-edge delays.
+.lib "@LIB@" @CORNER@
+.include "@DUT@"
+.include "@ROOT@/blocks/bias/bias.spice"
+.include "@BUS@"
+.temp @TEMP@
+.param vdd=@VDD@ tbit=@TBIT@ tc={tbit/(floor(tbit/2.5n+0.5)+1/@NE@)}
+Vddc vddc 0 {vdd}
+Vddb vddb 0 {vdd}
+Xb vddb 0 ib ib1 ib2 ib3 bias
+Vd1 ib1 0 1.0
+Vd2 ib2 0 1.0
+Vd3 ib3 0 1.0
+Vclk clk 0 pulse(0 {vdd} 0.3n 50p 50p {tc/2-50p} {tc})
+Xdut bp bm out vddc 0 ib clk comp_b
+Cl out 0 20f
+.control
+tran 0.2n @TSTOP@
+let tb = @TBIT@
+let vbd = v(bp) - v(bm)
+let tprmax = 0
+let tpfmax = 0
+let tprmin = 1
+let tpfmin = 1
+let k = 2
+while k < 2 + @NE@
+  let t0 = k*tb
+  meas tran dk trig vbd val=0 cross=1 td=$&t0 targ v(out) val={@VDD@/2} cross=1 td=$&t0
+  if k % 2 = 0
+    echo RESULT tpr_edge $&dk
+    if dk > tprmax
+      let tprmax = dk
+    end
+    if dk < tprmin
+      let tprmin = dk
+    end
+  else
+    echo RESULT tpf_edge $&dk
+    if dk > tpfmax
+      let tpfmax = dk
+    end
+    if dk < tpfmin
+      let tpfmin = dk
+    end
+  end
+  let k = k + 1
+end
+* worst pairing of any rising with any falling edge (includes the sampling uncertainty)
+let m1 = tprmax - tpfmin
+let m2 = tpfmax - tprmin
+let mism = m1
+if m2 > m1
+  let mism = m2
+end
+let spread_r = tprmax - tprmin
+let spread_f = tpfmax - tpfmin
+let t4 = 2*@TBIT@
+meas tran ic avg i(vddc) from=$&t4 to=@TSTOP@
+meas tran ib avg i(vddb) from=$&t4 to=@TSTOP@
+* comparator + a quarter of the bias block (it feeds four comparators)
+let idd = -ic - ib/4
+let idd_core = -ic
+echo RESULT tpr $&tprmax
+echo RESULT tpf $&tpfmax
+echo RESULT tpr_min $&tprmin
+echo RESULT tpf_min $&tpfmin
+echo RESULT spread_r $&spread_r
+echo RESULT spread_f $&spread_f
+echo RESULT tpd_mism $&mism
+echo RESULT idd $&idd
+echo RESULT idd_core $&idd_core
+wrdata @WRDATA@ v(bp) v(bm) v(out) v(clk)
+.endc
+.end

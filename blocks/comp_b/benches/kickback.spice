@@ -1,0 +1,35 @@
+* comp_b kickback onto the bus inputs: CM 2 V, +20 mV differential (near the trip point, where the
+* latch regenerates hardest from a small input), clock running. RSRC per line: 10 ohm (the flow's bus
+* source, with 40 ohm || 100 pF across the lines) or 10 kohm with no bus load (worst case).
+.lib "@LIB@" @CORNER@
+.include "@DUT@"
+.include "@ROOT@/blocks/bias/bias.spice"
+.temp @TEMP@
+.param vdd=@VDD@ tclk=2.5n rs=@RSRC@
+Vdd vdd 0 {vdd}
+Xb vdd 0 ib ib1 ib2 ib3 bias
+Vd1 ib1 0 1.0
+Vd2 ib2 0 1.0
+Vd3 ib3 0 1.0
+Vclk clk 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
+Vps ps 0 2.01
+Vms ms 0 1.99
+Rp ps inp {rs}
+Rm ms inn {rs}
+Rl inp inn {rs < 100 ? 40 : 1e9}
+Cb inp inn {rs < 100 ? 100p : 1f}
+Xdut inp inn out vdd 0 ib clk comp_b
+Cl out 0 20f
+.control
+tran 0.01n 60n
+meas tran pmax max v(inp) from=40n to=60n
+meas tran pmin min v(inp) from=40n to=60n
+let vid = v(inp) - v(inn)
+meas tran dmax max vid from=40n to=60n
+meas tran dmin min vid from=40n to=60n
+let kse = pmax - pmin
+let kdiff = dmax - dmin
+echo RESULT kick_se_pp $&kse
+echo RESULT kick_diff_pp $&kdiff
+.endc
+.end

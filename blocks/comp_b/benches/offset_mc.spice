@@ -1,0 +1,34 @@
+* comp_b Monte Carlo offset (fixed seed, *_mm section): per sample a differential triangle at CM 2 V,
+* offset = centre of the two trip points, hysteresis = their difference.
+* Ramp 2 mV/ns (CI cost): the latency error is equal and opposite on the two trips and cancels in the
+* centre; the clock quantisation (5 mV per trip) adds about 1 mV rms to the centre (conservative).
+.lib "@LIB@" @CORNER@
+.include "@DUT@"
+.include "@ROOT@/blocks/bias/bias.spice"
+.temp @TEMP@
+.param vdd=@VDD@ vcm=2.0 tclk=2.5n
+Vdd vdd 0 {vdd}
+Xb vdd 0 ib ib1 ib2 ib3 bias
+Vd1 ib1 0 1.0
+Vd2 ib2 0 1.0
+Vd3 ib3 0 1.0
+Vclk clk 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
+Vd vd 0 pwl(0 -0.05 5n -0.05 55n 0.05 60n 0.05 110n -0.05)
+Bp inp 0 v = {vcm} + v(vd)/2
+Bm inn 0 v = {vcm} - v(vd)/2
+Xdut inp inn out vdd 0 ib clk comp_b
+Cl out 0 20f
+.control
+setseed @SEED@
+repeat @NMC@
+  reset
+  tran 0.2n 110n
+  meas tran vup find v(vd) when v(out)={@VDD@/2} rise=1 td=5n
+  meas tran vdn find v(vd) when v(out)={@VDD@/2} fall=1 td=55n
+  let vos = (vup + vdn)/2
+  let hyst = vup - vdn
+  echo RESULT offset $&vos
+  echo RESULT hyst_mc $&hyst
+end
+.endc
+.end

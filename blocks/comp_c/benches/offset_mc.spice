@@ -1,0 +1,40 @@
+* comp_c input offset over Monte Carlo (mismatch sections *_mm, fixed seed): per sample, a slow
+* triangular ramp of v(inp)-v(inn) (-80 -> +80 -> -80 mV, 1 us per slope) at CM @CM@ V;
+* offset = centre of the two trip points, printed once per sample (and the sample's hysteresis).
+.lib "@LIB@" @CORNER@
+.include "@DUT@"
+.include "@ROOT@/blocks/bias/bias.spice"
+.temp @TEMP@
+.param vdd=@VDD@
+vdd vdd 0 {vdd}
+xb vdd 0 ib0 ib1 ib2 ib3 bias
+* the other three bias outputs feed diode loads, as they would feed other comparators
+xd1 ib1 ib1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
+xd2 ib2 ib2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
+xd3 ib3 ib3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
+vcm cm 0 @CM@
+vdp inp cm pwl(0 -80m 0.2u -80m 1.2u 80m 2.2u -80m)
+edm inn cm inp cm -1
+xdut inp inn out vdd 0 ib0 comp_c
+cl out 0 50f
+.control
+option noinit
+setseed @SEED@
+let n = 0
+while n < @NMC@
+  reset
+  tran 2n 2.2u
+  let vd = v(inp) - v(inn)
+  meas tran tup when v(out)={@VDD@/2} rise=1
+  meas tran tdn when v(out)={@VDD@/2} fall=1 from=1.2u
+  meas tran vup find vd at=tup
+  meas tran vdn find vd at=tdn
+  let vos = (vup + vdn)/2
+  let hys = vup - vdn
+  echo RESULT offset $&vos
+  echo RESULT hysteresis_mc $&hys
+  destroy all
+  let n = n + 1
+end
+.endc
+.end

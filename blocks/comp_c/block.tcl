@@ -1,0 +1,25 @@
+# comp_c -- topology C: complementary (rail-to-rail) input continuous-time comparator with
+# built-in hysteresis (hand-sizing.md). Benches instantiate blocks/bias for ibias (no ideal bias).
+bench hysteresis -file benches/hyst.spice -vars {CM {0.0 1.0 2.0 3.0}}
+bench offset     -file benches/offset_mc.spice -mc 1 -vars {CM 2.0}
+bench delay      -file benches/delay.spice -vars {PATTERN tests/cases/alternating.pat RATE {10 40} EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40 CM 2.0}
+# delay away from the 2 V bus reference (no table row: it shows the input range at speed)
+bench delay_cm   -file benches/delay.spice -vars {PATTERN tests/cases/alternating.pat RATE 40 EDGE 3.75n SWING 0.6 RLOAD 40 CM {0.3 1.0 2.8}}
+bench cmr        -file benches/cmr.spice
+
+figure hysteresis      -bench hysteresis -when {CM 2.0} -result hysteresis
+figure offset_mean     -bench offset -result offset -stat mean
+figure offset_3sigma   -bench offset -result offset -stat sigma3
+figure tpd_rise_10     -bench delay -when {RATE 10} -result tpr
+figure tpd_fall_10     -bench delay -when {RATE 10} -result tpf
+figure tpd_rise_40     -bench delay -when {RATE 40} -result tpr
+figure tpd_fall_40     -bench delay -when {RATE 40} -result tpf
+figure tpd_mismatch_10 -bench delay -when {RATE 10} -expr {abs($tpr - $tpf)}
+figure tpd_mismatch_40 -bench delay -when {RATE 40} -expr {abs($tpr - $tpf)}
+figure idd_comp        -bench delay -when {RATE 40} -result idd
+figure cmr_low         -bench cmr -result cm_low
+figure cmr_high        -bench cmr -result cm_high
+figure area_comp       -decode area
+
+plot delay_40 -bench delay -when {RATE 40 EDGE 3.75n} -signals {uBus out} -title "comp_c: uBus and output, 40 Mbit/s, 3.75 ns edges, CM 2 V" -ylabel V
+plot hysteresis -bench hysteresis -when {CM 2.0} -signals {uBus out} -title "comp_c: slow ramp of uBus and output, CM 2 V" -ylabel V

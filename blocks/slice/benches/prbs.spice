@@ -1,0 +1,26 @@
+* slice PRBS burst: tests/cases/prbs7_burst.pat (Idle / Data / Idle / LP-Idle / Data / Idle, 127
+* PRBS7 bits) from the flow's bus source. Rdata and Ridle are written for the flow's decoder
+* (flow/lib/bus.tcl ::soslice::decode::prbs -> bit_errors).
+*   idd : average supply current of the whole slice (comparators, bias, shift, filter, logic;
+*         the level-shift currents leave through BP/BM) over the first data segment
+.lib "@LIB@" @CORNER@
+.include "@DUT@"
+.include "@BUS@"
+.option method=gear
+.temp @TEMP@
+.param vdd=@VDD@
+vdd vdd 0 {vdd}
+.include "@BLOCKDIR@/benches/dut_@TOPO@.inc"
+cl1 rdata 0 20f
+cl2 ridle 0 20f
+.control
+tran 0.1n @TSTOP@
+wrdata @WRDATA@ v(rdata) v(ridle)
+* first data segment: bits 24 .. 87 of the pattern
+let t0 = 24 * @TBIT@
+let t1 = 88 * @TBIT@
+meas tran iavg avg i(vdd) from=$&t0 to=$&t1
+let idd = -iavg
+echo RESULT idd $&idd
+.endc
+.end

@@ -1,0 +1,144 @@
+# comp_b -- hand sizing of the clocked regenerative comparator (topology B)
+
+Rows answered: `hysteresis`, `offset_mean`, `offset_3sigma`, `tpd_rise/fall_10/40`,
+`tpd_mismatch_10/40`, `idd_comp`, `cmr_low`, `cmr_high`, `area_comp`.
+
+## 1. Topology
+
+```
+ inp,inn ─► NMOS pair M1/M2 (8/2, tail 20 uA) ─► pa,pb (triode pfet loads XMR1/2 1/2.5, ~45 kohm)
+                 ▲ Ih ~1.7 uA steered by q/qb (XMH1/XMH2) into pb or pa            (hysteresis)
+ pa,pb ─► StrongARM latch (XMS0 tail, XMSA/B 2/0.5, XMNA/B, XMPA/B, 4 reset pfets) ─► xa,xb
+ xa,xb ─► equal-load inverters ─► ia,ib ─► NOR SR latch ─► q,qb ─► 2-inverter buffer ─► out
+ clk ─► 2 inverters ─► ck (high = evaluate, low = reset)
+```
+
+* The continuous-time preamplifier isolates the bus from the latch kickback, gives gain before the
+  latch (the latch offset is divided by it) and is where the hysteresis is made.
+* The NMOS input pair takes the 1.5..2.5 V bus CM (gates up to 2.65 V at VDD = 2.97 V, which a
+  pfet pair could not: it would need its source above VDD). At low-power idle (both lines 0 V) the pair
+  is cut off; the hysteresis current still pulls the side of the held decision, so the latch keeps
+  re-deciding the same value: the output holds its last state (defined, measured by `idle`).
+* Triode pfet loads (gate at vss) instead of xhigh_po resistors: same function (~45 kohm), mismatch
+  enters only as dR/R (small, below), less area, and the benches run about 1.5x faster (the kit's
+  xhigh_po model is a voltage-dependent behavioural resistor, costly per time step).
+* Equal-load inverters on xa/xb: the first netlist hung the NAND SR latch directly on xa/xb. Its
+  state-dependent load gave the latch a memory: 60 mV of hysteresis with the hysteresis current off
+  (measured, trip points +29/-31 mV). With the inverters the intrinsic hysteresis is < 1 mV, so
+  the hysteresis is set by Ih alone.
+
+## 2. Kit numbers (quick ngspice op of single devices, tt, 27 C; decks in build/comp_b/hand/)
+
+| device, bias | number |
+|---|---|
+| nfet 2/1, Vgs 1.2 V, Vds 1.5 V | Vth 0.82 V, Id 17.9 uA, gm 82 uS, Cgg 3.9 fF (~2 fF/um2) |
+| pfet 2/1, Vsg 1.3 V | Vth 0.94 V, Id 5.3 uA, gm 28 uS; k'p ~ 41 uA/V2 (k'n ~ 125 uA/V2) |
+| M1 8/2 at 10 uA, source 0.745 V (body effect) | Vth 1.06 V, gm 87 uS, Cgg 33 fF |
+| StrongARM input 2/0.5, Vgs 2.8 V | Id 494 uA, gm 300 uS, Cgg 1.7 fF |
+| pfet 1/0.5 on (Vsg 3.3, Vsd 1.65) / nfet 1/0.5 on | 135 uA / 324 uA |
+| mismatch (kit models_global) | sigma Vth = 8.2 mV um (nfet), 12 mV um (pfet) per device; pair difference x sqrt2 (the kit notes "11.6/sqrt(2)") |
+
+In-circuit operating point (op of comp_b with the real bias block, clk low):
+
+| corner | ibias node | tail | Ih | gm1 | preamp output (VDD - I R) |
+|---|---|---|---|---|---|
+| tt 27 C 3.3 V | 0.93 V | 20.1 uA | 1.65 uA | 87.5 uS | 2.87 V (R ~ 43 kohm) |
+| ss 125 C 2.97 V | | | 1.50 uA | 65.6 uS | 2.27 V |
+| ff -40 C 3.63 V | | | 2.04 uA | 117 uS | 3.31 V |
+| sf 125 C 2.97 V | | | 1.63 uA | 62.2 uS | 2.38 V |
+
+Bias: diode XMB0 8/1 (Vov ~0.1 V at 10 uA), tail XMT 16/1 (2x, 20 uA, Vdsat ~0.13 V),
+Ih source XMH 1.5/1 (1.5/8 x 10 uA = 1.9 uA by ratio; 1.65 uA in the op, narrow-width effect).
+
+## 3. Sampling clock
+
+Delay of one edge = t_pre + t_wait + t_latch + t_SR + t_buf, with t_wait uniform in [0, Tclk):
+the edge waits for the next rising clock edge. Deterministic part (hand): preamp tau = R C =
+43 kohm x ~15 fF = 0.65 ns (about 1 tau needed for the latch to see the sign plus the hysteresis
+overdrive), StrongARM regeneration C/gm = 5 fF / 0.3 mS ~ 20 ps x ln(VDD/dV) ~ 0.3 ns, SR latch
+and two inverters ~0.3 ns: ~1.3-1.5 ns.
+
+* delay: t_det + Tclk <= 30 ns: any clock above ~40 MHz passes. Not the constraint.
+* edge mismatch: the worst pairing of a rising edge that arrives just after a sampling instant
+  with a falling edge that arrives just before one gives |tpr - tpf| = Tclk + |t_det,r - t_det,f|.
+  Row limit 4 ns (1 ns already set aside by the table for layout and Rdata logic). With ~0.3 ns
+  rise/fall asymmetry of the deterministic path and ~0.5 ns kept for corners and parasitics:
+  Tclk <= 3.2 ns, f >= 312 MHz.
+* current: clock-driven charge ~ f x C_sw x VDD with C_sw ~ 40 fF (latch nodes xa xb sa sb st,
+  clock buffer, reset gates) = 53 uA at 400 MHz: fine against 500 uA.
+
+Chosen: **400 MHz (Tclk 2.5 ns)**, 10x the 40 Mbit/s bit rate (above the 8x = 320 MHz expectation),
+mismatch budget 2.5 + 0.3 = 2.8 ns < 4 ns with 1.2 ns margin. The clock is a pin; the cell holds
+its buffer (2 inverters, 0.5/1 and 1/2 um).
+
+Bench consequence: the bench clock is made asynchronous to the data (period tbit/(n + 1/NE),
+n = round(tbit/2.5 ns)), so the NE = 8 (10 Mbit/s) or 16 (40 Mbit/s) edges of the pattern
+meet the clock at NE phases spread over one period. tpd_rise / tpd_fall are the worst edge of
+each polarity; tpd_mismatch is the worst pairing max(tpr_max - tpf_min, tpf_max - tpr_min), which
+contains the sampling uncertainty (the spread of the per-edge delays, ~Tclk, is printed as
+spread_r / spread_f).
+
+## 4. Hysteresis
+
+The held decision q steers Ih into the preamp output that confirms it (q high: Ih into pb, the
+drain of M1). To flip, the input must overcome Ih R / (gm1 R) = Ih / gm1 per side:
+
+    Vh = 2 Ih / gm1 = 2 x 1.65 uA / 87.5 uS = 38 mV   (tt; target 40, row 20..100)
+
+Corners from the op table: ss/125/2.97: 2 x 1.50/65.6 = 46 mV; ff/-40/3.63: 2 x 2.04/117 = 35 mV;
+sf/125/2.97: 52 mV. Vh tracks Ih/gm1 ~ Vov1 (strong inversion) or n UT (weak), so it rises with
+temperature; both stay well inside 20..100 mV. Independent of the load R, so the load spread does
+not enter. Ih mismatch does not create offset (one device, steered). Opening the path (XMH1 gate
+stub, layout fault `open`) leaves < 1 mV: the check fails on the hysteresis row as required.
+Bench: 0.25 mV/ns triangle; the latency (~3 ns incl. sampling) adds ~+1.5 mV to the measured Vh.
+
+## 5. Offset
+
+Input referred sigma (tt):
+
+| source | sigma |
+|---|---|
+| M1/M2 8/2 pair: 11.6 mV um / sqrt(16 um2) | 2.9 mV |
+| StrongARM pair 2/0.5: 11.6 mV / Apre, Apre = gm1 R = 87.5 uS x 43 kohm = 3.8 | 3.1 mV |
+| StrongARM cross-coupled 1/0.5 (16 mV, attenuated ~2 Apre) | ~2 mV |
+| loads (triode): dR/R = dVth/(Vsg - Vth) = 10.7 mV/2.36 V = 0.45 %, x I/gm1 = 0.11 V | 0.5 mV |
+| total | ~4.7 mV, 3 sigma ~14 mV (row 30 mV) |
+
+Mean offset: the circuit is symmetric (q and qb loaded alike, common-centroid input pair in the
+layout); expected ~0. Bench: fixed seed, `reset` per sample, triangle at 2 mV/ns (CI cost); the
+latency error is equal and opposite on both trips and cancels in the centre, the clock
+quantisation (5 mV per trip) adds ~1 mV rms, i.e. the 3 sigma figure is slightly pessimistic.
+
+## 6. Kickback
+
+The StrongARM tail switching couples through Cgs of XMSA/B into pa/pb: a common-mode kick of
+~0.7 V on the 45 kohm preamp outputs each clock edge (seen in simulation), which reaches the inputs
+through the M1/M2 Cgd/Cgs and the tail node. Into the real bus (10 ohm per line plus 40 ohm || 100 pF)
+the kick is shorted: expected << 1 mV. From a 10 kohm source the input node has only ~35 fF, the
+common-mode kick becomes large (order 0.1 V pp) but it is common mode and recovers with
+10 kohm x 35 fF = 0.35 ns, well before the next sample; the differential part is set by the
+pair/layout mismatch (a few mV). Bench `kickback`, results kick_se_pp / kick_diff_pp.
+
+## 7. CM range
+
+* low: the tail transistor needs Vds >= Vdsat ~0.13 V: V(tail) = Vcm + Vd/2 - Vgs1(20 uA, body)
+  ~ Vcm + 0.15 - 1.2 V >= 0.13 V -> Vcm >= ~1.2 V for full current; below, the tail current drops
+  but the pair still steers it: the comparator keeps working down to roughly Vcm ~ Vth + 0.15 V
+  ~ 0.9..1.0 V (slower). Row limit 1.5 V.
+* high: M1/M2 stay saturated while V(pa) > Vcm + Vd/2 - Vth1: 2.87 V + 1.06 - 0.15 ~ 3.8 V at tt,
+  ~2.27 + 1.0 - 0.15 = 3.1 V at ss/2.97 V; beyond, the pair enters triode and loses gain but still
+  resolves 300 mV. Row limit 2.5 V.
+* Bench `cmr`: one transient, CM staircase 0.4..3.6 V in 0.1 V levels, +300/-300/+300 mV per level.
+
+## 8. Current
+
+Static: diode 10 uA (bias share) + tail 20 uA + Ih 1.7 uA = 32 uA; the bias block core shared by
+four comparators adds ~1/4 of it. Dynamic: ~53 uA at 400 MHz (section 3), plus the output at the
+data rate (negligible). Expected ~90 uA, row limit 500 uA. idd_comp = I(comparator supply) +
+I(bias supply)/4, averaged over the 40 Mbit/s alternating pattern.
+
+## 9. Area
+
+Single device row (29 nfet units, 19 pfet units, each with its guard ring; pfet n-wells abutted
+into one) plus a metal3 routing channel above (left-edge track assignment): ~160 um x 19 um ~
+3100 um2 (row limit 15000 um2).

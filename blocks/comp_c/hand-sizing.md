@@ -1,0 +1,168 @@
+# comp_c -- hand sizing of topology C (complementary-input continuous-time comparator)
+
+Rows answered: hysteresis, offset_mean, offset_3sigma, tpd_rise/fall_10/40, tpd_mismatch_10/40,
+idd_comp, cmr_low, cmr_high (area_comp from the layout). Measured figures are in the flow's
+datasheet (`tclsh flow/soslice.tcl check comp_c`), not here; the few simulated numbers below are
+the operating-point checks used while sizing.
+
+## 1. Choice and reasoning
+
+Where A and B are weakest:
+
+* A (NMOS-pair preamp) needs CM >= Vgs(n) + Vdsat(tail), about 1.1-1.4 V with HV devices
+  (Vth ~0.8 V plus body effect). Low-power Idle puts both lines at 0 V; A cannot resolve anything
+  near 0 V CM, and its output there is only as defined as a pair that is off.
+* B (clocked latch) samples: a sampling-time uncertainty of one clock period lands on every edge
+  (jitter and, through the duty of the clock, edge-delay mismatch), it kicks back onto the bus
+  inputs, and its clock buffer burns current at every edge whether or not the data moves.
+
+Candidates for C:
+
+1. Resistive attenuator (10-40 kohm per line, as FlexRay allows) into a fast comparator: moves any
+   CM into a PMOS or NMOS pair's range, but divides uBus too, so the comparator's own offset and
+   hysteresis are multiplied by the attenuation (x2-x3) in input terms, the xhigh_po resistors
+   mismatch (~1 %) adds CM-to-differential error (1 % of 2 V = 20 mV), the resistors load the bus,
+   and the divider RC (10s of kohm with pad/gate capacitance) adds delay and rise/fall asymmetry.
+2. Complementary (rail-to-rail) input pair, current summing, continuous time, with hysteresis
+   made by positive feedback in the summing loads (Allen-Holberg style internal hysteresis).
+   No resistor, no clock, no kickback, no attenuation; every part is a plain MOSFET. Its known
+   weakness (gm changes over CM) is cancelled to first order for hysteresis, see section 4.
+
+Choice: **2**. Hysteresis is a current ratio (W ratio), so it does not depend on an attenuator.
+
+## 2. Circuit
+
+```
+ ibias -> mnb0 (diode, 4/2) -> mnt (m=4: 40 uA NMOS tail), mnb1 -> mpb (8/2 diode) -> mpt (m=4: 40 uA PMOS tail)
+ PMOS pair mp1 (inp) / mp2 (inn), 20/1, n-well tied to tail tp : drains straight into a / b
+ NMOS pair mn1 (inp) / mn2 (inn), 10/1               : drains into PMOS diodes mpd1/mpd2 (20/1),
+                                                       mirrored (mpm1/mpm2) into b / a
+ summing nodes a, b : NMOS diodes mnda/mndb 12/1 + cross-coupled mnxa/mnxb 15/1 (beta = 1.25)
+ output stage      : mnoa (gate a) pulls o1 down, mnob (gate b) -> PMOS mirror mpo1/mpo2 pulls o1 up
+ buffers           : o1 -> inverter (1/0.5, 2/0.5) -> inverter (2/0.5, 4/0.5) -> out
+```
+
+Sign: inp > inn -> mp1 carries less, mn1 carries more; both move current from a to b. b high
+(a low) -> mnob on, mnoa off -> o1 high -> out high.
+
+Why the PMOS pair drains go straight to the summing nodes (no fold for it): at CM = 0 the PMOS
+tail node sits at |Vgs,p| ~ 1.1 V above the lower input, the summing nodes sit at Vgs,n of a wide
+diode ~ 0.93 V; the PMOS pair keeps ~0.15-0.2 V of Vds. Even in triode a pair still steers the
+whole tail current for |uBus| = 300 mV, which is all the CM-range row asks. The PMOS pair's
+n-well is tied to its tail (source) node: with the well on VDD the body effect (Vsb ~ 2.2 V) would
+raise |Vth| by ~0.3 V and push the pair out of its low-CM range at ss.
+
+The NMOS pair is symmetric to this at the top: its drains sit at VDD - |Vgs| of a wide PMOS diode
+(~2.1 V at 3.3 V); with the inputs at CM 3 V its source is at ~1.9 V, so it conducts beyond VDD.
+
+## 3. Kit numbers (quick ngspice op of single devices, tt, 27 C, |Vds| = 1.65 V, W/L = 10/1)
+
+| Vgs (V) | Id n (uA) | gm n (uS) | Id p (uA) | gm p (uS) |
+|---|---|---|---|---|
+| 0.9 | 9.1 | 124 | 0.08 | 1.7 |
+| 1.0 | 27 | 240 | 0.59 | 11 |
+| 1.1 | 57 | 344 | 3.1 | 45 |
+| 1.2 | 95 | 433 | 10.2 | 96 |
+| 1.4 | 197 | 584 | 37 | 170 |
+
+BSIM Vth at this point: n 0.815 V, p 0.990 V. Strong-inversion k' from the two highest points:
+n ~128 uA/V2, p ~44 uA/V2 at W/L = 10 (these include the moderate-inversion bend; the flow's
+docs/kit-numbers.md gives the extrapolated strong-inversion numbers, Vth 0.635/0.888 V, k'
+69/30 uA/V2). Mismatch: A_vt = 8.2 mV um (n), 12 mV um (p). Cox = 2.98 fF/um2.
+
+Consequence: at 10-20 uA per device these W/L put every pair device in moderate inversion,
+gm/Id ~ 10-13 /V.
+
+## 4. Hysteresis
+
+Summing-node loads: diode (W) and cross-coupled (beta W). With the b side on, mnxa (gate b) sinks
+beta * I_b from node a; a stays low until I_a reaches beta * I_b. With I_a + I_b = I_T:
+
+    dI = I_a - I_b = I_T (beta - 1)/(beta + 1)          trip when gm_in * v_trip = dI
+    v_hys = 2 v_trip = 2 I_T (beta - 1) / ((beta + 1) gm_in)
+
+gm_in is the sum of the pair transconductances steering current between a and b, I_T the sum of
+the tail currents that reach a and b. Both pairs add to both, so v_hys ~ 2 (Id/gm) (beta-1)/(beta+1)
+-- set by gm/Id, not by which pair is on: the complementary input's gm change over CM drops out
+to first order (it comes back only through different gm/Id of the two pairs, and in the CM
+corners where one pair is in triode).
+
+Operating point at CM 2 V, tt (op at balance): PMOS pair 13 uA each (its tail is squeezed to
+|Vds| 0.15 V at CM 2 V), gm 150 uS; NMOS pair 19.7 uA each, gm 203 uS. I_T = 65.5 uA,
+gm_in = 353 uS. beta = 15/12 = 1.25: (beta-1)/(beta+1) = 0.111,
+v_trip = 65.5 uA * 0.111 / 353 uS = 20.6 mV, v_hys = 41 mV (target 40, window 20..100).
+DC-sweep check in the bench (static hysteresis): 37 mV tt.
+
+Slow-ramp versus static: near the trip the latch passes a fold (saddle node) and regenerates
+slowly, so a finite ramp over-reads the hysteresis; the overshoot scales as (ramp rate)^(2/3).
+The bench ramps at 0.05 mV/ns (4 us per slope, CI budget) and also prints the static (DC-sweep)
+trip points (results vtrip_up_dc / vtrip_dn_dc) so the two can be compared; the figure is the
+ramp value (the table's "slow ramp"). Expected ramp value ~ static + 8..12 mV.
+
+Corners: gm/Id rises at -40 C and falls at 125 C (weak-inversion slope n kT/q), the bias current
+(Vgs/R bias block) moves the same way, so v_hys grows with temperature: expected ~35 mV (ff/-40)
+to ~55 mV (ss/125), inside 20..100.
+
+## 5. Offset (Pelgrom, referred to the input through each device's gm / gm_in)
+
+| pair | W x L (um) | sigma dVt of pair (mV) | gm / gm_in | input-referred (mV) |
+|---|---|---|---|---|
+| mn1/mn2 | 10 x 1 | 8.2/sqrt(10) * sqrt2 = 3.67 | 203/353 = 0.575 | 2.11 |
+| mp1/mp2 | 20 x 1 | 12/sqrt(20) * sqrt2 = 3.79 | 150/353 = 0.425 | 1.61 |
+| mpd/mpm (x2 mirrors) | 20 x 1 | 3.79 per mirror | 199/353 = 0.56 | 2.14 * sqrt2 = 3.03 |
+| mnda/mndb | 12 x 1 | 3.35 | 178/353 = 0.50 | 1.69 |
+| mnxa/mnxb | 15 x 1 | 3.00 | 227/353 = 0.64 | 1.93 |
+
+sigma = sqrt(2.11^2 + 1.61^2 + 3.03^2 + 1.69^2 + 1.93^2) = 4.8 mV -> 3 sigma = 14 mV (limit 30).
+The output stage and buffers come after a gain of gm_in/(gm_d - gm_x)-type regeneration and are
+negligible. Mean offset: the circuit is symmetric -> 0 (limit +-10 mV), apart from systematic
+Vds differences in the output mirror, which are divided by the front-end gain.
+
+The largest term is the PMOS fold mirror; if the layout's matching is worse than Pelgrom, the
+first knob is L of mpd/mpm (2 um halves their term at the cost of 0.2 V of top-CM headroom).
+
+## 6. Delay, edge mismatch
+
+With |uBus| = 600 mV the pair is fully steered (|uBus| >> sqrt2 Vov). Node a/b capacitance:
+gates of mnda+mnxa+mnoa+mnxb = (12+15+12+15) um2 * 2.98 fF/um2 * 2/3 ~ 110 fF plus drains of
+mp, mpm (~30 fF) -> C ~ 140 fF. Full tail current swing ~ 40-60 uA moves it ~0.8 V:
+t ~ C dV / I ~ 140 fF * 0.8 V / 50 uA ~ 2.2 ns, plus the output mirror node po (~40 fF, 1 V,
+~20-40 uA: ~1-2 ns), o1 and the buffers (<1 ns). Expected 3-6 ns per edge, << 30 ns.
+Rise and fall go through the same a/b nodes (mirror image), differing only by the output mirror
+(rise: po must discharge through mnob and mpo2 turn on; fall: mnoa pulls o1 directly): the
+mismatch is one mirror-node delay fraction, expected < 1 ns (limit 4 ns).
+
+## 7. Current
+
+Tails 40 + 40 uA, bias branches 10 (mnb0) + 10 (mnb1/mpb), output stage 20-40 uA (mirror of
+I_b, the "on" side current), inverters: switching only (50 fF * 3.3 V * 40 MHz / 2 ~ 3 uA).
+Total ~ 130-150 uA + bias share (10 uA output + 1/4 of the bias core). Expected 150-220 uA over
+corners (limit 500). The current was spent on gm (hysteresis reading and delay), not needed for
+the delay limit.
+
+## 8. Common-mode range (the selling point)
+
+* Bottom: PMOS pair alone. Needs VDD - Vdsat(tail) > CM_low + |Vgs,p|, always true, and a/b
+  below the PMOS tail node, which holds (section 2) down to and below 0 V.
+  Expected cm_low <= 0 V (scan starts at -0.5 V).
+* Top: NMOS pair alone. Its tail node CM - Vgs,n(body effect ~1.1-1.3 V) must stay below its
+  drains at VDD - |Vgs| of mpd (~2.1 V at 3.3 V, ~1.75 V at 2.97 V): CM_high ~ VDD + 0.1..0.3 V.
+* Middle: both pairs on; at ss/2.97 V the PMOS pair leaves around CM 1.6 V while the NMOS pair
+  is on from ~1.3 V: overlap, no hole.
+The bench steps CM from -0.5 to 4.0 V in 0.1 V steps and reports the passing run around 2 V.
+
+## 9. Area estimate
+
+Gate area ~ 2*20 + 2*10 + 4*20 + 2*12 + 2*15 + 2*12 + 2*10 + 4*8*2 (tails/bias) + small ~ 300 um2;
+HV devices with guard rings and two n-wells (the PMOS pair's own well, 2 um from the VDD well)
+grow this by ~8-10x: ~3000 um2 expected (limit 15000).
+
+## 10. Layout (layout.tcl)
+
+Five rows of gencells (nf 1, own guard ring each): nfet bias/tails/output stage; summing loads in
+common centroid XA DA DB XB XB DB DA XA; NMOS pair N1 N2 N2 N1; pfets on the vdd n-well (tails
+around the reference T T PB T T, fold mirrors D1 M2 M1 D2 D2 M1 M2 D1, output mirror, inverters);
+PMOS pair P1 P2 P2 P1 in its own n-well on tp, kept >= 2 um (HV rule) from the vdd n-well by the
+channel below it. Devices wider than one unit are drawn as parallel halves (quarters for the tails:
+4 x 4/2 nfet, 4 x 8/2 pfet, the same unit as the 4/2 and 8/2 references, so the 1:4 mirrors are
+unit-matched). The inp and inn pin trunks sit on either side of the vss trunk (shield).
