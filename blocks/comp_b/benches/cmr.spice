@@ -23,7 +23,7 @@ Cl out 0 20f
 .control
 tran 0.2n 990n
 * level k = 0..32 (CM 0.4 .. 3.6 V); level 16 is CM 2.0 V
-let ok = vector(33)
+let ok = vector(33)*0
 let k = 0
 while k < 33
   let ta = k*30e-9 + 9.5e-9
