@@ -19,8 +19,8 @@ XMH   htail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1
 * ---- preamplifier: NMOS pair, triode pfet loads (gate at vss, ~50 kohm each)
 XM1   pb inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2
 XM2   pa inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2
-XMR1  pb vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2.5
-XMR2  pa vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2.5
+XMR1  pb vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=3.5
+XMR2  pa vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=3.5
 * ---- hysteresis: q high (out high) sinks Ih from pb -> needs inp < inn - Vh/2 to flip back
 XMH1  pb q  htail vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 XMH2  pa qb htail vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
@@ -33,10 +33,10 @@ XMC2p ck  ckb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 XMS0  st ck vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 XMSA  sa pa st vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
 XMSB  sb pb st vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
-XMNA  xa xb sa vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
-XMNB  xb xa sb vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
-XMPA  xa xb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
-XMPB  xb xa vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+XMNA  xa xb sa vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+XMNB  xb xa sb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1
+XMPA  xa xb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
+XMPB  xb xa vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
 XMRA  xa ck vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5
 XMRB  xb ck vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5
 XMRSA sa ck vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5

@@ -1,6 +1,6 @@
 * comp_c hysteresis and trip points at CM @CM@ V.
-* Figure: slow triangular ramp of uBus = v(inp)-v(inn), -100 -> +100 -> -100 mV, 4 us per slope
-* (0.05 mV/ns); hysteresis = up trip - down trip, offset = their centre.
+* Figure: slow triangular ramp of uBus = v(inp)-v(inn) = 2*vdp, -200 -> +200 -> -200 mV, 4 us per slope
+* (0.1 mV/ns); hysteresis = up trip - down trip, offset = their centre.
 * Also printed (no figure): the static (DC-sweep) hysteresis, i.e. the limit of an infinitely slow
 * ramp; the ramp value is larger by the finite regeneration time near the trip point.
 .lib "@LIB@" @CORNER@

@@ -1,5 +1,5 @@
 * comp_c input offset over Monte Carlo (mismatch sections *_mm, fixed seed): per sample, a slow
-* triangular ramp of v(inp)-v(inn) (-80 -> +80 -> -80 mV, 1 us per slope) at CM @CM@ V;
+* triangular ramp of uBus = v(inp)-v(inn) = 2*vdp (-160 -> +160 -> -160 mV, 1 us per slope, 0.32 mV/ns) at CM @CM@ V;
 * offset = centre of the two trip points, printed once per sample (and the sample's hysteresis).
 .lib "@LIB@" @CORNER@
 .include "@DUT@"

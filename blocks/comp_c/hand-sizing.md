@@ -95,7 +95,7 @@ DC-sweep check in the bench (static hysteresis): 37 mV tt.
 
 Slow-ramp versus static: near the trip the latch passes a fold (saddle node) and regenerates
 slowly, so a finite ramp over-reads the hysteresis; the overshoot scales as (ramp rate)^(2/3).
-The bench ramps at 0.05 mV/ns (4 us per slope, CI budget) and also prints the static (DC-sweep)
+The bench ramps uBus at 0.1 mV/ns (+-200 mV, 4 us per slope, CI budget) and also prints the static (DC-sweep)
 trip points (results vtrip_up_dc / vtrip_dn_dc) so the two can be compared; the figure is the
 ramp value (the table's "slow ramp"). Expected ramp value ~ static + 8..12 mV.
 
@@ -166,3 +166,10 @@ PMOS pair P1 P2 P2 P1 in its own n-well on tp, kept >= 2 um (HV rule) from the v
 channel below it. Devices wider than one unit are drawn as parallel halves (quarters for the tails:
 4 x 4/2 nfet, 4 x 8/2 pfet, the same unit as the 4/2 and 8/2 references, so the 1:4 mirrors are
 unit-matched). The inp and inn pin trunks sit on either side of the vss trunk (shield).
+
+## 11. Output at 0 V CM (low-power Idle)
+
+Both lines at 0 V: the PMOS pair still works (section 2), uBus = 0 lies inside the hysteresis
+window, so the latch keeps the last data state at full swing (no mid-rail output, no glitch when
+the lines fall from CM 2 V to 0 V; checked with a Data_1/Data_0 -> 0 V -> Data_1 -> 0 V transient
+at tt). Idle itself is flagged by the idle comparators of the slice, not by this output.
