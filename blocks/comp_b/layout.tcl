@@ -46,8 +46,8 @@ set nlist [list \
     [list XMSA  $N 2 0.5 {g pa    sd0 sa   sd1 st    ring vss}] \
     [list XMS0  $N 2 0.5 {g ck    sd0 st   sd1 vss   ring vss}] \
     [list XMSB  $N 2 0.5 {g pb    sd0 st   sd1 sb    ring vss}] \
-    [list XMNA  $N 1 0.5 {g xb    sd0 sa   sd1 xa    ring vss}] \
-    [list XMNB  $N 1 0.5 {g xa    sd0 xb   sd1 sb    ring vss}] \
+    [list XMNA  $N 2 1   {g xb    sd0 sa   sd1 xa    ring vss}] \
+    [list XMNB  $N 2 1   {g xa    sd0 xb   sd1 sb    ring vss}] \
     [list XMC1n $N 0.5 0.5 {g clk sd0 vss  sd1 ckb   ring vss}] \
     [list XMC2n $N 1 0.5 {g ckb   sd0 vss  sd1 ck    ring vss}] \
     [list XMIAn $N 0.5 0.5 {g xa  sd0 vss  sd1 ia    ring vss}] \
@@ -61,14 +61,14 @@ set nlist [list \
     [list XMD1n $N 0.5 0.5 {g qb  sd0 vss  sd1 o1b   ring vss}] ]
 
 set plist [list \
-    [list XMR1  $P 1 2.5 {g vss  sd0 vdd sd1 pb   ring vdd}] \
-    [list XMR2  $P 1 2.5 {g vss  sd0 pa  sd1 vdd  ring vdd}] \
-    [list XMPA  $P 1 0.5 {g xb   sd0 vdd sd1 xa   ring vdd}] \
+    [list XMR1  $P 1 3.5 {g vss  sd0 vdd sd1 pb   ring vdd}] \
+    [list XMR2  $P 1 3.5 {g vss  sd0 pa  sd1 vdd  ring vdd}] \
+    [list XMPA  $P 2 1   {g xb   sd0 vdd sd1 xa   ring vdd}] \
     [list XMRA  $P 0.5 0.5 {g ck sd0 xa  sd1 vdd  ring vdd}] \
     [list XMRSA $P 0.5 0.5 {g ck sd0 vdd sd1 sa   ring vdd}] \
     [list XMRSB $P 0.5 0.5 {g ck sd0 sb  sd1 vdd  ring vdd}] \
     [list XMRB  $P 0.5 0.5 {g ck sd0 vdd sd1 xb   ring vdd}] \
-    [list XMPB  $P 1 0.5 {g xa   sd0 xb  sd1 vdd  ring vdd}] \
+    [list XMPB  $P 2 1   {g xa   sd0 xb  sd1 vdd  ring vdd}] \
     [list XMC1p $P 1 0.5 {g clk  sd0 vdd sd1 ckb  ring vdd}] \
     [list XMC2p $P 2 0.5 {g ckb  sd0 ck  sd1 vdd  ring vdd}] \
     [list XMIAp $P 1 0.5 {g xa   sd0 vdd sd1 ia   ring vdd}] \

@@ -6,9 +6,9 @@ Rows answered: `hysteresis`, `offset_mean`, `offset_3sigma`, `tpd_rise/fall_10/4
 ## 1. Topology
 
 ```
- inp,inn ─► NMOS pair M1/M2 (8/2, tail 20 uA) ─► pa,pb (triode pfet loads XMR1/2 1/2.5, ~45 kohm)
+ inp,inn ─► NMOS pair M1/M2 (8/2, tail 20 uA) ─► pa,pb (triode pfet loads XMR1/2 1/3.5, ~65 kohm)
                  ▲ Ih ~1.7 uA steered by q/qb (XMH1/XMH2) into pb or pa            (hysteresis)
- pa,pb ─► StrongARM latch (XMS0 tail, XMSA/B 2/0.5, XMNA/B, XMPA/B, 4 reset pfets) ─► xa,xb
+ pa,pb ─► StrongARM latch (XMS0 tail, XMSA/B 2/0.5, XMNA/B and XMPA/B 2/1, 4 reset pfets) ─► xa,xb
  xa,xb ─► equal-load inverters ─► ia,ib ─► NOR SR latch ─► q,qb ─► 2-inverter buffer ─► out
  clk ─► 2 inverters ─► ck (high = evaluate, low = reset)
 ```
@@ -19,7 +19,7 @@ Rows answered: `hysteresis`, `offset_mean`, `offset_3sigma`, `tpd_rise/fall_10/4
   pfet pair could not: it would need its source above VDD). At low-power idle (both lines 0 V) the pair
   is cut off; the hysteresis current still pulls the side of the held decision, so the latch keeps
   re-deciding the same value: the output holds its last state (defined, measured by `idle`).
-* Triode pfet loads (gate at vss) instead of xhigh_po resistors: same function (~45 kohm), mismatch
+* Triode pfet loads (gate at vss) instead of xhigh_po resistors: same function (~65 kohm at tt), mismatch
   enters only as dR/R (small, below), less area, and the benches run about 1.5x faster (the kit's
   xhigh_po model is a voltage-dependent behavioural resistor, costly per time step).
 * Equal-load inverters on xa/xb: the first netlist hung the NAND SR latch directly on xa/xb. Its
@@ -40,12 +40,17 @@ Rows answered: `hysteresis`, `offset_mean`, `offset_3sigma`, `tpd_rise/fall_10/4
 
 In-circuit operating point (op of comp_b with the real bias block, clk low):
 
-| corner | ibias node | tail | Ih | gm1 | preamp output (VDD - I R) |
-|---|---|---|---|---|---|
-| tt 27 C 3.3 V | 0.93 V | 20.1 uA | 1.65 uA | 87.5 uS | 2.87 V (R ~ 43 kohm) |
-| ss 125 C 2.97 V | | | 1.50 uA | 65.6 uS | 2.27 V |
-| ff -40 C 3.63 V | | | 2.04 uA | 117 uS | 3.31 V |
-| sf 125 C 2.97 V | | | 1.63 uA | 62.2 uS | 2.38 V |
+| corner | tail | Ih | gm1 | preamp output V(pa) | load R = (VDD - V(pa))/I | Apre = gm1 R |
+|---|---|---|---|---|---|---|
+| tt 27 C 3.3 V | 20.2 uA | 1.65 uA | 87.5 uS | 2.65 V | 65 kohm | 5.7 |
+| ss 125 C 2.97 V | 19.0 uA | 1.50 uA | 65.4 uS | 1.83 V | 120 kohm | 7.8 |
+| ff -40 C 3.63 V | 23.0 uA | 2.04 uA | 117 uS | 3.16 V | 41 kohm | 4.8 |
+| sf 125 C 2.97 V | 16.7 uA | 1.63 uA | 62.1 uS | 2.04 V | 111 kohm | 6.9 |
+| fs -40 C 3.63 V | 23.1 uA | 1.52 uA | 116 uS | 3.16 V | 41 kohm | 4.8 |
+
+(ibias node 0.93 V at tt.) The load is a triode pfet, R ~ 1/(k'p W/L (VDD - Vthp)): it spreads 3x
+over the corners (mobility, Vth and VDD together); the hysteresis does not depend on it (section 4),
+the gain and the preamp output CM do.
 
 Bias: diode XMB0 8/1 (Vov ~0.1 V at 10 uA), tail XMT 16/1 (2x, 20 uA, Vdsat ~0.13 V),
 Ih source XMH 1.5/1 (1.5/8 x 10 uA = 1.9 uA by ratio; 1.65 uA in the op, narrow-width effect).
@@ -54,9 +59,9 @@ Ih source XMH 1.5/1 (1.5/8 x 10 uA = 1.9 uA by ratio; 1.65 uA in the op, narrow-
 
 Delay of one edge = t_pre + t_wait + t_latch + t_SR + t_buf, with t_wait uniform in [0, Tclk):
 the edge waits for the next rising clock edge. Deterministic part (hand): preamp tau = R C =
-43 kohm x ~15 fF = 0.65 ns (about 1 tau needed for the latch to see the sign plus the hysteresis
+65 kohm x ~15 fF = 1 ns at tt, 1.8 ns at ss (120 kohm) (about 1 tau needed for the latch to see the sign plus the hysteresis
 overdrive), StrongARM regeneration C/gm = 5 fF / 0.3 mS ~ 20 ps x ln(VDD/dV) ~ 0.3 ns, SR latch
-and two inverters ~0.3 ns: ~1.3-1.5 ns.
+and two inverters ~0.3 ns: ~1.5-2.5 ns.
 
 * delay: t_det + Tclk <= 30 ns: any clock above ~40 MHz passes. Not the constraint.
 * edge mismatch: the worst pairing of a rising edge that arrives just after a sampling instant
@@ -85,8 +90,8 @@ drain of M1). To flip, the input must overcome Ih R / (gm1 R) = Ih / gm1 per sid
 
     Vh = 2 Ih / gm1 = 2 x 1.65 uA / 87.5 uS = 38 mV   (tt; target 40, row 20..100)
 
-Corners from the op table: ss/125/2.97: 2 x 1.50/65.6 = 46 mV; ff/-40/3.63: 2 x 2.04/117 = 35 mV;
-sf/125/2.97: 52 mV. Vh tracks Ih/gm1 ~ Vov1 (strong inversion) or n UT (weak), so it rises with
+Corners from the op table: ss/125/2.97: 2 x 1.50/65.4 = 46 mV; ff/-40/3.63: 2 x 2.04/117 = 35 mV;
+sf/125/2.97: 2 x 1.63/62.1 = 52 mV; fs/-40/3.63: 2 x 1.52/116 = 26 mV (lowest: slow Ih nfet, fast gm). Vh tracks Ih/gm1 ~ Vov1 (strong inversion) or n UT (weak), so it rises with
 temperature; both stay well inside 20..100 mV. Independent of the load R, so the load spread does
 not enter. Ih mismatch does not create offset (one device, steered). Opening the path (XMH1 gate
 stub, layout fault `open`) leaves < 1 mV: the check fails on the hysteresis row as required.
@@ -94,15 +99,25 @@ Bench: 0.25 mV/ns triangle; the latency (~3 ns incl. sampling) adds ~+1.5 mV to 
 
 ## 5. Offset
 
-Input referred sigma (tt):
+Input referred sigma. Per-device sensitivities were measured by putting a deliberate 10..30 mV
+source in series with one gate (bench offset_mc without mismatch, build/comp_b/sens/): input
+referred shift / gate shift = 1 for M1, 0.24 for a StrongARM input device, 0.41 for a StrongARM
+cross-coupled nfet and < 0.08 for a cross-coupled pfet, at ff/-40/3.63 (the worst corner, lowest
+Apre); at tt the latch devices count less.
 
-| source | sigma |
+| source (sigma of the pair difference, 11.6 mV um nfet, 17 mV um pfet) | sigma at ff |
 |---|---|
-| M1/M2 8/2 pair: 11.6 mV um / sqrt(16 um2) | 2.9 mV |
-| StrongARM pair 2/0.5: 11.6 mV / Apre, Apre = gm1 R = 87.5 uS x 43 kohm = 3.8 | 3.1 mV |
-| StrongARM cross-coupled 1/0.5 (16 mV, attenuated ~2 Apre) | ~2 mV |
-| loads (triode): dR/R = dVth/(Vsg - Vth) = 10.7 mV/2.36 V = 0.45 %, x I/gm1 = 0.11 V | 0.5 mV |
-| total | ~4.7 mV, 3 sigma ~14 mV (row 30 mV) |
+| M1/M2 8/2: 11.6 / sqrt(16) = 2.9 mV, x 1 | 2.9 mV |
+| StrongARM input 2/0.5: 11.6 mV x 0.24 | 2.8 mV |
+| StrongARM cross-coupled nfet 2/1: 8.2 mV x 0.41 | 3.4 mV |
+| StrongARM cross-coupled pfet 2/1: 12 mV x 0.08 | 1.0 mV |
+| loads (triode): dR/R = dVth/(Vsg - Vth) = 10.7 mV / 2.4 V = 0.45 %, x I/gm1 = 0.11 V | 0.5 mV |
+| total | ~5.4 mV, 3 sigma ~16 mV (row 30 mV) |
+
+History: with 1/0.5 cross-coupled devices and 1/2.5 loads (Apre 3.7 at ff) the first short-grid
+Monte Carlo gave 3 sigma = 42 mV at ff/-40/3.63 (tt 18.6, ss 14.7): the 1/0.5 cross-coupled nfet
+(16.4 mV sigma, sensitivity 0.53) dominated. Quadrupling the latch device area (2/1) and raising
+the load to 1/3.5 fixed it.
 
 Mean offset: the circuit is symmetric (q and qb loaded alike, common-centroid input pair in the
 layout); expected ~0. Bench: fixed seed, `reset` per sample, triangle at 2 mV/ns (CI cost); the
@@ -112,7 +127,7 @@ quantisation (5 mV per trip) adds ~1 mV rms, i.e. the 3 sigma figure is slightly
 ## 6. Kickback
 
 The StrongARM tail switching couples through Cgs of XMSA/B into pa/pb: a common-mode kick of
-~0.7 V on the 45 kohm preamp outputs each clock edge (seen in simulation), which reaches the inputs
+~0.7 V on the ~65 kohm preamp outputs each clock edge (seen in simulation), which reaches the inputs
 through the M1/M2 Cgd/Cgs and the tail node. Into the real bus (10 ohm per line plus 40 ohm || 100 pF)
 the kick is shorted: expected << 1 mV. From a 10 kohm source the input node has only ~35 fF, the
 common-mode kick becomes large (order 0.1 V pp) but it is common mode and recovers with
