@@ -12,7 +12,7 @@
 * core
 XMN1  x   a   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1
 XMN2  y   x   a   vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1
-XR1   a   vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=32
+XR1   a   vss vss sky130_fd_pr__res_xhigh_po_0p69 l=32
 XMP1  y   y   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1
 XMP2  x   y   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1
 * start-up

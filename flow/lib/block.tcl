@@ -66,14 +66,15 @@ proc ::soslice::block::decl_netlist {path} {
 
 proc ::soslice::block::decl_bench {name args} {
     variable cur
-    set o [opts "bench $name" {file mc vars grid} {*}$args]
+    set o [opts "bench $name" {file mc vars grid pexgrid} {*}$args]
     if {![dict exists $o file]} { ::soslice::fail "bench $name: -file is required" }
     set f [file join [dict get $cur dir] [dict get $o file]]
     if {![file readable $f]} { ::soslice::fail "bench $name: template $f not found" }
-    set b [dict create file $f mc 0 vars {} grid ""]
+    set b [dict create file $f mc 0 vars {} grid "" pexgrid ""]
     set b [dict merge $b $o]
     dict set b file $f
     if {[dict get $b grid] ni {"" typ short full}} { ::soslice::fail "bench $name: -grid must be typ, short or full" }
+    if {[dict get $b pexgrid] ni {"" typ short full}} { ::soslice::fail "bench $name: -pexgrid must be typ, short or full" }
     dict set cur benches $name $b
 }
 

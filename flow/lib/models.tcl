@@ -6,7 +6,7 @@
 # subcircuits they call are kept.
 
 namespace eval ::soslice::models {
-    variable version 3
+    variable version 4
     variable devices {
         sky130_fd_pr__nfet_g5v0d10v5
         sky130_fd_pr__pfet_g5v0d10v5
@@ -15,6 +15,8 @@ namespace eval ::soslice::models {
     }
     variable corners {tt ss ff sf fs}
     variable sources {models_fet.spice models_resistors.spice models_capacitors.spice}
+    # fixed-width wrappers Magic extracts poly resistors as (file under combined/, subckt names)
+    variable wrappers {rescap/sky130_fd_pr__model__res.model.spice {sky130_fd_pr__res_xhigh_po_0p69}}
 }
 
 # Split a SPICE model file into {outside-text subckt-dict}.
@@ -105,6 +107,14 @@ proc ::soslice::models::build {dir lib stamp} {
         foreach d $want {
             lassign [dict get $all $d] s body
             if {$s eq $src} { append cut "\n" $body \n }
+        }
+    }
+    variable wrappers
+    foreach {wf names} $wrappers {
+        lassign [split_subckts [::soslice::readfile [file join [kit_dir] $wf]]] -> wblocks
+        foreach n $names {
+            if {![dict exists $wblocks $n]} { ::soslice::fail "wrapper $n not found in $wf" }
+            append cut "\n* ---- wrapper from $wf\n" [dict get $wblocks $n] \n
         }
     }
     ::soslice::writefile [file join $dir models_cut.spice] $cut

@@ -35,6 +35,12 @@ proc ::soslice::sim::plan {decl level gridname} {
         # a bench declared -grid typ/short never runs on a larger grid than declared
         if {[dict get $b grid] eq "typ"} { set g typ }
         if {[dict get $b grid] eq "short" && $gridname eq "full"} { set g short }
+        # -pexgrid caps the grid of an expensive bench on the extracted netlist (the reason is
+        # written beside the declaration in block.tcl and printed in the datasheet)
+        if {$level eq "pex" && [dict get $b pexgrid] ne ""} {
+            set order {typ short full}
+            if {[lsearch $order [dict get $b pexgrid]] < [lsearch $order $g]} { set g [dict get $b pexgrid] }
+        }
         set tmpl [::soslice::readfile [dict get $b file]]
         foreach cond [::soslice::block::grid $g] {
             lassign $cond corner temp vdd

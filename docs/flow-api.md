@@ -44,7 +44,7 @@ default. Keep simulations short (CI runs them on 2 cores): slow ramps of a few m
 ## block.tcl
 Evaluated by the flow. Commands:
 
-    bench NAME -file benches/x.spice ?-mc 1? ?-vars {VAR {v1 v2} ...}? ?-grid full|short|typ?
+    bench NAME -file benches/x.spice ?-mc 1? ?-vars {VAR {v1 v2} ...}? ?-grid full|short|typ? ?-pexgrid short|typ?
     figure ROWID -bench NAME ?-when {VAR value ...}? (-result RES | -expr {tcl expr on $RES names}) ?-stat value|mean|sigma3|max|min?
 
     plot NAME -bench NAME ?-when {VAR value ...}? -signals {label ...} ?-title T? ?-ylabel Y?
@@ -60,7 +60,9 @@ and `@TBIT@`; bus variables: `RATE` (Mbit/s), `EDGE` (20-80 %), `SWING` (V acros
 A bench runs once per grid condition (corner x temperature x VDD) and per combination of its
 variables. `figure` maps results to a row of `spec/spec-table.tsv`; the value is converted from SI
 into the row's unit (mV, ns, uA, V, um2, bool, bits). `-stat` reduces a Monte Carlo list.
-`-grid typ` runs a bench only at tt/27/3.3 (for expensive benches).
+`-grid typ` runs a bench only at tt/27/3.3 (for expensive benches). `-pexgrid typ|short` caps the grid
+of a bench at extracted level only (for example a Monte Carlo offset bench, whose spread comes from
+device mismatch that extraction does not change); write the reason beside the declaration.
 
 ## Commands
     make sim-<block>      # runs the benches over the short grid (GRID=full for all), writes build/<block>/results.tsv
