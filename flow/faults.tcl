@@ -21,18 +21,22 @@ proc run {args} {
 if {![dict exists $decl faults]} { ::soslice::die "blocks/$block/block.tcl declares no netlist fault" }
 foreach f [dict get $decl faults] {
     set name [dict get $f name]
-    set scratch [file join [::soslice::build_dir faults $block-$name] $block]
-    file delete -force $scratch
-    file copy -force [dict get $decl dir] $scratch
-    set nl [file join $scratch $block.spice]
+    # scratch copy of every block folder (a slice netlist includes its comparators by relative path)
+    set sroot [file join [::soslice::build_dir faults $block-$name] blocks]
+    file delete -force $sroot
+    file mkdir $sroot
+    foreach d [glob -directory [file join $::soslice::root blocks] -type d *] { file copy -force $d $sroot }
+    set scratch [file join $sroot $block]
+    set nl [file normalize [file join $scratch [dict get $f file]]]
+    if {![file readable $nl]} { ::soslice::die "fault $name: [dict get $f file] not found in the block folder" }
     lassign [dict get $f edit] re sub
     set t [::soslice::readfile $nl]
     set n [regsub -all -line -- $re $t $sub t2]
-    if {$n == 0} { ::soslice::die "fault $name: the edit matched nothing in $block.spice" }
+    if {$n == 0} { ::soslice::die "fault $name: the edit matched nothing in [dict get $f file]" }
     ::soslice::writefile $nl $t2
     set row [dict get $f expect]
     set t0 [clock milliseconds]
-    lassign [run $tclsh [file join $here soslice.tcl] check $block -blockdir $scratch -grid [dict get $f grid]] rc out
+    lassign [run $tclsh [file join $here soslice.tcl] check $block -blockdir $scratch -grid [dict get $f grid] {*}[expr {[dict exists $f bench] ? [list -only [dict get $f bench]] : {}}]] rc out
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     set hit [lsearch -all -inline -regexp [split $out \n] "^$row .* FAIL\$"]
     set caught [expr {$rc == 1 && [llength $hit]}]

@@ -26,9 +26,12 @@ foreach b $order {
         incr bad
         continue
     }
-    stage "check $b sch" [list $tclsh [file join $here soslice.tcl] check $b -grid $grid]
+    # a block with no table figure (bias: it has no row of its own) is only signed off; its
+    # figures are those of the comparators and the slice that use it
+    set hasfig [regexp -line {^\s*figure } [::soslice::readfile [file join $d block.tcl]]]
+    if {$hasfig} { stage "check $b sch" [list $tclsh [file join $here soslice.tcl] check $b -grid $grid] }
     if {[file exists [file join $d layout.tcl]]} {
-        if {![stage "signoff $b" [list $tclsh [file join $here signoff signoff.tcl] all $b]]} {
+        if {![stage "signoff $b" [list $tclsh [file join $here signoff signoff.tcl] all $b]] && $hasfig} {
             stage "check $b pex" [list $tclsh [file join $here soslice.tcl] check $b -grid $grid -level pex]
         }
     } else {
@@ -36,6 +39,18 @@ foreach b $order {
         incr bad
     }
 }
+# the slice with the other two topologies (schematic), for the comparison report
+foreach tp {b c} {
+    set ::env(SLICE_TOPO) $tp
+    stage "check slice topology $tp sch" [list $tclsh [file join $here soslice.tcl] check slice -grid $grid -tag slice_topo_$tp]
+    unset ::env(SLICE_TOPO)
+}
+# the generated views: datasheets, the slice model's parameters, the comparison report
+foreach b {comp_a comp_b comp_c slice} {
+    stage "datasheet $b" [list $tclsh [file join $here soslice.tcl] datasheet $b -grid $grid]
+}
+stage "model parameters" [list $tclsh [file join $here soslice.tcl] model slice -level pex]
+stage "comparison report" [list $tclsh [file join $here soslice.tcl] compare -grid $grid]
 set t "stage\tverdict\tseconds\n"
 foreach r $rows { append t [join $r \t] \n }
 ::soslice::writefile [file join [::soslice::build_dir] main-summary.txt] $t

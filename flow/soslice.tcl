@@ -6,7 +6,7 @@
 #   tclsh flow/soslice.tcl check BLOCK ?same options? ?-spec FILE?
 # Exit status: 0 all PASS; 1 a figure FAILed or could not be measured; 2 bad input or tool error.
 set here [file dirname [file normalize [info script]]]
-foreach f {env models spec block sim check bus datasheet} { source [file join $here lib $f.tcl] }
+foreach f {env models spec block sim check bus datasheet model compare} { source [file join $here lib $f.tcl] }
 
 proc ::soslice::cli_opts {argv defaults} {
     if {[llength $argv] % 2} { ::soslice::fail "options must come in pairs: $argv" }
@@ -36,8 +36,10 @@ proc ::soslice::main {argv} {
         sim - check {
             set block [lindex $argv 1]
             if {$block eq "" || [string index $block 0] eq "-"} { fail "usage: $cmd BLOCK ?options?" }
-            set o [cli_opts [lrange $argv 2 end] [dict create grid short level sch j [nproc] blockdir "" spec ""]]
+            set o [cli_opts [lrange $argv 2 end] [dict create grid short level sch j [nproc] blockdir "" spec "" tag "" only ""]]
             set rows [spec::load [dict get $o spec]]
+            # -tag NAME: results into build/scratch/NAME/<block> (e.g. the slice with another topology)
+            if {[dict get $o tag] ne ""} { set ::soslice::buildtag [dict get $o tag] }
             if {[dict get $o blockdir] ne ""} {
                 set bd [file normalize [dict get $o blockdir]]
                 if {$bd ne [file normalize [file join $::soslice::root blocks $block]]} {
@@ -45,6 +47,16 @@ proc ::soslice::main {argv} {
                 }
             }
             set decl [block::load $block [dict get $o blockdir]]
+            # -only {BENCH ..}: run just these benches and hold only their figures (planted faults)
+            if {[dict get $o only] ne ""} {
+                foreach bn [dict get $o only] {
+                    if {![dict exists $decl benches $bn]} { fail "-only: block $block has no bench '$bn'" }
+                }
+                dict set decl benches [dict filter [dict get $decl benches] script {k v} { expr {$k in [dict get $o only]} }]
+                dict set decl figures [lmap f [dict get $decl figures] { expr {[dict exists $f bench] && [dict get $f bench] in [dict get $o only] ? $f : [continue]} }]
+                if {[dict exists $decl plots]} { dict set decl plots {} }
+                if {[dict get $o tag] eq "" && [dict get $o blockdir] eq ""} { set ::soslice::buildtag only-[join [dict get $o only] -] }
+            }
             block::grid [dict get $o grid]
             if {$cmd eq "check" && ![llength [dict get $decl figures]]} {
                 fail "blocks/$block/block.tcl declares no figure: a check with nothing to hold against the table cannot fail"
@@ -79,7 +91,7 @@ proc ::soslice::main {argv} {
             puts $summary
             writefile [file join $out check-[dict get $o grid].txt] "$text\n$summary\n"
             writefile [file join $out check-[dict get $o grid].worst] [check::worst $table]
-            if {[dict get $o level] eq "sch" && [dict get $o blockdir] eq ""} {
+            if {[dict get $o level] eq "sch" && [dict get $o blockdir] eq "" && [dict get $o tag] eq "" && [dict get $o only] eq ""} {
                 foreach p [datasheet::plots $decl $runs] { puts "plot: $p" }
             }
             return [expr {($nfail || $nbad) ? 1 : 0}]
@@ -91,8 +103,21 @@ proc ::soslice::main {argv} {
             puts [datasheet::write [block::load $block] $rows [dict get $o grid]]
             return 0
         }
+        model {
+            # blocks/slice/slice_params.vh from the slice's (and its comparator's) measured results
+            set o [cli_opts [lrange $argv 2 end] [dict create level pex]]
+            if {[lindex $argv 1] ne "slice"} { fail "model: only the slice has a behavioural model" }
+            puts [model::write_params [dict get $o level]]
+            return 0
+        }
+        compare {
+            # reports/comparison.md from the three topologies' and the slice's results
+            set o [cli_opts [lrange $argv 1 end] [dict create grid short spec ""]]
+            puts [compare::write [spec::load [dict get $o spec]] [dict get $o grid]]
+            return 0
+        }
         default {
-            fail "unknown command '$cmd' (spec, models, sim, check, datasheet)"
+            fail "unknown command '$cmd' (spec, models, sim, check, datasheet, model, compare)"
         }
     }
 }

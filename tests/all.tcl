@@ -5,14 +5,28 @@ set here [file dirname [file normalize [info script]]]
 configure -testdir $here -singleproc 1 -verbose {body error} {*}$argv
 # keep the totals: the per-file cleanupTests calls are made inert, the totals printed here
 proc ::tcltest::cleanupTests {args} {}
+set ::t_start [clock milliseconds]
+set ::file_times {}
 foreach f [lsort [glob -directory $here *.test]] {
     if {[llength [matchFiles]] && [file tail $f] ni [glob -nocomplain -directory $here -tails {*}[matchFiles]]} continue
     puts "== [file tail $f]"
-    if {[catch {uplevel #0 [list source $f]} err]} {
+    set ::__tf [clock milliseconds]
+    set ::__name [file tail $f]
+    set srcrc [catch {uplevel #0 [list source $f]} err]
+    lappend ::file_times [list $::__name [expr {([clock milliseconds] - $::__tf) / 1000.0}]]
+    if {$srcrc} {
         puts "ERROR sourcing [file tail $f]: $err"
         incr ::tcltest::numTests(Failed)
         incr ::tcltest::numTests(Total)
     }
+}
+if {[info exists ::stage_times] && [llength $::stage_times]} {
+    puts "\n== stage times (s)"
+    set tot 0.0
+    foreach st $::stage_times { puts [format "  %-44s %8.1f" {*}$st]; set tot [expr {$tot + [lindex $st 1]}] }
+    puts "== time per test file (s)"
+    foreach st $::file_times { puts [format "  %-44s %8.1f" {*}$st] }
+    puts [format "  %-44s %8.1f" "whole test run" [expr {([clock milliseconds] - $::t_start) / 1000.0}]]
 }
 set p $::tcltest::numTests(Passed)
 set f $::tcltest::numTests(Failed)

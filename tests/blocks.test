@@ -14,19 +14,19 @@ foreach block $::ci_blocks {
     set dir [file join $::repo blocks $block]
     if {![file exists [file join $dir block.tcl]]} continue
     test block-$block-sch "$block: schematic figures meet the table (short grid)" -body {
-        lassign [flowrun check $block -grid short] rc out
+        lassign [timed "$block: check sch (short grid)" { flowrun check $block -grid short }] rc out
         puts [join [lrange [split $out \n] end-2 end] \n]
         if {$rc} { puts [join [lsearch -all -inline -regexp [split $out \n] {FAIL|UNMEASURED|error}] \n] }
         set rc
     } -result 0
     if {![file exists [file join $dir layout.tcl]]} continue
     test block-$block-signoff "$block: drc(full) zero, LVS unique with no property errors, PEX, LEF" -body {
-        set rc [catch {exec {*}$::signoff all $block 2>@1} out]
+        set rc [timed "$block: sign-off (DRC LVS PEX LEF)" { catch {exec {*}$::signoff all $block 2>@1} out }]
         puts [join [lsearch -all -inline -regexp [split $out \n] {^(DRC|LVS|PEX|LEF|AREA|SIGNOFF) }] \n]
         set rc
     } -result 0
     test block-$block-pex "$block: extracted figures meet the table (short grid)" -body {
-        lassign [flowrun check $block -grid short -level pex] rc out
+        lassign [timed "$block: check pex (short grid)" { flowrun check $block -grid short -level pex }] rc out
         puts [lindex [split $out \n] end]
         if {$rc} { puts [join [lsearch -all -inline -regexp [split $out \n] {FAIL|UNMEASURED|error}] \n] }
         set rc

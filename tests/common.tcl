@@ -27,3 +27,11 @@ proc failmsg {script} {
     if {[catch {uplevel 1 $script} msg]} { return $msg }
     return "NO ERROR"
 }
+# Stage times for the table all.tcl prints at the end (issue 7: CI shows where its time goes).
+if {![info exists ::stage_times]} { set ::stage_times {} }
+proc timed {stage script} {
+    set t0 [clock milliseconds]
+    set rc [catch {uplevel 1 $script} res opts]
+    lappend ::stage_times [list $stage [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    return -options $opts $res
+}

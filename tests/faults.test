@@ -5,7 +5,7 @@ foreach block {sample_inv slice} {
     set bt [file join $::repo blocks $block block.tcl]
     if {![file exists $bt] || ![regexp -line {^fault } [::soslice::readfile $bt]]} continue
     test faults-$block "$block: every planted fault is caught" -body {
-        set rc [catch {exec [info nameofexecutable] [file join $::repo flow faults.tcl] $block 2>@1} out]
+        set rc [timed "$block: planted faults" { catch {exec [info nameofexecutable] [file join $::repo flow faults.tcl] $block 2>@1} out }]
         puts [string map [list $::repo/ {}] $out]
         set rc
     } -result 0

@@ -1,12 +1,24 @@
 # slice -- receiver slice: three comparators + level shift + idle glitch filter + Rdata logic.
-# TOPO selects the comparator topology (slice_a/b/c in slice.spice, benches/dut_TOPO.inc);
-# set it to the winner (or {a b c} to compare; every bench then runs once per topology).
-set topo {a}
+# TOPO selects the comparator topology (slice_a/b/c in slice.spice, benches/dut_sch_TOPO.inc); at
+# extracted level the bench includes benches/dut_pex_TOPO.inc (only the laid-out winner exists).
+# The laid-out slice (and CI) uses A; `make compare` runs the schematic check with SLICE_TOPO=b/c
+# into build/scratch/slice_topo_<X> (option -tag) for the comparison report.
+set topo [expr {[info exists ::env(SLICE_TOPO)] ? $::env(SLICE_TOPO) : "a"}]
 bench window  -file benches/window.spice  -vars [list TOPO $topo]
-bench react10 -file benches/react.spice   -vars [list TOPO $topo PATTERN blocks/slice/benches/react10.pat RATE 10 EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40]
-bench react40 -file benches/react.spice   -vars [list TOPO $topo PATTERN blocks/slice/benches/react40.pat RATE 40 EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40]
+bench react10 -file benches/react.spice   -vars [list TOPO $topo PATTERN tests/cases/react10.pat RATE 10 EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40]
+bench react40 -file benches/react.spice   -vars [list TOPO $topo PATTERN tests/cases/react40.pat RATE 40 EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40]
 bench lp      -file benches/lp_idle.spice -vars [list TOPO $topo]
-bench prbs    -file benches/prbs.spice    -vars [list TOPO $topo PATTERN tests/cases/prbs7_burst.pat RATE {10 40} EDGE 18.75n SWING 0.6 RLOAD 40] -grid short
+# PRBS proof: rate x load x edge (2 x 2 x 2) covered by four cases (an L4 orthogonal array: every
+# pair of levels of any two factors occurs once). tt runs all four; each extreme corner runs two,
+# so that every case also runs at one extreme and each extreme sees both rates and both loads.
+# 10 Mbit/s uses 8-bit Idle segments (800 ns, twice the idle-reaction limit), 40 Mbit/s 24 bits.
+set p10 tests/cases/prbs7_burst_10.pat
+set p40 tests/cases/prbs7_burst.pat
+bench prbs    -file benches/prbs.spice    -vars [list TOPO $topo SWING 0.6] -grid short -cases [list \
+    [list RATE 10 PATTERN $p10 RLOAD 40 EDGE 3.75n  ON {tt ss}] \
+    [list RATE 10 PATTERN $p10 RLOAD 45 EDGE 18.75n ON {tt ff}] \
+    [list RATE 40 PATTERN $p40 RLOAD 40 EDGE 18.75n ON {tt ff}] \
+    [list RATE 40 PATTERN $p40 RLOAD 45 EDGE 3.75n  ON {tt ss}]]
 
 figure udata1      -bench window -result udata1
 figure udata0      -bench window -result udata0
@@ -30,3 +42,27 @@ figure idle_window -bench window_mc -result iwp -stat min
 figure idle_window -bench window_mc -result iwn -stat min
 figure idle_window -bench window_mc -result iwp -stat max
 figure idle_window -bench window_mc -result iwn -stat max
+
+# the data comparator in place (comparator 0): offset and hysteresis over Monte Carlo (typ grid;
+# the comparator's own check covers the corners). The planted faults of issue 7 are caught here.
+bench datacomp -file benches/datacomp_mc.spice -mc 1 -grid typ -vars [list TOPO $topo]
+figure offset_mean   -bench datacomp -result offset -stat mean
+figure offset_3sigma -bench datacomp -result offset -stat sigma3
+figure hysteresis    -bench datacomp -result hyst -stat min
+figure hysteresis    -bench datacomp -result hyst -stat max
+
+# datasheet plots (schematic, tt/27/3.3): eye of the recovered data, Rdata/Ridle over the burst
+plot rdata_eye_10 -bench prbs -when {RATE 10 RLOAD 40} -signals {Rdata Ridle} -eye 1 -title "Rdata eye, PRBS7 burst"
+plot rdata_eye_40 -bench prbs -when {RATE 40 RLOAD 45} -signals {Rdata Ridle} -eye 1 -title "Rdata eye, PRBS7 burst"
+plot prbs_burst_10 -bench prbs -when {RATE 10 RLOAD 40} -signals {Rdata Ridle BP BM} -title "PRBS7 burst: Idle, Data, Idle, LP-Idle, Data, Idle"
+plot react_10 -bench react10 -when {EDGE 3.75n} -signals {Rdata Ridle} -title "Activity and idle reaction, 10 Mbit/s"
+
+# Planted netlist faults (issue 7; flow/faults.tcl edits a scratch copy, never these sources).
+# The data comparator is comp_a (the edit reaches all three comparators; the data comparator's
+# in-place offset and hysteresis rows must fail).
+fault input_pair_missized -file ../comp_a/comp_a.spice -bench datacomp -expect offset_mean \
+    -edit {{^(XM1\s+da\s+inp\s+tail\s+\S+\s+\S+\s+)w=\S+} {\1w=12}} \
+    -note "input device XM1 drawn w=12 against w=20 for XM2: systematic offset"
+fault hysteresis_opened -file ../comp_a/comp_a.spice -bench datacomp -expect hysteresis \
+    -edit {{^(XM1[12]\s+\S+\s+)x[ab](\s+vss)} {\1vss\2}} \
+    -note "cross-coupled pair XM11/XM12 gates tied to vss: positive feedback path open"

@@ -24,7 +24,8 @@
 *   .subckt slice_b bp bm rdata ridle vdd vss clk    (comp_b, clocked latch; clk from outside)
 *   .subckt slice_c bp bm rdata ridle vdd vss        (comp_c)
 * The comparators (blocks/comp_X/comp_X.spice) and the bias block (blocks/bias/bias.spice) are
-* included by the bench (or the LVS script) next to this file.
+* included below (paths relative to this file), so this file is the whole reference for LVS.
+*   .subckt slice bp bm rdata ridle vdd vss          the laid-out winner (= slice_a)
 * Pins:
 *   bp, bm   bus lines; 1.5..2.5 V common mode, 0 V in low-power idle; each line takes 10 uA from
 *            the level shift (pushed into the line through Rsh)
@@ -34,6 +35,11 @@
 *   clk      (slice_b only) sampling clock of the latch comparators
 * Devices: sky130_fd_pr__nfet_g5v0d10v5 / sky130_fd_pr__pfet_g5v0d10v5, sky130_fd_pr__res_xhigh_po;
 * w, l in um. Hand analysis: blocks/slice/hand-sizing.md.
+
+.include "../bias/bias.spice"
+.include "../comp_a/comp_a.spice"
+.include "../comp_b/comp_b.spice"
+.include "../comp_c/comp_c.spice"
 
 * ---------------------------------------------------------------------------------------------
 * Bias distribution: nb takes 10 uA from the bias block (into the pin, diode-connected nfet).
@@ -47,7 +53,7 @@ XMP0  pb   pb   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1
 * Level shift: out = in + Ish * Rsh (Ish = 10 uA from a pfet copy of pb)
 .subckt slice_shift in out pb vdd vss
 XMP  out pb  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1
-XR   out in  vss sky130_fd_pr__res_xhigh_po w=1.41 l=14.9
+XR   out in  vss sky130_fd_pr__res_xhigh_po_1p41 l=14.9
 .ends slice_shift
 
 * Static CMOS gates (HV devices)
@@ -151,3 +157,13 @@ Xc1   bp  bms c1 vdd vss ib1 comp_c
 Xc2   bps bm  c2 vdd vss ib2 comp_c
 Xcore bp bm bps bms c0 c1 c2 ib3 rdata ridle vdd vss slice_core
 .ends slice_c
+
+* ---------------------------------------------------------------------------------------------
+* The laid-out slice: the winner of reports/comparison.md (topology A), whole, one cell.
+.subckt slice bp bm rdata ridle vdd vss
+Xbias vdd vss ib0 ib1 ib2 ib3 bias
+Xc0   bp  bm  c0 vdd vss ib0 comp_a
+Xc1   bp  bms c1 vdd vss ib1 comp_a
+Xc2   bps bm  c2 vdd vss ib2 comp_a
+Xcore bp bm bps bms c0 c1 c2 ib3 rdata ridle vdd vss slice_core
+.ends slice

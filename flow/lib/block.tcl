@@ -66,14 +66,17 @@ proc ::soslice::block::decl_netlist {path} {
 
 proc ::soslice::block::decl_bench {name args} {
     variable cur
-    set o [opts "bench $name" {file mc vars grid pexgrid} {*}$args]
+    set o [opts "bench $name" {file mc vars cases grid pexgrid} {*}$args]
     if {![dict exists $o file]} { ::soslice::fail "bench $name: -file is required" }
     set f [file join [dict get $cur dir] [dict get $o file]]
     if {![file readable $f]} { ::soslice::fail "bench $name: template $f not found" }
-    set b [dict create file $f mc 0 vars {} grid "" pexgrid ""]
+    set b [dict create file $f mc 0 vars {} cases {} grid "" pexgrid ""]
     set b [dict merge $b $o]
     dict set b file $f
     if {[dict get $b grid] ni {"" typ short full}} { ::soslice::fail "bench $name: -grid must be typ, short or full" }
+    foreach c [dict get $b cases] {
+        if {[catch {dict size $c}] || [dict size $c] == 0} { ::soslice::fail "bench $name: each -cases entry is a {VAR value ...} list" }
+    }
     if {[dict get $b pexgrid] ni {"" typ short full}} { ::soslice::fail "bench $name: -pexgrid must be typ, short or full" }
     dict set cur benches $name $b
 }
@@ -97,19 +100,21 @@ proc ::soslice::block::decl_figure {row args} {
 
 proc ::soslice::block::decl_plot {name args} {
     variable cur
-    set o [opts "plot $name" {bench when signals title ylabel} {*}$args]
+    set o [opts "plot $name" {bench when signals title ylabel eye} {*}$args]
     foreach k {bench signals} { if {![dict exists $o $k]} { ::soslice::fail "plot $name: -$k is required" } }
-    set p [dict merge [dict create name $name when {} title $name ylabel V] $o]
+    set p [dict merge [dict create name $name when {} title $name ylabel V eye 0] $o]
     dict lappend cur plots $p
 }
 
-# A planted netlist fault (issue 7): 'fault NAME -edit {REGEXP REPLACEMENT} -expect ROWID -note TEXT'.
+# A planted netlist fault (issue 7): 'fault NAME -edit {REGEXP REPLACEMENT} -expect ROWID -note TEXT
+#   ?-file PATH? ?-bench NAME? ?-grid G?'. PATH (relative to the block folder, default <block>.spice)
+# is the netlist edited, in a scratch copy of all block folders; -bench runs only that bench.
 # The flow applies the regsub to a scratch copy of the netlist (never the committed one) and the
 # check of row ROWID must then FAIL.
 proc ::soslice::block::decl_fault {name args} {
     variable cur
-    set o [opts "fault $name" {edit expect note grid} {*}$args]
+    set o [opts "fault $name" {edit expect note grid file bench} {*}$args]
     foreach k {edit expect} { if {![dict exists $o $k]} { ::soslice::fail "fault $name: -$k is required" } }
     if {[llength [dict get $o edit]] != 2} { ::soslice::fail "fault $name: -edit takes {REGEXP REPLACEMENT}" }
-    dict lappend cur faults [dict merge [dict create name $name note "" grid typ] $o]
+    dict lappend cur faults [dict merge [dict create name $name note "" grid typ file [dict get $cur block].spice] $o]
 }

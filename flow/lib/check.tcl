@@ -86,7 +86,9 @@ proc ::soslice::check::run {decl runs rows level} {
             if {[dict get $r corner] eq "layout"} { set cond layout }
             dict for {k v} [dict get $r vars] {
                 # name the bench variables that take more than one value and the figure leaves free
-                if {![dict exists $fig when $k] && [llength [dict get $decl benches [dict get $r bench] vars $k]] > 1} {
+                set bv [dict get $decl benches [dict get $r bench]]
+                set free [expr {![dict exists $bv vars $k] || [llength [dict get $bv vars $k]] > 1}]
+                if {![dict exists $fig when $k] && $free} {
                     append cond " $k=[file tail $v]"
                 }
             }

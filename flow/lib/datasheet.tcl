@@ -23,6 +23,21 @@ proc ::soslice::datasheet::plots {decl runs} {
         file mkdir [file dirname $png]
         set cols {}
         set i 1
+        if {[dict get $p eye]} {
+            # eye diagram: the first signal folded over two bit times, only while the second
+            # signal (Ridle) is low, i.e. inside data segments after the activity reaction
+            set tb [expr {1e3 / [::soslice::bus::num [dict get $run vars RATE]]}]
+            set th [expr {[dict get $run vdd] / 2.0}]
+            set cols [list "'[dict get $run data]' using (fmod(\$1*1e9, [expr {2*$tb}])):(\$4 < $th ? \$2 : NaN) with dots lw 2 title '[lindex [dict get $p signals] 0]'"]
+            set g "set term pngcairo noenhanced size 640,360 font ',9'\nset output '$png'\nset grid\n"
+            append g "set title '[dict get $p title] (tt, 27 C, 3.3 V, [dict get $run vars RATE] Mbit/s)'\nset xlabel 'time modulo 2 bit times (ns)'\nset ylabel '[dict get $p ylabel]'\n"
+            append g "set xrange \[0:[expr {2*$tb}]\]\nset key outside right\nplot [join $cols {, }]\n"
+            set gp [file join [file dirname [dict get $run deck]] [dict get $p name].gp]
+            ::soslice::writefile $gp $g
+            if {[catch {exec gnuplot $gp 2>@1} err]} { ::soslice::fail "plot [dict get $p name]: gnuplot: $err" }
+            lappend made $png
+            continue
+        }
         foreach s [dict get $p signals] {
             lappend cols "'[dict get $run data]' using (\$$i*1e9):[expr {$i+1}] with lines lw 1.5 title '$s'"
             incr i 2

@@ -6,7 +6,7 @@
 # subcircuits they call are kept.
 
 namespace eval ::soslice::models {
-    variable version 4
+    variable version 5
     variable devices {
         sky130_fd_pr__nfet_g5v0d10v5
         sky130_fd_pr__pfet_g5v0d10v5
@@ -16,7 +16,7 @@ namespace eval ::soslice::models {
     variable corners {tt ss ff sf fs}
     variable sources {models_fet.spice models_resistors.spice models_capacitors.spice}
     # fixed-width wrappers Magic extracts poly resistors as (file under combined/, subckt names)
-    variable wrappers {rescap/sky130_fd_pr__model__res.model.spice {sky130_fd_pr__res_xhigh_po_0p69}}
+    variable wrappers {rescap/sky130_fd_pr__model__res.model.spice {sky130_fd_pr__res_xhigh_po_0p69 sky130_fd_pr__res_xhigh_po_1p41}}
 }
 
 # Split a SPICE model file into {outside-text subckt-dict}.

@@ -46,13 +46,23 @@ proc ::soslice::sim::plan {decl level gridname} {
             lassign $cond corner temp vdd
             ::soslice::models::check_corner $corner
             set section [expr {[dict get $b mc] ? "${corner}_mm" : $corner}]
-            foreach combo [combos [dict get $b vars]] {
+            set cl [combos [dict get $b vars]]
+            # -cases: listed variable sets (not a product), each merged into every -vars combination
+            if {[llength [dict get $b cases]]} {
+                set cl [concat {*}[lmap c $cl { lmap k [dict get $b cases] { dict merge $c $k } }]]
+            }
+            foreach combo $cl {
+                # a case may name the corners it runs at: ON {tt ss}
+                if {[dict exists $combo ON]} {
+                    if {$corner ni [dict get $combo ON]} continue
+                    set combo [dict remove $combo ON]
+                }
                 set tg [tag $cond $combo]
                 set deck [file join $out $bname $tg.spice]
                 set data [file join $out $bname $tg.data]
                 set map [list @LIB@ $lib @CORNER@ $section @TEMP@ $temp @VDD@ $vdd @DUT@ $dut \
                              @ROOT@ $::soslice::root @SEED@ 4242 @NMC@ $nmc @WRDATA@ $data \
-                             @BLOCKDIR@ [dict get $decl dir]]
+                             @BLOCKDIR@ [dict get $decl dir] @LEVEL@ $level]
                 if {[dict exists $combo PATTERN]} {
                     lassign [::soslice::bus::source_include $out/$bname $tg $combo $vdd] bus tstop tbit
                     lappend map @BUS@ $bus @TSTOP@ $tstop @TBIT@ $tbit
@@ -100,9 +110,26 @@ proc ::soslice::sim::run {runs jobs} {
     return $done
 }
 
+# ngspice starts in a folder whose .spiceinit sets one thread per process: the flow runs -j N
+# processes itself, and ngspice's default two OpenMP threads cost ~1.6x the CPU for ~1.2x speed.
+proc ::soslice::sim::rundir {} {
+    set d [file join [::soslice::cache_dir] ngspice-run]
+    set f [file join $d .spiceinit]
+    set want "* made by soslice flow/lib/sim.tcl\nset num_threads=1\n"
+    if {![file exists $f] || [::soslice::readfile $f] ne $want} {
+        file mkdir $d
+        ::soslice::writefile $f $want
+    }
+    return $d
+}
+
 proc ::soslice::sim::start {r} {
     variable active
-    set fh [open "|ngspice -b [list [dict get $r deck]] 2>@1" r]
+    set here [pwd]
+    cd [rundir]
+    set rc [catch {open "|ngspice -b [list [dict get $r deck]] 2>@1" r} fh]
+    cd $here
+    if {$rc} { return -code error $fh }
     fconfigure $fh -blocking 0
     dict set r t0 [clock milliseconds]
     set ::soslice::sim::buf($fh) ""

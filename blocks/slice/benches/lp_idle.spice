@@ -8,7 +8,7 @@
 .temp @TEMP@
 .param vdd=@VDD@
 vdd vdd 0 {vdd}
-.include "@BLOCKDIR@/benches/dut_@TOPO@.inc"
+.include "@BLOCKDIR@/benches/dut_@LEVEL@_@TOPO@.inc"
 vbp bp 0 pwl(0 1.7 0.6u 1.7 0.62u 0)
 vbm bm 0 pwl(0 2.3 0.6u 2.3 0.62u 0)
 cl1 rdata 0 20f

@@ -10,13 +10,13 @@
 .temp @TEMP@
 .param vdd=@VDD@
 vdd vdd 0 {vdd}
-.include "@BLOCKDIR@/benches/dut_@TOPO@.inc"
+.include "@BLOCKDIR@/benches/dut_@LEVEL@_@TOPO@.inc"
 cl1 rdata 0 20f
 cl2 ridle 0 20f
 .control
-tran 0.1n @TSTOP@
-wrdata @WRDATA@ v(rdata) v(ridle)
-* first data segment: bits 24 .. 87 of the pattern
+tran 0.5n @TSTOP@
+wrdata @WRDATA@ v(rdata) v(ridle) v(bp) v(bm)
+* first data segment: bits 24 .. 87 of the pattern (prbs7_burst.pat; idd is taken at 40 Mbit/s only)
 let t0 = 24 * @TBIT@
 let t1 = 88 * @TBIT@
 meas tran iavg avg i(vdd) from=$&t0 to=$&t1

@@ -12,11 +12,12 @@
 .temp @TEMP@
 .param vdd=@VDD@
 vdd vdd 0 {vdd}
-.include "@BLOCKDIR@/benches/dut_@TOPO@.inc"
+.include "@BLOCKDIR@/benches/dut_@LEVEL@_@TOPO@.inc"
 cl1 rdata 0 20f
 cl2 ridle 0 20f
 .control
-tran 0.1n @TSTOP@
+tran 0.5n @TSTOP@
+wrdata @WRDATA@ v(rdata) v(ridle) v(bp) v(bm)
 let ub = abs(v(bp) - v(bm))
 meas tran tas when ub=0.3 rise=1
 meas tran tae when ub=0.3 fall=last

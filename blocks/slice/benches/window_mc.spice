@@ -7,7 +7,7 @@
 .temp @TEMP@
 .param vdd=@VDD@
 vdd vdd 0 {vdd}
-.include "@BLOCKDIR@/benches/dut_@TOPO@.inc"
+.include "@BLOCKDIR@/benches/dut_@LEVEL@_@TOPO@.inc"
 vu u 0 pwl(0 0 0.1u 0 0.6u 0.35 1.1u 0 1.6u -0.35 2.1u 0)
 ebp bp 0 vol='2.0 + v(u)/2'
 ebm bm 0 vol='2.0 - v(u)/2'

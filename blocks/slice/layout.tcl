@@ -1,0 +1,526 @@
+# slice layout -- the receiver slice drawn whole, with the soslice placement helpers.
+# Run by the sign-off driver:  tclsh flow/signoff/signoff.tcl layout slice
+#
+# Hierarchy: the comparator and bias cells are real subcells (comp_a x3, bias), made here by
+# sourcing their own blocks/<cell>/layout.tcl, so the slice always follows their current layout.
+# Everything else (slice_core: bias distribution, level shifters with xhigh_po 1p41 resistors,
+# low-power detector, logic, glitch filter with MOS caps, Schmitt trigger) is drawn flat in the
+# top cell from gencell devices. The device list and its nets are read from slice.spice itself
+# (.subckt slice, flattened through the subckts defined in that file; layout-netlist.tcl), so a
+# device resize in the netlist is followed by the layout.
+#
+# Floorplan (bottom to top):
+#   channel 0 | core row: nfets + resistors, then pfets (1 um p-tap to n-well gap) | channel 1 |
+#   bus channel | subcell row: bias, comp_a (Xc0), comp_a (Xc1), comp_a (Xc2)
+# Core routing as in comp_a: each terminal gets a via1 and a metal2 stub into the channel next to
+# its row (gates and resistor top ends up; source/drain, resistor bottom ends and ring taps down);
+# channels are split in a lower half (stubs from the row below) and an upper half (stubs from the
+# row above); metal3 tracks. A net seen in one channel half only gets a local track (tracks are
+# shared by nets whose x extents do not overlap); a net seen just below and above the row crosses
+# it in metal2 at a free x; pins, labelled nets and nets of the subcells get a vertical metal2
+# trunk left of the row, and their tracks run to it. The subcells' pins (metal2 trunks on their
+# left edges, found by their port labels) drop in metal2 into the bus channel, whose metal3
+# tracks run to the core trunks; top-channel gate stubs of bus nets go straight to the bus track
+# where no drop is near. Ports (bp bm rdata ridle vdd vss) and the net labels c0 c1 c2 bps bms
+# sit on the core trunks.
+# No coordinate is tied to one W/L: positions come from place::bbox / place::term and from the
+# subcells' bounding boxes and port labels.
+#
+# Fault hooks (driver -fault NAME; the subcells are always drawn without faults):
+#   size     Schmitt trigger nfet Xcore_Xflt_XMS4 drawn 1 um narrower (LVS: property error)
+#   spacing  a metal2 sliver 0.1 um from the vss trunk (DRC: metal2 spacing)
+#   short    metal2 bridge between the rdata and ridle trunks (LVS must fail)
+#   open     the gate stub of the Schmitt feedback pfet Xcore_Xflt_XMS3 left out (LVS must fail)
+
+namespace eval slice {
+    variable dir [file dirname [file normalize [info script]]]
+}
+source [file join $slice::dir layout-netlist.tcl]
+
+# a file of a sibling block (blocks/<cell>/<name>): next to this block dir, else searched
+# upwards from the build directory (scratch copies of blocks/slice live elsewhere)
+proc slice::blockfile {cell name} {
+    variable dir
+    set f [file join [file dirname $dir] $cell $name]
+    if {[file exists $f]} { return $f }
+    set d [pwd]
+    while {[file dirname $d] ne $d} {
+        set f [file join $d blocks $cell $name]
+        if {[file exists $f]} { return $f }
+        set d [file dirname $d]
+    }
+    error "slice: cannot find blocks/$cell/$name"
+}
+
+# draw a subcell by sourcing its own layout script (faults off), then read its bbox and the
+# rectangles of its port labels (internal units, cell coordinates)
+proc slice::subcell {cell} {
+    variable sub
+    set saved [expr {[info exists ::signoff_faults] ? $::signoff_faults : {}}]
+    set ::signoff_faults {}
+    set rc [catch {uplevel #0 [list source [slice::blockfile $cell layout.tcl]]} err]
+    set ::signoff_faults $saved
+    if {$rc} { error "slice: layout of $cell failed: $err" }
+    load $cell
+    units internal
+    select top cell
+    set bb [box values]
+    select clear
+    set pins [dict create]
+    set k 0
+    for {set p [port first]} {$p ne "" && $p >= 0} {set p [port $p next]} {
+        set n [port $p name]
+        box 0 0 0 0
+        findlabel $n
+        dict set pins $n [box values]
+        if {[incr k] > 100} break
+    }
+    set sub($cell) [list $bb $pins]
+}
+
+# left-edge track packing: segs = {key left right}; returns {ntracks {key index ...}}
+proc slice::pack {segs {gap 1.0}} {
+    set ends {}
+    set out [dict create]
+    foreach s [lsort -real -index 1 $segs] {
+        lassign $s key l r
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] + $gap > $l} { incr t }
+        if {$t == [llength $ends]} { lappend ends $r } else { lset ends $t $r }
+        dict set out $key $t
+    }
+    return [list [llength $ends] $out]
+}
+
+# terminal stubs of a row: {net x y inst term}; dir up: gates, resistor top ends;
+# dir down: source/drain, resistor bottom ends, ring taps
+proc slice::stubs {names conn dir} {
+    set out {}
+    foreach i $names {
+        dict for {t net} [dict get $conn $i] {
+            if {$t eq "g"} {
+                if {$dir ne "up"} continue
+                set r [place::term $i g_top]
+                set xg [expr {([lindex [place::term $i sd0] 2] + [lindex [place::term $i sd1] 0]) / 2.0}]
+                lappend out [list $net $xg [place::cy $r] $i g]
+            } elseif {$t eq "gt" || $t eq "gb"} {
+                if {($t eq "gt") != ($dir eq "up")} continue
+                set r [place::term $i [expr {$t eq "gt" ? "g_top" : "g_bot"}]]
+                lappend out [list $net [place::cx $r] [place::cy $r] $i $t]
+            } elseif {$t eq "ring"} {
+                if {$dir ne "down"} continue
+                lappend out [list $net [place::cx [place::term $i ring_l]] [place::cy [place::term $i ring_b]] $i ring]
+            } else {
+                if {$dir ne "down"} continue
+                set r [place::term $i $t]
+                lappend out [list $net [place::cx $r] [place::cy $r] $i $t]
+            }
+        }
+    }
+    return $out
+}
+
+# place a row left to right, bottoms at Y: p-tap rings (nfets, resistors) 0.3 um apart, pfet
+# n-wells abutted, NGAP um between a p-tap ring and an n-well (HV: MV n-diffusion in n-well to
+# p-tap >= 0.76 um, the n-well edge lies inside the pfet bbox)
+proc slice::placerow {names x y {ngap 1.0}} {
+    set prev ""
+    foreach i $names {
+        set p [string match *pfet* [instance list celldef $i]]
+        if {$prev eq ""} {
+            set gap 0.0
+        } elseif {$p && $prev} {
+            set gap 0.0
+        } elseif {!$p && !$prev} {
+            set gap 0.3
+        } else {
+            set gap $ngap
+        }
+        place::moveto $i [expr {$x + $gap}] $y
+        set x [lindex [place::bbox $i] 2]
+        set prev $p
+    }
+    return $x
+}
+
+proc slice::build {} {
+    variable dir
+    variable sub
+    variable devs
+    variable subs
+
+    slice::read_netlist [file join $dir slice.spice] slice
+    set pinnets {vss vdd bp bm ridle rdata}   ;# rdata/ridle adjacent: the short fault bridges them
+    set labelnets {c0 c1 c2 bps bms}
+
+    # ------------------------------------------------------------ subcells (their own scripts)
+    set cells {}
+    foreach s $subs { if {[lindex $s 1] ni $cells} { lappend cells [lindex $s 1] } }
+    # bias first (it feeds the comparators), then the rest in netlist order
+    set cells [lsort -command {apply {{a b} {expr {($b eq "bias") - ($a eq "bias")}}}} $cells]
+    foreach c $cells { slice::subcell $c }
+    set subs [lsort -command {apply {{a b} {expr {([lindex $b 1] eq "bias") - ([lindex $a 1] eq "bias")}}}} $subs]
+
+    # ------------------------------------------------------------ core devices
+    set dev {guard 1 full_metal 1 viagb 0 viagt 0 viagl 0 viagr 0}
+    place::start slice
+    set conn [dict create]
+    set row0 {}
+    set row1 {}
+    set k 0
+    foreach d $devs {
+        lassign $d inst model w l nf c
+        if {[place::fault size] && [string match *Xflt_XMS4 $inst]} { set w [expr {$w - 1.0}] }
+        if {[string match -nocase *res* $model]} {
+            place::device $inst $model [list l $l {*}$dev]
+            lappend row0 $inst
+        } else {
+            place::device $inst $model [list w $w l $l nf $nf {*}$dev]
+            if {[string match -nocase *pfet* $model]} { lappend row1 $inst } else { lappend row0 $inst }
+        }
+        # off the origin at once: gencell reuses the cell of an identical device and refuses
+        # to drop a second instance exactly on top of the first
+        place::moveto $inst [expr {-300.0 - 30.0 * [incr k]}] -300
+        dict set conn $inst $c
+    }
+    # one row: nfets and resistors, then pfets (a band of one row needs two channels only)
+    set rowinsts [list [concat $row0 $row1]]
+    set nrows 1
+
+    set pitch 0.8
+    set m2w 0.2
+    set m3w 0.3
+    set tw 0.3
+    set tpitch 0.8
+    set margin 0.9
+    set rowgap 0.6
+    set x0 0.0
+
+    # first pass: rows at y = 0 (x is final already)
+    set heights {}
+    foreach names $rowinsts {
+        slice::placerow $names $x0 0
+        set top -1e9; set bot 1e9
+        foreach i $names {
+            lassign [place::bbox $i] a b c e
+            set top [expr {max($top, $e)}]
+            set bot [expr {min($bot, $b)}]
+        }
+        lappend heights [expr {$top - $bot}]
+    }
+
+    # channel halves: key "ch h"; h 0 = stubs going up from row ch-1, h 1 = stubs going down from row ch
+    set halves [dict create]
+    for {set r 0} {$r < $nrows} {incr r} {
+        dict set halves "[expr {$r + 1}] 0" [slice::stubs [lindex $rowinsts $r] $conn up]
+        dict set halves "$r 1" [slice::stubs [lindex $rowinsts $r] $conn down]
+    }
+    # nets of the subcells (bus) and where each net appears
+    set busnets {}
+    foreach s $subs { foreach {p n} [lindex $s 2] { if {$n ni $busnets} { lappend busnets $n } } }
+    # subcell x positions (left to right), pins right of every core trunk
+    set gapsub 1.5
+    set sx [expr {$x0 - 0.5}]
+    set subx [dict create]
+    foreach s $subs {
+        lassign $s inst cell
+        lassign [lindex $sub($cell) 0] a b c d
+        dict set subx $inst $sx
+        set sx [expr {$sx + ($c - $a) / double($place::S) + $gapsub}]
+    }
+    # drop x of every subcell pin (metal2 from the pin label down into the bus channel)
+    set drops {}
+    foreach s $subs {
+        lassign $s inst cell pm
+        lassign [lindex $sub($cell) 0] a b
+        foreach {p net} $pm {
+            set lr [dict get [lindex $sub($cell) 1] $p]
+            set xr [expr {[dict get $subx $inst] + ([place::cx $lr] - $a) / double($place::S)}]
+            lappend drops [list $inst $p $net $xr]
+        }
+    }
+    # gate stubs of bus nets in the top channel go straight up to their bus track when no
+    # subcell drop comes within 0.6 um of their x: {net x ys inst term}
+    set direct {}
+    set dkeys {}
+    set topkey "$nrows 0"
+    set keep {}
+    foreach st [dict get $halves $topkey] {
+        lassign $st net x ys inst t
+        set ok [expr {$net in $busnets}]
+        foreach dr $drops { if {abs([lindex $dr 3] - $x) < 0.6} { set ok 0 } }
+        if {$ok} {
+            lappend direct $st
+            lappend dkeys "$inst $t"
+        } else {
+            lappend keep $st
+        }
+    }
+    dict set halves $topkey $keep
+    set seen [dict create]
+    dict for {key st} $halves {
+        foreach s $st { dict set seen [lindex $s 0] $key 1 }
+    }
+    set trunknets {}
+    set cross [dict create]
+    set crossx [dict create]
+    foreach n $pinnets { lappend trunknets $n }
+    foreach n [dict keys $seen] {
+        if {$n in $trunknets} continue
+        if {$n in $busnets || $n in $labelnets} { lappend trunknets $n; continue }
+        set ks [lsort [dict keys [dict get $seen $n]]]
+        if {[llength $ks] == 1} continue
+        # a net seen only below and above the same row r crosses that row in metal2 (no trunk)
+        if {[llength $ks] == 2 && [lindex $ks 0 0] == [lindex $ks 1 0] - 1 &&
+            [lindex $ks 0 1] == 1 && [lindex $ks 1 1] == 0} {
+            dict set cross $n [list [lindex $ks 0 0] {*}$ks]
+            continue
+        }
+        lappend trunknets $n
+    }
+    # crossing x: nearest free x to the middle of the net's stubs, clear of every stub of
+    # that row and of the other crossings by 0.6 um (metal2 via squares)
+    dict for {n cr} $cross {
+        lassign $cr r k1 k2
+        set xs {}
+        set busy {}
+        foreach key [list $k1 $k2] {
+            foreach st [dict get $halves $key] {
+                lappend busy [lindex $st 1]
+                if {[lindex $st 0] eq $n} { lappend xs [lindex $st 1] }
+            }
+        }
+        dict for {m xm} $crossx { lappend busy $xm }
+        set xm [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+        set best ""
+        for {set j 0} {$j < 4000} {incr j} {
+            foreach xc [list [expr {$xm + 0.05 * $j}] [expr {$xm - 0.05 * $j}]] {
+                if {$xc < $x0 + 0.3} continue
+                set ok 1
+                foreach b $busy { if {abs($b - $xc) < 0.6} { set ok 0; break } }
+                if {$ok} { set best $xc; break }
+            }
+            if {$best ne ""} break
+        }
+        if {$best eq ""} { error "slice: no row crossing for $n" }
+        dict set crossx $n [expr {round($best * 100) / 100.0}]
+    }
+    # trunk x: the first one leftmost
+    set trunkx [dict create]
+    set tx [expr {$x0 - 1.0}]
+    foreach n [lreverse $trunknets] {
+        dict set trunkx $n $tx
+        set tx [expr {$tx - $tpitch}]
+    }
+
+    # track assignment per channel half
+    set tracks [dict create]     ;# key -> {ntracks {net index}}
+    dict for {key st} $halves {
+        set ext [dict create]
+        foreach s $st {
+            lassign $s net x
+            if {[dict exists $ext $net]} {
+                lassign [dict get $ext $net] a b
+                dict set ext $net [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+            } else {
+                dict set ext $net [list $x $x]
+            }
+        }
+        dict for {net xc} $crossx {
+            if {![dict exists $ext $net]} continue
+            lassign [dict get $ext $net] a b
+            dict set ext $net [list [expr {min($a,$xc)}] [expr {max($b,$xc)}]]
+        }
+        set segs {}
+        dict for {net ab} $ext {
+            lassign $ab a b
+            if {[dict exists $trunkx $net]} { set a [dict get $trunkx $net] }
+            lappend segs [list $net [expr {$a - 0.2}] [expr {$b + 0.2}]]
+        }
+        dict set tracks $key [slice::pack $segs]
+    }
+    proc ::slice::ntr {tracks key} {
+        if {![dict exists $tracks $key]} { return 0 }
+        return [lindex [dict get $tracks $key] 0]
+    }
+
+    # channel heights, row positions
+    set y 0.0
+    set chy {}
+    set rowy {}
+    for {set c 0} {$c <= $nrows} {incr c} {
+        set n [expr {[slice::ntr $tracks "$c 0"] + [slice::ntr $tracks "$c 1"]}]
+        set hgt [expr {$n == 0 ? $rowgap : $n * $pitch + 2*$margin - $pitch + 0.4}]
+        lappend chy $y
+        set y [expr {$y + $hgt}]
+        if {$c < $nrows} {
+            lappend rowy $y
+            set y [expr {$y + [lindex $heights $c]}]
+        }
+    }
+    set coretop $y
+    foreach names $rowinsts ry $rowy {
+        slice::placerow $names $x0 $ry
+    }
+    # track y of {key net}
+    set tracky [dict create]
+    for {set c 0} {$c <= $nrows} {incr c} {
+        set y0 [expr {[lindex $chy $c] + $margin}]
+        set n0 [slice::ntr $tracks "$c 0"]
+        foreach h {0 1} {
+            set key "$c $h"
+            if {![dict exists $tracks $key]} continue
+            dict for {net t} [lindex [dict get $tracks $key] 1] {
+                set off [expr {$h == 0 ? $t : $n0 + $t}]
+                dict set tracky "$key $net" [expr {$y0 + $off * $pitch}]
+            }
+        }
+    }
+
+    # ------------------------------------------------------------ draw the core routing
+    set trunky [dict create]
+    proc ::slice::span {dname net y} {
+        upvar $dname d
+        if {[dict exists $d $net]} {
+            lassign [dict get $d $net] a b
+            dict set d $net [list [expr {min($a,$y)}] [expr {max($b,$y)}]]
+        } else {
+            dict set d $net [list $y $y]
+        }
+    }
+    set ext [dict create]
+    set directf {}
+    for {set r 0} {$r < $nrows} {incr r} {
+        foreach dirn {up down} {
+            if {$dirn eq "up"} { set key "[expr {$r + 1}] 0" } else { set key "$r 1" }
+            foreach s [slice::stubs [lindex $rowinsts $r] $conn $dirn] {
+                lassign $s net x ys inst t
+                if {[place::fault open] && [string match *Xflt_XMS3 $inst] && $t eq "g"} continue
+                if {$key eq $topkey && "$inst $t" in $dkeys} {
+                    lappend directf $s
+                    continue
+                }
+                set yt [dict get $tracky "$key $net"]
+                if {$t eq "ring"} { place::mcon $x $ys }
+                place::via1 $x $ys
+                place::vwire metal2 $x $ys $yt $m2w
+                place::via2 $x $yt
+                slice::span ext "$key $net" $x
+            }
+        }
+    }
+    dict for {net xc} $crossx {
+        lassign [dict get $cross $net] r k1 k2
+        set ya [dict get $tracky "$k1 $net"]
+        set yb [dict get $tracky "$k2 $net"]
+        place::via2 $xc $ya
+        place::via2 $xc $yb
+        place::vwire metal2 $xc $ya $yb $m2w
+        slice::span ext "$k1 $net" $xc
+        slice::span ext "$k2 $net" $xc
+    }
+    dict for {kn xs} $ext {
+        lassign $kn c h net
+        set yt [dict get $tracky $kn]
+        lassign $xs a b
+        if {[dict exists $trunkx $net]} {
+            set a [dict get $trunkx $net]
+            place::via2 $a $yt
+            slice::span trunky $net $yt
+        }
+        place::hwire metal3 $yt $a $b $m3w
+    }
+
+    # ------------------------------------------------------------ bus channel and subcells
+    set bext [dict create]
+    foreach dr $drops { slice::span bext [lindex $dr 2] [lindex $dr 3] }
+    foreach dr $direct { slice::span bext [lindex $dr 0] [lindex $dr 1] }
+    set segs {}
+    dict for {net ab} $bext {
+        lassign $ab a b
+        if {[dict exists $trunkx $net]} { set a [dict get $trunkx $net] }
+        lappend segs [list $net [expr {$a - 0.2}] [expr {$b + 0.2}]]
+    }
+    lassign [slice::pack $segs] nbus bidx
+    set busy0 [expr {$coretop + $margin}]
+    set subrowy [expr {$busy0 + ($nbus - 1) * $pitch + $margin + 0.6}]
+    # subcells
+    foreach s $subs {
+        lassign $s inst cell
+        units internal
+        set xi [place::i [dict get $subx $inst]]
+        set yi [place::i $subrowy]
+        box ${xi}i ${yi}i ${xi}i ${yi}i
+        getcell $cell
+        identify $inst
+        select clear
+        place::moveto $inst [dict get $subx $inst] $subrowy
+    }
+    # drops: metal2 from the pin label down to the bus track
+    foreach dr $drops {
+        lassign $dr inst p net xr
+        lassign $sub([lindex [lsearch -inline -index 0 $subs $inst] 1]) bb pins
+        set lr [dict get $pins $p]
+        set ylab [expr {$subrowy + ([lindex $lr 1] - [lindex $bb 1]) / double($place::S) + 0.3}]
+        set yt [expr {$busy0 + [dict get $bidx $net] * $pitch}]
+        place::vwire metal2 $xr $yt $ylab $tw
+        place::via2 $xr $yt
+    }
+    foreach st $directf {
+        lassign $st net x ys
+        set yt [expr {$busy0 + [dict get $bidx $net] * $pitch}]
+        place::via1 $x $ys
+        place::vwire metal2 $x $ys $yt $m2w
+        place::via2 $x $yt
+    }
+    dict for {net ab} $bext {
+        lassign $ab a b
+        set yt [expr {$busy0 + [dict get $bidx $net] * $pitch}]
+        if {[dict exists $trunkx $net]} {
+            set a [dict get $trunkx $net]
+            place::via2 $a $yt
+            slice::span trunky $net $yt
+        }
+        place::hwire metal3 $yt $a $b $m3w
+    }
+
+    # ------------------------------------------------------------ trunks, ports, labels
+    set ybot [expr {[lindex $chy 0] + 0.3}]
+    dict for {net span} $trunky {
+        lassign $span lo hi
+        set xt [dict get $trunkx $net]
+        if {$net in $pinnets} { set lo $ybot }
+        set lo [expr {$lo - 0.185}]
+        place::vwire metal2 $xt $lo [expr {$hi + 0.185}] $tw
+        set lr [list [expr {$xt - $tw/2}] $lo [expr {$xt + $tw/2}] [expr {$lo + 0.6}]]
+        if {$net in $pinnets} {
+            # label on the bottom piece of the trunk only (a label over a long trunk made
+            # extresist split the node in bias: negative caps)
+            set use [expr {$net eq "vss" ? "ground" : ($net eq "vdd" ? "power" : "signal")}]
+            place::pin $net metal2 [list [lindex $lr 0] $lo [lindex $lr 2] [expr {$lo + 1.0}]] $use
+        } elseif {$net in $labelnets} {
+            units internal
+            lassign [place::ilist $lr] a b c d
+            box ${a}i ${b}i ${c}i ${d}i
+            label $net c metal2
+        }
+    }
+    foreach n $pinnets {
+        if {![dict exists $trunky $n]} { error "slice: pin $n has no trunk" }
+    }
+
+    # ------------------------------------------------------------ faults
+    if {[place::fault spacing]} {
+        set xt [dict get $trunkx vss]
+        set y [expr {$ybot + 2.0}]
+        place::rect metal2 [expr {$xt - $tw/2 - 0.1 - 0.3}] $y [expr {$xt - $tw/2 - 0.1}] [expr {$y + 0.5}]
+    }
+    if {[place::fault short]} {
+        set xa [dict get $trunkx rdata]
+        set xb [dict get $trunkx ridle]
+        place::hwire metal2 [expr {$ybot + 0.5}] [expr {min($xa,$xb)}] [expr {max($xa,$xb)}] $tw
+    }
+    select clear
+}
+
+slice::build

@@ -1,0 +1,8 @@
+# PRBS7 burst (x^7+x^6+1, seed 0x7f), made by flow/bus/make-pattern.tcl
+# Idle -> Data (64 bits) -> Idle -> low-power Idle -> Data (63 bits) -> Idle (8-bit Idle segments)
+I*8
+0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0
+I*8
+L*8
+0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1
+I*8

@@ -22,6 +22,7 @@ A bench is an ordinary ngspice deck with placeholders `@NAME@` that the flow rep
 | `@VDD@` | supply in V |
 | `@DUT@` | absolute path of the netlist under test (the schematic netlist, or the extracted one at `pex` level) |
 | `@ROOT@` | absolute path of the repository |
+| `@LEVEL@` | `sch` or `pex` (e.g. to include a different DUT wrapper for the extracted top cell) |
 | `@SEED@` `@NMC@` | Monte Carlo seed and number of samples (MC benches) |
 | `@<VAR>@` | any bench variable declared in `block.tcl` |
 
@@ -44,7 +45,7 @@ default. Keep simulations short (CI runs them on 2 cores): slow ramps of a few m
 ## block.tcl
 Evaluated by the flow. Commands:
 
-    bench NAME -file benches/x.spice ?-mc 1? ?-vars {VAR {v1 v2} ...}? ?-grid full|short|typ? ?-pexgrid short|typ?
+    bench NAME -file benches/x.spice ?-mc 1? ?-vars {VAR {v1 v2} ...}? ?-cases {{VAR v ...} ...}? ?-grid full|short|typ? ?-pexgrid short|typ?
     figure ROWID -bench NAME ?-when {VAR value ...}? (-result RES | -expr {tcl expr on $RES names}) ?-stat value|mean|sigma3|max|min?
 
     plot NAME -bench NAME ?-when {VAR value ...}? -signals {label ...} ?-title T? ?-ylabel Y?
@@ -58,7 +59,9 @@ and `@TBIT@`; bus variables: `RATE` (Mbit/s), `EDGE` (20-80 %), `SWING` (V acros
 `CM` (see `flow/lib/bus.tcl`).
 
 A bench runs once per grid condition (corner x temperature x VDD) and per combination of its
-variables. `figure` maps results to a row of `spec/spec-table.tsv`; the value is converted from SI
+variables. `-cases` lists variable sets run as given (not crossed with each other), each merged into
+every `-vars` combination: e.g. a pairwise (orthogonal-array) cover of rate x load x edge. A case
+may hold `ON {tt ss}`: it then runs only at those corners. `figure` maps results to a row of `spec/spec-table.tsv`; the value is converted from SI
 into the row's unit (mV, ns, uA, V, um2, bool, bits). `-stat` reduces a Monte Carlo list.
 `-grid typ` runs a bench only at tt/27/3.3 (for expensive benches). `-pexgrid typ|short` caps the grid
 of a bench at extracted level only (for example a Monte Carlo offset bench, whose spread comes from
