@@ -2,105 +2,147 @@
 # placement helpers (flow/signoff/place.tcl). Run by the sign-off driver:
 #     tclsh flow/signoff/signoff.tcl layout comp_b
 #
-# Floorplan: one row of devices (all nfets left, all pfets right, each gencell nf 1 with its own
-# guard ring) and one routing channel above the row.
-#   * every terminal (gate contact g_top, each source/drain stripe, a guard-ring tap) gets a via1
-#     and a vertical metal2 stub straight up into the channel;
-#   * every net gets one horizontal metal3 track in the channel, assigned by the left-edge
-#     algorithm (nets whose x spans do not overlap share a track); a via2 joins each stub to it.
-#   Since all stubs come from below, the channel has no vertical constraints.
+# Floorplan: two facing rows with one routing channel between them.
+#
+#     vdd rail (metal2, on the pfet ring tops)
+#     pfet row  (tops aligned, n-wells abutted, gate contact at the bottom = towards the channel)
+#     channel   (one metal3 track per net; metal2 stubs from both rows)
+#     nfet row  (bottoms aligned, gate contact at the top = towards the channel)
+#     vss rail (metal2, on the nfet ring bottoms)
+#
+# Devices come in functional groups, placed left to right: bias and tail | input pair, loads and
+# hysteresis | clock buffer | StrongARM with its xa/xb inverters | SR latch | output buffer. Each group's nfets sit under its pfets, so every CMOS
+# net only spans its own group (xa, xb, sa, sb, ck: a few um).
+#   * supply terminals (vss stripes and nfet rings, vdd stripes and pfet rings) go straight to
+#     their rail with a short metal2 stub;
+#   * every other terminal gets a metal2 stub into the channel and a via2 onto its net's metal3
+#     track. Tracks are assigned by the constrained left-edge algorithm: a stub from below at x of
+#     net A and a stub from above near x of net B force track(A) below track(B).
 # Schematic devices wider than one unit are drawn as parallel units (netgen merges parallel
-# devices, LVS compares the sums with comp_b.spice): tail 4 x 4/1, bias diode 2 x 4/1, input
-# pair 2 x 4/2 each in common centroid (1 2 2 1) between the tail units.
-# Pins are labelled on the metal3 tracks. No coordinate is tied to one W/L: positions come from
-# place::bbox / place::term.
+# devices): tail 4 x (W/4)/1, bias diode 2 x (W/2)/1, input pair 2 x (W/2)/2 each in common
+# centroid (1 2 2 1) between the tail units. Sizes are read from comp_b.spice, so the layout
+# follows the netlist; no coordinate is tied to one W/L (positions come from place::bbox/term).
 #
 # Fault hooks (driver -fault NAME):
-#   size     one unit of the input device XM1 drawn w=6 instead of 4 (offset; LVS must fail)
-#   spacing  the pfet group pushed 0.1 um from the nfet rings (HV n-well to p-tap; DRC must fail)
+#   size     one unit of the input device XM1 drawn 1.5x wider (offset; LVS must fail)
+#   spacing  the pfet row pushed down to 0.1 um from the tallest nfet ring (HV n-well to p-tap;
+#            DRC must fail)
 #   short    metal3 bridge between the inp and inn tracks (LVS must fail)
 #   open     gate stub of the hysteresis steering device XMH1 left out (LVS must fail)
 
 set N sky130_fd_pr__nfet_g5v0d10v5
 set P sky130_fd_pr__pfet_g5v0d10v5
-set dev {nf 1 guard 1 full_metal 1 viagb 0 viagt 0 viagl 0 viagr 0}
+set devn {nf 1 guard 1 full_metal 1 viagb 0 viagt 0 viagl 0 viagr 0 topc 1 botc 0}
+set devp {nf 1 guard 1 full_metal 1 viagb 0 viagt 0 viagl 0 viagr 0 topc 1 botc 0}
 
-set w1 4
-if {[place::fault size]} { set w1 6 }
+# ---------------------------------------------------------------- sizes from the netlist
+set here [file dirname [file normalize [info script]]]
+set f [open [file join $here comp_b.spice] r]
+set sz [dict create]
+foreach line [split [read $f] \n] {
+    if {[regexp -nocase {^(X\S+)\s.*\sw=([0-9.e+-]+)\s+l=([0-9.e+-]+)} $line -> inst w l]} {
+        dict set sz $inst [list $w $l]
+    }
+}
+close $f
+proc W {inst {div 1}} { return [expr {[lindex [dict get $::sz $inst] 0] / double($div)}] }
+proc L {inst} { return [lindex [dict get $::sz $inst] 1] }
 
-# inst type w l {g net sd0 net sd1 net ring net}
-set nlist [list \
-    [list XMB0a $N 4 1   {g ibias sd0 vss  sd1 ibias ring vss}] \
-    [list XMTa  $N 4 1   {g ibias sd0 tail sd1 vss   ring vss}] \
-    [list XMTb  $N 4 1   {g ibias sd0 vss  sd1 tail  ring vss}] \
-    [list XM1a  $N $w1 2 {g inp   sd0 tail sd1 pb    ring vss}] \
-    [list XM2a  $N 4 2   {g inn   sd0 pa   sd1 tail  ring vss}] \
-    [list XM2b  $N 4 2   {g inn   sd0 tail sd1 pa    ring vss}] \
-    [list XM1b  $N 4 2   {g inp   sd0 pb   sd1 tail  ring vss}] \
-    [list XMTc  $N 4 1   {g ibias sd0 tail sd1 vss   ring vss}] \
-    [list XMTd  $N 4 1   {g ibias sd0 vss  sd1 tail  ring vss}] \
-    [list XMB0b $N 4 1   {g ibias sd0 ibias sd1 vss  ring vss}] \
-    [list XMH   $N 1.5 1 {g ibias sd0 vss  sd1 htail ring vss}] \
-    [list XMH1  $N 1 0.5 {g q     sd0 pb   sd1 htail ring vss}] \
-    [list XMH2  $N 1 0.5 {g qb    sd0 htail sd1 pa   ring vss}] \
-    [list XMSA  $N 2 0.5 {g pa    sd0 sa   sd1 st    ring vss}] \
-    [list XMS0  $N 2 0.5 {g ck    sd0 st   sd1 vss   ring vss}] \
-    [list XMSB  $N 2 0.5 {g pb    sd0 st   sd1 sb    ring vss}] \
-    [list XMNA  $N 2 1   {g xb    sd0 sa   sd1 xa    ring vss}] \
-    [list XMNB  $N 2 1   {g xa    sd0 xb   sd1 sb    ring vss}] \
-    [list XMC1n $N 0.5 0.5 {g clk sd0 vss  sd1 ckb   ring vss}] \
-    [list XMC2n $N 1 0.5 {g ckb   sd0 vss  sd1 ck    ring vss}] \
-    [list XMIAn $N 0.5 0.5 {g xa  sd0 vss  sd1 ia    ring vss}] \
-    [list XMIBn $N 0.5 0.5 {g xb  sd0 vss  sd1 ib    ring vss}] \
-    [list XMQn1 $N 0.5 0.5 {g ib  sd0 vss  sd1 q     ring vss}] \
-    [list XMQn2 $N 0.5 0.5 {g qb  sd0 q    sd1 vss   ring vss}] \
-    [list XMBn1 $N 0.5 0.5 {g ia  sd0 vss  sd1 qb    ring vss}] \
-    [list XMBn2 $N 0.5 0.5 {g q   sd0 qb   sd1 vss   ring vss}] \
-    [list XMO1n $N 0.5 0.5 {g q   sd0 vss  sd1 o1    ring vss}] \
-    [list XMO2n $N 1 0.5 {g o1    sd0 vss  sd1 out   ring vss}] \
-    [list XMD1n $N 0.5 0.5 {g qb  sd0 vss  sd1 o1b   ring vss}] ]
+set w1 [W XM1 2]
+if {[place::fault size]} { set w1 [expr {1.5 * $w1}] }
 
-set plist [list \
-    [list XMR1  $P 1 3.5 {g vss  sd0 vdd sd1 pb   ring vdd}] \
-    [list XMR2  $P 1 3.5 {g vss  sd0 pa  sd1 vdd  ring vdd}] \
-    [list XMPA  $P 2 1   {g xb   sd0 vdd sd1 xa   ring vdd}] \
-    [list XMRA  $P 0.5 0.5 {g ck sd0 xa  sd1 vdd  ring vdd}] \
-    [list XMRSA $P 0.5 0.5 {g ck sd0 vdd sd1 sa   ring vdd}] \
-    [list XMRSB $P 0.5 0.5 {g ck sd0 sb  sd1 vdd  ring vdd}] \
-    [list XMRB  $P 0.5 0.5 {g ck sd0 vdd sd1 xb   ring vdd}] \
-    [list XMPB  $P 2 1   {g xa   sd0 xb  sd1 vdd  ring vdd}] \
-    [list XMC1p $P 1 0.5 {g clk  sd0 vdd sd1 ckb  ring vdd}] \
-    [list XMC2p $P 2 0.5 {g ckb  sd0 ck  sd1 vdd  ring vdd}] \
-    [list XMIAp $P 1 0.5 {g xa   sd0 vdd sd1 ia   ring vdd}] \
-    [list XMIBp $P 1 0.5 {g xb   sd0 ib  sd1 vdd  ring vdd}] \
-    [list XMQp1 $P 2 0.5 {g ib   sd0 vdd sd1 nq   ring vdd}] \
-    [list XMQp2 $P 2 0.5 {g qb   sd0 nq  sd1 q    ring vdd}] \
-    [list XMBp2 $P 2 0.5 {g q    sd0 qb  sd1 nqb  ring vdd}] \
-    [list XMBp1 $P 2 0.5 {g ia   sd0 nqb sd1 vdd  ring vdd}] \
-    [list XMO1p $P 1 0.5 {g q    sd0 vdd sd1 o1   ring vdd}] \
-    [list XMO2p $P 2 0.5 {g o1   sd0 out sd1 vdd  ring vdd}] \
-    [list XMD1p $P 1 0.5 {g qb   sd0 o1b sd1 vdd  ring vdd}] ]
+# groups: {nfets} {pfets}; each device: inst type w l {terminal net ...}
+set groups [list \
+  [list [list \
+    [list XMB0a $N [W XMB0 2] [L XMB0] {g ibias sd0 vss  sd1 ibias}] \
+    [list XMB0b $N [W XMB0 2] [L XMB0] {g ibias sd0 ibias sd1 vss}] \
+    [list XMH   $N [W XMH] [L XMH]     {g ibias sd0 vss  sd1 htail}] \
+    [list XMTa  $N [W XMT 4] [L XMT]   {g ibias sd0 tail sd1 vss}] \
+    [list XMTb  $N [W XMT 4] [L XMT]   {g ibias sd0 vss  sd1 tail}] \
+    [list XMTc  $N [W XMT 4] [L XMT]   {g ibias sd0 tail sd1 vss}] \
+    [list XMTd  $N [W XMT 4] [L XMT]   {g ibias sd0 vss  sd1 tail}] ] {} ] \
+  [list [list \
+    [list XM1a  $N $w1 [L XM1]         {g inp   sd0 tail sd1 pb}] \
+    [list XM2a  $N [W XM2 2] [L XM2]   {g inn   sd0 pa   sd1 tail}] \
+    [list XM2b  $N [W XM2 2] [L XM2]   {g inn   sd0 tail sd1 pa}] \
+    [list XM1b  $N [W XM1 2] [L XM1]   {g inp   sd0 pb   sd1 tail}] \
+    [list XMH1  $N [W XMH1] [L XMH1]   {g o1b   sd0 pb   sd1 htail}] \
+    [list XMH2  $N [W XMH2] [L XMH2]   {g o1    sd0 htail sd1 pa}] ] \
+  [list \
+    [list XMR1  $P [W XMR1] [L XMR1]   {g vss  sd0 vdd sd1 pb}] \
+    [list XMR2  $P [W XMR2] [L XMR2]   {g vss  sd0 pa  sd1 vdd}] ] ] \
+  [list [list \
+    [list XMC1n $N [W XMC1n] [L XMC1n] {g clk  sd0 vss  sd1 ckb}] \
+    [list XMC2n $N [W XMC2n] [L XMC2n] {g ckb  sd0 ck   sd1 vss}] ] \
+  [list \
+    [list XMC1p $P [W XMC1p] [L XMC1p] {g clk  sd0 ckb sd1 vdd}] \
+    [list XMC2p $P [W XMC2p] [L XMC2p] {g ckb  sd0 vdd sd1 ck}] ] ] \
+  [list [list \
+    [list XMIAn $N [W XMIAn] [L XMIAn] {g xa  sd0 ia  sd1 vss}] \
+    [list XMNA  $N [W XMNA] [L XMNA]   {g xb   sd0 xa   sd1 sa}] \
+    [list XMSA  $N [W XMSA] [L XMSA]   {g pa   sd0 sa   sd1 st}] \
+    [list XMS0  $N [W XMS0] [L XMS0]   {g ck   sd0 st   sd1 vss}] \
+    [list XMSB  $N [W XMSB] [L XMSB]   {g pb   sd0 st   sd1 sb}] \
+    [list XMNB  $N [W XMNB] [L XMNB]   {g xa   sd0 sb   sd1 xb}] \
+    [list XMIBn $N [W XMIBn] [L XMIBn] {g xb  sd0 vss sd1 ib}] ] \
+  [list \
+    [list XMRSA $P [W XMRSA] [L XMRSA] {g ck   sd0 vdd sd1 sa}] \
+    [list XMIAp $P [W XMIAp] [L XMIAp] {g xa  sd0 ia  sd1 vdd}] \
+    [list XMRA  $P [W XMRA] [L XMRA]   {g ck   sd0 vdd sd1 xa}] \
+    [list XMPA  $P [W XMPA] [L XMPA]   {g xb   sd0 xa  sd1 vdd}] \
+    [list XMEQ  $P [W XMEQ] [L XMEQ]   {g ck   sd0 xa  sd1 xb}] \
+    [list XMPB  $P [W XMPB] [L XMPB]   {g xa   sd0 vdd sd1 xb}] \
+    [list XMRB  $P [W XMRB] [L XMRB]   {g ck   sd0 xb  sd1 vdd}] \
+    [list XMIBp $P [W XMIBp] [L XMIBp] {g xb  sd0 vdd sd1 ib}] \
+    [list XMRSB $P [W XMRSB] [L XMRSB] {g ck   sd0 sb  sd1 vdd}] ] ] \
+  [list [list \
+    [list XMQn1 $N [W XMQn1] [L XMQn1] {g ib  sd0 vss sd1 q}] \
+    [list XMQn2 $N [W XMQn2] [L XMQn2] {g qb  sd0 q   sd1 vss}] \
+    [list XMBn2 $N [W XMBn2] [L XMBn2] {g q   sd0 vss sd1 qb}] \
+    [list XMBn1 $N [W XMBn1] [L XMBn1] {g ia  sd0 qb  sd1 vss}] ] \
+  [list \
+    [list XMQp1 $P [W XMQp1] [L XMQp1] {g ib  sd0 vdd sd1 nq}] \
+    [list XMQp2 $P [W XMQp2] [L XMQp2] {g qb  sd0 nq  sd1 q}] \
+    [list XMBp2 $P [W XMBp2] [L XMBp2] {g q   sd0 qb  sd1 nqb}] \
+    [list XMBp1 $P [W XMBp1] [L XMBp1] {g ia  sd0 nqb sd1 vdd}] ] ] \
+  [list [list \
+    [list XMD1n $N [W XMD1n] [L XMD1n] {g qb  sd0 o1b sd1 vss}] \
+    [list XMO1n $N [W XMO1n] [L XMO1n] {g q   sd0 vss sd1 o1}] \
+    [list XMO2n $N [W XMO2n] [L XMO2n] {g o1  sd0 out sd1 vss}] ] \
+  [list \
+    [list XMD1p $P [W XMD1p] [L XMD1p] {g qb  sd0 o1b sd1 vdd}] \
+    [list XMO1p $P [W XMO1p] [L XMO1p] {g q   sd0 vdd sd1 o1}] \
+    [list XMO2p $P [W XMO2p] [L XMO2p] {g o1  sd0 out sd1 vdd}] ] ] ]
 
 place::start comp_b
 
-# ---------------------------------------------------------------- devices and placement
+# ---------------------------------------------------------------- devices, x placement
 set gap_nn 0.30     ;# same-type rings, bbox to bbox
-set gap_pp 0.00     ;# pfet n-wells (all on vdd) and HVI abut and merge (2 um HV n-well spacing otherwise)
-set gap_np 0.60     ;# nfet p-tap ring to pfet n-well (HV 0.76 um diffusion rule holds inside)
-if {[place::fault spacing]} { set gap_np 0.10 }
-
-set x 0.0
-set prev ""
-foreach d [concat $nlist $plist] {
-    lassign $d inst type w l nets
-    place::device $inst $type [list w $w l $l {*}$dev]
-    if {$prev ne ""} {
-        if {$type ne $prevtype} { set g $gap_np } elseif {$type eq $N} { set g $gap_nn } else { set g $gap_pp }
-        set x [expr {[lindex [place::bbox $prev] 2] + $g}]
+set gap_nw 2.50     ;# pfet groups either abut (n-wells merge) or keep > HV n-well spacing
+set alld {}
+set xn 0.0
+set xp 0.0
+foreach grp $groups {
+    lassign $grp ns ps
+    # group start: nfets may be pushed right freely (separate rings), pfets only by >= gap_nw.
+    # Each device is moved as soon as it is made (identical gencells must not overlap).
+    set x0 [expr {max($xn, $xp)}]
+    if {$x0 - $xp > $gap_nw} { set xp $x0 }
+    set xn $x0
+    foreach d $ns {
+        lassign $d inst type w l
+        place::device $inst $type [list w $w l $l {*}$devn]
+        place::moveto $inst $xn 0.0
+        set xn [expr {[lindex [place::bbox $inst] 2] + $gap_nn}]
+        lappend alld $d
     }
-    place::moveto $inst $x 0.0
-    set prev $inst
-    set prevtype $type
+    foreach d $ps {
+        lassign $d inst type w l
+        place::device $inst $type [list w $w l $l {*}$devp]
+        place::moveto $inst $xp 50.0
+        set xp [lindex [place::bbox $inst] 2]
+        lappend alld $d
+    }
 }
 
 # ---------------------------------------------------------------- small vias
@@ -111,99 +153,244 @@ proc via1s {x y} {
     place::rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     place::sq via1 $x $y 0.26
 }
-# via2: m2 0.28 x 0.37 (end enclosure along the stub), m3 0.33 square
+# via2: m2 0.28 x 0.37 (end enclosure along the stub), m3 0.37 square
 proc via2s {x y} {
     place::rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
     place::sq metal3 $x $y 0.37
     place::sq via2 $x $y 0.28
 }
 
-# ---------------------------------------------------------------- stubs
-# stubs: list of {net x y inst term}
+# ---------------------------------------------------------------- terminals
+# Both rows face up: every terminal's metal2 stub goes straight up into the channel above its row
+# (channel 1 between the rows for the nfets, channel 2 above the pfet row). A net with terminals
+# in both rows is joined by one metal4 bridge between its two tracks (via3 at both ends), which
+# crosses the pfet row freely (nothing else uses metal4).
+# term: {net row x inst term}; row n or p
+set rail [dict create vss n vdd p]
 set stubs {}
-foreach d [concat $nlist $plist] {
+set railstubs {}
+foreach d $alld {
     lassign $d inst type w l nets
+    set row [expr {$type eq $N ? "n" : "p"}]
     dict for {t net} $nets {
-        switch -- $t {
-            g {
-                set r [place::term $inst g_top]
-                lappend stubs [list $net [place::cx $r] [place::cy $r] $inst g]
-            }
-            ring {
-                set rl [place::term $inst ring_l]
-                set rt [place::term $inst ring_t]
-                lappend stubs [list $net [place::cx $rl] [place::cy $rt] $inst ring]
-            }
-            default {
-                set r [place::term $inst $t]
-                lappend stubs [list $net [place::cx $r] [place::cy $r] $inst $t]
-            }
+        set tn [expr {$t eq "g" ? "g_top" : $t}]
+        set x [place::cx [place::term $inst $tn]]
+        if {[dict exists $rail $net] && [dict get $rail $net] eq $row} {
+            lappend railstubs [list $net $row $x $inst $tn]
+        } else {
+            lappend stubs [list $net $row $x $inst $tn]
         }
     }
 }
-
-# ---------------------------------------------------------------- channel tracks (left edge)
-set ytop -1e9
-foreach d [concat $nlist $plist] {
-    set ytop [expr {max($ytop, [lindex [place::bbox [lindex $d 0]] 3])}]
-}
-set pitch 0.70
-set y0 [expr {$ytop + 0.60}]
-set span [dict create]
+# a supply net used as a signal in the other row (the pfet loads' gates at vss) also gets one
+# channel stub from its nearest own-row terminal
+set bridged [dict create]
 foreach s $stubs {
-    lassign $s net x
-    if {[dict exists $span $net]} {
-        lassign [dict get $span $net] a b
-        dict set span $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-    } else {
-        dict set span $net [list $x $x]
+    lassign $s net row x
+    if {[dict exists $rail $net] && ![dict exists $bridged $net]} {
+        set best ""; set bd 1e9
+        foreach r $railstubs {
+            if {[lindex $r 0] ne $net} continue
+            set dd [expr {abs([lindex $r 2] - $x)}]
+            if {$dd < $bd} { set bd $dd; set best $r }
+        }
+        dict set bridged $net $best
     }
 }
-# nets sorted by left edge
-set order {}
-dict for {net ab} $span { lappend order [list $net {*}$ab] }
-set order [lsort -real -index 1 $order]
-set track [dict create]
-set tend {}
-foreach o $order {
-    lassign $o net a b
-    set k 0
-    while {$k < [llength $tend] && [lindex $tend $k] > $a - 0.8} { incr k }
-    if {$k == [llength $tend]} { lappend tend $b } else { lset tend $k $b }
-    dict set track $net $k
-}
-proc ytrack {k} { return [expr {$::y0 + $k * $::pitch}] }
+dict for {net r} $bridged { lappend stubs $r }
 
+# spans per channel
+set span [dict create n {} p {}]
+foreach s $stubs {
+    lassign $s net row x
+    set sp [dict get $span $row]
+    if {[dict exists $sp $net]} {
+        lassign [dict get $sp $net] a b
+        dict set sp $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        dict set sp $net [list $x $x]
+    }
+    dict set span $row $sp
+}
+
+# ---------------------------------------------------------------- metal4 bridges
+set m4pitch 0.70
+set want {}
+dict for {net ab} [dict get $span n] {
+    if {![dict exists [dict get $span p] $net]} continue
+    lassign $ab a1 b1
+    lassign [dict get $span p $net] a2 b2
+    set lo [expr {max($a1, $a2)}]
+    set hi [expr {min($b1, $b2)}]
+    lappend want [list $net [expr {($lo + $hi) / 2.0}]]
+}
+set bridge [dict create]
+set xlast -1e9
+foreach w [lsort -real -index 1 $want] {
+    lassign $w net x
+    set x [expr {round(100.0 * max($x, $xlast + $m4pitch)) / 100.0}]   ;# on the 0.01 um grid
+    dict set bridge $net $x
+    set xlast $x
+    foreach row {n p} {
+        lassign [dict get $span $row $net] a b
+        dict set span $row $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    }
+}
+
+# ---------------------------------------------------------------- track assignment (left edge)
+# Short (local) nets are packed first, into the tracks nearest the row, so that the clocked latch
+# nets get the shortest stubs; long nets (bias, tail, q/qb to the hysteresis devices) go above.
+proc leftedge {sp} {
+    set short {}
+    set long {}
+    dict for {net ab} $sp {
+        lassign $ab a b
+        if {$b - $a < 16.0} { lappend short [list $net $a $b] } else { lappend long [list $net $a $b] }
+    }
+    set track [dict create]
+    set tend {}
+    set base 0
+    foreach order [list [lsort -real -index 1 $short] [lsort -real -index 1 $long]] {
+        set tend {}
+        set ntr [leftedge1 $order $base track]
+        incr base $ntr
+    }
+    return [list $track $base]
+}
+proc leftedge1 {order base trvar} {
+    upvar $trvar track
+    set tend {}
+    foreach o $order {
+        lassign $o net a b
+        set k 0
+        while {$k < [llength $tend] && [lindex $tend $k] > $a - 0.8} { incr k }
+        if {$k == [llength $tend]} { lappend tend $b } else { lset tend $k $b }
+        dict set track $net [expr {$base + $k}]
+    }
+    return [llength $tend]
+}
+lassign [leftedge [dict get $span n]] trackn ntn
+lassign [leftedge [dict get $span p]] trackp ntp
+
+# ---------------------------------------------------------------- rows in y
+set pitch 0.70
+set ytop_n -1e9
+foreach d $alld {
+    if {[lindex $d 1] eq $N} { set ytop_n [expr {max($ytop_n, [lindex [place::bbox [lindex $d 0]] 3])}] }
+}
+set y0 [dict create n [expr {$ytop_n + 0.60}]]
+set ybot_p [expr {[dict get $y0 n] + ($ntn - 1) * $pitch + 0.60}]
+if {[place::fault spacing]} { set ybot_p [expr {$ytop_n + 0.10}] }
+set ytop_p -1e9
+foreach d $alld {
+    lassign $d inst type
+    if {$type ne $P} continue
+    place::moveto $inst [lindex [place::bbox $inst] 0] $ybot_p
+    set ytop_p [expr {max($ytop_p, [lindex [place::bbox $inst] 3])}]
+}
+dict set y0 p [expr {$ytop_p + 0.60}]
+proc ytrack {row k} { return [expr {[dict get $::y0 $row] + $k * $::pitch}] }
+proc ynet {row net} {
+    set tr [expr {$row eq "n" ? $::trackn : $::trackp}]
+    return [ytrack $row [dict get $tr $net]]
+}
+
+# ---------------------------------------------------------------- channels
 set m2w 0.20
 set m3w 0.37
 set trackrect [dict create]
-dict for {net ab} $span {
-    lassign $ab a b
-    set y [ytrack [dict get $track $net]]
-    set a [expr {$a - 0.185}]
-    set b [expr {$b + 0.185}]
-    place::hwire metal3 $y $a $b $m3w
-    dict set trackrect $net [list $a [expr {$y - $m3w/2}] $b [expr {$y + $m3w/2}]]
+foreach row {n p} {
+    dict for {net ab} [dict get $span $row] {
+        lassign $ab a b
+        set y [ynet $row $net]
+        set a [expr {$a - 0.185}]
+        set b [expr {max($b + 0.185, $a + 0.70)}]   ;# metal3 minimum area 0.24 um2
+        place::hwire metal3 $y $a $b $m3w
+        dict set trackrect $row $net [list $a [expr {$y - $m3w/2}] $b [expr {$y + $m3w/2}]]
+    }
 }
 foreach s $stubs {
-    lassign $s net x y inst t
-    if {[place::fault open] && $inst eq "XMH1" && $t eq "g"} continue
-    set yt [ytrack [dict get $track $net]]
-    if {$t eq "ring"} { place::mcon $x $y }
+    lassign $s net row x inst tn
+    if {[place::fault open] && $inst eq "XMH1" && $tn eq "g_top"} continue
+    set y [place::cy [place::term $inst $tn]]
+    set yt [ynet $row $net]
     via1s $x $y
     place::vwire metal2 $x $y $yt $m2w
     via2s $x $yt
 }
+# via3: 0.20 cut (Magic's via3 type drawn 0.32 with its enclosure), metal3 0.37 track (0.085 enclosure), metal4 0.33 pad; bridge 0.30 wide
+dict for {net x} $bridge {
+    set ya [ynet n $net]
+    set yb [ynet p $net]
+    foreach y [list $ya $yb] {
+        place::sq via3 $x $y 0.32
+        place::rect metal3 [expr {$x - 0.22}] [expr {$y - 0.185}] [expr {$x + 0.22}] [expr {$y + 0.185}]
+        place::sq metal4 $x $y 0.33
+    }
+    place::vwire metal4 $x $ya $yb 0.30
+}
+
+# ---------------------------------------------------------------- rails
+set rw 0.40
+set ryn ""
+set ryp ""
+set xmin 1e9; set xmax -1e9
+foreach d $alld {
+    lassign $d inst type
+    set bb [place::bbox $inst]
+    set xmin [expr {min($xmin, [lindex $bb 0])}]
+    set xmax [expr {max($xmax, [lindex $bb 2])}]
+    set rb [place::term $inst ring_b]
+    if {$type eq $N} { set ryn [place::cy $rb] } else { set ryp [place::cy $rb] }
+    set n [expr {max(1, int([place::width $rb] / 2.0))}]
+    foreach c [place::ringtap $inst b $n] { place::via1 {*}$c }
+}
+place::hwire metal2 $ryn $xmin $xmax $rw
+place::hwire metal2 $ryp $xmin $xmax $rw
+foreach r $railstubs {
+    lassign $r net row x inst tn
+    set y [place::cy [place::term $inst $tn]]
+    via1s $x $y
+    place::vwire metal2 $x $y [expr {$row eq "n" ? $ryn : $ryp}] $m2w
+}
 
 if {[place::fault short]} {
-    # metal3 bridge between the inp and inn tracks at the left end of the inp track
-    set ri [dict get $trackrect inp]
-    set rn [dict get $trackrect inn]
+    # metal3 bridge between the inp and inn tracks at the left end of the later track
+    set ri [dict get $trackrect n inp]
+    set rn [dict get $trackrect n inn]
     set xb [expr {max([lindex $ri 0], [lindex $rn 0]) + 0.2}]
     place::rect metal3 $xb [expr {min([lindex $ri 1], [lindex $rn 1])}] [expr {$xb + 0.3}] [expr {max([lindex $ri 3], [lindex $rn 3])}]
 }
 
-# ---------------------------------------------------------------- pins (on the tracks)
-foreach {net use} {inp signal inn signal out signal vdd power vss ground ibias signal clk signal} {
-    place::pin $net metal3 [dict get $trackrect $net] $use
+# ---------------------------------------------------------------- net names
+# internal nets are labelled (no port) on their channel-1 track, so that the extracted netlist
+# carries the schematic names (xa, xb, ck, ...) for the parasitic review
+set pinnets {inp inn out ibias clk vdd vss}
+foreach row {n p} {
+    dict for {net r} [dict get $trackrect $row] {
+        if {$net in $pinnets || ($row eq "p" && [dict exists $trackrect n $net])} continue
+        lassign [place::ilist $r] a b c d
+        box ${a}i ${b}i ${c}i ${d}i
+        label $net c metal3
+    }
 }
+
+# ---------------------------------------------------------------- pins
+foreach {net use} {inp signal inn signal out signal ibias signal clk signal} {
+    set row [expr {[dict exists $trackrect n $net] ? "n" : "p"}]
+    place::pin $net metal3 [dict get $trackrect $row $net] $use
+}
+set h [expr {$rw / 2.0}]
+place::pin vdd metal2 [list $xmin [expr {$ryp - $h}] $xmax [expr {$ryp + $h}]] power
+place::pin vss metal2 [list $xmin [expr {$ryn - $h}] $xmax [expr {$ryn + $h}]] ground
+
+# ---------------------------------------------------------------- wiring report (layout log)
+set wl [dict create]
+foreach s $stubs {
+    lassign $s net row x inst tn
+    dict incr wl "$net m2" [expr {int(abs([ynet $row $net] - [place::cy [place::term $inst $tn]]))}]
+}
+foreach row {n p} { dict for {net ab} [dict get $span $row] { dict incr wl "$net m3" [expr {int([lindex $ab 1] - [lindex $ab 0])}] } }
+dict for {net x} $bridge { dict incr wl "$net m4" [expr {int([ynet p $net] - [ynet n $net])}] }
+puts "WIRES (um): [lsort [dict keys $wl]]"
+foreach k [lsort [dict keys $wl]] { puts "WIRE $k [dict get $wl $k]" }

@@ -1,7 +1,9 @@
 * comp_b delay, edge mismatch and supply current on the flow's bus source (RS 10 ohm per line,
-* RLOAD || 100 pF). The sampling clock is asynchronous to the data: its period is tbit/(n + 1/16),
-* n = round(tbit/2.5 ns), NE = number of edges (8 at 10, 16 at 40 Mbit/s), so the edges fall on NE phases spread over one clock
-* period and the sampling uncertainty shows in the spread of the per-edge delays.
+* RLOAD || 100 pF), pattern tests/cases/alternating.pat (0*4, then 8 alternating edges at bits 4..11).
+* The sampling clock is asynchronous to the data: its period is tc = tbit/(n + 1/NE), n = round(tbit/2.5 ns),
+* NE = 8 edges, so edge j meets the clock at phase j/8 of a period: the 4 rising and 4 falling edges are
+* spread over one clock period and the sampling uncertainty shows in the spread of the per-edge delays.
+* idd = comparator supply (includes the clock buffer, driven by the ideal bench clock) + 1/4 of the bias block.
 .lib "@LIB@" @CORNER@
 .include "@DUT@"
 .include "@ROOT@/blocks/bias/bias.spice"
@@ -14,10 +16,14 @@ Xb vddb 0 ib ib1 ib2 ib3 bias
 Vd1 ib1 0 1.0
 Vd2 ib2 0 1.0
 Vd3 ib3 0 1.0
-Vclk clk 0 pulse(0 {vdd} 0.3n 50p 50p {tc/2-50p} {tc})
+* the clock starts 8 periods before the first data edge (bit 4): nothing happens during the settling bits,
+* and 8 decisions of Data_0 define the latch state (CPU). Edge k (bit 4 + k) meets the clock at phase k/8.
+Vclk clk 0 pulse(0 {vdd} {4*tbit - 8*tc + 0.3n} 50p 50p {tc/2-50p} {tc})
 Xdut bp bm out vddc 0 ib clk comp_b
 Cl out 0 20f
 .control
+* one thread per ngspice (the kit models would otherwise start 2 OpenMP threads; CI runs -j 2 on 2 cores)
+set num_threads=1
 tran 0.2n @TSTOP@
 let tb = @TBIT@
 let vbd = v(bp) - v(bm)
@@ -25,11 +31,11 @@ let tprmax = 0
 let tpfmax = 0
 let tprmin = 1
 let tpfmin = 1
-let k = 2
-while k < 2 + @NE@
+let k = 4
+while k < 4 + @NE@
   let t0 = k*tb
-  meas tran dk trig vbd val=0 cross=1 td=$&t0 targ v(out) val={@VDD@/2} cross=1 td=$&t0
   if k % 2 = 0
+    meas tran dk trig vbd val=0 rise=1 td=$&t0 targ v(out) val={@VDD@/2} rise=1 td=$&t0
     echo RESULT tpr_edge $&dk
     if dk > tprmax
       let tprmax = dk
@@ -38,6 +44,7 @@ while k < 2 + @NE@
       let tprmin = dk
     end
   else
+    meas tran dk trig vbd val=0 fall=1 td=$&t0 targ v(out) val={@VDD@/2} fall=1 td=$&t0
     echo RESULT tpf_edge $&dk
     if dk > tpfmax
       let tpfmax = dk
@@ -57,7 +64,7 @@ if m2 > m1
 end
 let spread_r = tprmax - tprmin
 let spread_f = tpfmax - tpfmin
-let t4 = 2*@TBIT@
+let t4 = 4*@TBIT@
 meas tran ic avg i(vddc) from=$&t4 to=@TSTOP@
 meas tran ib avg i(vddb) from=$&t4 to=@TSTOP@
 * comparator + a quarter of the bias block (it feeds four comparators)

@@ -21,15 +21,18 @@ Cb inp inn {rs < 100 ? 100p : 1f}
 Xdut inp inn out vdd 0 ib clk comp_b
 Cl out 0 20f
 .control
-tran 0.01n 60n
-meas tran pmax max v(inp) from=40n to=60n
-meas tran pmin min v(inp) from=40n to=60n
+* one thread per ngspice (the kit models would otherwise start 2 OpenMP threads; CI runs -j 2 on 2 cores)
+set num_threads=1
+tran 0.02n 35n
+meas tran pmax max v(inp) from=20n to=35n
+meas tran pmin min v(inp) from=20n to=35n
 let vid = v(inp) - v(inn)
-meas tran dmax max vid from=40n to=60n
-meas tran dmin min vid from=40n to=60n
+meas tran dmax max vid from=20n to=35n
+meas tran dmin min vid from=20n to=35n
 let kse = pmax - pmin
 let kdiff = dmax - dmin
 echo RESULT kick_se_pp $&kse
 echo RESULT kick_diff_pp $&kdiff
+wrdata @WRDATA@ v(inp) v(inn) v(out)
 .endc
 .end

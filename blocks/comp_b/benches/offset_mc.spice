@@ -1,7 +1,10 @@
 * comp_b Monte Carlo offset (fixed seed, *_mm section): per sample a differential triangle at CM 2 V,
 * offset = centre of the two trip points, hysteresis = their difference.
-* Ramp 2 mV/ns (CI cost): the latency error is equal and opposite on the two trips and cancels in the
-* centre; the clock quantisation (5 mV per trip) adds about 1 mV rms to the centre (conservative).
+* A ramp sampled by the clock, 2 mV/ns (CI cost): the latency error is equal and opposite on the two trips
+* and cancels in the centre; the clock quantisation (5 mV per trip) adds about 1 mV rms to the centre
+* (conservative). Only the windows where trips can lie are ramped: 5 ns at -60 mV (defines the state), a
+* jump to -10 mV and a ramp to +90 mV (up trip = offset + Vh/2 >= -10 mV needs offset > -20 mV: 4 sigma),
+* then a jump to +10 mV and a ramp to -90 mV.
 .lib "@LIB@" @CORNER@
 .include "@DUT@"
 .include "@ROOT@/blocks/bias/bias.spice"
@@ -13,18 +16,20 @@ Vd1 ib1 0 1.0
 Vd2 ib2 0 1.0
 Vd3 ib3 0 1.0
 Vclk clk 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
-Vd vd 0 pwl(0 -0.05 5n -0.05 55n 0.05 60n 0.05 110n -0.05)
+Vd vd 0 pwl(0 -0.09 5n -0.09 5.2n -0.01 55.2n 0.09 57.5n 0.09 57.7n 0.01 107.7n -0.09)
 Bp inp 0 v = {vcm} + v(vd)/2
 Bm inn 0 v = {vcm} - v(vd)/2
 Xdut inp inn out vdd 0 ib clk comp_b
 Cl out 0 20f
 .control
+* one thread per ngspice (the kit models would otherwise start 2 OpenMP threads; CI runs -j 2 on 2 cores)
+set num_threads=1
 setseed @SEED@
 repeat @NMC@
   reset
-  tran 0.2n 110n
-  meas tran vup find v(vd) when v(out)={@VDD@/2} rise=1 td=5n
-  meas tran vdn find v(vd) when v(out)={@VDD@/2} fall=1 td=55n
+  tran 0.2n 107.7n
+  meas tran vup find v(vd) when v(out)={@VDD@/2} rise=1 td=5.2n
+  meas tran vdn find v(vd) when v(out)={@VDD@/2} fall=1 td=57.5n
   let vos = (vup + vdn)/2
   let hyst = vup - vdn
   echo RESULT offset $&vos

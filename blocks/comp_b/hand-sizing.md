@@ -76,9 +76,11 @@ Chosen: **400 MHz (Tclk 2.5 ns)**, 10x the 40 Mbit/s bit rate (above the 8x = 32
 mismatch budget 2.5 + 0.3 = 2.8 ns < 4 ns with 1.2 ns margin. The clock is a pin; the cell holds
 its buffer (2 inverters, 0.5/1 and 1/2 um).
 
-Bench consequence: the bench clock is made asynchronous to the data (period tbit/(n + 1/NE),
-n = round(tbit/2.5 ns)), so the NE = 8 (10 Mbit/s) or 16 (40 Mbit/s) edges of the pattern
-meet the clock at NE phases spread over one period. tpd_rise / tpd_fall are the worst edge of
+Bench consequence: the bench clock is made asynchronous to the data (period tbit/(n + 1/8),
+n = round(tbit/2.5 ns)), so the 8 edges of tests/cases/alternating.pat meet the clock at 8 phases
+spread over one period (rising edges at phases 0, 2/8, 4/8, 6/8, falling at the odd eighths; the
+bench clock starts 8 periods before the first edge to save CPU). The worst pairing therefore
+samples 7/8 of the period: the true bound is the measured tpd_mismatch + Tclk/8 (~0.3 ns). tpd_rise / tpd_fall are the worst edge of
 each polarity; tpd_mismatch is the worst pairing max(tpr_max - tpf_min, tpf_max - tpr_min), which
 contains the sampling uncertainty (the spread of the per-edge delays, ~Tclk, is printed as
 spread_r / spread_f).
@@ -124,7 +126,7 @@ layout); expected ~0. Bench: fixed seed, `reset` per sample, triangle at 2 mV/ns
 latency error is equal and opposite on both trips and cancels in the centre, the clock
 quantisation (5 mV per trip) adds ~1 mV rms, i.e. the 3 sigma figure is slightly pessimistic.
 
-## 6. Kickback
+## 6. Kickback (bench `kickback`, reported as RESULT kick_se_pp / kick_diff_pp and plot `kickback`, no table row)
 
 The StrongARM tail switching couples through Cgs of XMSA/B into pa/pb: a common-mode kick of
 ~0.7 V on the ~65 kohm preamp outputs each clock edge (seen in simulation), which reaches the inputs
@@ -154,6 +156,36 @@ I(bias supply)/4, averaged over the 40 Mbit/s alternating pattern.
 
 ## 9. Area
 
-Single device row (29 nfet units, 19 pfet units, each with its guard ring; pfet n-wells abutted
-into one) plus a metal3 routing channel above (left-edge track assignment): ~160 um x 19 um ~
-3100 um2 (row limit 15000 um2).
+Two facing rows (nfet row with the vss rail under it, pfet row with the vdd rail under it, each
+gencell nf 1 with its own guard ring), channel 1 between the rows (nfet stubs) and channel 2 above
+the pfets (pfet stubs), nets joined by one metal4 bridge: 105 um x 28 um = 2940 um2 (row limit 15000).
+
+## 10. Status of this revision (short grid)
+
+Layout redrawn (layout.tcl): functional groups (bias/tail | input pair, loads, hysteresis devices |
+clock buffer | StrongARM with its xa/xb inverters | SR latch | output buffer), nfets under their
+pfets; sizes read from comp_b.spice. Netlist: the hysteresis devices XMH1/XMH2 are now driven by
+o1b (= q) and o1 (= qb), so the long wire back to the preamp hangs on an inverter and not on the SR
+latch. Latch/clock sizes reduced: XMS0, XMSA/B 2/0.5; XMPA/B 2/0.5 (XMNA/B stay 4/0.5 for offset);
+reset pfets XMRA/B 3/0.5, XMRSA/B 1/0.5, XMEQ 1/0.5; clock buffer 1/2 and 2/4; inverters, SR latch
+and output stage unchanged (1/2, 1/4, 1/2, 2/4). Preamp unchanged (tail 40 uA, loads 2/3.5).
+
+Extracted wiring (build/comp_b/pex, internal nets labelled): xa 33 fF, xb 34, ck 37, ia 37, sa 14,
+sb 15, st 13, ckb 14, pa/pb 32 (total per net incl. coupling; about half to substrate). The
+one-track-per-net channel scheme still gives each terminal a 5..10 um metal2 stub and each clocked
+net a metal4 bridge, so the target "a few fF" is NOT reached: the previous single row had 25..35 fF
+to substrate alone (coupling was not counted then), so the gain is modest.
+
+| figure | schematic worst (58/58 PASS) | extracted (short grid) |
+|---|---|---|
+| idd_comp | 182 uA (ff) | 380..389 uA tt, 442..444 uA ff (PASS, limit 500) |
+| tpd (worst edge, 40 Mbit/s) | 3.4 ns | 10.6 ns tt, 5.4 ns ff |
+| tpd_mismatch_40 | 1.55 ns | **4.03 ns tt: FAIL** (limit 4), ff PASS |
+| hysteresis | PASS | ff 53 mV; tt, ss unmeasured |
+| cmr_low | PASS | 1.0 V (tt, ff) |
+
+Not met at extracted level: ss/125/2.97 makes no decisions (all ss rows unmeasured), tt hysteresis
+unmeasured, tt tpd_mismatch_40 4.03 ns > 4 ns. A try with stronger reset (XMRA/B 4, XMRSA/B 2,
+XMEQ 2) made tt worse (mismatch 8.2 ns, idd 400/460 uA) and was reverted. Next step: a hand-routed
+latch core (shared guard rings per row, local metal1/metal2 wiring between abutted latch devices
+instead of channel tracks) to bring xa/xb/ck below ~10 fF.
