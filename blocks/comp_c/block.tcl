@@ -1,10 +1,16 @@
 # comp_c -- topology C: complementary (rail-to-rail) input continuous-time comparator with
 # built-in hysteresis (hand-sizing.md). Benches instantiate blocks/bias for ibias (no ideal bias).
-bench hysteresis -file benches/hyst.spice -vars {CM {0.0 1.0 2.0 3.0}}
-bench offset     -file benches/offset_mc.spice -mc 1 -vars {CM 2.0}
-bench delay      -file benches/delay.spice -vars {PATTERN tests/cases/alternating.pat RATE {10 40} EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40 CM 2.0}
+bench hysteresis -file benches/hyst.spice -vars {CM 2.0 VP 0.05}
+# the same ramp at 0.1 mV/ns away from the 2 V reference (no table row), with a wider span: above
+# VDD at the low supply (CM 3 V, 2.97 V, sf/-40 C) the trips reach +-102 mV (hysteresis 204 mV)
+bench hysteresis_cm -file benches/hyst.spice -vars {CM {0.0 1.0 3.0} VP 0.1}
+# Monte Carlo offset: at extracted level only at tt (-pexgrid typ). The spread is device Vth/beta
+# mismatch (the *_mm sections), which extraction does not change; the extracted short-grid corners
+# of every other row, and the schematic MC over the whole grid, are still run.
+bench offset     -file benches/offset_mc.spice -mc 1 -vars {CM 2.0} -pexgrid typ
+bench delay      -file benches/delay.spice -vars {PATTERN blocks/comp_c/benches/alt_short.pat RATE {10 40} EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40 CM 2.0}
 # delay away from the 2 V bus reference (no table row: it shows the input range at speed)
-bench delay_cm   -file benches/delay.spice -vars {PATTERN tests/cases/alternating.pat RATE 40 EDGE 3.75n SWING 0.6 RLOAD 40 CM {0.3 1.0 2.8}}
+bench delay_cm   -file benches/delay.spice -vars {PATTERN blocks/comp_c/benches/alt_short.pat RATE 40 EDGE 3.75n SWING 0.6 RLOAD 40 CM {0.3 1.0 2.8}}
 bench cmr        -file benches/cmr.spice
 
 figure hysteresis      -bench hysteresis -when {CM 2.0} -result hysteresis

@@ -1,5 +1,13 @@
 * comp_c -- topology C: complementary (rail-to-rail) input, continuous-time comparator
 *           with built-in hysteresis (current summing into cross-coupled NMOS loads).
+* Why this topology (hand-sizing.md sec. 1, decided before sizing): A and B both sense the bus with a
+*   single NMOS input pair, which needs CM >= Vgs,n + Vdsat ~ 1.1-1.4 V and so loses the bottom of the
+*   0..3 V bus range (low-power Idle puts both lines at 0 V); a single PMOS pair would lose the top
+*   instead (CM <= VDD - |Vgs,p| - Vdsat ~ 1.6 V at 2.97 V). C runs a PMOS and an NMOS pair in parallel
+*   into the same summing nodes: one of them is always on from below 0 V to above VDD. It is
+*   continuous time (no clock: no sampling uncertainty, kickback or clock current, B's weak points)
+*   and its hysteresis is a W ratio (1.25) divided by gm/Id, which to first order does not move
+*   when the CM hands over from one pair to the other.
 * Pins:
 *   inp, inn : comparator inputs (bus BP/BM); CM range from below 0 V to about VDD (hand-sizing.md sec. 8)
 *   out      : full-swing digital output, high when v(inp) > v(inn) (with hysteresis)

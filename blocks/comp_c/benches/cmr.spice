@@ -1,8 +1,13 @@
-* comp_c common-mode range: CM stepped -0.5 .. 4.0 V in 0.1 V steps; at each CM the differential
-* input goes +300 mV -> -300 mV -> +300 mV (100 ns each, 3.75 ns edges); the CM passes when out
-* is high (>0.9 VDD) at the end of each + phase and low (<0.1 VDD) at the end of the - phase.
-* Reports cm_low / cm_high: ends of the passing run of CM steps that contains 2.0 V
-* (the scan ends are -0.5 V and 4.0 V: a figure equal to one of them means "at least").
+* comp_c common-mode range. At a CM the differential input goes +300 mV -> -300 mV -> +300 mV
+* (100 ns each, 3.75 ns edges); the CM passes when out is high (>0.9 VDD) at the end of each + phase
+* and low (<0.1 VDD) at the end of the - phase.
+* Search (CI budget, instead of a 0.1 V scan of 46 points): coarse scan -0.25 .. 3.5 V in 0.25 V
+* steps (16 points; it includes both ends of the bus range, 0 V and 3.0 V, and runs past every
+* VDD of the grid); the passing run of coarse points that contains 2.0 V is then refined at each
+* end that fails inside the scan by 3 bisections between its last passing and first failing point
+* (resolution 31 mV, the reported value is always a CM that was simulated and passed).
+* Reports cm_low / cm_high. A figure equal to a scan end (-0.25 V, 3.5 V) means "at least".
+* Max step 1 ns (edges 3.75 ns, decision checked 100 ns after each edge).
 .lib "@LIB@" @CORNER@
 .include "@DUT@"
 .include "@ROOT@/blocks/bias/bias.spice"
@@ -22,14 +27,14 @@ cl out 0 50f
 .control
 option noinit
 let vdd = @VDD@
-let ncm = 46
+let ncm = 16
 let pass = vector(ncm)
 let cmv = vector(ncm)
 let k = 0
 while k < ncm
-  let cmv[k] = 0.1*k - 0.5
+  let cmv[k] = 0.25*k - 0.25
   alter vcm dc = cmv[k]
-  tran 0.5n 300n
+  tran 1n 300n
   let s1 = v(out)[length(v(out))-1]
   meas tran s0 find v(out) at=99n
   meas tran s2 find v(out) at=199n
@@ -40,27 +45,71 @@ while k < ncm
   let pass[k] = ok
   let cmk = cmv[k]
   echo CM $&cmk pass $&ok
-  destroy tran1
+  destroy all
   let k = k + 1
 end
-* passing run containing CM = 2.0 V (index 25)
-if pass[25] > 0.5
-  let lo = 25
+* passing run containing CM = 2.0 V (index 9)
+if pass[9] > 0.5
+  let lo = 9
   while (lo > 0)
     if pass[lo-1] < 0.5
       break
     end
     let lo = lo - 1
   end
-  let hi = 25
+  let hi = 9
   while (hi < ncm-1)
     if pass[hi+1] < 0.5
       break
     end
     let hi = hi + 1
   end
-  let cml = 0.1*lo - 0.5
-  let cmh = 0.1*hi - 0.5
+  let cml = cmv[lo]
+  let cmh = cmv[hi]
+* bisect the low end between cmv[lo-1] (fails) and cml (passes)
+  if lo > 0
+    let bad = cmv[lo-1]
+    let j = 0
+    while j < 3
+      let cmt = (bad + cml)/2
+      alter vcm dc = cmt
+      tran 1n 300n
+      let s1 = v(out)[length(v(out))-1]
+      meas tran s0 find v(out) at=99n
+      meas tran s2 find v(out) at=199n
+      if (s0 > 0.9*vdd) & (s2 < 0.1*vdd) & (s1 > 0.9*vdd)
+        let cml = cmt
+        echo CM $&cmt pass 1
+      else
+        let bad = cmt
+        echo CM $&cmt pass 0
+      end
+      destroy all
+      let j = j + 1
+    end
+  end
+* bisect the high end between cmh (passes) and cmv[hi+1] (fails)
+  if hi < ncm-1
+    let bad = cmv[hi+1]
+    let j = 0
+    while j < 3
+      let cmt = (bad + cmh)/2
+      alter vcm dc = cmt
+      tran 1n 300n
+      let s1 = v(out)[length(v(out))-1]
+      meas tran s0 find v(out) at=99n
+      meas tran s2 find v(out) at=199n
+      if (s0 > 0.9*vdd) & (s2 < 0.1*vdd) & (s1 > 0.9*vdd)
+        let cmh = cmt
+        echo CM $&cmt pass 1
+      else
+        let bad = cmt
+        echo CM $&cmt pass 0
+      end
+      destroy all
+      let j = j + 1
+    end
+  end
   echo RESULT cm_low $&cml
   echo RESULT cm_high $&cmh
 else

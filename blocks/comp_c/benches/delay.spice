@@ -1,8 +1,8 @@
 * comp_c delay per edge and supply current. The flow's FlexRay-like bus source (flow/lib/bus.tcl):
-* alternating data (tests/cases/alternating.pat: 4 settling bits of Data_0, then 1 0 1 0 ...),
+* alternating data (benches/alt_short.pat: 2 settling bits of Data_0, then 1 0 1 0 1 0),
 * |uBus| = SWING at CM V into RLOAD || 100 pF, edges EDGE (20-80 %), RATE Mbit/s.
 * tpr: uBus = v(bp)-v(bm) rising through 0 -> out rising through VDD/2 (second rising data edge); tpf: falling.
-* idd: average comparator supply current over the 8 data bits plus its share of the bias block
+* idd: average comparator supply current over the 6 data bits plus its share of the bias block
 * (bias block total / 4, from its own supply source; includes the 10 uA this ibias pin draws).
 .lib "@LIB@" @CORNER@
 .include "@DUT@"
@@ -20,14 +20,16 @@ xdut bp bm out vddc vss ib0 comp_c
 cl out 0 50f
 .control
 option noinit
-tran 0.05n @TSTOP@
+* max step 0.2 ns (CI budget): against 0.05 ns the delays move < 15 ps and idd < 0.1 uA
+* (extracted netlist, tt: tpr 7.768 vs 7.756 ns, tpf 7.346 vs 7.341 ns, idd 196.34 vs 196.28 uA)
+tran 0.2n @TSTOP@
 let vbus = v(bp) - v(bm)
 wrdata @WRDATA@ vbus v(out)
 meas tran tpr trig vbus val=0 rise=2 targ v(out) val={@VDD@/2} rise=2
 meas tran tpf trig vbus val=0 fall=2 targ v(out) val={@VDD@/2} fall=2
 let tpm = abs(tpr - tpf)
-meas tran icomp avg i(vddc) from={4*@TBIT@} to=@TSTOP@
-meas tran ibias avg i(vddb) from={4*@TBIT@} to=@TSTOP@
+meas tran icomp avg i(vddc) from={2*@TBIT@} to=@TSTOP@
+meas tran ibias avg i(vddb) from={2*@TBIT@} to=@TSTOP@
 let idd = -icomp - ibias/4
 let ibshare = -ibias/4
 echo RESULT tpr $&tpr

@@ -1,6 +1,10 @@
 * comp_c input offset over Monte Carlo (mismatch sections *_mm, fixed seed): per sample, a slow
-* triangular ramp of uBus = v(inp)-v(inn) = 2*vdp (-160 -> +160 -> -160 mV, 1 us per slope, 0.32 mV/ns) at CM @CM@ V;
-* offset = centre of the two trip points, printed once per sample (and the sample's hysteresis).
+* triangular ramp of uBus = v(inp)-v(inn) = 2*vdp (-100 -> +100 -> -100 mV, 0.625 us per slope,
+* 0.32 mV/ns) at CM @CM@ V; offset = centre of the two trip points, printed once per sample (and the
+* sample's hysteresis, which this faster ramp over-reads; the ramp over-read cancels in the centre).
+* CI budget: same rate as the earlier +-160 mV / 1 us ramp, max step 5 ns instead of 2 ns; on the
+* extracted netlist (tt_mm, first 5 samples) the offsets move by 0.03..0.56 mV (< 1 mV) against that
+* ramp (1.15 1.56 5.61 2.41 2.33 mV vs 1.12 1.00 5.46 2.21 1.92 mV).
 .lib "@LIB@" @CORNER@
 .include "@DUT@"
 .include "@ROOT@/blocks/bias/bias.spice"
@@ -13,7 +17,7 @@ xd1 ib1 ib1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
 xd2 ib2 ib2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
 xd3 ib3 ib3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
 vcm cm 0 @CM@
-vdp inp cm pwl(0 -80m 0.2u -80m 1.2u 80m 2.2u -80m)
+vdp inp cm pwl(0 -50m 0.2u -50m 0.825u 50m 1.45u -50m)
 edm inn cm inp cm -1
 xdut inp inn out vdd 0 ib0 comp_c
 cl out 0 50f
@@ -23,10 +27,10 @@ setseed @SEED@
 let n = 0
 while n < @NMC@
   reset
-  tran 2n 2.2u
+  tran 5n 1.45u
   let vd = v(inp) - v(inn)
   meas tran tup when v(out)={@VDD@/2} rise=1
-  meas tran tdn when v(out)={@VDD@/2} fall=1 from=1.2u
+  meas tran tdn when v(out)={@VDD@/2} fall=1 from=0.825u
   meas tran vup find vd at=tup
   meas tran vdn find vd at=tdn
   let vos = (vup + vdn)/2

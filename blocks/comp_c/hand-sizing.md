@@ -5,16 +5,25 @@ idd_comp, cmr_low, cmr_high (area_comp from the layout). Measured figures are in
 datasheet (`tclsh flow/soslice.tcl check comp_c`), not here; the few simulated numbers below are
 the operating-point checks used while sizing.
 
-## 1. Choice and reasoning
+## 1. Choice and reasoning (decided before any sizing; sections 2-11 follow from it)
 
-Where A and B are weakest:
+The bus common mode spans 0..3 V: 2 V reference with +-0.5 V team margin in normal operation, and
+0 V on both lines in low-power Idle. Where A and B are weakest:
 
 * A (NMOS-pair preamp) needs CM >= Vgs(n) + Vdsat(tail), about 1.1-1.4 V with HV devices
   (Vth ~0.8 V plus body effect). Low-power Idle puts both lines at 0 V; A cannot resolve anything
   near 0 V CM, and its output there is only as defined as a pair that is off.
-* B (clocked latch) samples: a sampling-time uncertainty of one clock period lands on every edge
+* B (clocked latch) has the same single NMOS preamp pair, so the same bottom-end loss, and on top
+  of it it samples: a sampling-time uncertainty of one clock period lands on every edge
   (jitter and, through the duty of the clock, edge-delay mismatch), it kicks back onto the bus
   inputs, and its clock buffer burns current at every edge whether or not the data moves.
+* Swapping to a single PMOS pair only moves the hole to the other end: it needs
+  CM <= VDD - Vdsat(tail) - |Vgs,p| ~ 2.97 - 0.2 - 1.2 ~ 1.6 V at the low supply, below the 2 V
+  reference itself.
+
+So any single-type input pair loses one end of the 0..3 V range. Topology C is chosen to remove
+exactly that weakness while keeping A's continuous-time operation (no clock, so none of B's
+weak points).
 
 Candidates for C:
 
@@ -95,7 +104,7 @@ DC-sweep check in the bench (static hysteresis): 37 mV tt.
 
 Slow-ramp versus static: near the trip the latch passes a fold (saddle node) and regenerates
 slowly, so a finite ramp over-reads the hysteresis; the overshoot scales as (ramp rate)^(2/3).
-The bench ramps uBus at 0.1 mV/ns (+-200 mV, 4 us per slope, CI budget) and also prints the static (DC-sweep)
+The bench ramps uBus at 0.1 mV/ns (+-100 mV, 2 us per slope, CI budget) and also prints the static (DC-sweep)
 trip points (results vtrip_up_dc / vtrip_dn_dc) so the two can be compared; the figure is the
 ramp value (the table's "slow ramp"). Expected ramp value ~ static + 8..12 mV.
 
@@ -144,12 +153,17 @@ the delay limit.
 
 * Bottom: PMOS pair alone. Needs VDD - Vdsat(tail) > CM_low + |Vgs,p|, always true, and a/b
   below the PMOS tail node, which holds (section 2) down to and below 0 V.
-  Expected cm_low <= 0 V (scan starts at -0.5 V).
+  Expected cm_low <= 0 V (scan starts at -0.25 V).
 * Top: NMOS pair alone. Its tail node CM - Vgs,n(body effect ~1.1-1.3 V) must stay below its
   drains at VDD - |Vgs| of mpd (~2.1 V at 3.3 V, ~1.75 V at 2.97 V): CM_high ~ VDD + 0.1..0.3 V.
 * Middle: both pairs on; at ss/2.97 V the PMOS pair leaves around CM 1.6 V while the NMOS pair
   is on from ~1.3 V: overlap, no hole.
-The bench steps CM from -0.5 to 4.0 V in 0.1 V steps and reports the passing run around 2 V.
+* Hysteresis away from 2 V (bench hysteresis_cm, no table row): with the CM above a low supply
+  (CM 3 V, VDD 2.97 V, sf, -40 C) only the NMOS pair conducts, with its drains squeezed by the PMOS
+  diodes, and the flow measured the hysteresis grow to ~204 mV (trips +-102 mV). +-300 mV is still
+  resolved there (cmr rows); the hysteresis row is defined at CM 2 V only.
+The bench scans CM from -0.25 to 3.5 V in 0.25 V steps (0 V and 3.0 V included), keeps the
+passing run around 2 V and bisects each end that fails inside the scan to 31 mV (benches/cmr.spice).
 
 ## 9. Area estimate
 
