@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # main.tcl -- the main job (make): the full flow of the receiver slice.
-# For every block in build order: schematic check over the grid, layout sign-off (DRC, LVS, PEX,
-# LEF, area, picture) where the block has a layout, then the check on the extracted netlist.
+# For every block in build order: layout sign-off (DRC, LVS, PEX, LEF, area, picture), schematic
+# check over the grid, then the check on the extracted netlist; then the slice with topologies B
+# and C, the datasheets, the slice model's parameters and the comparison report.
 # Writes build/main-summary.txt; exits non-zero when any stage fails or a piece is missing.
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib env.tcl]
@@ -29,9 +30,11 @@ foreach b $order {
     # a block with no table figure (bias: it has no row of its own) is only signed off; its
     # figures are those of the comparators and the slice that use it
     set hasfig [regexp -line {^\s*figure } [::soslice::readfile [file join $d block.tcl]]]
-    if {$hasfig} { stage "check $b sch" [list $tclsh [file join $here soslice.tcl] check $b -grid $grid] }
+    # sign-off first: the checks hold the layout area against the table
     if {[file exists [file join $d layout.tcl]]} {
-        if {![stage "signoff $b" [list $tclsh [file join $here signoff signoff.tcl] all $b]] && $hasfig} {
+        set so [stage "signoff $b" [list $tclsh [file join $here signoff signoff.tcl] all $b]]
+        if {$hasfig} { stage "check $b sch" [list $tclsh [file join $here soslice.tcl] check $b -grid $grid] }
+        if {!$so && $hasfig} {
             stage "check $b pex" [list $tclsh [file join $here soslice.tcl] check $b -grid $grid -level pex]
         }
     } else {

@@ -103,6 +103,14 @@ proc ::soslice::main {argv} {
             puts [datasheet::write [block::load $block] $rows [dict get $o grid]]
             return 0
         }
+        plots {
+            # redraw a block's plots from the waveforms of its last schematic check (no simulation)
+            set block [lindex $argv 1]
+            set o [cli_opts [lrange $argv 2 end] [dict create grid short]]
+            set decl [block::load $block]
+            foreach p [datasheet::plots $decl [sim::plan $decl sch [dict get $o grid]]] { puts "plot: $p" }
+            return 0
+        }
         model {
             # blocks/slice/slice_params.vh from the slice's (and its comparator's) measured results
             set o [cli_opts [lrange $argv 2 end] [dict create level pex]]

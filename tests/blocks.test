@@ -13,6 +13,25 @@ foreach line [split [::soslice::readfile [file join $::repo tests cases blocks-i
 foreach block $::ci_blocks {
     set dir [file join $::repo blocks $block]
     if {![file exists [file join $dir block.tcl]]} continue
+    # a block with no table figure of its own (bias) is signed off only; its figures are those of
+    # the comparators and the slice that instantiate it
+    set hasfig [regexp -line {^\s*figure } [::soslice::readfile [file join $dir block.tcl]]]
+    if {!$hasfig} {
+        test block-$block-signoff "$block: drc(full) zero, LVS unique with no property errors, PEX, LEF" -body {
+            set rc [timed "$block: sign-off (DRC LVS PEX LEF)" { catch {exec {*}$::signoff all $block 2>@1} out }]
+            puts [join [lsearch -all -inline -regexp [split $out \n] {^(DRC|LVS|PEX|LEF|AREA|SIGNOFF) }] \n]
+            set rc
+        } -result 0
+        continue
+    }
+    # sign-off first: the checks hold the layout area (area_comp/area_slice) against the table
+    if {[file exists [file join $dir layout.tcl]]} {
+        test block-$block-signoff "$block: drc(full) zero, LVS unique with no property errors, PEX, LEF" -body {
+            set rc [timed "$block: sign-off (DRC LVS PEX LEF)" { catch {exec {*}$::signoff all $block 2>@1} out }]
+            puts [join [lsearch -all -inline -regexp [split $out \n] {^(DRC|LVS|PEX|LEF|AREA|SIGNOFF) }] \n]
+            set rc
+        } -result 0
+    }
     test block-$block-sch "$block: schematic figures meet the table (short grid)" -body {
         lassign [timed "$block: check sch (short grid)" { flowrun check $block -grid short }] rc out
         puts [join [lrange [split $out \n] end-2 end] \n]
@@ -20,11 +39,6 @@ foreach block $::ci_blocks {
         set rc
     } -result 0
     if {![file exists [file join $dir layout.tcl]]} continue
-    test block-$block-signoff "$block: drc(full) zero, LVS unique with no property errors, PEX, LEF" -body {
-        set rc [timed "$block: sign-off (DRC LVS PEX LEF)" { catch {exec {*}$::signoff all $block 2>@1} out }]
-        puts [join [lsearch -all -inline -regexp [split $out \n] {^(DRC|LVS|PEX|LEF|AREA|SIGNOFF) }] \n]
-        set rc
-    } -result 0
     test block-$block-pex "$block: extracted figures meet the table (short grid)" -body {
         lassign [timed "$block: check pex (short grid)" { flowrun check $block -grid short -level pex }] rc out
         puts [lindex [split $out \n] end]

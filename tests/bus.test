@@ -20,9 +20,10 @@ test bus-3 {source levels: Data_1 gives +SWING across the load, LP idle both lin
     lassign [::soslice::bus::source_include $d t [dict create PATTERN $d/p.pat RATE 10 EDGE 3.75n SWING 0.6 RLOAD 40] 3.3] path tstop tbit
     set t [::soslice::readfile $path]
     regexp {VBPSRC bp_src 0 PWL\(([^)]*)\)} $t -> bp
-    # at 150 ns (bit 1, Data_1) the source is CM + vsd/2, vsd = 0.6*(40+20)/40 = 0.9
+    # at 150 ns (bit 1, Data_1) the source is CM + vsd/2, vsd = 0.6*(40+20)/40 = 0.9;
+    # tstop = (4 bits + 1) x 100 ns + the 30 ns delay limit
     list [format %.3g $tstop] [lindex $bp 7] [lindex $bp end]
-} -result {4e-07 2.45 0.0}
+} -result {5.3e-07 2.45 0.0}
 
 proc synth {d syms tbit rdelay idelay {flip -1}} {
     # ideal receiver outputs as wrdata columns: t rdata t ridle

@@ -8,9 +8,9 @@ bench hysteresis_cm -file benches/hyst.spice -vars {CM {0.0 1.0 3.0} VP 0.1}
 # mismatch (the *_mm sections), which extraction does not change; the extracted short-grid corners
 # of every other row, and the schematic MC over the whole grid, are still run.
 bench offset     -file benches/offset_mc.spice -mc 1 -vars {CM 2.0} -pexgrid typ
-bench delay      -file benches/delay.spice -vars {PATTERN blocks/comp_c/benches/alt_short.pat RATE {10 40} EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40 CM 2.0}
+bench delay      -file benches/delay.spice -vars {PATTERN tests/cases/comp_c_alt_short.pat RATE {10 40} EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40 CM 2.0}
 # delay away from the 2 V bus reference (no table row: it shows the input range at speed)
-bench delay_cm   -file benches/delay.spice -vars {PATTERN blocks/comp_c/benches/alt_short.pat RATE 40 EDGE 3.75n SWING 0.6 RLOAD 40 CM {0.3 1.0 2.8}}
+bench delay_cm   -file benches/delay.spice -vars {PATTERN tests/cases/comp_c_alt_short.pat RATE 40 EDGE 3.75n SWING 0.6 RLOAD 40 CM {0.3 1.0 2.8}}
 bench cmr        -file benches/cmr.spice
 
 figure hysteresis      -bench hysteresis -when {CM 2.0} -result hysteresis

@@ -4,9 +4,12 @@
 # The laid-out slice (and CI) uses A; `make compare` runs the schematic check with SLICE_TOPO=b/c
 # into build/scratch/slice_topo_<X> (option -tag) for the comparison report.
 set topo [expr {[info exists ::env(SLICE_TOPO)] ? $::env(SLICE_TOPO) : "a"}]
-bench window  -file benches/window.spice  -vars [list TOPO $topo]
-bench react10 -file benches/react.spice   -vars [list TOPO $topo PATTERN tests/cases/react10.pat RATE 10 EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40]
-bench react40 -file benches/react.spice   -vars [list TOPO $topo PATTERN tests/cases/react40.pat RATE 40 EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40]
+# the window comparators' outputs: labels c1/c2 in the schematic; the flattened extraction names
+# those nets after the comparator cells' output port
+set probes {sch {C1 xdut.c1 C2 xdut.c2 C0 xdut.c0} pex {C1 xdut.xc1.out C2 xdut.xc2.out C0 xdut.xc0.out}}
+bench window  -file benches/window.spice  -vars [list TOPO $topo] -levelvars $probes
+bench react10 -file benches/react.spice   -vars [list TOPO $topo PATTERN tests/cases/react10.pat DEND 22 RATE 10 EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40]
+bench react40 -file benches/react.spice   -vars [list TOPO $topo PATTERN tests/cases/react40.pat DEND 64 RATE 40 EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40]
 bench lp      -file benches/lp_idle.spice -vars [list TOPO $topo]
 # PRBS proof: rate x load x edge (2 x 2 x 2) covered by four cases (an L4 orthogonal array: every
 # pair of levels of any two factors occurs once). tt runs all four; each extreme corner runs two,
@@ -29,11 +32,22 @@ figure t_act_react_10  -bench react10 -result t_act
 figure t_idle_react_40 -bench react40 -result t_idle
 figure t_act_react_40  -bench react40 -result t_act
 figure lp_idle     -bench lp -result lp_idle
+# receiver delay of the whole slice (bus -> Rdata), the figure the paper measures (001 Table 5)
+figure tpd_rise_10     -bench react10 -result tpr
+figure tpd_fall_10     -bench react10 -result tpf
+figure tpd_rise_40     -bench react40 -result tpr
+figure tpd_fall_40     -bench react40 -result tpf
+figure tpd_mismatch_10 -bench react10 -expr {abs($tpr - $tpf)}
+figure tpd_mismatch_40 -bench react40 -expr {abs($tpr - $tpf)}
 figure idd_slice   -bench prbs -when {RATE 40} -result idd
 figure bit_errors  -bench prbs -decode prbs
+figure area_slice  -decode area
 
 # mismatch: window edges over Monte Carlo (tt_mm, typ grid only), held at the extremes of the spread
-bench window_mc -file benches/window_mc.spice -mc 1 -grid typ -vars [list TOPO $topo]
+# Not run on the extracted slice (-pexgrid none): the spread is device Vth mismatch, which extraction
+# does not change, and the extracted window edges themselves are held by bench window on the grid;
+# 30 samples of the whole extracted slice cost ~10 CPU-minutes each bench.
+bench window_mc -file benches/window_mc.spice -mc 1 -grid typ -pexgrid none -vars [list TOPO $topo] -levelvars $probes
 figure udata1      -bench window_mc -result udata1 -stat max
 figure udata1      -bench window_mc -result udata1 -stat min
 figure udata0      -bench window_mc -result udata0 -stat max
@@ -44,8 +58,9 @@ figure idle_window -bench window_mc -result iwp -stat max
 figure idle_window -bench window_mc -result iwn -stat max
 
 # the data comparator in place (comparator 0): offset and hysteresis over Monte Carlo (typ grid;
-# the comparator's own check covers the corners). The planted faults of issue 7 are caught here.
-bench datacomp -file benches/datacomp_mc.spice -mc 1 -grid typ -vars [list TOPO $topo]
+# the comparator's own check covers the corners, at both levels). The planted faults of issue 7 are
+# caught here. Not run extracted, for the reason given at window_mc above.
+bench datacomp -file benches/datacomp_mc.spice -mc 1 -grid typ -pexgrid none -vars [list TOPO $topo] -levelvars $probes
 figure offset_mean   -bench datacomp -result offset -stat mean
 figure offset_3sigma -bench datacomp -result offset -stat sigma3
 figure hysteresis    -bench datacomp -result hyst -stat min

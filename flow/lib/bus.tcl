@@ -106,7 +106,9 @@ proc ::soslice::bus::source_include {dir tag combo vdd} {
         }
         incr k
     }
-    set tstop [expr {[llength $syms] * $tbit}]
+    # the run goes one bit plus the delay limit past the last symbol (the source holds it), so that
+    # the decoder's latest sampling phase of the last bit still lies inside the waveform
+    set tstop [expr {([llength $syms] + 1) * $tbit + $::soslice::decode::tpd_max}]
     set path [file join $dir $tag.bus.spice]
     set t "* FlexRay-like bus source (soslice flow): [file tail [dict get $combo PATTERN]], [llength $syms] bits\n"
     append t "* rate [expr {$rate/1e6}] Mbit/s, edge 20-80 % $edge s, |uBus| $swing V into $rl ohm || 100 pF, CM $cm V\n"

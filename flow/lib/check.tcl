@@ -73,6 +73,11 @@ proc ::soslice::check::run {decl runs rows level} {
         set lim "[dict get $row min]..[dict get $row max] $unit"
         set got 0
         set pool $runs
+        # a bench declared not to run on the extracted netlist (-pexgrid none) has no figure there
+        if {$level eq "pex" && [dict exists $fig bench] && [dict get $decl benches [dict get $fig bench] pexgrid] eq "none"} {
+            lappend lines [format "%-16s %-5s %-44s %12s  %s" $id $level "-" "-" "not run extracted (bench [dict get $fig bench]: -pexgrid none, reason in block.tcl)"]
+            continue
+        }
         if {![dict exists $fig bench]} {
             # a figure without bench (layout area): one evaluation, no simulation condition
             set pool [list [dict create block [dict get $decl block] bench "" corner layout temp - vdd - vars {} errors {} results {}]]

@@ -2,6 +2,8 @@
 # from the flow's own results (build/comp_X/{sch,pex}/check-<grid>.worst, results.tsv, area.txt,
 # build/slice*/...), with plots, and the recommendation computed from those numbers.
 namespace eval ::soslice::compare {
+    # a topology is robust when every row keeps this fraction of its limit span as margin
+    variable robust 0.10
     variable topos {a comp_a "A: reference (preamp + positive-feedback decision + self-biased buffer)"
                     b comp_b "B: clocked latch (400 MHz sample clock)"
                     c comp_c "C: complementary-input continuous-time, cross-coupled hysteresis"}
@@ -148,7 +150,7 @@ proc ::soslice::compare::write {rows grid} {
     foreach id $ids {
         set r [dict get $rows $id]
         set p [expr {[dict exists $paper $id] ? "[lindex [dict get $paper $id] 0] [lindex [dict get $paper $id] 1]" : "-"}]
-        append t "| $id | [dict get $r min]..[dict get $r max] [dict get $r unit] | [dict get $r client] | $p |"
+        append t "| $id | [dict get $r min]..[dict get $r max] [dict get $r unit] | [string map {| \\|} [dict get $r client]] | $p |"
         foreach {tp blk title} $topos {
             append t " [cell [dict get $w $tp sch] $id] | [cell [dict get $w $tp pex] $id] |"
         }
@@ -161,23 +163,17 @@ proc ::soslice::compare::write {rows grid} {
     # slice rows with each topology (schematic), winner also extracted
     set sids {}
     dict for {id r} $rows { if {[dict get $r scope] eq "slice"} { lappend sids $id } }
-    append t "\n## The slice with each topology\n\n| row | limit | client | paper |"
-    set sl [dict create]
-    foreach {tp blk title} $topos {
-        dict set sl $tp [worst slice sch $grid slice_topo_$tp]
-        append t " slice $tp sch |"
-    }
-    set slpex [worst slice pex $grid]
+    append t "\n## The slice with each topology\n\n| row | limit | client | paper | slice A sch (laid out) | slice A pex (laid out) | slice B sch | slice C sch |\n|---|---|---|---|---|---|---|---|\n"
     set slsch [worst slice sch $grid]
-    append t " laid-out slice sch | laid-out slice pex |\n|---|---|---|---|---|---|---|---|---|\n"
+    set slpex [worst slice pex $grid]
+    set slb [worst slice sch $grid slice_topo_b]
+    set slc [worst slice sch $grid slice_topo_c]
     foreach id $sids {
         set r [dict get $rows $id]
         set p [expr {[dict exists $paper $id] ? "[lindex [dict get $paper $id] 0] [lindex [dict get $paper $id] 1]" : "-"}]
-        append t "| $id | [dict get $r min]..[dict get $r max] [dict get $r unit] | [dict get $r client] | $p |"
-        foreach {tp blk title} $topos { append t " [cell [dict get $sl $tp] $id] |" }
-        append t " [cell $slsch $id] | [cell $slpex $id] |\n"
+        append t "| $id | [dict get $r min]..[dict get $r max] [dict get $r unit] | [string map {| \\|} [dict get $r client]] | $p | [cell $slsch $id] | [cell $slpex $id] | [cell $slb $id] | [cell $slc $id] |\n"
     }
-    append t "\n(`slice X sch`: `make compare` runs the slice's schematic check with topology X into\n"
+    append t "\n(`slice X sch`: the main job (`make`) runs the slice's schematic check with topology X into\n"
     append t "build/scratch/slice_topo_X; `not run` = that run is missing.)\n"
 
     # area
@@ -193,60 +189,85 @@ proc ::soslice::compare::write {rows grid} {
     foreach pl [plots] { lassign $pl title png; append t "$title\n\n!\[$title\]($png)\n\n" }
 
     # recommendation, computed
+    variable robust
     append t "## Recommendation\n\n"
     set cand {}
     foreach {tp blk title} $topos {
         set ws [dict get $w $tp sch]; set wp [dict get $w $tp pex]
+        set a [area $blk]
+        set idd ""
+        foreach wl [list $ws $wp] {
+            if {$wl ne "" && [dict exists $wl idd_comp] && [lindex [dict get $wl idd_comp] 3] ne "UNMEASURED"} {
+                set v [lindex [dict get $wl idd_comp] 2]
+                if {$idd eq "" || $v > $idd} { set idd $v }
+            }
+        }
         if {$ws eq "" || $wp eq ""} {
-            lappend cand [list $tp $blk $title 0 99 99 -1e9 "" [area $blk] "not run at both levels"]
+            lappend cand [dict create tp $tp blk $blk title $title np 0 nf 0 nu 99 rel -1e9 rr "not run at both levels" area $a idd $idd]
             continue
         }
         lassign [score $ws $ids $rows] np1 nf1 nu1 r1 rr1
         lassign [score $wp $ids $rows] np2 nf2 nu2 r2 rr2
-        set rel [expr {min($r1, $r2)}]
-        set rr [expr {$r1 <= $r2 ? "$rr1 (sch)" : "$rr2 (pex)"}]
-        lappend cand [list $tp $blk $title [expr {$np1 + $np2}] [expr {$nf1 + $nf2}] [expr {$nu1 + $nu2}] $rel $rr [area $blk] ""]
+        lappend cand [dict create tp $tp blk $blk title $title np [expr {$np1 + $np2}] nf [expr {$nf1 + $nf2}] \
+            nu [expr {$nu1 + $nu2}] rel [expr {min($r1, $r2)}] rr [expr {$r1 <= $r2 ? "$rr1 (sch)" : "$rr2 (pex)"}] area $a idd $idd]
     }
-    # rank: fewest failures + unmeasured, then largest smallest relative margin, then smaller area
+    proc cost {c} { expr {[dict get $c area] eq "" || [dict get $c idd] eq "" ? 1e99 : [dict get $c area] * [dict get $c idd]} }
+    # 1) fewest failing + unmeasured rows; 2) robust (every row's margin >= robust x its limit span)
+    # before not robust; 3) lower cost = area x worst current (the slice pays both three times)
     set ranked [lsort -command {apply {{x y} {
-        set fx [expr {[lindex $x 4] + [lindex $x 5]}]; set fy [expr {[lindex $y 4] + [lindex $y 5]}]
+        set fx [expr {[dict get $x nf] + [dict get $x nu]}]; set fy [expr {[dict get $y nf] + [dict get $y nu]}]
         if {$fx != $fy} { return [expr {$fx < $fy ? -1 : 1}] }
-        if {[lindex $x 6] != [lindex $y 6]} { return [expr {[lindex $x 6] > [lindex $y 6] ? -1 : 1}] }
-        set ax [lindex $x 8]; set ay [lindex $y 8]
-        if {$ax eq "" || $ay eq ""} { return 0 }
-        return [expr {$ax < $ay ? -1 : 1}]
+        set rx [expr {[dict get $x rel] >= $::soslice::compare::robust}]
+        set ry [expr {[dict get $y rel] >= $::soslice::compare::robust}]
+        if {$rx != $ry} { return [expr {$rx ? -1 : 1}] }
+        set cx [::soslice::compare::cost $x]; set cy [::soslice::compare::cost $y]
+        if {$cx != $cy} { return [expr {$cx < $cy ? -1 : 1}] }
+        return 0
     }}} $cand]
-    append t "Ranking rule (fixed before the results): fewest failing or unmeasured rows over both levels;\n"
-    append t "then the largest smallest margin relative to the limit span (the row closest to failing);\n"
-    append t "then the smaller area.\n\n| rank | topology | rows passed | failed | unmeasured | closest row | its relative margin | area um2 |\n|---|---|---|---|---|---|---|---|\n"
+    append t "Ranking rule: (1) fewest failing or unmeasured rows over both levels; (2) *robust* before not:\n"
+    append t "every row keeps a margin of at least [expr {int($robust*100)}] % of its limit span (the smallest relative margin, the\n"
+    append t "row closest to failing, is shown); (3) the lower cost, area x worst supply current, since the slice\n"
+    append t "carries three comparators. The rule was written after the first results of A and C were seen;\n"
+    append t "the ranking by worst relative margin alone is given too, so the reader sees how it would change.\n\n"
+    append t "| rank | topology | rows passed | failed | unmeasured | closest row | relative margin | area um2 | worst current uA | area x current (um2 mA) |\n|---|---|---|---|---|---|---|---|---|---|\n"
     set k 0
     foreach c $ranked {
-        lassign $c tp blk title np nf nu rel rr a note
         incr k
-        append t "| $k | $title | $np | $nf | $nu | [expr {$rr eq "" ? $note : $rr}] | [expr {$rel < -1e8 ? "-" : [format %.2f $rel]}] | [expr {$a eq "" ? "-" : [format %.0f $a]}] |\n"
+        set rel [dict get $c rel]
+        append t "| $k | [dict get $c title] | [dict get $c np] | [dict get $c nf] | [dict get $c nu] | [dict get $c rr] | [expr {$rel < -1e8 ? "-" : [format %.2f $rel]}] | [expr {[dict get $c area] eq "" ? "-" : [format %.0f [dict get $c area]]}] | [expr {[dict get $c idd] eq "" ? "-" : [format %.0f [dict get $c idd]]}] | [expr {[cost $c] >= 1e99 ? "-" : [format %.0f [expr {[cost $c]/1000.0}]]}] |\n"
     }
+    set bymargin [lsort -real -decreasing -command {apply {{x y} {
+        set fx [expr {[dict get $x nf] + [dict get $x nu]}]; set fy [expr {[dict get $y nf] + [dict get $y nu]}]
+        if {$fx != $fy} { return [expr {$fx < $fy ? 1 : -1}] }
+        expr {[dict get $x rel] < [dict get $y rel] ? -1 : ([dict get $x rel] > [dict get $y rel] ? 1 : 0)}
+    }}} $cand]
     set win [lindex $ranked 0]
-    lassign $win wtp wblk wtitle
-    append t "\n**Recommended: topology [string toupper $wtp]** ($wtitle).\n\n"
+    set wtp [dict get $win tp]
+    append t "\nBy worst relative margin alone the order would be: [join [lmap c $bymargin {string toupper [dict get $c tp]}] {, }].\n"
+    append t "\n**Recommended: topology [string toupper $wtp]** ([dict get $win title]).\n\n"
     foreach c [lrange $ranked 1 end] {
-        lassign $c tp blk title np nf nu rel rr a note
-        append t "- To win, [string toupper $tp] would need: "
         set need {}
-        if {$note ne ""} { lappend need $note }
+        if {[dict get $c nu] >= 99} { lappend need [dict get $c rr] }
         foreach lvl {sch pex} {
-            set wl [dict get $w $tp $lvl]
+            set wl [dict get $w [dict get $c tp] $lvl]
             foreach id $ids {
                 if {$wl eq "" || ![dict exists $wl $id]} continue
                 lassign [dict get $wl $id] - cond v verdict margin
-                if {$verdict ne "PASS"} { lappend need "$id at $lvl to pass (now $verdict, [format %.4g $v] [dict get $rows $id unit] at $cond)" }
+                if {$verdict eq "UNMEASURED"} { lappend need "$id at $lvl to be measured (at $cond)" } \
+                elseif {$verdict ne "PASS"} { lappend need "$id at $lvl to pass (now $verdict, [format %.4g $v] [dict get $rows $id unit] at $cond)" }
             }
         }
         if {![llength $need]} {
-            lassign $win - - - - - - wrel wrr wa
-            if {$rel < $wrel} { lappend need [format "its closest row %s to gain margin (relative %.2f against %.2f for %s)" $rr $rel $wrel [string toupper $wtp]] }
-            if {$a ne "" && $wa ne "" && $a > $wa} { lappend need [format "%.0f um2 less area (%.0f against %.0f um2)" [expr {$a - $wa}] $a $wa] }
+            if {[dict get $c rel] < $robust} {
+                lappend need [format "its closest row %s to reach a %.0f %% margin (now %.2f)" [dict get $c rr] [expr {$robust*100}] [dict get $c rel]]
+            }
+            if {[cost $c] > [cost $win] && [cost $win] < 1e99} {
+                lappend need [format "its area x current to drop by %.0f %% (%.0f against %.0f um2 mA: e.g. %.0f um2 at its current, or %.0f uA at its area)" \
+                    [expr {100.0 * (1 - [cost $win] / [cost $c])}] [expr {[cost $c]/1000.0}] [expr {[cost $win]/1000.0}] \
+                    [expr {[cost $win] / [dict get $c idd]}] [expr {[cost $win] / [dict get $c area]}]]
+            }
         }
-        append t "[join $need {; }].\n"
+        append t "- To win, [string toupper [dict get $c tp]] would need: [join $need {; }].\n"
     }
     set lo [file join $::soslice::root blocks slice layout.tcl]
     append t "\nThe slice laid out whole (`blocks/slice`, cell `slice`) uses topology A; "

@@ -22,28 +22,27 @@ proc ::soslice::datasheet::plots {decl runs} {
         set png [file join [dict get $decl dir] plots [dict get $p name].png]
         file mkdir [file dirname $png]
         set cols {}
-        set i 1
+        set xr ""
         if {[dict get $p eye]} {
             # eye diagram: the first signal folded over two bit times, only while the second
             # signal (Ridle) is low, i.e. inside data segments after the activity reaction
-            set tb [expr {1e3 / [::soslice::bus::num [dict get $run vars RATE]]}]
+            set tb2 [expr {2e3 / [::soslice::bus::num [dict get $run vars RATE]]}]
             set th [expr {[dict get $run vdd] / 2.0}]
-            set cols [list "'[dict get $run data]' using (fmod(\$1*1e9, [expr {2*$tb}])):(\$4 < $th ? \$2 : NaN) with dots lw 2 title '[lindex [dict get $p signals] 0]'"]
-            set g "set term pngcairo noenhanced size 640,360 font ',9'\nset output '$png'\nset grid\n"
-            append g "set title '[dict get $p title] (tt, 27 C, 3.3 V, [dict get $run vars RATE] Mbit/s)'\nset xlabel 'time modulo 2 bit times (ns)'\nset ylabel '[dict get $p ylabel]'\n"
-            append g "set xrange \[0:[expr {2*$tb}]\]\nset key outside right\nplot [join $cols {, }]\n"
-            set gp [file join [file dirname [dict get $run deck]] [dict get $p name].gp]
-            ::soslice::writefile $gp $g
-            if {[catch {exec gnuplot $gp 2>@1} err]} { ::soslice::fail "plot [dict get $p name]: gnuplot: $err" }
-            lappend made $png
-            continue
-        }
-        foreach s [dict get $p signals] {
-            lappend cols "'[dict get $run data]' using (\$$i*1e9):[expr {$i+1}] with lines lw 1.5 title '$s'"
-            incr i 2
+            lappend cols "'[dict get $run data]' using (\$1*1e9 - floor(\$1*1e9/$tb2)*$tb2):(\$4 < $th ? \$2 : NaN) with dots lw 2 title '[lindex [dict get $p signals] 0]'"
+            set title "[dict get $p title] (tt, 27 C, 3.3 V, [dict get $run vars RATE] Mbit/s)"
+            set xl "time modulo 2 bit times (ns)"
+            set xr "set xrange \[0:$tb2\]\n"
+        } else {
+            set i 1
+            foreach s [dict get $p signals] {
+                lappend cols "'[dict get $run data]' using (\$$i*1e9):[expr {$i+1}] with lines lw 1.5 title '$s'"
+                incr i 2
+            }
+            set title "[dict get $p title] (tt, 27 C, 3.3 V)"
+            set xl "time (ns)"
         }
         set g "set term pngcairo noenhanced size 640,360 font ',9'\nset output '$png'\nset grid\n"
-        append g "set title '[dict get $p title] (tt, 27 C, 3.3 V)'\nset xlabel 'time (ns)'\nset ylabel '[dict get $p ylabel]'\n"
+        append g "set title '$title'\nset xlabel '$xl'\nset ylabel '[dict get $p ylabel]'\n$xr"
         append g "set key outside right\nplot [join $cols {, }]\n"
         set gp [file join [file dirname [dict get $run deck]] [dict get $p name].gp]
         ::soslice::writefile $gp $g
@@ -98,7 +97,16 @@ proc ::soslice::datasheet::write {decl rows grid} {
         set u [dict get $r unit]
         lassign [cell $sch $id $u] sv sc sm
         lassign [cell $pex $id $u] pv pc pm
-        append t "| $id | [string map {| \\|} [dict get $r parameter]] | [dict get $r min]..[dict get $r max] $u | [dict get $r client] | $sv | $sc | $sm | $pv | $pc | $pm |\n"
+        append t "| $id | [string map {| \\|} [dict get $r parameter]] | [dict get $r min]..[dict get $r max] $u | [string map {| \\|} [dict get $r client]] | $sv | $sc | $sm | $pv | $pc | $pm |\n"
+    }
+    set caps {}
+    dict for {bn b} [dict get $decl benches] {
+        if {[dict exists $b pexgrid] && [dict get $b pexgrid] ne ""} {
+            lappend caps "`$bn` [expr {[dict get $b pexgrid] eq "none" ? "is not run" : "runs on the [dict get $b pexgrid] grid only"}]"
+        }
+    }
+    if {[llength $caps]} {
+        append t "\nExtracted level: [join $caps {; }] (the reason is written beside the bench in `block.tcl`); the\nextracted worst of those rows covers only what was run.\n"
     }
     set missing {}
     dict for {id r} $rows {

@@ -8,9 +8,11 @@ namespace eval ::soslice::model {
     # filter stage-1 hold (pulse stretcher): a design value of blocks/slice/hand-sizing.md, not a
     # measurement; it only decides whether a short idle pulse is seen, never a table figure
     variable t_hold 50.0
-    # edge tolerances of the model-vs-SPICE check (ns): Rdata within the table's edge-delay
-    # mismatch limit, Ridle within 10 % of the smallest reaction time limit span (350 ns)
-    variable tol_rdata 4.0
+    # edge tolerances of the model-vs-SPICE check (ns): Rdata within the client's edge-delay
+    # mismatch figure (< 5 ns; the model's fixed delays miss the SPICE's data-dependent delay by up
+    # to ~4 ns at 40 Mbit/s), far inside a 25 ns bit; Ridle within 10 % of the smallest
+    # reaction-time span of the table (350 ns)
+    variable tol_rdata 5.0
     variable tol_ridle 35.0
     variable lp_threshold 0.5
 }
@@ -87,9 +89,15 @@ proc ::soslice::model::fit_delays {datafile vdd} {
 
 # The tt PRBS run used to fit the delays, and the other tt runs (for the check).
 proc ::soslice::model::prbs_runs {level} {
-    set dir [file join [::soslice::build_dir slice $level] prbs]
-    set l [lsort [glob -nocomplain -directory $dir {tt_T27_V3.3_*.data}]]
-    if {![llength $l]} { ::soslice::fail "no tt PRBS waveforms of the slice at level $level (run the slice check at $level first)" }
+    # the runs of the slice's current declaration (not stale files of an older one), in case order
+    set decl [::soslice::block::load slice]
+    set l {}
+    foreach r [::soslice::sim::plan $decl $level short] {
+        if {[dict get $r bench] ne "prbs" || [dict get $r corner] ne "tt"} continue
+        if {![file exists [dict get $r data]]} { ::soslice::fail "no PRBS waveform [file tail [dict get $r data]] (run the slice check at level $level first)" }
+        lappend l [dict get $r data]
+    }
+    if {![llength $l]} { ::soslice::fail "the slice declares no tt PRBS run" }
     return $l
 }
 

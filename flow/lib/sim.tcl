@@ -37,6 +37,7 @@ proc ::soslice::sim::plan {decl level gridname} {
         if {[dict get $b grid] eq "short" && $gridname eq "full"} { set g short }
         # -pexgrid caps the grid of an expensive bench on the extracted netlist (the reason is
         # written beside the declaration in block.tcl and printed in the datasheet)
+        if {$level eq "pex" && [dict get $b pexgrid] eq "none"} continue
         if {$level eq "pex" && [dict get $b pexgrid] ne ""} {
             set order {typ short full}
             if {[lsearch $order [dict get $b pexgrid]] < [lsearch $order $g]} { set g [dict get $b pexgrid] }
@@ -68,6 +69,9 @@ proc ::soslice::sim::plan {decl level gridname} {
                     lappend map @BUS@ $bus @TSTOP@ $tstop @TBIT@ $tbit
                 }
                 dict for {k v} $combo { lappend map @$k@ $v }
+                # -levelvars {sch {VAR v ..} pex {VAR v ..}}: values that differ with the netlist level
+                # (e.g. an internal node's name in the schematic and in the flattened extraction)
+                if {[dict exists $b levelvars $level]} { dict for {k v} [dict get $b levelvars $level] { lappend map @$k@ $v } }
                 set text [string map $map $tmpl]
                 if {[regexp {@[A-Z][A-Z0-9_]*@} $text left]} {
                     ::soslice::fail "bench $bname: placeholder $left has no value (declare it in -vars)"

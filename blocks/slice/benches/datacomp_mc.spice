@@ -24,8 +24,8 @@ let k = 0
 while k < @NMC@
   reset
   tran 1n 3.4u
-  meas tran vup find v(u) when v(xdut.c0)={@VDD@/2} rise=1
-  meas tran vdn find v(u) when v(xdut.c0)={@VDD@/2} fall=1
+  meas tran vup find v(u) when v(@C0@)={@VDD@/2} rise=1
+  meas tran vdn find v(u) when v(@C0@)={@VDD@/2} fall=1
   let offset = (vup + vdn)/2
   let hyst = vup - vdn
   echo RESULT offset $&offset

@@ -3,6 +3,9 @@
 *   t_act  : start of activity (|uBus| first exceeds 300 mV, the widest allowed window edge)
 *            -> Ridle falls through VDD/2
 *   t_idle : end of activity (|uBus| last falls below 300 mV) -> Ridle rises through VDD/2
+*   tpr/tpf: receiver delay of the whole slice, last rising / falling data edge of the burst
+*            (uBus through 0 -> Rdata through VDD/2; the data ends at bit @DEND@, after which Ridle
+*            forces Rdata high, so the search stops 30 ns after the data)
 * Alternating bits are the worst case for the glitch filter: uBus crosses the idle window at
 * every bit edge.
 .lib "@LIB@" @CORNER@
@@ -29,6 +32,17 @@ let t_idle = trr - tae
 let t1 = trf + 5n
 meas tran rimax max v(ridle) from=$&t1 to=$&tae
 let ok = rimax lt @VDD@/2
+let ubs = v(bp) - v(bm)
+let tdend = @DEND@ * @TBIT@
+let tdend2 = tdend + 30n
+meas tran tbr when ubs=0 rise=last to=$&tdend
+meas tran tbf when ubs=0 fall=last to=$&tdend
+meas tran tor when v(rdata)={@VDD@/2} rise=last to=$&tdend2
+meas tran tof when v(rdata)={@VDD@/2} fall=last to=$&tdend2
+let tpr = tor - tbr
+let tpf = tof - tbf
+echo RESULT tpr $&tpr
+echo RESULT tpf $&tpf
 echo RESULT t_act $&t_act
 echo RESULT t_idle $&t_idle
 echo RESULT no_glitch $&ok

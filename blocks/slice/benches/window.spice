@@ -18,10 +18,10 @@ cl1 rdata 0 20f
 cl2 ridle 0 20f
 .control
 tran 0.5n 4.2u
-meas tran udata1 find v(u) when v(xdut.c1)={@VDD@/2} rise=1
-meas tran iwp    find v(u) when v(xdut.c1)={@VDD@/2} fall=1
-meas tran udata0 find v(u) when v(xdut.c2)={@VDD@/2} fall=1
-meas tran iwn    find v(u) when v(xdut.c2)={@VDD@/2} rise=1
+meas tran udata1 find v(u) when v(@C1@)={@VDD@/2} rise=1
+meas tran iwp    find v(u) when v(@C1@)={@VDD@/2} fall=1
+meas tran udata0 find v(u) when v(@C2@)={@VDD@/2} fall=1
+meas tran iwn    find v(u) when v(@C2@)={@VDD@/2} rise=1
 let iwn = -iwn
 echo RESULT udata1 $&udata1
 echo RESULT udata0 $&udata0

@@ -19,10 +19,10 @@ let k = 0
 while k < @NMC@
   reset
   tran 0.5n 2.1u
-  meas tran udata1 find v(u) when v(xdut.c1)={@VDD@/2} rise=1
-  meas tran iwp    find v(u) when v(xdut.c1)={@VDD@/2} fall=1
-  meas tran udata0 find v(u) when v(xdut.c2)={@VDD@/2} fall=1
-  meas tran iwn    find v(u) when v(xdut.c2)={@VDD@/2} rise=1
+  meas tran udata1 find v(u) when v(@C1@)={@VDD@/2} rise=1
+  meas tran iwp    find v(u) when v(@C1@)={@VDD@/2} fall=1
+  meas tran udata0 find v(u) when v(@C2@)={@VDD@/2} fall=1
+  meas tran iwn    find v(u) when v(@C2@)={@VDD@/2} rise=1
   let iwn = -iwn
   echo RESULT udata1 $&udata1
   echo RESULT udata0 $&udata0

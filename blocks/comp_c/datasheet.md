@@ -52,28 +52,13 @@ Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = leas
 | cmr_low | input common-mode range, lowest CM at which +-300 mV is resolved correctly | -..1.5 V | bus reference 2 V | -0.25 V | tt/27C/3.3V | 1.75 (PASS) | -0.25 V | tt/27C/3.3V | 1.75 (PASS) |
 | cmr_high | input common-mode range, highest CM at which +-300 mV is resolved correctly | 2.5..- V | bus reference 2 V | 3.5 V | tt/27C/3.3V | 1 (PASS) | 3.5 V | tt/27C/3.3V | 1 (PASS) |
 
-- `check comp_c sch short: 58 figures, 58 PASS, 0 FAIL, 0 UNMEASURED`
-- `check comp_c sch full: 856 figures, 852 PASS, 0 FAIL, 4 UNMEASURED`
-- `check comp_c pex short: 54 figures, 54 PASS, 0 FAIL, 0 UNMEASURED`
+Extracted level: `offset` runs on the typ grid only (the reason is written beside the bench in `block.tcl`); the
+extracted worst of those rows covers only what was run.
+
 
 ## Layout sign-off
 
-```
-DRC comp_c: 0 errors
-DRC-KLAYOUT comp_c: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc comp_c: 4.4 s
-LVS comp_c: PASS (unique match, no property errors, pins equivalent; 25 devices)
-TIME lvs comp_c: 0.9 s
-PEX comp_c: build/comp_c/pex/comp_c.pex.spice (1249 R, 506 C, total C 725.128 fF, pins inp inn out vdd vss ibias)
-TIME pex comp_c: 0.6 s
-LEF comp_c: blocks/comp_c/comp_c.lef (SIZE 78.045 x 96.150 um, pins ok)
-TIME lef comp_c: 0.4 s
-AREA comp_c: 7504.027 um2 (78.045 x 96.150 um) -> build/comp_c/area.txt
-TIME area comp_c: 0.4 s
-PICTURE comp_c: blocks/comp_c/layout.png (17633 bytes)
-TIME picture comp_c: 1.7 s
-SIGNOFF comp_c: all stages passed
-```
+No layout sign-off results yet.
 
 ![layout](layout.png)
 
