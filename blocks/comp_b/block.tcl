@@ -1,4 +1,4 @@
-# comp_b: clocked regenerative comparator (preamp + StrongARM + SR latch), 400 MHz sampling clock
+# comp_b: clocked regenerative comparator (preamp + StrongARM + SR latch), 320 MHz sampling clock (Tclk 3.125 ns)
 # (hand-sizing.md section 3). The bench clock is an ideal 0..VDD square wave on the clk pin; the clock
 # buffer is inside the cell, so its current is in idd. Benches instantiate blocks/bias for ibias.
 bench hysteresis -file benches/hysteresis.spice -vars {CM 2.0}

@@ -5,7 +5,7 @@ namespace eval ::soslice::compare {
     # a topology is robust when every row keeps this fraction of its limit span as margin
     variable robust 0.10
     variable topos {a comp_a "A: reference (preamp + positive-feedback decision + self-biased buffer)"
-                    b comp_b "B: clocked latch (400 MHz sample clock)"
+                    b comp_b "B: clocked latch (320 MHz sample clock)"
                     c comp_c "C: complementary-input continuous-time, cross-coupled hysteresis"}
     # measured figures of the reference papers (quoted, with the line they come from)
     variable paper {

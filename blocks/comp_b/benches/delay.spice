@@ -1,6 +1,6 @@
 * comp_b delay, edge mismatch and supply current on the flow's bus source (RS 10 ohm per line,
 * RLOAD || 100 pF), pattern tests/cases/alternating.pat (0*4, then 8 alternating edges at bits 4..11).
-* The sampling clock is asynchronous to the data: its period is tc = tbit/(n + 1/NE), n = round(tbit/2.5 ns),
+* The sampling clock is asynchronous to the data: its period is tc = tbit/(n + 1/NE), n = round(tbit/3.125 ns),
 * NE = 8 edges, so edge j meets the clock at phase j/8 of a period: the 4 rising and 4 falling edges are
 * spread over one clock period and the sampling uncertainty shows in the spread of the per-edge delays.
 * idd = comparator supply (includes the clock buffer, driven by the ideal bench clock) + 1/4 of the bias block.
@@ -9,7 +9,7 @@
 .include "@ROOT@/blocks/bias/bias.spice"
 .include "@BUS@"
 .temp @TEMP@
-.param vdd=@VDD@ tbit=@TBIT@ tc={tbit/(floor(tbit/2.5n+0.5)+1/@NE@)}
+.param vdd=@VDD@ tbit=@TBIT@ tc={tbit/(floor(tbit/3.125n+0.5)+1/@NE@)}
 Vddc vddc 0 {vdd}
 Vddb vddb 0 {vdd}
 Xb vddb 0 ib ib1 ib2 ib3 bias

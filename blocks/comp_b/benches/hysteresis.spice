@@ -3,7 +3,7 @@
 .include "@DUT@"
 .include "@ROOT@/blocks/bias/bias.spice"
 .temp @TEMP@
-.param vdd=@VDD@ vcm=@CM@ tclk=2.5n
+.param vdd=@VDD@ vcm=@CM@ tclk=3.125n
 Vdd vdd 0 {vdd}
 Xb vdd 0 ib ib1 ib2 ib3 bias
 Vd1 ib1 0 1.0
@@ -11,7 +11,7 @@ Vd2 ib2 0 1.0
 Vd3 ib3 0 1.0
 Vclk clk 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
 * ramps at 0.5 mV/ns: 10 ns at -80 mV (defines the state), jump to 0, ramp to +80 mV; 10 ns hold, jump to 0,
-* ramp to -80 mV (range for the extracted cell: its trips lie near +50 / -35 mV) (the trips lie at offset +- Vh/2, |offset| < ~15 mV and Vh/2 > 10 mV, never inside +-0 jumps). The sampling clock is a grid of 2.5 ns: each trip is
+* ramp to -80 mV (range for the extracted cell: its trips lie near +50 / -35 mV) (the trips lie at offset +- Vh/2, |offset| < ~15 mV and Vh/2 > 10 mV, never inside +-0 jumps). The sampling clock is a grid of 3.125 ns: each trip is
 * seen up to one clock period plus the latency (~2..4 ns) late, i.e. 1..3 mV beyond the true trip point
 * in the ramp direction; both trips are late in opposite directions, so the measured hysteresis is the
 * true one plus ~2..6 mV (the offset, their centre, is unaffected). This is the hysteresis a slow bus edge sees.

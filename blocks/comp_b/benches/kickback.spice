@@ -5,7 +5,7 @@
 .include "@DUT@"
 .include "@ROOT@/blocks/bias/bias.spice"
 .temp @TEMP@
-.param vdd=@VDD@ tclk=2.5n rs=@RSRC@
+.param vdd=@VDD@ tclk=3.125n rs=@RSRC@
 Vdd vdd 0 {vdd}
 Xb vdd 0 ib ib1 ib2 ib3 bias
 Vd1 ib1 0 1.0

@@ -9,7 +9,7 @@
 .include "@DUT@"
 .include "@ROOT@/blocks/bias/bias.spice"
 .temp @TEMP@
-.param vdd=@VDD@ vcm=2.0 tclk=2.5n
+.param vdd=@VDD@ vcm=2.0 tclk=3.125n
 Vdd vdd 0 {vdd}
 Xb vdd 0 ib ib1 ib2 ib3 bias
 Vd1 ib1 0 1.0

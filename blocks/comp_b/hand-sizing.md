@@ -6,11 +6,11 @@ Rows answered: `hysteresis`, `offset_mean`, `offset_3sigma`, `tpd_rise/fall_10/4
 ## 1. Topology
 
 ```
- inp,inn ─► NMOS pair M1/M2 (8/2, tail 20 uA) ─► pa,pb (triode pfet loads XMR1/2 1/3.5, ~65 kohm)
-                 ▲ Ih ~1.7 uA steered by q/qb (XMH1/XMH2) into pb or pa            (hysteresis)
- pa,pb ─► StrongARM latch (XMS0 tail, XMSA/B 2/0.5, XMNA/B and XMPA/B 2/1, 4 reset pfets) ─► xa,xb
- xa,xb ─► equal-load inverters ─► ia,ib ─► NOR SR latch ─► q,qb ─► 2-inverter buffer ─► out
- clk ─► 2 inverters ─► ck (high = evaluate, low = reset)
+ inp,inn ─► NMOS pair M1/M2 (8/2, tail 40 uA) ─► pa,pb (triode pfet loads XMR1/2 3/3.5, ~22 kohm tt)
+                 ▲ Ih ~3 uA steered by o1b/o1 (= q/qb, XMH1/XMH2) into pb or pa      (hysteresis)
+ pa,pb ─► StrongARM latch (XMS0 tail, XMSA/B 4/0.5, XMNA/B 8/0.5, XMPA/B 2/0.5, 5 reset pfets) ─► xa,xb
+ xa,xb ─► equal-load inverters (2/0.5, 4/0.5) ─► ia,ib ─► NOR SR latch (2/0.5 set, 8/0.5 stacks) ─► q,qb ─► 2-inverter buffer ─► out
+ clk ─► 2 inverters (2/4, 4/8) ─► ck (high = evaluate, low = reset)
 ```
 
 * The continuous-time preamplifier isolates the bus from the latch kickback, gives gain before the
@@ -19,7 +19,7 @@ Rows answered: `hysteresis`, `offset_mean`, `offset_3sigma`, `tpd_rise/fall_10/4
   pfet pair could not: it would need its source above VDD). At low-power idle (both lines 0 V) the pair
   is cut off; the hysteresis current still pulls the side of the held decision, so the latch keeps
   re-deciding the same value: the output holds its last state (defined, measured by `idle`).
-* Triode pfet loads (gate at vss) instead of xhigh_po resistors: same function (~65 kohm at tt), mismatch
+* Triode pfet loads (gate at vss) instead of xhigh_po resistors: same function (~22 kohm at tt, 3/3.5), mismatch
   enters only as dR/R (small, below), less area, and the benches run about 1.5x faster (the kit's
   xhigh_po model is a voltage-dependent behavioural resistor, costly per time step).
 * Equal-load inverters on xa/xb: the first netlist hung the NAND SR latch directly on xa/xb. Its
@@ -38,28 +38,38 @@ Rows answered: `hysteresis`, `offset_mean`, `offset_3sigma`, `tpd_rise/fall_10/4
 | pfet 1/0.5 on (Vsg 3.3, Vsd 1.65) / nfet 1/0.5 on | 135 uA / 324 uA |
 | mismatch (kit models_global) | sigma Vth = 8.2 mV um (nfet), 12 mV um (pfet) per device; pair difference x sqrt2 (the kit notes "11.6/sqrt(2)") |
 
-In-circuit operating point (op of comp_b with the real bias block, clk low):
+In-circuit operating point (op of comp_b with the real bias block, clk low, inputs at 2.0 V;
+decks build/comp_b/hand/op_*.sp; R = (VDD - V(pa)) / (tail/2)):
 
-| corner | tail | Ih | gm1 | preamp output V(pa) | load R = (VDD - V(pa))/I | Apre = gm1 R |
+| corner | tail | Ih | gm1 | preamp output V(pa) | load R | Apre = gm1 R |
 |---|---|---|---|---|---|---|
-| tt 27 C 3.3 V | 20.2 uA | 1.65 uA | 87.5 uS | 2.65 V | 65 kohm | 5.7 |
-| ss 125 C 2.97 V | 19.0 uA | 1.50 uA | 65.4 uS | 1.83 V | 120 kohm | 7.8 |
-| ff -40 C 3.63 V | 23.0 uA | 2.04 uA | 117 uS | 3.16 V | 41 kohm | 4.8 |
-| sf 125 C 2.97 V | 16.7 uA | 1.63 uA | 62.1 uS | 2.04 V | 111 kohm | 6.9 |
-| fs -40 C 3.63 V | 23.1 uA | 1.52 uA | 116 uS | 3.16 V | 41 kohm | 4.8 |
+| tt 27 C 3.3 V | 40.5 uA | 3.06 uA | 124 uS | 2.86 V | 22 kohm | 2.7 |
+| ss 125 C 2.97 V | 38.3 uA | (~3 uA)* | 93.6 uS | 2.39 V | 30 kohm | 2.9 |
+| ff -40 C 3.63 V | 46.0 uA | 3.70 uA | 164 uS | 3.30 V | 14 kohm | 2.3 |
+| sf 125 C 2.97 V | 33.5 uA | (~3 uA)* | 88.9 uS | 2.47 V | 30 kohm | 2.7 |
+| fs -40 C 3.63 V | 46.9 uA | 3.12 uA | 164 uS | 3.35 V | 12 kohm | 2.0 |
 
-(ibias node 0.93 V at tt.) The load is a triode pfet, R ~ 1/(k'p W/L (VDD - Vthp)): it spreads 3x
-over the corners (mobility, Vth and VDD together); the hysteresis does not depend on it (section 4),
-the gain and the preamp output CM do.
+(*) at ss/sf the op with the clock held low leaves the SR latch at its metastable point, both
+steering devices off, so the op shows no Ih; in the transient it is ~3 uA (ratio of XMH to XMB0).
+The load is a triode pfet, R ~ 1/(k'p W/L (VDD - Vthp)): it spreads ~2.5x over the corners; the
+hysteresis does not depend on it (section 4), the gain and the preamp output CM do.
 
-Bias: diode XMB0 8/1 (Vov ~0.1 V at 10 uA), tail XMT 16/1 (2x, 20 uA, Vdsat ~0.13 V),
-Ih source XMH 1.5/1 (1.5/8 x 10 uA = 1.9 uA by ratio; 1.65 uA in the op, narrow-width effect).
+Bias: diode XMB0 8/1 (Vov ~0.1 V at 10 uA), tail XMT 32/1 (4x, 40 uA, drawn as 4 units),
+Ih source XMH 2.5/1 (2.5/8 x 10 uA = 3.1 uA by ratio).
 
-## 3. Sampling clock
+Why the preamp is now low-gain (revision of section 10): with the 2/3.5 loads the fully steered
+output (40 uA x R, R rising once the triode load leaves the linear region) pulled the low side down
+to ~0.6..0.8 V at ss/125/2.97. That is below the StrongARM input Vth (~0.9 V at 125 C with body
+effect), so after a bus edge the latch had one input cut off and only one weak input driving the
+evaluation, and the preamp recovery R C (~80 kohm x ~45 fF extracted = 3.6 ns) ate most of a bit.
+3/3.5 loads lower R by 1.5x: the low side stays above ~0.9 V and the pa/pb crossing follows the bus
+crossing by ~3.5 ns at ss (extracted, probe deck build/comp_b/probe).
+
+## 3. Sampling clock (320 MHz, Tclk 3.125 ns)
 
 Delay of one edge = t_pre + t_wait + t_latch + t_SR + t_buf, with t_wait uniform in [0, Tclk):
 the edge waits for the next rising clock edge. Deterministic part (hand): preamp tau = R C =
-65 kohm x ~15 fF = 1 ns at tt, 1.8 ns at ss (120 kohm) (about 1 tau needed for the latch to see the sign plus the hysteresis
+22 kohm x ~30 fF = 0.7 ns at tt, ~1 ns at ss (30 kohm; more after a fully steered swing, the triode load's R rises)  (about 1 tau needed for the latch to see the sign plus the hysteresis
 overdrive), StrongARM regeneration C/gm = 5 fF / 0.3 mS ~ 20 ps x ln(VDD/dV) ~ 0.3 ns, SR latch
 and two inverters ~0.3 ns: ~1.5-2.5 ns.
 
@@ -69,15 +79,29 @@ and two inverters ~0.3 ns: ~1.5-2.5 ns.
   Row limit 4 ns (1 ns already set aside by the table for layout and Rdata logic). With ~0.3 ns
   rise/fall asymmetry of the deterministic path and ~0.5 ns kept for corners and parasitics:
   Tclk <= 3.2 ns, f >= 312 MHz.
-* current: clock-driven charge ~ f x C_sw x VDD with C_sw ~ 40 fF (latch nodes xa xb sa sb st,
-  clock buffer, reset gates) = 53 uA at 400 MHz: fine against 500 uA.
+* current: clock-driven charge ~ f x C_sw x VDD; with the latch, clock buffer and SR devices of this
+  revision and the extracted wiring, C_sw ~ 150..200 fF (extracted idd minus schematic idd, below)
+  -> ~0.2 mA at 320 MHz: this, not the static 43 uA, is most of idd_comp.
 
-Chosen: **400 MHz (Tclk 2.5 ns)**, 10x the 40 Mbit/s bit rate (above the 8x = 320 MHz expectation),
-mismatch budget 2.5 + 0.3 = 2.8 ns < 4 ns with 1.2 ns margin. The clock is a pin; the cell holds
-its buffer (2 inverters, 0.5/1 and 1/2 um).
+Chosen: **320 MHz (Tclk 3.125 ns)**, 8x the 40 Mbit/s bit rate (the stated minimum expectation).
+The previous 400 MHz (Tclk 2.5 ns) gave each phase only 1.25 ns, in which the extracted latch at
+ss/125/2.97 (~35 fF on each latch node as extracted) could neither reset nor regenerate; 320 MHz
+gives each phase 1.56 ns (+25 %).
 
-Bench consequence: the bench clock is made asynchronous to the data (period tbit/(n + 1/8),
-n = round(tbit/2.5 ns)), so the 8 edges of tests/cases/alternating.pat meet the clock at 8 phases
+Sampling uncertainty against the 4 ns mismatch row, re-derived for Tclk 3.125 ns: the bench's
+8-phase clock samples at most 7/8 of a period, so its measured worst pairing contains up to
+7/8 x 3.125 = 2.73 ns of sampling spread plus the deterministic rise/fall asymmetry; the true bound
+is the measured figure + Tclk/8 = + 0.39 ns. Budget: 3.125 (full period) + 0.3 (asymmetry) = 3.4 ns
+< 4 ns, 0.6 ns margin (was 1.2 ns at 400 MHz). Measured worst: 2.71 ns schematic, 3.08 ns extracted
+(ss, 10 Mbit/s, 18.75 ns edges) -> true bound <= 3.47 ns < 4 ns. Delay: t_det + Tclk = ~6..9 ns
+(extracted 10.05 ns worst, ss), far below 30 ns.
+
+The clock is a pin; the cell holds its buffer (2 inverters, 2/4 and 4/8 um n/p, W doubled in this
+revision: at ss the 1/2, 2/4 buffer gave ck a 0.5 ns delay and a ~0.7 ns rise on the extracted
+ck load, eating a third of each phase).
+
+Bench consequence: all five benches use tclk = 3.125 ns; the delay bench clock is asynchronous
+to the data (period tbit/(n + 1/8), n = round(tbit/3.125 ns)), so the 8 edges of tests/cases/alternating.pat meet the clock at 8 phases
 spread over one period (rising edges at phases 0, 2/8, 4/8, 6/8, falling at the odd eighths; the
 bench clock starts 8 periods before the first edge to save CPU). The worst pairing therefore
 samples 7/8 of the period: the true bound is the measured tpd_mismatch + Tclk/8 (~0.3 ns). tpd_rise / tpd_fall are the worst edge of
@@ -90,10 +114,12 @@ spread_r / spread_f).
 The held decision q steers Ih into the preamp output that confirms it (q high: Ih into pb, the
 drain of M1). To flip, the input must overcome Ih R / (gm1 R) = Ih / gm1 per side:
 
-    Vh = 2 Ih / gm1 = 2 x 1.65 uA / 87.5 uS = 38 mV   (tt; target 40, row 20..100)
+    Vh = 2 Ih / gm1 = 2 x 3.06 uA / 124 uS = 49 mV   (tt; target 40, row 20..100)
 
-Corners from the op table: ss/125/2.97: 2 x 1.50/65.4 = 46 mV; ff/-40/3.63: 2 x 2.04/117 = 35 mV;
-sf/125/2.97: 2 x 1.63/62.1 = 52 mV; fs/-40/3.63: 2 x 1.52/116 = 26 mV (lowest: slow Ih nfet, fast gm). Vh tracks Ih/gm1 ~ Vov1 (strong inversion) or n UT (weak), so it rises with
+Corners from the op table: ss/125/2.97: 2 x ~3.0/93.6 = ~64 mV; ff/-40/3.63: 2 x 3.70/164 = 45 mV;
+fs/-40/3.63: 2 x 3.12/164 = 38 mV (lowest: slow Ih nfet, fast gm). Measured (short grid):
+schematic 51 (tt), 59 (ss), 46 (ff) mV; extracted up to 75.6 mV (ss): the extracted cell's longer
+latency adds to both trips (bench note below), all inside 20..100 mV. Vh tracks Ih/gm1 ~ Vov1 (strong inversion) or n UT (weak), so it rises with
 temperature; both stay well inside 20..100 mV. Independent of the load R, so the load spread does
 not enter. Ih mismatch does not create offset (one device, steered). Opening the path (XMH1 gate
 stub, layout fault `open`) leaves < 1 mV: the check fails on the hysteresis row as required.
@@ -107,14 +133,21 @@ referred shift / gate shift = 1 for M1, 0.24 for a StrongARM input device, 0.41 
 cross-coupled nfet and < 0.08 for a cross-coupled pfet, at ff/-40/3.63 (the worst corner, lowest
 Apre); at tt the latch devices count less.
 
+The sensitivities below were measured on the earlier Apre 4.8 (ff) preamp; the latch terms scale
+with 1/Apre, so they are scaled by 4.8/2.3 = 2.1 for this revision's Apre 2.3 (ff) and by the
+change of device area (sigma ~ 1/sqrt(WL)).
+
 | source (sigma of the pair difference, 11.6 mV um nfet, 17 mV um pfet) | sigma at ff |
 |---|---|
 | M1/M2 8/2: 11.6 / sqrt(16) = 2.9 mV, x 1 | 2.9 mV |
-| StrongARM input 2/0.5: 11.6 mV x 0.24 | 2.8 mV |
-| StrongARM cross-coupled nfet 2/1: 8.2 mV x 0.41 | 3.4 mV |
-| StrongARM cross-coupled pfet 2/1: 12 mV x 0.08 | 1.0 mV |
-| loads (triode): dR/R = dVth/(Vsg - Vth) = 10.7 mV / 2.4 V = 0.45 %, x I/gm1 = 0.11 V | 0.5 mV |
-| total | ~5.4 mV, 3 sigma ~16 mV (row 30 mV) |
+| StrongARM input 4/0.5: 11.6 / sqrt(2) = 8.2 mV x 0.24 x 2.1 | 4.1 mV |
+| StrongARM cross-coupled nfet 8/0.5: 8.2 / 2 = 4.1 mV x 0.41 x 2.1 | 3.5 mV |
+| StrongARM cross-coupled pfet 2/0.5: 12 mV x 0.08 x 2.1 | 2.0 mV |
+| loads (triode): dR/R = dVth/(Vsg - Vth) = 7 mV / 2.6 V = 0.27 %, x I/gm1 = 0.14 V | 0.4 mV |
+| total | ~6.5 mV, 3 sigma ~20 mV (row 30 mV) |
+
+Measured (30 samples): 3 sigma 16.7 mV (schematic, ff, worst), 14.5 mV (extracted, tt); mean
+within -1.1..+2.9 mV.
 
 History: with 1/0.5 cross-coupled devices and 1/2.5 loads (Apre 3.7 at ff) the first short-grid
 Monte Carlo gave 3 sigma = 42 mV at ff/-40/3.63 (tt 18.6, ss 14.7): the 1/0.5 cross-coupled nfet
@@ -129,63 +162,91 @@ quantisation (5 mV per trip) adds ~1 mV rms, i.e. the 3 sigma figure is slightly
 ## 6. Kickback (bench `kickback`, reported as RESULT kick_se_pp / kick_diff_pp and plot `kickback`, no table row)
 
 The StrongARM tail switching couples through Cgs of XMSA/B into pa/pb: a common-mode kick of
-~0.7 V on the ~65 kohm preamp outputs each clock edge (seen in simulation), which reaches the inputs
+~0.5 V on the ~22 kohm preamp outputs each clock edge (seen in simulation), which reaches the inputs
 through the M1/M2 Cgd/Cgs and the tail node. Into the real bus (10 ohm per line plus 40 ohm || 100 pF)
 the kick is shorted: expected << 1 mV. From a 10 kohm source the input node has only ~35 fF, the
 common-mode kick becomes large (order 0.1 V pp) but it is common mode and recovers with
 10 kohm x 35 fF = 0.35 ns, well before the next sample; the differential part is set by the
-pair/layout mismatch (a few mV). Bench `kickback`, results kick_se_pp / kick_diff_pp.
+pair/layout mismatch (a few mV). Bench `kickback`, results kick_se_pp / kick_diff_pp. Measured
+(schematic and extracted, tt/ss/ff): 10 ohm sources 0.08..0.47 mV se, < 2 uV diff; 10 kohm sources
+27..107 mV se, 2.6..6.0 mV diff (larger than before: StrongARM inputs now 4/0.5).
 
 ## 7. CM range
 
-* low: the tail transistor needs Vds >= Vdsat ~0.13 V: V(tail) = Vcm + Vd/2 - Vgs1(20 uA, body)
+* low: the tail transistor needs Vds >= Vdsat ~0.13 V: V(tail) = Vcm + Vd/2 - Vgs1(20 uA per side, body)
   ~ Vcm + 0.15 - 1.2 V >= 0.13 V -> Vcm >= ~1.2 V for full current; below, the tail current drops
   but the pair still steers it: the comparator keeps working down to roughly Vcm ~ Vth + 0.15 V
-  ~ 0.9..1.0 V (slower). Row limit 1.5 V.
+  ~ 0.9..1.0 V (slower). Row limit 1.5 V. Measured cmr_low 1.0 V (all corners, sch and pex).
 * high: M1/M2 stay saturated while V(pa) > Vcm + Vd/2 - Vth1: 2.87 V + 1.06 - 0.15 ~ 3.8 V at tt,
   ~2.27 + 1.0 - 0.15 = 3.1 V at ss/2.97 V; beyond, the pair enters triode and loses gain but still
-  resolves 300 mV. Row limit 2.5 V.
+  resolves 300 mV. Row limit 2.5 V. With the 3/3.5 loads V(pa) is higher (op table) and the
+  margin grows. Measured cmr_high = VDD (top of the bench staircase) at every corner.
 * Bench `cmr`: one transient, CM staircase 0.4..3.6 V in 0.1 V levels, +300/-300/+300 mV per level.
 
 ## 8. Current
 
-Static: diode 10 uA (bias share) + tail 20 uA + Ih 1.7 uA = 32 uA; the bias block core shared by
-four comparators adds ~1/4 of it. Dynamic: ~53 uA at 400 MHz (section 3), plus the output at the
-data rate (negligible). Expected ~90 uA, row limit 500 uA. idd_comp = I(comparator supply) +
+Static: diode 10 uA (bias share) + tail 40 uA + Ih 3 uA = 53 uA; the bias block core shared by
+four comparators adds ~1/4 of it. Dynamic at 320 MHz: schematic devices C_sw ~ 0.15 pF x 3.3 V x
+320 MHz ~ 0.15 mA. Measured: schematic 194 uA tt, 229 uA ff (worst). Extracted: 429 uA tt,
+481 uA ff (worst, 18.6 uA margin to the 500 uA limit): the extracted wiring roughly doubles the
+switched capacitance; part of that is a known extraction pessimism (section 10). Row limit 500 uA. idd_comp = I(comparator supply) +
 I(bias supply)/4, averaged over the 40 Mbit/s alternating pattern.
 
 ## 9. Area
 
 Two facing rows (nfet row with the vss rail under it, pfet row with the vdd rail under it, each
 gencell nf 1 with its own guard ring), channel 1 between the rows (nfet stubs) and channel 2 above
-the pfets (pfet stubs), nets joined by one metal4 bridge: 105 um x 28 um = 2940 um2 (row limit 15000).
+the pfets (pfet stubs), nets joined by metal4 bridges: 105.0 um x 32.0 um = 3357 um2 (row limit
+15000; 2937 um2 before the latch/SR/clock devices were widened in section 10).
 
-## 10. Status of this revision (short grid)
+## 10. Status of this revision (short grid, 320 MHz)
 
-Layout redrawn (layout.tcl): functional groups (bias/tail | input pair, loads, hysteresis devices |
-clock buffer | StrongARM with its xa/xb inverters | SR latch | output buffer), nfets under their
-pfets; sizes read from comp_b.spice. Netlist: the hysteresis devices XMH1/XMH2 are now driven by
-o1b (= q) and o1 (= qb), so the long wire back to the preamp hangs on an inverter and not on the SR
-latch. Latch/clock sizes reduced: XMS0, XMSA/B 2/0.5; XMPA/B 2/0.5 (XMNA/B stay 4/0.5 for offset);
-reset pfets XMRA/B 3/0.5, XMRSA/B 1/0.5, XMEQ 1/0.5; clock buffer 1/2 and 2/4; inverters, SR latch
-and output stage unchanged (1/2, 1/4, 1/2, 2/4). Preamp unchanged (tail 40 uA, loads 2/3.5).
+Changes, in the order tried (brief: clock first, then latch wiring, then sizes):
 
-Extracted wiring (build/comp_b/pex, internal nets labelled): xa 33 fF, xb 34, ck 37, ia 37, sa 14,
-sb 15, st 13, ckb 14, pa/pb 32 (total per net incl. coupling; about half to substrate). The
-one-track-per-net channel scheme still gives each terminal a 5..10 um metal2 stub and each clocked
-net a metal4 bridge, so the target "a few fF" is NOT reached: the previous single row had 25..35 fF
-to substrate alone (coupling was not counted then), so the gain is modest.
+1. Sampling clock 400 -> 320 MHz in all five benches (tclk 3.125 ns; delay bench
+   n = round(tbit/3.125 ns)); section 3. Alone it fixed tt (tpd_mismatch_40 4.03 -> 3.20 ns extracted)
+   but ss/125/2.97 still made no decision (extracted probe: xa fell only to ~1.4 V before reset,
+   ia pulses of ~1.6 V could not flip the SR latch).
+2. Latch-core wiring: NOT done in this revision. Reading the extraction showed where the latch
+   node capacitance comes from: in build/comp_b/pex/comp_b_flat.ext xa has 2.8 fF to substrate and
+   ~14.8 fF of coupling (xb 4.8, ck 2.9, vdd 2.7, ia 1.6, sa/sb 1.1 each); extresist then adds the sum
+   of the coupling again as ground capacitance on the rnodes (14.9 fF), and the original lumped 2.8 fF
+   stays, so the netlist carries 32.5 fF where the layout has ~17.6 fF (same for xb 33.6 vs ~18, ck 37
+   vs ~21, pa/pb ~32 vs ~19). This matches Magic issue RTimothyEdwards/magic#550 (extresist moves coupling
+   capacitance to the substrate and keeps the coupling capacitor). The pex stage is not ours:
+   reported to its owner. A hand-routed core would cut the real wiring maybe 30 % (no metal4
+   bridges, no channel-2 stubs), so sizing was the faster lever inside the time box.
+3. Resize (devices W only; all L unchanged):
+   * clock buffer 1/2, 2/4 -> 2/4, 4/8 (ck edge at ss: ~0.7 ns -> ~0.35 ns on the extracted load);
+   * StrongARM tail XMS0 and inputs XMSA/B 2 -> 4 um, cross-coupled nfets XMNA/B 4 -> 8 um (current
+     into the latch nodes ~2x for ~1.3x the node capacitance; offset terms smaller);
+   * xa/xb inverters 1/2 -> 2/4, NOR SR set nfets XMQn1/XMBn1 1 -> 2, pfet stacks 4 -> 8 um (the ia/ib
+     pulse ends ~0.7 ns after the latch decides, when the reset starts: the SR latch must flip within
+     it);
+   * preamp loads XMR1/2 2/3.5 -> 3/3.5 (section 2: the low side of the preamp no longer drops below
+     the StrongARM input Vth at ss).
+   Probe (extracted ss, 40 Mbit/s, 3.75 ns edges, build/comp_b/probe): clock/latch/SR only -> rising
+   edge 15.6 ns; + SR -> 11.6 ns; + loads -> 8.4 ns.
 
-| figure | schematic worst (58/58 PASS) | extracted (short grid) |
+Extracted wiring (pex netlist totals, incl. the extresist double count): xa/xb ~33 fF, ck ~37 fF.
+
+| figure (worst over short grid) | schematic (58/58 PASS) | extracted (54/54 PASS) |
 |---|---|---|
-| idd_comp | 182 uA (ff) | 380..389 uA tt, 442..444 uA ff (PASS, limit 500) |
-| tpd (worst edge, 40 Mbit/s) | 3.4 ns | 10.6 ns tt, 5.4 ns ff |
-| tpd_mismatch_40 | 1.55 ns | **4.03 ns tt: FAIL** (limit 4), ff PASS |
-| hysteresis | PASS | ff 53 mV; tt, ss unmeasured |
-| cmr_low | PASS | 1.0 V (tt, ff) |
+| hysteresis | 46.2 mV (ff) .. 59 mV (ss) | 75.6 mV (ss) |
+| offset_mean | -1.07 mV (ff) | 2.92 mV (tt) |
+| offset_3sigma | 16.7 mV (ff) | 14.5 mV (tt) |
+| tpd_rise_10 / fall_10 | 5.53 / 5.00 ns (ss) | 10.05 / 9.08 ns (ss) |
+| tpd_rise_40 / fall_40 | 5.20 / 4.86 ns (ss) | 9.10 / 8.88 ns (ss) |
+| tpd_mismatch_10 | 2.71 ns (ss) | 3.08 ns (ss) |
+| tpd_mismatch_40 | 2.68 ns (ff) | 2.90 ns (ff) |
+| idd_comp | 229 uA (ff) | 481 uA (ff), margin 18.6 uA |
+| cmr_low / cmr_high | 1.0 V / VDD | 1.0 V / VDD |
+| area_comp | 3357 um2 | |
 
-Not met at extracted level: ss/125/2.97 makes no decisions (all ss rows unmeasured), tt hysteresis
-unmeasured, tt tpd_mismatch_40 4.03 ns > 4 ns. A try with stronger reset (XMRA/B 4, XMRSA/B 2,
-XMEQ 2) made tt worse (mismatch 8.2 ns, idd 400/460 uA) and was reverted. Next step: a hand-routed
-latch core (shared guard rings per row, local metal1/metal2 wiring between abutted latch devices
-instead of channel tracks) to bring xa/xb/ck below ~10 fF.
+Sign-off: DRC (Magic drc(full)) 0, KLayout 0, LVS unique match with no property errors (43 devices),
+PEX 1295 R / 652 C, no negative capacitors. CPU: schematic short check 3.0 min (1.5 min wall, -j 2),
+sign-off ~13 s, extracted short check 7.3 min (3.7 min wall, -j 2): 10.3 CPU-min in all.
+
+Open points: idd_comp extracted at ff is within 4 % of its limit (the switched capacitance of the
+wider latch, SR and clock devices plus the doubled extracted wiring C); the next step is still the
+hand-routed latch core (section 9 floorplan), which would also let the clock buffer shrink back.
