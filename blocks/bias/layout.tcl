@@ -223,7 +223,10 @@ dict for {net span} $trunky {
     place::vwire metal2 $xt [expr {$lo - 0.185}] [expr {$hi + 0.185}] $tw
     if {$net in $pinnets} {
         set use [expr {$net eq "vss" ? "ground" : ($net eq "vdd" ? "power" : "signal")}]
-        place::pin $net metal2 [list [expr {$xt - $tw/2}] $lo [expr {$xt + $tw/2}] $hi] $use
+        # the port label covers only the bottom 1 um of the trunk: with a label over the whole
+        # 68 um trunk, extresist split the pin node and left -2..-3 fF on ib0..ib3 to vss (PEX FAIL);
+        # the drawn metal (and so the LEF port geometry) is unchanged
+        place::pin $net metal2 [list [expr {$xt - $tw/2}] $lo [expr {$xt + $tw/2}] [expr {$lo + 1.0}]] $use
     }
 }
 

@@ -1,9 +1,14 @@
 # comp_a -- reference comparator (preamp + positive-feedback decision + self-biased output buffer).
 # Benches instantiate blocks/bias for the ibias current (no ideal bias source).
 bench hysteresis -file benches/hysteresis.spice
-bench offset     -file benches/offset_mc.spice -mc 1
-bench delay      -file benches/delay.spice -vars {PATTERN tests/cases/alternating.pat RATE {10 40} EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40 CM 2.0}
-bench current    -file benches/current.spice -vars {PATTERN tests/cases/alternating.pat RATE 40 EDGE 3.75n SWING 0.6 RLOAD 40 CM 2.0}
+# offset: -pexgrid typ. The offset spread is device threshold/current-factor mismatch (the *_mm model
+# sections); extraction adds wiring R and C, which do not change a slow-ramp trip point, and the
+# layout is a common-centroid/interdigitated pair with dummies, so the extracted run at tt/27/3.3
+# (30 samples, same seed) checks the extracted netlist without tripling the most expensive bench.
+bench offset     -file benches/offset_mc.spice -mc 1 -pexgrid typ
+# delay/current: alternating data, short form (tests/cases/comp_a_alternating_short.pat, see its header)
+bench delay      -file benches/delay.spice -vars {PATTERN tests/cases/comp_a_alternating_short.pat RATE {10 40} EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40 CM 2.0}
+bench current    -file benches/current.spice -vars {PATTERN tests/cases/comp_a_alternating_short.pat RATE 40 EDGE 3.75n SWING 0.6 RLOAD 40 CM 2.0}
 bench cmr        -file benches/cmr.spice
 
 figure hysteresis      -bench hysteresis -result hyst
@@ -18,3 +23,4 @@ figure tpd_mismatch_40 -bench delay -when {RATE 40} -expr {abs($tpr - $tpf)}
 figure idd_comp        -bench current -result idd
 figure cmr_low         -bench cmr -result cm_low
 figure cmr_high        -bench cmr -result cm_high
+figure area_comp       -decode area

@@ -100,9 +100,9 @@ proc ::soslice::datasheet::write {decl rows grid} {
         append t "| $id | [string map {| \\|} [dict get $r parameter]] | [dict get $r min]..[dict get $r max] $u | [string map {| \\|} [dict get $r client]] | $sv | $sc | $sm | $pv | $pc | $pm |\n"
     }
     set caps {}
-    dict for {bn b} [dict get $decl benches] {
-        if {[dict exists $b pexgrid] && [dict get $b pexgrid] ne ""} {
-            lappend caps "`$bn` [expr {[dict get $b pexgrid] eq "none" ? "is not run" : "runs on the [dict get $b pexgrid] grid only"}]"
+    dict for {bn bd} [dict get $decl benches] {
+        if {[dict exists $bd pexgrid] && [dict get $bd pexgrid] ne ""} {
+            lappend caps "`$bn` [expr {[dict get $bd pexgrid] eq "none" ? "is not run" : "runs on the [dict get $bd pexgrid] grid only"}]"
         }
     }
     if {[llength $caps]} {

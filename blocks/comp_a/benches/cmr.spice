@@ -1,6 +1,9 @@
 * comp_a input common-mode range: at each CM of a stepped list, v(inp,inn) = +300, -300, +300 mV
-* (200 ns each); the CM is resolved when out is high, low, high at the end of each step.
-* cm_low / cm_high: the lowest / highest CM of the list reached from 2 V without a failure.
+* (200 ns each, 100x the ~2..10 ns delay); the CM is resolved when out is high, low, high at the end
+* of each step. Each run starts from the DC operating point at that CM, so no settling time is added.
+* cm_low / cm_high: the lowest / highest CM of the list reached from 2 V without a failure. The list
+* steps 0.25 V from 2 V to the ends 0.7 V / 3.1 V (which the old 0.1 V list also ended at): 2 V is
+* run once, 12 runs in all.
 * out_idle: out / VDD with both inputs at 0 V (low-power idle): must be a defined level.
 .lib "@LIB@" @CORNER@
 .include "@DUT@"
@@ -14,38 +17,53 @@ xd1 ib1 ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
 xd2 ib2 ib2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
 xd3 ib3 ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
 vcm cm 0 2.0
-vdh dh 0 pwl(0 0.15 1.2u 0.15 1.201u -0.15 1.4u -0.15 1.401u 0.15 1.6u 0.15)
+vdh dh 0 pwl(0 0.15 0.2u 0.15 0.201u -0.15 0.4u -0.15 0.401u 0.15 0.6u 0.15)
 ep inp cm dh 0 1
 en inn cm dh 0 -1
 xdut inp inn out vdd vss ib0 comp_a
 cl out 0 50f
+* start the DC operating point near the running bias point: in a few Monte Carlo samples (1 of 30 at
+* tt and at ss pex; 2 of 9000 on the full grid with only a and y set; nowhere else) Newton landed on a
+* non-physical solution of the xhigh_po resistor's voltage-coefficient model (v(xbias.a) ~ 1.4e5 V,
+* bias off). Every bias node is given (values of the running point at tt/27/3.3, incl. the resistor's
+* internal nodes). Only a start guess: the solution is the circuit's.
+.nodeset v(xbias.a)=1.0 v(xbias.y)=2.0 v(xbias.x)=2.2 v(xbias.s)=0 v(xbias.s1)=2.7
++ v(xbias.xr1.x0.t1)=1.0 v(xbias.xr1.x0.t2)=0
 .control
+* one thread per ngspice (the flow already runs -j processes; OpenMP threads only add CPU time)
+set num_threads=1
 let vh = @VDD@/2
 let cmlo = 99
-foreach cm 2.0 1.8 1.6 1.5 1.4 1.3 1.2 1.1 1.0 0.9 0.8 0.7
+foreach cm 2.0 1.75 1.5 1.25 1.0 0.85 0.7
   alter vcm dc = $cm
-  tran 1n 1.6u
-  meas tran o1 find v(out) at=1.19u
-  meas tran o2 find v(out) at=1.39u
-  meas tran o3 find v(out) at=1.59u
+  tran 2n 0.6u
+  meas tran o1 find v(out) at=0.19u
+  meas tran o2 find v(out) at=0.39u
+  meas tran o3 find v(out) at=0.59u
   if (o1 > vh) & (o2 < vh) & (o3 > vh)
     let cmlo = $cm
   else
     break
   end
 end
+* 2 V was run first in the walk down: the walk up starts from its verdict
 let cmhi = -99
-foreach cm 2.0 2.2 2.4 2.5 2.6 2.7 2.8 2.9 3.0 3.1
+if cmlo < 2.01
+  let cmhi = 2.0
+end
+if cmhi > 0
+foreach cm 2.25 2.5 2.75 3.0 3.1
   alter vcm dc = $cm
-  tran 1n 1.6u
-  meas tran o1 find v(out) at=1.19u
-  meas tran o2 find v(out) at=1.39u
-  meas tran o3 find v(out) at=1.59u
+  tran 2n 0.6u
+  meas tran o1 find v(out) at=0.19u
+  meas tran o2 find v(out) at=0.39u
+  meas tran o3 find v(out) at=0.59u
   if (o1 > vh) & (o2 < vh) & (o3 > vh)
     let cmhi = $cm
   else
     break
   end
+end
 end
 if cmlo < 90
   echo RESULT cm_low $&cmlo
@@ -55,9 +73,9 @@ if cmhi > -90
 end
 * idle: both lines at 0 V
 alter vcm dc = 0
-alter @vdh[pwl] = [ 0 0 1.6u 0 ]
-tran 1n 1.6u
-meas tran oid find v(out) at=1.59u
+alter @vdh[pwl] = [ 0 0 0.6u 0 ]
+tran 2n 0.6u
+meas tran oid find v(out) at=0.59u
 let oidn = oid / @VDD@
 echo RESULT out_idle $&oidn
 .endc

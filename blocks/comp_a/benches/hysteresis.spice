@@ -17,7 +17,16 @@ ep inp cm dh 0 1
 en inn cm dh 0 -1
 xdut inp inn out vdd vss ib0 comp_a
 cl out 0 50f
+* start the DC operating point near the running bias point: in a few Monte Carlo samples (1 of 30 at
+* tt and at ss pex; 2 of 9000 on the full grid with only a and y set; nowhere else) Newton landed on a
+* non-physical solution of the xhigh_po resistor's voltage-coefficient model (v(xbias.a) ~ 1.4e5 V,
+* bias off). Every bias node is given (values of the running point at tt/27/3.3, incl. the resistor's
+* internal nodes). Only a start guess: the solution is the circuit's.
+.nodeset v(xbias.a)=1.0 v(xbias.y)=2.0 v(xbias.x)=2.2 v(xbias.s)=0 v(xbias.s1)=2.7
++ v(xbias.xr1.x0.t1)=1.0 v(xbias.xr1.x0.t2)=0
 .control
+* one thread per ngspice (the flow already runs -j processes; OpenMP threads only add CPU time)
+set num_threads=1
 tran 2n 8.2u
 let vid = v(inp) - v(inn)
 meas tran vup find vid when v(out)={@VDD@/2} rise=1

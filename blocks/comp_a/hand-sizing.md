@@ -117,3 +117,26 @@ Extracted (pex) re-simulation, first points: hysteresis 41.3 mV (tt); tpd 40 Mbi
 8.7 / 9.3 ns (tt), 10.1 / 10.9 ns (ss/125/2.97) rise / fall, mismatch 0.5 / 0.8 ns: the wiring
 (415 fF in all, long metal3 tracks and trunks) roughly doubles the schematic delay, still 3x
 inside 30 ns.
+
+## 9. Benches: cost and what was checked when they were shortened (issue 3)
+
+CPU budget (CI: 2 cores, everything in 60 min). Each bench sets `set num_threads=1`: ngspice is
+built with OpenMP and otherwise spins up to one thread per core in every process, which about
+doubled the CPU time at the same wall time (cmr deck: 9.1 s -> 5.2 s user). Changes, each checked
+against the former bench on the short grid (schematic):
+* offset_mc: 1 us ramps (120 mV/us) instead of 2 us. Offset (trip centre) moves <= 0.13 mV per
+  sample; each trip point alone moves ~2 mV (up and down alike, cancels in the centre), so the
+  MC hyst_mc is informational; the hysteresis row keeps its 4 us (20 mV/us) bench. Mean/sigma of
+  the 30 samples unchanged to 0.04 mV. Extracted level: tt/27/3.3 only (`-pexgrid typ`, reason in
+  block.tcl).
+* delay/current: benches/alternating-short.pat (2 settling bits, then 1 0 1 0 1): the measured
+  second edges see the same history as with the long pattern; all tpr/tpf identical to 4 digits,
+  idd within 0.1 %. current bench: 0.1 ns max step.
+* cmr: 0.25 V steps plus the ends 0.7 / 3.1 V, 0.6 us per CM (each run starts from the DC point at
+  that CM); cm_low / cm_high unchanged (0.7 / 3.1 V, list ends, at all short-grid corners).
+* All benches: `.nodeset` of every bias node (a, x, y, s, s1 and the resistor's internal nodes). In one extracted Monte Carlo
+  sample (tt_mm, sample 3; two of 9000 samples on the full grid) the DC operating point converged to a non-physical solution of the
+  xhigh_po voltage-coefficient model (v(xbias.a) ~ 1.4e5 V, bias off), so the output never switched.
+  The nodeset is only the Newton start guess.
+Measured (user CPU, this machine, shared): schematic short check 39 s (was 213 s), pex short check
+88 s (was 320 s and 2 unmeasured corners), sign-off all ~7 s.

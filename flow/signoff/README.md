@@ -82,3 +82,13 @@ Rules learned on sample_inv (HV devices, guard ring 1):
   "MV diffusion in N-well to P-tap >= 0.76 um" rule.
 * Rings of the same type can sit 0.3 um apart bbox to bbox (checked with a row of 4 nfets, nf 1/2/4/2).
 * The substrate node of an extracted cell is the net of the nfet rings (vss). No VSUBS pin appears.
+
+## Known limitation of the extraction (pessimistic, not optimistic)
+
+Magic's `extresist` moves each coupling capacitance to the substrate on both of its nodes, and
+`ext2spice` can keep the original lumped value as well (open issue RTimothyEdwards/magic#550,
+`resis/ResReadExt.c` "coupling capacitors are added twice"). So the extracted netlists carry almost
+no net-to-net coupling and more capacitance to ground than the layout has: on comp_b's latch node
+`xa` the layout has 2.8 fF to substrate plus 14.8 fF of coupling (17.6 fF) and the extracted netlist
+32.5 fF to ground. Delays and supply currents held against the table after extraction are
+therefore worst-leaning; crosstalk between signal nets is not modelled.
