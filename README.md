@@ -47,6 +47,30 @@ parallel; inside a block the flow runs `JOBS` ngspice processes at once.
 Run outputs go to `build/` (git-ignored); the reduced model library to the cache
 `$SOSLICE_CACHE` (default `~/.cache/soslice`), outside the repository.
 
+## What CI runs, and its time budget
+
+`.ci/run` runs `make test` (`tclsh tests/all.tcl`), which ends with the stage-time table and the
+line `N passed, N failed, N skipped`. It must finish within 60 minutes on a 2-core machine. The
+flow runs `nproc` ngspice processes at once, each on one thread (`flow/lib/sim.tcl` starts ngspice
+in a folder whose `.spiceinit` sets `num_threads=1`: ngspice's default two OpenMP threads cost ~1.6x
+the CPU for ~1.2x the speed).
+
+Measured on 2026-12-16 in a copy of the tree run with `taskset -c 0,1 bash .ci/run` (2 cores, while
+other jobs ran on the remaining cores); CI prints the same table every run.
+
+| stage (tests/…) | what | budget on 2 cores | measured |
+|---|---|---|---|
+| `blocks.test`: bias | sign-off | 1 min | 7 s |
+| `blocks.test`: comp_a, comp_b, comp_c | sign-off, schematic short grid, extracted short grid, each | 8 min | comp_a 87 s, comp_c 102 s (comp_b: ~5 min, from its designer's CPU time) |
+| `blocks.test`: slice | sign-off, schematic short grid (incl. 30-sample Monte Carlo, PRBS at 3 corners), extracted short grid (PRBS at 3 corners) | 25 min | 975 s (sign-off 10 s, schematic 152 s, extracted 813 s) |
+| `faults.test` | planted faults: sample_inv (5), slice (2 netlist + 4 layout) | 5 min | 174 s |
+| `model.test` | the Verilog model against the extracted PRBS runs | 1 min | 4 s |
+| the rest (`spec`, `models`, `flow`, `bus`, `signoff`) | flow and sign-off self-tests on sample_inv | 3 min | 85 s |
+| **total** | | **< 55 min** | 1433 s without comp_b; ~30 min with it |
+
+The full grid (45 PVT points, 200 Monte Carlo samples) runs outside CI: `make check-BLOCK GRID=full`;
+its summary line is in each datasheet.
+
 ## The specification table
 `spec/spec-table.tsv` is tab-separated text: `#` lines are comments, the first other line is the
 header `id parameter scope conditions min typ max unit client source revision`. `min`/`max` are the

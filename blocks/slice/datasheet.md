@@ -81,6 +81,12 @@ Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = leas
 | hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 34.57 mV | tt/27C/3.3V | 14.6 (PASS) | - | - | - |
 | offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | 0.5546 mV | tt/27C/3.3V | 9.45 (PASS) | - | - | - |
 | offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 15.89 mV | tt/27C/3.3V | 14.1 (PASS) | - | - | - |
+| tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 6.052 ns | ss/125C/2.97V EDGE=18.75n | 23.9 (PASS) | 11.21 ns | ss/125C/2.97V EDGE=18.75n | 18.8 (PASS) |
+| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 5.596 ns | ss/125C/2.97V EDGE=18.75n | 24.4 (PASS) | 10.5 ns | ss/125C/2.97V EDGE=18.75n | 19.5 (PASS) |
+| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 6.359 ns | ss/125C/2.97V EDGE=18.75n | 23.6 (PASS) | 11.56 ns | ss/125C/2.97V EDGE=18.75n | 18.4 (PASS) |
+| tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.95 ns | ss/125C/2.97V EDGE=18.75n | 24.1 (PASS) | 10.95 ns | ss/125C/2.97V EDGE=18.75n | 19.1 (PASS) |
+| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 0.456 ns | ss/125C/2.97V EDGE=18.75n | 3.54 (PASS) | 0.716 ns | ss/125C/2.97V EDGE=18.75n | 3.28 (PASS) |
+| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.409 ns | ss/125C/2.97V EDGE=3.75n | 3.59 (PASS) | 0.608 ns | ss/125C/2.97V EDGE=18.75n | 3.39 (PASS) |
 | t_idle_react_10 | idle reaction time: end of activity to Ridle high, 10 Mbit/s | 50..400 ns | 50..400 ns | 160 ns | ff/-40C/3.63V EDGE=3.75n | 110 (PASS) | 262.4 ns | ss/125C/2.97V EDGE=18.75n | 138 (PASS) |
 | t_idle_react_40 | idle reaction time: end of activity to Ridle high, 40 Mbit/s | 50..400 ns | 50..400 ns | 160.1 ns | ff/-40C/3.63V EDGE=3.75n | 110 (PASS) | 267 ns | ss/125C/2.97V EDGE=18.75n | 133 (PASS) |
 | t_act_react_10 | activity reaction time: start of activity to Ridle low, 10 Mbit/s | 100..450 ns | 100..450 ns | 249.8 ns | ff/-40C/3.63V EDGE=3.75n | 150 (PASS) | 294.1 ns | tt/27C/3.3V EDGE=18.75n | 156 (PASS) |
@@ -88,12 +94,10 @@ Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = leas
 | idd_slice | supply current of the whole slice, average at 40 Mbit/s | -..2000 uA | team-set | 481.3 uA | ff/-40C/3.63V PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.52e+03 (PASS) | 498.5 uA | ff/-40C/3.63V PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.5e+03 (PASS) |
 | area_slice | layout area of the receiver slice (bounding box) | -..80000 um2 | team-set | 3.248e+04 um2 | layout | 4.75e+04 (PASS) | 3.248e+04 um2 | layout | 4.75e+04 (PASS) |
 | lp_idle | low-power idle (BP = BM = 0 V): outputs defined, Rdata = 1 and Ridle = 1 (1 = correct) | 1..1 bool | Idle_LP gives Rdata = 1, Ridle = 1 | 1 bool | tt/27C/3.3V | 0 (PASS) | 1 bool | tt/27C/3.3V | 0 (PASS) |
-| bit_errors | bit errors on a PRBS burst (>= 127 bits, Idle/Data/Idle/LP-Idle/Data), Rdata and Ridle decoded | 0..0 bits | zero | 0 bits | tt/27C/3.3V RATE=10 PATTERN=prbs7_burst_10.pat RLOAD=40 EDGE=3.75n | 0 (PASS) | 0 bits | tt/27C/3.3V RATE=40 PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 0 (PASS) |
+| bit_errors | bit errors on a PRBS burst (>= 127 bits, Idle/Data/Idle/LP-Idle/Data), Rdata and Ridle decoded | 0..0 bits | zero | 0 bits | tt/27C/3.3V RATE=10 PATTERN=prbs7_burst_10.pat RLOAD=40 EDGE=3.75n | 0 (PASS) | 0 bits | tt/27C/3.3V RATE=10 PATTERN=prbs7_burst_10.pat RLOAD=40 EDGE=3.75n | 0 (PASS) |
 
 Extracted level: `window_mc` is not run; `datacomp` is not run (the reason is written beside the bench in `block.tcl`); the
 extracted worst of those rows covers only what was run.
-
-Rows of this scope that the block does not measure yet: tpd_fall_10, tpd_rise_10, tpd_fall_40, tpd_rise_40, tpd_mismatch_10, tpd_mismatch_40.
 
 
 ## Layout sign-off
