@@ -171,7 +171,7 @@ proc ::soslice::compare::write {rows grid} {
     foreach id $sids {
         set r [dict get $rows $id]
         set p [expr {[dict exists $paper $id] ? "[lindex [dict get $paper $id] 0] [lindex [dict get $paper $id] 1]" : "-"}]
-        append t "| $id | [dict get $r min]..[dict get $r max] [dict get $r unit] | [string map {| \\|} [dict get $r client]] | $p | [cell $slsch $id] | [cell $slpex $id] | [cell $slb $id] | [cell $slc $id] |\n"
+        append t "| $id | [dict get $r min]..[dict get $r max] [dict get $r unit] | [string map {| \\|} [dict get $r client]] | $p | [cell $slsch $id] | [cell $slpex $id] | [expr {$id eq "area_slice" ? "not laid out" : [cell $slb $id]}] | [expr {$id eq "area_slice" ? "not laid out" : [cell $slc $id]}] |\n"
     }
     append t "\n(`slice X sch`: the main job (`make`) runs the slice's schematic check with topology X into\n"
     append t "build/scratch/slice_topo_X; `not run` = that run is missing.)\n"

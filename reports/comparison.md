@@ -7,19 +7,19 @@ Each cell: worst value over the short grid (margin to the nearest limit, positiv
 
 | row | limit | client | paper | A sch | A pex | B sch | B pex | C sch | C pex |
 |---|---|---|---|---|---|---|---|---|---|
-| hysteresis | 20..100 mV | required, no figure | - | 32.17 (+12.2) | 34.03 (+14) | 45.64 (+25.6) | **unmeasured** | 40.59 (+20.6) | 44.03 (+24) |
-| offset_mean | -10..10 mV | team-set | - | 1.225 (+8.77) | 0.1828 (+9.82) | -0.7674 (+9.23) | **unmeasured** | 0.9233 (+9.08) | -0.3821 (+9.62) |
-| offset_3sigma | -..30 mV | team-set | - | 17.64 (+12.4) | 13.4 (+16.6) | 12.86 (+17.1) | **unmeasured** | 15.37 (+14.6) | 12 (+18) |
-| tpd_fall_10 | -..30 ns | < 100 ns | 5.68 ns | 6.083 (+23.9) | 10.52 (+19.5) | 5.414 (+24.6) | **unmeasured** | 7.714 (+22.3) | 13.01 (+17) |
-| tpd_rise_10 | -..30 ns | < 100 ns | 9.52 ns | 5.637 (+24.4) | 9.631 (+20.4) | 5.303 (+24.7) | **unmeasured** | 8.279 (+21.7) | 13.77 (+16.2) |
-| tpd_fall_40 | -..30 ns | < 100 ns | - | 6.403 (+23.6) | 10.86 (+19.1) | 5.435 (+24.6) | **unmeasured** | 8.262 (+21.7) | 13.74 (+16.3) |
-| tpd_rise_40 | -..30 ns | < 100 ns | - | 5.979 (+24) | 10.06 (+19.9) | 5.764 (+24.2) | **unmeasured** | 8.69 (+21.3) | 14.34 (+15.7) |
-| tpd_mismatch_10 | -..4 ns | < 5 ns | < 3.84 ns | 0.4531 (+3.55) | 0.8916 (+3.11) | 2.23 (+1.77) | **unmeasured** | 0.5647 (+3.44) | 0.7814 (+3.22) |
-| tpd_mismatch_40 | -..4 ns | < 5 ns | - | 0.4243 (+3.58) | 0.8017 (+3.2) | 2.206 (+1.79) | **unmeasured** | 0.5047 (+3.5) | 0.703 (+3.3) |
-| idd_comp | -..500 uA | team-set | - | 140 (+360) | 145.8 (+354) | 257.7 (+242) | **unmeasured** | 211.9 (+288) | 228.8 (+271) |
-| area_comp | -..15000 um2 | team-set | - | 3726 (+1.13e+04) | 3726 (+1.13e+04) | 3944 (+1.11e+04) | 3191 (+1.18e+04) | 7504 (+7.5e+03) | 7504 (+7.5e+03) |
-| cmr_low | -..1.5 V | bus reference 2 V | - | 0.7 (+0.8) | 0.7 (+0.8) | 1 (+0.5) | **unmeasured** | -0.25 (+1.75) | -0.25 (+1.75) |
-| cmr_high | 2.5..- V | bus reference 2 V | - | 3.1 (+0.6) | 3.1 (+0.6) | 2.97 (+0.47) | **unmeasured** | 3.5 (+1) | 3.5 (+1) |
+| hysteresis | 20..100 mV | required, no figure | - | 32.17 (+12.2) | 34.03 (+14) | 46.16 (+26.2) | 75.6 (+24.4) | 40.59 (+20.6) | 44.03 (+24) |
+| offset_mean | -10..10 mV | team-set | - | 1.225 (+8.77) | 0.1828 (+9.82) | -1.065 (+8.94) | 2.921 (+7.08) | 0.9233 (+9.08) | -0.3718 (+9.63) |
+| offset_3sigma | -..30 mV | team-set | - | 17.64 (+12.4) | 13.4 (+16.6) | 16.7 (+13.3) | 14.53 (+15.5) | 15.37 (+14.6) | 12 (+18) |
+| tpd_fall_10 | -..30 ns | < 100 ns | 5.68 ns | 6.083 (+23.9) | 10.52 (+19.5) | 5.001 (+25) | 9.075 (+20.9) | 7.714 (+22.3) | 13.01 (+17) |
+| tpd_rise_10 | -..30 ns | < 100 ns | 9.52 ns | 5.637 (+24.4) | 9.631 (+20.4) | 5.526 (+24.5) | 10.05 (+19.9) | 8.279 (+21.7) | 13.77 (+16.2) |
+| tpd_fall_40 | -..30 ns | < 100 ns | - | 6.403 (+23.6) | 10.86 (+19.1) | 4.857 (+25.1) | 8.877 (+21.1) | 8.262 (+21.7) | 13.74 (+16.3) |
+| tpd_rise_40 | -..30 ns | < 100 ns | - | 5.979 (+24) | 10.06 (+19.9) | 5.197 (+24.8) | 9.102 (+20.9) | 8.69 (+21.3) | 14.34 (+15.7) |
+| tpd_mismatch_10 | -..4 ns | < 5 ns | < 3.84 ns | 0.4531 (+3.55) | 0.8916 (+3.11) | 2.713 (+1.29) | 3.079 (+0.921) | 0.5647 (+3.44) | 0.7814 (+3.22) |
+| tpd_mismatch_40 | -..4 ns | < 5 ns | - | 0.4243 (+3.58) | 0.8017 (+3.2) | 2.684 (+1.32) | 2.904 (+1.1) | 0.5047 (+3.5) | 0.703 (+3.3) |
+| idd_comp | -..500 uA | team-set | - | 140 (+360) | 145.8 (+354) | 229 (+271) | 481.4 (+18.6) | 211.9 (+288) | 228.8 (+271) |
+| area_comp | -..15000 um2 | team-set | - | 3726 (+1.13e+04) | 3726 (+1.13e+04) | 3357 (+1.16e+04) | 3357 (+1.16e+04) | 7504 (+7.5e+03) | 7504 (+7.5e+03) |
+| cmr_low | -..1.5 V | bus reference 2 V | - | 0.7 (+0.8) | 0.7 (+0.8) | 1 (+0.5) | 1 (+0.5) | -0.25 (+1.75) | -0.25 (+1.75) |
+| cmr_high | 2.5..- V | bus reference 2 V | - | 3.1 (+0.6) | 3.1 (+0.6) | 2.97 (+0.47) | 2.97 (+0.47) | 3.5 (+1) | 3.5 (+1) |
 
 Paper figures: tpd_fall_10 from 001 Table 5: receiver delay, negative edge; tpd_rise_10 from 001 Table 5: receiver delay, positive edge; tpd_mismatch_10 from 001 Table 5: receiver delay mismatch; t_idle_react_10 from 001 Table 5: idle reaction time; t_act_react_10 from 001 Table 5: activity reaction time; paper `../shared/reference/001_810531a126c1c4b5.txt` (grep -n "Table 5").
 
@@ -27,17 +27,17 @@ Paper figures: tpd_fall_10 from 001 Table 5: receiver delay, negative edge; tpd_
 
 | row | limit | client | paper | slice A sch (laid out) | slice A pex (laid out) | slice B sch | slice C sch |
 |---|---|---|---|---|---|---|---|
-| udata1 | 150..300 mV | +150..+300 mV | - | 278.6 (+21.4) | not run | not run | not run |
-| udata0 | -300..-150 mV | -300..-150 mV | - | -278.6 (+21.4) | not run | not run | not run |
-| idle_window | 150..300 mV | |uBus| < 150..300 mV | - | 172.1 (+22.1) | not run | not run | not run |
-| t_idle_react_10 | 50..400 ns | 50..400 ns | 207 ns | 160 (+110) | not run | not run | not run |
-| t_idle_react_40 | 50..400 ns | 50..400 ns | - | 160.1 (+110) | not run | not run | not run |
-| t_act_react_10 | 100..450 ns | 100..450 ns | 211 ns | 249.8 (+150) | not run | not run | not run |
-| t_act_react_40 | 100..450 ns | 100..450 ns | - | 250 (+150) | not run | not run | not run |
-| idd_slice | -..2000 uA | team-set | - | 481.3 (+1.52e+03) | not run | not run | not run |
-| area_slice | -..80000 um2 | team-set | - | - | not run | not run | not run |
-| lp_idle | 1..1 bool | Idle_LP gives Rdata = 1, Ridle = 1 | - | 1 (+0) | not run | not run | not run |
-| bit_errors | 0..0 bits | zero | - | 0 (+0) | not run | not run | not run |
+| udata1 | 150..300 mV | +150..+300 mV | - | 278.6 (+21.4) | 284 (+16) | not run | 287.7 (+12.3) |
+| udata0 | -300..-150 mV | -300..-150 mV | - | -278.6 (+21.4) | -284.4 (+15.6) | not run | -295.9 (+4.09) |
+| idle_window | 150..300 mV | \|uBus\| < 150..300 mV | - | 172.1 (+22.1) | 166.1 (+16.1) | not run | 156.6 (+6.58) |
+| t_idle_react_10 | 50..400 ns | 50..400 ns | 207 ns | 160 (+110) | 262.4 (+138) | not run | 160.9 (+111) |
+| t_idle_react_40 | 50..400 ns | 50..400 ns | - | 160.1 (+110) | 267 (+133) | not run | 160.9 (+111) |
+| t_act_react_10 | 100..450 ns | 100..450 ns | 211 ns | 249.8 (+150) | 294.1 (+156) | not run | 251.1 (+151) |
+| t_act_react_40 | 100..450 ns | 100..450 ns | - | 250 (+150) | 294.3 (+156) | not run | 251.2 (+151) |
+| idd_slice | -..2000 uA | team-set | - | 481.3 (+1.52e+03) | 498.5 (+1.5e+03) | not run | 657.3 (+1.34e+03) |
+| area_slice | -..80000 um2 | team-set | - | 3.248e+04 (+4.75e+04) | 3.248e+04 (+4.75e+04) | not laid out | not laid out |
+| lp_idle | 1..1 bool | Idle_LP gives Rdata = 1, Ridle = 1 | - | 1 (+0) | 1 (+0) | not run | 1 (+0) |
+| bit_errors | 0..0 bits | zero | - | 0 (+0) | 0 (+0) | not run | 0 (+0) |
 
 (`slice X sch`: the main job (`make`) runs the slice's schematic check with topology X into
 build/scratch/slice_topo_X; `not run` = that run is missing.)
@@ -47,7 +47,7 @@ build/scratch/slice_topo_X; `not run` = that run is missing.)
 | topology | area (um2) | picture |
 |---|---|---|
 | A: reference (preamp + positive-feedback decision + self-biased buffer) | 3726 | ![comp_a](../blocks/comp_a/layout.png) |
-| B: clocked latch (400 MHz sample clock) | 3944 | ![comp_b](../blocks/comp_b/layout.png) |
+| B: clocked latch (320 MHz sample clock) | 3357 | ![comp_b](../blocks/comp_b/layout.png) |
 | C: complementary-input continuous-time, cross-coupled hysteresis | 7504 | ![comp_c](../blocks/comp_c/layout.png) |
 
 ## Plots
@@ -80,13 +80,13 @@ the ranking by worst relative margin alone is given too, so the reader sees how 
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | A: reference (preamp + positive-feedback decision + self-biased buffer) | 26 | 0 | 0 | hysteresis (sch) | 0.15 | 3726 | 146 | 543 |
 | 2 | C: complementary-input continuous-time, cross-coupled hysteresis | 26 | 0 | 0 | hysteresis (sch) | 0.26 | 7504 | 229 | 1717 |
-| 3 | B: clocked latch (400 MHz sample clock) | 14 | 0 | 12 | cmr_high (sch) | 0.19 | 3944 | 258 | 1016 |
+| 3 | B: clocked latch (320 MHz sample clock) | 26 | 0 | 0 | idd_comp (pex) | 0.04 | 3357 | 481 | 1616 |
 
 By worst relative margin alone the order would be: C, A, B.
 
 **Recommended: topology A** (A: reference (preamp + positive-feedback decision + self-biased buffer)).
 
 - To win, C would need: its area x current to drop by 68 % (1717 against 543 um2 mA: e.g. 2375 um2 at its current, or 72 uA at its area).
-- To win, B would need: hysteresis at pex to be measured (at ff/-40C/3.63V); offset_mean at pex to be measured (at tt/27C/3.3V); offset_3sigma at pex to be measured (at tt/27C/3.3V); tpd_fall_10 at pex to be measured (at ff/-40C/3.63V EDGE=18.75n); tpd_rise_10 at pex to be measured (at ff/-40C/3.63V EDGE=18.75n); tpd_fall_40 at pex to be measured (at ff/-40C/3.63V EDGE=18.75n); tpd_rise_40 at pex to be measured (at ff/-40C/3.63V EDGE=18.75n); tpd_mismatch_10 at pex to be measured (at ff/-40C/3.63V EDGE=18.75n); tpd_mismatch_40 at pex to be measured (at ff/-40C/3.63V EDGE=18.75n); idd_comp at pex to be measured (at ff/-40C/3.63V EDGE=18.75n); cmr_low at pex to be measured (at ff/-40C/3.63V); cmr_high at pex to be measured (at ff/-40C/3.63V).
+- To win, B would need: its closest row idd_comp (pex) to reach a 10 % margin (now 0.04); its area x current to drop by 66 % (1616 against 543 um2 mA: e.g. 1129 um2 at its current, or 162 uA at its area).
 
 The slice laid out whole (`blocks/slice`, cell `slice`) uses topology A; this ranking confirms it.
