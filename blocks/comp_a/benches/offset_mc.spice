@@ -7,17 +7,12 @@
 * regeneration delay near the threshold, ~35 ns, times the ramp rate), so it cancels in the centre.
 * hyst_mc is therefore informational only (the hysteresis row comes from the 20 mV/us bench).
 * A 0.5 us ramp moved the centre by <= 0.23 mV but the trips by ~6 mV; 5 ns steps up to 1.3 mV.
-* Power-up start: the supply ramps from 0 in 50 ns and the transient starts from zero (uic), as
-* the chip does; the trip points are searched after 150 ns. A DC operating point instead landed,
-* in 2 of 9000 full-grid samples, on a non-physical solution of the xhigh_po resistor's
-* voltage-coefficient model (bias node ~1e5 V, bias off). Checked on the 200 samples of
-* fs/-40/3.63 (comp_a): the other 199 offsets agree with the DC start within 0.1 mV.
 .lib "@LIB@" @CORNER@
 .include "@DUT@"
 .include "@ROOT@/blocks/bias/bias.spice"
 .temp @TEMP@
 .param vdd=@VDD@
-vdd vdd 0 pwl(0 0 0.05u {vdd})
+vdd vdd 0 {vdd}
 vss vss 0 0
 xbias vdd vss ib0 ib1 ib2 ib3 bias
 xd1 ib1 ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
@@ -43,10 +38,10 @@ setseed @SEED@
 let n = 0
 while n < @NMC@
   reset
-  tran 2n 2.2u uic
+  tran 2n 2.2u
   let vid = v(inp) - v(inn)
-  meas tran vup find vid when v(out)={@VDD@/2} rise=1 td=0.15u
-  meas tran vdn find vid when v(out)={@VDD@/2} fall=1 td=0.15u
+  meas tran vup find vid when v(out)={@VDD@/2} rise=1
+  meas tran vdn find vid when v(out)={@VDD@/2} fall=1
   let vcen = (vup + vdn)/2
   let hyst = vup - vdn
   echo RESULT offset $&vcen

@@ -5,17 +5,12 @@
 * CI budget: same rate as the earlier +-160 mV / 1 us ramp, max step 5 ns instead of 2 ns; on the
 * extracted netlist (tt_mm, first 5 samples) the offsets move by 0.03..0.56 mV (< 1 mV) against that
 * ramp (1.15 1.56 5.61 2.41 2.33 mV vs 1.12 1.00 5.46 2.21 1.92 mV).
-* Power-up start: the supply ramps from 0 in 50 ns and the transient starts from zero (uic), as
-* the chip does; the trip points are searched after 150 ns. A DC operating point instead landed,
-* in 2 of 9000 full-grid samples, on a non-physical solution of the xhigh_po resistor's
-* voltage-coefficient model (bias node ~1e5 V, bias off). Checked on the 200 samples of
-* fs/-40/3.63 (comp_a; comp_c shares the bias block): the other 199 offsets agree with the DC start within 0.1 mV.
 .lib "@LIB@" @CORNER@
 .include "@DUT@"
 .include "@ROOT@/blocks/bias/bias.spice"
 .temp @TEMP@
 .param vdd=@VDD@
-vdd vdd 0 pwl(0 0 0.05u {vdd})
+vdd vdd 0 {vdd}
 xb vdd 0 ib0 ib1 ib2 ib3 bias
 * the other three bias outputs feed diode loads, as they would feed other comparators
 xd1 ib1 ib1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
@@ -32,9 +27,9 @@ setseed @SEED@
 let n = 0
 while n < @NMC@
   reset
-  tran 5n 1.45u uic
+  tran 5n 1.45u
   let vd = v(inp) - v(inn)
-  meas tran tup when v(out)={@VDD@/2} rise=1 td=0.15u
+  meas tran tup when v(out)={@VDD@/2} rise=1
   meas tran tdn when v(out)={@VDD@/2} fall=1 from=0.825u
   meas tran vup find vd at=tup
   meas tran vdn find vd at=tdn
