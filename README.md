@@ -55,18 +55,18 @@ flow runs `nproc` ngspice processes at once, each on one thread (`flow/lib/sim.t
 in a folder whose `.spiceinit` sets `num_threads=1`: ngspice's default two OpenMP threads cost ~1.6x
 the CPU for ~1.2x the speed).
 
-Measured on 2026-12-16 in a copy of the tree run with `taskset -c 0,1 bash .ci/run` (2 cores, while
-other jobs ran on the remaining cores); CI prints the same table every run.
+Measured on 2026-12-16 on a clean clone with `taskset -c 0,1 bash .ci/run` (2 cores, while other
+jobs ran on the remaining cores): 53 passed, 0 failed; CI prints the same table every run.
 
 | stage (tests/…) | what | budget on 2 cores | measured |
 |---|---|---|---|
 | `blocks.test`: bias | sign-off | 1 min | 7 s |
-| `blocks.test`: comp_a, comp_b, comp_c | sign-off, schematic short grid, extracted short grid, each | 8 min | comp_a 87 s, comp_c 102 s (comp_b: ~5 min, from its designer's CPU time) |
-| `blocks.test`: slice | sign-off, schematic short grid (incl. 30-sample Monte Carlo, PRBS at 3 corners), extracted short grid (PRBS at 3 corners) | 25 min | 975 s (sign-off 10 s, schematic 152 s, extracted 813 s) |
-| `faults.test` | planted faults: sample_inv (5), slice (2 netlist + 4 layout) | 5 min | 174 s |
-| `model.test` | the Verilog model against the extracted PRBS runs | 1 min | 4 s |
-| the rest (`spec`, `models`, `flow`, `bus`, `signoff`) | flow and sign-off self-tests on sample_inv | 3 min | 85 s |
-| **total** | | **< 55 min** | 1433 s without comp_b; ~30 min with it |
+| `blocks.test`: comp_a, comp_b, comp_c | sign-off, schematic short grid, extracted short grid, each | 8 min | comp_a 101 s, comp_b 378 s, comp_c 147 s |
+| `blocks.test`: slice | sign-off, schematic short grid (incl. 30-sample Monte Carlo, PRBS at 3 corners), extracted short grid (PRBS at 3 corners) | 25 min | 1404 s (sign-off 18 s, schematic 246 s, extracted 1140 s) |
+| `faults.test` | planted faults: sample_inv (5), slice (2 netlist + 4 layout) | 5 min | 169 s |
+| `model.test` | the Verilog model against the extracted PRBS runs | 1 min | 3 s |
+| the rest (`spec`, `models`, `flow`, `bus`, `signoff`) | flow and sign-off self-tests on sample_inv | 3 min | 52 s |
+| **total** | | **< 55 min** | 2263 s (38 min) |
 
 The full grid (45 PVT points, 200 Monte Carlo samples) runs outside CI: `make check-BLOCK GRID=full`;
 its summary line is in each datasheet.
