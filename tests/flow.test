@@ -23,19 +23,37 @@ test flow-2 {the checker fails on a figure outside its limit (tests/cases/spec-t
     list $rc [regexp -line {^tpd_rise_10 .* limit -\.\.0\.5 ns +client < 100 ns +-[0-9.]+ +FAIL$} $out]
 } -result {1 1}
 
-test flow-3 {Monte Carlo with a fixed seed repeats bit for bit; another seed differs} -body {
+test flow-3 {Monte Carlo: a fixed seed repeats bit for bit in any chunking; another seed shares no sample} -body {
     set decl [::soslice::block::load sample_inv $demo]
-    set runs [::soslice::sim::plan $decl sch typ]
-    set mc [lsearch -inline -index 3 [lmap r $runs {list [dict get $r deck] [dict get $r bench] x [dict get $r bench]}] mc]
-    set deck [lindex $mc 0]
-    set r1 [lindex [::soslice::sim::run [list [dict create bench mc corner tt temp 27 vdd 3.3 vars {} deck $deck log $deck.1.log data "" level sch]] 1] 0]
-    set r2 [lindex [::soslice::sim::run [list [dict create bench mc corner tt temp 27 vdd 3.3 vars {} deck $deck log $deck.2.log data "" level sch]] 1] 0]
-    set t [::soslice::readfile $deck]
-    ::soslice::writefile $deck.s2.spice [string map {"setseed 4242" "setseed 4243"} $t]
-    set r3 [lindex [::soslice::sim::run [list [dict create bench mc corner tt temp 27 vdd 3.3 vars {} deck $deck.s2.spice log $deck.3.log data "" level sch]] 1] 0]
-    set a [dict get $r1 results vm]
-    list [llength $a] [expr {$a eq [dict get $r2 results vm]}] [expr {$a ne [dict get $r3 results vm]}] [llength [lsort -unique $a]]
-} -result {30 1 1 30}
+    set decl [dict set decl benches [dict filter [dict get $decl benches] key mc]]
+    set mcruns {}
+    # 30 samples: 3 chunks of 10, then 2 of 15 (each chunk one ngspice process), then another seed
+    foreach {chunk seed} {10 4242 15 4242 10 4243} {
+        set ::soslice::sim::mcchunk $chunk
+        set ::soslice::sim::seed $seed
+        set ::soslice::buildtag flow3_${chunk}_$seed
+        try {
+            set plan [::soslice::sim::plan $decl sch typ]
+            set r [lindex [::soslice::sim::run $plan 4] 0]
+        } finally {
+            set ::soslice::sim::mcchunk 10
+            set ::soslice::sim::seed 4242
+            set ::soslice::buildtag ""
+        }
+        lappend mcruns [list [llength $plan] [dict get $r chunks] [dict get $r results vm]]
+    }
+    lassign $mcruns a b c
+    set va [lindex $a 2]; set vc [lindex $c 2]
+    set shared [llength [lmap v $vc { expr {$v in $va ? $v : [continue]} }]]
+    list [lrange $a 0 1] [lrange $b 0 1] [llength $va] [expr {$va eq [lindex $b 2]}] [llength [lsort -unique $va]] $shared
+} -result {{3 3} {2 2} 30 1 30 0}
+
+test flow-3b {a Monte Carlo bench that does not seed each sample is refused (chunks would repeat samples)} -body {
+    set d [tmpdir mcold]
+    file copy -force {*}[glob $demo/*] $d
+    ::soslice::writefile $d/benches/mc.spice [string map {@MCSEEDS@ 4242} [::soslice::readfile $d/benches/mc.spice]]
+    failmsg { ::soslice::sim::plan [::soslice::block::load sample_inv $d] sch typ }
+} -match glob -result {bench mc: a Monte Carlo bench draws one sample per seed*}
 
 test flow-4 {a missing PDK_ROOT gives one clear line and exit 2} -body {
     set save $::env(PDK_ROOT)

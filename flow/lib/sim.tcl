@@ -1,5 +1,11 @@
 # sim.tcl -- expand a block's benches over the grid, run ngspice in parallel, collect results.
 namespace eval ::soslice::sim {
+    # Monte Carlo: sample k (0, 1, ...) of every MC bench is drawn with 'setseed <seed*100000 + k>'
+    # (the deck gets its chunk's seeds as @MCSEEDS@), so a sample is the same whichever chunk runs it,
+    # the same seed repeats it bit for bit, and two seeds share no sample
+    variable seed 4242
+    # samples per ngspice process (a full-grid Monte Carlo of 200 samples runs as 20 processes)
+    variable mcchunk 10
     variable errpat {(?i)(^|\s)error\s*:|timestep too small|simulation\(s\) aborted|doAnalyses:|singular matrix|failed!|no such vector|fatal}
 }
 
@@ -43,6 +49,7 @@ proc ::soslice::sim::plan {decl level gridname} {
             if {[lsearch $order [dict get $b pexgrid]] < [lsearch $order $g]} { set g [dict get $b pexgrid] }
         }
         set tmpl [::soslice::readfile [dict get $b file]]
+        if {[dict get $b mc]} { check_mc_template $bname $tmpl }
         foreach cond [::soslice::block::grid $g] {
             lassign $cond corner temp vdd
             ::soslice::models::check_corner $corner
@@ -58,11 +65,18 @@ proc ::soslice::sim::plan {decl level gridname} {
                     if {$corner ni [dict get $combo ON]} continue
                     set combo [dict remove $combo ON]
                 }
-                set tg [tag $cond $combo]
+                set tg0 [tag $cond $combo]
+                # a Monte Carlo bench runs in chunks of samples, each its own ngspice process (the
+                # chunks of one condition are merged back into one run by merge_mc)
+                set chunks [expr {[dict get $b mc] ? [mc_chunks $nmc] : {{0 0}}}]
+                foreach ch $chunks {
+                lassign $ch first n
+                set tg [expr {[dict get $b mc] ? [format %s_mc%03d $tg0 $first] : $tg0}]
                 set deck [file join $out $bname $tg.spice]
                 set data [file join $out $bname $tg.data]
                 set map [list @LIB@ $lib @CORNER@ $section @TEMP@ $temp @VDD@ $vdd @DUT@ $dut \
-                             @ROOT@ $::soslice::root @SEED@ 4242 @NMC@ $nmc @WRDATA@ $data \
+                             @ROOT@ $::soslice::root @SEED@ $::soslice::sim::seed @NMC@ $n \
+                             @MCSEEDS@ [mc_seeds $first $n] @WRDATA@ $data \
                              @BLOCKDIR@ [dict get $decl dir] @LEVEL@ $level]
                 if {[dict exists $combo PATTERN]} {
                     lassign [::soslice::bus::source_include $out/$bname $tg $combo $vdd] bus tstop tbit
@@ -77,12 +91,71 @@ proc ::soslice::sim::plan {decl level gridname} {
                     ::soslice::fail "bench $bname: placeholder $left has no value (declare it in -vars)"
                 }
                 ::soslice::writefile $deck $text
-                lappend runs [dict create block $block bench $bname corner $corner temp $temp vdd $vdd vars $combo \
-                                  deck $deck log [file rootname $deck].log data $data level $level]
+                set r [dict create block $block bench $bname corner $corner temp $temp vdd $vdd vars $combo \
+                           deck $deck log [file rootname $deck].log data $data level $level]
+                if {[dict get $b mc]} { dict set r mcgroup $tg0 ; dict set r mcfirst $first }
+                lappend runs $r
+                }
             }
         }
     }
     return $runs
+}
+
+# Chunks {first count} of a Monte Carlo run of $nmc samples.
+proc ::soslice::sim::mc_chunks {nmc} {
+    variable mcchunk
+    set out {}
+    for {set first 0} {$first < $nmc} {incr first $mcchunk} {
+        lappend out [list $first [expr {min($mcchunk, $nmc - $first)}]]
+    }
+    return $out
+}
+
+# The seeds of samples first .. first+n-1 (ngspice prints numbers of more than 6 digits in
+# floating point, so the flow writes the seeds out and the bench loops over them as words).
+proc ::soslice::sim::mc_seeds {first n} {
+    variable seed
+    set l {}
+    for {set k $first} {$k < $first + $n} {incr k} { lappend l [expr {$seed * 100000 + $k}] }
+    return $l
+}
+
+# A Monte Carlo bench must draw each sample with its own seed (so that chunks never repeat a
+# sample): 'foreach s @MCSEEDS@' ... 'setseed $s' ... 'reset' ... 'end'.
+proc ::soslice::sim::check_mc_template {bname tmpl} {
+    if {![regexp {foreach\s+(\w+)\s+@MCSEEDS@} $tmpl -> v] || ![regexp "setseed\\s+\\\$$v\\M" $tmpl]} {
+        ::soslice::fail "bench $bname: a Monte Carlo bench draws one sample per seed: 'foreach s @MCSEEDS@' with 'setseed \$s' before each reset (see docs/flow-api.md)"
+    }
+}
+
+# Merge the chunks of each Monte Carlo run back into one run: results in sample order, errors kept.
+proc ::soslice::sim::merge_mc {runs} {
+    set out {}
+    set groups [dict create]
+    foreach r $runs {
+        if {![dict exists $r mcgroup]} { lappend out $r; continue }
+        dict lappend groups [list [dict get $r level] [dict get $r bench] [dict get $r mcgroup]] $r
+    }
+    dict for {k rs} $groups {
+        set rs [lsort -command {apply {{a b} { expr {[dict get $a mcfirst] - [dict get $b mcfirst]} }}} $rs]
+        set m [lindex $rs 0]
+        set res [dict create]
+        set errs {}
+        set secs 0.0
+        foreach r $rs {
+            dict for {name vals} [dict get $r results] { dict lappend res $name {*}$vals }
+            foreach e [dict get $r errors] { lappend errs "[file tail [dict get $r log]]: $e" }
+            set secs [expr {$secs + [dict get $r seconds]}]
+        }
+        dict set m results $res
+        dict set m errors [lrange $errs 0 4]
+        dict set m seconds $secs
+        dict set m logs [lmap r $rs { dict get $r log }]
+        dict set m chunks [llength $rs]
+        lappend out [dict remove $m mcfirst]
+    }
+    return $out
 }
 
 proc ::soslice::sim::dut {decl level} {
@@ -111,7 +184,7 @@ proc ::soslice::sim::run {runs jobs} {
         }
         vwait ::soslice::sim::active
     }
-    return $done
+    return [merge_mc $done]
 }
 
 # ngspice starts in a folder whose .spiceinit sets one thread per process: the flow runs -j N

@@ -1,4 +1,4 @@
-* comp_a Monte Carlo offset: fixed seed, @NMC@ samples of device mismatch (@CORNER@ is a *_mm section).
+* comp_a Monte Carlo offset: fixed seed, one sample of device mismatch per seed of the flow (@CORNER@ is a *_mm section).
 * Per sample: triangle of v(inp,inn) at CM 2 V (-60 -> +60 -> -60 mV, 1 us per ramp, 120 mV/us);
 * the trip-point centre (up+down)/2 is the input offset.
 * Ramp-rate check (8 samples each at tt/27/3.3, ss/125/2.97, ff/-40/3.63, schematic), this 1 us ramp
@@ -31,23 +31,34 @@ cl out 0 50f
 * internal nodes). Only a start guess: the solution is the circuit's.
 .nodeset v(xbias.a)=1.0 v(xbias.y)=2.0 v(xbias.x)=2.2 v(xbias.s)=0 v(xbias.s1)=2.7
 + v(xbias.xr1.x0.t1)=1.0 v(xbias.xr1.x0.t2)=0
+* Non-physical DC point: in about 1 sample in 5000 Newton lands on a solution of the xhigh_po
+* resistor's voltage-coefficient model with the bias resistor node near 1.4e5 V (bias off). The
+* sample is then drawn again (same seed, so the same mismatch) and run from power-up (uic), and the
+* trip points are searched only after the bias has started (tests/mc.test checks this path).
 .control
 * one thread per ngspice (the flow already runs -j processes; OpenMP threads only add CPU time)
 set num_threads=1
-setseed @SEED@
-let n = 0
-while n < @NMC@
+foreach s @MCSEEDS@
+  setseed $s
   reset
   tran 2n 2.2u
+  let td = 0
+  let a0 = v(xbias.a)[0]
+  if abs(a0) > 5
+    echo NOTE sample seed $s: non-physical bias point v(xbias.a) = $&a0 V, sample re-run from power-up
+    setseed $s
+    reset
+    tran 2n 2.2u uic
+    let td = 0.4u
+  end
   let vid = v(inp) - v(inn)
-  meas tran vup find vid when v(out)={@VDD@/2} rise=1
-  meas tran vdn find vid when v(out)={@VDD@/2} fall=1
+  meas tran vup find vid when v(out)={@VDD@/2} rise=1 td=$&td
+  meas tran vdn find vid when v(out)={@VDD@/2} fall=1 td=$&td
   let vcen = (vup + vdn)/2
   let hyst = vup - vdn
   echo RESULT offset $&vcen
   echo RESULT hyst_mc $&hyst
   destroy all
-  let n = n + 1
 end
 .endc
 .end

@@ -10,13 +10,15 @@
 .include "@ROOT@/blocks/bias/bias.spice"
 .temp @TEMP@
 .param vdd=@VDD@ vcm=2.0 tclk=3.125n
+* t0: start of the stimulus (0; 400 ns when a sample is re-run from power-up, see below)
+.param t0=0
 Vdd vdd 0 {vdd}
 Xb vdd 0 ib ib1 ib2 ib3 bias
 Vd1 ib1 0 1.0
 Vd2 ib2 0 1.0
 Vd3 ib3 0 1.0
 Vclk clk 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
-Vd vd 0 pwl(0 -0.09 5n -0.09 5.2n -0.01 55.2n 0.09 57.5n 0.09 57.7n 0.01 107.7n -0.09)
+Vd vd 0 pwl(0 -0.09 {t0+5n} -0.09 {t0+5.2n} -0.01 {t0+55.2n} 0.09 {t0+57.5n} 0.09 {t0+57.7n} 0.01 {t0+107.7n} -0.09)
 Bp inp 0 v = {vcm} + v(vd)/2
 Bm inn 0 v = {vcm} - v(vd)/2
 Xdut inp inn out vdd 0 ib clk comp_b
@@ -24,16 +26,35 @@ Cl out 0 20f
 .control
 * one thread per ngspice (the kit models would otherwise start 2 OpenMP threads; CI runs -j 2 on 2 cores)
 set num_threads=1
-setseed @SEED@
-repeat @NMC@
+* Non-physical DC point: in rare samples Newton may land on a solution of the xhigh_po resistor's
+* voltage-coefficient model with the bias resistor node near 1.4e5 V (bias off; seen in comp_a's and
+* comp_c's benches, about 1 sample in 5000). The sample is then drawn again (same seed, so the same
+* mismatch) and run from power-up (uic) with the stimulus delayed by t0 = 400 ns, long enough for
+* the bias to start (tests/mc.test checks this path on comp_a).
+foreach s @MCSEEDS@
+  setseed $s
   reset
   tran 0.2n 107.7n
-  meas tran vup find v(vd) when v(out)={@VDD@/2} rise=1 td=5.2n
-  meas tran vdn find v(vd) when v(out)={@VDD@/2} fall=1 td=57.5n
+  let t0 = 0
+  let a0 = v(xb.a)[0]
+  if abs(a0) > 5
+    echo NOTE sample seed $s: non-physical bias point v(xb.a) = $&a0 V, sample re-run from power-up
+    alterparam t0=400n
+    setseed $s
+    reset
+    tran 0.2n 507.7n uic
+    let t0 = 400n
+    alterparam t0=0
+  end
+  let td1 = t0 + 5.2n
+  let td2 = t0 + 57.5n
+  meas tran vup find v(vd) when v(out)={@VDD@/2} rise=1 td=$&td1
+  meas tran vdn find v(vd) when v(out)={@VDD@/2} fall=1 td=$&td2
   let vos = (vup + vdn)/2
   let hyst = vup - vdn
   echo RESULT offset $&vos
   echo RESULT hyst_mc $&hyst
+  destroy all
 end
 .endc
 .end

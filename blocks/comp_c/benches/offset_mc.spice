@@ -21,15 +21,27 @@ vdp inp cm pwl(0 -50m 0.2u -50m 0.825u 50m 1.45u -50m)
 edm inn cm inp cm -1
 xdut inp inn out vdd 0 ib0 comp_c
 cl out 0 50f
+* Non-physical DC point: in about 1 sample in 5000 Newton lands on a solution of the xhigh_po
+* resistor's voltage-coefficient model with the bias resistor node near 1.4e5 V (bias off). The
+* sample is then drawn again (same seed, so the same mismatch) and run from power-up (uic), and the
+* trip points are searched only after the bias has started (tests/mc.test checks this path).
 .control
 option noinit
-setseed @SEED@
-let n = 0
-while n < @NMC@
+foreach s @MCSEEDS@
+  setseed $s
   reset
   tran 5n 1.45u
+  let td = 0
+  let a0 = v(xb.a)[0]
+  if abs(a0) > 5
+    echo NOTE sample seed $s: non-physical bias point v(xb.a) = $&a0 V, sample re-run from power-up
+    setseed $s
+    reset
+    tran 5n 1.45u uic
+    let td = 0.4u
+  end
   let vd = v(inp) - v(inn)
-  meas tran tup when v(out)={@VDD@/2} rise=1
+  meas tran tup when v(out)={@VDD@/2} rise=1 td=$&td
   meas tran tdn when v(out)={@VDD@/2} fall=1 from=0.825u
   meas tran vup find vd at=tup
   meas tran vdn find vd at=tdn
@@ -38,7 +50,6 @@ while n < @NMC@
   echo RESULT offset $&vos
   echo RESULT hysteresis_mc $&hys
   destroy all
-  let n = n + 1
 end
 .endc
 .end

@@ -6,14 +6,13 @@ vdd vdd 0 @VDD@
 vin in 0 0
 xdut in out vdd 0 sample_inv
 .control
-setseed @SEED@
-let k = 0
-while k < @NMC@
+* one sample per seed of the flow's list (this deck: @MCSEEDS@)
+foreach s @MCSEEDS@
+  setseed $s
   reset
   dc vin 0 @VDD@ 0.005
   meas dc vm when v(out)=v(in)
   echo RESULT vm $&vm
-  let k = k + 1
 end
 .endc
 .end

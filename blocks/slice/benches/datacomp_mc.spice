@@ -1,5 +1,5 @@
 * slice data comparator (comparator 0, output xdut.c0) measured in place, under mismatch:
-* Monte Carlo, @NMC@ samples, seed @SEED@. Per sample a slow triangle of uBus at CM 2 V,
+* Monte Carlo, one sample per seed of the flow's list (this deck: @MCSEEDS@). Per sample a slow triangle of uBus at CM 2 V,
 * held at -80 mV (c0 settles low), then -80 -> +80 -> -80 mV (0.1 mV/ns: a 5 ns comparator delay
 * moves a trip point by 0.5 mV).
 *   vup / vdn : uBus at which c0 rises / falls
@@ -18,20 +18,31 @@ ebp bp 0 vol='2.0 + v(u)/2'
 ebm bm 0 vol='2.0 - v(u)/2'
 cl1 rdata 0 20f
 cl2 ridle 0 20f
+* Non-physical DC point: in about 1 sample in 5000 Newton lands on a solution of the xhigh_po
+* resistor's voltage-coefficient model with the bias resistor node (or the level-shift node) near 1.4e5 V (bias off). The
+* sample is then drawn again (same seed, so the same mismatch) and run from power-up (uic), and the
+* trip points are searched only after the bias has started (tests/mc.test checks this path).
 .control
-setseed @SEED@
-let k = 0
-while k < @NMC@
+foreach s @MCSEEDS@
+  setseed $s
   reset
   tran 1n 3.4u
-  meas tran vup find v(u) when v(@C0@)={@VDD@/2} rise=1
-  meas tran vdn find v(u) when v(@C0@)={@VDD@/2} fall=1
+  let td = 0
+  let a0 = abs(v(xdut.xbias.a)[0]) + abs(v(xdut.bps)[0]) + abs(v(xdut.bms)[0])
+  if a0 > 10
+    echo NOTE sample seed $s: non-physical DC point (bias/level-shift nodes), sample re-run from power-up
+    setseed $s
+    reset
+    tran 1n 3.4u uic
+    let td = 0.4u
+  end
+  meas tran vup find v(u) when v(@C0@)={@VDD@/2} rise=1 td=$&td
+  meas tran vdn find v(u) when v(@C0@)={@VDD@/2} fall=1 td=$&td
   let offset = (vup + vdn)/2
   let hyst = vup - vdn
   echo RESULT offset $&offset
   echo RESULT hyst $&hyst
   destroy all
-  let k = k + 1
 end
 .endc
 .end

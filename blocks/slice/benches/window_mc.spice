@@ -1,4 +1,5 @@
-* slice window thresholds under mismatch (Monte Carlo, @NMC@ samples, seed @SEED@):
+* slice window thresholds under mismatch (Monte Carlo, one sample per seed of
+* the flow's list; this deck: @MCSEEDS@):
 * faster ramp than benches/window.spice (0.7 mV/ns; comparator delay adds a few mV, the same in
 * every sample), uBus 0 -> +350 mV -> 0 -> -350 mV -> 0 at CM 2 V. Results as in window.spice.
 .lib "@LIB@" @CORNER@
@@ -13,23 +14,34 @@ ebp bp 0 vol='2.0 + v(u)/2'
 ebm bm 0 vol='2.0 - v(u)/2'
 cl1 rdata 0 20f
 cl2 ridle 0 20f
+* Non-physical DC point: in about 1 sample in 5000 Newton lands on a solution of the xhigh_po
+* resistor's voltage-coefficient model with the bias resistor node (or the level-shift node) near 1.4e5 V (bias off). The
+* sample is then drawn again (same seed, so the same mismatch) and run from power-up (uic), and the
+* trip points are searched only after the bias has started (tests/mc.test checks this path).
 .control
-setseed @SEED@
-let k = 0
-while k < @NMC@
+foreach s @MCSEEDS@
+  setseed $s
   reset
   tran 0.5n 2.1u
-  meas tran udata1 find v(u) when v(@C1@)={@VDD@/2} rise=1
-  meas tran iwp    find v(u) when v(@C1@)={@VDD@/2} fall=1
-  meas tran udata0 find v(u) when v(@C2@)={@VDD@/2} fall=1
-  meas tran iwn    find v(u) when v(@C2@)={@VDD@/2} rise=1
+  let td = 0
+  let a0 = abs(v(xdut.xbias.a)[0]) + abs(v(xdut.bps)[0]) + abs(v(xdut.bms)[0])
+  if a0 > 10
+    echo NOTE sample seed $s: non-physical DC point (bias/level-shift nodes), sample re-run from power-up
+    setseed $s
+    reset
+    tran 0.5n 2.1u uic
+    let td = 0.3u
+  end
+  meas tran udata1 find v(u) when v(@C1@)={@VDD@/2} rise=1 td=$&td
+  meas tran iwp    find v(u) when v(@C1@)={@VDD@/2} fall=1 td=$&td
+  meas tran udata0 find v(u) when v(@C2@)={@VDD@/2} fall=1 td=$&td
+  meas tran iwn    find v(u) when v(@C2@)={@VDD@/2} rise=1 td=$&td
   let iwn = -iwn
   echo RESULT udata1 $&udata1
   echo RESULT udata0 $&udata0
   echo RESULT iwp $&iwp
   echo RESULT iwn $&iwn
   destroy all
-  let k = k + 1
 end
 .endc
 .end

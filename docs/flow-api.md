@@ -23,7 +23,8 @@ A bench is an ordinary ngspice deck with placeholders `@NAME@` that the flow rep
 | `@DUT@` | absolute path of the netlist under test (the schematic netlist, or the extracted one at `pex` level) |
 | `@ROOT@` | absolute path of the repository |
 | `@LEVEL@` | `sch` or `pex` (e.g. to include a different DUT wrapper for the extracted top cell) |
-| `@SEED@` `@NMC@` | Monte Carlo seed and number of samples (MC benches) |
+| `@MCSEEDS@` | Monte Carlo benches: the seeds of this deck's samples, one per sample (see below) |
+| `@SEED@` `@NMC@` | the flow's base seed (4242) and the number of samples in this deck |
 | `@<VAR>@` | any bench variable declared in `block.tcl` |
 
 Use it like this:
@@ -38,8 +39,23 @@ Results are reported from the `.control` block, in SI units, one per line:
     meas tran tpf trig v(bp,bm) val=0 fall=2 targ v(out) val={@VDD@/2} fall=2
     echo RESULT tpf $&tpf
 
-A Monte Carlo bench prints the same name once per sample (`setseed @SEED@` once, `reset` before each
-run). A result that is not printed, or a `meas` that failed, makes the flow exit non-zero: never print a
+A Monte Carlo bench prints the same name once per sample. Sample k is drawn with its own seed,
+`4242*100000 + k`, so the flow can run the samples in chunks of 10, each chunk one ngspice process,
+and merge them back in sample order: the same sample comes out bit for bit whatever the chunking,
+and another base seed shares no sample. The bench loops over the seeds the flow writes in:
+
+    foreach s @MCSEEDS@
+      setseed $s
+      reset
+      tran ...
+      echo RESULT offset $&vos
+      destroy all
+    end
+
+(a bench without this loop is refused). A bench that holds the bias block checks its resistor node
+after each run: on the rare non-physical DC point of the xhigh_po model (node near 1.4e5 V) it draws
+the same sample again and runs it from power-up (`tran ... uic`), searching its trip points only
+once the bias has started (`tests/mc.test`). A result that is not printed, or a `meas` that failed, makes the flow exit non-zero: never print a
 default. Keep simulations short (CI runs them on 2 cores): slow ramps of a few microseconds, not more.
 
 ## block.tcl
