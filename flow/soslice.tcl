@@ -91,6 +91,13 @@ proc ::soslice::main {argv} {
             puts $summary
             writefile [file join $out check-[dict get $o grid].txt] "$text\n$summary\n"
             writefile [file join $out check-[dict get $o grid].worst] [check::worst $table]
+            # the full grid runs outside CI: its worst case per row and its summary line are kept in
+            # the block folder (committed), for the datasheet of any later run
+            if {[dict get $o grid] eq "full" && [dict get $o level] eq "sch" && [dict get $o blockdir] eq ""
+                && [dict get $o tag] eq "" && [dict get $o only] eq "" && [dict get $o spec] eq ""} {
+                writefile [file join [dict get $decl dir] full-grid.txt] \
+                    "# made on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] by 'tclsh flow/soslice.tcl check $block -grid full' (summary, then the worst case per row)\n$summary\n[check::worst $table]\n"
+            }
             if {[dict get $o level] eq "sch" && [dict get $o blockdir] eq "" && [dict get $o tag] eq "" && [dict get $o only] eq ""} {
                 foreach p [datasheet::plots $decl $runs] { puts "plot: $p" }
             }

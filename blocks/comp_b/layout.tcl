@@ -32,8 +32,8 @@
 
 set N sky130_fd_pr__nfet_g5v0d10v5
 set P sky130_fd_pr__pfet_g5v0d10v5
-set devn {nf 1 guard 1 full_metal 1 viagb 0 viagt 0 viagl 0 viagr 0 topc 1 botc 0}
-set devp {nf 1 guard 1 full_metal 1 viagb 0 viagt 0 viagl 0 viagr 0 topc 1 botc 0}
+set devn [list nf 1 {*}$place::ringed topc 1 botc 0]
+set devp [list nf 1 {*}$place::ringed topc 1 botc 0]
 
 # ---------------------------------------------------------------- sizes from the netlist
 set here [file dirname [file normalize [info script]]]
@@ -165,23 +165,26 @@ proc via2s {x y} {
 # (channel 1 between the rows for the nfets, channel 2 above the pfet row). A net with terminals
 # in both rows is joined by one metal4 bridge between its two tracks (via3 at both ends), which
 # crosses the pfet row freely (nothing else uses metal4).
-# term: {net row x inst term}; row n or p
+# stub: {net row x inst term}; row n or p (terminals and their x from place::stubs, all of them
+# upwards). The pfet row still moves in y below, so a stub's y is read when it is drawn (termy).
 set rail [dict create vss n vdd p]
+set conn [dict create]
+foreach d $alld { dict set conn [lindex $d 0] [lindex $d 4] }
 set stubs {}
 set railstubs {}
 foreach d $alld {
-    lassign $d inst type w l nets
+    lassign $d inst type
     set row [expr {$type eq $N ? "n" : "p"}]
-    dict for {t net} $nets {
-        set tn [expr {$t eq "g" ? "g_top" : $t}]
-        set x [place::cx [place::term $inst $tn]]
+    foreach s [place::stubs [list $inst] $conn all] {
+        lassign $s net x y inst t
         if {[dict exists $rail $net] && [dict get $rail $net] eq $row} {
-            lappend railstubs [list $net $row $x $inst $tn]
+            lappend railstubs [list $net $row $x $inst $t]
         } else {
-            lappend stubs [list $net $row $x $inst $tn]
+            lappend stubs [list $net $row $x $inst $t]
         }
     }
 }
+proc termy {inst t} { return [place::cy [place::term $inst [expr {$t eq "g" ? "g_top" : $t}]]] }
 # a supply net used as a signal in the other row (the pfet loads' gates at vss) also gets one
 # channel stub from its nearest own-row terminal
 set bridged [dict create]
@@ -204,12 +207,7 @@ set span [dict create n {} p {}]
 foreach s $stubs {
     lassign $s net row x
     set sp [dict get $span $row]
-    if {[dict exists $sp $net]} {
-        lassign [dict get $sp $net] a b
-        dict set sp $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-    } else {
-        dict set sp $net [list $x $x]
-    }
+    place::widen sp $net $x
     dict set span $row $sp
 }
 
@@ -232,8 +230,9 @@ foreach w [lsort -real -index 1 $want] {
     dict set bridge $net $x
     set xlast $x
     foreach row {n p} {
-        lassign [dict get $span $row $net] a b
-        dict set span $row $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        set sp [dict get $span $row]
+        place::widen sp $net $x
+        dict set span $row $sp
     }
 }
 
@@ -248,26 +247,13 @@ proc leftedge {sp} {
         if {$b - $a < 16.0} { lappend short [list $net $a $b] } else { lappend long [list $net $a $b] }
     }
     set track [dict create]
-    set tend {}
     set base 0
-    foreach order [list [lsort -real -index 1 $short] [lsort -real -index 1 $long]] {
-        set tend {}
-        set ntr [leftedge1 $order $base track]
+    foreach group [list $short $long] {
+        lassign [place::pack $group 0.8] ntr idx
+        dict for {net k} $idx { dict set track $net [expr {$base + $k}] }
         incr base $ntr
     }
     return [list $track $base]
-}
-proc leftedge1 {order base trvar} {
-    upvar $trvar track
-    set tend {}
-    foreach o $order {
-        lassign $o net a b
-        set k 0
-        while {$k < [llength $tend] && [lindex $tend $k] > $a - 0.8} { incr k }
-        if {$k == [llength $tend]} { lappend tend $b } else { lset tend $k $b }
-        dict set track $net [expr {$base + $k}]
-    }
-    return [llength $tend]
 }
 lassign [leftedge [dict get $span n]] trackn ntn
 lassign [leftedge [dict get $span p]] trackp ntp
@@ -310,9 +296,9 @@ foreach row {n p} {
     }
 }
 foreach s $stubs {
-    lassign $s net row x inst tn
-    if {[place::fault open] && $inst eq "XMH1" && $tn eq "g_top"} continue
-    set y [place::cy [place::term $inst $tn]]
+    lassign $s net row x inst t
+    if {[place::fault open] && $inst eq "XMH1" && $t eq "g"} continue
+    set y [termy $inst $t]
     set yt [ynet $row $net]
     via1s $x $y
     place::vwire metal2 $x $y $yt $m2w
@@ -348,8 +334,8 @@ foreach d $alld {
 place::hwire metal2 $ryn $xmin $xmax $rw
 place::hwire metal2 $ryp $xmin $xmax $rw
 foreach r $railstubs {
-    lassign $r net row x inst tn
-    set y [place::cy [place::term $inst $tn]]
+    lassign $r net row x inst t
+    set y [termy $inst $t]
     via1s $x $y
     place::vwire metal2 $x $y [expr {$row eq "n" ? $ryn : $ryp}] $m2w
 }
@@ -369,9 +355,7 @@ set pinnets {inp inn out ibias clk vdd vss}
 foreach row {n p} {
     dict for {net r} [dict get $trackrect $row] {
         if {$net in $pinnets || ($row eq "p" && [dict exists $trackrect n $net])} continue
-        lassign [place::ilist $r] a b c d
-        box ${a}i ${b}i ${c}i ${d}i
-        label $net c metal3
+        place::netlabel $net metal3 $r
     }
 }
 
@@ -387,8 +371,8 @@ place::pin vss metal2 [list $xmin [expr {$ryn - $h}] $xmax [expr {$ryn + $h}]] g
 # ---------------------------------------------------------------- wiring report (layout log)
 set wl [dict create]
 foreach s $stubs {
-    lassign $s net row x inst tn
-    dict incr wl "$net m2" [expr {int(abs([ynet $row $net] - [place::cy [place::term $inst $tn]]))}]
+    lassign $s net row x inst t
+    dict incr wl "$net m2" [expr {int(abs([ynet $row $net] - [termy $inst $t]))}]
 }
 foreach row {n p} { dict for {net ab} [dict get $span $row] { dict incr wl "$net m3" [expr {int([lindex $ab 1] - [lindex $ab 0])}] } }
 dict for {net x} $bridge { dict incr wl "$net m4" [expr {int([ynet p $net] - [ynet n $net])}] }

@@ -21,7 +21,7 @@ if {[place::fault size]} { set wn 1.2 }
 set gap 0.60
 if {[place::fault spacing]} { set gap 0.10 }
 
-set dev {nf 1 guard 1 full_metal 1 viagb 0 viagt 0 viagl 0 viagr 0}
+set dev [list nf 1 {*}$place::ringed]
 place::start sample_inv
 place::device XMN sky130_fd_pr__nfet_g5v0d10v5 [list w $wn l $ln {*}$dev]
 place::device XMP sky130_fd_pr__pfet_g5v0d10v5 [list w $wp l $lp {*}$dev]

@@ -78,48 +78,6 @@ proc slice::subcell {cell} {
     set sub($cell) [list $bb $pins]
 }
 
-# left-edge track packing: segs = {key left right}; returns {ntracks {key index ...}}
-proc slice::pack {segs {gap 1.0}} {
-    set ends {}
-    set out [dict create]
-    foreach s [lsort -real -index 1 $segs] {
-        lassign $s key l r
-        set t 0
-        while {$t < [llength $ends] && [lindex $ends $t] + $gap > $l} { incr t }
-        if {$t == [llength $ends]} { lappend ends $r } else { lset ends $t $r }
-        dict set out $key $t
-    }
-    return [list [llength $ends] $out]
-}
-
-# terminal stubs of a row: {net x y inst term}; dir up: gates, resistor top ends;
-# dir down: source/drain, resistor bottom ends, ring taps
-proc slice::stubs {names conn dir} {
-    set out {}
-    foreach i $names {
-        dict for {t net} [dict get $conn $i] {
-            if {$t eq "g"} {
-                if {$dir ne "up"} continue
-                set r [place::term $i g_top]
-                set xg [expr {([lindex [place::term $i sd0] 2] + [lindex [place::term $i sd1] 0]) / 2.0}]
-                lappend out [list $net $xg [place::cy $r] $i g]
-            } elseif {$t eq "gt" || $t eq "gb"} {
-                if {($t eq "gt") != ($dir eq "up")} continue
-                set r [place::term $i [expr {$t eq "gt" ? "g_top" : "g_bot"}]]
-                lappend out [list $net [place::cx $r] [place::cy $r] $i $t]
-            } elseif {$t eq "ring"} {
-                if {$dir ne "down"} continue
-                lappend out [list $net [place::cx [place::term $i ring_l]] [place::cy [place::term $i ring_b]] $i ring]
-            } else {
-                if {$dir ne "down"} continue
-                set r [place::term $i $t]
-                lappend out [list $net [place::cx $r] [place::cy $r] $i $t]
-            }
-        }
-    }
-    return $out
-}
-
 # place a row left to right, bottoms at Y: p-tap rings (nfets, resistors) 0.3 um apart, pfet
 # n-wells abutted, NGAP um between a p-tap ring and an n-well (HV: MV n-diffusion in n-well to
 # p-tap >= 0.76 um, the n-well edge lies inside the pfet bbox)
@@ -143,6 +101,18 @@ proc slice::placerow {names x y {ngap 1.0}} {
     return $x
 }
 
+# track segments for place::pack from the x extents EXT (net -> {xmin xmax}): a net with a
+# trunk runs left to it; 0.2 um added at both ends
+proc slice::segs {ext trunkx} {
+    set segs {}
+    dict for {net ab} $ext {
+        lassign $ab a b
+        if {[dict exists $trunkx $net]} { set a [dict get $trunkx $net] }
+        lappend segs [list $net [expr {$a - 0.2}] [expr {$b + 0.2}]]
+    }
+    return $segs
+}
+
 proc slice::build {} {
     variable dir
     variable sub
@@ -162,37 +132,24 @@ proc slice::build {} {
     set subs [lsort -command {apply {{a b} {expr {([lindex $b 1] eq "bias") - ([lindex $a 1] eq "bias")}}}} $subs]
 
     # ------------------------------------------------------------ core devices
-    set dev {guard 1 full_metal 1 viagb 0 viagt 0 viagl 0 viagr 0}
     place::start slice
     set conn [dict create]
     set row0 {}
     set row1 {}
-    set k 0
     foreach d $devs {
         lassign $d inst model w l nf c
         if {[place::fault size] && [string match *Xflt_XMS4 $inst]} { set w [expr {$w - 1.0}] }
-        if {[string match -nocase *res* $model]} {
-            place::device $inst $model [list l $l {*}$dev]
-            lappend row0 $inst
-        } else {
-            place::device $inst $model [list w $w l $l nf $nf {*}$dev]
-            if {[string match -nocase *pfet* $model]} { lappend row1 $inst } else { lappend row0 $inst }
-        }
-        # off the origin at once: gencell reuses the cell of an identical device and refuses
-        # to drop a second instance exactly on top of the first
-        place::moveto $inst [expr {-300.0 - 30.0 * [incr k]}] -300
+        place::make $inst $model $w $l $nf $place::ringed
+        if {[string match -nocase *pfet* $model]} { lappend row1 $inst } else { lappend row0 $inst }
         dict set conn $inst $c
     }
     # one row: nfets and resistors, then pfets (a band of one row needs two channels only)
     set rowinsts [list [concat $row0 $row1]]
     set nrows 1
 
-    set pitch 0.8
-    set m2w 0.2
-    set m3w 0.3
-    set tw 0.3
-    set tpitch 0.8
-    set margin 0.9
+    # the channel geometry of place.tcl: pitch m2w m3w tw tpitch margin
+    set geo $place::wires
+    dict with geo {}
     set rowgap 0.6
     set x0 0.0
 
@@ -200,20 +157,14 @@ proc slice::build {} {
     set heights {}
     foreach names $rowinsts {
         slice::placerow $names $x0 0
-        set top -1e9; set bot 1e9
-        foreach i $names {
-            lassign [place::bbox $i] a b c e
-            set top [expr {max($top, $e)}]
-            set bot [expr {min($bot, $b)}]
-        }
-        lappend heights [expr {$top - $bot}]
+        lappend heights [place::rowheight $names]
     }
 
     # channel halves: key "ch h"; h 0 = stubs going up from row ch-1, h 1 = stubs going down from row ch
     set halves [dict create]
     for {set r 0} {$r < $nrows} {incr r} {
-        dict set halves "[expr {$r + 1}] 0" [slice::stubs [lindex $rowinsts $r] $conn up]
-        dict set halves "$r 1" [slice::stubs [lindex $rowinsts $r] $conn down]
+        dict set halves "[expr {$r + 1}] 0" [place::stubs [lindex $rowinsts $r] $conn up]
+        dict set halves "$r 1" [place::stubs [lindex $rowinsts $r] $conn down]
     }
     # nets of the subcells (bus) and where each net appears
     set busnets {}
@@ -306,38 +257,17 @@ proc slice::build {} {
         dict set crossx $n [expr {round($best * 100) / 100.0}]
     }
     # trunk x: the first one leftmost
-    set trunkx [dict create]
-    set tx [expr {$x0 - 1.0}]
-    foreach n [lreverse $trunknets] {
-        dict set trunkx $n $tx
-        set tx [expr {$tx - $tpitch}]
-    }
+    set trunkx [place::trunkx $trunknets [expr {$x0 - 1.0}] $tpitch]
 
     # track assignment per channel half
     set tracks [dict create]     ;# key -> {ntracks {net index}}
     dict for {key st} $halves {
         set ext [dict create]
-        foreach s $st {
-            lassign $s net x
-            if {[dict exists $ext $net]} {
-                lassign [dict get $ext $net] a b
-                dict set ext $net [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
-            } else {
-                dict set ext $net [list $x $x]
-            }
-        }
+        foreach s $st { place::widen ext [lindex $s 0] [lindex $s 1] }
         dict for {net xc} $crossx {
-            if {![dict exists $ext $net]} continue
-            lassign [dict get $ext $net] a b
-            dict set ext $net [list [expr {min($a,$xc)}] [expr {max($b,$xc)}]]
+            if {[dict exists $ext $net]} { place::widen ext $net $xc }
         }
-        set segs {}
-        dict for {net ab} $ext {
-            lassign $ab a b
-            if {[dict exists $trunkx $net]} { set a [dict get $trunkx $net] }
-            lappend segs [list $net [expr {$a - 0.2}] [expr {$b + 0.2}]]
-        }
-        dict set tracks $key [slice::pack $segs]
+        dict set tracks $key [place::pack [slice::segs $ext $trunkx]]
     }
     proc ::slice::ntr {tracks key} {
         if {![dict exists $tracks $key]} { return 0 }
@@ -345,20 +275,12 @@ proc slice::build {} {
     }
 
     # channel heights, row positions
-    set y 0.0
-    set chy {}
-    set rowy {}
+    set chh {}
     for {set c 0} {$c <= $nrows} {incr c} {
         set n [expr {[slice::ntr $tracks "$c 0"] + [slice::ntr $tracks "$c 1"]}]
-        set hgt [expr {$n == 0 ? $rowgap : $n * $pitch + 2*$margin - $pitch + 0.4}]
-        lappend chy $y
-        set y [expr {$y + $hgt}]
-        if {$c < $nrows} {
-            lappend rowy $y
-            set y [expr {$y + [lindex $heights $c]}]
-        }
+        lappend chh [place::chanheight $n $pitch $margin $rowgap]
     }
-    set coretop $y
+    lassign [place::stack $chh $heights] chy rowy coretop
     foreach names $rowinsts ry $rowy {
         slice::placerow $names $x0 $ry
     }
@@ -378,36 +300,16 @@ proc slice::build {} {
     }
 
     # ------------------------------------------------------------ draw the core routing
-    set trunky [dict create]
-    proc ::slice::span {dname net y} {
-        upvar $dname d
-        if {[dict exists $d $net]} {
-            lassign [dict get $d $net] a b
-            dict set d $net [list [expr {min($a,$y)}] [expr {max($b,$y)}]]
-        } else {
-            dict set d $net [list $y $y]
-        }
+    # stubs: the open fault's stub is left out, the direct ones (dkeys) are drawn with the bus
+    set faultomit {}
+    foreach i [dict keys $conn] {
+        if {[place::fault open] && [string match *Xflt_XMS3 $i]} { lappend faultomit "$i g" }
     }
     set ext [dict create]
     set directf {}
-    for {set r 0} {$r < $nrows} {incr r} {
-        foreach dirn {up down} {
-            if {$dirn eq "up"} { set key "[expr {$r + 1}] 0" } else { set key "$r 1" }
-            foreach s [slice::stubs [lindex $rowinsts $r] $conn $dirn] {
-                lassign $s net x ys inst t
-                if {[place::fault open] && [string match *Xflt_XMS3 $inst] && $t eq "g"} continue
-                if {$key eq $topkey && "$inst $t" in $dkeys} {
-                    lappend directf $s
-                    continue
-                }
-                set yt [dict get $tracky "$key $net"]
-                if {$t eq "ring"} { place::mcon $x $ys }
-                place::via1 $x $ys
-                place::vwire metal2 $x $ys $yt $m2w
-                place::via2 $x $yt
-                slice::span ext "$key $net" $x
-            }
-        }
+    foreach ks [place::drawstubs $rowinsts $conn $tracky $m2w ext [concat $faultomit $dkeys]] {
+        lassign $ks key st
+        if {"[lindex $st 3] [lindex $st 4]" ni $faultomit} { lappend directf $st }
     }
     dict for {net xc} $crossx {
         lassign [dict get $cross $net] r k1 k2
@@ -416,34 +318,21 @@ proc slice::build {} {
         place::via2 $xc $ya
         place::via2 $xc $yb
         place::vwire metal2 $xc $ya $yb $m2w
-        slice::span ext "$k1 $net" $xc
-        slice::span ext "$k2 $net" $xc
+        place::widen ext "$k1 $net" $xc
+        place::widen ext "$k2 $net" $xc
     }
-    dict for {kn xs} $ext {
-        lassign $kn c h net
-        set yt [dict get $tracky $kn]
-        lassign $xs a b
-        if {[dict exists $trunkx $net]} {
-            set a [dict get $trunkx $net]
-            place::via2 $a $yt
-            slice::span trunky $net $yt
-        }
-        place::hwire metal3 $yt $a $b $m3w
-    }
+    set trunky [dict create]
+    place::drawtracks $ext $tracky $trunkx $m3w trunky
 
     # ------------------------------------------------------------ bus channel and subcells
     set bext [dict create]
-    foreach dr $drops { slice::span bext [lindex $dr 2] [lindex $dr 3] }
-    foreach dr $direct { slice::span bext [lindex $dr 0] [lindex $dr 1] }
-    set segs {}
-    dict for {net ab} $bext {
-        lassign $ab a b
-        if {[dict exists $trunkx $net]} { set a [dict get $trunkx $net] }
-        lappend segs [list $net [expr {$a - 0.2}] [expr {$b + 0.2}]]
-    }
-    lassign [slice::pack $segs] nbus bidx
+    foreach dr $drops { place::widen bext [lindex $dr 2] [lindex $dr 3] }
+    foreach dr $direct { place::widen bext [lindex $dr 0] [lindex $dr 1] }
+    lassign [place::pack [slice::segs $bext $trunkx]] nbus bidx
     set busy0 [expr {$coretop + $margin}]
     set subrowy [expr {$busy0 + ($nbus - 1) * $pitch + $margin + 0.6}]
+    set busy [dict create]     ;# bus track y per net
+    dict for {net t} $bidx { dict set busy $net [expr {$busy0 + $t * $pitch}] }
     # subcells
     foreach s $subs {
         lassign $s inst cell
@@ -462,47 +351,25 @@ proc slice::build {} {
         lassign $sub([lindex [lsearch -inline -index 0 $subs $inst] 1]) bb pins
         set lr [dict get $pins $p]
         set ylab [expr {$subrowy + ([lindex $lr 1] - [lindex $bb 1]) / double($place::S) + 0.3}]
-        set yt [expr {$busy0 + [dict get $bidx $net] * $pitch}]
+        set yt [dict get $busy $net]
         place::vwire metal2 $xr $yt $ylab $tw
         place::via2 $xr $yt
     }
     foreach st $directf {
         lassign $st net x ys
-        set yt [expr {$busy0 + [dict get $bidx $net] * $pitch}]
-        place::via1 $x $ys
-        place::vwire metal2 $x $ys $yt $m2w
-        place::via2 $x $yt
+        place::stub $x $ys [dict get $busy $net] $m2w
     }
-    dict for {net ab} $bext {
-        lassign $ab a b
-        set yt [expr {$busy0 + [dict get $bidx $net] * $pitch}]
-        if {[dict exists $trunkx $net]} {
-            set a [dict get $trunkx $net]
-            place::via2 $a $yt
-            slice::span trunky $net $yt
-        }
-        place::hwire metal3 $yt $a $b $m3w
-    }
+    place::drawtracks $bext $busy $trunkx $m3w trunky
 
     # ------------------------------------------------------------ trunks, ports, labels
     set ybot [expr {[lindex $chy 0] + 0.3}]
-    dict for {net span} $trunky {
-        lassign $span lo hi
-        set xt [dict get $trunkx $net]
-        if {$net in $pinnets} { set lo $ybot }
-        set lo [expr {$lo - 0.185}]
-        place::vwire metal2 $xt $lo [expr {$hi + 0.185}] $tw
-        set lr [list [expr {$xt - $tw/2}] $lo [expr {$xt + $tw/2}] [expr {$lo + 0.6}]]
-        if {$net in $pinnets} {
-            # label on the bottom piece of the trunk only (a label over a long trunk made
-            # extresist split the node in bias: negative caps)
-            set use [expr {$net eq "vss" ? "ground" : ($net eq "vdd" ? "power" : "signal")}]
-            place::pin $net metal2 [list [lindex $lr 0] $lo [lindex $lr 2] [expr {$lo + 1.0}]] $use
-        } elseif {$net in $labelnets} {
-            units internal
-            lassign [place::ilist $lr] a b c d
-            box ${a}i ${b}i ${c}i ${d}i
-            label $net c metal2
+    # pin labels on the bottom 1 um of the trunk only (a label over a long trunk made extresist
+    # split the node in bias: negative caps); net labels on the bottom 0.6 um
+    set trects [place::trunks $trunky $trunkx $tw $pinnets $ybot "" 1.0]
+    dict for {net r} $trects {
+        if {$net in $labelnets} {
+            lassign $r a b c
+            place::netlabel $net metal2 [list $a $b $c [expr {$b + 0.6}]]
         }
     }
     foreach n $pinnets {

@@ -117,6 +117,24 @@ proc ::soslice::datasheet::write {decl rows grid} {
     if {[llength $missing] && $block ne "sample_inv"} {
         append t "\nRows of this scope that the block does not measure yet: [join $missing {, }].\n"
     }
+    # the full grid (run outside CI: make check-BLOCK GRID=full), when its results are there
+    set ff [file join [dict get $decl dir] full-grid.txt]
+    if {[file readable $ff] && $grid ne "full"} {
+        set fl [split [::soslice::readfile $ff] \n]
+        set fdate "?"; regexp {([0-9]{4}-[0-9]{2}-[0-9]{2})} [lindex $fl 0] -> fdate
+        set fsum [lindex $fl 1]
+        set full [join [lrange $fl 2 end] \n]
+        append t "\n## Schematic, full grid: worst case\n\n"
+        append t "5 corners x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo [dict get $::soslice::block::nmc full] samples per point\n"
+        append t "(`make check-$block GRID=full`, run outside CI on $fdate; kept in `full-grid.txt`).\n\n`$fsum`\n\n"
+        append t "| row | limit | client | worst | at | margin |\n|---|---|---|---|---|---|\n"
+        foreach id [dict keys $rows] {
+            if {$id ni $ids} continue
+            set r [dict get $rows $id]
+            lassign [cell $full $id [dict get $r unit]] fv fc fm
+            append t "| $id | [dict get $r min]..[dict get $r max] [dict get $r unit] | [string map {| \\|} [dict get $r client]] | $fv | $fc | $fm |\n"
+        }
+    }
     foreach lvl {sch pex} {
         foreach g {short full} {
             set f [file join $b $lvl check-$g.txt]

@@ -70,6 +70,16 @@ so nothing assumes the grid.
     place::pin NAME LAYER RECT ?signal|power|ground?      ;# port label
     place::fault NAME
 
+Row-and-channel routing, shared by bias, comp_a, comp_c and the slice core (comp_b and the slice
+top use its pieces with routers of their own; the full index with signatures is at the top of
+`place.tcl`):
+
+    lassign [place::devices $rows] rowinsts conn   ;# rows of {inst type w l ?nf? {terminal net ...}}
+    set plan [place::rowplan $rowinsts $conn {GAP ...} MINCHANNEL]   ;# channels between rows, rows placed
+    place::rowroute $plan $pinnets                 ;# stubs (via1/metal2) -> metal3 tracks -> metal2 trunks, pin labels
+
+A block's layout script is then its device table, these calls and its fault hooks (`-fault`).
+
 Terminals are read from the generated device cell itself. Its `.mag` goes into the layout build
 dir, the metal1 and li shapes are grouped by connectivity, and the groups are classified: S/D
 stripes straddle the device centre line, gate contacts lie above or below it, and the largest li
