@@ -136,7 +136,8 @@ proc ::soslice::datasheet::write {decl rows grid} {
         }
     }
     foreach lvl {sch pex} {
-        foreach g {short full} {
+        # the full grid has its own section above (from full-grid.txt)
+        foreach g [expr {[file readable $ff] ? {short} : {short full}}] {
             set f [file join $b $lvl check-$g.txt]
             if {[file readable $f]} {
                 set last [lindex [split [string trim [::soslice::readfile $f]] \n] end]

@@ -49,7 +49,6 @@ Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = leas
 | area_comp | -..15000 um2 | team-set | 28.18 um2 | layout | 1.5e+04 (PASS) |
 
 - `check sample_inv sch short: 29 figures, 29 PASS, 0 FAIL, 0 UNMEASURED`
-- `check sample_inv sch full: 407 figures, 407 PASS, 0 FAIL, 0 UNMEASURED`
 
 ## Layout sign-off
 
