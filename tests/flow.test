@@ -55,6 +55,19 @@ test flow-3b {a Monte Carlo bench that does not seed each sample is refused (chu
     failmsg { ::soslice::sim::plan [::soslice::block::load sample_inv $d] sch typ }
 } -match glob -result {bench mc: a Monte Carlo bench draws one sample per seed*}
 
+test flow-3c {-fullgrid: a Monte Carlo bench declared -grid typ runs at typ on the short grid and at the short-grid corners on the full grid} -body {
+    set d [tmpdir fullgrid]
+    file copy -force {*}[glob $demo/*] $d
+    ::soslice::writefile $d/block.tcl [string map {"-mc 1 -grid typ" "-mc 1 -grid typ -fullgrid short"} [::soslice::readfile $d/block.tcl]]
+    set decl [::soslice::block::load sample_inv $d]
+    set out {}
+    foreach g {short full} {
+        set mc [lmap r [::soslice::sim::plan $decl sch $g] { expr {[dict get $r bench] eq "mc" ? "[dict get $r corner]/[dict get $r temp]" : [continue]} }]
+        lappend out [llength $mc] [lsort -unique $mc]
+    }
+    set out
+} -result {3 tt/27 60 {ff/-40 ss/125 tt/27}}
+
 test flow-4 {a missing PDK_ROOT gives one clear line and exit 2} -body {
     set save $::env(PDK_ROOT)
     unset ::env(PDK_ROOT)

@@ -43,11 +43,13 @@ figure idd_slice   -bench prbs -when {RATE 40} -result idd
 figure bit_errors  -bench prbs -decode prbs
 figure area_slice  -decode area
 
-# mismatch: window edges over Monte Carlo (tt_mm, typ grid only), held at the extremes of the spread
+# mismatch: window edges over Monte Carlo, held at the extremes of the spread. CI (short grid): tt_mm
+# only; the full run (-fullgrid short) takes it to ss/125/2.97 and ff/-40/3.63 as well, where the
+# corner shift of the window and the mismatch spread add up (see the datasheet's full-grid section).
 # Not run on the extracted slice (-pexgrid none): the spread is device Vth mismatch, which extraction
 # does not change, and the extracted window edges themselves are held by bench window on the grid;
 # 30 samples of the whole extracted slice cost ~10 CPU-minutes each bench.
-bench window_mc -file benches/window_mc.spice -mc 1 -grid typ -pexgrid none -vars [list TOPO $topo] -levelvars $probes
+bench window_mc -file benches/window_mc.spice -mc 1 -grid typ -fullgrid short -pexgrid none -vars [list TOPO $topo] -levelvars $probes
 figure udata1      -bench window_mc -result udata1 -stat max
 figure udata1      -bench window_mc -result udata1 -stat min
 figure udata0      -bench window_mc -result udata0 -stat max
@@ -60,7 +62,7 @@ figure idle_window -bench window_mc -result iwn -stat max
 # the data comparator in place (comparator 0): offset and hysteresis over Monte Carlo (typ grid;
 # the comparator's own check covers the corners, at both levels). The planted faults of issue 7 are
 # caught here. Not run extracted, for the reason given at window_mc above.
-bench datacomp -file benches/datacomp_mc.spice -mc 1 -grid typ -pexgrid none -vars [list TOPO $topo] -levelvars $probes
+bench datacomp -file benches/datacomp_mc.spice -mc 1 -grid typ -fullgrid short -pexgrid none -vars [list TOPO $topo] -levelvars $probes
 figure offset_mean   -bench datacomp -result offset -stat mean
 figure offset_3sigma -bench datacomp -result offset -stat sigma3
 figure hysteresis    -bench datacomp -result hyst -stat min

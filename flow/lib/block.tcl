@@ -66,17 +66,18 @@ proc ::soslice::block::decl_netlist {path} {
 
 proc ::soslice::block::decl_bench {name args} {
     variable cur
-    set o [opts "bench $name" {file mc vars cases grid pexgrid levelvars} {*}$args]
+    set o [opts "bench $name" {file mc vars cases grid pexgrid fullgrid levelvars} {*}$args]
     if {![dict exists $o file]} { ::soslice::fail "bench $name: -file is required" }
     set f [file join [dict get $cur dir] [dict get $o file]]
     if {![file readable $f]} { ::soslice::fail "bench $name: template $f not found" }
-    set b [dict create file $f mc 0 vars {} cases {} grid "" pexgrid "" levelvars {}]
+    set b [dict create file $f mc 0 vars {} cases {} grid "" pexgrid "" fullgrid "" levelvars {}]
     set b [dict merge $b $o]
     dict set b file $f
     if {[dict get $b grid] ni {"" typ short full}} { ::soslice::fail "bench $name: -grid must be typ, short or full" }
     foreach c [dict get $b cases] {
         if {[catch {dict size $c}] || [dict size $c] == 0} { ::soslice::fail "bench $name: each -cases entry is a {VAR value ...} list" }
     }
+    if {[dict get $b fullgrid] ni {"" typ short full}} { ::soslice::fail "bench $name: -fullgrid must be typ, short or full" }
     if {[dict get $b pexgrid] ni {"" none typ short full}} { ::soslice::fail "bench $name: -pexgrid must be none, typ, short or full" }
     dict set cur benches $name $b
 }

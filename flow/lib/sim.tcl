@@ -41,6 +41,9 @@ proc ::soslice::sim::plan {decl level gridname} {
         # a bench declared -grid typ/short never runs on a larger grid than declared
         if {[dict get $b grid] eq "typ"} { set g typ }
         if {[dict get $b grid] eq "short" && $gridname eq "full"} { set g short }
+        # -fullgrid: the grid an expensive bench runs on when the full grid is asked (outside CI),
+        # e.g. a Monte Carlo declared -grid typ that the full run takes to the short grid's corners
+        if {$gridname eq "full" && [dict get $b fullgrid] ne ""} { set g [dict get $b fullgrid] }
         # -pexgrid caps the grid of an expensive bench on the extracted netlist (the reason is
         # written beside the declaration in block.tcl and printed in the datasheet)
         if {$level eq "pex" && [dict get $b pexgrid] eq "none"} continue

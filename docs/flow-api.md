@@ -61,7 +61,7 @@ default. Keep simulations short (CI runs them on 2 cores): slow ramps of a few m
 ## block.tcl
 Evaluated by the flow. Commands:
 
-    bench NAME -file benches/x.spice ?-mc 1? ?-vars {VAR {v1 v2} ...}? ?-cases {{VAR v ...} ...}? ?-grid full|short|typ? ?-pexgrid none|typ|short? ?-levelvars {sch {..} pex {..}}?
+    bench NAME -file benches/x.spice ?-mc 1? ?-vars {VAR {v1 v2} ...}? ?-cases {{VAR v ...} ...}? ?-grid full|short|typ? ?-pexgrid none|typ|short? ?-fullgrid typ|short|full? ?-levelvars {sch {..} pex {..}}?
     figure ROWID -bench NAME ?-when {VAR value ...}? (-result RES | -expr {tcl expr on $RES names}) ?-stat value|mean|sigma3|max|min?
 
     plot NAME -bench NAME ?-when {VAR value ...}? -signals {label ...} ?-title T? ?-ylabel Y?
@@ -81,7 +81,9 @@ may hold `ON {tt ss}`: it then runs only at those corners. `-levelvars {sch {VAR
 gives placeholders whose value depends on the level, e.g. an internal node that the flattened
 extraction names after a subcell port (`xdut.c1` in the schematic, `xdut.xc1.out` extracted). `figure` maps results to a row of `spec/spec-table.tsv`; the value is converted from SI
 into the row's unit (mV, ns, uA, V, um2, bool, bits). `-stat` reduces a Monte Carlo list.
-`-grid typ` runs a bench only at tt/27/3.3 (for expensive benches). `-pexgrid none|typ|short` caps the grid
+`-grid typ` runs a bench only at tt/27/3.3 (for expensive benches); `-fullgrid short` (or typ, full) is the grid
+such a bench runs on when the full grid is asked (outside CI), e.g. a Monte Carlo at typ in CI and at the three
+short-grid corners in the full run. `-pexgrid none|typ|short` caps the grid
 of a bench at extracted level only (`none`: not run there) (for example a Monte Carlo offset bench, whose spread comes from
 device mismatch that extraction does not change); write the reason beside the declaration.
 
