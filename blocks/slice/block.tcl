@@ -7,7 +7,10 @@ set topo [expr {[info exists ::env(SLICE_TOPO)] ? $::env(SLICE_TOPO) : "a"}]
 # the window comparators' outputs: labels c1/c2 in the schematic; the flattened extraction names
 # those nets after the comparator cells' output port
 set probes {sch {C1 xdut.c1 C2 xdut.c2 C0 xdut.c0} pex {C1 xdut.xc1.out C2 xdut.xc2.out C0 xdut.xc0.out}}
-bench window  -file benches/window.spice  -vars [list TOPO $topo] -levelvars $probes
+# window thresholds are static: DC sweeps (benches/window.spice says why, with the numbers against
+# slow ramps); the clocked comparator B has no DC decision, so its slice is read by a slow ramp
+set tr [expr {$topo eq "b" ? "_tran" : ""}]
+bench window  -file benches/window$tr.spice  -vars [list TOPO $topo] -levelvars $probes
 bench react10 -file benches/react.spice   -vars [list TOPO $topo PATTERN tests/cases/react10.pat DEND 22 RATE 10 EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40]
 bench react40 -file benches/react.spice   -vars [list TOPO $topo PATTERN tests/cases/react40.pat DEND 64 RATE 40 EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40]
 bench lp      -file benches/lp_idle.spice -vars [list TOPO $topo]
@@ -49,7 +52,7 @@ figure area_slice  -decode area
 # Not run on the extracted slice (-pexgrid none): the spread is device Vth mismatch, which extraction
 # does not change, and the extracted window edges themselves are held by bench window on the grid;
 # 30 samples of the whole extracted slice cost ~10 CPU-minutes each bench.
-bench window_mc -file benches/window_mc.spice -mc 1 -grid typ -fullgrid short -pexgrid none -vars [list TOPO $topo] -levelvars $probes
+bench window_mc -file benches/window_mc$tr.spice -mc 1 -grid typ -fullgrid short -pexgrid none -vars [list TOPO $topo] -levelvars $probes
 figure udata1      -bench window_mc -result udata1 -stat max
 figure udata1      -bench window_mc -result udata1 -stat min
 figure udata0      -bench window_mc -result udata0 -stat max

@@ -1,0 +1,31 @@
+* slice window thresholds: slow ramp of uBus = BP - BM at CM 2 V (ideal sources)
+*   uBus: 0 -> +400 mV -> 0 -> -400 mV -> 0, 1 us per ramp (0.4 mV/ns)
+*   udata1 : uBus where comparator 1 (upper window edge) trips, rising uBus
+*   udata0 : uBus where comparator 2 (lower window edge) trips, falling uBus
+*   iwp/iwn: |uBus| where comparator 1 / 2 release on the ramp back to 0 (idle window)
+* Read at the comparator outputs (xdut.c1, xdut.c2): Ridle follows them only after the glitch filter.
+.lib "@LIB@" @CORNER@
+.include "@DUT@"
+.option method=gear
+.temp @TEMP@
+.param vdd=@VDD@
+vdd vdd 0 {vdd}
+.include "@BLOCKDIR@/benches/dut_@LEVEL@_@TOPO@.inc"
+vu u 0 pwl(0 0 0.2u 0 1.2u 0.4 2.2u 0 3.2u -0.4 4.2u 0)
+ebp bp 0 vol='2.0 + v(u)/2'
+ebm bm 0 vol='2.0 - v(u)/2'
+cl1 rdata 0 20f
+cl2 ridle 0 20f
+.control
+tran 0.5n 4.2u
+meas tran udata1 find v(u) when v(@C1@)={@VDD@/2} rise=1
+meas tran iwp    find v(u) when v(@C1@)={@VDD@/2} fall=1
+meas tran udata0 find v(u) when v(@C2@)={@VDD@/2} fall=1
+meas tran iwn    find v(u) when v(@C2@)={@VDD@/2} rise=1
+let iwn = -iwn
+echo RESULT udata1 $&udata1
+echo RESULT udata0 $&udata0
+echo RESULT iwp $&iwp
+echo RESULT iwn $&iwn
+.endc
+.end
