@@ -23,6 +23,10 @@ Bp inp 0 v = {vcm} + v(vd)/2
 Bm inn 0 v = {vcm} - v(vd)/2
 Xdut inp inn out vdd 0 ib clk comp_b
 Cl out 0 20f
+* Gear integration: with the default trapezoidal rule the latch's regeneration and the abrupt
+* stimulus steps ended in 'timestep too small' in 27 of 900 full-grid Monte Carlo chunks (and one
+* delay run); with gear none, 2-3x faster, offsets within 0.03 mV of the runs that did converge.
+.option method=gear
 .control
 * one thread per ngspice (the kit models would otherwise start 2 OpenMP threads; CI runs -j 2 on 2 cores)
 set num_threads=1

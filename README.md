@@ -68,8 +68,10 @@ jobs ran on the remaining cores): 53 passed, 0 failed; CI prints the same table 
 | the rest (`spec`, `models`, `flow`, `bus`, `signoff`) | flow and sign-off self-tests on sample_inv | 3 min | 52 s |
 | **total** | | **< 55 min** | 2263 s (38 min) |
 
-The full grid (45 PVT points, 200 Monte Carlo samples) runs outside CI: `make check-BLOCK GRID=full`;
-its summary line is in each datasheet.
+The full grid (45 PVT points, 200 Monte Carlo samples) runs outside CI: `make check-BLOCK GRID=full`.
+Its summary and worst case per row are kept in `blocks/<block>/full-grid.txt` (written by that run)
+and printed in the block's datasheet. On 8 cores: comp_a 11 min, comp_c 8 min, the slice (its Monte
+Carlo benches at the three short-grid corners, `-fullgrid short`) about 40 min.
 
 ## The specification table
 `spec/spec-table.tsv` is tab-separated text: `#` lines are comments, the first other line is the
@@ -85,7 +87,9 @@ and exits 1 on any FAIL or any figure that could not be measured, 2 on bad input
 row, unknown corner or grid, missing `PDK_ROOT` or tool, a bench placeholder without a value).
 
 Grids: `typ` = tt/27 C/3.3 V; `short` (CI) = tt/27/3.3, ss/125/2.97, ff/-40/3.63; `full` = 5 corners
-x {-40, 27, 125} C x {2.97, 3.3, 3.63} V. Monte Carlo: fixed seed, 30 samples (typ, short), 200 (full).
+x {-40, 27, 125} C x {2.97, 3.3, 3.63} V. Monte Carlo: fixed seed, 30 samples (typ, short), 200 (full);
+sample k is drawn with its own seed (4242·100000 + k), so the flow runs the samples in chunks of 10,
+one ngspice process each, and any chunking gives the same samples bit for bit (`docs/flow-api.md`).
 
 ## Model library speed-up
 The flow cuts a reduced library (the g5v0d10v5 FETs and the high/xhigh poly resistors, every corner

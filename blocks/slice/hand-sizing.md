@@ -68,6 +68,38 @@ Each line takes Ish = 10 uA from the slice (into the bus), negligible against th
 The shifted node is an RC of Rsh (22 kΩ) and the comparator input (~40 fF) + pfet drain (~15 fF):
 τ ≈ 1.2 ns, only on the idle comparators.
 
+### 2b. The window under mismatch at the extreme corners (measured in session 3; not met)
+
+Section 2 budgets the corner spread of S and the hysteresis, but not mismatch. The CI check holds
+the window Monte Carlo at tt only; the full run takes it to ss/125/2.97 and ff/-40/3.63
+(`-fullgrid short`, 200 samples), where the corner shift and the mismatch add. With the static
+(DC) thresholds the window is met at every one of the 45 PVT points without mismatch, but the
+200-sample Monte Carlo at ff/-40/3.63 crosses the 300 mV limit (datasheet, full-grid section).
+
+Why, from one-off decks (tt_mm, 40 samples, BP = BM = 2 V, S read as v(bps) - v(bp)):
+
+| shift circuit | S mean | S sigma | sigma of S(P) - S(M) |
+|---|---|---|---|
+| as built: pfet source (w=10 l=2) pushing 10 uA into Rsh | 218 mV | 9.8 mV (4.5 %) | 5.3 mV |
+| nfet sink (w=10 l=2) pulling 10 uA through Rsh, same mirror chain | 220 mV | 9.0 mV | 5.7 mV |
+| nfet sink w=20 l=4 (diode MN0 the same) | 220 mV | 7.3 mV | 3.9 mV |
+| nfet sink w=40 l=8 | 220 mV | 6.7 mV | 3.3 mV |
+| nfet sink w=20 l=4 fed by an ideal 10 uA (bias block left out) | 222 mV | 4.3 mV | 5.0 mV |
+
+- S mismatch dominates the window spread: comparator offset is 4.4 mV sigma (datacomp Monte
+  Carlo), S 9.8 mV. Most of S's spread is common to both lines, i.e. it comes from the current the
+  slice gets from the bias block (its output mirror XMP6 against XMP1 at low overdrive, and R1):
+  about 5.3 mV sigma that no change inside the slice removes.
+- The pfet source also loses headroom: at ss/125/2.97 S falls from 202 mV (CM 2.0 V) to 185 mV
+  (CM 2.5 V). An nfet sink (shifting the lines down; comparators 1 and 2 swap inputs) keeps S
+  within 1 mV from CM 2.0 to 2.5 V at every corner.
+- Budget: the window means span 180 mV (iwp at ss/125) to 271 mV (udata1 at ff/-40), so
+  150 - 91 = 59 mV are left for +-3.3 sigma over 200 samples: sigma <= 9 mV. As built sigma is
+  about 10 mV. The slice-only fix (sink w=40 l=8) gives about 8 mV (sqrt(4.4^2 + 6.7^2)), a margin
+  of a few mV at best; a robust fix also needs a better-matched shift current from the bias block
+  (larger, degenerated output mirrors), i.e. a change of the bias block that every comparator
+  bench uses (their full grids to be re-run), and then the slice layout.
+
 ## 3. Low-power idle detector
 
 `lp` is pulled up by a 1.25 uA pfet (w=1 l=4 from pb) and pulled down by two nfets (w=2 l=1) with
