@@ -6,10 +6,10 @@
 parameter real TPD_RISE = 7.8332;
 parameter real TPD_FALL = 7.9335;
 parameter real HYST     = 0.0412812;
-parameter real UDATA1   = 0.252332;
-parameter real UDATA0   = -0.252872;
-parameter real IWIN     = 0.189951;
+parameter real UDATA1   = 0.23925;
+parameter real UDATA0   = -0.23925;
+parameter real IWIN     = 0.203;
 parameter real VLP      = 0.5;
-parameter real T_ACT    = 293.701;
+parameter real T_ACT    = 293.659;
 parameter real T_IDLE   = 190.893;
 parameter real T_HOLD   = 50;
