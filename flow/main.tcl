@@ -11,13 +11,18 @@ set order {bias comp_a comp_b comp_c slice}
 set tclsh [info nameofexecutable]
 set rows {}
 set bad 0
-proc stage {name cmd} {
-    global rows bad
+set informational 0
+# A stage's failure fails the main job, except an informational one (the rival topologies' slices:
+# their figures are data for the comparison report, where every failing row is printed).
+proc stage {name cmd {info 0}} {
+    global rows bad informational
     set t0 [clock milliseconds]
     set rc [catch {exec {*}$cmd >@stdout 2>@stderr}]
     set s [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
-    lappend rows [list $name [expr {$rc ? "FAIL" : "PASS"}] $s]
-    if {$rc} { incr bad }
+    set v [expr {$rc ? ($info ? "FAIL(info)" : "FAIL") : "PASS"}]
+    lappend rows [list $name $v $s]
+    if {$rc && !$info} { incr bad }
+    if {$rc && $info} { incr informational }
     return $rc
 }
 foreach b $order {
@@ -45,7 +50,7 @@ foreach b $order {
 # the slice with the other two topologies (schematic), for the comparison report
 foreach tp {b c} {
     set ::env(SLICE_TOPO) $tp
-    stage "check slice topology $tp sch" [list $tclsh [file join $here soslice.tcl] check slice -grid $grid -tag slice_topo_$tp]
+    stage "check slice topology $tp sch" [list $tclsh [file join $here soslice.tcl] check slice -grid $grid -tag slice_topo_$tp] 1
     unset ::env(SLICE_TOPO)
 }
 # the generated views: datasheets, the slice model's parameters, the comparison report
@@ -59,5 +64,6 @@ foreach r $rows { append t [join $r \t] \n }
 ::soslice::writefile [file join [::soslice::build_dir] main-summary.txt] $t
 puts "\n== main job summary (grid $grid)"
 foreach r $rows { puts [format "  %-24s %-8s %8s s" {*}$r] }
-puts "main: [expr {[llength $rows] - $bad}] stages passed, $bad failed or missing"
+puts "main: [expr {[llength $rows] - $bad - $informational}] stages passed, $bad failed or missing"
+if {$informational} { puts "main: $informational informational stage(s) failed: the rival topologies' slices (their failing rows are in reports/comparison.md)" }
 exit [expr {$bad ? 1 : 0}]

@@ -11,6 +11,7 @@ sized to one frozen specification table and compared. Client's brief:
 ## The two commands
 
     make            # the main job: full flow of the receiver slice (checks, sign-off, extracted re-check)
+                    # (the rival topologies' slices run as informational stages: the report shows their rows)
     make test       # the test suite (what CI runs: .ci/run); ends with 'N passed, N failed'
 
 Both work on a fresh machine of the project's kind: `make setup` (run by `.ci/run` too) checks that

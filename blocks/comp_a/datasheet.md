@@ -32,8 +32,8 @@ Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = leas
 | row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |
 |---|---|---|---|---|---|---|---|---|---|
 | hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 32.17 mV | ff/-40C/3.63V | 12.2 (PASS) | 34.03 mV | ff/-40C/3.63V | 14 (PASS) |
-| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | 1.225 mV | ss/125C/2.97V | 8.77 (PASS) | 0.1828 mV | tt/27C/3.3V | 9.82 (PASS) |
-| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 17.64 mV | ss/125C/2.97V | 12.4 (PASS) | 13.4 mV | tt/27C/3.3V | 16.6 (PASS) |
+| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | 0.7557 mV | ss/125C/2.97V | 9.24 (PASS) | -0.5127 mV | tt/27C/3.3V | 9.49 (PASS) |
+| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 19.14 mV | ss/125C/2.97V | 10.9 (PASS) | 14.95 mV | tt/27C/3.3V | 15.1 (PASS) |
 | tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 6.083 ns | ss/125C/2.97V EDGE=18.75n | 23.9 (PASS) | 10.52 ns | ss/125C/2.97V EDGE=18.75n | 19.5 (PASS) |
 | tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 5.637 ns | ss/125C/2.97V EDGE=18.75n | 24.4 (PASS) | 9.631 ns | ss/125C/2.97V EDGE=18.75n | 20.4 (PASS) |
 | tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 6.403 ns | ss/125C/2.97V EDGE=18.75n | 23.6 (PASS) | 10.86 ns | ss/125C/2.97V EDGE=18.75n | 19.1 (PASS) |
@@ -48,8 +48,30 @@ Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = leas
 Extracted level: `offset` runs on the typ grid only (the reason is written beside the bench in `block.tcl`); the
 extracted worst of those rows covers only what was run.
 
+## Schematic, full grid: worst case
+
+5 corners x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point
+(`make check-comp_a GRID=full`, run outside CI on 2026-12-16; kept in `full-grid.txt`).
+
+`check comp_a sch full: 811 figures, 811 PASS, 0 FAIL, 0 UNMEASURED`
+
+| row | limit | client | worst | at | margin |
+|---|---|---|---|---|---|
+| hysteresis | 20..100 mV | required, no figure | 30.54 mV | sf/-40C/2.97V | 10.5 (PASS) |
+| offset_mean | -10..10 mV | team-set | 0.05469 mV | sf/-40C/3.63V | 9.95 (PASS) |
+| offset_3sigma | -..30 mV | team-set | 16.5 mV | sf/125C/2.97V | 13.5 (PASS) |
+| tpd_fall_10 | -..30 ns | < 100 ns | 6.132 ns | sf/125C/2.97V EDGE=18.75n | 23.9 (PASS) |
+| tpd_rise_10 | -..30 ns | < 100 ns | 5.779 ns | sf/125C/2.97V EDGE=18.75n | 24.2 (PASS) |
+| tpd_fall_40 | -..30 ns | < 100 ns | 6.425 ns | sf/125C/2.97V EDGE=18.75n | 23.6 (PASS) |
+| tpd_rise_40 | -..30 ns | < 100 ns | 6.103 ns | sf/125C/2.97V EDGE=18.75n | 23.9 (PASS) |
+| tpd_mismatch_10 | -..4 ns | < 5 ns | 0.515 ns | fs/125C/2.97V EDGE=18.75n | 3.49 (PASS) |
+| tpd_mismatch_40 | -..4 ns | < 5 ns | 0.4976 ns | fs/125C/2.97V EDGE=18.75n | 3.5 (PASS) |
+| idd_comp | -..500 uA | team-set | 142.5 uA | fs/-40C/3.63V | 358 (PASS) |
+| area_comp | -..15000 um2 | team-set | 3726 um2 | layout | 1.13e+04 (PASS) |
+| cmr_low | -..1.5 V | bus reference 2 V | 0.85 V | ss/-40C/2.97V | 0.65 (PASS) |
+| cmr_high | 2.5..- V | bus reference 2 V | 3.1 V | tt/-40C/2.97V | 0.6 (PASS) |
+
 - `check comp_a sch short: 55 figures, 55 PASS, 0 FAIL, 0 UNMEASURED`
-- `check comp_a sch full: 811 figures, 809 PASS, 0 FAIL, 2 UNMEASURED`
 - `check comp_a pex short: 51 figures, 51 PASS, 0 FAIL, 0 UNMEASURED`
 
 ## Layout sign-off
@@ -57,17 +79,17 @@ extracted worst of those rows covers only what was run.
 ```
 DRC comp_a: 0 errors
 DRC-KLAYOUT comp_a: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc comp_a: 2.7 s
+TIME drc comp_a: 11.1 s
 LVS comp_a: PASS (unique match, no property errors, pins equivalent; 20 devices)
-TIME lvs comp_a: 0.5 s
+TIME lvs comp_a: 1.3 s
 PEX comp_a: build/comp_a/pex/comp_a.pex.spice (793 R, 285 C, total C 415.792 fF, pins inp inn out vdd vss ibias)
-TIME pex comp_a: 0.3 s
+TIME pex comp_a: 1.0 s
 LEF comp_a: blocks/comp_a/comp_a.lef (SIZE 55.365 x 67.300 um, pins ok)
-TIME lef comp_a: 0.2 s
+TIME lef comp_a: 0.8 s
 AREA comp_a: 3726.065 um2 (55.365 x 67.300 um) -> build/comp_a/area.txt
-TIME area comp_a: 0.2 s
-PICTURE comp_a: blocks/comp_a/layout.png (23212 bytes)
-TIME picture comp_a: 1.2 s
+TIME area comp_a: 0.7 s
+PICTURE comp_a: blocks/comp_a/layout.png (23287 bytes)
+TIME picture comp_a: 3.5 s
 SIGNOFF comp_a: all stages passed
 ```
 

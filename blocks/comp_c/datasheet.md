@@ -39,15 +39,15 @@ Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = leas
 | row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |
 |---|---|---|---|---|---|---|---|---|---|
 | hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 40.59 mV | ff/-40C/3.63V | 20.6 (PASS) | 44.03 mV | ff/-40C/3.63V | 24 (PASS) |
-| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | 0.9233 mV | ff/-40C/3.63V | 9.08 (PASS) | -0.3718 mV | tt/27C/3.3V | 9.63 (PASS) |
-| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 15.37 mV | ss/125C/2.97V | 14.6 (PASS) | 12 mV | tt/27C/3.3V | 18 (PASS) |
+| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.2189 mV | ff/-40C/3.63V | 9.78 (PASS) | -0.2747 mV | tt/27C/3.3V | 9.73 (PASS) |
+| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 16.52 mV | ss/125C/2.97V | 13.5 (PASS) | 14.11 mV | tt/27C/3.3V | 15.9 (PASS) |
 | tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 7.714 ns | ss/125C/2.97V EDGE=18.75n | 22.3 (PASS) | 13.01 ns | ss/125C/2.97V EDGE=18.75n | 17 (PASS) |
 | tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 8.279 ns | ss/125C/2.97V EDGE=18.75n | 21.7 (PASS) | 13.77 ns | ss/125C/2.97V EDGE=18.75n | 16.2 (PASS) |
 | tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 8.262 ns | ss/125C/2.97V EDGE=18.75n | 21.7 (PASS) | 13.74 ns | ss/125C/2.97V EDGE=18.75n | 16.3 (PASS) |
 | tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 8.69 ns | ss/125C/2.97V EDGE=18.75n | 21.3 (PASS) | 14.34 ns | ss/125C/2.97V EDGE=18.75n | 15.7 (PASS) |
 | tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 0.5647 ns | ss/125C/2.97V EDGE=18.75n | 3.44 (PASS) | 0.7814 ns | ss/125C/2.97V EDGE=3.75n | 3.22 (PASS) |
 | tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.5047 ns | ss/125C/2.97V EDGE=3.75n | 3.5 (PASS) | 0.703 ns | ss/125C/2.97V EDGE=3.75n | 3.3 (PASS) |
-| idd_comp | supply current of one comparator, average at 40 Mbit/s (includes its bias share and clock buffer) | -..500 uA | team-set | 211.9 uA | ff/-40C/3.63V EDGE=3.75n | 288 (PASS) | 228.8 uA | ff/-40C/3.63V EDGE=3.75n | 271 (PASS) |
+| idd_comp | supply current of one comparator, average at 40 Mbit/s (includes its bias share and clock buffer) | -..500 uA | team-set | 198.6 uA | ff/-40C/3.63V EDGE=3.75n | 301 (PASS) | 211.6 uA | ff/-40C/3.63V EDGE=3.75n | 288 (PASS) |
 | area_comp | layout area of one comparator cell (bounding box) | -..15000 um2 | team-set | 7504 um2 | layout | 7.5e+03 (PASS) | 7504 um2 | layout | 7.5e+03 (PASS) |
 | cmr_low | input common-mode range, lowest CM at which +-300 mV is resolved correctly | -..1.5 V | bus reference 2 V | -0.25 V | tt/27C/3.3V | 1.75 (PASS) | -0.25 V | tt/27C/3.3V | 1.75 (PASS) |
 | cmr_high | input common-mode range, highest CM at which +-300 mV is resolved correctly | 2.5..- V | bus reference 2 V | 3.5 V | tt/27C/3.3V | 1 (PASS) | 3.5 V | tt/27C/3.3V | 1 (PASS) |
@@ -55,10 +55,50 @@ Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = leas
 Extracted level: `offset` runs on the typ grid only (the reason is written beside the bench in `block.tcl`); the
 extracted worst of those rows covers only what was run.
 
+## Schematic, full grid: worst case
+
+5 corners x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point
+(`make check-comp_c GRID=full`, run outside CI on 2026-12-16; kept in `full-grid.txt`).
+
+`check comp_c sch full: 856 figures, 856 PASS, 0 FAIL, 0 UNMEASURED`
+
+| row | limit | client | worst | at | margin |
+|---|---|---|---|---|---|
+| hysteresis | 20..100 mV | required, no figure | 38.01 mV | ff/-40C/3.3V | 18 (PASS) |
+| offset_mean | -10..10 mV | team-set | 0.1573 mV | fs/-40C/2.97V | 9.84 (PASS) |
+| offset_3sigma | -..30 mV | team-set | 20.39 mV | sf/27C/2.97V | 9.61 (PASS) |
+| tpd_fall_10 | -..30 ns | < 100 ns | 8.012 ns | sf/125C/2.97V EDGE=18.75n | 22 (PASS) |
+| tpd_rise_10 | -..30 ns | < 100 ns | 8.493 ns | sf/125C/2.97V EDGE=18.75n | 21.5 (PASS) |
+| tpd_fall_40 | -..30 ns | < 100 ns | 8.555 ns | sf/125C/2.97V EDGE=18.75n | 21.4 (PASS) |
+| tpd_rise_40 | -..30 ns | < 100 ns | 8.883 ns | sf/125C/2.97V EDGE=18.75n | 21.1 (PASS) |
+| tpd_mismatch_10 | -..4 ns | < 5 ns | 0.5647 ns | ss/125C/2.97V EDGE=18.75n | 3.44 (PASS) |
+| tpd_mismatch_40 | -..4 ns | < 5 ns | 0.5047 ns | ss/125C/2.97V EDGE=3.75n | 3.5 (PASS) |
+| idd_comp | -..500 uA | team-set | 202.9 uA | fs/-40C/3.63V EDGE=3.75n | 297 (PASS) |
+| area_comp | -..15000 um2 | team-set | 7504 um2 | layout | 7.5e+03 (PASS) |
+| cmr_low | -..1.5 V | bus reference 2 V | -0.25 V | tt/-40C/3.3V | 1.75 (PASS) |
+| cmr_high | 2.5..- V | bus reference 2 V | 3.188 V | sf/-40C/2.97V | 0.688 (PASS) |
+
+- `check comp_c sch short: 58 figures, 58 PASS, 0 FAIL, 0 UNMEASURED`
+- `check comp_c pex short: 54 figures, 54 PASS, 0 FAIL, 0 UNMEASURED`
 
 ## Layout sign-off
 
-No layout sign-off results yet.
+```
+DRC comp_c: 0 errors
+DRC-KLAYOUT comp_c: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
+TIME drc comp_c: 10.9 s
+LVS comp_c: PASS (unique match, no property errors, pins equivalent; 25 devices)
+TIME lvs comp_c: 1.8 s
+PEX comp_c: build/comp_c/pex/comp_c.pex.spice (1249 R, 506 C, total C 725.128 fF, pins inp inn out vdd vss ibias)
+TIME pex comp_c: 1.1 s
+LEF comp_c: blocks/comp_c/comp_c.lef (SIZE 78.045 x 96.150 um, pins ok)
+TIME lef comp_c: 0.7 s
+AREA comp_c: 7504.027 um2 (78.045 x 96.150 um) -> build/comp_c/area.txt
+TIME area comp_c: 0.7 s
+PICTURE comp_c: blocks/comp_c/layout.png (18055 bytes)
+TIME picture comp_c: 2.9 s
+SIGNOFF comp_c: all stages passed
+```
 
 ![layout](layout.png)
 

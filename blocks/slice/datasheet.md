@@ -75,34 +75,81 @@ Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = leas
 
 | row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| udata1 | Data_1 threshold uData1: upper idle-window edge, rising uBus | 150..300 mV | +150..+300 mV | 278.6 mV | ff/-40C/3.63V | 21.4 (PASS) | 284 mV | ff/-40C/3.63V | 16 (PASS) |
-| udata0 | Data_0 threshold uData0: lower idle-window edge, falling uBus | -300..-150 mV | -300..-150 mV | -278.6 mV | ff/-40C/3.63V | 21.4 (PASS) | -284.4 mV | ff/-40C/3.63V | 15.6 (PASS) |
-| idle_window | idle window: \|uBus\| under which the idle comparators release (Ridle re-asserts) | 150..300 mV | \|uBus\| < 150..300 mV | 172.1 mV | ss/125C/2.97V | 22.1 (PASS) | 166.1 mV | ss/125C/2.97V | 16.1 (PASS) |
-| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 34.57 mV | tt/27C/3.3V | 14.6 (PASS) | - | - | - |
-| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | 0.5546 mV | tt/27C/3.3V | 9.45 (PASS) | - | - | - |
-| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 15.89 mV | tt/27C/3.3V | 14.1 (PASS) | - | - | - |
+| udata1 | Data_1 threshold uData1: upper idle-window edge, rising uBus | 150..300 mV | +150..+300 mV | 272.2 mV | ff/-40C/3.63V | 27.8 (PASS) | 272.8 mV | ff/-40C/3.63V | 27.2 (PASS) |
+| udata0 | Data_0 threshold uData0: lower idle-window edge, falling uBus | -300..-150 mV | -300..-150 mV | -272.2 mV | ff/-40C/3.63V | 27.8 (PASS) | -272.8 mV | ff/-40C/3.63V | 27.2 (PASS) |
+| idle_window | idle window: \|uBus\| under which the idle comparators release (Ridle re-asserts) | 150..300 mV | \|uBus\| < 150..300 mV | 174.8 mV | tt/27C/3.3V | 24.8 (PASS) | 181.2 mV | ss/125C/2.97V | 31.2 (PASS) |
+| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 34.07 mV | tt/27C/3.3V | 14.1 (PASS) | - | - | - |
+| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.1382 mV | tt/27C/3.3V | 9.86 (PASS) | - | - | - |
+| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 13.32 mV | tt/27C/3.3V | 16.7 (PASS) | - | - | - |
 | tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 6.052 ns | ss/125C/2.97V EDGE=18.75n | 23.9 (PASS) | 11.21 ns | ss/125C/2.97V EDGE=18.75n | 18.8 (PASS) |
 | tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 5.596 ns | ss/125C/2.97V EDGE=18.75n | 24.4 (PASS) | 10.5 ns | ss/125C/2.97V EDGE=18.75n | 19.5 (PASS) |
-| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 6.359 ns | ss/125C/2.97V EDGE=18.75n | 23.6 (PASS) | 11.56 ns | ss/125C/2.97V EDGE=18.75n | 18.4 (PASS) |
-| tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.95 ns | ss/125C/2.97V EDGE=18.75n | 24.1 (PASS) | 10.95 ns | ss/125C/2.97V EDGE=18.75n | 19.1 (PASS) |
+| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 6.359 ns | ss/125C/2.97V EDGE=18.75n | 23.6 (PASS) | 11.55 ns | ss/125C/2.97V EDGE=18.75n | 18.4 (PASS) |
+| tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.95 ns | ss/125C/2.97V EDGE=18.75n | 24.1 (PASS) | 10.94 ns | ss/125C/2.97V EDGE=18.75n | 19.1 (PASS) |
 | tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 0.456 ns | ss/125C/2.97V EDGE=18.75n | 3.54 (PASS) | 0.716 ns | ss/125C/2.97V EDGE=18.75n | 3.28 (PASS) |
-| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.409 ns | ss/125C/2.97V EDGE=3.75n | 3.59 (PASS) | 0.608 ns | ss/125C/2.97V EDGE=18.75n | 3.39 (PASS) |
+| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.409 ns | ss/125C/2.97V EDGE=3.75n | 3.59 (PASS) | 0.609 ns | ss/125C/2.97V EDGE=18.75n | 3.39 (PASS) |
 | t_idle_react_10 | idle reaction time: end of activity to Ridle high, 10 Mbit/s | 50..400 ns | 50..400 ns | 160 ns | ff/-40C/3.63V EDGE=3.75n | 110 (PASS) | 262.4 ns | ss/125C/2.97V EDGE=18.75n | 138 (PASS) |
 | t_idle_react_40 | idle reaction time: end of activity to Ridle high, 40 Mbit/s | 50..400 ns | 50..400 ns | 160.1 ns | ff/-40C/3.63V EDGE=3.75n | 110 (PASS) | 267 ns | ss/125C/2.97V EDGE=18.75n | 133 (PASS) |
 | t_act_react_10 | activity reaction time: start of activity to Ridle low, 10 Mbit/s | 100..450 ns | 100..450 ns | 249.8 ns | ff/-40C/3.63V EDGE=3.75n | 150 (PASS) | 294.1 ns | tt/27C/3.3V EDGE=18.75n | 156 (PASS) |
-| t_act_react_40 | activity reaction time: start of activity to Ridle low, 40 Mbit/s | 100..450 ns | 100..450 ns | 250 ns | ff/-40C/3.63V EDGE=3.75n | 150 (PASS) | 294.3 ns | tt/27C/3.3V EDGE=18.75n | 156 (PASS) |
+| t_act_react_40 | activity reaction time: start of activity to Ridle low, 40 Mbit/s | 100..450 ns | 100..450 ns | 250 ns | ff/-40C/3.63V EDGE=3.75n | 150 (PASS) | 294.4 ns | tt/27C/3.3V EDGE=18.75n | 156 (PASS) |
 | idd_slice | supply current of the whole slice, average at 40 Mbit/s | -..2000 uA | team-set | 481.3 uA | ff/-40C/3.63V PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.52e+03 (PASS) | 498.5 uA | ff/-40C/3.63V PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.5e+03 (PASS) |
 | area_slice | layout area of the receiver slice (bounding box) | -..80000 um2 | team-set | 3.248e+04 um2 | layout | 4.75e+04 (PASS) | 3.248e+04 um2 | layout | 4.75e+04 (PASS) |
 | lp_idle | low-power idle (BP = BM = 0 V): outputs defined, Rdata = 1 and Ridle = 1 (1 = correct) | 1..1 bool | Idle_LP gives Rdata = 1, Ridle = 1 | 1 bool | tt/27C/3.3V | 0 (PASS) | 1 bool | tt/27C/3.3V | 0 (PASS) |
-| bit_errors | bit errors on a PRBS burst (>= 127 bits, Idle/Data/Idle/LP-Idle/Data), Rdata and Ridle decoded | 0..0 bits | zero | 0 bits | tt/27C/3.3V RATE=10 PATTERN=prbs7_burst_10.pat RLOAD=40 EDGE=3.75n | 0 (PASS) | 0 bits | tt/27C/3.3V RATE=10 PATTERN=prbs7_burst_10.pat RLOAD=40 EDGE=3.75n | 0 (PASS) |
+| bit_errors | bit errors on a PRBS burst (>= 127 bits, Idle/Data/Idle/LP-Idle/Data), Rdata and Ridle decoded | 0..0 bits | zero | 0 bits | tt/27C/3.3V RATE=40 PATTERN=prbs7_burst.pat RLOAD=45 EDGE=3.75n | 0 (PASS) | 0 bits | tt/27C/3.3V RATE=40 PATTERN=prbs7_burst.pat RLOAD=45 EDGE=3.75n | 0 (PASS) |
 
 Extracted level: `window_mc` is not run; `datacomp` is not run (the reason is written beside the bench in `block.tcl`); the
 extracted worst of those rows covers only what was run.
 
+## Schematic, full grid: worst case
+
+5 corners x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point
+(`make check-slice GRID=full`, run outside CI on 2026-12-16; kept in `full-grid.txt`).
+
+`check slice sch full: 1174 figures, 1172 PASS, 2 FAIL, 0 UNMEASURED`
+
+| row | limit | client | worst | at | margin |
+|---|---|---|---|---|---|
+| udata1 | 150..300 mV | +150..+300 mV | 306.2 mV | ff/-40C/3.63V | -6.25 (FAIL) |
+| udata0 | -300..-150 mV | -300..-150 mV | -311.2 mV | ff/-40C/3.63V | -11.2 (FAIL) |
+| idle_window | 150..300 mV | \|uBus\| < 150..300 mV | 151.8 mV | ss/125C/2.97V | 1.75 (PASS) |
+| hysteresis | 20..100 mV | required, no figure | 27.19 mV | ff/-40C/3.63V | 7.19 (PASS) |
+| offset_mean | -10..10 mV | team-set | 0.04304 mV | ff/-40C/3.63V | 9.96 (PASS) |
+| offset_3sigma | -..30 mV | team-set | 14.03 mV | ss/125C/2.97V | 16 (PASS) |
+| tpd_fall_10 | -..30 ns | < 100 ns | 6.106 ns | sf/125C/2.97V EDGE=18.75n | 23.9 (PASS) |
+| tpd_rise_10 | -..30 ns | < 100 ns | 5.745 ns | sf/125C/3.63V EDGE=18.75n | 24.3 (PASS) |
+| tpd_fall_40 | -..30 ns | < 100 ns | 6.399 ns | sf/125C/2.97V EDGE=18.75n | 23.6 (PASS) |
+| tpd_rise_40 | -..30 ns | < 100 ns | 6.08 ns | sf/125C/3.63V EDGE=18.75n | 23.9 (PASS) |
+| tpd_mismatch_10 | -..4 ns | < 5 ns | 0.511 ns | fs/125C/2.97V EDGE=18.75n | 3.49 (PASS) |
+| tpd_mismatch_40 | -..4 ns | < 5 ns | 0.492 ns | fs/125C/2.97V EDGE=18.75n | 3.51 (PASS) |
+| t_idle_react_10 | 50..400 ns | 50..400 ns | 154.1 ns | ff/-40C/2.97V EDGE=3.75n | 104 (PASS) |
+| t_idle_react_40 | 50..400 ns | 50..400 ns | 153.8 ns | ff/-40C/2.97V EDGE=3.75n | 104 (PASS) |
+| t_act_react_10 | 100..450 ns | 100..450 ns | 344.5 ns | sf/125C/3.63V EDGE=3.75n | 105 (PASS) |
+| t_act_react_40 | 100..450 ns | 100..450 ns | 344.5 ns | sf/125C/3.63V EDGE=3.75n | 105 (PASS) |
+| idd_slice | -..2000 uA | team-set | 481.3 uA | ff/-40C/3.63V PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.52e+03 (PASS) |
+| area_slice | -..80000 um2 | team-set | 3.248e+04 um2 | layout | 4.75e+04 (PASS) |
+| lp_idle | 1..1 bool | Idle_LP gives Rdata = 1, Ridle = 1 | 1 bool | tt/-40C/2.97V | 0 (PASS) |
+| bit_errors | 0..0 bits | zero | 0 bits | tt/27C/3.3V RATE=40 PATTERN=prbs7_burst.pat RLOAD=45 EDGE=3.75n | 0 (PASS) |
+
+- `check slice sch short: 100 figures, 100 PASS, 0 FAIL, 0 UNMEASURED`
+- `check slice pex short: 100 figures, 100 PASS, 0 FAIL, 0 UNMEASURED`
 
 ## Layout sign-off
 
-No layout sign-off results yet.
+```
+DRC slice: 0 errors
+DRC-KLAYOUT slice: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
+TIME drc slice: 11.1 s
+LVS slice: PASS (unique match, no property errors, pins equivalent; 49 devices)
+TIME lvs slice: 2.9 s
+PEX slice: build/slice/pex/slice.pex.spice (3979 R, 1519 C, total C 2861.772 fF, pins bp bm rdata ridle vdd vss)
+TIME pex slice: 1.6 s
+LEF slice: blocks/slice/slice.lef (SIZE 259.505 x 125.165 um, pins ok)
+TIME lef slice: 0.8 s
+AREA slice: 32480.943 um2 (259.505 x 125.165 um) -> build/slice/area.txt
+TIME area slice: 0.7 s
+PICTURE slice: blocks/slice/layout.png (12669 bytes)
+TIME picture slice: 3.5 s
+SIGNOFF slice: all stages passed
+```
 
 ![layout](layout.png)
 
