@@ -56,18 +56,22 @@ flow runs `nproc` ngspice processes at once, each on one thread (`flow/lib/sim.t
 in a folder whose `.spiceinit` sets `num_threads=1`: ngspice's default two OpenMP threads cost ~1.6x
 the CPU for ~1.2x the speed).
 
-Measured on 2026-12-16 on a clean clone with `taskset -c 0,1 bash .ci/run` (2 cores, while other
-jobs ran on the remaining cores): 53 passed, 0 failed; CI prints the same table every run.
+Measured on 2026-12-16 (session 3) on a clean clone of the final commit with `CI=true taskset -c 0,1
+bash .ci/run` (2 cores, while a main-job run used the other cores): 56 passed, 0 failed;
+CI prints the same table every run. This run took 64 min, over the 60-min budget. The extracted slice
+took 2362 s, against 1140 s in the previous session's run on 2 cores. Its DC window benches take 86 s
+each, so they are not the cause. The cause is not yet found, and the other cores were busy during
+part of this run: re-measure on a quiet 2-core machine before trusting the 60-min budget.
 
 | stage (tests/…) | what | budget on 2 cores | measured |
 |---|---|---|---|
-| `blocks.test`: bias | sign-off | 1 min | 7 s |
-| `blocks.test`: comp_a, comp_b, comp_c | sign-off, schematic short grid, extracted short grid, each | 8 min | comp_a 101 s, comp_b 378 s, comp_c 147 s |
-| `blocks.test`: slice | sign-off, schematic short grid (incl. 30-sample Monte Carlo, PRBS at 3 corners), extracted short grid (PRBS at 3 corners) | 25 min | 1404 s (sign-off 18 s, schematic 246 s, extracted 1140 s) |
-| `faults.test` | planted faults: sample_inv (5), slice (2 netlist + 4 layout) | 5 min | 169 s |
-| `model.test` | the Verilog model against the extracted PRBS runs | 1 min | 3 s |
-| the rest (`spec`, `models`, `flow`, `bus`, `signoff`) | flow and sign-off self-tests on sample_inv | 3 min | 52 s |
-| **total** | | **< 55 min** | 2263 s (38 min) |
+| `blocks.test`: bias | sign-off | 1 min | 14 s |
+| `blocks.test`: comp_a, comp_b, comp_c | sign-off, schematic short grid, extracted short grid, each | 8 min | comp_a 142 s, comp_b 539 s, comp_c 169 s |
+| `blocks.test`: slice | sign-off, schematic short grid (incl. 30-sample Monte Carlo, PRBS at 3 corners), extracted short grid (PRBS at 3 corners) | 25 min | 2639 s (sign-off 17 s, schematic 259 s, extracted 2362 s) |
+| `faults.test` | planted faults: sample_inv (5), slice (2 netlist + 4 layout) | 5 min | 222 s |
+| `model.test` | the Verilog model against the extracted PRBS runs | 1 min | 7 s |
+| the rest (`spec`, `models`, `flow`, `mc`, `bus`, `signoff`) | flow and sign-off self-tests on sample_inv, Monte Carlo recovery | 3 min | 113 s |
+| **total** | | **< 55 min** | 3844 s (64 min) |
 
 The full grid (45 PVT points, 200 Monte Carlo samples) runs outside CI: `make check-BLOCK GRID=full`.
 Its summary and worst case per row are kept in `blocks/<block>/full-grid.txt` (written by that run)
