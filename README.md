@@ -56,7 +56,7 @@ flow runs `nproc` ngspice processes at once, each on one thread (`flow/lib/sim.t
 in a folder whose `.spiceinit` sets `num_threads=1`: ngspice's default two OpenMP threads cost ~1.6x
 the CPU for ~1.2x the speed).
 
-Measured on 2026-12-16 (session 3) on a clean clone of the final commit with `CI=true taskset -c 0,1
+Measured on 2026-12-16 (session 3) on a clean clone of aa5e83c (later commits: views and docs only) with `CI=true taskset -c 0,1
 bash .ci/run` (2 cores, while a main-job run used the other cores): 56 passed, 0 failed;
 CI prints the same table every run. This run took 64 min, over the 60-min budget. The extracted slice
 took 2362 s, against 1140 s in the previous session's run on 2 cores. Its DC window benches take 86 s
