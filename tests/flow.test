@@ -93,6 +93,25 @@ test flow-7 {an ngspice run that did not converge is an error, never a result} -
     list [dict size [dict get $r results]] [expr {[llength [dict get $r errors]] > 0}]
 } -result {0 1}
 
+test flow-7b {a run the bench redoes (RETRY) drops its abort lines; an abort of the redone run stays an error} -body {
+    set abort "doAnalyses: TRAN:  Timestep too small; time = 5.3e-08, timestep = 1.25e-22\ntran simulation(s) aborted"
+    set r0 [dict create bench x]
+    set ok [::soslice::sim::parse $r0 "RESULT offset 1e-3\n$abort\nRETRY sample seed 2: transient stopped\nRESULT offset 2e-3\n" 0]
+    set bad [::soslice::sim::parse $r0 "RESULT offset 1e-3\n$abort\nRETRY sample seed 2: transient stopped\n$abort\nRESULT offset 2e-3\n" 0]
+    set plain [::soslice::sim::parse $r0 "RESULT offset 1e-3\n$abort\nRESULT offset 2e-3\n" 0]
+    list [dict get $ok errors] [llength [dict get $ok retries]] [dict get $ok results] \
+        [llength [dict get $bad errors]] [llength [dict get $plain errors]]
+} -result {{} 1 {offset {1e-3 2e-3}} 2 2}
+
+test flow-7c {a Newton excursion is forgiven only when gmin or source stepping then converges} -body {
+    set exc "Error: 3.89073e+159, 2 out of range for ^\n    in line b.xdut.xrs4.x0.brbody"
+    set r0 [dict create bench x]
+    set ok [::soslice::sim::parse $r0 "$exc\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nRESULT a 1\n" 0]
+    set bad [::soslice::sim::parse $r0 "$exc\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nRESULT a 1\n" 0]
+    set last [::soslice::sim::parse $r0 "RESULT a 1\n$exc\n" 0]
+    list [dict get $ok errors] [llength [dict get $bad errors]] [llength [dict get $last errors]]
+} -result {{} 1 1}
+
 test flow-8 {a failed meas is an error and the figure is UNMEASURED} -body {
     set r [one_run [file join $::repo tests cases badmeas.spice]]
     set fig [dict create row x when {} stat value result tx]

@@ -145,14 +145,17 @@ proc ::soslice::sim::merge_mc {runs} {
         set m [lindex $rs 0]
         set res [dict create]
         set errs {}
+        set retries {}
         set secs 0.0
         foreach r $rs {
             dict for {name vals} [dict get $r results] { dict lappend res $name {*}$vals }
+            lappend retries {*}[dict get $r retries]
             foreach e [dict get $r errors] { lappend errs "[file tail [dict get $r log]]: $e" }
             set secs [expr {$secs + [dict get $r seconds]}]
         }
         dict set m results $res
         dict set m errors [lrange $errs 0 4]
+        dict set m retries $retries
         dict set m seconds $secs
         dict set m logs [lmap r $rs { dict get $r log }]
         dict set m chunks [llength $rs]
@@ -238,7 +241,22 @@ proc ::soslice::sim::parse {r text rc} {
     variable errpat
     set res [dict create]
     set errs {}
+    set kept {}
+    set retries {}
+    set excursion {}
     foreach line [split $text \n] {
+        # A B-source evaluated out of range inside a Newton iteration (the xhigh_po model's
+        # voltage coefficient at a wild iterate): ngspice rejects the iteration and steps gmin or
+        # the sources. Recovered when that stepping completes before the next result; else an error.
+        if {[regexp {out of range for \^|out of range for pow} $line]} {
+            lappend excursion [string trim $line]
+            continue
+        }
+        if {[regexp {(gmin|source) stepping completed} $line]} { set excursion {} }
+        if {[regexp {^RESULT\s} $line] && [llength $excursion]} {
+            lappend errs {*}$excursion
+            set excursion {}
+        }
         if {[regexp {^RESULT\s+(\S+)\s*(.*)$} $line -> name val]} {
             set val [string trim $val]
             if {$val eq "" || ![string is double -strict $val]} {
@@ -246,14 +264,22 @@ proc ::soslice::sim::parse {r text rc} {
             } else {
                 dict lappend res $name $val
             }
+        } elseif {[regexp {^RETRY\s} $line]} {
+            # the bench redoes the run whose abort lines came before: those are not errors
+            # (an abort of the redone run comes after this line and stays one)
+            set errs $kept
+            lappend retries [string trim $line]
         } elseif {[regexp $errpat $line]} {
             lappend errs [string trim $line]
         }
+        if {[regexp {^RETRY\s|^RESULT\s} $line]} { set kept $errs }
     }
+    lappend errs {*}$excursion
     if {$rc && ![llength $errs]} { lappend errs "ngspice exited with an error" }
     if {![regexp {RESULT} $text] && ![llength $errs]} { lappend errs "bench printed no RESULT line" }
     dict set r results $res
     dict set r errors [lrange [lsort -unique $errs] 0 4]
+    dict set r retries $retries
     return $r
 }
 
@@ -267,6 +293,9 @@ proc ::soslice::sim::save {runs path} {
         }
         foreach e [dict get $r errors] {
             append t "[dict get $r bench]\t[dict get $r corner]\t[dict get $r temp]\t[dict get $r vdd]\t$vars\tERROR\t[list $e]\n"
+        }
+        foreach e [dict get $r retries] {
+            append t "[dict get $r bench]\t[dict get $r corner]\t[dict get $r temp]\t[dict get $r vdd]\t$vars\tRETRY\t[list $e]\n"
         }
     }
     ::soslice::writefile $path $t

@@ -36,7 +36,9 @@ Cl out 0 20f
 .control
 * one thread per ngspice (the kit models would otherwise start 2 OpenMP threads; CI runs -j 2 on 2 cores)
 set num_threads=1
-tran 0.2n 240n
+* 50 ps maximum step: with 0.2 ns gear stopped on 'timestep too small' at 94 ns at tt/125/2.97
+* (full grid); with 50 ps it runs in 5 s, same results as trap
+tran 0.05n 240n
 compose cml values 0 0.5 1.0 1.2 1.5 2.0 2.5 3.0 @VDD@
 let ok = vector(9)*0
 let k = 0

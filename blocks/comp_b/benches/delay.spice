@@ -25,10 +25,13 @@ Cl out 0 20f
 * stimulus steps ended in 'timestep too small' in 27 of 900 full-grid Monte Carlo chunks (and one
 * delay run); with gear none, 2-3x faster, offsets within 0.03 mV of the runs that did converge.
 .option method=gear
+* 50 ps maximum step: with 0.2 ns, gear ground on at a near-zero step before the first data edge at
+* fs/27/3.63 (both edges; > 10 min, no abort); with 50 ps that run takes 16 s and gives the same
+* delays as trap, or gear with reltol 1e-4, within 10 ps.
 .control
 * one thread per ngspice (the kit models would otherwise start 2 OpenMP threads; CI runs -j 2 on 2 cores)
 set num_threads=1
-tran 0.2n @TSTOP@
+tran 0.05n @TSTOP@
 let tb = @TBIT@
 let vbd = v(bp) - v(bm)
 let tprmax = 0

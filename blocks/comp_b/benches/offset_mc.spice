@@ -39,6 +39,17 @@ foreach s @MCSEEDS@
   setseed $s
   reset
   tran 0.2n 107.7n
+* Early stop: in about 2 % of full-grid chunks (gear) the latch's regeneration stops the transient on
+* 'timestep too small'. The same sample (same seed) is run again with 20 ps steps. RETRY tells the
+* flow that the abort lines above belong to a run that is being redone; an abort of the re-run
+* itself stays an error.
+  let tl = time[length(time)-1]
+  if tl < 107.6n
+    echo RETRY sample seed $s: transient stopped at $&tl s, re-run with 20 ps steps
+    setseed $s
+    reset
+    tran 0.02n 107.7n
+  end
   let t0 = 0
   let a0 = v(xb.a)[0]
   if abs(a0) > 5
