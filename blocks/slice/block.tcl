@@ -6,21 +6,25 @@
 set topo [expr {[info exists ::env(SLICE_TOPO)] ? $::env(SLICE_TOPO) : "a"}]
 # the window comparators' outputs: labels c1/c2 in the schematic; the flattened extraction names
 # those nets after the comparator cells' output port
-set probes {sch {C1 xdut.c1 C2 xdut.c2 C0 xdut.c0} pex {C1 xdut.xc1.out C2 xdut.xc2.out C0 xdut.xc0.out}}
+# the linear solver: the extracted slice (~4300 R, ~1500 C) solves 1.6x faster with KLU (edges within
+# 0.1 ns of Sparse 1.3 on a 40 Mbit/s PRBS run); the schematic keeps ngspice's default Sparse 1.3
+set solver {sch {SOLVER sparse} pex {SOLVER klu}}
+set probes [dict create sch [concat {C1 xdut.c1 C2 xdut.c2 C0 xdut.c0} [dict get $solver sch]] \
+                        pex [concat {C1 xdut.xc1.out C2 xdut.xc2.out C0 xdut.xc0.out} [dict get $solver pex]]]
 # window thresholds are static: DC sweeps (benches/window.spice says why, with the numbers against
 # slow ramps); the clocked comparator B has no DC decision, so its slice is read by a slow ramp
 set tr [expr {$topo eq "b" ? "_tran" : ""}]
 bench window  -file benches/window$tr.spice  -vars [list TOPO $topo] -levelvars $probes
-bench react10 -file benches/react.spice   -vars [list TOPO $topo PATTERN tests/cases/react10.pat DEND 22 RATE 10 EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40]
-bench react40 -file benches/react.spice   -vars [list TOPO $topo PATTERN tests/cases/react40.pat DEND 64 RATE 40 EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40]
-bench lp      -file benches/lp_idle.spice -vars [list TOPO $topo]
+bench react10 -file benches/react.spice   -levelvars $solver -vars [list TOPO $topo PATTERN tests/cases/react10.pat DEND 22 RATE 10 EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40]
+bench react40 -file benches/react.spice   -levelvars $solver -vars [list TOPO $topo PATTERN tests/cases/react40.pat DEND 64 RATE 40 EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40]
+bench lp      -file benches/lp_idle.spice -levelvars $solver -vars [list TOPO $topo]
 # PRBS proof: rate x load x edge (2 x 2 x 2) covered by four cases (an L4 orthogonal array: every
 # pair of levels of any two factors occurs once). tt runs all four; each extreme corner runs two,
 # so that every case also runs at one extreme and each extreme sees both rates and both loads.
 # 10 Mbit/s uses 8-bit Idle segments (800 ns, twice the idle-reaction limit), 40 Mbit/s 24 bits.
 set p10 tests/cases/prbs7_burst_10.pat
 set p40 tests/cases/prbs7_burst.pat
-bench prbs    -file benches/prbs.spice    -vars [list TOPO $topo SWING 0.6] -grid short -cases [list \
+bench prbs    -file benches/prbs.spice    -levelvars $solver -vars [list TOPO $topo SWING 0.6] -grid short -cases [list \
     [list RATE 10 PATTERN $p10 RLOAD 40 EDGE 3.75n  ON {tt ss}] \
     [list RATE 10 PATTERN $p10 RLOAD 45 EDGE 18.75n ON {tt ff}] \
     [list RATE 40 PATTERN $p40 RLOAD 40 EDGE 18.75n ON {tt ff}] \

@@ -2,12 +2,12 @@
 *
 * Three comparators on the bus pair BP/BM (uBus = BP - BM):
 *   comparator 0  inp = BP,   inn = BM      -> c0 : data, high when uBus > 0
-*   comparator 1  inp = BP,   inn = BM + S  -> c1 : high when uBus > +S   (upper idle-window edge)
-*   comparator 2  inp = BP+S, inn = BM      -> c2 : low  when uBus < -S   (lower idle-window edge)
-* S = Ish * Rsh (~ 0.21 V) is a resistive level shift: a 10 uA pfet copy of the bias current is pushed
-* through an xhigh_po resistor into the bus line, so the shifted node sits S above the line. The bias
-* current is Vgs/R on the same resistor type (blocks/bias), so S = Vgs * Rsh/R1 is a resistor ratio
-* times a Vgs; the spread is in hand-sizing.md.
+*   comparator 1  inp = BP - S, inn = BM     -> c1 : high when uBus > +S   (upper idle-window edge)
+*   comparator 2  inp = BP,     inn = BM - S -> c2 : low  when uBus < -S   (lower idle-window edge)
+* S = Vgs * Rsh/Rs (~ 0.23 V) is a resistive level shift down: per line a Vgs/R loop sinks
+* Ish = Vgs(MNa)/Rs (~ 10 uA) from the line through Rsh, so the shifted node sits S below the line.
+* S is a ratio of like xhigh_po resistors times one nfet Vgs, not a copy of a bias current through
+* mirrors (their mismatch spread the window too far at the extreme corners; hand-sizing.md 2b).
 * Idle (|uBus| < S): c1 = 0 and c2 = 1. Any other state is "activity".
 * The activity flag is gated off in low-power idle (both lines near 0 V, detected by two nfets whose
 * gates sit on BP and BM), so the slice reports Idle there whatever the comparators do at 0 V.
@@ -27,8 +27,8 @@
 * included below (paths relative to this file), so this file is the whole reference for LVS.
 *   .subckt slice bp bm rdata ridle vdd vss          the laid-out winner (= slice_a)
 * Pins:
-*   bp, bm   bus lines; 1.5..2.5 V common mode, 0 V in low-power idle; each line takes 10 uA from
-*            the level shift (pushed into the line through Rsh)
+*   bp, bm   bus lines; 1.5..2.5 V common mode, 0 V in low-power idle; each line gives ~10 uA to
+*            its level shift (sunk from the line through Rsh)
 *   rdata    received data (full swing), 1 = Data_1 or idle
 *   ridle    idle flag (full swing), 1 = Idle / Idle_LP
 *   vdd      3.3 V supply (2.97..3.63 V);  vss ground and substrate
@@ -50,10 +50,21 @@ XMN1  pb   nb   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=1
 XMP0  pb   pb   vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1
 .ends slice_ibias
 
-* Level shift: out = in + Ish * Rsh (Ish = 10 uA from a pfet copy of pb)
+* Level shift down: out = in - S, S = Ish * Rsh with Ish = Vgs(MNa) / Rs (hand-sizing.md section 2).
+* A Vgs/R loop per line: MNa (gate on e, fed 2 uA from pb) holds e at its own Vgs; the sink MNs
+* (gate g = MNa's drain) carries whatever current puts e there, i.e. Vgs(MNa)/Rs, and pulls it
+* from the bus line through Rsh. S = Vgs(MNa) * Rsh/Rs: a ratio of like resistors (same width,
+* 16.2/14.9 um pieces) times one Vgs; the bias current only sets MNa's current density, so its
+* mirror mismatch reaches S only through MNa's small Vgs change (hand-sizing 2b).
 .subckt slice_shift in out pb vdd vss
-XMP  out pb  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1
-XR   out in  vss sky130_fd_pr__res_xhigh_po_1p41 l=14.9
+XMPc  g    pb  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1
+XMNa  g    e   vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1
+XMNs  out  g   e   vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=1
+XRsh  in   out vss sky130_fd_pr__res_xhigh_po_1p41 l=14.9
+XRs1  e    r1  vss sky130_fd_pr__res_xhigh_po_1p41 l=16.2
+XRs2  r1   r2  vss sky130_fd_pr__res_xhigh_po_1p41 l=16.2
+XRs3  r2   r3  vss sky130_fd_pr__res_xhigh_po_1p41 l=16.2
+XRs4  r3   vss vss sky130_fd_pr__res_xhigh_po_1p41 l=16.2
 .ends slice_shift
 
 * Static CMOS gates (HV devices)
@@ -137,24 +148,24 @@ Xnd   c0b sb rdata vdd vss slice_nand2
 .subckt slice_a bp bm rdata ridle vdd vss
 Xbias vdd vss ib0 ib1 ib2 ib3 bias
 Xc0   bp  bm  c0 vdd vss ib0 comp_a
-Xc1   bp  bms c1 vdd vss ib1 comp_a
-Xc2   bps bm  c2 vdd vss ib2 comp_a
+Xc1   bps bm  c1 vdd vss ib1 comp_a
+Xc2   bp  bms c2 vdd vss ib2 comp_a
 Xcore bp bm bps bms c0 c1 c2 ib3 rdata ridle vdd vss slice_core
 .ends slice_a
 
 .subckt slice_b bp bm rdata ridle vdd vss clk
 Xbias vdd vss ib0 ib1 ib2 ib3 bias
 Xc0   bp  bm  c0 vdd vss ib0 clk comp_b
-Xc1   bp  bms c1 vdd vss ib1 clk comp_b
-Xc2   bps bm  c2 vdd vss ib2 clk comp_b
+Xc1   bps bm  c1 vdd vss ib1 clk comp_b
+Xc2   bp  bms c2 vdd vss ib2 clk comp_b
 Xcore bp bm bps bms c0 c1 c2 ib3 rdata ridle vdd vss slice_core
 .ends slice_b
 
 .subckt slice_c bp bm rdata ridle vdd vss
 Xbias vdd vss ib0 ib1 ib2 ib3 bias
 Xc0   bp  bm  c0 vdd vss ib0 comp_c
-Xc1   bp  bms c1 vdd vss ib1 comp_c
-Xc2   bps bm  c2 vdd vss ib2 comp_c
+Xc1   bps bm  c1 vdd vss ib1 comp_c
+Xc2   bp  bms c2 vdd vss ib2 comp_c
 Xcore bp bm bps bms c0 c1 c2 ib3 rdata ridle vdd vss slice_core
 .ends slice_c
 
@@ -163,7 +174,7 @@ Xcore bp bm bps bms c0 c1 c2 ib3 rdata ridle vdd vss slice_core
 .subckt slice bp bm rdata ridle vdd vss
 Xbias vdd vss ib0 ib1 ib2 ib3 bias
 Xc0   bp  bm  c0 vdd vss ib0 comp_a
-Xc1   bp  bms c1 vdd vss ib1 comp_a
-Xc2   bps bm  c2 vdd vss ib2 comp_a
+Xc1   bps bm  c1 vdd vss ib1 comp_a
+Xc2   bp  bms c2 vdd vss ib2 comp_a
 Xcore bp bm bps bms c0 c1 c2 ib3 rdata ridle vdd vss slice_core
 .ends slice

@@ -14,7 +14,10 @@
 * has no DC decision: its slice uses benches/window_tran.spice (slow transient ramp).
 .lib "@LIB@" @CORNER@
 .include "@DUT@"
-.option method=gear
+* rshunt: 1e12 ohm from every node to ground (2 pA at 2 V), a simulator aid: without it the operating
+* point starts with 'singular matrix' at an internal node of the level shift's series xhigh_po
+* resistors (recovered by gmin stepping, same results within 20 nV; seen in 1 of 3 datacomp chunks)
+.option method=gear rshunt=1e12 @SOLVER@
 .temp @TEMP@
 .param vdd=@VDD@
 vdd vdd 0 {vdd}
@@ -29,15 +32,35 @@ set num_threads=1
 dc vu 0 0.4 0.0005
 meas dc udata1 find v(u) when v(@C1@)={@VDD@/2} rise=1
 echo RESULT udata1 $&udata1
+let sp = vecmin(v(bp) - v(xdut.bps))
+let sm = vecmin(v(bm) - v(xdut.bms))
+if sp < 0.1 or sm < 0.1
+  echo Error: spurious DC point in a sweep (level shift below 0.1 V; window_mc.spice says why)
+end
 dc vu 0.4 0 -0.0005
 meas dc iwp find v(u) when v(@C1@)={@VDD@/2} fall=1
 echo RESULT iwp $&iwp
+let sp = vecmin(v(bp) - v(xdut.bps))
+let sm = vecmin(v(bm) - v(xdut.bms))
+if sp < 0.1 or sm < 0.1
+  echo Error: spurious DC point in a sweep (level shift below 0.1 V; window_mc.spice says why)
+end
 dc vu 0 -0.4 -0.0005
 meas dc udata0 find v(u) when v(@C2@)={@VDD@/2} fall=1
 echo RESULT udata0 $&udata0
+let sp = vecmin(v(bp) - v(xdut.bps))
+let sm = vecmin(v(bm) - v(xdut.bms))
+if sp < 0.1 or sm < 0.1
+  echo Error: spurious DC point in a sweep (level shift below 0.1 V; window_mc.spice says why)
+end
 dc vu -0.4 0 0.0005
 meas dc iwn find v(u) when v(@C2@)={@VDD@/2} rise=1
 let iwn = -iwn
 echo RESULT iwn $&iwn
+let sp = vecmin(v(bp) - v(xdut.bps))
+let sm = vecmin(v(bm) - v(xdut.bms))
+if sp < 0.1 or sm < 0.1
+  echo Error: spurious DC point in a sweep (level shift below 0.1 V; window_mc.spice says why)
+end
 .endc
 .end

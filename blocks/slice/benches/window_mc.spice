@@ -7,9 +7,17 @@
 * starts from that point, so the sample is then drawn again (same seed, so the same mismatch) and
 * measured by a slow transient ramp from power-up (0.05 mV/ns, within ~2 mV of the DC trips,
 * searched after 1 us when the bias has started): source vr, which is 0 V in the DC sweeps.
+* The same fallback when a sweep passes through a spurious point: in 1 of 600 full-grid samples
+* (ss/125/2.97, seed 424200145) the sweep found, at one step only, a solution with a level shift
+* of 15 mV (e = 0.13 V: the shift loop's nodes at a point that breaks KCL at MNa's drain, reached
+* after 'singular matrix' at an xhigh_po internal node and gmin stepping); udata0 read -26 mV there.
+* Each sweep's smallest shift of both lines is checked (physical: > 0.17 V at CM 2 V).
 .lib "@LIB@" @CORNER@
 .include "@DUT@"
-.option method=gear
+* rshunt: 1e12 ohm from every node to ground (2 pA at 2 V), a simulator aid: without it the operating
+* point starts with 'singular matrix' at an internal node of the level shift's series xhigh_po
+* resistors (recovered by gmin stepping, same results within 20 nV; seen in 1 of 3 datacomp chunks)
+.option method=gear rshunt=1e12 @SOLVER@
 .temp @TEMP@
 .param vdd=@VDD@
 vdd vdd 0 {vdd}
@@ -22,13 +30,50 @@ cl1 rdata 0 20f
 cl2 ridle 0 20f
 .control
 set num_threads=1
+* (each dc sweep makes a new plot: the measured values and the flag are kept in variables)
 foreach s @MCSEEDS@
   setseed $s
   reset
+  set bad = 0
   dc vu 0 0.4 0.0005
   let a0 = abs(v(xdut.xbias.a)[0]) + abs(v(xdut.bps)[0]) + abs(v(xdut.bms)[0])
   if a0 > 10
-    echo NOTE sample seed $s: non-physical DC point (bias/level-shift nodes), sample measured by a slow ramp from power-up
+    set bad = 1
+  else
+    meas dc udata1 find v(u) when v(@C1@)={@VDD@/2} rise=1
+    set udata1 = "$&udata1"
+    let sp = vecmin(v(bp) - v(xdut.bps))
+    let sm = vecmin(v(bm) - v(xdut.bms))
+    if sp < 0.1 or sm < 0.1
+      set bad = 2
+    end
+    dc vu 0.4 0 -0.0005
+    meas dc iwp find v(u) when v(@C1@)={@VDD@/2} fall=1
+    set iwp = "$&iwp"
+    let sp = vecmin(v(bp) - v(xdut.bps))
+    let sm = vecmin(v(bm) - v(xdut.bms))
+    if sp < 0.1 or sm < 0.1
+      set bad = 2
+    end
+    dc vu 0 -0.4 -0.0005
+    meas dc udata0 find v(u) when v(@C2@)={@VDD@/2} fall=1
+    set udata0 = "$&udata0"
+    let sp = vecmin(v(bp) - v(xdut.bps))
+    let sm = vecmin(v(bm) - v(xdut.bms))
+    if sp < 0.1 or sm < 0.1
+      set bad = 2
+    end
+    dc vu -0.4 0 0.0005
+    meas dc iwn find v(u) when v(@C2@)={@VDD@/2} rise=1
+    set iwn = "$&iwn"
+    let sp = vecmin(v(bp) - v(xdut.bps))
+    let sm = vecmin(v(bm) - v(xdut.bms))
+    if sp < 0.1 or sm < 0.1
+      set bad = 2
+    end
+  end
+  if $bad > 0
+    echo NOTE sample seed $s: non-physical DC point (case $bad: 1 at the start, 2 inside a sweep, level shift below 0.1 V), sample measured by a slow ramp from power-up
     setseed $s
     reset
     tran 2n 33u uic
@@ -36,25 +81,16 @@ foreach s @MCSEEDS@
     meas tran iwp    find v(u) when v(@C1@)={@VDD@/2} fall=1 td=1u
     meas tran udata0 find v(u) when v(@C2@)={@VDD@/2} fall=1 td=1u
     meas tran iwn    find v(u) when v(@C2@)={@VDD@/2} rise=1 td=1u
-    let iwn = -iwn
-    echo RESULT udata1 $&udata1
-    echo RESULT udata0 $&udata0
-    echo RESULT iwp $&iwp
-    echo RESULT iwn $&iwn
-  else
-    meas dc udata1 find v(u) when v(@C1@)={@VDD@/2} rise=1
-    echo RESULT udata1 $&udata1
-    dc vu 0.4 0 -0.0005
-    meas dc iwp find v(u) when v(@C1@)={@VDD@/2} fall=1
-    echo RESULT iwp $&iwp
-    dc vu 0 -0.4 -0.0005
-    meas dc udata0 find v(u) when v(@C2@)={@VDD@/2} fall=1
-    echo RESULT udata0 $&udata0
-    dc vu -0.4 0 0.0005
-    meas dc iwn find v(u) when v(@C2@)={@VDD@/2} rise=1
-    let iwn = -iwn
-    echo RESULT iwn $&iwn
+    set udata1 = "$&udata1"
+    set iwp = "$&iwp"
+    set udata0 = "$&udata0"
+    set iwn = "$&iwn"
   end
+  echo RESULT udata1 $udata1
+  echo RESULT udata0 $udata0
+  echo RESULT iwp $iwp
+  let iwnp = -$iwn
+  echo RESULT iwn $&iwnp
   destroy all
 end
 .endc

@@ -5,7 +5,10 @@
 * clocked comparator B only (no DC decision); A and C use window_mc.spice (DC). Results as in window.spice.
 .lib "@LIB@" @CORNER@
 .include "@DUT@"
-.option method=gear
+* rshunt: 1e12 ohm from every node to ground (2 pA at 2 V), a simulator aid: without it the operating
+* point starts with 'singular matrix' at an internal node of the level shift's series xhigh_po
+* resistors (recovered by gmin stepping, same results within 20 nV; seen in 1 of 3 datacomp chunks)
+.option method=gear rshunt=1e12 @SOLVER@
 .temp @TEMP@
 .param vdd=@VDD@
 vdd vdd 0 {vdd}

@@ -40,65 +40,77 @@ ngspice decks in `build/slice/`):
 
 ## 2. Level shift: the window edges
 
-Comparator 1 compares BP with BM+S, comparator 2 compares BP+S with BM. The shift is a pfet copy of
-the bias current pushed through an xhigh_po resistor into the bus line:
+Comparator 1 compares BP − S with BM, comparator 2 compares BP with BM − S: both lines are shifted
+**down** by S. Per line a Vgs/R loop sinks a current from the line through Rsh (`slice_shift`):
 
-    S = Ish · Rsh,   Ish = 10 uA (pfet w=10 l=2, mirror of the bias block current via slice_ibias)
-    Rsh: xhigh_po w=1.41 l=14.9  →  14.80 kΩ·14.9/10 ≈ 22.0 kΩ (+ heads)  →  S ≈ 220 mV at 10 uA
+    MNa (nfet w=4 l=4, 2 uA from the pfet copy MPc w=2 l=2 of pb): gate on e, so e = Vgs(MNa)
+    MNs (nfet w=10 l=1): gate on MNa's drain g, source on e, drain on the shifted node
+    Rs = 4 x xhigh_po w=1.41 l=16.2 from e to ground; Rsh = xhigh_po w=1.41 l=14.9 line -> shifted node
 
-The bias current is Vgs/R1 on the same resistor type (blocks/bias), so
+If e rises, MNa pulls g down and MNs carries less: the loop holds e at Vgs(MNa), so MNs sinks
+Ish = Vgs(MNa)/Rs from the line and
 
-    S = Vgs(MN1) · Rsh/R1
+    S = Ish · Rsh = Vgs(MNa) · Rsh/Rs
 
-a resistor ratio (process and temperature of R cancel, mismatch 4.64 %/sqrt(1.41·14.9) = 1.0 %
-per resistor) times a Vgs. The Vgs spread is what moves the window: the bias current measured above
-spans 9.40..12.12 uA (−7 %..+20 % of tt), so S spans ≈ 205..265 mV.
+a ratio of like resistors (same width, 16.2 and 14.9 um pieces: process and temperature of the sheet
+cancel; mismatch 4.64 %/sqrt(1.41·14.9) = 1.0 % for Rsh and 0.6 % for the four pieces of Rs) times
+one Vgs. tt: e = Vgs(MNa) ≈ 1.0 V in place (0.97 V for the diode alone at 2 uA), Rs = 4 × 23.9 kΩ
+≈ 96 kΩ and Rsh = 22.0 kΩ (1.467 kΩ/um + heads), so Ish ≈ 10.5 uA and S ≈ 1.0 · 22.0/95.7 ≈ 230 mV.
 
-Window edges seen at the bench, with the comparator hysteresis h (comp_a: ≈ 50 mV):
+Why a loop per line and not a copy of the bias current (the first design, sessions 1-3): a copy
+of the bias current through three mirrors (bias XMP6 against XMP1, slice MN0/MN1, MP0/XMP) carries
+each mirror's mismatch, 2·σVth/Vov per pair at 10 uA and low overdrive, ≈ 4.5 % of S in all (§2b).
+In the loop the bias current only sets MNa's current density: a 3 % error of it moves Vgs(MNa) by
+about (Vov/2)·3 % ≈ 2 mV of 970 mV. What is left is MNa's own Vth mismatch (8.2 mV·um/4 um =
+2.1 mV, 0.2 % of Vgs) and the resistor ratio (≈ 1.2 %): σ(S) ≈ 1.2 % ≈ 3 mV.
+MNs sits inside the loop: its Vth and its drain voltage (the bus line) do not move the current.
+
+Window edges seen at the bench, with the comparator hysteresis h (comp_a: ≈ 35..50 mV):
 
     udata1 = +(S + h/2),  udata0 = −(S + h/2),  idle_window = S − h/2
 
-tt: 220 + 25 = 245 mV trip, 195 mV release. The worst corners are ff/−40 for the upper limit
-(S high, trip ≈ 280 mV) and ss/125 for the lower limit (S low, release ≈ 170 mV); Rsh was set
-(l = 14.9 um) to put the two margins (300 − 280 and 170 − 150) about level.
-The pfet source needs Vsd ≥ ~0.35 V: its drain sits at BP + S ≤ 2.3 + 0.27 = 2.57 V, so at
-VDD = 2.97 V there is 0.4 V left — enough at CM 2 V with ±300 mV lines; a higher common mode or
-larger swing would squeeze it (the shift then falls and the window narrows, the safe direction).
-Each line takes Ish = 10 uA from the slice (into the bus), negligible against the 40 Ω load.
-The shifted node is an RC of Rsh (22 kΩ) and the comparator input (~40 fF) + pfet drain (~15 fF):
-τ ≈ 1.2 ns, only on the idle comparators.
+Corners: Vgs(MNa) at 2 uA spans 0.85 V (sf/125) to 1.09 V (fs/−40) (one-off deck, diode w=4 l=4),
+so S spans ≈ 196..258 mV; with the hysteresis the nominal window spans ≈ 170 mV (release at
+sf/125) to ≈ 270 mV (trip at fs/−40), the full-grid figures. Rs (l = 16.2 um per piece) puts the two
+margins to 150 and 300 mV about level. A density near the nfet's zero-temperature-coefficient point
+(≈ 10 uA per square, tried) does not narrow this: the spread is the nfet Vth corner (fs against
+sf), not temperature, and e would sit 0.25 V higher (less headroom for MNs).
 
-### 2b. The window under mismatch at the extreme corners (measured in session 3; not met)
+Headroom: MNs needs its drain (BM − S) above e: at CM 2 V, BM − S ≈ 1.65 V against e ≈ 1.0 V. At a
+low common mode MNs drops into triode; at the limit the loop gives S = BM·Rsh/(Rs + Rsh) (≈ 0.23 V at
+BM = 1.5 V): S follows the line rather than collapsing. Measured S at CM 1.5 V is within 2 mV of
+S at CM 2 V at every corner above. Each line gives Ish ≈ 10 uA to the slice, negligible against
+the 40 Ω load. The shifted node is an RC of Rsh (22 kΩ) and the comparator input (~40 fF) + MNs
+drain (~10 fF): τ ≈ 1.1 ns, only on the idle comparators.
 
-Section 2 budgets the corner spread of S and the hysteresis, but not mismatch. The CI check holds
-the window Monte Carlo at tt only; the full run takes it to ss/125/2.97 and ff/-40/3.63
-(`-fullgrid short`, 200 samples), where the corner shift and the mismatch add. With the static
-(DC) thresholds the window is met at every one of the 45 PVT points without mismatch, but the
-200-sample Monte Carlo at ff/-40/3.63 crosses the 300 mV limit (datasheet, full-grid section).
+### 2b. The window under mismatch at the extreme corners
 
-Why, from one-off decks (tt_mm, 40 samples, BP = BM = 2 V, S read as v(bps) - v(bp)):
+The full run holds the window Monte Carlo at ss/125/2.97 and ff/−40/3.63 as well as tt
+(`-fullgrid short`, 200 samples), where the corner shift and the mismatch add. With the first
+design (pfet copy of the bias current pushed up through Rsh) it crossed 300 mV at ff/−40/3.63
+(udata1 306.2 mV, udata0 −311.2 mV; session 3). Why, and what the loop changes, from one-off decks
+(`*_mm` corners, 40 samples, BP = BM = 2 V, S read at the shifted node):
 
-| shift circuit | S mean | S sigma | sigma of S(P) - S(M) |
+| shift circuit | corner | S mean | S sigma |
 |---|---|---|---|
-| as built: pfet source (w=10 l=2) pushing 10 uA into Rsh | 218 mV | 9.8 mV (4.5 %) | 5.3 mV |
-| nfet sink (w=10 l=2) pulling 10 uA through Rsh, same mirror chain | 220 mV | 9.0 mV | 5.7 mV |
-| nfet sink w=20 l=4 (diode MN0 the same) | 220 mV | 7.3 mV | 3.9 mV |
-| nfet sink w=40 l=8 | 220 mV | 6.7 mV | 3.3 mV |
-| nfet sink w=20 l=4 fed by an ideal 10 uA (bias block left out) | 222 mV | 4.3 mV | 5.0 mV |
+| first design: pfet copy (w=10 l=2) of the bias current, pushed up | ff/−40/3.63 | 256.4 mV | 11.7 mV |
+| | ss/125/2.97 | 203.8 mV | 7.5 mV |
+| | sf/125/2.97 | 182.5 mV | 7.1 mV |
+| Vgs/R loop per line (as built) | ff/−40/3.63 | 241.1 mV | 2.3 mV |
+| | fs/−40/3.63 | 257.9 mV | 2.4 mV |
+| | ss/125/2.97 | 216.0 mV | 2.2 mV |
+| | sf/125/2.97 | 195.8 mV | 2.0 mV |
+| | tt/27/3.3 | 231.4 mV | 2.3 mV |
 
-- S mismatch dominates the window spread: comparator offset is 4.4 mV sigma (datacomp Monte
-  Carlo), S 9.8 mV. Most of S's spread is common to both lines, i.e. it comes from the current the
-  slice gets from the bias block (its output mirror XMP6 against XMP1 at low overdrive, and R1):
-  about 5.3 mV sigma that no change inside the slice removes.
-- The pfet source also loses headroom: at ss/125/2.97 S falls from 202 mV (CM 2.0 V) to 185 mV
-  (CM 2.5 V). An nfet sink (shifting the lines down; comparators 1 and 2 swap inputs) keeps S
-  within 1 mV from CM 2.0 to 2.5 V at every corner.
-- Budget: the window means span 180 mV (iwp at ss/125) to 271 mV (udata1 at ff/-40), so
-  150 - 91 = 59 mV are left for +-3.3 sigma over 200 samples: sigma <= 9 mV. As built sigma is
-  about 10 mV. The slice-only fix (sink w=40 l=8) gives about 8 mV (sqrt(4.4^2 + 6.7^2)), a margin
-  of a few mV at best; a robust fix also needs a better-matched shift current from the bias block
-  (larger, degenerated output mirrors), i.e. a change of the bias block that every comparator
-  bench uses (their full grids to be re-run), and then the slice layout.
+Other shifts measured on the way (session 3, tt_mm): an nfet sink copy of the bias current, w=10
+l=2: σ 9.0 mV; w=40 l=8: 6.7 mV; fed by an ideal 10 uA: 4.3 mV. The mirrors' mismatch, bias block
+included, was the cause; the loop takes it out without changing the bias block (the comparators'
+full grids stand).
+
+Budget: the comparator offset (4.4 mV σ, datacomp Monte Carlo) now dominates the window's spread;
+with S at ≈ 2.3 mV the edge σ is ≈ 5..6.5 mV (window Monte Carlo, tt). The nominal window spans
+≈ 172..269 mV over the 45 PVT points, which leaves ≈ 22..31 mV to each limit, ≥ 3.4 σ at its
+worst corner: the full-grid Monte Carlo in the datasheet is the measurement.
 
 ## 3. Low-power idle detector
 
