@@ -56,7 +56,20 @@ and another base seed shares no sample. The bench loops over the seeds the flow 
 after each run: on the rare non-physical DC point of the xhigh_po model (node near 1.4e5 V) it draws
 the same sample again and runs it from power-up (`tran ... uic`), searching its trip points only
 once the bias has started (`tests/mc.test`). A result that is not printed, or a `meas` that failed, makes the flow exit non-zero: never print a
-default. Keep simulations short (CI runs them on 2 cores): slow ramps of a few microseconds, not more.
+default.
+
+What the flow counts as an error in a log: an `Error:` line, `timestep too small`, `simulation(s)
+aborted`, `singular matrix`, a failed `meas`, a missing vector. Two exceptions, both recovered runs:
+- a line starting `RETRY ` tells the flow that the bench redoes the run whose abort lines came
+  before it (comp_b's Monte Carlo re-runs a sample with 20 ps steps when its transient stopped
+  early); an abort of the redone run comes after that line and stays an error (`flow-7b`);
+- a B-source evaluated out of range inside a Newton iteration (`out of range for ^`, the xhigh_po
+  model at a wild iterate) when gmin or source stepping then completes before the next result
+  (`flow-7c`). A bench that can land on a spurious point checks its own nodes (the slice's window
+  benches check the level shift after every DC sweep).
+The re-runs are listed as `RETRY` rows in the run's `results.tsv`.
+
+Keep simulations short (CI runs them on 2 cores): slow ramps of a few microseconds, not more.
 
 ## block.tcl
 Evaluated by the flow. Commands:
