@@ -29,15 +29,15 @@ Bm inn 0 v = v(cm) - v(lp)*v(vd)/2
 Xdut inp inn out vdd 0 ib clk comp_b
 Cl out 0 20f
 .save v(out) v(cm) v(inp) v(inn)
-* Gear integration: with the default trapezoidal rule the latch's regeneration and the abrupt
-* stimulus steps ended in 'timestep too small' in 27 of 900 full-grid Monte Carlo chunks (and one
-* delay run); with gear none, 2-3x faster, offsets within 0.03 mV of the runs that did converge.
-.option method=gear
+* Integration: the default trapezoidal rule with a 50 ps maximum step. Measured on the full grid
+* (session 4): gear with 0.2 ns ground on at a near-zero step at fs/27/3.63 (delay, > 10 min) and
+* stopped on 'timestep too small' at tt/125/2.97 (cmr); gear with 50 ps stopped on it in 4 delay
+* and 2 cmr runs (at a clock edge); trapezoidal with 50 ps ran all of those 9 decks, and its delays
+* agree with gear's within 10 ps where both ran. (The Monte Carlo offset bench keeps gear and
+* re-runs an early-stopped sample with 20 ps steps.)
 .control
 * one thread per ngspice (the kit models would otherwise start 2 OpenMP threads; CI runs -j 2 on 2 cores)
 set num_threads=1
-* 50 ps maximum step: with 0.2 ns gear stopped on 'timestep too small' at 94 ns at tt/125/2.97
-* (full grid); with 50 ps it runs in 5 s, same results as trap
 tran 0.05n 240n
 compose cml values 0 0.5 1.0 1.2 1.5 2.0 2.5 3.0 @VDD@
 let ok = vector(9)*0

@@ -21,13 +21,12 @@ Vd3 ib3 0 1.0
 Vclk clk 0 pulse(0 {vdd} {4*tbit - 8*tc + 0.3n} 50p 50p {tc/2-50p} {tc})
 Xdut bp bm out vddc 0 ib clk comp_b
 Cl out 0 20f
-* Gear integration: with the default trapezoidal rule the latch's regeneration and the abrupt
-* stimulus steps ended in 'timestep too small' in 27 of 900 full-grid Monte Carlo chunks (and one
-* delay run); with gear none, 2-3x faster, offsets within 0.03 mV of the runs that did converge.
-.option method=gear
-* 50 ps maximum step: with 0.2 ns, gear ground on at a near-zero step before the first data edge at
-* fs/27/3.63 (both edges; > 10 min, no abort); with 50 ps that run takes 16 s and gives the same
-* delays as trap, or gear with reltol 1e-4, within 10 ps.
+* Integration: the default trapezoidal rule with a 50 ps maximum step. Measured on the full grid
+* (session 4): gear with 0.2 ns ground on at a near-zero step at fs/27/3.63 (delay, > 10 min) and
+* stopped on 'timestep too small' at tt/125/2.97 (cmr); gear with 50 ps stopped on it in 4 delay
+* and 2 cmr runs (at a clock edge); trapezoidal with 50 ps ran all of those 9 decks, and its delays
+* agree with gear's within 10 ps where both ran. (The Monte Carlo offset bench keeps gear and
+* re-runs an early-stopped sample with 20 ps steps.)
 .control
 * one thread per ngspice (the kit models would otherwise start 2 OpenMP threads; CI runs -j 2 on 2 cores)
 set num_threads=1
