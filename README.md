@@ -56,22 +56,23 @@ flow runs `nproc` ngspice processes at once, each on one thread (`flow/lib/sim.t
 in a folder whose `.spiceinit` sets `num_threads=1`: ngspice's default two OpenMP threads cost ~1.6x
 the CPU for ~1.2x the speed).
 
-Measured on 2026-12-16 (session 3) on a clean clone of aa5e83c (later commits: views and docs only) with `CI=true taskset -c 0,1
-bash .ci/run` (2 cores, while a main-job run used the other cores): 56 passed, 0 failed;
-CI prints the same table every run. This run took 64 min, over the 60-min budget. The extracted slice
-took 2362 s, against 1140 s in the previous session's run on 2 cores. Its DC window benches take 86 s
-each, so they are not the cause. The cause is not yet found, and the other cores were busy during
-part of this run: re-measure on a quiet 2-core machine before trusting the 60-min budget.
+Measured on 2026-12-16 (session 4) on a clean clone of e16a6cd with `CI=true taskset -c 0,1 bash
+.ci/run` (2 cores; the other six were busy with full-grid runs): 2666 s (44 min), 56 passed and
+2 failed. Both failures are mended in the commits after e16a6cd: comp_b's CMR bench stopped on
+'timestep too small' at ss/125/2.97 (gear at 50 ps; now trapezoidal, see the bench), and the slice
+model's parameters predated the new level shift (regenerated). The extracted slice took 951 s
+against 2362 s in session 3: the extracted slice benches use the KLU solver (1.6x faster on the
+~4300-resistor netlist, edges within 0.1 ns of Sparse 1.3; `blocks/slice/block.tcl`).
 
 | stage (tests/…) | what | budget on 2 cores | measured |
 |---|---|---|---|
-| `blocks.test`: bias | sign-off | 1 min | 14 s |
-| `blocks.test`: comp_a, comp_b, comp_c | sign-off, schematic short grid, extracted short grid, each | 8 min | comp_a 142 s, comp_b 539 s, comp_c 169 s |
-| `blocks.test`: slice | sign-off, schematic short grid (incl. 30-sample Monte Carlo, PRBS at 3 corners), extracted short grid (PRBS at 3 corners) | 25 min | 2639 s (sign-off 17 s, schematic 259 s, extracted 2362 s) |
-| `faults.test` | planted faults: sample_inv (5), slice (2 netlist + 4 layout) | 5 min | 222 s |
-| `model.test` | the Verilog model against the extracted PRBS runs | 1 min | 7 s |
-| the rest (`spec`, `models`, `flow`, `mc`, `bus`, `signoff`) | flow and sign-off self-tests on sample_inv, Monte Carlo recovery | 3 min | 113 s |
-| **total** | | **< 55 min** | 3844 s (64 min) |
+| `blocks.test`: bias | sign-off | 1 min | 13 s |
+| `blocks.test`: comp_a, comp_b, comp_c | sign-off, schematic short grid, extracted short grid, each | 8 min | comp_a 158 s, comp_b 672 s (over its 8 min, was 539 s: the delay bench now steps at 50 ps at most), comp_c 161 s |
+| `blocks.test`: slice | sign-off, schematic short grid (incl. 30-sample Monte Carlo, PRBS at 3 corners), extracted short grid (PRBS at 3 corners) | 25 min | 1274 s (sign-off 18 s, schematic 305 s, extracted 951 s) |
+| `faults.test` | planted faults: sample_inv (5), slice (2 netlist + 4 layout) | 5 min | 234 s |
+| `model.test` | the Verilog model against the extracted PRBS runs | 1 min | 6 s |
+| the rest (`spec`, `models`, `flow`, `mc`, `bus`, `signoff`) | flow and sign-off self-tests on sample_inv, Monte Carlo recovery | 3 min | 147 s |
+| **total** | | **< 55 min** | 2666 s (44 min) |
 
 The full grid (45 PVT points, 200 Monte Carlo samples) runs outside CI: `make check-BLOCK GRID=full`.
 Its summary and worst case per row are kept in `blocks/<block>/full-grid.txt` (written by that run)
