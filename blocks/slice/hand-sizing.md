@@ -189,7 +189,7 @@ there is no idle pulse longer than one bit edge unless the bus really goes idle.
 | bias block (core 10 uA ×2 + 4 outputs) | ~60 uA |
 | 3 comparators (comp_a: 40 uA tail + mirrors + buffers) | ~3 × 150 uA |
 | slice_ibias (10 uA diode + 10 uA pfet diode) | 10 uA |
-| level shift (2 × 10 uA, leaves through BP/BM) | 20 uA |
+| level shift: 2 × 2 uA from VDD (MPc); the 2 × 10 uA sink current comes from BP/BM | 4 uA |
 | filter (Ic/Id 4 uA, I1 1 uA, lp pull-up ~1 uA) | ~6 uA |
 | logic switching at 40 Mbit/s (C·V·f: ~0.2 pF · 3.3 V · 20 MHz) | ~15 uA |
 
