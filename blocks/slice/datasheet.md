@@ -9,12 +9,12 @@ slice -- receiver slice of the soslice bus driver (paper 000 section II.B, paper
 
 Three comparators on the bus pair BP/BM (uBus = BP - BM):
   comparator 0  inp = BP,   inn = BM      -> c0 : data, high when uBus > 0
-  comparator 1  inp = BP,   inn = BM + S  -> c1 : high when uBus > +S   (upper idle-window edge)
-  comparator 2  inp = BP+S, inn = BM      -> c2 : low  when uBus < -S   (lower idle-window edge)
-S = Ish * Rsh (~ 0.21 V) is a resistive level shift: a 10 uA pfet copy of the bias current is pushed
-through an xhigh_po resistor into the bus line, so the shifted node sits S above the line. The bias
-current is Vgs/R on the same resistor type (blocks/bias), so S = Vgs * Rsh/R1 is a resistor ratio
-times a Vgs; the spread is in hand-sizing.md.
+  comparator 1  inp = BP - S, inn = BM     -> c1 : high when uBus > +S   (upper idle-window edge)
+  comparator 2  inp = BP,     inn = BM - S -> c2 : low  when uBus < -S   (lower idle-window edge)
+S = Vgs * Rsh/Rs (~ 0.23 V) is a resistive level shift down: per line a Vgs/R loop sinks
+Ish = Vgs(MNa)/Rs (~ 10 uA) from the line through Rsh, so the shifted node sits S below the line.
+S is a ratio of like xhigh_po resistors times one nfet Vgs, not a copy of a bias current through
+mirrors (their mismatch spread the window too far at the extreme corners; hand-sizing.md 2b).
 Idle (|uBus| < S): c1 = 0 and c2 = 1. Any other state is "activity".
 The activity flag is gated off in low-power idle (both lines near 0 V, detected by two nfets whose
 gates sit on BP and BM), so the slice reports Idle there whatever the comparators do at 0 V.
@@ -34,8 +34,8 @@ The comparators (blocks/comp_X/comp_X.spice) and the bias block (blocks/bias/bia
 included below (paths relative to this file), so this file is the whole reference for LVS.
   .subckt slice bp bm rdata ridle vdd vss          the laid-out winner (= slice_a)
 Pins:
-  bp, bm   bus lines; 1.5..2.5 V common mode, 0 V in low-power idle; each line takes 10 uA from
-           the level shift (pushed into the line through Rsh)
+  bp, bm   bus lines; 1.5..2.5 V common mode, 0 V in low-power idle; each line gives ~10 uA to
+           its level shift (sunk from the line through Rsh)
   rdata    received data (full swing), 1 = Data_1 or idle
   ridle    idle flag (full swing), 1 = Idle / Idle_LP
   vdd      3.3 V supply (2.97..3.63 V);  vss ground and substrate
@@ -45,7 +45,12 @@ w, l in um. Hand analysis: blocks/slice/hand-sizing.md.
 ---------------------------------------------------------------------------------------------
 Bias distribution: nb takes 10 uA from the bias block (into the pin, diode-connected nfet).
   nb : nfet gate bias (10 uA per w=10/l=2)     pb : pfet gate bias (10 uA per w=10/l=2)
-Level shift: out = in + Ish * Rsh (Ish = 10 uA from a pfet copy of pb)
+Level shift down: out = in - S, S = Ish * Rsh with Ish = Vgs(MNa) / Rs (hand-sizing.md section 2).
+A Vgs/R loop per line: MNa (gate on e, fed 2 uA from pb) holds e at its own Vgs; the sink MNs
+(gate g = MNa's drain) carries whatever current puts e there, i.e. Vgs(MNa)/Rs, and pulls it
+from the bus line through Rsh. S = Vgs(MNa) * Rsh/Rs: a ratio of like resistors (same width,
+16.2/14.9 um pieces) times one Vgs; the bias current only sets MNa's current density, so its
+mirror mismatch reaches S only through MNa's small Vgs change (hand-sizing 2b).
 Static CMOS gates (HV devices)
 Low-power idle detector: lp = high when both bp and bm are below ~ an nfet Vth
 Glitch filter.
@@ -75,26 +80,26 @@ Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = leas
 
 | row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| udata1 | Data_1 threshold uData1: upper idle-window edge, rising uBus | 150..300 mV | +150..+300 mV | 272.2 mV | ff/-40C/3.63V | 27.8 (PASS) | 272.8 mV | ff/-40C/3.63V | 27.2 (PASS) |
-| udata0 | Data_0 threshold uData0: lower idle-window edge, falling uBus | -300..-150 mV | -300..-150 mV | -272.2 mV | ff/-40C/3.63V | 27.8 (PASS) | -272.8 mV | ff/-40C/3.63V | 27.2 (PASS) |
-| idle_window | idle window: \|uBus\| under which the idle comparators release (Ridle re-asserts) | 150..300 mV | \|uBus\| < 150..300 mV | 174.8 mV | tt/27C/3.3V | 24.8 (PASS) | 181.2 mV | ss/125C/2.97V | 31.2 (PASS) |
-| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 34.07 mV | tt/27C/3.3V | 14.1 (PASS) | - | - | - |
-| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.1382 mV | tt/27C/3.3V | 9.86 (PASS) | - | - | - |
+| udata1 | Data_1 threshold uData1: upper idle-window edge, rising uBus | 150..300 mV | +150..+300 mV | 263.2 mV | tt/27C/3.3V | 36.8 (PASS) | 255.7 mV | ff/-40C/3.63V | 44.3 (PASS) |
+| udata0 | Data_0 threshold uData0: lower idle-window edge, falling uBus | -300..-150 mV | -300..-150 mV | -258.8 mV | tt/27C/3.3V | 41.2 (PASS) | -255.7 mV | ff/-40C/3.63V | 44.3 (PASS) |
+| idle_window | idle window: \|uBus\| under which the idle comparators release (Ridle re-asserts) | 150..300 mV | \|uBus\| < 150..300 mV | 193.2 mV | ss/125C/2.97V | 43.2 (PASS) | 192.8 mV | ss/125C/2.97V | 42.8 (PASS) |
+| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 33.99 mV | tt/27C/3.3V | 14 (PASS) | - | - | - |
+| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.1367 mV | tt/27C/3.3V | 9.86 (PASS) | - | - | - |
 | offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 13.32 mV | tt/27C/3.3V | 16.7 (PASS) | - | - | - |
-| tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 6.052 ns | ss/125C/2.97V EDGE=18.75n | 23.9 (PASS) | 11.21 ns | ss/125C/2.97V EDGE=18.75n | 18.8 (PASS) |
-| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 5.596 ns | ss/125C/2.97V EDGE=18.75n | 24.4 (PASS) | 10.5 ns | ss/125C/2.97V EDGE=18.75n | 19.5 (PASS) |
-| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 6.359 ns | ss/125C/2.97V EDGE=18.75n | 23.6 (PASS) | 11.55 ns | ss/125C/2.97V EDGE=18.75n | 18.4 (PASS) |
-| tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.95 ns | ss/125C/2.97V EDGE=18.75n | 24.1 (PASS) | 10.94 ns | ss/125C/2.97V EDGE=18.75n | 19.1 (PASS) |
-| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 0.456 ns | ss/125C/2.97V EDGE=18.75n | 3.54 (PASS) | 0.716 ns | ss/125C/2.97V EDGE=18.75n | 3.28 (PASS) |
-| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.409 ns | ss/125C/2.97V EDGE=3.75n | 3.59 (PASS) | 0.609 ns | ss/125C/2.97V EDGE=18.75n | 3.39 (PASS) |
-| t_idle_react_10 | idle reaction time: end of activity to Ridle high, 10 Mbit/s | 50..400 ns | 50..400 ns | 160 ns | ff/-40C/3.63V EDGE=3.75n | 110 (PASS) | 262.4 ns | ss/125C/2.97V EDGE=18.75n | 138 (PASS) |
-| t_idle_react_40 | idle reaction time: end of activity to Ridle high, 40 Mbit/s | 50..400 ns | 50..400 ns | 160.1 ns | ff/-40C/3.63V EDGE=3.75n | 110 (PASS) | 267 ns | ss/125C/2.97V EDGE=18.75n | 133 (PASS) |
-| t_act_react_10 | activity reaction time: start of activity to Ridle low, 10 Mbit/s | 100..450 ns | 100..450 ns | 249.8 ns | ff/-40C/3.63V EDGE=3.75n | 150 (PASS) | 294.1 ns | tt/27C/3.3V EDGE=18.75n | 156 (PASS) |
-| t_act_react_40 | activity reaction time: start of activity to Ridle low, 40 Mbit/s | 100..450 ns | 100..450 ns | 250 ns | ff/-40C/3.63V EDGE=3.75n | 150 (PASS) | 294.4 ns | tt/27C/3.3V EDGE=18.75n | 156 (PASS) |
-| idd_slice | supply current of the whole slice, average at 40 Mbit/s | -..2000 uA | team-set | 481.3 uA | ff/-40C/3.63V PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.52e+03 (PASS) | 498.5 uA | ff/-40C/3.63V PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.5e+03 (PASS) |
-| area_slice | layout area of the receiver slice (bounding box) | -..80000 um2 | team-set | 3.248e+04 um2 | layout | 4.75e+04 (PASS) | 3.248e+04 um2 | layout | 4.75e+04 (PASS) |
+| tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 6.046 ns | ss/125C/2.97V EDGE=18.75n | 24 (PASS) | 11.24 ns | ss/125C/2.97V EDGE=18.75n | 18.8 (PASS) |
+| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 5.579 ns | ss/125C/2.97V EDGE=18.75n | 24.4 (PASS) | 10.52 ns | ss/125C/2.97V EDGE=18.75n | 19.5 (PASS) |
+| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 6.342 ns | ss/125C/2.97V EDGE=18.75n | 23.7 (PASS) | 11.6 ns | ss/125C/2.97V EDGE=18.75n | 18.4 (PASS) |
+| tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.948 ns | ss/125C/2.97V EDGE=18.75n | 24.1 (PASS) | 10.98 ns | ss/125C/2.97V EDGE=18.75n | 19 (PASS) |
+| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 0.467 ns | ss/125C/2.97V EDGE=18.75n | 3.53 (PASS) | 0.713 ns | ss/125C/2.97V EDGE=18.75n | 3.29 (PASS) |
+| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.412 ns | ss/125C/2.97V EDGE=3.75n | 3.59 (PASS) | 0.616 ns | ss/125C/2.97V EDGE=18.75n | 3.38 (PASS) |
+| t_idle_react_10 | idle reaction time: end of activity to Ridle high, 10 Mbit/s | 50..400 ns | 50..400 ns | 160 ns | ff/-40C/3.63V EDGE=3.75n | 110 (PASS) | 262.7 ns | ss/125C/2.97V EDGE=18.75n | 137 (PASS) |
+| t_idle_react_40 | idle reaction time: end of activity to Ridle high, 40 Mbit/s | 50..400 ns | 50..400 ns | 160 ns | ff/-40C/3.63V EDGE=3.75n | 110 (PASS) | 266.7 ns | ss/125C/2.97V EDGE=18.75n | 133 (PASS) |
+| t_act_react_10 | activity reaction time: start of activity to Ridle low, 10 Mbit/s | 100..450 ns | 100..450 ns | 249.3 ns | ff/-40C/3.63V EDGE=18.75n | 149 (PASS) | 295.2 ns | tt/27C/3.3V EDGE=18.75n | 155 (PASS) |
+| t_act_react_40 | activity reaction time: start of activity to Ridle low, 40 Mbit/s | 100..450 ns | 100..450 ns | 249.4 ns | ff/-40C/3.63V EDGE=18.75n | 149 (PASS) | 295.6 ns | tt/27C/3.3V EDGE=18.75n | 154 (PASS) |
+| idd_slice | supply current of the whole slice, average at 40 Mbit/s | -..2000 uA | team-set | 462.9 uA | ff/-40C/3.63V PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.54e+03 (PASS) | 479 uA | ff/-40C/3.63V PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.52e+03 (PASS) |
+| area_slice | layout area of the receiver slice (bounding box) | -..80000 um2 | team-set | 3.303e+04 um2 | layout | 4.7e+04 (PASS) | 3.303e+04 um2 | layout | 4.7e+04 (PASS) |
 | lp_idle | low-power idle (BP = BM = 0 V): outputs defined, Rdata = 1 and Ridle = 1 (1 = correct) | 1..1 bool | Idle_LP gives Rdata = 1, Ridle = 1 | 1 bool | tt/27C/3.3V | 0 (PASS) | 1 bool | tt/27C/3.3V | 0 (PASS) |
-| bit_errors | bit errors on a PRBS burst (>= 127 bits, Idle/Data/Idle/LP-Idle/Data), Rdata and Ridle decoded | 0..0 bits | zero | 0 bits | tt/27C/3.3V RATE=40 PATTERN=prbs7_burst.pat RLOAD=45 EDGE=3.75n | 0 (PASS) | 0 bits | tt/27C/3.3V RATE=40 PATTERN=prbs7_burst.pat RLOAD=45 EDGE=3.75n | 0 (PASS) |
+| bit_errors | bit errors on a PRBS burst (>= 127 bits, Idle/Data/Idle/LP-Idle/Data), Rdata and Ridle decoded | 0..0 bits | zero | 0 bits | tt/27C/3.3V RATE=40 PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 0 (PASS) | 0 bits | tt/27C/3.3V RATE=10 PATTERN=prbs7_burst_10.pat RLOAD=40 EDGE=3.75n | 0 (PASS) |
 
 Extracted level: `window_mc` is not run; `datacomp` is not run (the reason is written beside the bench in `block.tcl`); the
 extracted worst of those rows covers only what was run.
@@ -104,28 +109,28 @@ extracted worst of those rows covers only what was run.
 5 corners x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point
 (`make check-slice GRID=full`, run outside CI on 2026-12-16; kept in `full-grid.txt`).
 
-`check slice sch full: 1174 figures, 1172 PASS, 2 FAIL, 0 UNMEASURED`
+`check slice sch full: 1174 figures, 1174 PASS, 0 FAIL, 0 UNMEASURED`
 
 | row | limit | client | worst | at | margin |
 |---|---|---|---|---|---|
-| udata1 | 150..300 mV | +150..+300 mV | 306.2 mV | ff/-40C/3.63V | -6.25 (FAIL) |
-| udata0 | -300..-150 mV | -300..-150 mV | -311.2 mV | ff/-40C/3.63V | -11.2 (FAIL) |
-| idle_window | 150..300 mV | \|uBus\| < 150..300 mV | 151.8 mV | ss/125C/2.97V | 1.75 (PASS) |
-| hysteresis | 20..100 mV | required, no figure | 27.19 mV | ff/-40C/3.63V | 7.19 (PASS) |
-| offset_mean | -10..10 mV | team-set | 0.04304 mV | ff/-40C/3.63V | 9.96 (PASS) |
+| udata1 | 150..300 mV | +150..+300 mV | 273.8 mV | fs/-40C/3.63V | 26.2 (PASS) |
+| udata0 | -300..-150 mV | -300..-150 mV | -273.8 mV | fs/-40C/3.63V | 26.2 (PASS) |
+| idle_window | 150..300 mV | \|uBus\| < 150..300 mV | 171.2 mV | ss/125C/2.97V | 21.2 (PASS) |
+| hysteresis | 20..100 mV | required, no figure | 27.11 mV | ff/-40C/3.63V | 7.11 (PASS) |
+| offset_mean | -10..10 mV | team-set | 0.04307 mV | ff/-40C/3.63V | 9.96 (PASS) |
 | offset_3sigma | -..30 mV | team-set | 14.03 mV | ss/125C/2.97V | 16 (PASS) |
-| tpd_fall_10 | -..30 ns | < 100 ns | 6.106 ns | sf/125C/2.97V EDGE=18.75n | 23.9 (PASS) |
+| tpd_fall_10 | -..30 ns | < 100 ns | 6.113 ns | sf/125C/2.97V EDGE=18.75n | 23.9 (PASS) |
 | tpd_rise_10 | -..30 ns | < 100 ns | 5.745 ns | sf/125C/3.63V EDGE=18.75n | 24.3 (PASS) |
-| tpd_fall_40 | -..30 ns | < 100 ns | 6.399 ns | sf/125C/2.97V EDGE=18.75n | 23.6 (PASS) |
-| tpd_rise_40 | -..30 ns | < 100 ns | 6.08 ns | sf/125C/3.63V EDGE=18.75n | 23.9 (PASS) |
-| tpd_mismatch_10 | -..4 ns | < 5 ns | 0.511 ns | fs/125C/2.97V EDGE=18.75n | 3.49 (PASS) |
-| tpd_mismatch_40 | -..4 ns | < 5 ns | 0.492 ns | fs/125C/2.97V EDGE=18.75n | 3.51 (PASS) |
-| t_idle_react_10 | 50..400 ns | 50..400 ns | 154.1 ns | ff/-40C/2.97V EDGE=3.75n | 104 (PASS) |
-| t_idle_react_40 | 50..400 ns | 50..400 ns | 153.8 ns | ff/-40C/2.97V EDGE=3.75n | 104 (PASS) |
-| t_act_react_10 | 100..450 ns | 100..450 ns | 344.5 ns | sf/125C/3.63V EDGE=3.75n | 105 (PASS) |
-| t_act_react_40 | 100..450 ns | 100..450 ns | 344.5 ns | sf/125C/3.63V EDGE=3.75n | 105 (PASS) |
-| idd_slice | -..2000 uA | team-set | 481.3 uA | ff/-40C/3.63V PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.52e+03 (PASS) |
-| area_slice | -..80000 um2 | team-set | 3.248e+04 um2 | layout | 4.75e+04 (PASS) |
+| tpd_fall_40 | -..30 ns | < 100 ns | 6.391 ns | sf/125C/2.97V EDGE=18.75n | 23.6 (PASS) |
+| tpd_rise_40 | -..30 ns | < 100 ns | 6.066 ns | sf/125C/2.97V EDGE=18.75n | 23.9 (PASS) |
+| tpd_mismatch_10 | -..4 ns | < 5 ns | 0.514 ns | fs/125C/2.97V EDGE=18.75n | 3.49 (PASS) |
+| tpd_mismatch_40 | -..4 ns | < 5 ns | 0.467 ns | fs/125C/2.97V EDGE=3.75n | 3.53 (PASS) |
+| t_idle_react_10 | 50..400 ns | 50..400 ns | 153.6 ns | ff/-40C/2.97V EDGE=3.75n | 104 (PASS) |
+| t_idle_react_40 | 50..400 ns | 50..400 ns | 153.5 ns | ff/-40C/2.97V EDGE=3.75n | 104 (PASS) |
+| t_act_react_10 | 100..450 ns | 100..450 ns | 344.6 ns | sf/125C/3.63V EDGE=3.75n | 105 (PASS) |
+| t_act_react_40 | 100..450 ns | 100..450 ns | 344.6 ns | sf/125C/3.63V EDGE=3.75n | 105 (PASS) |
+| idd_slice | -..2000 uA | team-set | 462.9 uA | ff/-40C/3.63V PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.54e+03 (PASS) |
+| area_slice | -..80000 um2 | team-set | 3.303e+04 um2 | layout | 4.7e+04 (PASS) |
 | lp_idle | 1..1 bool | Idle_LP gives Rdata = 1, Ridle = 1 | 1 bool | tt/-40C/2.97V | 0 (PASS) |
 | bit_errors | 0..0 bits | zero | 0 bits | tt/27C/3.3V RATE=40 PATTERN=prbs7_burst.pat RLOAD=45 EDGE=3.75n | 0 (PASS) |
 
@@ -137,17 +142,17 @@ extracted worst of those rows covers only what was run.
 ```
 DRC slice: 0 errors
 DRC-KLAYOUT slice: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc slice: 11.1 s
-LVS slice: PASS (unique match, no property errors, pins equivalent; 49 devices)
+TIME drc slice: 7.0 s
+LVS slice: PASS (unique match, no property errors, pins equivalent; 55 devices)
 TIME lvs slice: 2.9 s
-PEX slice: build/slice/pex/slice.pex.spice (3979 R, 1519 C, total C 2861.772 fF, pins bp bm rdata ridle vdd vss)
-TIME pex slice: 1.6 s
-LEF slice: blocks/slice/slice.lef (SIZE 259.505 x 125.165 um, pins ok)
-TIME lef slice: 0.8 s
-AREA slice: 32480.943 um2 (259.505 x 125.165 um) -> build/slice/area.txt
-TIME area slice: 0.7 s
-PICTURE slice: blocks/slice/layout.png (12669 bytes)
-TIME picture slice: 3.5 s
+PEX slice: build/slice/pex/slice.pex.spice (4271 R, 1547 C, total C 2947.494 fF, pins bp bm rdata ridle vdd vss)
+TIME pex slice: 1.4 s
+LEF slice: blocks/slice/slice.lef (SIZE 259.505 x 127.265 um, pins ok)
+TIME lef slice: 0.5 s
+AREA slice: 33025.904 um2 (259.505 x 127.265 um) -> build/slice/area.txt
+TIME area slice: 0.5 s
+PICTURE slice: blocks/slice/layout.png (13297 bytes)
+TIME picture slice: 2.8 s
 SIGNOFF slice: all stages passed
 ```
 
