@@ -72,6 +72,8 @@ proc ::soslice::main {argv} {
             set runs [sim::run $runs [dict get $o j]]
             set out [build_dir $block [dict get $o level]]
             sim::save $runs [file join $out results.tsv]
+            # the same, kept per grid (the datasheet's 'report' rows read the grid it is written for)
+            file copy -force [file join $out results.tsv] [file join $out results-[dict get $o grid].tsv]
             set nerr 0
             foreach r $runs {
                 if {[llength [dict get $r errors]]} {

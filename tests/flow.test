@@ -137,3 +137,26 @@ test flow-10 {a figure naming a row that is not in the table is refused} -body {
 test flow-11 {the Monte Carlo statistics} -body {
     list [::soslice::check::stat mean {1 2 3}] [::soslice::check::stat sigma3 {1 2 3}] [failmsg {::soslice::check::stat value {1 2}}]
 } -result {2.0 3.0 {2 values where one was expected (use -stat)}}
+
+test flow-12 {a 'report' result (no table row) is printed in the datasheet: range per free variable, both levels, its unit} -setup {
+    source [file join $::repo flow lib datasheet.tcl]
+    set ::soslice::buildtag flow12
+    set decl [dict create block kb benches {kick {vars {RSRC {10 10k}}}} \
+        reports {{name kick_se_pp bench kick result kick_se_pp unit mV what "kick on one input"}}]
+    # results-short.tsv: bench corner temp vdd vars result values (SI)
+    ::soslice::writefile [file join [::soslice::build_dir kb sch] results-short.tsv] [join {
+        "kick\ttt\t27\t3.3\tRSRC 10\tkick_se_pp\t1e-4"
+        "kick\tss\t125\t2.97\tRSRC 10\tkick_se_pp\t4.7e-4"
+        "kick\ttt\t27\t3.3\tRSRC 10k\tkick_se_pp\t0.027"
+        "kick\tff\t-40\t3.63\tRSRC 10k\tkick_se_pp\t0.107"
+        "kick\ttt\t27\t3.3\tRSRC 10k\tother\t5"} \n]\n
+    file delete -force [file join [::soslice::build_dir kb pex] results-short.tsv]
+} -body {
+    set t [::soslice::datasheet::reports $decl short]
+    list [regexp -line {^\| kick_se_pp \| kick on one input \| RSRC=10 \| 0\.1 \.\. 0\.47 mV \| ss/125C/2\.97V \| not run \| - \|$} $t] \
+         [regexp -line {^\| kick_se_pp \| kick on one input \| RSRC=10k \| 27 \.\. 107 mV \| ff/-40C/3\.63V \| not run \| - \|$} $t] \
+         [regexp {other|5000} $t] \
+         [failmsg {::soslice::datasheet::reports [dict set decl reports {{name x bench kick result nothing unit mV what y}}] short}]
+} -cleanup {
+    set ::soslice::buildtag ""
+} -result {1 1 0 {report x: bench kick printed no 'nothing' (run make check-kb first)}}

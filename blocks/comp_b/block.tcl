@@ -32,3 +32,8 @@ figure area_comp       -decode area
 plot delay_40 -bench delay -when {RATE 40 EDGE 18.75n} -signals {bp bm out clk} -title "comp_b: bus lines, output and sampling clock, 40 Mbit/s, 18.75 ns edges"
 plot cmr      -bench cmr -signals {inp inn out} -title "comp_b: CM range 0 V..VDD (+-300 mV), then low-power idle (0 V)"
 plot kickback -bench kickback -when {RSRC 10k} -signals {inp inn out} -title "comp_b: kickback on the inputs from 10 kohm sources, CM 2 V, +20 mV"
+
+# kickback onto the bus inputs: no table row (issue 4 asks for it measured and reported); the
+# datasheet prints the range per source resistance at both levels (hand-sizing.md section 6)
+report kick_se_pp   -bench kickback -result kick_se_pp   -unit mV -what "kickback on one input, peak to peak"
+report kick_diff_pp -bench kickback -result kick_diff_pp -unit mV -what "kickback across the inputs (differential), peak to peak"

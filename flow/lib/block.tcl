@@ -38,6 +38,7 @@ proc ::soslice::block::load {block {bdir ""}} {
     $i alias netlist ::soslice::block::decl_netlist
     $i alias plot ::soslice::block::decl_plot
     $i alias fault ::soslice::block::decl_fault
+    $i alias report ::soslice::block::decl_report
     if {[catch {$i eval [::soslice::readfile $decl]} err]} {
         interp delete $i
         ::soslice::fail "blocks/$block/block.tcl: $err"
@@ -105,6 +106,20 @@ proc ::soslice::block::decl_plot {name args} {
     foreach k {bench signals} { if {![dict exists $o $k]} { ::soslice::fail "plot $name: -$k is required" } }
     set p [dict merge [dict create name $name when {} title $name ylabel V eye 0] $o]
     dict lappend cur plots $p
+}
+
+# A measured result with no table row, printed in the datasheet (e.g. comp_b's kickback):
+#   report NAME -bench B -result RES -unit U -what TEXT
+# The datasheet lists its range per bench condition at both levels, from results.tsv.
+proc ::soslice::block::decl_report {name args} {
+    variable cur
+    set o [opts "report $name" {bench result unit what} {*}$args]
+    foreach k {bench result unit what} { if {![dict exists $o $k]} { ::soslice::fail "report $name: -$k is required" } }
+    if {![dict exists [dict get $cur benches] [dict get $o bench]]} {
+        ::soslice::fail "report $name: bench '[dict get $o bench]' is not declared (declare benches first)"
+    }
+    if {[catch {::soslice::spec::factor [dict get $o unit]}]} { ::soslice::fail "report $name: unknown unit '[dict get $o unit]'" }
+    dict lappend cur reports [dict merge [dict create name $name] $o]
 }
 
 # A planted netlist fault (issue 7): 'fault NAME -edit {REGEXP REPLACEMENT} -expect ROWID -note TEXT

@@ -176,6 +176,29 @@ proc ::soslice::compare::write {rows grid} {
     append t "\n(`slice X sch`: the main job (`make`) runs the slice's schematic check with topology X into\n"
     append t "build/scratch/slice_topo_X; `not run` = that run is missing.)\n"
 
+    # the full schematic grid, run outside CI (blocks/<block>/full-grid.txt, written by that run)
+    append t "\n## Full schematic grid (outside CI)\n\n"
+    append t "5 corners x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, [dict get $::soslice::block::nmc full]-sample Monte Carlo; summary line of each\n"
+    append t "block's `full-grid.txt` (written by `make check-BLOCK GRID=full`) and its row closest to failing.\n\n"
+    append t "| block | summary | closest row | at | margin |\n|---|---|---|---|---|\n"
+    set fgblocks [concat [lmap {tp blk title} $topos {set blk}] slice]
+    foreach blk $fgblocks {
+        set ff [file join $::soslice::root blocks $blk full-grid.txt]
+        if {![file readable $ff]} { append t "| $blk | **not run** | - | - | - |\n"; continue }
+        set fl [split [::soslice::readfile $ff] \n]
+        set fw [join [lrange $fl 2 end] \n]
+        set cids [expr {$blk eq "slice" ? [dict keys $rows] : $ids}]
+        lassign [score $fw $cids $rows] - - - rel rr
+        set at "-"; set mg "-"
+        if {$rr ne "" && [dict exists $fw $rr]} {
+            lassign [dict get $fw $rr] - at v verdict margin
+            set mg [format "%.4g %s (%.0f %% of the span)" $margin [dict get $rows $rr unit] [expr {100.0 * $rel}]]
+        }
+        set sum "`[lindex $fl 1]`"
+        if {[regexp {[1-9][0-9]* (FAIL|UNMEASURED)} $sum]} { set sum "**$sum**" }
+        append t "| $blk | $sum | [expr {$rr eq "" ? "-" : $rr}] | $at | $mg |\n"
+    }
+
     # area
     append t "\n## Area\n\n| topology | area (um2) | picture |\n|---|---|---|\n"
     foreach {tp blk title} $topos {

@@ -78,6 +78,52 @@ proc ::soslice::datasheet::cell {w id unit} {
     return [list "[format %.4g $v] $unit" $cond "[format %.3g $margin] ($verdict)"]
 }
 
+# Results with no table row (declared with 'report' in block.tcl): range over the grid per value of
+# the bench's free variables, at both levels, read from results.tsv.
+proc ::soslice::datasheet::reports {decl grid} {
+    if {![dict exists $decl reports]} { return "" }
+    set block [dict get $decl block]
+    set t "\n## Measured without a table row\n\n"
+    append t "Range over the $grid grid (min .. max, and the condition of the max), from the flow's results.\n\n"
+    append t "| result | what | condition | schematic | at max | extracted | at max |\n|---|---|---|---|---|---|---|\n"
+    foreach rp [dict get $decl reports] {
+        set bv [dict get $decl benches [dict get $rp bench]]
+        set f [::soslice::spec::factor [dict get $rp unit]]
+        set u [dict get $rp unit]
+        # per level: dict {free-var condition} -> list of {value corner-condition}
+        set per {}
+        foreach lvl {sch pex} {
+            set p [file join [::soslice::build_dir $block $lvl] results-$grid.tsv]
+            set d [dict create]
+            if {[file readable $p]} {
+                foreach line [split [::soslice::readfile $p] \n] {
+                    if {$line eq "" || [string index $line 0] eq "#"} continue
+                    lassign [split $line \t] bench corner temp vdd vars res values
+                    if {$bench ne [dict get $rp bench] || $res ne [dict get $rp result]} continue
+                    set key {}
+                    dict for {k v} $vars {
+                        if {[dict exists $bv vars $k] && [llength [dict get $bv vars $k]] > 1} { lappend key "$k=[file tail $v]" }
+                    }
+                    foreach v $values { dict lappend d [join $key " "] [list [expr {$v * $f}] "$corner/${temp}C/${vdd}V"] }
+                }
+            }
+            dict set per $lvl $d
+        }
+        set keys [lsort -unique [concat [dict keys [dict get $per sch]] [dict keys [dict get $per pex]]]]
+        if {![llength $keys]} { ::soslice::fail "report [dict get $rp name]: bench [dict get $rp bench] printed no '[dict get $rp result]' (run make check-$block first)" }
+        foreach key $keys {
+            set cells {}
+            foreach lvl {sch pex} {
+                if {![dict exists $per $lvl $key]} { lappend cells "not run" "-"; continue }
+                set l [lsort -real -index 0 [dict get $per $lvl $key]]
+                lappend cells "[format %.3g [lindex $l 0 0]] .. [format %.3g [lindex $l end 0]] $u" [lindex $l end 1]
+            }
+            append t "| [dict get $rp name] | [dict get $rp what] | [expr {$key eq {} ? {-} : $key}] | [join $cells { | }] |\n"
+        }
+    }
+    return $t
+}
+
 proc ::soslice::datasheet::write {decl rows grid} {
     set block [dict get $decl block]
     set b [file join $::soslice::root build $block]
@@ -145,6 +191,8 @@ proc ::soslice::datasheet::write {decl rows grid} {
             }
         }
     }
+    set rt [reports $decl $grid]
+    if {$rt ne ""} { append t "\n" [string trimright $rt \n] }
     append t "\n\n## Layout sign-off\n\n"
     set so [file join $b signoff.txt]
     if {[file readable $so]} {

@@ -27,7 +27,7 @@ foreach s @MCSEEDS@
   setseed $s
   reset
   tran 0.5n 2.1u
-  let td = 0
+  let td = 0.1u
   let a0 = abs(v(xdut.xbias.a)[0]) + abs(v(xdut.bps)[0]) + abs(v(xdut.bms)[0])
   if a0 > 10
     echo NOTE sample seed $s: non-physical DC point (bias/level-shift nodes), sample re-run from power-up
@@ -36,10 +36,13 @@ foreach s @MCSEEDS@
     tran 0.5n 2.1u uic
     let td = 0.3u
   end
+  * each trip on its own ramp (td = the ramp's start; the first one after the bias has started):
+  * the latch outputs settle from an undefined state in the first clock periods, and a search from
+  * t = 0 read that edge at uBus = 0 (idle window 0 mV in 30 of 60 reads, session 5)
   meas tran udata1 find v(u) when v(@C1@)={@VDD@/2} rise=1 td=$&td
-  meas tran iwp    find v(u) when v(@C1@)={@VDD@/2} fall=1 td=$&td
-  meas tran udata0 find v(u) when v(@C2@)={@VDD@/2} fall=1 td=$&td
-  meas tran iwn    find v(u) when v(@C2@)={@VDD@/2} rise=1 td=$&td
+  meas tran iwp    find v(u) when v(@C1@)={@VDD@/2} fall=1 td=0.6u
+  meas tran udata0 find v(u) when v(@C2@)={@VDD@/2} fall=1 td=1.1u
+  meas tran iwn    find v(u) when v(@C2@)={@VDD@/2} rise=1 td=1.6u
   let iwn = -iwn
   echo RESULT udata1 $&udata1
   echo RESULT udata0 $&udata0

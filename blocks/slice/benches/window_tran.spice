@@ -21,10 +21,13 @@ cl1 rdata 0 20f
 cl2 ridle 0 20f
 .control
 tran 0.5n 4.2u
-meas tran udata1 find v(u) when v(@C1@)={@VDD@/2} rise=1
-meas tran iwp    find v(u) when v(@C1@)={@VDD@/2} fall=1
-meas tran udata0 find v(u) when v(@C2@)={@VDD@/2} fall=1
-meas tran iwn    find v(u) when v(@C2@)={@VDD@/2} rise=1
+* each trip is searched on its own ramp (td = the ramp's start): the clocked comparators' outputs
+* settle from an undefined latch state during the first clock periods, and a search from t = 0 read
+* that settling edge at uBus = 0 (idle window 0 mV in 30 of 60 Monte Carlo reads, session 5)
+meas tran udata1 find v(u) when v(@C1@)={@VDD@/2} rise=1 td=0.2u
+meas tran iwp    find v(u) when v(@C1@)={@VDD@/2} fall=1 td=1.2u
+meas tran udata0 find v(u) when v(@C2@)={@VDD@/2} fall=1 td=2.2u
+meas tran iwn    find v(u) when v(@C2@)={@VDD@/2} rise=1 td=3.2u
 let iwn = -iwn
 echo RESULT udata1 $&udata1
 echo RESULT udata0 $&udata0
