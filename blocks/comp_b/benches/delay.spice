@@ -31,6 +31,18 @@ Cl out 0 20f
 * one thread per ngspice (the kit models would otherwise start 2 OpenMP threads; CI runs -j 2 on 2 cores)
 set num_threads=1
 tran 0.05n @TSTOP@
+* Early stop: at 3 of 180 full-grid points (125 C, 18.75 ns edges; session 5) the transient still
+* stopped on 'timestep too small' at 50 ps (at a clock edge during a decision). The same deck is then
+* run again with 20 ps steps; RETRY tells the flow that the abort lines above belong to the run being
+* redone (an abort of the re-run stays an error). At those 3 points 20 ps ran to the end, trapezoidal
+* and gear alike, with tpd_mism within 3 ps of each other.
+let tl = time[length(time)-1]
+let tstop = @TSTOP@
+if tl < tstop - 0.1n
+  echo RETRY transient stopped at $&tl s, re-run with 20 ps steps
+  reset
+  tran 0.02n @TSTOP@
+end
 let tb = @TBIT@
 let vbd = v(bp) - v(bm)
 let tprmax = 0
