@@ -56,23 +56,21 @@ flow runs `nproc` ngspice processes at once, each on one thread (`flow/lib/sim.t
 in a folder whose `.spiceinit` sets `num_threads=1`: ngspice's default two OpenMP threads cost ~1.6x
 the CPU for ~1.2x the speed).
 
-Measured on 2026-12-16 (session 4) on a clean clone of e16a6cd with `CI=true taskset -c 0,1 bash
-.ci/run` (2 cores; the other six were busy with full-grid runs): 2666 s (44 min), 56 passed and
-2 failed. Both failures are mended in the commits after e16a6cd: comp_b's CMR bench stopped on
-'timestep too small' at ss/125/2.97 (gear at 50 ps; now trapezoidal, see the bench), and the slice
-model's parameters predated the new level shift (regenerated). The extracted slice took 951 s
-against 2362 s in session 3: the extracted slice benches use the KLU solver (1.6x faster on the
-~4300-resistor netlist, edges within 0.1 ns of Sparse 1.3; `blocks/slice/block.tcl`).
+Measured on 2026-12-16 (session 5) on a clean clone of 3e1ff84 with `CI=true taskset -c 6,7 bash
+.ci/run` (2 cores; the other six were busy with comp_b's full grid and a slice-B Monte Carlo):
+2362 s (39 min), 58 passed, 0 failed. The commits after 3e1ff84 change no bench that CI runs
+except comp_b's delay bench, whose 20 ps re-run fires only when the 50 ps transient stops early
+(never on the short grid).
 
 | stage (tests/…) | what | budget on 2 cores | measured |
 |---|---|---|---|
-| `blocks.test`: bias | sign-off | 1 min | 13 s |
-| `blocks.test`: comp_a, comp_b, comp_c | sign-off, schematic short grid, extracted short grid, each | 8 min | comp_a 158 s, comp_b 672 s (over its 8 min, was 539 s: the delay bench now steps at 50 ps at most), comp_c 161 s |
-| `blocks.test`: slice | sign-off, schematic short grid (incl. 30-sample Monte Carlo, PRBS at 3 corners), extracted short grid (PRBS at 3 corners) | 25 min | 1274 s (sign-off 18 s, schematic 305 s, extracted 951 s) |
-| `faults.test` | planted faults: sample_inv (5), slice (2 netlist + 4 layout) | 5 min | 234 s |
-| `model.test` | the Verilog model against the extracted PRBS runs | 1 min | 6 s |
-| the rest (`spec`, `models`, `flow`, `mc`, `bus`, `signoff`) | flow and sign-off self-tests on sample_inv, Monte Carlo recovery | 3 min | 147 s |
-| **total** | | **< 55 min** | 2666 s (44 min) |
+| `blocks.test`: bias | sign-off | 1 min | 10 s |
+| `blocks.test`: comp_a, comp_b, comp_c | sign-off, schematic short grid, extracted short grid | 4 + 12 + 4 min | comp_a 113 s, comp_b 719 s, comp_c 197 s |
+| `blocks.test`: slice | sign-off, schematic short grid (incl. 30-sample Monte Carlo, PRBS at 3 corners), extracted short grid (PRBS at 3 corners) | 25 min | 1064 s (sign-off 20 s, schematic 320 s, extracted 724 s) |
+| `faults.test` | planted faults: sample_inv (5), slice (2 netlist + 4 layout) | 5 min | 171 s |
+| `model.test` | the Verilog model against the extracted PRBS runs | 1 min | 4 s |
+| the rest (`spec`, `models`, `flow`, `mc`, `bus`, `signoff`) | flow and sign-off self-tests on sample_inv, Monte Carlo recovery | 3 min | 72 s |
+| **total** | | **< 55 min** | 2362 s (39 min) |
 
 The full grid (45 PVT points, 200 Monte Carlo samples) runs outside CI: `make check-BLOCK GRID=full`.
 Its summary and worst case per row are kept in `blocks/<block>/full-grid.txt` (written by that run)

@@ -61,7 +61,7 @@ default.
 What the flow counts as an error in a log: an `Error:` line, `timestep too small`, `simulation(s)
 aborted`, `singular matrix`, a failed `meas`, a missing vector. Two exceptions, both recovered runs:
 - a line starting `RETRY ` tells the flow that the bench redoes the run whose abort lines came
-  before it (comp_b's Monte Carlo re-runs a sample with 20 ps steps when its transient stopped
+  before it (comp_b's Monte Carlo and delay benches re-run a sample or deck with 20 ps steps when its transient stopped
   early); an abort of the redone run comes after that line and stays an error (`flow-7b`);
 - a B-source evaluated out of range inside a Newton iteration (`out of range for ^`, the xhigh_po
   model at a wild iterate) when gmin or source stepping then completes before the next result
@@ -78,6 +78,10 @@ Evaluated by the flow. Commands:
     figure ROWID -bench NAME ?-when {VAR value ...}? (-result RES | -expr {tcl expr on $RES names}) ?-stat value|mean|sigma3|max|min?
 
     plot NAME -bench NAME ?-when {VAR value ...}? -signals {label ...} ?-title T? ?-ylabel Y?
+    report NAME -bench NAME -result RES -unit U -what TEXT
+                                       ;# a measured result with no table row (comp_b's kickback): the
+                                       ;# datasheet lists its range per value of the bench's free
+                                       ;# variables at both levels, from build/<block>/<level>/results-<grid>.tsv
     figure ROWID -decode area          ;# the layout area from the sign-off flow (build/<block>/area.txt)
     figure ROWID -bench NAME -decode prbs  ;# bit errors of Rdata/Ridle (wrdata columns 1, 2) against PATTERN
 
