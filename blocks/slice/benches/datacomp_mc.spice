@@ -30,7 +30,7 @@ foreach s @MCSEEDS@
   setseed $s
   reset
   tran 1n 3.4u
-  let td = 0
+  let td = 0.2u
   let a0 = abs(v(xdut.xbias.a)[0]) + abs(v(xdut.bps)[0]) + abs(v(xdut.bms)[0])
   if a0 > 10
     echo NOTE sample seed $s: non-physical DC point (bias/level-shift nodes), sample re-run from power-up
@@ -39,8 +39,11 @@ foreach s @MCSEEDS@
     tran 1n 3.4u uic
     let td = 0.4u
   end
+  * each trip on its own ramp (td = the ramp's start; the first one after the bias has started): the
+  * clocked comparator's output settles from an undefined latch state in the first clock periods,
+  * and a search from t = 0 read that edge at -80 mV (slice B: offset -17.5 mV, hysteresis 115 mV)
   meas tran vup find v(u) when v(@C0@)={@VDD@/2} rise=1 td=$&td
-  meas tran vdn find v(u) when v(@C0@)={@VDD@/2} fall=1 td=$&td
+  meas tran vdn find v(u) when v(@C0@)={@VDD@/2} fall=1 td=1.8u
   let offset = (vup + vdn)/2
   let hyst = vup - vdn
   echo RESULT offset $&offset
