@@ -167,7 +167,9 @@ through the M1/M2 Cgd/Cgs and the tail node. Into the real bus (10 ohm per line 
 the kick is shorted: expected << 1 mV. From a 10 kohm source the input node has only ~35 fF, the
 common-mode kick becomes large (order 0.1 V pp) but it is common mode and recovers with
 10 kohm x 35 fF = 0.35 ns, well before the next sample; the differential part is set by the
-pair/layout mismatch (a few mV). Bench `kickback`, results kick_se_pp / kick_diff_pp. Measured
+pair/layout mismatch (a few mV). Bench `kickback`, results kick_se_pp / kick_diff_pp, declared
+with `report` in `block.tcl`: the datasheet's section "Measured without a table row" prints their
+range per source resistance at both levels from the flow's last run. Measured in session 3
 (schematic and extracted, tt/ss/ff): 10 ohm sources 0.08..0.47 mV se, < 2 uV diff; 10 kohm sources
 27..107 mV se, 2.6..6.0 mV diff (larger than before: StrongARM inputs now 4/0.5).
 
