@@ -24,6 +24,17 @@ test signoff-2 {sample_inv: the extracted netlist meets the same figures (typ gr
     list $rc [regexp {check sample_inv pex typ: ([0-9]+) figures, \1 PASS} $out]
 } -result {0 1}
 
+test signoff-3 {the LEF stage fails on a signal pin whose direction the layout does not declare} -setup {
+    set d [file join [tmpdir signoff3] sample_inv]
+    file copy [file join $::repo blocks sample_inv] $d
+    set t [::soslice::readfile [file join $d layout.tcl]]
+    ::soslice::writefile [file join $d layout.tcl] [regsub -line {^set ::pin_direction\(sample_inv\) .*$} $t {set ::pin_direction(sample_inv) {out output}}]
+} -body {
+    lassign [so layout sample_inv -blockdir $d] rc1 out
+    lassign [so lef sample_inv -blockdir $d] rc2 out
+    list $rc1 $rc2 [regexp {LEF sample_inv: FAIL \(pin roles: in DIRECTION INOUT USE SIGNAL} $out] [regexp {out DIRECTION} $out]
+} -result {0 1 1 0}
+
 foreach {fault stage pat} {
     spacing drc  {DRC sample_inv: [1-9][0-9]* errors}
     size    lvs  {LVS sample_inv: FAIL.*[Pp]ropert}

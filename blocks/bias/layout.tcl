@@ -4,6 +4,8 @@
 # (nfet + resistor, pfet), via1 + metal2 stubs into split channels, metal3 tracks, metal2 trunks
 # on the left carrying the pins. Resistor ends: gt (top contact, stub up), gb (bottom, stub down).
 # No coordinate is tied to one W/L: positions come from place::bbox / place::term.
+# signal pin directions for the LEF (the sign-off driver sets them on the ports; supplies: use power/ground)
+set ::pin_direction(bias) {ib0 output ib1 output ib2 output ib3 output}
 
 set N sky130_fd_pr__nfet_g5v0d10v5
 set P sky130_fd_pr__pfet_g5v0d10v5

@@ -17,6 +17,8 @@
 #   spacing  input-pair row pushed 0.1 um from the bias row (DRC must fail)
 #   short    metal3 bridge inp-inn at the trunks (LVS must fail)
 #   open     the stub of M11's gate (hysteresis feedback) left out (LVS must fail)
+# signal pin directions for the LEF (the sign-off driver sets them on the ports; supplies: use power/ground)
+set ::pin_direction(comp_a) {inp input inn input out output ibias input}
 
 set N sky130_fd_pr__nfet_g5v0d10v5
 set P sky130_fd_pr__pfet_g5v0d10v5

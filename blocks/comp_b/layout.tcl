@@ -29,6 +29,8 @@
 #            DRC must fail)
 #   short    metal3 bridge between the inp and inn tracks (LVS must fail)
 #   open     gate stub of the hysteresis steering device XMH1 left out (LVS must fail)
+# signal pin directions for the LEF (the sign-off driver sets them on the ports; supplies: use power/ground)
+set ::pin_direction(comp_b) {inp input inn input out output ibias input clk input}
 
 set N sky130_fd_pr__nfet_g5v0d10v5
 set P sky130_fd_pr__pfet_g5v0d10v5

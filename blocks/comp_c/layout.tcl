@@ -22,6 +22,8 @@
 #   spacing  the tp n-well row moved to 0.5 um above the vdd n-well devices (DRC must fail)
 #   short    metal3 bridge inp-inn at the trunks (LVS must fail)
 #   open     the gate stub of one cross-coupled half (hysteresis path) left out (LVS must fail)
+# signal pin directions for the LEF (the sign-off driver sets them on the ports; supplies: use power/ground)
+set ::pin_direction(comp_c) {inp input inn input out output ibias input}
 
 set N sky130_fd_pr__nfet_g5v0d10v5
 set P sky130_fd_pr__pfet_g5v0d10v5

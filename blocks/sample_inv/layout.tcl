@@ -9,6 +9,8 @@
 #   spacing pfet row pushed too close to the nfet row (DRC must fail)
 #   short   metal1 bridge between in and out (LVS must fail)
 #   open    drain strap (metal2) left out (LVS must fail)
+# signal pin directions for the LEF (the sign-off driver sets them on the ports; supplies: use power/ground)
+set ::pin_direction(sample_inv) {in input out output}
 
 set wn 1
 set wp 2

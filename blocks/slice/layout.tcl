@@ -31,6 +31,8 @@
 #   spacing  a metal2 sliver 0.1 um from the vss trunk (DRC: metal2 spacing)
 #   short    metal2 bridge between the rdata and ridle trunks (LVS must fail)
 #   open     the gate stub of the Schmitt feedback pfet Xcore_Xflt_XMS3 left out (LVS must fail)
+# signal pin directions for the LEF (the sign-off driver sets them on the ports; supplies: use power/ground)
+set ::pin_direction(slice) {bp input bm input rdata output ridle output}
 
 namespace eval slice {
     variable dir [file dirname [file normalize [info script]]]

@@ -142,6 +142,17 @@ foreach p $ports {
 }
 set i 0
 foreach p $pins { port $p index [incr i] }
+# signal directions for the LEF: layout.tcl declares ::pin_direction(CELL) {PIN input|output ...}
+# (an array: the slice's script sources its subcells' scripts too); the supply pins keep class
+# inout with use power/ground (place::pin); the LEF stage fails on a signal pin left inout, so
+# that every direction is a decision
+if {[info exists ::pin_direction($block)]} {
+    foreach {p d} $::pin_direction($block) {
+        if {$p ni $pins} { puts "SIGNOFF-ERROR pin_direction names $p, which is not a pin of the netlist" ; quit -noprompt }
+        if {$d ni {input output}} { puts "SIGNOFF-ERROR pin_direction of $p must be input or output, not $d" ; quit -noprompt }
+        port $p class $d
+    }
+}
 select top cell
 writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
 gds write $block.gds
@@ -382,6 +393,21 @@ puts "SIGNOFF-OK lef"
         }
     }
     if {[llength $bad]} { puts "LEF $block: FAIL (no PIN/PORT/RECT for: $bad)"; set ::fail 1; return }
+    # every pin's role is deliberate: vdd USE POWER, vss USE GROUND, a signal pin INPUT or OUTPUT
+    # (declared by ::pin_direction in the block's layout.tcl)
+    foreach p [netlist_pins $netlist $block] {
+        regexp "PIN $p\\s*\n(.*?)END $p\\y" $txt -> body
+        set dir ""; set use ""
+        regexp {DIRECTION\s+(\S+)\s*;} $body -> dir
+        regexp {USE\s+(\S+)\s*;} $body -> use
+        set want [dict create vdd POWER vss GROUND]
+        if {[dict exists $want $p]} {
+            if {$use ne [dict get $want $p]} { lappend bad "$p USE $use (want [dict get $want $p])" }
+        } elseif {$use ne "SIGNAL" || $dir ni {INPUT OUTPUT}} {
+            lappend bad "$p DIRECTION $dir USE $use (declare it in ::pin_direction of layout.tcl)"
+        }
+    }
+    if {[llength $bad]} { puts "LEF $block: FAIL (pin roles: [join $bad {; }])"; set ::fail 1; return }
     file copy -force [file join $d $block.lef] $lef
     regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} $txt -> w h
     puts "LEF $block: $lef (SIZE $w x $h um, pins ok)"
