@@ -48,7 +48,9 @@ figure tpd_mismatch_10 -bench react10 -expr {abs($tpr - $tpf)}
 figure tpd_mismatch_40 -bench react40 -expr {abs($tpr - $tpf)}
 figure idd_slice   -bench prbs -when {RATE 40} -result idd
 figure bit_errors  -bench prbs -decode prbs
-figure area_slice  -decode area
+# only the winner's slice (A) is laid out: the rival topologies' slices have no area to hold
+# (reports/comparison.md prints 'not laid out' there)
+if {$topo eq "a"} { figure area_slice -decode area }
 
 # mismatch: window edges over Monte Carlo, held at the extremes of the spread. CI (short grid): tt_mm
 # only; the full run (-fullgrid short) takes it to ss/125/2.97 and ff/-40/3.63 as well, where the
