@@ -30,6 +30,16 @@ foreach s @MCSEEDS@
   setseed $s
   reset
   tran 1n 3.4u
+  * Early stop: with the clocked comparators (slice B) one sample of 30 stopped on 'timestep too
+  * small' (at a logic node of the core, session 5): the same sample is run again with 0.2 ns
+  * steps; RETRY tells the flow that the abort lines above belong to the run being redone
+  let tl = time[length(time)-1]
+  if tl < 3.399u
+    echo RETRY sample seed $s: transient stopped at $&tl s, re-run with 0.2 ns steps
+    setseed $s
+    reset
+    tran 0.2n 3.4u
+  end
   let td = 0.2u
   let a0 = abs(v(xdut.xbias.a)[0]) + abs(v(xdut.bps)[0]) + abs(v(xdut.bms)[0])
   if a0 > 10

@@ -23,6 +23,17 @@ cl1 rdata 0 20f
 cl2 ridle 0 20f
 .control
 tran 0.5n @TSTOP@
+* Early stop: with the clocked comparators (slice B) the transient stopped once on 'timestep too
+* small' (ss/125/2.97, at a logic node of the core, session 5). The deck is then run again with
+* 0.1 ns steps; RETRY tells the flow that the abort lines above belong to the run being redone (an
+* abort of the re-run stays an error).
+let tl = time[length(time)-1]
+let tstop = @TSTOP@
+if tl < tstop - 1n
+  echo RETRY transient stopped at $&tl s, re-run with 0.1 ns steps
+  reset
+  tran 0.1n @TSTOP@
+end
 wrdata @WRDATA@ v(rdata) v(ridle) v(bp) v(bm)
 let ub = abs(v(bp) - v(bm))
 meas tran tas when ub=0.3 rise=1
