@@ -58,9 +58,12 @@ the CPU for ~1.2x the speed).
 
 Measured on 2026-12-16 (session 5) on a clean clone of 3e1ff84 with `CI=true taskset -c 6,7 bash
 .ci/run` (2 cores; the other six were busy with comp_b's full grid and a slice-B Monte Carlo):
-2362 s (39 min), 58 passed, 0 failed. The commits after 3e1ff84 change no bench that CI runs
-except comp_b's delay bench, whose 20 ps re-run fires only when the 50 ps transient stops early
-(never on the short grid).
+2362 s (39 min), 58 passed, 0 failed. The benches CI runs changed after 3e1ff84 only by re-runs
+with finer steps when a transient stops early (comp_b's delay, the slice's reaction and data-
+comparator benches) and by the data-comparator bench searching each trip on its own ramp: on a
+clean clone of 8df4ccf (all 8 cores, one other flow running) CI gave 60 passed, 0 failed in
+1293 s, no re-run fired on the short grid, and the slice's in-place offset and hysteresis
+figures came out identical to those of 3e1ff84.
 
 | stage (tests/…) | what | budget on 2 cores | measured |
 |---|---|---|---|
