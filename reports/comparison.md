@@ -8,15 +8,15 @@ Each cell: worst value over the short grid (margin to the nearest limit, positiv
 | row | limit | client | paper | A sch | A pex | B sch | B pex | C sch | C pex |
 |---|---|---|---|---|---|---|---|---|---|
 | hysteresis | 20..100 mV | required, no figure | - | 32.17 (+12.2) | 34.03 (+14) | 46.13 (+26.1) | 74.11 (+25.9) | 40.59 (+20.6) | 44.03 (+24) |
-| offset_mean | -10..10 mV | team-set | - | 0.7557 (+9.24) | -0.5127 (+9.49) | -0.8826 (+9.12) | 2.949 (+7.05) | -0.2189 (+9.78) | -0.2747 (+9.73) |
+| offset_mean | -10..10 mV | team-set | - | 0.7557 (+9.24) | -0.5127 (+9.49) | -0.8826 (+9.12) | 2.95 (+7.05) | -0.2189 (+9.78) | -0.2747 (+9.73) |
 | offset_3sigma | -..30 mV | team-set | - | 19.14 (+10.9) | 14.95 (+15.1) | 20.87 (+9.13) | 13.43 (+16.6) | 16.52 (+13.5) | 14.11 (+15.9) |
-| tpd_fall_10 | -..30 ns | < 100 ns | 5.68 ns | 6.083 (+23.9) | 10.52 (+19.5) | 5.002 (+25) | 9.077 (+20.9) | 7.714 (+22.3) | 13.01 (+17) |
-| tpd_rise_10 | -..30 ns | < 100 ns | 9.52 ns | 5.637 (+24.4) | 9.631 (+20.4) | 5.523 (+24.5) | 10.06 (+19.9) | 8.279 (+21.7) | 13.77 (+16.2) |
-| tpd_fall_40 | -..30 ns | < 100 ns | - | 6.403 (+23.6) | 10.86 (+19.1) | 4.857 (+25.1) | 8.878 (+21.1) | 8.262 (+21.7) | 13.74 (+16.3) |
-| tpd_rise_40 | -..30 ns | < 100 ns | - | 5.979 (+24) | 10.06 (+19.9) | 5.198 (+24.8) | 9.114 (+20.9) | 8.69 (+21.3) | 14.34 (+15.7) |
-| tpd_mismatch_10 | -..4 ns | < 5 ns | < 3.84 ns | 0.4531 (+3.55) | 0.8916 (+3.11) | 2.728 (+1.27) | 3.097 (+0.903) | 0.5647 (+3.44) | 0.7814 (+3.22) |
-| tpd_mismatch_40 | -..4 ns | < 5 ns | - | 0.4243 (+3.58) | 0.8017 (+3.2) | 2.709 (+1.29) | 2.921 (+1.08) | 0.5047 (+3.5) | 0.703 (+3.3) |
-| idd_comp | -..500 uA | team-set | - | 140 (+360) | 145.8 (+354) | 227.6 (+272) | 480.4 (+19.6) | 198.6 (+301) | 211.6 (+288) |
+| tpd_fall_10 | -..30 ns | < 100 ns | 5.68 ns | 6.083 (+23.9) | 10.52 (+19.5) | 4.995 (+25) | 9.056 (+20.9) | 7.714 (+22.3) | 13.01 (+17) |
+| tpd_rise_10 | -..30 ns | < 100 ns | 9.52 ns | 5.637 (+24.4) | 9.631 (+20.4) | 5.513 (+24.5) | 10.03 (+20) | 8.279 (+21.7) | 13.77 (+16.2) |
+| tpd_fall_40 | -..30 ns | < 100 ns | - | 6.403 (+23.6) | 10.86 (+19.1) | 4.852 (+25.1) | 8.858 (+21.1) | 8.262 (+21.7) | 13.74 (+16.3) |
+| tpd_rise_40 | -..30 ns | < 100 ns | - | 5.979 (+24) | 10.06 (+19.9) | 5.185 (+24.8) | 9.079 (+20.9) | 8.69 (+21.3) | 14.34 (+15.7) |
+| tpd_mismatch_10 | -..4 ns | < 5 ns | < 3.84 ns | 0.4531 (+3.55) | 0.8916 (+3.11) | 2.707 (+1.29) | 3.049 (+0.951) | 0.5647 (+3.44) | 0.7814 (+3.22) |
+| tpd_mismatch_40 | -..4 ns | < 5 ns | - | 0.4243 (+3.58) | 0.8017 (+3.2) | 2.668 (+1.33) | 2.905 (+1.1) | 0.5047 (+3.5) | 0.703 (+3.3) |
+| idd_comp | -..500 uA | team-set | - | 140 (+360) | 145.8 (+354) | 229.3 (+271) | 480.6 (+19.4) | 198.6 (+301) | 211.6 (+288) |
 | area_comp | -..15000 um2 | team-set | - | 3726 (+1.13e+04) | 3726 (+1.13e+04) | 3357 (+1.16e+04) | 3357 (+1.16e+04) | 7504 (+7.5e+03) | 7504 (+7.5e+03) |
 | cmr_low | -..1.5 V | bus reference 2 V | - | 0.7 (+0.8) | 0.7 (+0.8) | 1 (+0.5) | 1 (+0.5) | -0.25 (+1.75) | -0.25 (+1.75) |
 | cmr_high | 2.5..- V | bus reference 2 V | - | 3.1 (+0.6) | 3.1 (+0.6) | 2.97 (+0.47) | 2.97 (+0.47) | 3.5 (+1) | 3.5 (+1) |
@@ -27,20 +27,32 @@ Paper figures: tpd_fall_10 from 001 Table 5: receiver delay, negative edge; tpd_
 
 | row | limit | client | paper | slice A sch (laid out) | slice A pex (laid out) | slice B sch | slice C sch |
 |---|---|---|---|---|---|---|---|
-| udata1 | 150..300 mV | +150..+300 mV | - | 272.2 (+27.8) | 272.8 (+27.2) | **unmeasured** | 274.2 (+25.8) |
-| udata0 | -300..-150 mV | -300..-150 mV | - | -272.2 (+27.8) | -272.8 (+27.2) | **unmeasured** | -274.2 (+25.8) |
-| idle_window | 150..300 mV | \|uBus\| < 150..300 mV | - | 174.8 (+24.8) | 181.2 (+31.2) | **unmeasured** | 181.2 (+31.2) |
-| t_idle_react_10 | 50..400 ns | 50..400 ns | 207 ns | 160 (+110) | 262.4 (+138) | 158.6 (+109) | 160.9 (+111) |
-| t_idle_react_40 | 50..400 ns | 50..400 ns | - | 160.1 (+110) | 267 (+133) | 158.6 (+109) | 160.9 (+111) |
-| t_act_react_10 | 100..450 ns | 100..450 ns | 211 ns | 249.8 (+150) | 294.1 (+156) | 248.8 (+149) | 251.1 (+151) |
-| t_act_react_40 | 100..450 ns | 100..450 ns | - | 250 (+150) | 294.4 (+156) | 248.9 (+149) | 251.2 (+151) |
-| idd_slice | -..2000 uA | team-set | - | 481.3 (+1.52e+03) | 498.5 (+1.5e+03) | 719.5 (+1.28e+03) | 657.3 (+1.34e+03) |
-| area_slice | -..80000 um2 | team-set | - | 3.248e+04 (+4.75e+04) | 3.248e+04 (+4.75e+04) | not laid out | not laid out |
+| udata1 | 150..300 mV | +150..+300 mV | - | 263.2 (+36.8) | 255.7 (+44.3) | 267.7 (+32.3) | 258.8 (+41.2) |
+| udata0 | -300..-150 mV | -300..-150 mV | - | -258.8 (+41.2) | -255.7 (+44.3) | -272 (+28) | -258.8 (+41.2) |
+| idle_window | 150..300 mV | \|uBus\| < 150..300 mV | - | 193.2 (+43.2) | 192.8 (+42.8) | 181.8 (+31.8) | 195.2 (+45.2) |
+| t_idle_react_10 | 50..400 ns | 50..400 ns | 207 ns | 160 (+110) | 262.7 (+137) | 158.6 (+109) | 161.3 (+111) |
+| t_idle_react_40 | 50..400 ns | 50..400 ns | - | 160 (+110) | 266.7 (+133) | 158.6 (+109) | 161.3 (+111) |
+| t_act_react_10 | 100..450 ns | 100..450 ns | 211 ns | 249.3 (+149) | 295.2 (+155) | 246.4 (+146) | 250.8 (+151) |
+| t_act_react_40 | 100..450 ns | 100..450 ns | - | 249.4 (+149) | 295.6 (+154) | 246.4 (+146) | 250.9 (+151) |
+| idd_slice | -..2000 uA | team-set | - | 462.9 (+1.54e+03) | 479 (+1.52e+03) | 701.6 (+1.3e+03) | 642.3 (+1.36e+03) |
+| area_slice | -..80000 um2 | team-set | - | 3.303e+04 (+4.7e+04) | 3.303e+04 (+4.7e+04) | not laid out | not laid out |
 | lp_idle | 1..1 bool | Idle_LP gives Rdata = 1, Ridle = 1 | - | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) |
 | bit_errors | 0..0 bits | zero | - | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
 
 (`slice X sch`: the main job (`make`) runs the slice's schematic check with topology X into
 build/scratch/slice_topo_X; `not run` = that run is missing.)
+
+## Full schematic grid (outside CI)
+
+5 corners x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, 200-sample Monte Carlo; summary line of each
+block's `full-grid.txt` (written by `make check-BLOCK GRID=full`) and its row closest to failing.
+
+| block | summary | closest row | at | margin |
+|---|---|---|---|---|
+| comp_a | `check comp_a sch full: 811 figures, 811 PASS, 0 FAIL, 0 UNMEASURED` | hysteresis | sf/-40C/2.97V | 10.54 mV (13 % of the span) |
+| comp_b | `check comp_b sch full: 856 figures, 856 PASS, 0 FAIL, 0 UNMEASURED` | cmr_high | tt/-40C/2.97V | 0.47 V (19 % of the span) |
+| comp_c | `check comp_c sch full: 856 figures, 856 PASS, 0 FAIL, 0 UNMEASURED` | hysteresis | ff/-40C/3.3V | 18.01 mV (23 % of the span) |
+| slice | `check slice sch full: 1174 figures, 1174 PASS, 0 FAIL, 0 UNMEASURED` | hysteresis | ff/-40C/3.63V | 7.106 mV (9 % of the span) |
 
 ## Area
 
@@ -80,7 +92,7 @@ the ranking by worst relative margin alone is given too, so the reader sees how 
 |---|---|---|---|---|---|---|---|---|---|
 | 1 | A: reference (preamp + positive-feedback decision + self-biased buffer) | 26 | 0 | 0 | hysteresis (sch) | 0.15 | 3726 | 146 | 543 |
 | 2 | C: complementary-input continuous-time, cross-coupled hysteresis | 26 | 0 | 0 | hysteresis (sch) | 0.26 | 7504 | 212 | 1588 |
-| 3 | B: clocked latch (320 MHz sample clock) | 26 | 0 | 0 | idd_comp (pex) | 0.04 | 3357 | 480 | 1613 |
+| 3 | B: clocked latch (320 MHz sample clock) | 26 | 0 | 0 | idd_comp (pex) | 0.04 | 3357 | 481 | 1613 |
 
 By worst relative margin alone the order would be: C, A, B.
 
