@@ -63,12 +63,9 @@ proc ::soslice::compare::score {w ids rows} {
 proc ::soslice::compare::bycorner {block level result} {
     set p [file join $::soslice::root build $block $level results.tsv]
     set out [dict create]
-    if {![file readable $p]} { return $out }
-    foreach line [split [::soslice::readfile $p] \n] {
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        lassign [split $line \t] bench corner temp vdd vars res values
-        if {$res ne $result} continue
-        dict lappend out "$corner/$temp/$vdd" {*}$values
+    foreach r [::soslice::sim::load $p] {
+        if {[dict get $r result] ne $result} continue
+        dict lappend out "[dict get $r corner]/[dict get $r temp]/[dict get $r vdd]" {*}[dict get $r values]
     }
     return $out
 }

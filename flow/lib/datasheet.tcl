@@ -93,18 +93,15 @@ proc ::soslice::datasheet::reports {decl grid} {
         # per level: dict {free-var condition} -> list of {value corner-condition}
         set per {}
         foreach lvl {sch pex} {
-            set p [file join [::soslice::build_dir $block $lvl] results-$grid.tsv]
             set d [dict create]
-            if {[file readable $p]} {
-                foreach line [split [::soslice::readfile $p] \n] {
-                    if {$line eq "" || [string index $line 0] eq "#"} continue
-                    lassign [split $line \t] bench corner temp vdd vars res values
-                    if {$bench ne [dict get $rp bench] || $res ne [dict get $rp result]} continue
-                    set key {}
-                    dict for {k v} $vars {
-                        if {[dict exists $bv vars $k] && [llength [dict get $bv vars $k]] > 1} { lappend key "$k=[file tail $v]" }
-                    }
-                    foreach v $values { dict lappend d [join $key " "] [list [expr {$v * $f}] "$corner/${temp}C/${vdd}V"] }
+            foreach r [::soslice::sim::load [file join [::soslice::build_dir $block $lvl] results-$grid.tsv]] {
+                if {[dict get $r bench] ne [dict get $rp bench] || [dict get $r result] ne [dict get $rp result]} continue
+                set key {}
+                dict for {k v} [dict get $r vars] {
+                    if {[dict exists $bv vars $k] && [llength [dict get $bv vars $k]] > 1} { lappend key "$k=[file tail $v]" }
+                }
+                foreach v [dict get $r values] {
+                    dict lappend d [join $key " "] [list [expr {$v * $f}] "[dict get $r corner]/[dict get $r temp]C/[dict get $r vdd]V"]
                 }
             }
             dict set per $lvl $d

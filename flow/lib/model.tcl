@@ -21,13 +21,7 @@ namespace eval ::soslice::model {
 proc ::soslice::model::results {block level} {
     set p [file join [::soslice::build_dir $block $level] results.tsv]
     if {![file readable $p]} { ::soslice::fail "no $level results for $block (run make check-$block at level $level first)" }
-    set out {}
-    foreach line [split [::soslice::readfile $p] \n] {
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        lassign [split $line \t] bench corner temp vdd vars result values
-        lappend out [dict create bench $bench corner $corner temp $temp vdd $vdd vars $vars result $result values $values]
-    }
-    return $out
+    return [::soslice::sim::load $p]
 }
 
 # First value of RESULT at tt/27/3.3 of a bench whose vars contain every pair of 'when'.

@@ -284,6 +284,19 @@ proc ::soslice::sim::parse {r text rc} {
 }
 
 # Results file: one line per run and result name.
+# The rows of a results.tsv written by save, as dicts {bench corner temp vdd vars result values};
+# none when the file is not there.
+proc ::soslice::sim::load {path} {
+    set out {}
+    if {![file readable $path]} { return $out }
+    foreach line [split [::soslice::readfile $path] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lassign [split $line \t] bench corner temp vdd vars result values
+        lappend out [dict create bench $bench corner $corner temp $temp vdd $vdd vars $vars result $result values $values]
+    }
+    return $out
+}
+
 proc ::soslice::sim::save {runs path} {
     set t "# bench\tcorner\ttemp\tvdd\tvars\tresult\tvalues\n"
     foreach r [lsort -command ::soslice::sim::cmp $runs] {
