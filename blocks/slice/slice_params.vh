@@ -3,13 +3,13 @@
 // tt_T27_V3.3_TOPOa_SWING0.6_RATE10_PATTERNprbs7burst10.pat_RLOAD40_EDGE3.75n.data; window edges (bench window), hysteresis (comp_a),
 // reaction times (bench react10, EDGE 3.75n; T_IDLE excludes the T_HOLD stretch).
 // Units: V and ns. VLP and T_HOLD are design values (blocks/slice/hand-sizing.md).
-parameter real TPD_RISE = 7.86722;
-parameter real TPD_FALL = 7.928;
+parameter real TPD_RISE = 7.86721;
+parameter real TPD_FALL = 7.92797;
 parameter real HYST     = 0.0412812;
 parameter real UDATA1   = 0.24925;
 parameter real UDATA0   = -0.24925;
 parameter real IWIN     = 0.21275;
 parameter real VLP      = 0.5;
-parameter real T_ACT    = 294.513;
-parameter real T_IDLE   = 191.084;
+parameter real T_ACT    = 294.512;
+parameter real T_IDLE   = 191.085;
 parameter real T_HOLD   = 50;

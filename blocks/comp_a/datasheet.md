@@ -42,8 +42,8 @@ Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = leas
 | tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.4243 ns | ss/125C/2.97V EDGE=18.75n | 3.58 (PASS) | 0.8017 ns | ss/125C/2.97V EDGE=18.75n | 3.2 (PASS) |
 | idd_comp | supply current of one comparator, average at 40 Mbit/s (includes its bias share and clock buffer) | -..500 uA | team-set | 140 uA | ff/-40C/3.63V | 360 (PASS) | 145.8 uA | ff/-40C/3.63V | 354 (PASS) |
 | area_comp | layout area of one comparator cell (bounding box) | -..15000 um2 | team-set | 3726 um2 | layout | 1.13e+04 (PASS) | 3726 um2 | layout | 1.13e+04 (PASS) |
-| cmr_low | input common-mode range, lowest CM at which +-300 mV is resolved correctly | -..1.5 V | bus reference 2 V | 0.7 V | ss/125C/2.97V | 0.8 (PASS) | 0.7 V | tt/27C/3.3V | 0.8 (PASS) |
-| cmr_high | input common-mode range, highest CM at which +-300 mV is resolved correctly | 2.5..- V | bus reference 2 V | 3.1 V | ss/125C/2.97V | 0.6 (PASS) | 3.1 V | tt/27C/3.3V | 0.6 (PASS) |
+| cmr_low | input common-mode range, lowest CM at which +-300 mV is resolved correctly | -..1.5 V | bus reference 2 V | 0.7 V | tt/27C/3.3V | 0.8 (PASS) | 0.7 V | tt/27C/3.3V | 0.8 (PASS) |
+| cmr_high | input common-mode range, highest CM at which +-300 mV is resolved correctly | 2.5..- V | bus reference 2 V | 3.1 V | tt/27C/3.3V | 0.6 (PASS) | 3.1 V | tt/27C/3.3V | 0.6 (PASS) |
 
 Extracted level: `offset` runs on the typ grid only (the reason is written beside the bench in `block.tcl`); the
 extracted worst of those rows covers only what was run.
@@ -79,9 +79,9 @@ extracted worst of those rows covers only what was run.
 ```
 DRC comp_a: 0 errors
 DRC-KLAYOUT comp_a: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc comp_a: 4.1 s
+TIME drc comp_a: 3.9 s
 LVS comp_a: PASS (unique match, no property errors, pins equivalent; 20 devices)
-TIME lvs comp_a: 0.8 s
+TIME lvs comp_a: 0.6 s
 PEX comp_a: build/comp_a/pex/comp_a.pex.spice (793 R, 285 C, total C 415.792 fF, pins inp inn out vdd vss ibias)
 TIME pex comp_a: 0.4 s
 LEF comp_a: blocks/comp_a/comp_a.lef (SIZE 55.365 x 67.300 um, pins ok)
@@ -89,7 +89,7 @@ TIME lef comp_a: 0.3 s
 AREA comp_a: 3726.065 um2 (55.365 x 67.300 um) -> build/comp_a/area.txt
 TIME area comp_a: 0.3 s
 PICTURE comp_a: blocks/comp_a/layout.png (23287 bytes)
-TIME picture comp_a: 1.6 s
+TIME picture comp_a: 1.7 s
 SIGNOFF comp_a: all stages passed
 ```
 

@@ -31,7 +31,7 @@ Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = leas
 | row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |
 |---|---|---|---|---|---|---|---|---|---|
 | hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 46.13 mV | ff/-40C/3.63V | 26.1 (PASS) | 74.11 mV | ss/125C/2.97V | 25.9 (PASS) |
-| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.8826 mV | ss/125C/2.97V | 9.12 (PASS) | 2.95 mV | tt/27C/3.3V | 7.05 (PASS) |
+| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.8826 mV | ss/125C/2.97V | 9.12 (PASS) | 2.949 mV | tt/27C/3.3V | 7.05 (PASS) |
 | offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 20.87 mV | ff/-40C/3.63V | 9.13 (PASS) | 13.43 mV | tt/27C/3.3V | 16.6 (PASS) |
 | tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 4.995 ns | ss/125C/2.97V EDGE=18.75n | 25 (PASS) | 9.056 ns | ss/125C/2.97V EDGE=18.75n | 20.9 (PASS) |
 | tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 5.513 ns | ss/125C/2.97V EDGE=18.75n | 24.5 (PASS) | 10.03 ns | ss/125C/2.97V EDGE=18.75n | 20 (PASS) |
@@ -41,7 +41,7 @@ Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = leas
 | tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 2.668 ns | ff/-40C/3.63V EDGE=18.75n | 1.33 (PASS) | 2.905 ns | ff/-40C/3.63V EDGE=3.75n | 1.1 (PASS) |
 | idd_comp | supply current of one comparator, average at 40 Mbit/s (includes its bias share and clock buffer) | -..500 uA | team-set | 229.3 uA | ff/-40C/3.63V EDGE=18.75n | 271 (PASS) | 480.6 uA | ff/-40C/3.63V EDGE=18.75n | 19.4 (PASS) |
 | area_comp | layout area of one comparator cell (bounding box) | -..15000 um2 | team-set | 3357 um2 | layout | 1.16e+04 (PASS) | 3357 um2 | layout | 1.16e+04 (PASS) |
-| cmr_low | input common-mode range, lowest CM at which +-300 mV is resolved correctly | -..1.5 V | bus reference 2 V | 1 V | ss/125C/2.97V | 0.5 (PASS) | 1 V | tt/27C/3.3V | 0.5 (PASS) |
+| cmr_low | input common-mode range, lowest CM at which +-300 mV is resolved correctly | -..1.5 V | bus reference 2 V | 1 V | tt/27C/3.3V | 0.5 (PASS) | 1 V | tt/27C/3.3V | 0.5 (PASS) |
 | cmr_high | input common-mode range, highest CM at which +-300 mV is resolved correctly | 2.5..- V | bus reference 2 V | 2.97 V | ss/125C/2.97V | 0.47 (PASS) | 2.97 V | ss/125C/2.97V | 0.47 (PASS) |
 
 Extracted level: `offset_mc` runs on the typ grid only (the reason is written beside the bench in `block.tcl`); the
@@ -89,17 +89,17 @@ Range over the short grid (min .. max, and the condition of the max), from the f
 ```
 DRC comp_b: 0 errors
 DRC-KLAYOUT comp_b: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc comp_b: 4.6 s
+TIME drc comp_b: 3.6 s
 LVS comp_b: PASS (unique match, no property errors, pins equivalent; 43 devices)
-TIME lvs comp_b: 1.0 s
-PEX comp_b: build/comp_b/pex/comp_b.pex.spice (1295 R, 652 C, total C 581.961 fF, pins inp inn out vdd vss ibias clk)
+TIME lvs comp_b: 0.7 s
+PEX comp_b: build/comp_b/pex/comp_b.pex.spice (1295 R, 652 C, total C 581.962 fF, pins inp inn out vdd vss ibias clk)
 TIME pex comp_b: 0.5 s
 LEF comp_b: blocks/comp_b/comp_b.lef (SIZE 104.980 x 31.975 um, pins ok)
-TIME lef comp_b: 0.5 s
+TIME lef comp_b: 0.3 s
 AREA comp_b: 3356.736 um2 (104.980 x 31.975 um) -> build/comp_b/area.txt
 TIME area comp_b: 0.3 s
 PICTURE comp_b: blocks/comp_b/layout.png (12504 bytes)
-TIME picture comp_b: 2.0 s
+TIME picture comp_b: 1.5 s
 SIGNOFF comp_b: all stages passed
 ```
 

@@ -49,8 +49,8 @@ Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = leas
 | tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.5047 ns | ss/125C/2.97V EDGE=3.75n | 3.5 (PASS) | 0.703 ns | ss/125C/2.97V EDGE=3.75n | 3.3 (PASS) |
 | idd_comp | supply current of one comparator, average at 40 Mbit/s (includes its bias share and clock buffer) | -..500 uA | team-set | 198.6 uA | ff/-40C/3.63V EDGE=3.75n | 301 (PASS) | 211.6 uA | ff/-40C/3.63V EDGE=3.75n | 288 (PASS) |
 | area_comp | layout area of one comparator cell (bounding box) | -..15000 um2 | team-set | 7504 um2 | layout | 7.5e+03 (PASS) | 7504 um2 | layout | 7.5e+03 (PASS) |
-| cmr_low | input common-mode range, lowest CM at which +-300 mV is resolved correctly | -..1.5 V | bus reference 2 V | -0.25 V | ff/-40C/3.63V | 1.75 (PASS) | -0.25 V | ff/-40C/3.63V | 1.75 (PASS) |
-| cmr_high | input common-mode range, highest CM at which +-300 mV is resolved correctly | 2.5..- V | bus reference 2 V | 3.5 V | ff/-40C/3.63V | 1 (PASS) | 3.5 V | ff/-40C/3.63V | 1 (PASS) |
+| cmr_low | input common-mode range, lowest CM at which +-300 mV is resolved correctly | -..1.5 V | bus reference 2 V | -0.25 V | ss/125C/2.97V | 1.75 (PASS) | -0.25 V | tt/27C/3.3V | 1.75 (PASS) |
+| cmr_high | input common-mode range, highest CM at which +-300 mV is resolved correctly | 2.5..- V | bus reference 2 V | 3.5 V | ss/125C/2.97V | 1 (PASS) | 3.5 V | tt/27C/3.3V | 1 (PASS) |
 
 Extracted level: `offset` runs on the typ grid only (the reason is written beside the bench in `block.tcl`); the
 extracted worst of those rows covers only what was run.
@@ -86,17 +86,17 @@ extracted worst of those rows covers only what was run.
 ```
 DRC comp_c: 0 errors
 DRC-KLAYOUT comp_c: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc comp_c: 3.9 s
+TIME drc comp_c: 3.5 s
 LVS comp_c: PASS (unique match, no property errors, pins equivalent; 25 devices)
-TIME lvs comp_c: 0.9 s
+TIME lvs comp_c: 0.7 s
 PEX comp_c: build/comp_c/pex/comp_c.pex.spice (1249 R, 506 C, total C 725.128 fF, pins inp inn out vdd vss ibias)
-TIME pex comp_c: 0.5 s
+TIME pex comp_c: 0.4 s
 LEF comp_c: blocks/comp_c/comp_c.lef (SIZE 78.045 x 96.150 um, pins ok)
 TIME lef comp_c: 0.3 s
 AREA comp_c: 7504.027 um2 (78.045 x 96.150 um) -> build/comp_c/area.txt
 TIME area comp_c: 0.3 s
 PICTURE comp_c: blocks/comp_c/layout.png (18055 bytes)
-TIME picture comp_c: 1.6 s
+TIME picture comp_c: 1.4 s
 SIGNOFF comp_c: all stages passed
 ```
 

@@ -87,11 +87,11 @@ Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = leas
 | offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.1367 mV | tt/27C/3.3V | 9.86 (PASS) | - | - | - |
 | offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 13.32 mV | tt/27C/3.3V | 16.7 (PASS) | - | - | - |
 | tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 6.046 ns | ss/125C/2.97V EDGE=18.75n | 24 (PASS) | 11.24 ns | ss/125C/2.97V EDGE=18.75n | 18.8 (PASS) |
-| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 5.579 ns | ss/125C/2.97V EDGE=18.75n | 24.4 (PASS) | 10.52 ns | ss/125C/2.97V EDGE=18.75n | 19.5 (PASS) |
+| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 5.579 ns | ss/125C/2.97V EDGE=18.75n | 24.4 (PASS) | 10.53 ns | ss/125C/2.97V EDGE=18.75n | 19.5 (PASS) |
 | tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 6.342 ns | ss/125C/2.97V EDGE=18.75n | 23.7 (PASS) | 11.59 ns | ss/125C/2.97V EDGE=18.75n | 18.4 (PASS) |
 | tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.948 ns | ss/125C/2.97V EDGE=18.75n | 24.1 (PASS) | 10.98 ns | ss/125C/2.97V EDGE=18.75n | 19 (PASS) |
-| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 0.467 ns | ss/125C/2.97V EDGE=18.75n | 3.53 (PASS) | 0.713 ns | ss/125C/2.97V EDGE=18.75n | 3.29 (PASS) |
-| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.412 ns | ss/125C/2.97V EDGE=3.75n | 3.59 (PASS) | 0.615 ns | ss/125C/2.97V EDGE=18.75n | 3.39 (PASS) |
+| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 0.467 ns | ss/125C/2.97V EDGE=18.75n | 3.53 (PASS) | 0.712 ns | ss/125C/2.97V EDGE=18.75n | 3.29 (PASS) |
+| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.412 ns | ss/125C/2.97V EDGE=3.75n | 3.59 (PASS) | 0.614 ns | ss/125C/2.97V EDGE=18.75n | 3.39 (PASS) |
 | t_idle_react_10 | idle reaction time: end of activity to Ridle high, 10 Mbit/s | 50..400 ns | 50..400 ns | 160 ns | ff/-40C/3.63V EDGE=3.75n | 110 (PASS) | 262.7 ns | ss/125C/2.97V EDGE=18.75n | 137 (PASS) |
 | t_idle_react_40 | idle reaction time: end of activity to Ridle high, 40 Mbit/s | 50..400 ns | 50..400 ns | 160 ns | ff/-40C/3.63V EDGE=3.75n | 110 (PASS) | 266.7 ns | ss/125C/2.97V EDGE=18.75n | 133 (PASS) |
 | t_act_react_10 | activity reaction time: start of activity to Ridle low, 10 Mbit/s | 100..450 ns | 100..450 ns | 249.3 ns | ff/-40C/3.63V EDGE=18.75n | 149 (PASS) | 295.2 ns | tt/27C/3.3V EDGE=18.75n | 155 (PASS) |
@@ -99,7 +99,7 @@ Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = leas
 | idd_slice | supply current of the whole slice, average at 40 Mbit/s | -..2000 uA | team-set | 462.9 uA | ff/-40C/3.63V PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.54e+03 (PASS) | 479 uA | ff/-40C/3.63V PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.52e+03 (PASS) |
 | area_slice | layout area of the receiver slice (bounding box) | -..80000 um2 | team-set | 3.303e+04 um2 | layout | 4.7e+04 (PASS) | 3.303e+04 um2 | layout | 4.7e+04 (PASS) |
 | lp_idle | low-power idle (BP = BM = 0 V): outputs defined, Rdata = 1 and Ridle = 1 (1 = correct) | 1..1 bool | Idle_LP gives Rdata = 1, Ridle = 1 | 1 bool | tt/27C/3.3V | 0 (PASS) | 1 bool | tt/27C/3.3V | 0 (PASS) |
-| bit_errors | bit errors on a PRBS burst (>= 127 bits, Idle/Data/Idle/LP-Idle/Data), Rdata and Ridle decoded | 0..0 bits | zero | 0 bits | tt/27C/3.3V RATE=40 PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 0 (PASS) | 0 bits | tt/27C/3.3V RATE=40 PATTERN=prbs7_burst.pat RLOAD=45 EDGE=3.75n | 0 (PASS) |
+| bit_errors | bit errors on a PRBS burst (>= 127 bits, Idle/Data/Idle/LP-Idle/Data), Rdata and Ridle decoded | 0..0 bits | zero | 0 bits | tt/27C/3.3V RATE=40 PATTERN=prbs7_burst.pat RLOAD=45 EDGE=3.75n | 0 (PASS) | 0 bits | tt/27C/3.3V RATE=40 PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 0 (PASS) |
 
 Extracted level: `window_mc` is not run; `datacomp` is not run (the reason is written beside the bench in `block.tcl`); the
 extracted worst of those rows covers only what was run.
@@ -142,17 +142,17 @@ extracted worst of those rows covers only what was run.
 ```
 DRC slice: 0 errors
 DRC-KLAYOUT slice: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc slice: 5.2 s
+TIME drc slice: 4.2 s
 LVS slice: PASS (unique match, no property errors, pins equivalent; 55 devices)
-TIME lvs slice: 1.7 s
+TIME lvs slice: 1.5 s
 PEX slice: build/slice/pex/slice.pex.spice (4271 R, 1547 C, total C 2947.494 fF, pins bp bm rdata ridle vdd vss)
-TIME pex slice: 1.1 s
+TIME pex slice: 1.0 s
 LEF slice: blocks/slice/slice.lef (SIZE 259.505 x 127.265 um, pins ok)
-TIME lef slice: 0.4 s
+TIME lef slice: 0.3 s
 AREA slice: 33025.904 um2 (259.505 x 127.265 um) -> build/slice/area.txt
-TIME area slice: 0.4 s
+TIME area slice: 0.3 s
 PICTURE slice: blocks/slice/layout.png (13297 bytes)
-TIME picture slice: 2.0 s
+TIME picture slice: 1.4 s
 SIGNOFF slice: all stages passed
 ```
 
