@@ -18,6 +18,9 @@ Both work on a fresh machine of the project's kind: `make setup` (run by `.ci/ru
 tclsh, ngspice, magic, netgen, klayout and iverilog are present and installs any missing one from
 Debian's packages; the sky130A kit is expected at `$PDK_ROOT` (default `/opt/pdk`).
 
+`make` on a clean clone of 826361b, 8 cores (session 5): 21 stages passed, 0 failed, 2696 s; the slice
+with topology B takes 2174 s of it (its window Monte Carlo is a transient with the 320 MHz clock).
+
 Other targets: `make sim-BLOCK`, `make check-BLOCK` (`GRID=typ|short|full`, `LEVEL=sch|pex`,
 `JOBS=N`), `make layout-BLOCK drc-BLOCK lvs-BLOCK pex-BLOCK lef-BLOCK signoff-BLOCK`, `make spec`
 (validate the table), `make models` (make the reduced model library). `make -j` runs blocks in
