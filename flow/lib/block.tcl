@@ -110,7 +110,7 @@ proc ::soslice::block::decl_plot {name args} {
 
 # A measured result with no table row, printed in the datasheet (e.g. comp_b's kickback):
 #   report NAME -bench B -result RES -unit U -what TEXT
-# The datasheet lists its range per bench condition at both levels, from results.tsv.
+# The datasheet lists its range per bench condition at both levels, from results-<grid>.tsv.
 proc ::soslice::block::decl_report {name args} {
     variable cur
     set o [opts "report $name" {bench result unit what} {*}$args]

@@ -79,7 +79,7 @@ proc ::soslice::datasheet::cell {w id unit} {
 }
 
 # Results with no table row (declared with 'report' in block.tcl): range over the grid per value of
-# the bench's free variables, at both levels, read from results.tsv.
+# the bench's free variables, at both levels, read from build/<block>/<level>/results-<grid>.tsv.
 proc ::soslice::datasheet::reports {decl grid} {
     if {![dict exists $decl reports]} { return "" }
     set block [dict get $decl block]
