@@ -3,6 +3,8 @@
 #   make test         the test suite (what CI runs)
 #   make sim-BLOCK    simulate a block's benches (GRID=typ|short|full, LEVEL=sch|pex)
 #   make check-BLOCK  simulate and hold every figure against spec/spec-table.tsv
+#   make unmet        the one list of what is unmet or not built (no simulation)
+#   make release      refuses while that list holds a row
 # Parallel: make -j N check-comp_a check-comp_b ...; within one block the flow runs JOBS ngspice at once.
 SHELL  := /bin/bash
 TCLSH  ?= tclsh
@@ -15,7 +17,7 @@ FLOW   := $(TCLSH) flow/soslice.tcl
 
 BLOCKS := $(patsubst blocks/%/block.tcl,%,$(wildcard blocks/*/block.tcl))
 
-.PHONY: all main setup test spec models clean $(addprefix sim-,$(BLOCKS)) $(addprefix check-,$(BLOCKS))
+.PHONY: all main setup test spec models unmet release clean $(addprefix sim-,$(BLOCKS)) $(addprefix check-,$(BLOCKS))
 
 all: main
 
@@ -30,6 +32,12 @@ spec:
 
 models:
 	$(FLOW) models
+
+unmet:
+	@$(FLOW) unmet
+
+release:
+	@$(FLOW) unmet -release 1
 
 sim-%:
 	$(FLOW) sim $* -grid $(GRID) -level $(LEVEL) -j $(JOBS)

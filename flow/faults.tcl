@@ -4,7 +4,11 @@
 # Netlist faults ('fault' in block.tcl): a scratch copy of the block folder gets the edited netlist,
 # the flow's check runs on it and must FAIL on the named row. Layout faults (the layout.tcl hooks
 # spacing, short, open, size): the sign-off stage that must catch each runs with -fault.
-# Prints one line per fault (caught / missed) and exits 1 if any was missed or the clean design fails.
+# The clean design runs first, in the same invocation, through the same stages (each bench the
+# netlist faults run, on an unedited scratch copy; DRC and LVS of the unedited layout): a fault is
+# only proven caught when the clean design passes there.
+# Prints one line per clean run (CLEAN ... passed / FAILED) and per fault (caught / missed) and
+# exits 1 if any fault was missed or the clean design fails.
 set here [file dirname [file normalize [info script]]]
 foreach f {env models spec block sim check bus datasheet} { source [file join $here lib $f.tcl] }
 set block [lindex $argv 0]
@@ -19,13 +23,53 @@ proc run {args} {
     return [list $rc $out]
 }
 if {![dict exists $decl faults]} { ::soslice::die "blocks/$block/block.tcl declares no netlist fault" }
-foreach f [dict get $decl faults] {
-    set name [dict get $f name]
-    # scratch copy of every block folder (a slice netlist includes its comparators by relative path)
-    set sroot [file join [::soslice::build_dir faults $block-$name] blocks]
+# a scratch copy of every block folder (a slice netlist includes its comparators by relative path)
+proc scratch_blocks {tag} {
+    set sroot [file join [::soslice::build_dir faults $tag] blocks]
     file delete -force $sroot
     file mkdir $sroot
     foreach d [glob -directory [file join $::soslice::root blocks] -type d *] { file copy -force $d $sroot }
+    return $sroot
+}
+proc bench_opts {f} { expr {[dict exists $f bench] ? [list -only [dict get $f bench]] : {}} }
+set nclean 0
+set cleanfail 0
+# the clean design: once per distinct (bench, grid) of the netlist faults
+set sroot [scratch_blocks $block-clean]
+set done {}
+foreach f [dict get $decl faults] {
+    set key [list [bench_opts $f] [dict get $f grid]]
+    if {$key in $done} continue
+    lappend done $key
+    set t0 [clock milliseconds]
+    # all benches: the layout area row too, measured by the sign-off's area stage on the copy
+    if {![dict exists $f bench] && [file exists [file join $sroot $block layout.tcl]]} {
+        run $tclsh [file join $here signoff signoff.tcl] area $block -blockdir [file join $sroot $block]
+    }
+    lassign [run $tclsh [file join $here soslice.tcl] check $block -blockdir [file join $sroot $block] -grid [dict get $f grid] {*}[bench_opts $f]] rc out
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set sum [lsearch -inline -regexp [split $out \n] {^check \S+ sch}]
+    incr nclean
+    if {$rc} { incr cleanfail }
+    set what [expr {[dict exists $f bench] ? "bench [dict get $f bench]" : "all benches"}]
+    lappend lines [format "CLEAN %-22s %-7s %s, grid %s | %s | %.0f s" "$block/netlist" [expr {$rc ? "FAILED" : "passed"}] $what [dict get $f grid] [expr {$sum eq "" ? [lindex [split [string trim $out] \n] end] : $sum}] $secs]
+}
+if {[file exists [file join [dict get $decl dir] layout.tcl]]} {
+    set cb [::soslice::build_dir faults $block-clean-signoff]
+    foreach stage {drc lvs} pat {{DRC \S+: 0 errors} {LVS \S+: PASS}} {
+        set t0 [clock milliseconds]
+        lassign [run $tclsh [file join $here signoff signoff.tcl] $stage $block -builddir $cb] rc out
+        set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+        set hit [lsearch -inline -regexp [split $out \n] $pat]
+        set ok [expr {$rc == 0 && $hit ne ""}]
+        incr nclean
+        if {!$ok} { incr cleanfail }
+        lappend lines [format "CLEAN %-22s %-7s layout, no fault -> %s | %s | %.0f s" "$block/$stage" [expr {$ok ? "passed" : "FAILED"}] $stage [expr {$hit eq "" ? [lindex [split [string trim $out] \n] end] : $hit}] $secs]
+    }
+}
+foreach f [dict get $decl faults] {
+    set name [dict get $f name]
+    set sroot [scratch_blocks $block-$name]
     set scratch [file join $sroot $block]
     set nl [file normalize [file join $scratch [dict get $f file]]]
     if {![file readable $nl]} { ::soslice::die "fault $name: [dict get $f file] not found in the block folder" }
@@ -36,7 +80,7 @@ foreach f [dict get $decl faults] {
     ::soslice::writefile $nl $t2
     set row [dict get $f expect]
     set t0 [clock milliseconds]
-    lassign [run $tclsh [file join $here soslice.tcl] check $block -blockdir $scratch -grid [dict get $f grid] {*}[expr {[dict exists $f bench] ? [list -only [dict get $f bench]] : {}}]] rc out
+    lassign [run $tclsh [file join $here soslice.tcl] check $block -blockdir $scratch -grid [dict get $f grid] {*}[bench_opts $f]] rc out
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     set hit [lsearch -all -inline -regexp [split $out \n] "^$row .* FAIL\$"]
     set caught [expr {$rc == 1 && [llength $hit]}]
@@ -61,5 +105,6 @@ foreach {fault stage pat} {
 }
 puts [join $lines \n]
 ::soslice::writefile [file join [::soslice::build_dir $block] faults.txt] "[join $lines \n]\n"
-puts "faults $block: [llength $lines] planted, [expr {[llength $lines] - $missed}] caught, $missed missed"
-exit [expr {$missed ? 1 : 0}]
+set nf [expr {[llength $lines] - $nclean}]
+puts "faults $block: clean design [expr {$cleanfail ? "FAILED $cleanfail of $nclean runs" : "passed $nclean runs"}]; $nf planted, [expr {$nf - $missed}] caught, $missed missed"
+exit [expr {($missed || $cleanfail) ? 1 : 0}]

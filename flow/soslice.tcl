@@ -4,9 +4,10 @@
 #   tclsh flow/soslice.tcl models
 #   tclsh flow/soslice.tcl sim   BLOCK ?-grid typ|short|full? ?-level sch|pex? ?-j N? ?-blockdir DIR?
 #   tclsh flow/soslice.tcl check BLOCK ?same options? ?-spec FILE?
+#   tclsh flow/soslice.tcl unmet ?-build DIR? ?-scope FILE? ?-spec FILE? ?-release 1?
 # Exit status: 0 all PASS; 1 a figure FAILed or could not be measured; 2 bad input or tool error.
 set here [file dirname [file normalize [info script]]]
-foreach f {env models spec block sim check bus datasheet model compare} { source [file join $here lib $f.tcl] }
+foreach f {env models spec block sim check bus datasheet model compare unmet} { source [file join $here lib $f.tcl] }
 
 proc ::soslice::cli_opts {argv defaults} {
     if {[llength $argv] % 2} { ::soslice::fail "options must come in pairs: $argv" }
@@ -84,15 +85,19 @@ proc ::soslice::main {argv} {
             set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
             puts "sim $block [dict get $o level] [dict get $o grid]: [llength $runs] runs, $nerr with errors, $secs s"
             if {$cmd eq "sim"} { return [expr {$nerr ? 1 : 0}] }
-            lassign [check::run $decl $runs $rows [dict get $o level]] lines nfail nbad table covered
+            lassign [check::run $decl $runs $rows [dict get $o level]] lines nfail nbad table covered nnotrun
             set hdr [format "%-16s %-5s %-44s %12s  %-28s %-31s %9s  %s" row level condition measured limit client margin verdict]
             set text [join [concat [list $hdr] $lines] \n]
             puts $text
-            set npass [expr {[llength $lines] - $nfail - $nbad}]
+            set npass [expr {[llength $lines] - $nfail - $nbad - $nnotrun}]
             set summary "check $block [dict get $o level] [dict get $o grid]: [llength $lines] figures, $npass PASS, $nfail FAIL, $nbad UNMEASURED"
+            # a figure whose bench does not run at this level is no PASS: counted apart, and its row is
+            # in the unmet list when no other figure measures it at this level
+            if {$nnotrun} { append summary ", $nnotrun NOT RUN" }
             puts $summary
             writefile [file join $out check-[dict get $o grid].txt] "$text\n$summary\n"
             writefile [file join $out check-[dict get $o grid].worst] [check::worst $table]
+            writefile [file join $out check-[dict get $o grid].tsv] [check::tsv $table $rows $block [dict get $o level] [dict get $o grid]]
             # the full grid runs outside CI: its worst case per row and its summary line are kept in
             # the block folder (committed), for the datasheet of any later run
             if {[dict get $o grid] eq "full" && [dict get $o level] eq "sch" && [dict get $o blockdir] eq ""
@@ -127,6 +132,18 @@ proc ::soslice::main {argv} {
             puts [model::write_params [dict get $o level]]
             return 0
         }
+        unmet {
+            # the one list of what is unmet or not built, from the committed files and the last
+            # results (no simulation); -release 1: exit 1 while the list holds a row
+            set o [cli_opts [lrange $argv 1 end] [dict create build "" scope "" spec "" release 0]]
+            set l [unmet::compute build [dict get $o build] scope [dict get $o scope] spec [dict get $o spec]]
+            puts -nonewline [unmet::format_list $l]
+            if {[dict get $o release] && [llength $l]} {
+                puts "release refused: the unmet list holds [llength $l] rows"
+                return 1
+            }
+            return 0
+        }
         compare {
             # reports/comparison.md from the three topologies' and the slice's results
             set o [cli_opts [lrange $argv 1 end] [dict create grid short spec ""]]
@@ -134,7 +151,7 @@ proc ::soslice::main {argv} {
             return 0
         }
         default {
-            fail "unknown command '$cmd' (spec, models, sim, check, datasheet, model, compare)"
+            fail "unknown command '$cmd' (spec, models, sim, check, datasheet, plots, model, compare, unmet)"
         }
     }
 }

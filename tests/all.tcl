@@ -28,6 +28,19 @@ if {[info exists ::stage_times] && [llength $::stage_times]} {
     foreach st $::file_times { puts [format "  %-44s %8.1f" {*}$st] }
     puts [format "  %-44s %8.1f" "whole test run" [expr {([clock milliseconds] - $::t_start) / 1000.0}]]
 }
+# the one list of what is unmet or not built (flow/lib/unmet.tcl), from this run's results: printed
+# after the stage times and before the counts; a test fails when it cannot be computed
+set repo [file dirname $here]
+if {![namespace exists ::soslice::unmet]} {
+    foreach f {env spec block check unmet} { source [file join $repo flow lib $f.tcl] }
+}
+if {[catch {::soslice::unmet::format_list [::soslice::unmet::compute]} ul]} {
+    puts "\nUNMET: the list could not be computed: $ul"
+    incr ::tcltest::numTests(Failed)
+    incr ::tcltest::numTests(Total)
+} else {
+    puts "\n[string trimright $ul]"
+}
 set p $::tcltest::numTests(Passed)
 set f $::tcltest::numTests(Failed)
 set s $::tcltest::numTests(Skipped)

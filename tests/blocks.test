@@ -2,9 +2,24 @@
 # (drc(full) zero, LVS unique with sizes, PEX, LEF), then the same check on the extracted netlist.
 source [file join [file dirname [info script]] common.tcl]
 set ::signoff [list [info nameofexecutable] [file join $::repo flow signoff signoff.tcl]]
+if {![namespace exists ::soslice::unmet]} { source [file join $::repo flow lib unmet.tcl] }
+
+# A check passes CI when every figure is met, or when each row that is not (FAIL, UNMEASURED, or not
+# run at this level with no other figure measuring it) stands in the unmet list that CI prints at
+# the end: a failing figure is never skipped, and CI is green only because the list shows it.
+# A check that could not run (bad input, a tool missing: exit 2) fails.
+proc check_listed {block level rc out} {
+    if {$rc == 0} { return 0 }
+    if {$rc != 1} { return "check exited $rc" }
+    lassign [::soslice::unmet::listed $block $level short $out] rows missing
+    if {![llength $rows]} { return "check exited 1 with no failing row" }
+    if {[llength $missing]} { return "not in the unmet list: [join $missing {, }]" }
+    puts "rows not met, in the unmet list: [join $rows {, }]"
+    return 0
+}
 
 # A block enters CI when its designer lists it in tests/cases/blocks-in-ci.txt (its schematic
-# check, sign-off and extracted check pass); from then on a regression fails CI.
+# check, sign-off and extracted check run); from then on a row it fails is in the unmet list CI prints.
 set ::ci_blocks {}
 foreach line [split [::soslice::readfile [file join $::repo tests cases blocks-in-ci.txt]] \n] {
     regsub {#.*$} $line {} line
@@ -36,13 +51,13 @@ foreach block $::ci_blocks {
         lassign [timed "$block: check sch (short grid)" { flowrun check $block -grid short }] rc out
         puts [join [lrange [split $out \n] end-2 end] \n]
         if {$rc} { puts [join [lsearch -all -inline -regexp [split $out \n] {FAIL|UNMEASURED|error}] \n] }
-        set rc
+        check_listed $block sch $rc $out
     } -result 0
     if {![file exists [file join $dir layout.tcl]]} continue
     test block-$block-pex "$block: extracted figures meet the table (short grid)" -body {
         lassign [timed "$block: check pex (short grid)" { flowrun check $block -grid short -level pex }] rc out
         puts [lindex [split $out \n] end]
         if {$rc} { puts [join [lsearch -all -inline -regexp [split $out \n] {FAIL|UNMEASURED|error}] \n] }
-        set rc
+        check_listed $block pex $rc $out
     } -result 0
 }

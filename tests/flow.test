@@ -160,3 +160,40 @@ test flow-12 {a 'report' result (no table row) is printed in the datasheet: rang
 } -cleanup {
     set ::soslice::buildtag ""
 } -result {1 1 0 {report x: bench kick printed no 'nothing' (run make check-kb first)}}
+
+test flow-13 {a kit that is not on the machine (PDK=nokit) gives one clear line and exit 2: flow and sign-off} -body {
+    set save $::env(PDK)
+    set ::env(PDK) nokit
+    try {
+        lassign [flowrun check sample_inv -blockdir $demo -grid typ] rc1 out1
+        set rc2 [catch {exec [info nameofexecutable] [file join $::repo flow signoff signoff.tcl] drc sample_inv 2>@1} out2 o2]
+        set rc2 [expr {$rc2 ? [lindex [dict get $o2 -errorcode] 2] : 0}]
+        regsub {\n?child process exited abnormally$} $out2 {} out2
+    } finally { set ::env(PDK) $save }
+    list $rc1 [string trim $out1] $rc2 [string trim $out2]
+} -result [list 2 "soslice: error: PDK_ROOT=$::env(PDK_ROOT) has no nokit folder" 2 "signoff: error: PDK_ROOT=$::env(PDK_ROOT) has no nokit folder"]
+
+test flow-14 {one run folder per ngspice process, beside its deck, with the one-thread .spiceinit} -body {
+    set decl [::soslice::block::load sample_inv $demo]
+    set ::soslice::buildtag flow14
+    try {
+        set plan [::soslice::sim::plan $decl sch typ]
+        set runs [::soslice::sim::run $plan 4]
+    } finally { set ::soslice::buildtag "" }
+    # the Monte Carlo bench is 3 chunks (3 processes): every process, chunk or not, has its own folder
+    set dirs [lsort -unique [lmap r $plan { string cat [file rootname [dict get $r deck]] .run }]]
+    set ok 0
+    foreach d $dirs {
+        if {[file isdirectory $d] && [regexp -line {^set num_threads=1$} [::soslice::readfile $d/.spiceinit]]} { incr ok }
+    }
+    # a file an ngspice process writes by a relative name (as bsim4v5.out) lands in its own folder
+    set t [tmpdir rundir]
+    set runs {}
+    foreach k {1 2} {
+        ::soslice::writefile $t/d$k.spice "* probe $k\nv1 a 0 $k\nr1 a 0 1k\n.control\nop\nwrdata cwdprobe.txt v(a)\necho RESULT va \$&v(a)\n.endc\n.end\n"
+        lappend runs [dict create bench x corner tt temp 27 vdd 3.3 vars {} deck $t/d$k.spice log $t/d$k.log data "" level sch]
+    }
+    ::soslice::sim::run $runs 2
+    set side [lmap k {1 2} { file exists $t/d$k.run/cwdprobe.txt }]
+    list [expr {[llength $plan] >= 5}] [expr {[llength $dirs] == [llength $plan]}] [expr {$ok == [llength $plan]}] $side [file exists $t/cwdprobe.txt]
+} -result {1 1 1 {1 1} 0}

@@ -57,13 +57,15 @@ proc ::soslice::check::fmt {v} {
     return [format %.4g $v]
 }
 
-# Returns {lines nfail nunmeasured table} ; table: list of {row cond value verdict margin}
+# Returns {lines nfail nunmeasured table covered nnotrun}; table: list of {row cond value verdict margin note}
+# (verdict PASS, FAIL, UNMEASURED, or NOTRUN for a figure whose bench does not run at this level)
 proc ::soslice::check::run {decl runs rows level} {
     set lines {}
     set nfail 0
     set nbad 0
     set table {}
     set covered {}
+    set nnotrun 0
     foreach fig [dict get $decl figures] {
         set id [dict get $fig row]
         if {![dict exists $rows $id]} { ::soslice::fail "figure names row '$id', which is not in the spec table" }
@@ -75,7 +77,10 @@ proc ::soslice::check::run {decl runs rows level} {
         set pool $runs
         # a bench declared not to run on the extracted netlist (-pexgrid none) has no figure there
         if {$level eq "pex" && [dict exists $fig bench] && [dict get $decl benches [dict get $fig bench] pexgrid] eq "none"} {
-            lappend lines [format "%-16s %-5s %-44s %12s  %s" $id $level "-" "-" "not run extracted (bench [dict get $fig bench]: -pexgrid none, reason in block.tcl)"]
+            set why "not run extracted (bench [dict get $fig bench]: -pexgrid none, reason in block.tcl)"
+            lappend lines [format "%-16s %-5s %-44s %12s  %s" $id $level "-" "-" "NOT RUN: $why"]
+            lappend table [list $id - "" NOTRUN "" $why]
+            incr nnotrun
             continue
         }
         if {![dict exists $fig bench]} {
@@ -100,21 +105,23 @@ proc ::soslice::check::run {decl runs rows level} {
             if {[catch {value $fig $r} si]} {
                 incr nbad
                 lappend lines [format "%-16s %-5s %-44s %12s  limit %-22s client %-24s %9s  %s" $id $level $cond "-" $lim [dict get $row client] "-" "UNMEASURED: $si"]
-                lappend table [list $id $cond "" UNMEASURED ""]
+                lappend table [list $id $cond "" UNMEASURED "" $si]
                 continue
             }
             set v [expr {$si * [::soslice::spec::factor $unit]}]
             lassign [::soslice::spec::judge $row $v] verdict margin
             if {$verdict eq "FAIL"} { incr nfail }
             lappend lines [format "%-16s %-5s %-44s %12s  limit %-22s client %-24s %9s  %s" $id $level $cond "[fmt $v] $unit" $lim [dict get $row client] [fmt $margin] $verdict]
-            lappend table [list $id $cond $v $verdict $margin]
+            lappend table [list $id $cond $v $verdict $margin ""]
         }
         if {!$got} {
             incr nbad
-            lappend lines [format "%-16s %-5s %-44s %12s  %s" $id $level "-" "-" "UNMEASURED: no run of bench [dict get $fig bench] matches [dict get $fig when]"]
+            set why "no run of bench [dict get $fig bench] matches [dict get $fig when]"
+            lappend lines [format "%-16s %-5s %-44s %12s  %s" $id $level "-" "-" "UNMEASURED: $why"]
+            lappend table [list $id - "" UNMEASURED "" $why]
         }
     }
-    return [list $lines $nfail $nbad $table [lsort -unique $covered]]
+    return [list $lines $nfail $nbad $table [lsort -unique $covered] $nnotrun]
 }
 
 # Worst (least margin) entry per row from a table.
@@ -122,6 +129,9 @@ proc ::soslice::check::worst {table} {
     set w [dict create]
     foreach e $table {
         lassign $e id cond v verdict margin
+        # a figure not run at this level is no measurement (the unmet list shows the row when no
+        # other figure measures it there)
+        if {$verdict eq "NOTRUN"} continue
         if {$verdict eq "UNMEASURED"} { dict set w $id $e; continue }
         if {![dict exists $w $id]} { dict set w $id $e; continue }
         set old [dict get $w $id]
@@ -129,4 +139,16 @@ proc ::soslice::check::worst {table} {
         if {$margin < [lindex $old 4]} { dict set w $id $e }
     }
     return $w
+}
+
+# The check as a table file, one line per figure and condition, in the row's unit
+# (build/<block>/<level>/check-<grid>.tsv: read by the unmet list, flow/lib/unmet.tcl).
+proc ::soslice::check::tsv {table rows block level grid} {
+    set t "# check $block $level $grid\n# row\tlevel\tcondition\tvalue\tunit\tverdict\tmargin\tmin\tmax\tnote\n"
+    foreach e $table {
+        lassign $e id cond v verdict margin note
+        set r [dict get $rows $id]
+        append t [join [list $id $level $cond $v [dict get $r unit] $verdict $margin [dict get $r min] [dict get $r max] [string map {\t " " \n " "} $note]] \t] \n
+    }
+    return $t
 }

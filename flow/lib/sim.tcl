@@ -193,28 +193,28 @@ proc ::soslice::sim::run {runs jobs} {
     return [merge_mc $done]
 }
 
-# ngspice starts in a folder whose .spiceinit sets one thread per process: the flow runs -j N
-# processes itself, and ngspice's default two OpenMP threads cost ~1.6x the CPU for ~1.2x speed.
-proc ::soslice::sim::rundir {} {
-    set d [file join [::soslice::cache_dir] ngspice-run]
-    set f [file join $d .spiceinit]
-    set want "* made by soslice flow/lib/sim.tcl\nset num_threads=1\n"
-    if {![file exists $f] || [::soslice::readfile $f] ne $want} {
-        file mkdir $d
-        ::soslice::writefile $f $want
-    }
+# Each ngspice process starts in a run folder of its own, beside its deck (<deck>.run/), whose
+# .spiceinit sets one thread: the flow runs -j N processes itself, and ngspice's default two OpenMP
+# threads cost ~1.6x the CPU for ~1.2x the speed. A process writes its side files (bsim4v5.out) there,
+# so no two processes, and no two flows sharing a cache, share a working folder.
+proc ::soslice::sim::rundir {deck} {
+    set d [file rootname $deck].run
+    file mkdir $d
+    ::soslice::writefile [file join $d .spiceinit] "* made by soslice flow/lib/sim.tcl (one run folder per ngspice process)\nset num_threads=1\n"
     return $d
 }
 
 proc ::soslice::sim::start {r} {
     variable active
     set here [pwd]
-    cd [rundir]
+    set rd [rundir [dict get $r deck]]
+    cd $rd
     set rc [catch {open "|ngspice -b [list [dict get $r deck]] 2>@1" r} fh]
     cd $here
     if {$rc} { return -code error $fh }
     fconfigure $fh -blocking 0
     dict set r t0 [clock milliseconds]
+    dict set r rundir $rd
     set ::soslice::sim::buf($fh) ""
     fileevent $fh readable [list ::soslice::sim::drain $fh $r]
     incr active

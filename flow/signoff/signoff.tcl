@@ -28,10 +28,17 @@ foreach {k v} [lrange $argv 2 end] {
         default   usage
     }
 }
-if {![info exists ::env(PDK_ROOT)]} { die "PDK_ROOT is not set" }
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { puts stderr "signoff: error: PDK_ROOT is not set"; exit 2 }
 set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
 set tech [file join $::env(PDK_ROOT) $pdk libs.tech]
 set rcfile [file join $tech magic $pdk.magicrc]
+# a kit that is not there is bad input (exit 2, one line), never a sign-off run without rules
+if {![file isdirectory [file join $::env(PDK_ROOT) $pdk]]} {
+    puts stderr "signoff: error: PDK_ROOT=$::env(PDK_ROOT) has no $pdk folder"; exit 2
+}
+foreach f [list $rcfile [file join $tech netgen ${pdk}_setup.tcl]] {
+    if {![file readable $f]} { puts stderr "signoff: error: kit $pdk has no [file tail $f] (looked for $f)"; exit 2 }
+}
 
 # build directory: build/<block> for the real block; a scratch block dir or a
 # fault run gets its own directory so it never clobbers the real results.

@@ -1,0 +1,322 @@
+# unmet.tcl -- the one list of what is unmet or not built (printed by CI, `make unmet`).
+#
+# Sources, read without simulating:
+#   spec/scope.tsv        the brief's deliverables, each with the evidence the flow looks for
+#   spec/spec-table.tsv   every row must be measured by a block of the scope
+#   build/<block>/<level>/check-<grid>.tsv   the last check of a block (written by `check`)
+#   blocks/<block>/full-grid.txt             the committed full-grid worst cases
+#   build/<block>/signoff.txt, build/<block>/faults.txt   the last sign-off and planted-fault runs
+#   docs/unmet/<row>.md   an "out of reach" record (best figure, analysis, three attempts)
+# A deliverable leaves the list only when the flow finds its evidence; no state is kept by hand.
+# Each entry of the list: {what why where}.
+namespace eval ::soslice::unmet {
+    variable kinds {block signoff check fullgrid measured file fault rows pass}
+}
+
+proc ::soslice::unmet::scope_path {{root ""}} {
+    if {$root eq ""} { set root $::soslice::root }
+    return [file join $root spec scope.tsv]
+}
+
+# scope.tsv: id <TAB> deliverable <TAB> evidence <TAB> source. Returns a list of dicts.
+proc ::soslice::unmet::load_scope {path} {
+    variable kinds
+    if {![file readable $path]} { ::soslice::fail "scope file $path not readable" }
+    set out {}
+    set n 0
+    set ids {}
+    foreach line [split [::soslice::readfile $path] \n] {
+        incr n
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        set f [split $line \t]
+        set where "[file tail $path]:$n"
+        if {[llength $f] != 4} { ::soslice::fail "$where: expected 4 tab-separated fields (id deliverable evidence source), found [llength $f]" }
+        lassign $f id what ev src
+        if {$id eq "id"} continue
+        if {$id in $ids} { ::soslice::fail "$where: duplicate id '$id'" }
+        lappend ids $id
+        if {[catch {llength $ev}] || [lindex $ev 0] ni $kinds} {
+            ::soslice::fail "$where: evidence '$ev' must start with one of: $kinds"
+        }
+        lappend out [dict create id $id what $what evidence $ev source $src where $where]
+    }
+    return $out
+}
+
+# Is a block built: its block.tcl loads (netlist present). Returns {ok decl-or-reason}.
+proc ::soslice::unmet::block_decl {root block} {
+    variable decls
+    if {[info exists decls($root,$block)]} { return $decls($root,$block) }
+    set bdir [file join $root blocks $block]
+    if {![file exists [file join $bdir block.tcl]]} {
+        set r [list 0 "no blocks/$block/block.tcl"]
+    } elseif {[catch {::soslice::block::load $block $bdir} d]} {
+        set r [list 0 $d]
+    } else {
+        set r [list 1 $d]
+    }
+    set decls($root,$block) $r
+    return $r
+}
+
+proc ::soslice::unmet::rel {root path} {
+    return [string map [list $root/ {}] $path]
+}
+
+# An "out of reach" record of a row: docs/unmet/<row>.md with its best figure, the analysis and
+# three recorded attempts. Returns "" when there is none, else the line to print.
+proc ::soslice::unmet::out_of_reach {root row} {
+    set p [file join $root docs unmet $row.md]
+    if {![file readable $p]} { return "" }
+    set t [::soslice::readfile $p]
+    set miss {}
+    if {![regexp -nocase {best figure} $t]} { lappend miss "best figure" }
+    if {![regexp -nocase {analysis} $t]} { lappend miss "analysis" }
+    foreach k {1 2 3} { if {![regexp -nocase "attempt $k\\M" $t]} { lappend miss "attempt $k" } }
+    if {[llength $miss]} { return "docs/unmet/$row.md is incomplete (lacks: [join $miss {, }])" }
+    return "OUT OF REACH (docs/unmet/$row.md)"
+}
+
+# Rows of a check table file -> unmet entries. Each value is judged again against the table in
+# force, so that a limit never passes on a stale verdict.
+proc ::soslice::unmet::from_check {root rows block level grid tsv} {
+    set byrow [dict create]
+    foreach line [split [::soslice::readfile $tsv] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lassign [split $line \t] id lvl cond v unit verdict margin min max note
+        if {$verdict in {PASS FAIL} && [dict exists $rows $id] && [string is double -strict $v]} {
+            lassign [::soslice::spec::judge [dict get $rows $id] $v] verdict margin
+        }
+        dict lappend byrow $id [list $cond $v $unit $verdict $margin $note]
+    }
+    set out {}
+    set where [rel $root $tsv]
+    dict for {id es} $byrow {
+        set nfail 0; set nmeas 0; set worst ""; set unm {}; set notrun {}
+        foreach e $es {
+            lassign $e cond v unit verdict margin note
+            switch -- $verdict {
+                PASS { incr nmeas }
+                FAIL {
+                    incr nmeas; incr nfail
+                    if {$worst eq "" || $margin < [lindex $worst 4]} { set worst $e }
+                }
+                UNMEASURED { lappend unm "$cond: $note" }
+                NOTRUN { lappend notrun $note }
+            }
+        }
+        set what "$block $level $grid: $id"
+        if {$nfail} {
+            lassign $worst cond v unit
+            set r [dict get $rows $id]
+            set why [format "FAIL %s %s at %s, limit %s..%s %s (%d of %d conditions fail)" [::soslice::check::fmt $v] $unit $cond [dict get $r min] [dict get $r max] $unit $nfail [llength $es]]
+            set oor [out_of_reach $root $id]
+            if {$oor ne ""} { set why "$oor; $why" }
+            lappend out [list $what $why $where]
+        }
+        if {[llength $unm]} {
+            lappend out [list $what "UNMEASURED at [llength $unm] condition(s): [lindex $unm 0]" $where]
+        }
+        if {!$nmeas && ![llength $unm] && [llength $notrun]} {
+            lappend out [list $what "UNMEASURED: [lindex $notrun 0]" $where]
+        }
+    }
+    return $out
+}
+
+# The committed full-grid worst cases (blocks/<block>/full-grid.txt), judged against the table.
+proc ::soslice::unmet::from_fullgrid {root rows block path} {
+    set fl [split [::soslice::readfile $path] \n]
+    set w [join [lrange $fl 2 end] \n]
+    set out {}
+    set where [rel $root $path]
+    if {[catch {dict size $w}]} { return [list [list "$block sch full" "UNMEASURED: $where is not a worst-case table" $where]] }
+    dict for {id e} $w {
+        lassign $e - cond v verdict margin
+        if {![dict exists $rows $id]} {
+            lappend out [list "$block sch full: $id" "UNMEASURED: row $id is not in the table" $where]
+            continue
+        }
+        set r [dict get $rows $id]
+        if {$verdict eq "UNMEASURED" || ![string is double -strict $v]} {
+            lappend out [list "$block sch full: $id" "UNMEASURED at $cond" $where]
+            continue
+        }
+        lassign [::soslice::spec::judge $r $v] verdict margin
+        if {$verdict eq "FAIL"} {
+            set why [format "FAIL %s %s at %s, limit %s..%s %s" [::soslice::check::fmt $v] [dict get $r unit] $cond [dict get $r min] [dict get $r max] [dict get $r unit]]
+            set oor [out_of_reach $root $id]
+            if {$oor ne ""} { set why "$oor; $why" }
+            lappend out [list "$block sch full: $id" $why $where]
+        }
+    }
+    return $out
+}
+
+# Evaluate one deliverable's evidence. Returns the unmet entries it gives (none when met).
+proc ::soslice::unmet::evidence {root build rows item} {
+    set ev [dict get $item evidence]
+    set what "[dict get $item id]: [dict get $item what]"
+    set swhere "spec/scope.tsv ([dict get $item id])"
+    set args [lrange $ev 1 end]
+    switch -- [lindex $ev 0] {
+        block {
+            lassign $args b
+            lassign [block_decl $root $b] ok d
+            if {!$ok} { return [list [list $what "NOT BUILT: $d" $swhere]] }
+            return {}
+        }
+        signoff {
+            lassign $args b
+            if {![file exists [file join $root blocks $b layout.tcl]]} {
+                return [list [list $what "NOT BUILT: no blocks/$b/layout.tcl" $swhere]]
+            }
+            set f [file join $build $b signoff.txt]
+            if {![file readable $f]} { return [list [list $what "NOT RUN here: no sign-off results (make signoff-$b)" [rel $root $f]]] }
+            set t [::soslice::readfile $f]
+            if {![regexp -line "^SIGNOFF $b: all stages passed\$" $t]} {
+                set bad [lsearch -all -inline -regexp [split $t \n] {FAIL|[1-9][0-9]* errors|failed}]
+                return [list [list $what "FAIL: [join [lrange $bad 0 1] {; }]" [rel $root $f]]]
+            }
+            return {}
+        }
+        check {
+            lassign $args b level grid
+            lassign [block_decl $root $b] ok d
+            if {!$ok} { return [list [list $what "NOT BUILT: $d" $swhere]] }
+            if {$level eq "pex" && ![file exists [file join $root blocks $b layout.tcl]]} {
+                return [list [list $what "NOT BUILT: no layout (blocks/$b/layout.tcl), so no extracted check" $swhere]]
+            }
+            set f [file join $build $b $level check-$grid.tsv]
+            if {![file readable $f]} {
+                return [list [list $what "NOT RUN here: no check results (make check-$b LEVEL=$level GRID=$grid)" [rel $root $f]]]
+            }
+            return [from_check $root $rows $b $level $grid $f]
+        }
+        fullgrid {
+            lassign $args b
+            lassign [block_decl $root $b] ok d
+            if {!$ok} { return [list [list $what "NOT BUILT: $d" $swhere]] }
+            set f [file join $root blocks $b full-grid.txt]
+            if {![file readable $f]} { return [list [list $what "NOT RUN: no full-grid results (make check-$b GRID=full)" [rel $root $f]]] }
+            return [from_fullgrid $root $rows $b $f]
+        }
+        measured {
+            lassign $args b id level grid
+            lassign [block_decl $root $b] ok d
+            if {!$ok} { return [list [list $what "NOT BUILT: $d" $swhere]] }
+            if {![regexp -line "^\\s*figure\\s+$id\\M" [::soslice::readfile [file join $root blocks $b block.tcl]]]} {
+                return [list [list $what "NOT BUILT: blocks/$b/block.tcl declares no figure for row $id" $swhere]]
+            }
+            set f [file join $build $b $level check-$grid.tsv]
+            if {![file readable $f]} { return [list [list $what "NOT RUN here: no check results (make check-$b LEVEL=$level GRID=$grid)" [rel $root $f]]] }
+            foreach line [split [::soslice::readfile $f] \n] {
+                lassign [split $line \t] rid - - - - verdict
+                if {$rid eq $id && $verdict in {PASS FAIL}} { return {} }
+            }
+            return [list [list $what "UNMEASURED: no value of $id at $level" [rel $root $f]]]
+        }
+        file {
+            lassign $args p
+            if {![file exists [file join $root $p]]} { return [list [list $what "NOT BUILT: no $p" $swhere]] }
+            return {}
+        }
+        fault {
+            lassign $args b name
+            lassign [block_decl $root $b] ok d
+            if {!$ok} { return [list [list $what "NOT BUILT: $d" $swhere]] }
+            set layoutfaults {spacing short open size}
+            if {$name ni $layoutfaults && ![regexp -line "^\\s*fault\\s+$name\\M" [::soslice::readfile [file join $root blocks $b block.tcl]]]} {
+                return [list [list $what "NOT BUILT: blocks/$b/block.tcl declares no fault '$name'" $swhere]]
+            }
+            set f [file join $build $b faults.txt]
+            if {![file readable $f]} { return [list [list $what "NOT RUN here: no planted-fault results (tclsh flow/faults.tcl $b)" [rel $root $f]]] }
+            set t [::soslice::readfile $f]
+            if {![regexp -line "^CLEAN\\s.*\\spassed" $t] || [regexp -line "^CLEAN\\s.*FAILED" $t]} {
+                return [list [list $what "FAIL: the clean design did not pass the benches the faults run" [rel $root $f]]]
+            }
+            if {![regexp -line "^FAULT\\s+$b/$name\\s+caught\\M" $t]} {
+                return [list [list $what "FAIL: fault '$name' not caught" [rel $root $f]]]
+            }
+            return {}
+        }
+        rows {
+            lassign $args scope
+            foreach {id r} $rows { if {[dict get $r scope] eq $scope} { return {} } }
+            return [list [list $what "NOT BUILT: the table has no row of scope '$scope'" "spec/spec-table.tsv"]]
+        }
+        pass {
+            lassign $args p re
+            set f [file join $root $p]
+            if {![file readable $f]} { return [list [list $what "NOT BUILT: no $p" $swhere]] }
+            if {![regexp -line -- $re [::soslice::readfile $f]]} { return [list [list $what "FAIL: $p has no line matching '$re'" $p]] }
+            return {}
+        }
+    }
+}
+
+# The whole list. Options: root (repository), build (results), scope, spec.
+proc ::soslice::unmet::compute {args} {
+    variable decls
+    array unset decls
+    set o [dict merge [dict create root $::soslice::root build "" scope "" spec ""] $args]
+    set root [dict get $o root]
+    set build [expr {[dict get $o build] ne "" ? [dict get $o build] : [file join $root build]}]
+    set scope [load_scope [expr {[dict get $o scope] ne "" ? [dict get $o scope] : [scope_path $root]}]]
+    set rows [::soslice::spec::load [expr {[dict get $o spec] ne "" ? [dict get $o spec] : [file join $root spec spec-table.tsv]}]]
+    set out {}
+    # (the block loader reports through ::soslice::root: point it at the tree being read)
+    set saved $::soslice::root
+    set ::soslice::root $root
+    try {
+        foreach item $scope {
+            lappend out {*}[evidence $root $build $rows $item]
+        }
+        # every row of the table is measured by a block of the scope (a block named by a check)
+        set measured {}
+        foreach item $scope {
+            if {[lindex [dict get $item evidence] 0] ne "check"} continue
+            lassign [block_decl $root [lindex [dict get $item evidence] 1]] ok d
+            if {$ok} { foreach f [dict get $d figures] { lappend measured [dict get $f row] } }
+        }
+        foreach id [dict keys $rows] {
+            if {$id ni $measured} {
+                lappend out [list "row $id: [dict get $rows $id parameter]" "NOT BUILT: no block of spec/scope.tsv measures it" "spec/spec-table.tsv"]
+            }
+        }
+    } finally {
+        set ::soslice::root $saved
+    }
+    # one entry per what and why
+    set seen {}
+    set uniq {}
+    foreach e $out {
+        set k [lrange $e 0 1]
+        if {$k in $seen} continue
+        lappend seen $k
+        lappend uniq $e
+    }
+    return $uniq
+}
+
+# The rows a check's output shows FAIL or UNMEASURED, and those of them the list lacks:
+# {rows missing} (CI: a check is green only when every row it fails is in the list).
+proc ::soslice::unmet::listed {block level grid out args} {
+    set whats [lmap e [compute {*}$args] { lindex $e 0 }]
+    set rows {}
+    foreach line [split $out \n] {
+        if {[regexp "^(\\S+)\\s+$level\\s.*(FAIL|UNMEASURED)" $line -> id]} { lappend rows $id }
+    }
+    set rows [lsort -unique $rows]
+    set missing [lmap id $rows { expr {"$block $level $grid: $id" in $whats ? [continue] : $id} }]
+    return [list $rows $missing]
+}
+
+proc ::soslice::unmet::format_list {entries} {
+    set t "UNMET: [llength $entries] rows\n"
+    foreach e $entries {
+        lassign $e what why where
+        append t "  $what\n      $why\n      evidence: $where\n"
+    }
+    return $t
+}

@@ -1,0 +1,139 @@
+# unmet.test -- the one list of what is unmet or not built (flow/lib/unmet.tcl, spec/scope.tsv).
+source [file join [file dirname [info script]] common.tcl]
+if {![namespace exists ::soslice::unmet]} { source [file join $::repo flow lib unmet.tcl] }
+
+# a check table as `check` writes it (build/<block>/<level>/check-<grid>.tsv)
+proc check_tsv {build block level rows} {
+    set t "# check $block $level short\n"
+    foreach r $rows { append t [join $r \t] \n }
+    ::soslice::writefile [file join $build $block $level check-short.tsv] $t
+}
+proc whys {entries pat} { lmap e $entries { expr {[string match $pat [lindex $e 0]] ? [lindex $e 1] : [continue]} } }
+
+test unmet-1 {the committed scope loads; `make unmet` prints the list without simulating, headed UNMET: n rows} -body {
+    set scope [::soslice::unmet::load_scope [::soslice::unmet::scope_path]]
+    set t0 [clock milliseconds]
+    set rc [catch {exec make -s -C $::repo unmet 2>@1} out]
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    regexp {^UNMET: ([0-9]+) rows} $out -> n
+    set listed [regexp -all -line {^  \S} $out]
+    list [expr {[llength $scope] > 50}] $rc [info exists n] [expr {$n == $listed}] [expr {$secs < 20}]
+} -result {1 0 1 1 1}
+
+test unmet-2 {today's list holds the phase-2 blocks, their faults and the slice's extracted hysteresis and offset} -body {
+    set l [::soslice::unmet::compute]
+    set whats [lmap e $l { lindex $e 0 }]
+    set need {}
+    foreach p {p2.bandgap.block:* p2.regulator.block:* p2.tx.block:* p2.transceiver.block:* p2.transceiver.prbs:*
+               p2.fault.output_missized:* p2.fault.idle_drive_opened:* p2.fault.compensation_removed:* p2.rows.tx:*} {
+        if {![llength [lsearch -glob $whats $p]]} { lappend need $p }
+    }
+    # the slice's data-comparator hysteresis and offset are not measured extracted (or not run here)
+    foreach id {hysteresis offset_mean} {
+        set w [concat [whys $l "slice pex short: $id"] [whys $l "rx.slice.pex:*"]]
+        if {![llength $w]} { lappend need "slice pex $id" }
+    }
+    set need
+} -result {}
+
+test unmet-3 {a planted failing figure appears in the list with its figure and limit; just inside it does not} -body {
+    set b [tmpdir unmet3]
+    set scope $b/scope.tsv
+    ::soslice::writefile $scope "id\tdeliverable\tevidence\tsource\nt.inv\tsample inverter, schematic\tcheck sample_inv sch short\ttest\n"
+    # tpd_rise_10: limit max 30 ns
+    check_tsv $b sample_inv sch {
+        {tpd_rise_10 sch tt/27C/3.3V 30.3 ns PASS -0.3 - 30 {}}
+        {tpd_rise_10 sch ss/125C/2.97V 12 ns PASS 18 - 30 {}}
+        {tpd_fall_10 sch tt/27C/3.3V 29.7 ns PASS 0.3 - 30 {}}
+        {offset_3sigma sch tt/27C/3.3V 14 mV PASS 16 - 30 {}}
+    }
+    set l [::soslice::unmet::compute build $b scope $scope]
+    list [whys $l "sample_inv sch short: tpd_rise_10"] [whys $l "sample_inv sch short: tpd_fall_10"]
+} -result {{{FAIL 30.3 ns at tt/27C/3.3V, limit -..30 ns (1 of 2 conditions fail)}} {}}
+
+test unmet-4 {a figure not run at a level, unmeasured, or a check not run here is in the list} -body {
+    set b [tmpdir unmet4]
+    set scope $b/scope.tsv
+    ::soslice::writefile $scope "id\tdeliverable\tevidence\tsource\nt.sch\tinverter sch\tcheck sample_inv sch short\ttest\nt.pex\tinverter pex\tcheck sample_inv pex short\ttest\n"
+    check_tsv $b sample_inv sch {
+        {offset_3sigma sch - {} mV NOTRUN {} - 30 {not run extracted (bench mc: -pexgrid none)}}
+        {tpd_rise_10 sch tt/27C/3.3V {} ns UNMEASURED {} - 30 {meas tpr failed}}
+        {tpd_fall_10 sch - {} ns NOTRUN {} - 30 {bench delay not run}}
+        {tpd_fall_10 sch tt/27C/3.3V 5 ns PASS 25 - 30 {}}
+    }
+    set l [::soslice::unmet::compute build $b scope $scope]
+    list [whys $l "sample_inv sch short: offset_3sigma"] [whys $l "sample_inv sch short: tpd_rise_10"] \
+         [whys $l "sample_inv sch short: tpd_fall_10"] [string match "NOT RUN here*" [lindex [whys $l "t.pex:*"] 0]]
+} -result {{{UNMEASURED: not run extracted (bench mc: -pexgrid none)}} {{UNMEASURED at 1 condition(s): tt/27C/3.3V: meas tpr failed}} {} 1}
+
+test unmet-5 {a NOT BUILT row leaves only when the flow finds its evidence (file, table rows, a block)} -body {
+    set b [tmpdir unmet5]
+    set ev [file join build tests unmet5 evidence.txt]
+    set scope $b/scope.tsv
+    ::soslice::writefile $scope "id\tdeliverable\tevidence\tsource\nt.file\ta view\tfile $ev\ttest\nt.rows\trows of scope slice\trows slice\ttest\nt.blk\ta block\tblock nokitblock\ttest\nt.pass\ta gate\tpass $ev {^GATE: PASS}\ttest\n"
+    # (this scope names no check: the table's rows are all 'NOT BUILT' there, and left out here)
+    set own {{l} { lmap e $l { expr {[string match t.* [lindex $e 0]] ? $e : [continue]} } }}
+    set before [lmap e [apply $own [::soslice::unmet::compute build $b scope $scope]] { lindex $e 0 }]
+    ::soslice::writefile [file join $::repo $ev] "GATE: FAIL\n"
+    set mid [lmap e [apply $own [::soslice::unmet::compute build $b scope $scope]] { lrange $e 0 1 }]
+    ::soslice::writefile [file join $::repo $ev] "GATE: PASS\n"
+    set after [lmap e [apply $own [::soslice::unmet::compute build $b scope $scope]] { lindex $e 0 }]
+    list $before $mid $after
+} -result {{{t.file: a view} {t.blk: a block} {t.pass: a gate}} {{{t.blk: a block} {NOT BUILT: no blocks/nokitblock/block.tcl}} {{t.pass: a gate} {FAIL: build/tests/unmet5/evidence.txt has no line matching '^GATE: PASS'}}} {{t.blk: a block}}}
+
+test unmet-6 {a table row that no block of the scope measures is NOT BUILT} -body {
+    set b [tmpdir unmet6]
+    set spec $b/t.tsv
+    ::soslice::writefile $spec "[::soslice::readfile [file join $::repo spec spec-table.tsv]]new_row\tnew figure\tslice\tgrid\t0\t1\t2\tV\tteam-set\tteam-set\t-\n"
+    set scope $b/scope.tsv
+    ::soslice::writefile $scope "id\tdeliverable\tevidence\tsource\nt.slice\tslice sch\tcheck slice sch short\ttest\n"
+    set l [::soslice::unmet::compute build $b scope $scope spec $spec]
+    list [whys $l "row new_row:*"] [llength [whys $l "row lp_idle:*"]] [llength [whys $l "row idd_comp:*"]]
+} -result {{{NOT BUILT: no block of spec/scope.tsv measures it}} 0 1}
+
+test unmet-7 {planted faults: caught only with the clean design passing in the same run} -body {
+    set b [tmpdir unmet7]
+    set scope $b/scope.tsv
+    ::soslice::writefile $scope "id\tdeliverable\tevidence\tsource\nt.f\thysteresis opened\tfault slice hysteresis_opened\ttest\nt.g\tnot declared\tfault slice nokit_fault\ttest\n"
+    set out {}
+    foreach ft [list "FAULT slice/hysteresis_opened   caught  x\n" \
+                     "CLEAN slice/netlist  passed x\nFAULT slice/hysteresis_opened   MISSED  x\n" \
+                     "CLEAN slice/netlist  passed x\nFAULT slice/hysteresis_opened   caught  x\n"] {
+        ::soslice::writefile $b/slice/faults.txt $ft
+        lappend out [whys [::soslice::unmet::compute build $b scope $scope] "t.f:*"]
+    }
+    lappend out [string match "NOT BUILT*" [lindex [whys [::soslice::unmet::compute build $b scope $scope] "t.g:*"] 0]]
+} -result {{{FAIL: the clean design did not pass the benches the faults run}} {{FAIL: fault 'hysteresis_opened' not caught}} {} 1}
+
+test unmet-8 {an "out of reach" record needs the best figure, the analysis and three attempts, and stays in the list} -body {
+    set r [tmpdir unmet8]
+    file mkdir $r/docs/unmet
+    ::soslice::writefile $r/docs/unmet/x.md "# x\nBest figure: 31 ns.\nAnalysis: ...\nAttempt 1: ...\nAttempt 2: ...\n"
+    set a [::soslice::unmet::out_of_reach $r x]
+    ::soslice::writefile $r/docs/unmet/x.md "# x\nBest figure: 31 ns.\nAnalysis: ...\nAttempt 1: ...\nAttempt 2: ...\nAttempt 3: ...\n"
+    list $a [::soslice::unmet::out_of_reach $r x] [::soslice::unmet::out_of_reach $r y]
+} -result {{docs/unmet/x.md is incomplete (lacks: attempt 3)} {OUT OF REACH (docs/unmet/x.md)} {}}
+
+test unmet-9 {make release refuses while the list holds a row} -body {
+    set rc [catch {exec make -s -C $::repo release 2>@1} out]
+    list $rc [regexp -line {^release refused: the unmet list holds [1-9][0-9]* rows$} $out]
+} -result {1 1}
+
+test unmet-10 {a malformed scope line or an unknown evidence kind is refused with file and line} -body {
+    set b [tmpdir unmet10]
+    ::soslice::writefile $b/s1.tsv "id\tdeliverable\tevidence\tsource\nt.x\tsomething\tguess comp_a\ttest\n"
+    ::soslice::writefile $b/s2.tsv "id\tdeliverable\tevidence\tsource\nt.x\tsomething\tfile x\n"
+    list [failmsg { ::soslice::unmet::load_scope $b/s1.tsv }] [failmsg { ::soslice::unmet::load_scope $b/s2.tsv }]
+} -result {{s1.tsv:2: evidence 'guess comp_a' must start with one of: block signoff check fullgrid measured file fault rows pass} {s2.tsv:2: expected 4 tab-separated fields (id deliverable evidence source), found 3}}
+
+test unmet-11 {CI: every row a check shows FAIL or UNMEASURED must stand in the list (a row left out is caught)} -body {
+    set b [tmpdir unmet11]
+    set scope $b/scope.tsv
+    ::soslice::writefile $scope "id\tdeliverable\tevidence\tsource\nt.inv\tsample inverter, schematic\tcheck sample_inv sch short\ttest\n"
+    check_tsv $b sample_inv sch {{tpd_rise_10 sch tt/27C/3.3V 31 ns FAIL -1 - 30 {}}}
+    set out "tpd_rise_10      sch   tt/27C/3.3V   31 ns  limit -..30 ns   client < 100 ns   -1  FAIL\n"
+    set a [::soslice::unmet::listed sample_inv sch short $out build $b scope $scope]
+    append out "tpd_fall_10      sch   tt/27C/3.3V   -  limit -..30 ns   client < 100 ns   -  UNMEASURED: meas failed\n"
+    set c [::soslice::unmet::listed sample_inv sch short $out build $b scope $scope]
+    list $a $c
+} -result {{tpd_rise_10 {}} {{tpd_fall_10 tpd_rise_10} tpd_fall_10}}

@@ -109,5 +109,17 @@ device mismatch that extraction does not change); write the reason beside the de
     make check-<block>    # sim + holds every figure against the table; non-zero exit on FAIL or unmeasured
     tclsh flow/soslice.tcl sim <block> ?-grid short|full? ?-level sch|pex? ?-j N?
     tclsh flow/soslice.tcl check <block> ?-level sch|pex?
+    make unmet            # the list of what is unmet or not built (spec/scope.tsv + the last results)
+
+A check writes `build/<block>/<level>/check-<grid>.txt` (the printed table), `.worst` (worst case per
+row) and `.tsv` (one line per figure and condition: row, level, condition, value in the row's unit,
+unit, verdict, margin, limits, note), which the unmet list reads. A figure whose bench does not run at
+the level (`-pexgrid none`) is `NOT RUN`, never a PASS: the summary counts it apart, and its row goes
+into the unmet list when no other figure measures it at that level. Each ngspice process runs in its
+own folder `<deck>.run/` (one-thread `.spiceinit`, its side files).
+
+A new block enters the unmet list through `spec/scope.tsv` (its `block`, `signoff`, `check` and
+`fullgrid` lines, its views and faults): the rows stay there, NOT BUILT, until the flow finds the
+evidence.
 
 The bus source for benches: `flow/bus/` (see its README).
