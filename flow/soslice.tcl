@@ -37,7 +37,10 @@ proc ::soslice::main {argv} {
         sim - check {
             set block [lindex $argv 1]
             if {$block eq "" || [string index $block 0] eq "-"} { fail "usage: $cmd BLOCK ?options?" }
-            set o [cli_opts [lrange $argv 2 end] [dict create grid short level sch j [nproc] blockdir "" spec "" tag "" only ""]]
+            set o [cli_opts [lrange $argv 2 end] [dict create grid short level sch j [nproc] blockdir "" spec "" tag "" only "" reuse 0]]
+            # -reuse 1: judge the results stored by the last run of this block, level and grid again
+            # (no simulation; e.g. against another table): nothing is written
+            set reuse [expr {$cmd eq "check" && [dict get $o reuse]}]
             set rows [spec::load [dict get $o spec]]
             # -tag NAME: results into build/scratch/NAME/<block> (e.g. the slice with another topology)
             if {[dict get $o tag] ne ""} { set ::soslice::buildtag [dict get $o tag] }
@@ -67,14 +70,18 @@ proc ::soslice::main {argv} {
                     fail "blocks/$block/block.tcl: figure names row '[dict get $fig row]', which is not in the spec table"
                 }
             }
-            need_tool ngspice
             set t0 [clock milliseconds]
             set runs [sim::plan $decl [dict get $o level] [dict get $o grid]]
-            set runs [sim::run $runs [dict get $o j]]
             set out [build_dir $block [dict get $o level]]
-            sim::save $runs [file join $out results.tsv]
-            # the same, kept per grid (the datasheet's 'report' rows read the grid it is written for)
-            file copy -force [file join $out results.tsv] [file join $out results-[dict get $o grid].tsv]
+            if {$reuse} {
+                set runs [sim::reuse $runs [file join $out results-[dict get $o grid].tsv]]
+            } else {
+                need_tool ngspice
+                set runs [sim::run $runs [dict get $o j]]
+                sim::save $runs [file join $out results.tsv]
+                # the same, kept per grid (the datasheet's 'report' rows read the grid it is written for)
+                file copy -force [file join $out results.tsv] [file join $out results-[dict get $o grid].tsv]
+            }
             set nerr 0
             foreach r $runs {
                 if {[llength [dict get $r errors]]} {
@@ -83,7 +90,7 @@ proc ::soslice::main {argv} {
                 }
             }
             set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-            puts "sim $block [dict get $o level] [dict get $o grid]: [llength $runs] runs, $nerr with errors, $secs s"
+            puts "[expr {$reuse ? "reused" : "sim"}] $block [dict get $o level] [dict get $o grid]: [llength $runs] runs, $nerr with errors, $secs s"
             if {$cmd eq "sim"} { return [expr {$nerr ? 1 : 0}] }
             lassign [check::run $decl $runs $rows [dict get $o level]] lines nfail nbad table covered nnotrun
             set hdr [format "%-16s %-5s %-44s %12s  %-28s %-31s %9s  %s" row level condition measured limit client margin verdict]
@@ -95,6 +102,8 @@ proc ::soslice::main {argv} {
             # in the unmet list when no other figure measures it at this level
             if {$nnotrun} { append summary ", $nnotrun NOT RUN" }
             puts $summary
+            # a re-judged table (-reuse) or another table (-spec) leaves the block's check files alone
+            if {$reuse || [dict get $o spec] ne ""} { return [expr {($nfail || $nbad) ? 1 : 0}] }
             writefile [file join $out check-[dict get $o grid].txt] "$text\n$summary\n"
             writefile [file join $out check-[dict get $o grid].worst] [check::worst $table]
             writefile [file join $out check-[dict get $o grid].tsv] [check::tsv $table $rows $block [dict get $o level] [dict get $o grid]]

@@ -86,7 +86,7 @@ test flow-6 {an unknown grid and an unknown option are refused} -body {
     lassign [flowrun check sample_inv -blockdir $demo -grid huge] rc1 out1
     lassign [flowrun check sample_inv -blockdir $demo -speed 3] rc2 out2
     list $rc1 [string trim $out1] $rc2 [string trim $out2]
-} -result {2 {soslice: error: unknown grid 'huge' (known: typ short full)} 2 {soslice: error: unknown option -speed (known: -grid, -level, -j, -blockdir, -spec, -tag, -only)}}
+} -result {2 {soslice: error: unknown grid 'huge' (known: typ short full)} 2 {soslice: error: unknown option -speed (known: -grid, -level, -j, -blockdir, -spec, -tag, -only, -reuse)}}
 
 test flow-7 {an ngspice run that did not converge is an error, never a result} -body {
     set r [one_run [file join $::repo tests cases nonconverge.spice]]
@@ -197,3 +197,36 @@ test flow-14 {one run folder per ngspice process, beside its deck, with the one-
     set side [lmap k {1 2} { file exists $t/d$k.run/cwdprobe.txt }]
     list [expr {[llength $plan] >= 5}] [expr {[llength $dirs] == [llength $plan]}] [expr {$ok == [llength $plan]}] $side [file exists $t/cwdprobe.txt]
 } -result {1 1 1 {1 1} 0}
+
+test flow-15 {plots are drawn when HOME is set but empty (CI runs with an empty HOME)} -body {
+    if {![namespace exists ::soslice::datasheet]} { source [file join $::repo flow lib datasheet.tcl] }
+    set d [tmpdir plots15]
+    file copy -force {*}[glob $demo/*] $d
+    file delete -force $d/plots
+    set decl [::soslice::block::load sample_inv $d]
+    set ::soslice::buildtag flow15
+    set save [expr {[info exists ::env(HOME)] ? $::env(HOME) : "-unset-"}]
+    set ::env(HOME) ""
+    try {
+        set runs [::soslice::sim::run [::soslice::sim::plan $decl sch typ] 4]
+        set made [::soslice::datasheet::plots $decl $runs]
+    } finally {
+        set ::soslice::buildtag ""
+        if {$save eq "-unset-"} { unset ::env(HOME) } else { set ::env(HOME) $save }
+    }
+    list [llength $made] [file size [lindex $made 0]]
+} -match regexp -result {^1 [0-9]{4,}$}
+
+test flow-16 {check -reuse judges the stored results again without simulating; no stored results is an error} -body {
+    # flow-1 stored build/sample_inv/sch/results-short.tsv
+    set save $::env(PATH)
+    set ::env(PATH) /nonexistent
+    try {
+        lassign [flowrun check sample_inv -blockdir $demo -grid short -reuse 1] rc1 out1
+        lassign [flowrun check sample_inv -blockdir $demo -grid short -reuse 1 -spec [file join $::repo tests cases spec-tight.tsv]] rc2 out2
+    } finally { set ::env(PATH) $save }
+    file delete [file join $::repo build sample_inv sch results-full.tsv]
+    lassign [flowrun check sample_inv -blockdir $demo -grid full -reuse 1] rc3 out3
+    list $rc1 [regexp {check sample_inv sch short: ([0-9]+) figures, \1 PASS, 0 FAIL, 0 UNMEASURED} $out1] [regexp -line {^reused sample_inv} $out1] \
+         $rc2 [regexp -line {^tpd_rise_10 .* FAIL$} $out2] $rc3 [regexp {no stored results in .*results-full.tsv} $out3]
+} -result {0 1 1 1 1 2 1}

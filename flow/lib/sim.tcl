@@ -297,6 +297,41 @@ proc ::soslice::sim::load {path} {
     return $out
 }
 
+# The planned runs with the results a former run stored in results.tsv (check -reuse: the table is
+# judged again without simulating). A planned run with no stored result gets an error, never a value.
+proc ::soslice::sim::reuse {runs path} {
+    set stored [load $path]
+    if {![llength $stored]} { ::soslice::fail "no stored results in $path (run the check once without -reuse)" }
+    set idx [dict create]
+    foreach r $stored {
+        dict lappend idx [list [dict get $r bench] [dict get $r corner] [dict get $r temp] [dict get $r vdd] [dict get $r vars]] $r
+    }
+    set out {}
+    set blank [dict create results {} errors {} retries {} seconds 0.0]
+    foreach r [merge_mc [lmap r $runs { dict merge $r $blank }]] {
+        set k [list [dict get $r bench] [dict get $r corner] [dict get $r temp] [dict get $r vdd] [dict get $r vars]]
+        set res [dict create]
+        set errs {}
+        set retries {}
+        if {![dict exists $idx $k]} {
+            lappend errs "no stored result for this run in [file tail $path]"
+        } else {
+            foreach e [dict get $idx $k] {
+                switch -- [dict get $e result] {
+                    ERROR   { lappend errs [lindex [dict get $e values] 0] }
+                    RETRY   { lappend retries [lindex [dict get $e values] 0] }
+                    default { dict set res [dict get $e result] [dict get $e values] }
+                }
+            }
+        }
+        dict set r results $res
+        dict set r errors $errs
+        dict set r retries $retries
+        lappend out $r
+    }
+    return $out
+}
+
 proc ::soslice::sim::save {runs path} {
     set t "# bench\tcorner\ttemp\tvdd\tvars\tresult\tvalues\n"
     foreach r [lsort -command ::soslice::sim::cmp $runs] {
