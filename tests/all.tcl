@@ -28,6 +28,26 @@ if {[info exists ::stage_times] && [llength $::stage_times]} {
     foreach st $::file_times { puts [format "  %-44s %8.1f" {*}$st] }
     puts [format "  %-44s %8.1f" "whole test run" [expr {([clock milliseconds] - $::t_start) / 1000.0}]]
 }
+# the gates proven just past their limits (tests record them with gate_record, tests/common.tcl)
+if {[info exists ::gates]} {
+    set gl {}
+    set nmiss 0
+    set names {}
+    foreach g $::gates {
+        lassign $g name verdict detail
+        lappend names $name
+        if {$verdict ne "caught"} { incr nmiss }
+        lappend gl "GATE $name $verdict $detail"
+    }
+    set absent [lmap n $::gates_expected { expr {$n in $names ? [continue] : $n} }]
+    foreach n $absent { lappend gl "GATE $n NOT RUN" }
+    lappend gl [expr {$nmiss || [llength $absent] || ![llength $names] ? "GATES: [llength $names] run, $nmiss missed, [llength $absent] not run" : "GATES: all caught ([llength $names] gates)"}]
+    file mkdir [file join [file dirname $here] build tests]
+    set f [open [file join [file dirname $here] build tests gates.txt] w]
+    puts $f [join $gl \n]
+    close $f
+    puts "\n== gates: [lindex $gl end]"
+}
 # the one list of what is unmet or not built (flow/lib/unmet.tcl), from this run's results: printed
 # after the stage times and before the counts; a test fails when it cannot be computed
 set repo [file dirname $here]

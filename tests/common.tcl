@@ -35,3 +35,12 @@ proc timed {stage script} {
     lappend ::stage_times [list $stage [expr {([clock milliseconds] - $t0) / 1000.0}]]
     return -options $opts $res
 }
+# Gates (issue 15): each test that proves a gate with a case just past its limit records it here;
+# all.tcl writes build/tests/gates.txt, ending 'GATES: all caught' only when every gate recorded was
+# caught (and its case just inside passed) and every gate named in ::gates_expected was recorded.
+if {![info exists ::gates]} { set ::gates {} }
+proc gate_record {name caught {detail ""}} { lappend ::gates [list $name [expr {$caught ? "caught" : "MISSED"}] $detail] }
+set ::gates_expected {
+    drc-feol-comp_a drc-metal-comp_a lvs-property-comp_a lvs-short-comp_a lvs-open-comp_a lvs-swap-comp_a
+    lvs-swap-slice pex-negcap-comp_a prbs-rdata prbs-ridle lp_idle-rdata lp_idle-ridle
+}

@@ -19,7 +19,7 @@ proc mc_deck {name template keep_nodeset} {
     }
     set map [list @LIB@ [::soslice::models::reduced_lib] @CORNER@ tt_mm @TEMP@ 27 @VDD@ 3.3 \
                  @DUT@ [file join $::repo blocks comp_a comp_a.spice] @ROOT@ $::repo \
-                 @SEED@ 4370 @MCSEEDS@ 4370 @NMC@ 1]
+                 @SEED@ 4370 @MCSEEDS@ 4370 @NMC@ 1 @CM@ [::soslice::cond::get bus.cm]]
     set deck [file join [file dirname $d] mc-$name.spice]
     ::soslice::writefile $deck [string map $map $t]
     return [dict create bench offset corner tt temp 27 vdd 3.3 vars {} deck $deck log $deck.log data "" level sch]

@@ -1,16 +1,19 @@
 # comp_b: clocked regenerative comparator (preamp + StrongARM + SR latch), 320 MHz sampling clock (Tclk 3.125 ns)
 # (hand-sizing.md section 3). The bench clock is an ideal 0..VDD square wave on the clk pin; the clock
 # buffer is inside the cell, so its current is in idd. Benches instantiate blocks/bias for ibias.
-bench hysteresis -file benches/hysteresis.spice -vars {CM 2.0}
+# Conditions ([cond NAME], [pairs ...]) come from spec/conditions.tsv; the delay rows' loads and edges
+# run as pairs (3.75 ns with 40 ohm, 18.75 ns with 45 ohm: each value runs, the slow pair is the slowest).
+bench hysteresis -file benches/hysteresis.spice -vars [list CM [cond bus.cm]]
 # Offset: 30 fixed-seed Monte Carlo samples of the *_mm models, a short triangle sampled by the clock.
 # -pexgrid typ: the spread comes from device Vth/beta mismatch, which extraction does not change (the
 # parasitics are symmetric and are seen by the other extracted benches); at extracted level the MC runs
 # at tt/27/3.3 only.
-bench offset_mc  -file benches/offset_mc.spice -mc 1 -pexgrid typ
+bench offset_mc  -file benches/offset_mc.spice -mc 1 -pexgrid typ -vars [list CM [cond bus.cm]]
 # Delay, sampling uncertainty and edge mismatch: alternating data, clock asynchronous to the data (8 phases).
-bench delay      -file benches/delay.spice -vars {PATTERN tests/cases/alternating.pat NE 8 RATE {10 40} EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40 CM 2.0}
+bench delay      -file benches/delay.spice -vars [list PATTERN tests/cases/alternating.pat NE 8 RATE [cond bus.rate] SWING [cond bus.swing] CM [cond bus.cm]] \
+    -cases [pairs {EDGE bus.edge RLOAD bus.rload}]
 # CM range 0 V .. VDD (+-300 mV) and the low-power idle hold (BP = BM = 0 V) in one transient.
-bench cmr        -file benches/cmr.spice
+bench cmr        -file benches/cmr.spice -vars [list SWING [cond bus.swing_cmr]]
 # Kickback onto the bus inputs (no table row: reported as RESULT kick_se_pp / kick_diff_pp and plotted).
 bench kickback   -file benches/kickback.spice -vars {RSRC {10 10k}}
 

@@ -14,9 +14,16 @@ set probes [dict create sch [concat {C1 xdut.c1 C2 xdut.c2 C0 xdut.c0} [dict get
 # window thresholds are static: DC sweeps (benches/window.spice says why, with the numbers against
 # slow ramps); the clocked comparator B has no DC decision, so its slice is read by a slow ramp
 set tr [expr {$topo eq "b" ? "_tran" : ""}]
-bench window  -file benches/window$tr.spice  -vars [list TOPO $topo] -levelvars $probes
-bench react10 -file benches/react.spice   -levelvars $solver -vars [list TOPO $topo PATTERN tests/cases/react10.pat DEND 22 RATE 10 EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40]
-bench react40 -file benches/react.spice   -levelvars $solver -vars [list TOPO $topo PATTERN tests/cases/react40.pat DEND 64 RATE 40 EDGE {3.75n 18.75n} SWING 0.6 RLOAD 40]
+# Conditions ([cond NAME], [pairs ...]) come from spec/conditions.tsv; the delay and reaction rows'
+# loads and edges run as pairs (3.75 ns with 40 ohm, 18.75 ns with 45 ohm: each value runs, and the
+# slow pair is the slowest of the four combinations: 45 ohm || 100 pF raises the time constant by 4 %).
+set cm [cond bus.cm]
+set rates [cond bus.rate]
+bench window  -file benches/window$tr.spice  -vars [list TOPO $topo CM $cm] -levelvars $probes
+bench react10 -file benches/react.spice   -levelvars $solver -vars [list TOPO $topo PATTERN tests/cases/react10.pat DEND 22 RATE [lindex $rates 0] SWING [cond bus.swing] CM $cm] \
+    -cases [pairs {EDGE bus.edge RLOAD bus.rload}]
+bench react40 -file benches/react.spice   -levelvars $solver -vars [list TOPO $topo PATTERN tests/cases/react40.pat DEND 64 RATE [lindex $rates 1] SWING [cond bus.swing] CM $cm] \
+    -cases [pairs {EDGE bus.edge RLOAD bus.rload}]
 bench lp      -file benches/lp_idle.spice -levelvars $solver -vars [list TOPO $topo]
 # PRBS proof: rate x load x edge (2 x 2 x 2) covered by four cases (an L4 orthogonal array: every
 # pair of levels of any two factors occurs once). tt runs all four; each extreme corner runs two,
@@ -24,7 +31,7 @@ bench lp      -file benches/lp_idle.spice -levelvars $solver -vars [list TOPO $t
 # 10 Mbit/s uses 8-bit Idle segments (800 ns, twice the idle-reaction limit), 40 Mbit/s 24 bits.
 set p10 tests/cases/prbs7_burst_10.pat
 set p40 tests/cases/prbs7_burst.pat
-bench prbs    -file benches/prbs.spice    -levelvars $solver -vars [list TOPO $topo SWING 0.6] -grid short -cases [list \
+bench prbs    -file benches/prbs.spice    -levelvars $solver -vars [list TOPO $topo SWING [cond bus.swing] CM $cm] -grid short -cases [list \
     [list RATE 10 PATTERN $p10 RLOAD 40 EDGE 3.75n  ON {tt ss}] \
     [list RATE 10 PATTERN $p10 RLOAD 45 EDGE 18.75n ON {tt ff}] \
     [list RATE 40 PATTERN $p40 RLOAD 40 EDGE 18.75n ON {tt ff}] \
@@ -47,6 +54,12 @@ figure tpd_fall_40     -bench react40 -result tpf
 figure tpd_mismatch_10 -bench react10 -expr {abs($tpr - $tpf)}
 figure tpd_mismatch_40 -bench react40 -expr {abs($tpr - $tpf)}
 figure idd_slice   -bench prbs -when {RATE 40} -result idd
+# the supply current over the whole grid (the PRBS bench runs the short grid only): the burst's first
+# data segment at 40 Mbit/s (tests/cases/prbs7_data64.pat), the same average over its 64 data bits;
+# at tt/27/3.3 in CI (both levels), on every grid point in the full run
+bench idd40   -file benches/prbs.spice    -levelvars $solver -grid typ -fullgrid full \
+    -vars [list TOPO $topo SWING [cond bus.swing] CM $cm RATE 40 PATTERN tests/cases/prbs7_data64.pat RLOAD [lindex [cond bus.rload] 0] EDGE [lindex [cond bus.edge] 0]]
+figure idd_slice   -bench idd40 -result idd
 figure bit_errors  -bench prbs -decode prbs
 # only the winner's slice (A) is laid out: the rival topologies' slices have no area to hold
 # (reports/comparison.md prints 'not laid out' there)
@@ -58,7 +71,7 @@ if {$topo eq "a"} { figure area_slice -decode area }
 # Not run on the extracted slice (-pexgrid none): the spread is device Vth mismatch, which extraction
 # does not change, and the extracted window edges themselves are held by bench window on the grid;
 # 30 samples of the whole extracted slice cost ~10 CPU-minutes each bench.
-bench window_mc -file benches/window_mc$tr.spice -mc 1 -grid typ -fullgrid short -pexgrid none -vars [list TOPO $topo] -levelvars $probes
+bench window_mc -file benches/window_mc$tr.spice -mc 1 -grid typ -fullgrid short -pexgrid none -vars [list TOPO $topo CM $cm] -levelvars $probes
 figure udata1      -bench window_mc -result udata1 -stat max
 figure udata1      -bench window_mc -result udata1 -stat min
 figure udata0      -bench window_mc -result udata0 -stat max
@@ -71,11 +84,22 @@ figure idle_window -bench window_mc -result iwn -stat max
 # the data comparator in place (comparator 0): offset and hysteresis over Monte Carlo (typ grid;
 # the comparator's own check covers the corners, at both levels). The planted faults of issue 7 are
 # caught here. Not run extracted, for the reason given at window_mc above.
-bench datacomp -file benches/datacomp_mc.spice -mc 1 -grid typ -fullgrid short -pexgrid none -vars [list TOPO $topo] -levelvars $probes
+bench datacomp -file benches/datacomp_mc.spice -mc 1 -grid typ -fullgrid short -pexgrid none -vars [list TOPO $topo CM $cm] -levelvars $probes
 figure offset_mean   -bench datacomp -result offset -stat mean
 figure offset_3sigma -bench datacomp -result offset -stat sigma3
 figure hysteresis    -bench datacomp -result hyst -stat min
 figure hysteresis    -bench datacomp -result hyst -stat max
+
+# the data comparator in place with nominal devices, on the grid at both levels: its hysteresis and
+# trip points by DC sweeps (benches/datatrip.spice; the clocked comparator B has no DC decision: its
+# slice keeps the Monte Carlo transient above)
+if {$topo ne "b"} {
+    bench datatrip -file benches/datatrip.spice -vars [list TOPO $topo CM $cm] -levelvars $probes
+    figure hysteresis -bench datatrip -result hyst
+    report trip_up     -bench datatrip -result vup    -unit mV -what "data comparator's up trip (uBus at which Rdata rises), nominal devices"
+    report trip_dn     -bench datatrip -result vdn    -unit mV -what "data comparator's down trip (uBus at which Rdata falls), nominal devices"
+    report trip_centre -bench datatrip -result centre -unit mV -what "trip-point centre (systematic offset), nominal devices"
+}
 
 # datasheet plots (schematic, tt/27/3.3): eye of the recovered data, Rdata/Ridle over the burst
 plot rdata_eye_10 -bench prbs -when {RATE 10 RLOAD 40} -signals {Rdata Ridle} -eye 1 -title "Rdata eye, PRBS7 burst"

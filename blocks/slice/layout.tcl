@@ -31,6 +31,7 @@
 #   spacing  a metal2 sliver 0.1 um from the vss trunk (DRC: metal2 spacing)
 #   short    metal2 bridge between the rdata and ridle trunks (LVS must fail)
 #   open     the gate stub of the Schmitt feedback pfet Xcore_Xflt_XMS3 left out (LVS must fail)
+#   swap     the pin labels bp and bm exchanged on their trunks (LVS must fail on the pins only)
 # signal pin directions for the LEF (the sign-off driver sets them on the ports; supplies: use power/ground)
 set ::pin_direction(slice) {bp input bm input rdata output ridle output}
 
@@ -135,6 +136,7 @@ proc slice::build {} {
 
     # ------------------------------------------------------------ core devices
     place::start slice
+    if {[place::fault swap]} { set place::pinswap {bp bm bm bp} }
     set conn [dict create]
     set row0 {}
     set row1 {}

@@ -1,17 +1,16 @@
 # block.tcl -- load a block's declaration (blocks/<block>/block.tcl) and its condition grid.
+# The grids and Monte Carlo counts are the spec's conditions (spec/conditions.tsv).
+if {![namespace exists ::soslice::cond]} { source [file join [file dirname [info script]] cond.tcl] }
 namespace eval ::soslice::block {
-    variable grids {
-        typ   {{tt 27 3.3}}
-        short {{tt 27 3.3} {ss 125 2.97} {ff -40 3.63}}
-    }
-    variable nmc {typ 30 short 30 full 200}
+    variable grids [dict create typ [::soslice::cond::get grid.typ] short [::soslice::cond::get grid.short]]
+    variable nmc [dict create typ [::soslice::cond::get mc.typ] short [::soslice::cond::get mc.short] full [::soslice::cond::get mc.full]]
 }
 
 proc ::soslice::block::grid {name} {
     variable grids
     if {$name eq "full"} {
         set g {}
-        foreach c {tt ss ff sf fs} { foreach t {-40 27 125} { foreach v {2.97 3.3 3.63} { lappend g [list $c $t $v] } } }
+        foreach c [::soslice::cond::get corners] { foreach t [::soslice::cond::get temps] { foreach v [::soslice::cond::get vdds] { lappend g [list $c $t $v] } } }
         return $g
     }
     if {![dict exists $grids $name]} { ::soslice::fail "unknown grid '$name' (known: typ short full)" }
@@ -39,6 +38,11 @@ proc ::soslice::block::load {block {bdir ""}} {
     $i alias plot ::soslice::block::decl_plot
     $i alias fault ::soslice::block::decl_fault
     $i alias report ::soslice::block::decl_report
+    # [cond NAME]: a condition of the table (spec/conditions.tsv), e.g. -vars [list RLOAD [cond bus.rload]]
+    $i alias cond ::soslice::cond::get
+    # [pairs {VAR NAME ...}]: cases taking the i-th value of every named condition together, e.g.
+    # pairs {EDGE bus.edge RLOAD bus.rload} -> {{EDGE 3.75n RLOAD 40} {EDGE 18.75n RLOAD 45}}
+    $i alias pairs ::soslice::block::pairs
     if {[catch {$i eval [::soslice::readfile $decl]} err]} {
         interp delete $i
         ::soslice::fail "blocks/$block/block.tcl: $err"
@@ -47,6 +51,22 @@ proc ::soslice::block::load {block {bdir ""}} {
     set d $::soslice::block::cur
     if {![file readable [dict get $d netlist]]} { ::soslice::fail "block $block: netlist [dict get $d netlist] missing" }
     return $d
+}
+
+proc ::soslice::block::pairs {spec} {
+    set n ""
+    foreach {var name} $spec {
+        set l [llength [::soslice::cond::get $name]]
+        if {$n ne "" && $l != $n} { ::soslice::fail "pairs: conditions [join [dict values $spec] {, }] have different numbers of values" }
+        set n $l
+    }
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        set c {}
+        foreach {var name} $spec { lappend c $var [lindex [::soslice::cond::get $name] $i] }
+        lappend out $c
+    }
+    return $out
 }
 
 proc ::soslice::block::opts {what allowed args} {

@@ -6,9 +6,9 @@
 # The source: each line is an ideal PWL source behind RS = 10 ohm, into RLOAD || 100 pF between BP
 # and BM. The source amplitude is scaled so that |uBus| = SWING across the load in steady state. An
 # edge is a linear ramp lasting EDGE/0.6, so that its 20-80 % time at the source is EDGE.
+if {![namespace exists ::soslice::cond]} { source [file join [file dirname [info script]] cond.tcl] }
 namespace eval ::soslice::bus {
     variable rs 10.0
-    variable cload 100e-12
 }
 
 proc ::soslice::bus::read_pattern {path} {
@@ -53,16 +53,18 @@ proc ::soslice::bus::levels {sym cm vsd} {
 # Writes the include file; returns {path tstop tbit}.
 # combo holds PATTERN and optionally RATE (Mbit/s, default 10), EDGE (default 3.75n),
 # SWING (V, default 0.6), RLOAD (ohm, default 40), CM (V, default 2.0).
+# The bus capacitance is the spec's (bus.cload); a value the bench does not give is refused, except
+# CM, which defaults to the bus reference (bus.cm).
 proc ::soslice::bus::source_include {dir tag combo vdd} {
     variable rs
-    variable cload
-    set get {{k d} {upvar combo c; expr {[dict exists $c $k] ? [dict get $c $k] : $d}}}
-    set syms [read_pattern [apply $get PATTERN ""]]
-    set rate [expr {[num [apply $get RATE 10]] * 1e6}]
-    set edge [num [apply $get EDGE 3.75n]]
-    set swing [num [apply $get SWING 0.6]]
-    set rl [num [apply $get RLOAD 40]]
-    set cm [num [apply $get CM 2.0]]
+    set cload [num [::soslice::cond::get bus.cload]]
+    set get {{k} {upvar combo c; if {![dict exists $c $k]} { ::soslice::fail "bus source: the bench gives no $k (declare it in -vars, from spec/conditions.tsv)" }; dict get $c $k}}
+    set syms [read_pattern [apply $get PATTERN]]
+    set rate [expr {[num [apply $get RATE]] * 1e6}]
+    set edge [num [apply $get EDGE]]
+    set swing [num [apply $get SWING]]
+    set rl [num [apply $get RLOAD]]
+    set cm [num [expr {[dict exists $combo CM] ? [dict get $combo CM] : [::soslice::cond::get bus.cm]}]]
     if {$rate <= 0 || $edge <= 0 || $rl <= 0} { ::soslice::fail "bus source: RATE, EDGE and RLOAD must be positive" }
     set tbit [expr {1.0 / $rate}]
     set tr [expr {$edge / 0.6}]
@@ -108,10 +110,10 @@ proc ::soslice::bus::source_include {dir tag combo vdd} {
     }
     # the run goes one bit plus the delay limit past the last symbol (the source holds it), so that
     # the decoder's latest sampling phase of the last bit still lies inside the waveform
-    set tstop [expr {([llength $syms] + 1) * $tbit + $::soslice::decode::tpd_max}]
+    set tstop [expr {([llength $syms] + 1) * $tbit + [::soslice::decode::limit tpd_max]}]
     set path [file join $dir $tag.bus.spice]
     set t "* FlexRay-like bus source (soslice flow): [file tail [dict get $combo PATTERN]], [llength $syms] bits\n"
-    append t "* rate [expr {$rate/1e6}] Mbit/s, edge 20-80 % $edge s, |uBus| $swing V into $rl ohm || 100 pF, CM $cm V\n"
+    append t "* rate [expr {$rate/1e6}] Mbit/s, edge 20-80 % $edge s, |uBus| $swing V into $rl ohm || [format %g [expr {$cload*1e12}]] pF, CM $cm V\n"
     append t "VBPSRC bp_src 0 PWL([join $pp { }])\n"
     append t "VBMSRC bm_src 0 PWL([join $pm { }])\n"
     append t "RSBP bp_src bp $rs\nRSBM bm_src bm $rs\nRLBUS bp bm $rl\nCLBUS bp bm $cload\n"
@@ -121,10 +123,20 @@ proc ::soslice::bus::source_include {dir tag combo vdd} {
 
 # ---------------------------------------------------------------------------------------------
 # Decoders used by 'figure -decode NAME': each takes the run dict and returns a value in SI.
-namespace eval ::soslice::decode {
-    variable t_act_max 450e-9
-    variable t_idle_max 400e-9
-    variable tpd_max 30e-9
+# The decoder's excuses are the table's limits (read from spec/spec-table.tsv, in s): the activity
+# and idle reaction limits and the receiver delay limit.
+namespace eval ::soslice::decode {}
+proc ::soslice::decode::limit {var} {
+    variable lim
+    if {![info exists lim]} {
+        set rows [::soslice::spec::load]
+        set mx {{rows ids} { tcl::mathfunc::max {*}[lmap id $ids { expr {[dict get $rows $id max] / [::soslice::spec::factor [dict get $rows $id unit]]} }] }}
+        set lim [dict create \
+            t_act_max  [apply $mx $rows {t_act_react_10 t_act_react_40}] \
+            t_idle_max [apply $mx $rows {t_idle_react_10 t_idle_react_40}] \
+            tpd_max    [apply $mx $rows {tpd_rise_10 tpd_fall_10 tpd_rise_40 tpd_fall_40}]]
+    }
+    return [dict get $lim $var]
 }
 
 # Reads an ngspice 'wrdata' file: columns t v1 t v2 ...; returns {times {v1 list} {v2 list} ...}
@@ -163,9 +175,9 @@ proc ::soslice::decode::at {ts vs t} {
 # first t_idle_max of an idle segment are excused (reaction times), all others count.
 # Returns the number of wrong bits (data and idle together).
 proc ::soslice::decode::prbs {run} {
-    variable t_act_max
-    variable t_idle_max
-    variable tpd_max
+    set t_act_max [limit t_act_max]
+    set t_idle_max [limit t_idle_max]
+    set tpd_max [limit tpd_max]
     set vars [dict get $run vars]
     set syms [::soslice::bus::read_pattern [dict get $vars PATTERN]]
     set tbit [expr {1.0 / ([::soslice::bus::num [dict get $vars RATE]] * 1e6)}]

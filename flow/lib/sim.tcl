@@ -1,9 +1,10 @@
 # sim.tcl -- expand a block's benches over the grid, run ngspice in parallel, collect results.
+if {![namespace exists ::soslice::cond]} { source [file join [file dirname [info script]] cond.tcl] }
 namespace eval ::soslice::sim {
     # Monte Carlo: sample k (0, 1, ...) of every MC bench is drawn with 'setseed <seed*100000 + k>'
     # (the deck gets its chunk's seeds as @MCSEEDS@), so a sample is the same whichever chunk runs it,
     # the same seed repeats it bit for bit, and two seeds share no sample
-    variable seed 4242
+    variable seed [::soslice::cond::get mc.seed]
     # samples per ngspice process (a full-grid Monte Carlo of 200 samples runs as 20 processes)
     variable mcchunk 10
     variable errpat {(?i)(^|\s)error\s*:|timestep too small|simulation\(s\) aborted|doAnalyses:|singular matrix|failed!|no such vector|fatal}

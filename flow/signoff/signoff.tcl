@@ -1,16 +1,19 @@
 #!/usr/bin/env tclsh
 # soslice layout sign-off driver.
 #
-#   tclsh flow/signoff/signoff.tcl <stage> <block> ?-blockdir DIR? ?-builddir DIR? ?-fault NAME ...?
+#   tclsh flow/signoff/signoff.tcl <stage> <block> ?-blockdir DIR? ?-builddir DIR? ?-fault NAME ...? ?-klayout 0|1?
 #
 # stages: layout drc lvs pex lef area picture all
+# -klayout 0 leaves out the DRC stage's informational KLayout second opinion (the gate tests).
+# The driver's own fault hooks (any block): drc_feol, drc_feol_ok, drc_metal, drc_metal_ok (shape
+# pairs drawn by place::plant at the layout stage), negcap (the pex stage negates one capacitor).
 # See flow/signoff/README.md.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 
 proc usage {} {
-    puts stderr "usage: tclsh flow/signoff/signoff.tcl <layout|drc|lvs|pex|lef|area|picture|all> <block> ?-blockdir DIR? ?-builddir DIR? ?-fault NAME?..."
+    puts stderr "usage: tclsh flow/signoff/signoff.tcl <layout|drc|lvs|pex|lef|area|picture|all> <block> ?-blockdir DIR? ?-builddir DIR? ?-fault NAME?... ?-klayout 0|1?"
     exit 2
 }
 proc die {msg} { puts stderr "signoff: $msg"; exit 1 }
@@ -20,11 +23,13 @@ lassign $argv stage block
 set blockdir [file join $root blocks $block]
 set builddir ""
 set faults {}
+set klayout 1
 foreach {k v} [lrange $argv 2 end] {
     switch -- $k {
         -blockdir { set blockdir [file normalize $v] }
         -builddir { set builddir [file normalize $v] }
         -fault    { lappend faults $v }
+        -klayout  { if {$v ni {0 1}} usage; set klayout $v }
         default   usage
     }
 }
@@ -133,6 +138,13 @@ proc stage_layout {} {
     append s "source [list [file join $blockdir layout.tcl]]\n"
     append s "load $block\n"
     append s {
+# the driver's generic DRC faults (place::plant: drc_feol, drc_metal, their _ok twins)
+set planted [place::plant $::signoff_faults]
+if {[llength $planted]} {
+    set pf [open planted.txt w]
+    foreach p $planted { puts $pf $p }
+    close $pf
+}
 set ports {}
 for {set p [port first]} {$p >= 0 && $p ne ""} {set p [port $p next]} {
     lappend ports [port $p name]
@@ -171,6 +183,15 @@ puts "SIGNOFF-OK layout"
     if {![regexp {SIGNOFF-OK layout} $out]} { die "layout $block: magic did not finish, see $layoutdir/layout_run.log" }
     writefile [file join $layoutdir stamp] "faults $faults\n"
     puts "LAYOUT $block: [file join $layoutdir $block.mag]"
+    foreach p [planted] { puts "  planted $p" }
+}
+
+# the generic DRC faults planted by the layout stage: lines "NAME RULE gap G min M region {...}"
+proc planted {} {
+    global layoutdir
+    set f [file join $layoutdir planted.txt]
+    if {![file exists $f]} { return {} }
+    return [lsearch -all -inline -not -exact [split [readfile $f] \n] ""]
 }
 
 # layout is (re)made when missing or older than its sources / other faults
@@ -230,10 +251,13 @@ puts "SIGNOFF-OK drc"
     foreach w $whys {
         puts [format "  %4d x %s  at (um) %s" [lindex $w 1] [lindex $w 0] [lindex $w 2]]
     }
+    foreach p [planted] { puts "  planted $p" }
     # second opinion: the kit's KLayout deck (informational)
     set deck [file join $tech klayout drc ${pdk}_mr.drc]
     set gds [file join $builddir layout $block.gds]
-    if {[file exists $deck] && [auto_execok klayout] ne ""} {
+    if {!$::klayout} {
+        puts "DRC-KLAYOUT $block: not run (-klayout 0)"
+    } elseif {[file exists $deck] && [auto_execok klayout] ne ""} {
         set rep [file join $d klayout.lyrdb]
         file delete $rep
         lassign [run [file join $d klayout.log] klayout -b -r $deck -rd input=$gds -rd top_cell=$block \
@@ -278,23 +302,51 @@ puts "SIGNOFF-OK lvs"
     cd $pwd
     if {![file exists $rep]} { puts "LVS $block: FAIL (netgen did not write a report, see $d/netgen.log)"; set ::fail 1; return }
     set txt [readfile $rep]
-    # the top-cell comparison is the last one in the report
+    # the top-cell comparison is the last one in the report (netgen 1.5 wording: "Netlists match
+    # uniquely." / "Netlists match with N symmetries." / "Netlists do not match.", then the pin
+    # table "Subcircuit pins:" with one row "layout-pin | schematic-pin" per pin, "**Mismatch**"
+    # on the rows it could not pair by name, and "Final result: ...")
     set reasons {}
     set last [string last "Subcircuit summary:" $txt]
     set top [expr {$last >= 0 ? [string range $txt $last end] : $txt}]
-    if {![regexp {Circuits match uniquely\.} $top] && ![regexp {Final result: Circuits match uniquely\.} $txt]} {
-        if {[regexp {Circuits match correctly\.} $top]} {
-            lappend reasons "circuits match but not uniquely (symmetries)"
-        } else {
-            lappend reasons "netlists do not match"
+    if {[regexp {Netlists do not match} $top]} {
+        lappend reasons "netlists do not match"
+    } elseif {[regexp {(?:Netlists|Circuits) match with (\d+) symmetr} $top -> nsym]} {
+        lappend reasons "circuits match but not uniquely ($nsym symmetries)"
+    } elseif {![regexp {Netlists match uniquely|Circuits match uniquely} $top]} {
+        lappend reasons "netlists do not match (no verdict in the report)"
+    }
+    set matched [expr {[llength $reasons] == 0}]
+    if {[regexp {Property errors were found|had property errors} $top]} { lappend reasons "property errors" }
+    # the pins: only when the circuits match (otherwise the pin table follows from the mismatch)
+    set pairs {}
+    if {[regexp {Subcircuit pins:\n[^\n]*\n[-|]+\n(.*?)\n-{20,}} $top -> tbl]} {
+        foreach row [split $tbl \n] {
+            if {[string first **Mismatch** $row] < 0} continue
+            lassign [lmap c [split [string map {**Mismatch** ""} $row] |] { string trim $c }] a b
+            lappend pairs [list $a $b]
         }
     }
-    if {[regexp {Property errors were found} $txt]} { lappend reasons "property errors" }
-    if {[regexp {Netlists do not match} $txt]} { lappend reasons "netlists do not match" }
-    if {[regexp {[Pp]in (?:matching|lists?) .*(?:fail|mismatch)|failed pin matching|\*\*Mismatch\*\*} $txt]} {
-        lappend reasons "pin mismatch"
-    } elseif {![regexp {Cell pin lists are equivalent\.} $top]} {
-        lappend reasons "pin lists not equivalent"
+    if {$matched} {
+        set spins [netlist_pins $netlist $block]
+        set swaps {}
+        set other {}
+        foreach pr $pairs {
+            lassign $pr a b
+            if {[list $b $a] in $pairs} {
+                # a swap: the layout's pin A sits on the schematic's net B and B on A; once, in
+                # the schematic's pin order
+                set sw [lsort -command [list apply {{o x y} {expr {[lsearch $o $x] - [lsearch $o $y]}}} $spins] [list $a $b]]
+                if {"[join $sw { <-> }]" ni $swaps} { lappend swaps [join $sw { <-> }] }
+            } else {
+                lappend other "layout $a is schematic $b"
+            }
+        }
+        if {[llength $swaps]} { lappend reasons "pins swapped: [join $swaps {, }]" }
+        if {[llength $other]} { lappend reasons "pin mismatch: [join $other {, }]" }
+        if {![llength $pairs] && ([regexp {failed pin matching} $top] || ![regexp {Cell pin lists are equivalent\.} $top])} {
+            lappend reasons "pin lists not equivalent"
+        }
     }
     # every schematic pin must appear as a top-level port of the extraction
     set xpins [netlist_pins [file join $d $block.lvs.spice] $block]
@@ -304,7 +356,7 @@ puts "SIGNOFF-OK lvs"
     foreach p $xpins {
         if {$p ni [netlist_pins $netlist $block]} { lappend reasons "extra extracted pin $p" }
     }
-    set reasons [lsort -unique $reasons]
+    set reasons [lmap r $reasons { if {[info exists seen($r)]} continue; set seen($r) 1; set r }]
     if {[llength $reasons]} {
         puts "LVS $block: FAIL ([join $reasons {; }]) report $rep"
         foreach line [split $txt \n] {
@@ -324,6 +376,20 @@ proc parse_value {v} {
         if {[string match $k* $suf]} { return [expr {$num * [dict get $m $k]}] }
     }
     return [expr {double($num)}]
+}
+
+# TXT with its first positive capacitor value negated (the negcap fault hook)
+proc negate_one_cap {txt} {
+    set out {}
+    set done 0
+    foreach line [split $txt \n] {
+        if {!$done && [regexp -nocase {^(\s*c\S*\s+\S+\s+\S+\s+)(\S+)(.*)$} $line -> head val tail]} {
+            set v [parse_value $val]
+            if {$v ne "" && $v > 0} { set line "$head-$val$tail"; set done 1 }
+        }
+        lappend out $line
+    }
+    return [join $out \n]
 }
 
 proc stage_pex {} {
@@ -361,6 +427,9 @@ puts "SIGNOFF-OK pex"
         set txt "$raw\n.subckt $block $spins\nXpex $xpins ${block}_flat\n.ends $block\n"
     }
     set txt "* $block extracted by flow/signoff (magic flatten + extresist, cthresh 0 rthresh 0)\n$txt"
+    # fault hook negcap (issue 15): one capacitor of the extracted netlist negated, so the check
+    # below must find exactly one negative capacitor
+    if {"negcap" in $::faults} { set txt [negate_one_cap $txt] }
     # no negative capacitors
     set nneg 0; set ncap 0; set nres 0; set ctot 0.0
     foreach line [split [regsub -all {\n\+} $txt " "] \n] {
@@ -474,7 +543,7 @@ foreach st $todo {
     if {$stage eq "all"} {
         # keep going over all stages, report the overall status at the end
         set rc [catch {exec [info nameofexecutable] [info script] $st $block -blockdir $blockdir -builddir $builddir \
-                          {*}[concat {*}[lmap f $faults {list -fault $f}]] 2>@1} out]
+                          {*}[concat {*}[lmap f $faults {list -fault $f}]] -klayout $klayout 2>@1} out]
         puts $out
         append ::summary $out \n
         if {$rc} { incr fail }

@@ -9,7 +9,7 @@
 .include "@DUT@"
 .include "@ROOT@/blocks/bias/bias.spice"
 .temp @TEMP@
-.param vdd=@VDD@
+.param vdd=@VDD@ sw=@SWING@
 vdd vdd 0 {vdd}
 vss vss 0 0
 xbias vdd vss ib0 ib1 ib2 ib3 bias
@@ -17,7 +17,7 @@ xd1 ib1 ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
 xd2 ib2 ib2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
 xd3 ib3 ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
 vcm cm 0 2.0
-vdh dh 0 pwl(0 0.15 0.2u 0.15 0.201u -0.15 0.4u -0.15 0.401u 0.15 0.6u 0.15)
+vdh dh 0 pwl(0 {sw/2} 0.2u {sw/2} 0.201u {-sw/2} 0.4u {-sw/2} 0.401u {sw/2} 0.6u {sw/2})
 ep inp cm dh 0 1
 en inn cm dh 0 -1
 xdut inp inn out vdd vss ib0 comp_a

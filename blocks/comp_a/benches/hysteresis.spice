@@ -11,7 +11,7 @@ xbias vdd vss ib0 ib1 ib2 ib3 bias
 xd1 ib1 ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
 xd2 ib2 ib2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
 xd3 ib3 ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
-vcm cm 0 2.0
+vcm cm 0 @CM@
 vdh dh 0 pwl(0 -0.04 0.2u -0.04 4.2u 0.04 8.2u -0.04)
 ep inp cm dh 0 1
 en inn cm dh 0 -1

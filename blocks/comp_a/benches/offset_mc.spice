@@ -18,7 +18,7 @@ xbias vdd vss ib0 ib1 ib2 ib3 bias
 xd1 ib1 ib1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
 xd2 ib2 ib2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
 xd3 ib3 ib3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
-vcm cm 0 2.0
+vcm cm 0 @CM@
 vdh dh 0 pwl(0 -0.06 0.2u -0.06 1.2u 0.06 2.2u -0.06)
 ep inp cm dh 0 1
 en inn cm dh 0 -1

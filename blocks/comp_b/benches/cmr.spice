@@ -11,7 +11,7 @@
 .include "@DUT@"
 .include "@ROOT@/blocks/bias/bias.spice"
 .temp @TEMP@
-.param vdd=@VDD@ tclk=3.125n
+.param vdd=@VDD@ tclk=3.125n sw=@SWING@
 Vdd vdd 0 {vdd}
 Xb vdd 0 ib ib1 ib2 ib3 bias
 Vd1 ib1 0 1.0
@@ -21,7 +21,7 @@ Vclk clk 0 pulse(0 {vdd} 0.3n 50p 50p {tclk/2-50p} {tclk})
 Vcm cm 0 pwl(0 2.0 10n 2.0 10.5n 0 30n 0 30.5n 0.5 50n 0.5 50.5n 1.0 70n 1.0 70.5n 1.2 90n 1.2 90.5n 1.5
 + 110n 1.5 110.5n 2.0 130n 2.0 130.5n 2.5 150n 2.5 150.5n 3.0 170n 3.0 170.5n {vdd} 190n {vdd} 190.5n 2.0
 + 210n 2.0 210.5n 0)
-Vd vd 0 pulse(0.3 -0.3 10n 0.5n 0.5n 9.5n 20n)
+Vd vd 0 pulse({sw} {-sw} 10n 0.5n 0.5n 9.5n 20n)
 * vlp = 1 until 210 ns, then 0: both lines go to 0 V (low-power idle)
 Vlp lp 0 pwl(0 1 210n 1 210.5n 0)
 Bp inp 0 v = v(cm) + v(lp)*v(vd)/2

@@ -9,7 +9,7 @@
 .include "@DUT@"
 .include "@ROOT@/blocks/bias/bias.spice"
 .temp @TEMP@
-.param vdd=@VDD@ vcm=2.0 tclk=3.125n
+.param vdd=@VDD@ vcm=@CM@ tclk=3.125n
 * t0: start of the stimulus (0; 400 ns when a sample is re-run from power-up, see below)
 .param t0=0
 Vdd vdd 0 {vdd}

@@ -12,7 +12,7 @@
 .include "@DUT@"
 .include "@ROOT@/blocks/bias/bias.spice"
 .temp @TEMP@
-.param vdd=@VDD@
+.param vdd=@VDD@ sw=@SWING@
 vdd vdd 0 {vdd}
 xb vdd 0 ib0 ib1 ib2 ib3 bias
 * the other three bias outputs feed diode loads, as they would feed other comparators
@@ -20,7 +20,7 @@ xd1 ib1 ib1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
 xd2 ib2 ib2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
 xd3 ib3 ib3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1
 vcm cm 0 2.0
-vdp inp cm pulse(150m -150m 100n 3.75n 3.75n 96.25n 1)
+vdp inp cm pulse({sw/2} {-sw/2} 100n 3.75n 3.75n 96.25n 1)
 edm inn cm inp cm -1
 xdut inp inn out vdd 0 ib0 comp_c
 cl out 0 50f

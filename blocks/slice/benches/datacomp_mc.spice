@@ -17,8 +17,8 @@
 vdd vdd 0 {vdd}
 .include "@BLOCKDIR@/benches/dut_@LEVEL@_@TOPO@.inc"
 vu u 0 pwl(0 -0.08 0.2u -0.08 1.8u 0.08 3.4u -0.08)
-ebp bp 0 vol='2.0 + v(u)/2'
-ebm bm 0 vol='2.0 - v(u)/2'
+ebp bp 0 vol='@CM@ + v(u)/2'
+ebm bm 0 vol='@CM@ - v(u)/2'
 cl1 rdata 0 20f
 cl2 ridle 0 20f
 * Non-physical DC point: in about 1 sample in 5000 Newton lands on a solution of the xhigh_po

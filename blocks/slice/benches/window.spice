@@ -23,8 +23,8 @@
 vdd vdd 0 {vdd}
 .include "@BLOCKDIR@/benches/dut_@LEVEL@_@TOPO@.inc"
 vu u 0 0
-ebp bp 0 vol='2.0 + v(u)/2'
-ebm bm 0 vol='2.0 - v(u)/2'
+ebp bp 0 vol='@CM@ + v(u)/2'
+ebm bm 0 vol='@CM@ - v(u)/2'
 cl1 rdata 0 20f
 cl2 ridle 0 20f
 .control

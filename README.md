@@ -127,6 +127,29 @@ x {-40, 27, 125} C x {2.97, 3.3, 3.63} V. Monte Carlo: fixed seed, 30 samples (t
 sample k is drawn with its own seed (4242·100000 + k), so the flow runs the samples in chunks of 10,
 one ngspice process each, and any chunking gives the same samples bit for bit (`docs/flow-api.md`).
 
+### The conditions, as data
+`spec/conditions.tsv` is the one place the conditions are written: corners, temperatures, supplies,
+the grids, the Monte Carlo counts and seed, the bus loads (40 and 45 ohm), the bus capacitance
+(100 pF), edges (3.75 and 18.75 ns), rates, the bus amplitudes (+-600 mV, +-300 mV for the
+common-mode range), the common mode (2 V) and the corner/RC-extraction pairs. The flow reads them
+(`flow/lib/cond.tcl`): the grids and Monte Carlo come from there, the bus source takes its capacitance
+from there and refuses a bench that gives no load, edge, rate or amplitude, and every `block.tcl` takes
+its bench values with `[cond NAME]` (the delay and reaction benches run the loads and edges as pairs,
+`[pairs {EDGE bus.edge RLOAD bus.rload}]`: 3.75 ns with 40 ohm, 18.75 ns with 45 ohm). The PRBS
+decoder's reaction and delay excuses are the table's limits. `tests/conditions.test` reads every row's
+`conditions` text (grid, amplitude, edges, loads, capacitance, common mode, rates, Monte Carlo) and
+holds it against the data and against what the benches of every block that measures the row really
+run, on the short and the full grid.
+
+### Every gate has a case just past its limit
+`tests/gates.test` re-judges each CI block's stored results (`check -reuse 1`: no simulation) with
+every row's limit, each side, moved just past the measured worst figure (by 1 % of the row's span: it
+must fail) and just inside it (it must pass), at both levels; it also plants one flipped bit of Rdata
+and of Ridle into the PRBS decoder and one wrong output into the low-power-idle bench.
+`tests/signoff-gates.test` does the same for DRC (one FEOL and one metal spacing violation), LVS (one
+property error, short, open, swapped pin pair) and the extraction's negative-capacitor rule. CI writes
+every gate's case to `build/tests/gates.txt`; the unmet list holds "every gate proven" until all are.
+
 ## Model library speed-up
 The flow cuts a reduced library (the g5v0d10v5 FETs and the high/xhigh poly resistors, every corner
 and its `_mm` mismatch section) from `$PDK_ROOT/sky130A/libs.tech/combined/continuous` into the cache.

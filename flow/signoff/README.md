@@ -1,6 +1,6 @@
 # flow/signoff: layout sign-off for soslice blocks
 
-    tclsh flow/signoff/signoff.tcl <stage> <block> ?-blockdir DIR? ?-builddir DIR? ?-fault NAME ...?
+    tclsh flow/signoff/signoff.tcl <stage> <block> ?-blockdir DIR? ?-builddir DIR? ?-fault NAME ...? ?-klayout 0|1?
     make layout-<block> drc-<block> lvs-<block> pex-<block> lef-<block> area-<block> picture-<block> signoff-<block>
 
 `stage` is one of `layout drc lvs pex lef area picture all`. The repository root is found from the
@@ -28,9 +28,9 @@ depends on `layout-%`, so `make -j` never races on the layout).
 | stage | what it does | passes when |
 |---|---|---|
 | layout | sources `place.tcl`, then `blocks/<block>/layout.tcl`, in Magic. Writes `build/<block>/layout/<block>.mag`, the device cells' `.mag` and `<block>.gds` | every netlist pin is a port label in the layout and every port is a netlist pin. Ports are re-indexed into the netlist's pin order, so the extracted subckt has the schematic's pin order |
-| drc | `drc style drc(full)`, `drc check`, `drc catchup`, `drc list count total` and `drc listall why`. Prints `DRC <block>: N errors` and each rule with up to 3 example boxes in um. The second opinion is the kit's KLayout deck `libs.tech/klayout/drc/sky130A_mr.drc` (`klayout -b -r ... -rd input= -rd top_cell= -rd report= -rd feol=1 -rd beol=1 -rd offgrid=1`), with items per rule counted from the .lyrdb and printed as `DRC-KLAYOUT` | Magic drc(full) finds 0 errors. The KLayout count is only informational. Note: that deck does **not** check the HV rule "MV diffusion in N-well to P-tap >= 0.76 um", which Magic does catch |
-| lvs | `extract all`, then `ext2spice lvs`. Then `netgen -batch lvs "<ext> <block>" "<block>.spice <block>" sky130A_setup.tcl lvs.report -json` | the top cell matches **uniquely**, the report has no "Property errors were found" (netgen still says "Final result: Circuits match uniquely." when properties differ, so the check reads both), "Cell pin lists are equivalent." is present with no pin mismatch, and the extracted top-level pins are exactly the netlist pins. Prints `LVS <block>: PASS\|FAIL (reasons)` and the mismatch or property lines |
-| pex | `flatten <block>_flat`, `extract do resistance`, `extract all`, `extresist all`, `ext2spice lvs`, `cthresh 0`, `rthresh 0`, `extresist on`. Renames the subckt to `<block>` (or wraps it when the pin order differs). Writes `build/<block>/pex/<block>.pex.spice` | the extracted pins equal the netlist pins and there are no negative capacitors. Prints the R/C counts and total C. Note: `extract no all` must not be used here: it inflates the coupling caps about 200x in Magic 8.3.629 |
+| drc | `drc style drc(full)`, `drc check`, `drc catchup`, `drc list count total` and `drc listall why`. Prints `DRC <block>: N errors` and each rule with up to 3 example boxes in um. The second opinion is the kit's KLayout deck `libs.tech/klayout/drc/sky130A_mr.drc` (`klayout -b -r ... -rd input= -rd top_cell= -rd report= -rd feol=1 -rd beol=1 -rd offgrid=1`), with items per rule counted from the .lyrdb and printed as `DRC-KLAYOUT` (`-klayout 0` leaves it out: the gate tests) | Magic drc(full) finds 0 errors. The KLayout count is only informational. Note: that deck does **not** check the HV rule "MV diffusion in N-well to P-tap >= 0.76 um", which Magic does catch |
+| lvs | `extract all`, then `ext2spice lvs`. Then `netgen -batch lvs "<ext> <block>" "<block>.spice <block>" sky130A_setup.tcl lvs.report -json` | the top cell matches **uniquely**, the report has no "Property errors were found" (netgen still says "Final result: Circuits match uniquely." when properties differ, so the check reads both), "Cell pin lists are equivalent." is present with no pin mismatch, and the extracted top-level pins are exactly the netlist pins. Prints `LVS <block>: PASS\|FAIL (reasons)` and the mismatch or property lines. The reasons come from the top cell's part of the report: `netlists do not match` (netgen's verdict; its pin table is then not judged), `circuits match but not uniquely (N symmetries)`, `property errors`, and, when the circuits match, from the pin table (rows `layout-pin \| schematic-pin **Mismatch**`): `pins swapped: a <-> b` when two pins sit on each other's nets, `pin mismatch: layout x is schematic y` otherwise; `pin P not extracted` / `extra extracted pin P` from the extracted subckt |
+| pex | `flatten <block>_flat`, `extract do resistance`, `extract all`, `extresist all`, `ext2spice lvs`, `cthresh 0`, `rthresh 0`, `extresist on`. Renames the subckt to `<block>` (or wraps it when the pin order differs). Writes `build/<block>/pex/<block>.pex.spice` | the extracted pins equal the netlist pins and there are no negative capacitors (`PEX <block>: FAIL (N negative capacitors)`). Prints the R/C counts and total C. Note: `extract no all` must not be used here: it inflates the coupling caps about 200x in Magic 8.3.629 |
 | lef | `lef write -hide` into `blocks/<block>/<block>.lef` (a small committed view) | every netlist pin has a `PIN` with a `PORT` and a `RECT` |
 | area | cell bounding box in um2, written to `build/<block>/area.txt` as `area_um2 <v>` | - |
 | picture | `klayout -zz -r picture.rb` with the kit's .lyp, writes `blocks/<block>/layout.png` | the PNG is under 200 KB |
@@ -50,6 +50,48 @@ than `layout.tcl`, `place.tcl` or the netlist, or when it was drawn with differe
   there. `sample_inv` implements `size` (nfet drawn w=1.2), `spacing` (p row too close to the n row),
   `short` (metal1 in-out bridge) and `open` (drain strap missing). Issue 7 can plant faults either
   by editing a scratch copy's `layout.tcl` or through these hooks.
+* The driver has fault hooks of its own, for any block: `drc_feol`, `drc_metal` and their `_ok`
+  twins (drawn by `place::plant` after the block's `layout.tcl`, at the layout stage) and `negcap`
+  (the pex stage negates the first capacitor of the extracted netlist before its check).
+
+## Gate cases (issue 15)
+
+Every gate has a case just past its limit, which must fail with the line below, and where there
+is one a case just inside, which must pass. `tests/signoff-gates.test` runs them (one test per
+gate, 81 s on 2 cores from an empty build, 26 s when the fault layouts are built; DRC with
+`-klayout 0`) and records each with `gate_record`.
+
+| hook | where | what it draws | gate | expected line |
+|---|---|---|---|---|
+| `drc_feol` | driver (`place::plant`) | two 0.6 x 0.6 um MV n-diffusions 0.295 um apart, 3 um right of the cell, with a contacted MV p-tap 0.5 um below (keeps LU.2 and licon.16 quiet) | drc-feol | `DRC comp_a: 1 errors` + `1 x MV Diffusion spacing < 0.3um (diff/tap.15a)` |
+| `drc_feol_ok` | driver | the same pair 0.300 um apart | drc-feol (inside) | `DRC comp_a: 0 errors` |
+| `drc_metal` | driver | two 0.6 x 0.6 um metal1 squares 0.135 um apart | drc-metal | `DRC comp_a: 2 errors` + `2 x Metal1 spacing < 0.14um (met1.2)`: one violation, Magic marks both facing edges (the rule's type lists differ, so it is checked from either side) |
+| `drc_metal_ok` | driver | the same pair 0.140 um apart | drc-metal (inside) | `DRC comp_a: 0 errors` |
+| `spacing` | comp_a | input-pair row squeezed: neighbouring guard-ring taps 0.265 um apart | (FEOL on real devices) | `DRC comp_a: 180 errors` + `180 x MV Diffusion to MV tap spacing < 0.27um (diff/tap.3)` (5 ring pairs, cut into tiles by the contacts) |
+| `spacing_ok` | comp_a | the taps 0.27 um apart | (inside) | `DRC comp_a: 0 errors` |
+| `size_tol` | comp_a | XM22 w=2.03 (netlist 2): +1.5%, the first 0.01 um step past the kit's 1% tolerance | lvs-property | `LVS comp_a: FAIL (property errors)`, `w circuit1: 2.03 circuit2: 2 (delta=1.49%, cutoff=1%)` |
+| `size_tol_ok` | comp_a | XM22 w=2.02 (netgen's delta 0.995%) | lvs-property (inside) | `LVS comp_a: PASS` |
+| `size` | comp_a | input-pair M1 halves w=12 instead of 10 | lvs-property | `LVS comp_a: FAIL (property errors)` |
+| `short` | comp_a | metal3 bridge inp-inn at the trunks | lvs-short | `LVS comp_a: FAIL (netlists do not match; pin inn not extracted)` |
+| `short_ok` | comp_a | the same bridge without its via2 on the inn trunk (crosses it) | lvs-short (inside) | `LVS comp_a: PASS` |
+| `open` | comp_a | M11's gate stub left out | lvs-open (inside: the clean layout) | `LVS comp_a: FAIL (netlists do not match)` |
+| `swap` | comp_a | pin labels inp and inn exchanged (`place::pinswap`) | lvs-swap (inside: clean) | `LVS comp_a: FAIL (pins swapped: inp <-> inn)` |
+| `swap` | slice | pin labels bp and bm exchanged | lvs-swap slice (inside: clean) | `LVS slice: FAIL (pins swapped: bp <-> bm)` |
+| `negcap` | driver (pex stage) | the first capacitor of the extracted netlist negated | pex-negcap (inside: clean) | `PEX comp_a: FAIL (1 negative capacitors)` |
+
+How the DRC minimums were found: Magic 8.3.629 with the kit's `sky130A.tech`, `drc style
+drc(full)`, pairs painted in an empty cell at gaps stepped by 0.005 um: MV n-diffusion pairs give
+`diff/tap.15a` at 0.285 to 0.295 um and nothing at 0.300 and 0.305 um (the tech's `spacing
+alldiffmvnontap ... 300`); metal1 pairs give `met1.2` at 0.130 and 0.135 um, nothing at 0.140 and
+0.145 um. A lone n-diffusion also trips `LU.2` (no p-tap within 15 um) unless a *contacted* tap
+(`mvpsubdiffcont`) is near: the tech's `ptap_reach` grows from tap contacts only. The same
+0.295/0.300 result holds inside comp_a (drawn 3 um right of its bounding box). KLayout's deck does
+not report the 0.295 um MV diffusion pair (informational only).
+
+The netgen evidence behind `pins swapped`: with the labels exchanged the report says `Netlists match
+uniquely.`, then the pin table has `inn | inp **Mismatch**` and `inp | inn **Mismatch**`, `Cell pin
+lists for comp_a and comp_a altered to match.` and `Final result: Top level cell failed pin
+matching.` (the JSON only has `(no matching pin)` on the schematic side, so the report is read).
 
 ## place.tcl (for comparators and other multi-device cells)
 
@@ -62,13 +104,14 @@ so nothing assumes the grid.
     place::moveto INST X Y               ;# lower-left of the instance bbox to X,Y
     place::bbox INST / place::cellbbox   ;# {llx lly urx ury}
     place::term INST NAME                ;# g_top g_bot (gate contacts; the bbox covers all fingers),
-                                         ;# sd0..sdN (S/D stripes left->right), s d, ring ring_l/r/t/b
+                                         ;# sd0..sdN (S/D stripes left->right), s d, ring ring_l/r/t/b, tap (ring tap diffusion)
     place::cx / cy / center / width / height RECT
     place::rect LAYER x1 y1 x2 y2 ; place::hwire LAYER y x1 x2 w ; place::vwire LAYER x y1 y2 w
     place::mcon x y ; place::via1 x y ; place::via2 x y   ;# contacts with DRC-clean enclosures
     place::ringtap INST SIDE ?N?         ;# N li-m1 contacts on a guard-ring side (ring carries li only)
-    place::pin NAME LAYER RECT ?signal|power|ground?      ;# port label
+    place::pin NAME LAYER RECT ?signal|power|ground?      ;# port label (names in $place::pinswap exchanged)
     place::fault NAME
+    place::plant FAULTS                  ;# the driver's generic DRC fault pairs (drc_feol, drc_metal, _ok)
 
 Row-and-channel routing, shared by bias, comp_a, comp_c and the slice core (comp_b and the slice
 top use its pieces with routers of their own; the full index with signatures is at the top of
@@ -91,6 +134,9 @@ Rules learned on sample_inv (HV devices, guard ring 1):
 * nfet p-tap ring to pfet n-well: a 0.6 um bbox-to-bbox gap is clean. 0.2 um fails the HV
   "MV diffusion in N-well to P-tap >= 0.76 um" rule.
 * Rings of the same type can sit 0.3 um apart bbox to bbox (checked with a row of 4 nfets, nf 1/2/4/2).
+  Their taps lie 0.18 um inside the bbox (the p-well edge), so the limit is the tap-to-tap spacing
+  0.27 um (diff/tap.3) at a bbox gap of -0.09 um (comp_a's `spacing` / `spacing_ok` hooks;
+  `place::term INST tap` gives the tap's outer rectangle).
 * The substrate node of an extracted cell is the net of the nfet rings (vss). No VSUBS pin appears.
 
 ## Known limitation of the extraction (pessimistic, not optimistic)
