@@ -20,7 +20,7 @@ test unmet-1 {the committed scope loads; `make unmet` prints the list without si
     list [expr {[llength $scope] > 50}] $rc [info exists n] [expr {$n == $listed}] [expr {$secs < 20}]
 } -result {1 0 1 1 1}
 
-test unmet-2 {today's list holds the phase-2 blocks, their faults and the slice's extracted hysteresis and offset} -body {
+test unmet-2 {today's list holds the phase-2 blocks, their faults and the slice's extracted offset (its Monte Carlo is not run extracted)} -body {
     set l [::soslice::unmet::compute]
     set whats [lmap e $l { lindex $e 0 }]
     set need {}
@@ -28,8 +28,9 @@ test unmet-2 {today's list holds the phase-2 blocks, their faults and the slice'
                p2.fault.output_missized:* p2.fault.idle_drive_opened:* p2.fault.compensation_removed:* p2.rows.tx:*} {
         if {![llength [lsearch -glob $whats $p]]} { lappend need $p }
     }
-    # the slice's data-comparator hysteresis and offset are not measured extracted (or not run here)
-    foreach id {hysteresis offset_mean} {
+    # the slice's data-comparator offset is not measured extracted (or not run here); its hysteresis
+    # is, by the nominal trip-point bench (datatrip) since issue 15
+    foreach id {offset_mean offset_3sigma} {
         set w [concat [whys $l "slice pex short: $id"] [whys $l "rx.slice.pex:*"]]
         if {![llength $w]} { lappend need "slice pex $id" }
     }
