@@ -34,7 +34,7 @@ foreach block $::ci_blocks {
     if {!$hasfig} {
         test block-$block-signoff "$block: drc(full) zero, LVS unique with no property errors, PEX, LEF" -body {
             set rc [timed "$block: sign-off (DRC LVS PEX LEF)" { catch {exec {*}$::signoff all $block 2>@1} out }]
-            puts [join [lsearch -all -inline -regexp [split $out \n] {^(DRC|LVS|PEX|LEF|AREA|SIGNOFF) }] \n]
+            puts [join [lsearch -all -inline -regexp [split $out \n] {^(DRC|LVS|PEX|PEXCAP|LEF|AREA|SIGNOFF) }] \n]
             set rc
         } -result 0
         continue
@@ -43,7 +43,7 @@ foreach block $::ci_blocks {
     if {[file exists [file join $dir layout.tcl]]} {
         test block-$block-signoff "$block: drc(full) zero, LVS unique with no property errors, PEX, LEF" -body {
             set rc [timed "$block: sign-off (DRC LVS PEX LEF)" { catch {exec {*}$::signoff all $block 2>@1} out }]
-            puts [join [lsearch -all -inline -regexp [split $out \n] {^(DRC|LVS|PEX|LEF|AREA|SIGNOFF) }] \n]
+            puts [join [lsearch -all -inline -regexp [split $out \n] {^(DRC|LVS|PEX|PEXCAP|LEF|AREA|SIGNOFF) }] \n]
             set rc
         } -result 0
     }

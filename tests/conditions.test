@@ -76,3 +76,18 @@ test cond-5 {the bus source takes its capacitance from the data and refuses a be
     list [expr {abs($c - [::soslice::bus::num [::soslice::cond::get bus.cload]]) < 1e-18}] \
          [failmsg { ::soslice::bus::source_include $d t [dict create PATTERN $d/p.pat RATE 10 EDGE 3.75n SWING 0.6] 3.3 }]
 } -result {1 {bus source: the bench gives no RLOAD (declare it in -vars, from spec/conditions.tsv)}}
+
+test cond-6 {the extracted check pairs each corner with its RC-extraction style (spec/conditions.tsv rc.pairs)} -body {
+    set decl [::soslice::block::load comp_a]
+    if {![file readable [file join $::repo build comp_a pex comp_a.pex-hrhc.spice]]} { return "no extraction of comp_a (sign-off runs first)" }
+    # (the plan writes the decks the extracted check itself writes: the same text)
+    set plan [::soslice::sim::plan $decl pex short]
+    set bad {}
+    foreach r $plan {
+        set want [::soslice::cond::rcstyle [dict get $r corner]]
+        set deck [::soslice::readfile [dict get $r deck]]
+        set f [expr {$want eq "nom" ? "comp_a.pex.spice" : "comp_a.pex-$want.spice"}]
+        if {[dict get $r rc] ne $want || [string first "/$f\"" $deck] < 0} { lappend bad "[dict get $r corner]: rc [dict get $r rc]" }
+    }
+    list [lsort -unique [lmap r $plan { list [dict get $r corner] [dict get $r rc] }]] $bad
+} -result {{{ff lrlc} {ss hrhc} {tt nom}} {}}

@@ -171,8 +171,26 @@ test gates-pex-negcap-comp_a {PEX: one extracted capacitor negated fails (1 nega
     set l2 [gline $out2 {^PEX comp_a: }]
     set past [regexp {^PEX comp_a: FAIL \(1 negative capacitors\) } $l1]
     set nneg [llength [lsearch -all -regexp [split $out1 \n] {^  negative capacitor: }]]
-    set clean [expr {![string match {*FAIL*} $l2] && [regexp {^PEX comp_a: \S+ \(\d+ R, \d+ C, } $l2]}]
+    set clean [expr {![string match {*FAIL*} $l2] && [regexp {^PEX comp_a: \S+ \(\S+: \d+ R, \d+ C, } $l2]}]
     gate_record pex-negcap-comp_a [expr {$rc1 == 1 && $past && $nneg == 1 && $rc2 == 0 && $clean}] \
         "past: '[gshort $l1]'; clean: '[gshort $l2]'"
     list $rc1 $past $nneg $rc2 $clean
 } -result {1 1 1 0 1}
+
+test gates-pex-cap-comp_a {PEX per-net gate: one net's capacitance cut to 85 % or raised to 115 % fails, 95 % passes} -body {
+    timed "gates: pex per-net capacitance comp_a (85, 115, 95 %)" {
+        lassign [gso pex comp_a -fault capcut] rc1 out1
+        lassign [gso pex comp_a -fault capraise] rc2 out2
+        lassign [gso pex comp_a -fault capnear] rc3 out3
+    }
+    set l1 [gline $out1 {^PEXCAP comp_a: }]
+    set l2 [gline $out2 {^PEXCAP comp_a: }]
+    set l3 [gline $out3 {^PEXCAP comp_a: }]
+    # each style fails on the scaled net alone (the net with the largest capacitor, 'out')
+    set n1 [regexp -all {FAIL: out [0-9.]+ fF against} $l1]
+    set n2 [regexp -all {FAIL: out [0-9.]+ fF against} $l2]
+    set ok3 [regexp {^PEXCAP comp_a: PASS } $l3]
+    set caught [expr {$rc1 == 1 && $n1 == 3 && $rc2 == 1 && $n2 == 3 && $rc3 == 0 && $ok3}]
+    gate_record pex-cap-comp_a $caught "85 %: exit $rc1, $n1 styles fail on out; 115 %: exit $rc2, $n2; 95 %: exit $rc3 [expr {$ok3 ? "PASS" : "not PASS"}]"
+    list $rc1 $n1 $rc2 $n2 $rc3 $ok3
+} -result {1 3 1 3 0 1}

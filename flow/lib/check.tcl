@@ -93,6 +93,8 @@ proc ::soslice::check::run {decl runs rows level} {
             if {![matches $r [dict get $fig when]]} continue
             incr got
             set cond "[dict get $r corner]/[dict get $r temp]C/[dict get $r vdd]V"
+            # the extracted level names the RC-extraction style beside the corner
+            if {[dict exists $r rc] && [dict get $r rc] ne ""} { append cond "/[dict get $r rc]" }
             if {[dict get $r corner] eq "layout"} { set cond layout }
             dict for {k v} [dict get $r vars] {
                 # name the bench variables that take more than one value and the figure leaves free

@@ -32,7 +32,6 @@ proc ::soslice::sim::tag {cond combo} {
 proc ::soslice::sim::plan {decl level gridname} {
     set block [dict get $decl block]
     set lib [::soslice::models::reduced_lib]
-    set dut [dut $decl $level]
     set out [::soslice::build_dir $block $level]
     set nmc [dict get $::soslice::block::nmc $gridname]
     set runs {}
@@ -57,6 +56,8 @@ proc ::soslice::sim::plan {decl level gridname} {
         foreach cond [::soslice::block::grid $g] {
             lassign $cond corner temp vdd
             ::soslice::models::check_corner $corner
+            # the extracted netlist of the RC-extraction style paired with this corner
+            lassign [dut $decl $level $corner] dut rc
             set section [expr {[dict get $b mc] ? "${corner}_mm" : $corner}]
             set cl [combos [dict get $b vars]]
             # -cases: listed variable sets (not a product), each merged into every -vars combination
@@ -96,7 +97,7 @@ proc ::soslice::sim::plan {decl level gridname} {
                 }
                 ::soslice::writefile $deck $text
                 set r [dict create block $block bench $bname corner $corner temp $temp vdd $vdd vars $combo \
-                           deck $deck log [file rootname $deck].log data $data level $level]
+                           deck $deck log [file rootname $deck].log data $data level $level rc $rc]
                 if {[dict get $b mc]} { dict set r mcgroup $tg0 ; dict set r mcfirst $first }
                 lappend runs $r
                 }
@@ -165,14 +166,18 @@ proc ::soslice::sim::merge_mc {runs} {
     return $out
 }
 
-proc ::soslice::sim::dut {decl level} {
+# The netlist under test at a level and corner, and its RC-extraction style ("" at schematic level):
+# the extracted check pairs each transistor corner with an RC style (spec/conditions.tsv rc.pairs:
+# ss with ngspice(hrhc), ff with ngspice(lrlc), the others nominal).
+proc ::soslice::sim::dut {decl level {corner tt}} {
     set block [dict get $decl block]
     switch -- $level {
-        sch { return [dict get $decl netlist] }
+        sch { return [list [dict get $decl netlist] ""] }
         pex {
-            set p [file join [::soslice::build_dir $block pex] $block.pex.spice]
-            if {![file readable $p]} { ::soslice::fail "no extracted netlist for $block (run make pex-$block first)" }
-            return $p
+            set rc [::soslice::cond::rcstyle $corner]
+            set p [file join [::soslice::build_dir $block pex] [expr {$rc eq "nom" ? "$block.pex.spice" : "$block.pex-$rc.spice"}]]
+            if {![file readable $p]} { ::soslice::fail "no extracted netlist $p for $block (run make pex-$block first)" }
+            return [list $p $rc]
         }
         default { ::soslice::fail "unknown level '$level' (sch or pex)" }
     }

@@ -392,61 +392,142 @@ proc negate_one_cap {txt} {
     return [join $out \n]
 }
 
-proc stage_pex {} {
-    global block builddir netlist
-    set d [stage_dir pex]
-    set s [string map [list @B@ $block] {
+# The RC-extraction styles of the kit's Magic tech: nominal and the two RC corners (the extracted
+# check pairs them with the transistor corners, spec/conditions.tsv rc.pairs).
+set pexstyles {nom ngspice() hrhc ngspice(hrhc) lrlc ngspice(lrlc)}
+
+# The extracted netlist of one style: devices and wiring resistance from Magic's R extraction, the
+# capacitance of a plain C-only extraction of the same flat cell (Magic 8.3.629's extresist gives a
+# net's R subnodes only its coupling capacitance as ground C, drops the substrate C of unlabelled
+# nets and counts labelled nets' coupling twice; flow/signoff/README.md). pexmerge.tcl puts each net's
+# ground C on its subnodes (weighted by Magic's own subnode areas) and keeps every coupling C between
+# the two nets. Returns {netlist C-only-netlist ground-node merge-summary}.
+proc pex_style {d key style} {
+    global block
+    set w [file join $d $key]
+    file mkdir $w
+    foreach f [glob -nocomplain -directory $w *.mag *.ext *.res.ext *.spice] { file delete $f }
+    foreach f [glob -directory $d *.mag] { file copy -force $f $w }
+    set s [string map [list @B@ $block @S@ $style] {
 load @B@
 select top cell
 flatten @B@_flat
 load @B@_flat
 select top cell
-extract do resistance
+extract style @S@
 extract all
-extresist tolerance 10
-extresist all
 ext2spice lvs
 ext2spice cthresh 0
-ext2spice rthresh 0
+ext2spice -o @B@.c.spice
+extresist tolerance 10
+extresist all
 ext2spice extresist on
-ext2spice -o @B@.raw.pex.spice
+ext2spice rthresh 0
+ext2spice -o @B@.rc.spice
 puts "SIGNOFF-OK pex"
 }]
-    set out [magic_run $d pex_run $s]
-    if {![regexp {SIGNOFF-OK pex} $out]} { die "pex $block: magic failed, see $d/pex_run.log" }
-    set raw [readfile [file join $d $block.raw.pex.spice]]
-    set spins [netlist_pins $netlist $block]
-    set xpins [netlist_pins [file join $d $block.raw.pex.spice] ${block}_flat]
-    if {[lsort $xpins] ne [lsort $spins]} { die "pex $block: extracted pins {$xpins} differ from netlist pins {$spins}" }
-    if {$xpins eq $spins} {
-        # same order: just rename the flat subckt to <block>
-        set txt [regsub -all -line "^(\\.subckt|\\.ends)\\s+${block}_flat\\y" $raw "\\1 $block"]
-        set txt [regsub -all -line "^\\.ends\\s*\$" $txt ".ends"]
-    } else {
-        # reorder through a wrapper with the schematic's pin order
-        set txt "$raw\n.subckt $block $spins\nXpex $xpins ${block}_flat\n.ends $block\n"
-    }
-    set txt "* $block extracted by flow/signoff (magic flatten + extresist, cthresh 0 rthresh 0)\n$txt"
-    # fault hook negcap (issue 15): one capacitor of the extracted netlist negated, so the check
-    # below must find exactly one negative capacitor
-    if {"negcap" in $::faults} { set txt [negate_one_cap $txt] }
-    # no negative capacitors
-    set nneg 0; set ncap 0; set nres 0; set ctot 0.0
-    foreach line [split [regsub -all {\n\+} $txt " "] \n] {
-        if {[regexp -nocase {^\s*(c\S*)\s+\S+\s+\S+\s+(\S+)} $line -> nm val]} {
-            if {[string match -nocase *=* $val]} continue
+    set out [magic_run $w pex_run $s]
+    if {![regexp {SIGNOFF-OK pex} $out]} { die "pex $block ($style): magic failed, see $w/pex_run.log" }
+    # the substrate node ext2spice writes the ground capacitors to
+    set gnd ""
+    regexp -line {^substrate\s+"([^"]+)"} [readfile [file join $w ${block}_flat.ext]] -> gnd
+    if {$gnd eq ""} { die "pex $block ($style): no substrate node in ${block}_flat.ext" }
+    set sum [pexmerge::merge [file join $w $block.rc.spice] [file join $w $block.c.spice] \
+                 [file join $w ${block}_flat.res.ext] [file join $w $block.raw.pex.spice] $gnd]
+    if {[regexp {WARNING} $sum]} { die "pex $block ($style): $sum" }
+    return [list [file join $w $block.raw.pex.spice] [file join $w $block.c.spice] $gnd $sum]
+}
+
+# TXT with every capacitor on the nodes of one net scaled by K (the capcut/capraise/capnear fault
+# hooks): the net is the one of the largest capacitor to ground whose node is a port (a named net).
+proc scale_net_caps {txt k} {
+    global netlist block
+    set pins [netlist_pins $netlist $block]
+    set best ""; set bv 0
+    foreach line [split $txt \n] {
+        if {[regexp -nocase {^\s*c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b val]} {
             set v [parse_value $val]
             if {$v eq ""} continue
-            incr ncap
-            set ctot [expr {$ctot + $v}]
-            if {$v < 0} { incr nneg; puts "  negative capacitor: $line" }
-        } elseif {[regexp -nocase {^\s*r\S*\s} $line]} { incr nres }
+            foreach n [list $a $b] {
+                regsub {\.[ntr][0-9]+$} $n {} base
+                if {$base in $pins && $base ni {vdd vss} && $v > $bv} { set bv $v; set best $base }
+            }
+        }
     }
+    set out {}
+    foreach line [split $txt \n] {
+        if {$best ne "" && [regexp -nocase {^(\s*c\S*\s+(\S+)\s+(\S+)\s+)(\S+)(.*)$} $line -> head a b val tail]} {
+            set hit 0
+            foreach n [list $a $b] { regsub {\.[ntr][0-9]+$} $n {} base; if {$base eq $best} { set hit 1 } }
+            set v [parse_value $val]
+            if {$hit && $v ne ""} { set line "$head[format %.6g [expr {$v * $k * 1e15}]]f$tail" }
+        }
+        lappend out $line
+    }
+    puts "  fault: every capacitor of net $best scaled by $k"
+    return [join $out \n]
+}
+
+proc stage_pex {} {
+    global block builddir netlist pexstyles here
+    source [file join $here pexmerge.tcl]
+    set d [stage_dir pex]
+    set spins [netlist_pins $netlist $block]
+    set capcheck {}
+    set capfail 0
     file mkdir [file join $builddir pex]
-    set outf [file join $builddir pex $block.pex.spice]
-    writefile $outf $txt
-    if {$nneg} { puts "PEX $block: FAIL ($nneg negative capacitors) $outf"; set ::fail 1; return }
-    puts [format "PEX %s: %s (%d R, %d C, total C %.3f fF, pins %s)" $block $outf $nres $ncap [expr {$ctot*1e15}] $spins]
+    foreach {key style} $pexstyles {
+        lassign [pex_style $d $key $style] rawf cf gnd msum
+        set raw [readfile $rawf]
+        set xpins [netlist_pins $rawf ${block}_flat]
+        if {[lsort $xpins] ne [lsort $spins]} { die "pex $block: extracted pins {$xpins} differ from netlist pins {$spins}" }
+        if {$xpins eq $spins} {
+            # same order: just rename the flat subckt to <block>
+            set txt [regsub -all -line "^(\\.subckt|\\.ends)\\s+${block}_flat\\y" $raw "\\1 $block"]
+            set txt [regsub -all -line "^\\.ends\\s*\$" $txt ".ends"]
+        } else {
+            # reorder through a wrapper with the schematic's pin order
+            set txt "$raw\n.subckt $block $spins\nXpex $xpins ${block}_flat\n.ends $block\n"
+        }
+        set txt "* $block extracted by flow/signoff, style $style: Magic R extraction (extresist) with the capacitance of a C-only extraction (pexmerge.tcl)\n$txt"
+        # fault hooks (issue 15, 16): negcap negates one capacitor (the negative-cap rule must fail);
+        # capcut / capraise scale every capacitor of one net to 85 % / 115 % and capnear to 95 % (the
+        # per-net gate must fail on the first two and pass the third)
+        if {"negcap" in $::faults} { set txt [negate_one_cap $txt] }
+        foreach {f k} {capcut 0.85 capraise 1.15 capnear 0.95} {
+            if {$f in $::faults} { set txt [scale_net_caps $txt $k] }
+        }
+        set outf [file join $builddir pex [expr {$key eq "nom" ? "$block.pex.spice" : "$block.pex-$key.spice"}]]
+        writefile $outf $txt
+        # no negative capacitors
+        set nneg 0; set ncap 0; set nres 0; set ctot 0.0
+        foreach line [split [regsub -all {\n\+} $txt " "] \n] {
+            if {[regexp -nocase {^\s*(c\S*)\s+\S+\s+\S+\s+(\S+)} $line -> nm val]} {
+                if {[string match -nocase *=* $val]} continue
+                set v [parse_value $val]
+                if {$v eq ""} continue
+                incr ncap
+                set ctot [expr {$ctot + $v}]
+                if {$v < 0} { incr nneg; puts "  negative capacitor: $line" }
+            } elseif {[regexp -nocase {^\s*r\S*\s} $line]} { incr nres }
+        }
+        if {$nneg} { puts "PEX $block: FAIL ($nneg negative capacitors) $outf"; set ::fail 1; return }
+        # the per-net gate: every net's total capacitance against the C-only extraction
+        set g [pexcmp::gate $cf $outf $gnd 1.0 10.0]
+        lassign [dict get $g worst] wn wr wt wq
+        set line [format "%s: %d of %d nets above 1 fF within 10 %% of the C-only extraction, worst %s %s fF against %s fF (x%s)" $key [dict get $g ok] [dict get $g nets] $wn $wt $wr $wq]
+        if {[llength [dict get $g bad]] || [llength [dict get $g unmapped]] || ![dict get $g nets]} {
+            incr capfail
+            append line "; FAIL: [join [lmap e [dict get $g bad] { format {%s %s fF against %s fF} [lindex $e 0] [lindex $e 2] [lindex $e 1] }] {, }]"
+            if {[llength [dict get $g unmapped]]} { append line "; unmapped nodes: [lrange [dict get $g unmapped] 0 4]" }
+        }
+        lappend capcheck $line
+        puts [format "PEX %s: %s (%s: %d R, %d C, total C %.3f fF, pins %s)" $block $outf $style $nres $ncap [expr {$ctot*1e15}] $spins]
+    }
+    set verdict [expr {$capfail ? "FAIL" : "PASS"}]
+    writefile [file join $builddir pex capcheck.txt] "PEXCAP $block: $verdict\n[join $capcheck \n]\n"
+    puts "PEXCAP $block: $verdict ([join $capcheck { | }])"
+    if {$capfail} { set ::fail 1 }
 }
 
 proc stage_lef {} {
@@ -553,7 +634,7 @@ foreach st $todo {
 }
 if {$stage eq "all"} {
     # the result lines of every stage, for the datasheet
-    set keep [lsearch -all -inline -regexp [split $::summary \n] {^(DRC|DRC-KLAYOUT|LVS|PEX|LEF|AREA|PICTURE|TIME) }]
+    set keep [lsearch -all -inline -regexp [split $::summary \n] {^(DRC|DRC-KLAYOUT|LVS|PEX|PEXCAP|LEF|AREA|PICTURE|TIME) }]
     lappend keep "SIGNOFF $block: [expr {$fail ? "$fail stage(s) failed" : "all stages passed"}]"
     writefile [file join $builddir signoff.txt] "[join $keep \n]\n"
 }

@@ -150,6 +150,20 @@ and of Ridle into the PRBS decoder and one wrong output into the low-power-idle 
 property error, short, open, swapped pin pair) and the extraction's negative-capacitor rule. CI writes
 every gate's case to `build/tests/gates.txt`; the unmet list holds "every gate proven" until all are.
 
+## The extracted netlists
+The pex stage extracts every block at the three RC-extraction styles of the kit's Magic tech:
+`ngspice()` (nominal), `ngspice(hrhc)` (high R, high C: slow) and `ngspice(lrlc)` (fast). Each
+netlist holds the devices and the wiring resistance of Magic's R extraction and, per net, the
+capacitance of a plain C-only extraction of the same layout: ground capacitance spread over the net's
+resistor nodes, every coupling capacitor kept once, between its two nets. Magic 8.3.629's R
+extraction alone loses the substrate capacitance of unlabelled nets and counts labelled nets'
+coupling twice (`flow/signoff/README.md` has the cause, the evidence and the numbers). A gate in the
+stage compares every net's total with the C-only extraction at each style and fails when a net above
+1 fF differs by more than 10 % (`build/<block>/pex/capcheck.txt`). The extracted check pairs the
+corners with the styles (`spec/conditions.tsv` rc.pairs): ss with hrhc, ff with lrlc, tt, sf and fs
+with the nominal style; the check and the datasheets print the style beside the corner
+(`ss/125C/2.97V/hrhc`).
+
 ## Model library speed-up
 The flow cuts a reduced library (the g5v0d10v5 FETs and the high/xhigh poly resistors, every corner
 and its `_mm` mismatch section) from `$PDK_ROOT/sky130A/libs.tech/combined/continuous` into the cache.
