@@ -4,10 +4,11 @@
 #   tclsh flow/soslice.tcl models
 #   tclsh flow/soslice.tcl sim   BLOCK ?-grid typ|short|full? ?-level sch|pex? ?-j N? ?-blockdir DIR?
 #   tclsh flow/soslice.tcl check BLOCK ?same options? ?-spec FILE?
+#   tclsh flow/soslice.tcl xcheck BLOCK ?-level sch|pex? ?-j N? ?-reuse 1?
 #   tclsh flow/soslice.tcl unmet ?-build DIR? ?-scope FILE? ?-spec FILE? ?-release 1?
 # Exit status: 0 all PASS; 1 a figure FAILed or could not be measured; 2 bad input or tool error.
 set here [file dirname [file normalize [info script]]]
-foreach f {env models spec block sim check bus datasheet model compare unmet} { source [file join $here lib $f.tcl] }
+foreach f {env models spec block sim check bus datasheet model compare unmet xcheck} { source [file join $here lib $f.tcl] }
 
 proc ::soslice::cli_opts {argv defaults} {
     if {[llength $argv] % 2} { ::soslice::fail "options must come in pairs: $argv" }
@@ -140,6 +141,34 @@ proc ::soslice::main {argv} {
             if {[lindex $argv 1] ne "slice"} { fail "model: only the slice has a behavioural model" }
             puts [model::write_params [dict get $o level]]
             return 0
+        }
+        xcheck {
+            # the independent cross-checks of a block's figures (flow/lib/xcheck.tcl): the cross-check
+            # benches run on the xcheck grid; the first measurements are the stored results of the
+            # block's last short-grid check at that level. -reuse 1: the cross-check runs stored too.
+            set block [lindex $argv 1]
+            if {$block eq "" || [string index $block 0] eq "-"} { fail "usage: xcheck BLOCK ?options?" }
+            set o [cli_opts [lrange $argv 2 end] [dict create level sch j [nproc] reuse 0]]
+            set level [dict get $o level]
+            set decl [block::load $block]
+            if {![llength [dict get $decl xchecks]]} { fail "blocks/$block/block.tcl declares no cross-check" }
+            set out [build_dir $block $level]
+            set refruns [sim::reuse [sim::plan $decl $level short] [file join $out results-short.tsv]]
+            set xplan [sim::plan $decl $level xcheck xcheck]
+            if {[dict get $o reuse]} {
+                set xruns [sim::reuse $xplan [file join $out results-xcheck.tsv]]
+            } else {
+                need_tool ngspice
+                set xruns [sim::run $xplan [dict get $o j]]
+                sim::save $xruns [file join $out results-xcheck.tsv]
+            }
+            set lines [xcheck::compare $decl $refruns [concat $xruns $refruns]]
+            set text [xcheck::format_lines $block $level $lines]
+            set nbad [llength [lsearch -all -index 6 -not -exact $lines PASS]]
+            lappend text "xcheck $block $level: [llength $lines] comparisons, [expr {[llength $lines] - $nbad}] agree, $nbad disagree or unmeasured"
+            puts [join $text \n]
+            if {![dict get $o reuse]} { writefile [file join $out xcheck.txt] "[join $text \n]\n" }
+            return [expr {$nbad ? 1 : 0}]
         }
         unmet {
             # the one list of what is unmet or not built, from the committed files and the last

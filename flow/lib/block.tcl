@@ -2,8 +2,8 @@
 # The grids and Monte Carlo counts are the spec's conditions (spec/conditions.tsv).
 if {![namespace exists ::soslice::cond]} { source [file join [file dirname [info script]] cond.tcl] }
 namespace eval ::soslice::block {
-    variable grids [dict create typ [::soslice::cond::get grid.typ] short [::soslice::cond::get grid.short]]
-    variable nmc [dict create typ [::soslice::cond::get mc.typ] short [::soslice::cond::get mc.short] full [::soslice::cond::get mc.full]]
+    variable grids [dict create typ [::soslice::cond::get grid.typ] short [::soslice::cond::get grid.short] xcheck [::soslice::cond::get grid.xcheck]]
+    variable nmc [dict create typ [::soslice::cond::get mc.typ] short [::soslice::cond::get mc.short] full [::soslice::cond::get mc.full] xcheck [::soslice::cond::get mc.xcheck]]
 }
 
 proc ::soslice::block::grid {name} {
@@ -13,7 +13,7 @@ proc ::soslice::block::grid {name} {
         foreach c [::soslice::cond::get corners] { foreach t [::soslice::cond::get temps] { foreach v [::soslice::cond::get vdds] { lappend g [list $c $t $v] } } }
         return $g
     }
-    if {![dict exists $grids $name]} { ::soslice::fail "unknown grid '$name' (known: typ short full)" }
+    if {![dict exists $grids $name]} { ::soslice::fail "unknown grid '$name' (known: typ short full xcheck)" }
     return [dict get $grids $name]
 }
 
@@ -31,13 +31,14 @@ proc ::soslice::block::load {block {bdir ""}} {
     if {![file readable $decl]} { ::soslice::fail "blocks/$block has no block.tcl" }
     set i [interp create]
     $i eval [list set blockdir $bdir]
-    set ::soslice::block::cur [dict create block $block dir $bdir netlist [file join $bdir $block.spice] benches {} figures {}]
+    set ::soslice::block::cur [dict create block $block dir $bdir netlist [file join $bdir $block.spice] benches {} figures {} xchecks {}]
     $i alias bench ::soslice::block::decl_bench
     $i alias figure ::soslice::block::decl_figure
     $i alias netlist ::soslice::block::decl_netlist
     $i alias plot ::soslice::block::decl_plot
     $i alias fault ::soslice::block::decl_fault
     $i alias report ::soslice::block::decl_report
+    $i alias xcheck ::soslice::block::decl_xcheck
     # [cond NAME]: a condition of the table (spec/conditions.tsv), e.g. -vars [list RLOAD [cond bus.rload]]
     $i alias cond ::soslice::cond::get
     # [pairs {VAR NAME ...}]: cases taking the i-th value of every named condition together, e.g.
@@ -87,14 +88,16 @@ proc ::soslice::block::decl_netlist {path} {
 
 proc ::soslice::block::decl_bench {name args} {
     variable cur
-    set o [opts "bench $name" {file mc vars cases grid pexgrid fullgrid levelvars} {*}$args]
+    set o [opts "bench $name" {file mc vars cases grid pexgrid fullgrid levelvars role} {*}$args]
     if {![dict exists $o file]} { ::soslice::fail "bench $name: -file is required" }
     set f [file join [dict get $cur dir] [dict get $o file]]
     if {![file readable $f]} { ::soslice::fail "bench $name: template $f not found" }
-    set b [dict create file $f mc 0 vars {} cases {} grid "" pexgrid "" fullgrid "" levelvars {}]
+    set b [dict create file $f mc 0 vars {} cases {} grid "" pexgrid "" fullgrid "" levelvars {} role ""]
     set b [dict merge $b $o]
     dict set b file $f
     if {[dict get $b grid] ni {"" typ short full}} { ::soslice::fail "bench $name: -grid must be typ, short or full" }
+    # -role xcheck: a bench of the independent cross-checks (run by 'xcheck' on its grid, not by 'check')
+    if {[dict get $b role] ni {"" xcheck}} { ::soslice::fail "bench $name: -role must be xcheck or absent" }
     foreach c [dict get $b cases] {
         if {[catch {dict size $c}] || [dict size $c] == 0} { ::soslice::fail "bench $name: each -cases entry is a {VAR value ...} list" }
     }
@@ -140,6 +143,24 @@ proc ::soslice::block::decl_report {name args} {
     }
     if {[catch {::soslice::spec::factor [dict get $o unit]}]} { ::soslice::fail "report $name: unknown unit '[dict get $o unit]'" }
     dict lappend cur reports [dict merge [dict create name $name] $o]
+}
+
+# A cross-check of a reported figure by an independent measurement (issue 17; flow/lib/xcheck.tcl):
+#   xcheck NAME -ref {bench B result R ..} -x {bench XB ..} ?-match {VAR ..}? -tol {ABS REL} -unit U -why TEXT ?-plants {..}?
+proc ::soslice::block::decl_xcheck {name args} {
+    variable cur
+    set o [opts "xcheck $name" {ref x match tol unit why plants samples} {*}$args]
+    foreach k {ref x tol unit why} { if {![dict exists $o $k]} { ::soslice::fail "xcheck $name: -$k is required" } }
+    foreach side {ref x} {
+        set sp [dict get $o $side]
+        if {[catch {dict size $sp}] || ![dict exists $sp bench]} { ::soslice::fail "xcheck $name: -$side is a dict with a bench" }
+        if {![dict exists [dict get $cur benches] [dict get $sp bench]]} { ::soslice::fail "xcheck $name: bench '[dict get $sp bench]' is not declared" }
+    }
+    if {[dict get $o x bench] eq [dict get $o ref bench]} { ::soslice::fail "xcheck $name: the second measurement shares the first one's bench" }
+    if {[dict get $cur benches [dict get $o ref bench] role] eq "xcheck"} { ::soslice::fail "xcheck $name: the first measurement is a figure's bench, not a cross-check bench" }
+    if {[llength [dict get $o tol]] != 2} { ::soslice::fail "xcheck $name: -tol is {ABS REL}" }
+    if {[catch {::soslice::spec::factor [dict get $o unit]}]} { ::soslice::fail "xcheck $name: unknown unit '[dict get $o unit]'" }
+    dict lappend cur xchecks [dict merge [dict create name $name match {} plants {} samples 0] $o]
 }
 
 # A planted netlist fault (issue 7): 'fault NAME -edit {REGEXP REPLACEMENT} -expect ROWID -note TEXT

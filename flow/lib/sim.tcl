@@ -29,14 +29,17 @@ proc ::soslice::sim::tag {cond combo} {
 }
 
 # Build the list of runs for a block at a level over a grid.
-proc ::soslice::sim::plan {decl level gridname} {
+# ROLE: "" for the check's benches, xcheck for the cross-check benches (flow/lib/xcheck.tcl).
+proc ::soslice::sim::plan {decl level gridname {role ""}} {
     set block [dict get $decl block]
     set lib [::soslice::models::reduced_lib]
     set out [::soslice::build_dir $block $level]
     set nmc [dict get $::soslice::block::nmc $gridname]
     set runs {}
     dict for {bname b} [dict get $decl benches] {
+        if {[dict get $b role] ne $role} continue
         set g [dict get $b grid]
+        if {$role eq "xcheck"} { set g xcheck }
         if {$g eq "" || $gridname eq "typ"} { set g $gridname } elseif {$g eq "full"} { set g $gridname }
         # a bench declared -grid typ/short never runs on a larger grid than declared
         if {[dict get $b grid] eq "typ"} { set g typ }

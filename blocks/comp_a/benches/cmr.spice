@@ -1,9 +1,10 @@
 * comp_a input common-mode range: at each CM of a stepped list, v(inp,inn) = +300, -300, +300 mV
 * (200 ns each, 100x the ~2..10 ns delay); the CM is resolved when out is high, low, high at the end
 * of each step. Each run starts from the DC operating point at that CM, so no settling time is added.
-* cm_low / cm_high: the lowest / highest CM of the list reached from 2 V without a failure. The list
-* steps 0.25 V from 2 V to the ends 0.7 V / 3.1 V (which the old 0.1 V list also ended at): 2 V is
-* run once, 12 runs in all.
+* cm_low / cm_high: the lowest / highest CM reached from 2 V without a failure, to 0.05 V: 0.25 V steps
+* until the first failure (or the rail), then 0.05 V steps from the last CM that passed; each limit is
+* bracketed: the next 0.05 V step fails, or it is the rail (0 V, VDD) itself (issue 18: the old list
+* stopped at 0.7 and 3.1 V and reported its ends). cm_low_open / cm_high_open: 1 at the rail.
 * out_idle: out / VDD with both inputs at 0 V (low-power idle): must be a defined level.
 .lib "@LIB@" @CORNER@
 .include "@DUT@"
@@ -30,46 +31,88 @@ cl out 0 50f
 .nodeset v(xbias.a)=1.0 v(xbias.y)=2.0 v(xbias.x)=2.2 v(xbias.s)=0 v(xbias.s1)=2.7
 + v(xbias.xr1.x0.t1)=1.0 v(xbias.xr1.x0.t2)=0
 .control
-* one thread per ngspice (the flow already runs -j processes; OpenMP threads only add CPU time)
 set num_threads=1
 let vh = @VDD@/2
+let vtop = @VDD@
+* one CM tried: 'alter vcm', transient, out high/low/high at the end of each 200 ns step
+* (written out per direction and step size: ngspice control blocks have no functions)
 let cmlo = 99
-foreach cm 2.0 1.75 1.5 1.25 1.0 0.85 0.7
-  alter vcm dc = $cm
+let cmx = 2.0
+let stp = 0.25
+let fine = 0
+while 1
+  alter vcm dc = $&cmx
   tran 2n 0.6u
   meas tran o1 find v(out) at=0.19u
   meas tran o2 find v(out) at=0.39u
   meas tran o3 find v(out) at=0.59u
   if (o1 > vh) & (o2 < vh) & (o3 > vh)
-    let cmlo = $cm
+    let cmlo = cmx
+    if cmx < 0.001
+      break
+    end
+    let cmx = cmx - stp
+    if cmx < 0
+      let cmx = 0
+    end
   else
-    break
+    if fine > 0.5
+      break
+    end
+    if cmlo > 90
+      break
+    end
+    let fine = 1
+    let stp = 0.05
+    let cmx = cmlo - stp
   end
 end
-* 2 V was run first in the walk down: the walk up starts from its verdict
 let cmhi = -99
 if cmlo < 2.01
   let cmhi = 2.0
-end
-if cmhi > 0
-foreach cm 2.25 2.5 2.75 3.0 3.1
-  alter vcm dc = $cm
-  tran 2n 0.6u
-  meas tran o1 find v(out) at=0.19u
-  meas tran o2 find v(out) at=0.39u
-  meas tran o3 find v(out) at=0.59u
-  if (o1 > vh) & (o2 < vh) & (o3 > vh)
-    let cmhi = $cm
-  else
-    break
+  let cmx = 2.25
+  let stp = 0.25
+  let fine = 0
+  while 1
+    alter vcm dc = $&cmx
+    tran 2n 0.6u
+    meas tran o1 find v(out) at=0.19u
+    meas tran o2 find v(out) at=0.39u
+    meas tran o3 find v(out) at=0.59u
+    if (o1 > vh) & (o2 < vh) & (o3 > vh)
+      let cmhi = cmx
+      if cmx > vtop - 0.001
+        break
+      end
+      let cmx = cmx + stp
+      if cmx > vtop
+        let cmx = vtop
+      end
+    else
+      if fine > 0.5
+        break
+      end
+      let fine = 1
+      let stp = 0.05
+      let cmx = cmhi + stp
+    end
   end
-end
 end
 if cmlo < 90
   echo RESULT cm_low $&cmlo
+  let lo_open = 0
+  if cmlo < 0.001
+    let lo_open = 1
+  end
+  echo RESULT cm_low_open $&lo_open
 end
 if cmhi > -90
   echo RESULT cm_high $&cmhi
+  let hi_open = 0
+  if cmhi > vtop - 0.001
+    let hi_open = 1
+  end
+  echo RESULT cm_high_open $&hi_open
 end
 * idle: both lines at 0 V
 alter vcm dc = 0
