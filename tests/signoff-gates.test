@@ -186,11 +186,11 @@ test gates-pex-cap-comp_a {PEX per-net gate: one net's capacitance cut to 85 % o
     set l1 [gline $out1 {^PEXCAP comp_a: }]
     set l2 [gline $out2 {^PEXCAP comp_a: }]
     set l3 [gline $out3 {^PEXCAP comp_a: }]
-    # each style fails on the scaled net alone (the net with the largest capacitor, 'out')
-    set n1 [regexp -all {FAIL: out [0-9.]+ fF against} $l1]
-    set n2 [regexp -all {FAIL: out [0-9.]+ fF against} $l2]
+    # each style fails on the scaled net alone (the port net with the largest capacitor to ground)
+    set n1 [regexp -all {FAIL: \S+ [0-9.]+ fF against [0-9.]+ fF( \||\)$)} $l1]
+    set n2 [regexp -all {FAIL: \S+ [0-9.]+ fF against [0-9.]+ fF( \||\)$)} $l2]
     set ok3 [regexp {^PEXCAP comp_a: PASS } $l3]
     set caught [expr {$rc1 == 1 && $n1 == 3 && $rc2 == 1 && $n2 == 3 && $rc3 == 0 && $ok3}]
-    gate_record pex-cap-comp_a $caught "85 %: exit $rc1, $n1 styles fail on out; 115 %: exit $rc2, $n2; 95 %: exit $rc3 [expr {$ok3 ? "PASS" : "not PASS"}]"
+    gate_record pex-cap-comp_a $caught "85 %: exit $rc1, $n1 styles fail on the one net; 115 %: exit $rc2, $n2; 95 %: exit $rc3 [expr {$ok3 ? "PASS" : "not PASS"}]"
     list $rc1 $n1 $rc2 $n2 $rc3 $ok3
 } -result {1 3 1 3 0 1}

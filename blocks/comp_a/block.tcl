@@ -37,10 +37,10 @@ bench xoffset -file benches/xcheck_offset.spice -role xcheck -mc 1 -vars [list C
 bench xwave   -file benches/xcheck_wave.spice   -role xcheck -vars [list PATTERN tests/cases/comp_a_alternating_short.pat RATE [cond bus.rate] SWING [cond bus.swing] CM [cond bus.cm]] \
     -cases [pairs {EDGE bus.edge RLOAD bus.rload}]
 bench xcmr    -file benches/xcheck_cmr.spice    -role xcheck -vars [list SWING [cond bus.swing_cmr]]
-set why_trip "the static trips (DC sweeps) against a slow ramp (0.004 mV/ns) read by the flow's trip finder: the ramp reads each trip late by its regeneration delay (measured under 0.4 mV); 0.6 mV catches an up/down swap (+-18 mV), a sign and a factor 2"
-xcheck hysteresis -ref {bench hysteresis result hyst} -x {bench xtrips decode {xtrips diff 1 2}} -tol {0.9 0.0} -unit mV -why $why_trip -plants {x2 half neg}
-xcheck trip_up    -ref {bench hysteresis result vtrip_up} -x {bench xtrips decode {xtrip 1 2 rise}} -tol {0.6 0.0} -unit mV -why $why_trip -plants {x2 neg {swap vtrip_dn}}
-xcheck trip_dn    -ref {bench hysteresis result vtrip_dn} -x {bench xtrips decode {xtrip 1 2 fall}} -tol {0.6 0.0} -unit mV -why $why_trip -plants {x2 neg {swap vtrip_up}}
+set why_trip "the static trips (DC sweeps) against a slow ramp (0.004 mV/ns) read by the flow's trip finder: the ramp reads each trip late by the decision stage's regeneration delay near the trip (measured 0.35 mV schematic, up to 0.84 mV extracted at ss/hrhc); 1 mV per trip (2 mV for their difference) still catches an up/down swap (+-18 mV), a sign and a factor 2 (>= 15 mV)"
+xcheck hysteresis -ref {bench hysteresis result hyst} -x {bench xtrips decode {xtrips diff 1 2}} -tol {2.0 0.0} -unit mV -why $why_trip -plants {x2 half neg}
+xcheck trip_up    -ref {bench hysteresis result vtrip_up} -x {bench xtrips decode {xtrip 1 2 rise}} -tol {1.0 0.0} -unit mV -why $why_trip -plants {x2 neg {swap vtrip_dn}}
+xcheck trip_dn    -ref {bench hysteresis result vtrip_dn} -x {bench xtrips decode {xtrip 1 2 fall}} -tol {1.0 0.0} -unit mV -why $why_trip -plants {x2 neg {swap vtrip_up}}
 xcheck offset     -ref {bench offset result offset} -x {bench xoffset result offset} -samples 5 -tol {0.5 0.0} -unit mV \
     -why "the same 5 samples (seeds): ramp at 0.12 mV/ns reads the centre within 0.2 mV (both trips late alike); a sign or factor-2 slip moves a sample of a few mV by more" -plants {x2 neg}
 foreach {name res dir how} {tpd_rise tpr rise {nth 2} tpd_fall tpf fall {nth 2}} {
@@ -52,7 +52,7 @@ xcheck tpd_mismatch -ref {bench delay result tpm} -x {bench xwave decode {xmisma
     -tol {0.03 0.02} -unit ns -why "the same edges as tpd_rise/tpd_fall, |rise - fall| by the Tcl edge finder" -plants {x2}
 xcheck idd -ref {bench current result idd} -x {bench xwave decode {xavg 4 3*tbit 7*tbit}} -match {RATE EDGE RLOAD} \
     -tol {0.5 0.01} -unit uA -why "average of i(vdd) by meas against charge over time by trapezoidal integration of the same window (3..7 bits): 1 % + 0.5 uA catches a factor 2, a sign, the bias share lost" -plants {x2 half neg}
-xcheck cmr_low  -ref {bench cmr result cm_low}  -x {bench xcmr result cm_low_dc}  -tol {0.051 0.0} -unit V \
-    -why "transient (high, low, high at each CM) against static DC sweeps, both in 0.05 V steps from 2 V: one step apart at most" -plants {x2 half}
+xcheck cmr_low  -ref {bench cmr result cm_low}  -x {bench xcmr result cm_low_dc}  -tol {0.101 0.0} -unit V \
+    -why "transient (high, low, high in 200 ns steps at each CM) against static DC sweeps, both to 0.05 V from 2 V: near the low end the comparator slows down and the transient can lose two steps (extracted ss/hrhc: 0.55 against 0.45 V); a factor 2 or a half moves the figure by more than 0.2 V" -plants {x2 half}
 xcheck cmr_high -ref {bench cmr result cm_high} -x {bench xcmr result cm_high_dc} -tol {0.051 0.0} -unit V \
     -why "as cmr_low; a low/high swap moves the figure by more than 1 V" -plants {half {swap cm_low}}

@@ -83,8 +83,10 @@ figure idle_window -bench window_mc -result iwn -stat max
 
 # the data comparator in place (comparator 0): offset and hysteresis over Monte Carlo (typ grid;
 # the comparator's own check covers the corners, at both levels). The planted faults of issue 7 are
-# caught here. Not run extracted, for the reason given at window_mc above.
-bench datacomp -file benches/datacomp_mc.spice -mc 1 -grid typ -fullgrid short -pexgrid none -vars [list TOPO $topo CM $cm] -levelvars $probes
+# caught here. Not run extracted, for the reason given at window_mc above. Static DC sweeps per
+# sample (benches/datacomp_mc.spice says why: the former 0.1 mV/ns ramp read the hysteresis 5.7 mV
+# too large); the clocked comparator B has no DC decision: its slice keeps the ramp (_tran).
+bench datacomp -file benches/datacomp_mc$tr.spice -mc 1 -grid typ -fullgrid short -pexgrid none -vars [list TOPO $topo CM $cm] -levelvars $probes
 figure offset_mean   -bench datacomp -result offset -stat mean
 figure offset_3sigma -bench datacomp -result offset -stat sigma3
 figure hysteresis    -bench datacomp -result hyst -stat min
@@ -116,3 +118,78 @@ fault input_pair_missized -file ../comp_a/comp_a.spice -bench datacomp -expect o
 fault hysteresis_opened -file ../comp_a/comp_a.spice -bench datacomp -expect hysteresis \
     -edit {{^(XM1[12]\s+\S+\s+)x[ab](\s+vss)} {\1vss\2}} \
     -note "cross-coupled pair XM11/XM12 gates tied to vss: positive feedback path open"
+
+# ---------------------------------------------------------------------------------------------
+# Independent cross-checks (issue 17, flow/lib/xcheck.tcl): each figure measured a second time by
+# another deck and another method, on the xcheck grid (spec/conditions.tsv grid.xcheck: tt/27/3.3 and
+# ss/125/2.97), at both levels; tolerances and why each is tight enough to catch a factor of 2, a
+# swapped edge or sense are in -why, and -plants lists the errors tests/crosscheck.test plants into
+# the first measurement (each must make its cross-check fail). The delays and reaction times are read
+# from the stored PRBS runs (no extra simulation of the extracted slice). Topology A (the laid-out
+# winner, CI); B and C are informational (the comparison report).
+if {$topo eq "a"} {
+    bench xwindow    -file benches/xcheck_window.spice      -role xcheck -vars [list TOPO $topo CM $cm RRATE 0.2] -levelvars $probes
+    bench xdatatrip  -file benches/xcheck_datatrip.spice    -role xcheck -vars [list TOPO $topo CM $cm DRATE 0.05] -levelvars $probes
+    bench xlp        -file benches/xcheck_lp.spice          -role xcheck -vars [list TOPO $topo] -levelvars $solver
+    bench xidd       -file benches/xcheck_idd.spice         -role xcheck -levelvars $solver \
+        -vars [list TOPO $topo SWING [cond bus.swing] CM $cm RATE [lindex $rates 1] PATTERN tests/cases/prbs7_data64.pat EDGE [lindex [cond bus.edge] 0] RLOAD [lindex [cond bus.rload] 1]]
+    # the Monte Carlo benches run at tt only and not extracted (as window_mc and datacomp)
+    bench xwindow_mc -file benches/xcheck_window_mc.spice   -role xcheck -mc 1 -grid typ -pexgrid none -vars [list TOPO $topo CM $cm RRATE 0.4] -levelvars $probes
+    bench xdatacomp  -file benches/xcheck_datacomp_mc.spice -role xcheck -mc 1 -grid typ -pexgrid none -vars [list TOPO $topo CM $cm] -levelvars $probes
+}
+if {$topo eq "a"} {
+    # window edges (bench window, static DC sweeps) against the slow ramp read by the flow's trip finder
+    set why_win "static DC sweeps (0.5 mV steps) against a 0.2 mV/ns ramp read by the flow's trip finder (decode xtrip): the ramp reads each edge late by the comparator's regeneration delay at small overdrive, measured 4.3..5.5 mV sch, @PEXLAG@ mV pex (trip read higher, release lower); 8 mV catches a factor 2, half or a sign (the edges are >= 150 mV) and a trip taken for a release or the reverse (they differ by the comparator's hysteresis, >= 35 mV)"
+    xcheck udata1 -ref {bench window result udata1} -x {bench xwindow decode {xtrip 1 3 rise}} -tol {8 0} -unit mV -why $why_win -plants {x2 half neg {swap iwp}}
+    xcheck iwp    -ref {bench window result iwp}    -x {bench xwindow decode {xtrip 1 3 fall}} -tol {8 0} -unit mV -why $why_win -plants {x2 half neg {swap udata1}}
+    xcheck udata0 -ref {bench window result udata0} -x {bench xwindow decode {xtrip 1 4 fall}} -tol {8 0} -unit mV -why $why_win -plants {x2 half neg {swap udata1}}
+    xcheck iwn    -ref {bench window result iwn}    -x {bench xwindow decode {xtrip 2 4 rise}} -tol {8 0} -unit mV -why $why_win -plants {x2 half neg {swap udata1}}
+    # window edges under mismatch (window_mc, DC sweeps per sample): the same 5 samples on a ramp
+    set why_wmc "the same 5 samples (seeds): DC sweeps per sample against a 0.4 mV/ns ramp per sample (meas): the ramp reads each edge late by the comparator's regeneration delay, measured @MCLAG@ mV; 13 mV catches a factor 2, half, a sign and a trip taken for a release (the comparator's hysteresis, >= 35 mV)"
+    foreach {r other} {udata1 iwp iwp udata1 udata0 udata1 iwn udata1} {
+        xcheck ${r}_mc -ref [list bench window_mc result $r] -x [list bench xwindow_mc result $r] -samples 5 -tol {13 0} -unit mV -why $why_wmc -plants [list x2 half neg [list swap $other]]
+    }
+    # the data comparator's trips, nominal devices (datatrip, DC sweeps) against a slow ramp
+    set why_trip "static DC sweeps (0.2 mV steps) against a 0.05 mV/ns ramp read by the flow's trip finder (decode xtrip/xtrips): the ramp reads each trip late by the decision stage's regeneration delay, measured 1.8..2.2 mV sch, @PEXTRIP@ mV pex; a trip within 3 mV, the hysteresis (two trips) within 5 mV, the centre (the two delays cancel) within 0.5 mV: catches a factor 2, half or a sign of a trip (>= 15 mV) or of the hysteresis (>= 30 mV), an up/down swap, a trip taken for the centre"
+    xcheck hysteresis  -ref {bench datatrip result hyst}   -x {bench xdatatrip decode {xtrips diff 1 2}}   -tol {5 0}   -unit mV -why $why_trip -plants {x2 half neg}
+    xcheck trip_up     -ref {bench datatrip result vup}    -x {bench xdatatrip decode {xtrip 1 2 rise}}    -tol {3 0}   -unit mV -why $why_trip -plants {x2 half neg {swap vdn}}
+    xcheck trip_dn     -ref {bench datatrip result vdn}    -x {bench xdatatrip decode {xtrip 1 2 fall}}    -tol {3 0}   -unit mV -why $why_trip -plants {x2 half neg {swap vup}}
+    xcheck trip_centre -ref {bench datatrip result centre} -x {bench xdatatrip decode {xtrips centre 1 2}} -tol {0.5 0} -unit mV -why $why_trip -plants {{swap vup} {swap vdn} {swap hyst}}
+    # the data comparator in place under mismatch (datacomp, DC sweeps per sample): the same 5 samples on a ramp
+    set why_dc "the same 5 samples (seeds): DC sweeps per sample (0.2 mV steps) against a 0.1 mV/ns ramp per sample (meas): the ramp reads each trip late by 2.8..3.0 mV (measured), so the centre agrees within 0.11 mV and the hysteresis reads 5.6..5.9 mV larger"
+    xcheck offset_mc -ref {bench datacomp result offset} -x {bench xdatacomp result offset} -samples 5 -tol {0.5 0} -unit mV \
+        -why "$why_dc; 0.5 mV catches a factor 2 or a sign of the offsets of -6.9..+1.6 mV" -plants {x2 neg}
+    xcheck hyst_mc   -ref {bench datacomp result hyst}   -x {bench xdatacomp result hyst}   -samples 5 -tol {8 0} -unit mV \
+        -why "$why_dc; 8 mV catches a factor 2, half or a sign of the hysteresis (>= 29 mV) and the offset taken for it" -plants {x2 half neg {swap offset}}
+    # low-power idle: transient (Data_0, then both lines to 0 V) against static DC operating points
+    set why_lp "the same two bus states (Data_0, then BP = BM = 0 V) as DC operating points, the outputs read as levels"
+    xcheck lp_idle -ref {bench lp result lp_idle} -x {bench xlp result lp_idle_dc} -tol {0.4 0} -unit bool \
+        -why "$why_lp; a boolean: 0.4 catches 0, 2, -1 and 0.5" -plants {x2 half neg}
+    xcheck lp_rdata -ref {bench lp result rdata_end} -x {bench xlp result rdata_dc} -tol {0.05 0} -unit V \
+        -why "$why_lp; the level at the end of the 1.2 us (the filter charges in ~0.4 us) within 50 mV of the DC level; catches half and a sign" -plants {half neg}
+    xcheck lp_ridle -ref {bench lp result ridle_end} -x {bench xlp result ridle_dc} -tol {0.05 0} -unit V \
+        -why "$why_lp; as lp_rdata" -plants {half neg}
+    # supply current: meas avg of i(vdd) against the flow's charge integral of the same stimulus
+    set why_idd "the burst's first data segment (tests/cases/prbs7_data64.pat = its first 88 bits) re-run, 'meas avg' against the flow's trapezoidal charge over the same bits 24..88: 0.5 uA + 1 % catches a factor 2, half, a sign"
+    xcheck idd_prbs -ref {bench prbs result idd} -x {bench xidd decode {xavg 1 24*tbit 88*tbit}} -match {RATE RLOAD EDGE} -tol {0.5 0.01} -unit uA \
+        -why $why_idd -plants {x2 half neg}
+    xcheck idd40    -ref {bench idd40 result idd} -x {bench xidd decode {xavg 1 24*tbit 88*tbit}} -match {RATE EDGE PATTERN} -tol {0.5 0.01} -unit uA \
+        -why "$why_idd; the cross-check's bus load is 45 ohm against idd40's 40 ohm: the lines are driven by ideal sources through 10 ohm, so the slice's supply current moves by 0.02 uA (measured, sch tt)" -plants {x2 half neg}
+    # delays and reaction times (react10/react40: meas on an alternating burst) against the stored PRBS
+    # burst runs read by the flow's edge finder: an edge of the burst with the same history (the rise
+    # at data bit 46 after 1 0 1 0, the fall after it) and the burst's first activity / last idle
+    foreach {rate from match} [list 10 5.4e-6 {RATE EDGE RLOAD} 40 1.75e-6 {RATE EDGE}] {
+        set b react$rate
+        set why_d "the PRBS burst (bench prbs, same rate and edge) read by the flow's edge finder (decode xdelay): the rise of data bit 46 (after 1 0 1 0) and the fall of bit 47, the same history as the react burst's last edges (alternating; at 40 Mbit/s with 18.75 ns edges the cut ramps converge within two bits); measured within 10 ps sch; 30 ps + 1 % catches a factor 2, half and a rise/fall swap (they differ by >= 0.2 ns)"
+        if {$rate == 40} { append why_d "; the burst's 40 Mbit/s runs have the other load (45/40 ohm against 40/45 ohm): the bus time constant moves by 4 %" }
+        xcheck tpd_rise_$rate -ref [list bench $b result tpr] -x [list bench prbs decode [list xdelay rise {nth 1} {3 4} 1 $from]] -match $match \
+            -tol {0.03 0.01} -unit ns -why $why_d -plants {x2 half {swap tpf}}
+        xcheck tpd_fall_$rate -ref [list bench $b result tpf] -x [list bench prbs decode [list xdelay fall {nth 1} {3 4} 1 $from]] -match $match \
+            -tol {0.03 0.01} -unit ns -why $why_d -plants {x2 half {swap tpr}}
+        xcheck tpd_mismatch_$rate -ref [list bench $b expr {abs($tpr - $tpf)}] -x [list bench prbs decode [list xmismatch pair {3 4} 1 $from {nth 1}]] -match $match \
+            -tol {0.03 0.02} -unit ns -why "the same edges as tpd_rise_$rate/tpd_fall_$rate, |rise - fall| by the flow's edge finder; 30 ps catches a factor 2 and half of the 0.2..0.7 ns mismatch" -plants {x2 half}
+        set why_r "the PRBS burst (bench prbs, same rate and edge) read by the flow's reaction finder (decode xreact): its first activity (Idle -> Data_0) and its last idle (Data_1 -> Idle) against the react burst's (Idle -> Data_1, Data_0 -> Idle); measured within 0.8 ns, 2.8 ns at 40 Mbit/s with 18.75 ns edges (the end of the activity ramps from the full swing in the PRBS burst, from the cut alternating swing in react: |uBus| passes the 0.3 V reference at another slope); 3 ns + 1 % catches a factor 2, half and an activity/idle swap (they differ by >= 45 ns)"
+        xcheck t_act_react_$rate  -ref [list bench $b result t_act]  -x {bench prbs decode {xreact act 3 4 2}}  -match $match -tol {3 0.01} -unit ns -why $why_r -plants {x2 half {swap t_idle}}
+        xcheck t_idle_react_$rate -ref [list bench $b result t_idle] -x {bench prbs decode {xreact idle 3 4 2}} -match $match -tol {3 0.01} -unit ns -why $why_r -plants {x2 half {swap t_act}}
+    }
+}

@@ -400,8 +400,7 @@ set pexstyles {nom ngspice() hrhc ngspice(hrhc) lrlc ngspice(lrlc)}
 # capacitance of a plain C-only extraction of the same flat cell (Magic 8.3.629's extresist gives a
 # net's R subnodes only its coupling capacitance as ground C, drops the substrate C of unlabelled
 # nets and counts labelled nets' coupling twice; flow/signoff/README.md). pexmerge.tcl puts each net's
-# ground C on its subnodes (weighted by Magic's own subnode areas) and keeps every coupling C between
-# the two nets. Returns {netlist C-only-netlist ground-node merge-summary}.
+# ground C at one node of its resistor network and keeps every coupling C between the two nets. Returns {netlist C-only-netlist ground-node merge-summary}.
 proc pex_style {d key style} {
     global block
     set w [file join $d $key]
@@ -432,8 +431,12 @@ puts "SIGNOFF-OK pex"
     set gnd ""
     regexp -line {^substrate\s+"([^"]+)"} [readfile [file join $w ${block}_flat.ext]] -> gnd
     if {$gnd eq ""} { die "pex $block ($style): no substrate node in ${block}_flat.ext" }
+    # lumped: each net's capacitance at one node of its resistor network (the net's own node when it
+    # is labelled, else its first subnode): spreading it over the subnodes by Magic's weights gave
+    # comp_b's delays within 5 ps of this but ran 5x slower (5.5 min against 1.1 min for one
+    # extracted delay deck: the small C on every resistor node makes the circuit stiff)
     set sum [pexmerge::merge [file join $w $block.rc.spice] [file join $w $block.c.spice] \
-                 [file join $w ${block}_flat.res.ext] [file join $w $block.raw.pex.spice] $gnd]
+                 [file join $w ${block}_flat.res.ext] [file join $w $block.raw.pex.spice] $gnd 1]
     if {[regexp {WARNING} $sum]} { die "pex $block ($style): $sum" }
     return [list [file join $w $block.raw.pex.spice] [file join $w $block.c.spice] $gnd $sum]
 }
@@ -534,9 +537,16 @@ proc stage_lef {} {
     global block builddir netlist viewdir
     set d [stage_dir lef]
     set lef [file join $viewdir $block.lef]
-    set s [string map [list @B@ $block @L@ [file join $d $block.lef]] {
+    # the LEF boundary is the bounding box of every layer of the GDS (gds_bbox), with Magic's box
+    set s [string map [list @B@ $block @L@ [file join $d $block.lef] @GB@ [gds_bbox]] {
 load @B@
 select top cell
+units microns
+lassign [box values] mx0 my0 mx1 my1
+lassign {@GB@} gx0 gy0 gx1 gy1
+box values [expr {min($mx0, $gx0)}] [expr {min($my0, $gy0)}] [expr {max($mx1, $gx1)}] [expr {max($my1, $gy1)}]
+units internal
+property FIXED_BBOX [box values]
 lef write @L@ -hide
 puts "SIGNOFF-OK lef"
 }]
@@ -570,6 +580,20 @@ puts "SIGNOFF-OK lef"
     puts "LEF $block: $lef (SIZE $w x $h um, pins ok)"
 }
 
+# The bounding box (um) of every layer the GDS holds, read by KLayout: the cell's boundary for the LEF
+# and the area. Magic's own bounding box leaves out the layers it derives when it writes the GDS (the
+# MV marker hvi, drawn 5 nm past the diffusion), which then stood 5 nm outside the LEF (issue 18).
+proc gds_bbox {} {
+    global block builddir
+    set gds [file join $builddir layout $block.gds]
+    set py [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}]
+    set script "import klayout.db as db, sys\nl = db.Layout()\nl.read(sys.argv\[1\])\nb = l.cell(sys.argv\[2\]).dbbox()\nprint('%.3f %.3f %.3f %.3f' % (b.left, b.bottom, b.right, b.top))\n"
+    if {[catch {exec $py -c $script $gds $block 2>@1} bb] || [llength $bb] != 4} {
+        die "$block: KLayout (python module klayout, \$PYTHON_EXE) could not read the bounding box of $gds: $bb"
+    }
+    return $bb
+}
+
 proc stage_area {} {
     global block builddir
     set d [stage_dir area]
@@ -583,7 +607,11 @@ close $f
 puts "SIGNOFF-OK area"
 }]
     magic_run $d area_run $s
-    lassign [readfile [file join $d bbox.txt]] x0 y0 x1 y1
+    lassign [readfile [file join $d bbox.txt]] mx0 my0 mx1 my1
+    # the boundary holds every layer: Magic's box and the GDS's (the LEF's SIZE, stage_lef)
+    lassign [gds_bbox] gx0 gy0 gx1 gy1
+    set x0 [expr {min($mx0, $gx0)}]; set y0 [expr {min($my0, $gy0)}]
+    set x1 [expr {max($mx1, $gx1)}]; set y1 [expr {max($my1, $gy1)}]
     set a [expr {($x1 - $x0) * ($y1 - $y0)}]
     set f [file join $builddir area.txt]
     writefile $f [format "area_um2 %.3f\n" $a]

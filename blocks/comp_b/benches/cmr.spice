@@ -1,87 +1,139 @@
-* comp_b common-mode range and low-power idle hold. One transient, 0.5 ns edges:
-*   0..10 ns: CM 2.0 V, +300 mV (start-up, out high);
-*   then 9 levels of 20 ns, CM = 0, 0.5, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, VDD (the ends of the range and the
-*   points around the row limits 1.5 / 2.5 V); in each level -300 mV for 10 ns, then +300 mV for 10 ns
-*   (the CM step coincides with the sign change, the worst case for the preamplifier);
-*   a level passes when out is low at the end of its first half and high at the end of its second;
-*   cmr_low / cmr_high are the lowest / highest CM of the unbroken run of passing levels containing 2.0 V;
-*   190..210 ns: CM 2.0 V, -300 then +300 mV (out ends high), then 210..240 ns BP = BM = 0 V (low-power idle):
-*   lp_hold_min = lowest v(out) in 215..240 ns (the held decision must stay high, i.e. > 0.8 VDD).
+* comp_b input common-mode range and low-power idle hold. At each CM tried, one transient from the DC
+* operating point at that CM: v(inp,inn) = +300, -300, +300 mV for tph = 20 ns each (the clock runs;
+* 20 ns = ~2x the worst delay at CM 2 V, extracted ss/125/2.97); the CM is resolved when out is high,
+* low, high at the end of the three steps (> 0.8 VDD, < 0.2 VDD).
+* cmr_low / cmr_high: the lowest / highest CM reached from 2 V without a failure, to 0.05 V: 0.25 V steps
+* until the first failure (or the rail), then 0.05 V steps from the last CM that passed; each limit is
+* bracketed: the next 0.05 V step fails, or it is the rail (0 V, VDD) itself. cm_low_open /
+* cm_high_open: 1 at the rail (the range is not limited inside 0..VDD).
+* (Issue 18: the former bench ran one CM staircase 0, 0.5, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, VDD and
+* reported its steps: cmr_low 1.0 V where 0.8 V was measured, cmr_high = VDD, the top of the list.)
+* Low-power idle: CM 2 V, -300 then +300 mV (out high), then BP = BM = 0 V for 30 ns:
+* lp_hold_min = lowest v(out) in its last 25 ns (the held decision must stay high, > 0.8 VDD).
 .lib "@LIB@" @CORNER@
 .include "@DUT@"
 .include "@ROOT@/blocks/bias/bias.spice"
 .temp @TEMP@
-.param vdd=@VDD@ tclk=3.125n sw=@SWING@
+.param vdd=@VDD@ tclk=3.125n sw=@SWING@ tph=20n
 Vdd vdd 0 {vdd}
 Xb vdd 0 ib ib1 ib2 ib3 bias
 Vd1 ib1 0 1.0
 Vd2 ib2 0 1.0
 Vd3 ib3 0 1.0
 Vclk clk 0 pulse(0 {vdd} 0.3n 50p 50p {tclk/2-50p} {tclk})
-Vcm cm 0 pwl(0 2.0 10n 2.0 10.5n 0 30n 0 30.5n 0.5 50n 0.5 50.5n 1.0 70n 1.0 70.5n 1.2 90n 1.2 90.5n 1.5
-+ 110n 1.5 110.5n 2.0 130n 2.0 130.5n 2.5 150n 2.5 150.5n 3.0 170n 3.0 170.5n {vdd} 190n {vdd} 190.5n 2.0
-+ 210n 2.0 210.5n 0)
-Vd vd 0 pulse({sw} {-sw} 10n 0.5n 0.5n 9.5n 20n)
-* vlp = 1 until 210 ns, then 0: both lines go to 0 V (low-power idle)
-Vlp lp 0 pwl(0 1 210n 1 210.5n 0)
+Vcm cm 0 2.0
+Vd vd 0 pwl(0 {sw} {tph} {sw} {tph+0.5n} {-sw} {2*tph} {-sw} {2*tph+0.5n} {sw} {3*tph} {sw})
+* vlp = 1, or 0 for the low-power idle (both lines at 0 V)
+Vlp lp 0 pwl(0 1 1u 1)
 Bp inp 0 v = v(cm) + v(lp)*v(vd)/2
 Bm inn 0 v = v(cm) - v(lp)*v(vd)/2
 Xdut inp inn out vdd 0 ib clk comp_b
-Cl out 0 20f
+* output load 50 fF, as comp_a's and comp_c's benches (issue 18: was 20 fF)
+Cl out 0 50f
 .save v(out) v(cm) v(inp) v(inn)
-* Integration: the default trapezoidal rule with a 50 ps maximum step. Measured on the full grid
-* (session 4): gear with 0.2 ns ground on at a near-zero step at fs/27/3.63 (delay, > 10 min) and
-* stopped on 'timestep too small' at tt/125/2.97 (cmr); gear with 50 ps stopped on it in 4 delay
-* and 2 cmr runs (at a clock edge); trapezoidal with 50 ps ran all of those 9 decks, and its delays
-* agree with gear's within 10 ps where both ran. (The Monte Carlo offset bench keeps gear and
-* re-runs an early-stopped sample with 20 ps steps.)
+* Integration: the default trapezoidal rule with a 50 ps maximum step (full-grid experience, session 4:
+* gear stopped on 'timestep too small' at a clock edge in 2 cmr runs, trapezoidal ran them all).
+* KLU with a 1e12 ohm shunt on every node (3x faster on the extracted netlist, identical results).
+.option klu rshunt=1e12
 .control
-* one thread per ngspice (the kit models would otherwise start 2 OpenMP threads; CI runs -j 2 on 2 cores)
 set num_threads=1
-tran 0.05n 240n
-compose cml values 0 0.5 1.0 1.2 1.5 2.0 2.5 3.0 @VDD@
-let ok = vector(9)*0
-let k = 0
-while k < 9
-  let ta = 10e-9 + k*20e-9 + 9.5e-9
-  let tb = ta + 10e-9
-  meas tran o1 find v(out) at=$&ta
-  meas tran o2 find v(out) at=$&tb
-  if o1 < 0.2*@VDD@ & o2 > 0.8*@VDD@
-    let ok[k] = 1
-  end
-  let k = k + 1
-end
-print ok
-* level 5 is CM 2.0 V
-let lo = 5
-let run = 1
-while run > 0 & lo > 0
-  if ok[lo - 1] > 0
-    let lo = lo - 1
+let vtop = @VDD@
+let vhi = 0.8*@VDD@
+let vlo = 0.2*@VDD@
+* one CM tried: 'alter vcm', transient, out high/low/high at the end of each step
+* (written out per direction: ngspice control blocks have no functions)
+let t1 = 20e-9 - 0.1e-9
+let t2 = 40e-9 - 0.1e-9
+let t3 = 60e-9 - 0.1e-9
+let cmlo = 99
+let cmx = 2.0
+let stp = 0.25
+let fine = 0
+while 1
+  alter vcm dc = $&cmx
+  tran 0.05n 60n
+  meas tran o1 find v(out) at=$&t1
+  meas tran o2 find v(out) at=$&t2
+  meas tran o3 find v(out) at=$&t3
+  if (o1 > vhi) & (o2 < vlo) & (o3 > vhi)
+    let cmlo = cmx
+    if cmx < 0.001
+      break
+    end
+    let cmx = cmx - stp
+    if cmx < 0
+      let cmx = 0
+    end
   else
-    let run = 0
+    if fine > 0.5
+      break
+    end
+    if cmlo > 90
+      break
+    end
+    let fine = 1
+    let stp = 0.05
+    let cmx = cmlo - stp
   end
 end
-let hi = 5
-let run = 1
-while run > 0 & hi < 8
-  if ok[hi + 1] > 0
-    let hi = hi + 1
-  else
-    let run = 0
+let cmhi = -99
+if cmlo < 2.01
+  let cmhi = 2.0
+  let cmx = 2.25
+  let stp = 0.25
+  let fine = 0
+  while 1
+    alter vcm dc = $&cmx
+    tran 0.05n 60n
+    meas tran o1 find v(out) at=$&t1
+    meas tran o2 find v(out) at=$&t2
+    meas tran o3 find v(out) at=$&t3
+    if (o1 > vhi) & (o2 < vlo) & (o3 > vhi)
+      let cmhi = cmx
+      if cmx > vtop - 0.001
+        break
+      end
+      let cmx = cmx + stp
+      if cmx > vtop
+        let cmx = vtop
+      end
+    else
+      if fine > 0.5
+        break
+      end
+      let fine = 1
+      let stp = 0.05
+      let cmx = cmhi + stp
+    end
   end
 end
-meas tran lpmin min v(out) from=215n to=240n
-echo RESULT lp_hold_min $&lpmin
-if ok[5] > 0
-  let cmlo = cml[lo]
-  let cmhi = cml[hi]
+if cmlo < 90
   echo RESULT cmr_low $&cmlo
-  echo RESULT cmr_high $&cmhi
+  let lo_open = 0
+  if cmlo < 0.001
+    let lo_open = 1
+  end
+  echo RESULT cm_low_open $&lo_open
 else
   echo cmr: CM 2.0 V itself does not pass, no result
 end
+if cmhi > -90
+  echo RESULT cmr_high $&cmhi
+  let hi_open = 0
+  if cmhi > vtop - 0.001
+    let hi_open = 1
+  end
+  echo RESULT cm_high_open $&hi_open
+end
+* low-power idle: CM 2 V, -300 mV for 20 ns, +300 mV for 20 ns (out high), then both lines at 0 V
+alter vcm dc = 2.0
+alter @vd[pwl] = [ 0 -@SWING@ 20n -@SWING@ 20.5n @SWING@ 70n @SWING@ ]
+alter @vlp[pwl] = [ 0 1 40n 1 40.5n 0 70n 0 ]
+tran 0.05n 70n
+meas tran o2 find v(out) at=39.9n
+meas tran lpmin min v(out) from=45n to=70n
+echo RESULT lp_before $&o2
+echo RESULT lp_hold_min $&lpmin
 wrdata @WRDATA@ v(inp) v(inn) v(out)
 .endc
 .end

@@ -19,11 +19,14 @@ Rm ms inn {rs}
 Rl inp inn {rs < 100 ? 40 : 1e9}
 Cb inp inn {rs < 100 ? 100p : 1f}
 Xdut inp inn out vdd 0 ib clk comp_b
-Cl out 0 20f
+Cl out 0 50f
 * Gear integration: with the default trapezoidal rule the latch's regeneration and the abrupt
 * stimulus steps ended in 'timestep too small' in 27 of 900 full-grid Monte Carlo chunks (and one
 * delay run); with gear none, 2-3x faster, offsets within 0.03 mV of the runs that did converge.
-.option method=gear
+* KLU with a 1e12 ohm shunt on every node: the extracted netlist (~1300 R) runs ~3.5x faster than with
+* Sparse 1.3, identical results (6 digits); KLU alone stops on 'timestep too small' at the first clock
+* edge of the extracted netlist.
+.option method=gear klu rshunt=1e12
 .control
 * one thread per ngspice (the kit models would otherwise start 2 OpenMP threads; CI runs -j 2 on 2 cores)
 set num_threads=1

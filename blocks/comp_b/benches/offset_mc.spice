@@ -22,11 +22,14 @@ Vd vd 0 pwl(0 -0.09 {t0+5n} -0.09 {t0+5.2n} -0.01 {t0+55.2n} 0.09 {t0+57.5n} 0.0
 Bp inp 0 v = {vcm} + v(vd)/2
 Bm inn 0 v = {vcm} - v(vd)/2
 Xdut inp inn out vdd 0 ib clk comp_b
-Cl out 0 20f
+Cl out 0 50f
 * Gear integration: with the default trapezoidal rule the latch's regeneration and the abrupt
 * stimulus steps ended in 'timestep too small' in 27 of 900 full-grid Monte Carlo chunks (and one
 * delay run); with gear none, 2-3x faster, offsets within 0.03 mV of the runs that did converge.
-.option method=gear
+* KLU with a 1e12 ohm shunt on every node: the extracted netlist (~1300 R) runs ~3.5x faster than with
+* Sparse 1.3, identical results (6 digits); KLU alone stops on 'timestep too small' at the first clock
+* edge of the extracted netlist.
+.option method=gear klu rshunt=1e12
 .control
 * one thread per ngspice (the kit models would otherwise start 2 OpenMP threads; CI runs -j 2 on 2 cores)
 set num_threads=1

@@ -1,14 +1,17 @@
-* comp_c hysteresis and trip points at CM @CM@ V.
-* Figure: slow triangular ramp of uBus = v(inp)-v(inn) = 2*vdp, -2*VP -> +2*VP -> -2*VP, at 0.1 mV/ns
-* (about 1000x slower than the comparator's ~5-10 ns delay); hysteresis = up trip - down trip,
-* offset = their centre. VP (block.tcl) is 50 mV at CM 2 V (uBus +-100 mV, 2 us per slope; the
-* trip points there are +-18..30 mV over the grid) and 100 mV away from it (uBus +-200 mV, 4 us per
-* slope: at CM 3 V above a 2.97 V supply, sf/-40 C, the trips reach +-102 mV, hysteresis 204 mV).
-* CI budget: the CM 2 V ramp has the same rate as the earlier +-200 mV / 4 us ramp, and the max step
-* is 5 ns: against that ramp with a 2 ns step the trip points move < 0.2 mV (extracted netlist, tt,
-* CM 2 V: up 24.52 vs 24.43 mV, down -24.25 vs -24.42 mV; static DC trips unchanged, +-18.30 mV).
-* Also printed (no figure): the static (DC-sweep) hysteresis, i.e. the limit of an infinitely slow
-* ramp; the ramp value is larger by the finite regeneration time near the trip point.
+* comp_c hysteresis and trip points at CM @CM@ V: the static trip points, by DC sweeps of
+* uBus = v(inp)-v(inn) = 2*vdp, up from -1.6*VP (out rises at vtrip_up) and down from +1.6*VP (out
+* falls at vtrip_dn), in 0.05 mV steps of uBus; each sweep point starts from the previous one, so the
+* positive feedback holds the state until its fold. hysteresis = up - down, offset = their centre.
+* VP (block.tcl) is 50 mV at CM 2 V (uBus +-80 mV; the trips there are +-17..21 mV over the short
+* grid) and 100 mV away from it (uBus +-160 mV: with the CM above a low supply, CM 3 V at 2.97 V, the
+* trips grow to about +-100 mV).
+* Issue 17: the figure used to be a 0.1 mV/ns ramp read by meas; near the trip the summing-node latch
+* passes a fold and regenerates slowly, so that ramp read each trip 4.6 (tt) to 6.4 mV (ss/125) late
+* and the hysteresis 9..13 mV (26 %) high. A ramp reads the static trips only in the limit of zero
+* rate (its over-read falls as rate^(2/3)); the independent cross-check (benches/xcheck_trips.spice)
+* is now a 25x slower ramp read by the flow's own trip finder.
+* The transient below only draws the datasheet's waveform plot (a 0.1 mV/ns ramp); no result is read
+* from it.
 .lib "@LIB@" @CORNER@
 .include "@DUT@"
 .include "@ROOT@/blocks/bias/bias.spice"
@@ -28,31 +31,27 @@ xdut inp inn out vdd 0 ib0 comp_c
 cl out 0 50f
 .control
 option noinit
-* static trip points: uBus = 2*vdp (DC sweeps start from the operating point at their first value)
+* static trip points (a DC sweep starts from the operating point at its first value, where the
+* state is defined: |uBus| = 1.6*VP is outside the hysteresis window)
 let vpd = 0.8*@VP@
 let vmd = -vpd
-dc vdp $&vmd $&vpd 0.0001
-meas dc sup when v(out)={@VDD@/2} rise=1
-let hsup = 2*sup
-echo RESULT vtrip_up_dc $&hsup
-dc vdp $&vpd $&vmd -0.0001
-meas dc sdn when v(out)={@VDD@/2} fall=1
-let hsdn = 2*sdn
-echo RESULT vtrip_dn_dc $&hsdn
+dc vdp $&vmd $&vpd 0.000025
+let vid = v(inp) - v(inn)
+meas dc vup find vid when v(out)={@VDD@/2} rise=1
+set vupv = $&vup
+dc vdp $&vpd $&vmd -0.000025
+let vid = v(inp) - v(inn)
+meas dc vdn find vid when v(out)={@VDD@/2} fall=1
+let hys = $vupv - vdn
+let vos = ($vupv + vdn)/2
+echo RESULT vtrip_up $vupv
+echo RESULT vtrip_dn $&vdn
+echo RESULT hysteresis $&hys
+echo RESULT offset $&vos
+* the plot's waveform only (see the header)
 let tsl = 2*@VP@/5e4
 let tend = 0.2u + 2*tsl
 tran 5n $&tend
 wrdata @WRDATA@ v(inp)-v(inn) v(out)
-let vd = v(inp) - v(inn)
-meas tran tup  when v(out)={@VDD@/2} rise=1
-meas tran tdn  when v(out)={@VDD@/2} fall=1 from={0.2u+2*@VP@/5e4}
-meas tran vup  find vd at=tup
-meas tran vdn  find vd at=tdn
-let hys = vup - vdn
-let vos = (vup + vdn)/2
-echo RESULT vtrip_up $&vup
-echo RESULT vtrip_dn $&vdn
-echo RESULT hysteresis $&hys
-echo RESULT offset $&vos
 .endc
 .end

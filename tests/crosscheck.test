@@ -1,0 +1,134 @@
+# crosscheck.test -- every reported figure checked by an independent measurement (issue 17).
+# For each CI block that declares cross-checks (block.tcl 'xcheck', flow/lib/xcheck.tcl), at both
+# levels: the cross-check benches run (tt and ss/125/2.97) and every comparison with the first
+# measurement (the stored results of blocks.test) must agree; then every error each cross-check lists
+# in -plants (a factor 2, a swapped edge or sense, min for max) is planted into the first measurement
+# and must make the cross-check fail. Every figure a block reports must have its cross-check. The
+# layout area is cross-checked here: Magic's bounding box = the LEF SIZE = the GDS bounding box.
+# Writes build/tests/crosscheck.txt ('CROSSCHECK: all agree' when everything holds).
+source [file join [file dirname [info script]] common.tcl]
+foreach f {xcheck} { if {![namespace exists ::soslice::$f]} { source [file join $::repo flow lib $f.tcl] } }
+if {![info exists ::xc_lines]} { set ::xc_lines {} }
+proc xc_record {line ok} { lappend ::xc_lines [list $line $ok] }
+
+set ::ci_blocks {}
+foreach line [split [::soslice::readfile [file join $::repo tests cases blocks-in-ci.txt]] \n] {
+    regsub {#.*$} $line {} line
+    lappend ::ci_blocks {*}$line
+}
+
+# The figures a block reports whose first measurement has no cross-check: each figure's bench and
+# result (or every result its expression reads) must be the -ref of a cross-check; a decoded figure
+# (area, the PRBS bit errors) is cross-checked elsewhere (area below, the decoder's gates).
+proc xc_uncovered {decl} {
+    set have {}
+    foreach xc [dict get $decl xchecks] {
+        set r [dict get $xc ref]
+        if {[dict exists $r result]} { lappend have [list [dict get $r bench] [dict get $r result]] }
+        if {[dict exists $r expr]} { lappend have [list [dict get $r bench] expr:[dict get $r expr]] }
+    }
+    set miss {}
+    foreach f [dict get $decl figures] {
+        if {[dict exists $f decode]} continue
+        set b [dict get $f bench]
+        if {[dict get $decl benches $b role] eq "xcheck"} continue
+        if {[dict exists $f result]} {
+            if {[list $b [dict get $f result]] ni $have} { lappend miss "[dict get $f row] ($b [dict get $f result])" }
+        } else {
+            foreach v [regexp -all -inline {\$[A-Za-z_][A-Za-z0-9_]*} [dict get $f expr]] {
+                if {[list $b [string range $v 1 end]] ni $have} { lappend miss "[dict get $f row] ($b $v)" }
+            }
+        }
+    }
+    return [lsort -unique $miss]
+}
+
+# Magic's area (build/<block>/area.txt, the sign-off's area stage), the LEF's SIZE and the GDS
+# bounding box read by KLayout: three readers, equal to the 1 nm they are printed to (width and
+# height of the LEF and the GDS each; the areas within 1 nm on the boundary).
+proc xc_area {block} {
+    set a [file join $::repo build $block area.txt]
+    set lef [file join $::repo blocks $block $block.lef]
+    set gds [file join $::repo build $block layout $block.gds]
+    foreach f [list $a $lef $gds] { if {![file readable $f]} { return [list 0 "AREA $block: no $f (sign-off runs first)"] } }
+    regexp {area_um2\s+(\S+)} [::soslice::readfile $a] -> am
+    regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} [::soslice::readfile $lef] -> lw lh
+    if {![info exists am] || ![info exists lw]} { return [list 0 "AREA $block: area.txt or LEF SIZE unreadable"] }
+    set py [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}]
+    set script "import klayout.db as db, sys\nl = db.Layout()\nl.read(sys.argv\[1\])\nc = l.cell(sys.argv\[2\])\nb = c.dbbox()\nprint(b.width(), b.height())\n"
+    if {[catch {exec $py -c $script $gds $block 2>@1} gw]} { return [list 0 "AREA $block: KLayout could not read the GDS: $gw"] }
+    lassign $gw gw gh
+    set al [expr {$lw * $lh}]
+    set ag [expr {$gw * $gh}]
+    # equal to the 1 nm the numbers are printed to (a boundary 5 nm short on one side fails)
+    set tol [expr {0.0011 * ($lw + $lh)}]
+    set ok [expr {abs($am - $al) <= $tol && abs($am - $ag) <= $tol && abs($lw - $gw) <= 0.0011 && abs($lh - $gh) <= 0.0011}]
+    return [list $ok [format "AREA %s: Magic %.3f um2, LEF %.3f x %.3f = %.3f um2, GDS %.3f x %.3f = %.3f um2 (tol %.3f) %s" $block $am $lw $lh $al $gw $gh $ag $tol [expr {$ok ? "agree" : "DISAGREE"}]]]
+}
+
+foreach block $::ci_blocks {
+    set decl [::soslice::block::load $block]
+    if {![llength [dict get $decl figures]]} continue
+    test crosscheck-$block-covered "$block: every reported figure has an independent cross-check" -body {
+        set m [xc_uncovered $decl]
+        xc_record "COVERED $block: [expr {[llength $m] ? "missing: [join $m {, }]" : "every figure"}]" [expr {![llength $m]}]
+        set m
+    } -result {}
+    foreach level {sch pex} {
+        test crosscheck-$block-$level "$block $level: every cross-check agrees with the first measurement" -body {
+            if {![llength [dict get $decl xchecks]]} { return "no cross-check declared" }
+            lassign [timed "$block: cross-checks $level" { flowrun xcheck $block -level $level }] rc out
+            puts [lindex [split [string trim $out] \n] end]
+            set bad [lsearch -all -inline -regexp [split $out \n] {^XCHECK .* (FAIL|UNMEASURED)}]
+            if {[llength $bad]} { puts [join [lrange $bad 0 9] \n] }
+            xc_record [lindex [split [string trim $out] \n] end] [expr {$rc == 0}]
+            set rc
+        } -result 0
+        test crosscheck-$block-$level-planted "$block $level: every planted error in a first measurement makes its cross-check fail" -body {
+            if {![llength [dict get $decl xchecks]]} { return "no cross-check declared" }
+            set out [::soslice::build_dir $block $level]
+            set refruns [::soslice::sim::reuse [::soslice::sim::plan $decl $level short] [file join $out results-short.tsv]]
+            set xruns [::soslice::sim::reuse [::soslice::sim::plan $decl $level xcheck xcheck] [file join $out results-xcheck.tsv]]
+            set missed {}
+            set n 0
+            foreach xc [dict get $decl xchecks] {
+                foreach p [dict get $xc plants] {
+                    set d1 $decl
+                    dict set d1 xchecks [list [::soslice::xcheck::plant $xc $p]]
+                    set l [::soslice::xcheck::compare $d1 $refruns [concat $xruns $refruns]]
+                    incr n
+                    if {![llength [lsearch -all -index 6 -exact $l FAIL]]} { lappend missed "[dict get $xc name]: $p" }
+                }
+            }
+            xc_record "PLANTED $block $level: $n planted errors, [expr {$n - [llength $missed]}] caught[expr {[llength $missed] ? ", missed: [join $missed {; }]" : ""}]" [expr {![llength $missed] && $n > 0}]
+            list [expr {$n > 0}] $missed
+        } -result {1 {}}
+    }
+    if {![file exists [file join $::repo blocks $block layout.tcl]]} continue
+    test crosscheck-$block-area "$block: the area from Magic's bounding box = the LEF SIZE = the GDS bounding box" -body {
+        lassign [xc_area $block] ok line
+        xc_record $line $ok
+        set ok
+    } -result 1
+}
+
+test crosscheck-area-planted "the area cross-check fails on a LEF whose SIZE is off by a factor of 2 in one direction" -body {
+    set block comp_a
+    set lef [file join $::repo blocks $block $block.lef]
+    if {![file readable [file join $::repo build $block area.txt]]} { return "no sign-off of $block" }
+    set save [::soslice::readfile $lef]
+    try {
+        regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $save -> w h
+        ::soslice::writefile $lef [regsub {SIZE\s+\S+\s+BY} $save "SIZE [expr {2 * $w}] BY"]
+        lassign [xc_area $block] ok line
+    } finally { ::soslice::writefile $lef $save }
+    xc_record "PLANTED area: LEF width x2 -> [expr {$ok ? "missed" : "caught"}]" [expr {!$ok}]
+    set ok
+} -result 0
+
+# the summary for the unmet list (spec/scope.tsv check.independent)
+set ::xc_all [expr {[llength $::xc_lines] > 0}]
+foreach l $::xc_lines { if {![lindex $l 1]} { set ::xc_all 0 } }
+file mkdir [file join $::repo build tests]
+::soslice::writefile [file join $::repo build tests crosscheck.txt] \
+    "[join [lmap l $::xc_lines { lindex $l 0 }] \n]\n[expr {$::xc_all ? "CROSSCHECK: all agree" : "CROSSCHECK: not all agree or not all covered"}]\n"

@@ -154,8 +154,8 @@ every gate's case to `build/tests/gates.txt`; the unmet list holds "every gate p
 The pex stage extracts every block at the three RC-extraction styles of the kit's Magic tech:
 `ngspice()` (nominal), `ngspice(hrhc)` (high R, high C: slow) and `ngspice(lrlc)` (fast). Each
 netlist holds the devices and the wiring resistance of Magic's R extraction and, per net, the
-capacitance of a plain C-only extraction of the same layout: ground capacitance spread over the net's
-resistor nodes, every coupling capacitor kept once, between its two nets. Magic 8.3.629's R
+capacitance of a plain C-only extraction of the same layout: ground capacitance at one node of the
+net's resistor network, every coupling capacitor kept once, between its two nets. Magic 8.3.629's R
 extraction alone loses the substrate capacitance of unlabelled nets and counts labelled nets'
 coupling twice (`flow/signoff/README.md` has the cause, the evidence and the numbers). A gate in the
 stage compares every net's total with the C-only extraction at each style and fails when a net above

@@ -30,7 +30,7 @@ depends on `layout-%`, so `make -j` never races on the layout).
 | layout | sources `place.tcl`, then `blocks/<block>/layout.tcl`, in Magic. Writes `build/<block>/layout/<block>.mag`, the device cells' `.mag` and `<block>.gds` | every netlist pin is a port label in the layout and every port is a netlist pin. Ports are re-indexed into the netlist's pin order, so the extracted subckt has the schematic's pin order |
 | drc | `drc style drc(full)`, `drc check`, `drc catchup`, `drc list count total` and `drc listall why`. Prints `DRC <block>: N errors` and each rule with up to 3 example boxes in um. The second opinion is the kit's KLayout deck `libs.tech/klayout/drc/sky130A_mr.drc` (`klayout -b -r ... -rd input= -rd top_cell= -rd report= -rd feol=1 -rd beol=1 -rd offgrid=1`), with items per rule counted from the .lyrdb and printed as `DRC-KLAYOUT` (`-klayout 0` leaves it out: the gate tests) | Magic drc(full) finds 0 errors. The KLayout count is only informational. Note: that deck does **not** check the HV rule "MV diffusion in N-well to P-tap >= 0.76 um", which Magic does catch |
 | lvs | `extract all`, then `ext2spice lvs`. Then `netgen -batch lvs "<ext> <block>" "<block>.spice <block>" sky130A_setup.tcl lvs.report -json` | the top cell matches **uniquely**, the report has no "Property errors were found" (netgen still says "Final result: Circuits match uniquely." when properties differ, so the check reads both), "Cell pin lists are equivalent." is present with no pin mismatch, and the extracted top-level pins are exactly the netlist pins. Prints `LVS <block>: PASS\|FAIL (reasons)` and the mismatch or property lines. The reasons come from the top cell's part of the report: `netlists do not match` (netgen's verdict; its pin table is then not judged), `circuits match but not uniquely (N symmetries)`, `property errors`, and, when the circuits match, from the pin table (rows `layout-pin \| schematic-pin **Mismatch**`): `pins swapped: a <-> b` when two pins sit on each other's nets, `pin mismatch: layout x is schematic y` otherwise; `pin P not extracted` / `extra extracted pin P` from the extracted subckt |
-| pex | at each RC-extraction style of the kit's Magic tech (`ngspice()`, `ngspice(hrhc)`, `ngspice(lrlc)`), on the flattened cell: a plain `extract all` and `ext2spice cthresh 0` (the C-only netlist), then `extresist all` and `ext2spice extresist on` (devices and wiring resistance); `pexmerge.tcl` keeps the devices and resistors and replaces every capacitor with those of the C-only netlist (each net's ground C spread over its R subnodes by Magic's subnode weights, each coupling C kept between the two nets). Renames the subckt to `<block>` (or wraps it when the pin order differs). Writes `build/<block>/pex/<block>.pex.spice` (nominal), `<block>.pex-hrhc.spice`, `<block>.pex-lrlc.spice` and `capcheck.txt` | the extracted pins equal the netlist pins; no negative capacitors (`PEX <block>: FAIL (N negative capacitors)`); the per-net gate (`pexcmp.tcl`): every net above 1 fF has the total capacitance (ground + coupling) of the C-only extraction within 10 %, at each style (`PEXCAP <block>: PASS\|FAIL`). Prints the R/C counts and total C per style. `extract no all` must not be used: it inflates the coupling caps about 200x in Magic 8.3.629 |
+| pex | at each RC-extraction style of the kit's Magic tech (`ngspice()`, `ngspice(hrhc)`, `ngspice(lrlc)`), on the flattened cell: a plain `extract all` and `ext2spice cthresh 0` (the C-only netlist), then `extresist all` and `ext2spice extresist on` (devices and wiring resistance); `pexmerge.tcl` keeps the devices and resistors and replaces every capacitor with those of the C-only netlist (each net's ground C at one node of its resistor network, each coupling C kept between the two nets). Renames the subckt to `<block>` (or wraps it when the pin order differs). Writes `build/<block>/pex/<block>.pex.spice` (nominal), `<block>.pex-hrhc.spice`, `<block>.pex-lrlc.spice` and `capcheck.txt` | the extracted pins equal the netlist pins; no negative capacitors (`PEX <block>: FAIL (N negative capacitors)`); the per-net gate (`pexcmp.tcl`): every net above 1 fF has the total capacitance (ground + coupling) of the C-only extraction within 10 %, at each style (`PEXCAP <block>: PASS\|FAIL`). Prints the R/C counts and total C per style. `extract no all` must not be used: it inflates the coupling caps about 200x in Magic 8.3.629 |
 | lef | `lef write -hide` into `blocks/<block>/<block>.lef` (a small committed view) | every netlist pin has a `PIN` with a `PORT` and a `RECT` |
 | area | cell bounding box in um2, written to `build/<block>/area.txt` as `area_um2 <v>` | - |
 | picture | `klayout -zz -r picture.rb` with the kit's .lyp, writes `blocks/<block>/layout.png` | the PNG is under 200 KB |
@@ -157,11 +157,14 @@ So the stage takes the resistance from the R extraction and the capacitance from
 extraction of the same flat cell, in the same Magic session, and merges them (`pexmerge.tcl`):
 - the devices and resistors of the R+C netlist, unchanged (the same 793 R of comp_a, 4271 R of the
   slice as before);
-- each net's capacitance to the substrate node (the `substrate` line of the `.ext`: `vss`) spread
-  over the net's R subnodes (`<net>.n<k>`, `.t<k>`) in proportion to Magic's own subnode weights
-  (`rnode` lines of the `.res.ext`; a net without weights gets it at its own node);
-- each coupling capacitance between two nets kept as capacitance between them (split over the
-  subnodes of one net, each piece to the nearest subnode of the other), never moved to ground.
+- each net's capacitance to the substrate node (the `substrate` line of the `.ext`: `vss`) at one
+  node of the net's resistor network: the net's own node when it is labelled, else its first subnode
+  (`<net>.n<k>`, `.t<k>`);
+- each coupling capacitance between two nets kept as one capacitance between those nodes, never
+  moved to ground.
+  (`pexmerge.tcl` can also spread each net's C over its subnodes by Magic's subnode weights: on
+  comp_b's extracted delay deck that gave the same delays within 5 ps and ran 5 times slower, 5.5
+  against 1.1 minutes, the small capacitances on every resistor node making the circuit stiff.)
 Every net's total and every coupling pair therefore equal the C-only extraction. The per-net gate
 (`pexcmp.tcl`) checks it on every run, at every style, independently of the merge: it reads both
 netlists, maps each subnode back to its net and fails on a net above 1 fF that differs by more than
