@@ -31,7 +31,7 @@ test cond-1 {the flow's grids, Monte Carlo counts and seed and the bus load are 
     set full [::soslice::block::grid full]
     list [expr {[::soslice::block::grid short] eq [::soslice::cond::get grid.short]}] \
          [llength $full] [expr {[lsort -unique [lmap p $full { lindex $p 0 }]] eq [lsort [::soslice::cond::get corners]]}] \
-         [expr {$::soslice::block::nmc eq [dict create typ [::soslice::cond::get mc.typ] short [::soslice::cond::get mc.short] full [::soslice::cond::get mc.full]]}] \
+         [expr {$::soslice::block::nmc eq [dict create typ [::soslice::cond::get mc.typ] short [::soslice::cond::get mc.short] full [::soslice::cond::get mc.full] xcheck [::soslice::cond::get mc.xcheck]]}] \
          [expr {$::soslice::sim::seed == [::soslice::cond::get mc.seed]}]
 } -result {1 45 1 1 1}
 
