@@ -22,8 +22,10 @@ test model-params-current "committed slice_params.vh equals the parameters the f
 
 test model-vs-spice "model Rdata/Ridle edges match the extracted SPICE PRBS runs" -body {
     set bad {}
-    foreach data [::soslice::model::prbs_runs pex] {
-        lassign [::soslice::model::compare $data 3.3] b rep
+    set runs [::soslice::model::prbs_runs pex]
+    foreach data $runs {
+        # the first run is the one the delays are fitted on: each direction is held there too
+        lassign [::soslice::model::compare $data 3.3 "" [expr {$data eq [lindex $runs 0]}]] b rep
         puts "  $rep"
         lappend bad {*}$b
     }
@@ -41,4 +43,18 @@ test model-catches-wrong-delay "a model with a wrong fall delay (+10 ns) is caug
     lassign [::soslice::model::compare $data 3.3 $dir] bad rep
     puts "  $rep"
     expr {[llength $bad] > 0}
+} -result 1
+
+test model-catches-swapped-edges "a model whose rise and fall delays are swapped is caught (per direction, on the fitted run)" -body {
+    set data [lindex [::soslice::model::prbs_runs pex] 0]
+    set d [::soslice::model::read_params [file join $::repo blocks slice slice_params.vh]]
+    set dir [tmpdir model-swap]
+    set t [::soslice::readfile [file join $::repo blocks slice slice_params.vh]]
+    regsub {parameter real TPD_RISE\s*=\s*[-0-9.eE+]+;} $t "parameter real TPD_RISE = [dict get $d TPD_FALL];" t
+    regsub {parameter real TPD_FALL\s*=\s*[-0-9.eE+]+;} $t "parameter real TPD_FALL = [dict get $d TPD_RISE];" t
+    ::soslice::writefile [file join $dir slice_params.vh] $t
+    lassign [::soslice::model::compare $data 3.3 $dir 1] bad rep
+    puts "  $rep (rise-fall [format %.3f [expr {[dict get $d TPD_RISE] - [dict get $d TPD_FALL]}]] ns)"
+    # a swap is visible when rise and fall differ by more than twice the tolerance
+    expr {[llength [lsearch -all -glob $bad "rdata*rise/fall swap*"]] > 0 || abs([dict get $d TPD_RISE] - [dict get $d TPD_FALL]) <= $::soslice::model::tol_dir}
 } -result 1

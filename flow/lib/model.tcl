@@ -8,12 +8,19 @@ namespace eval ::soslice::model {
     # filter stage-1 hold (pulse stretcher): a design value of blocks/slice/hand-sizing.md, not a
     # measurement; it only decides whether a short idle pulse is seen, never a table figure
     variable t_hold 50.0
-    # edge tolerances of the model-vs-SPICE check (ns): Rdata within the client's edge-delay
-    # mismatch figure (< 5 ns; the model's fixed delays miss the SPICE's data-dependent delay by up
-    # to ~4 ns at 40 Mbit/s), far inside a 25 ns bit; Ridle within 10 % of the smallest
-    # reaction-time span of the table (350 ns)
-    variable tol_rdata 5.0
+    # edge tolerances of the model-vs-SPICE check (ns): Rdata data edges within 2.5 ns (the model's
+    # fixed delays miss the extracted SPICE's data- and slope-dependent delay by up to 1.3 ns, tt,
+    # 18.75 ns edges; a factor 2 on a delay moves an edge by 10 ns); Ridle within 10 % of the
+    # smallest reaction-time span of the table (350 ns)
+    variable tol_rdata 2.5
     variable tol_ridle 35.0
+    # per direction, on the run the delays are fitted on: the median of (model - SPICE) over the
+    # Rdata rising data edges and over the falling ones each within tol_dir_abs (0.5 ns: the model
+    # triggers at +-HYST/2, the fit measures from the zero crossing: +0.3 ns), and the two medians
+    # within tol_dir of each other (0.1 ns: a rise/fall swap of the model moves them apart by twice
+    # TPD_FALL - TPD_RISE, 0.32 ns extracted at tt)
+    variable tol_dir 0.1
+    variable tol_dir_abs 0.5
     variable lp_threshold 0.5
 }
 
@@ -181,19 +188,59 @@ proc ::soslice::model::match {name sp md tol} {
     return [list $bad $worst]
 }
 
-proc ::soslice::model::compare {datafile vdd {incdir ""}} {
+# The median of (model - SPICE) edge time over the Rdata edges of one direction (1 rise, 0 fall)
+# while Ridle is low (the data path), in ns; pairs taken in order as match does.
+proc ::soslice::model::dir_offset {sp md dir ts ri vdd} {
+    set d {}
+    foreach a $sp b $md {
+        if {$a eq "" || $b eq ""} break
+        lassign $a ta da; lassign $b tb db
+        if {$da != $dir || $db != $dir} continue
+        if {[::soslice::decode::at $ts $ri $ta] > $vdd / 2.0} continue
+        lappend d [expr {($tb - $ta) * 1e9}]
+    }
+    if {![llength $d]} { return "" }
+    return [median $d]
+}
+
+# FIT: 1 on the run the delays were fitted on, where each direction's median is held too.
+proc ::soslice::model::compare {datafile vdd {incdir ""} {fit 0}} {
     variable tol_rdata
     variable tol_ridle
+    variable tol_dir
+    variable tol_dir_abs
     lassign [::soslice::decode::wrdata $datafile] ts rd ri
     set th [expr {$vdd / 2.0}]
     set sp_rd [crossings $ts $rd $th]
     set sp_ri [crossings $ts $ri $th]
     lassign [replay $datafile $incdir] md_rd md_ri
-    lassign [match rdata $sp_rd $md_rd $tol_rdata] b1 w1
+    # Rdata edges within the Ridle tolerance of a Ridle edge (SPICE's or the model's) are made by
+    # Ridle (Rdata = c0 | Ridle: Rdata follows Ridle's edge, or a model glitch when its Ridle edge
+    # lands a few ns before a data edge): Ridle's check covers them; the data edges are matched alone
+    set near {{e ri} { foreach r $ri { if {abs([lindex $e 0] - [lindex $r 0]) < $::soslice::model::tol_ridle * 1e-9} { return 1 } }; return 0 }}
+    set sp_d [lmap e $sp_rd { expr {[apply $near $e [concat $sp_ri $md_ri]] ? [continue] : $e} }]
+    set md_d [lmap e $md_rd { expr {[apply $near $e [concat $sp_ri $md_ri]] ? [continue] : $e} }]
+    lassign [match rdata $sp_d $md_d $tol_rdata] b1 w1
     lassign [match ridle $sp_ri $md_ri $tol_ridle] b2 w2
-    set rep [format "%s: Rdata %d edges (worst %+.2f ns, tol %.0f), Ridle %d edges (worst %+.2f ns, tol %.0f)" \
-        [file tail $datafile] [llength $sp_rd] $w1 $tol_rdata [llength $sp_ri] $w2 $tol_ridle]
-    return [list [concat $b1 $b2] $rep]
+    set rep [format "%s: Rdata %d data edges (worst %+.2f ns, tol %.1f), Ridle %d edges (worst %+.2f ns, tol %.0f)" \
+        [file tail $datafile] [llength $sp_d] $w1 $tol_rdata [llength $sp_ri] $w2 $tol_ridle]
+    set b3 {}
+    if {$fit} {
+        set meds {}
+        foreach dir {1 0} name {rise fall} {
+            set m [dir_offset $sp_d $md_d $dir $ts $ri $vdd]
+            if {$m eq ""} { lappend b3 "rdata $name: no edge of that direction to compare"; continue }
+            lappend meds $m
+            append rep [format ", %s median %+.3f ns (tol %.1f)" $name $m $tol_dir_abs]
+            if {abs($m) > $tol_dir_abs} { lappend b3 [format "rdata %s: the model's edges are %+.3f ns off SPICE's (median)" $name $m] }
+        }
+        if {[llength $meds] == 2} {
+            set dd [expr {[lindex $meds 0] - [lindex $meds 1]}]
+            append rep [format ", rise - fall %+.3f ns (tol %.2f)" $dd $tol_dir]
+            if {abs($dd) > $tol_dir} { lappend b3 [format "rdata: the model's rise and fall edges are off SPICE's by %+.3f ns apart (a rise/fall swap?)" $dd] }
+        }
+    }
+    return [list [concat $b1 $b2 $b3] $rep]
 }
 
 # Reads "parameter real NAME = VALUE;" lines of a params file into a dict.
