@@ -132,3 +132,19 @@ foreach l $::xc_lines { if {![lindex $l 1]} { set ::xc_all 0 } }
 file mkdir [file join $::repo build tests]
 ::soslice::writefile [file join $::repo build tests crosscheck.txt] \
     "[join [lmap l $::xc_lines { lindex $l 0 }] \n]\n[expr {$::xc_all ? "CROSSCHECK: all agree" : "CROSSCHECK: not all agree or not all covered"}]\n"
+
+test crosscheck-datasheet-worst "the datasheet's worst of a row is the extreme on the side of its limit: max of a max row, min of a min row, both of a window" -body {
+    if {![namespace exists ::soslice::datasheet]} { source [file join $::repo flow lib datasheet.tcl] }
+    set rows [::soslice::spec::load]
+    set d [tmpdir ds-worst]
+    # tpd_rise_10: max 30 ns; cmr_high: min 2.5 V; udata1: 150..300 mV
+    set t "# check x sch short\n"
+    foreach l {
+        {tpd_rise_10 sch a 12 ns PASS 18 - 30 {}} {tpd_rise_10 sch b 5 ns PASS 25 - 30 {}}
+        {cmr_high sch a 3.3 V PASS 0.8 2.5 - {}} {cmr_high sch b 2.97 V PASS 0.47 2.5 - {}}
+        {udata1 sch a 240 mV PASS 60 150 300 {}} {udata1 sch b 290 mV PASS 10 150 300 {}} {udata1 sch c 160 mV PASS 10 150 300 {}}
+    } { append t [join $l \t] \n }
+    ::soslice::writefile $d/check-short.tsv $t
+    set x [::soslice::datasheet::extremes $d/check-short.tsv $rows]
+    lmap id {tpd_rise_10 cmr_high udata1} { lrange [::soslice::datasheet::xcell $x [dict get $rows $id]] 0 1 }
+} -result {{{12 ns} a} {{2.97 V} b} {{160 .. 290 mV} {min c; max b}}}
