@@ -10,7 +10,7 @@
 # A deliverable leaves the list only when the flow finds its evidence; no state is kept by hand.
 # Each entry of the list: {what why where}.
 namespace eval ::soslice::unmet {
-    variable kinds {block signoff check fullgrid measured file fault rows pass}
+    variable kinds {block signoff check fullgrid measured file fault rows pass xcheck}
 }
 
 proc ::soslice::unmet::scope_path {{root ""}} {
@@ -245,6 +245,28 @@ proc ::soslice::unmet::evidence {root build rows item} {
             foreach {id r} $rows { if {[dict get $r scope] eq $scope} { return {} } }
             return [list [list $what "NOT BUILT: the table has no row of scope '$scope'" "spec/spec-table.tsv"]]
         }
+        xcheck {
+            # the independent cross-checks of a block at a level (issue 17): every figure the block
+            # reports has one (else NOT BUILT), and every comparison agrees (build/B/LEVEL/xcheck.txt)
+            lassign $args b level
+            lassign [block_decl $root $b] ok d
+            if {!$ok} { return [list [list $what "NOT BUILT: $d" $swhere]] }
+            set out {}
+            foreach m [uncovered $d] { lappend out [list "$b: $m" "NOT BUILT: no independent cross-check of this figure" "blocks/$b/block.tcl"] }
+            set f [file join $build $b $level xcheck.txt]
+            if {![file readable $f]} { lappend out [list $what "NOT RUN here: no cross-check results (tclsh flow/soslice.tcl xcheck $b -level $level)" [rel $root $f]]; return $out }
+            set bad 0
+            foreach line [split [::soslice::readfile $f] \n] {
+                if {[regexp {^XCHECK\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*?)\s+first\s+(\S+)\s+second\s+(\S+)\s+\|diff\|\s+(\S+)\s+tol\s+(\S+)\s+(FAIL|UNMEASURED)(.*)$} $line -> xb xl name cond a x dd tol verdict why]} {
+                    incr bad
+                    lappend out [list "$b $level xcheck: $name at $cond" [expr {$verdict eq "FAIL" ? "FAIL: the first measurement $a and the second $x differ by $dd (tol $tol)" : "UNMEASURED[string trimleft $why]"}] [rel $root $f]]
+                }
+            }
+            if {!$bad && ![regexp -line {^xcheck \S+ \S+: [0-9]+ comparisons, [0-9]+ agree, 0 disagree} [::soslice::readfile $f]]} {
+                lappend out [list $what "FAIL: [rel $root $f] has no summary line" [rel $root $f]]
+            }
+            return $out
+        }
         pass {
             lassign $args p re
             set f [file join $root $p]
@@ -253,6 +275,32 @@ proc ::soslice::unmet::evidence {root build rows item} {
             return {}
         }
     }
+}
+
+# The figures a block reports whose first measurement has no cross-check (issue 17): each figure's
+# bench and result (or every result its expression reads) must be the -ref of a cross-check; a
+# decoded figure (area: tests/crosscheck.test; the PRBS bit errors: the decoder's gates) is
+# cross-checked elsewhere.
+proc ::soslice::unmet::uncovered {decl} {
+    set have {}
+    foreach xc [dict get $decl xchecks] {
+        set r [dict get $xc ref]
+        if {[dict exists $r result]} { lappend have [list [dict get $r bench] [dict get $r result]] }
+    }
+    set miss {}
+    foreach f [dict get $decl figures] {
+        if {[dict exists $f decode]} continue
+        set b [dict get $f bench]
+        if {[dict get $decl benches $b role] eq "xcheck"} continue
+        if {[dict exists $f result]} {
+            if {[list $b [dict get $f result]] ni $have} { lappend miss "[dict get $f row] ($b [dict get $f result])" }
+        } else {
+            foreach v [regexp -all -inline {\$[A-Za-z_][A-Za-z0-9_]*} [dict get $f expr]] {
+                if {[list $b [string range $v 1 end]] ni $have} { lappend miss "[dict get $f row] ($b $v)" }
+            }
+        }
+    }
+    return [lsort -unique $miss]
 }
 
 # The whole list. Options: root (repository), build (results), scope, spec.
