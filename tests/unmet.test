@@ -125,7 +125,7 @@ test unmet-10 {a malformed scope line or an unknown evidence kind is refused wit
     ::soslice::writefile $b/s1.tsv "id\tdeliverable\tevidence\tsource\nt.x\tsomething\tguess comp_a\ttest\n"
     ::soslice::writefile $b/s2.tsv "id\tdeliverable\tevidence\tsource\nt.x\tsomething\tfile x\n"
     list [failmsg { ::soslice::unmet::load_scope $b/s1.tsv }] [failmsg { ::soslice::unmet::load_scope $b/s2.tsv }]
-} -result {{s1.tsv:2: evidence 'guess comp_a' must start with one of: block signoff check fullgrid measured file fault rows pass} {s2.tsv:2: expected 4 tab-separated fields (id deliverable evidence source), found 3}}
+} -result {{s1.tsv:2: evidence 'guess comp_a' must start with one of: block signoff check fullgrid measured file fault rows pass xcheck} {s2.tsv:2: expected 4 tab-separated fields (id deliverable evidence source), found 3}}
 
 test unmet-11 {CI: every row a check shows FAIL or UNMEASURED must stand in the list (a row left out is caught)} -body {
     set b [tmpdir unmet11]
