@@ -3,6 +3,8 @@
 # buffer is inside the cell, so its current is in idd. Benches instantiate blocks/bias for ibias.
 # Conditions ([cond NAME], [pairs ...]) come from spec/conditions.tsv; the delay rows' loads and edges
 # run as pairs (3.75 ns with 40 ohm, 18.75 ns with 45 ohm: each value runs, the slow pair is the slowest).
+# Hysteresis: the trips of a 0.02 mV/ns ramp, each located first by a 0.5 mV/ns triangle (issue 17: the
+# triangle alone read each trip up to ~5 mV late; hysteresis_coarse keeps its value for reference).
 bench hysteresis -file benches/hysteresis.spice -vars [list CM [cond bus.cm]]
 # Offset: 30 fixed-seed Monte Carlo samples of the *_mm models, a short triangle sampled by the clock.
 # -pexgrid typ: the spread comes from device Vth/beta mismatch, which extraction does not change (the
@@ -55,18 +57,20 @@ bench xwave   -file benches/xcheck_wave.spice   -role xcheck -vars [list PATTERN
 bench xcmr    -file benches/xcheck_cmr.spice    -role xcheck -vars [list SWING [cond bus.swing_cmr]]
 bench xkick   -file benches/xcheck_kick.spice   -role xcheck -vars {RSRC {10 10k}}
 
-# Trips: the first measurement (hysteresis.spice) reads a 0.02 mV/ns ramp: each trip late by 0.03..0.2 mV
-# (wait for the sampling edge <= 2 periods + latency <= 4 ns); the second (xcheck_trips.spice) holds the
-# input in 0.1 mV steps of 4 clock periods and the flow's trip finder reads the level of the step in which
-# out crosses: late by 0..0.1 mV. Both read late in the ramp direction: per trip the two differ by
-# -0.1..+0.2 mV, the hysteresis (two trips) by -0.2..+0.4 mV.
-set why_trip "ramp at 0.02 mV/ns (late 0.03..0.2 mV per trip) against 0.1 mV steps held 4 clock periods read by the flow's trip finder (late 0..0.1 mV); both late in the ramp direction"
-xcheck hysteresis -ref {bench hysteresis result hysteresis} -x {bench xtrips decode {xtrips diff 1 2 11e-9}} -tol {0.45 0.0} -unit mV \
-    -why "$why_trip: |diff| <= 0.4 mV; a factor 2, half or a sign moves the ~50 mV figure by 25 mV or more" -plants {x2 half neg}
-xcheck trip_up    -ref {bench hysteresis result trip_up} -x {bench xtrips decode {xtrip 1 2 rise 11e-9}} -tol {0.25 0.0} -unit mV \
-    -why "$why_trip: |diff| <= 0.2 mV; an up/down swap (+-25 mV), a sign or a factor 2 moves it by 12 mV or more" -plants {x2 neg {swap trip_dn}}
-xcheck trip_dn    -ref {bench hysteresis result trip_dn} -x {bench xtrips decode {xtrip 1 2 fall 11e-9}} -tol {0.25 0.0} -unit mV \
-    -why "$why_trip: |diff| <= 0.2 mV; an up/down swap (+-25 mV), a sign or a factor 2 moves it by 12 mV or more" -plants {x2 neg {swap trip_up}}
+# Trips: the first measurement (hysteresis.spice) reads a 0.02 mV/ns ramp: each trip late by the wait for
+# the deciding sample (within ~0.1..0.2 mV of the trip, extracted ss, a sample may not decide or chatter:
+# up to ~3 periods) plus the latency (<= 4 ns): 0.02 mV/ns x (4 x 3.125 + 4) ns = 0.33 mV at most. The
+# second (xcheck_trips.spice) holds the input in 0.1 mV steps of 4 clock periods; the flow's trip finder
+# reads the level of the step in which out first crosses: late by 0..0.1 mV (+ the same band). Both read
+# late in the ramp direction: per trip ramp - steps = -0.1..+0.33 mV, the hysteresis -0.2..+0.66 mV
+# (measured: +0.07..+0.21 mV per trip, +0.15..+0.34 mV hysteresis, tt sch .. ss pex).
+set why_trip "ramp at 0.02 mV/ns (late <= 0.33 mV per trip: the deciding sample + latency) against 0.1 mV steps held 4 clock periods (late 0..0.1 mV), both late in the ramp direction"
+xcheck hysteresis -ref {bench hysteresis result hysteresis} -x {bench xtrips result hyst_x} -tol {0.7 0.0} -unit mV \
+    -why "$why_trip: ramp - steps = -0.2..+0.66 mV over two trips; a factor 2, half or a sign moves the 45..65 mV figure by 22 mV or more" -plants {x2 half neg}
+xcheck trip_up    -ref {bench hysteresis result trip_up} -x {bench xtrips decode {xtrip 1 2 rise 11e-9}} -tol {0.4 0.0} -unit mV \
+    -why "$why_trip (the staircase read by the flow's trip finder): ramp - steps = -0.1..+0.33 mV; an up/down swap (+-25 mV), a sign or a factor 2 move it by 12 mV or more" -plants {x2 neg {swap trip_dn}}
+xcheck trip_dn    -ref {bench hysteresis result trip_dn} -x {bench xtrips decode {xtrip 1 2 fall 195e-9}} -tol {0.4 0.0} -unit mV \
+    -why "$why_trip (the staircase read by the flow's trip finder): ramp - steps = -0.33..+0.1 mV; an up/down swap (+-25 mV), a sign or a factor 2 move it by 12 mV or more" -plants {x2 neg {swap trip_up}}
 # Offset: the same 5 samples (seeds). The first (offset_mc.spice, 2 mV/ns ramp) reads each trip late by
 # the wait for the next sampling edge (0..6.25 mV) plus the latency; in the centre the waits enter as half
 # their difference (< 3.125 mV) and the rise/fall latency difference (< 0.5 ns) as < 0.5 mV; the staircase

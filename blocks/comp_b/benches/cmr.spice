@@ -2,7 +2,7 @@
 * operating point at that CM: v(inp,inn) = +300, -300, +300 mV for tph = 20 ns each (the clock runs;
 * 20 ns = ~2x the worst delay at CM 2 V, extracted ss/125/2.97); the CM is resolved when out is high,
 * low, high at the end of the three steps (> 0.8 VDD, < 0.2 VDD).
-* cmr_low / cmr_high: the lowest / highest CM reached from 2 V without a failure, to 0.05 V: 0.25 V steps
+* cmr_low / cmr_high: the lowest / highest CM reached from 2 V without a failure, to 0.05 V: 0.5 V steps
 * until the first failure (or the rail), then 0.05 V steps from the last CM that passed; each limit is
 * bracketed: the next 0.05 V step fails, or it is the rail (0 V, VDD) itself. cm_low_open /
 * cm_high_open: 1 at the rail (the range is not limited inside 0..VDD).
@@ -47,7 +47,7 @@ let t2 = 40e-9 - 0.1e-9
 let t3 = 60e-9 - 0.1e-9
 let cmlo = 99
 let cmx = 2.0
-let stp = 0.25
+let stp = 0.5
 let fine = 0
 while 1
   alter vcm dc = $&cmx
@@ -79,8 +79,8 @@ end
 let cmhi = -99
 if cmlo < 2.01
   let cmhi = 2.0
-  let cmx = 2.25
-  let stp = 0.25
+  let cmx = 2.5
+  let stp = 0.5
   let fine = 0
   while 1
     alter vcm dc = $&cmx

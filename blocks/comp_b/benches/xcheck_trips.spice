@@ -8,9 +8,17 @@
 *      cross in the step after the deciding one (latency up to ~4.7 ns): the trip lies within 2 steps;
 *   2. 1 mV steps of 4 periods over that bracket (the deciding sample is the 1st..3rd of the step,
 *      the crossing still inside it): the trip lies within 1 step;
-*   3. 0.1 mV steps of 4 periods over that bracket: its waveform (vid, out) goes to the flow's own
-*      trip finder (decode xtrip / xtrips), which reads the input level of the step in which out
-*      crosses VDD/2: each trip read late by less than one step (0.1 mV), in its own direction.
+*   3. 0.1 mV steps of 4 periods over that bracket (13 steps: the up staircase 11.7..186.7 ns, the down
+*      one from 199.2 ns): its waveform (vid, out) goes to the flow's own trip finder (decode xtrip,
+*      the first rising crossing after 11 ns, the first falling one after 195 ns), which reads the
+*      input level of the step in which out crosses VDD/2: each trip read late by less than one step
+*      (0.1 mV), in its own direction.
+* Within ~0.1..0.2 mV of a trip (extracted, ss/125/2.97) the decision can chatter: a sample decides
+* high, the next low (the Ih steering edge kicks the preamplifier output back through XMH1/XMH2), the
+* next high again. The first crossing of each direction is the trip; the trip finder is therefore
+* given the start of each staircase (xtrips, which takes the first fall after the first rise, would
+* take the chatter). hyst_x: the difference of the two trips of staircase 3 read here by 'meas' (the
+* same first crossings), for the hysteresis comparison.
 * A staircase that trips on its first step (the bracket missed the trip) is an error, not a number.
 .lib "@LIB@" @CORNER@
 .include "@DUT@"
@@ -74,6 +82,7 @@ let dn = 0
 let s1 = 0
 let dx = 0
 let gx = 0
+let hx = 0
 while st < 3
   let dn = dl[st]
 * -80 mV from 0 to ta
@@ -166,9 +175,12 @@ while st < 3
   let st = st + 1
 end
 if ok > 0
+  let hx = lu - ld
+  echo RESULT hyst_x $&hx
+  echo RESULT trip_up_x $&lu
+  echo RESULT trip_dn_x $&ld
   let vid = v(inp) - v(inn)
   wrdata @WRDATA@ vid v(out)
-  echo RESULT written 1
 end
 .endc
 .end

@@ -1,6 +1,7 @@
 * comp_c hysteresis and trip points at CM @CM@ V: the static trip points, by DC sweeps of
 * uBus = v(inp)-v(inn) = 2*vdp, up from -1.6*VP (out rises at vtrip_up) and down from +1.6*VP (out
-* falls at vtrip_dn), in 0.05 mV steps of uBus; each sweep point starts from the previous one, so the
+* falls at vtrip_dn), in 0.2 mV steps of uBus (the trip is read between the two points around the
+* jump, within 0.1 mV); each sweep point starts from the previous one, so the
 * positive feedback holds the state until its fold. hysteresis = up - down, offset = their centre.
 * VP (block.tcl) is 50 mV at CM 2 V (uBus +-80 mV; the trips there are +-17..21 mV over the short
 * grid) and 100 mV away from it (uBus +-160 mV: with the CM above a low supply, CM 3 V at 2.97 V, the
@@ -10,8 +11,8 @@
 * and the hysteresis 9..13 mV (26 %) high. A ramp reads the static trips only in the limit of zero
 * rate (its over-read falls as rate^(2/3)); the independent cross-check (benches/xcheck_trips.spice)
 * is now a 25x slower ramp read by the flow's own trip finder.
-* The transient below only draws the datasheet's waveform plot (a 0.1 mV/ns ramp); no result is read
-* from it.
+* The transient at the end only draws the datasheet's waveform plot (a 0.1 mV/ns ramp; no result is
+* read from it): it runs where WAVE is 1 (block.tcl: the schematic level of the hysteresis bench).
 .lib "@LIB@" @CORNER@
 .include "@DUT@"
 .include "@ROOT@/blocks/bias/bias.spice"
@@ -35,11 +36,11 @@ option noinit
 * state is defined: |uBus| = 1.6*VP is outside the hysteresis window)
 let vpd = 0.8*@VP@
 let vmd = -vpd
-dc vdp $&vmd $&vpd 0.000025
+dc vdp $&vmd $&vpd 0.0001
 let vid = v(inp) - v(inn)
 meas dc vup find vid when v(out)={@VDD@/2} rise=1
 set vupv = $&vup
-dc vdp $&vpd $&vmd -0.000025
+dc vdp $&vpd $&vmd -0.0001
 let vid = v(inp) - v(inn)
 meas dc vdn find vid when v(out)={@VDD@/2} fall=1
 let hys = $vupv - vdn
@@ -49,9 +50,11 @@ echo RESULT vtrip_dn $&vdn
 echo RESULT hysteresis $&hys
 echo RESULT offset $&vos
 * the plot's waveform only (see the header)
-let tsl = 2*@VP@/5e4
-let tend = 0.2u + 2*tsl
-tran 5n $&tend
-wrdata @WRDATA@ v(inp)-v(inn) v(out)
+if @WAVE@ > 0
+  let tsl = 2*@VP@/5e4
+  let tend = 0.2u + 2*tsl
+  tran 5n $&tend
+  wrdata @WRDATA@ v(inp)-v(inn) v(out)
+end
 .endc
 .end

@@ -5,6 +5,9 @@
 * CI budget: same rate as the earlier +-160 mV / 1 us ramp, max step 5 ns instead of 2 ns; on the
 * extracted netlist (tt_mm, first 5 samples) the offsets move by 0.03..0.56 mV (< 1 mV) against that
 * ramp (1.15 1.56 5.61 2.41 2.33 mV vs 1.12 1.00 5.46 2.21 1.92 mV).
+* Independent cross-check (issue 17, benches/xcheck_offset.spice): the same seeds' static trip centres
+* by DC sweeps; this ramp's centres are within 0.45 mV of them (first 5 samples, tt and ss/125
+* schematic, tt extracted).
 .lib "@LIB@" @CORNER@
 .include "@DUT@"
 .include "@ROOT@/blocks/bias/bias.spice"

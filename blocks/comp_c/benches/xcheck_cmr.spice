@@ -1,7 +1,8 @@
 * comp_c cross-check (issue 17) of the common-mode range bench: static, not transient. At each CM from
 * 2 V down to 0 V and up to VDD in 0.05 V steps (and the rail itself), two DC sweeps of the
 * differential input uBus = 2*vdp: up from -300 mV to +300 mV (out must end above 0.9 VDD) and down
-* from +300 mV to -300 mV (out must end below 0.1 VDD); the CM is resolved when both hold.
+* from +300 mV to -300 mV (out must end below 0.1 VDD), 20 mV steps; the CM is resolved when both
+* hold.
 * cm_low_dc / cm_high_dc: the ends of the resolved span around 2 V.
 .lib "@LIB@" @CORNER@
 .include "@DUT@"
@@ -40,10 +41,10 @@ while k < 42
     let last = 1
   end
   alter vcm dc = $&cmx
-  dc vdp $&hw $&mhw -0.005
+  dc vdp $&hw $&mhw -0.01
   let nn = length(v(out)) - 1
   let olow = v(out)[nn]
-  dc vdp $&mhw $&hw 0.005
+  dc vdp $&mhw $&hw 0.01
   let nn = length(v(out)) - 1
   let ohigh = v(out)[nn]
   if (ohigh > thi) & (olow < tlo)
@@ -66,10 +67,10 @@ if cmlo < 2.01
       let last = 1
     end
     alter vcm dc = $&cmx
-    dc vdp $&hw $&mhw -0.005
+    dc vdp $&hw $&mhw -0.01
     let nn = length(v(out)) - 1
     let olow = v(out)[nn]
-    dc vdp $&mhw $&hw 0.005
+    dc vdp $&mhw $&hw 0.01
     let nn = length(v(out)) - 1
     let ohigh = v(out)[nn]
     if (ohigh > thi) & (olow < tlo)

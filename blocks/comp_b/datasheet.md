@@ -26,12 +26,14 @@ Devices: sky130_fd_pr__nfet_g5v0d10v5 / pfet_g5v0d10v5 only
 
 ## Specification: worst case over the short grid
 
-Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = least margin over all conditions.
+Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = the extreme on the side of the
+limit over all conditions: the highest figure of a row with a maximum, the lowest of a row with a minimum, both
+of a window (min .. max); margin = the least over all conditions. Extracted: the condition names the RC-extraction style.
 
 | row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 46.13 mV | ff/-40C/3.63V | 26.1 (PASS) | - | - | - |
-| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.8826 mV | ss/125C/2.97V | 9.12 (PASS) | - | - | - |
+| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 46.13 .. 62.4 mV | min ff/-40C/3.63V; max ss/125C/2.97V | 26.1 (PASS) | - | - | - |
+| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.8826 .. -0.3548 mV | min ss/125C/2.97V; max ff/-40C/3.63V | 9.12 (PASS) | - | - | - |
 | offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 20.87 mV | ff/-40C/3.63V | 9.13 (PASS) | - | - | - |
 | tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 4.995 ns | ss/125C/2.97V EDGE=18.75n | 25 (PASS) | - | - | - |
 | tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 5.513 ns | ss/125C/2.97V EDGE=18.75n | 24.5 (PASS) | - | - | - |

@@ -100,13 +100,19 @@ Operating point at CM 2 V, tt (op at balance): PMOS pair 13 uA each (its tail is
 |Vds| 0.15 V at CM 2 V), gm 150 uS; NMOS pair 19.7 uA each, gm 203 uS. I_T = 65.5 uA,
 gm_in = 353 uS. beta = 15/12 = 1.25: (beta-1)/(beta+1) = 0.111,
 v_trip = 65.5 uA * 0.111 / 353 uS = 20.6 mV, v_hys = 41 mV (target 40, window 20..100).
-DC-sweep check in the bench (static hysteresis): 37 mV tt.
+Static DC-sweep check (now the figure itself, see below): about 36 mV at tt.
 
 Slow-ramp versus static: near the trip the latch passes a fold (saddle node) and regenerates
 slowly, so a finite ramp over-reads the hysteresis; the overshoot scales as (ramp rate)^(2/3).
-The bench ramps uBus at 0.1 mV/ns (+-100 mV, 2 us per slope, CI budget) and also prints the static (DC-sweep)
-trip points (results vtrip_up_dc / vtrip_dn_dc) so the two can be compared; the figure is the
-ramp value (the table's "slow ramp"). Expected ramp value ~ static + 8..12 mV.
+The figure is the static trip points (the limit of an infinitely slow ramp): DC sweeps of uBus up
+and down in 0.2 mV steps, each point continuing from the previous one (benches/hyst.spice).
+Until issue 17 it was a 0.1 mV/ns ramp read by meas (CI budget), which the independent cross-check
+showed reading each trip 4.6 (tt) to 6.4 mV (ss/125) late and the hysteresis 9..13 mV (26 %) high
+(schematic: 45.0 against 35.8 mV static at tt, 54.5 against 42.2 mV at ss/125). A 25x slower ramp
+(0.004 mV/ns) read each trip 0.62..0.76 mV late, as (1/25)^(2/3) = 0.12 of the fast ramp's lag
+predicts; extracted at ss/125/2.97 (hrhc) three rates (0.008, 0.004, 0.002 mV/ns: up trip 22.58,
+21.88, 21.43 mV) fit 20.69 mV + 1.19 mV * (rate / 0.004 mV/ns)^(2/3), whose zero-rate limit is the
+static trip (20.7 mV). The 0.002 mV/ns ramp is now the cross-check (section 12).
 
 Corners: gm/Id rises at -40 C and falls at 125 C (weak-inversion slope n kT/q), the bias current
 (Vgs/R bias block) moves the same way, so v_hys grows with temperature: expected ~35 mV (ff/-40)
@@ -148,22 +154,32 @@ I_b, the "on" side current), inverters: switching only (50 fF * 3.3 V * 40 MHz /
 Total ~ 130-150 uA + bias share (10 uA output + 1/4 of the bias core). Expected 150-220 uA over
 corners (limit 500). The current was spent on gm (hysteresis reading and delay), not needed for
 the delay limit.
+The figure is averaged over the six alternating data bits (bits 2..7 of
+tests/cases/comp_c_alt_short.pat, 2 to 8 bit times: three whole periods). Until issue 17 the
+average ran to the end of the transient, 55 ns (40 Mbit/s) to 130 ns (10 Mbit/s) into the quiet
+Data_0 tail after the last data edge (schematic tt: 143 uA in that tail against 183 uA averaged
+while alternating; with out low the output mirror mpo1/mnob carries no current), so idd read
+3..11 uA (up to 6 %) low.
 
 ## 8. Common-mode range (the selling point)
 
 * Bottom: PMOS pair alone. Needs VDD - Vdsat(tail) > CM_low + |Vgs,p|, always true, and a/b
   below the PMOS tail node, which holds (section 2) down to and below 0 V.
-  Expected cm_low <= 0 V (scan starts at -0.25 V).
+  Expected cm_low <= 0 V (the search stops at the 0 V rail).
 * Top: NMOS pair alone. Its tail node CM - Vgs,n(body effect ~1.1-1.3 V) must stay below its
   drains at VDD - |Vgs| of mpd (~2.1 V at 3.3 V, ~1.75 V at 2.97 V): CM_high ~ VDD + 0.1..0.3 V.
 * Middle: both pairs on; at ss/2.97 V the PMOS pair leaves around CM 1.6 V while the NMOS pair
   is on from ~1.3 V: overlap, no hole.
 * Hysteresis away from 2 V (bench hysteresis_cm, no table row): with the CM above a low supply
   (CM 3 V, VDD 2.97 V, sf, -40 C) only the NMOS pair conducts, with its drains squeezed by the PMOS
-  diodes, and the flow measured the hysteresis grow to ~204 mV (trips +-102 mV). +-300 mV is still
-  resolved there (cmr rows); the hysteresis row is defined at CM 2 V only.
-The bench scans CM from -0.25 to 3.5 V in 0.25 V steps (0 V and 3.0 V included), keeps the
-passing run around 2 V and bisects each end that fails inside the scan to 31 mV (benches/cmr.spice).
+  diodes, and the hysteresis grows (the former 0.1 mV/ns ramp read ~204 mV there on the full grid,
+  trips +-102 mV; the static sweeps of bench hysteresis_cm span +-160 mV). +-300 mV is still resolved there (cmr
+  rows); the hysteresis row is defined at CM 2 V only.
+The bench (benches/cmr.spice) starts at 2 V and steps the CM by 0.25 V towards each rail until the
+first failure or the rail (the last step is cut to the rail: 0 V, VDD), then by 0.05 V from the last
+CM that passed: each end is bracketed to 0.05 V, or it is the rail (cm_low_open / cm_high_open = 1:
+resolved at the rail, not searched beyond). Until issue 17 it scanned -0.25 .. 3.5 V and reported
+the ends of its own scan (-0.25 and 3.5 V at tt and ss/125/2.97 V, 0.53 V above that supply).
 
 ## 9. Area estimate
 
@@ -187,3 +203,23 @@ Both lines at 0 V: the PMOS pair still works (section 2), uBus = 0 lies inside t
 window, so the latch keeps the last data state at full swing (no mid-rail output, no glitch when
 the lines fall from CM 2 V to 0 V; checked with a Data_1/Data_0 -> 0 V -> Data_1 -> 0 V transient
 at tt). Idle itself is flagged by the idle comparators of the slice, not by this output.
+
+## 12. Independent cross-checks (issue 17)
+
+Every figure of the datasheet is measured a second time by another deck and another method, at
+tt/27/3.3 and ss/125/2.97, schematic and extracted (block.tcl, `tclsh flow/soslice.tcl xcheck
+comp_c -level sch|pex`); each tolerance and its reason are written beside the declaration.
+
+| figure | first measurement | second measurement |
+|---|---|---|
+| hysteresis, trip points | static DC sweeps (hyst.spice) | 0.002 mV/ns ramp, the flow's Tcl trip finder (xcheck_trips.spice) |
+| offset (Monte Carlo) | 0.32 mV/ns ramp per sample, meas (offset_mc.spice) | the same 5 seeds, static DC sweeps (xcheck_offset.spice) |
+| delays, mismatch | meas on the bus stimulus, 0.2 ns steps (delay.spice) | the same stimulus at 0.1 ns steps, the Tcl edge finder (xcheck_wave.spice) |
+| idd | meas avg over bits 2..7 (delay.spice) | trapezoidal charge integral of the same window (xcheck_wave.spice) |
+| cmr_low, cmr_high | transient high/low/high at each CM (cmr.spice) | two DC sweeps at each CM, 0.05 V steps (xcheck_cmr.spice) |
+| area | Magic's bounding box | LEF SIZE and GDS bounding box (tests/crosscheck.test) |
+
+They found three first measurements wrong, all now fixed (sections 4, 7 and 8): the hysteresis read
+on a 0.1 mV/ns ramp (26 % high), idd averaged into the quiet tail after the last data edge (up to
+6 % low) and the common-mode range reported as the ends of its own scan.
+
