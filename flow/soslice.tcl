@@ -162,7 +162,7 @@ proc ::soslice::main {argv} {
                 set xruns [sim::run $xplan [dict get $o j]]
                 sim::save $xruns [file join $out results-xcheck.tsv]
             }
-            set lines [xcheck::compare $decl $refruns [concat $xruns $refruns]]
+            set lines [xcheck::compare $decl $refruns [concat $xruns $refruns] $level]
             set text [xcheck::format_lines $block $level $lines]
             set nbad [llength [lsearch -all -index 6 -not -exact $lines PASS]]
             lappend text "xcheck $block $level: [llength $lines] comparisons, [expr {[llength $lines] - $nbad}] agree, $nbad disagree or unmeasured"

@@ -76,6 +76,8 @@ foreach block $::ci_blocks {
             set missed {}
             set n 0
             foreach xc [dict get $decl xchecks] {
+                # a figure not reported at this level (its bench does not run here) has nothing to plant into
+                if {![::soslice::xcheck::applies $decl $xc $level]} continue
                 # a cross-check that disagrees already is in the unmet list; its plants prove nothing
                 set d0 $decl
                 dict set d0 xchecks [list $xc]

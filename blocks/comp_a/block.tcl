@@ -37,12 +37,12 @@ bench xoffset -file benches/xcheck_offset.spice -role xcheck -mc 1 -vars [list C
 bench xwave   -file benches/xcheck_wave.spice   -role xcheck -vars [list PATTERN tests/cases/comp_a_alternating_short.pat RATE [cond bus.rate] SWING [cond bus.swing] CM [cond bus.cm]] \
     -cases [pairs {EDGE bus.edge RLOAD bus.rload}]
 bench xcmr    -file benches/xcheck_cmr.spice    -role xcheck -vars [list SWING [cond bus.swing_cmr]]
-set why_trip "the static trips (DC sweeps) against a slow ramp (0.004 mV/ns) read by the flow's trip finder: the ramp reads each trip late by the decision stage's regeneration delay near the trip (measured 0.35 mV schematic, up to 0.84 mV extracted at ss/hrhc); 1 mV per trip (2 mV for their difference) still catches an up/down swap (+-18 mV), a sign and a factor 2 (>= 15 mV)"
+set why_trip "the static trips (DC sweeps) against a slow ramp (0.004 mV/ns) read by the flow's trip finder: the ramp reads each trip late by the decision stage's regeneration delay near the trip (measured 0.17..0.29 mV per trip schematic, 0.41..0.63 mV extracted, tt and ss/hrhc; the hysteresis 0.34..0.58 and 0.88..1.16 mV); 1 mV per trip (2 mV for their difference) still catches an up/down swap (+-18 mV), a sign and a factor 2 (>= 15 mV)"
 xcheck hysteresis -ref {bench hysteresis result hyst} -x {bench xtrips decode {xtrips diff 1 2}} -tol {2.0 0.0} -unit mV -why $why_trip -plants {x2 half neg}
 xcheck trip_up    -ref {bench hysteresis result vtrip_up} -x {bench xtrips decode {xtrip 1 2 rise}} -tol {1.0 0.0} -unit mV -why $why_trip -plants {x2 neg {swap vtrip_dn}}
 xcheck trip_dn    -ref {bench hysteresis result vtrip_dn} -x {bench xtrips decode {xtrip 1 2 fall}} -tol {1.0 0.0} -unit mV -why $why_trip -plants {x2 neg {swap vtrip_up}}
 xcheck offset     -ref {bench offset result offset} -x {bench xoffset result offset} -samples 5 -tol {0.5 0.0} -unit mV \
-    -why "the same 5 samples (seeds): ramp at 0.12 mV/ns reads the centre within 0.2 mV (both trips late alike); a sign or factor-2 slip moves a sample of a few mV by more" -plants {x2 neg}
+    -why "the same 5 samples (seeds): ramp at 0.12 mV/ns reads the centre within 0.25 mV (both trips late alike; measured 0.19 mV sch, 0.23 mV pex); a sign or factor-2 slip moves a sample of a few mV by more" -plants {x2 neg}
 foreach {name res dir how} {tpd_rise tpr rise {nth 2} tpd_fall tpf fall {nth 2}} {
     xcheck $name -ref [list bench delay result $res] -x [list bench xwave decode [list xdelay $dir $how {1 2} 3]] -match {RATE EDGE RLOAD} \
         -tol {0.03 0.01} -unit ns -why "the same stimulus; meas and the Tcl edge finder interpolate 0.05 ns steps: 30 ps + 1 % catches a factor 2 and a rise/fall swap where they differ by more" \

@@ -13,8 +13,8 @@
 * Devices: sky130_fd_pr__nfet_g5v0d10v5 / sky130_fd_pr__pfet_g5v0d10v5 only; w, l in um (kit scale 1u).
 * Hand analysis: hand-sizing.md.
 .subckt comp_a inp inn out vdd vss ibias
-* --- bias: diode takes the 10 uA, tail mirrors 4x (40 uA), leaker 1 uA keeps idle defined
-XMB0  ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5  l=2 nf=1
+* --- bias: diode (w=2.5) takes the 10 uA, tail mirrors 8x (80 uA), leaker 2 uA keeps idle defined
+XMB0  ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 nf=1
 XM5   tail  ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1
 XMLK  o1    ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1  l=4 nf=1
 * --- preamplifier: input pair and diode-connected pfet loads

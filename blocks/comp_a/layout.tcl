@@ -44,7 +44,7 @@ if {[place::fault size_tol]} { set w22 2.03 }
 if {[place::fault size_tol_ok]} { set w22 2.02 }
 set rows {}
 lappend rows [list \
-    [list XMB0 $N 5 2 1 {g ibias sd0 vss sd1 ibias ring vss}] \
+    [list XMB0 $N 2.5 2 1 {g ibias sd0 vss sd1 ibias ring vss}] \
     [list XM5a $N 10 2 1 {g ibias sd0 vss sd1 tail ring vss}] \
     [list XM5b $N 10 2 1 {g ibias sd0 tail sd1 vss ring vss}] \
     [list XMLK $N 1 4 1 {g ibias sd0 vss sd1 o1 ring vss}] \

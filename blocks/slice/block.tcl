@@ -139,28 +139,28 @@ if {$topo eq "a"} {
 }
 if {$topo eq "a"} {
     # window edges (bench window, static DC sweeps) against the slow ramp read by the flow's trip finder
-    set why_win "static DC sweeps (0.5 mV steps) against a 0.2 mV/ns ramp read by the flow's trip finder (decode xtrip): the ramp reads each edge late by the comparator's regeneration delay at small overdrive (trip read higher, release lower), measured 4.3..5.5 mV sch and 9.3..11.5 mV pex (the extracted comparator regenerates more slowly; a static DC point has no capacitance, so the DC edges of both levels agree within 0.5 mV); 14 mV catches a factor 2, half or a sign (the edges are >= 150 mV) and a trip taken for a release or the reverse (they differ by the comparator's hysteresis, 36..46 mV, plus the ramp's two delays)"
+    set why_win "static DC sweeps (0.5 mV steps) against a 0.2 mV/ns ramp read by the flow's trip finder (decode xtrip): the ramp reads each edge late by the comparator's regeneration delay at small overdrive (trip read higher, release lower), measured 3.2..4.3 mV sch and 7.1..9.0 mV pex (4.3..5.5 and 9.3..11.5 mV with comp_a's former 40 uA tail; the extracted comparator regenerates more slowly; a static DC point has no capacitance, so the DC edges of both levels agree within 0.5 mV); 14 mV catches a factor 2, half or a sign (the edges are >= 150 mV) and a trip taken for a release or the reverse (they differ by the comparator's hysteresis, 36..54 mV, plus the ramp's two delays)"
     xcheck udata1 -ref {bench window result udata1} -x {bench xwindow decode {xtrip 1 3 rise}} -tol {14 0} -unit mV -why $why_win -plants {x2 half neg {swap iwp}}
     xcheck iwp    -ref {bench window result iwp}    -x {bench xwindow decode {xtrip 1 3 fall}} -tol {14 0} -unit mV -why $why_win -plants {x2 half neg {swap udata1}}
     xcheck udata0 -ref {bench window result udata0} -x {bench xwindow decode {xtrip 1 4 fall}} -tol {14 0} -unit mV -why $why_win -plants {x2 half neg {swap udata1}}
     xcheck iwn    -ref {bench window result iwn}    -x {bench xwindow decode {xtrip 2 4 rise}} -tol {14 0} -unit mV -why $why_win -plants {x2 half neg {swap udata1}}
     # window edges under mismatch (window_mc, DC sweeps per sample): the same 5 samples on a ramp
-    set why_wmc "the same 5 samples (seeds): DC sweeps per sample (0.5 mV steps) against a 0.4 mV/ns ramp per sample (meas): the ramp reads each edge late by the comparator's regeneration delay, measured 7.0..7.7 mV (trip read higher, release lower); 10 mV catches a factor 2, half, a sign and a trip taken for a release (they differ by the comparator's hysteresis, >= 35 mV)"
+    set why_wmc "the same 5 samples (seeds): DC sweeps per sample (0.5 mV steps) against a 0.4 mV/ns ramp per sample (meas): the ramp reads each edge late by the comparator's regeneration delay, measured 5.3..5.9 mV (trip read higher, release lower); 10 mV catches a factor 2, half, a sign and a trip taken for a release (they differ by the comparator's hysteresis, >= 35 mV)"
     foreach {r other} {udata1 iwp iwp udata1 udata0 udata1 iwn udata1} {
         xcheck ${r}_mc -ref [list bench window_mc result $r] -x [list bench xwindow_mc result $r] -samples 5 -tol {10 0} -unit mV -why $why_wmc -plants [list x2 half neg [list swap $other]]
     }
     # the data comparator's trips, nominal devices (datatrip, DC sweeps) against a slow ramp
-    set why_trip "static DC sweeps (0.2 mV steps) against a ramp read by the flow's trip finder (decode xtrip/xtrips), 0.05 mV/ns where a trip may lie (5..35 mV): the ramp reads each trip late by the decision stage's regeneration delay, measured 1.8..2.2 mV sch and 3.8..4.8 mV pex (a static DC point has no capacitance: the DC trips of both levels agree), so the hysteresis reads 3.7..4.3 mV sch and 7.7..9.3 mV pex larger and the centre (the two delays cancel) agrees within 0.11 mV; a trip within 6 mV, the hysteresis within 11 mV, the centre within 0.5 mV catch a factor 2, half or a sign of a trip (>= 15 mV) or of the hysteresis (>= 30 mV), an up/down swap and a trip taken for the centre"
+    set why_trip "static DC sweeps (0.2 mV steps) against a ramp read by the flow's trip finder (decode xtrip/xtrips), 0.05 mV/ns where a trip may lie (5..35 mV): the ramp reads each trip late by the decision stage's regeneration delay, measured 1.3..1.6 mV sch and 2.5..3.4 mV pex (a static DC point has no capacitance: the DC trips of both levels agree), so the hysteresis reads 2.7..3.1 mV sch and 5.2..6.7 mV pex larger and the centre (the two delays cancel) agrees within 0.08 mV; a trip within 6 mV, the hysteresis within 11 mV, the centre within 0.5 mV catch a factor 2, half or a sign of a trip (>= 15 mV) or of the hysteresis (>= 30 mV), an up/down swap and a trip taken for the centre"
     xcheck hysteresis  -ref {bench datatrip result hyst}   -x {bench xdatatrip decode {xtrips diff 1 2}}   -tol {11 0}   -unit mV -why $why_trip -plants {x2 half neg}
     xcheck trip_up     -ref {bench datatrip result vup}    -x {bench xdatatrip decode {xtrip 1 2 rise}}    -tol {6 0}   -unit mV -why $why_trip -plants {x2 half neg {swap vdn}}
     xcheck trip_dn     -ref {bench datatrip result vdn}    -x {bench xdatatrip decode {xtrip 1 2 fall}}    -tol {6 0}   -unit mV -why $why_trip -plants {x2 half neg {swap vup}}
     xcheck trip_centre -ref {bench datatrip result centre} -x {bench xdatatrip decode {xtrips centre 1 2}} -tol {0.5 0} -unit mV -why $why_trip -plants {{swap vup} {swap vdn} {swap hyst}}
     # the data comparator in place under mismatch (datacomp, DC sweeps per sample): the same 5 samples on a ramp
-    set why_dc "the same 5 samples (seeds): DC sweeps per sample (0.2 mV steps) against a 0.1 mV/ns ramp per sample (meas): the ramp reads each trip late by 2.8..3.0 mV (measured), so the centre agrees within 0.11 mV and the hysteresis reads 5.6..5.9 mV larger"
+    set why_dc "the same 5 samples (seeds): DC sweeps per sample (0.2 mV steps) against a 0.1 mV/ns ramp per sample (meas): the ramp reads each trip late by 2.0..2.3 mV (measured), so the centre agrees within 0.06 mV and the hysteresis reads 4.0..4.5 mV larger"
     xcheck offset_mc -ref {bench datacomp result offset} -x {bench xdatacomp result offset} -samples 5 -tol {0.5 0} -unit mV \
         -why "$why_dc; 0.5 mV catches a factor 2 or a sign of the offsets of -6.9..+1.6 mV" -plants {x2 neg}
     xcheck hyst_mc   -ref {bench datacomp result hyst}   -x {bench xdatacomp result hyst}   -samples 5 -tol {8 0} -unit mV \
-        -why "$why_dc; 8 mV catches a factor 2, half or a sign of the hysteresis (>= 29 mV) and the offset taken for it" -plants {x2 half neg {swap offset}}
+        -why "$why_dc; 8 mV catches a factor 2, half or a sign of the hysteresis (>= 37 mV) and the offset taken for it" -plants {x2 half neg {swap offset}}
     # low-power idle: transient (Data_0, then both lines to 0 V) against static DC operating points
     set why_lp "the same two bus states (Data_0, then BP = BM = 0 V) as DC operating points, the outputs read as levels"
     xcheck lp_idle -ref {bench lp result lp_idle} -x {bench xlp result lp_idle_dc} -tol {0.4 0} -unit bool \
@@ -181,7 +181,7 @@ if {$topo eq "a"} {
     # for 3.75 ns edges: react's 18.75 ns runs pair at tt only.
     foreach {rate from match} [list 10 5.4e-6 {RATE EDGE RLOAD} 40 1.75e-6 {RATE EDGE}] {
         set b react$rate
-        set why_d "the PRBS burst read by the flow's edge finder (decode xdelay): the rise of data bit 46 (after 1 0 1 0) and the fall of bit 47, the same history as the react burst's last edges (alternating; with 18.75 ns edges at 40 Mbit/s the cut ramps converge within two bits), uBus through 0 to Rdata through VDD/2 as in react; measured within 10 ps sch and 50 ps pex; 30 ps + 1 % catches a factor 2, half and a rise/fall swap (rise and fall differ by 0.2..0.7 ns at one condition at least)"
+        set why_d "the PRBS burst read by the flow's edge finder (decode xdelay): the rise of data bit 46 (after 1 0 1 0) and the fall of bit 47, the same history as the react burst's last edges (alternating; with 18.75 ns edges at 40 Mbit/s the cut ramps converge within two bits), uBus through 0 to Rdata through VDD/2 as in react; measured within 11 ps sch and 21 ps pex; 30 ps + 1 % catches a factor 2, half and a rise/fall swap (rise and fall differ by 0.2..0.7 ns at one condition at least)"
         if {$rate == 40} { append why_d "; the PRBS runs at 40 Mbit/s have the other load (45 ohm with 3.75 ns edges, 40 ohm with 18.75 ns): the bus time constant moves by 4 %" }
         xcheck tpd_rise_$rate -ref [list bench $b result tpr] -x [list bench prbs decode [list xdelay rise {nth 1} {3 4} 1 $from]] -match $match \
             -tol {0.03 0.01} -unit ns -why $why_d -plants {x2 half {swap tpf}}
@@ -189,11 +189,11 @@ if {$topo eq "a"} {
             -tol {0.03 0.01} -unit ns -why $why_d -plants {x2 half {swap tpr}}
         xcheck tpd_mismatch_$rate -ref [list bench $b expr {abs($tpr - $tpf)}] -x [list bench prbs decode [list xmismatch pair {3 4} 1 $from {nth 1}]] -match $match \
             -tol {0.06 0.02} -unit ns -plants {x2 half} \
-            -why "the same edges as tpd_rise_$rate and tpd_fall_$rate, |rise - fall| by the flow's edge finder (two edges' errors, up to 50 ps); 60 ps + 2 % catches a factor 2 and half of the mismatch where it is 0.15 ns or more"
+            -why "the same edges as tpd_rise_$rate and tpd_fall_$rate, |rise - fall| by the flow's edge finder (two edges' errors, measured up to 25 ps); 60 ps + 2 % catches a factor 2 and half of the mismatch where it is 0.15 ns or more"
         set why_r "the PRBS burst read by the flow's reaction finder (decode xreact, |uBus| through 0.3 V to Ridle through VDD/2 as in react): its first activity and its last idle"
         xcheck t_act_react_$rate -ref [list bench $b result t_act] -x {bench prbs decode {xreact act 3 4 2}} -match $match -tol {6 0.01} -unit ns -plants {x2 half {swap t_idle}} \
-            -why "$why_r; the PRBS activity starts with Data_0 (comparator 2 trips), react's with Data_1 (comparator 1) and its alternating bits pass the window at every edge: measured within 0.8 ns sch and 5.7 ns pex; 6 ns + 1 % catches a factor 2, half and the idle reaction taken for it (they differ by 14..90 ns at one condition at least)"
+            -why "$why_r; the PRBS activity starts with Data_0 (comparator 2 trips), react's with Data_1 (comparator 1) and its alternating bits pass the window at every edge: measured within 0.5 ns sch and 5.5 ns pex; 6 ns + 1 % catches a factor 2, half and the idle reaction taken for it (they differ by 14..90 ns at one condition at least)"
         xcheck t_idle_react_$rate -ref [list bench $b result t_idle] -x {bench prbs decode {xreact idle 3 4 2}} -match $match -tol {3 0.01} -unit ns -plants {x2 half {swap t_act}} \
-            -why "$why_r; the PRBS activity ends from Data_1, react's from Data_0: measured within 0.8 ns, 2.8..3.1 ns at 40 Mbit/s with 18.75 ns edges (react's last bit ramps from the cut alternating swing, the PRBS burst's from the full swing: |uBus| passes 0.3 V at another slope); 3 ns + 1 % catches a factor 2, half and the activity reaction taken for it"
+            -why "$why_r; the PRBS activity ends from Data_1, react's from Data_0: measured within 0.5 ns, 2.4..3.1 ns at 40 Mbit/s with 18.75 ns edges (react's last bit ramps from the cut alternating swing, the PRBS burst's from the full swing: |uBus| passes 0.3 V at another slope); 3 ns + 1 % catches a factor 2, half and the activity reaction taken for it"
     }
 }

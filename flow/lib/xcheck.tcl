@@ -50,11 +50,23 @@ proc ::soslice::xcheck::pairs {xc refruns xruns} {
     return $out
 }
 
-# Compare every cross-check of a block. Returns a list of {name cond ref x diff tol verdict why}
-# (values in the cross-check's unit; verdict PASS, FAIL or UNMEASURED).
-proc ::soslice::xcheck::compare {decl refruns xruns} {
+# Whether a cross-check applies at LEVEL: not on the extracted netlist when its first measurement's
+# bench does not run there (-pexgrid none: the Monte Carlo benches of the slice, whose spread is
+# device mismatch, run at schematic level only); the figure is then not reported at that level.
+proc ::soslice::xcheck::applies {decl xc level} {
+    if {$level ne "pex"} { return 1 }
+    set b [dict get $xc ref bench]
+    if {[dict exists $decl benches $b pexgrid] && [dict get $decl benches $b pexgrid] eq "none"} { return 0 }
+    return 1
+}
+
+# Compare every cross-check of a block that applies at LEVEL (all of them when LEVEL is ""). Returns
+# a list of {name cond ref x diff tol verdict why} (values in the cross-check's unit; verdict PASS,
+# FAIL or UNMEASURED).
+proc ::soslice::xcheck::compare {decl refruns xruns {level ""}} {
     set out {}
     foreach xc [dict get $decl xchecks] {
+        if {$level ne "" && ![applies $decl $xc $level]} continue
         set f [::soslice::spec::factor [dict get $xc unit]]
         lassign [dict get $xc tol] tabs trel
         set ps [pairs $xc $refruns $xruns]

@@ -38,27 +38,41 @@ wrdata @WRDATA@ v(rdata) v(ridle) v(bp) v(bm)
 let ub = abs(v(bp) - v(bm))
 meas tran tas when ub=0.3 rise=1
 meas tran tae when ub=0.3 fall=last
-meas tran trf when v(ridle)={@VDD@/2} fall=1
-meas tran trr when v(ridle)={@VDD@/2} rise=last
-let t_act = trf - tas
-let t_idle = trr - tae
+* A slice whose comparators cannot follow the bus never flags activity: Ridle stays high through
+* the whole burst (seen on the extracted slice at ss/125 C/2.97 V with the slow RC style, 40 Mbit/s,
+* 18.75 ns edges, before comp_a's tail current was doubled). Then no meas below can run: t_act is
+* reported as its lower bound, the rest of the run after the first activity (the burst is 64 bits,
+* >= 1.6 us, so the bound is past the 450 ns limit and the row fails with it), and the other
+* results, which need Ridle low, are not printed (unmeasured, with the NOTE as the reason).
+let rimin = vecmin(v(ridle))
+if rimin > @VDD@/2
+  let tl = time[length(time)-1]
+  let t_act = tl - tas
+  echo NOTE Ridle never fell through VDD/2 during the burst: no activity detected, t_act > $&t_act s (a lower bound)
+  echo RESULT t_act $&t_act
+else
+  meas tran trf when v(ridle)={@VDD@/2} fall=1
+  meas tran trr when v(ridle)={@VDD@/2} rise=last
+  let t_act = trf - tas
+  let t_idle = trr - tae
 * Ridle must stay low from its fall to the end of the data (no glitch through the filter)
-let t1 = trf + 5n
-meas tran rimax max v(ridle) from=$&t1 to=$&tae
-let ok = rimax lt @VDD@/2
-let ubs = v(bp) - v(bm)
-let tdend = @DEND@ * @TBIT@
-let tdend2 = tdend + 30n
-meas tran tbr when ubs=0 rise=last to=$&tdend
-meas tran tbf when ubs=0 fall=last to=$&tdend
-meas tran tor when v(rdata)={@VDD@/2} rise=last to=$&tdend2
-meas tran tof when v(rdata)={@VDD@/2} fall=last to=$&tdend2
-let tpr = tor - tbr
-let tpf = tof - tbf
-echo RESULT tpr $&tpr
-echo RESULT tpf $&tpf
-echo RESULT t_act $&t_act
-echo RESULT t_idle $&t_idle
-echo RESULT no_glitch $&ok
+  let t1 = trf + 5n
+  meas tran rimax max v(ridle) from=$&t1 to=$&tae
+  let ok = rimax lt @VDD@/2
+  let ubs = v(bp) - v(bm)
+  let tdend = @DEND@ * @TBIT@
+  let tdend2 = tdend + 30n
+  meas tran tbr when ubs=0 rise=last to=$&tdend
+  meas tran tbf when ubs=0 fall=last to=$&tdend
+  meas tran tor when v(rdata)={@VDD@/2} rise=last to=$&tdend2
+  meas tran tof when v(rdata)={@VDD@/2} fall=last to=$&tdend2
+  let tpr = tor - tbr
+  let tpf = tof - tbf
+  echo RESULT tpr $&tpr
+  echo RESULT tpf $&tpf
+  echo RESULT t_act $&t_act
+  echo RESULT t_idle $&t_idle
+  echo RESULT no_glitch $&ok
+end
 .endc
 .end

@@ -104,6 +104,27 @@ short-grid corners in the full run. `-pexgrid none|typ|short` caps the grid
 of a bench at extracted level only (`none`: not run there) (for example a Monte Carlo offset bench, whose spread comes from
 device mismatch that extraction does not change); write the reason beside the declaration.
 
+### Cross-checks (every reported figure measured a second, independent way)
+
+    bench XNAME -file benches/xcheck_x.spice -role xcheck ...   ;# run only by the cross-check, on the
+                                       ;# grid 'xcheck' of spec/conditions.tsv (tt and ss/125/2.97)
+    xcheck NAME -ref {bench B result R ?when W? ?stat S? ?expr E?}
+                -x   {bench XB ?result R? ... ?decode {PROC ARG ...}?}
+                ?-match {VAR ...}? -tol {ABS REL} -unit U -why TEXT ?-plants {PLANT ...}? ?-samples N?
+
+`-ref` is the first measurement (the bench and result a figure comes from); `-x` the second, which
+shares neither the deck nor the measurement code with it: another bench, or a waveform (the first
+measurement's own run or another) read by the flow's Tcl code (`decode xdelay|xmismatch|xavg|xtrip|
+xtrips|xreact`, flow/lib/xcheck.tcl). They agree when |ref - x| <= ABS + REL*|ref|; `-why` says why
+that tolerance is tight enough to catch a factor of 2, a swapped edge or sense and a min for a max,
+and `-plants` lists those errors (`x2`, `half`, `neg`, `{swap R2}`, `{stat S2}`), which
+tests/crosscheck.test plants into the first measurement: each must make the cross-check fail.
+`-samples N` compares a Monte Carlo result sample by sample (the same seeds). A cross-check whose
+first measurement does not run extracted (`-pexgrid none`) applies at schematic level only.
+`tclsh flow/soslice.tcl xcheck BLOCK -level sch|pex` runs them (after the block's short-grid check at
+that level) and writes `build/<block>/<level>/xcheck.txt`; a disagreement, and a figure whose first
+measurement has no cross-check, is a row of the unmet list.
+
 ## Commands
     make sim-<block>      # runs the benches over the short grid (GRID=full for all), writes build/<block>/results.tsv
     make check-<block>    # sim + holds every figure against the table; non-zero exit on FAIL or unmeasured

@@ -5,7 +5,7 @@ M3/M4; the preamplifier output currents i1, i2 are copied by M6/M7 into the deci
 nfet diodes M10/M13 plus the cross-coupled pair M11/M12 (positive feedback, sets the hysteresis);
 output buffer = self-biased differential-to-single-ended stage M14..M17 (M14/M15 copy the decision
 currents, the pfet mirror M16/M17 compares them at node o1, no bias of its own), then the inverter
-M21/M22. MB0 takes the 10 uA from the bias block; M5 = 4 x MB0 (40 uA); MLK = a 1 uA leaker on o1
+M21/M22. MB0 (w=2.5) takes the 10 uA from the bias block; M5 (w=20) = 8 x MB0 (80 uA); MLK = a 2 uA leaker on o1
 that defines the output when no current flows at all (both lines at 0 V in low-power idle: o1 is
 pulled low, out = 1, which is what the slice's Rdata wants in idle).
 
@@ -25,10 +25,11 @@ comparator works in; docs/kit-numbers.md gives the same fit at 1.5..2.0 V, a lit
 | ss 27 / -40 / 125 | 0.781 / 0.872 / 0.645 | 93.8 / 137.6 / 58.9 | 1.028 / 1.134 / 0.830 | 45.1 / 51.1 / 30.2 |
 | ff 27 / -40 / 125 | 0.701 / 0.790 / 0.564 | 93.2 / 133.8 / 59.5 | 0.927 / 1.062 / 0.712 | 44.5 / 62.4 / 28.8 |
 
-Operating point at tt/27/3.3 V (ngspice `show m`, inputs at 2 V): M1 Id 19.9 uA, gm 281 uS
-(gm/Id 14 /V, Vdsat 0.12 V: moderate inversion), Vth 1.08 V with body effect (source at 0.83 V);
-M3 gm 189 uS, Vsg 1.21 V; M10 Id 9 uA gm 73 uS (gm/Id 8.1 /V); decision nodes xa = xb = 1.02 V at
-balance, xa = 1.30 V / xb = 0.007 V when resolved. Cox (HV) = 2.98 fF/um2. Mismatch A_VT = 8.2 mV um
+Operating point at tt/27/3.3 V (ngspice `show m`, inputs at 2 V, 10 uA into ibias; the tail of 80 uA
+since session 6, section 10): M1 Id 39.8 uA, gm 427 uS (gm/Id 10.7 /V, Vdsat 0.16 V), Vth 1.07 V with
+body effect (tail at 0.78 V); M3 gm 264 uS; M10 Id 17.9 uA gm 102 uS (gm/Id 5.7 /V); decision nodes
+xa = xb = 1.12 V at balance; supply 232 uA with the ideal 10 uA. (With the former 40 uA tail: M1 19.9 uA,
+gm 281 uS, gm/Id 14 /V; M10 9 uA, 73 uS.) Cox (HV) = 2.98 fF/um2. Mismatch A_VT = 8.2 mV um
 (n), 12 mV um (p) per pair (models_global.spice: sigma(dVth) of one device = A/sqrt(WL)).
 
 ## 2. Hysteresis (decision circuit)
@@ -36,10 +37,12 @@ balance, xa = 1.30 V / xb = 0.007 V when resolved. Cox (HV) = 2.98 fF/um2. Misma
 alpha = (W/L)12/(W/L)10 = (W/L)11/(W/L)13 = 4/3. With xa high, M12 has the gate voltage of M10 and
 can sink alpha * i1; the circuit flips when i2 exceeds that: i2 = alpha i1. With i1 + i2 = I5:
 
-    di = i2 - i1 = I5 (alpha - 1)/(alpha + 1) = 40 uA * 1/7 = 5.7 uA
-    Vtrip = di / gm1 = 5.7 uA / 281 uS = 20.3 mV      hysteresis = 2 Vtrip = 41 mV
+    di = i2 - i1 = I5 (alpha - 1)/(alpha + 1) = 80 uA * 1/7 = 11.4 uA
+    Vtrip = di / gm1 = 11.4 uA / 427 uS = 26.8 mV     hysteresis = 2 Vtrip = 54 mV
 
-Measured (hysteresis bench, tt/27/3.3): +19.5 / -19.5 mV, 39.0 mV. Over PVT gm1 follows sqrt(k')
+(small-signal: the pair is steered 14 % off balance at the trip, where gm1 has already fallen, so the
+estimate is high.) Measured (hysteresis bench, tt/27/3.3): 43.5 mV (it was 41 mV by hand and 39.0 mV
+measured with the 40 uA tail; hysteresis ~ I5/gm1 ~ sqrt(I5) in strong inversion, less in moderate). Over PVT gm1 follows sqrt(k')
 at fixed I5 (the bias current is nearly flat, section 7), so hysteresis ~ 1/sqrt(k'): 32 mV at
 -40 C, 49 mV at 125 C, inside 20..100 mV.
 
@@ -62,8 +65,9 @@ the circuit is symmetric up to the decision nodes (mean < 2 mV; the 1 uA leaker 
 
 ## 4. Delay
 
-With +-600 mV the pair steers the whole tail (|vid| > sqrt(2) Vov1 = 0.2 V), so the decision node
-that turns on is charged by up to I5 = 40 uA. C(xa) = gates M10+M12+M14 (10 um2 * 2.98 fF) + drain
+With +-600 mV the pair steers the whole tail (|vid| > sqrt(2) Vov1 = 0.23 V), so the decision node
+that turns on is charged by up to I5 = 80 uA (40 uA before session 6; the figures below are the
+40 uA hand estimate, which the doubled current roughly halves in the decision stage). C(xa) = gates M10+M12+M14 (10 um2 * 2.98 fF) + drain
 junctions of M6, M11 ~ 60 fF; dV ~ 1 V -> ~1.5..2 ns, plus the diode nodes of the loads (20 um2 pfet
 gates x2 = 120 fF, dV ~0.3 V, ~1 ns) and the output stage/inverter (~0.5 ns). Estimate 3..4 ns;
 measured 3.0 .. 6.4 ns (short grid, both edges and both rates). The slow 18.75 ns edge adds the time the
@@ -73,13 +77,14 @@ Edge mismatch: the falling edge passes through the extra pfet mirror M16/M17 -> 
 
 ## 5. Current
 
-Tail 40 uA + mirrors M6/M7 40 uA (i1 + i2) + output stage ~40 uA (on side copies the full decision
-current, off side ~0) + leaker 1 uA + inverter (switching only) = ~120 uA; bias share = bias block /4
-= 15 uA (includes the 10 uA delivered to ibias). Measured 113..140 uA over the short grid (limit 500 uA).
+Tail 80 uA + mirrors M6/M7 80 uA (i1 + i2) + output stage ~60..80 uA (on side copies the full decision
+current, off side ~0) + leaker 2 uA + inverter (switching only) = ~230 uA with the ideal 10 uA; bias
+share = bias block /4 = 15 uA (includes the 10 uA delivered to ibias). Measured 206..244 uA schematic,
+207..248 uA extracted over the short grid (limit 500 uA; 113..149 uA with the former 40 uA tail).
 
 ## 6. Common-mode range
 
-Low: tail in saturation: CM - Vgs1(40 uA, body effect ~1.1 V) > Vdsat5 (0.21 V) -> CM > ~1.3 V by hand;
+Low: tail in saturation: CM - Vgs1(40 uA per side, body effect ~1.2 V) > Vdsat5 (0.30 V) -> CM > ~1.3 V by hand;
 in practice the pair still steers at lower CM with the tail in triode, measured bound 0.7 V (end of the
 stepped list). High: the pair drains (VDD - Vsg3, 1.87 V at 2.97 V / ss / -40) go below the gates
 at high CM; the pair enters triode but still steers the current, so +-300 mV still resolves: measured
@@ -140,3 +145,23 @@ against the former bench on the short grid (schematic):
   The nodeset is only the Newton start guess.
 Measured (user CPU, this machine, shared): schematic short check 39 s (was 213 s), pex short check
 88 s (was 320 s and 2 unmeasured corners), sign-off all ~7 s.
+
+## 10. Tail current doubled (session 6): the extracted slice at the slow RC corner
+
+With the corrected extraction (issue 16: every net's capacitance of a C-only extraction, the slow
+style ngspice(hrhc) paired with ss) the extracted slice no longer flagged activity at ss/125 C/2.97 V,
+40 Mbit/s, 18.75 ns edges, 45 ohm: alternating bits there are a triangle of +-459 mV (the 18.75 ns
+20-80 % edges are longer than the 25 ns bit), above the 239 mV window edge for ~11 ns per bit, and
+the idle-window comparators (this cell, 40 uA tail) did not resolve such pulses: Ridle stayed high
+through the whole 1.6 us burst (t_act_react_40 unmeasured, the row failed). The extracted cell is
+2..3x slower than the schematic: its internal nets carry 31..42 fF of wiring each (o1 42 fF against
+~9 fF of gates; capcheck.txt), charged by currents of 10..40 uA.
+What-if on the extracted slice (an extra 10 uA into the bias pins of comparators 1 and 2 only, i.e.
+twice their current): Ridle fell 314 ns after the first activity. Fix: MB0 drawn w=2.5 instead of
+5 (layout and netlist), so M5 mirrors 8x: tail 80 uA, every stage of the cell at twice its current,
+the bias pin still takes 10 uA. Measured on the extracted slice at that condition: t_act 314 ns.
+Short grid (comp_a alone), before -> after: extracted tpd_rise_40 at ss/125/hrhc, 18.75 ns edges,
+12.83 -> 9.64 ns; hysteresis 35.9 -> 43.5 mV (tt, schematic), 29.7 -> 36.5 mV (ff/-40/3.63);
+offset 3 sigma 17.95 -> 17.14 mV (tt); idd_comp 122 -> 220 uA (tt); CM range unchanged within one
+0.05 V step.
+
