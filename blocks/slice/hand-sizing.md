@@ -187,13 +187,15 @@ there is no idle pulse longer than one bit edge unless the bus really goes idle.
 | branch | current |
 |---|---|
 | bias block (core 10 uA ×2 + 4 outputs) | ~60 uA |
-| 3 comparators (comp_a: 40 uA tail + mirrors + buffers) | ~3 × 150 uA |
+| 3 comparators (comp_a: 80 uA tail + mirrors + buffers, since session 6; 40 uA before) | ~3 × 200 uA |
 | slice_ibias (10 uA diode + 10 uA pfet diode) | 10 uA |
 | level shift: 2 × 2 uA from VDD (MPc); the 2 × 10 uA sink current comes from BP/BM | 4 uA |
 | filter (Ic/Id 4 uA, I1 1 uA, lp pull-up ~1 uA) | ~6 uA |
 | logic switching at 40 Mbit/s (C·V·f: ~0.2 pF · 3.3 V · 20 MHz) | ~15 uA |
 
-≈ 0.55–0.7 mA; row `idd_slice` limit 2 mA. Measured by the `prbs` bench at 40 Mbit/s.
+≈ 0.7 mA; row `idd_slice` limit 2 mA. Measured by the `prbs` bench at 40 Mbit/s: 0.70 mA schematic,
+0.72 mA extracted at tt (0.40 / 0.43 mA with the 40 uA comparator tails; comp_a hand-sizing section 10
+says why they were doubled).
 
 ## 6. Measured (flow, schematic level)
 
