@@ -164,6 +164,25 @@ corners with the styles (`spec/conditions.tsv` rc.pairs): ss with hrhc, ff with 
 with the nominal style; the check and the datasheets print the style beside the corner
 (`ss/125C/2.97V/hrhc`).
 
+## Every figure measured twice
+Each figure a datasheet, `reports/comparison.md` or `slice_params.vh` reports has a second,
+independent measurement in CI (`tests/crosscheck.test`; declarations `xcheck` in each `block.tcl`,
+the interface in `docs/flow-api.md`): another deck, or the waveform of a run read by the flow's own
+Tcl code (edge finder, trip finder, charge integral, reaction finder; never an ngspice `meas`), at
+tt/27 C/3.3 V and ss/125 C/2.97 V, schematic and extracted. Delays and mismatch: the delay bench's
+`meas` against the edge finder on another run of the same stimulus (the slice: the PRBS burst);
+hysteresis and trip points: static DC sweeps against a slow ramp or a held staircase; offset: the
+same five Monte Carlo seeds by the other method; window edges, reaction times, supply current
+(average against charge), common-mode range (a transient per CM against DC sweeps or a continuous
+walk), low-power idle (transient against operating points); area: Magic's bounding box = the LEF
+SIZE = the GDS bounding box; the Verilog model against SPICE per edge (`tests/model.test`). Each
+tolerance is written beside its declaration with its reason, and the test plants a factor of 2, a
+half, a sign, a swapped edge or sense and a min for a max into each first measurement: every one must
+make its cross-check fail (`build/tests/crosscheck.txt`). A disagreement, and a figure without a
+cross-check, is a row of the unmet list. The cross-checks found, and the flow now fixes, comp_c's
+hysteresis read on a 0.1 mV/ns ramp (26 % high), comp_c's idd averaged into the quiet tail after the
+last edge, and the common-mode ranges reported as the ends of each bench's list.
+
 ## Model library speed-up
 The flow cuts a reduced library (the g5v0d10v5 FETs and the high/xhigh poly resistors, every corner
 and its `_mm` mismatch section) from `$PDK_ROOT/sky130A/libs.tech/combined/continuous` into the cache.
