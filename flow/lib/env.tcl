@@ -37,10 +37,12 @@ proc ::soslice::need_tool {name} {
 proc ::soslice::cache_dir {} {
     if {[info exists ::env(SOSLICE_CACHE)] && $::env(SOSLICE_CACHE) ne ""} {
         set d $::env(SOSLICE_CACHE)
-    } elseif {[info exists ::env(HOME)]} {
+    } elseif {[info exists ::env(HOME)] && $::env(HOME) ne ""} {
         set d [file join $::env(HOME) .cache soslice]
     } else {
-        set d /tmp/soslice-cache
+        # no HOME (CI runs with an empty one): beside the repository, never inside it (an empty
+        # HOME once made the relative path .cache/soslice in the working folder)
+        set d [file join [file dirname $::soslice::root] soslice-cache]
     }
     file mkdir $d
     return [file normalize $d]
