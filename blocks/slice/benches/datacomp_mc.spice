@@ -11,7 +11,9 @@
 * first five samples at tt: 40.2 39.9 35.0 46.0 38.2 mV against 34.6 34.0 29.2 40.4 32.6 mV static;
 * found by the independent cross-check, issue 17; the ramp is now that cross-check).
 * This is the check that catches a mis-sized input device or an opened hysteresis path of the
-* data comparator inside the slice (issue 7).
+* data comparator inside the slice (issue 7). A trip outside +-80 mV (the mis-sized input device of
+* the planted fault puts the up trip beyond +80 mV since comp_a's tail was doubled) is swept again
+* over +-0.4 V in 1 mV steps, so such a sample gives its offset (a FAIL), not an unmeasured result.
 * Non-physical DC point: in about 1 sample in 5000 Newton lands on a solution of the xhigh_po
 * resistor's voltage-coefficient model (bias resistor node or level-shift node near 1.4e5 V, bias
 * off), or a sweep passes through a spurious point (level shift below 0.1 V; benches/window_mc.spice
@@ -46,6 +48,13 @@ foreach s @MCSEEDS@
   if a0 > 10
     set bad = 1
   else
+    let nn = length(v(@C0@)) - 1
+    let c0a = v(@C0@)[0]
+    let c0b = v(@C0@)[nn]
+    if c0a > @VDD@/2 or c0b < @VDD@/2
+      echo NOTE sample seed $s: the up trip lies outside +-80 mV, swept again over +-0.4 V in 1 mV steps
+      dc vu -0.4 0.4 0.001
+    end
     meas dc vup find v(u) when v(@C0@)={@VDD@/2} rise=1
     set vupv = "$&vup"
     let sp = vecmin(v(bp) - v(xdut.bps))
@@ -54,6 +63,13 @@ foreach s @MCSEEDS@
       set bad = 2
     end
     dc vu 0.08 -0.08 -0.0002
+    let nn = length(v(@C0@)) - 1
+    let c0a = v(@C0@)[0]
+    let c0b = v(@C0@)[nn]
+    if c0a < @VDD@/2 or c0b > @VDD@/2
+      echo NOTE sample seed $s: the down trip lies outside +-80 mV, swept again over +-0.4 V in 1 mV steps
+      dc vu 0.4 -0.4 -0.001
+    end
     meas dc vdn find v(u) when v(@C0@)={@VDD@/2} fall=1
     set vdnv = "$&vdn"
     let sp = vecmin(v(bp) - v(xdut.bps))
