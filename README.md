@@ -85,29 +85,29 @@ ngspice process in a run folder of its own beside its deck, `<deck>.run/`, whose
 `num_threads=1`, and where the process writes its side files: ngspice's default two OpenMP threads cost ~1.6x
 the CPU for ~1.2x the speed).
 
-Measured on 2026-12-16 (session 5) on a clean clone of 3e1ff84 with `CI=true taskset -c 6,7 bash
-.ci/run` (2 cores; the other six were busy with comp_b's full grid and a slice-B Monte Carlo):
-2362 s (39 min), 58 passed, 0 failed. The benches CI runs changed after 3e1ff84 only by re-runs
-with finer steps when a transient stops early (comp_b's delay, the slice's reaction and data-
-comparator benches) and by the data-comparator bench searching each trip on its own ramp: on a
-clean clone of 8df4ccf (all 8 cores, one other flow running) CI gave 60 passed, 0 failed in
-1293 s, no re-run fired on the short grid, and the slice's in-place offset and hysteresis
-figures came out identical to those of 3e1ff84.
+Measured on 2026-12-17 (session 6) on a clean clone of d02f55b with `HOME= CI=true taskset -c 6,7
+bash .ci/run` (2 cores; the other six were busy with the slice's full grid): 2298 s (38 min),
+125 passed, 1 failed (the slice's planted mis-sized input device came out unmeasured instead of
+failing: fixed in the next commit, `flow/faults.tcl slice` then 6 of 6 caught; the stage takes the
+same time).
 
 | stage (tests/…) | what | budget on 2 cores | measured |
 |---|---|---|---|
-| `blocks.test`: bias | sign-off | 1 min | 10 s |
-| `blocks.test`: comp_a, comp_b, comp_c | sign-off, schematic short grid, extracted short grid | 4 + 12 + 4 min | comp_a 113 s, comp_b 719 s, comp_c 197 s |
-| `blocks.test`: slice | sign-off, schematic short grid (incl. 30-sample Monte Carlo, PRBS at 3 corners), extracted short grid (PRBS at 3 corners) | 25 min | 1064 s (sign-off 20 s, schematic 320 s, extracted 724 s) |
-| `faults.test` | planted faults: sample_inv (5), slice (2 netlist + 4 layout) | 5 min | 171 s |
-| `model.test` | the Verilog model against the extracted PRBS runs | 1 min | 4 s |
-| the rest (`spec`, `models`, `flow`, `mc`, `bus`, `signoff`) | flow and sign-off self-tests on sample_inv, Monte Carlo recovery | 3 min | 72 s |
-| **total** | | **< 55 min** | 2362 s (39 min) |
+| `blocks.test`: bias | sign-off | 1 min | 8 s |
+| `blocks.test`: comp_a, comp_b, comp_c | sign-off, schematic short grid, extracted short grid (each at its corner/RC pair) | 3 + 10 + 3 min | comp_a 101 s, comp_b 472 s, comp_c 113 s |
+| `blocks.test`: slice | sign-off, schematic short grid (incl. 30-sample Monte Carlo, PRBS at 3 corners), extracted short grid (PRBS at 3 corners) | 16 min | 748 s (sign-off 18 s, schematic 256 s, extracted 473 s) |
+| `crosscheck.test` | every figure's independent cross-check, tt and ss/125/2.97, both levels; planted errors; area | 12 min | 569 s (comp_b 329 s of it) |
+| `faults.test` | planted faults: sample_inv (5), slice (2 netlist + 4 layout), each after the clean design | 4 min | 142 s |
+| `signoff-gates.test`, `gates.test` | DRC/LVS/PEX gates just past and inside their limits; every row and side re-judged | 2 min | 63 s |
+| `model.test` | the Verilog model against the extracted PRBS runs, per edge | 1 min | 5 s |
+| the rest (`spec`, `models`, `flow`, `mc`, `bus`, `signoff`, `conditions`, `unmet`) | flow and sign-off self-tests on sample_inv, Monte Carlo recovery, conditions, unmet list | 2 min | 76 s |
+| **total** | | **< 55 min** | 2298 s (38 min) |
 
 The full grid (45 PVT points, 200 Monte Carlo samples) runs outside CI: `make check-BLOCK GRID=full`.
 Its summary and worst case per row are kept in `blocks/<block>/full-grid.txt` (written by that run)
 and printed in the block's datasheet. On 8 cores: comp_a 11 min, comp_c 8 min, the slice (its Monte
-Carlo benches at the three short-grid corners, `-fullgrid short`) about 40 min.
+Carlo benches at the three short-grid corners, `-fullgrid short`) about 40 min (28 min of simulation
+on 4 cores beside other runs, session 6).
 
 ## The specification table
 `spec/spec-table.tsv` is tab-separated text: `#` lines are comments, the first other line is the
