@@ -217,6 +217,19 @@ test flow-15 {plots are drawn when HOME is set but empty (CI runs with an empty 
     list [llength $made] [file size [lindex $made 0]]
 } -match regexp -result {^1 [0-9]{4,}$}
 
+test flow-15b {the comparison report's plots run gnuplot the same way (one helper): a PNG with HOME empty} -body {
+    set d [tmpdir plots15b]
+    set save [expr {[info exists ::env(HOME)] ? $::env(HOME) : "-unset-"}]
+    set ::env(HOME) ""
+    try {
+        ::soslice::writefile $d/t.gp "set term pngcairo size 200,100\nset output '$d/t.png'\nplot x\n"
+        set rc [catch {exec {*}[::soslice::gnuplot_cmd] $d/t.gp 2>@1} err]
+    } finally {
+        if {$save eq "-unset-"} { unset ::env(HOME) } else { set ::env(HOME) $save }
+    }
+    list $rc [expr {[file exists $d/t.png] && [file size $d/t.png] > 100}] [regexp {compare::gnuplot_cmd|soslice::gnuplot_cmd} [::soslice::readfile [file join $::repo flow lib compare.tcl]]]
+} -result {0 1 1}
+
 test flow-16 {check -reuse judges the stored results again without simulating; no stored results is an error} -body {
     # flow-1 stored build/sample_inv/sch/results-short.tsv
     set save $::env(PATH)

@@ -76,7 +76,7 @@ proc ::soslice::compare::gnuplot {name script} {
     set png [file join $dir $name.png]
     set gp [file join [::soslice::build_dir compare] $name.gp]
     ::soslice::writefile $gp "set term pngcairo noenhanced size 640,360 font ',9'\nset output '$png'\nset grid\n$script"
-    if {[catch {exec gnuplot $gp 2>@1} err]} { ::soslice::fail "comparison plot $name: gnuplot: $err" }
+    if {[catch {exec {*}[::soslice::gnuplot_cmd] $gp 2>@1} err]} { ::soslice::fail "comparison plot $name: gnuplot: $err" }
     return "plots/$name.png"
 }
 

@@ -46,11 +46,7 @@ proc ::soslice::datasheet::plots {decl runs} {
         append g "set key outside right\nplot [join $cols {, }]\n"
         set gp [file join [file dirname [dict get $run deck]] [dict get $p name].gp]
         ::soslice::writefile $gp $g
-        # gnuplot 5.4 crashes (segmentation fault) when HOME is set but empty, as in a CI job with
-        # an empty HOME: it then runs with the cache folder as its HOME
-        set env {}
-        if {![info exists ::env(HOME)] || $::env(HOME) eq ""} { set env [list env HOME=[::soslice::cache_dir]] }
-        if {[catch {exec {*}$env gnuplot $gp 2>@1} err]} { ::soslice::fail "plot [dict get $p name]: gnuplot: $err" }
+        if {[catch {exec {*}[::soslice::gnuplot_cmd] $gp 2>@1} err]} { ::soslice::fail "plot [dict get $p name]: gnuplot: $err" }
         lappend made $png
     }
     return $made

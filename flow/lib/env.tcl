@@ -33,6 +33,13 @@ proc ::soslice::need_tool {name} {
     return [auto_execok $name]
 }
 
+# The command that runs gnuplot: gnuplot 5.4 crashes (segmentation fault) when HOME is set but
+# empty, as in a CI job with an empty HOME; it then runs with the cache folder as its HOME.
+proc ::soslice::gnuplot_cmd {} {
+    if {![info exists ::env(HOME)] || $::env(HOME) eq ""} { return [list env HOME=[cache_dir] gnuplot] }
+    return gnuplot
+}
+
 # Cache folder outside the repository for generated copies of kit files.
 proc ::soslice::cache_dir {} {
     if {[info exists ::env(SOSLICE_CACHE)] && $::env(SOSLICE_CACHE) ne ""} {
