@@ -18,8 +18,11 @@ Both work on a fresh machine of the project's kind: `make setup` (run by `.ci/ru
 tclsh, ngspice, magic, netgen, klayout and iverilog are present and installs any missing one from
 Debian's packages; the sky130A kit is expected at `$PDK_ROOT` (default `/opt/pdk`).
 
-`make` on a clean clone of 826361b, 8 cores (session 5): 21 stages passed, 0 failed, 2696 s; the slice
-with topology B takes 2174 s of it (its window Monte Carlo is a transient with the 320 MHz clock).
+`make` on a clean clone of e79b3ea with an empty HOME, 6 cores shared with another run (session 6):
+20 stages passed, 1 failed, 3300 s; the slice with topology B takes 2645 s of it (its window Monte
+Carlo is a transient with the 320 MHz clock). The failed stage was the comparison report (gnuplot
+crashes when HOME is empty; the report's plots now run gnuplot as the datasheets' do, and the report
+was then made from that run's results with the fixed flow). On 8 cores (session 5): 2696 s.
 
 ## What is not met or not built: the unmet list
 

@@ -7,19 +7,19 @@ Each cell: worst value over the short grid (margin to the nearest limit, positiv
 
 | row | limit | client | paper | A sch | A pex | B sch | B pex | C sch | C pex |
 |---|---|---|---|---|---|---|---|---|---|
-| hysteresis | 20..100 mV | required, no figure | - | 32.17 (+12.2) | 34.03 (+14) | 46.13 (+26.1) | 74.11 (+25.9) | 40.59 (+20.6) | 44.03 (+24) |
-| offset_mean | -10..10 mV | team-set | - | 0.7557 (+9.24) | -0.5127 (+9.49) | -0.8826 (+9.12) | 2.949 (+7.05) | -0.2189 (+9.78) | -0.2747 (+9.73) |
-| offset_3sigma | -..30 mV | team-set | - | 19.14 (+10.9) | 14.95 (+15.1) | 20.87 (+9.13) | 13.43 (+16.6) | 16.52 (+13.5) | 14.11 (+15.9) |
-| tpd_fall_10 | -..30 ns | < 100 ns | 5.68 ns | 6.083 (+23.9) | 10.52 (+19.5) | 4.995 (+25) | 9.056 (+20.9) | 7.714 (+22.3) | 13.01 (+17) |
-| tpd_rise_10 | -..30 ns | < 100 ns | 9.52 ns | 5.637 (+24.4) | 9.631 (+20.4) | 5.513 (+24.5) | 10.03 (+20) | 8.279 (+21.7) | 13.77 (+16.2) |
-| tpd_fall_40 | -..30 ns | < 100 ns | - | 6.403 (+23.6) | 10.86 (+19.1) | 4.852 (+25.1) | 8.858 (+21.1) | 8.262 (+21.7) | 13.74 (+16.3) |
-| tpd_rise_40 | -..30 ns | < 100 ns | - | 5.979 (+24) | 10.06 (+19.9) | 5.185 (+24.8) | 9.079 (+20.9) | 8.69 (+21.3) | 14.34 (+15.7) |
-| tpd_mismatch_10 | -..4 ns | < 5 ns | < 3.84 ns | 0.4531 (+3.55) | 0.8916 (+3.11) | 2.707 (+1.29) | 3.049 (+0.951) | 0.5647 (+3.44) | 0.7814 (+3.22) |
-| tpd_mismatch_40 | -..4 ns | < 5 ns | - | 0.4243 (+3.58) | 0.8017 (+3.2) | 2.668 (+1.33) | 2.905 (+1.1) | 0.5047 (+3.5) | 0.703 (+3.3) |
-| idd_comp | -..500 uA | team-set | - | 140 (+360) | 145.8 (+354) | 229.3 (+271) | 480.6 (+19.4) | 198.6 (+301) | 211.6 (+288) |
+| hysteresis | 20..100 mV | required, no figure | - | 36.5 (+16.5) | 36.9 (+16.9) | 44.47 (+24.5) | 51.12 (+31.1) | 33.8 (+13.8) | 34.4 (+14.4) |
+| offset_mean | -10..10 mV | team-set | - | 0.7014 (+9.3) | -0.6039 (+9.4) | -0.8762 (+9.12) | 6.984 (+3.02) | -0.2189 (+9.78) | -0.1101 (+9.89) |
+| offset_3sigma | -..30 mV | team-set | - | 18.3 (+11.7) | 14.11 (+15.9) | 20.87 (+9.13) | 13.08 (+16.9) | 16.52 (+13.5) | 13.72 (+16.3) |
+| tpd_fall_10 | -..30 ns | < 100 ns | 5.68 ns | 4.872 (+25.1) | 10.19 (+19.8) | 5.671 (+24.3) | 8.204 (+21.8) | 7.718 (+22.3) | 15.63 (+14.4) |
+| tpd_rise_10 | -..30 ns | < 100 ns | 9.52 ns | 4.569 (+25.4) | 9.132 (+20.9) | 5.62 (+24.4) | 8.855 (+21.1) | 8.268 (+21.7) | 16.76 (+13.2) |
+| tpd_fall_40 | -..30 ns | < 100 ns | - | 5.192 (+24.8) | 10.6 (+19.4) | 5.611 (+24.4) | 8.124 (+21.9) | 8.265 (+21.7) | 16.65 (+13.3) |
+| tpd_rise_40 | -..30 ns | < 100 ns | - | 4.893 (+25.1) | 9.641 (+20.4) | 5.766 (+24.2) | 8.765 (+21.2) | 8.691 (+21.3) | 17.57 (+12.4) |
+| tpd_mismatch_10 | -..4 ns | < 5 ns | < 3.84 ns | 0.3241 (+3.68) | 1.06 (+2.94) | 2.9 (+1.1) | 3.375 (+0.625) | 0.5503 (+3.45) | 1.139 (+2.86) |
+| tpd_mismatch_40 | -..4 ns | < 5 ns | - | 0.3052 (+3.69) | 0.9633 (+3.04) | 2.875 (+1.12) | 3.131 (+0.869) | 0.5047 (+3.5) | 1.022 (+2.98) |
+| idd_comp | -..500 uA | team-set | - | 243.7 (+256) | 248 (+252) | 231.4 (+269) | 371.5 (+128) | 211.9 (+288) | 228.9 (+271) |
 | area_comp | -..15000 um2 | team-set | - | 3726 (+1.13e+04) | 3726 (+1.13e+04) | 3357 (+1.16e+04) | 3357 (+1.16e+04) | 7504 (+7.5e+03) | 7504 (+7.5e+03) |
-| cmr_low | -..1.5 V | bus reference 2 V | - | 0.7 (+0.8) | 0.7 (+0.8) | 1 (+0.5) | 1 (+0.5) | -0.25 (+1.75) | -0.25 (+1.75) |
-| cmr_high | 2.5..- V | bus reference 2 V | - | 3.1 (+0.6) | 3.1 (+0.6) | 2.97 (+0.47) | 2.97 (+0.47) | 3.5 (+1) | 3.5 (+1) |
+| cmr_low | -..1.5 V | bus reference 2 V | - | 0.7 (+0.8) | 0.7 (+0.8) | 0.85 (+0.65) | 0.85 (+0.65) | 0 (+1.5) | 0 (+1.5) |
+| cmr_high | 2.5..- V | bus reference 2 V | - | 2.97 (+0.47) | 2.97 (+0.47) | 2.97 (+0.47) | 2.97 (+0.47) | 2.97 (+0.47) | 2.97 (+0.47) |
 
 Paper figures: tpd_fall_10 from 001 Table 5: receiver delay, negative edge; tpd_rise_10 from 001 Table 5: receiver delay, positive edge; tpd_mismatch_10 from 001 Table 5: receiver delay mismatch; t_idle_react_10 from 001 Table 5: idle reaction time; t_act_react_10 from 001 Table 5: activity reaction time; paper `../shared/reference/001_810531a126c1c4b5.txt` (grep -n "Table 5").
 
@@ -27,14 +27,14 @@ Paper figures: tpd_fall_10 from 001 Table 5: receiver delay, negative edge; tpd_
 
 | row | limit | client | paper | slice A sch (laid out) | slice A pex (laid out) | slice B sch | slice C sch |
 |---|---|---|---|---|---|---|---|
-| udata1 | 150..300 mV | +150..+300 mV | - | 263.2 (+36.8) | 255.7 (+44.3) | 267.7 (+32.3) | 258.8 (+41.2) |
-| udata0 | -300..-150 mV | -300..-150 mV | - | -258.8 (+41.2) | -255.7 (+44.3) | -272 (+28) | -258.8 (+41.2) |
-| idle_window | 150..300 mV | \|uBus\| < 150..300 mV | - | 193.2 (+43.2) | 192.8 (+42.8) | 181.8 (+31.8) | 195.2 (+45.2) |
-| t_idle_react_10 | 50..400 ns | 50..400 ns | 207 ns | 160 (+110) | 262.7 (+137) | 158.6 (+109) | 161.3 (+111) |
-| t_idle_react_40 | 50..400 ns | 50..400 ns | - | 160 (+110) | 266.7 (+133) | 158.6 (+109) | 161.3 (+111) |
-| t_act_react_10 | 100..450 ns | 100..450 ns | 211 ns | 249.3 (+149) | 295.2 (+155) | 246.4 (+146) | 250.8 (+151) |
-| t_act_react_40 | 100..450 ns | 100..450 ns | - | 249.4 (+149) | 295.6 (+154) | 246.4 (+146) | 250.9 (+151) |
-| idd_slice | -..2000 uA | team-set | - | 462.9 (+1.54e+03) | 479 (+1.52e+03) | 701.6 (+1.3e+03) | 642.3 (+1.36e+03) |
+| udata1 | 150..300 mV | +150..+300 mV | - | 266.2 (+33.8) | 259.2 (+40.8) | 267.7 (+32.3) | 258.8 (+41.2) |
+| udata0 | -300..-150 mV | -300..-150 mV | - | -262.2 (+37.8) | -259.2 (+40.8) | -272 (+28) | -258.8 (+41.2) |
+| idle_window | 150..300 mV | \|uBus\| < 150..300 mV | - | 189.2 (+39.2) | 188.8 (+38.8) | 181.8 (+31.8) | 195.2 (+45.2) |
+| t_idle_react_10 | 50..400 ns | 50..400 ns | 207 ns | 159.5 (+109) | 321.1 (+78.9) | 158.6 (+109) | 161.3 (+111) |
+| t_idle_react_40 | 50..400 ns | 50..400 ns | - | 159.4 (+109) | 325.2 (+74.8) | 158.6 (+109) | 161.3 (+111) |
+| t_act_react_10 | 100..450 ns | 100..450 ns | 211 ns | 248.6 (+149) | 308.4 (+142) | 246.3 (+146) | 250.8 (+151) |
+| t_act_react_40 | 100..450 ns | 100..450 ns | - | 248.6 (+149) | 315 (+135) | 246.4 (+146) | 250.9 (+151) |
+| idd_slice | -..2000 uA | team-set | - | 781.2 (+1.22e+03) | 796.3 (+1.2e+03) | 701.6 (+1.3e+03) | 642.3 (+1.36e+03) |
 | area_slice | -..80000 um2 | team-set | - | 3.303e+04 (+4.7e+04) | 3.303e+04 (+4.7e+04) | not laid out | not laid out |
 | lp_idle | 1..1 bool | Idle_LP gives Rdata = 1, Ridle = 1 | - | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) |
 | bit_errors | 0..0 bits | zero | - | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
@@ -49,10 +49,10 @@ block's `full-grid.txt` (written by `make check-BLOCK GRID=full`) and its row cl
 
 | block | summary | closest row | at | margin |
 |---|---|---|---|---|
-| comp_a | `check comp_a sch full: 811 figures, 811 PASS, 0 FAIL, 0 UNMEASURED` | hysteresis | sf/-40C/2.97V | 10.54 mV (13 % of the span) |
+| comp_a | `check comp_a sch full: 811 figures, 811 PASS, 0 FAIL, 0 UNMEASURED` | hysteresis | sf/-40C/2.97V | 14.1 mV (18 % of the span) |
 | comp_b | `check comp_b sch full: 856 figures, 856 PASS, 0 FAIL, 0 UNMEASURED` | cmr_high | tt/-40C/2.97V | 0.47 V (19 % of the span) |
 | comp_c | `check comp_c sch full: 856 figures, 856 PASS, 0 FAIL, 0 UNMEASURED` | hysteresis | ff/-40C/3.3V | 18.01 mV (23 % of the span) |
-| slice | `check slice sch full: 1174 figures, 1174 PASS, 0 FAIL, 0 UNMEASURED` | hysteresis | ff/-40C/3.63V | 7.106 mV (9 % of the span) |
+| slice | `check slice sch full: 1264 figures, 1264 PASS, 0 FAIL, 0 UNMEASURED` | hysteresis | ff/-40C/3.63V | 9.6 mV (12 % of the span) |
 
 ## Area
 
@@ -90,15 +90,15 @@ the ranking by worst relative margin alone is given too, so the reader sees how 
 
 | rank | topology | rows passed | failed | unmeasured | closest row | relative margin | area um2 | worst current uA | area x current (um2 mA) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | A: reference (preamp + positive-feedback decision + self-biased buffer) | 26 | 0 | 0 | hysteresis (sch) | 0.15 | 3726 | 146 | 543 |
-| 2 | C: complementary-input continuous-time, cross-coupled hysteresis | 26 | 0 | 0 | hysteresis (sch) | 0.26 | 7504 | 212 | 1588 |
-| 3 | B: clocked latch (320 MHz sample clock) | 26 | 0 | 0 | idd_comp (pex) | 0.04 | 3357 | 481 | 1613 |
+| 1 | A: reference (preamp + positive-feedback decision + self-biased buffer) | 26 | 0 | 0 | cmr_high (sch) | 0.19 | 3726 | 248 | 924 |
+| 2 | B: clocked latch (320 MHz sample clock) | 26 | 0 | 0 | offset_mean (pex) | 0.15 | 3357 | 372 | 1247 |
+| 3 | C: complementary-input continuous-time, cross-coupled hysteresis | 26 | 0 | 0 | hysteresis (sch) | 0.17 | 7504 | 229 | 1718 |
 
-By worst relative margin alone the order would be: C, A, B.
+By worst relative margin alone the order would be: A, C, B.
 
 **Recommended: topology A** (A: reference (preamp + positive-feedback decision + self-biased buffer)).
 
-- To win, C would need: its area x current to drop by 66 % (1588 against 543 um2 mA: e.g. 2568 um2 at its current, or 72 uA at its area).
-- To win, B would need: its closest row idd_comp (pex) to reach a 10 % margin (now 0.04); its area x current to drop by 66 % (1613 against 543 um2 mA: e.g. 1131 um2 at its current, or 162 uA at its area).
+- To win, B would need: its area x current to drop by 26 % (1247 against 924 um2 mA: e.g. 2487 um2 at its current, or 275 uA at its area).
+- To win, C would need: its area x current to drop by 46 % (1718 against 924 um2 mA: e.g. 4036 um2 at its current, or 123 uA at its area).
 
 The slice laid out whole (`blocks/slice`, cell `slice`) uses topology A; this ranking confirms it.

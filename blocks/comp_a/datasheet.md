@@ -27,23 +27,25 @@ Hand analysis: hand-sizing.md.
 
 ## Specification: worst case over the short grid
 
-Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = least margin over all conditions.
+Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = the extreme on the side of the
+limit over all conditions: the highest figure of a row with a maximum, the lowest of a row with a minimum, both
+of a window (min .. max); margin = the least over all conditions. Extracted: the condition names the RC-extraction style.
 
 | row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 32.17 mV | ff/-40C/3.63V | 12.2 (PASS) | 34.03 mV | ff/-40C/3.63V | 14 (PASS) |
-| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | 0.7557 mV | ss/125C/2.97V | 9.24 (PASS) | -0.5127 mV | tt/27C/3.3V | 9.49 (PASS) |
-| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 19.14 mV | ss/125C/2.97V | 10.9 (PASS) | 14.95 mV | tt/27C/3.3V | 15.1 (PASS) |
-| tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 6.083 ns | ss/125C/2.97V EDGE=18.75n | 23.9 (PASS) | 10.52 ns | ss/125C/2.97V EDGE=18.75n | 19.5 (PASS) |
-| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 5.637 ns | ss/125C/2.97V EDGE=18.75n | 24.4 (PASS) | 9.631 ns | ss/125C/2.97V EDGE=18.75n | 20.4 (PASS) |
-| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 6.403 ns | ss/125C/2.97V EDGE=18.75n | 23.6 (PASS) | 10.86 ns | ss/125C/2.97V EDGE=18.75n | 19.1 (PASS) |
-| tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.979 ns | ss/125C/2.97V EDGE=18.75n | 24 (PASS) | 10.06 ns | ss/125C/2.97V EDGE=18.75n | 19.9 (PASS) |
-| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 0.4531 ns | ss/125C/2.97V EDGE=3.75n | 3.55 (PASS) | 0.8916 ns | ss/125C/2.97V EDGE=18.75n | 3.11 (PASS) |
-| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.4243 ns | ss/125C/2.97V EDGE=18.75n | 3.58 (PASS) | 0.8017 ns | ss/125C/2.97V EDGE=18.75n | 3.2 (PASS) |
-| idd_comp | supply current of one comparator, average at 40 Mbit/s (includes its bias share and clock buffer) | -..500 uA | team-set | 140 uA | ff/-40C/3.63V | 360 (PASS) | 145.8 uA | ff/-40C/3.63V | 354 (PASS) |
+| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 36.5 .. 52.9 mV | min ff/-40C/3.63V; max ss/125C/2.97V | 16.5 (PASS) | 36.9 .. 53.9 mV | min ff/-40C/3.63V/lrlc; max ss/125C/2.97V/hrhc | 16.9 (PASS) |
+| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | 0.6678 .. 0.7014 mV | min ff/-40C/3.63V; max ss/125C/2.97V | 9.3 (PASS) | -0.6039 .. -0.6039 mV | tt/27C/3.3V/nom | 9.4 (PASS) |
+| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 18.3 mV | ss/125C/2.97V | 11.7 (PASS) | 14.11 mV | tt/27C/3.3V/nom | 15.9 (PASS) |
+| tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 4.872 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 25.1 (PASS) | 10.19 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 19.8 (PASS) |
+| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 4.569 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 25.4 (PASS) | 9.132 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 20.9 (PASS) |
+| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.192 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 24.8 (PASS) | 10.6 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 19.4 (PASS) |
+| tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 4.893 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 25.1 (PASS) | 9.641 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 20.4 (PASS) |
+| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 0.3241 ns | ss/125C/2.97V EDGE=3.75n RLOAD=40 | 3.68 (PASS) | 1.06 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 2.94 (PASS) |
+| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.3052 ns | ss/125C/2.97V EDGE=3.75n RLOAD=40 | 3.69 (PASS) | 0.9633 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 3.04 (PASS) |
+| idd_comp | supply current of one comparator, average at 40 Mbit/s (includes its bias share and clock buffer) | -..500 uA | team-set | 243.7 uA | ff/-40C/3.63V | 256 (PASS) | 248 uA | ff/-40C/3.63V/lrlc | 252 (PASS) |
 | area_comp | layout area of one comparator cell (bounding box) | -..15000 um2 | team-set | 3726 um2 | layout | 1.13e+04 (PASS) | 3726 um2 | layout | 1.13e+04 (PASS) |
-| cmr_low | input common-mode range, lowest CM at which +-300 mV is resolved correctly | -..1.5 V | bus reference 2 V | 0.7 V | tt/27C/3.3V | 0.8 (PASS) | 0.7 V | tt/27C/3.3V | 0.8 (PASS) |
-| cmr_high | input common-mode range, highest CM at which +-300 mV is resolved correctly | 2.5..- V | bus reference 2 V | 3.1 V | tt/27C/3.3V | 0.6 (PASS) | 3.1 V | tt/27C/3.3V | 0.6 (PASS) |
+| cmr_low | input common-mode range, lowest CM at which +-300 mV is resolved correctly | -..1.5 V | bus reference 2 V | 0.7 V | ff/-40C/3.63V | 0.8 (PASS) | 0.7 V | ff/-40C/3.63V/lrlc | 0.8 (PASS) |
+| cmr_high | input common-mode range, highest CM at which +-300 mV is resolved correctly | 2.5..- V | bus reference 2 V | 2.97 V | ss/125C/2.97V | 0.47 (PASS) | 2.97 V | ss/125C/2.97V/hrhc | 0.47 (PASS) |
 
 Extracted level: `offset` runs on the typ grid only (the reason is written beside the bench in `block.tcl`); the
 extracted worst of those rows covers only what was run.
@@ -51,25 +53,25 @@ extracted worst of those rows covers only what was run.
 ## Schematic, full grid: worst case
 
 5 corners x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point
-(`make check-comp_a GRID=full`, run outside CI on 2026-12-16; kept in `full-grid.txt`).
+(`make check-comp_a GRID=full`, run outside CI on 2026-12-17; kept in `full-grid.txt`).
 
 `check comp_a sch full: 811 figures, 811 PASS, 0 FAIL, 0 UNMEASURED`
 
 | row | limit | client | worst | at | margin |
 |---|---|---|---|---|---|
-| hysteresis | 20..100 mV | required, no figure | 30.54 mV | sf/-40C/2.97V | 10.5 (PASS) |
-| offset_mean | -10..10 mV | team-set | 0.05469 mV | sf/-40C/3.63V | 9.95 (PASS) |
-| offset_3sigma | -..30 mV | team-set | 16.5 mV | sf/125C/2.97V | 13.5 (PASS) |
-| tpd_fall_10 | -..30 ns | < 100 ns | 6.132 ns | sf/125C/2.97V EDGE=18.75n | 23.9 (PASS) |
-| tpd_rise_10 | -..30 ns | < 100 ns | 5.779 ns | sf/125C/2.97V EDGE=18.75n | 24.2 (PASS) |
-| tpd_fall_40 | -..30 ns | < 100 ns | 6.425 ns | sf/125C/2.97V EDGE=18.75n | 23.6 (PASS) |
-| tpd_rise_40 | -..30 ns | < 100 ns | 6.103 ns | sf/125C/2.97V EDGE=18.75n | 23.9 (PASS) |
-| tpd_mismatch_10 | -..4 ns | < 5 ns | 0.515 ns | fs/125C/2.97V EDGE=18.75n | 3.49 (PASS) |
-| tpd_mismatch_40 | -..4 ns | < 5 ns | 0.4976 ns | fs/125C/2.97V EDGE=18.75n | 3.5 (PASS) |
-| idd_comp | -..500 uA | team-set | 142.5 uA | fs/-40C/3.63V | 358 (PASS) |
+| hysteresis | 20..100 mV | required, no figure | 34.1 mV | sf/-40C/2.97V | 14.1 (PASS) |
+| offset_mean | -10..10 mV | team-set | 0.04639 mV | sf/-40C/3.63V | 9.95 (PASS) |
+| offset_3sigma | -..30 mV | team-set | 15.71 mV | sf/125C/2.97V | 14.3 (PASS) |
+| tpd_fall_10 | -..30 ns | < 100 ns | 4.872 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 25.1 (PASS) |
+| tpd_rise_10 | -..30 ns | < 100 ns | 4.603 ns | sf/125C/2.97V EDGE=18.75n RLOAD=45 | 25.4 (PASS) |
+| tpd_fall_40 | -..30 ns | < 100 ns | 5.192 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 24.8 (PASS) |
+| tpd_rise_40 | -..30 ns | < 100 ns | 4.912 ns | sf/125C/2.97V EDGE=18.75n RLOAD=45 | 25.1 (PASS) |
+| tpd_mismatch_10 | -..4 ns | < 5 ns | 0.3691 ns | fs/125C/2.97V EDGE=3.75n RLOAD=40 | 3.63 (PASS) |
+| tpd_mismatch_40 | -..4 ns | < 5 ns | 0.3513 ns | fs/125C/2.97V EDGE=18.75n RLOAD=45 | 3.65 (PASS) |
+| idd_comp | -..500 uA | team-set | 256.7 uA | fs/-40C/3.63V | 243 (PASS) |
 | area_comp | -..15000 um2 | team-set | 3726 um2 | layout | 1.13e+04 (PASS) |
-| cmr_low | -..1.5 V | bus reference 2 V | 0.85 V | ss/-40C/2.97V | 0.65 (PASS) |
-| cmr_high | 2.5..- V | bus reference 2 V | 3.1 V | tt/-40C/2.97V | 0.6 (PASS) |
+| cmr_low | -..1.5 V | bus reference 2 V | 0.8 V | fs/-40C/2.97V | 0.7 (PASS) |
+| cmr_high | 2.5..- V | bus reference 2 V | 2.97 V | tt/-40C/2.97V | 0.47 (PASS) |
 
 - `check comp_a sch short: 55 figures, 55 PASS, 0 FAIL, 0 UNMEASURED`
 - `check comp_a pex short: 51 figures, 51 PASS, 0 FAIL, 0 UNMEASURED`
@@ -79,17 +81,20 @@ extracted worst of those rows covers only what was run.
 ```
 DRC comp_a: 0 errors
 DRC-KLAYOUT comp_a: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc comp_a: 3.9 s
+TIME drc comp_a: 3.7 s
 LVS comp_a: PASS (unique match, no property errors, pins equivalent; 20 devices)
 TIME lvs comp_a: 0.6 s
-PEX comp_a: build/comp_a/pex/comp_a.pex.spice (793 R, 285 C, total C 415.792 fF, pins inp inn out vdd vss ibias)
-TIME pex comp_a: 0.4 s
-LEF comp_a: blocks/comp_a/comp_a.lef (SIZE 55.365 x 67.300 um, pins ok)
-TIME lef comp_a: 0.3 s
-AREA comp_a: 3726.065 um2 (55.365 x 67.300 um) -> build/comp_a/area.txt
-TIME area comp_a: 0.3 s
-PICTURE comp_a: blocks/comp_a/layout.png (23287 bytes)
-TIME picture comp_a: 1.7 s
+PEX comp_a: build/comp_a/pex/comp_a.pex.spice (ngspice(): 793 R, 78 C, total C 300.208 fF, pins inp inn out vdd vss ibias)
+PEX comp_a: build/comp_a/pex/comp_a.pex-hrhc.spice (ngspice(hrhc): 793 R, 78 C, total C 332.265 fF, pins inp inn out vdd vss ibias)
+PEX comp_a: build/comp_a/pex/comp_a.pex-lrlc.spice (ngspice(lrlc): 793 R, 78 C, total C 258.988 fF, pins inp inn out vdd vss ibias)
+PEXCAP comp_a: PASS (nom: 12 of 12 nets above 1 fF within 10 % of the C-only extraction, worst a_258_10392# 34.981 fF against 34.981 fF (x1.000) | hrhc: 12 of 12 nets above 1 fF within 10 % of the C-only extraction, worst a_258_10392# 39.928 fF against 39.928 fF (x1.000) | lrlc: 12 of 12 nets above 1 fF within 10 % of the C-only extraction, worst a_258_10392# 29.123 fF against 29.123 fF (x1.000))
+TIME pex comp_a: 1.3 s
+LEF comp_a: blocks/comp_a/comp_a.lef (SIZE 55.370 x 67.300 um, pins ok)
+TIME lef comp_a: 0.4 s
+AREA comp_a: 3726.401 um2 (55.370 x 67.300 um) -> build/comp_a/area.txt
+TIME area comp_a: 0.4 s
+PICTURE comp_a: blocks/comp_a/layout.png (23289 bytes)
+TIME picture comp_a: 1.6 s
 SIGNOFF comp_a: all stages passed
 ```
 

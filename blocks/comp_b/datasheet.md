@@ -32,19 +32,19 @@ of a window (min .. max); margin = the least over all conditions. Extracted: the
 
 | row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 46.13 .. 62.4 mV | min ff/-40C/3.63V; max ss/125C/2.97V | 26.1 (PASS) | - | - | - |
-| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.8826 .. -0.3548 mV | min ss/125C/2.97V; max ff/-40C/3.63V | 9.12 (PASS) | - | - | - |
-| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 20.87 mV | ff/-40C/3.63V | 9.13 (PASS) | - | - | - |
-| tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 4.995 ns | ss/125C/2.97V EDGE=18.75n | 25 (PASS) | - | - | - |
-| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 5.513 ns | ss/125C/2.97V EDGE=18.75n | 24.5 (PASS) | - | - | - |
-| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 4.852 ns | ss/125C/2.97V EDGE=18.75n | 25.1 (PASS) | - | - | - |
-| tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.185 ns | ss/125C/2.97V EDGE=18.75n | 24.8 (PASS) | - | - | - |
-| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 2.707 ns | ss/125C/2.97V EDGE=3.75n | 1.29 (PASS) | - | - | - |
-| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 2.668 ns | ff/-40C/3.63V EDGE=18.75n | 1.33 (PASS) | - | - | - |
-| idd_comp | supply current of one comparator, average at 40 Mbit/s (includes its bias share and clock buffer) | -..500 uA | team-set | 229.3 uA | ff/-40C/3.63V EDGE=18.75n | 271 (PASS) | - | - | - |
-| area_comp | layout area of one comparator cell (bounding box) | -..15000 um2 | team-set | 3357 um2 | layout | 1.16e+04 (PASS) | - | - | - |
-| cmr_low | input common-mode range, lowest CM at which +-300 mV is resolved correctly | -..1.5 V | bus reference 2 V | 1 V | tt/27C/3.3V | 0.5 (PASS) | - | - | - |
-| cmr_high | input common-mode range, highest CM at which +-300 mV is resolved correctly | 2.5..- V | bus reference 2 V | 2.97 V | ss/125C/2.97V | 0.47 (PASS) | - | - | - |
+| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 44.47 .. 58.95 mV | min ff/-40C/3.63V; max ss/125C/2.97V | 24.5 (PASS) | 51.12 .. 61.65 mV | min ff/-40C/3.63V/lrlc; max ss/125C/2.97V/hrhc | 31.1 (PASS) |
+| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.8762 .. -0.3551 mV | min ss/125C/2.97V; max ff/-40C/3.63V | 9.12 (PASS) | 6.984 .. 6.984 mV | tt/27C/3.3V/nom | 3.02 (PASS) |
+| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 20.87 mV | ff/-40C/3.63V | 9.13 (PASS) | 13.08 mV | tt/27C/3.3V/nom | 16.9 (PASS) |
+| tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 5.671 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 24.3 (PASS) | 8.204 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 21.8 (PASS) |
+| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 5.62 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 24.4 (PASS) | 8.855 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 21.1 (PASS) |
+| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.611 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 24.4 (PASS) | 8.124 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 21.9 (PASS) |
+| tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.766 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 24.2 (PASS) | 8.765 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 21.2 (PASS) |
+| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 2.9 ns | ff/-40C/3.63V EDGE=3.75n RLOAD=40 | 1.1 (PASS) | 3.375 ns | tt/27C/3.3V/nom EDGE=18.75n RLOAD=45 | 0.625 (PASS) |
+| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 2.875 ns | ff/-40C/3.63V EDGE=18.75n RLOAD=45 | 1.12 (PASS) | 3.131 ns | ss/125C/2.97V/hrhc EDGE=3.75n RLOAD=40 | 0.869 (PASS) |
+| idd_comp | supply current of one comparator, average at 40 Mbit/s (includes its bias share and clock buffer) | -..500 uA | team-set | 231.4 uA | ff/-40C/3.63V EDGE=18.75n RLOAD=45 | 269 (PASS) | 371.5 uA | ff/-40C/3.63V/lrlc EDGE=18.75n RLOAD=45 | 128 (PASS) |
+| area_comp | layout area of one comparator cell (bounding box) | -..15000 um2 | team-set | 3357 um2 | layout | 1.16e+04 (PASS) | 3357 um2 | layout | 1.16e+04 (PASS) |
+| cmr_low | input common-mode range, lowest CM at which +-300 mV is resolved correctly | -..1.5 V | bus reference 2 V | 0.85 V | ff/-40C/3.63V | 0.65 (PASS) | 0.85 V | tt/27C/3.3V/nom | 0.65 (PASS) |
+| cmr_high | input common-mode range, highest CM at which +-300 mV is resolved correctly | 2.5..- V | bus reference 2 V | 2.97 V | ss/125C/2.97V | 0.47 (PASS) | 2.97 V | ss/125C/2.97V/hrhc | 0.47 (PASS) |
 
 Extracted level: `offset_mc` runs on the typ grid only (the reason is written beside the bench in `block.tcl`); the
 extracted worst of those rows covers only what was run.
@@ -73,6 +73,7 @@ extracted worst of those rows covers only what was run.
 | cmr_high | 2.5..- V | bus reference 2 V | 2.97 V | tt/-40C/2.97V | 0.47 (PASS) |
 
 - `check comp_b sch short: 58 figures, 58 PASS, 0 FAIL, 0 UNMEASURED`
+- `check comp_b pex short: 54 figures, 54 PASS, 0 FAIL, 0 UNMEASURED`
 
 ## Measured without a table row
 
@@ -80,30 +81,30 @@ Range over the short grid (min .. max, and the condition of the max), from the f
 
 | result | what | condition | schematic | at max | extracted | at max |
 |---|---|---|---|---|---|---|
-| kick_se_pp | kickback on one input, peak to peak | RSRC=10 | 0.198 .. 0.38 mV | ff/-40C/3.63V | not run | - |
-| kick_se_pp | kickback on one input, peak to peak | RSRC=10k | 71.6 .. 106 mV | ff/-40C/3.63V | not run | - |
-| kick_diff_pp | kickback across the inputs (differential), peak to peak | RSRC=10 | 0.00063 .. 0.0013 mV | ss/125C/2.97V | not run | - |
-| kick_diff_pp | kickback across the inputs (differential), peak to peak | RSRC=10k | 2.59 .. 6.04 mV | ss/125C/2.97V | not run | - |
+| kick_se_pp | kickback on one input, peak to peak | RSRC=10 | 0.198 .. 0.38 mV | ff/-40C/3.63V | 0.142 .. 0.249 mV | ff/-40C/3.63V |
+| kick_se_pp | kickback on one input, peak to peak | RSRC=10k | 71.6 .. 106 mV | ff/-40C/3.63V | 51.8 .. 89.4 mV | ff/-40C/3.63V |
+| kick_diff_pp | kickback across the inputs (differential), peak to peak | RSRC=10 | 0.00063 .. 0.0013 mV | ss/125C/2.97V | 0.00168 .. 0.00211 mV | ss/125C/2.97V |
+| kick_diff_pp | kickback across the inputs (differential), peak to peak | RSRC=10k | 2.59 .. 6.04 mV | ss/125C/2.97V | 5.68 .. 6.29 mV | ss/125C/2.97V |
 
 ## Layout sign-off
 
 ```
 DRC comp_b: 0 errors
 DRC-KLAYOUT comp_b: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc comp_b: 16.9 s
+TIME drc comp_b: 4.1 s
 LVS comp_b: PASS (unique match, no property errors, pins equivalent; 43 devices)
-TIME lvs comp_b: 2.9 s
-PEX comp_b: build/comp_b/pex/comp_b.pex.spice (ngspice(): 1295 R, 1524 C, total C 291.309 fF, pins inp inn out vdd vss ibias clk)
-PEX comp_b: build/comp_b/pex/comp_b.pex-hrhc.spice (ngspice(hrhc): 1295 R, 1520 C, total C 333.395 fF, pins inp inn out vdd vss ibias clk)
-PEX comp_b: build/comp_b/pex/comp_b.pex-lrlc.spice (ngspice(lrlc): 1295 R, 1528 C, total C 259.943 fF, pins inp inn out vdd vss ibias clk)
-PEXCAP comp_b: PASS (nom: 25 of 25 nets above 1 fF within 10 % of the C-only extraction, worst htail 14.332 fF against 14.332 fF (x1.000) | hrhc: 25 of 25 nets above 1 fF within 10 % of the C-only extraction, worst o1b 20.276 fF against 20.276 fF (x1.000) | lrlc: 25 of 25 nets above 1 fF within 10 % of the C-only extraction, worst nqb 4.678 fF against 4.678 fF (x1.000))
-TIME pex comp_b: 8.4 s
-LEF comp_b: blocks/comp_b/comp_b.lef (SIZE 104.980 x 31.975 um, pins ok)
-TIME lef comp_b: 1.4 s
-AREA comp_b: 3356.736 um2 (104.980 x 31.975 um) -> build/comp_b/area.txt
-TIME area comp_b: 0.9 s
+TIME lvs comp_b: 0.7 s
+PEX comp_b: build/comp_b/pex/comp_b.pex.spice (ngspice(): 1295 R, 170 C, total C 291.309 fF, pins inp inn out vdd vss ibias clk)
+PEX comp_b: build/comp_b/pex/comp_b.pex-hrhc.spice (ngspice(hrhc): 1295 R, 169 C, total C 333.395 fF, pins inp inn out vdd vss ibias clk)
+PEX comp_b: build/comp_b/pex/comp_b.pex-lrlc.spice (ngspice(lrlc): 1295 R, 171 C, total C 259.943 fF, pins inp inn out vdd vss ibias clk)
+PEXCAP comp_b: PASS (nom: 25 of 25 nets above 1 fF within 10 % of the C-only extraction, worst ck 25.340 fF against 25.340 fF (x1.000) | hrhc: 25 of 25 nets above 1 fF within 10 % of the C-only extraction, worst ck 29.709 fF against 29.709 fF (x1.000) | lrlc: 25 of 25 nets above 1 fF within 10 % of the C-only extraction, worst ck 22.426 fF against 22.426 fF (x1.000))
+TIME pex comp_b: 1.6 s
+LEF comp_b: blocks/comp_b/comp_b.lef (SIZE 104.985 x 31.980 um, pins ok)
+TIME lef comp_b: 0.4 s
+AREA comp_b: 3357.420 um2 (104.985 x 31.980 um) -> build/comp_b/area.txt
+TIME area comp_b: 0.4 s
 PICTURE comp_b: blocks/comp_b/layout.png (12504 bytes)
-TIME picture comp_b: 7.8 s
+TIME picture comp_b: 1.6 s
 SIGNOFF comp_b: all stages passed
 ```
 

@@ -34,25 +34,27 @@ Structure (see hand-sizing.md):
 
 ## Specification: worst case over the short grid
 
-Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = least margin over all conditions.
+Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = the extreme on the side of the
+limit over all conditions: the highest figure of a row with a maximum, the lowest of a row with a minimum, both
+of a window (min .. max); margin = the least over all conditions. Extracted: the condition names the RC-extraction style.
 
 | row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 40.59 mV | ff/-40C/3.63V | 20.6 (PASS) | 44.03 mV | ff/-40C/3.63V | 24 (PASS) |
-| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.2189 mV | ff/-40C/3.63V | 9.78 (PASS) | -0.2747 mV | tt/27C/3.3V | 9.73 (PASS) |
-| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 16.52 mV | ss/125C/2.97V | 13.5 (PASS) | 14.11 mV | tt/27C/3.3V | 15.9 (PASS) |
-| tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 7.714 ns | ss/125C/2.97V EDGE=18.75n | 22.3 (PASS) | 13.01 ns | ss/125C/2.97V EDGE=18.75n | 17 (PASS) |
-| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 8.279 ns | ss/125C/2.97V EDGE=18.75n | 21.7 (PASS) | 13.77 ns | ss/125C/2.97V EDGE=18.75n | 16.2 (PASS) |
-| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 8.262 ns | ss/125C/2.97V EDGE=18.75n | 21.7 (PASS) | 13.74 ns | ss/125C/2.97V EDGE=18.75n | 16.3 (PASS) |
-| tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 8.69 ns | ss/125C/2.97V EDGE=18.75n | 21.3 (PASS) | 14.34 ns | ss/125C/2.97V EDGE=18.75n | 15.7 (PASS) |
-| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 0.5647 ns | ss/125C/2.97V EDGE=18.75n | 3.44 (PASS) | 0.7814 ns | ss/125C/2.97V EDGE=3.75n | 3.22 (PASS) |
-| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.5047 ns | ss/125C/2.97V EDGE=3.75n | 3.5 (PASS) | 0.703 ns | ss/125C/2.97V EDGE=3.75n | 3.3 (PASS) |
-| idd_comp | supply current of one comparator, average at 40 Mbit/s (includes its bias share and clock buffer) | -..500 uA | team-set | 198.6 uA | ff/-40C/3.63V EDGE=3.75n | 301 (PASS) | 211.6 uA | ff/-40C/3.63V EDGE=3.75n | 288 (PASS) |
+| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 33.8 .. 42.2 mV | min ff/-40C/3.63V; max ss/125C/2.97V | 13.8 (PASS) | 34.4 .. 41.4 mV | min ff/-40C/3.63V/lrlc; max ss/125C/2.97V/hrhc | 14.4 (PASS) |
+| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.2189 .. -0.02547 mV | min ff/-40C/3.63V; max tt/27C/3.3V | 9.78 (PASS) | -0.1101 .. -0.1101 mV | tt/27C/3.3V/nom | 9.89 (PASS) |
+| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 16.52 mV | ss/125C/2.97V | 13.5 (PASS) | 13.72 mV | tt/27C/3.3V/nom | 16.3 (PASS) |
+| tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 7.718 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 22.3 (PASS) | 15.63 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 14.4 (PASS) |
+| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 8.268 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 21.7 (PASS) | 16.76 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 13.2 (PASS) |
+| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 8.265 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 21.7 (PASS) | 16.65 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 13.3 (PASS) |
+| tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 8.691 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 21.3 (PASS) | 17.57 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 12.4 (PASS) |
+| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 0.5503 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 3.45 (PASS) | 1.139 ns | ss/125C/2.97V/hrhc EDGE=3.75n RLOAD=40 | 2.86 (PASS) |
+| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.5047 ns | ss/125C/2.97V EDGE=3.75n RLOAD=40 | 3.5 (PASS) | 1.022 ns | ss/125C/2.97V/hrhc EDGE=3.75n RLOAD=40 | 2.98 (PASS) |
+| idd_comp | supply current of one comparator, average at 40 Mbit/s (includes its bias share and clock buffer) | -..500 uA | team-set | 211.9 uA | ff/-40C/3.63V EDGE=3.75n RLOAD=40 | 288 (PASS) | 228.9 uA | ff/-40C/3.63V/lrlc EDGE=3.75n RLOAD=40 | 271 (PASS) |
 | area_comp | layout area of one comparator cell (bounding box) | -..15000 um2 | team-set | 7504 um2 | layout | 7.5e+03 (PASS) | 7504 um2 | layout | 7.5e+03 (PASS) |
-| cmr_low | input common-mode range, lowest CM at which +-300 mV is resolved correctly | -..1.5 V | bus reference 2 V | -0.25 V | ss/125C/2.97V | 1.75 (PASS) | -0.25 V | tt/27C/3.3V | 1.75 (PASS) |
-| cmr_high | input common-mode range, highest CM at which +-300 mV is resolved correctly | 2.5..- V | bus reference 2 V | 3.5 V | ss/125C/2.97V | 1 (PASS) | 3.5 V | tt/27C/3.3V | 1 (PASS) |
+| cmr_low | input common-mode range, lowest CM at which +-300 mV is resolved correctly | -..1.5 V | bus reference 2 V | 0 V | ss/125C/2.97V | 1.5 (PASS) | 0 V | ss/125C/2.97V/hrhc | 1.5 (PASS) |
+| cmr_high | input common-mode range, highest CM at which +-300 mV is resolved correctly | 2.5..- V | bus reference 2 V | 2.97 V | ss/125C/2.97V | 0.47 (PASS) | 2.97 V | ss/125C/2.97V/hrhc | 0.47 (PASS) |
 
-Extracted level: `offset` runs on the typ grid only (the reason is written beside the bench in `block.tcl`); the
+Extracted level: `offset` runs on the typ grid only; `xoffset` runs on the typ grid only (the reason is written beside the bench in `block.tcl`); the
 extracted worst of those rows covers only what was run.
 
 ## Schematic, full grid: worst case
@@ -86,17 +88,20 @@ extracted worst of those rows covers only what was run.
 ```
 DRC comp_c: 0 errors
 DRC-KLAYOUT comp_c: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc comp_c: 3.5 s
+TIME drc comp_c: 4.0 s
 LVS comp_c: PASS (unique match, no property errors, pins equivalent; 25 devices)
-TIME lvs comp_c: 0.7 s
-PEX comp_c: build/comp_c/pex/comp_c.pex.spice (1249 R, 506 C, total C 725.128 fF, pins inp inn out vdd vss ibias)
-TIME pex comp_c: 0.4 s
+TIME lvs comp_c: 0.8 s
+PEX comp_c: build/comp_c/pex/comp_c.pex.spice (ngspice(): 1249 R, 116 C, total C 544.810 fF, pins inp inn out vdd vss ibias)
+PEX comp_c: build/comp_c/pex/comp_c.pex-hrhc.spice (ngspice(hrhc): 1249 R, 116 C, total C 598.937 fF, pins inp inn out vdd vss ibias)
+PEX comp_c: build/comp_c/pex/comp_c.pex-lrlc.spice (ngspice(lrlc): 1249 R, 116 C, total C 472.723 fF, pins inp inn out vdd vss ibias)
+PEXCAP comp_c: PASS (nom: 15 of 15 nets above 1 fF within 10 % of the C-only extraction, worst a_1144_8350# 39.482 fF against 39.482 fF (x1.000) | hrhc: 15 of 15 nets above 1 fF within 10 % of the C-only extraction, worst a_1144_8350# 43.903 fF against 43.903 fF (x1.000) | lrlc: 15 of 15 nets above 1 fF within 10 % of the C-only extraction, worst a_1144_8350# 32.175 fF against 32.175 fF (x1.000))
+TIME pex comp_c: 1.5 s
 LEF comp_c: blocks/comp_c/comp_c.lef (SIZE 78.045 x 96.150 um, pins ok)
-TIME lef comp_c: 0.3 s
+TIME lef comp_c: 0.4 s
 AREA comp_c: 7504.027 um2 (78.045 x 96.150 um) -> build/comp_c/area.txt
-TIME area comp_c: 0.3 s
+TIME area comp_c: 0.4 s
 PICTURE comp_c: blocks/comp_c/layout.png (18055 bytes)
-TIME picture comp_c: 1.4 s
+TIME picture comp_c: 1.8 s
 SIGNOFF comp_c: all stages passed
 ```
 

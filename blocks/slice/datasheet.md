@@ -76,83 +76,98 @@ The laid-out slice: the winner of reports/comparison.md (topology A), whole, one
 
 ## Specification: worst case over the short grid
 
-Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = least margin over all conditions.
+Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = the extreme on the side of the
+limit over all conditions: the highest figure of a row with a maximum, the lowest of a row with a minimum, both
+of a window (min .. max); margin = the least over all conditions. Extracted: the condition names the RC-extraction style.
 
 | row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| udata1 | Data_1 threshold uData1: upper idle-window edge, rising uBus | 150..300 mV | +150..+300 mV | 263.2 mV | tt/27C/3.3V | 36.8 (PASS) | 255.7 mV | ff/-40C/3.63V | 44.3 (PASS) |
-| udata0 | Data_0 threshold uData0: lower idle-window edge, falling uBus | -300..-150 mV | -300..-150 mV | -258.8 mV | tt/27C/3.3V | 41.2 (PASS) | -255.7 mV | ff/-40C/3.63V | 44.3 (PASS) |
-| idle_window | idle window: \|uBus\| under which the idle comparators release (Ridle re-asserts) | 150..300 mV | \|uBus\| < 150..300 mV | 193.2 mV | ss/125C/2.97V | 43.2 (PASS) | 192.8 mV | ss/125C/2.97V | 42.8 (PASS) |
-| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 33.99 mV | tt/27C/3.3V | 14 (PASS) | - | - | - |
-| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.1367 mV | tt/27C/3.3V | 9.86 (PASS) | - | - | - |
-| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 13.32 mV | tt/27C/3.3V | 16.7 (PASS) | - | - | - |
-| tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 6.046 ns | ss/125C/2.97V EDGE=18.75n | 24 (PASS) | 11.24 ns | ss/125C/2.97V EDGE=18.75n | 18.8 (PASS) |
-| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 5.579 ns | ss/125C/2.97V EDGE=18.75n | 24.4 (PASS) | 10.53 ns | ss/125C/2.97V EDGE=18.75n | 19.5 (PASS) |
-| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 6.342 ns | ss/125C/2.97V EDGE=18.75n | 23.7 (PASS) | 11.59 ns | ss/125C/2.97V EDGE=18.75n | 18.4 (PASS) |
-| tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.948 ns | ss/125C/2.97V EDGE=18.75n | 24.1 (PASS) | 10.98 ns | ss/125C/2.97V EDGE=18.75n | 19 (PASS) |
-| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 0.467 ns | ss/125C/2.97V EDGE=18.75n | 3.53 (PASS) | 0.712 ns | ss/125C/2.97V EDGE=18.75n | 3.29 (PASS) |
-| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.412 ns | ss/125C/2.97V EDGE=3.75n | 3.59 (PASS) | 0.614 ns | ss/125C/2.97V EDGE=18.75n | 3.39 (PASS) |
-| t_idle_react_10 | idle reaction time: end of activity to Ridle high, 10 Mbit/s | 50..400 ns | 50..400 ns | 160 ns | ff/-40C/3.63V EDGE=3.75n | 110 (PASS) | 262.7 ns | ss/125C/2.97V EDGE=18.75n | 137 (PASS) |
-| t_idle_react_40 | idle reaction time: end of activity to Ridle high, 40 Mbit/s | 50..400 ns | 50..400 ns | 160 ns | ff/-40C/3.63V EDGE=3.75n | 110 (PASS) | 266.7 ns | ss/125C/2.97V EDGE=18.75n | 133 (PASS) |
-| t_act_react_10 | activity reaction time: start of activity to Ridle low, 10 Mbit/s | 100..450 ns | 100..450 ns | 249.3 ns | ff/-40C/3.63V EDGE=18.75n | 149 (PASS) | 295.2 ns | tt/27C/3.3V EDGE=18.75n | 155 (PASS) |
-| t_act_react_40 | activity reaction time: start of activity to Ridle low, 40 Mbit/s | 100..450 ns | 100..450 ns | 249.4 ns | ff/-40C/3.63V EDGE=18.75n | 149 (PASS) | 295.6 ns | tt/27C/3.3V EDGE=18.75n | 154 (PASS) |
-| idd_slice | supply current of the whole slice, average at 40 Mbit/s | -..2000 uA | team-set | 462.9 uA | ff/-40C/3.63V PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.54e+03 (PASS) | 479 uA | ff/-40C/3.63V PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.52e+03 (PASS) |
+| udata1 | Data_1 threshold uData1: upper idle-window edge, rising uBus | 150..300 mV | +150..+300 mV | 240.8 .. 266.2 mV | tt/27C/3.3V | 33.8 (PASS) | 242.8 .. 259.2 mV | min ss/125C/2.97V/hrhc; max ff/-40C/3.63V/lrlc | 40.8 (PASS) |
+| udata0 | Data_0 threshold uData0: lower idle-window edge, falling uBus | -300..-150 mV | -300..-150 mV | -262.2 .. -241.2 mV | tt/27C/3.3V | 37.8 (PASS) | -259.2 .. -242.8 mV | min ff/-40C/3.63V/lrlc; max ss/125C/2.97V/hrhc | 40.8 (PASS) |
+| idle_window | idle window: \|uBus\| under which the idle comparators release (Ridle re-asserts) | 150..300 mV | \|uBus\| < 150..300 mV | 189.2 .. 222.8 mV | min ss/125C/2.97V; max ff/-40C/3.63V | 39.2 (PASS) | 188.8 .. 222.2 mV | min ss/125C/2.97V/hrhc; max ff/-40C/3.63V/lrlc | 38.8 (PASS) |
+| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 36.4 .. 53 mV | min tt/27C/3.3V; max ss/125C/2.97V | 16.4 (PASS) | 37 .. 53.8 mV | min ff/-40C/3.63V/lrlc; max ss/125C/2.97V/hrhc | 17 (PASS) |
+| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.1233 .. -0.1233 mV | tt/27C/3.3V | 9.88 (PASS) | unmeasured | - | UNMEASURED |
+| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 12.73 mV | tt/27C/3.3V | 17.3 (PASS) | unmeasured | - | UNMEASURED |
+| tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 4.825 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 25.2 (PASS) | 10.87 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 19.1 (PASS) |
+| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 4.504 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 25.5 (PASS) | 9.964 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 20 (PASS) |
+| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.144 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 24.9 (PASS) | 11.3 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 18.7 (PASS) |
+| tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 4.842 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 25.2 (PASS) | 10.49 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 19.5 (PASS) |
+| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 0.321 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 3.68 (PASS) | 0.906 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 3.09 (PASS) |
+| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.302 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 3.7 (PASS) | 0.805 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 3.2 (PASS) |
+| t_idle_react_10 | idle reaction time: end of activity to Ridle high, 10 Mbit/s | 50..400 ns | 50..400 ns | 159.5 .. 198 ns | min ff/-40C/3.63V EDGE=3.75n RLOAD=40; max ss/125C/2.97V EDGE=18.75n RLOAD=45 | 109 (PASS) | 236.9 .. 321.1 ns | min ff/-40C/3.63V/lrlc EDGE=3.75n RLOAD=40; max ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 78.9 (PASS) |
+| t_idle_react_40 | idle reaction time: end of activity to Ridle high, 40 Mbit/s | 50..400 ns | 50..400 ns | 159.4 .. 201.6 ns | min ff/-40C/3.63V EDGE=3.75n RLOAD=40; max ss/125C/2.97V EDGE=18.75n RLOAD=45 | 109 (PASS) | 236.9 .. 325.2 ns | min ff/-40C/3.63V/lrlc EDGE=3.75n RLOAD=40; max ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 74.8 (PASS) |
+| t_act_react_10 | activity reaction time: start of activity to Ridle low, 10 Mbit/s | 100..450 ns | 100..450 ns | 248.6 .. 259.6 ns | min ff/-40C/3.63V EDGE=18.75n RLOAD=45; max tt/27C/3.3V EDGE=3.75n RLOAD=40 | 149 (PASS) | 282.1 .. 308.4 ns | min ff/-40C/3.63V/lrlc EDGE=3.75n RLOAD=40; max tt/27C/3.3V/nom EDGE=18.75n RLOAD=45 | 142 (PASS) |
+| t_act_react_40 | activity reaction time: start of activity to Ridle low, 40 Mbit/s | 100..450 ns | 100..450 ns | 248.6 .. 259.6 ns | min ff/-40C/3.63V EDGE=18.75n RLOAD=45; max tt/27C/3.3V EDGE=3.75n RLOAD=40 | 149 (PASS) | 281.8 .. 315 ns | min ff/-40C/3.63V/lrlc EDGE=3.75n RLOAD=40; max tt/27C/3.3V/nom EDGE=3.75n RLOAD=40 | 135 (PASS) |
+| idd_slice | supply current of the whole slice, average at 40 Mbit/s | -..2000 uA | team-set | 781.2 uA | ff/-40C/3.63V PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.22e+03 (PASS) | 796.3 uA | ff/-40C/3.63V/lrlc PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.2e+03 (PASS) |
 | area_slice | layout area of the receiver slice (bounding box) | -..80000 um2 | team-set | 3.303e+04 um2 | layout | 4.7e+04 (PASS) | 3.303e+04 um2 | layout | 4.7e+04 (PASS) |
-| lp_idle | low-power idle (BP = BM = 0 V): outputs defined, Rdata = 1 and Ridle = 1 (1 = correct) | 1..1 bool | Idle_LP gives Rdata = 1, Ridle = 1 | 1 bool | tt/27C/3.3V | 0 (PASS) | 1 bool | tt/27C/3.3V | 0 (PASS) |
-| bit_errors | bit errors on a PRBS burst (>= 127 bits, Idle/Data/Idle/LP-Idle/Data), Rdata and Ridle decoded | 0..0 bits | zero | 0 bits | tt/27C/3.3V RATE=40 PATTERN=prbs7_burst.pat RLOAD=45 EDGE=3.75n | 0 (PASS) | 0 bits | tt/27C/3.3V RATE=40 PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 0 (PASS) |
+| lp_idle | low-power idle (BP = BM = 0 V): outputs defined, Rdata = 1 and Ridle = 1 (1 = correct) | 1..1 bool | Idle_LP gives Rdata = 1, Ridle = 1 | 1 .. 1 bool | tt/27C/3.3V | 0 (PASS) | 1 .. 1 bool | tt/27C/3.3V/nom | 0 (PASS) |
+| bit_errors | bit errors on a PRBS burst (>= 127 bits, Idle/Data/Idle/LP-Idle/Data), Rdata and Ridle decoded | 0..0 bits | zero | 0 .. 0 bits | ss/125C/2.97V RATE=40 PATTERN=prbs7_burst.pat RLOAD=45 EDGE=3.75n | 0 (PASS) | 0 .. 0 bits | tt/27C/3.3V/nom RATE=40 PATTERN=prbs7_burst.pat RLOAD=45 EDGE=3.75n | 0 (PASS) |
 
-Extracted level: `window_mc` is not run; `datacomp` is not run (the reason is written beside the bench in `block.tcl`); the
+Extracted level: `window_mc` is not run; `datacomp` is not run; `xwindow_mc` is not run; `xdatacomp` is not run (the reason is written beside the bench in `block.tcl`); the
 extracted worst of those rows covers only what was run.
 
 ## Schematic, full grid: worst case
 
 5 corners x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point
-(`make check-slice GRID=full`, run outside CI on 2026-12-16; kept in `full-grid.txt`).
+(`make check-slice GRID=full`, run outside CI on 2026-12-17; kept in `full-grid.txt`).
 
-`check slice sch full: 1174 figures, 1174 PASS, 0 FAIL, 0 UNMEASURED`
+`check slice sch full: 1264 figures, 1264 PASS, 0 FAIL, 0 UNMEASURED`
 
 | row | limit | client | worst | at | margin |
 |---|---|---|---|---|---|
-| udata1 | 150..300 mV | +150..+300 mV | 273.8 mV | fs/-40C/3.63V | 26.2 (PASS) |
-| udata0 | -300..-150 mV | -300..-150 mV | -273.8 mV | fs/-40C/3.63V | 26.2 (PASS) |
-| idle_window | 150..300 mV | \|uBus\| < 150..300 mV | 171.2 mV | ss/125C/2.97V | 21.2 (PASS) |
-| hysteresis | 20..100 mV | required, no figure | 27.11 mV | ff/-40C/3.63V | 7.11 (PASS) |
-| offset_mean | -10..10 mV | team-set | 0.04307 mV | ff/-40C/3.63V | 9.96 (PASS) |
-| offset_3sigma | -..30 mV | team-set | 14.03 mV | ss/125C/2.97V | 16 (PASS) |
-| tpd_fall_10 | -..30 ns | < 100 ns | 6.113 ns | sf/125C/2.97V EDGE=18.75n | 23.9 (PASS) |
-| tpd_rise_10 | -..30 ns | < 100 ns | 5.745 ns | sf/125C/3.63V EDGE=18.75n | 24.3 (PASS) |
-| tpd_fall_40 | -..30 ns | < 100 ns | 6.391 ns | sf/125C/2.97V EDGE=18.75n | 23.6 (PASS) |
-| tpd_rise_40 | -..30 ns | < 100 ns | 6.066 ns | sf/125C/2.97V EDGE=18.75n | 23.9 (PASS) |
-| tpd_mismatch_10 | -..4 ns | < 5 ns | 0.514 ns | fs/125C/2.97V EDGE=18.75n | 3.49 (PASS) |
-| tpd_mismatch_40 | -..4 ns | < 5 ns | 0.467 ns | fs/125C/2.97V EDGE=3.75n | 3.53 (PASS) |
-| t_idle_react_10 | 50..400 ns | 50..400 ns | 153.6 ns | ff/-40C/2.97V EDGE=3.75n | 104 (PASS) |
-| t_idle_react_40 | 50..400 ns | 50..400 ns | 153.5 ns | ff/-40C/2.97V EDGE=3.75n | 104 (PASS) |
-| t_act_react_10 | 100..450 ns | 100..450 ns | 344.6 ns | sf/125C/3.63V EDGE=3.75n | 105 (PASS) |
-| t_act_react_40 | 100..450 ns | 100..450 ns | 344.6 ns | sf/125C/3.63V EDGE=3.75n | 105 (PASS) |
-| idd_slice | -..2000 uA | team-set | 462.9 uA | ff/-40C/3.63V PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.54e+03 (PASS) |
+| udata1 | 150..300 mV | +150..+300 mV | 277.2 mV | fs/-40C/3.63V | 22.8 (PASS) |
+| udata0 | -300..-150 mV | -300..-150 mV | -277.2 mV | fs/-40C/3.63V | 22.8 (PASS) |
+| idle_window | 150..300 mV | \|uBus\| < 150..300 mV | 168.8 mV | ss/125C/2.97V | 18.8 (PASS) |
+| hysteresis | 20..100 mV | required, no figure | 29.6 mV | ff/-40C/3.63V | 9.6 (PASS) |
+| offset_mean | -10..10 mV | team-set | 0.08218 mV | ss/125C/2.97V | 9.92 (PASS) |
+| offset_3sigma | -..30 mV | team-set | 13.32 mV | ss/125C/2.97V | 16.7 (PASS) |
+| tpd_fall_10 | -..30 ns | < 100 ns | 4.825 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 25.2 (PASS) |
+| tpd_rise_10 | -..30 ns | < 100 ns | 4.551 ns | sf/125C/2.97V EDGE=18.75n RLOAD=45 | 25.4 (PASS) |
+| tpd_fall_40 | -..30 ns | < 100 ns | 5.144 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 24.9 (PASS) |
+| tpd_rise_40 | -..30 ns | < 100 ns | 4.861 ns | sf/125C/2.97V EDGE=18.75n RLOAD=45 | 25.1 (PASS) |
+| tpd_mismatch_10 | -..4 ns | < 5 ns | 0.36 ns | fs/125C/2.97V EDGE=18.75n RLOAD=45 | 3.64 (PASS) |
+| tpd_mismatch_40 | -..4 ns | < 5 ns | 0.349 ns | fs/125C/2.97V EDGE=18.75n RLOAD=45 | 3.65 (PASS) |
+| t_idle_react_10 | 50..400 ns | 50..400 ns | 152.8 ns | ff/-40C/2.97V EDGE=3.75n RLOAD=40 | 103 (PASS) |
+| t_idle_react_40 | 50..400 ns | 50..400 ns | 152.8 ns | ff/-40C/2.97V EDGE=3.75n RLOAD=40 | 103 (PASS) |
+| t_act_react_10 | 100..450 ns | 100..450 ns | 343.5 ns | sf/125C/3.63V EDGE=3.75n RLOAD=40 | 107 (PASS) |
+| t_act_react_40 | 100..450 ns | 100..450 ns | 343.5 ns | sf/125C/3.63V EDGE=3.75n RLOAD=40 | 107 (PASS) |
+| idd_slice | -..2000 uA | team-set | 822.9 uA | fs/-40C/3.63V | 1.18e+03 (PASS) |
 | area_slice | -..80000 um2 | team-set | 3.303e+04 um2 | layout | 4.7e+04 (PASS) |
 | lp_idle | 1..1 bool | Idle_LP gives Rdata = 1, Ridle = 1 | 1 bool | tt/-40C/2.97V | 0 (PASS) |
-| bit_errors | 0..0 bits | zero | 0 bits | tt/27C/3.3V RATE=40 PATTERN=prbs7_burst.pat RLOAD=45 EDGE=3.75n | 0 (PASS) |
+| bit_errors | 0..0 bits | zero | 0 bits | tt/27C/3.3V RATE=40 PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 0 (PASS) |
 
-- `check slice sch short: 100 figures, 100 PASS, 0 FAIL, 0 UNMEASURED`
-- `check slice pex short: 100 figures, 100 PASS, 0 FAIL, 0 UNMEASURED`
+- `check slice sch short: 104 figures, 104 PASS, 0 FAIL, 0 UNMEASURED`
+- `check slice pex short: 104 figures, 92 PASS, 0 FAIL, 0 UNMEASURED, 12 NOT RUN`
+
+## Measured without a table row
+
+Range over the short grid (min .. max, and the condition of the max), from the flow's results.
+
+| result | what | condition | schematic | at max | extracted | at max |
+|---|---|---|---|---|---|---|
+| trip_up | data comparator's up trip (uBus at which Rdata rises), nominal devices | - | 18.3 .. 26.5 mV | ss/125C/2.97V | 18.5 .. 26.9 mV | ss/125C/2.97V |
+| trip_dn | data comparator's down trip (uBus at which Rdata falls), nominal devices | - | -26.5 .. -18.3 mV | ff/-40C/3.63V | -26.9 .. -18.5 mV | ff/-40C/3.63V |
+| trip_centre | trip-point centre (systematic offset), nominal devices | - | 0 .. 1.73e-15 mV | ss/125C/2.97V | 5e-06 .. 1e-05 mV | ss/125C/2.97V |
 
 ## Layout sign-off
 
 ```
 DRC slice: 0 errors
 DRC-KLAYOUT slice: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc slice: 4.2 s
+TIME drc slice: 4.6 s
 LVS slice: PASS (unique match, no property errors, pins equivalent; 55 devices)
-TIME lvs slice: 1.5 s
-PEX slice: build/slice/pex/slice.pex.spice (4271 R, 1547 C, total C 2947.494 fF, pins bp bm rdata ridle vdd vss)
-TIME pex slice: 1.0 s
-LEF slice: blocks/slice/slice.lef (SIZE 259.505 x 127.265 um, pins ok)
-TIME lef slice: 0.3 s
-AREA slice: 33025.904 um2 (259.505 x 127.265 um) -> build/slice/area.txt
-TIME area slice: 0.3 s
-PICTURE slice: blocks/slice/layout.png (13297 bytes)
-TIME picture slice: 1.4 s
+TIME lvs slice: 1.4 s
+PEX slice: build/slice/pex/slice.pex.spice (ngspice(): 4271 R, 623 C, total C 2030.458 fF, pins bp bm rdata ridle vdd vss)
+PEX slice: build/slice/pex/slice.pex-hrhc.spice (ngspice(hrhc): 4271 R, 619 C, total C 2236.137 fF, pins bp bm rdata ridle vdd vss)
+PEX slice: build/slice/pex/slice.pex-lrlc.spice (ngspice(lrlc): 4271 R, 623 C, total C 1716.215 fF, pins bp bm rdata ridle vdd vss)
+PEXCAP slice: PASS (nom: 68 of 68 nets above 1 fF within 10 % of the C-only extraction, worst Xbias.ib0 60.505 fF against 60.505 fF (x1.000) | hrhc: 68 of 68 nets above 1 fF within 10 % of the C-only extraction, worst vdd 723.995 fF against 723.995 fF (x1.000) | lrlc: 68 of 68 nets above 1 fF within 10 % of the C-only extraction, worst vdd 610.166 fF against 610.166 fF (x1.000))
+TIME pex slice: 3.0 s
+LEF slice: blocks/slice/slice.lef (SIZE 259.510 x 127.265 um, pins ok)
+TIME lef slice: 0.5 s
+AREA slice: 33026.540 um2 (259.510 x 127.265 um) -> build/slice/area.txt
+TIME area slice: 0.4 s
+PICTURE slice: blocks/slice/layout.png (13324 bytes)
+TIME picture slice: 1.8 s
 SIGNOFF slice: all stages passed
 ```
 
