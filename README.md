@@ -88,23 +88,21 @@ ngspice process in a run folder of its own beside its deck, `<deck>.run/`, whose
 `num_threads=1`, and where the process writes its side files: ngspice's default two OpenMP threads cost ~1.6x
 the CPU for ~1.2x the speed).
 
-Measured on 2026-12-17 (session 6) on a clean clone of d02f55b with `HOME= CI=true taskset -c 6,7
-bash .ci/run` (2 cores; the other six were busy with the slice's full grid): 2298 s (38 min),
-125 passed, 1 failed (the slice's planted mis-sized input device came out unmeasured instead of
-failing: fixed in the next commit, `flow/faults.tcl slice` then 6 of 6 caught; the stage takes the
-same time).
+Measured on 2026-12-17 (session 6) on a clean clone of 28fb435 with `HOME= CI=true taskset -c 6,7
+bash .ci/run` (2 cores; the other six were busy with the main job): 2226 s (37 min), 126 passed,
+0 failed. (A run of d02f55b before it: 2298 s.)
 
 | stage (tests/…) | what | budget on 2 cores | measured |
 |---|---|---|---|
-| `blocks.test`: bias | sign-off | 1 min | 8 s |
-| `blocks.test`: comp_a, comp_b, comp_c | sign-off, schematic short grid, extracted short grid (each at its corner/RC pair) | 3 + 10 + 3 min | comp_a 101 s, comp_b 472 s, comp_c 113 s |
-| `blocks.test`: slice | sign-off, schematic short grid (incl. 30-sample Monte Carlo, PRBS at 3 corners), extracted short grid (PRBS at 3 corners) | 16 min | 748 s (sign-off 18 s, schematic 256 s, extracted 473 s) |
-| `crosscheck.test` | every figure's independent cross-check, tt and ss/125/2.97, both levels; planted errors; area | 12 min | 569 s (comp_b 329 s of it) |
-| `faults.test` | planted faults: sample_inv (5), slice (2 netlist + 4 layout), each after the clean design | 4 min | 142 s |
-| `signoff-gates.test`, `gates.test` | DRC/LVS/PEX gates just past and inside their limits; every row and side re-judged | 2 min | 63 s |
+| `blocks.test`: bias | sign-off | 1 min | 9 s |
+| `blocks.test`: comp_a, comp_b, comp_c | sign-off, schematic short grid, extracted short grid (each at its corner/RC pair) | 3 + 10 + 3 min | comp_a 95 s, comp_b 438 s, comp_c 101 s |
+| `blocks.test`: slice | sign-off, schematic short grid (incl. 30-sample Monte Carlo, PRBS at 3 corners), extracted short grid (PRBS at 3 corners) | 16 min | 726 s (sign-off 14 s, schematic 241 s, extracted 471 s) |
+| `crosscheck.test` | every figure's independent cross-check, tt and ss/125/2.97, both levels; planted errors; area | 12 min | 539 s (comp_b 323 s of it) |
+| `faults.test` | planted faults: sample_inv (5), slice (2 netlist + 4 layout), each after the clean design | 4 min | 165 s |
+| `signoff-gates.test`, `gates.test` | DRC/LVS/PEX gates just past and inside their limits; every row and side re-judged | 2 min | 70 s |
 | `model.test` | the Verilog model against the extracted PRBS runs, per edge | 1 min | 5 s |
-| the rest (`spec`, `models`, `flow`, `mc`, `bus`, `signoff`, `conditions`, `unmet`) | flow and sign-off self-tests on sample_inv, Monte Carlo recovery, conditions, unmet list | 2 min | 76 s |
-| **total** | | **< 55 min** | 2298 s (38 min) |
+| the rest (`spec`, `models`, `flow`, `mc`, `bus`, `signoff`, `conditions`, `unmet`) | flow and sign-off self-tests on sample_inv, Monte Carlo recovery, conditions, unmet list | 2 min | 78 s |
+| **total** | | **< 55 min** | 2226 s (37 min) |
 
 The full grid (45 PVT points, 200 Monte Carlo samples) runs outside CI: `make check-BLOCK GRID=full`.
 Its summary and worst case per row are kept in `blocks/<block>/full-grid.txt` (written by that run)
