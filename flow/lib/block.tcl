@@ -54,6 +54,14 @@ proc ::soslice::block::load {block {bdir ""}} {
     return $d
 }
 
+# Whether bench NAME of a loaded block runs at LEVEL: not on the extracted netlist when it is
+# declared -pexgrid none (the reason is written beside the declaration). The planner, the checker
+# (a figure of such a bench is NOT RUN there) and the cross-checks (one whose first measurement does
+# not run there does not apply) ask this.
+proc ::soslice::block::runs_at {decl name level} {
+    return [expr {!($level eq "pex" && [dict get $decl benches $name pexgrid] eq "none")}]
+}
+
 proc ::soslice::block::pairs {spec} {
     set n ""
     foreach {var name} $spec {

@@ -76,7 +76,7 @@ proc ::soslice::check::run {decl runs rows level} {
         set got 0
         set pool $runs
         # a bench declared not to run on the extracted netlist (-pexgrid none) has no figure there
-        if {$level eq "pex" && [dict exists $fig bench] && [dict get $decl benches [dict get $fig bench] pexgrid] eq "none"} {
+        if {[dict exists $fig bench] && ![::soslice::block::runs_at $decl [dict get $fig bench] $level]} {
             set why "not run extracted (bench [dict get $fig bench]: -pexgrid none, reason in block.tcl)"
             lappend lines [format "%-16s %-5s %-44s %12s  %s" $id $level "-" "-" "NOT RUN: $why"]
             lappend table [list $id - "" NOTRUN "" $why]

@@ -49,7 +49,7 @@ proc ::soslice::sim::plan {decl level gridname {role ""}} {
         if {$gridname eq "full" && [dict get $b fullgrid] ne ""} { set g [dict get $b fullgrid] }
         # -pexgrid caps the grid of an expensive bench on the extracted netlist (the reason is
         # written beside the declaration in block.tcl and printed in the datasheet)
-        if {$level eq "pex" && [dict get $b pexgrid] eq "none"} continue
+        if {![::soslice::block::runs_at $decl $bname $level]} continue
         if {$level eq "pex" && [dict get $b pexgrid] ne ""} {
             set order {typ short full}
             if {[lsearch $order [dict get $b pexgrid]] < [lsearch $order $g]} { set g [dict get $b pexgrid] }

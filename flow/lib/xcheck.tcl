@@ -50,14 +50,10 @@ proc ::soslice::xcheck::pairs {xc refruns xruns} {
     return $out
 }
 
-# Whether a cross-check applies at LEVEL: not on the extracted netlist when its first measurement's
-# bench does not run there (-pexgrid none: the Monte Carlo benches of the slice, whose spread is
-# device mismatch, run at schematic level only); the figure is then not reported at that level.
+# Whether a cross-check applies at LEVEL: only where its first measurement's bench runs (the slice's
+# Monte Carlo benches, -pexgrid none, run at schematic level only); the figure is not reported elsewhere.
 proc ::soslice::xcheck::applies {decl xc level} {
-    if {$level ne "pex"} { return 1 }
-    set b [dict get $xc ref bench]
-    if {[dict exists $decl benches $b pexgrid] && [dict get $decl benches $b pexgrid] eq "none"} { return 0 }
-    return 1
+    return [::soslice::block::runs_at $decl [dict get $xc ref bench] $level]
 }
 
 # Compare every cross-check of a block that applies at LEVEL (all of them when LEVEL is ""). Returns
