@@ -184,3 +184,29 @@ test gates-lp_idle "lp_idle: passes with both outputs right, fails on one wrong 
     gate_record lp_idle-ridle [expr {$inside && $ri eq {1 1}}] "both right: exit [lindex $ok 0]; Ridle low: exit [lindex $ri 0], [lindex $ri 1] FAIL"
     list $ok $rd $ri
 } -result {{0 0} {1 1} {1 1}}
+
+# ---- the reaction bench on a stand-in DUT (ideal outputs: Rdata follows the sign of uBus while Ridle
+# is low): Ridle falling 0.3 us after the activity starts (0.6 us) and rising 0.3 us after it ends
+# passes; Ridle stuck high (a slice that never flags activity, as the extracted slice did at ss/hrhc
+# before comp_a's tail was doubled) must give t_act_react_40 as a FAIL with its lower bound, not an
+# unmeasured figure
+proc react_standin {tag ridle} {
+    set sroot [file join [tmpdir gates-react-$tag] blocks]
+    file mkdir $sroot
+    foreach d [glob -directory [file join $::repo blocks] -type d *] { file copy -force $d $sroot }
+    set inc "* stand-in DUT (tests/gates.test): ideal outputs\n$ridle\n"
+    append inc "brd rdata 0 v = v(ridle) > 1.65 ? 3.3 : (v(bp) > v(bm) ? 3.3 : 0)\n"
+    ::soslice::writefile [file join $sroot slice benches dut_sch_a.inc] $inc
+    lassign [flowrun check slice -blockdir [file join $sroot slice] -grid typ -only react40] rc out
+    set l [split $out \n]
+    return [list $rc [llength [lsearch -all -regexp $l {^t_act_react_40 .* FAIL$}]] [llength [lsearch -all -regexp $l {^t_act_react_40 .*UNMEASURED}]]]
+}
+
+test gates-react-no-activity "react bench: a slice that never flags activity fails t_act_react_40 (a lower bound), not unmeasured" -body {
+    set ok [react_standin ok "vri ridle 0 pwl(0 3.3 0.9u 3.3 0.91u 0 1.9u 0 1.91u 3.3)"]
+    set stuck [react_standin stuck "vri ridle 0 3.3"]
+    gate_record react-no-activity [expr {$ok eq {0 0 0} && [lindex $stuck 0] == 1 && [lindex $stuck 1] > 0 && [lindex $stuck 2] == 0}] \
+        "Ridle at 0.3 us: exit [lindex $ok 0]; Ridle stuck high: exit [lindex $stuck 0], [lindex $stuck 1] t_act FAIL, [lindex $stuck 2] unmeasured"
+    list $ok [lindex $stuck 0] [expr {[lindex $stuck 1] > 0}] [lindex $stuck 2]
+} -result {{0 0 0} 1 1 0}
+

@@ -146,7 +146,9 @@ run, on the short and the full grid.
 `tests/gates.test` re-judges each CI block's stored results (`check -reuse 1`: no simulation) with
 every row's limit, each side, moved just past the measured worst figure (by 1 % of the row's span: it
 must fail) and just inside it (it must pass), at both levels; it also plants one flipped bit of Rdata
-and of Ridle into the PRBS decoder and one wrong output into the low-power-idle bench.
+and of Ridle into the PRBS decoder and one wrong output into the low-power-idle bench, and gives the
+reaction bench a stand-in slice whose Ridle never falls: t_act must fail with its lower bound, not go
+unmeasured.
 `tests/signoff-gates.test` does the same for DRC (one FEOL and one metal spacing violation), LVS (one
 property error, short, open, swapped pin pair) and the extraction's negative-capacitor rule. CI writes
 every gate's case to `build/tests/gates.txt`; the unmet list holds "every gate proven" until all are.
