@@ -5,10 +5,11 @@
 #   tclsh flow/soslice.tcl sim   BLOCK ?-grid typ|short|full? ?-level sch|pex? ?-j N? ?-blockdir DIR?
 #   tclsh flow/soslice.tcl check BLOCK ?same options? ?-spec FILE?
 #   tclsh flow/soslice.tcl xcheck BLOCK ?-level sch|pex? ?-j N? ?-reuse 1?
+#   tclsh flow/soslice.tcl em BLOCK              (supply pins against the kit's current density)
 #   tclsh flow/soslice.tcl unmet ?-build DIR? ?-scope FILE? ?-spec FILE? ?-release 1?
 # Exit status: 0 all PASS; 1 a figure FAILed or could not be measured; 2 bad input or tool error.
 set here [file dirname [file normalize [info script]]]
-foreach f {env models spec block sim check bus datasheet model compare unmet xcheck} { source [file join $here lib $f.tcl] }
+foreach f {env models spec block sim check bus datasheet model compare unmet xcheck em} { source [file join $here lib $f.tcl] }
 
 proc ::soslice::cli_opts {argv defaults} {
     if {[llength $argv] % 2} { ::soslice::fail "options must come in pairs: $argv" }
@@ -113,7 +114,7 @@ proc ::soslice::main {argv} {
             if {[dict get $o grid] eq "full" && [dict get $o level] eq "sch" && [dict get $o blockdir] eq ""
                 && [dict get $o tag] eq "" && [dict get $o only] eq "" && [dict get $o spec] eq ""} {
                 writefile [file join [dict get $decl dir] full-grid.txt] \
-                    "# made on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] by 'tclsh flow/soslice.tcl check $block -grid full' (summary, then the worst case per row)\n$summary\n[check::worst $table]\n"
+                    "# made on [clock format [clock seconds] -format %Y-%m-%d -gmt 1] by 'tclsh flow/soslice.tcl check $block -grid full' (summary, then the worst case per row); grid: [cond::grid_text]\n$summary\n[check::worst $table]\n"
             }
             if {[dict get $o level] eq "sch" && [dict get $o blockdir] eq "" && [dict get $o tag] eq "" && [dict get $o only] eq ""} {
                 foreach p [datasheet::plots $decl $runs] { puts "plot: $p" }
@@ -170,6 +171,15 @@ proc ::soslice::main {argv} {
             if {![dict get $o reuse]} { writefile [file join $out xcheck.txt] "[join $text \n]\n" }
             return [expr {$nbad ? 1 : 0}]
         }
+        em {
+            # the supply pins of a block's LEF against the kit's current-density limit (flow/lib/em.tcl)
+            set block [lindex $argv 1]
+            if {$block eq "" || [string index $block 0] eq "-"} { fail "usage: em BLOCK" }
+            cli_opts [lrange $argv 2 end] {}
+            lassign [em::run $block] rc text
+            puts $text
+            return $rc
+        }
         unmet {
             # the one list of what is unmet or not built, from the committed files and the last
             # results (no simulation); -release 1: exit 1 while the list holds a row
@@ -189,7 +199,7 @@ proc ::soslice::main {argv} {
             return 0
         }
         default {
-            fail "unknown command '$cmd' (spec, models, sim, check, datasheet, plots, model, compare, unmet)"
+            fail "unknown command '$cmd' (spec, models, sim, check, datasheet, plots, model, xcheck, em, compare, unmet)"
         }
     }
 }

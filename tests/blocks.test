@@ -1,5 +1,6 @@
 # blocks.test -- every design block: schematic check over the short grid, layout sign-off
-# (drc(full) zero, LVS unique with sizes, PEX, LEF), then the same check on the extracted netlist.
+# (drc(full) zero, LVS unique with sizes, PEX, LEF and its router access), then the same check on the
+# extracted netlist, then its supply pins against the kit's current density.
 source [file join [file dirname [info script]] common.tcl]
 set ::signoff [list [info nameofexecutable] [file join $::repo flow signoff signoff.tcl]]
 if {![namespace exists ::soslice::unmet]} { source [file join $::repo flow lib unmet.tcl] }
@@ -34,7 +35,16 @@ foreach block $::ci_blocks {
     if {!$hasfig} {
         test block-$block-signoff "$block: drc(full) zero, LVS unique with no property errors, PEX, LEF" -body {
             set rc [timed "$block: sign-off (DRC LVS PEX LEF)" { catch {exec {*}$::signoff all $block 2>@1} out }]
-            puts [join [lsearch -all -inline -regexp [split $out \n] {^(DRC|LVS|PEX|PEXCAP|LEF|AREA|SIGNOFF) }] \n]
+            puts [join [lsearch -all -inline -regexp [split $out \n] {^(DRC|LVS|PEX|PEXCAP|LEF|ACCESS|AREA|SIGNOFF) }] \n]
+            set rc
+        } -result 0
+        # its supply pins against the kit's current density (flow/lib/em.tcl), from its own bench's
+        # current over the short grid
+        test block-$block-em "$block: supply pins carry its largest supply current (kit current density)" -body {
+            lassign [timed "$block: sim sch (short grid) + EM" { flowrun sim $block -grid short }] rc out
+            if {$rc} { return "sim exited $rc: [lindex [split $out \n] end]" }
+            lassign [flowrun em $block] rc out
+            puts $out
             set rc
         } -result 0
         continue
@@ -43,7 +53,7 @@ foreach block $::ci_blocks {
     if {[file exists [file join $dir layout.tcl]]} {
         test block-$block-signoff "$block: drc(full) zero, LVS unique with no property errors, PEX, LEF" -body {
             set rc [timed "$block: sign-off (DRC LVS PEX LEF)" { catch {exec {*}$::signoff all $block 2>@1} out }]
-            puts [join [lsearch -all -inline -regexp [split $out \n] {^(DRC|LVS|PEX|PEXCAP|LEF|AREA|SIGNOFF) }] \n]
+            puts [join [lsearch -all -inline -regexp [split $out \n] {^(DRC|LVS|PEX|PEXCAP|LEF|ACCESS|AREA|SIGNOFF) }] \n]
             set rc
         } -result 0
     }
@@ -59,5 +69,11 @@ foreach block $::ci_blocks {
         puts [lindex [split $out \n] end]
         if {$rc} { puts [join [lsearch -all -inline -regexp [split $out \n] {FAIL|UNMEASURED|error}] \n] }
         check_listed $block pex $rc $out
+    } -result 0
+    # the supply pins of its LEF carry the largest supply current both checks measured (flow/lib/em.tcl)
+    test block-$block-em "$block: supply pins carry its largest supply current (kit current density)" -body {
+        lassign [flowrun em $block] rc out
+        puts $out
+        set rc
     } -result 0
 }

@@ -37,3 +37,18 @@ test mc-1 {a sample that lands on the non-physical bias point is re-run from pow
     set og [dict get $guided results offset]
     list [dict get $bare errors] [dict get $guided errors] $note $note2 [expr {abs($ob - $og) < 50e-6}] [expr {abs($og) < 0.05}]
 } -result {{} {} 1 0 1 1}
+
+# The 3-sigma's confidence interval printed beside every sampled 3-sigma (issue 18; check.tcl
+# sigma3_ci): against the chi-square tables (k = N-1: 29 -> 16.047 / 45.722; 199 -> 161.83 / 239.96;
+# 9 -> 2.700 / 19.023), within 1 %, and the interval's sides not swapped.
+test mc-2 {the 95 % interval of a 3-sigma from N samples matches the chi-square tables} -body {
+    set out {}
+    foreach {n lo_chi hi_chi} {30 16.047 45.722 200 161.83 239.96 10 2.700 19.023} {
+        set k [expr {$n - 1.0}]
+        lassign [::soslice::check::sigma3_ci $n 15.0] lo hi
+        set wlo [expr {15.0 * sqrt($k / $hi_chi)}]
+        set whi [expr {15.0 * sqrt($k / $lo_chi)}]
+        lappend out [expr {abs($lo / $wlo - 1) < 0.01 && abs($hi / $whi - 1) < 0.01 && $lo < 15.0 && $hi > 15.0}]
+    }
+    set out
+} -result {1 1 1}

@@ -58,4 +58,53 @@ test models-3 {the mismatch sections draw different devices than the plain corne
 
 test models-4 {an unknown corner is refused with a clear message} -body {
     failmsg { ::soslice::models::check_corner tx }
-} -result {unknown corner 'tx' (known: tt ss ff sf fs, each also as <corner>_mm)}
+} -result {unknown corner 'tx' (known: tt ss ff sf fs, each also as <corner>_rh|_rl|_rhcl|_rlch and <corner>_mm)}
+
+# Issue 19: the resistor/capacitor corners composed with each transistor corner. The reference is the
+# same composition built from the kit's own files: the kit's section of the transistor corner in
+# combined/sky130.lib.spice with its nominal resistor/capacitor parameter files (and the matching
+# rescap/ file) exchanged for the high/low ones, as the kit's sections hh ll hl lh do for tt.
+proc composed_kit_lib {d} {
+    set kit [::soslice::models::kit_dir]
+    set txt [::soslice::readfile [::soslice::models::full_lib]]
+    set out "* composed from [file join $kit sky130.lib.spice] by tests/models.test\n"
+    foreach c $::soslice::models::corners {
+        if {![regexp "(?s)\n\\.lib $c\n(.*?)\n\\.endl $c\n" $txt -> body]} { error "no section $c in the kit library" }
+        dict for {rc rcv} $::soslice::models::rccorners {
+            lassign $rcv res cap
+            set rn [expr {$res eq "high" ? "high" : "low"}]
+            set cn [expr {$cap eq "high" ? "high" : "low"}]
+            set b [string map [list parameters_res_nom parameters_res_$res parameters_cap_nom parameters_cap_$cap \
+                       res_typical__cap_typical res_${rn}__cap_$cn] $body]
+            regsub -all -line {^\.include\s+(\S+)} $b ".include [file join $kit {\1}]" b
+            append out "\n.lib ${c}_$rc\n$b\n.endl ${c}_$rc\n"
+        }
+    }
+    set f [file join $d composed.lib.spice]
+    ::soslice::writefile $f $out
+    return $f
+}
+
+test models-5 {every composed resistor/capacitor corner equals the same composition from the kit's full files} -body {
+    set d [tmpdir models-composed]
+    set ref [composed_kit_lib $d]
+    set cs {}
+    foreach c $::soslice::models::corners { foreach rc [dict keys $::soslice::models::rccorners] { lappend cs ${c}_$rc } }
+    set red [by_deck [::soslice::sim::run [iv_runs [::soslice::models::reduced_lib] cred $cs] [::soslice::nproc]]]
+    set full [by_deck [::soslice::sim::run [iv_runs $ref cfull $cs] [::soslice::nproc]]]
+    # and tt_rh / tt_rl against the kit's own sections hh / ll
+    set k1 [by_deck [::soslice::sim::run [iv_runs [::soslice::models::reduced_lib] ctt {tt_rh tt_rl}] 2]]
+    set k2 [by_deck [::soslice::sim::run [iv_runs [::soslice::models::full_lib] ckit {hh ll}] 2]]
+    set same_kit [expr {[lmap {n e r} $k1 {set r}] eq [lmap {n e r} $k2 {set r}]}]
+    list [llength $cs] [expr {$red eq $full}] $same_kit [lsort -unique [lmap {n e r} $red {set e}]]
+} -result {20 1 1 {{}}}
+
+test models-6 {the resistor corners move the xhigh_po current by the kit's +-15 % sheet resistance} -body {
+    set r [by_deck [::soslice::sim::run [iv_runs [::soslice::models::reduced_lib] rmove {tt tt_rh tt_rl}] 3]]
+    # decks sorted by corner: tt_-40 tt_125 tt_rh_-40 tt_rh_125 tt_rl_-40 tt_rl_125
+    set ir {}
+    foreach {n e res} $r { lappend ir [lindex [dict get $res ir] 0] }
+    lassign $ir t0 t1 h0 h1 l0 l1
+    # body 2000 +- 300 ohm/sq plus the heads: the current falls 8..14 % at rh and rises 8..18 % at rl
+    list [expr {$h0 / $t0 > 0.86 && $h0 / $t0 < 0.92}] [expr {$l0 / $t0 > 1.08 && $l0 / $t0 < 1.18}]
+} -result {1 1}

@@ -3,3 +3,5 @@
 # (comp_a/b/c current benches add bias total / 4). The start-up bench is run over the grid so that a
 # failure to start (no current, or the locked high-current state) shows as a missing/odd result.
 bench startup -file benches/startup.spice
+# the supply current for the current-density check of the supply pins (flow/lib/em.tcl)
+supply -bench startup -result idd_bias

@@ -257,6 +257,19 @@ proc leftedge {sp} {
     }
     return [list $track $base]
 }
+# pin pads: a signal pin whose track is only its via landings (out and clk: one stub and the metal4
+# bridge) gets 1.2 um more metal3 to the right of its last contact, the pin label on that plain metal3
+# (issue 18: the label shrunk to a 0.10 um sliver between the via2 and via3 cuts, which no router reaches)
+set pinpad [dict create]
+foreach net {inp inn out ibias clk} {
+    set row [expr {[dict exists $span n $net] ? "n" : "p"}]
+    lassign [dict get $span $row $net] a b
+    if {$b - $a >= 1.0} continue
+    dict set pinpad $net [list $row [expr {$b + 0.30}] [expr {$b + 1.385}]]
+    set sp [dict get $span $row]
+    place::widen sp $net [expr {$b + 1.2}]
+    dict set span $row $sp
+}
 lassign [leftedge [dict get $span n]] trackn ntn
 lassign [leftedge [dict get $span p]] trackp ntp
 
@@ -318,6 +331,32 @@ dict for {net x} $bridge {
     place::vwire metal4 $x $ya $yb 0.30
 }
 
+# input pins at the bottom edge (issue 18): inn's track runs beside inp's for its whole length, so a
+# router could reach it only across inp. Each input goes down on metal4 from its n-channel track
+# (via3, away from the bridges and its own via2 stubs) to the cell's bottom edge, where its pin is.
+set inpinx [dict create]
+foreach net {inp inn} {
+    lassign [dict get $span n $net] a b
+    set taken [dict values $bridge]
+    foreach s $stubs { if {[lindex $s 0] eq $net} { lappend taken [lindex $s 2] } }
+    dict for {o ox} $inpinx { lappend taken $ox }
+    set best ""
+    for {set x [expr {$a + 0.4}]} {$x <= $b - 0.4} {set x [expr {$x + 0.1}]} {
+        set ok 1
+        foreach t $taken { if {abs($x - $t) < 0.8} { set ok 0; break } }
+        if {$ok} { set best [expr {round(100.0 * $x) / 100.0}]; break }
+    }
+    if {$best eq ""} { error "comp_b layout: no free column for the $net pin on its track" }
+    dict set inpinx $net $best
+}
+set ybot_cell [lindex [place::cellbbox] 1]
+dict for {net x} $inpinx {
+    set y [ynet n $net]
+    place::sq via3 $x $y 0.32
+    place::sq metal4 $x $y 0.33
+    place::vwire metal4 $x $ybot_cell [expr {$y + 0.165}] 0.30
+}
+
 # ---------------------------------------------------------------- rails
 set rw 0.40
 set ryn ""
@@ -362,9 +401,17 @@ foreach row {n p} {
 }
 
 # ---------------------------------------------------------------- pins
-foreach {net use} {inp signal inn signal out signal ibias signal clk signal} {
+dict for {net x} $inpinx {
+    place::pin $net metal4 [list [expr {$x - 0.15}] $ybot_cell [expr {$x + 0.15}] [expr {$ybot_cell + 1.0}]] signal
+}
+foreach {net use} {out signal ibias signal clk signal} {
     set row [expr {[dict exists $trackrect n $net] ? "n" : "p"}]
-    place::pin $net metal3 [dict get $trackrect $row $net] $use
+    set r [dict get $trackrect $row $net]
+    if {[dict exists $pinpad $net]} {
+        lassign [dict get $pinpad $net] row xa xb
+        set r [list $xa [lindex $r 1] $xb [lindex $r 3]]
+    }
+    place::pin $net metal3 $r $use
 }
 set h [expr {$rw / 2.0}]
 place::pin vdd metal2 [list $xmin [expr {$ryp - $h}] $xmax [expr {$ryp + $h}]] power

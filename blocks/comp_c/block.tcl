@@ -29,6 +29,8 @@ figure tpd_fall_40     -bench delay -when {RATE 40} -result tpf
 figure tpd_mismatch_10 -bench delay -when {RATE 10} -expr {abs($tpr - $tpf)}
 figure tpd_mismatch_40 -bench delay -when {RATE 40} -expr {abs($tpr - $tpf)}
 figure idd_comp        -bench delay -when {RATE 40} -result idd
+# the supply current for the current-density check of the supply pins (flow/lib/em.tcl)
+supply -bench delay -result idd
 figure cmr_low         -bench cmr -result cm_low
 figure cmr_high        -bench cmr -result cm_high
 figure area_comp       -decode area

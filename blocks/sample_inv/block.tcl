@@ -7,6 +7,8 @@ figure tpd_rise_10 -bench delay -when {RATE 10} -result tplh
 figure tpd_fall_40 -bench delay -when {RATE 40} -result tphl
 figure tpd_mismatch_10 -bench delay -when {RATE 10 EDGE 3.75n} -expr {abs($tplh - $tphl)}
 figure idd_comp -bench delay -when {RATE 40} -result idd
+# the supply current for the current-density check of the supply pins (flow/lib/em.tcl)
+supply -bench delay -result idd
 figure offset_3sigma -bench mc -result vm -stat sigma3
 plot delay_10 -bench delay -when {RATE 10 EDGE 3.75n} -signals {BP out} -title "sample_inv: bus line BP and output"
 figure area_comp -decode area

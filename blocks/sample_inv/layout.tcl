@@ -44,7 +44,15 @@ set gn [place::term XMN g_top]
 set gp [place::term XMP g_bot]
 set xg [place::cx $gn]
 place::vwire metal1 $xg [lindex $gn 1] [lindex $gp 3] $m1w
-set inrect [list [expr {$xg - $m1w/2}] [lindex $gn 3] [expr {$xg + $m1w/2}] [lindex $gp 1]]
+# the input pin on metal2, 0.7 um left of the gate strap (issue 18: a metal1 pin on the strap sat
+# 0.1 um from the output's metal2, so no via1 could land on it and a router never reached it):
+# a metal1 jog at the strap's middle, via1, a 1.2 um metal2 pad
+set yin [expr {([lindex $gn 3] + [lindex $gp 1]) / 2.0}]
+set xin [expr {$xg - 0.70}]
+place::hwire metal1 $yin [expr {$xin - 0.15}] $xg $m1w
+place::via1 $xin $yin
+place::vwire metal2 $xin [expr {$yin - 0.6}] [expr {$yin + 0.6}] $m1w
+set inrect [list [expr {$xin - $m1w/2}] [expr {$yin - 0.6}] [expr {$xin + $m1w/2}] [expr {$yin + 0.6}]]
 
 # ---- drains: via1 on each drain stripe, metal2 strap between them
 set dn [place::term XMN d]
@@ -85,12 +93,12 @@ set vddrect [list $x0 [expr {[place::cy $rt] - $h}] $x1 [expr {[place::cy $rt] +
 
 if {[place::fault short]} {
     # metal1 bridge from the gate strap to the drain via landing
-    place::hwire metal1 [place::cy $inrect] $xg $xo 0.3
-    place::vwire metal1 $xo [place::cy $dn] [place::cy $inrect] 0.32
+    place::hwire metal1 $yin $xg $xo 0.3
+    place::vwire metal1 $xo [place::cy $dn] $yin 0.32
 }
 
 # ---- pins, names exactly as in sample_inv.spice
-place::pin in  metal1 $inrect  signal
+place::pin in  metal2 $inrect  signal
 place::pin out metal2 $outrect signal
 place::pin vdd metal1 $vddrect power
 place::pin vss metal1 $vssrect ground

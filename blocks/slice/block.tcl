@@ -60,6 +60,10 @@ figure idd_slice   -bench prbs -when {RATE 40} -result idd
 bench idd40   -file benches/prbs.spice    -levelvars $solver -grid typ -fullgrid full \
     -vars [list TOPO $topo SWING [cond bus.swing] CM $cm RATE 40 PATTERN tests/cases/prbs7_data64.pat RLOAD [lindex [cond bus.rload] 0] EDGE [lindex [cond bus.edge] 0]]
 figure idd_slice   -bench idd40 -result idd
+# the supply current for the current-density check of the supply pins (flow/lib/em.tcl): the
+# PRBS burst at both rates (short grid, both levels) and the 40 Mbit/s current over the full grid
+supply -bench prbs -result idd
+supply -bench idd40 -result idd
 figure bit_errors  -bench prbs -decode prbs
 # only the winner's slice (A) is laid out: the rival topologies' slices have no area to hold
 # (reports/comparison.md prints 'not laid out' there)

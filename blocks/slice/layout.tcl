@@ -260,8 +260,14 @@ proc slice::build {} {
         if {$best eq ""} { error "slice: no row crossing for $n" }
         dict set crossx $n [expr {round($best * 100) / 100.0}]
     }
-    # trunk x: the first one leftmost
-    set trunkx [place::trunkx $trunknets [expr {$x0 - 1.0}] $tpitch]
+    # trunk x: the first one leftmost. The supply trunks (and so the vdd/vss pins on them) are drawn
+    # $supw um wide for the current-density limit of metal2 (the kit's 2.8 mA/um at Tj = 90 C: 2.8 mA
+    # against the slice's largest 0.82 mA; flow/lib/em.tcl checks the pins), and each supply track
+    # meets its trunk with three via2 (0.48 mA each: 1.44 mA; a single via2 would carry the three
+    # comparators' ~0.75 mA at the bus track's junction)
+    set supw 1.0
+    set wide [dict create vdd [expr {$supw - $tw}] vss [expr {$supw - $tw}]]
+    set trunkx [place::trunkx $trunknets [expr {$x0 - 1.0}] $tpitch $wide]
 
     # track assignment per channel half
     set tracks [dict create]     ;# key -> {ntracks {net index}}
@@ -369,7 +375,19 @@ proc slice::build {} {
     set ybot [expr {[lindex $chy 0] + 0.3}]
     # pin labels on the bottom 1 um of the trunk only (a label over a long trunk made extresist
     # split the node in bias: negative caps); net labels on the bottom 0.6 um
-    set trects [place::trunks $trunky $trunkx $tw $pinnets $ybot "" 1.0]
+    set trects [place::trunks $trunky $trunkx $tw $pinnets $ybot "" 1.0 $wide]
+    # two more via2 of each drawn supply track at its trunk, 0.4 um either side of the one drawtracks
+    # put at the trunk's centre (cuts 0.2 um apart)
+    foreach {tr ex} [list $tracky $ext $busy $bext] {
+        dict for {key y} $tr {
+            set net [lindex $key end]
+            if {$net ni {vdd vss} || ![dict exists $ex $key]} continue
+            set xt [dict get $trunkx $net]
+            place::via2 [expr {$xt - 0.4}] $y
+            place::via2 [expr {$xt + 0.4}] $y
+            foreach l {metal2 metal3} { place::rect $l [expr {$xt - 0.585}] [expr {$y - 0.185}] [expr {$xt + 0.585}] [expr {$y + 0.185}] }
+        }
+    }
     dict for {net r} $trects {
         if {$net in $labelnets} {
             lassign $r a b c

@@ -10,7 +10,7 @@ proc ::soslice::block::grid {name} {
     variable grids
     if {$name eq "full"} {
         set g {}
-        foreach c [::soslice::cond::get corners] { foreach t [::soslice::cond::get temps] { foreach v [::soslice::cond::get vdds] { lappend g [list $c $t $v] } } }
+        foreach c [::soslice::cond::get corners.full] { foreach t [::soslice::cond::get temps] { foreach v [::soslice::cond::get vdds] { lappend g [list $c $t $v] } } }
         return $g
     }
     if {![dict exists $grids $name]} { ::soslice::fail "unknown grid '$name' (known: typ short full xcheck)" }
@@ -31,7 +31,7 @@ proc ::soslice::block::load {block {bdir ""}} {
     if {![file readable $decl]} { ::soslice::fail "blocks/$block has no block.tcl" }
     set i [interp create]
     $i eval [list set blockdir $bdir]
-    set ::soslice::block::cur [dict create block $block dir $bdir netlist [file join $bdir $block.spice] benches {} figures {} xchecks {}]
+    set ::soslice::block::cur [dict create block $block dir $bdir netlist [file join $bdir $block.spice] benches {} figures {} xchecks {} supplies {}]
     $i alias bench ::soslice::block::decl_bench
     $i alias figure ::soslice::block::decl_figure
     $i alias netlist ::soslice::block::decl_netlist
@@ -39,6 +39,7 @@ proc ::soslice::block::load {block {bdir ""}} {
     $i alias fault ::soslice::block::decl_fault
     $i alias report ::soslice::block::decl_report
     $i alias xcheck ::soslice::block::decl_xcheck
+    $i alias supply ::soslice::block::decl_supply
     # [cond NAME]: a condition of the table (spec/conditions.tsv), e.g. -vars [list RLOAD [cond bus.rload]]
     $i alias cond ::soslice::cond::get
     # [pairs {VAR NAME ...}]: cases taking the i-th value of every named condition together, e.g.
@@ -169,6 +170,18 @@ proc ::soslice::block::decl_xcheck {name args} {
     if {[llength [dict get $o tol]] != 2} { ::soslice::fail "xcheck $name: -tol is {ABS REL}" }
     if {[catch {::soslice::spec::factor [dict get $o unit]}]} { ::soslice::fail "xcheck $name: unknown unit '[dict get $o unit]'" }
     dict lappend cur xchecks [dict merge [dict create name $name match {} plants {} samples 0] $o]
+}
+
+# The block's average supply current, for the current-density check of its supply pins (issue 18;
+# flow/lib/em.tcl): 'supply -bench B -result R ?-when {VAR value ..}?'. The check takes the largest
+# magnitude of R over every stored result of B (each grid, both levels); several declarations: the
+# largest of all.
+proc ::soslice::block::decl_supply {args} {
+    variable cur
+    set o [opts "supply" {bench result when} {*}$args]
+    foreach k {bench result} { if {![dict exists $o $k]} { ::soslice::fail "supply: -$k is required" } }
+    if {![dict exists [dict get $cur benches] [dict get $o bench]]} { ::soslice::fail "supply: bench '[dict get $o bench]' is not declared (declare benches first)" }
+    dict lappend cur supplies [dict merge [dict create when {}] $o]
 }
 
 # A planted netlist fault (issue 7): 'fault NAME -edit {REGEXP REPLACEMENT} -expect ROWID -note TEXT

@@ -20,6 +20,21 @@ proc ::soslice::check::stat {name vals} {
     }
 }
 
+# The 95 % confidence interval of a 3-sigma estimated from N samples (issue 18: 30 samples leave
+# it uncertain by about -20 %/+35 %): {lo hi} = S3 * sqrt((N-1) / chi2(0.975|0.025, N-1)), the
+# chi-square quantiles by the Wilson-Hilferty approximation (within 0.5 % of the tables for N >= 10).
+proc ::soslice::check::sigma3_ci {n s3} {
+    if {$n < 3} { ::soslice::fail "a confidence interval of sigma needs at least 3 samples" }
+    set k [expr {$n - 1.0}]
+    set z 1.959964
+    set q {}
+    foreach zz [list $z [expr {-$z}]] {
+        lappend q [expr {$k * (1.0 - 2.0 / (9.0 * $k) + $zz * sqrt(2.0 / (9.0 * $k))) ** 3}]
+    }
+    lassign $q chi_hi chi_lo
+    return [list [expr {$s3 * sqrt($k / $chi_hi)}] [expr {$s3 * sqrt($k / $chi_lo)}]]
+}
+
 proc ::soslice::check::matches {run when} {
     dict for {k v} $when {
         if {![dict exists $run vars $k] || [dict get $run vars $k] ne $v} { return 0 }
@@ -113,8 +128,15 @@ proc ::soslice::check::run {decl runs rows level} {
             set v [expr {$si * [::soslice::spec::factor $unit]}]
             lassign [::soslice::spec::judge $row $v] verdict margin
             if {$verdict eq "FAIL"} { incr nfail }
-            lappend lines [format "%-16s %-5s %-44s %12s  limit %-22s client %-24s %9s  %s" $id $level $cond "[fmt $v] $unit" $lim [dict get $row client] [fmt $margin] $verdict]
-            lappend table [list $id $cond $v $verdict $margin ""]
+            # a 3-sigma from samples: how uncertain the estimate is, printed beside it
+            set note ""
+            if {[dict exists $fig result] && [dict get $fig stat] eq "sigma3"} {
+                set n [llength [dict get $r results [dict get $fig result]]]
+                lassign [sigma3_ci $n $v] clo chi
+                set note [format "%d samples: 95 %% interval %s .. %s %s" $n [fmt $clo] [fmt $chi] $unit]
+            }
+            lappend lines [string trimright [format "%-16s %-5s %-44s %12s  limit %-22s client %-24s %9s  %s  %s" $id $level $cond "[fmt $v] $unit" $lim [dict get $row client] [fmt $margin] $verdict $note]]
+            lappend table [list $id $cond $v $verdict $margin $note]
         }
         if {!$got} {
             incr nbad

@@ -175,13 +175,13 @@ proc ::soslice::compare::write {rows grid} {
 
     # the full schematic grid, run outside CI (blocks/<block>/full-grid.txt, written by that run)
     append t "\n## Full schematic grid (outside CI)\n\n"
-    append t "5 corners x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, [dict get $::soslice::block::nmc full]-sample Monte Carlo; summary line of each\n"
-    append t "block's `full-grid.txt` (written by `make check-BLOCK GRID=full`) and its row closest to failing.\n\n"
-    append t "| block | summary | closest row | at | margin |\n|---|---|---|---|---|\n"
+    append t "Summary line of each block's `full-grid.txt` (written by `make check-BLOCK GRID=full`), the grid it was run on\n"
+    append t "and its row closest to failing. The full grid today: [::soslice::cond::grid_text].\n\n"
+    append t "| block | summary | grid | closest row | at | margin |\n|---|---|---|---|---|---|\n"
     set fgblocks [concat [lmap {tp blk title} $topos {set blk}] slice]
     foreach blk $fgblocks {
         set ff [file join $::soslice::root blocks $blk full-grid.txt]
-        if {![file readable $ff]} { append t "| $blk | **not run** | - | - | - |\n"; continue }
+        if {![file readable $ff]} { append t "| $blk | **not run** | - | - | - | - |\n"; continue }
         set fl [split [::soslice::readfile $ff] \n]
         set fw [join [lrange $fl 2 end] \n]
         set cids [expr {$blk eq "slice" ? [dict keys $rows] : $ids}]
@@ -193,7 +193,7 @@ proc ::soslice::compare::write {rows grid} {
         }
         set sum "`[lindex $fl 1]`"
         if {[regexp {[1-9][0-9]* (FAIL|UNMEASURED)} $sum]} { set sum "**$sum**" }
-        append t "| $blk | $sum | [expr {$rr eq "" ? "-" : $rr}] | $at | $mg |\n"
+        append t "| $blk | $sum | [::soslice::cond::grid_of $ff] | [expr {$rr eq "" ? "-" : $rr}] | $at | $mg |\n"
     }
 
     # area

@@ -44,6 +44,18 @@ proc ::soslice::cond::names {} {
     return [lsort [array names data]]
 }
 
+# The full grid in words, for the datasheets and the report (and the header of full-grid.txt).
+proc ::soslice::cond::grid_text {} {
+    return "[llength [get corners.full]] corners {[get corners.full]} x {[join [get temps] {, }]} C x {[join [get vdds] {, }]} V, Monte Carlo [get mc.full] samples per point"
+}
+
+# The grid a full-grid.txt was run on (its header, from grid_text), or a note that it names none.
+proc ::soslice::cond::grid_of {fullgridfile} {
+    set first [lindex [split [::soslice::readfile $fullgridfile] \n] 0]
+    if {[regexp {; grid: (.*)$} $first -> g]} { return $g }
+    return "the grid of its day (its header names none: run before the resistor/capacitor corners)"
+}
+
 # Magic RC-extraction style paired with a transistor corner in the extracted check.
 proc ::soslice::cond::rcstyle {corner} {
     set p [get rc.pairs]
@@ -166,8 +178,15 @@ proc ::soslice::cond::compare {rows decls plans} {
     }
     # the Monte Carlo seed and the extraction pairs are the data's
     if {$::soslice::sim::seed != [get mc.seed]} { lappend out "the flow's Monte Carlo seed $::soslice::sim::seed is not spec/conditions.tsv mc.seed [get mc.seed]" }
-    foreach c [get corners] {
-        if {![dict exists [get rc.pairs] $c]} { lappend out "rc.pairs gives no RC-extraction style for corner $c" }
+    # every corner a grid holds has its RC style, each a corner the model library knows; the style
+    # follows the resistor/capacitor corner (rh: hrhc, rl: lrlc, none: nom)
+    set used [get corners.full]
+    foreach g {grid.typ grid.short grid.xcheck} { foreach p [get $g] { lappend used [lindex $p 0] } }
+    foreach c [lsort -unique $used] {
+        if {[catch {::soslice::models::split_corner $c} fr]} { lappend out "grid corner $c: $fr"; continue }
+        if {![dict exists [get rc.pairs] $c]} { lappend out "rc.pairs gives no RC-extraction style for corner $c"; continue }
+        set want [dict get {"" nom rh hrhc rl lrlc rhcl hrhc rlch lrlc} [lindex $fr 1]]
+        if {[dict get [get rc.pairs] $c] ne $want} { lappend out "rc.pairs pairs $c with [dict get [get rc.pairs] $c], its resistor corner asks $want" }
     }
     return $out
 }

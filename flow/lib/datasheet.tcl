@@ -74,18 +74,18 @@ proc ::soslice::datasheet::extremes {path rows} {
     if {![file readable $path]} { return $out }
     foreach line [split [::soslice::readfile $path] \n] {
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        lassign [split $line \t] id lvl cond v unit verdict
-        if {![dict exists $out $id]} { dict set out $id [list "" "" "" "" "" PASS 0] }
-        lassign [dict get $out $id] lo lc hi hc m vd nu
+        lassign [split $line \t] id lvl cond v unit verdict margin min max note
+        if {![dict exists $out $id]} { dict set out $id [list "" "" "" "" "" PASS 0 "" ""] }
+        lassign [dict get $out $id] lo lc hi hc m vd nu ln hn
         if {$verdict eq "UNMEASURED"} { incr nu; set vd UNMEASURED }
         if {$verdict in {PASS FAIL} && [string is double -strict $v]} {
             lassign [::soslice::spec::judge [dict get $rows $id] $v] ver mg
-            if {$lo eq "" || $v < $lo} { set lo $v; set lc $cond }
-            if {$hi eq "" || $v > $hi} { set hi $v; set hc $cond }
+            if {$lo eq "" || $v < $lo} { set lo $v; set lc $cond; set ln $note }
+            if {$hi eq "" || $v > $hi} { set hi $v; set hc $cond; set hn $note }
             if {$m eq "" || $mg < $m} { set m $mg }
             if {$ver eq "FAIL" && $vd ne "UNMEASURED"} { set vd FAIL }
         }
-        dict set out $id [list $lo $lc $hi $hc $m $vd $nu]
+        dict set out $id [list $lo $lc $hi $hc $m $vd $nu $ln $hn]
     }
     return $out
 }
@@ -96,7 +96,7 @@ proc ::soslice::datasheet::xcell {x row} {
     set id [dict get $row id]
     set unit [dict get $row unit]
     if {![dict exists $x $id]} { return [list "-" "-" "-"] }
-    lassign [dict get $x $id] lo lc hi hc m vd nu
+    lassign [dict get $x $id] lo lc hi hc m vd nu ln hn
     if {$lo eq ""} { return [list "unmeasured" "-" "UNMEASURED"] }
     set f {{v} { format %.4g $v }}
     if {[dict get $row min] ne "-" && [dict get $row max] ne "-"} {
@@ -104,17 +104,20 @@ proc ::soslice::datasheet::xcell {x row} {
         set at [expr {$lc eq $hc ? $lc : "min $lc; max $hc"}]
     } elseif {[dict get $row max] ne "-"} {
         set val "[apply $f $hi] $unit"; set at $hc
+        # a 3-sigma from samples carries its uncertainty (check.tcl sigma3_ci)
+        if {$hn ne ""} { append val " ($hn)" }
     } else {
         set val "[apply $f $lo] $unit"; set at $lc
+        if {$ln ne ""} { append val " ($ln)" }
     }
     return [list $val $at "[format %.3g $m] ($vd[expr {$nu ? ", $nu unmeasured" : ""}])"]
 }
 
 proc ::soslice::datasheet::cell {w id unit} {
     if {![dict exists $w $id]} { return [list "-" "-" "-"] }
-    lassign [dict get $w $id] id cond v verdict margin
+    lassign [dict get $w $id] id cond v verdict margin note
     if {$verdict eq "UNMEASURED"} { return [list "unmeasured" $cond "UNMEASURED"] }
-    return [list "[format %.4g $v] $unit" $cond "[format %.3g $margin] ($verdict)"]
+    return [list "[format %.4g $v] $unit[expr {$note ne "" ? " ($note)" : ""}]" $cond "[format %.3g $margin] ($verdict)"]
 }
 
 # Results with no table row (declared with 'report' in block.tcl): range over the grid per value of
@@ -207,7 +210,7 @@ proc ::soslice::datasheet::write {decl rows grid} {
         set fsum [lindex $fl 1]
         set full [join [lrange $fl 2 end] \n]
         append t "\n## Schematic, full grid: worst case\n\n"
-        append t "5 corners x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo [dict get $::soslice::block::nmc full] samples per point\n"
+        append t "[::soslice::cond::grid_of $ff]\n"
         append t "(`make check-$block GRID=full`, run outside CI on $fdate; kept in `full-grid.txt`).\n\n`$fsum`\n\n"
         append t "| row | limit | client | worst | at | margin |\n|---|---|---|---|---|---|\n"
         foreach id [dict keys $rows] {

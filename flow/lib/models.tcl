@@ -1,12 +1,15 @@
 # models.tcl -- the reduced model library, cut at run time from the kit into the cache.
 #
-# Holds only the kit devices soslice uses, with the five process corners (tt ss ff sf fs) and
-# their mismatch variants (tt_mm ...). Text outside .subckt blocks of each model file is kept
+# Holds only the kit devices soslice uses, with the five transistor corners (tt ss ff sf fs), each
+# also composed with the kit's resistor and capacitor corners (issue 19: <fet>_rh = resistors high +
+# capacitors high, _rl = both low, _rhcl = resistors high + capacitors low, _rlch = the reverse; the
+# kit's parameters_res_high/low and parameters_cap_high/low, as its sections hh ll hl lh compose them
+# with tt), and the mismatch variant of every section (tt_mm, ss_rh_mm ...). Text outside .subckt blocks of each model file is kept
 # (parameters, shared .model cards); of the .subckt blocks only the named devices and the
 # subcircuits they call are kept.
 
 namespace eval ::soslice::models {
-    variable version 5
+    variable version 6
     variable devices {
         sky130_fd_pr__nfet_g5v0d10v5
         sky130_fd_pr__pfet_g5v0d10v5
@@ -14,6 +17,8 @@ namespace eval ::soslice::models {
         sky130_fd_pr__res_high_po
     }
     variable corners {tt ss ff sf fs}
+    # resistor/capacitor corners: suffix -> {resistor parameters, capacitor parameters}
+    variable rccorners {rh {high high} rl {low low} rhcl {high low} rlch {low high}}
     variable sources {models_fet.spice models_resistors.spice models_capacitors.spice}
     # fixed-width wrappers Magic extracts poly resistors as (file under combined/, subckt names)
     variable wrappers {rescap/sky130_fd_pr__model__res.model.spice {sky130_fd_pr__res_xhigh_po_0p69 sky130_fd_pr__res_xhigh_po_1p41}}
@@ -118,21 +123,28 @@ proc ::soslice::models::build {dir lib stamp} {
         }
     }
     ::soslice::writefile [file join $dir models_cut.spice] $cut
+    variable rccorners
     foreach f [concat [lmap c $corners {string cat parameters_fet_ $c .spice}] \
-                   parameters_res_nom.spice parameters_cap_nom.spice models_global.spice] {
+                   [lmap v {nom high low} {string cat parameters_res_ $v .spice}] \
+                   [lmap v {nom high low} {string cat parameters_cap_ $v .spice}] models_global.spice] {
         file copy -force [file join $kit $f] [file join $dir $f]
     }
-    set t "$stamp\n* Generated at run time; never committed. Sections: [join $corners { }] and <corner>_mm.\n"
+    set t "$stamp\n* Generated at run time; never committed. Sections: [join $corners { }], each also as\n"
+    append t "* <corner>_[join [dict keys $rccorners] {|_}] (resistor/capacitor corners) and every one as <section>_mm.\n"
     foreach c $corners {
-        foreach mm {0 1} {
-            set sec [expr {$mm ? "${c}_mm" : $c}]
-            append t "\n.lib $sec\n.param MC_MM_SWITCH=$mm\n.param MC_PR_SWITCH=0\n"
-            append t ".param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n"
-            foreach f [list parameters_fet_$c.spice parameters_res_nom.spice parameters_cap_nom.spice \
-                           models_global.spice models_cut.spice] {
-                append t ".include \"[file join $dir $f]\"\n"
+        foreach rc [concat {""} [dict keys $rccorners]] {
+            lassign [expr {$rc eq "" ? {nom nom} : [dict get $rccorners $rc]}] res cap
+            foreach mm {0 1} {
+                set sec [expr {$rc eq "" ? $c : "${c}_$rc"}]
+                if {$mm} { append sec _mm }
+                append t "\n.lib $sec\n.param MC_MM_SWITCH=$mm\n.param MC_PR_SWITCH=0\n"
+                append t ".param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n"
+                foreach f [list parameters_fet_$c.spice parameters_res_$res.spice parameters_cap_$cap.spice \
+                               models_global.spice models_cut.spice] {
+                    append t ".include \"[file join $dir $f]\"\n"
+                }
+                append t ".endl $sec\n"
             }
-            append t ".endl $sec\n"
         }
     }
     ::soslice::writefile $lib.tmp $t
@@ -146,9 +158,20 @@ proc ::soslice::models::full_lib {} {
 
 proc ::soslice::models::check_corner {corner} {
     variable corners
+    variable rccorners
     set base [regsub {_mm$} $corner {}]
-    if {$base ni $corners} {
-        ::soslice::fail "unknown corner '$corner' (known: [join $corners { }], each also as <corner>_mm)"
+    set fet $base
+    set rc ""
+    regexp {^([a-z]+)_([a-z]+)$} $base -> fet rc
+    if {$fet ni $corners || ($rc ne "" && ![dict exists $rccorners $rc])} {
+        ::soslice::fail "unknown corner '$corner' (known: [join $corners { }], each also as <corner>_[join [dict keys $rccorners] {|_}] and <corner>_mm)"
     }
     return $corner
+}
+
+# {fet rc} of a corner name: ss_rh -> {ss rh}, tt -> {tt ""}, ss_rh_mm -> {ss rh}
+proc ::soslice::models::split_corner {corner} {
+    set base [regsub {_mm$} [check_corner $corner] {}]
+    if {[regexp {^([a-z]+)_([a-z]+)$} $base -> fet rc]} { return [list $fet $rc] }
+    return [list $base ""]
 }

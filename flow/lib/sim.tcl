@@ -68,9 +68,9 @@ proc ::soslice::sim::plan {decl level gridname {role ""}} {
                 set cl [concat {*}[lmap c $cl { lmap k [dict get $b cases] { dict merge $c $k } }]]
             }
             foreach combo $cl {
-                # a case may name the corners it runs at: ON {tt ss}
+                # a case may name the transistor corners it runs at: ON {tt ss} (ss_rh, ss_rl too)
                 if {[dict exists $combo ON]} {
-                    if {$corner ni [dict get $combo ON]} continue
+                    if {[lindex [::soslice::models::split_corner $corner] 0] ni [dict get $combo ON]} continue
                     set combo [dict remove $combo ON]
                 }
                 set tg0 [tag $cond $combo]
@@ -170,8 +170,8 @@ proc ::soslice::sim::merge_mc {runs} {
 }
 
 # The netlist under test at a level and corner, and its RC-extraction style ("" at schematic level):
-# the extracted check pairs each transistor corner with an RC style (spec/conditions.tsv rc.pairs:
-# ss with ngspice(hrhc), ff with ngspice(lrlc), the others nominal).
+# the extracted check pairs each corner with an RC style (spec/conditions.tsv rc.pairs: resistors
+# high with ngspice(hrhc), low with ngspice(lrlc), nominal with ngspice()).
 proc ::soslice::sim::dut {decl level {corner tt}} {
     set block [dict get $decl block]
     switch -- $level {

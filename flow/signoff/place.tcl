@@ -46,13 +46,13 @@
 #   place::stack CHANHEIGHTS ROWHEIGHTS ?Y? stack channels and rows -> {CHY ROWY YTOP}
 #   place::tracky HN CHY MARGIN PITCH       metal3 track y per "k h net"
 #   place::netsof KEYS / place::pinsfirst PINS NETS   net lists for the trunk order
-#   place::trunkx NETS XIN PITCH            metal2 trunk x per net (first net leftmost)
+#   place::trunkx NETS XIN PITCH ?WIDE?     metal2 trunk x per net (first net leftmost; WIDE: wider trunks)
 #   place::widen DICTVAR KEY V              grow the {min max} interval of KEY by V
 #   place::pack SEGS ?GAP?                  left-edge track packing -> {NTRACKS {key track}}
 #   place::stub X YS YT W ?RING?            one terminal stub: (mcon) via1, metal2, via2
 #   place::drawstubs ROWINSTS CONN TRACKY W EXTVAR ?OMIT?   every row's stubs to its tracks
 #   place::drawtracks EXT TRACKY TRUNKX W TRUNKYVAR        metal3 tracks (to their trunks)
-#   place::trunks TRUNKY TRUNKX W PINS YBOT ?YTOP? ?PINLEN? metal2 trunks, pin labels
+#   place::trunks TRUNKY TRUNKX W PINS YBOT ?YTOP? ?PINLEN? ?WIDE?  metal2 trunks, pin labels
 #   place::rowplan ROWINSTS CONN GAPS MINCH ?CHFIX?   plan channels, place the rows -> PLAN
 #   place::rowroute PLAN PINS ?OMIT? ?PINLEN?         draw all the routing of a PLAN -> TRUNKX
 #   $place::wires                           the channel geometry (pitch, widths, margin) in um
@@ -581,12 +581,20 @@ proc place::pinsfirst {pins nets} {
 
 # x of one vertical metal2 trunk per net, right to left from XIN at PITCH: the last net of NETS
 # is nearest the rows, the first one leftmost (outer edge, where the pins go)
-proc place::trunkx {nets xin pitch} {
+# WIDE: net -> extra width (um) of a trunk drawn wider than the others (supply trunks sized for their
+# current, place::trunks); its neighbours move away by half the extra width each side
+proc place::trunkx {nets xin pitch {wide {}}} {
     set trunkx [dict create]
     set tx $xin
+    set prev ""
     foreach n [lreverse $nets] {
+        if {$prev ne ""} {
+            set e 0.0
+            foreach m [list $n $prev] { if {[dict exists $wide $m]} { set e [expr {$e + [dict get $wide $m] / 2.0}] } }
+            set tx [expr {$tx - $pitch - $e}]
+        }
         dict set trunkx $n $tx
-        set tx [expr {$tx - $pitch}]
+        set prev $n
     }
     return $trunkx
 }
@@ -665,16 +673,17 @@ proc place::drawtracks {ext tracky trunkx w trunkyvar} {
     }
 }
 
-# vertical metal2 trunks of width W over each net's track span (TRUNKY net -> {ylo yhi}), ending
+# vertical metal2 trunks of width W (plus WIDE: net -> extra width) over each net's track span (TRUNKY net -> {ylo yhi}), ending
 # 0.185 um past the outer tracks (via2 enclosure). Trunks of PINS start at YBOT and, when YTOP is
 # given, run up to YTOP (easy to reach); their port label (use ground for vss, power for vdd)
 # covers the whole trunk, or only its bottom PINLEN um when PINLEN is given (a label over a long
 # trunk can make extresist split the pin node: negative caps). Returns net -> drawn rectangle.
-proc place::trunks {trunky trunkx w pins ybot {ytop ""} {pinlen ""}} {
+proc place::trunks {trunky trunkx w0 pins ybot {ytop ""} {pinlen ""} {wide {}}} {
     set rects [dict create]
     dict for {net span} $trunky {
         lassign $span lo hi
         set xt [dict get $trunkx $net]
+        set w [expr {$w0 + ([dict exists $wide $net] ? [dict get $wide $net] : 0.0)}]
         if {$net in $pins} {
             set lo $ybot
             if {$ytop ne ""} { set hi $ytop }

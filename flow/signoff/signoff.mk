@@ -1,6 +1,6 @@
 # soslice layout sign-off -- Makefile fragment, included from the top Makefile:
 #     include flow/signoff/signoff.mk
-# Targets:  layout-<block> drc-<block> lvs-<block> pex-<block> lef-<block>
+# Targets:  layout-<block> drc-<block> lvs-<block> pex-<block> lef-<block> access-<block>
 #           area-<block> picture-<block> signoff-<block> (all stages)
 # The stages depend on layout-% so "make -j" never races on build/<block>/layout.
 # Optional: SIGNOFF_ARGS="-blockdir /tmp/x/<block> -fault size"
@@ -19,6 +19,8 @@ pex-%: layout-%
 	$(SIGNOFF) pex $* $(SIGNOFF_ARGS)
 lef-%: layout-%
 	$(SIGNOFF) lef $* $(SIGNOFF_ARGS)
+access-%: lef-%
+	$(SIGNOFF) access $* $(SIGNOFF_ARGS)
 area-%: layout-%
 	$(SIGNOFF) area $* $(SIGNOFF_ARGS)
 picture-%: layout-%

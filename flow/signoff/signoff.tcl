@@ -3,7 +3,7 @@
 #
 #   tclsh flow/signoff/signoff.tcl <stage> <block> ?-blockdir DIR? ?-builddir DIR? ?-fault NAME ...? ?-klayout 0|1?
 #
-# stages: layout drc lvs pex lef area picture all
+# stages: layout drc lvs pex lef access area picture all
 # -klayout 0 leaves out the DRC stage's informational KLayout second opinion (the gate tests).
 # The driver's own fault hooks (any block): drc_feol, drc_feol_ok, drc_metal, drc_metal_ok (shape
 # pairs drawn by place::plant at the layout stage), negcap (the pex stage negates one capacitor).
@@ -13,7 +13,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 
 proc usage {} {
-    puts stderr "usage: tclsh flow/signoff/signoff.tcl <layout|drc|lvs|pex|lef|area|picture|all> <block> ?-blockdir DIR? ?-builddir DIR? ?-fault NAME?... ?-klayout 0|1?"
+    puts stderr "usage: tclsh flow/signoff/signoff.tcl <layout|drc|lvs|pex|lef|access|area|picture|all> <block> ?-blockdir DIR? ?-builddir DIR? ?-fault NAME?... ?-klayout 0|1?"
     exit 2
 }
 proc die {msg} { puts stderr "signoff: $msg"; exit 1 }
@@ -580,6 +580,21 @@ puts "SIGNOFF-OK lef"
     puts "LEF $block: $lef (SIZE $w x $h um, pins ok)"
 }
 
+# Can a router use the LEF? (issue 18) Every pin at least its layer's minimum width, and OpenROAD,
+# with the kit's technology LEF, routes a net to every pin of the cell placed alone (lefcheck.tcl).
+proc stage_access {} {
+    global block builddir viewdir here
+    set lef [file join $viewdir $block.lef]
+    if {![file exists $lef]} { die "access $block: no LEF $lef (run the lef stage)" }
+    set d [file join $builddir access]
+    file delete -force $d
+    lassign [run [file join $builddir access.log] [info nameofexecutable] [file join $here lefcheck.tcl] $lef $block $d] rc out
+    if {$rc == 2} { die "access $block: [string trim $out]" }
+    regexp -line {^LEFCHECK \S+: (.*)$} $out -> verdict
+    puts "ACCESS $block: $verdict"
+    if {$rc} { set ::fail 1 }
+}
+
 # The bounding box (um) of every layer the GDS holds, read by KLayout: the cell's boundary for the LEF
 # and the area. Magic's own bounding box leaves out the layers it derives when it writes the GDS (the
 # MV marker hvi, drawn 5 nm past the diffusion), which then stood 5 nm outside the LEF (issue 18).
@@ -634,7 +649,7 @@ proc stage_picture {} {
 }
 
 # ---------------------------------------------------------------- main
-set stages {layout drc lvs pex lef area picture}
+set stages {layout drc lvs pex lef access area picture}
 if {$stage eq "all"} {
     set todo $stages
 } elseif {$stage in $stages} {
@@ -662,7 +677,7 @@ foreach st $todo {
 }
 if {$stage eq "all"} {
     # the result lines of every stage, for the datasheet
-    set keep [lsearch -all -inline -regexp [split $::summary \n] {^(DRC|DRC-KLAYOUT|LVS|PEX|PEXCAP|LEF|AREA|PICTURE|TIME) }]
+    set keep [lsearch -all -inline -regexp [split $::summary \n] {^(DRC|DRC-KLAYOUT|LVS|PEX|PEXCAP|LEF|ACCESS|AREA|PICTURE|TIME) }]
     lappend keep "SIGNOFF $block: [expr {$fail ? "$fail stage(s) failed" : "all stages passed"}]"
     writefile [file join $builddir signoff.txt] "[join $keep \n]\n"
 }

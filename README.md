@@ -153,6 +153,17 @@ unmeasured.
 property error, short, open, swapped pin pair) and the extraction's negative-capacitor rule. CI writes
 every gate's case to `build/tests/gates.txt`; the unmet list holds "every gate proven" until all are.
 
+### LEFs a router can use, supply pins sized for their current
+Every committed LEF is read by OpenROAD with the kit's technology LEF: the cell placed alone in a die,
+one net from each of its pins to the die's edge, global then detailed route on metal1..metal4
+(`flow/signoff/lefcheck.tcl`, the sign-off's `access` stage and `tests/lef.test`, which writes
+`build/tests/lef-access.txt`): every pin routed, no pin without an access point, zero route
+violations, and every pin rectangle at least its layer's minimum width. `tclsh flow/soslice.tcl em
+BLOCK` holds each supply pin against the kit's average current density (`DCCURRENTDENSITY` of the
+technology LEF, given at Tj = 90 C) with the largest supply current the block's checks measured
+(`build/<block>/em.txt`; CI runs it after each block's extracted check). Its gates (a pin 5 nm under
+the minimum width, a pin no router reaches, a current 1 % over the limit) are in `tests/lef.test`.
+
 ## The extracted netlists
 The pex stage extracts every block at the three RC-extraction styles of the kit's Magic tech:
 `ngspice()` (nominal), `ngspice(hrhc)` (high R, high C: slow) and `ngspice(lrlc)` (fast). Each

@@ -84,6 +84,10 @@ Evaluated by the flow. Commands:
                                        ;# variables at both levels, from build/<block>/<level>/results-<grid>.tsv
     figure ROWID -decode area          ;# the layout area from the sign-off flow (build/<block>/area.txt)
     figure ROWID -bench NAME -decode prbs  ;# bit errors of Rdata/Ridle (wrdata columns 1, 2) against PATTERN
+    supply -bench NAME -result RES ?-when {VAR value ...}?
+                                       ;# the block's average supply current (A): 'em BLOCK' holds its
+                                       ;# LEF's supply pins against the kit's current density with the
+                                       ;# largest |RES| of every stored result (each grid, both levels)
 
 A plot is drawn (gnuplot, PNG into `blocks/<block>/plots/`) from the bench's `wrdata @WRDATA@ v(a) v(b) ...`
 file at tt/27 C/3.3 V after each schematic-level check. A bench that uses `PATTERN` in `-vars` gets
@@ -131,6 +135,18 @@ measurement has no cross-check, is a row of the unmet list.
     tclsh flow/soslice.tcl sim <block> ?-grid short|full? ?-level sch|pex? ?-j N?
     tclsh flow/soslice.tcl check <block> ?-level sch|pex?
     make unmet            # the list of what is unmet or not built (spec/scope.tsv + the last results)
+    tclsh flow/soslice.tcl em <block>   # supply pins against the kit's current density -> build/<block>/em.txt
+    tclsh flow/signoff/lefcheck.tcl LEF CELL OUTDIR   # pin widths + OpenROAD pin access (signoff stage 'access')
+
+`em`: each supply pin (USE POWER/GROUND) of the committed LEF, at the narrower side of its narrowest
+rectangle, times `DCCURRENTDENSITY AVERAGE` of its layer in the kit's technology LEF
+(`sky130_fd_sc_hd__nom.tlef`, mA/um at Tj = 90 C; the kit states no figure at 125 C), must carry the
+largest average supply current the block's `supply` results hold. `tests/blocks.test` runs it after
+each block's extracted check; `tests/lef.test` runs `lefcheck.tcl` on every committed LEF and writes
+`build/tests/lef-access.txt`, and holds the gates (a pin 0.005 um under its layer's minimum width, a
+pin no router reaches, a supply current 1 % over the limit) just past their limits.
+A sampled 3-sigma (`-stat sigma3`) is printed with its 95 % confidence interval (chi-square on N-1
+degrees of freedom, `check::sigma3_ci`) in the check's note column and the datasheet.
 
 A check writes `build/<block>/<level>/check-<grid>.txt` (the printed table), `.worst` (worst case per
 row) and `.tsv` (one line per figure and condition: row, level, condition, value in the row's unit,
