@@ -27,13 +27,16 @@ proc ci_plans {{edit {}}} {
     return [list $decls $plans]
 }
 
+# (the full grid: tt and each other transistor corner with the resistor/capacitor corners rh and rl, issue 19)
 test cond-1 {the flow's grids, Monte Carlo counts and seed and the bus load are those of spec/conditions.tsv} -body {
     set full [::soslice::block::grid full]
     list [expr {[::soslice::block::grid short] eq [::soslice::cond::get grid.short]}] \
-         [llength $full] [expr {[lsort -unique [lmap p $full { lindex $p 0 }]] eq [lsort [::soslice::cond::get corners]]}] \
+         [llength $full] [expr {[lsort -unique [lmap p $full { lindex $p 0 }]] eq [lsort [::soslice::cond::get corners.full]]}] \
+         [expr {[lsort -unique [lmap p $full { lindex [::soslice::models::split_corner [lindex $p 0]] 0 }]] eq [lsort [::soslice::cond::get corners]]}] \
+         [lsort -unique [lmap p $full { lindex [::soslice::models::split_corner [lindex $p 0]] 1 }]] \
          [expr {$::soslice::block::nmc eq [dict create typ [::soslice::cond::get mc.typ] short [::soslice::cond::get mc.short] full [::soslice::cond::get mc.full] xcheck [::soslice::cond::get mc.xcheck]]}] \
          [expr {$::soslice::sim::seed == [::soslice::cond::get mc.seed]}]
-} -result {1 45 1 1 1}
+} -result {1 81 1 1 {{} rh rl} 1 1}
 
 test cond-2 {every row: its conditions text agrees with the data, and the benches of every block that measures it run those conditions} -body {
     lassign [ci_plans] decls plans
@@ -64,7 +67,7 @@ test cond-4 {a Monte Carlo row measured at typ only in the full run, or a row's 
     }}]
     lassign [ci_plans $edit] decls plans
     set v [::soslice::cond::compare [::soslice::spec::load] $decls $plans]
-    list [llength [lsearch -all -glob $v "offset_mean: slice (full grid) does not run at ss/125/2.97, ff/-40/3.63"]] \
+    list [llength [lsearch -all -glob $v "offset_mean: slice (full grid) does not run at ss_rh/125/2.97, ff_rl/-40/3.63"]] \
          [llength [lsearch -all -glob $v "udata1: slice runs CM 1.9 2.0, the row says 2.0"]]
 } -result {1 1}
 
@@ -90,4 +93,23 @@ test cond-6 {the extracted check pairs each corner with its RC-extraction style 
         if {[dict get $r rc] ne $want || [string first "/$f\"" $deck] < 0} { lappend bad "[dict get $r corner]: rc [dict get $r rc]" }
     }
     list [lsort -unique [lmap r $plan { list [dict get $r corner] [dict get $r rc] }]] $bad
-} -result {{{ff lrlc} {ss hrhc} {tt nom}} {}}
+} -result {{{ff_rl lrlc} {ss_rh hrhc} {tt nom}} {}}
+
+# Issue 19: each corner of a grid has the RC-extraction style of its resistor corner (rh: hrhc,
+# rl: lrlc, none: nom); a pair that says otherwise, or a grid corner the library does not know, is found.
+test cond-7 {a corner paired with the wrong RC style, or unknown to the library, is found} -body {
+    lassign [ci_plans] decls plans
+    set keep $::soslice::cond::data(rc.pairs)
+    set keepf $::soslice::cond::data(corners.full)
+    try {
+        set ::soslice::cond::data(rc.pairs) [dict replace $keep ss_rh nom]
+        set v1 [lsearch -all -inline -glob [::soslice::cond::compare [::soslice::spec::load] $decls $plans] "rc.pairs*"]
+        set ::soslice::cond::data(rc.pairs) $keep
+        set ::soslice::cond::data(corners.full) [concat $keepf ss_rx]
+        set v2 [lsearch -all -inline -glob [::soslice::cond::compare [::soslice::spec::load] $decls $plans] "grid corner ss_rx*"]
+    } finally {
+        set ::soslice::cond::data(rc.pairs) $keep
+        set ::soslice::cond::data(corners.full) $keepf
+    }
+    list $v1 [llength $v2]
+} -result {{{rc.pairs pairs ss_rh with nom, its resistor corner asks hrhc}} 1}

@@ -1,6 +1,6 @@
 # crosscheck.test -- every reported figure checked by an independent measurement (issue 17).
 # For each CI block that declares cross-checks (block.tcl 'xcheck', flow/lib/xcheck.tcl), at both
-# levels: the cross-check benches run (tt and ss/125/2.97) and compare with the first measurement
+# levels: the cross-check benches run (tt and ss_rh/125/2.97) and compare with the first measurement
 # (the stored results of blocks.test); a disagreement, and a reported figure without a cross-check,
 # is a row of the unmet list (spec/scope.tsv 'xcheck': CI is green with it only because the list
 # shows it). Then every error each agreeing cross-check lists in -plants (a factor 2, a swapped edge

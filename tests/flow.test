@@ -15,7 +15,7 @@ test flow-1 {the demo block runs through the short grid and passes the real tabl
 } -body {
     lassign [flowrun check sample_inv -blockdir $demo -grid short] rc out
     set last [lindex [split [string trim $out] \n] end]
-    list $rc [regexp {check sample_inv sch short: ([0-9]+) figures, \1 PASS, 0 FAIL, 0 UNMEASURED} $last] [regexp {ss/125C/2.97V} $out] [regexp {ff/-40C/3.63V} $out]
+    list $rc [regexp {check sample_inv sch short: ([0-9]+) figures, \1 PASS, 0 FAIL, 0 UNMEASURED} $last] [regexp {ss_rh/125C/2.97V} $out] [regexp {ff_rl/-40C/3.63V} $out]
 } -result {0 1 1 1}
 
 test flow-2 {the checker fails on a figure outside its limit (tests/cases/spec-tight.tsv)} -body {
@@ -66,7 +66,7 @@ test flow-3c {-fullgrid: a Monte Carlo bench declared -grid typ runs at typ on t
         lappend out [llength $mc] [lsort -unique $mc]
     }
     set out
-} -result {3 tt/27 60 {ff/-40 ss/125 tt/27}}
+} -result {3 tt/27 60 {ff_rl/-40 ss_rh/125 tt/27}}
 
 test flow-4 {a missing PDK_ROOT gives one clear line and exit 2} -body {
     set save $::env(PDK_ROOT)

@@ -13,8 +13,10 @@
 * gates sit on BP and BM), so the slice reports Idle there whatever the comparators do at 0 V.
 * Glitch filter: a pulse stretcher (1 uA into ~60 fF MOS cap, ~50 ns) holds the activity flag over
 * the short passes through the window at every bit edge; then a current-starved inverter
-* discharges (activity, Id = 4 uA) or charges (idle, Ic = 4 uA) a source-drain-tied nfet capacitor
-* (~0.42 pF) read by a Schmitt trigger: ~250 ns to Ridle low, ~190 ns to Ridle high.
+* discharges (activity, Id = 6 uA) or charges (idle, Ic = 6 uA) a source-drain-tied nfet capacitor
+* (~0.42 pF) read by a Schmitt trigger: ~175 ns to Ridle low, ~135 ns to Ridle high (tt, schematic).
+* Id/Ic were 4 uA until issue 19: with the resistor corners the extracted slice at sf_rh/125/3.63
+* reacted in 476 ns (activity, limit 450) and 425 ns (idle, limit 400) (hand-sizing.md section 4).
 * Ridle = Schmitt(vc); Rdata = c0 OR Ridle (Rdata forced to 1 while Ridle is high).
 *
 * Paper 001 Table 3:  Idle_LP, Idle: Rdata = 1, Ridle = 1;  Data_0: 0, 0;  Data_1: 1, 0.
@@ -111,10 +113,10 @@ XM1p  v1  act n1p vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 XM1n  v1  act vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 XMC1  vss v1  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=5 nf=1
 Xi1   v1 act1 vdd vss slice_inv
-XMPc  ncp pb  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1
+XMPc  ncp pb  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=2 nf=1
 XMPs  vc  act1 ncp vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1
 XMNs  vc  act1 ncn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
-XMNd  ncn nb  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1
+XMNd  ncn nb  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=1
 XMC   vss vc  vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=12 nf=1
 * Schmitt trigger (6 transistors)
 XMS1  np  vc  vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1

@@ -97,7 +97,7 @@ bash .ci/run` (2 cores; the other six were busy with the main job): 2226 s (37 m
 | `blocks.test`: bias | sign-off | 1 min | 9 s |
 | `blocks.test`: comp_a, comp_b, comp_c | sign-off, schematic short grid, extracted short grid (each at its corner/RC pair) | 3 + 10 + 3 min | comp_a 95 s, comp_b 438 s, comp_c 101 s |
 | `blocks.test`: slice | sign-off, schematic short grid (incl. 30-sample Monte Carlo, PRBS at 3 corners), extracted short grid (PRBS at 3 corners) | 16 min | 726 s (sign-off 14 s, schematic 241 s, extracted 471 s) |
-| `crosscheck.test` | every figure's independent cross-check, tt and ss/125/2.97, both levels; planted errors; area | 12 min | 539 s (comp_b 323 s of it) |
+| `crosscheck.test` | every figure's independent cross-check, tt and ss_rh/125/2.97, both levels; planted errors; area | 12 min | 539 s (comp_b 323 s of it) |
 | `faults.test` | planted faults: sample_inv (5), slice (2 netlist + 4 layout), each after the clean design | 4 min | 165 s |
 | `signoff-gates.test`, `gates.test` | DRC/LVS/PEX gates just past and inside their limits; every row and side re-judged | 2 min | 70 s |
 | `model.test` | the Verilog model against the extracted PRBS runs, per edge | 1 min | 5 s |
@@ -123,8 +123,9 @@ revision `rev1: <old> -> <new>: <reason>` made at milestone 1. Scope: `comparato
 and exits 1 on any FAIL or any figure that could not be measured, 2 on bad input (malformed table
 row, unknown corner or grid, missing `PDK_ROOT` or tool, a bench placeholder without a value).
 
-Grids: `typ` = tt/27 C/3.3 V; `short` (CI) = tt/27/3.3, ss/125/2.97, ff/-40/3.63; `full` = 5 corners
-x {-40, 27, 125} C x {2.97, 3.3, 3.63} V. Monte Carlo: fixed seed, 30 samples (typ, short), 200 (full);
+Grids: `typ` = tt/27 C/3.3 V; `short` (CI) = tt/27/3.3, ss_rh/125/2.97, ff_rl/-40/3.63; `full` = 9 corners
+(tt, and ss, ff, sf, fs each with the kit's resistor/capacitor corners high `_rh` and low `_rl`)
+x {-40, 27, 125} C x {2.97, 3.3, 3.63} V (`docs/hand-analysis.md` section 10 says why these corners). Monte Carlo: fixed seed, 30 samples (typ, short), 200 (full);
 sample k is drawn with its own seed (4242·100000 + k), so the flow runs the samples in chunks of 10,
 one ngspice process each, and any chunking gives the same samples bit for bit (`docs/flow-api.md`).
 
@@ -174,16 +175,16 @@ extraction alone loses the substrate capacitance of unlabelled nets and counts l
 coupling twice (`flow/signoff/README.md` has the cause, the evidence and the numbers). A gate in the
 stage compares every net's total with the C-only extraction at each style and fails when a net above
 1 fF differs by more than 10 % (`build/<block>/pex/capcheck.txt`). The extracted check pairs the
-corners with the styles (`spec/conditions.tsv` rc.pairs): ss with hrhc, ff with lrlc, tt, sf and fs
-with the nominal style; the check and the datasheets print the style beside the corner
-(`ss/125C/2.97V/hrhc`).
+corners with the styles (`spec/conditions.tsv` rc.pairs) by their resistor corner: `_rh` with hrhc,
+`_rl` with lrlc, tt with the nominal style; the check and the datasheets print the style beside the
+corner (`ss_rh/125C/2.97V/hrhc`).
 
 ## Every figure measured twice
 Each figure a datasheet, `reports/comparison.md` or `slice_params.vh` reports has a second,
 independent measurement in CI (`tests/crosscheck.test`; declarations `xcheck` in each `block.tcl`,
 the interface in `docs/flow-api.md`): another deck, or the waveform of a run read by the flow's own
 Tcl code (edge finder, trip finder, charge integral, reaction finder; never an ngspice `meas`), at
-tt/27 C/3.3 V and ss/125 C/2.97 V, schematic and extracted. Delays and mismatch: the delay bench's
+tt/27 C/3.3 V and ss_rh/125 C/2.97 V, schematic and extracted. Delays and mismatch: the delay bench's
 `meas` against the edge finder on another run of the same stimulus (the slice: the PRBS burst);
 hysteresis and trip points: static DC sweeps against a slow ramp or a held staircase; offset: the
 same five Monte Carlo seeds by the other method; window edges, reaction times, supply current

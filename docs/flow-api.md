@@ -17,7 +17,7 @@ A bench is an ordinary ngspice deck with placeholders `@NAME@` that the flow rep
 | placeholder | value |
 |---|---|
 | `@LIB@` | absolute path of the reduced model library (made by the flow in the cache, never in the repo) |
-| `@CORNER@` | library section: `tt ss ff sf fs`, or `tt_mm ...` for a Monte Carlo bench |
+| `@CORNER@` | library section: `tt ss ff sf fs`, each also with a resistor/capacitor corner (`ss_rh`, `ff_rl`, `_rhcl`, `_rlch`), or with `_mm` for a Monte Carlo bench (`ss_rh_mm`) |
 | `@TEMP@` | temperature in degC |
 | `@VDD@` | supply in V |
 | `@DUT@` | absolute path of the netlist under test (the schematic netlist, or the extracted one at `pex` level) |
@@ -98,7 +98,7 @@ and `@TBIT@`; bus variables: `RATE` (Mbit/s), `EDGE` (20-80 %), `SWING` (V acros
 A bench runs once per grid condition (corner x temperature x VDD) and per combination of its
 variables. `-cases` lists variable sets run as given (not crossed with each other), each merged into
 every `-vars` combination: e.g. a pairwise (orthogonal-array) cover of rate x load x edge. A case
-may hold `ON {tt ss}`: it then runs only at those corners. `-levelvars {sch {VAR v ...} pex {VAR v ...}}`
+may hold `ON {tt ss}`: it then runs only at those transistor corners (`ss` holds `ss_rh` and `ss_rl`). `-levelvars {sch {VAR v ...} pex {VAR v ...}}`
 gives placeholders whose value depends on the level, e.g. an internal node that the flattened
 extraction names after a subcell port (`xdut.c1` in the schematic, `xdut.xc1.out` extracted). `figure` maps results to a row of `spec/spec-table.tsv`; the value is converted from SI
 into the row's unit (mV, ns, uA, V, um2, bool, bits). `-stat` reduces a Monte Carlo list.
@@ -111,7 +111,7 @@ device mismatch that extraction does not change); write the reason beside the de
 ### Cross-checks (every reported figure measured a second, independent way)
 
     bench XNAME -file benches/xcheck_x.spice -role xcheck ...   ;# run only by the cross-check, on the
-                                       ;# grid 'xcheck' of spec/conditions.tsv (tt and ss/125/2.97)
+                                       ;# grid 'xcheck' of spec/conditions.tsv (tt and ss_rh/125/2.97)
     xcheck NAME -ref {bench B result R ?when W? ?stat S? ?expr E?}
                 -x   {bench XB ?result R? ... ?decode {PROC ARG ...}?}
                 ?-match {VAR ...}? -tol {ABS REL} -unit U -why TEXT ?-plants {PLANT ...}? ?-samples N?

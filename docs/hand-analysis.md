@@ -19,7 +19,8 @@ recorded in the table's revision field and argued in section 6. After this note 
 ## 1. Operating conditions
 * Supply 3.3 V +-10 % (2.97..3.63 V): automotive practice for a regulated 3.3 V rail; the g5v0d10v5
   devices are rated 5 V, so 3.63 V leaves >1.3 V of oxide margin.
-* Temperature -40, 27, 125 C (statement of work). Corners tt, ss, ff, sf, fs.
+* Temperature -40, 27, 125 C (statement of work). Transistor corners tt, ss, ff, sf, fs, each with
+  the kit's resistor/capacitor corners (section 10).
 * Bus: reference 2 V, load 40 ohm or 45 ohm in parallel with 100 pF, edges 3.75..18.75 ns (20-80 %).
   The source of our benches sits behind 10 ohm per line. Its differential time constant
   (2 x 10 ohm || 40 ohm) x 100 pF = 1.3 ns is small against the slowest edge.
@@ -133,3 +134,46 @@ Zero bit errors on the PRBS7 burst `tests/cases/prbs7_burst.pat` (127 data bits,
 Idle -> low-power Idle -> Data -> Idle), sampled by the flow at the best fixed phase within the delay
 budget, with the data bits of the first 450 ns of each activity and the idle bits of the first
 400 ns of each idle period excused (reaction times).
+
+## 10. Resistor and capacitor corners (issue 19)
+The kit's resistor corners move the xhigh_po sheet resistance by +-15 % (2000 +- 300 ohm/sq,
+`parameters_res_high/low`); its capacitor corners move the MIM, vpp and fringe capacitors
+(`parameters_cap_high/low`). The reduced library composes each with every transistor corner
+(`<fet>_rh`: both high, `_rl`: both low, `_rhcl`/`_rlch`: the cross pairs; `tests/models.test`
+holds each equal to the same composition from the kit's own files).
+
+What moves, row by row:
+* **Every current.** The bias block is a Vgs/R generator on xhigh_po (I = Vgs(MN1)/R1); every
+  comparator tail, the slice's filter currents and its level-shift sinks are copies. The xhigh_po
+  current measures 0.88x at rh and 1.17x at rl (the heads do not scale with the sheet). So
+  `idd_comp`, `idd_slice` are largest at rl (with ff, cold, high VDD); the delays (`tpd_*`), the
+  edge mismatch and the reaction times (`t_act_react_*`, `t_idle_react_*`, t = C V / I) are longest
+  at rh (with ss or sf, hot) and shortest at rl (ff or fs, cold).
+* **Ratios of like resistors do not move.** The window edge S = Vgs(MNa) Rsh/Rs (slice hand-sizing,
+  section 2) is a ratio of two xhigh_po pieces of the same width: the sheet cancels; only Vgs(MNa)
+  moves with the current it carries (a 15 % current change moves a Vgs in moderate inversion by a
+  few mV). `udata1`, `udata0`, `idle_window` move little; the hysteresis of comp_a (a ratio of like
+  FETs) neither.
+* **Headroom.** More current (rl) means more overdrive: the common-mode range (`cmr_low`,
+  `cmr_high`) is narrowest at rl with ss/cold or ff/hot; less current (rh) widens it.
+* **Offset and mismatch** are device mismatch (the `_mm` sections); the xhigh_po resistor's own
+  mismatch (4.64 %/sqrt(W L um2), `sw_mm_sky130_fd_pr__res_xhigh_po`) is in those sections too, since
+  the kit switches it with MC_MM_SWITCH like the FETs'.
+* **Capacitor corners move nothing of ours today.** No block uses a kit capacitor model: the
+  glitch filter's capacitors are FETs (source-drain-tied nfets), and the wiring capacitance comes
+  from the extraction, whose RC styles (hrhc, lrlc) follow the resistor corner (spec/conditions.tsv
+  rc.pairs). The bandgap and regulator of phase 2 (MIM compensation) will be the first to feel them;
+  the cross pairs rhcl/rlch are in the library for them (an RC time constant of a poly resistor and a
+  MIM capacitor is longest at rh with ch, not at rhcl).
+
+Hence the grid (spec/conditions.tsv): the short grid's extremes are **ss_rh/125/2.97** (slow: the
+least current, the hottest, the lowest VDD) and **ff_rl/-40/3.63** (fast: the most current and
+supply), at both levels with the RC pairs ss_rh-hrhc and ff_rl-lrlc. Every figure depends on the
+resistors through one current, monotonically over +-15 %, so at each transistor corner the two
+resistor corners bracket the nominal one: the full grid runs tt and {ss, ff, sf, fs} x {rh, rl}
+(9 corners x 3 temperatures x 3 supplies). The cross transistor corners matter: the slice's activity
+reaction is longest at **sf_rh/125/3.63** (the slow nfet discharges the filter capacitor; 3.63 V
+is the largest swing to the Schmitt threshold), which neither short-grid extreme holds; its
+extracted figure there was 476 ns against 450 with the first filter (4 uA), the reason the
+filter runs at 6 uA now (slice hand-sizing, section 4).
+

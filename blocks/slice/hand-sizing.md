@@ -150,14 +150,17 @@ let vc drift down at only ~0.5 V/us and Ridle never fell within the 1 us burst).
 
       C = source-drain-tied nfet w=12 l=12: 144 um² · 2.9 fF/um² = 418 fF (above ~0.8 V),
           ~190 fF at 0 V
-      Id = nfet w=4 l=2 copy of the 10 uA nfet diode: 4 uA
-      Ic = pfet w=4 l=2 copy of the pfet diode:        4 uA
+      Id = nfet w=6 l=2 copy of the 10 uA nfet diode: 6 uA   (4 uA, w=4, until issue 19: see below)
+      Ic = pfet w=6 l=2 copy of the pfet diode:        6 uA
       Schmitt (6T, nfets w=4, pfets w=1, feedback w=1): VH ≈ 1.51 V (vc rising), VL ≈ 0.97 V (vc falling)
       at tt/3.3 V; ss/125/2.97: 1.39 / 0.88 V; ff/−40/3.63: 1.58 / 1.04 V (transient with ideal act).
 
 ### Reaction times (hand numbers)
 
 Activity (Idle → data): vc starts at VDD, stage 1 reacts within a gate delay:
+
+(The hand numbers below are those of the first design, Id = Ic = 4 uA; with 6 uA the stage-2 terms
+are 2/3 of them.)
 
     t_act ≈ C·(VDD − VL)/Id = 418 fF · (3.3 − 0.97) V / 4 uA ≈ 244 ns          (tt)
           ss/125/2.97:  418 fF · (2.97 − 0.88) / (4 uA · 0.94) ≈ 232 ns
@@ -177,6 +180,37 @@ direction for corners, the bias spread and VDD.
 The comparator delays (few ns) add to both; the benches measure from the bus (|uBus| crossing
 300 mV, the widest allowed window edge) to Ridle crossing VDD/2.
 
+### The resistor corners (issue 19): Id/Ic from 4 to 6 uA
+Every current of the slice is a copy of the bias block's Vgs/R: with the kit's resistor corners
+(xhigh_po 2000 +- 300 ohm/sq) it moves by -12 / +17 % (tests/models.test: the xhigh_po current 0.88x
+at rh, 1.17x at rl), so both reaction times move by +14 / -15 % on top of the transistor corner,
+the temperature and VDD (t_act ~ C (VDD - VL)/Id: VDD alone gives +-14 %). Measured with Id = Ic = 4 uA
+(the react benches, build/scratch/exp_sf, session 7):
+
+| condition | t_act sch | t_act extracted | t_idle sch | t_idle extracted |
+|---|---|---|---|---|
+| sf_rh/125/3.63 (hrhc) | 402 ns | **476 ns** (limit 450) | 257 ns | **425 ns** (limit 400) |
+| sf_rl/-40/2.97 (lrlc) | 203 ns | 233 ns | 136 ns | 203 ns |
+
+The extracted slice is 15-18 % slower on t_act (the wiring on vc) and 50-60 % slower on t_idle
+(the wiring on stage 1's v1, ~60 fF of MOS capacitor charged by 1 uA). The spread, 203..476 ns
+(2.35x), fits the 100..450 ns window (4.5x) once it is centred: Id = Ic = 6 uA (w=6, x1.5) moves the
+stage-2 part by 1/1.5 and leaves stage 1's glitch rejection (t1) alone. Measured with 6 uA:
+
+| condition | t_act sch | t_act extracted | t_idle sch | t_idle extracted |
+|---|---|---|---|---|
+| sf_rh/125/3.63 (hrhc) | 274 ns | 327 ns | 207 ns | 357 ns |
+| ss_rh/125/3.63 (hrhc) | 239 ns | 289 ns | 201 ns | 349 ns |
+| fs_rl/-40/2.97 (lrlc) | 119 ns | 138 ns | 109 ns | 172 ns |
+| ff_rl/-40/2.97 (lrlc) | 125 ns | 150 ns | 105 ns | 165 ns |
+
+t_act now spans 119..331 ns (limits 100..450: 19 ns above the minimum at schematic fs_rl/-40/2.97,
+119 ns below the maximum extracted), t_idle 105..357 ns (50..400). The two rows pull opposite ways
+(a larger Id shortens t_act towards its 100 ns floor; a smaller Ic lengthens t_idle towards its
+400 ns ceiling): 6 uA leaves 19 and 43 ns. By hand, 5.4 uA (stage 2 as 1/I) would give ~130 ns
+and ~375 ns, 7 uA ~105 ns and ~335 ns: 6 uA is near the even split. The full grid (full-grid.txt)
+holds every point.
+
 ### Glitch margin
 Stage 1 rejects idle pulses up to t1 (52 ns tt; with the bias current +20 % at ff/−40 and C1
 −10 %, ≥ 40 ns at the corners) — 2–3× the longest window pass at 40 Mbit/s/18.75 ns edges. Inside data
@@ -190,7 +224,7 @@ there is no idle pulse longer than one bit edge unless the bus really goes idle.
 | 3 comparators (comp_a: 80 uA tail + mirrors + buffers, since session 6; 40 uA before) | ~3 × 200 uA |
 | slice_ibias (10 uA diode + 10 uA pfet diode) | 10 uA |
 | level shift: 2 × 2 uA from VDD (MPc); the 2 × 10 uA sink current comes from BP/BM | 4 uA |
-| filter (Ic/Id 4 uA, I1 1 uA, lp pull-up ~1 uA) | ~6 uA |
+| filter (Ic/Id 6 uA, I1 1 uA, lp pull-up ~1 uA) | ~8 uA |
 | logic switching at 40 Mbit/s (C·V·f: ~0.2 pF · 3.3 V · 20 MHz) | ~15 uA |
 
 ≈ 0.7 mA; row `idd_slice` limit 2 mA. Measured by the `prbs` bench at 40 Mbit/s: 0.70 mA schematic,
