@@ -243,3 +243,24 @@ test flow-16 {check -reuse judges the stored results again without simulating; n
     list $rc1 [regexp {check sample_inv sch short: ([0-9]+) figures, \1 PASS, 0 FAIL, 0 UNMEASURED} $out1] [regexp -line {^reused sample_inv} $out1] \
          $rc2 [regexp -line {^tpd_rise_10 .* FAIL$} $out2] $rc3 [regexp {no stored results in .*results-full.tsv} $out3]
 } -result {0 1 1 1 1 2 1}
+
+# Issue 18: a sampled 3-sigma is printed with its 95 % interval in the check table, the datasheet
+# and the comparison report (the check's note column carries it).
+test flow-17 {a sampled 3-sigma carries its 95 % interval in the check table, the datasheet cell and the report cell} -body {
+    if {![namespace exists ::soslice::datasheet]} { source [file join $::repo flow lib datasheet.tcl] }
+    if {![namespace exists ::soslice::compare]} { source [file join $::repo flow lib compare.tcl] }
+    set decl [dict create block s3 benches {mc {mc 1 pexgrid ""}} figures [list [dict create row offset_3sigma bench mc when {} stat sigma3 result off]]]
+    set vals {}
+    for {set i 0} {$i < 30} {incr i} { lappend vals [expr {0.001 * (($i % 7) - 3)}] }
+    set run [dict create bench mc corner tt temp 27 vdd 3.3 vars {} errors {} results [dict create off $vals]]
+    lassign [::soslice::check::run $decl [list $run] [::soslice::spec::load] sch] lines - - table
+    set note [lindex $table 0 5]
+    set v [lindex $table 0 2]
+    lassign [::soslice::check::sigma3_ci 30 $v] lo hi
+    set w [dict create offset_3sigma [lindex $table 0]]
+    set x [dict create offset_3sigma [list $v c $v c 1 PASS 0 $note $note]]
+    list [regexp {30 samples: 95 % interval} [lindex $lines 0]] \
+         [expr {abs([lindex $note 5] - $lo) < 0.01 * $lo && abs([lindex $note 7] - $hi) < 0.01 * $hi}] \
+         [regexp {\(30 samples: 95 % interval} [lindex [::soslice::datasheet::xcell $x [dict replace [dict get [::soslice::spec::load] offset_3sigma] id offset_3sigma]] 0]] \
+         [regexp {\[[0-9.]+\.\.[0-9.]+, n=30\]} [::soslice::compare::cell $w offset_3sigma]]
+} -result {1 1 1 1}
