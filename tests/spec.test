@@ -63,3 +63,21 @@ test spec-10 {the command line reports a malformed table with one line and exit 
     lassign [flowrun spec -spec $p] rc out
     list $rc [llength [split [string trim $out] \n]] [string match "*unit 'mv' unknown*" $out]
 } -result {2 1 1}
+
+# Issue 20: every phase-2 row (scopes tx, regulator, bandgap, transceiver) is team-set from a section
+# of docs/hand-analysis.md that its source names; the section exists and its heading covers the row
+# (spec::check_sources); a row naming a section that is not there, or one its heading does not cover,
+# or a revised phase-2 row, is found.
+test spec-11 {every phase-2 row names a section of the hand analysis that exists and covers it} -body {
+    ::soslice::spec::check_sources [::soslice::spec::load]
+} -result {54 {}}
+
+test spec-12 {a phase-2 row naming a missing section, one its section does not cover, or a revised one, is found} -body {
+    set d [tmpdir spec12]
+    set t [::soslice::readfile [file join $::repo spec spec-table.tsv]]
+    regsub {(\ntx_lp_time\t[^\n]*)section 11} $t {\1section 19} t
+    regsub {(\nreg_iq\t[^\n]*)section 12} $t {\1section 13} t
+    regsub -line {^(bg_idd\t.*)\t-$} $t "\\1\trev1: 100 -> 150: the first layout drew more current" t
+    ::soslice::writefile $d/t.tsv $t
+    lindex [::soslice::spec::check_sources [::soslice::spec::load $d/t.tsv]] 1
+} -result {{tx_lp_time: docs/hand-analysis.md has no section 19} {reg_iq: section 13 covers rows bg_*, area_bg} {bg_idd: a phase-2 row is set once, never revised}}

@@ -89,6 +89,11 @@ proc ::soslice::cond::row_needs {row} {
     } elseif {[regexp {([0-9]+) Mbit/s} "$p $c" -> a]} {
         dict set n RATE [list [expr {double($a)}]]
     }
+    # phase 2 (issue 20): the transmitter's input edges, the regulator's loads, the bandgap's sweep and ramps
+    if {[regexp {TxD edges ([0-9.]+) ns} $c -> e]} { dict set n TXD_EDGE [expr {$e * 1e-9}] }
+    if {[regexp {load ([0-9.]+) and ([0-9.]+) mA} $c -> a b]} { dict set n LOAD [list [expr {$a * 1e-3}] [expr {$b * 1e-3}]] }
+    if {[regexp {(-?[0-9]+)\.\.(-?[0-9]+) C \(([0-9]+) C steps\)} "$p $c" -> a b st]} { dict set n TC_TEMPS [list $a $b $st] }
+    if {[regexp {ramps ([0-9.]+) us and ([0-9.]+) ms} $c -> a b]} { dict set n RAMPS [list [expr {$a * 1e-6}] [expr {$b * 1e-3}]] }
     return $n
 }
 
@@ -111,8 +116,11 @@ proc ::soslice::cond::compare {rows decls plans} {
     set full [::soslice::block::grid full]
     dict for {id row} $rows {
         set need [row_needs $row]
-        # 1. the text against the data
-        foreach {k name} {EDGE bus.edge RLOAD bus.rload CLOAD bus.cload CM bus.cm} {
+        # 1. the text against the data (the transmitter's and transceiver's rows against tx.*: the load
+        # the transmitter drives; the receiver's rows against bus.*: the load the bus source drives)
+        set tx [expr {[dict get $row scope] in {tx transceiver}}]
+        foreach {k name} [list EDGE bus.edge RLOAD [expr {$tx ? "tx.rload" : "bus.rload"}] CLOAD [expr {$tx ? "tx.cload" : "bus.cload"}] \
+                              CM bus.cm TXD_EDGE tx.txd_edge LOAD reg.load TC_TEMPS bg.tc_temps RAMPS bg.ramps] {
             if {[dict exists $need $k] && ![same [dict get $need $k] [get $name]]} {
                 lappend out "$id: its conditions say $k [dict get $need $k], spec/conditions.tsv $name [get $name]"
             }
@@ -122,8 +130,9 @@ proc ::soslice::cond::compare {rows decls plans} {
             if {![same [dict get $need SWING] [get $sw]]} { lappend out "$id: its conditions say uBus +-[dict get $need SWING] V, spec/conditions.tsv $sw [get $sw]" }
         }
         if {[dict exists $need RATE]} {
+            set rn [expr {$tx ? "tx.rate" : "bus.rate"}]
             foreach r [dict get $need RATE] {
-                if {$r ni [nums [get bus.rate]]} { lappend out "$id: rate $r Mbit/s is not in spec/conditions.tsv bus.rate [get bus.rate]" }
+                if {$r ni [nums [get $rn]]} { lappend out "$id: rate $r Mbit/s is not in spec/conditions.tsv $rn [get $rn]" }
             }
         }
         # 2. the benches of every block that measures the row

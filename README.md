@@ -116,7 +116,10 @@ header `id parameter scope conditions min typ max unit client source revision`. 
 limits in `unit` (`-` = none), `typ` our design target, `client` the client's figure printed beside
 ours by the checker (or "team-set"), `source` where that figure comes from, `revision` `-` or the one
 revision `rev1: <old> -> <new>: <reason>` made at milestone 1. Scope: `comparator`, `slice`, or
-`both`. The checker prints one line per row and condition:
+`both`; phase 2 (issue 20) adds `tx`, `regulator`, `bandgap` and `transceiver`: 54 rows set once from
+`docs/hand-analysis.md` sections 11-14 (with the kit numbers of `docs/kit-numbers-p2.md`, made by
+`tclsh flow/hand/kit-numbers-p2.tcl`) and frozen; each names its section (`tests/spec.test`), and the
+unmet list shows each NOT BUILT until a block measures it. The checker prints one line per row and condition:
 
     row  level  condition  measured  limit  client  margin  PASS|FAIL
 
