@@ -264,3 +264,15 @@ test flow-17 {a sampled 3-sigma carries its 95 % interval in the check table, th
          [regexp {\(30 samples: 95 % interval} [lindex [::soslice::datasheet::xcell $x [dict replace [dict get [::soslice::spec::load] offset_3sigma] id offset_3sigma]] 0]] \
          [regexp {\[[0-9.]+\.\.[0-9.]+, n=30\]} [::soslice::compare::cell $w offset_3sigma]]
 } -result {1 1 1 1}
+
+test flow-18 {-fullgrid corners: a Monte Carlo bench runs at every full-grid corner at 27 C/3.3 V and the short grid's extremes in the full run} -body {
+    set d [tmpdir fullgridcorners]
+    file copy -force {*}[glob $demo/*] $d
+    ::soslice::writefile $d/block.tcl [string map {"-mc 1 -grid typ" "-mc 1 -grid typ -fullgrid corners"} [::soslice::readfile $d/block.tcl]]
+    set decl [::soslice::block::load sample_inv $d]
+    set pts [lsort -unique [lmap r [::soslice::sim::plan $decl sch full] { expr {[dict get $r bench] eq "mc" ? "[dict get $r corner]/[dict get $r temp]/[dict get $r vdd]" : [continue]} }]]
+    set want {}
+    foreach c [::soslice::cond::get corners.full] { lappend want $c/27/3.3 }
+    foreach p [::soslice::cond::get grid.short] { lappend want [join $p /] }
+    list [llength $pts] [expr {$pts eq [lsort -unique $want]}]
+} -result {11 1}

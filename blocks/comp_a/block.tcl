@@ -8,6 +8,8 @@ bench hysteresis -file benches/hysteresis.spice -vars [list CM [cond bus.cm]]
 # sections); extraction adds wiring R and C, which do not change a slow-ramp trip point, and the
 # layout is a common-centroid/interdigitated pair with dummies, so the extracted run at tt/27/3.3
 # (30 samples, same seed) checks the extracted netlist without tripling the most expensive bench.
+# (the full run keeps the Monte Carlo on every point of the full grid: 81 points x 200 samples; the
+# rival topologies B and C take it to the grid's corners at 27 C/3.3 V only, -fullgrid corners)
 bench offset     -file benches/offset_mc.spice -mc 1 -pexgrid typ -vars [list CM [cond bus.cm]]
 # delay/current: alternating data, short form (tests/cases/comp_a_alternating_short.pat, see its header)
 bench delay      -file benches/delay.spice -vars [list PATTERN tests/cases/comp_a_alternating_short.pat RATE [cond bus.rate] SWING [cond bus.swing] CM [cond bus.cm]] \

@@ -9,8 +9,10 @@ bench hysteresis -file benches/hysteresis.spice -vars [list CM [cond bus.cm]]
 # Offset: 30 fixed-seed Monte Carlo samples of the *_mm models, a short triangle sampled by the clock.
 # -pexgrid typ: the spread comes from device Vth/beta mismatch, which extraction does not change (the
 # parasitics are symmetric and are seen by the other extracted benches); at extracted level the MC runs
-# at tt/27/3.3 only.
-bench offset_mc  -file benches/offset_mc.spice -mc 1 -pexgrid typ -vars [list CM [cond bus.cm]]
+# at tt/27/3.3 only. The full run takes it to every corner of the full grid at 27 C/3.3 V and the short
+# grid's two extremes (-fullgrid corners: 11 points x 200 samples; the 81 points of the full grid would
+# cost ~6 CPU-hours of clocked transients, 12.5 s per 10-sample chunk).
+bench offset_mc  -file benches/offset_mc.spice -mc 1 -pexgrid typ -fullgrid corners -vars [list CM [cond bus.cm]]
 # Delay, sampling uncertainty and edge mismatch: alternating data (benches/alternating16.pat: 2 settling
 # bits, 16 edges), clock asynchronous to the data: each edge direction meets the clock at 8 phases 1/8
 # period apart (issue 18: was 8 edges, 4 phases per direction, 0.78 ns apart).

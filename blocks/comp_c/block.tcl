@@ -12,7 +12,10 @@ bench hysteresis_cm -file benches/hyst.spice -vars {CM {0.0 1.0 3.0} VP 0.1} -le
 # Monte Carlo offset: at extracted level only at tt (-pexgrid typ). The spread is device Vth/beta
 # mismatch (the *_mm sections), which extraction does not change; the extracted short-grid corners
 # of every other row, and the schematic MC over the whole grid, are still run.
-bench offset     -file benches/offset_mc.spice -mc 1 -vars [list CM [cond bus.cm]] -pexgrid typ
+# The full run takes it to every corner of the full grid at 27 C/3.3 V and the short grid's two extremes
+# (-fullgrid corners: 11 points x 200 samples, as comp_b; comp_a, the recommended topology, keeps it on
+# all 81 points of the full grid).
+bench offset     -file benches/offset_mc.spice -mc 1 -vars [list CM [cond bus.cm]] -pexgrid typ -fullgrid corners
 bench delay      -file benches/delay.spice -vars [list PATTERN tests/cases/comp_c_alt_short.pat RATE [cond bus.rate] SWING [cond bus.swing] CM [cond bus.cm]] \
     -cases [pairs {EDGE bus.edge RLOAD bus.rload}]
 # delay away from the 2 V bus reference (no table row: it shows the input range at speed)

@@ -13,7 +13,15 @@ proc ::soslice::block::grid {name} {
         foreach c [::soslice::cond::get corners.full] { foreach t [::soslice::cond::get temps] { foreach v [::soslice::cond::get vdds] { lappend g [list $c $t $v] } } }
         return $g
     }
-    if {![dict exists $grids $name]} { ::soslice::fail "unknown grid '$name' (known: typ short full xcheck)" }
+    # every corner of the full grid at the typical temperature and supply, and the short grid's
+    # extremes: the grid of an expensive Monte Carlo bench in the full run (-fullgrid corners)
+    if {$name eq "corners"} {
+        set g {}
+        foreach c [::soslice::cond::get corners.full] { lappend g [list $c 27 3.3] }
+        foreach p [dict get $grids short] { if {$p ni $g} { lappend g $p } }
+        return $g
+    }
+    if {![dict exists $grids $name]} { ::soslice::fail "unknown grid '$name' (known: typ short corners full xcheck)" }
     return [dict get $grids $name]
 }
 
@@ -110,7 +118,7 @@ proc ::soslice::block::decl_bench {name args} {
     foreach c [dict get $b cases] {
         if {[catch {dict size $c}] || [dict size $c] == 0} { ::soslice::fail "bench $name: each -cases entry is a {VAR value ...} list" }
     }
-    if {[dict get $b fullgrid] ni {"" typ short full}} { ::soslice::fail "bench $name: -fullgrid must be typ, short or full" }
+    if {[dict get $b fullgrid] ni {"" typ short corners full}} { ::soslice::fail "bench $name: -fullgrid must be typ, short, corners or full" }
     if {[dict get $b pexgrid] ni {"" none typ short full}} { ::soslice::fail "bench $name: -pexgrid must be none, typ, short or full" }
     dict set cur benches $name $b
 }

@@ -240,6 +240,13 @@ proc ::soslice::datasheet::write {decl rows grid} {
         set full [join [lrange $fl 2 end] \n]
         append t "\n## Schematic, full grid: worst case\n\n"
         append t "[::soslice::cond::grid_of $ff]\n"
+        # benches that the full run takes to a smaller grid (-fullgrid), with their points
+        set fg {}
+        dict for {bn bd} [dict get $decl benches] {
+            if {[dict get $bd role] ne "" || [dict get $bd fullgrid] eq ""} continue
+            lappend fg "`$bn` on the [dict get $bd fullgrid] grid ([llength [::soslice::block::grid [dict get $bd fullgrid]]] points)"
+        }
+        if {[llength $fg]} { append t "In the full run, [join $fg {; }] (the reason is beside the bench in `block.tcl`).\n" }
         append t "(`make check-$block GRID=full`, run outside CI on $fdate; kept in `full-grid.txt`).\n\n`$fsum`\n\n"
         append t "| row | limit | client | worst | at | margin |\n|---|---|---|---|---|---|\n"
         foreach id [dict keys $rows] {

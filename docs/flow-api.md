@@ -104,7 +104,8 @@ extraction names after a subcell port (`xdut.c1` in the schematic, `xdut.xc1.out
 into the row's unit (mV, ns, uA, V, um2, bool, bits). `-stat` reduces a Monte Carlo list.
 `-grid typ` runs a bench only at tt/27/3.3 (for expensive benches); `-fullgrid short` (or typ, full) is the grid
 such a bench runs on when the full grid is asked (outside CI), e.g. a Monte Carlo at typ in CI and at the three
-short-grid corners in the full run. `-pexgrid none|typ|short` caps the grid
+short-grid corners in the full run; `-fullgrid corners` takes it to every corner of the full grid at 27 C/3.3 V
+and the short grid's extremes (11 points). `-pexgrid none|typ|short` caps the grid
 of a bench at extracted level only (`none`: not run there) (for example a Monte Carlo offset bench, whose spread comes from
 device mismatch that extraction does not change); write the reason beside the declaration.
 
