@@ -3,13 +3,13 @@
 // tt_T27_V3.3_TOPOa_SWING0.6_CM2.0_RATE10_PATTERNprbs7burst10.pat_RLOAD40_EDGE3.75n.data; window edges (bench window), hysteresis (comp_a),
 // reaction times (bench react10, EDGE 3.75n; T_IDLE excludes the T_HOLD stretch).
 // Units: V and ns. VLP and T_HOLD are design values (blocks/slice/hand-sizing.md).
-parameter real TPD_RISE = 6.57396;
-parameter real TPD_FALL = 6.93184;
+parameter real TPD_RISE = 6.58283;
+parameter real TPD_FALL = 6.93147;
 parameter real HYST     = 0.0441;
 parameter real UDATA1   = 0.25325;
 parameter real UDATA0   = -0.25325;
 parameter real IWIN     = 0.20925;
 parameter real VLP      = 0.5;
-parameter real T_ACT    = 306.972;
-parameter real T_IDLE   = 242.733;
+parameter real T_ACT    = 215.096;
+parameter real T_IDLE   = 199.852;
 parameter real T_HOLD   = 50;
