@@ -3,7 +3,7 @@
 #   tclsh flow/soslice.tcl spec ?-spec FILE?
 #   tclsh flow/soslice.tcl models
 #   tclsh flow/soslice.tcl sim   BLOCK ?-grid typ|short|full? ?-level sch|pex? ?-j N? ?-blockdir DIR?
-#   tclsh flow/soslice.tcl check BLOCK ?same options? ?-spec FILE?
+#   tclsh flow/soslice.tcl check BLOCK ?same options? ?-spec FILE? ?-rerun {BENCH ..}?
 #   tclsh flow/soslice.tcl xcheck BLOCK ?-level sch|pex? ?-j N? ?-reuse 1?
 #   tclsh flow/soslice.tcl em BLOCK              (supply pins against the kit's current density)
 #   tclsh flow/soslice.tcl unmet ?-build DIR? ?-scope FILE? ?-spec FILE? ?-release 1?
@@ -39,7 +39,7 @@ proc ::soslice::main {argv} {
         sim - check {
             set block [lindex $argv 1]
             if {$block eq "" || [string index $block 0] eq "-"} { fail "usage: $cmd BLOCK ?options?" }
-            set o [cli_opts [lrange $argv 2 end] [dict create grid short level sch j [nproc] blockdir "" spec "" tag "" only "" reuse 0]]
+            set o [cli_opts [lrange $argv 2 end] [dict create grid short level sch j [nproc] blockdir "" spec "" tag "" only "" reuse 0 rerun ""]]
             # -reuse 1: judge the results stored by the last run of this block, level and grid again
             # (no simulation; e.g. against another table): nothing is written
             set reuse [expr {$cmd eq "check" && [dict get $o reuse]}]
@@ -77,6 +77,19 @@ proc ::soslice::main {argv} {
             set out [build_dir $block [dict get $o level]]
             if {$reuse} {
                 set runs [sim::reuse $runs [file join $out results-[dict get $o grid].tsv]]
+            } elseif {[dict get $o rerun] ne ""} {
+                # -rerun {BENCH ..}: simulate only these benches again (a bench fixed after a long run) and
+                # take every other bench's results stored by the last run of this grid; the check then
+                # writes its files as any check does
+                foreach bn [dict get $o rerun] {
+                    if {![dict exists $decl benches $bn]} { fail "-rerun: block $block has no bench '$bn'" }
+                }
+                need_tool ngspice
+                set fresh [lmap r $runs { expr {[dict get $r bench] in [dict get $o rerun] ? $r : [continue]} }]
+                set kept [lmap r $runs { expr {[dict get $r bench] in [dict get $o rerun] ? [continue] : $r} }]
+                set runs [concat [sim::run $fresh [dict get $o j]] [sim::reuse $kept [file join $out results-[dict get $o grid].tsv]]]
+                sim::save $runs [file join $out results.tsv]
+                file copy -force [file join $out results.tsv] [file join $out results-[dict get $o grid].tsv]
             } else {
                 need_tool ngspice
                 set runs [sim::run $runs [dict get $o j]]

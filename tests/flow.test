@@ -276,3 +276,22 @@ test flow-18 {-fullgrid corners: a Monte Carlo bench runs at every full-grid cor
     foreach p [::soslice::cond::get grid.short] { lappend want [join $p /] }
     list [llength $pts] [expr {$pts eq [lsort -unique $want]}]
 } -result {11 1}
+
+# -rerun {BENCH ..}: only those benches are simulated again, every other bench's stored results of the
+# grid are taken as they are, and the check writes its files (a bench fixed after a long full run).
+test flow-19 {check -rerun simulates the named bench only and takes the others' stored results} -body {
+    # flow-1 stored build/sample_inv/sch/results-short.tsv (the demo block: benches delay and mc)
+    set f [file join $::repo build sample_inv sch results-short.tsv]
+    set before [lsearch -all -inline -glob [split [::soslice::readfile $f] \n] "delay*"]
+    after 1100
+    set t0 [clock seconds]
+    lassign [flowrun check sample_inv -blockdir $demo -grid short -rerun mc -j 2] rc out
+    set after [lsearch -all -inline -glob [split [::soslice::readfile $f] \n] "delay*"]
+    # the delay decks' logs are untouched, the mc decks' logs are new
+    set dlogs [glob [file join $::repo build sample_inv sch delay *.log]]
+    set mlogs [glob [file join $::repo build sample_inv sch mc *.log]]
+    set dnew [llength [lmap l $dlogs { expr {[file mtime $l] >= $t0 ? $l : [continue]} }]]
+    set mnew [llength [lmap l $mlogs { expr {[file mtime $l] >= $t0 ? $l : [continue]} }]]
+    list $rc [regexp {check sample_inv sch short: ([0-9]+) figures, \1 PASS} $out] [expr {$before eq $after && [llength $after] > 0}] $dnew [expr {$mnew > 0}] \
+         [lindex [flowrun check sample_inv -blockdir $demo -grid short -rerun nobench] 0]
+} -result {0 1 1 0 1 2}

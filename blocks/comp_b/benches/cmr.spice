@@ -36,6 +36,9 @@ Cl out 0 50f
 * KLU with a 1e12 ohm shunt on every node (3x faster on the extracted netlist, identical results).
 .option klu rshunt=1e12
 .control
+* Early stop: at ff_rh/125/3.63 (the full grid of session 7) a CM step's transient stopped on 'timestep
+* too small' at a clock edge (gear, 50 ps); each transient that ends early is run again with 10 ps steps
+* (RETRY: the flow drops the abort lines of the run being redone; an abort of the re-run stays an error).
 set num_threads=1
 let vtop = @VDD@
 let vhi = 0.8*@VDD@
@@ -52,6 +55,11 @@ let fine = 0
 while 1
   alter vcm dc = $&cmx
   tran 0.05n 60n
+  let tl = time[length(time)-1]
+  if tl < 59.9e-9
+    echo RETRY transient stopped at $&tl s (CM $&cmx V), re-run with 10 ps steps
+    tran 0.01n 60n
+  end
   meas tran o1 find v(out) at=$&t1
   meas tran o2 find v(out) at=$&t2
   meas tran o3 find v(out) at=$&t3
@@ -85,6 +93,16 @@ if cmlo < 2.01
   while 1
     alter vcm dc = $&cmx
     tran 0.05n 60n
+    let tl = time[length(time)-1]
+    if tl < 59.9e-9
+      echo RETRY transient stopped at $&tl s (CM $&cmx V), re-run with 10 ps steps
+      tran 0.01n 60n
+    end
+  let tl = time[length(time)-1]
+  if tl < 59.9e-9
+    echo RETRY transient stopped at $&tl s (CM $&cmx V), re-run with 10 ps steps
+    tran 0.01n 60n
+  end
     meas tran o1 find v(out) at=$&t1
     meas tran o2 find v(out) at=$&t2
     meas tran o3 find v(out) at=$&t3
@@ -130,6 +148,11 @@ alter vcm dc = 2.0
 alter @vd[pwl] = [ 0 -@SWING@ 20n -@SWING@ 20.5n @SWING@ 70n @SWING@ ]
 alter @vlp[pwl] = [ 0 1 40n 1 40.5n 0 70n 0 ]
 tran 0.05n 70n
+let tl = time[length(time)-1]
+if tl < 69.9e-9
+  echo RETRY transient stopped at $&tl s (low-power idle), re-run with 10 ps steps
+  tran 0.01n 70n
+end
 meas tran o2 find v(out) at=39.9n
 meas tran lpmin min v(out) from=45n to=70n
 echo RESULT lp_before $&o2

@@ -45,6 +45,11 @@ let cu = 0
 let cd = 0
 let su = 0
 tran 0.2n 340.2n
+let tl = time[length(time)-1]
+if tl < 340e-9
+  echo RETRY coarse transient stopped at $&tl s, re-run with 20 ps steps
+  tran 0.02n 340.2n
+end
 meas tran vupc find v(vdiff) when v(out)={@VDD@/2} rise=1 td=10n
 meas tran vdnc find v(vdiff) when v(out)={@VDD@/2} fall=1 td=180n
 let cu = vupc
@@ -71,6 +76,13 @@ alter @vdf[pwl] = [ 0 -0.08 $&tq1 -0.08 $&tq2 $&ua $&tq3 $&ub $&tq4 $&ub $&tq5 0
 set tstop = $&tq8
 set tdn = $&tq6
 tran 0.2n $tstop
+* early stop (sf_rh/-40/2.97, the full grid of session 7: 'timestep too small' at 648 ns): again with 20 ps
+let tl = time[length(time)-1]
+let tsv = $tstop
+if tl < tsv - 0.1e-9
+  echo RETRY fine transient stopped at $&tl s, re-run with 20 ps steps
+  tran 0.02n $tstop
+end
 meas tran vup find v(vdiff) when v(out)={@VDD@/2} rise=1 td=10n
 meas tran vdn find v(vdiff) when v(out)={@VDD@/2} fall=1 td=$tdn
 let hyst = vup - vdn

@@ -30,7 +30,11 @@ cl1 rdata 0 20f
 cl2 ridle 0 20f
 .control
 set num_threads=1
-* (each dc sweep makes a new plot: the measured values and the flag are kept in variables)
+* (each dc sweep makes a new plot: the measured values and the flag are kept in variables; a trip a
+* sweep does not find (9, the value set before its meas) marks the sample non-physical as well: the
+* slow ramp from power-up measures it (a RETRY line: the flow drops the failed meas's error lines
+* before it), instead of an 'Error: no such variable' for the whole chunk; seed 424200126 at
+* ss_rh/125/2.97 did that in the full run of session 7)
 foreach s @MCSEEDS@
   setseed $s
   reset
@@ -40,7 +44,11 @@ foreach s @MCSEEDS@
   if a0 > 10
     set bad = 1
   else
+    let udata1 = 9
     meas dc udata1 find v(u) when v(@C1@)={@VDD@/2} rise=1
+    if udata1 > 1
+      set bad = 2
+    end
     set udata1 = "$&udata1"
     let sp = vecmin(v(bp) - v(xdut.bps))
     let sm = vecmin(v(bm) - v(xdut.bms))
@@ -48,7 +56,11 @@ foreach s @MCSEEDS@
       set bad = 2
     end
     dc vu 0.4 0 -0.0005
+    let iwp = 9
     meas dc iwp find v(u) when v(@C1@)={@VDD@/2} fall=1
+    if iwp > 1
+      set bad = 2
+    end
     set iwp = "$&iwp"
     let sp = vecmin(v(bp) - v(xdut.bps))
     let sm = vecmin(v(bm) - v(xdut.bms))
@@ -56,7 +68,11 @@ foreach s @MCSEEDS@
       set bad = 2
     end
     dc vu 0 -0.4 -0.0005
+    let udata0 = 9
     meas dc udata0 find v(u) when v(@C2@)={@VDD@/2} fall=1
+    if udata0 > 1
+      set bad = 2
+    end
     set udata0 = "$&udata0"
     let sp = vecmin(v(bp) - v(xdut.bps))
     let sm = vecmin(v(bm) - v(xdut.bms))
@@ -64,7 +80,11 @@ foreach s @MCSEEDS@
       set bad = 2
     end
     dc vu -0.4 0 0.0005
+    let iwn = 9
     meas dc iwn find v(u) when v(@C2@)={@VDD@/2} rise=1
+    if iwn > 1
+      set bad = 2
+    end
     set iwn = "$&iwn"
     let sp = vecmin(v(bp) - v(xdut.bps))
     let sm = vecmin(v(bm) - v(xdut.bms))
@@ -73,7 +93,7 @@ foreach s @MCSEEDS@
     end
   end
   if $bad > 0
-    echo NOTE sample seed $s: non-physical DC point (case $bad: 1 at the start, 2 inside a sweep, level shift below 0.1 V), sample measured by a slow ramp from power-up
+    echo RETRY sample seed $s: non-physical DC point (case $bad: 1 at the start, 2 inside a sweep, level shift below 0.1 V, or a trip not found), sample measured by a slow ramp from power-up
     setseed $s
     reset
     tran 2n 33u uic

@@ -136,6 +136,9 @@ measurement has no cross-check, is a row of the unmet list.
     tclsh flow/soslice.tcl sim <block> ?-grid short|full? ?-level sch|pex? ?-j N?
     tclsh flow/soslice.tcl check <block> ?-level sch|pex?
     make unmet            # the list of what is unmet or not built (spec/scope.tsv + the last results)
+    tclsh flow/soslice.tcl check <block> -grid full -rerun "BENCH .."   # simulate only these benches again,
+                          # take every other bench's stored results of the grid, write the check's files
+                          # (a bench fixed after a long full run)
     tclsh flow/soslice.tcl em <block>   # supply pins against the kit's current density -> build/<block>/em.txt
     tclsh flow/signoff/lefcheck.tcl LEF CELL OUTDIR   # pin widths + OpenROAD pin access (signoff stage 'access')
 
