@@ -25,6 +25,15 @@ Hand analysis: hand-sizing.md.
 
 `inp inn out vdd vss ibias` (order of `.subckt comp_a`)
 
+## Conditions
+
+Short grid (CI, both levels): tt/27/3.3, ss_rh/125/2.97, ff_rl/-40/3.63 (V); the extracted check takes each corner's RC-extraction style: tt with ngspice(), ss_rh with ngspice(hrhc), ff_rl with ngspice(lrlc).
+Full grid (schematic, outside CI): 9 corners {tt ss_rh ss_rl ff_rh ff_rl sf_rh sf_rl fs_rh fs_rl} x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point. A corner `<fet>_rh` / `_rl` is the
+transistor corner with the kit's resistor and capacitor parameters high / low (docs/hand-analysis.md, section 10).
+Monte Carlo: the kit's mismatch of the FETs and of the xhigh_po resistors (sigma = 4.64 % / sqrt(W L / um2),
+`sw_mm_sky130_fd_pr__res_xhigh_po` in the kit) together: the `_mm` sections switch both with MC_MM_SWITCH, so every
+Monte Carlo figure below holds the resistors' share (the bias current, the slice's level-shift ratio).
+
 ## Specification: worst case over the short grid
 
 Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = the extreme on the side of the
@@ -33,44 +42,44 @@ of a window (min .. max); margin = the least over all conditions. Extracted: the
 
 | row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 36.5 .. 52.9 mV | min ff/-40C/3.63V; max ss/125C/2.97V | 16.5 (PASS) | 36.9 .. 53.9 mV | min ff/-40C/3.63V/lrlc; max ss/125C/2.97V/hrhc | 16.9 (PASS) |
-| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | 0.6678 .. 0.7014 mV | min ff/-40C/3.63V; max ss/125C/2.97V | 9.3 (PASS) | -0.6039 .. -0.6039 mV | tt/27C/3.3V/nom | 9.4 (PASS) |
-| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 18.3 mV | ss/125C/2.97V | 11.7 (PASS) | 14.11 mV | tt/27C/3.3V/nom | 15.9 (PASS) |
-| tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 4.872 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 25.1 (PASS) | 10.19 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 19.8 (PASS) |
-| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 4.569 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 25.4 (PASS) | 9.132 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 20.9 (PASS) |
-| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.192 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 24.8 (PASS) | 10.6 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 19.4 (PASS) |
-| tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 4.893 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 25.1 (PASS) | 9.641 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 20.4 (PASS) |
-| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 0.3241 ns | ss/125C/2.97V EDGE=3.75n RLOAD=40 | 3.68 (PASS) | 1.06 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 2.94 (PASS) |
-| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.3052 ns | ss/125C/2.97V EDGE=3.75n RLOAD=40 | 3.69 (PASS) | 0.9633 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 3.04 (PASS) |
-| idd_comp | supply current of one comparator, average at 40 Mbit/s (includes its bias share and clock buffer) | -..500 uA | team-set | 243.7 uA | ff/-40C/3.63V | 256 (PASS) | 248 uA | ff/-40C/3.63V/lrlc | 252 (PASS) |
+| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 38.7 .. 50.9 mV | min ff_rl/-40C/3.63V; max ss_rh/125C/2.97V | 18.7 (PASS) | 39.2 .. 51.8 mV | min ff_rl/-40C/3.63V/lrlc; max ss_rh/125C/2.97V/hrhc | 19.2 (PASS) |
+| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | 0.6703 .. 0.711 mV | min ff_rl/-40C/3.63V; max ss_rh/125C/2.97V | 9.29 (PASS) | -0.6039 .. -0.6039 mV | tt/27C/3.3V/nom | 9.4 (PASS) |
+| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 18.42 mV (30 samples: 95 % interval 14.67 .. 24.78 mV) | ss_rh/125C/2.97V | 11.6 (PASS) | 14.11 mV (30 samples: 95 % interval 11.23 .. 18.97 mV) | tt/27C/3.3V/nom | 15.9 (PASS) |
+| tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 5.079 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 24.9 (PASS) | 10.78 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 19.2 (PASS) |
+| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 4.747 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 25.3 (PASS) | 9.658 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 20.3 (PASS) |
+| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.398 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 24.6 (PASS) | 11.17 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 18.8 (PASS) |
+| tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.074 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 24.9 (PASS) | 10.17 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 19.8 (PASS) |
+| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 0.3489 ns | ss_rh/125C/2.97V EDGE=3.75n RLOAD=40 | 3.65 (PASS) | 1.123 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 2.88 (PASS) |
+| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.3272 ns | ss_rh/125C/2.97V EDGE=3.75n RLOAD=40 | 3.67 (PASS) | 1.002 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 3 (PASS) |
+| idd_comp | supply current of one comparator, average at 40 Mbit/s (includes its bias share and clock buffer) | -..500 uA | team-set | 285.9 uA | ff_rl/-40C/3.63V | 214 (PASS) | 289.5 uA | ff_rl/-40C/3.63V/lrlc | 211 (PASS) |
 | area_comp | layout area of one comparator cell (bounding box) | -..15000 um2 | team-set | 3726 um2 | layout | 1.13e+04 (PASS) | 3726 um2 | layout | 1.13e+04 (PASS) |
-| cmr_low | input common-mode range, lowest CM at which +-300 mV is resolved correctly | -..1.5 V | bus reference 2 V | 0.7 V | ff/-40C/3.63V | 0.8 (PASS) | 0.7 V | ff/-40C/3.63V/lrlc | 0.8 (PASS) |
-| cmr_high | input common-mode range, highest CM at which +-300 mV is resolved correctly | 2.5..- V | bus reference 2 V | 2.97 V | ss/125C/2.97V | 0.47 (PASS) | 2.97 V | ss/125C/2.97V/hrhc | 0.47 (PASS) |
+| cmr_low | input common-mode range, lowest CM at which +-300 mV is resolved correctly | -..1.5 V | bus reference 2 V | 0.7 V | ff_rl/-40C/3.63V | 0.8 (PASS) | 0.7 V | ff_rl/-40C/3.63V/lrlc | 0.8 (PASS) |
+| cmr_high | input common-mode range, highest CM at which +-300 mV is resolved correctly | 2.5..- V | bus reference 2 V | 2.97 V | ss_rh/125C/2.97V | 0.47 (PASS) | 2.97 V | ss_rh/125C/2.97V/hrhc | 0.47 (PASS) |
 
 Extracted level: `offset` runs on the typ grid only (the reason is written beside the bench in `block.tcl`); the
 extracted worst of those rows covers only what was run.
 
 ## Schematic, full grid: worst case
 
-5 corners x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point
+9 corners {tt ss_rh ss_rl ff_rh ff_rl sf_rh sf_rl fs_rh fs_rl} x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point
 (`make check-comp_a GRID=full`, run outside CI on 2026-12-17; kept in `full-grid.txt`).
 
-`check comp_a sch full: 811 figures, 811 PASS, 0 FAIL, 0 UNMEASURED`
+`check comp_a sch full: 1459 figures, 1459 PASS, 0 FAIL, 0 UNMEASURED`
 
 | row | limit | client | worst | at | margin |
 |---|---|---|---|---|---|
-| hysteresis | 20..100 mV | required, no figure | 34.1 mV | sf/-40C/2.97V | 14.1 (PASS) |
-| offset_mean | -10..10 mV | team-set | 0.04639 mV | sf/-40C/3.63V | 9.95 (PASS) |
-| offset_3sigma | -..30 mV | team-set | 15.71 mV | sf/125C/2.97V | 14.3 (PASS) |
-| tpd_fall_10 | -..30 ns | < 100 ns | 4.872 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 25.1 (PASS) |
-| tpd_rise_10 | -..30 ns | < 100 ns | 4.603 ns | sf/125C/2.97V EDGE=18.75n RLOAD=45 | 25.4 (PASS) |
-| tpd_fall_40 | -..30 ns | < 100 ns | 5.192 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 24.8 (PASS) |
-| tpd_rise_40 | -..30 ns | < 100 ns | 4.912 ns | sf/125C/2.97V EDGE=18.75n RLOAD=45 | 25.1 (PASS) |
-| tpd_mismatch_10 | -..4 ns | < 5 ns | 0.3691 ns | fs/125C/2.97V EDGE=3.75n RLOAD=40 | 3.63 (PASS) |
-| tpd_mismatch_40 | -..4 ns | < 5 ns | 0.3513 ns | fs/125C/2.97V EDGE=18.75n RLOAD=45 | 3.65 (PASS) |
-| idd_comp | -..500 uA | team-set | 256.7 uA | fs/-40C/3.63V | 243 (PASS) |
+| hysteresis | 20..100 mV | required, no figure | 32.3 mV | sf_rh/-40C/2.97V | 12.3 (PASS) |
+| offset_mean | -10..10 mV | team-set | 0.05786 mV | sf_rh/-40C/3.63V | 9.94 (PASS) |
+| offset_3sigma | -..30 mV | team-set | 15.86 mV (200 samples: 95 % interval 14.44 .. 17.59 mV) | ff_rh/125C/2.97V | 14.1 (PASS) |
+| tpd_fall_10 | -..30 ns | < 100 ns | 5.086 ns | sf_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 24.9 (PASS) |
+| tpd_rise_10 | -..30 ns | < 100 ns | 4.814 ns | sf_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 25.2 (PASS) |
+| tpd_fall_40 | -..30 ns | < 100 ns | 5.398 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 24.6 (PASS) |
+| tpd_rise_40 | -..30 ns | < 100 ns | 5.127 ns | sf_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 24.9 (PASS) |
+| tpd_mismatch_10 | -..4 ns | < 5 ns | 0.3957 ns | fs_rh/125C/2.97V EDGE=3.75n RLOAD=40 | 3.6 (PASS) |
+| tpd_mismatch_40 | -..4 ns | < 5 ns | 0.3793 ns | fs_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 3.62 (PASS) |
+| idd_comp | -..500 uA | team-set | 301.6 uA | fs_rl/-40C/3.63V | 198 (PASS) |
 | area_comp | -..15000 um2 | team-set | 3726 um2 | layout | 1.13e+04 (PASS) |
-| cmr_low | -..1.5 V | bus reference 2 V | 0.8 V | fs/-40C/2.97V | 0.7 (PASS) |
+| cmr_low | -..1.5 V | bus reference 2 V | 0.8 V | fs_rh/-40C/2.97V | 0.7 (PASS) |
 | cmr_high | 2.5..- V | bus reference 2 V | 2.97 V | tt/-40C/2.97V | 0.47 (PASS) |
 
 - `check comp_a sch short: 55 figures, 55 PASS, 0 FAIL, 0 UNMEASURED`
@@ -88,13 +97,15 @@ PEX comp_a: build/comp_a/pex/comp_a.pex.spice (ngspice(): 793 R, 78 C, total C 3
 PEX comp_a: build/comp_a/pex/comp_a.pex-hrhc.spice (ngspice(hrhc): 793 R, 78 C, total C 332.265 fF, pins inp inn out vdd vss ibias)
 PEX comp_a: build/comp_a/pex/comp_a.pex-lrlc.spice (ngspice(lrlc): 793 R, 78 C, total C 258.988 fF, pins inp inn out vdd vss ibias)
 PEXCAP comp_a: PASS (nom: 12 of 12 nets above 1 fF within 10 % of the C-only extraction, worst a_258_10392# 34.981 fF against 34.981 fF (x1.000) | hrhc: 12 of 12 nets above 1 fF within 10 % of the C-only extraction, worst a_258_10392# 39.928 fF against 39.928 fF (x1.000) | lrlc: 12 of 12 nets above 1 fF within 10 % of the C-only extraction, worst a_258_10392# 29.123 fF against 29.123 fF (x1.000))
-TIME pex comp_a: 1.3 s
+TIME pex comp_a: 1.4 s
 LEF comp_a: blocks/comp_a/comp_a.lef (SIZE 55.370 x 67.300 um, pins ok)
 TIME lef comp_a: 0.4 s
+ACCESS comp_a: PASS (every pin at least its layer's minimum width, 6 of 6 routed, 0 violations)
+TIME access comp_a: 1.1 s
 AREA comp_a: 3726.401 um2 (55.370 x 67.300 um) -> build/comp_a/area.txt
 TIME area comp_a: 0.4 s
 PICTURE comp_a: blocks/comp_a/layout.png (23289 bytes)
-TIME picture comp_a: 1.6 s
+TIME picture comp_a: 1.7 s
 SIGNOFF comp_a: all stages passed
 ```
 

@@ -32,6 +32,15 @@ Structure (see hand-sizing.md):
 
 `inp inn out vdd vss ibias` (order of `.subckt comp_c`)
 
+## Conditions
+
+Short grid (CI, both levels): tt/27/3.3, ss_rh/125/2.97, ff_rl/-40/3.63 (V); the extracted check takes each corner's RC-extraction style: tt with ngspice(), ss_rh with ngspice(hrhc), ff_rl with ngspice(lrlc).
+Full grid (schematic, outside CI): 9 corners {tt ss_rh ss_rl ff_rh ff_rl sf_rh sf_rl fs_rh fs_rl} x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point. A corner `<fet>_rh` / `_rl` is the
+transistor corner with the kit's resistor and capacitor parameters high / low (docs/hand-analysis.md, section 10).
+Monte Carlo: the kit's mismatch of the FETs and of the xhigh_po resistors (sigma = 4.64 % / sqrt(W L / um2),
+`sw_mm_sky130_fd_pr__res_xhigh_po` in the kit) together: the `_mm` sections switch both with MC_MM_SWITCH, so every
+Monte Carlo figure below holds the resistors' share (the bias current, the slice's level-shift ratio).
+
 ## Specification: worst case over the short grid
 
 Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = the extreme on the side of the
@@ -40,45 +49,46 @@ of a window (min .. max); margin = the least over all conditions. Extracted: the
 
 | row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 33.8 .. 42.2 mV | min ff/-40C/3.63V; max ss/125C/2.97V | 13.8 (PASS) | 34.4 .. 41.4 mV | min ff/-40C/3.63V/lrlc; max ss/125C/2.97V/hrhc | 14.4 (PASS) |
-| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.2189 .. -0.02547 mV | min ff/-40C/3.63V; max tt/27C/3.3V | 9.78 (PASS) | -0.1101 .. -0.1101 mV | tt/27C/3.3V/nom | 9.89 (PASS) |
-| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 16.52 mV | ss/125C/2.97V | 13.5 (PASS) | 13.72 mV | tt/27C/3.3V/nom | 16.3 (PASS) |
-| tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 7.718 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 22.3 (PASS) | 15.63 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 14.4 (PASS) |
-| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 8.268 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 21.7 (PASS) | 16.76 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 13.2 (PASS) |
-| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 8.265 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 21.7 (PASS) | 16.65 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 13.3 (PASS) |
-| tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 8.691 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 21.3 (PASS) | 17.57 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 12.4 (PASS) |
-| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 0.5503 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 3.45 (PASS) | 1.139 ns | ss/125C/2.97V/hrhc EDGE=3.75n RLOAD=40 | 2.86 (PASS) |
-| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.5047 ns | ss/125C/2.97V EDGE=3.75n RLOAD=40 | 3.5 (PASS) | 1.022 ns | ss/125C/2.97V/hrhc EDGE=3.75n RLOAD=40 | 2.98 (PASS) |
-| idd_comp | supply current of one comparator, average at 40 Mbit/s (includes its bias share and clock buffer) | -..500 uA | team-set | 211.9 uA | ff/-40C/3.63V EDGE=3.75n RLOAD=40 | 288 (PASS) | 228.9 uA | ff/-40C/3.63V/lrlc EDGE=3.75n RLOAD=40 | 271 (PASS) |
+| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 35.8 .. 39.4 mV | min tt/27C/3.3V; max ss_rh/125C/2.97V | 15.8 (PASS) | 36.6 .. 38.6 mV | min tt/27C/3.3V/nom; max ss_rh/125C/2.97V/hrhc | 16.6 (PASS) |
+| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.06375 .. 0.09665 mV | min ff_rl/-40C/3.63V; max ss_rh/125C/2.97V | 9.9 (PASS) | -0.11 .. -0.11 mV | tt/27C/3.3V/nom | 9.89 (PASS) |
+| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 16.41 mV (30 samples: 95 % interval 13.07 .. 22.07 mV) | ss_rh/125C/2.97V | 13.6 (PASS) | 13.72 mV (30 samples: 95 % interval 10.93 .. 18.45 mV) | tt/27C/3.3V/nom | 16.3 (PASS) |
+| tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 8.067 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 21.9 (PASS) | 16.5 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 13.5 (PASS) |
+| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 8.665 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 21.3 (PASS) | 17.7 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 12.3 (PASS) |
+| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 8.62 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 21.4 (PASS) | 17.66 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 12.3 (PASS) |
+| tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 9.084 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 20.9 (PASS) | 18.71 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 11.3 (PASS) |
+| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 0.5984 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 3.4 (PASS) | 1.205 ns | ss_rh/125C/2.97V/hrhc EDGE=3.75n RLOAD=40 | 2.79 (PASS) |
+| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.521 ns | ss_rh/125C/2.97V EDGE=3.75n RLOAD=40 | 3.48 (PASS) | 1.143 ns | ss_rh/125C/2.97V/hrhc EDGE=3.75n RLOAD=40 | 2.86 (PASS) |
+| idd_comp | supply current of one comparator, average at 40 Mbit/s (includes its bias share and clock buffer) | -..500 uA | team-set | 249.1 uA | ff_rl/-40C/3.63V EDGE=3.75n RLOAD=40 | 251 (PASS) | 265.9 uA | ff_rl/-40C/3.63V/lrlc EDGE=3.75n RLOAD=40 | 234 (PASS) |
 | area_comp | layout area of one comparator cell (bounding box) | -..15000 um2 | team-set | 7504 um2 | layout | 7.5e+03 (PASS) | 7504 um2 | layout | 7.5e+03 (PASS) |
-| cmr_low | input common-mode range, lowest CM at which +-300 mV is resolved correctly | -..1.5 V | bus reference 2 V | 0 V | ss/125C/2.97V | 1.5 (PASS) | 0 V | ss/125C/2.97V/hrhc | 1.5 (PASS) |
-| cmr_high | input common-mode range, highest CM at which +-300 mV is resolved correctly | 2.5..- V | bus reference 2 V | 2.97 V | ss/125C/2.97V | 0.47 (PASS) | 2.97 V | ss/125C/2.97V/hrhc | 0.47 (PASS) |
+| cmr_low | input common-mode range, lowest CM at which +-300 mV is resolved correctly | -..1.5 V | bus reference 2 V | 0 V | tt/27C/3.3V | 1.5 (PASS) | 0 V | tt/27C/3.3V/nom | 1.5 (PASS) |
+| cmr_high | input common-mode range, highest CM at which +-300 mV is resolved correctly | 2.5..- V | bus reference 2 V | 2.97 V | ss_rh/125C/2.97V | 0.47 (PASS) | 2.97 V | ss_rh/125C/2.97V/hrhc | 0.47 (PASS) |
 
 Extracted level: `offset` runs on the typ grid only; `xoffset` runs on the typ grid only (the reason is written beside the bench in `block.tcl`); the
 extracted worst of those rows covers only what was run.
 
 ## Schematic, full grid: worst case
 
-5 corners x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point
-(`make check-comp_c GRID=full`, run outside CI on 2026-12-16; kept in `full-grid.txt`).
+9 corners {tt ss_rh ss_rl ff_rh ff_rl sf_rh sf_rl fs_rh fs_rl} x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point
+In the full run, `offset` on the corners grid (11 points) (the reason is beside the bench in `block.tcl`).
+(`make check-comp_c GRID=full`, run outside CI on 2026-12-17; kept in `full-grid.txt`).
 
-`check comp_c sch full: 856 figures, 856 PASS, 0 FAIL, 0 UNMEASURED`
+`check comp_c sch full: 1400 figures, 1400 PASS, 0 FAIL, 0 UNMEASURED`
 
 | row | limit | client | worst | at | margin |
 |---|---|---|---|---|---|
-| hysteresis | 20..100 mV | required, no figure | 38.01 mV | ff/-40C/3.3V | 18 (PASS) |
-| offset_mean | -10..10 mV | team-set | 0.1573 mV | fs/-40C/2.97V | 9.84 (PASS) |
-| offset_3sigma | -..30 mV | team-set | 20.39 mV | sf/27C/2.97V | 9.61 (PASS) |
-| tpd_fall_10 | -..30 ns | < 100 ns | 8.012 ns | sf/125C/2.97V EDGE=18.75n | 22 (PASS) |
-| tpd_rise_10 | -..30 ns | < 100 ns | 8.493 ns | sf/125C/2.97V EDGE=18.75n | 21.5 (PASS) |
-| tpd_fall_40 | -..30 ns | < 100 ns | 8.555 ns | sf/125C/2.97V EDGE=18.75n | 21.4 (PASS) |
-| tpd_rise_40 | -..30 ns | < 100 ns | 8.883 ns | sf/125C/2.97V EDGE=18.75n | 21.1 (PASS) |
-| tpd_mismatch_10 | -..4 ns | < 5 ns | 0.5647 ns | ss/125C/2.97V EDGE=18.75n | 3.44 (PASS) |
-| tpd_mismatch_40 | -..4 ns | < 5 ns | 0.5047 ns | ss/125C/2.97V EDGE=3.75n | 3.5 (PASS) |
-| idd_comp | -..500 uA | team-set | 202.9 uA | fs/-40C/3.63V EDGE=3.75n | 297 (PASS) |
+| hysteresis | 20..100 mV | required, no figure | 26.2 mV | sf_rh/-40C/3.3V | 6.2 (PASS) |
+| offset_mean | -10..10 mV | team-set | 0.1297 mV | fs_rh/27C/3.3V | 9.87 (PASS) |
+| offset_3sigma | -..30 mV | team-set | 17.53 mV (200 samples: 95 % interval 15.96 .. 19.44 mV) | ss_rh/125C/2.97V | 12.5 (PASS) |
+| tpd_fall_10 | -..30 ns | < 100 ns | 8.49 ns | sf_rh/27C/2.97V EDGE=18.75n RLOAD=45 | 21.5 (PASS) |
+| tpd_rise_10 | -..30 ns | < 100 ns | 9.001 ns | sf_rh/27C/2.97V EDGE=18.75n RLOAD=45 | 21 (PASS) |
+| tpd_fall_40 | -..30 ns | < 100 ns | 8.968 ns | sf_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 21 (PASS) |
+| tpd_rise_40 | -..30 ns | < 100 ns | 9.355 ns | sf_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 20.6 (PASS) |
+| tpd_mismatch_10 | -..4 ns | < 5 ns | 0.6033 ns | ss_rh/27C/2.97V EDGE=18.75n RLOAD=45 | 3.4 (PASS) |
+| tpd_mismatch_40 | -..4 ns | < 5 ns | 0.527 ns | fs_rh/-40C/2.97V EDGE=18.75n RLOAD=45 | 3.47 (PASS) |
+| idd_comp | -..500 uA | team-set | 255.2 uA | fs_rl/-40C/3.63V EDGE=3.75n RLOAD=40 | 245 (PASS) |
 | area_comp | -..15000 um2 | team-set | 7504 um2 | layout | 7.5e+03 (PASS) |
-| cmr_low | -..1.5 V | bus reference 2 V | -0.25 V | tt/-40C/3.3V | 1.75 (PASS) |
-| cmr_high | 2.5..- V | bus reference 2 V | 3.188 V | sf/-40C/2.97V | 0.688 (PASS) |
+| cmr_low | -..1.5 V | bus reference 2 V | 0 V | tt/-40C/2.97V | 1.5 (PASS) |
+| cmr_high | 2.5..- V | bus reference 2 V | 2.97 V | tt/-40C/2.97V | 0.47 (PASS) |
 
 - `check comp_c sch short: 58 figures, 58 PASS, 0 FAIL, 0 UNMEASURED`
 - `check comp_c pex short: 54 figures, 54 PASS, 0 FAIL, 0 UNMEASURED`
@@ -88,7 +98,7 @@ extracted worst of those rows covers only what was run.
 ```
 DRC comp_c: 0 errors
 DRC-KLAYOUT comp_c: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc comp_c: 4.0 s
+TIME drc comp_c: 4.1 s
 LVS comp_c: PASS (unique match, no property errors, pins equivalent; 25 devices)
 TIME lvs comp_c: 0.8 s
 PEX comp_c: build/comp_c/pex/comp_c.pex.spice (ngspice(): 1249 R, 116 C, total C 544.810 fF, pins inp inn out vdd vss ibias)
@@ -98,10 +108,12 @@ PEXCAP comp_c: PASS (nom: 15 of 15 nets above 1 fF within 10 % of the C-only ext
 TIME pex comp_c: 1.5 s
 LEF comp_c: blocks/comp_c/comp_c.lef (SIZE 78.045 x 96.150 um, pins ok)
 TIME lef comp_c: 0.4 s
+ACCESS comp_c: PASS (every pin at least its layer's minimum width, 6 of 6 routed, 0 violations)
+TIME access comp_c: 1.6 s
 AREA comp_c: 7504.027 um2 (78.045 x 96.150 um) -> build/comp_c/area.txt
 TIME area comp_c: 0.4 s
 PICTURE comp_c: blocks/comp_c/layout.png (18055 bytes)
-TIME picture comp_c: 1.8 s
+TIME picture comp_c: 1.7 s
 SIGNOFF comp_c: all stages passed
 ```
 

@@ -17,55 +17,70 @@ pins:
 
 `in out vdd vss` (order of `.subckt sample_inv`)
 
+## Conditions
+
+Short grid (CI, both levels): tt/27/3.3, ss_rh/125/2.97, ff_rl/-40/3.63 (V); the extracted check takes each corner's RC-extraction style: tt with ngspice(), ss_rh with ngspice(hrhc), ff_rl with ngspice(lrlc).
+Full grid (schematic, outside CI): 9 corners {tt ss_rh ss_rl ff_rh ff_rl sf_rh sf_rl fs_rh fs_rl} x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point. A corner `<fet>_rh` / `_rl` is the
+transistor corner with the kit's resistor and capacitor parameters high / low (docs/hand-analysis.md, section 10).
+Monte Carlo: the kit's mismatch of the FETs (the `_mm` sections); the block has no resistor of its own.
+
 ## Specification: worst case over the short grid
 
-Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = least margin over all conditions.
+Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = the extreme on the side of the
+limit over all conditions: the highest figure of a row with a maximum, the lowest of a row with a minimum, both
+of a window (min .. max); margin = the least over all conditions. Extracted: the condition names the RC-extraction style.
 
 | row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 25.12 mV | tt/27C/3.3V | 4.88 (PASS) | - | - | - |
-| tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 0.7292 ns | ff/-40C/3.63V EDGE=18.75n | 29.3 (PASS) | - | - | - |
-| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 4.477 ns | ss/125C/2.97V EDGE=18.75n | 25.5 (PASS) | - | - | - |
-| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 0.7426 ns | ff/-40C/3.63V EDGE=18.75n | 29.3 (PASS) | - | - | - |
-| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 1.314 ns | ss/125C/2.97V | 2.69 (PASS) | - | - | - |
-| idd_comp | supply current of one comparator, average at 40 Mbit/s (includes its bias share and clock buffer) | -..500 uA | team-set | 30.43 uA | ff/-40C/3.63V EDGE=18.75n | 470 (PASS) | - | - | - |
-| area_comp | layout area of one comparator cell (bounding box) | -..15000 um2 | team-set | 28.18 um2 | layout | 1.5e+04 (PASS) | - | - | - |
+| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 25.12 mV (30 samples: 95 % interval 20.01 .. 33.79 mV) | tt/27C/3.3V | 4.88 (PASS) | 22.89 mV (30 samples: 95 % interval 18.23 .. 30.78 mV) | tt/27C/3.3V/nom | 7.11 (PASS) |
+| tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 0.7292 ns | ff_rl/-40C/3.63V EDGE=18.75n | 29.3 (PASS) | 0.7984 ns | ff_rl/-40C/3.63V/lrlc EDGE=18.75n | 29.2 (PASS) |
+| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 4.477 ns | ss_rh/125C/2.97V EDGE=18.75n | 25.5 (PASS) | 4.636 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n | 25.4 (PASS) |
+| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 0.7426 ns | ff_rl/-40C/3.63V EDGE=18.75n | 29.3 (PASS) | 0.8152 ns | ff_rl/-40C/3.63V/lrlc EDGE=18.75n | 29.2 (PASS) |
+| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 1.314 ns | ss_rh/125C/2.97V | 2.69 (PASS) | 1.314 ns | ss_rh/125C/2.97V/hrhc | 2.69 (PASS) |
+| idd_comp | supply current of one comparator, average at 40 Mbit/s (includes its bias share and clock buffer) | -..500 uA | team-set | 30.43 uA | ff_rl/-40C/3.63V EDGE=18.75n | 470 (PASS) | 29.72 uA | ff_rl/-40C/3.63V/lrlc EDGE=18.75n | 470 (PASS) |
+| area_comp | layout area of one comparator cell (bounding box) | -..15000 um2 | team-set | 28.2 um2 | layout | 1.5e+04 (PASS) | 28.2 um2 | layout | 1.5e+04 (PASS) |
 
 ## Schematic, full grid: worst case
 
-5 corners x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point
-(`make check-sample_inv GRID=full`, run outside CI on 2026-12-16; kept in `full-grid.txt`).
+9 corners {tt ss_rh ss_rl ff_rh ff_rl sf_rh sf_rl fs_rh fs_rl} x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point
+(`make check-sample_inv GRID=full`, run outside CI on 2026-12-17; kept in `full-grid.txt`).
 
-`check sample_inv sch full: 407 figures, 407 PASS, 0 FAIL, 0 UNMEASURED`
+`check sample_inv sch full: 731 figures, 731 PASS, 0 FAIL, 0 UNMEASURED`
 
 | row | limit | client | worst | at | margin |
 |---|---|---|---|---|---|
-| offset_3sigma | -..30 mV | team-set | 25.37 mV | tt/27C/3.3V | 4.63 (PASS) |
-| tpd_fall_10 | -..30 ns | < 100 ns | 3.551 ns | fs/125C/3.63V EDGE=18.75n | 26.4 (PASS) |
-| tpd_rise_10 | -..30 ns | < 100 ns | 6.821 ns | sf/-40C/2.97V EDGE=18.75n | 23.2 (PASS) |
-| tpd_fall_40 | -..30 ns | < 100 ns | 4.078 ns | fs/125C/3.63V EDGE=18.75n | 25.9 (PASS) |
-| tpd_mismatch_10 | -..4 ns | < 5 ns | 2.368 ns | sf/-40C/2.97V | 1.63 (PASS) |
-| idd_comp | -..500 uA | team-set | 31.42 uA | ff/125C/3.63V EDGE=18.75n | 469 (PASS) |
-| area_comp | -..15000 um2 | team-set | 28.18 um2 | layout | 1.5e+04 (PASS) |
+| offset_3sigma | -..30 mV | team-set | 25.37 mV (200 samples: 95 % interval 23.1 .. 28.13 mV) | tt/27C/3.3V | 4.63 (PASS) |
+| tpd_fall_10 | -..30 ns | < 100 ns | 3.551 ns | fs_rh/125C/3.63V EDGE=18.75n | 26.4 (PASS) |
+| tpd_rise_10 | -..30 ns | < 100 ns | 6.821 ns | sf_rh/-40C/2.97V EDGE=18.75n | 23.2 (PASS) |
+| tpd_fall_40 | -..30 ns | < 100 ns | 4.078 ns | fs_rh/125C/3.63V EDGE=18.75n | 25.9 (PASS) |
+| tpd_mismatch_10 | -..4 ns | < 5 ns | 2.368 ns | sf_rh/-40C/2.97V | 1.63 (PASS) |
+| idd_comp | -..500 uA | team-set | 31.42 uA | ff_rh/125C/3.63V EDGE=18.75n | 469 (PASS) |
+| area_comp | -..15000 um2 | team-set | 28.2 um2 | layout | 1.5e+04 (PASS) |
 
 - `check sample_inv sch short: 29 figures, 29 PASS, 0 FAIL, 0 UNMEASURED`
+- `check sample_inv pex short: 29 figures, 29 PASS, 0 FAIL, 0 UNMEASURED`
 
 ## Layout sign-off
 
 ```
 DRC sample_inv: 0 errors
 DRC-KLAYOUT sample_inv: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc sample_inv: 5.9 s
+TIME drc sample_inv: 3.6 s
 LVS sample_inv: PASS (unique match, no property errors, pins equivalent; 2 devices)
-TIME lvs sample_inv: 0.5 s
-PEX sample_inv: build/sample_inv/pex/sample_inv.pex.spice (52 R, 25 C, total C 7.406 fF, pins in out vdd vss)
-TIME pex sample_inv: 0.7 s
-LEF sample_inv: blocks/sample_inv/sample_inv.lef (SIZE 3.080 x 9.150 um, pins ok)
-TIME lef sample_inv: 0.6 s
-AREA sample_inv: 28.182 um2 (3.080 x 9.150 um) -> build/sample_inv/area.txt
-TIME area sample_inv: 0.6 s
-PICTURE sample_inv: blocks/sample_inv/layout.png (17675 bytes)
-TIME picture sample_inv: 2.3 s
+TIME lvs sample_inv: 0.3 s
+PEX sample_inv: build/sample_inv/pex/sample_inv.pex.spice (ngspice(): 57 R, 6 C, total C 5.071 fF, pins in out vdd vss)
+PEX sample_inv: build/sample_inv/pex/sample_inv.pex-hrhc.spice (ngspice(hrhc): 57 R, 6 C, total C 5.753 fF, pins in out vdd vss)
+PEX sample_inv: build/sample_inv/pex/sample_inv.pex-lrlc.spice (ngspice(lrlc): 57 R, 6 C, total C 4.638 fF, pins in out vdd vss)
+PEXCAP sample_inv: PASS (nom: 3 of 3 nets above 1 fF within 10 % of the C-only extraction, worst in 1.643 fF against 1.643 fF (x1.000) | hrhc: 3 of 3 nets above 1 fF within 10 % of the C-only extraction, worst in 2.190 fF against 2.190 fF (x1.000) | lrlc: 3 of 3 nets above 1 fF within 10 % of the C-only extraction, worst in 1.330 fF against 1.330 fF (x1.000))
+TIME pex sample_inv: 0.9 s
+LEF sample_inv: blocks/sample_inv/sample_inv.lef (SIZE 3.080 x 9.155 um, pins ok)
+TIME lef sample_inv: 0.4 s
+ACCESS sample_inv: PASS (every pin at least its layer's minimum width, 4 of 4 routed, 0 violations)
+TIME access sample_inv: 0.8 s
+AREA sample_inv: 28.197 um2 (3.080 x 9.155 um) -> build/sample_inv/area.txt
+TIME area sample_inv: 0.4 s
+PICTURE sample_inv: blocks/sample_inv/layout.png (18076 bytes)
+TIME picture sample_inv: 1.7 s
 SIGNOFF sample_inv: all stages passed
 ```
 

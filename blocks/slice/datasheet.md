@@ -20,8 +20,10 @@ The activity flag is gated off in low-power idle (both lines near 0 V, detected 
 gates sit on BP and BM), so the slice reports Idle there whatever the comparators do at 0 V.
 Glitch filter: a pulse stretcher (1 uA into ~60 fF MOS cap, ~50 ns) holds the activity flag over
 the short passes through the window at every bit edge; then a current-starved inverter
-discharges (activity, Id = 4 uA) or charges (idle, Ic = 4 uA) a source-drain-tied nfet capacitor
-(~0.42 pF) read by a Schmitt trigger: ~250 ns to Ridle low, ~190 ns to Ridle high.
+discharges (activity, Id = 6 uA) or charges (idle, Ic = 6 uA) a source-drain-tied nfet capacitor
+(~0.42 pF) read by a Schmitt trigger: ~175 ns to Ridle low, ~135 ns to Ridle high (tt, schematic).
+Id/Ic were 4 uA until issue 19: with the resistor corners the extracted slice at sf_rh/125/3.63
+reacted in 476 ns (activity, limit 450) and 425 ns (idle, limit 400) (hand-sizing.md section 4).
 Ridle = Schmitt(vc); Rdata = c0 OR Ridle (Rdata forced to 1 while Ridle is high).
 
 Paper 001 Table 3:  Idle_LP, Idle: Rdata = 1, Ridle = 1;  Data_0: 0, 0;  Data_1: 1, 0.
@@ -74,6 +76,15 @@ The laid-out slice: the winner of reports/comparison.md (topology A), whole, one
 
 `bp bm rdata ridle vdd vss` (order of `.subckt slice`)
 
+## Conditions
+
+Short grid (CI, both levels): tt/27/3.3, ss_rh/125/2.97, ff_rl/-40/3.63 (V); the extracted check takes each corner's RC-extraction style: tt with ngspice(), ss_rh with ngspice(hrhc), ff_rl with ngspice(lrlc).
+Full grid (schematic, outside CI): 9 corners {tt ss_rh ss_rl ff_rh ff_rl sf_rh sf_rl fs_rh fs_rl} x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point. A corner `<fet>_rh` / `_rl` is the
+transistor corner with the kit's resistor and capacitor parameters high / low (docs/hand-analysis.md, section 10).
+Monte Carlo: the kit's mismatch of the FETs and of the xhigh_po resistors (sigma = 4.64 % / sqrt(W L / um2),
+`sw_mm_sky130_fd_pr__res_xhigh_po` in the kit) together: the `_mm` sections switch both with MC_MM_SWITCH, so every
+Monte Carlo figure below holds the resistors' share (the bias current, the slice's level-shift ratio).
+
 ## Specification: worst case over the short grid
 
 Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = the extreme on the side of the
@@ -82,59 +93,60 @@ of a window (min .. max); margin = the least over all conditions. Extracted: the
 
 | row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| udata1 | Data_1 threshold uData1: upper idle-window edge, rising uBus | 150..300 mV | +150..+300 mV | 240.8 .. 266.2 mV | tt/27C/3.3V | 33.8 (PASS) | 242.8 .. 259.2 mV | min ss/125C/2.97V/hrhc; max ff/-40C/3.63V/lrlc | 40.8 (PASS) |
-| udata0 | Data_0 threshold uData0: lower idle-window edge, falling uBus | -300..-150 mV | -300..-150 mV | -262.2 .. -241.2 mV | tt/27C/3.3V | 37.8 (PASS) | -259.2 .. -242.8 mV | min ff/-40C/3.63V/lrlc; max ss/125C/2.97V/hrhc | 40.8 (PASS) |
-| idle_window | idle window: \|uBus\| under which the idle comparators release (Ridle re-asserts) | 150..300 mV | \|uBus\| < 150..300 mV | 189.2 .. 222.8 mV | min ss/125C/2.97V; max ff/-40C/3.63V | 39.2 (PASS) | 188.8 .. 222.2 mV | min ss/125C/2.97V/hrhc; max ff/-40C/3.63V/lrlc | 38.8 (PASS) |
-| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 36.4 .. 53 mV | min tt/27C/3.3V; max ss/125C/2.97V | 16.4 (PASS) | 37 .. 53.8 mV | min ff/-40C/3.63V/lrlc; max ss/125C/2.97V/hrhc | 17 (PASS) |
+| udata1 | Data_1 threshold uData1: upper idle-window edge, rising uBus | 150..300 mV | +150..+300 mV | 236.8 .. 266.2 mV | min ss_rh/125C/2.97V; max tt/27C/3.3V | 33.8 (PASS) | 237.2 .. 264.2 mV | min ss_rh/125C/2.97V/hrhc; max ff_rl/-40C/3.63V/lrlc | 35.8 (PASS) |
+| udata0 | Data_0 threshold uData0: lower idle-window edge, falling uBus | -300..-150 mV | -300..-150 mV | -263.8 .. -236.8 mV | min ff_rl/-40C/3.63V; max ss_rh/125C/2.97V | 36.2 (PASS) | -264.2 .. -237.2 mV | min ff_rl/-40C/3.63V/lrlc; max ss_rh/125C/2.97V/hrhc | 35.8 (PASS) |
+| idle_window | idle window: \|uBus\| under which the idle comparators release (Ridle re-asserts) | 150..300 mV | \|uBus\| < 150..300 mV | 185.8 .. 225.2 mV | min ss_rh/125C/2.97V; max ff_rl/-40C/3.63V | 35.8 (PASS) | 185.2 .. 224.8 mV | min ss_rh/125C/2.97V/hrhc; max ff_rl/-40C/3.63V/lrlc | 35.2 (PASS) |
+| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 36.4 .. 51 mV | min tt/27C/3.3V; max ss_rh/125C/2.97V | 16.4 (PASS) | 39.2 .. 51.8 mV | min ff_rl/-40C/3.63V/lrlc; max ss_rh/125C/2.97V/hrhc | 19.2 (PASS) |
 | offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.1233 .. -0.1233 mV | tt/27C/3.3V | 9.88 (PASS) | unmeasured | - | UNMEASURED |
-| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 12.73 mV | tt/27C/3.3V | 17.3 (PASS) | unmeasured | - | UNMEASURED |
-| tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 4.825 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 25.2 (PASS) | 10.87 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 19.1 (PASS) |
-| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 4.504 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 25.5 (PASS) | 9.964 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 20 (PASS) |
-| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.144 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 24.9 (PASS) | 11.3 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 18.7 (PASS) |
-| tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 4.842 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 25.2 (PASS) | 10.49 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 19.5 (PASS) |
-| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 0.321 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 3.68 (PASS) | 0.906 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 3.09 (PASS) |
-| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.302 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 3.7 (PASS) | 0.805 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 3.2 (PASS) |
-| t_idle_react_10 | idle reaction time: end of activity to Ridle high, 10 Mbit/s | 50..400 ns | 50..400 ns | 159.5 .. 198 ns | min ff/-40C/3.63V EDGE=3.75n RLOAD=40; max ss/125C/2.97V EDGE=18.75n RLOAD=45 | 109 (PASS) | 236.9 .. 321.1 ns | min ff/-40C/3.63V/lrlc EDGE=3.75n RLOAD=40; max ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 78.9 (PASS) |
-| t_idle_react_40 | idle reaction time: end of activity to Ridle high, 40 Mbit/s | 50..400 ns | 50..400 ns | 159.4 .. 201.6 ns | min ff/-40C/3.63V EDGE=3.75n RLOAD=40; max ss/125C/2.97V EDGE=18.75n RLOAD=45 | 109 (PASS) | 236.9 .. 325.2 ns | min ff/-40C/3.63V/lrlc EDGE=3.75n RLOAD=40; max ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 74.8 (PASS) |
-| t_act_react_10 | activity reaction time: start of activity to Ridle low, 10 Mbit/s | 100..450 ns | 100..450 ns | 248.6 .. 259.6 ns | min ff/-40C/3.63V EDGE=18.75n RLOAD=45; max tt/27C/3.3V EDGE=3.75n RLOAD=40 | 149 (PASS) | 282.1 .. 308.4 ns | min ff/-40C/3.63V/lrlc EDGE=3.75n RLOAD=40; max tt/27C/3.3V/nom EDGE=18.75n RLOAD=45 | 142 (PASS) |
-| t_act_react_40 | activity reaction time: start of activity to Ridle low, 40 Mbit/s | 100..450 ns | 100..450 ns | 248.6 .. 259.6 ns | min ff/-40C/3.63V EDGE=18.75n RLOAD=45; max tt/27C/3.3V EDGE=3.75n RLOAD=40 | 149 (PASS) | 281.8 .. 315 ns | min ff/-40C/3.63V/lrlc EDGE=3.75n RLOAD=40; max tt/27C/3.3V/nom EDGE=3.75n RLOAD=40 | 135 (PASS) |
-| idd_slice | supply current of the whole slice, average at 40 Mbit/s | -..2000 uA | team-set | 781.2 uA | ff/-40C/3.63V PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.22e+03 (PASS) | 796.3 uA | ff/-40C/3.63V/lrlc PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.2e+03 (PASS) |
-| area_slice | layout area of the receiver slice (bounding box) | -..80000 um2 | team-set | 3.303e+04 um2 | layout | 4.7e+04 (PASS) | 3.303e+04 um2 | layout | 4.7e+04 (PASS) |
+| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 12.73 mV (30 samples: 95 % interval 10.14 .. 17.12 mV) | tt/27C/3.3V | 17.3 (PASS) | unmeasured | - | UNMEASURED |
+| tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 5.044 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 25 (PASS) | 11.47 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 18.5 (PASS) |
+| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 4.689 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 25.3 (PASS) | 10.51 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 19.5 (PASS) |
+| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.348 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 24.7 (PASS) | 11.87 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 18.1 (PASS) |
+| tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.013 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 25 (PASS) | 11.03 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 19 (PASS) |
+| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 0.355 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 3.64 (PASS) | 0.958 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 3.04 (PASS) |
+| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 0.335 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 3.67 (PASS) | 0.835 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 3.17 (PASS) |
+| t_idle_react_10 | idle reaction time: end of activity to Ridle high, 10 Mbit/s | 50..400 ns | 50..400 ns | 111.5 .. 182.8 ns | min ff_rl/-40C/3.63V EDGE=3.75n RLOAD=40; max ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 61.5 (PASS) | 176 .. 313.7 ns | min ff_rl/-40C/3.63V/lrlc EDGE=3.75n RLOAD=40; max ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 86.3 (PASS) |
+| t_idle_react_40 | idle reaction time: end of activity to Ridle high, 40 Mbit/s | 50..400 ns | 50..400 ns | 111.4 .. 186.5 ns | min ff_rl/-40C/3.63V EDGE=3.75n RLOAD=40; max ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 61.4 (PASS) | 176 .. 318.1 ns | min ff_rl/-40C/3.63V/lrlc EDGE=3.75n RLOAD=40; max ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 81.9 (PASS) |
+| t_act_react_10 | activity reaction time: start of activity to Ridle low, 10 Mbit/s | 100..450 ns | 100..450 ns | 142.8 .. 196.9 ns | min ff_rl/-40C/3.63V EDGE=18.75n RLOAD=45; max ss_rh/125C/2.97V EDGE=3.75n RLOAD=40 | 42.8 (PASS) | 166.8 .. 242.4 ns | min ff_rl/-40C/3.63V/lrlc EDGE=3.75n RLOAD=40; max ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 66.8 (PASS) |
+| t_act_react_40 | activity reaction time: start of activity to Ridle low, 40 Mbit/s | 100..450 ns | 100..450 ns | 142.8 .. 196.9 ns | min ff_rl/-40C/3.63V EDGE=18.75n RLOAD=45; max ss_rh/125C/2.97V EDGE=3.75n RLOAD=40 | 42.8 (PASS) | 164.9 .. 241.5 ns | min ff_rl/-40C/3.63V/lrlc EDGE=3.75n RLOAD=40; max ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 64.9 (PASS) |
+| idd_slice | supply current of the whole slice, average at 40 Mbit/s | -..2000 uA | team-set | 914.9 uA | ff_rl/-40C/3.63V PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.09e+03 (PASS) | 927.5 uA | ff_rl/-40C/3.63V/lrlc PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.07e+03 (PASS) |
+| area_slice | layout area of the receiver slice (bounding box) | -..80000 um2 | team-set | 3.321e+04 um2 | layout | 4.68e+04 (PASS) | 3.321e+04 um2 | layout | 4.68e+04 (PASS) |
 | lp_idle | low-power idle (BP = BM = 0 V): outputs defined, Rdata = 1 and Ridle = 1 (1 = correct) | 1..1 bool | Idle_LP gives Rdata = 1, Ridle = 1 | 1 .. 1 bool | tt/27C/3.3V | 0 (PASS) | 1 .. 1 bool | tt/27C/3.3V/nom | 0 (PASS) |
-| bit_errors | bit errors on a PRBS burst (>= 127 bits, Idle/Data/Idle/LP-Idle/Data), Rdata and Ridle decoded | 0..0 bits | zero | 0 .. 0 bits | ss/125C/2.97V RATE=40 PATTERN=prbs7_burst.pat RLOAD=45 EDGE=3.75n | 0 (PASS) | 0 .. 0 bits | tt/27C/3.3V/nom RATE=40 PATTERN=prbs7_burst.pat RLOAD=45 EDGE=3.75n | 0 (PASS) |
+| bit_errors | bit errors on a PRBS burst (>= 127 bits, Idle/Data/Idle/LP-Idle/Data), Rdata and Ridle decoded | 0..0 bits | zero | 0 .. 0 bits | tt/27C/3.3V RATE=40 PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 0 (PASS) | 0 .. 0 bits | tt/27C/3.3V/nom RATE=40 PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 0 (PASS) |
 
 Extracted level: `window_mc` is not run; `datacomp` is not run; `xwindow_mc` is not run; `xdatacomp` is not run (the reason is written beside the bench in `block.tcl`); the
 extracted worst of those rows covers only what was run.
 
 ## Schematic, full grid: worst case
 
-5 corners x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point
+9 corners {tt ss_rh ss_rl ff_rh ff_rl sf_rh sf_rl fs_rh fs_rl} x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point
+In the full run, `idd40` on the full grid (81 points); `window_mc` on the short grid (3 points); `datacomp` on the short grid (3 points) (the reason is beside the bench in `block.tcl`).
 (`make check-slice GRID=full`, run outside CI on 2026-12-17; kept in `full-grid.txt`).
 
-`check slice sch full: 1264 figures, 1264 PASS, 0 FAIL, 0 UNMEASURED`
+`check slice sch full: 2236 figures, 2236 PASS, 0 FAIL, 0 UNMEASURED`
 
 | row | limit | client | worst | at | margin |
 |---|---|---|---|---|---|
-| udata1 | 150..300 mV | +150..+300 mV | 277.2 mV | fs/-40C/3.63V | 22.8 (PASS) |
-| udata0 | -300..-150 mV | -300..-150 mV | -277.2 mV | fs/-40C/3.63V | 22.8 (PASS) |
-| idle_window | 150..300 mV | \|uBus\| < 150..300 mV | 168.8 mV | ss/125C/2.97V | 18.8 (PASS) |
-| hysteresis | 20..100 mV | required, no figure | 29.6 mV | ff/-40C/3.63V | 9.6 (PASS) |
-| offset_mean | -10..10 mV | team-set | 0.08218 mV | ss/125C/2.97V | 9.92 (PASS) |
-| offset_3sigma | -..30 mV | team-set | 13.32 mV | ss/125C/2.97V | 16.7 (PASS) |
-| tpd_fall_10 | -..30 ns | < 100 ns | 4.825 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 25.2 (PASS) |
-| tpd_rise_10 | -..30 ns | < 100 ns | 4.551 ns | sf/125C/2.97V EDGE=18.75n RLOAD=45 | 25.4 (PASS) |
-| tpd_fall_40 | -..30 ns | < 100 ns | 5.144 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 24.9 (PASS) |
-| tpd_rise_40 | -..30 ns | < 100 ns | 4.861 ns | sf/125C/2.97V EDGE=18.75n RLOAD=45 | 25.1 (PASS) |
-| tpd_mismatch_10 | -..4 ns | < 5 ns | 0.36 ns | fs/125C/2.97V EDGE=18.75n RLOAD=45 | 3.64 (PASS) |
-| tpd_mismatch_40 | -..4 ns | < 5 ns | 0.349 ns | fs/125C/2.97V EDGE=18.75n RLOAD=45 | 3.65 (PASS) |
-| t_idle_react_10 | 50..400 ns | 50..400 ns | 152.8 ns | ff/-40C/2.97V EDGE=3.75n RLOAD=40 | 103 (PASS) |
-| t_idle_react_40 | 50..400 ns | 50..400 ns | 152.8 ns | ff/-40C/2.97V EDGE=3.75n RLOAD=40 | 103 (PASS) |
-| t_act_react_10 | 100..450 ns | 100..450 ns | 343.5 ns | sf/125C/3.63V EDGE=3.75n RLOAD=40 | 107 (PASS) |
-| t_act_react_40 | 100..450 ns | 100..450 ns | 343.5 ns | sf/125C/3.63V EDGE=3.75n RLOAD=40 | 107 (PASS) |
-| idd_slice | -..2000 uA | team-set | 822.9 uA | fs/-40C/3.63V | 1.18e+03 (PASS) |
-| area_slice | -..80000 um2 | team-set | 3.303e+04 um2 | layout | 4.7e+04 (PASS) |
+| udata1 | 150..300 mV | +150..+300 mV | 282.2 mV | fs_rl/-40C/3.63V | 17.8 (PASS) |
+| udata0 | -300..-150 mV | -300..-150 mV | -282.2 mV | fs_rl/-40C/3.63V | 17.8 (PASS) |
+| idle_window | 150..300 mV | \|uBus\| < 150..300 mV | 165.2 mV | ss_rh/125C/2.97V | 15.2 (PASS) |
+| hysteresis | 20..100 mV | required, no figure | 32.2 mV | ff_rl/-40C/3.63V | 12.2 (PASS) |
+| offset_mean | -10..10 mV | team-set | 0.08213 mV | ss_rh/125C/2.97V | 9.92 (PASS) |
+| offset_3sigma | -..30 mV | team-set | 13.44 mV (200 samples: 95 % interval 12.24 .. 14.91 mV) | ss_rh/125C/2.97V | 16.6 (PASS) |
+| tpd_fall_10 | -..30 ns | < 100 ns | 5.044 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 25 (PASS) |
+| tpd_rise_10 | -..30 ns | < 100 ns | 4.775 ns | sf_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 25.2 (PASS) |
+| tpd_fall_40 | -..30 ns | < 100 ns | 5.348 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 24.7 (PASS) |
+| tpd_rise_40 | -..30 ns | < 100 ns | 5.072 ns | sf_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 24.9 (PASS) |
+| tpd_mismatch_10 | -..4 ns | < 5 ns | 0.391 ns | fs_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 3.61 (PASS) |
+| tpd_mismatch_40 | -..4 ns | < 5 ns | 0.36 ns | fs_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 3.64 (PASS) |
+| t_idle_react_10 | 50..400 ns | 50..400 ns | 105.4 ns | ff_rl/-40C/2.97V EDGE=3.75n RLOAD=40 | 55.4 (PASS) |
+| t_idle_react_40 | 50..400 ns | 50..400 ns | 105.4 ns | ff_rl/-40C/2.97V EDGE=3.75n RLOAD=40 | 55.4 (PASS) |
+| t_act_react_10 | 100..450 ns | 100..450 ns | 119.1 ns | fs_rl/-40C/2.97V EDGE=3.75n RLOAD=40 | 19.1 (PASS) |
+| t_act_react_40 | 100..450 ns | 100..450 ns | 119 ns | fs_rl/-40C/2.97V EDGE=3.75n RLOAD=40 | 19 (PASS) |
+| idd_slice | -..2000 uA | team-set | 965.8 uA | fs_rl/-40C/3.63V | 1.03e+03 (PASS) |
+| area_slice | -..80000 um2 | team-set | 3.321e+04 um2 | layout | 4.68e+04 (PASS) |
 | lp_idle | 1..1 bool | Idle_LP gives Rdata = 1, Ridle = 1 | 1 bool | tt/-40C/2.97V | 0 (PASS) |
-| bit_errors | 0..0 bits | zero | 0 bits | tt/27C/3.3V RATE=40 PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 0 (PASS) |
+| bit_errors | 0..0 bits | zero | 0 bits | tt/27C/3.3V RATE=10 PATTERN=prbs7_burst_10.pat RLOAD=40 EDGE=3.75n | 0 (PASS) |
 
 - `check slice sch short: 104 figures, 104 PASS, 0 FAIL, 0 UNMEASURED`
 - `check slice pex short: 104 figures, 92 PASS, 0 FAIL, 0 UNMEASURED, 12 NOT RUN`
@@ -145,29 +157,31 @@ Range over the short grid (min .. max, and the condition of the max), from the f
 
 | result | what | condition | schematic | at max | extracted | at max |
 |---|---|---|---|---|---|---|
-| trip_up | data comparator's up trip (uBus at which Rdata rises), nominal devices | - | 18.3 .. 26.5 mV | ss/125C/2.97V | 18.5 .. 26.9 mV | ss/125C/2.97V |
-| trip_dn | data comparator's down trip (uBus at which Rdata falls), nominal devices | - | -26.5 .. -18.3 mV | ff/-40C/3.63V | -26.9 .. -18.5 mV | ff/-40C/3.63V |
-| trip_centre | trip-point centre (systematic offset), nominal devices | - | 0 .. 1.73e-15 mV | ss/125C/2.97V | 5e-06 .. 1e-05 mV | ss/125C/2.97V |
+| trip_up | data comparator's up trip (uBus at which Rdata rises), nominal devices | - | 19.3 .. 25.5 mV | ss_rh/125C/2.97V | 19.7 .. 25.9 mV | ss_rh/125C/2.97V |
+| trip_dn | data comparator's down trip (uBus at which Rdata falls), nominal devices | - | -25.5 .. -19.3 mV | ff_rl/-40C/3.63V | -25.9 .. -19.5 mV | ff_rl/-40C/3.63V |
+| trip_centre | trip-point centre (systematic offset), nominal devices | - | 0 .. 1.73e-15 mV | ss_rh/125C/2.97V | 5e-06 .. 0.1 mV | ff_rl/-40C/3.63V |
 
 ## Layout sign-off
 
 ```
 DRC slice: 0 errors
 DRC-KLAYOUT slice: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc slice: 4.6 s
+TIME drc slice: 5.8 s
 LVS slice: PASS (unique match, no property errors, pins equivalent; 55 devices)
-TIME lvs slice: 1.4 s
-PEX slice: build/slice/pex/slice.pex.spice (ngspice(): 4271 R, 623 C, total C 2030.458 fF, pins bp bm rdata ridle vdd vss)
-PEX slice: build/slice/pex/slice.pex-hrhc.spice (ngspice(hrhc): 4271 R, 619 C, total C 2236.137 fF, pins bp bm rdata ridle vdd vss)
-PEX slice: build/slice/pex/slice.pex-lrlc.spice (ngspice(lrlc): 4271 R, 623 C, total C 1716.215 fF, pins bp bm rdata ridle vdd vss)
-PEXCAP slice: PASS (nom: 68 of 68 nets above 1 fF within 10 % of the C-only extraction, worst Xbias.ib0 60.505 fF against 60.505 fF (x1.000) | hrhc: 68 of 68 nets above 1 fF within 10 % of the C-only extraction, worst vdd 723.995 fF against 723.995 fF (x1.000) | lrlc: 68 of 68 nets above 1 fF within 10 % of the C-only extraction, worst vdd 610.166 fF against 610.166 fF (x1.000))
-TIME pex slice: 3.0 s
-LEF slice: blocks/slice/slice.lef (SIZE 259.510 x 127.265 um, pins ok)
-TIME lef slice: 0.5 s
-AREA slice: 33026.540 um2 (259.510 x 127.265 um) -> build/slice/area.txt
-TIME area slice: 0.4 s
-PICTURE slice: blocks/slice/layout.png (13324 bytes)
-TIME picture slice: 1.8 s
+TIME lvs slice: 1.6 s
+PEX slice: build/slice/pex/slice.pex.spice (ngspice(): 4267 R, 623 C, total C 2033.657 fF, pins bp bm rdata ridle vdd vss)
+PEX slice: build/slice/pex/slice.pex-hrhc.spice (ngspice(hrhc): 4267 R, 619 C, total C 2239.799 fF, pins bp bm rdata ridle vdd vss)
+PEX slice: build/slice/pex/slice.pex-lrlc.spice (ngspice(lrlc): 4267 R, 624 C, total C 1719.077 fF, pins bp bm rdata ridle vdd vss)
+PEXCAP slice: PASS (nom: 68 of 68 nets above 1 fF within 10 % of the C-only extraction, worst vdd 677.521 fF against 677.521 fF (x1.000) | hrhc: 68 of 68 nets above 1 fF within 10 % of the C-only extraction, worst Xbias.ib0 65.322 fF against 65.322 fF (x1.000) | lrlc: 68 of 68 nets above 1 fF within 10 % of the C-only extraction, worst Xbias.ib0 50.915 fF against 50.915 fF (x1.000))
+TIME pex slice: 3.7 s
+LEF slice: blocks/slice/slice.lef (SIZE 260.960 x 127.265 um, pins ok)
+TIME lef slice: 0.6 s
+ACCESS slice: PASS (every pin at least its layer's minimum width, 6 of 6 routed, 0 violations)
+TIME access slice: 1.3 s
+AREA slice: 33211.074 um2 (260.960 x 127.265 um) -> build/slice/area.txt
+TIME area slice: 0.5 s
+PICTURE slice: blocks/slice/layout.png (13932 bytes)
+TIME picture slice: 2.1 s
 SIGNOFF slice: all stages passed
 ```
 
