@@ -9,19 +9,23 @@
 # subcircuits they call are kept.
 
 namespace eval ::soslice::models {
-    variable version 6
+    variable version 7
+    # (v7, issue 21: the bandgap's parasitic PNP, from models_bjt.spice, its MIM compensation
+    # capacitor and the 5.73 um xhigh_po wrapper of its matched resistors)
     variable devices {
         sky130_fd_pr__nfet_g5v0d10v5
         sky130_fd_pr__pfet_g5v0d10v5
         sky130_fd_pr__res_xhigh_po
         sky130_fd_pr__res_high_po
+        sky130_fd_pr__pnp_05v5_W3p40L3p40
+        sky130_fd_pr__cap_mim_m3_1
     }
     variable corners {tt ss ff sf fs}
     # resistor/capacitor corners: suffix -> {resistor parameters, capacitor parameters}
     variable rccorners {rh {high high} rl {low low} rhcl {high low} rlch {low high}}
-    variable sources {models_fet.spice models_resistors.spice models_capacitors.spice}
+    variable sources {models_fet.spice models_resistors.spice models_capacitors.spice models_bjt.spice}
     # fixed-width wrappers Magic extracts poly resistors as (file under combined/, subckt names)
-    variable wrappers {rescap/sky130_fd_pr__model__res.model.spice {sky130_fd_pr__res_xhigh_po_0p69 sky130_fd_pr__res_xhigh_po_1p41}}
+    variable wrappers {rescap/sky130_fd_pr__model__res.model.spice {sky130_fd_pr__res_xhigh_po_0p69 sky130_fd_pr__res_xhigh_po_1p41 sky130_fd_pr__res_xhigh_po_5p73}}
 }
 
 # Split a SPICE model file into {outside-text subckt-dict}.
