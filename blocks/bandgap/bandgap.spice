@@ -22,8 +22,8 @@
 *   MP5                    pfet 48/18: amplifier tail (2 units, 2I)
 *   MP7                    pfet 24/18 diode: closes the loop, sets pg from MN6's current
 *   Q1 (1x), Q2a..h (8x), Q3 (1x)  sky130_fd_pr__pnp_05v5_W3p40L3p40, diode-connected to ground
-*   XR1_1..4               R1 = 4 units xhigh_po 5.73 x 10.75 um (15.4 kohm): sets I = dVbe/R1
-*   XR2_1..28              R2 = 28 units xhigh_po 5.73 x 10.6 um (106 kohm): I R2 = the PTAT part
+*   XR1_1..4               R1 = 4 units xhigh_po 5.73 x 10.75 um (15.29 kohm): sets I = dVbe/R1
+*   XR2_1..28              R2 = 28 units xhigh_po 5.73 x 10.6 um (105.5 kohm): I R2 = the PTAT part
 *   MA, MB                 pfet 160/20 input pair (va, vb), bodies on the tail node t
 *   MN3a/b, MN4a/b         nfet 40/20 stacked pairs (W/L 1, L 40 um in effect): mirror load
 *   MN6a/b                 nfet 20/10 stacked pair (W/L 1 as MN4): second stage
@@ -51,7 +51,7 @@ XQ2g  vss  vss  qe2  sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2h  vss  vss  qe2  sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ3   vss  vss  q3e  sky130_fd_pr__pnp_05v5_W3p40L3p40
 * R1 = 4 units in series (sets the PTAT current), R2 = 28 units (output); all 5.73 um wide xhigh_po.
-* R1's units are 10.75 um long, R2's 10.6 um: K = R2/R1 = 28 x 3.790k / (4 x 3.843k) = 6.90 (the
+* R1's units are 10.75 um long, R2's 10.6 um: K = R2/R1 = 28 x 3.769k / (4 x 3.822k) = 6.90 (the
 * temperature-coefficient optimum at tt, hand-sizing.md section 3)
 XR1_1 vb    r1n1  vss sky130_fd_pr__res_xhigh_po_5p73 l=10.75
 XR1_2 r1n1  r1n2  vss sky130_fd_pr__res_xhigh_po_5p73 l=10.75

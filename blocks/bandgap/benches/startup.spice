@@ -1,7 +1,7 @@
 * bandgap start-up from a supply ramp 0 -> VDD in RAMP (spec/conditions.tsv bg.ramps: 1 us and 1 ms),
 * window WINDOW after the ramp's end. The initial point is the circuit at 0 V supply (no nodeset, no
-* initial condition). The final value is the DC operating point at VDD (the source is then altered
-* to VDD from t = 0 and 'op' is run afresh). Results:
+* initial condition). The final value is the DC operating point at VDD (a DC sweep of the supply
+* from 0 V after the transient, its last point). Results:
 *   started = 1 when that final value is a running state (above 1.0 V: a stuck zero-current core sits
 *             near 0 V; the row bg_vout asks 1.15 V at least) and the output is within 1 % of it from
 *             some time on until the window's end, with the last HOLD of the window inside the band;
@@ -28,12 +28,17 @@ let npt = length(v(vbg))
 let vend = v(vbg)[npt-1]
 let send = v(xdut.s)[npt-1]
 wrdata @WRDATA@ v(vbg) v(vdd) v(xdut.pg) v(xdut.s) v(xdut.o1) v(xdut.va) v(xdut.vb)
-* the final value: the DC operating point at VDD
-alter @vdd[pwl] = [ 0 @VDD@ 1 @VDD@ ]
-op
-let vf = v(vbg)
+* the final value: the DC operating point at VDD, the end of a DC sweep of the supply from 0 V
+* (as in dc.spice, which says why not a plain 'op')
+* (reset first: the sweep then starts from a fresh circuit, not from the transient's last point, a
+* start guess at 0 V supply on which Newton found a non-physical xhigh_po solution at fs_rl/-40/3.3)
+reset
+let step = @VDD@/100
+dc vdd 0 @VDD@ $&step
+let nd = length(v(vbg))
+let vf = v(vbg)[nd-1]
 setplot tran1
-let vfin = op1.vf
+let vfin = dc1.vf
 let outside = abs(v(vbg) - vfin) gt 0.01*vfin
 let tlast = maximum(time*outside)
 let started = 0
