@@ -22,6 +22,7 @@
 *   MP5                    pfet 48/18: amplifier tail (2 units, 2I)
 *   MP7                    pfet 24/18 diode: closes the loop, sets pg from MN6's current
 *   Q1 (1x), Q2a..h (8x), Q3 (1x)  sky130_fd_pr__pnp_05v5_W3p40L3p40, diode-connected to ground
+*   XQD1..20, XRD1..4      layout dummies (PNP array ring, resistor row ends), every terminal on vss
 *   XR1_1..4               R1 = 4 units xhigh_po 5.73 x 10.75 um (15.29 kohm): sets I = dVbe/R1
 *   XR2_1..28              R2 = 28 units xhigh_po 5.73 x 10.6 um (105.5 kohm): I R2 = the PTAT part
 *   MA, MB                 pfet 160/20 input pair (va, vb), bodies on the tail node t
@@ -50,6 +51,28 @@ XQ2f  vss  vss  qe2  sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2g  vss  vss  qe2  sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2h  vss  vss  qe2  sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ3   vss  vss  q3e  sky130_fd_pr__pnp_05v5_W3p40L3p40
+* dummy PNPs of the layout's array (its outer ring and the two ends of the middle row): emitter,
+* base and collector on vss, no current
+XQD1   vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD2   vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD3   vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD4   vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD5   vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD6   vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD7   vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD8   vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD9   vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD10  vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD11  vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD12  vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD13  vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD14  vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD15  vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD16  vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD17  vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD18  vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD19  vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD20  vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
 * R1 = 4 units in series (sets the PTAT current), R2 = 28 units (output); all 5.73 um wide xhigh_po.
 * R1's units are 10.75 um long, R2's 10.6 um: K = R2/R1 = 28 x 3.769k / (4 x 3.822k) = 6.90 (the
 * temperature-coefficient optimum at tt, hand-sizing.md section 3)
@@ -85,6 +108,11 @@ XR2_25 r2n24 r2n25 vss sky130_fd_pr__res_xhigh_po_5p73 l=10.6
 XR2_26 r2n25 r2n26 vss sky130_fd_pr__res_xhigh_po_5p73 l=10.6
 XR2_27 r2n26 r2n27 vss sky130_fd_pr__res_xhigh_po_5p73 l=10.6
 XR2_28 r2n27 q3e   vss sky130_fd_pr__res_xhigh_po_5p73 l=10.6
+* dummy resistor units at both ends of the layout's two resistor rows (both ends on vss)
+XRD1   vss   vss   vss sky130_fd_pr__res_xhigh_po_5p73 l=10.6
+XRD2   vss   vss   vss sky130_fd_pr__res_xhigh_po_5p73 l=10.6
+XRD3   vss   vss   vss sky130_fd_pr__res_xhigh_po_5p73 l=10.6
+XRD4   vss   vss   vss sky130_fd_pr__res_xhigh_po_5p73 l=10.6
 * amplifier: pfet pair (bodies on the tail), stacked nfet mirror load, stacked nfet second stage
 * into the diode MP7, which sets the gate line pg; MP5 (2 units) is the tail; Rz + Cc on o1 compensate
 XMP5  t    pg   vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5 w=48 l=18 nf=4
