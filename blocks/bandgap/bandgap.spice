@@ -22,7 +22,7 @@
 *   MP5                    pfet 48/18: amplifier tail (2 units, 2I)
 *   MP7                    pfet 24/18 diode: closes the loop, sets pg from MN6's current
 *   Q1 (1x), Q2a..h (8x), Q3 (1x)  sky130_fd_pr__pnp_05v5_W3p40L3p40, diode-connected to ground
-*   XQD1..20, XRD1..4      layout dummies (PNP array ring, resistor row ends), every terminal on vss
+*   XQD1..26, XRD1..4      layout dummies (PNP array's outer rows and row ends, resistor row ends), every terminal on vss
 *   XR1_1..4               R1 = 4 units xhigh_po 5.73 x 10.75 um (15.29 kohm): sets I = dVbe/R1
 *   XR2_1..28              R2 = 28 units xhigh_po 5.73 x 10.6 um (105.5 kohm): I R2 = the PTAT part
 *   MA, MB                 pfet 160/20 input pair (va, vb), bodies on the tail node t
@@ -51,7 +51,7 @@ XQ2f  vss  vss  qe2  sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2g  vss  vss  qe2  sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2h  vss  vss  qe2  sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ3   vss  vss  q3e  sky130_fd_pr__pnp_05v5_W3p40L3p40
-* dummy PNPs of the layout's array (its outer ring and the two ends of the middle row): emitter,
+* dummy PNPs of the layout's 3 x 12 array (its outer rows and the two ends of the middle row): emitter,
 * base and collector on vss, no current
 XQD1   vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD2   vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -73,6 +73,12 @@ XQD17  vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD18  vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD19  vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD20  vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD21  vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD22  vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD23  vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD24  vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD25  vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQD26  vss  vss  vss  sky130_fd_pr__pnp_05v5_W3p40L3p40
 * R1 = 4 units in series (sets the PTAT current), R2 = 28 units (output); all 5.73 um wide xhigh_po.
 * R1's units are 10.75 um long, R2's 10.6 um: K = R2/R1 = 28 x 3.769k / (4 x 3.822k) = 6.90 (the
 * temperature-coefficient optimum at tt, hand-sizing.md section 3)

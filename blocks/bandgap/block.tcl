@@ -1,6 +1,6 @@
 # bandgap -- PNP bandgap reference (issue 21): current-mode core, self-biased two-stage amplifier,
 # start-up kick on the amplifier's output. Hand analysis: hand-sizing.md. Conditions ([cond NAME])
-# come from spec/conditions.tsv. area_bg comes from the layout (none yet: not declared).
+# come from spec/conditions.tsv. area_bg comes from the layout (layout.tcl, the sign-off's area stage).
 
 # dc: output and supply current at each grid point; the line sensitivity at the point's corner and
 # temperature over the grid's lowest..highest supply (a DC sweep VLO -> VHI).
@@ -30,6 +30,7 @@ figure bg_tc          -bench tc -result tc
 figure bg_startup     -bench startup -result started
 figure bg_tstart      -bench startup -when {RAMP 1u} -result tstart
 figure bg_vout_3sigma -bench mc -result vbg -stat sigma3
+figure area_bg        -decode area
 # the supply current for the current-density check of the supply pins (flow/lib/em.tcl)
 supply -bench dc -result idd
 

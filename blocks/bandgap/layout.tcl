@@ -60,15 +60,15 @@ foreach line [split [read $f] \n] {
     }
 }
 close $f
-# gencell width per finger of INST drawn as DIV parallel parts (nf/DIV fingers each), its length,
-# its fingers per part
-proc bg::wf {inst {div 1}} { lassign [dict get $::sz $inst] w l nf; return [expr {double($w) / $nf}] }
-proc bg::l {inst} { return [lindex [dict get $::sz $inst] 1] }
-proc bg::nf {inst {div 1}} { return [expr {[lindex [dict get $::sz $inst] 2] / $div}] }
-# a FET row entry: inst type, per-finger w, l, fingers, terminals
-proc bg::fet {name inst type div terms} {
-    return [list $name $type [bg::wf $inst] [bg::l $inst] [bg::nf $inst $div] $terms]
+# a FET row entry: NAME drawn as one of PARTS parallel parts of the netlist's INST, NF fingers
+# (default: the netlist's fingers shared among the parts): {name type w-per-finger l nf terms}
+proc bg::fet {name inst type parts terms {nf ""}} {
+    lassign [dict get $::sz $inst] w l nf0
+    if {$nf eq ""} { set nf [expr {$nf0 / $parts}] }
+    return [list $name $type [expr {double($w) / $parts / $nf}] $l $nf $terms]
 }
+proc bg::l {inst} { return [lindex [dict get $::sz $inst] 1] }
+proc bg::nf {inst {parts 1}} { return [expr {[lindex [dict get $::sz $inst] 2] / $parts}] }
 # source/drain stripes of an NF-finger device: outer stripes S, alternating with D
 proc bg::sd {nf s d} {
     set t {}
@@ -144,42 +144,76 @@ proc bg::pnp {inst cell} {
 }
 
 # ---------------------------------------------------------------- the MIM capacitors
-# NX capacitors of W x L um (sky130_fd_pr__cap_mim_m3_1) in a row from (X, Y), GAP um between the
-# capacitors: one metal3 bottom plate under all (0.2 um past them: capm.3 asks 0.14), the contact
-# (mimcc) 0.2 um inside each capacitor, one metal4 top plate over all, 0.135 inside the capacitors'
-# outer edges. Returns {bottom-plate-rect top-plate-rect}.
-proc bg::mims {nx w l x y gap} {
+# NX x NY capacitors of W x L um (sky130_fd_pr__cap_mim_m3_1) from (X, Y), GAP um between them:
+# one metal3 bottom plate under all (0.2 um past them: capm.3 asks 0.14), the contact (mimcc)
+# 0.2 um inside each capacitor, one metal4 top plate over all, 0.135 inside the outer edges.
+# Returns {bottom-plate-rect top-plate-rect}.
+proc bg::mims {nx ny w l x y gap} {
     set xe [expr {$x + $nx * $w + ($nx - 1) * $gap}]
-    place::rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$xe + 0.2}] [expr {$y + $l + 0.2}]
-    for {set k 0} {$k < $nx} {incr k} {
-        set x0 [expr {$x + $k * ($w + $gap)}]
-        place::rect mimcap $x0 $y [expr {$x0 + $w}] [expr {$y + $l}]
-        place::rect mimcc [expr {$x0 + 0.2}] [expr {$y + 0.2}] [expr {$x0 + $w - 0.2}] [expr {$y + $l - 0.2}]
+    set ye [expr {$y + $ny * $l + ($ny - 1) * $gap}]
+    set bot [list [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$xe + 0.2}] [expr {$ye + 0.2}]]
+    place::rect metal3 {*}$bot
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set x0 [expr {$x + $i * ($w + $gap)}]
+            set y0 [expr {$y + $j * ($l + $gap)}]
+            place::rect mimcap $x0 $y0 [expr {$x0 + $w}] [expr {$y0 + $l}]
+            place::rect mimcc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x0 + $w - 0.2}] [expr {$y0 + $l - 0.2}]
+        }
     }
-    set top [list [expr {$x + 0.135}] [expr {$y + 0.135}] [expr {$xe - 0.135}] [expr {$y + $l - 0.135}]]
+    set top [list [expr {$x + 0.135}] [expr {$y + 0.135}] [expr {$xe - 0.135}] [expr {$ye - 0.135}]]
     place::rect metal4 {*}$top
-    return [list [list [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$xe + 0.2}] [expr {$y + $l + 0.2}]] $top]
+    return [list $bot $top]
 }
 
 # ---------------------------------------------------------------- channel router with packing
-# As place::rowplan + place::rowroute, but: trunks only for the nets that meet more than one
-# channel half, and for PINS; the tracks of each channel half packed (left-edge, place::pack).
-# MINCH: one minimum channel height per channel. Returns a dict: rowinsts conn chy rowy tracky
-# trunkx trunks (net -> trunk rectangle).
+# The channel scheme of place::rowplan + place::rowroute (stubs: via1 and vertical metal2 from
+# every terminal into the channel next to its row, gates and resistor tops up, the rest down;
+# horizontal tracks; vertical metal2 trunks left of the rows carrying the pins), with three
+# changes: the tracks are metal1 (so that no metal3 lies under the MIM capacitors, whose bottom
+# plate is metal3), only the nets that meet more than one channel half and the pins get a trunk,
+# and the tracks of a channel half are packed (place::pack: nets whose spans do not overlap share
+# a track). Geometry: track pitch 0.7 (metal1 0.3 wide, via1 pads 0.32: 0.39 um apart), margin
+# 0.6 from the row edge to the outer track centre (0.45 um of clear channel, 0.34 um from the
+# ring-tap contacts' metal1), trunk pitch 0.7.
+namespace eval bg {
+    variable geo [dict create pitch 0.7 m2w 0.2 m1w 0.3 tw 0.3 tpitch 0.7 margin 0.6]
+}
+# place INSTS left to right from X with their bottoms at Y; GAP one value or one per neighbour pair
+proc bg::row {insts x y gap} {
+    set cx $x
+    set k 0
+    foreach inst $insts {
+        place::moveto $inst $cx $y
+        set g [expr {[llength $gap] > 1 ? ($k < [llength $gap] ? [lindex $gap $k] : 0.0) : $gap}]
+        set cx [expr {[lindex [place::bbox $inst] 2] + $g}]
+        incr k
+    }
+    return $cx
+}
+# one stub: via1 at the terminal (X,YS), metal2 of width W to the track at YT, via1 onto it; RING 1
+# adds the li-metal1 contact of a guard-ring terminal (locali only)
+proc bg::stub {x ys yt w {ring 0}} {
+    if {$ring} { place::mcon $x $ys }
+    place::via1 $x $ys
+    place::vwire metal2 $x $ys $yt $w
+    place::via1 $x $yt
+}
 proc bg::route {rowinsts conn gaps minch pins {omit {}}} {
-    set geo $place::wires
-    dict with geo {}     ;# pitch m2w m3w tw tpitch margin
+    variable geo
+    set g $geo
+    dict with g {}     ;# pitch m2w m1w tw tpitch margin
     set nrows [llength $rowinsts]
     # first pass: every row at its final x, each at a y of its own (identical cells must never
     # land exactly on each other: Magic drops the new copy), to learn the heights and stub x
     set heights {}
     set yp 2000.0
     foreach names $rowinsts gap $gaps {
-        place::row $names 0.0 $yp $gap
+        bg::row $names 0.0 $yp $gap
         lappend heights [place::rowheight $names]
         set yp [expr {$yp + [lindex $heights end] + 50.0}]
     }
-    # stubs of every channel half: {k h} -> {{net x} ...}
+    # stubs of every channel half: "k h" -> {{net x inst term} ...}
     set halves [dict create]
     set count [dict create]
     for {set k 0} {$k <= $nrows} {incr k} {
@@ -189,9 +223,9 @@ proc bg::route {rowinsts conn gaps minch pins {omit {}}} {
             if {$h == 1 && $k < $nrows} { set st [place::stubs [lindex $rowinsts $k] $conn down] }
             set seen {}
             foreach s $st {
-                lassign $s net x
-                if {"[lindex $s 3] [lindex $s 4]" in $omit} continue
-                dict lappend halves "$k $h" [list $net $x]
+                lassign $s net x ys inst t
+                if {"$inst $t" in $omit} continue
+                dict lappend halves "$k $h" [list $net $x $inst $t]
                 if {$net ni $seen} { lappend seen $net; dict incr count $net }
             }
         }
@@ -224,7 +258,7 @@ proc bg::route {rowinsts conn gaps minch pins {omit {}}} {
         lappend chh [place::chanheight [expr {[dict get $ntr "$k 0"] + [dict get $ntr "$k 1"]}] $pitch $margin [lindex $minch $k]]
     }
     lassign [place::stack $chh $heights] chy rowy
-    foreach names $rowinsts gap $gaps ry $rowy { place::row $names 0.0 $ry $gap }
+    foreach names $rowinsts gap $gaps ry $rowy { bg::row $names 0.0 $ry $gap }
     set tracky [dict create]
     for {set k 0} {$k <= $nrows} {incr k} {
         foreach h {0 1} {
@@ -232,10 +266,31 @@ proc bg::route {rowinsts conn gaps minch pins {omit {}}} {
             dict for {net t} [dict get $trk "$k $h"] { dict set tracky "$k $h $net" [expr {$base + $t * $pitch}] }
         }
     }
+    # stubs (terminal positions are final now), tracks, trunks
     set ext [dict create]
-    place::drawstubs $rowinsts $conn $tracky $m2w ext $omit
+    for {set r 0} {$r < $nrows} {incr r} {
+        foreach dir {up down} {
+            set key [expr {$dir eq "up" ? "[expr {$r + 1}] 0" : "$r 1"}]
+            foreach s [place::stubs [lindex $rowinsts $r] $conn $dir] {
+                lassign $s net x ys inst t
+                if {"$inst $t" in $omit} continue
+                bg::stub $x $ys [dict get $tracky "$key $net"] $m2w [expr {$t eq "ring"}]
+                place::widen ext "$key $net" $x
+            }
+        }
+    }
     set trunky [dict create]
-    place::drawtracks $ext $tracky $trunkx $m3w trunky
+    dict for {key y} $tracky {
+        if {![dict exists $ext $key]} continue
+        set net [lindex $key end]
+        lassign [dict get $ext $key] a b
+        if {[dict exists $trunkx $net]} {
+            set a [dict get $trunkx $net]
+            place::via1 $a $y
+            place::widen trunky $net $y
+        }
+        place::hwire metal1 $y $a $b $m1w
+    }
     set cb [place::cellbbox]
     set rects [place::trunks $trunky $trunkx $tw $pins [expr {[lindex $chy 0] + 0.3}] [expr {[lindex $cb 3] - 0.3}]]
     return [dict create rowinsts $rowinsts conn $conn chy $chy rowy $rowy tracky $tracky trunkx $trunkx trunks $rects]
@@ -249,26 +304,18 @@ bg::pnpcell bandgap_pnpd 1
 load bandgap
 
 set rows {}
-# row 0: nfets
+# row 0: the mirror load, common centroid of the two stacks (MN3 and MN4 both centred)
 lappend rows [list \
-    [bg::fet XMN3a XMN3a $N 1 [list g d1  {*}[bg::sd [bg::nf XMN3a] n3 d1] ring vss]] \
-    [bg::fet XMN4a XMN4a $N 1 [list g d1  {*}[bg::sd [bg::nf XMN4a] n4 o1] ring vss]] \
-    [bg::fet XMN4b XMN4b $N 1 [list g d1  {*}[bg::sd [bg::nf XMN4b] vss n4] ring vss]] \
-    [bg::fet XMN3b XMN3b $N 1 [list g d1  {*}[bg::sd [bg::nf XMN3b] vss n3] ring vss]] \
-    [bg::fet XMN6a XMN6a $N 1 [list g o1  {*}[bg::sd [bg::nf XMN6a] n6 pg] ring vss]] \
-    [bg::fet XMN6b XMN6b $N 1 [list g o1  {*}[bg::sd [bg::nf XMN6b] vss n6] ring vss]] \
-    [bg::fet XMS2  XMS2  $N 1 [list g vbg {*}[bg::sd [bg::nf XMS2] vss s] ring vss]] \
-    [bg::fet XMS3  XMS3  $N 1 [list g s   {*}[bg::sd [bg::nf XMS3] o1 vdd] ring vss]] ]
+    [bg::fet XMN3a XMN3a $N 1 [list g d1 {*}[bg::sd [bg::nf XMN3a] n3 d1] ring vss]] \
+    [bg::fet XMN4a XMN4a $N 1 [list g d1 {*}[bg::sd [bg::nf XMN4a] n4 o1] ring vss]] \
+    [bg::fet XMN4b XMN4b $N 1 [list g d1 {*}[bg::sd [bg::nf XMN4b] vss n4] ring vss]] \
+    [bg::fet XMN3b XMN3b $N 1 [list g d1 {*}[bg::sd [bg::nf XMN3b] vss n3] ring vss]] ]
 # rows 1, 2: the input pair, halves of MA and MB in a cross quad (body t)
 set ma [bg::sd [bg::nf XMA 2] t d1]
 set mb [bg::sd [bg::nf XMB 2] t o1]
-lappend rows [list \
-    [list XMA1 $P [bg::wf XMA] [bg::l XMA] [bg::nf XMA 2] [list g va {*}$ma ring t]] \
-    [list XMB1 $P [bg::wf XMB] [bg::l XMB] [bg::nf XMB 2] [list g vb {*}$mb ring t]] ]
-lappend rows [list \
-    [list XMB2 $P [bg::wf XMB] [bg::l XMB] [bg::nf XMB 2] [list g vb {*}$mb ring t]] \
-    [list XMA2 $P [bg::wf XMA] [bg::l XMA] [bg::nf XMA 2] [list g va {*}$ma ring t]] ]
-# row 3: core current sources
+lappend rows [list [bg::fet XMA1 XMA $P 2 [list g va {*}$ma ring t]] [bg::fet XMB1 XMB $P 2 [list g vb {*}$mb ring t]]]
+lappend rows [list [bg::fet XMB2 XMB $P 2 [list g vb {*}$mb ring t]] [bg::fet XMA2 XMA $P 2 [list g va {*}$ma ring t]]]
+# row 3: core current sources, MP1 centred, MP2 and MP3 mirrored about it
 lappend rows [list \
     [bg::fet XMP1a XMP1a $P 1 [list g pg {*}[bg::sd [bg::nf XMP1a] vdd va] ring vdd]] \
     [bg::fet XMP2  XMP2  $P 1 [list g pg {*}[bg::sd [bg::nf XMP2] vdd vb] ring vdd]] \
@@ -282,35 +329,8 @@ lappend rows [list \
     [bg::fet XMS1b XMS1b $P 1 [list g vss {*}[bg::sd [bg::nf XMS1b] s1 s] ring vdd]] ]
 lassign [place::devices $rows] rowinsts conn
 
-# rows 5..9: the PNP array (Q = emitter net; D dummy)
-set pnpmap {
-    {D D D D D D}
-    {D qe2 qe2 qe2 qe2 D}
-    {D D va q3e D D}
-    {D qe2 qe2 qe2 qe2 D}
-    {D D D D D D}
-}
-if {[place::fault pnp7]} { lset pnpmap 1 1 D }
-set names {XQ1 XQ3}
-set q2 {XQ2a XQ2b XQ2c XQ2d XQ2e XQ2f XQ2g XQ2h}
-set nd 0
-set nq2 0
-foreach prow $pnpmap {
-    set r {}
-    foreach e $prow {
-        switch -- $e {
-            D   { set inst XQD[incr nd]; bg::pnp $inst bandgap_pnpd; dict set conn $inst {ring vss} }
-            va  { set inst XQ1; bg::pnp $inst bandgap_pnp; dict set conn $inst {sd0 va ring vss} }
-            q3e { set inst XQ3; bg::pnp $inst bandgap_pnp; dict set conn $inst {sd0 q3e ring vss} }
-            qe2 { set inst [lindex $q2 $nq2]; incr nq2; bg::pnp $inst bandgap_pnp; dict set conn $inst {sd0 qe2 ring vss} }
-        }
-        lappend r $inst
-    }
-    lappend rowinsts $r
-}
-
-# rows 10, 11: resistor units. Sites 1..16 of each row between the dummies; R1 at 4 and 13.
-# R2's chain runs left to right on row 10, right to left on row 11; unit k joins nodes k-1 and k,
+# rows 5, 6: resistor units. Sites 1..16 of each row between the dummies; R1 at 4 and 13.
+# R2's chain runs left to right on row 5, right to left on row 6; unit k joins nodes k-1 and k,
 # top end first on odd k (so neighbours meet alternately at the bottom and the top).
 proc bg::rnode {pfx k n first last} {
     if {$k == 0} { return $first }
@@ -345,30 +365,69 @@ for {set rr 0} {$rr < 2} {incr rr} {
     set line [list [list XRD[incr rd] $R5 0 [bg::l XRD1] 1 {gt vss gb vss ring vss}]]
     for {set s 1} {$s <= 16} {incr s} { lappend line [dict get $row $s] }
     lappend line [list XRD[incr rd] $R5 0 [bg::l XRD1] 1 {gt vss gb vss ring vss}]
-    if {$rr == 1} { lappend line [list XRZ $R1 0 [bg::l XRZ] 1 {gt oz gb o1 ring vss}] }
+    if {$rr == 0} { lappend line [list XRZ $R1 0 [bg::l XRZ] 1 {gt oz gb o1 ring vss}] }
     lset rrows $rr $line
 }
 lassign [place::devices $rrows] rinsts rconn
 lappend rowinsts {*}$rinsts
 set conn [dict merge $conn $rconn]
 
-# gate straps of the multi-finger FETs (metal1 over the row of gate contacts)
+# rows 7..9: the PNP array (emitter net per site; D dummy), 3 x 12: Q2's eight units on both sides
+# of Q1 and Q3 in the middle row (Q2's centroid between them), a dummy at each end and dummy rows
+# above and below. The second stage MN6a/b (four fingers each) ends the middle row, the start-up
+# nfets MS2 and MS3 the top row.
+set pnpmap {
+    {D D D D D D D D D D D D}
+    {D qe2 qe2 qe2 qe2 va q3e qe2 qe2 qe2 qe2 D}
+    {D D D D D D D D D D D D}
+}
+if {[place::fault pnp7]} { lset pnpmap 1 1 D }
+set q2 {XQ2a XQ2b XQ2c XQ2d XQ2e XQ2f XQ2g XQ2h}
+set nd 0
+set nq2 0
+set prows {}
+foreach prow $pnpmap {
+    set r {}
+    foreach e $prow {
+        switch -- $e {
+            D   { set inst XQD[incr nd]; bg::pnp $inst bandgap_pnpd; dict set conn $inst {ring vss} }
+            va  { set inst XQ1; bg::pnp $inst bandgap_pnp; dict set conn $inst {sd0 va ring vss} }
+            q3e { set inst XQ3; bg::pnp $inst bandgap_pnp; dict set conn $inst {sd0 q3e ring vss} }
+            qe2 { set inst [lindex $q2 $nq2]; incr nq2; bg::pnp $inst bandgap_pnp; dict set conn $inst {sd0 qe2 ring vss} }
+        }
+        lappend r $inst
+    }
+    lappend prows $r
+}
+lassign [place::devices [list \
+    [list [bg::fet XMN6a XMN6a $N 1 [list g o1 {*}[bg::sd 4 n6 pg] ring vss] 4] \
+          [bg::fet XMN6b XMN6b $N 1 [list g o1 {*}[bg::sd 4 vss n6] ring vss] 4]] \
+    [list [bg::fet XMS2 XMS2 $N 1 [list g vbg {*}[bg::sd [bg::nf XMS2] vss s] ring vss]] \
+          [bg::fet XMS3 XMS3 $N 1 [list g s   {*}[bg::sd [bg::nf XMS3] o1 vdd] ring vss]]] ]] srows sconn
+lset prows 1 [concat [lindex $prows 1] [lindex $srows 0]]
+lset prows 2 [concat [lindex $prows 2] [lindex $srows 1]]
+lappend rowinsts {*}$prows
+set conn [dict merge $conn $sconn]
+
 set omit {}
 if {[place::fault open]} { lappend omit "XMA1 strap" }
 
 # ---------------------------------------------------------------- rows, channels, routing
-# gaps: nfet rings 0.3, pfet n-wells abut, PNP collector rings abut (shared), resistor rings 0.3.
-# Channels: 0.6 um next to an nfet/resistor row; 2.1 um where n-wells of different rows face each
-# other (pfet rows, PNP n-bases: HV n-well spacing 2.0 um).
-set nr [llength $rowinsts]
-set gaps {0.3 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.0 0.3 0.3}
-#          ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10 ch11 ch12
-set minch {0.6 0.6 2.1 2.1 2.1 2.1 0.6 0.6 0.6 0.6 0.6  0.6  0.6}
+# gaps: nfet and resistor rings 0.3, pfet n-wells abut, PNP collector rings abut (shared), 0.3
+# from the PNPs to the nfets. Channels: 0.6 um next to nfet, resistor and PNP rows; 2.1 um
+# between rows of separate n-wells (HV n-well spacing 2.0 um); 1.0 um from the pfets to the
+# resistors.
+set z11 [lrepeat 11 0.0]
+set gaps [list 0.3 0.0 0.0 0.0 0.0 0.3 0.3 0.0 [list {*}$z11 0.3 0.3] [list {*}$z11 0.3 0.3]]
+#          ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10
+set minch {0.6 0.6 2.1 2.1 2.1 1.0 0.6 0.6 0.6 0.6 0.6}
 set pins {vss vdd vbg}
 set plan [bg::route $rowinsts $conn $gaps $minch $pins]
+set nr [llength $rowinsts]
+# gate straps of the multi-finger FETs (metal1 over the row of gate contacts)
 foreach row $rowinsts {
     foreach i $row {
-        if {![string match X*M* $i] || "$i strap" in $omit} continue
+        if {![string match XM* $i] || "$i strap" in $omit} continue
         if {[llength [lsearch -all -regexp [dict keys [dict get $conn $i]] {^sd}]] > 2} {
             place::rect metal1 {*}[place::term $i g_top]
         }
@@ -376,26 +435,35 @@ foreach row $rowinsts {
 }
 
 # ---------------------------------------------------------------- the MIM capacitors
-# above the top channel: 1.5 um clear of its metal3 tracks (MiM cap to unrelated metal3 1.34 um)
+# 2 x 2 over the lower rows (the routing has no metal3), bottom plate run left over the vss trunk
+# with via2s on it (0.1 um clear of the capacitors: capm.8), top plate on RZ's oz track through a
+# via stack outside the capacitors (1.34 um from unrelated metal3: capm.11) and metal4
 set chy [dict get $plan chy]
-set cb [place::cellbbox]
+set trunkx [dict get $plan trunkx]
 set wc [lindex [dict get $sz XCCa] 0]
 set lc [lindex [dict get $sz XCCa] 1]
-set ymim [expr {[lindex $cb 3] + 1.5}]
-set trunkx [dict get $plan trunkx]
 set xv [dict get $trunkx vss]
-set xmim [expr {$xv + 1.0}]
-lassign [bg::mims 4 $wc $lc $xmim $ymim 1.2] bplate tplate
-# bottom plate to the vss trunk: the plate runs left over the trunk, which rises under it (via2s
-# 0.8 um clear of the capacitor: MiM cap to via2 0.1 um)
-set tr [dict get [dict get $plan trunks] vss]
+lassign [bg::mims 2 2 $wc $lc 0.5 [expr {[lindex $chy 0] + 0.5}] 1.2] bplate tplate
 place::rect metal3 [expr {$xv - 0.3}] [lindex $bplate 1] [lindex $bplate 0] [lindex $bplate 3]
-place::vwire metal2 $xv [lindex $tr 3] [expr {$ymim + 2.5}] 0.37
-foreach dy {0.5 1.2 1.9} { place::via2 $xv [expr {$ymim + $dy}] }
-# top plate to oz: RZ's oz track in the top channel, via3 on it, metal4 up to the plate
-set ty [dict get [dict get $plan tracky] "[expr {$nr}] 0 oz"]
+foreach k {0 1 2 3 4} { place::via2 $xv [expr {[lindex $bplate 1] + 1.0 + $k * 0.7}] }
+set ty [dict get [dict get $plan tracky] "6 0 oz"]
 set tx [place::cx [place::term XRZ g_top]]
+place::via1 $tx $ty
+place::via2 $tx $ty
 place::sq metal3 $tx $ty 0.5
 place::sq via3 $tx $ty 0.32
 place::sq metal4 $tx $ty 0.5
-place::vwire metal4 $tx [expr {$ty - 0.25}] [expr {[lindex $tplate 1] + 1.0}] 0.5
+set xc [expr {min($tx, [lindex $tplate 2] - 1.0)}]
+set yc [expr {[lindex $tplate 3] - 1.0}]
+place::hwire metal4 $ty $xc [expr {$tx + 0.25}] 0.5
+place::vwire metal4 $xc $yc [expr {$ty + 0.25}] 0.5
+
+# ---------------------------------------------------------------- net names
+# internal nets that have a trunk keep their name in the extracted netlist (a label over the
+# trunk's bottom 0.5 um): the benches probe xdut.va, vb, pg, s and o1 at both levels
+set trunks [dict get $plan trunks]
+foreach net {va vb pg s o1 t d1 qe2 q3e} {
+    if {![dict exists $trunks $net]} continue
+    lassign [dict get $trunks $net] x0 y0 x1 y1
+    place::netlabel $net metal2 [list $x0 $y0 $x1 [expr {$y0 + 0.5}]]
+}
