@@ -194,6 +194,8 @@ proc bg::row {insts x y gap} {
 # one stub: via1 at the terminal (X,YS), metal2 of width W to the track at YT, via1 onto it; RING 1
 # adds the li-metal1 contact of a guard-ring terminal (locali only)
 proc bg::stub {x ys yt w {ring 0}} {
+    # centres on the internal grid: a contact centred half a grid step off comes out one step short
+    foreach v {x ys yt} { set $v [place::u [place::i [set $v]]] }
     if {$ring} { place::mcon $x $ys }
     place::via1 $x $ys
     place::vwire metal2 $x $ys $yt $w
@@ -331,7 +333,10 @@ lassign [place::devices $rows] rowinsts conn
 
 # rows 5, 6: resistor units. Sites 1..16 of each row between the dummies; R1 at 4 and 13.
 # R2's chain runs left to right on row 5, right to left on row 6; unit k joins nodes k-1 and k,
-# top end first on odd k (so neighbours meet alternately at the bottom and the top).
+# top end first on odd k in row 5 and on even k in row 6 (so neighbours meet alternately at the
+# bottom and the top, and the node that passes from row 5 to row 6 joins a top end to the bottom
+# end right above it: R1 at site 13, R2 at site 16; those two are wired straight up in metal2, not
+# through a trunk, which would put ~100 ohm of metal1 in series with R1).
 proc bg::rnode {pfx k n first last} {
     if {$k == 0} { return $first }
     if {$k == $n} { return $last }
@@ -352,13 +357,13 @@ for {set rr 0} {$rr < 2} {incr rr} {
             set a [bg::rnode r1n [expr {$r1 - 1}] 4 vb qe2]
             set b [bg::rnode r1n $r1 4 vb qe2]
             set inst XR1_$r1
-            set t [expr {$r1 % 2 ? [list gt $a gb $b] : [list gb $a gt $b]}]
+            set t [expr {($r1 % 2) != $rr ? [list gt $a gb $b] : [list gb $a gt $b]}]
         } else {
             incr r2
             set a [bg::rnode r2n [expr {$r2 - 1}] 28 vbg q3e]
             set b [bg::rnode r2n $r2 28 vbg q3e]
             set inst XR2_$r2
-            set t [expr {$r2 % 2 ? [list gt $a gb $b] : [list gb $a gt $b]}]
+            set t [expr {($r2 % 2) != $rr ? [list gt $a gb $b] : [list gb $a gt $b]}]
         }
         dict set row $s [list $inst $R5 0 [bg::l $inst] 1 [list {*}$t ring vss]]
     }
@@ -409,8 +414,21 @@ lset prows 2 [concat [lindex $prows 2] [lindex $srows 1]]
 lappend rowinsts {*}$prows
 set conn [dict merge $conn $sconn]
 
-set omit {}
+# the two row-crossing nodes of the resistor chains: drawn after routing (bg::rjump)
+set omit {{XR1_2 gt} {XR1_3 gb} {XR2_14 gt} {XR2_15 gb}}
 if {[place::fault open]} { lappend omit "XMA1 strap" }
+# a top end (row 5) straight up to the bottom end above it (row 6): via1 on each, metal2 between
+proc bg::rjump {lo hi} {
+    set a [place::term $lo g_top]
+    set b [place::term $hi g_bot]
+    set x [place::u [place::i [place::cx $a]]]
+    if {abs($x - [place::cx $b]) > 0.01} { error "bg::rjump: $lo and $hi are not one above the other" }
+    set ya [place::u [place::i [place::cy $a]]]
+    set yb [place::u [place::i [place::cy $b]]]
+    place::via1 $x $ya
+    place::via1 $x $yb
+    place::vwire metal2 $x $ya $yb 0.32
+}
 
 # ---------------------------------------------------------------- rows, channels, routing
 # gaps: nfet and resistor rings 0.3, pfet n-wells abut, PNP collector rings abut (shared), 0.3
@@ -422,7 +440,9 @@ set gaps [list 0.3 0.0 0.0 0.0 0.0 0.3 0.3 0.0 [list {*}$z11 0.3 0.3] [list {*}$
 #          ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ch8 ch9 ch10
 set minch {0.6 0.6 2.1 2.1 2.1 1.0 0.6 0.6 0.6 0.6 0.6}
 set pins {vss vdd vbg}
-set plan [bg::route $rowinsts $conn $gaps $minch $pins]
+set plan [bg::route $rowinsts $conn $gaps $minch $pins $omit]
+bg::rjump XR1_2 XR1_3
+bg::rjump XR2_14 XR2_15
 set nr [llength $rowinsts]
 # gate straps of the multi-finger FETs (metal1 over the row of gate contacts)
 foreach row $rowinsts {
