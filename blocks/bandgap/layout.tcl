@@ -2,23 +2,21 @@
 # (flow/signoff/place.tcl). Run by the sign-off driver:  tclsh flow/signoff/signoff.tcl layout bandgap
 #
 # Floorplan (bottom to top), rows of devices with a routing channel below each row:
-#   row 0      nfets: mirror load MN3a MN4a MN4b MN3b (common centroid of the two stacks), second
-#              stage MN6a/b, start-up MS2, MS3
+#   row 0      nfets: mirror load MN3a MN4a MN4b MN3b (common centroid of the two stacks)
 #   rows 1, 2  the input pair on its own n-well (body t), cross-quad common centroid:
 #              MA1 MB1 / MB2 MA2 (each half nf/2 fingers of the netlist's device)
 #   row 3      core current sources MP1a MP2 MP3 MP1b (MP1 centred, MP2/MP3 mirrored about it)
 #   row 4      tail MP5, diode MP7, start-up pull-ups MS1a/b
-#   rows 5..9  the PNP array, 6 x 5 sites: a ring of dummies around a 4 x 3 core
-#                  D D  D  D  D D
-#                  D Q2 Q2 Q2 Q2 D
-#                  D D  Q1 Q3 D D        (Q2's 8 units around the two 1x devices: one centroid)
-#                  D Q2 Q2 Q2 Q2 D
-#                  D D  D  D  D D
-#   rows 10,11 resistor units, 5.73 um xhigh_po, dummy at each row end; R1's 4 units at the mirrored
-#              positions 4 and 13 of both rows (their centroid is the array's), R2's 28 units in the
-#              other places, one serpentine
-#   RZ at the end of row 11; above the top channel the four MIM capacitors (metal3 bottom plate on
-#              vss, metal4 top plate on oz)
+#   rows 5, 6  resistor units, 5.73 um xhigh_po, a dummy at each row end; R1's 4 units at the
+#              mirrored sites 4 and 13 of both rows (their centroid is the array's), R2's 28 units
+#              in the other sites, one serpentine; RZ at the end of row 5
+#   rows 7..9  the PNP array, 3 x 12 sites:
+#                  D D  D  D  D  D  D  D  D  D  D  D
+#                  D Q2 Q2 Q2 Q2 Q1 Q3 Q2 Q2 Q2 Q2 D     (Q2's centroid between Q1 and Q3)
+#                  D D  D  D  D  D  D  D  D  D  D  D
+#              with the second stage MN6a/b at the end of the middle row, MS2/MS3 of the top row
+#   over rows 0..3: the four MIM capacitors, 2 x 2 (metal3 bottom plate on vss, metal4 top plate
+#              on oz, joined to RZ's oz track by a via stack outside the capacitors)
 # Every device except the PNP and the MIM is a kit gencell with its own guard ring (locali only).
 # The PNP is drawn here (bg::pnpcell): a 3.4 x 3.4 um p+ emitter in an n-base (the kit's pnp
 # layer: n-well with the PNP marker), an n+ base ring, a p+ collector ring on the substrate; base
@@ -26,12 +24,13 @@
 # keeps the n-bases 1.27 um apart (n-well spacing). Magic extracts it as
 # sky130_fd_pr__pnp_05v5_W3p40L3p40 (emitter area 11.56 um2), pins C B E as in the netlist.
 #
-# Routing: the channel scheme of place::rowroute (via1/metal2 stubs, metal3 tracks, metal2 trunks
-# left of the rows; pins on the trunks), with two changes (bg::route): only nets that meet more than
-# one channel half, and the pins, get a trunk (the resistor chain's 30 inner nodes stay local), and
-# the tracks of a channel half are packed (place::pack: nets whose spans do not overlap share a
-# track). Multi-finger FETs get a metal1 strap over their gate contacts (the gencell leaves the
-# fingers' gates unconnected).
+# Routing: the channel scheme of place::rowroute (via1/metal2 stubs, tracks, metal2 trunks left of
+# the rows; pins on the trunks), with three changes (bg::route): metal1 tracks (no metal3 under the
+# MIM), trunks only for nets that meet more than one channel half and for the pins (the resistor
+# chain's inner nodes stay local), packed tracks (place::pack: nets whose spans do not overlap
+# share a track). The chains' two row-crossing nodes go straight up in metal2 (bg::rjump).
+# Multi-finger FETs get a metal1 strap over their gate contacts (the gencell leaves the fingers'
+# gates unconnected).
 # No coordinate is tied to one W/L: sizes come from bandgap.spice, positions from place::bbox/term.
 #
 # Fault hooks (driver -fault NAME; the driver's own drc_feol / drc_metal hooks apply too):

@@ -3,7 +3,7 @@
 Netlist: `bandgap.spice` (`.subckt bandgap vdd vss vbg`, its header names every device's role).
 The table's limits and the first estimate are `docs/hand-analysis.md` section 13; the kit numbers
 `docs/kit-numbers-p2.md` (full kit library) and the reduced library of `flow/lib/models.tcl` v7, which
-now holds the PNP (`tests/models.test` holds it equal to the kit's). `area_bg` waits for the layout.
+now holds the PNP (`tests/models.test` holds it equal to the kit's). `area_bg`: the layout, section 11.
 
 ## 0. Topology and why
 
@@ -225,14 +225,67 @@ summary in `full-grid.txt`), both with this netlist and these benches.
 | row | limit | hand | short grid (worst) | full grid (worst) |
 |---|---|---|---|---|
 | bg_vout | 1.15..1.30 V | 1.224 V | 1.218 V (ss_rh/125/2.97), 1.222 V tt | 1.215 V (sf_rh/125/2.97) .. 1.223 V (fs_rl/27/3.63) |
-| bg_vout_3sigma | <= 30 mV | 10.6 mV | 13.58 mV (ss_rh/125/2.97; tt 12.68, ff_rl/-40 12.35; 30 samples) | 12.32 mV (ss_rh/125/2.97, 95 % interval 11.2..13.7); tt 11.18, ff_rl/-40 10.76 (200 samples each) |
+| bg_vout_3sigma | <= 30 mV | 10.6 mV | 13.58 mV (ss_rh/125/2.97; tt 12.68, ff_rl/-40 12.35; 30 samples); with the layout's dummies 10.52 (tt 9.89, ff_rl 9.87) | 12.32 mV (ss_rh/125/2.97, 95 % interval 11.2..13.7); tt 11.18, ff_rl/-40 10.76 (200 samples each); with the dummies 12.21 mV (ss_rh, 11.1..13.5), tt 11.02, ff_rl 10.58 |
 | bg_tc | <= 50 ppm/C | 18 ppm/C | 14.93 ppm/C (tt, 3.0 mV box) | 14.93 ppm/C (tt only, as the row) |
-| bg_line | <= 5 mV | < 0.2 mV | 0.101 mV (ss_rh/125) | 0.160 mV (fs_rl/125) |
+| bg_line | <= 5 mV | < 0.2 mV | 0.101 mV (ss_rh/125); one sweep (section 11): 0.095 mV | 0.160 mV (fs_rl/125); one sweep: 0.161 mV |
 | bg_startup | = 1 | 1 | 1 at all 6 (3 points x 2 ramps) | 1 at all 162 (81 points x 2 ramps) |
 | bg_tstart | <= 20 us | a few us (Cc slewed by the tail after the kick) | 4.42 us (ss_rh/125/2.97) | 5.26 us (fs_rl/125/2.97); 3.0 us at best |
 | bg_idd | <= 100 uA | 34 uA tt, 53 uA hot/rl | 39.1 uA (ss_rh/125/2.97) | 53.4 uA (ff_rl/125/3.63); 23.0 uA at ss_rh/-40/2.97 |
-| area_bg | <= 40000 um2 | PNPs ~10 x 100, resistors 33 x 62 + dummies, MIM 10000 (over the resistors), pair/load/units ~9000 | no layout yet | |
+| area_bg | <= 40000 um2 | PNPs ~10 x 100, resistors 33 x 62 + dummies, MIM 10000 (over the resistors), pair/load/units ~9000 | 35606 um2 (section 11) | |
 
-Not done here: the layout (common-centroid PNP array with dummies, matched resistors, MIM), LVS of
-the PNP, extraction and the extracted re-check, LEF, datasheet, cross-checks (`xcheck`) of these
-figures, the PSRR bench of the issue (no table row), and CI listing.
+Layout (section 11): 35606 um2, short grid 23 of 23 PASS at both levels (schematic and extracted,
+`-level pex`). The 20 + 6 dummy PNPs and 4 dummy resistor units the layout added to the netlist
+carry no current but draw their own mismatch samples, so every Monte Carlo sample after them is a new
+draw: the short grid's 3 sigma moved from 12.68 / 13.58 / 12.35 mV (tt / ss_rh / ff_rl, before) to
+9.89 / 10.52 / 9.87 mV (schematic, with the dummies); the full grid was run again with them and
+the one-sweep line figure (`full-grid.txt`: 491 of 491 PASS with area_bg, 247 runs, 622 s of
+simulation on 2 processes).
+
+Not done here: cross-checks (`xcheck`) of these figures, the PSRR bench of the issue (no table
+row), and CI listing.
+
+## 11. Layout
+
+`layout.tcl`, signed off by `tclsh flow/signoff/signoff.tcl all bandgap` (DRC drc(full) 0, LVS
+unique with sizes and no property errors, extraction at the three RC styles, LEF, OpenROAD access).
+180.2 x 197.6 um = 35606 um2 (limit 40000). Rows from the bottom, a routing channel below each:
+
+| row | devices | arrangement |
+|---|---|---|
+| 0 | MN3a MN4a MN4b MN3b (2 fingers of 20/20 each) | the two load stacks both centred (ABBA on the upper devices) |
+| 1, 2 | MA1 MB1 / MB2 MA2 (halves of MA, MB: 4 fingers of 20/20) | cross quad on one n-well (t) |
+| 3 | MP1a MP2 MP3 MP1b | MP1 centred, MP2 and MP3 mirrored about it |
+| 4 | MP5 MP7 MS1a MS1b | |
+| 5, 6 | 2 x (dummy + 16 units + dummy), RZ at the end of row 5 | R1's 4 units at sites 4 and 13 of both rows (their centroid is the array's), R2's 28 in the other sites, one serpentine |
+| 7..9 | PNP array 3 x 12; MN6a/b (4 fingers of 5/10) and MS2/MS3 at the row ends | middle row D Q2 Q2 Q2 Q2 Q1 Q3 Q2 Q2 Q2 Q2 D (Q2's centroid between Q1 and Q3), dummy rows above and below |
+| over rows 0..3 | the four MIM 50 x 50 um (2 x 2) | metal3 bottom plate on vss, metal4 top plate on oz |
+
+The PNP is drawn by `layout.tcl` itself (the kit's gencell only instantiates its fixed GDS cell): a
+3.4 x 3.4 um p+ emitter in an n-base (Magic's `pnp` layer: n-well with the PNP marker), an n+ base
+ring 0.34 um out, the n-base 0.18 um past it, a p+ collector ring on the substrate shared with the
+neighbours, the pitch (6.53 um) keeping the n-bases 1.27 um apart (n-well spacing). Magic extracts
+it as `sky130_fd_pr__pnp_05v5_W3p40L3p40` (the tech's device rule asks for an emitter area of 11.55
+to 11.57 um2) with the pins in the netlist's order C B E, so netgen matches it as the kit's
+fixed-layout device with no change to the flow or to the kit's setup; netgen merges the parallel
+units and compares their count (`M`): one Q2 unit drawn as a dummy (`-fault pnp7`) fails with
+`M circuit1: 7 circuit2: 8`.
+
+Routing: the channel scheme of the other blocks (`bg::route` in `layout.tcl`), with metal1 tracks
+instead of metal3 (the MIM's bottom plate is metal3, and the capacitors must lie over the rows to
+stay inside the area row: beside them the cell was 60111 um2), trunks only for nets that meet more
+than one channel half, and packed tracks. The resistor chains' two row-crossing nodes go straight up
+in metal2: routed through a trunk, R1's middle node carried ~200 um of metal1 (~100 ohm, 0.6 % of
+R1) and the extracted TC rose from 14.9 to 19 ppm/C; with the jump it is 15.3 ppm/C.
+
+Extracted against schematic (short grid): vbg 1.222 / 1.220 / 1.218 V against 1.222 / 1.218 /
+1.218 V; TC 15.26 against 14.93 ppm/C; start-up 4.29 / 5.55 / 3.75 us against 3.79 / 4.42 / 3.39 us
+(tt / ss_rh / ff_rl; the wiring capacitance, not analysed further);
+3 sigma 13.3 / 14.3 / 12.7 mV (30 samples each).
+
+The dc bench's line figure at the extracted level first failed at ff_rl/-40 (49.7 mV): its
+third DC sweep (0 -> 3.63 V, not preceded by a `reset`) started from the previous sweep's state
+and ended on vbg = 1.2689 V, where the same sweep as the deck's first ends on 1.2181 V; with a
+reset, the sweep 0 -> 2.97 V still needed gmin and source stepping at its first point and ended
+1.1 mV above a sweep down from 3.63 V or a finer sweep (1.2180 V). The bench now takes both ends
+of the line from one sweep: up from 0 V to VHI, then down to VLO (0.052 mV there, 0.058 mV at the
+schematic level).
