@@ -133,7 +133,11 @@ proc ::soslice::main {argv} {
             set block [lindex $argv 1]
             set o [cli_opts [lrange $argv 2 end] [dict create grid short]]
             set decl [block::load $block]
-            foreach p [datasheet::plots $decl [sim::plan $decl sch [dict get $o grid]]] { puts "plot: $p" }
+            # the runs with their stored results (a histogram plot draws a result's samples)
+            set runs [sim::plan $decl sch [dict get $o grid]]
+            set stored [file join [build_dir $block sch] results-[dict get $o grid].tsv]
+            if {[file readable $stored]} { set runs [sim::reuse $runs $stored] }
+            foreach p [datasheet::plots $decl $runs] { puts "plot: $p" }
             return 0
         }
         model {

@@ -230,6 +230,69 @@ test flow-15b {the comparison report's plots run gnuplot the same way (one helpe
     list $rc [expr {[file exists $d/t.png] && [file size $d/t.png] > 100}] [regexp {compare::gnuplot_cmd|soslice::gnuplot_cmd} [::soslice::readfile [file join $::repo flow lib compare.tcl]]]
 } -result {0 1 1}
 
+test flow-15c {plot kinds sweep and histogram: a curve against the wrdata x column, a histogram of a result's samples counted by the flow} -body {
+    if {![namespace exists ::soslice::datasheet]} { source [file join $::repo flow lib datasheet.tcl] }
+    set d [tmpdir plots15c]
+    file mkdir $d/blk/plots
+    # a temperature sweep as wrdata writes it (x, value), and a run with 12 samples of a result
+    set t ""
+    foreach x {-40 -25 -10 5 20 35 50 65 80 95 110 125} { append t [format " %.8e  %.8e \n" $x [expr {1.22 - 1e-7 * ($x - 35) ** 2}]] }
+    ::soslice::writefile $d/sweep.data $t
+    set vals {1.2110 1.2160 1.2180 1.2190 1.2210 1.2210 1.2212 1.2220 1.2220 1.2240 1.2260 1.2300}
+    set run [dict create bench b corner tt temp 27 vdd 3.3 vars {} deck $d/run.spice data $d/sweep.data results [dict create vbg $vals]]
+    set decl [dict create block blk dir $d/blk plots [list \
+        [dict create name curve bench b when {} signals {vbg} title t ylabel V eye 0 kind sweep xlabel "temperature (C)" result "" unit V bins 10] \
+        [dict create name hist bench b when {} signals {} title h ylabel samples eye 0 kind histogram xlabel "" result vbg unit mV bins 4]]]
+    set made [::soslice::datasheet::plots $decl [list $run]]
+    # the counts: 4 bins of 4.75 mV from 1211 to 1230 mV: 1 (the least at the first edge), 3, 6, 2 (the largest in the last bin)
+    set counts [lmap l [split [string trim [::soslice::readfile $d/hist.hist]] \n] { lindex $l 1 }]
+    set gp [::soslice::readfile $d/curve.gp]
+    # a histogram without -result, and an unknown kind, are refused when block.tcl is read
+    set e1 [failmsg { ::soslice::block::decl_plot h2 -bench b -kind histogram }]
+    set e2 [failmsg { ::soslice::block::decl_plot h3 -bench b -signals {a} -kind polar }]
+    list [llength $made] [expr {[file size $d/blk/plots/curve.png] > 1000 && [file size $d/blk/plots/hist.png] > 1000}] $counts \
+        [regexp {using 1:2 with linespoints} $gp] [regexp {result is required} $e1] [regexp {kind must be} $e2]
+} -result {2 1 {1 3 6 2} 1 1 1}
+
+test flow-15d {the bandgap's cross-check decoders on synthetic waveforms with known answers: xpsrr, xsettle, xstarted, xlevels, xmean, xbox} -body {
+    if {![namespace exists ::soslice::xcheck]} { source [file join $::repo flow lib xcheck.tcl] }
+    set d [tmpdir decoders15d]
+    set pi [expr {acos(-1)}]
+    # a 10 kHz sine of 50 mV on 3.3 V and 25.8 uV on 1.22 V, on unequal steps (0.7..1.3 us): 20 log10(50/0.0258) = 65.7467 dB
+    set t ""; set x 0.0; set i 0
+    while {$x < 4e-4} {
+        append t [format "%.10e %.10e %.10e %.10e\n" $x [expr {3.3 + 0.05 * sin(2 * $pi * 1e4 * $x)}] $x [expr {1.22 + 25.8e-6 * sin(2 * $pi * 1e4 * $x + 1.4)}]]
+        set x [expr {$x + (($i % 2) ? 0.7e-6 : 1.3e-6)}]; incr i
+    }
+    append t [format "%.10e %.10e %.10e %.10e\n" 4e-4 3.3 4e-4 [expr {1.22 + 25.8e-6 * sin(2 * $pi * 4 + 1.4)}]]
+    ::soslice::writefile $d/sine.data $t
+    set psrr [::soslice::decode::xpsrr [dict create data $d/sine.data vars {FREQ 1e4}] 1 2 FREQ 3]
+    # a start-up: 0 until the ramp's end (1 us), then 1.2 (1 - exp(-(t - 1 us)/1 us)): within 1 % from ln(100) us = 4.605 us after the ramp
+    set t ""
+    for {set k 0} {$k <= 4100} {incr k} {
+        set x [expr {$k * 1e-8}]
+        set v [expr {$x < 1e-6 ? 0.0 : 1.2 * (1 - exp(-($x - 1e-6) / 1e-6))}]
+        append t [format "%.10e %.10e %.10e %.10e\n" $x $v $x [expr {$x < 2e-5 ? 2.97 : 3.63}]]
+    }
+    ::soslice::writefile $d/start.data $t
+    set run [dict create data $d/start.data vars {RAMP 1u WINDOW 40u HOLD 10u}]
+    set ts [::soslice::decode::xsettle $run 1 RAMP RAMP+WINDOW HOLD]
+    set st [::soslice::decode::xstarted $run 1 RAMP+WINDOW HOLD]
+    set lv [::soslice::decode::xlevels $run 2 {1.4e-5 1.9e-5} {tstop-5e-6 tstop}]
+    set mn [::soslice::decode::xmean $run 2 tstop-5e-6 tstop -1.0]
+    # stuck at zero: not started
+    ::soslice::writefile $d/stuck.data [join [lmap k {0 1 2 3 4 5} { format "%.10e 1e-6" [expr {$k * 1e-5}] }] \n]
+    set st0 [::soslice::decode::xstarted [dict create data $d/stuck.data vars {WINDOW 40u HOLD 10u}] 1 WINDOW HOLD]
+    # a parabola against temperature (peak at 35 C), swept downwards: box 1e-7 x (125 - 35)^2 / (mean x 165)
+    set t ""
+    foreach x {125 110 95 80 65 50 35 20 5 -10 -25 -40} { append t [format "%.8e %.10e\n" $x [expr {1.22 - 1e-7 * ($x - 35) ** 2}]] }
+    ::soslice::writefile $d/tc.data $t
+    set vals [lmap x {125 110 95 80 65 50 35 20 5 -10 -25 -40} { expr {1.22 - 1e-7 * ($x - 35) ** 2} }]
+    set box [::soslice::decode::xbox [dict create data $d/tc.data vars {}] 1]
+    set boxexp [expr {(1e-7 * 90 ** 2) / (([tcl::mathop::+ {*}$vals] / 12.0) * 165)}]
+    list [expr {abs($psrr - 65.7467) < 0.01}] [expr {abs($ts * 1e6 - 4.6052) < 0.002}] $st $st0 [expr {abs($lv - 0.66) < 1e-9}] [expr {abs($mn + 3.63) < 1e-9}] [expr {abs($box / $boxexp - 1) < 1e-9}]
+} -result {1 1 1 0 1 1 1}
+
 test flow-16 {check -reuse judges the stored results again without simulating; no stored results is an error} -body {
     # flow-1 stored build/sample_inv/sch/results-short.tsv
     set save $::env(PATH)

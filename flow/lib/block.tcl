@@ -142,9 +142,13 @@ proc ::soslice::block::decl_figure {row args} {
 
 proc ::soslice::block::decl_plot {name args} {
     variable cur
-    set o [opts "plot $name" {bench when signals title ylabel eye} {*}$args]
-    foreach k {bench signals} { if {![dict exists $o $k]} { ::soslice::fail "plot $name: -$k is required" } }
-    set p [dict merge [dict create name $name when {} title $name ylabel V eye 0] $o]
+    set o [opts "plot $name" {bench when signals title ylabel eye kind xlabel result unit bins} {*}$args]
+    set p [dict merge [dict create name $name when {} title $name ylabel V eye 0 kind wave xlabel "" result "" unit V bins 10 signals {}] $o]
+    if {[dict get $p kind] ni {wave eye sweep histogram}} { ::soslice::fail "plot $name: -kind must be wave, eye, sweep or histogram" }
+    set need [expr {[dict get $p kind] eq "histogram" ? {bench result} : {bench signals}}]
+    foreach k $need { if {![dict exists $o $k]} { ::soslice::fail "plot $name: -$k is required" } }
+    if {[dict get $p kind] eq "histogram" && [catch {::soslice::spec::factor [dict get $p unit]}]} { ::soslice::fail "plot $name: unknown unit '[dict get $p unit]'" }
+    if {![string is integer -strict [dict get $p bins]] || [dict get $p bins] < 2} { ::soslice::fail "plot $name: -bins is an integer of 2 or more" }
     dict lappend cur plots $p
 }
 

@@ -3,6 +3,10 @@ namespace eval ::soslice::datasheet {}
 
 # Plots declared in block.tcl with 'plot NAME -bench B ?-when {..}? -signals {names} -title T':
 # drawn from the bench's wrdata file at tt/27 C/3.3 V (schematic level) into blocks/<block>/plots/.
+# -kind wave (default): the signals against time (ns); eye (or -eye 1): the first signal folded over
+# two bit times; sweep: the signals against the wrdata file's own x column as it is (a DC sweep's
+# variable, e.g. the temperature; -xlabel names it); histogram: the values of one result of the run
+# (-result R, -unit U, -bins N: a Monte Carlo bench's samples, from the flow's results, not a file).
 proc ::soslice::datasheet::plots {decl runs} {
     set made {}
     if {![dict exists $decl plots]} { return $made }
@@ -16,14 +20,29 @@ proc ::soslice::datasheet::plots {decl runs} {
             set run $r
             break
         }
-        if {$run eq "" || ![file exists [dict get $run data]]} {
+        set kind [expr {[dict get $p eye] ? "eye" : [dict get $p kind]}]
+        if {$run eq "" || ($kind ne "histogram" && ![file exists [dict get $run data]])} {
             ::soslice::fail "plot [dict get $p name]: no waveform of bench [dict get $p bench] at tt/27/3.3 (the bench must 'wrdata @WRDATA@ ...')"
         }
         set png [file join [dict get $decl dir] plots [dict get $p name].png]
         file mkdir [file dirname $png]
         set cols {}
         set xr ""
-        if {[dict get $p eye]} {
+        set style ""
+        if {$kind eq "histogram"} {
+            lassign [histogram $p $run] hist title
+            set cols [list "'$hist' using 1:2 with boxes fill solid 0.5 lc rgb '#4060a0' notitle"]
+            set xl "[dict get $p result] ([dict get $p unit])"
+            set style "set boxwidth 0.9 relative\nset yrange \[0:*\]\n"
+        } elseif {$kind eq "sweep"} {
+            set i 1
+            foreach s [dict get $p signals] {
+                lappend cols "'[dict get $run data]' using $i:[expr {$i+1}] with linespoints lw 1.5 pt 7 ps 0.5 title '$s'"
+                incr i 2
+            }
+            set title "[dict get $p title] (tt, 3.3 V)"
+            set xl [dict get $p xlabel]
+        } elseif {$kind eq "eye"} {
             # eye diagram: the first signal folded over two bit times, only while the second
             # signal (Ridle) is low, i.e. inside data segments after the activity reaction
             set tb2 [expr {2e3 / [::soslice::bus::num [dict get $run vars RATE]]}]
@@ -42,7 +61,7 @@ proc ::soslice::datasheet::plots {decl runs} {
             set xl "time (ns)"
         }
         set g "set term pngcairo noenhanced size 640,360 font ',9'\nset output '$png'\nset grid\n"
-        append g "set title '$title'\nset xlabel '$xl'\nset ylabel '[dict get $p ylabel]'\n$xr"
+        append g "set title '$title'\nset xlabel '$xl'\nset ylabel '[dict get $p ylabel]'\n$xr$style"
         append g "set key outside right\nplot [join $cols {, }]\n"
         set gp [file join [file dirname [dict get $run deck]] [dict get $p name].gp]
         ::soslice::writefile $gp $g
@@ -50,6 +69,38 @@ proc ::soslice::datasheet::plots {decl runs} {
         lappend made $png
     }
     return $made
+}
+
+# A histogram plot's data: the values of result R of the run (SI) in the plot's unit, counted in
+# BINS equal bins from the least to the largest value, written beside the run's deck as
+# <name>.hist ("centre count" per line). Returns {file title}: the title gives N, the mean and sigma.
+proc ::soslice::datasheet::histogram {p run} {
+    set res [dict get $p result]
+    if {![dict exists $run results $res] || [llength [dict get $run results $res]] < 2} {
+        ::soslice::fail "plot [dict get $p name]: bench [dict get $p bench] has no samples of '$res' at tt/27/3.3 (run its check first)"
+    }
+    set f [::soslice::spec::factor [dict get $p unit]]
+    set vs [lmap v [dict get $run results $res] { expr {$v * $f} }]
+    set n [llength $vs]
+    set lo [tcl::mathfunc::min {*}$vs]
+    set hi [tcl::mathfunc::max {*}$vs]
+    set nb [dict get $p bins]
+    set w [expr {$hi > $lo ? ($hi - $lo) / double($nb) : 1.0}]
+    set counts [lrepeat $nb 0]
+    foreach v $vs {
+        set b [expr {min($nb - 1, int(($v - $lo) / $w))}]
+        lset counts $b [expr {[lindex $counts $b] + 1}]
+    }
+    set t ""
+    for {set b 0} {$b < $nb} {incr b} { append t [format "%.6g %d\n" [expr {$lo + ($b + 0.5) * $w}] [lindex $counts $b]] }
+    set hist [file join [file dirname [dict get $run deck]] [dict get $p name].hist]
+    ::soslice::writefile $hist $t
+    set mean [expr {[tcl::mathop::+ {*}$vs] / double($n)}]
+    set s 0.0
+    foreach v $vs { set s [expr {$s + ($v - $mean) ** 2}] }
+    set sigma [expr {sqrt($s / ($n - 1))}]
+    set u [dict get $p unit]
+    return [list $hist [format "%s (tt, 27 C, 3.3 V): %d samples, mean %.5g %s, sigma %.3g %s" [dict get $p title] $n $mean $u $sigma $u]]
 }
 
 proc ::soslice::datasheet::header {netlist block} {

@@ -307,3 +307,153 @@ proc ::soslice::decode::xreact {run kind bp bm ridle {th 0.3}} {
     if {$t0 eq "" || $r eq "" || $r < $t0} { ::soslice::fail "Ridle does not rise after the activity ends" }
     return [expr {$r - $t0}]
 }
+
+# Times of the decoders below are Tcl expressions of the run's bench variables (SPICE numbers:
+# RAMP 1u -> 1e-06) and tstop (the waveform's last sample), e.g. RAMP+WINDOW-HOLD.
+proc ::soslice::xcheck::tval {run ts e} {
+    array set v [list tstop [lindex $ts end]]
+    dict for {k x} [dict get $run vars] { catch { set v($k) [::soslice::bus::num $x] } }
+    foreach w [regexp -all -inline {\m[A-Za-z_][A-Za-z0-9_]*\M} $e] {
+        if {![info exists v($w)]} { ::soslice::fail "time expression '$e': '$w' is not a number variable of the run" }
+    }
+    return [expr [regsub -all {\m([A-Za-z_][A-Za-z0-9_]*)\M} $e {$v(\1)}]]
+}
+
+# The time average of a sampled waveform from T0 to T1 (trapezoidal, interpolated at both ends).
+proc ::soslice::xcheck::mean_between {ts vs t0 t1} {
+    if {$t1 <= $t0} { ::soslice::fail "empty averaging window $t0 .. $t1" }
+    set q 0.0
+    set pt ""; set pv ""
+    foreach t $ts v $vs {
+        if {$pt ne "" && $t > $pt} {
+            set a [expr {max($pt, $t0)}]
+            set b [expr {min($t, $t1)}]
+            if {$b > $a} {
+                set va [expr {$pv + ($v - $pv) * ($a - $pt) / ($t - $pt)}]
+                set vb [expr {$pv + ($v - $pv) * ($b - $pt) / ($t - $pt)}]
+                set q [expr {$q + 0.5 * ($va + $vb) * ($b - $a)}]
+            }
+        }
+        set pt $t; set pv $v
+    }
+    if {[lindex $ts end] < $t1 || [lindex $ts 0] > $t0} { ::soslice::fail "the waveform does not cover $t0 .. $t1" }
+    return [expr {$q / ($t1 - $t0)}]
+}
+
+# decode: settling (a start-up time). The final value is the mean of column K over the HOLD before
+# TEND; the result is the time at which column K last enters the band of +-BAND x final (interpolated
+# between the last sample outside and the next), minus T0 (the end of the supply ramp).
+# TEND, HOLD, T0: time expressions (tval).
+proc ::soslice::decode::xsettle {run k t0 tend hold {band 0.01}} {
+    set w [::soslice::xcheck::wave $run]
+    set ts [lindex $w 0]
+    set vs [::soslice::xcheck::col $w $k]
+    set t0 [::soslice::xcheck::tval $run $ts $t0]
+    set te [::soslice::xcheck::tval $run $ts $tend]
+    set vf [::soslice::xcheck::mean_between $ts $vs [expr {$te - [::soslice::xcheck::tval $run $ts $hold]}] $te]
+    set b [expr {abs($band * $vf)}]
+    set last ""
+    set i 0
+    foreach t $ts v $vs {
+        if {$t > $te} break
+        if {abs($v - $vf) > $b} { set last $i }
+        incr i
+    }
+    if {$last eq ""} { return [expr {[lindex $ts 0] - $t0}] }
+    if {$last >= $i - 1} { ::soslice::fail "column $k is outside the band at the window's end" }
+    set ta [lindex $ts $last]; set va [lindex $vs $last]
+    set tb [lindex $ts $last+1]; set vb [lindex $vs $last+1]
+    set edge [expr {$va > $vf ? $vf + $b : $vf - $b}]
+    set tc [expr {$vb == $va ? $tb : $ta + ($edge - $va) * ($tb - $ta) / ($vb - $va)}]
+    return [expr {$tc - $t0}]
+}
+
+# decode: started (1 or 0). 1 when the mean of column K over the HOLD before TEND is above VMIN and
+# every sample of that HOLD lies within +-BAND x that mean (a settled, running output); else 0.
+proc ::soslice::decode::xstarted {run k tend hold {band 0.01} {vmin 1.0}} {
+    set w [::soslice::xcheck::wave $run]
+    set ts [lindex $w 0]
+    set vs [::soslice::xcheck::col $w $k]
+    set te [::soslice::xcheck::tval $run $ts $tend]
+    set th [expr {$te - [::soslice::xcheck::tval $run $ts $hold]}]
+    set vf [::soslice::xcheck::mean_between $ts $vs $th $te]
+    if {$vf <= $vmin} { return 0 }
+    foreach t $ts v $vs {
+        if {$t >= $th && $t <= $te && abs($v - $vf) > abs($band * $vf)} { return 0 }
+    }
+    return 1
+}
+
+# decode: |mean of column K over {B0 B1} - mean over {A0 A1}| (two held levels of one run: e.g. the
+# output at two supply plateaus, a line sensitivity). The times are expressions (tval).
+proc ::soslice::decode::xlevels {run k a b} {
+    set w [::soslice::xcheck::wave $run]
+    set ts [lindex $w 0]
+    set vs [::soslice::xcheck::col $w $k]
+    lassign [lmap e $a { ::soslice::xcheck::tval $run $ts $e }] a0 a1
+    lassign [lmap e $b { ::soslice::xcheck::tval $run $ts $e }] b0 b1
+    return [expr {abs([::soslice::xcheck::mean_between $ts $vs $b0 $b1] - [::soslice::xcheck::mean_between $ts $vs $a0 $a1])}]
+}
+
+# decode: the mean of column K over {T0 T1} (time expressions), times SCALE (e.g. -1 for a supply
+# current that ngspice gives into the source: charge over time).
+proc ::soslice::decode::xmean {run k t0 t1 {scale 1.0}} {
+    set w [::soslice::xcheck::wave $run]
+    set ts [lindex $w 0]
+    set e0 [::soslice::xcheck::tval $run $ts $t0]
+    set e1 [::soslice::xcheck::tval $run $ts $t1]
+    return [expr {$scale * [::soslice::xcheck::mean_between $ts [::soslice::xcheck::col $w $k] $e0 $e1]}]
+}
+
+# decode: the box temperature coefficient of column K over a sweep whose first column (the wrdata
+# x column) is the temperature: (max - min) / (mean of the points x (highest - lowest temperature)),
+# in 1/C (whatever the sweep's direction or step).
+proc ::soslice::decode::xbox {run k} {
+    set w [::soslice::xcheck::wave $run]
+    set ts [lindex $w 0]
+    set vs [::soslice::xcheck::col $w $k]
+    if {[llength $vs] < 3} { ::soslice::fail "a temperature sweep of [llength $vs] points" }
+    set mean [expr {[tcl::mathop::+ {*}$vs] / double([llength $vs])}]
+    set span [expr {[tcl::mathfunc::max {*}$ts] - [tcl::mathfunc::min {*}$ts]}]
+    return [expr {([tcl::mathfunc::max {*}$vs] - [tcl::mathfunc::min {*}$vs]) / ($mean * $span)}]
+}
+
+# decode: a supply rejection from a transient with a sine on the supply: the amplitudes of columns
+# KSUP (the supply) and KOUT (the output) at the frequency FREQ (Hz, a number or a run variable), each
+# by a one-bin Fourier transform (trapezoidal integrals of v cos and v sin) over the last NPER whole
+# periods of the run, each column less its mean over them; the result 20 log10(supply amplitude /
+# output amplitude), in dB.
+proc ::soslice::decode::xpsrr {run ksup kout freq nper} {
+    set w [::soslice::xcheck::wave $run]
+    set ts [lindex $w 0]
+    set f [::soslice::xcheck::tval $run $ts $freq]
+    set t1 [lindex $ts end]
+    set t0 [expr {$t1 - $nper / $f}]
+    if {$t0 < [lindex $ts 0]} { ::soslice::fail "the run is shorter than $nper periods" }
+    set amps {}
+    foreach k [list $ksup $kout] {
+        set vs [::soslice::xcheck::col $w $k]
+        # the window's mean taken out first: on unequal time steps the trapezoidal sums of cos and
+        # sin over whole periods are not exactly 0, and the output's 1.2 V would leak into the bin
+        # (at 100 steps a period, by far more than a 65 dB rejection leaves of the sine)
+        set mean [::soslice::xcheck::mean_between $ts $vs $t0 $t1]
+        set vs [lmap v $vs { expr {$v - $mean} }]
+        set c 0.0; set s 0.0
+        set pt ""; set pv ""
+        foreach t $ts v $vs {
+            if {$pt ne "" && $t > $t0 && $t > $pt} {
+                set a [expr {max($pt, $t0)}]
+                set va [expr {$pv + ($v - $pv) * ($a - $pt) / ($t - $pt)}]
+                set wa [expr {2 * acos(-1) * $f * $a}]
+                set wb [expr {2 * acos(-1) * $f * $t}]
+                set c [expr {$c + 0.5 * ($va * cos($wa) + $v * cos($wb)) * ($t - $a)}]
+                set s [expr {$s + 0.5 * ($va * sin($wa) + $v * sin($wb)) * ($t - $a)}]
+            }
+            set pt $t; set pv $v
+        }
+        lappend amps [expr {2.0 * hypot($c, $s) / ($t1 - $t0)}]
+    }
+    lassign $amps as ao
+    if {$ao <= 0} { ::soslice::fail "no output at $f Hz" }
+    return [expr {20.0 * log10($as / $ao)}]
+}

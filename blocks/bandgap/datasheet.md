@@ -65,7 +65,7 @@ of a window (min .. max); margin = the least over all conditions. Extracted: the
 |---|---|---|---|---|---|---|---|---|---|
 | bg_vout | bandgap output voltage, nominal devices | 1.15..1.3 V | no figure (paper 000 II.C: Vbg) | 1.218 .. 1.222 V | min ss_rh/125C/2.97V; max tt/27C/3.3V | 0.0678 (PASS) | 1.218 .. 1.222 V | min ff_rl/-40C/3.63V/lrlc; max tt/27C/3.3V/nom | 0.0681 (PASS) |
 | bg_vout_3sigma | bandgap output, 3 sigma over Monte Carlo (PNP, resistor and amplifier mismatch) | -..30 mV | no figure | 10.52 mV (30 samples: 95 % interval 8.38 .. 14.15 mV) | ss_rh/125C/2.97V | 19.5 (PASS) | 14.3 mV (30 samples: 95 % interval 11.39 .. 19.23 mV) | ss_rh/125C/2.97V/hrhc | 15.7 (PASS) |
-| bg_tc | temperature coefficient, box method over -40..125 C (5 C steps) | -..50 ppm/C | no figure | 14.93 ppm/C | tt/27C/3.3V | 35.1 (PASS) | 15.26 ppm/C | tt/27C/3.3V/nom | 34.7 (PASS) |
+| bg_tc | temperature coefficient, box method over -40..125 C (5 C steps) | -..50 ppm/C | no figure | 15.47 ppm/C | tt/27C/3.3V | 34.5 (PASS) | 15.79 ppm/C | tt/27C/3.3V/nom | 34.2 (PASS) |
 | bg_line | line sensitivity: \|change of the output\| for VDD 2.97 -> 3.63 V | -..5 mV | no figure | 0.09506 mV | ss_rh/125C/2.97V | 4.9 (PASS) | 0.09704 mV | ss_rh/125C/2.97V/hrhc | 4.9 (PASS) |
 | bg_startup | starts from a supply ramp (slow 1 ms and fast 1 us) at every grid point: 1 = always | 1..1 bool | no figure (a bandgap must always start) | 1 .. 1 bool | tt/27C/3.3V RAMP=1m | 0 (PASS) | 1 .. 1 bool | tt/27C/3.3V/nom RAMP=1m | 0 (PASS) |
 | bg_tstart | start-up time: VDD ramp end to the output within 1 % of its final value | -..20 us | no figure | 4.424 us | ss_rh/125C/2.97V | 15.6 (PASS) | 5.552 us | ss_rh/125C/2.97V/hrhc | 14.4 (PASS) |
@@ -96,27 +96,36 @@ In the full run, `mc` on the short grid (3 points) (the reason is beside the ben
 - `check bandgap sch short: 23 figures, 23 PASS, 0 FAIL, 0 UNMEASURED`
 - `check bandgap pex short: 23 figures, 23 PASS, 0 FAIL, 0 UNMEASURED`
 
+## Measured without a table row
+
+Range over the short grid (min .. max, and the condition of the max), from the flow's results.
+
+| result | what | condition | schematic | at max | extracted | at max |
+|---|---|---|---|---|---|---|
+| psrr_10k | supply rejection at 10 kHz, -20 log10 of the gain vdd -> vbg (ac analysis) | - | 63 .. 67.8 dB | ff_rl/-40C/3.63V | 59.5 .. 64.1 dB | ff_rl/-40C/3.63V |
+| psrr_1m | supply rejection at 1 MHz, -20 log10 of the gain vdd -> vbg (ac analysis) | - | 32.8 .. 33.5 dB | ff_rl/-40C/3.63V | 21.2 .. 23.5 dB | ff_rl/-40C/3.63V |
+
 ## Layout sign-off
 
 ```
 DRC bandgap: 0 errors
 DRC-KLAYOUT bandgap: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc bandgap: 16.0 s
+TIME drc bandgap: 15.5 s
 LVS bandgap: PASS (unique match, no property errors, pins equivalent; 26 devices)
-TIME lvs bandgap: 1.8 s
+TIME lvs bandgap: 2.5 s
 PEX bandgap: build/bandgap/pex/bandgap.pex.spice (ngspice(): 3237 R, 189 C, total C 3849.960 fF, pins vdd vss vbg)
 PEX bandgap: build/bandgap/pex/bandgap.pex-hrhc.spice (ngspice(hrhc): 3237 R, 189 C, total C 5283.759 fF, pins vdd vss vbg)
 PEX bandgap: build/bandgap/pex/bandgap.pex-lrlc.spice (ngspice(lrlc): 3237 R, 190 C, total C 3355.216 fF, pins vdd vss vbg)
 PEXCAP bandgap: PASS (nom: 46 of 46 nets above 1 fF within 10 % of the C-only extraction, worst va 234.679 fF against 234.679 fF (x1.000) | hrhc: 46 of 46 nets above 1 fF within 10 % of the C-only extraction, worst pg 327.319 fF against 327.319 fF (x1.000) | lrlc: 46 of 46 nets above 1 fF within 10 % of the C-only extraction, worst t 1168.630 fF against 1168.630 fF (x1.000))
-TIME pex bandgap: 3.9 s
+TIME pex bandgap: 4.1 s
 LEF bandgap: blocks/bandgap/bandgap.lef (SIZE 180.185 x 197.610 um, pins ok)
-TIME lef bandgap: 1.1 s
+TIME lef bandgap: 1.0 s
 ACCESS bandgap: PASS (every pin at least its layer's minimum width, 3 of 3 routed, 0 violations)
-TIME access bandgap: 15.0 s
+TIME access bandgap: 19.9 s
 AREA bandgap: 35606.358 um2 (180.185 x 197.610 um) -> build/bandgap/area.txt
-TIME area bandgap: 1.1 s
+TIME area bandgap: 0.8 s
 PICTURE bandgap: blocks/bandgap/layout.png (18741 bytes)
-TIME picture bandgap: 2.6 s
+TIME picture bandgap: 3.8 s
 SIGNOFF bandgap: all stages passed
 ```
 
@@ -124,5 +133,9 @@ SIGNOFF bandgap: all stages passed
 
 ## Waveforms
 
+![mc_hist](plots/mc_hist.png)
+
 ![startup](plots/startup.png)
+
+![tc_curve](plots/tc_curve.png)
 
