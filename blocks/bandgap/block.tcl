@@ -107,4 +107,4 @@ xcheck psrr_10k -ref {bench psrr result psrr_10k} -x {bench xpsrr when {FREQ 1e4
     -tol {0.05 0} -unit dB -plants {x2 half neg {swap psrr_1m}} -why "$why_psrr; a half or a factor 2 moves 63..68 dB by 30 dB, the 1 MHz figure in its place (33 dB) as much"
 xcheck psrr_1m -ref {bench psrr result psrr_1m} -x {bench xpsrr when {FREQ 1e6} decode {xpsrr 1 2 FREQ 3}} \
     -tol {0.1 0} -unit dB -plants {x2 half neg {swap psrr_10k}} \
-    -why "$why_psrr at 10 kHz; at 1 MHz the output swings 1.1..4 mV (22..33 dB below the 50 mV) and the sine's second-order part is larger: the two differ by 0.04..0.05 dB (sch and pex, tt and ss_rh, the first runs of this check), bound 0.1 dB; a half or a factor 2 moves 21..33 dB by 10 dB or more, the 10 kHz figure in its place by 30 dB"
+    -why "$why_psrr at 10 kHz; at 1 MHz the output swings 1.1..4 mV (22..33 dB below the 50 mV) and the sine's second-order part is larger: the two differ by 0.04..0.06 dB (sch and pex, tt and ss_rh, the first runs of this check), bound 0.1 dB; a half or a factor 2 moves 21..33 dB by 10 dB or more, the 10 kHz figure in its place by 30 dB"
