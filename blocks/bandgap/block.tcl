@@ -20,8 +20,11 @@ bench startup -file benches/startup.spice -vars [list RAMP [cond bg.ramps] WINDO
 # mc: Monte Carlo of the DC operating point (fet, PNP, resistor and MIM mismatch: the *_mm sections),
 # on the short grid's three points in CI (30 samples each) and, in the full run, on the same three
 # points with 200 samples (-fullgrid short: 81 points x 200 samples would add nothing the three
-# extremes do not show; each sample is one operating point).
-bench mc -file benches/mc.spice -mc 1 -fullgrid short
+# extremes do not show; each sample is one operating point). -pexgrid typ: the spread is device mismatch,
+# which extraction does not change (the extracted 3 sigma measured 14.3 mV at ss_rh/hrhc against 13.6 mV
+# schematic, session 7); at extracted level the Monte Carlo runs at tt/27/3.3 only, as every block's
+# (the 3 x 30 extracted samples were most of the bandgap's 414 s extracted check on 2 cores).
+bench mc -file benches/mc.spice -mc 1 -fullgrid short -pexgrid typ
 
 # psrr: supply rejection at 10 kHz and 1 MHz, an ac analysis with the supply as the ac source, at every
 # grid point (no table row: reported in the datasheet; the regulator's rows hold its own PSRR).
@@ -58,7 +61,8 @@ bench xtran -file benches/xcheck_tran.spice -role xcheck \
 # xtc: the temperature sweep the other way, three times coarser (125 -> -40 C by 15 C), box by Tcl
 bench xtc   -file benches/xcheck_tc.spice -role xcheck -grid typ -vars [list TFROM $tto TTO $tfrom TSTEP [expr {-3 * $tstep}]]
 # xmc: the first samples of the Monte Carlo (spec/conditions.tsv mc.xcheck), the same seeds, each a plain op
-bench xmc   -file benches/xcheck_mc.spice -role xcheck -mc 1
+# (-pexgrid typ as the Monte Carlo it is paired with)
+bench xmc   -file benches/xcheck_mc.spice -role xcheck -mc 1 -pexgrid typ
 # xpsrr: a sine on the supply, the rejection from the two amplitudes (one-bin Fourier transform in Tcl)
 bench xpsrr -file benches/xcheck_psrr.spice -role xcheck -vars {FREQ {1e4 1e6} AMP 0.05 NPER 3}
 
