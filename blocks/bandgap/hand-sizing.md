@@ -289,3 +289,23 @@ reset, the sweep 0 -> 2.97 V still needed gmin and source stepping at its first 
 1.1 mV above a sweep down from 3.63 V or a finer sweep (1.2180 V). The bench now takes both ends
 of the line from one sweep: up from 0 V to VHI, then down to VLO (0.052 mV there, 0.058 mV at the
 schematic level).
+
+## 12. Cross-checks, the temperature coefficient's accuracy, PSRR (session 7)
+
+Every figure has an independent second measurement (`xcheck` in `block.tcl`, the method and the
+tolerance in each `-why`); all agree at both levels (27 of 27 comparisons, `tclsh flow/soslice.tcl
+xcheck bandgap -level sch|pex`). The temperature cross-check (a coarser sweep the other way, its
+box computed by the flow's Tcl) found the first figure 0.5 ppm/C low: at ngspice's default
+reltol (1e-3) the 5 C sweep's box read 14.93 ppm/C, at 1e-6 it reads 15.47 ppm/C (1e-8 agrees to
+0.001); `tc.spice` runs at 1e-6 now. The table rows above keep their first values as history; the
+datasheet and `full-grid.txt` hold today's (15.47 schematic, 15.79 extracted: limit 50 ppm/C).
+
+PSRR (`benches/psrr.spice`, no table row, reported in the datasheet): 63.0..67.8 dB at 10 kHz and
+32.8..33.5 dB at 1 MHz schematic, 59.5..64.1 and 21.2..23.5 dB extracted over the short grid (worst
+at ss_rh/125/2.97). The regulator's own PSRR rows (reg_psrr_10k >= 40 dB, reg_psrr_1m >= 20 dB) hold
+the chain; at 1 MHz the extracted bandgap alone leaves little, which the regulator's loop and output
+capacitance must add to.
+
+The extracted Monte Carlo runs at tt only (`-pexgrid typ`, as every block's): the extracted 3 sigma
+at ss_rh/hrhc was 14.3 mV against 13.6 mV schematic; the spread is device mismatch, which extraction
+does not change.
