@@ -64,13 +64,16 @@ of a window (min .. max); margin = the least over all conditions. Extracted: the
 | row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |
 |---|---|---|---|---|---|---|---|---|---|
 | bg_vout | bandgap output voltage, nominal devices | 1.15..1.3 V | no figure (paper 000 II.C: Vbg) | 1.218 .. 1.222 V | min ss_rh/125C/2.97V; max tt/27C/3.3V | 0.0678 (PASS) | 1.218 .. 1.222 V | min ff_rl/-40C/3.63V/lrlc; max tt/27C/3.3V/nom | 0.0681 (PASS) |
-| bg_vout_3sigma | bandgap output, 3 sigma over Monte Carlo (PNP, resistor and amplifier mismatch) | -..30 mV | no figure | 10.52 mV (30 samples: 95 % interval 8.38 .. 14.15 mV) | ss_rh/125C/2.97V | 19.5 (PASS) | 14.3 mV (30 samples: 95 % interval 11.39 .. 19.23 mV) | ss_rh/125C/2.97V/hrhc | 15.7 (PASS) |
+| bg_vout_3sigma | bandgap output, 3 sigma over Monte Carlo (PNP, resistor and amplifier mismatch) | -..30 mV | no figure | 10.52 mV (30 samples: 95 % interval 8.38 .. 14.15 mV) | ss_rh/125C/2.97V | 19.5 (PASS) | 13.28 mV (30 samples: 95 % interval 10.58 .. 17.86 mV) | tt/27C/3.3V/nom | 16.7 (PASS) |
 | bg_tc | temperature coefficient, box method over -40..125 C (5 C steps) | -..50 ppm/C | no figure | 15.47 ppm/C | tt/27C/3.3V | 34.5 (PASS) | 15.79 ppm/C | tt/27C/3.3V/nom | 34.2 (PASS) |
 | bg_line | line sensitivity: \|change of the output\| for VDD 2.97 -> 3.63 V | -..5 mV | no figure | 0.09506 mV | ss_rh/125C/2.97V | 4.9 (PASS) | 0.09704 mV | ss_rh/125C/2.97V/hrhc | 4.9 (PASS) |
 | bg_startup | starts from a supply ramp (slow 1 ms and fast 1 us) at every grid point: 1 = always | 1..1 bool | no figure (a bandgap must always start) | 1 .. 1 bool | tt/27C/3.3V RAMP=1m | 0 (PASS) | 1 .. 1 bool | tt/27C/3.3V/nom RAMP=1m | 0 (PASS) |
 | bg_tstart | start-up time: VDD ramp end to the output within 1 % of its final value | -..20 us | no figure | 4.424 us | ss_rh/125C/2.97V | 15.6 (PASS) | 5.552 us | ss_rh/125C/2.97V/hrhc | 14.4 (PASS) |
 | bg_idd | bandgap supply current | -..100 uA | no figure | 39.12 uA | ss_rh/125C/2.97V | 60.9 (PASS) | 38.59 uA | ss_rh/125C/2.97V/hrhc | 61.4 (PASS) |
 | area_bg | bandgap layout area (PNP array, resistors, dummies) | -..40000 um2 | no figure | 3.561e+04 um2 | layout | 4.39e+03 (PASS) | 3.561e+04 um2 | layout | 4.39e+03 (PASS) |
+
+Extracted level: `mc` runs on the typ grid only; `xmc` runs on the typ grid only (the reason is written beside the bench in `block.tcl`); the
+extracted worst of those rows covers only what was run.
 
 Rows of this scope that the block does not measure yet: udata1, udata0, idle_window, tpd_fall_10, tpd_rise_10, tpd_fall_40, tpd_rise_40, tpd_mismatch_10, tpd_mismatch_40, t_idle_react_10, t_idle_react_40, t_act_react_10, t_act_react_40, idd_slice, area_slice, lp_idle, bit_errors.
 
@@ -86,15 +89,15 @@ In the full run, `mc` on the short grid (3 points) (the reason is beside the ben
 |---|---|---|---|---|---|
 | bg_vout | 1.15..1.3 V | no figure (paper 000 II.C: Vbg) | 1.215 V | sf_rh/125C/2.97V | 0.065 (PASS) |
 | bg_vout_3sigma | -..30 mV | no figure | 12.21 mV (200 samples: 95 % interval 11.12 .. 13.54 mV) | ss_rh/125C/2.97V | 17.8 (PASS) |
-| bg_tc | -..50 ppm/C | no figure | 14.93 ppm/C | tt/27C/3.3V | 35.1 (PASS) |
+| bg_tc | -..50 ppm/C | no figure | 15.47 ppm/C | tt/27C/3.3V | 34.5 (PASS) |
 | bg_line | -..5 mV | no figure | 0.1605 mV | fs_rl/125C/2.97V | 4.84 (PASS) |
-| bg_startup | 1..1 bool | no figure (a bandgap must always start) | 1 bool | tt/-40C/2.97V RAMP=1m | 0 (PASS) |
+| bg_startup | 1..1 bool | no figure (a bandgap must always start) | 1 bool | tt/-40C/2.97V RAMP=1u | 0 (PASS) |
 | bg_tstart | -..20 us | no figure | 5.255 us | fs_rl/125C/2.97V | 14.7 (PASS) |
 | bg_idd | -..100 uA | no figure | 53.4 uA | ff_rl/125C/3.63V | 46.6 (PASS) |
 | area_bg | -..40000 um2 | no figure | 3.561e+04 um2 | layout | 4.39e+03 (PASS) |
 
 - `check bandgap sch short: 23 figures, 23 PASS, 0 FAIL, 0 UNMEASURED`
-- `check bandgap pex short: 23 figures, 23 PASS, 0 FAIL, 0 UNMEASURED`
+- `check bandgap pex short: 21 figures, 21 PASS, 0 FAIL, 0 UNMEASURED`
 
 ## Measured without a table row
 
@@ -110,22 +113,22 @@ Range over the short grid (min .. max, and the condition of the max), from the f
 ```
 DRC bandgap: 0 errors
 DRC-KLAYOUT bandgap: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc bandgap: 15.5 s
+TIME drc bandgap: 15.6 s
 LVS bandgap: PASS (unique match, no property errors, pins equivalent; 26 devices)
-TIME lvs bandgap: 2.5 s
+TIME lvs bandgap: 2.4 s
 PEX bandgap: build/bandgap/pex/bandgap.pex.spice (ngspice(): 3237 R, 189 C, total C 3849.960 fF, pins vdd vss vbg)
 PEX bandgap: build/bandgap/pex/bandgap.pex-hrhc.spice (ngspice(hrhc): 3237 R, 189 C, total C 5283.759 fF, pins vdd vss vbg)
 PEX bandgap: build/bandgap/pex/bandgap.pex-lrlc.spice (ngspice(lrlc): 3237 R, 190 C, total C 3355.216 fF, pins vdd vss vbg)
 PEXCAP bandgap: PASS (nom: 46 of 46 nets above 1 fF within 10 % of the C-only extraction, worst va 234.679 fF against 234.679 fF (x1.000) | hrhc: 46 of 46 nets above 1 fF within 10 % of the C-only extraction, worst pg 327.319 fF against 327.319 fF (x1.000) | lrlc: 46 of 46 nets above 1 fF within 10 % of the C-only extraction, worst t 1168.630 fF against 1168.630 fF (x1.000))
-TIME pex bandgap: 4.1 s
+TIME pex bandgap: 4.0 s
 LEF bandgap: blocks/bandgap/bandgap.lef (SIZE 180.185 x 197.610 um, pins ok)
-TIME lef bandgap: 1.0 s
+TIME lef bandgap: 0.9 s
 ACCESS bandgap: PASS (every pin at least its layer's minimum width, 3 of 3 routed, 0 violations)
-TIME access bandgap: 19.9 s
+TIME access bandgap: 16.6 s
 AREA bandgap: 35606.358 um2 (180.185 x 197.610 um) -> build/bandgap/area.txt
-TIME area bandgap: 0.8 s
+TIME area bandgap: 0.9 s
 PICTURE bandgap: blocks/bandgap/layout.png (18741 bytes)
-TIME picture bandgap: 3.8 s
+TIME picture bandgap: 3.5 s
 SIGNOFF bandgap: all stages passed
 ```
 

@@ -24,6 +24,15 @@ Devices: sky130_fd_pr__nfet_g5v0d10v5 / pfet_g5v0d10v5 only
 
 `inp inn out vdd vss ibias clk` (order of `.subckt comp_b`)
 
+## Conditions
+
+Short grid (CI, both levels): tt/27/3.3, ss_rh/125/2.97, ff_rl/-40/3.63 (V); the extracted check takes each corner's RC-extraction style: tt with ngspice(), ss_rh with ngspice(hrhc), ff_rl with ngspice(lrlc).
+Full grid (schematic, outside CI): 9 corners {tt ss_rh ss_rl ff_rh ff_rl sf_rh sf_rl fs_rh fs_rl} x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point. A corner `<fet>_rh` / `_rl` is the
+transistor corner with the kit's resistor and capacitor parameters high / low (docs/hand-analysis.md, section 10).
+Monte Carlo: the kit's mismatch of the FETs and of the xhigh_po resistors (sigma = 4.64 % / sqrt(W L / um2),
+`sw_mm_sky130_fd_pr__res_xhigh_po` in the kit) together: the `_mm` sections switch both with MC_MM_SWITCH, so every
+Monte Carlo figure below holds the resistors' share (the bias current, the slice's level-shift ratio).
+
 ## Specification: worst case over the short grid
 
 Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = the extreme on the side of the
@@ -32,44 +41,45 @@ of a window (min .. max); margin = the least over all conditions. Extracted: the
 
 | row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 44.47 .. 58.95 mV | min ff/-40C/3.63V; max ss/125C/2.97V | 24.5 (PASS) | 51.12 .. 61.65 mV | min ff/-40C/3.63V/lrlc; max ss/125C/2.97V/hrhc | 31.1 (PASS) |
-| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.8762 .. -0.3551 mV | min ss/125C/2.97V; max ff/-40C/3.63V | 9.12 (PASS) | 6.984 .. 6.984 mV | tt/27C/3.3V/nom | 3.02 (PASS) |
-| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 20.87 mV | ff/-40C/3.63V | 9.13 (PASS) | 13.08 mV | tt/27C/3.3V/nom | 16.9 (PASS) |
-| tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 5.671 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 24.3 (PASS) | 8.204 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 21.8 (PASS) |
-| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 5.62 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 24.4 (PASS) | 8.855 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 21.1 (PASS) |
-| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.611 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 24.4 (PASS) | 8.124 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 21.9 (PASS) |
-| tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.766 ns | ss/125C/2.97V EDGE=18.75n RLOAD=45 | 24.2 (PASS) | 8.765 ns | ss/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 21.2 (PASS) |
-| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 2.9 ns | ff/-40C/3.63V EDGE=3.75n RLOAD=40 | 1.1 (PASS) | 3.375 ns | tt/27C/3.3V/nom EDGE=18.75n RLOAD=45 | 0.625 (PASS) |
-| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 2.875 ns | ff/-40C/3.63V EDGE=18.75n RLOAD=45 | 1.12 (PASS) | 3.131 ns | ss/125C/2.97V/hrhc EDGE=3.75n RLOAD=40 | 0.869 (PASS) |
-| idd_comp | supply current of one comparator, average at 40 Mbit/s (includes its bias share and clock buffer) | -..500 uA | team-set | 231.4 uA | ff/-40C/3.63V EDGE=18.75n RLOAD=45 | 269 (PASS) | 371.5 uA | ff/-40C/3.63V/lrlc EDGE=18.75n RLOAD=45 | 128 (PASS) |
+| hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 48.67 .. 54.4 mV | min ff_rl/-40C/3.63V; max ss_rh/125C/2.97V | 28.7 (PASS) | 55.2 .. 56.31 mV | min ff_rl/-40C/3.63V/lrlc; max ss_rh/125C/2.97V/hrhc | 35.2 (PASS) |
+| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.764 .. -0.5207 mV | min ff_rl/-40C/3.63V; max tt/27C/3.3V | 9.24 (PASS) | 6.987 .. 6.987 mV | tt/27C/3.3V/nom | 3.01 (PASS) |
+| offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 18.72 mV (30 samples: 95 % interval 14.91 .. 25.18 mV) | ff_rl/-40C/3.63V | 11.3 (PASS) | 13.07 mV (30 samples: 95 % interval 10.41 .. 17.58 mV) | tt/27C/3.3V/nom | 16.9 (PASS) |
+| tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 5.289 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 24.7 (PASS) | 7.434 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 22.6 (PASS) |
+| tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 5.622 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 24.4 (PASS) | 8.087 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 21.9 (PASS) |
+| tpd_fall_40 | receiver delay, falling (negative) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.612 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 24.4 (PASS) | 7.731 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 22.3 (PASS) |
+| tpd_rise_40 | receiver delay, rising (positive) edge, 40 Mbit/s | -..30 ns | < 100 ns | 5.767 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 24.2 (PASS) | 8.385 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 21.6 (PASS) |
+| tpd_mismatch_10 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 10 Mbit/s | -..4 ns | < 5 ns | 2.922 ns | ff_rl/-40C/3.63V EDGE=18.75n RLOAD=45 | 1.08 (PASS) | 3.371 ns | tt/27C/3.3V/nom EDGE=18.75n RLOAD=45 | 0.629 (PASS) |
+| tpd_mismatch_40 | edge-delay mismatch \|tpd_rise - tpd_fall\|, 40 Mbit/s | -..4 ns | < 5 ns | 2.848 ns | ff_rl/-40C/3.63V EDGE=3.75n RLOAD=40 | 1.15 (PASS) | 3.08 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 0.92 (PASS) |
+| idd_comp | supply current of one comparator, average at 40 Mbit/s (includes its bias share and clock buffer) | -..500 uA | team-set | 241.9 uA | ff_rl/-40C/3.63V EDGE=18.75n RLOAD=45 | 258 (PASS) | 381.3 uA | ff_rl/-40C/3.63V/lrlc EDGE=18.75n RLOAD=45 | 119 (PASS) |
 | area_comp | layout area of one comparator cell (bounding box) | -..15000 um2 | team-set | 3357 um2 | layout | 1.16e+04 (PASS) | 3357 um2 | layout | 1.16e+04 (PASS) |
-| cmr_low | input common-mode range, lowest CM at which +-300 mV is resolved correctly | -..1.5 V | bus reference 2 V | 0.85 V | ff/-40C/3.63V | 0.65 (PASS) | 0.85 V | tt/27C/3.3V/nom | 0.65 (PASS) |
-| cmr_high | input common-mode range, highest CM at which +-300 mV is resolved correctly | 2.5..- V | bus reference 2 V | 2.97 V | ss/125C/2.97V | 0.47 (PASS) | 2.97 V | ss/125C/2.97V/hrhc | 0.47 (PASS) |
+| cmr_low | input common-mode range, lowest CM at which +-300 mV is resolved correctly | -..1.5 V | bus reference 2 V | 0.85 V | ff_rl/-40C/3.63V | 0.65 (PASS) | 0.85 V | tt/27C/3.3V/nom | 0.65 (PASS) |
+| cmr_high | input common-mode range, highest CM at which +-300 mV is resolved correctly | 2.5..- V | bus reference 2 V | 2.97 V | ss_rh/125C/2.97V | 0.47 (PASS) | 2.97 V | ss_rh/125C/2.97V/hrhc | 0.47 (PASS) |
 
 Extracted level: `offset_mc` runs on the typ grid only (the reason is written beside the bench in `block.tcl`); the
 extracted worst of those rows covers only what was run.
 
 ## Schematic, full grid: worst case
 
-5 corners x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point
-(`make check-comp_b GRID=full`, run outside CI on 2026-12-16; kept in `full-grid.txt`).
+9 corners {tt ss_rh ss_rl ff_rh ff_rl sf_rh sf_rl fs_rh fs_rl} x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point
+In the full run, `offset_mc` on the corners grid (11 points) (the reason is beside the bench in `block.tcl`).
+(`make check-comp_b GRID=full`, run outside CI on 2026-12-17; kept in `full-grid.txt`).
 
-`check comp_b sch full: 856 figures, 856 PASS, 0 FAIL, 0 UNMEASURED`
+`check comp_b sch full: 1400 figures, 1400 PASS, 0 FAIL, 0 UNMEASURED`
 
 | row | limit | client | worst | at | margin |
 |---|---|---|---|---|---|
-| hysteresis | 20..100 mV | required, no figure | 38.58 mV | fs/-40C/2.97V | 18.6 (PASS) |
-| offset_mean | -10..10 mV | team-set | 0.2211 mV | sf/125C/3.3V | 9.78 (PASS) |
-| offset_3sigma | -..30 mV | team-set | 18.95 mV | sf/125C/3.63V | 11.1 (PASS) |
-| tpd_fall_10 | -..30 ns | < 100 ns | 4.995 ns | ss/125C/2.97V EDGE=18.75n | 25 (PASS) |
-| tpd_rise_10 | -..30 ns | < 100 ns | 5.513 ns | ss/125C/2.97V EDGE=18.75n | 24.5 (PASS) |
-| tpd_fall_40 | -..30 ns | < 100 ns | 4.852 ns | ss/125C/2.97V EDGE=18.75n | 25.1 (PASS) |
-| tpd_rise_40 | -..30 ns | < 100 ns | 5.185 ns | ss/125C/2.97V EDGE=18.75n | 24.8 (PASS) |
-| tpd_mismatch_10 | -..4 ns | < 5 ns | 2.8 ns | sf/27C/2.97V EDGE=3.75n | 1.2 (PASS) |
-| tpd_mismatch_40 | -..4 ns | < 5 ns | 2.758 ns | sf/27C/2.97V EDGE=3.75n | 1.24 (PASS) |
-| idd_comp | -..500 uA | team-set | 231.8 uA | ff/125C/3.63V EDGE=18.75n | 268 (PASS) |
+| hysteresis | 20..100 mV | required, no figure | 33.46 mV | fs_rh/-40C/2.97V | 13.5 (PASS) |
+| offset_mean | -10..10 mV | team-set | -0.1342 mV | ff_rh/27C/3.3V | 9.87 (PASS) |
+| offset_3sigma | -..30 mV | team-set | 17.56 mV (200 samples: 95 % interval 15.99 .. 19.47 mV) | ff_rh/27C/3.3V | 12.4 (PASS) |
+| tpd_fall_10 | -..30 ns | < 100 ns | 5.677 ns | ss_rl/125C/2.97V EDGE=18.75n RLOAD=45 | 24.3 (PASS) |
+| tpd_rise_10 | -..30 ns | < 100 ns | 5.905 ns | sf_rl/125C/2.97V EDGE=18.75n RLOAD=45 | 24.1 (PASS) |
+| tpd_fall_40 | -..30 ns | < 100 ns | 5.616 ns | ss_rl/125C/2.97V EDGE=18.75n RLOAD=45 | 24.4 (PASS) |
+| tpd_rise_40 | -..30 ns | < 100 ns | 5.77 ns | ss_rl/125C/2.97V EDGE=18.75n RLOAD=45 | 24.2 (PASS) |
+| tpd_mismatch_10 | -..4 ns | < 5 ns | 2.957 ns | ff_rl/27C/2.97V EDGE=3.75n RLOAD=40 | 1.04 (PASS) |
+| tpd_mismatch_40 | -..4 ns | < 5 ns | 2.927 ns | ff_rl/27C/2.97V EDGE=3.75n RLOAD=40 | 1.07 (PASS) |
+| idd_comp | -..500 uA | team-set | 243.5 uA | ff_rl/125C/3.63V EDGE=18.75n RLOAD=45 | 256 (PASS) |
 | area_comp | -..15000 um2 | team-set | 3357 um2 | layout | 1.16e+04 (PASS) |
-| cmr_low | -..1.5 V | bus reference 2 V | 1 V | tt/-40C/2.97V | 0.5 (PASS) |
+| cmr_low | -..1.5 V | bus reference 2 V | 0.9 V | ss_rl/-40C/3.3V | 0.6 (PASS) |
 | cmr_high | 2.5..- V | bus reference 2 V | 2.97 V | tt/-40C/2.97V | 0.47 (PASS) |
 
 - `check comp_b sch short: 58 figures, 58 PASS, 0 FAIL, 0 UNMEASURED`
@@ -81,29 +91,31 @@ Range over the short grid (min .. max, and the condition of the max), from the f
 
 | result | what | condition | schematic | at max | extracted | at max |
 |---|---|---|---|---|---|---|
-| kick_se_pp | kickback on one input, peak to peak | RSRC=10 | 0.198 .. 0.38 mV | ff/-40C/3.63V | 0.142 .. 0.249 mV | ff/-40C/3.63V |
-| kick_se_pp | kickback on one input, peak to peak | RSRC=10k | 71.6 .. 106 mV | ff/-40C/3.63V | 51.8 .. 89.4 mV | ff/-40C/3.63V |
-| kick_diff_pp | kickback across the inputs (differential), peak to peak | RSRC=10 | 0.00063 .. 0.0013 mV | ss/125C/2.97V | 0.00168 .. 0.00211 mV | ss/125C/2.97V |
-| kick_diff_pp | kickback across the inputs (differential), peak to peak | RSRC=10k | 2.59 .. 6.04 mV | ss/125C/2.97V | 5.68 .. 6.29 mV | ss/125C/2.97V |
+| kick_se_pp | kickback on one input, peak to peak | RSRC=10 | 0.192 .. 0.393 mV | ff_rl/-40C/3.63V | 0.141 .. 0.249 mV | ff_rl/-40C/3.63V |
+| kick_se_pp | kickback on one input, peak to peak | RSRC=10k | 70.2 .. 105 mV | ff_rl/-40C/3.63V | 53.4 .. 88.5 mV | ff_rl/-40C/3.63V |
+| kick_diff_pp | kickback across the inputs (differential), peak to peak | RSRC=10 | 0.00084 .. 0.00101 mV | ss_rh/125C/2.97V | 0.00181 .. 0.00209 mV | tt/27C/3.3V |
+| kick_diff_pp | kickback across the inputs (differential), peak to peak | RSRC=10k | 2.75 .. 4.62 mV | ss_rh/125C/2.97V | 3.66 .. 6 mV | tt/27C/3.3V |
 
 ## Layout sign-off
 
 ```
 DRC comp_b: 0 errors
 DRC-KLAYOUT comp_b: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc comp_b: 4.1 s
+TIME drc comp_b: 3.9 s
 LVS comp_b: PASS (unique match, no property errors, pins equivalent; 43 devices)
 TIME lvs comp_b: 0.7 s
-PEX comp_b: build/comp_b/pex/comp_b.pex.spice (ngspice(): 1295 R, 170 C, total C 291.309 fF, pins inp inn out vdd vss ibias clk)
-PEX comp_b: build/comp_b/pex/comp_b.pex-hrhc.spice (ngspice(hrhc): 1295 R, 169 C, total C 333.395 fF, pins inp inn out vdd vss ibias clk)
-PEX comp_b: build/comp_b/pex/comp_b.pex-lrlc.spice (ngspice(lrlc): 1295 R, 171 C, total C 259.943 fF, pins inp inn out vdd vss ibias clk)
-PEXCAP comp_b: PASS (nom: 25 of 25 nets above 1 fF within 10 % of the C-only extraction, worst ck 25.340 fF against 25.340 fF (x1.000) | hrhc: 25 of 25 nets above 1 fF within 10 % of the C-only extraction, worst ck 29.709 fF against 29.709 fF (x1.000) | lrlc: 25 of 25 nets above 1 fF within 10 % of the C-only extraction, worst ck 22.426 fF against 22.426 fF (x1.000))
-TIME pex comp_b: 1.6 s
+PEX comp_b: build/comp_b/pex/comp_b.pex.spice (ngspice(): 1295 R, 171 C, total C 293.130 fF, pins inp inn out vdd vss ibias clk)
+PEX comp_b: build/comp_b/pex/comp_b.pex-hrhc.spice (ngspice(hrhc): 1295 R, 170 C, total C 335.458 fF, pins inp inn out vdd vss ibias clk)
+PEX comp_b: build/comp_b/pex/comp_b.pex-lrlc.spice (ngspice(lrlc): 1295 R, 172 C, total C 261.457 fF, pins inp inn out vdd vss ibias clk)
+PEXCAP comp_b: PASS (nom: 25 of 25 nets above 1 fF within 10 % of the C-only extraction, worst ck 25.348 fF against 25.348 fF (x1.000) | hrhc: 25 of 25 nets above 1 fF within 10 % of the C-only extraction, worst ck 29.715 fF against 29.715 fF (x1.000) | lrlc: 25 of 25 nets above 1 fF within 10 % of the C-only extraction, worst ck 22.433 fF against 22.433 fF (x1.000))
+TIME pex comp_b: 1.5 s
 LEF comp_b: blocks/comp_b/comp_b.lef (SIZE 104.985 x 31.980 um, pins ok)
 TIME lef comp_b: 0.4 s
+ACCESS comp_b: PASS (every pin at least its layer's minimum width, 7 of 7 routed, 0 violations)
+TIME access comp_b: 1.4 s
 AREA comp_b: 3357.420 um2 (104.985 x 31.980 um) -> build/comp_b/area.txt
 TIME area comp_b: 0.4 s
-PICTURE comp_b: blocks/comp_b/layout.png (12504 bytes)
+PICTURE comp_b: blocks/comp_b/layout.png (12950 bytes)
 TIME picture comp_b: 1.6 s
 SIGNOFF comp_b: all stages passed
 ```
