@@ -86,7 +86,7 @@ test flow-6 {an unknown grid and an unknown option are refused} -body {
     lassign [flowrun check sample_inv -blockdir $demo -grid huge] rc1 out1
     lassign [flowrun check sample_inv -blockdir $demo -speed 3] rc2 out2
     list $rc1 [string trim $out1] $rc2 [string trim $out2]
-} -result {2 {soslice: error: unknown grid 'huge' (known: typ short corners full xcheck)} 2 {soslice: error: unknown option -speed (known: -grid, -level, -j, -blockdir, -spec, -tag, -only, -reuse)}}
+} -result {2 {soslice: error: unknown grid 'huge' (known: typ short corners full xcheck)} 2 {soslice: error: unknown option -speed (known: -grid, -level, -j, -blockdir, -spec, -tag, -only, -reuse, -rerun)}}
 
 test flow-7 {an ngspice run that did not converge is an error, never a result} -body {
     set r [one_run [file join $::repo tests cases nonconverge.spice]]
