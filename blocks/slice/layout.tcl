@@ -400,9 +400,11 @@ proc slice::build {} {
 
     # ------------------------------------------------------------ faults
     if {[place::fault spacing]} {
+        # (the vss trunk is drawn $supw wide: the sliver sits 0.1 um from its real edge)
         set xt [dict get $trunkx vss]
+        set hw [expr {($tw + [dict get $wide vss]) / 2.0}]
         set y [expr {$ybot + 2.0}]
-        place::rect metal2 [expr {$xt - $tw/2 - 0.1 - 0.3}] $y [expr {$xt - $tw/2 - 0.1}] [expr {$y + 0.5}]
+        place::rect metal2 [expr {$xt - $hw - 0.1 - 0.3}] $y [expr {$xt - $hw - 0.1}] [expr {$y + 0.5}]
     }
     if {[place::fault short]} {
         set xa [dict get $trunkx rdata]
