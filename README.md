@@ -89,21 +89,21 @@ ngspice process in a run folder of its own beside its deck, `<deck>.run/`, whose
 `num_threads=1`, and where the process writes its side files: ngspice's default two OpenMP threads cost ~1.6x
 the CPU for ~1.2x the speed).
 
-Measured on 2026-12-17 (session 6) on a clean clone of 28fb435 with `HOME= CI=true taskset -c 6,7
-bash .ci/run` (2 cores; the other six were busy with the main job): 2226 s (37 min), 126 passed,
-0 failed. (A run of d02f55b before it: 2298 s.)
+Measured on 2026-12-17 (session 7) on a clean clone of 23d4d53 with `HOME= CI=true taskset -c 6,7
+bash .ci/run` (2 cores; the other six busy with full-grid runs): **4800 s (80 min), over the 60-minute
+budget** (145 passed, 2 failed: flow-6 and the slice's spacing fault, both fixed since). It was 2226 s
+in session 6 (28fb435). The bandgap, listed in CI after that run, adds about 8 minutes (its sign-off
+50 s, checks 44 s + ~150 s, cross-checks ~100 s at -j 2). Getting back under 60 minutes is open work.
 
-| stage (tests/…) | what | budget on 2 cores | measured |
-|---|---|---|---|
-| `blocks.test`: bias | sign-off | 1 min | 9 s |
-| `blocks.test`: comp_a, comp_b, comp_c | sign-off, schematic short grid, extracted short grid (each at its corner/RC pair) | 3 + 10 + 3 min | comp_a 95 s, comp_b 438 s, comp_c 101 s |
-| `blocks.test`: slice | sign-off, schematic short grid (incl. 30-sample Monte Carlo, PRBS at 3 corners), extracted short grid (PRBS at 3 corners) | 16 min | 726 s (sign-off 14 s, schematic 241 s, extracted 471 s) |
-| `crosscheck.test` | every figure's independent cross-check, tt and ss_rh/125/2.97, both levels; planted errors; area | 12 min | 539 s (comp_b 323 s of it) |
-| `faults.test` | planted faults: sample_inv (5), slice (2 netlist + 4 layout), each after the clean design | 4 min | 165 s |
-| `signoff-gates.test`, `gates.test` | DRC/LVS/PEX gates just past and inside their limits; every row and side re-judged | 2 min | 70 s |
-| `model.test` | the Verilog model against the extracted PRBS runs, per edge | 1 min | 5 s |
-| the rest (`spec`, `models`, `flow`, `mc`, `bus`, `signoff`, `conditions`, `unmet`) | flow and sign-off self-tests on sample_inv, Monte Carlo recovery, conditions, unmet list | 2 min | 78 s |
-| **total** | | **< 55 min** | 2226 s (37 min) |
+| stage (tests/…) | what | budget on 2 cores | session 6 | session 7 |
+|---|---|---|---|---|
+| `blocks.test`: bias | sign-off | 1 min | 9 s | 20 s |
+| `blocks.test`: comp_a, comp_b, comp_c | sign-off, schematic short grid, extracted short grid (each at its corner/RC pair) | 3 + 10 + 3 min | comp_a 95 s, comp_b 438 s, comp_c 101 s | comp_a 193 s, comp_b 764 s, comp_c 201 s |
+| `blocks.test`: slice | sign-off, schematic short grid (incl. 30-sample Monte Carlo, PRBS at 3 corners), extracted short grid (PRBS at 3 corners) | 16 min | 726 s | 1545 s (sign-off 27 s, schematic 402 s, extracted 1115 s) |
+| `crosscheck.test` | every figure's independent cross-check, tt and ss_rh/125/2.97, both levels; planted errors; area | 12 min | 539 s | 1091 s (comp_b 655 s of it) |
+| `faults.test` | planted faults: sample_inv (5), slice (2 netlist + 4 layout), each after the clean design | 4 min | 165 s | 325 s |
+| the rest | gates, sign-off gates, LEF access, models, flow, conditions, unmet | 4 min | 153 s | see the run's stage table |
+| **total** | | **< 55 min** | 2226 s (37 min) | 4800 s (80 min) |
 
 The full grid (81 PVT points, 200 Monte Carlo samples) runs outside CI: `make check-BLOCK GRID=full`.
 Its summary and worst case per row are kept in `blocks/<block>/full-grid.txt` (written by that run)
