@@ -88,11 +88,11 @@ proc ::soslice::main {argv} {
                 set fresh [lmap r $runs { expr {[dict get $r bench] in [dict get $o rerun] ? $r : [continue]} }]
                 set kept [lmap r $runs { expr {[dict get $r bench] in [dict get $o rerun] ? [continue] : $r} }]
                 set runs [concat [sim::run $fresh [dict get $o j]] [sim::reuse $kept [file join $out results-[dict get $o grid].tsv]]]
-                sim::save $runs [file join $out results.tsv]
-                file copy -force [file join $out results.tsv] [file join $out results-[dict get $o grid].tsv]
             } else {
                 need_tool ngspice
                 set runs [sim::run $runs [dict get $o j]]
+            }
+            if {!$reuse} {
                 sim::save $runs [file join $out results.tsv]
                 # the same, kept per grid (the datasheet's 'report' rows read the grid it is written for)
                 file copy -force [file join $out results.tsv] [file join $out results-[dict get $o grid].tsv]

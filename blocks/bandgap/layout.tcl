@@ -281,17 +281,7 @@ proc bg::route {rowinsts conn gaps minch pins {omit {}}} {
         }
     }
     set trunky [dict create]
-    dict for {key y} $tracky {
-        if {![dict exists $ext $key]} continue
-        set net [lindex $key end]
-        lassign [dict get $ext $key] a b
-        if {[dict exists $trunkx $net]} {
-            set a [dict get $trunkx $net]
-            place::via1 $a $y
-            place::widen trunky $net $y
-        }
-        place::hwire metal1 $y $a $b $m1w
-    }
+    place::drawtracks $ext $tracky $trunkx $m1w trunky metal1
     set cb [place::cellbbox]
     set rects [place::trunks $trunky $trunkx $tw $pins [expr {[lindex $chy 0] + 0.3}] [expr {[lindex $cb 3] - 0.3}]]
     return [dict create rowinsts $rowinsts conn $conn chy $chy rowy $rowy tracky $tracky trunkx $trunkx trunks $rects]

@@ -95,10 +95,8 @@ proc ::soslice::datasheet::histogram {p run} {
     for {set b 0} {$b < $nb} {incr b} { append t [format "%.6g %d\n" [expr {$lo + ($b + 0.5) * $w}] [lindex $counts $b]] }
     set hist [file join [file dirname [dict get $run deck]] [dict get $p name].hist]
     ::soslice::writefile $hist $t
-    set mean [expr {[tcl::mathop::+ {*}$vs] / double($n)}]
-    set s 0.0
-    foreach v $vs { set s [expr {$s + ($v - $mean) ** 2}] }
-    set sigma [expr {sqrt($s / ($n - 1))}]
+    set mean [::soslice::check::stat mean $vs]
+    set sigma [expr {[::soslice::check::stat sigma3 $vs] / 3.0}]
     set u [dict get $p unit]
     return [list $hist [format "%s (tt, 27 C, 3.3 V): %d samples, mean %.5g %s, sigma %.3g %s" [dict get $p title] $n $mean $u $sigma $u]]
 }

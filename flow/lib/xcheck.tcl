@@ -232,21 +232,7 @@ proc ::soslice::decode::xavg {run k t0 t1 {scale 1.0}} {
     set tstop [lindex $ts end]
     set t0 [expr [string map [list tbit $tbit tstop $tstop] $t0]]
     set t1 [expr [string map [list tbit $tbit tstop $tstop] $t1]]
-    set q 0.0
-    set pt ""; set pv ""
-    foreach t $ts v $vs {
-        if {$pt ne ""} {
-            set a [expr {max($pt, $t0)}]
-            set b [expr {min($t, $t1)}]
-            if {$b > $a && $t > $pt} {
-                set va [expr {$pv + ($v - $pv) * ($a - $pt) / ($t - $pt)}]
-                set vb [expr {$pv + ($v - $pv) * ($b - $pt) / ($t - $pt)}]
-                set q [expr {$q + 0.5 * ($va + $vb) * ($b - $a)}]
-            }
-        }
-        set pt $t; set pv $v
-    }
-    return [expr {$scale * $q / ($t1 - $t0)}]
+    return [expr {$scale * [::soslice::xcheck::mean_between $ts $vs $t0 $t1]}]
 }
 
 # decode: the input value (column U) at which the output (column OUT) crosses VDD/2 in direction

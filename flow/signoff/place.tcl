@@ -51,7 +51,7 @@
 #   place::pack SEGS ?GAP?                  left-edge track packing -> {NTRACKS {key track}}
 #   place::stub X YS YT W ?RING?            one terminal stub: (mcon) via1, metal2, via2
 #   place::drawstubs ROWINSTS CONN TRACKY W EXTVAR ?OMIT?   every row's stubs to its tracks
-#   place::drawtracks EXT TRACKY TRUNKX W TRUNKYVAR        metal3 tracks (to their trunks)
+#   place::drawtracks EXT TRACKY TRUNKX W TRUNKYVAR ?LAYER?  metal3 (or metal1) tracks (to their trunks)
 #   place::trunks TRUNKY TRUNKX W PINS YBOT ?YTOP? ?PINLEN? ?WIDE?  metal2 trunks, pin labels
 #   place::rowplan ROWINSTS CONN GAPS MINCH ?CHFIX?   plan channels, place the rows -> PLAN
 #   place::rowroute PLAN PINS ?OMIT? ?PINLEN?         draw all the routing of a PLAN -> TRUNKX
@@ -655,21 +655,24 @@ proc place::drawstubs {rowinsts conn tracky w extvar {omit {}}} {
     return $left
 }
 
-# metal3 tracks of width W: for every key of TRACKY (key -> y, net = last word of the key) that
-# has stubs (EXT key -> {xmin xmax}), a track over its stubs; a net with a trunk (TRUNKX) gets its
-# track run left to the trunk with a via2, and the trunk's y span widened in TRUNKYVAR
-proc place::drawtracks {ext tracky trunkx w trunkyvar} {
+# tracks of width W on LAYER (metal3, or metal1 where metal3 is taken, e.g. by a MIM capacitor's
+# bottom plate): for every key of TRACKY (key -> y, net = last word of the key) that has stubs (EXT
+# key -> {xmin xmax}), a track over its stubs; a net with a trunk (TRUNKX, metal2) gets its track run
+# left to the trunk with a via (via2 from metal3, via1 from metal1), and the trunk's y span widened
+# in TRUNKYVAR
+proc place::drawtracks {ext tracky trunkx w trunkyvar {layer metal3}} {
     upvar 1 $trunkyvar trunky
+    set via [dict get {metal3 place::via2 metal1 place::via1} $layer]
     dict for {key y} $tracky {
         if {![dict exists $ext $key]} continue
         set net [lindex $key end]
         lassign [dict get $ext $key] a b
         if {[dict exists $trunkx $net]} {
             set a [dict get $trunkx $net]
-            place::via2 $a $y
+            $via $a $y
             place::widen trunky $net $y
         }
-        place::hwire metal3 $y $a $b $w
+        place::hwire $layer $y $a $b $w
     }
 }
 
