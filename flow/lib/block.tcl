@@ -39,7 +39,7 @@ proc ::soslice::block::load {block {bdir ""}} {
     if {![file readable $decl]} { ::soslice::fail "blocks/$block has no block.tcl" }
     set i [interp create]
     $i eval [list set blockdir $bdir]
-    set ::soslice::block::cur [dict create block $block dir $bdir netlist [file join $bdir $block.spice] benches {} figures {} xchecks {} supplies {}]
+    set ::soslice::block::cur [dict create block $block dir $bdir netlist [file join $bdir $block.spice] benches {} figures {} xchecks {} supplies {} uses {}]
     $i alias bench ::soslice::block::decl_bench
     $i alias figure ::soslice::block::decl_figure
     $i alias netlist ::soslice::block::decl_netlist
@@ -48,6 +48,7 @@ proc ::soslice::block::load {block {bdir ""}} {
     $i alias report ::soslice::block::decl_report
     $i alias xcheck ::soslice::block::decl_xcheck
     $i alias supply ::soslice::block::decl_supply
+    $i alias uses ::soslice::block::decl_uses
     # [cond NAME]: a condition of the table (spec/conditions.tsv), e.g. -vars [list RLOAD [cond bus.rload]]
     $i alias cond ::soslice::cond::get
     # [pairs {VAR NAME ...}]: cases taking the i-th value of every named condition together, e.g.
@@ -96,6 +97,18 @@ proc ::soslice::block::opts {what allowed args} {
         dict set o $k $v
     }
     return $o
+}
+
+# 'uses BLOCK ..': other blocks of ours that this block's benches instantiate (the regulator's
+# benches hold the bandgap): a bench template gets @DUT_<BLOCK>@ (upper case), that block's netlist at
+# the same level (its extraction of the same RC style on the extracted level).
+proc ::soslice::block::decl_uses {args} {
+    variable cur
+    foreach b $args {
+        if {$b eq [dict get $cur block]} { ::soslice::fail "uses: a block does not use itself" }
+        dir $b
+        dict lappend cur uses $b
+    }
 }
 
 proc ::soslice::block::decl_netlist {path} {

@@ -90,6 +90,9 @@ proc ::soslice::sim::plan {decl level gridname {role ""}} {
                     lassign [::soslice::bus::source_include $out/$bname $tg $combo $vdd] bus tstop tbit
                     lappend map @BUS@ $bus @TSTOP@ $tstop @TBIT@ $tbit
                 }
+                foreach u [dict get $decl uses] {
+                    lappend map @DUT_[string toupper $u]@ [lindex [dut [::soslice::block::load $u] $level $corner] 0]
+                }
                 dict for {k v} $combo { lappend map @$k@ $v }
                 # -levelvars {sch {VAR v ..} pex {VAR v ..}}: values that differ with the netlist level
                 # (e.g. an internal node's name in the schematic and in the flattened extraction)

@@ -21,6 +21,7 @@ A bench is an ordinary ngspice deck with placeholders `@NAME@` that the flow rep
 | `@TEMP@` | temperature in degC |
 | `@VDD@` | supply in V |
 | `@DUT@` | absolute path of the netlist under test (the schematic netlist, or the extracted one at `pex` level) |
+| `@DUT_<BLOCK>@` | the netlist of another block of ours that the bench instantiates, declared `uses <block>` in `block.tcl` (upper-case name: `@DUT_BANDGAP@`), at the same level (its extraction of the same RC style on the extracted level) |
 | `@ROOT@` | absolute path of the repository |
 | `@LEVEL@` | `sch` or `pex` (e.g. to include a different DUT wrapper for the extracted top cell) |
 | `@MCSEEDS@` | Monte Carlo benches: the seeds of this deck's samples, one per sample (see below) |
@@ -84,6 +85,7 @@ Evaluated by the flow. Commands:
                                        ;# variables at both levels, from build/<block>/<level>/results-<grid>.tsv
     figure ROWID -decode area          ;# the layout area from the sign-off flow (build/<block>/area.txt)
     figure ROWID -bench NAME -decode prbs  ;# bit errors of Rdata/Ridle (wrdata columns 1, 2) against PATTERN
+    uses BLOCK ...                     ;# blocks of ours the benches instantiate: @DUT_<BLOCK>@ (see above)
     supply -bench NAME -result RES ?-when {VAR value ...}?
                                        ;# the block's average supply current (A): 'em BLOCK' holds its
                                        ;# LEF's supply pins against the kit's current density with the
