@@ -5,7 +5,7 @@
 #   tclsh flow/soslice.tcl sim   BLOCK ?-grid typ|short|full? ?-level sch|pex? ?-j N? ?-blockdir DIR?
 #   tclsh flow/soslice.tcl check BLOCK ?same options? ?-spec FILE? ?-rerun {BENCH ..}?
 #   tclsh flow/soslice.tcl xcheck BLOCK ?-level sch|pex? ?-j N? ?-reuse 1?
-#   tclsh flow/soslice.tcl em BLOCK              (supply pins against the kit's current density)
+#   tclsh flow/soslice.tcl em BLOCK [-j N]       (supply pins and extracted wiring against the kit's current density)
 #   tclsh flow/soslice.tcl unmet ?-build DIR? ?-scope FILE? ?-spec FILE? ?-release 1?
 # Exit status: 0 all PASS; 1 a figure FAILed or could not be measured; 2 bad input or tool error.
 set here [file dirname [file normalize [info script]]]
@@ -192,8 +192,8 @@ proc ::soslice::main {argv} {
             # the supply pins of a block's LEF against the kit's current-density limit (flow/lib/em.tcl)
             set block [lindex $argv 1]
             if {$block eq "" || [string index $block 0] eq "-"} { fail "usage: em BLOCK" }
-            cli_opts [lrange $argv 2 end] {}
-            lassign [em::run $block] rc text
+            set o [cli_opts [lrange $argv 2 end] [dict create j 2]]
+            lassign [em::run $block [dict get $o j]] rc text
             puts $text
             return $rc
         }

@@ -71,3 +71,50 @@ test lef-5 {the LEF check with a kit that is not there exits 2 with one line} -b
     regsub {\n?child process exited abnormally$} $out {} out
     list [lindex [dict get $opts -errorcode] 2] [regexp {technology LEF} $out] [llength [split [string trim $out] \n]]
 } -result {2 1 1}
+
+# Gate: the extracted wiring's current density (flow/lib/em.tcl, wires): a resistor read as a metal1
+# wire (metal1 at both ends, 10 um between them, 1.25 ohm: 1.0 um wide at 0.125 ohm/square) carries
+# 2.8 mA at the kit's limit; a via1 array of 4.5/4 ohm is 4 cuts of 0.29 mA. 1 % over fails, 1 % under
+# passes; a resistor with no metal or via at its ends (li1, diffusion) is counted, not judged.
+test lef-6 {gate: an extracted wire or via 1 % over the kit's current-density limit fails, 1 % under passes} -body {
+    set layers [::lefread::layers [::lefread::techlef]]
+    set iw [expr {[dict get $layers met1 jdc] * 1.0e-3}]
+    set iv [expr {4 * [dict get $layers via jdc] * 1e-3}]
+    set r1 [expr {[dict get $layers met1 rsq] * 10 / 1.0}]
+    set r2 [expr {[dict get $layers via rcut] / 4.0}]
+    set out {}
+    foreach k {1.01 0.99} {
+        set items [list [list r1 a b $r1 [expr {$k * $iw}] 10.0 {metal1} {metal1 via1} here] \
+                        [list r2 c d $r2 [expr {$k * $iv}] 0.0 {via1 metal3} {via1} here] \
+                        [list r3 e f 50.0 0.01 2.0 {locali} {nwell mvnsubdiff} here]]
+        lassign [::soslice::em::judge_wires $items $layers] v lines
+        lappend out $v [llength [lsearch -all $lines {EM wire *FAIL}]] [regexp {1 on li1} [lindex $lines 0]]
+    }
+    gate_record em-wire [expr {[lindex $out 0] eq "FAIL" && [lindex $out 1] == 2 && [lindex $out 3] eq "PASS"}] "1.01 x: [lrange $out 0 1]; 0.99 x: [lindex $out 3]"
+    list [format %.2f [expr {$iw * 1e3}]] [format %.2f [expr {$iv * 1e3}]] {*}$out
+} -result {2.80 1.16 FAIL 2 1 PASS 0 1}
+
+# The readings: a factor 2 in the wire's length, a swapped via count and a width under the layer's
+# minimum (not that layer) each move the limit as the kit's figures say.
+test lef-7 {wire readings: width from rsq L / R, cuts from rcut / R, implausible layers dropped} -body {
+    set layers [::lefread::layers [::lefread::techlef]]
+    set a [::soslice::em::readings {metal1} {metal1} 10.0 1.25 $layers]
+    set b [::soslice::em::readings {metal1} {metal1} 20.0 1.25 $layers]
+    set c [::soslice::em::readings {via1} {metal2} 0.0 [expr {4.5 / 3}] $layers]
+    # 0.125 x 1 / 1.25 = 0.1 um < 0.9 x 0.14: not a metal1 wire
+    set d [::soslice::em::readings {metal1} {metal1} 1.0 1.25 $layers]
+    list [format %.2f [lindex $a 0 2]] [format %.2f [lindex $b 0 2]] [lindex $c 0 1] [format %.1f [lindex $c 0 2]] [llength $d]
+} -result {1.00 2.00 via 3.0 0}
+
+# The node voltages of an operating point (ngspice 'write' in ascii) give the resistors' currents.
+test lef-8 {an ascii raw file of an operating point: node voltages read back} -body {
+    set d [tmpdir lef-raw]
+    set deck [file join $d op.spice]
+    set raw [file join $d op.raw]
+    set f [open $deck w]
+    puts $f "* two resistors\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nset filetype=ascii\nwrite $raw\n.endc\n.end"
+    close $f
+    exec ngspice -b $deck 2>@1
+    set v [::soslice::em::rawop $raw]
+    format "%.4f %.4f" [dict get $v a] [dict get $v b]
+} -result {1.0000 0.7500}

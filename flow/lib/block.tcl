@@ -127,7 +127,9 @@ proc ::soslice::block::decl_bench {name args} {
     dict set b file $f
     if {[dict get $b grid] ni {"" typ short full}} { ::soslice::fail "bench $name: -grid must be typ, short or full" }
     # -role xcheck: a bench of the independent cross-checks (run by 'xcheck' on its grid, not by 'check')
-    if {[dict get $b role] ni {"" xcheck}} { ::soslice::fail "bench $name: -role must be xcheck or absent" }
+    # -role em: an operating point on the extracted netlist whose node voltages give every extracted
+    # resistor's current ('em BLOCK', flow/lib/em.tcl; run on its grid at the extracted level only)
+    if {[dict get $b role] ni {"" xcheck em}} { ::soslice::fail "bench $name: -role must be xcheck, em or absent" }
     foreach c [dict get $b cases] {
         if {[catch {dict size $c}] || [dict size $c] == 0} { ::soslice::fail "bench $name: each -cases entry is a {VAR value ...} list" }
     }

@@ -67,7 +67,7 @@ proc ::soslice::em::judge {pins layers amps} {
     return [list [expr {$bad ? "FAIL" : "PASS"}] $lines]
 }
 
-proc ::soslice::em::run {block} {
+proc ::soslice::em::run {block {jobs 2}} {
     set decl [::soslice::block::load $block]
     if {![llength [dict get $decl supplies]]} { ::soslice::fail "blocks/$block/block.tcl declares no supply current ('supply -bench B -result R')" }
     set lef [file join [dict get $decl dir] $block.lef]
@@ -80,9 +80,274 @@ proc ::soslice::em::run {block} {
         ::soslice::writefile $out "$text\n"
         return [list 1 $text]
     }
-    lassign [judge [::lefread::pins $lef $block] [::lefread::layers $tlef] $amps] verdict lines
+    set layers [::lefread::layers $tlef]
+    lassign [judge [::lefread::pins $lef $block] $layers $amps] verdict lines
+    # the extracted wiring, for a block that declares an em bench
+    set w [wires $decl $layers $jobs]
+    if {[llength $w]} {
+        lassign $w wv wl
+        lappend lines {*}$wl
+        if {$wv ne "PASS"} { set verdict FAIL }
+    }
     set text [list [format "EM %s: %s (largest average supply current %.3f mA: %s; the kit's limits are for Tj = 90 C, %s)" \
         $block $verdict [expr {$amps * 1e3}] $where [file tail $tlef]] {*}$lines]
     ::soslice::writefile $out "[join $text \n]\n"
     return [list [expr {$verdict eq "PASS" ? 0 : 1}] [join $text \n]]
+}
+
+# ---- The wiring: every extracted resistor against the kit's limits (issue 22) -------------------
+# A block that carries milliamps (the regulator's pass device, the transmitter's bridge) declares a
+# bench '-role em': an operating point of the extracted netlist (the DUT instantiated as 'xdut', each
+# pin on a net of the pin's own name) that ends with 'set filetype=ascii' and 'write @WRDATA@'. The
+# flow runs it on its grid at the extracted level (nominal RC style: the geometry is what is judged)
+# and takes each extracted resistor's current from its two node voltages. Where the resistor lies:
+# Magic's R extraction (build/<block>/pex/nom/<block>_flat.res.ext) gives each resistor node a
+# position; Magic is asked which layers are drawn at both ends. A resistor between two points on a
+# metal of width W and length L (their Manhattan distance) has R = rsq L / W: W = rsq L / R, and the
+# kit's limit is I <= J W. A via array of n cuts has R = rcut / n: n = rcut / R, and I <= n Jcut. Each
+# reading whose width is under 0.9 of the layer's minimum (or n under 0.9 cut) cannot be that layer
+# and is dropped (a via reading only where the two ends are within 0.5 um: Magic puts both nodes of a
+# via array at the array); of the readings left, the worst is judged (an ambiguous resistor is held to its
+# strictest reading). A resistor with no metal or via reading (li1, diffusion, poly, well) is
+# counted, not judged: the kit's technology LEF gives those layers no current-density figure.
+# Resistors carrying less than the smallest current any plausible reading could fail at are skipped.
+namespace eval ::soslice::em {
+    # Magic tile types (as 'what -list' names them) -> {the metal layers of the technology LEF they
+    # hold, the via layer they are}
+    variable mtypes {
+        metal1 {met1 ""} metal2 {met2 ""} metal3 {met3 ""} metal4 {met4 ""} metal5 {met5 ""}
+        viali {met1 mcon} via1 {{met1 met2} via} via2 {{met2 met3} via2} via3 {{met3 met4} via3}
+        via4 {{met4 met5} via4} mimcapcontact {met4 ""} mimcap2contact {met5 ""}
+    }
+}
+
+# the resistors of a flat extracted subcircuit: list of {name a b ohms}; and its port names
+proc ::soslice::em::resistors {pexfile block} {
+    set rs {}
+    set ports {}
+    set in 0
+    foreach line [split [::soslice::readfile $pexfile] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$block\\s+(.*)$" $line -> p]} { set in 1; set ports [string tolower $p]; continue }
+        if {!$in} continue
+        if {[regexp -nocase {^\.ends} $line]} break
+        if {[regexp -nocase {^(r\S*)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$} $line -> n a b v]} {
+            lappend rs [list [string tolower $n] [string tolower $a] [string tolower $b] $v]
+        }
+    }
+    return [list $rs $ports]
+}
+
+# node voltages of an ascii raw file of an operating point: dict name -> volts (lower case, v() stripped)
+proc ::soslice::em::rawop {path} {
+    set txt [::soslice::readfile $path]
+    if {![regexp {(?s)Variables:\s*\n(.*?)\nValues:\s*\n(.*)$} $txt -> vars vals]} { ::soslice::fail "em: $path is not an ascii raw file ('set filetype=ascii' then 'write @WRDATA@')" }
+    set names {}
+    foreach line [split $vars \n] {
+        if {[regexp {^\s*(\d+)\s+(\S+)\s+(\S+)} $line -> i n t]} { lappend names [string tolower $n] $t }
+    }
+    set nums [regexp -all -inline {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?} $vals]
+    # first number: the point index
+    set nums [lrange $nums 1 end]
+    set out [dict create]
+    foreach {n t} $names v $nums {
+        if {$t ne "voltage"} continue
+        regexp {^v\((.*)\)$} $n -> n
+        dict set out $n $v
+    }
+    return $out
+}
+
+# rnode positions of Magic's R extraction: dict node -> {x y} (internal units)
+proc ::soslice::em::positions {resext} {
+    set out [dict create]
+    foreach line [split [::soslice::readfile $resext] \n] {
+        if {[regexp {^rnode\s+"([^"]+)"\s+\S+\s+\S+\s+(-?\d+)\s+(-?\d+)} $line -> n x y]} {
+            set n [string tolower $n]
+            if {![dict exists $out $n]} { dict set out $n [list $x $y] }
+        }
+    }
+    return $out
+}
+
+# the Magic tile types drawn at each point of PTS ({x y} internal units) of the flattened layout in
+# DIR (the extraction's copy of the cells): list of type lists, in the order of PTS
+proc ::soslice::em::layers_at {dir block pts} {
+    set w [file join [file dirname $dir] em-query]
+    file delete -force $w
+    file mkdir $w
+    foreach f [glob -directory $dir *.mag] { file copy $f $w }
+    set pf [file join $w points.txt]
+    ::soslice::writefile $pf [join $pts \n]\n
+    set script [string map [list @B@ $block @P@ $pf] {
+load @B@
+select top cell
+flatten @B@_emq
+load @B@_emq
+snap internal
+set h [open @P@]
+set k 0
+while {[gets $h line] >= 0} {
+    if {[llength $line] != 2} continue
+    lassign $line x y
+    box values $x $y [expr {$x + 1}] [expr {$y + 1}]
+    select clear
+    select area
+    puts "EMPT $k [lindex [what -list] 0]"
+    incr k
+}
+close $h
+puts "EMQ-DONE"
+quit -noprompt
+}]
+    ::soslice::writefile [file join $w query.tcl] $script
+    set pdk [file tail [::soslice::pdk_root]]
+    set rc [file join [::soslice::pdk_root] libs.tech magic $pdk.magicrc]
+    set here [pwd]
+    cd $w
+    set err [catch {exec magic -dnull -noconsole -rcfile $rc query.tcl < /dev/null 2>@1} out]
+    cd $here
+    ::soslice::writefile [file join $w query.log] $out
+    if {![regexp {EMQ-DONE} $out]} { ::soslice::fail "em: the Magic layer query failed, see [file join $w query.log]" }
+    set res [lrepeat [llength $pts] {}]
+    foreach line [split $out \n] {
+        if {[regexp {^EMPT\s+(\d+)\s*(.*)$} $line -> k t]} { lset res $k $t }
+    }
+    return $res
+}
+
+# The readings of one resistor: {kind layer size limitA} for each layer it could be on. TA, TB: the
+# tile types at its two ends; L: Manhattan length (um); R: ohms; LAYERS: ::lefread::layers.
+proc ::soslice::em::readings {ta tb len r layers} {
+    variable mtypes
+    set ma {}; set mb {}; set vias {}
+    foreach {tl ml} [list $ta ma $tb mb] {
+        foreach t $tl {
+            if {![dict exists $mtypes $t]} continue
+            lassign [dict get $mtypes $t] mets via
+            foreach m $mets { lappend $ml $m }
+            if {$via ne ""} { lappend vias $via }
+        }
+    }
+    set out {}
+    if {$r <= 0} { return $out }
+    if {$len > 0} {
+        foreach m [lsort -unique $ma] {
+            if {$m ni $mb} continue
+            set d [dict get $layers $m]
+            set wdt [expr {[dict get $d rsq] * $len / $r}]
+            if {$wdt < 0.9 * [dict get $d width]} continue
+            lappend out [list wire $m $wdt [expr {[dict get $d jdc] * $wdt * 1e-3}]]
+        }
+    }
+    # a via array's two nodes sit together (Magic puts both at the array); a wire ending on a via is
+    # a wire, not a via of its resistance
+    if {$len >= 0.5} { return $out }
+    foreach v [lsort -unique $vias] {
+        set d [dict get $layers $v]
+        set n [expr {[dict get $d rcut] / $r}]
+        if {$n < 0.9} continue
+        lappend out [list via $v $n [expr {[dict get $d jdc] * $n * 1e-3}]]
+    }
+    return $out
+}
+
+# Judge resistors {name a b ohms amps len ta tb where}: {verdict lines}. A resistor FAILs when its
+# current exceeds the limit of any of its readings; one with no reading is counted as not judged.
+proc ::soslice::em::judge_wires {items layers} {
+    set bad 0; set judged 0; set unjudged 0
+    set worst ""; set wr -1
+    set lines {}
+    foreach it $items {
+        lassign $it name a b r amps len ta tb where
+        set rd [readings $ta $tb $len $r $layers]
+        if {![llength $rd]} { incr unjudged; continue }
+        incr judged
+        set lim ""; set why ""
+        foreach x $rd {
+            lassign $x kind lay size l
+            if {$lim eq "" || $l < $lim} {
+                set lim $l
+                set why [expr {$kind eq "wire" ? [format "%s %.2f um wide" $lay $size] : [format "%s %.1f cuts" $lay $size]}]
+            }
+        }
+        set ratio [expr {abs($amps) / $lim}]
+        set txt [format "%s (%s - %s, %.3g ohm, %s): %.3f mA, limit %.3f mA (%.0f %%) at %s" $name $a $b $r $why \
+                     [expr {abs($amps) * 1e3}] [expr {$lim * 1e3}] [expr {100 * $ratio}] $where]
+        if {$ratio > 1} { incr bad; lappend lines "EM wire $txt: FAIL" }
+        if {$ratio > $wr} { set wr $ratio; set worst $txt }
+    }
+    set head [format "EM wires: %s (%d resistors judged, %d FAIL; %d on li1, diffusion, poly or well not judged: no kit figure)" \
+                  [expr {$bad ? "FAIL" : "PASS"}] $judged $bad $unjudged]
+    if {$worst ne ""} { append head "; the most loaded: $worst" }
+    return [list [expr {$bad ? "FAIL" : "PASS"}] [linsert $lines 0 $head]]
+}
+
+# Run the block's em benches and judge its extracted wiring: {verdict lines}; {} when it declares none.
+proc ::soslice::em::wires {decl layers jobs} {
+    set block [dict get $decl block]
+    set runs [::soslice::sim::plan $decl pex short em]
+    if {![llength $runs]} { return {} }
+    set runs [::soslice::sim::run $runs $jobs]
+    set pexdir [file join [::soslice::build_dir $block pex] nom]
+    set resext [file join $pexdir ${block}_flat.res.ext]
+    if {![file readable $resext]} { ::soslice::fail "em: no $resext (run the sign-off's pex stage first)" }
+    set pos [positions $resext]
+    # the smallest current a plausible reading could fail at: 0.9 of the smallest single cut or
+    # minimum-width wire of any layer with a figure
+    set ithr ""
+    dict for {l d} $layers {
+        if {[dict get $d jdc] eq ""} continue
+        set i [expr {[dict get $d junit] eq "mA/via" ? 0.9 * [dict get $d jdc] : 0.9 * [dict get $d jdc] * [dict get $d width]}]
+        if {$ithr eq "" || $i < $ithr} { set ithr $i }
+    }
+    set ithr [expr {$ithr * 1e-3}]
+    set items {}
+    foreach r $runs {
+        if {[llength [dict get $r errors]]} { ::soslice::fail "em: bench [dict get $r bench] at [dict get $r corner]/[dict get $r temp]/[dict get $r vdd]: [join [dict get $r errors] {; }]" }
+        lassign [::soslice::sim::dut $decl pex [dict get $r corner]] pexfile
+        lassign [resistors [file join [file dirname $pexfile] $block.pex.spice] $block] rs ports
+        set v [rawop [dict get $r data]]
+        foreach p $ports {
+            if {![dict exists $v $p]} { ::soslice::fail "em: bench [dict get $r bench] has no node '$p': instantiate the block as xdut with each pin on a net of its own name" }
+        }
+        set where "[dict get $r corner]/[dict get $r temp]/[dict get $r vdd] [dict get $r vars]"
+        foreach x $rs {
+            lassign $x name a b ohm
+            set va [expr {$a in $ports ? [dict get $v $a] : ([dict exists $v xdut.$a] ? [dict get $v xdut.$a] : "")}]
+            set vb [expr {$b in $ports ? [dict get $v $b] : ([dict exists $v xdut.$b] ? [dict get $v xdut.$b] : "")}]
+            if {$va eq "" || $vb eq ""} { ::soslice::fail "em: no voltage of xdut.$a or xdut.$b in [dict get $r data]" }
+            set amps [expr {($va - $vb) / $ohm}]
+            if {abs($amps) < $ithr} continue
+            lappend items [list $name $a $b $ohm $amps $where]
+        }
+    }
+    # the worst current of each resistor over the runs
+    set best [dict create]
+    foreach it $items {
+        set n [lindex $it 0]
+        if {![dict exists $best $n] || abs([lindex $it 4]) > abs([lindex [dict get $best $n] 4])} { dict set best $n $it }
+    }
+    set pts {}
+    set judge {}
+    dict for {n it} $best {
+        lassign $it name a b ohm amps where
+        foreach nd [list $a $b] {
+            if {![dict exists $pos $nd]} { ::soslice::fail "em: resistor $name's node $nd has no position in [file tail $resext]" }
+        }
+        lassign [dict get $pos $a] xa ya
+        lassign [dict get $pos $b] xb yb
+        lappend pts [list $xa $ya] [list $xb $yb]
+        # internal units of 0.005 um (Magic's sky130 grid, magscale 1 2)
+        set len [expr {(abs($xa - $xb) + abs($ya - $yb)) * 0.005}]
+        lappend judge [list $name $a $b $ohm $amps $len $where]
+    }
+    set types [expr {[llength $pts] ? [layers_at $pexdir $block $pts] : {}}]
+    set items {}
+    set k 0
+    foreach j $judge {
+        lassign $j name a b ohm amps len where
+        lappend items [list $name $a $b $ohm $amps $len [lindex $types $k] [lindex $types [expr {$k + 1}]] $where]
+        incr k 2
+    }
+    return [judge_wires $items $layers]
 }

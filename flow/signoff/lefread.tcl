@@ -1,6 +1,7 @@
 # lefread.tcl -- read the kit's technology LEF and our cells' LEFs (plain Tcl, no tool).
 #   ::lefread::techlef                    path of the kit's technology LEF ($PDK_ROOT/$PDK, nominal)
-#   ::lefread::layers TLEF                dict layer -> {type T width W jdc J junit mA/um|mA/via}
+#   ::lefread::layers TLEF                dict layer -> {type T width W jdc J junit mA/um|mA/via
+#                                         rsq ohm/square (routing) rcut ohm/cut (via)}
 #                                         (WIDTH: the minimum width; DCCURRENTDENSITY AVERAGE: the kit's
 #                                         average-current limit, given at Tj = 90 C)
 #   ::lefread::pins LEF CELL              dict pin -> {use U dir D rects {{layer x0 y0 x1 y1} ...}}
@@ -31,7 +32,7 @@ proc ::lefread::layers {tlef} {
         }
     }
     dict for {name body} $blocks {
-        set d [dict create type "" width "" jdc "" junit ""]
+        set d [dict create type "" width "" jdc "" junit "" rsq "" rcut ""]
         regexp {(?n)^\s*TYPE\s+(\S+)\s*;} $body -> t; dict set d type $t
         # the minimum width: a WIDTH statement with one value (SPACINGTABLE's WIDTH rows have two)
         if {[regexp {(?n)^\s*WIDTH\s+([0-9.]+)\s*;} $body -> w]} { dict set d width $w }
@@ -39,6 +40,9 @@ proc ::lefread::layers {tlef} {
             dict set d jdc $j
             dict set d junit [expr {$u eq "mA per via" ? "mA/via" : "mA/um"}]
         }
+        # sheet resistance (ohm/square) of a routing layer, resistance of one cut of a via layer
+        if {[regexp {(?n)^\s*RESISTANCE\s+RPERSQ\s+([0-9.]+)\s*;} $body -> r]} { dict set d rsq $r
+        } elseif {[regexp {(?n)^\s*RESISTANCE\s+([0-9.]+)\s*;} $body -> r]} { dict set d rcut $r }
         dict set out $name $d
     }
     if {![dict size $out]} { error "no LAYER in $tlef" }

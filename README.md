@@ -169,8 +169,15 @@ one net from each of its pins to the die's edge, global then detailed route on m
 violations, and every pin rectangle at least its layer's minimum width. `tclsh flow/soslice.tcl em
 BLOCK` holds each supply pin against the kit's average current density (`DCCURRENTDENSITY` of the
 technology LEF, given at Tj = 90 C) with the largest supply current the block's checks measured
-(`build/<block>/em.txt`; CI runs it after each block's extracted check). Its gates (a pin 5 nm under
-the minimum width, a pin no router reaches, a current 1 % over the limit) are in `tests/lef.test`.
+(`build/<block>/em.txt`; CI runs it after each block's extracted check). A block that carries
+milliamps (the regulator's pass device, the transmitter's bridge) also declares a bench `-role em`: an
+operating point of its extracted netlist at the short grid's points, whose node voltages give every
+extracted resistor's current. Magic's R extraction gives each resistor's two ends a position; Magic
+says which layers are drawn there; a wire's width is `rsq L / R`, a via array's cuts `rcut / R` (the
+kit's own figures), and each resistor is held to `J x width` or `J x cuts` of its strictest plausible
+reading (li1, diffusion and poly, which the kit's LEF gives no figure, are counted, not judged). Its
+gates (a pin 5 nm under the minimum width, a pin no router reaches, a supply current, a wire's and a
+via's current 1 % over the limit) are in `tests/lef.test`.
 
 ## The extracted netlists
 The pex stage extracts every block at the three RC-extraction styles of the kit's Magic tech:

@@ -115,6 +115,10 @@ device mismatch that extraction does not change); write the reason beside the de
 
     bench XNAME -file benches/xcheck_x.spice -role xcheck ...   ;# run only by the cross-check, on the
                                        ;# grid 'xcheck' of spec/conditions.tsv (tt and ss_rh/125/2.97)
+    bench EMNAME -file benches/em_op.spice -role em  ;# an operating point of the extracted netlist (DUT
+                                       ;# 'xdut', pins on nets of their names) ending 'set filetype=ascii'
+                                       ;# 'write @WRDATA@': 'em BLOCK' judges every extracted resistor's
+                                       ;# current against the kit's current density (README)
     xcheck NAME -ref {bench B result R ?when W? ?stat S? ?expr E?}
                 -x   {bench XB ?result R? ... ?decode {PROC ARG ...}?}
                 ?-match {VAR ...}? -tol {ABS REL} -unit U -why TEXT ?-plants {PLANT ...}? ?-samples N?
