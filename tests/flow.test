@@ -112,6 +112,15 @@ test flow-7c {a Newton excursion is forgiven only when gmin or source stepping t
     list [dict get $ok errors] [llength [dict get $bad errors]] [llength [dict get $last errors]]
 } -result {{} 1 1}
 
+test flow-7d {a singular matrix is forgiven only when gmin or source stepping then converges} -body {
+    set sing "Warning: singular matrix:  check node xdut.a_10932_29472.t0"
+    set r0 [dict create bench x]
+    set ok [::soslice::sim::parse $r0 "$sing\n\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nRESULT a 1\n" 0]
+    set bad [::soslice::sim::parse $r0 "$sing\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nRESULT a 1\n" 0]
+    set none [::soslice::sim::parse $r0 "RESULT a 1\n$sing\n" 0]
+    list [dict get $ok errors] [llength [dict get $bad errors]] [llength [dict get $none errors]]
+} -result {{} 1 1}
+
 test flow-8 {a failed meas is an error and the figure is UNMEASURED} -body {
     set r [one_run [file join $::repo tests cases badmeas.spice]]
     set fig [dict create row x when {} stat value result tx]

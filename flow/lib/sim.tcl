@@ -260,7 +260,10 @@ proc ::soslice::sim::parse {r text rc} {
         # A B-source evaluated out of range inside a Newton iteration (the xhigh_po model's
         # voltage coefficient at a wild iterate): ngspice rejects the iteration and steps gmin or
         # the sources. Recovered when that stepping completes before the next result; else an error.
-        if {[regexp {out of range for \^|out of range for pow} $line]} {
+        # A singular matrix at the first Newton iteration from the all-zero guess (an extracted
+        # netlist's node held only through gmin at that point: bandgap pex, one Monte Carlo sample) is
+        # the same: recovered when gmin or source stepping completes, else an error.
+        if {[regexp {out of range for \^|out of range for pow|singular matrix} $line]} {
             lappend excursion [string trim $line]
             continue
         }
