@@ -28,17 +28,17 @@ Paper figures: tpd_fall_10 from 001 Table 5: receiver delay, negative edge; tpd_
 
 | row | limit | client | paper | slice A sch (laid out) | slice A pex (laid out) | slice B sch | slice C sch |
 |---|---|---|---|---|---|---|---|
-| udata1 | 150..300 mV | +150..+300 mV | - | 266.2 (+33.8) | 264.2 (+35.8) | not run | 263.2 (+36.8) |
-| udata0 | -300..-150 mV | -300..-150 mV | - | -263.8 (+36.2) | -264.2 (+35.8) | not run | -263.2 (+36.8) |
-| idle_window | 150..300 mV | \|uBus\| < 150..300 mV | - | 185.8 (+35.8) | 185.2 (+35.2) | not run | 191.8 (+41.8) |
-| t_idle_react_10 | 50..400 ns | 50..400 ns | 207 ns | 111.5 (+61.5) | 313.7 (+86.3) | not run | 113.3 (+63.3) |
-| t_idle_react_40 | 50..400 ns | 50..400 ns | - | 111.4 (+61.4) | 318.1 (+81.9) | not run | 113 (+63) |
-| t_act_react_10 | 100..450 ns | 100..450 ns | 211 ns | 142.8 (+42.8) | 166.8 (+66.8) | not run | 144.7 (+44.7) |
-| t_act_react_40 | 100..450 ns | 100..450 ns | - | 142.8 (+42.8) | 164.9 (+64.9) | not run | 144.7 (+44.7) |
-| idd_slice | -..2000 uA | team-set | - | 914.9 (+1.09e+03) | 927.5 (+1.07e+03) | not run | 753.2 (+1.25e+03) |
+| udata1 | 150..300 mV | +150..+300 mV | - | 266.2 (+33.8) | 264.2 (+35.8) | 267.9 (+32.1) | 263.2 (+36.8) |
+| udata0 | -300..-150 mV | -300..-150 mV | - | -263.8 (+36.2) | -264.2 (+35.8) | -272 (+28) | -263.2 (+36.8) |
+| idle_window | 150..300 mV | \|uBus\| < 150..300 mV | - | 185.8 (+35.8) | 185.2 (+35.2) | 178.1 (+28.1) | 191.8 (+41.8) |
+| t_idle_react_10 | 50..400 ns | 50..400 ns | 207 ns | 111.5 (+61.5) | 313.7 (+86.3) | 111 (+61) | 113.3 (+63.3) |
+| t_idle_react_40 | 50..400 ns | 50..400 ns | - | 111.4 (+61.4) | 318.1 (+81.9) | 111 (+61) | 113 (+63) |
+| t_act_react_10 | 100..450 ns | 100..450 ns | 211 ns | 142.8 (+42.8) | 166.8 (+66.8) | 143.7 (+43.7) | 144.7 (+44.7) |
+| t_act_react_40 | 100..450 ns | 100..450 ns | - | 142.8 (+42.8) | 164.9 (+64.9) | 143.7 (+43.7) | 144.7 (+44.7) |
+| idd_slice | -..2000 uA | team-set | - | 914.9 (+1.09e+03) | 927.5 (+1.07e+03) | 737.5 (+1.26e+03) | 753.2 (+1.25e+03) |
 | area_slice | -..80000 um2 | team-set | - | 3.321e+04 (+4.68e+04) | 3.321e+04 (+4.68e+04) | not laid out | not laid out |
-| lp_idle | 1..1 bool | Idle_LP gives Rdata = 1, Ridle = 1 | - | 1 (+0) | 1 (+0) | not run | 1 (+0) |
-| bit_errors | 0..0 bits | zero | - | 0 (+0) | 0 (+0) | not run | 0 (+0) |
+| lp_idle | 1..1 bool | Idle_LP gives Rdata = 1, Ridle = 1 | - | 1 (+0) | 1 (+0) | 1 (+0) | 1 (+0) |
+| bit_errors | 0..0 bits | zero | - | 0 (+0) | 0 (+0) | 0 (+0) | 0 (+0) |
 
 (`slice X sch`: the main job (`make`) runs the slice's schematic check with topology X into
 build/scratch/slice_topo_X; `not run` = that run is missing.)
