@@ -89,21 +89,23 @@ ngspice process in a run folder of its own beside its deck, `<deck>.run/`, whose
 `num_threads=1`, and where the process writes its side files: ngspice's default two OpenMP threads cost ~1.6x
 the CPU for ~1.2x the speed).
 
-Measured on 2026-12-17 (session 7) on a clean clone of 23d4d53 with `HOME= CI=true taskset -c 6,7
-bash .ci/run` (2 cores; the other six busy with full-grid runs): **4800 s (80 min), over the 60-minute
-budget** (145 passed, 2 failed: flow-6 and the slice's spacing fault, both fixed since). It was 2226 s
-in session 6 (28fb435). The bandgap, listed in CI after that run, adds about 8 minutes (its sign-off
-50 s, checks 44 s + ~150 s, cross-checks ~100 s at -j 2). Getting back under 60 minutes is open work.
+CI's own run of a531819 (session 7's last landing, CI's 2-core machine): **1873 s (31 min)**, 159
+passed, 1 failed (the bandgap's extracted Monte Carlo cross-check: one sample's 'singular matrix'
+warning, recovered by gmin stepping, counted as an error; the log parser now forgives it only when
+the stepping completes, `tests/flow.test` flow-7d). On this machine the same suite measured 4800 s
+with `taskset -c 6,7` beside six busy cores (session 7, 23d4d53) and 2462 s on four cores beside
+helpers' runs (session 8, 2f0841b, before the fix: 159 passed, 1 failed, the same failure): shared cores
+here are slower than CI's own. The table's session-8 column is that four-core run.
 
-| stage (tests/…) | what | budget on 2 cores | session 6 | session 7 |
-|---|---|---|---|---|
-| `blocks.test`: bias | sign-off | 1 min | 9 s | 20 s |
-| `blocks.test`: comp_a, comp_b, comp_c | sign-off, schematic short grid, extracted short grid (each at its corner/RC pair) | 3 + 10 + 3 min | comp_a 95 s, comp_b 438 s, comp_c 101 s | comp_a 193 s, comp_b 764 s, comp_c 201 s |
-| `blocks.test`: slice | sign-off, schematic short grid (incl. 30-sample Monte Carlo, PRBS at 3 corners), extracted short grid (PRBS at 3 corners) | 16 min | 726 s | 1545 s (sign-off 27 s, schematic 402 s, extracted 1115 s) |
-| `crosscheck.test` | every figure's independent cross-check, tt and ss_rh/125/2.97, both levels; planted errors; area | 12 min | 539 s | 1091 s (comp_b 655 s of it) |
-| `faults.test` | planted faults: sample_inv (5), slice (2 netlist + 4 layout), each after the clean design | 4 min | 165 s | 325 s |
-| the rest | gates, sign-off gates, LEF access, models, flow, conditions, unmet | 4 min | 153 s | see the run's stage table |
-| **total** | | **< 55 min** | 2226 s (37 min) | 4800 s (80 min) |
+| stage (tests/…) | what | budget on 2 cores | session 6 | session 7 | session 8 (4 cores) |
+|---|---|---|---|---|---|
+| `blocks.test`: bias | sign-off | 1 min | 9 s | 20 s | 18 s |
+| `blocks.test`: comp_a, comp_b, comp_c | sign-off, schematic short grid, extracted short grid (each at its corner/RC pair) | 3 + 10 + 3 min | comp_a 95 s, comp_b 438 s, comp_c 101 s | comp_a 193 s, comp_b 764 s, comp_c 201 s | comp_a 102 s, comp_b 352 s, comp_c 107 s |
+| `blocks.test`: slice | sign-off, schematic short grid (incl. 30-sample Monte Carlo, PRBS at 3 corners), extracted short grid (PRBS at 3 corners) | 16 min | 726 s | 1545 s (sign-off 27 s, schematic 402 s, extracted 1115 s) | 672 s (sign-off 24 s, schematic 204 s, extracted 445 s) |
+| `crosscheck.test` | every figure's independent cross-check, tt and ss_rh/125/2.97, both levels; planted errors; area | 12 min | 539 s | 1091 s (comp_b 655 s of it) | 523 s |
+| `faults.test` | planted faults: sample_inv (5), slice (2 netlist + 4 layout), each after the clean design | 4 min | 165 s | 325 s | 176 s |
+| the rest | gates, sign-off gates, LEF access, models, flow, conditions, unmet | 4 min | 153 s | see the run's stage table | see the run's stage table |
+| **total** | | **< 55 min** | 2226 s (37 min) | 4800 s (80 min) | 2462 s (41 min; bandgap 149 s of blocks.test) |
 
 The full grid (81 PVT points, 200 Monte Carlo samples) runs outside CI: `make check-BLOCK GRID=full`.
 Its summary and worst case per row are kept in `blocks/<block>/full-grid.txt` (written by that run)
