@@ -118,3 +118,13 @@ test lef-8 {an ascii raw file of an operating point: node voltages read back} -b
     set v [::soslice::em::rawop $raw]
     format "%.4f %.4f" [dict get $v a] [dict get $v b]
 } -result {1.0000 0.7500}
+
+# A wire lumped with its end vias by Magic (metal at both ends, a width under the layer's minimum from
+# the whole resistance: a 0.3 um metal2 wire of 10 um and a via, read from metal4 ends as 0.05 um of
+# metal4) is not judged (lower bounds only) but listed with its current: the limitation is shown.
+test lef-9 {a wire lumped with its vias is listed as not judged, with its current} -body {
+    set layers [::lefread::layers [::lefread::techlef]]
+    set r [expr {0.125 * 10 / 0.3 + 4.5}]
+    lassign [::soslice::em::judge_wires [list [list r1 a b $r 2e-3 10.0 {metal4} {metal4 via3} here]] $layers] v lines
+    list $v [regexp {0 resistors judged.*1 lumped} [lindex $lines 0]] [regexp {EM lumped, not judged: r1 .* 2.000 mA} [lindex $lines 1]]
+} -result {PASS 1 1}

@@ -99,7 +99,8 @@ proc ::soslice::em::run {block {jobs 2}} {
 # A block that carries milliamps (the regulator's pass device, the transmitter's bridge) declares a
 # bench '-role em': an operating point of the extracted netlist (the DUT instantiated as 'xdut', each
 # pin on a net of the pin's own name) that ends with 'set filetype=ascii' and 'write @WRDATA@'. The
-# flow runs it on its grid at the extracted level (nominal RC style: the geometry is what is judged)
+# flow runs it on its grid at the extracted level, on the nominal RC style's netlist at every point
+# (the geometry is what is judged, read with the kit's nominal sheet resistances)
 # and takes each extracted resistor's current from its two node voltages. Where the resistor lies:
 # Magic's R extraction (build/<block>/pex/nom/<block>_flat.res.ext) gives each resistor node a
 # position; Magic is asked which layers are drawn at both ends. A resistor between two points on a
@@ -107,7 +108,10 @@ proc ::soslice::em::run {block {jobs 2}} {
 # kit's limit is I <= J W. A via array of n cuts has R = rcut / n: n = rcut / R, and I <= n Jcut. Each
 # reading whose width is under 0.9 of the layer's minimum (or n under 0.9 cut) cannot be that layer
 # and is dropped (a via reading only where the two ends are within 0.5 um: Magic puts both nodes of a
-# via array at the array); of the readings left, the worst is judged (an ambiguous resistor is held to its
+# via array at the array); of the readings left, the worst is judged. Limitation (open work): Magic
+# lumps a wire with the vias at its ends into one resistor; when every reading of such a resistor is
+# dropped it is listed, not judged, and a via inside a lump whose wire reads plausibly is not judged
+# apart from the wire. An R extraction without lumping (extresist simplify off) would separate them. (an ambiguous resistor is held to its
 # strictest reading). A resistor with no metal or via reading (li1, diffusion, poly, well) is
 # counted, not judged: the kit's technology LEF gives those layers no current-density figure.
 # Resistors carrying less than the smallest current any plausible reading could fail at are skipped.
@@ -217,7 +221,7 @@ quit -noprompt
 
 # The readings of one resistor: {kind layer size limitA} for each layer it could be on. TA, TB: the
 # tile types at its two ends; L: Manhattan length (um); R: ohms; LAYERS: ::lefread::layers.
-proc ::soslice::em::readings {ta tb len r layers} {
+proc ::soslice::em::readings {ta tb len r layers {strict 1}} {
     variable mtypes
     set ma {}; set mb {}; set vias {}
     foreach {tl ml} [list $ta ma $tb mb] {
@@ -235,7 +239,7 @@ proc ::soslice::em::readings {ta tb len r layers} {
             if {$m ni $mb} continue
             set d [dict get $layers $m]
             set wdt [expr {[dict get $d rsq] * $len / $r}]
-            if {$wdt < 0.9 * [dict get $d width]} continue
+            if {$strict && $wdt < 0.9 * [dict get $d width]} continue
             lappend out [list wire $m $wdt [expr {[dict get $d jdc] * $wdt * 1e-3}]]
         }
     }
@@ -245,7 +249,7 @@ proc ::soslice::em::readings {ta tb len r layers} {
     foreach v [lsort -unique $vias] {
         set d [dict get $layers $v]
         set n [expr {[dict get $d rcut] / $r}]
-        if {$n < 0.9} continue
+        if {$strict && $n < 0.9} continue
         lappend out [list via $v $n [expr {[dict get $d jdc] * $n * 1e-3}]]
     }
     return $out
@@ -254,12 +258,21 @@ proc ::soslice::em::readings {ta tb len r layers} {
 # Judge resistors {name a b ohms amps len ta tb where}: {verdict lines}. A resistor FAILs when its
 # current exceeds the limit of any of its readings; one with no reading is counted as not judged.
 proc ::soslice::em::judge_wires {items layers} {
-    set bad 0; set judged 0; set unjudged 0
+    set bad 0; set judged 0; set unjudged 0; set lumped 0; set lumps {}
     set worst ""; set wr -1
     set lines {}
     foreach it $items {
         lassign $it name a b r amps len ta tb where
         set rd [readings $ta $tb $len $r $layers]
+        # metal at both ends but no plausible reading: Magic lumped a wire with the vias or the li1
+        # and contacts at its ends into one resistor (its width reads under the layer's minimum).
+        # Not judged (the whole resistance gives only lower bounds, which failed the regulator's pass
+        # stripes at half their drawn width): listed by current, for the designer to read
+        if {![llength $rd] && [llength [readings $ta $tb $len $r $layers 0]]} {
+            incr lumped
+            lappend lumps [list [expr {abs($amps)}] [format "%s (%s - %s, %.3g ohm): %.3f mA at %s" $name $a $b $r [expr {abs($amps) * 1e3}] $where]]
+            continue
+        }
         if {![llength $rd]} { incr unjudged; continue }
         incr judged
         set lim ""; set why ""
@@ -276,9 +289,10 @@ proc ::soslice::em::judge_wires {items layers} {
         if {$ratio > 1} { incr bad; lappend lines "EM wire $txt: FAIL" }
         if {$ratio > $wr} { set wr $ratio; set worst $txt }
     }
-    set head [format "EM wires: %s (%d resistors judged, %d FAIL; %d on li1, diffusion, poly or well not judged: no kit figure)" \
-                  [expr {$bad ? "FAIL" : "PASS"}] $judged $bad $unjudged]
+    set head [format "EM wires: %s (%d resistors judged, %d FAIL; %d on li1, diffusion, poly or well not judged: no kit figure; %d lumped wire-and-via resistors not judged, listed below)" \
+                  [expr {$bad ? "FAIL" : "PASS"}] $judged $bad $unjudged $lumped]
     if {$worst ne ""} { append head "; the most loaded: $worst" }
+    foreach l [lrange [lsort -real -decreasing -index 0 $lumps] 0 9] { lappend lines "EM lumped, not judged: [lindex $l 1]" }
     return [list [expr {$bad ? "FAIL" : "PASS"}] [linsert $lines 0 $head]]
 }
 
@@ -287,11 +301,29 @@ proc ::soslice::em::wires {decl layers jobs} {
     set block [dict get $decl block]
     set runs [::soslice::sim::plan $decl pex short em]
     if {![llength $runs]} { return {} }
+    # the nominal extraction at every point: a width is read from the kit's nominal sheet resistance,
+    # which the RC-corner styles scale (their resistances would read other widths)
+    set nomfile [lindex [::soslice::sim::dut $decl pex tt] 0]
+    set runs [lmap r $runs {
+        if {[dict get $r rc] ne "nom"} {
+            set other [lindex [::soslice::sim::dut $decl pex [dict get $r corner]] 0]
+            ::soslice::writefile [dict get $r deck] [string map [list $other $nomfile] [::soslice::readfile [dict get $r deck]]]
+            dict set r rc nom
+        }
+        set r
+    }]
     set runs [::soslice::sim::run $runs $jobs]
-    set pexdir [file join [::soslice::build_dir $block pex] nom]
-    set resext [file join $pexdir ${block}_flat.res.ext]
-    if {![file readable $resext]} { ::soslice::fail "em: no $resext (run the sign-off's pex stage first)" }
-    set pos [positions $resext]
+    # each run's own extraction: the netlist, the resistor positions and the layout copy of the RC
+    # style paired with its corner (their node numbers differ from style to style)
+    set pexroot [::soslice::build_dir $block pex]
+    set pos [dict create]
+    foreach r $runs {
+        set st [expr {[dict get $r rc] eq "" ? "nom" : [dict get $r rc]}]
+        if {[dict exists $pos $st]} continue
+        set resext [file join $pexroot $st ${block}_flat.res.ext]
+        if {![file readable $resext]} { ::soslice::fail "em: no $resext (run the sign-off's pex stage first)" }
+        dict set pos $st [positions $resext]
+    }
     # the smallest current a plausible reading could fail at: 0.9 of the smallest single cut or
     # minimum-width wire of any layer with a figure
     set ithr ""
@@ -304,8 +336,8 @@ proc ::soslice::em::wires {decl layers jobs} {
     set items {}
     foreach r $runs {
         if {[llength [dict get $r errors]]} { ::soslice::fail "em: bench [dict get $r bench] at [dict get $r corner]/[dict get $r temp]/[dict get $r vdd]: [join [dict get $r errors] {; }]" }
-        lassign [::soslice::sim::dut $decl pex [dict get $r corner]] pexfile
-        lassign [resistors [file join [file dirname $pexfile] $block.pex.spice] $block] rs ports
+        set st nom
+        lassign [resistors $nomfile $block] rs ports
         set v [rawop [dict get $r data]]
         foreach p $ports {
             if {![dict exists $v $p]} { ::soslice::fail "em: bench [dict get $r bench] has no node '$p': instantiate the block as xdut with each pin on a net of its own name" }
@@ -318,30 +350,26 @@ proc ::soslice::em::wires {decl layers jobs} {
             if {$va eq "" || $vb eq ""} { ::soslice::fail "em: no voltage of xdut.$a or xdut.$b in [dict get $r data]" }
             set amps [expr {($va - $vb) / $ohm}]
             if {abs($amps) < $ithr} continue
-            lappend items [list $name $a $b $ohm $amps $where]
+            lappend items [list $name $a $b $ohm $amps $where $st]
         }
     }
-    # the worst current of each resistor over the runs
-    set best [dict create]
-    foreach it $items {
-        set n [lindex $it 0]
-        if {![dict exists $best $n] || abs([lindex $it 4]) > abs([lindex [dict get $best $n] 4])} { dict set best $n $it }
-    }
+    # every loaded resistor of every run (a resistor's number names another piece in another style)
     set pts {}
     set judge {}
-    dict for {n it} $best {
-        lassign $it name a b ohm amps where
+    foreach it $items {
+        lassign $it name a b ohm amps where st
         foreach nd [list $a $b] {
-            if {![dict exists $pos $nd]} { ::soslice::fail "em: resistor $name's node $nd has no position in [file tail $resext]" }
+            if {![dict exists $pos $st $nd]} { ::soslice::fail "em: resistor $name's node $nd has no position in $st/${block}_flat.res.ext" }
         }
-        lassign [dict get $pos $a] xa ya
-        lassign [dict get $pos $b] xb yb
+        lassign [dict get $pos $st $a] xa ya
+        lassign [dict get $pos $st $b] xb yb
         lappend pts [list $xa $ya] [list $xb $yb]
         # internal units of 0.005 um (Magic's sky130 grid, magscale 1 2)
         set len [expr {(abs($xa - $xb) + abs($ya - $yb)) * 0.005}]
-        lappend judge [list $name $a $b $ohm $amps $len $where]
+        lappend judge [list $name $a $b $ohm $amps $len "$where ($st extraction)"]
     }
-    set types [expr {[llength $pts] ? [layers_at $pexdir $block $pts] : {}}]
+    # the layout is the same in every style's folder: one query
+    set types [expr {[llength $pts] ? [layers_at [file join $pexroot nom] $block $pts] : {}}]
     set items {}
     set k 0
     foreach j $judge {
