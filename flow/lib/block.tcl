@@ -159,7 +159,8 @@ proc ::soslice::block::decl_plot {name args} {
     variable cur
     set o [opts "plot $name" {bench when signals title ylabel eye kind xlabel result unit bins} {*}$args]
     set p [dict merge [dict create name $name when {} title $name ylabel V eye 0 kind wave xlabel "" result "" unit V bins 10 signals {}] $o]
-    if {[dict get $p kind] ni {wave eye sweep histogram}} { ::soslice::fail "plot $name: -kind must be wave, eye, sweep or histogram" }
+    if {[dict get $p kind] ni {wave eye sweep histogram bode}} { ::soslice::fail "plot $name: -kind must be wave, eye, sweep, histogram or bode" }
+    if {[dict get $p kind] eq "bode" && [llength [dict get $p signals]] != 2} { ::soslice::fail "plot $name: a bode plot has two signals (the gain in dB, the phase in deg)" }
     set need [expr {[dict get $p kind] eq "histogram" ? {bench result} : {bench signals}}]
     foreach k $need { if {![dict exists $o $k]} { ::soslice::fail "plot $name: -$k is required" } }
     if {[dict get $p kind] eq "histogram" && [catch {::soslice::spec::factor [dict get $p unit]}]} { ::soslice::fail "plot $name: unknown unit '[dict get $p unit]'" }

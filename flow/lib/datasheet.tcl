@@ -6,7 +6,8 @@ namespace eval ::soslice::datasheet {}
 # -kind wave (default): the signals against time (ns); eye (or -eye 1): the first signal folded over
 # two bit times; sweep: the signals against the wrdata file's own x column as it is (a DC sweep's
 # variable, e.g. the temperature; -xlabel names it); histogram: the values of one result of the run
-# (-result R, -unit U, -bins N: a Monte Carlo bench's samples, from the flow's results, not a file).
+# (-result R, -unit U, -bins N: a Monte Carlo bench's samples, from the flow's results, not a file);
+# bode: an ac analysis's gain (dB) and phase (deg), the two -signals, on a log frequency axis.
 proc ::soslice::datasheet::plots {decl runs} {
     set made {}
     if {![dict exists $decl plots]} { return $made }
@@ -42,6 +43,16 @@ proc ::soslice::datasheet::plots {decl runs} {
             }
             set title "[dict get $p title] (tt, 3.3 V)"
             set xl [dict get $p xlabel]
+        } elseif {$kind eq "bode"} {
+            # a Bode plot: the wrdata file of an ac analysis (x column: the frequency), the first signal
+            # the gain in dB on the left axis, the second the phase in degrees on the right axis, on a
+            # logarithmic frequency axis; a dashed line marks 0 dB (the unity-gain crossing)
+            lassign [dict get $p signals] sg sp
+            set cols [list "'[dict get $run data]' using 1:2 axes x1y1 with lines lw 1.5 title '$sg (dB, left)'" \
+                          "'[dict get $run data]' using 3:4 axes x1y2 with lines lw 1.5 title '$sp (deg, right)'"]
+            set title "[dict get $p title] (tt, 27 C, 3.3 V)"
+            set xl "frequency (Hz)"
+            set style "set logscale x\nset format x '%.0e'\nset ytics nomirror\nset y2tics\nset y2label 'deg'\nset arrow from graph 0, first 0 to graph 1, first 0 nohead dt 2\n"
         } elseif {$kind eq "eye"} {
             # eye diagram: the first signal folded over two bit times, only while the second
             # signal (Ridle) is low, i.e. inside data segments after the activity reaction

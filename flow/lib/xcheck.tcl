@@ -443,3 +443,84 @@ proc ::soslice::decode::xpsrr {run ksup kout freq nper} {
     if {$ao <= 0} { ::soslice::fail "no output at $f Hz" }
     return [expr {20.0 * log10($as / $ao)}]
 }
+
+# decode: a loop gain from two ac runs of a loop broken at one wire (the regulator's xcheck_loop
+# bench): a voltage source V in series (v(R) = v(L) + V) and a current source I into the node R (the
+# loop's input side). Columns (real vectors, counted from 1): 1, 2 = real and imaginary part of a =
+# v(R) in the run with V = 1, I = 0; 3, 4 = real and imaginary part of b = i(V) (the current through
+# the source, from R to L) in the run with V = 0, I = 1. With the network at the break as any linear
+# two-port, the loop gain is T = (b - a)/(1 + a - b) (the same return ratio as Middlebrook's
+# (Tv Ti - 1)/(Tv + Ti + 2), written in the two measured quantities). WHAT: {gain F} = 20 log10 |T|
+# at the frequency F (Hz; interpolated in log f), ugf = the first frequency where |T| falls through 1
+# (interpolated in log f against dB), pm = 180 + the phase of T there (degrees, unwrapped from the
+# first frequency of the sweep, where T is taken as positive real: the phase there must lie within
+# +-90 deg).
+proc ::soslice::decode::xloop {run what} {
+    set w [::soslice::xcheck::wave $run]
+    set fs [lindex $w 0]
+    set db {}; set ph {}
+    set prev ""
+    foreach ar [lindex $w 1] ai [lindex $w 2] br [lindex $w 3] bi [lindex $w 4] {
+        # T = (b - a) / (1 + a - b)
+        set nr [expr {$br - $ar}]; set ni [expr {$bi - $ai}]
+        set dr [expr {1.0 + $ar - $br}]; set di [expr {$ai - $bi}]
+        set d2 [expr {$dr * $dr + $di * $di}]
+        if {$d2 == 0} { ::soslice::fail "xloop: 1 + a - b is zero" }
+        set tr [expr {($nr * $dr + $ni * $di) / $d2}]
+        set ti [expr {($ni * $dr - $nr * $di) / $d2}]
+        set mag [expr {hypot($tr, $ti)}]
+        if {$mag <= 0} { ::soslice::fail "xloop: |T| is zero" }
+        lappend db [expr {20.0 * log10($mag)}]
+        set p [expr {atan2($ti, $tr) * 180.0 / acos(-1)}]
+        if {$prev eq ""} {
+            if {abs($p) > 90} { ::soslice::fail "xloop: the loop gain at [lindex $fs 0] Hz is not positive (phase $p deg): not a negative-feedback loop" }
+        } else {
+            while {$p - $prev > 180} { set p [expr {$p - 360}] }
+            while {$p - $prev < -180} { set p [expr {$p + 360}] }
+        }
+        lappend ph $p
+        set prev $p
+    }
+    switch -- [lindex $what 0] {
+        gain {
+            set f [::soslice::bus::num [lindex $what 1]]
+            set lf [lmap x $fs { expr {log10($x)} }]
+            return [::soslice::decode::at_lin $lf $db [expr {log10($f)}]]
+        }
+        ugf - pm {
+            set i 0
+            foreach f $fs g $db {
+                if {$i > 0 && [lindex $db $i-1] > 0 && $g <= 0} {
+                    set f0 [expr {log10([lindex $fs $i-1])}]; set g0 [lindex $db $i-1]
+                    set x [expr {($g0 / ($g0 - $g))}]
+                    set lu [expr {$f0 + $x * (log10($f) - $f0)}]
+                    if {[lindex $what 0] eq "ugf"} { return [expr {pow(10, $lu)}] }
+                    set p0 [lindex $ph $i-1]
+                    return [expr {180.0 + $p0 + $x * ([lindex $ph $i] - $p0)}]
+                }
+                incr i
+            }
+            ::soslice::fail "xloop: |T| does not fall through 1 in the sweep"
+        }
+        default { ::soslice::fail "xloop: unknown measure '$what' (gain F, ugf, pm)" }
+    }
+}
+
+# decode: the largest excursion of column K away from its final value after a step: the final value
+# is the mean of column K over the HOLD before TEND; DIR max gives max(column) - final, DIR min gives
+# final - min(column), over the samples from T0 to TEND. T0, TEND, HOLD: time expressions (tval).
+proc ::soslice::decode::xpeak {run k dir t0 tend hold} {
+    set w [::soslice::xcheck::wave $run]
+    set ts [lindex $w 0]
+    set vs [::soslice::xcheck::col $w $k]
+    set a [::soslice::xcheck::tval $run $ts $t0]
+    set te [::soslice::xcheck::tval $run $ts $tend]
+    set vf [::soslice::xcheck::mean_between $ts $vs [expr {$te - [::soslice::xcheck::tval $run $ts $hold]}] $te]
+    set sel [lmap t $ts v $vs { expr {$t >= $a && $t <= $te ? $v : [continue]} }]
+    if {![llength $sel]} { ::soslice::fail "xpeak: no sample between $a and $te" }
+    switch -- $dir {
+        max { return [expr {[tcl::mathfunc::max {*}$sel] - $vf}] }
+        min { return [expr {$vf - [tcl::mathfunc::min {*}$sel]}] }
+        default { ::soslice::fail "xpeak: DIR is max or min" }
+    }
+}
