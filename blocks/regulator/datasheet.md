@@ -79,25 +79,49 @@ of a window (min .. max); margin = the least over all conditions. Extracted: the
 
 | row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| reg_vout | regulator output (the bus reference), nominal devices | 1.9..2.1 V | 2 V reference (paper 000 II.C) | 1.992 .. 2 V | min ss_rh/125C/2.97V; max tt/27C/3.3V | 0.0921 (PASS) | - | - | - |
-| reg_vout_3sigma | regulator output, 3 sigma over Monte Carlo (with the bandgap) | -..60 mV | no figure | 24.97 mV (30 samples: 95 % interval 19.88 .. 33.58 mV) | tt/27C/3.3V | 35 (PASS) | - | - | - |
-| reg_line | line regulation: \|change of the output\| for VDD 2.97 -> 3.63 V | -..15 mV | no figure | 0.2888 mV | ss_rh/125C/2.97V | 14.7 (PASS) | - | - | - |
-| reg_load | load regulation: \|change of the output\| for load 0 -> 2 mA | -..10 mV | no figure | 2.769 mV | ss_rh/125C/2.97V | 7.23 (PASS) | - | - | - |
-| reg_loop_gain | loop gain at low frequency (loop broken in the bench, DC point kept) | 60..- dB | 68.7 dB (paper 000 II.C) | 70.83 dB | ss_rh/125C/2.97V LOAD=2m CL=2p | 10.8 (PASS) | - | - | - |
-| reg_pm_light | phase margin at the lightest load (0 mA) | 45..- deg | no figure | 65.73 deg | ff_rl/-40C/3.63V CL=25p | 20.7 (PASS) | - | - | - |
-| reg_pm_heavy | phase margin at the heaviest load (2 mA) | 45..- deg | no figure | 80.86 deg | ff_rl/-40C/3.63V CL=25p | 35.9 (PASS) | - | - | - |
-| reg_psrr_10k | power-supply rejection at 10 kHz | 40..- dB | no figure | 56.07 dB | ss_rh/125C/2.97V | 16.1 (PASS) | - | - | - |
-| reg_psrr_1m | power-supply rejection at 1 MHz | 20..- dB | no figure | 31.6 dB | ss_rh/125C/2.97V | 11.6 (PASS) | - | - | - |
-| reg_tstart | start-up: VDD ramp (0 -> VDD in 10 us) to the output within 1 % of its final value | -..30 us | no figure | 20.25 us | ss_rh/125C/2.97V | 9.75 (PASS) | - | - | - |
-| reg_iq | regulator quiescent current (without the bandgap) | -..200 uA | no figure | 73.33 uA | ff_rl/-40C/3.63V | 127 (PASS) | - | - | - |
-| area_reg | regulator layout area with its compensation capacitor | -..50000 um2 | no figure | 2.373e+04 um2 | layout | 2.63e+04 (PASS) | - | - | - |
+| reg_vout | regulator output (the bus reference), nominal devices | 1.9..2.1 V | 2 V reference (paper 000 II.C) | 1.992 .. 2 V | min ss_rh/125C/2.97V; max tt/27C/3.3V | 0.0921 (PASS) | 1.992 .. 1.999 V | min ff_rl/-40C/3.63V/lrlc; max tt/27C/3.3V/nom | 0.0921 (PASS) |
+| reg_vout_3sigma | regulator output, 3 sigma over Monte Carlo (with the bandgap) | -..60 mV | no figure | 24.97 mV (30 samples: 95 % interval 19.89 .. 33.58 mV) | tt/27C/3.3V | 35 (PASS) | 26.87 mV (30 samples: 95 % interval 21.4 .. 36.14 mV) | tt/27C/3.3V/nom | 33.1 (PASS) |
+| reg_line | line regulation: \|change of the output\| for VDD 2.97 -> 3.63 V | -..15 mV | no figure | 0.2927 mV | ss_rh/125C/2.97V | 14.7 (PASS) | 0.279 mV | ss_rh/125C/2.97V/hrhc | 14.7 (PASS) |
+| reg_load | load regulation: \|change of the output\| for load 0 -> 2 mA | -..10 mV | no figure | 2.787 mV | ss_rh/125C/2.97V | 7.21 (PASS) | 2.523 mV | ss_rh/125C/2.97V/hrhc | 7.48 (PASS) |
+| reg_loop_gain | loop gain at low frequency (loop broken in the bench, DC point kept) | 60..- dB | 68.7 dB (paper 000 II.C) | 70.83 dB | ss_rh/125C/2.97V LOAD=2m | 10.8 (PASS) | 71.27 dB | ss_rh/125C/2.97V/hrhc LOAD=2m | 11.3 (PASS) |
+| reg_pm_light | phase margin at the lightest load (0 mA) | 45..- deg | no figure | 65.73 deg | ff_rl/-40C/3.63V | 20.7 (PASS) | 60.3 deg | ff_rl/-40C/3.63V/lrlc | 15.3 (PASS) |
+| reg_pm_heavy | phase margin at the heaviest load (2 mA) | 45..- deg | no figure | 80.86 deg | ff_rl/-40C/3.63V | 35.9 (PASS) | 78.29 deg | ff_rl/-40C/3.63V/lrlc | 33.3 (PASS) |
+| reg_psrr_10k | power-supply rejection at 10 kHz | 40..- dB | no figure | 56.07 dB | ss_rh/125C/2.97V | 16.1 (PASS) | 53.21 dB | ss_rh/125C/2.97V/hrhc | 13.2 (PASS) |
+| reg_psrr_1m | power-supply rejection at 1 MHz | 20..- dB | no figure | 31.6 dB | ss_rh/125C/2.97V | 11.6 (PASS) | 24.9 dB | ss_rh/125C/2.97V/hrhc | 4.9 (PASS) |
+| reg_tstart | start-up: VDD ramp (0 -> VDD in 10 us) to the output within 1 % of its final value | -..30 us | no figure | 20.25 us | ss_rh/125C/2.97V | 9.75 (PASS) | 21.71 us | ss_rh/125C/2.97V/hrhc | 8.29 (PASS) |
+| reg_iq | regulator quiescent current (without the bandgap) | -..200 uA | no figure | 73.33 uA | ff_rl/-40C/3.63V | 127 (PASS) | 71.78 uA | ff_rl/-40C/3.63V/lrlc | 128 (PASS) |
+| area_reg | regulator layout area with its compensation capacitor | -..50000 um2 | no figure | 2.373e+04 um2 | layout | 2.63e+04 (PASS) | 2.373e+04 um2 | layout | 2.63e+04 (PASS) |
 
 Extracted level: `step` runs on the typ grid only; `mc` runs on the typ grid only; `xmc` runs on the typ grid only (the reason is written beside the bench in `block.tcl`); the
 extracted worst of those rows covers only what was run.
 
 Rows of this scope that the block does not measure yet: udata1, udata0, idle_window, tpd_fall_10, tpd_rise_10, tpd_fall_40, tpd_rise_40, tpd_mismatch_10, tpd_mismatch_40, t_idle_react_10, t_idle_react_40, t_act_react_10, t_act_react_40, idd_slice, area_slice, lp_idle, bit_errors.
 
-- `check regulator sch short: 50 figures, 50 PASS, 0 FAIL, 0 UNMEASURED`
+## Schematic, full grid: worst case
+
+9 corners {tt ss_rh ss_rl ff_rh ff_rl sf_rh sf_rl fs_rh fs_rl} x {-40, 27, 125} C x {2.97, 3.3, 3.63} V, Monte Carlo 200 samples per point
+In the full run, `step` on the full grid (81 points); `mc` on the short grid (3 points) (the reason is beside the bench in `block.tcl`).
+(`make check-regulator GRID=full`, run outside CI on 2026-12-17; kept in `full-grid.txt`).
+
+`check regulator sch full: 976 figures, 976 PASS, 0 FAIL, 0 UNMEASURED`
+
+| row | limit | client | worst | at | margin |
+|---|---|---|---|---|---|
+| reg_vout | 1.9..2.1 V | 2 V reference (paper 000 II.C) | 1.988 V | sf_rh/125C/2.97V | 0.0877 (PASS) |
+| reg_vout_3sigma | -..60 mV | no figure | 26 mV (200 samples: 95 % interval 23.67 .. 28.83 mV) | ss_rh/125C/2.97V | 34 (PASS) |
+| reg_line | -..15 mV | no figure | 0.383 mV | fs_rl/125C/2.97V | 14.6 (PASS) |
+| reg_load | -..10 mV | no figure | 3.18 mV | fs_rl/125C/2.97V | 6.82 (PASS) |
+| reg_loop_gain | 60..- dB | 68.7 dB (paper 000 II.C) | 67.3 dB | fs_rl/125C/2.97V LOAD=0 | 7.3 (PASS) |
+| reg_pm_light | 45..- deg | no figure | 54.61 deg | sf_rl/125C/3.63V | 9.61 (PASS) |
+| reg_pm_heavy | 45..- deg | no figure | 78.56 deg | sf_rl/125C/2.97V | 33.6 (PASS) |
+| reg_psrr_10k | 40..- dB | no figure | 56.07 dB | ss_rh/125C/2.97V | 16.1 (PASS) |
+| reg_psrr_1m | 20..- dB | no figure | 31.49 dB | fs_rh/125C/2.97V | 11.5 (PASS) |
+| reg_tstart | -..30 us | no figure | 21.1 us | fs_rh/-40C/2.97V | 8.9 (PASS) |
+| reg_iq | -..200 uA | no figure | 89.4 uA | sf_rl/125C/3.63V | 111 (PASS) |
+| area_reg | -..50000 um2 | no figure | 2.373e+04 um2 | layout | 2.63e+04 (PASS) |
+
+- `check regulator sch short: 38 figures, 38 PASS, 0 FAIL, 0 UNMEASURED`
+- `check regulator pex short: 38 figures, 38 PASS, 0 FAIL, 0 UNMEASURED`
 
 ## Measured without a table row
 
@@ -105,40 +129,40 @@ Range over the short grid (min .. max, and the condition of the max), from the f
 
 | result | what | condition | schematic | at max | extracted | at max |
 |---|---|---|---|---|---|---|
-| step_over | Data -> Idle step: highest output above its final value after the step | LOAD=0 CMD=1.7 | 88.9 .. 88.9 mV | tt/27C/3.3V | not run | - |
-| step_over | Data -> Idle step: highest output above its final value after the step | LOAD=0 CMD=2.2 | 95 .. 95 mV | tt/27C/3.3V | not run | - |
-| step_over | Data -> Idle step: highest output above its final value after the step | LOAD=2m CMD=1.7 | 117 .. 117 mV | tt/27C/3.3V | not run | - |
-| step_over | Data -> Idle step: highest output above its final value after the step | LOAD=2m CMD=2.2 | 94.5 .. 94.5 mV | tt/27C/3.3V | not run | - |
-| step_under | Data -> Idle step: lowest output below its final value after the step | LOAD=0 CMD=1.7 | 142 .. 142 mV | tt/27C/3.3V | not run | - |
-| step_under | Data -> Idle step: lowest output below its final value after the step | LOAD=0 CMD=2.2 | 51.9 .. 51.9 mV | tt/27C/3.3V | not run | - |
-| step_under | Data -> Idle step: lowest output below its final value after the step | LOAD=2m CMD=1.7 | 139 .. 139 mV | tt/27C/3.3V | not run | - |
-| step_under | Data -> Idle step: lowest output below its final value after the step | LOAD=2m CMD=2.2 | 51.3 .. 51.3 mV | tt/27C/3.3V | not run | - |
-| step_settle | Data -> Idle step: last time outside +-1 % of the final value, after the step | LOAD=0 CMD=1.7 | 261 .. 261 ns | tt/27C/3.3V | not run | - |
-| step_settle | Data -> Idle step: last time outside +-1 % of the final value, after the step | LOAD=0 CMD=2.2 | 241 .. 241 ns | tt/27C/3.3V | not run | - |
-| step_settle | Data -> Idle step: last time outside +-1 % of the final value, after the step | LOAD=2m CMD=1.7 | 78.7 .. 78.7 ns | tt/27C/3.3V | not run | - |
-| step_settle | Data -> Idle step: last time outside +-1 % of the final value, after the step | LOAD=2m CMD=2.2 | 55.3 .. 55.3 ns | tt/27C/3.3V | not run | - |
+| step_over | Data -> Idle step: highest output above its final value after the step | LOAD=0 CMD=1.7 | 88.9 .. 88.9 mV | tt/27C/3.3V | 72.6 .. 72.6 mV | tt/27C/3.3V |
+| step_over | Data -> Idle step: highest output above its final value after the step | LOAD=0 CMD=2.2 | 95 .. 95 mV | tt/27C/3.3V | 93 .. 93 mV | tt/27C/3.3V |
+| step_over | Data -> Idle step: highest output above its final value after the step | LOAD=2m CMD=1.7 | 117 .. 117 mV | tt/27C/3.3V | 97.9 .. 97.9 mV | tt/27C/3.3V |
+| step_over | Data -> Idle step: highest output above its final value after the step | LOAD=2m CMD=2.2 | 94.5 .. 94.5 mV | tt/27C/3.3V | 92.1 .. 92.1 mV | tt/27C/3.3V |
+| step_under | Data -> Idle step: lowest output below its final value after the step | LOAD=0 CMD=1.7 | 142 .. 142 mV | tt/27C/3.3V | 138 .. 138 mV | tt/27C/3.3V |
+| step_under | Data -> Idle step: lowest output below its final value after the step | LOAD=0 CMD=2.2 | 51.9 .. 51.9 mV | tt/27C/3.3V | 61.3 .. 61.3 mV | tt/27C/3.3V |
+| step_under | Data -> Idle step: lowest output below its final value after the step | LOAD=2m CMD=1.7 | 139 .. 139 mV | tt/27C/3.3V | 134 .. 134 mV | tt/27C/3.3V |
+| step_under | Data -> Idle step: lowest output below its final value after the step | LOAD=2m CMD=2.2 | 51.3 .. 51.3 mV | tt/27C/3.3V | 43.6 .. 43.6 mV | tt/27C/3.3V |
+| step_settle | Data -> Idle step: last time outside +-1 % of the final value, after the step | LOAD=0 CMD=1.7 | 261 .. 261 ns | tt/27C/3.3V | 248 .. 248 ns | tt/27C/3.3V |
+| step_settle | Data -> Idle step: last time outside +-1 % of the final value, after the step | LOAD=0 CMD=2.2 | 241 .. 241 ns | tt/27C/3.3V | 267 .. 267 ns | tt/27C/3.3V |
+| step_settle | Data -> Idle step: last time outside +-1 % of the final value, after the step | LOAD=2m CMD=1.7 | 78.7 .. 78.7 ns | tt/27C/3.3V | 51.7 .. 51.7 ns | tt/27C/3.3V |
+| step_settle | Data -> Idle step: last time outside +-1 % of the final value, after the step | LOAD=2m CMD=2.2 | 55.3 .. 55.3 ns | tt/27C/3.3V | 28.6 .. 28.6 ns | tt/27C/3.3V |
 
 ## Layout sign-off
 
 ```
 DRC regulator: 0 errors
 DRC-KLAYOUT regulator: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc regulator: 16.3 s
+TIME drc regulator: 13.9 s
 LVS regulator: PASS (unique match, no property errors, pins equivalent; 28 devices)
-TIME lvs regulator: 1.7 s
+TIME lvs regulator: 1.3 s
 PEX regulator: build/regulator/pex/regulator.pex.spice (ngspice(): 1893 R, 235 C, total C 2083.839 fF, pins vdd vss vbg vout vsns)
 PEX regulator: build/regulator/pex/regulator.pex-hrhc.spice (ngspice(hrhc): 1893 R, 234 C, total C 3658.851 fF, pins vdd vss vbg vout vsns)
 PEX regulator: build/regulator/pex/regulator.pex-lrlc.spice (ngspice(lrlc): 1893 R, 235 C, total C 1609.436 fF, pins vdd vss vbg vout vsns)
-PEXCAP regulator: PASS (nom: 51 of 51 nets above 1 fF within 10 % of the C-only extraction, worst vout 1054.688 fF against 1054.688 fF (x1.000) | hrhc: 51 of 51 nets above 1 fF within 10 % of the C-only extraction, worst f2 254.073 fF against 254.073 fF (x1.000) | lrlc: 51 of 51 nets above 1 fF within 10 % of the C-only extraction, worst vdd 312.414 fF against 312.414 fF (x1.000))
-TIME pex regulator: 3.2 s
+PEXCAP regulator: PASS (nom: 51 of 51 nets above 1 fF within 10 % of the C-only extraction, worst vout 1054.688 fF against 1054.688 fF (x1.000) | hrhc: 51 of 51 nets above 1 fF within 10 % of the C-only extraction, worst f2 254.073 fF against 254.073 fF (x1.000) | lrlc: 51 of 51 nets above 1 fF within 10 % of the C-only extraction, worst a 62.336 fF against 62.336 fF (x1.000))
+TIME pex regulator: 2.6 s
 LEF regulator: blocks/regulator/regulator.lef (SIZE 133.800 x 177.330 um, pins ok)
-TIME lef regulator: 1.0 s
+TIME lef regulator: 0.7 s
 ACCESS regulator: PASS (every pin at least its layer's minimum width, 5 of 5 routed, 0 violations)
-TIME access regulator: 1.4 s
+TIME access regulator: 1.1 s
 AREA regulator: 23726.754 um2 (133.800 x 177.330 um) -> build/regulator/area.txt
-TIME area regulator: 0.8 s
+TIME area regulator: 0.7 s
 PICTURE regulator: blocks/regulator/layout.png (18634 bytes)
-TIME picture regulator: 2.6 s
+TIME picture regulator: 3.0 s
 SIGNOFF regulator: all stages passed
 ```
 
