@@ -263,6 +263,26 @@ test flow-15c {plot kinds sweep and histogram: a curve against the wrdata x colu
         [regexp {using 1:2 with linespoints} $gp] [regexp {result is required} $e1] [regexp {kind must be} $e2]
 } -result {2 1 {1 3 6 2} 1 1 1}
 
+test flow-15e {plot kind eye: folded at two bit times from RATE (Mbit/s) or TBIT (s); gated by a second signal only when one is given} -body {
+    if {![namespace exists ::soslice::datasheet]} { source [file join $::repo flow lib datasheet.tcl] }
+    set d [tmpdir plots15e]
+    file mkdir $d/blk/plots
+    set t ""
+    for {set i 0} {$i < 200} {incr i} { set x [expr {$i * 1e-9}]; append t [format " %.8e %.8e %.8e %.8e\n" $x [expr {sin($x * 1e8)}] $x [expr {$i < 100 ? 0.0 : 3.3}]] }
+    ::soslice::writefile $d/w.data $t
+    set mk {{d name vars} { dict create bench b corner tt temp 27 vdd 3.3 vars $vars deck $d/$name.spice data $d/w.data results {} }}
+    set p1 [dict create name e1 bench b when {} signals {ubus} title t ylabel V eye 0 kind eye xlabel "" result "" unit V bins 10]
+    set p2 [dict create name e2 bench b2 when {} signals {ubus txen} title t ylabel V eye 0 kind eye xlabel "" result "" unit V bins 10]
+    set r1 [apply $mk $d e1 {TBIT 25n}]
+    set r2 [dict replace [apply $mk $d e2 {RATE 10}] bench b2]
+    set made [::soslice::datasheet::plots [dict create block blk dir $d/blk plots [list $p1 $p2]] [list $r1 $r2]]
+    set g1 [::soslice::readfile $d/e1.gp]; set g2 [::soslice::readfile $d/e2.gp]
+    set p3 [dict replace $p1 name e3]
+    set e3 [failmsg { ::soslice::datasheet::plots [dict create block blk dir $d/blk plots [list $p3]] [list [apply $mk $d e3 {}]] }]
+    list [llength $made] [regexp {floor\(\$1\*1e9/50\)\*50\):2 with dots} $g1] [regexp {40 Mbit/s} $g1] \
+        [regexp {/200\)\*200\):\(\$4 < 1\.65 \? \$2 : NaN\)} $g2] [regexp {RATE \(Mbit/s\) or TBIT} $e3]
+} -result {2 1 1 1 1}
+
 test flow-15d {the bandgap's cross-check decoders on synthetic waveforms with known answers: xpsrr, xsettle, xstarted, xlevels, xmean, xbox} -body {
     if {![namespace exists ::soslice::xcheck]} { source [file join $::repo flow lib xcheck.tcl] }
     set d [tmpdir decoders15d]

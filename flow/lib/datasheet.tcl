@@ -54,12 +54,23 @@ proc ::soslice::datasheet::plots {decl runs} {
             set xl "frequency (Hz)"
             set style "set logscale x\nset format x '%.0e'\nset ytics nomirror\nset y2tics\nset y2label 'deg'\nset arrow from graph 0, first 0 to graph 1, first 0 nohead dt 2\n"
         } elseif {$kind eq "eye"} {
-            # eye diagram: the first signal folded over two bit times, only while the second
-            # signal (Ridle) is low, i.e. inside data segments after the activity reaction
-            set tb2 [expr {2e3 / [::soslice::bus::num [dict get $run vars RATE]]}]
+            # eye diagram: the first signal folded over two bit times (the bench's RATE in Mbit/s,
+            # or its TBIT in seconds), and, when a second signal is given, only while it is low
+            # (the slice's Ridle: inside data segments; the transmitter's TxEN: while sending)
+            set vars [dict get $run vars]
+            if {[dict exists $vars RATE]} {
+                set tb2 [format %.6g [expr {2e3 / [::soslice::bus::num [dict get $vars RATE]]}]]
+                set rate "[dict get $vars RATE] Mbit/s"
+            } elseif {[dict exists $vars TBIT]} {
+                set tb2 [format %.6g [expr {2e9 * [::soslice::bus::num [dict get $vars TBIT]]}]]
+                set rate "[format %.4g [expr {2e3 / double($tb2)}]] Mbit/s"
+            } else {
+                ::soslice::fail "plot [dict get $p name]: an eye needs the bench variable RATE (Mbit/s) or TBIT (s)"
+            }
             set th [expr {[dict get $run vdd] / 2.0}]
-            lappend cols "'[dict get $run data]' using (\$1*1e9 - floor(\$1*1e9/$tb2)*$tb2):(\$4 < $th ? \$2 : NaN) with dots lw 2 title '[lindex [dict get $p signals] 0]'"
-            set title "[dict get $p title] (tt, 27 C, 3.3 V, [dict get $run vars RATE] Mbit/s)"
+            set y [expr {[llength [dict get $p signals]] > 1 ? "(\$4 < $th ? \$2 : NaN)" : "2"}]
+            lappend cols "'[dict get $run data]' using (\$1*1e9 - floor(\$1*1e9/$tb2)*$tb2):$y with dots lw 2 title '[lindex [dict get $p signals] 0]'"
+            set title "[dict get $p title] (tt, 27 C, 3.3 V, $rate)"
             set xl "time modulo 2 bit times (ns)"
             set xr "set xrange \[0:$tb2\]\n"
         } else {
