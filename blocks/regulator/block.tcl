@@ -115,7 +115,7 @@ bench xmc    -file benches/xcheck_mc.spice -role xcheck -mc 1 -pexgrid typ -vars
 
 # reg_vout, both loads: a power-up's state (dc bench, optran) against the transient's held output (mean
 # over the last 5 us of a 20 us plateau).
-set why_vout "the power-up's state at reltol 1e-4, 50 us after its ramp (17 time constants of the slowest settling, the reference filter: < 1 uV left), printed to 6 digits (+-5 uV); the transient's held level at reltol 1e-5 (< 20 uV) on a plateau 7 filter time constants long (< 1 uV left): 25 uV, taken as 50 uV (measured 0.4..4 uV, sch, tt and ss_rh); a factor 2, half or sign moves 2 V by 1 V or more, the bandgap's 1.22 V in its place by 0.78 V"
+set why_vout "both without a shunt that biases them (the power-up's 1e15 ohm shunts; 1e12 had moved the extracted output by 63..71 uV, dc.spice); the power-up's state at reltol 1e-4, 50 us after its ramp (17 time constants of the slowest settling, the reference filter: < 1 uV left), printed to 6 digits (+-5 uV); the transient's held level at reltol 1e-5 (< 20 uV) on a plateau 7 filter time constants long (< 1 uV left): 25 uV, taken as 50 uV (measured 0.4..4 uV, sch, tt and ss_rh); a factor 2, half or sign moves 2 V by 1 V or more, the bandgap's 1.22 V in its place by 0.78 V"
 xcheck vout_light -ref {bench dc result vout_light} -x {bench xtran decode {xmean 1 TA-5e-6 TA}} \
     -tol {0.05 0} -unit mV -plants {x2 half neg {swap vbg}} -why $why_vout
 xcheck vout_heavy -ref {bench dc result vout_heavy} -x {bench xtran decode {xmean 1 TB-5e-6 TB}} \

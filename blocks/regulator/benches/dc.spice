@@ -17,8 +17,11 @@
 * apart, a load figure of 7.96 mV where the power-up gives 1.89 mV (with vbg the same at both loads to
 * 10 uV); at reltol 1e-4 the sweeps jumped to another state (vbg 1.32 V) there and at sf/-40. A plain
 * 'op' from the all-zero guess needs gmin stepping at most points, which lands now and then on a
-* non-physical xhigh_po state. rshunt 1e12: 1 pA per volt from every node to ground (the 4 Mohm node
-* a moves by 4 ppm), so that the power-up's all-zero first step has no floating node.
+* non-physical xhigh_po state. rshunt 1e15: 1 fA per volt from every node to ground, so that the
+* power-up's all-zero first step has no floating node. 1e12 (1 pA per volt) moved the extracted output
+* by 63..71 uV (tt, ss_rh): the extraction splits the xhigh_po resistors' Mohm nets into many subnodes,
+* each with its own shunt (a transient without shunts gave the output 63 uV higher at tt, as did this
+* bench at 1e15, within 3 uV; schematic: < 4 uV either way).
 * Every operating point is held against the loop's own equation, vout = vbg x 18/11 within 10 mV (the
 * regulator's own error is < 3 mV on nominal devices), and the bandgap's output against its value at
 * the first point (within 1 mV: the regulator's load and the bandgap do not share a supply here):
@@ -38,7 +41,7 @@ vctl ctl 0 dc @LLIGHT@
 bload vout 0 i = v(ctl)*tanh(v(vout)/0.05)
 .control
 set num_threads=1
-option rshunt=1e12
+option rshunt=1e15
 * 0. the supply currents: the end of a DC sweep of the supply from 0 V at the lightest load (100 steps),
 *    then a sweep of the load on to the heaviest (no reset: one continuous path)
 let step = @VDD@/100
@@ -64,7 +67,7 @@ echo RESULT idd_heavy $&idd_heavy
 * the voltages: power-ups (optran)
 reset
 alter vctl dc=@LLIGHT@
-option reltol=1e-4 vntol=1e-7 rshunt=1e12
+option reltol=1e-4 vntol=1e-7 rshunt=1e15
 optran 0 0 0 100n 60u 10u
 * 1. the grid point, lightest load
 op

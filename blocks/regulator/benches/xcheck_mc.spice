@@ -15,10 +15,10 @@ vctl ctl 0 dc @LOAD@
 bload vout 0 i = v(ctl)*tanh(v(vout)/0.05)
 .control
 set num_threads=1
-option rshunt=1e12
 foreach s @MCSEEDS@
   setseed $s
   reset
+  option rshunt=1e15
   let step = @VDD@/100
   dc vdd 0 @VDD@ $&step
   let n = length(v(vout))
