@@ -128,3 +128,29 @@ test lef-9 {a wire lumped with its vias is listed as not judged, with its curren
     lassign [::soslice::em::judge_wires [list [list r1 a b $r 2e-3 10.0 {metal4} {metal4 via3} here]] $layers] v lines
     list $v [regexp {0 resistors judged.*1 lumped} [lindex $lines 0]] [regexp {EM lumped, not judged: r1 .* 2.000 mA} [lindex $lines 1]]
 } -result {PASS 1 1}
+
+# Inside a FET's source/drain stripe Magic lumps the diffusion, li1 and contact rows around the one
+# point it ties the finger's current to: the resistor is held to the stripe's row of mcon cuts (the
+# stripe's length from the .res.ext device line; FETs only, a MIM capacitor's terminal is no stripe).
+# 13 um: (13 - 0.29) / 0.36 -> 36 cuts x 0.36 mA = 12.96 mA; 1 % over fails, 1 % under passes; a
+# stripe twice as long holds twice the cuts' current.
+test lef-10 {device stripes: terminals of FET device lines, held to their row of mcon cuts} -body {
+    set d [tmpdir lef-stripe]
+    set f [open [file join $d x_flat.res.ext] w]
+    puts $f {rnode "bp.t5" 0 303.1 -9179 19029 0}
+    puts $f {device msubckt sky130_fd_pr__nfet_g5v0d10v5 -9179 17729 -9178 17730  "vss.t4" "gn0.t10" 200 0 "bp.t5" 2600 150800,5316 "vss.t35" 2600 150800,5316}
+    puts $f {device csubckt sky130_fd_pr__cap_mim_m3_1 300 22300 301 22301  "None" "f2.t12" 49280 0 "vout.t2" -18480 49698893,32116}
+    close $f
+    set t [::soslice::em::terminals [file join $d x_flat.res.ext]]
+    set layers [::lefread::layers [::lefread::techlef]]
+    set lim [lindex [::soslice::em::readings {} {} 0.1 6.5 $layers 1 13.0] 0 3]
+    set lim2 [lindex [::soslice::em::readings {} {} 0.1 6.5 $layers 1 26.0] 0 3]
+    set out {}
+    foreach k {1.01 0.99} {
+        set it [list r28 bp.n3 bp.t5 6.5 [expr {$k * $lim}] 0.1 {nwell mvpdiffc viali via1} {mvpmos metal1} here 13.0]
+        lassign [::soslice::em::judge_wires [list $it] $layers] v lines
+        lappend out $v
+    }
+    gate_record em-stripe [expr {[lindex $out 0] eq "FAIL" && [lindex $out 1] eq "PASS"}] "1.01 x: [lindex $out 0]; 0.99 x: [lindex $out 1]"
+    list [lsort [dict keys $t]] [dict get $t bp.t5] [format %.2f [expr {$lim * 1e3}]] [expr {$lim2 > 1.9 * $lim}] {*}$out [regexp {device stripe, 36 mcon cuts} $lines]
+} -result {{bp.t5 vss.t35} 13.0 12.96 1 FAIL PASS 1}

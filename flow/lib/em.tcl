@@ -111,7 +111,13 @@ proc ::soslice::em::run {block {jobs 2}} {
 # via array at the array); of the readings left, the worst is judged. Limitation (open work): Magic
 # lumps a wire with the vias at its ends into one resistor; when every reading of such a resistor is
 # dropped it is listed, not judged, and a via inside a lump whose wire reads plausibly is not judged
-# apart from the wire. An R extraction without lumping (extresist simplify off) would separate them. (an ambiguous resistor is held to its
+# apart from the wire (extresist simplify off changes nothing: measured on the regulator). Inside a
+# FET's source/drain stripe (a terminal node of the device at one end, or the channel, a source/drain
+# diffusion or its contact at both ends: Magic ties a finger's current to one point of its
+# stripe and lumps the diffusion, li1 and contact rows around it, whose resistance reads as one or two
+# cuts) the resistor is held to the stripe's row of mcon cuts (the gencell's full-metal stripes:
+# contacts over the finger's whole width), the stripe's length from the device line of the .res.ext.
+# (an ambiguous resistor is held to its
 # strictest reading). A resistor with no metal or via reading (li1, diffusion, poly, well) is
 # counted, not judged: the kit's technology LEF gives those layers no current-density figure.
 # Resistors carrying less than the smallest current any plausible reading could fail at are skipped.
@@ -144,7 +150,13 @@ proc ::soslice::em::resistors {pexfile block} {
 # node voltages of an ascii raw file of an operating point: dict name -> volts (lower case, v() stripped)
 proc ::soslice::em::rawop {path} {
     set txt [::soslice::readfile $path]
-    if {![regexp {(?s)Variables:\s*\n(.*?)\nValues:\s*\n(.*)$} $txt -> vars vals]} { ::soslice::fail "em: $path is not an ascii raw file ('set filetype=ascii' then 'write @WRDATA@')" }
+    # the two sections by string search (a regexp with a non-greedy group took minutes on the
+    # transmitter's 3600-node files)
+    set iv [string first "Variables:" $txt]
+    set ia [string first "\nValues:" $txt]
+    if {$iv < 0 || $ia < $iv} { ::soslice::fail "em: $path is not an ascii raw file ('set filetype=ascii' then 'write @WRDATA@')" }
+    set vars [string range $txt [expr {$iv + 10}] $ia]
+    set vals [string range $txt [expr {[string first \n $txt [expr {$ia + 1}]] + 1}] end]
     set names {}
     foreach line [split $vars \n] {
         if {[regexp {^\s*(\d+)\s+(\S+)\s+(\S+)} $line -> i n t]} { lappend names [string tolower $n] $t }
@@ -168,6 +180,26 @@ proc ::soslice::em::positions {resext} {
         if {[regexp {^rnode\s+"([^"]+)"\s+\S+\s+\S+\s+(-?\d+)\s+(-?\d+)} $line -> n x y]} {
             set n [string tolower $n]
             if {![dict exists $out $n]} { dict set out $n [list $x $y] }
+        }
+    }
+    return $out
+}
+
+# the FET terminal nodes of Magic's R extraction: dict node -> the terminal's length along the
+# gate (um): a FET's source or drain stripe (its finger width). From the 'device' lines of the
+# .res.ext: device msubckt TYPE llx lly urx ury "substrate" "gate" glen 0 "term" len attrs "term" len attrs
+proc ::soslice::em::terminals {resext} {
+    set out [dict create]
+    foreach line [split [::soslice::readfile $resext] \n] {
+        # FETs only (a MIM capacitor's or a resistor's terminals are not stripes)
+        if {![regexp {^device\s+\S+\s+\S*fet\S*\s} $line]} continue
+        set q [regexp -all -inline {"[^"]+"\s+-?\d+} $line]
+        # the substrate node has no length after it (not matched); the first match is the gate
+        foreach t [lrange $q 1 end] {
+            regexp {"([^"]+)"\s+(-?\d+)} $t -> n len
+            set n [string tolower $n]
+            set um [expr {$len * 0.005}]
+            if {![dict exists $out $n] || [dict get $out $n] < $um} { dict set out $n $um }
         }
     }
     return $out
@@ -221,8 +253,18 @@ quit -noprompt
 
 # The readings of one resistor: {kind layer size limitA} for each layer it could be on. TA, TB: the
 # tile types at its two ends; L: Manhattan length (um); R: ohms; LAYERS: ::lefread::layers.
-proc ::soslice::em::readings {ta tb len r layers {strict 1}} {
+proc ::soslice::em::readings {ta tb len r layers {strict 1} {stripe ""}} {
     variable mtypes
+    # a resistor from a device terminal: the stripe's diffusion, li1 and contacts lumped (their
+    # resistance is the diffusion's and li1's, which the kit gives no figure): held to the row of mcon
+    # cuts along the stripe (the gencell's full-metal stripes: contacts over the whole finger, pitch
+    # 0.17 + 0.19 um, counted with 0.06 um kept clear at each end)
+    if {$stripe ne ""} {
+        set d [dict get $layers mcon]
+        set n [expr {int(floor(($stripe - 0.17 - 0.12) / 0.36)) + 1}]
+        if {$n < 1} { set n 1 }
+        return [list [list stripe mcon $n [expr {[dict get $d jdc] * $n * 1e-3}]]]
+    }
     set ma {}; set mb {}; set vias {}
     foreach {tl ml} [list $ta ma $tb mb] {
         foreach t $tl {
@@ -258,12 +300,13 @@ proc ::soslice::em::readings {ta tb len r layers {strict 1}} {
 # Judge resistors {name a b ohms amps len ta tb where}: {verdict lines}. A resistor FAILs when its
 # current exceeds the limit of any of its readings; one with no reading is counted as not judged.
 proc ::soslice::em::judge_wires {items layers} {
-    set bad 0; set judged 0; set unjudged 0; set lumped 0; set lumps {}
+    set bad 0; set judged 0; set unjudged 0; set lumped 0; set lumps {}; set stripes 0
     set worst ""; set wr -1
     set lines {}
     foreach it $items {
-        lassign $it name a b r amps len ta tb where
-        set rd [readings $ta $tb $len $r $layers]
+        lassign $it name a b r amps len ta tb where stripe
+        set rd [readings $ta $tb $len $r $layers 1 $stripe]
+        if {$stripe ne ""} { incr stripes }
         # metal at both ends but no plausible reading: Magic lumped a wire with the vias or the li1
         # and contacts at its ends into one resistor (its width reads under the layer's minimum).
         # Not judged (the whole resistance gives only lower bounds, which failed the regulator's pass
@@ -280,7 +323,7 @@ proc ::soslice::em::judge_wires {items layers} {
             lassign $x kind lay size l
             if {$lim eq "" || $l < $lim} {
                 set lim $l
-                set why [expr {$kind eq "wire" ? [format "%s %.2f um wide" $lay $size] : [format "%s %.1f cuts" $lay $size]}]
+                set why [expr {$kind eq "wire" ? [format "%s %.2f um wide" $lay $size] : ($kind eq "stripe" ? [format "device stripe, %d %s cuts along it" $size $lay] : [format "%s %.1f cuts" $lay $size])}]
             }
         }
         set ratio [expr {abs($amps) / $lim}]
@@ -289,8 +332,8 @@ proc ::soslice::em::judge_wires {items layers} {
         if {$ratio > 1} { incr bad; lappend lines "EM wire $txt: FAIL" }
         if {$ratio > $wr} { set wr $ratio; set worst $txt }
     }
-    set head [format "EM wires: %s (%d resistors judged, %d FAIL; %d on li1, diffusion, poly or well not judged: no kit figure; %d lumped wire-and-via resistors not judged, listed below)" \
-                  [expr {$bad ? "FAIL" : "PASS"}] $judged $bad $unjudged $lumped]
+    set head [format "EM wires: %s (%d resistors judged, %d FAIL, %d of them device stripes held to their contact rows; %d on li1, diffusion, poly or well not judged: no kit figure; %d lumped wire-and-via resistors not judged, listed below)" \
+                  [expr {$bad ? "FAIL" : "PASS"}] $judged $bad $stripes $unjudged $lumped]
     if {$worst ne ""} { append head "; the most loaded: $worst" }
     foreach l [lrange [lsort -real -decreasing -index 0 $lumps] 0 9] { lappend lines "EM lumped, not judged: [lindex $l 1]" }
     return [list [expr {$bad ? "FAIL" : "PASS"}] [linsert $lines 0 $head]]
@@ -317,12 +360,20 @@ proc ::soslice::em::wires {decl layers jobs} {
     # style paired with its corner (their node numbers differ from style to style)
     set pexroot [::soslice::build_dir $block pex]
     set pos [dict create]
+    set terms [dict create]
+    set tpos [dict create]
     foreach r $runs {
         set st [expr {[dict get $r rc] eq "" ? "nom" : [dict get $r rc]}]
         if {[dict exists $pos $st]} continue
         set resext [file join $pexroot $st ${block}_flat.res.ext]
         if {![file readable $resext]} { ::soslice::fail "em: no $resext (run the sign-off's pex stage first)" }
         dict set pos $st [positions $resext]
+        dict set terms $st [terminals $resext]
+        # per net: the terminals' positions and lengths {x y um ...}
+        dict for {nd l} [dict get $terms $st] {
+            if {![dict exists $pos $st $nd]} continue
+            dict lappend tpos "$st/[regsub {\.[^.]*$} $nd {}]" {*}[dict get $pos $st $nd] $l
+        }
     }
     # the smallest current a plausible reading could fail at: 0.9 of the smallest single cut or
     # minimum-width wire of any layer with a figure
@@ -366,15 +417,42 @@ proc ::soslice::em::wires {decl layers jobs} {
         lappend pts [list $xa $ya] [list $xb $yb]
         # internal units of 0.005 um (Magic's sky130 grid, magscale 1 2)
         set len [expr {(abs($xa - $xb) + abs($ya - $yb)) * 0.005}]
-        lappend judge [list $name $a $b $ohm $amps $len "$where ($st extraction)"]
+        # a device terminal at either end: the longer stripe's length (um), else ""
+        set stripe ""
+        foreach nd [list $a $b] {
+            if {[dict exists $terms $st $nd]} {
+                set l [dict get $terms $st $nd]
+                if {$stripe eq "" || $l > $stripe} { set stripe $l }
+            }
+        }
+        # the nearest terminal of the same net: a resistor inside a stripe (its diffusion, li1 and
+        # contact stack, decided from the layers after the query) is held to that stripe's row
+        set near ""; set dmin ""
+        set net [regsub {\.[^.]*$} $a {}]
+        if {[dict exists $tpos "$st/$net"]} {
+            foreach {tx ty tl} [dict get $tpos "$st/$net"] {
+                foreach {x y} [list $xa $ya $xb $yb] {
+                    set dd [expr {abs($x - $tx) + abs($y - $ty)}]
+                    if {$dmin eq "" || $dd < $dmin} { set dmin $dd; set near $tl }
+                }
+            }
+        }
+        lappend judge [list $name $a $b $ohm $amps $len "$where ($st extraction)" $stripe $near]
     }
     # the layout is the same in every style's folder: one query
     set types [expr {[llength $pts] ? [layers_at [file join $pexroot nom] $block $pts] : {}}]
     set items {}
     set k 0
     foreach j $judge {
-        lassign $j name a b ohm amps len where
-        lappend items [list $name $a $b $ohm $amps $len [lindex $types $k] [lindex $types [expr {$k + 1}]] $where]
+        lassign $j name a b ohm amps len where stripe near
+        set ta [lindex $types $k]; set tb [lindex $types [expr {$k + 1}]]
+        # inside a stripe: the channel, a source/drain diffusion or its contact at both ends (Magic
+        # ties each finger's current to one point of its stripe and lumps the diffusion, li1 and
+        # contact rows around it); a resistor with an end off the devices' diffusion (a band leaving
+        # the stripes over a guard ring's tap, a strap) is read as wire or via
+        set sd {\m(mv)?[np](diffc|diff|mos)\M}
+        if {$stripe eq "" && $near ne "" && [regexp $sd $ta] && [regexp $sd $tb]} { set stripe $near }
+        lappend items [list $name $a $b $ohm $amps $len $ta $tb $where $stripe]
         incr k 2
     }
     return [judge_wires $items $layers]

@@ -178,9 +178,16 @@ operating point of its extracted netlist at the short grid's points, whose node 
 extracted resistor's current. Magic's R extraction gives each resistor's two ends a position; Magic
 says which layers are drawn there; a wire's width is `rsq L / R`, a via array's cuts `rcut / R` (the
 kit's own figures), and each resistor is held to `J x width` or `J x cuts` of its strictest plausible
-reading (li1, diffusion and poly, which the kit's LEF gives no figure, are counted, not judged). Its
-gates (a pin 5 nm under the minimum width, a pin no router reaches, a supply current, a wire's and a
-via's current 1 % over the limit) are in `tests/lef.test`.
+reading (li1, diffusion and poly, which the kit's LEF gives no figure, are counted, not judged).
+Inside a FET's source/drain stripe Magic ties the finger's current to one point and lumps the
+diffusion, li1 and contact rows around it into resistors that would read as one or two cuts: a
+resistor with a FET terminal node at one end, or the channel or a source/drain diffusion (or its
+contact) at both ends, is held instead to the stripe's row of mcon cuts (the gencells' full-metal
+stripes; the stripe's length from the `.res.ext` device line). Not judged by the flow: the via2/via3
+where a layout's straps cross the stripes inside that region (the transmitter's hand count is in
+`blocks/tx/hand-sizing.md`), and a wire Magic lumps with its vias (listed with its current). Its
+gates (a pin 5 nm under the minimum width, a pin no router reaches, a supply current, a wire's, a
+via's and a stripe's current 1 % over the limit) are in `tests/lef.test`.
 
 ## The extracted netlists
 The pex stage extracts every block at the three RC-extraction styles of the kit's Magic tech:
