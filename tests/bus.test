@@ -53,3 +53,17 @@ test bus-4 {the PRBS decoder counts zero on ideal outputs and one on a flipped b
     set b [::soslice::decode::prbs $run]
     list $a $b
 } -result {0 1}
+
+# The transmitter's inputs from a pattern (benches whose transmitter drives the bus: PATTERN and
+# TXEDGE, no SWING): Data_1 = TxEN low, TxD high; Data_0 = both low; Idle = TxEN high; Idle_LP = the
+# request high; ramps of TXEDGE/0.8 at the bit boundaries; the run one bit plus the transceiver's
+# delay limit (80 ns) past the last symbol (6 bits + 1 at 100 ns + 80 ns).
+test bus-5 {transmitter stimulus: TxD, TxEN and the Idle_LP request per symbol, at the bit boundaries} -body {
+    set d [tmpdir bus5]
+    ::soslice::writefile $d/p.pat "I 1 0 0 L I"
+    lassign [::soslice::bus::tx_include $d t [dict create PATTERN $d/p.pat RATE 10 TXEDGE 1n] 3.3] path tstop tbit
+    set t [::soslice::readfile $path]
+    foreach n {TXD TXEN LPREQ} { regexp "V${n}SRC \[a-z\]+ 0 PWL\\((\[^)\]*)\\)" $t -> pw($n) }
+    set e [failmsg { ::soslice::bus::tx_include $d u [dict create PATTERN $d/p.pat RATE 10] 3.3 }]
+    list [format %.3g $tstop] $pw(TXD) $pw(TXEN) $pw(LPREQ) [regexp {gives no TXEDGE} $e]
+} -result {7.8e-07 {0 3.3 2e-07 3.3 2.0125e-07 0 4e-07 0 4.0125e-07 3.3} {0 3.3 1e-07 3.3 1.0125e-07 0 4e-07 0 4.0125e-07 3.3} {0 0 4e-07 0 4.0125e-07 3.3 5e-07 3.3 5.0125e-07 0} 1}

@@ -121,6 +121,47 @@ proc ::soslice::bus::source_include {dir tag combo vdd} {
     return [list $path $tstop $tbit]
 }
 
+# The controller's side of a pattern, for benches that drive the bus with the transmitter (a bench
+# whose -vars hold PATTERN and TXEDGE, not SWING): the digital inputs of the transmitter as ideal PWL
+# sources on nodes txd, txen and lpreq (paper 001 Table 2: TxEN low sends, TxD the bit; Idle: TxEN
+# high; Idle_LP: the request high; TxD idles high), each change a linear ramp lasting TXEDGE/0.8
+# (TXEDGE is the 10-90 % time, tx.txd_edge), at the bit boundaries. The bench itself holds the bus
+# load. tstop: one bit plus the transceiver's delay limit past the last symbol.
+proc ::soslice::bus::tx_include {dir tag combo vdd} {
+    foreach k {PATTERN RATE TXEDGE} {
+        if {![dict exists $combo $k]} { ::soslice::fail "transmitter stimulus: the bench gives no $k (declare it in -vars, from spec/conditions.tsv)" }
+    }
+    set syms [read_pattern [dict get $combo PATTERN]]
+    set rate [expr {[num [dict get $combo RATE]] * 1e6}]
+    set edge [num [dict get $combo TXEDGE]]
+    if {$rate <= 0 || $edge <= 0} { ::soslice::fail "transmitter stimulus: RATE and TXEDGE must be positive" }
+    set tbit [expr {1.0 / $rate}]
+    set tr [expr {$edge / 0.8}]
+    # levels {txd txen lpreq} of each symbol, in units of VDD
+    set lv [dict create I {1 1 0} L {1 1 1} 0 {0 0 0} 1 {1 0 0}]
+    set prev [lindex $syms 0]
+    foreach n {txd txen lpreq} x [dict get $lv $prev] { set pw($n) [list 0 [format %.6g [expr {$x * $vdd}]]] }
+    set k 0
+    foreach sym $syms {
+        if {$sym ne $prev} {
+            set t0 [expr {$k * $tbit}]
+            foreach n {txd txen lpreq} a [dict get $lv $prev] b [dict get $lv $sym] {
+                if {$a == $b} continue
+                lappend pw($n) [format %.6g $t0] [format %.6g [expr {$a * $vdd}]] [format %.6g [expr {$t0 + $tr}]] [format %.6g [expr {$b * $vdd}]]
+            }
+            set prev $sym
+        }
+        incr k
+    }
+    set tstop [expr {([llength $syms] + 1) * $tbit + [::soslice::decode::limit trx_tpd_max]}]
+    set path [file join $dir $tag.txstim.spice]
+    set t "* transmitter inputs from a pattern (soslice flow): [file tail [dict get $combo PATTERN]], [llength $syms] bits\n"
+    append t "* rate [expr {$rate/1e6}] Mbit/s, input edges 10-90 % $edge s, logic high $vdd V\n"
+    foreach n {txd txen lpreq} { append t "V[string toupper $n]SRC $n 0 PWL([join $pw($n) { }])\n" }
+    ::soslice::writefile $path $t
+    return [list $path $tstop $tbit]
+}
+
 # ---------------------------------------------------------------------------------------------
 # Decoders used by 'figure -decode NAME': each takes the run dict and returns a value in SI.
 # The decoder's excuses are the table's limits (read from spec/spec-table.tsv, in s): the activity
@@ -134,7 +175,8 @@ proc ::soslice::decode::limit {var} {
         set lim [dict create \
             t_act_max  [apply $mx $rows {t_act_react_10 t_act_react_40}] \
             t_idle_max [apply $mx $rows {t_idle_react_10 t_idle_react_40}] \
-            tpd_max    [apply $mx $rows {tpd_rise_10 tpd_fall_10 tpd_rise_40 tpd_fall_40}]]
+            tpd_max    [apply $mx $rows {tpd_rise_10 tpd_fall_10 tpd_rise_40 tpd_fall_40}] \
+            trx_tpd_max [apply $mx $rows {trx_tpd_rise_10 trx_tpd_fall_10 trx_tpd_rise_40 trx_tpd_fall_40}]]
     }
     return [dict get $lim $var]
 }
@@ -179,6 +221,8 @@ proc ::soslice::decode::prbs {run} {
     set t_idle_max [limit t_idle_max]
     set tpd_max [limit tpd_max]
     set vars [dict get $run vars]
+    # a transmitter-driven run (the transceiver's: TxD -> bus -> Rdata): its own delay limit
+    if {[dict exists $vars TXEDGE] && ![dict exists $vars SWING]} { set tpd_max [limit trx_tpd_max] }
     set syms [::soslice::bus::read_pattern [dict get $vars PATTERN]]
     set tbit [expr {1.0 / ([::soslice::bus::num [dict get $vars RATE]] * 1e6)}]
     lassign [wrdata [dict get $run data]] ts rd ri

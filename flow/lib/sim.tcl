@@ -86,7 +86,11 @@ proc ::soslice::sim::plan {decl level gridname {role ""}} {
                              @ROOT@ $::soslice::root @SEED@ $::soslice::sim::seed @NMC@ $n \
                              @MCSEEDS@ [mc_seeds $first $n] @WRDATA@ $data \
                              @BLOCKDIR@ [dict get $decl dir] @LEVEL@ $level]
-                if {[dict exists $combo PATTERN]} {
+                if {[dict exists $combo PATTERN] && [dict exists $combo TXEDGE] && ![dict exists $combo SWING]} {
+                    # the transmitter drives the bus: the controller's inputs from the pattern
+                    lassign [::soslice::bus::tx_include $out/$bname $tg $combo $vdd] stim tstop tbit
+                    lappend map @TXSTIM@ $stim @TSTOP@ $tstop @TBIT@ $tbit
+                } elseif {[dict exists $combo PATTERN]} {
                     lassign [::soslice::bus::source_include $out/$bname $tg $combo $vdd] bus tstop tbit
                     lappend map @BUS@ $bus @TSTOP@ $tstop @TBIT@ $tbit
                 }
