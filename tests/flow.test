@@ -207,6 +207,27 @@ test flow-14 {one run folder per ngspice process, beside its deck, with the one-
     list [expr {[llength $plan] >= 5}] [expr {[llength $dirs] == [llength $plan]}] [expr {$ok == [llength $plan]}] $side [file exists $t/cwdprobe.txt]
 } -result {1 1 1 {1 1} 0}
 
+test flow-14u {uses: @DUT_<BLOCK>@ at the bench's level and RC style, or at schematic level at both levels with -level sch} -body {
+    set d [tmpdir uses14]
+    file delete -force $d/blk
+    file mkdir $d/blk
+    ::soslice::writefile $d/blk/blk.spice ".subckt blk a\n.ends\n"
+    ::soslice::writefile $d/blk/block.tcl "uses sample_inv\n"
+    set plain [::soslice::block::load blk $d/blk]
+    ::soslice::writefile $d/blk/block.tcl "uses -level sch sample_inv\n"
+    set fixed [::soslice::block::load blk $d/blk]
+    set sch [file join $::repo blocks sample_inv sample_inv.spice]
+    set a [::soslice::sim::uses_map $plain sch tt]
+    set b [::soslice::sim::uses_map $fixed pex ss_rh]
+    # the plain form at the extracted level takes (or, not built yet, asks for) the used block's
+    # extraction of the corner's RC style
+    catch { ::soslice::sim::uses_map $plain pex ss_rh } c
+    ::soslice::writefile $d/blk/block.tcl "uses -level pex sample_inv\n"
+    set e [failmsg { ::soslice::block::load blk $d/blk }]
+    list [expr {$a eq [list @DUT_SAMPLE_INV@ $sch]}] [expr {$b eq [list @DUT_SAMPLE_INV@ $sch]}] \
+        [regexp {sample_inv.pex-hrhc.spice} $c] [regexp {takes only sch} $e]
+} -result {1 1 1 1}
+
 test flow-15 {plots are drawn when HOME is set but empty (CI runs with an empty HOME)} -body {
     if {![namespace exists ::soslice::datasheet]} { source [file join $::repo flow lib datasheet.tcl] }
     set d [tmpdir plots15]

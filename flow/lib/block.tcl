@@ -39,7 +39,7 @@ proc ::soslice::block::load {block {bdir ""}} {
     if {![file readable $decl]} { ::soslice::fail "blocks/$block has no block.tcl" }
     set i [interp create]
     $i eval [list set blockdir $bdir]
-    set ::soslice::block::cur [dict create block $block dir $bdir netlist [file join $bdir $block.spice] benches {} figures {} xchecks {} supplies {} uses {}]
+    set ::soslice::block::cur [dict create block $block dir $bdir netlist [file join $bdir $block.spice] benches {} figures {} xchecks {} supplies {} uses {} uselevel {}]
     $i alias bench ::soslice::block::decl_bench
     $i alias figure ::soslice::block::decl_figure
     $i alias netlist ::soslice::block::decl_netlist
@@ -99,15 +99,25 @@ proc ::soslice::block::opts {what allowed args} {
     return $o
 }
 
-# 'uses BLOCK ..': other blocks of ours that this block's benches instantiate (the regulator's
-# benches hold the bandgap): a bench template gets @DUT_<BLOCK>@ (upper case), that block's netlist at
-# the same level (its extraction of the same RC style on the extracted level).
+# 'uses ?-level sch? BLOCK ..': other blocks of ours that this block's benches instantiate (the
+# regulator's benches hold the bandgap): a bench template gets @DUT_<BLOCK>@ (upper case), that block's
+# netlist at the same level (its extraction of the same RC style on the extracted level). '-level sch'
+# holds them at schematic level at both levels: the block's own extracted check then carries its own
+# parasitics only (the transmitter's extracted benches ran 3x faster with the regulator and bandgap
+# schematic, its figures within 2.6 mV and 3 ps; those blocks' extracted figures are their own checks').
 proc ::soslice::block::decl_uses {args} {
     variable cur
+    set fixed ""
+    if {[lindex $args 0] eq "-level"} {
+        set fixed [lindex $args 1]
+        set args [lrange $args 2 end]
+        if {$fixed ne "sch"} { ::soslice::fail "uses: -level takes only sch (the used blocks' schematic netlists at both levels)" }
+    }
     foreach b $args {
         if {$b eq [dict get $cur block]} { ::soslice::fail "uses: a block does not use itself" }
         dir $b
         dict lappend cur uses $b
+        if {$fixed ne ""} { dict set cur uselevel $b $fixed }
     }
 }
 

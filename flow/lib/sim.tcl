@@ -94,9 +94,7 @@ proc ::soslice::sim::plan {decl level gridname {role ""}} {
                     lassign [::soslice::bus::source_include $out/$bname $tg $combo $vdd] bus tstop tbit
                     lappend map @BUS@ $bus @TSTOP@ $tstop @TBIT@ $tbit
                 }
-                foreach u [dict get $decl uses] {
-                    lappend map @DUT_[string toupper $u]@ [lindex [dut [::soslice::block::load $u] $level $corner] 0]
-                }
+                lappend map {*}[uses_map $decl $level $corner]
                 dict for {k v} $combo { lappend map @$k@ $v }
                 # -levelvars {sch {VAR v ..} pex {VAR v ..}}: values that differ with the netlist level
                 # (e.g. an internal node's name in the schematic and in the flattened extraction)
@@ -179,6 +177,18 @@ proc ::soslice::sim::merge_mc {runs} {
 # The netlist under test at a level and corner, and its RC-extraction style ("" at schematic level):
 # the extracted check pairs each corner with an RC style (spec/conditions.tsv rc.pairs: resistors
 # high with ngspice(hrhc), low with ngspice(lrlc), nominal with ngspice()).
+# the placeholders @DUT_<BLOCK>@ of the blocks a block uses: each at the bench's level and corner's
+# RC style, or at schematic level where block.tcl says 'uses -level sch'
+proc ::soslice::sim::uses_map {decl level corner} {
+    set map {}
+    set fixed [expr {[dict exists $decl uselevel] ? [dict get $decl uselevel] : {}}]
+    foreach u [dict get $decl uses] {
+        set l [expr {[dict exists $fixed $u] ? [dict get $fixed $u] : $level}]
+        lappend map @DUT_[string toupper $u]@ [lindex [dut [::soslice::block::load $u] $l $corner] 0]
+    }
+    return $map
+}
+
 proc ::soslice::sim::dut {decl level {corner tt}} {
     set block [dict get $decl block]
     switch -- $level {
