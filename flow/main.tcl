@@ -1,13 +1,15 @@
 #!/usr/bin/env tclsh
-# main.tcl -- the main job (make): the full flow of the receiver slice.
+# main.tcl -- the main job (make): the full flow of the receiver slice and the phase-2 blocks.
 # For every block in build order: layout sign-off (DRC, LVS, PEX, LEF, area, picture), schematic
 # check over the grid, then the check on the extracted netlist; then the slice with topologies B
-# and C, the datasheets, the slice model's parameters and the comparison report.
+# and C, the datasheets, the slice model's parameters and the comparison report. The phase-2 blocks
+# follow the receiver's, each after the blocks its benches hold (the regulator holds the bandgap,
+# the transmitter both).
 # Writes build/main-summary.txt; exits non-zero when any stage fails or a piece is missing.
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib env.tcl]
 set grid [expr {[info exists ::env(GRID)] ? $::env(GRID) : "short"}]
-set order {bias comp_a comp_b comp_c slice}
+set order {bias comp_a comp_b comp_c slice bandgap regulator tx}
 set tclsh [info nameofexecutable]
 set rows {}
 set bad 0
@@ -54,7 +56,7 @@ foreach tp {b c} {
     unset ::env(SLICE_TOPO)
 }
 # the generated views: datasheets, the slice model's parameters, the comparison report
-foreach b {comp_a comp_b comp_c slice} {
+foreach b {comp_a comp_b comp_c slice bandgap regulator tx} {
     stage "datasheet $b" [list $tclsh [file join $here soslice.tcl] datasheet $b -grid $grid]
 }
 stage "model parameters" [list $tclsh [file join $here soslice.tcl] model slice -level pex]

@@ -51,7 +51,8 @@ proc ::soslice::sim::plan {decl level gridname {role ""}} {
         # written beside the declaration in block.tcl and printed in the datasheet)
         if {![::soslice::block::runs_at $decl $bname $level]} continue
         if {$level eq "pex" && [dict get $b pexgrid] ne ""} {
-            set order {typ short corners full}
+            # the cross-check grid (tt and ss_rh) lies between typ and short
+            set order {typ xcheck short corners full}
             if {[lsearch $order [dict get $b pexgrid]] < [lsearch $order $g]} { set g [dict get $b pexgrid] }
         }
         set tmpl [::soslice::readfile [dict get $b file]]

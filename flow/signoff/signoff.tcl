@@ -173,7 +173,9 @@ if {[info exists ::pin_direction($block)]} {
     }
 }
 select top cell
-writeall force {*}[lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"]
+# one cell per command: Magic refuses a command longer than 2048 characters (a hierarchy of
+# big blocks holds ~75 device cells)
+foreach c [lsearch -all -inline -not -exact [cellname list allcells] "(UNNAMED)"] { writeall force $c }
 gds write $block.gds
 puts "SIGNOFF-OK layout"
 }
@@ -281,6 +283,44 @@ puts "SIGNOFF-OK drc"
     if {$n > 0} { set ::fail 1 }
 }
 
+# The LVS reference. A netlist that instantiates blocks of ours without defining them (the
+# transceiver: its benches get the blocks' netlists through 'uses' in block.tcl) is compared
+# against a wrapper, written into the stage dir, that includes blocks/<cell>/<cell>.spice of every
+# such cell (next to the block dir, else the repository's: a scratch copy of one block) before the netlist
+# itself; a cell with no such file stays undefined (netgen then fails on it, as before).
+proc lvs_reference {netlist block d} {
+    set txt [regsub -all {\n\+} [readfile $netlist] " "]
+    set defined {}
+    set used {}
+    foreach line [split $txt \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> c]} { lappend defined [string tolower $c] }
+        if {[regexp -nocase {^\s*\.include} $line]} { return $netlist }
+        if {[regexp -nocase {^\s*x} $line]} {
+            regsub {\s[;$].*$} $line "" line
+            set cell ""
+            foreach t [lrange [regexp -all -inline {\S+} $line] 1 end] {
+                if {[string first = $t] >= 0} break
+                set cell $t
+            }
+            if {$cell ne "" && [string tolower $cell] ni $used} { lappend used [string tolower $cell] }
+        }
+    }
+    set inc {}
+    foreach c $used {
+        if {$c in $defined} continue
+        foreach f [list [file join [file dirname [file dirname $netlist]] $c $c.spice] [file join $::root blocks $c $c.spice]] {
+            if {[file exists $f]} { lappend inc $f; break }
+        }
+    }
+    if {![llength $inc]} { return $netlist }
+    set ref [file join $d $block.ref.spice]
+    set w "* LVS reference of $block: the netlists of the blocks it instantiates, then its own\n"
+    foreach f $inc { append w ".include \"$f\"\n" }
+    append w ".include \"$netlist\"\n"
+    writefile $ref $w
+    return $ref
+}
+
 proc stage_lvs {} {
     global block builddir tech pdk netlist
     set d [stage_dir lvs]
@@ -298,7 +338,8 @@ puts "SIGNOFF-OK lvs"
     set rep [file join $d lvs.report]
     file delete $rep [file join $d lvs.json]
     set pwd [pwd]; cd $d
-    lassign [run [file join $d netgen.log] netgen -batch lvs "$block.lvs.spice $block" "$netlist $block" $setup $rep -json] rc out
+    set ref [lvs_reference $netlist $block $d]
+    lassign [run [file join $d netgen.log] netgen -batch lvs "$block.lvs.spice $block" "$ref $block" $setup $rep -json] rc out
     cd $pwd
     if {![file exists $rep]} { puts "LVS $block: FAIL (netgen did not write a report, see $d/netgen.log)"; set ::fail 1; return }
     set txt [readfile $rep]
