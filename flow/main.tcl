@@ -4,12 +4,12 @@
 # check over the grid, then the check on the extracted netlist; then the slice with topologies B
 # and C, the datasheets, the slice model's parameters and the comparison report. The phase-2 blocks
 # follow the receiver's, each after the blocks its benches hold (the regulator holds the bandgap,
-# the transmitter both).
+# the transmitter both; the transceiver all four and the slice).
 # Writes build/main-summary.txt; exits non-zero when any stage fails or a piece is missing.
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib env.tcl]
 set grid [expr {[info exists ::env(GRID)] ? $::env(GRID) : "short"}]
-set order {bias comp_a comp_b comp_c slice bandgap regulator tx}
+set order {bias comp_a comp_b comp_c slice bandgap regulator tx transceiver}
 set tclsh [info nameofexecutable]
 set rows {}
 set bad 0
@@ -56,11 +56,17 @@ foreach tp {b c} {
     unset ::env(SLICE_TOPO)
 }
 # the generated views: datasheets, the slice model's parameters, the comparison report
-foreach b {comp_a comp_b comp_c slice bandgap regulator tx} {
+foreach b {comp_a comp_b comp_c slice bandgap regulator tx transceiver} {
     stage "datasheet $b" [list $tclsh [file join $here soslice.tcl] datasheet $b -grid $grid]
 }
 stage "model parameters" [list $tclsh [file join $here soslice.tcl] model slice -level pex]
 stage "comparison report" [list $tclsh [file join $here soslice.tcl] compare -grid $grid]
+# the transceiver's Verilog model (its parameters from the extracted loopback, then its edge-by-edge
+# check against those SPICE runs) and its comparison with paper 001 Table 6
+set trx [file join $::soslice::root blocks transceiver]
+stage "transceiver model parameters" [list $tclsh [file join $trx model.tcl] params pex]
+stage "transceiver model check" [list $tclsh [file join $trx model.tcl] check pex]
+stage "transceiver comparison report" [list $tclsh [file join $trx compare.tcl] -grid $grid]
 set t "stage\tverdict\tseconds\n"
 foreach r $rows { append t [join $r \t] \n }
 ::soslice::writefile [file join [::soslice::build_dir] main-summary.txt] $t

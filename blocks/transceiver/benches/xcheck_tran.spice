@@ -1,0 +1,69 @@
+* transceiver: the cross-check of tran.spice (issue 24; flow/lib/xcheck.tcl). The same two frames
+* (tran.spice's header), another deck: reltol 1e-4 (tran.spice: 3e-4) and steps of at most 0.2 ns
+* (0.5 ns), Gear integration (trapezoidal); another measurement code: no 'meas'.
+*   delays, their mismatch, the Data_0 hold, the averages: the flow's Tcl (decode xdelay, xmismatch,
+*     xavg) on this run's waveform (wrdata below: 1 TxD of frame 1 only, 2 VDD/2, 3 Rdata, 4 TxD of
+*     frame 2 only, 5 TxEN, 6 the supply current; Idle_LP from 3700 ns as tran.spice); TxD outside its frame's data (850..1650 ns,
+*     2990..3240 ns) is set to 0, where it is 0 anyway at the window's ends, so that only the frame's
+*     data edges count
+*   the TSS: the width W of the Data_0 that Rdata shows in the frame's TSS (from Rdata's fall to its
+*     rise after the TSS), read as the first samples past VDD/2 on a uniform 20 ps grid: the TSS of
+*     N bits shows W - (Ntss - N) Tb (Ntss = 8 at 10 Mbit/s, 24 at 40), so the shortest with at least
+*     one bit is N = ceil(Ntss + 1 - W/Tb) (at least 1); tran.spice gets it from two delays instead.
+.lib "@LIB@" @CORNER@
+.include "@DUT_BANDGAP@"
+.include "@DUT_REGULATOR@"
+.include "@DUT_TX@"
+.include "@DUT_SLICE@"
+.include "@DUT@"
+.temp @TEMP@
+* the linear solver: ngspice's Sparse 1.3 for the schematic, KLU for the extracted netlist (block.tcl
+* -levelvars; the slice's extracted PRBS ran 1.6x faster with KLU, edges within 0.1 ns)
+.option @SOLVER@
+.param vd=@VDD@ tr={@TXEDGE@/0.8}
+vdd vdd 0 dc @VDD@
+vss vss 0 0
+xdut vdd vss txd txen lpreq rdata ridle bp bm transceiver
+vtxd txd 0 pwl(0 {vd} 100n {vd} {100n+tr} 0 900n 0 {900n+tr} {vd} 1000n {vd} {1000n+tr} 0 1100n 0 {1100n+tr} {vd}
++ 1300n {vd} {1300n+tr} 0 1500n 0 {1500n+tr} {vd} 1600n {vd} {1600n+tr} 0 1700n 0 {1700n+tr} {vd}
++ 2400n {vd} {2400n+tr} 0 3000n 0 {3000n+tr} {vd} 3025n {vd} {3025n+tr} 0 3050n 0 {3050n+tr} {vd}
++ 3100n {vd} {3100n+tr} 0 3150n 0 {3150n+tr} {vd} 3175n {vd} {3175n+tr} 0 3200n 0 {3200n+tr} {vd}
++ 3225n {vd} {3225n+tr} 0 3250n 0 {3250n+tr} {vd})
+vtxen txen 0 pwl(0 {vd} 100n {vd} {100n+tr} 0 1700n 0 {1700n+tr} {vd} 2400n {vd} {2400n+tr} 0 3250n 0 {3250n+tr} {vd})
+vlp lpreq 0 pwl(0 0 3700n 0 {3700n+tr} {vd})
+rload bp bm @RLOAD@
+cload bp bm @CLOAD@
+cbp bp 0 10p
+cbm bm 0 10p
+cl1 rdata 0 20f
+cl2 ridle 0 20f
+.control
+set num_threads=1
+option rshunt=1e12 reltol=1e-4 method=gear
+optran 0 0 0 100n 40u 10u
+tran 20p 4000n 0 0.2n
+let half = @VDD@/2
+let halfv = 0*v(txd) + half
+let tw = time
+let c10 = v(txd)*(tw ge 850n)*(tw le 1650n)
+let c40 = v(txd)*(tw ge 2990n)*(tw le 3240n)
+let iddw = -i(vdd)
+wrdata @WRDATA@ c10 halfv v(rdata) c40 v(txen) iddw
+let rdr = v(rdata)
+linearize rdr
+let half = @VDD@/2
+let dt = 20p
+let nt = length(rdr)
+let tt = vector(nt)*dt
+define firstup(w, th, t1, t2) minimum(tt*(w ge th)*(tt ge t1)*(tt le t2) + 1*(1 - (w ge th)*(tt ge t1)*(tt le t2)))
+define firstdn(w, th, t1, t2) minimum(tt*(w le th)*(tt ge t1)*(tt le t2) + 1*(1 - (w le th)*(tt ge t1)*(tt le t2)))
+let w10 = firstup(rdr, half, 900n, 1000n) - firstdn(rdr, half, 100n, 900n)
+let w40 = firstup(rdr, half, 3000n, 3025n) - firstdn(rdr, half, 2400n, 3000n)
+let xtss_10 = max(1, ceil(9 - w10/100n))
+let xtss_40 = max(1, ceil(25 - w40/25n))
+echo RESULT xw_10 $&w10
+echo RESULT xw_40 $&w40
+echo RESULT xtss_10 $&xtss_10
+echo RESULT xtss_40 $&xtss_40
+.endc
+.end
