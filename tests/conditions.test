@@ -59,6 +59,19 @@ test cond-3 {a bench that runs one load only where the row says 40/45 ohm is fou
     list $v1 $v2
 } -result {{{tpd_rise_10: comp_a runs RLOAD 40, the row says 40.0 45.0}} {{tpd_rise_10: its conditions say RLOAD 35.0 45.0, spec/conditions.tsv bus.rload 40 45}}}
 
+test cond-3b {a figure measured inside one run declares its stimulus (-at): one that disagrees with its row is found} -body {
+    # the transmitter's 10 Mbit/s falling delay declared as measured at 40 Mbit/s
+    set edit [dict create tx {{d} {
+        dict set d figures [lmap f [dict get $d figures] {
+            if {[dict get $f row] eq "tx_tpd_fall_10"} { dict set f at {RATE 40} }
+            set f
+        }]
+        return $d
+    }}]
+    lassign [ci_plans $edit] decls plans
+    lsearch -all -inline -glob [::soslice::cond::compare [::soslice::spec::load] $decls $plans] "tx_tpd_fall_10:*"
+} -result {{tx_tpd_fall_10: tx runs RATE 40, the row says 10.0}}
+
 test cond-4 {a Monte Carlo row measured at typ only in the full run, or a row's CM not run, is found} -body {
     set edit [dict create slice {{d} {
         dict set d benches datacomp fullgrid ""

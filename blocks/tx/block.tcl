@@ -19,34 +19,36 @@ set edge   [cond tx.txd_edge]
 # three bits at 10 Mbit/s, seven at 40 Mbit/s, Data -> Idle, Idle, Idle_LP (0.95 us).
 bench tran -file benches/tran.spice -vars [list RLOAD $rloads CLOAD $cload TXEDGE $edge]
 
-figure tx_ubus_data       -bench tran -result ubmin_10
-figure tx_ubus_data       -bench tran -result ubmax_10
-figure tx_ubus_data       -bench tran -result ubmin_40
-figure tx_ubus_data       -bench tran -result ubmax_40
+# -at {RATE r}: the bit rate a result was measured at inside the one transient (the conditions test holds
+# it against the row's rates, as it holds a bench's variables)
+figure tx_ubus_data       -bench tran -result ubmin_10 -at {RATE 10}
+figure tx_ubus_data       -bench tran -result ubmax_10 -at {RATE 10}
+figure tx_ubus_data       -bench tran -result ubmin_40 -at {RATE 40}
+figure tx_ubus_data       -bench tran -result ubmax_40 -at {RATE 40}
 figure tx_ubus_idle       -bench tran -result ubi_a
 figure tx_ubus_idle       -bench tran -result ubi_b
 figure tx_cm_idle         -bench tran -result cmi_a
 figure tx_cm_idle         -bench tran -result cmi_b
-figure tx_cm_step         -bench tran -result cmstep_10
-figure tx_cm_step         -bench tran -result cmstep_40
-figure tx_tpd_fall_10     -bench tran -result tpf_10
-figure tx_tpd_rise_10     -bench tran -result tpr_10
-figure tx_tpd_fall_40     -bench tran -result tpf_40
-figure tx_tpd_rise_40     -bench tran -result tpr_40
-figure tx_tpd_mismatch_10 -bench tran -result mism_10
-figure tx_tpd_mismatch_40 -bench tran -result mism_40
-figure tx_tfall           -bench tran -result tf_10
-figure tx_tfall           -bench tran -result tf_40
-figure tx_trise           -bench tran -result tr_10
-figure tx_trise           -bench tran -result tr_40
-figure tx_tedge_diff      -bench tran -result ted_10
-figure tx_tedge_diff      -bench tran -result ted_40
+figure tx_cm_step         -bench tran -result cmstep_10 -at {RATE 10}
+figure tx_cm_step         -bench tran -result cmstep_40 -at {RATE 40}
+figure tx_tpd_fall_10     -bench tran -result tpf_10 -at {RATE 10}
+figure tx_tpd_rise_10     -bench tran -result tpr_10 -at {RATE 10}
+figure tx_tpd_fall_40     -bench tran -result tpf_40 -at {RATE 40}
+figure tx_tpd_rise_40     -bench tran -result tpr_40 -at {RATE 40}
+figure tx_tpd_mismatch_10 -bench tran -result mism_10 -at {RATE 10}
+figure tx_tpd_mismatch_40 -bench tran -result mism_40 -at {RATE 40}
+figure tx_tfall           -bench tran -result tf_10 -at {RATE 10}
+figure tx_tfall           -bench tran -result tf_40 -at {RATE 40}
+figure tx_trise           -bench tran -result tr_10 -at {RATE 10}
+figure tx_trise           -bench tran -result tr_40 -at {RATE 40}
+figure tx_tedge_diff      -bench tran -result ted_10 -at {RATE 10}
+figure tx_tedge_diff      -bench tran -result ted_40 -at {RATE 40}
 figure tx_t_idle_active   -bench tran -result tia
 figure tx_t_active_idle   -bench tran -result tai
 figure tx_lp_level        -bench tran -result lplev
 figure tx_lp_time         -bench tran -result tlp
-figure tx_idd_data        -bench tran -result idd_10
-figure tx_idd_data        -bench tran -result idd_40
+figure tx_idd_data        -bench tran -result idd_10 -at {RATE 10}
+figure tx_idd_data        -bench tran -result idd_40 -at {RATE 40}
 figure tx_idd_idle        -bench tran -result iddi
 figure area_tx            -decode area
 # the Tx's own supply pin (vddt, without the regulator and bandgap): the larger of its averages over the

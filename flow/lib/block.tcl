@@ -150,7 +150,11 @@ proc ::soslice::block::decl_bench {name args} {
 
 proc ::soslice::block::decl_figure {row args} {
     variable cur
-    set o [opts "figure $row" {bench when result expr stat decode} {*}$args]
+    # -at {VAR value ..}: the stimulus a result was measured at when its bench holds several in one
+    # run (the transmitter's one transient measures both bit rates: -at {RATE 10}); the conditions
+    # test (flow/lib/cond.tcl) holds these against the row as it holds a bench's variables
+    set o [opts "figure $row" {bench when result expr stat decode at} {*}$args]
+    if {[dict exists $o at] && [llength [dict get $o at]] % 2} { ::soslice::fail "figure $row: -at takes {VAR value ...}" }
     if {![dict exists $o bench] && ![dict exists $o decode]} { ::soslice::fail "figure $row: -bench is required" }
     if {[dict exists $o bench] && ![dict exists [dict get $cur benches] [dict get $o bench]]} {
         ::soslice::fail "figure $row: bench '[dict get $o bench]' is not declared (declare benches first)"
@@ -158,7 +162,7 @@ proc ::soslice::block::decl_figure {row args} {
     set n 0
     foreach k {result expr decode} { if {[dict exists $o $k]} { incr n } }
     if {$n != 1} { ::soslice::fail "figure $row: give exactly one of -result, -expr, -decode" }
-    set f [dict merge [dict create row $row when {} stat value] $o]
+    set f [dict merge [dict create row $row when {} stat value at {}] $o]
     if {[dict get $f stat] ni {value mean sigma3 max min absmax}} {
         ::soslice::fail "figure $row: -stat must be value, mean, sigma3, max, min or absmax"
     }

@@ -153,7 +153,10 @@ proc ::soslice::cond::compare {rows decls plans} {
                         if {![::soslice::check::matches $r [dict get $f when]]} continue
                         lappend pts [list [dict get $r corner] [dict get $r temp] [dict get $r vdd]]
                         foreach k {EDGE RLOAD RATE SWING CM} {
-                            if {[dict exists $r vars $k]} { dict lappend vals $k [dict get $r vars $k] } else { dict lappend vals $k - }
+                            if {[dict exists $r vars $k]} { dict lappend vals $k [dict get $r vars $k] } elseif {[dict exists $f at $k]} {
+                                # measured inside one run at the stimulus the figure declares (-at)
+                                dict lappend vals $k [dict get $f at $k]
+                            } else { dict lappend vals $k - }
                         }
                     }
                 }

@@ -76,7 +76,7 @@ Keep simulations short (CI runs them on 2 cores): slow ramps of a few microsecon
 Evaluated by the flow. Commands:
 
     bench NAME -file benches/x.spice ?-mc 1? ?-vars {VAR {v1 v2} ...}? ?-cases {{VAR v ...} ...}? ?-grid full|short|typ? ?-pexgrid none|typ|short? ?-fullgrid typ|short|full? ?-levelvars {sch {..} pex {..}}?
-    figure ROWID -bench NAME ?-when {VAR value ...}? (-result RES | -expr {tcl expr on $RES names}) ?-stat value|mean|sigma3|max|min?
+    figure ROWID -bench NAME ?-when {VAR value ...}? (-result RES | -expr {tcl expr on $RES names}) ?-stat value|mean|sigma3|max|min? ?-at {VAR value ...}?
 
     plot NAME -bench NAME ?-when {VAR value ...}? -signals {label ...} ?-title T? ?-ylabel Y?
     report NAME -bench NAME -result RES -unit U -what TEXT
@@ -102,7 +102,7 @@ variables. `-cases` lists variable sets run as given (not crossed with each othe
 every `-vars` combination: e.g. a pairwise (orthogonal-array) cover of rate x load x edge. A case
 may hold `ON {tt ss}`: it then runs only at those transistor corners (`ss` holds `ss_rh` and `ss_rl`). `-levelvars {sch {VAR v ...} pex {VAR v ...}}`
 gives placeholders whose value depends on the level, e.g. an internal node that the flattened
-extraction names after a subcell port (`xdut.c1` in the schematic, `xdut.xc1.out` extracted). `figure` maps results to a row of `spec/spec-table.tsv`; the value is converted from SI
+extraction names after a subcell port (`xdut.c1` in the schematic, `xdut.xc1.out` extracted). `figure` maps results to a row of `spec/spec-table.tsv` (`-at` names the stimulus a result was measured at when its bench measures several in one run, e.g. the transmitter's two bit rates in one transient: `-at {RATE 10}`; `tests/conditions.test` holds it against the row like a bench variable); the value is converted from SI
 into the row's unit (mV, ns, uA, V, um2, bool, bits). `-stat` reduces a Monte Carlo list.
 `-grid typ` runs a bench only at tt/27/3.3 (for expensive benches); `-fullgrid short` (or typ, full) is the grid
 such a bench runs on when the full grid is asked (outside CI), e.g. a Monte Carlo at typ in CI and at the three
