@@ -98,7 +98,11 @@ warning, recovered by gmin stepping, counted as an error; the log parser now for
 the stepping completes, `tests/flow.test` flow-7d). On this machine the same suite measured 4800 s
 with `taskset -c 6,7` beside six busy cores (session 7, 23d4d53) and 2462 s on four cores beside
 helpers' runs (session 8, 2f0841b, before the fix: 159 passed, 1 failed, the same failure): shared cores
-here are slower than CI's own. The table's session-8 column is that four-core run.
+here are slower than CI's own. The table's session-8 column is that four-core run. Session 9 (01bbbd0,
+with the transmitter): 5215 s on five cores shared with a helper's runs, 192 passed, 1 failed (the
+conditions test: the transmitter's one transient measures both bit rates, now declared with
+`figure -at`, b17245b); CI's own run of 846a6a8 took 2381 s, and the transmitter adds about 12 min on
+2 cores (its row below).
 
 | stage (tests/…) | what | budget on 2 cores | session 6 | session 7 | session 8 (4 cores) |
 |---|---|---|---|---|---|
@@ -106,6 +110,7 @@ here are slower than CI's own. The table's session-8 column is that four-core ru
 | `blocks.test`: comp_a, comp_b, comp_c | sign-off, schematic short grid, extracted short grid (each at its corner/RC pair) | 3 + 10 + 3 min | comp_a 95 s, comp_b 438 s, comp_c 101 s | comp_a 193 s, comp_b 764 s, comp_c 201 s | comp_a 102 s, comp_b 352 s, comp_c 107 s |
 | `blocks.test`: slice | sign-off, schematic short grid (incl. 30-sample Monte Carlo, PRBS at 3 corners), extracted short grid (PRBS at 3 corners) | 16 min | 726 s | 1545 s (sign-off 27 s, schematic 402 s, extracted 1115 s) | 672 s (sign-off 24 s, schematic 204 s, extracted 445 s) |
 | `crosscheck.test` | every figure's independent cross-check, tt and ss_rh/125/2.97, both levels; planted errors; area | 12 min | 539 s | 1091 s (comp_b 655 s of it) | 523 s |
+| `blocks.test`: tx (session 9) | sign-off, schematic short grid, extracted short grid (the regulator and bandgap held at schematic level: `uses -level sch`), `em tx` | 9 min | | | measured on 2 shared cores: sign-off 45 s, schematic 79 s, extracted 298 s, em 96 s; cross-checks 86 s (sch) and 201 s (pex, tt only); faults 138 s |
 | `faults.test` | planted faults: sample_inv (5), slice (2 netlist + 4 layout), each after the clean design | 4 min | 165 s | 325 s | 176 s |
 | the rest | gates, sign-off gates, LEF access, models, flow, conditions, unmet | 4 min | 153 s | see the run's stage table | see the run's stage table |
 | **total** | | **< 55 min** | 2226 s (37 min) | 4800 s (80 min) | 2462 s (41 min; bandgap 149 s of blocks.test) |
