@@ -40,28 +40,13 @@ namespace eval slice {
 }
 source [file join $slice::dir layout-netlist.tcl]
 
-# a file of a sibling block (blocks/<cell>/<name>): next to this block dir, else searched
-# upwards from the build directory (scratch copies of blocks/slice live elsewhere)
-proc slice::blockfile {cell name} {
-    variable dir
-    set f [file join [file dirname $dir] $cell $name]
-    if {[file exists $f]} { return $f }
-    set d [pwd]
-    while {[file dirname $d] ne $d} {
-        set f [file join $d blocks $cell $name]
-        if {[file exists $f]} { return $f }
-        set d [file dirname $d]
-    }
-    error "slice: cannot find blocks/$cell/$name"
-}
-
 # draw a subcell by sourcing its own layout script (faults off), then read its bbox and the
 # rectangles of its port labels (internal units, cell coordinates)
 proc slice::subcell {cell} {
     variable sub
     set saved [expr {[info exists ::signoff_faults] ? $::signoff_faults : {}}]
     set ::signoff_faults {}
-    set rc [catch {uplevel #0 [list source [slice::blockfile $cell layout.tcl]]} err]
+    set rc [catch {uplevel #0 [list source [place::blockfile $slice::dir $cell layout.tcl]]} err]
     set ::signoff_faults $saved
     if {$rc} { error "slice: layout of $cell failed: $err" }
     load $cell

@@ -57,27 +57,13 @@ namespace eval trx {
     array set inst {}
 }
 
-# a file of a sibling block: next to this block dir, else searched upwards from the build directory
-proc trx::blockfile {cell name} {
-    variable dir
-    set f [file join [file dirname $dir] $cell $name]
-    if {[file exists $f]} { return $f }
-    set d [pwd]
-    while {[file dirname $d] ne $d} {
-        set f [file join $d blocks $cell $name]
-        if {[file exists $f]} { return $f }
-        set d [file dirname $d]
-    }
-    error "transceiver: cannot find blocks/$cell/$name"
-}
-
 # draw a subcell by sourcing its own layout script with the faults FAULTS (normally none), then read
 # its bbox and its port label rectangles (um, cell coordinates)
 proc trx::subcell {cell {faults {}}} {
     variable sub
     set saved [expr {[info exists ::signoff_faults] ? $::signoff_faults : {}}]
     set ::signoff_faults $faults
-    set rc [catch {uplevel #0 [list source [trx::blockfile $cell layout.tcl]]} err]
+    set rc [catch {uplevel #0 [list source [place::blockfile $trx::dir $cell layout.tcl]]} err]
     set ::signoff_faults $saved
     if {$rc} { error "transceiver: layout of $cell failed: $err" }
     load $cell

@@ -828,3 +828,18 @@ proc place::plant {faults} {
     select clear
     return $out
 }
+
+# a file of a sibling block (blocks/<cell>/<name>) of the block whose folder is DIR: next to DIR, else
+# searched upwards from the build directory (scratch copies of a block live elsewhere); the layouts
+# that place other blocks' cells (slice, transceiver) source those blocks' layout scripts through it
+proc place::blockfile {dir cell name} {
+    set f [file join [file dirname $dir] $cell $name]
+    if {[file exists $f]} { return $f }
+    set d [pwd]
+    while {[file dirname $d] ne $d} {
+        set f [file join $d blocks $cell $name]
+        if {[file exists $f]} { return $f }
+        set d [file dirname $d]
+    }
+    error "cannot find blocks/$cell/$name"
+}
