@@ -7,15 +7,13 @@ if {![namespace exists ::soslice::unmet]} { source [file join $::repo flow lib u
 
 # A check passes CI when every figure is met, or when each row that is not (FAIL, UNMEASURED, or not
 # run at this level with no other figure measuring it) stands in the unmet list that CI prints at
-# the end: a failing figure is never skipped, and CI is green only because the list shows it.
-# A check that could not run (bad input, a tool missing: exit 2) fails.
+# the end AND was already unmet at the last landing (spec/unmet-landed.tsv, with its reason): a row
+# met at the last landing and missed now is a regression and fails CI, and a row of that record met
+# now must leave it. A check that could not run (bad input, a tool missing: exit 2) fails.
 proc check_listed {block level rc out} {
-    if {$rc == 0} { return 0 }
-    if {$rc != 1} { return "check exited $rc" }
-    lassign [::soslice::unmet::listed $block $level short $out] rows missing
-    if {![llength $rows]} { return "check exited 1 with no failing row" }
-    if {[llength $missing]} { return "not in the unmet list: [join $missing {, }]" }
-    puts "rows not met, in the unmet list: [join $rows {, }]"
+    set why [::soslice::unmet::check_gate $block $level short $rc $out]
+    if {$why ne ""} { return $why }
+    if {$rc} { puts "rows not met, in the unmet list and in spec/unmet-landed.tsv" }
     return 0
 }
 

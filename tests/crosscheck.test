@@ -56,16 +56,25 @@ foreach block $::ci_blocks {
             if {[llength $bad]} { puts [join [lrange $bad 0 9] \n] }
             # a disagreement is an unmet row (spec/scope.tsv 'xcheck'): CI is green with it only because
             # the list shows it; a cross-check that could not run (exit 2) fails
-            if {$rc == 0} { return 0 }
-            if {$rc != 1} { return "xcheck exited $rc" }
+            # and a cross-check that agreed at the last landing (not in spec/unmet-landed.tsv as
+            # xcheck:NAME) and disagrees now is a regression: it fails CI
+            if {$rc != 0 && $rc != 1} { return "xcheck exited $rc" }
+            if {$rc == 1 && ![llength $bad]} { return "xcheck exited 1 with no disagreement" }
             set listed [lmap e [::soslice::unmet::compute] { lindex $e 0 }]
             set missing {}
+            set names {}
             foreach l $bad {
                 regexp {^XCHECK\s+\S+\s+\S+\s+(\S+)\s+(.*?)\s+first} $l -> name cond
+                lappend names $name
                 if {"$block $level xcheck: $name at $cond" ni $listed} { lappend missing "$name at $cond" }
             }
             if {[llength $missing]} { return "not in the unmet list: [join $missing {; }]" }
-            puts "disagreements, in the unmet list: [llength $bad]"
+            lassign [::soslice::unmet::landed_gate $block $level xcheck $names] reg stale
+            set msg {}
+            if {[llength $reg]} { lappend msg "REGRESSION: agreed at the last landing, disagrees now (not in spec/unmet-landed.tsv): [join $reg {, }]" }
+            if {[llength $stale]} { lappend msg "agrees now but still in spec/unmet-landed.tsv (remove them): [join [lmap x $stale {string cat xcheck: $x}] {, }]" }
+            if {[llength $msg]} { return [join $msg "; "] }
+            if {[llength $bad]} { puts "disagreements, in the unmet list and in spec/unmet-landed.tsv: [llength $bad]" }
             return 0
         } -result 0
         test crosscheck-$block-$level-planted "$block $level: every planted error in a first measurement makes its cross-check fail" -body {

@@ -50,7 +50,7 @@ test unmet-3 {a planted failing figure appears in the list with its figure and l
     }
     set l [::soslice::unmet::compute build $b scope $scope]
     list [whys $l "sample_inv sch short: tpd_rise_10"] [whys $l "sample_inv sch short: tpd_fall_10"]
-} -result {{{FAIL 30.3 ns at tt/27C/3.3V, limit -..30 ns (1 of 2 conditions fail)}} {}}
+} -result {{{REGRESSION (met at the last landing): FAIL 30.3 ns at tt/27C/3.3V, limit -..30 ns (1 of 2 conditions fail)}} {}}
 
 test unmet-4 {a figure not run at a level, unmeasured, or a check not run here is in the list} -body {
     set b [tmpdir unmet4]
@@ -65,7 +65,7 @@ test unmet-4 {a figure not run at a level, unmeasured, or a check not run here i
     set l [::soslice::unmet::compute build $b scope $scope]
     list [whys $l "sample_inv sch short: offset_3sigma"] [whys $l "sample_inv sch short: tpd_rise_10"] \
          [whys $l "sample_inv sch short: tpd_fall_10"] [string match "NOT RUN here*" [lindex [whys $l "t.pex:*"] 0]]
-} -result {{{UNMEASURED: not run extracted (bench mc: -pexgrid none)}} {{UNMEASURED at 1 condition(s): tt/27C/3.3V: meas tpr failed}} {} 1}
+} -result {{{REGRESSION (met at the last landing): UNMEASURED: not run extracted (bench mc: -pexgrid none)}} {{REGRESSION (met at the last landing): UNMEASURED at 1 condition(s): tt/27C/3.3V: meas tpr failed}} {} 1}
 
 test unmet-5 {a NOT BUILT row leaves only when the flow finds its evidence (file, table rows, a block)} -body {
     set b [tmpdir unmet5]
@@ -138,3 +138,41 @@ test unmet-11 {CI: every row a check shows FAIL or UNMEASURED must stand in the 
     set c [::soslice::unmet::listed sample_inv sch short $out build $b scope $scope]
     list $a $c
 } -result {{tpd_rise_10 {}} {{tpd_fall_10 tpd_rise_10} tpd_fall_10}}
+
+# issue 29: a row met at the last landing and missed now fails CI, although the list shows it; only
+# what spec/unmet-landed.tsv holds may stand unmet, and an entry there that is met now fails too
+proc landed_root {name record} {
+    set r [tmpdir $name]
+    file mkdir $r/spec $r/blocks/comp_c
+    file copy [file join $::repo spec spec-table.tsv] $r/spec/
+    ::soslice::writefile $r/blocks/comp_c/block.tcl "# stand-in\n"
+    ::soslice::writefile $r/spec/unmet-landed.tsv "block\tlevel\twhat\treason\n$record"
+    return $r
+}
+test unmet-12 {CI: a row met at the last landing that fails now is a regression; one the record holds is not; a held row met now is stale} -body {
+    set r [landed_root unmet12 "comp_c\tsch\tidd_comp\topen issue 99: best 510 uA\ncomp_c\tpex\txcheck:hysteresis\topen issue 99\n"]
+    set out "hysteresis   sch  tt/27C/3.3V  -8.1e-05 mV  limit 20..100 mV  client -  -20  FAIL\n"
+    set a [::soslice::unmet::check_gate comp_c sch short 1 $out 0 $r]
+    set out2 "idd_comp   sch  tt/27C/3.3V  510 uA  limit -..500 uA  client -  -10  FAIL\n"
+    set b [::soslice::unmet::check_gate comp_c sch short 1 $out2 0 $r]
+    # the held row met now (a clean check, short grid): stale; on another grid (the cases' typ runs) not judged
+    set c [::soslice::unmet::check_gate comp_c sch short 0 "" 0 $r]
+    set d [::soslice::unmet::check_gate comp_c sch typ 0 "" 0 $r]
+    # cross-checks: held by name at their level only
+    set e [::soslice::unmet::landed_gate comp_c pex xcheck {hysteresis} 1 $r]
+    set f [::soslice::unmet::landed_gate comp_c sch xcheck {hysteresis} 1 $r]
+    list $a $b $c $d $e $f
+} -result {{REGRESSION: met at the last landing, missed now (not in spec/unmet-landed.tsv): hysteresis; met now but still in spec/unmet-landed.tsv (remove them): idd_comp} {} {met now but still in spec/unmet-landed.tsv (remove them): idd_comp} {} {{} {}} {hysteresis {}}}
+
+test unmet-13 {CI: a check that could not run, or exits 1 with no failing row, fails; a malformed record is refused} -body {
+    set r [landed_root unmet13 ""]
+    set a [::soslice::unmet::check_gate comp_c sch short 2 "" 0 $r]
+    set b [::soslice::unmet::check_gate comp_c sch short 1 "check comp_c sch short: 3 figures" 0 $r]
+    ::soslice::writefile $r/spec/unmet-landed.tsv "comp_c\tsch\tno_such_row\twhy\n"
+    set c [failmsg { ::soslice::unmet::load_landed $r }]
+    ::soslice::writefile $r/spec/unmet-landed.tsv "comp_c\tsch\thysteresis\t \n"
+    set d [failmsg { ::soslice::unmet::load_landed $r }]
+    file delete $r/spec/unmet-landed.tsv
+    set e [string match "*not readable*" [failmsg { ::soslice::unmet::load_landed $r }]]
+    list $a $b $c $d $e
+} -result {{check exited 2} {check exited 1 with no failing row} {unmet-landed.tsv:1: 'no_such_row' is neither a row of the table nor xcheck:NAME} {unmet-landed.tsv:1: no reason given for comp_c sch hysteresis} 1}

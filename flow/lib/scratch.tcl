@@ -47,17 +47,23 @@ proc ::soslice::scratch::copy {name {root ""}} {
 }
 
 # Apply PATCH (a deliberate test bug) to the copy DIR; a patch that does not say so, or does not
-# apply, is an error (the test fails: a case that cannot be planted proves nothing).
+# apply, is an error (the test fails: a case that cannot be planted proves nothing). Returns how it
+# applied.
 proc ::soslice::scratch::apply {dir patch} {
     set t [::soslice::readfile $patch]
     set head [lindex [regexp -inline {^(.*?)(?:\ndiff --git |$)} $t] 1]
     if {![regexp -nocase {deliberate test bug} $head]} {
         ::soslice::fail "[file tail $patch]: its first lines do not say it is a deliberate test bug"
     }
-    if {[catch {exec git -C $dir apply --whitespace=nowarn [file normalize $patch] 2>@1} msg]} {
-        ::soslice::fail "[file tail $patch] does not apply to the copy: $msg"
+    # a case taken from elsewhere (tests/fixtures) was made against an earlier tree: when its context
+    # lines no longer match, the lines it removes must still be found (git apply -C1, then -C0)
+    foreach c {{} -C1 -C0} {
+        if {![catch {exec git -C $dir apply --whitespace=nowarn {*}$c [file normalize $patch] 2>@1} msg]} {
+            return [expr {$c eq "" ? "applied" : "applied with reduced context ($c)"}]
+        }
+        if {$c eq ""} { set first $msg }
     }
-    return $dir
+    ::soslice::fail "[file tail $patch] does not apply to the copy: $first"
 }
 
 # Run a command in the copy DIR with the caller's model cache; returns {exitcode output}.

@@ -112,13 +112,13 @@ proc ::soslice::unmet::from_check {root rows block level grid tsv} {
             set why [format "FAIL %s %s at %s, limit %s..%s %s (%d of %d conditions fail)" [::soslice::check::fmt $v] $unit $cond [dict get $r min] [dict get $r max] $unit $nfail [llength $es]]
             set oor [out_of_reach $root $id]
             if {$oor ne ""} { set why "$oor; $why" }
-            lappend out [list $what $why $where]
+            lappend out [list $what "[regression $root $block $level $id]$why" $where]
         }
         if {[llength $unm]} {
-            lappend out [list $what "UNMEASURED at [llength $unm] condition(s): [lindex $unm 0]" $where]
+            lappend out [list $what "[regression $root $block $level $id]UNMEASURED at [llength $unm] condition(s): [lindex $unm 0]" $where]
         }
         if {!$nmeas && ![llength $unm] && [llength $notrun]} {
-            lappend out [list $what "UNMEASURED: [lindex $notrun 0]" $where]
+            lappend out [list $what "[regression $root $block $level $id]UNMEASURED: [lindex $notrun 0]" $where]
         }
     }
     return $out
@@ -259,7 +259,7 @@ proc ::soslice::unmet::evidence {root build rows item} {
             foreach line [split [::soslice::readfile $f] \n] {
                 if {[regexp {^XCHECK\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*?)\s+first\s+(\S+)\s+second\s+(\S+)\s+\|diff\|\s+(\S+)\s+tol\s+(\S+)\s+(FAIL|UNMEASURED)(.*)$} $line -> xb xl name cond a x dd tol verdict why]} {
                     incr bad
-                    lappend out [list "$b $level xcheck: $name at $cond" [expr {$verdict eq "FAIL" ? "FAIL: the first measurement $a and the second $x differ by $dd (tol $tol)" : "UNMEASURED[string trimleft $why]"}] [rel $root $f]]
+                    lappend out [list "$b $level xcheck: $name at $cond" "[regression $root $b $level xcheck:$name][expr {$verdict eq "FAIL" ? "FAIL: the first measurement $a and the second $x differ by $dd (tol $tol)" : "UNMEASURED[string trimleft $why]"}]" [rel $root $f]]
                 }
             }
             if {!$bad && ![regexp -line {^xcheck \S+ \S+: [0-9]+ comparisons, [0-9]+ agree, 0 disagree} [::soslice::readfile $f]]} {
@@ -345,6 +345,94 @@ proc ::soslice::unmet::compute {args} {
         lappend uniq $e
     }
     return $uniq
+}
+
+# spec/unmet-landed.tsv: what CI's checks left unmet at the last landing, each with its reason
+# (tab-separated: block, level, row id or xcheck:NAME, reason). Every other row and cross-check was
+# met then, so a FAIL or UNMEASURED figure of one not listed there is a regression and fails CI even
+# though the unmet list shows it (tests/blocks.test, tests/crosscheck.test); a listed one that is met
+# now must leave the file, or its next regression would pass unseen. Returns {block level what reason}.
+proc ::soslice::unmet::landed_path {{root ""}} {
+    if {$root eq ""} { set root $::soslice::root }
+    return [file join $root spec unmet-landed.tsv]
+}
+proc ::soslice::unmet::load_landed {{root ""}} {
+    if {$root eq ""} { set root $::soslice::root }
+    variable landed_cache
+    set path [landed_path $root]
+    if {![file readable $path]} { ::soslice::fail "[rel $root $path] not readable: the record of what the last landing left unmet is missing" }
+    set key [list $path [file mtime $path] [file size $path]]
+    if {[info exists landed_cache] && [lindex $landed_cache 0] eq $key} { return [lindex $landed_cache 1] }
+    set rows [::soslice::spec::load [file join $root spec spec-table.tsv]]
+    set out {}
+    set seen {}
+    set n 0
+    foreach line [split [::soslice::readfile $path] \n] {
+        incr n
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        set f [split $line \t]
+        set where "[file tail $path]:$n"
+        if {[llength $f] != 4} { ::soslice::fail "$where: expected 4 tab-separated fields (block level what reason), found [llength $f]" }
+        lassign $f b lvl what why
+        if {$b eq "block"} continue
+        if {![file exists [file join $root blocks $b block.tcl]]} { ::soslice::fail "$where: no block '$b'" }
+        if {$lvl ni {sch pex}} { ::soslice::fail "$where: level '$lvl' is not sch or pex" }
+        if {![string match xcheck:* $what] && ![dict exists $rows $what]} { ::soslice::fail "$where: '$what' is neither a row of the table nor xcheck:NAME" }
+        if {[string trim $why] eq ""} { ::soslice::fail "$where: no reason given for $b $lvl $what" }
+        if {[list $b $lvl $what] in $seen} { ::soslice::fail "$where: $b $lvl $what listed twice" }
+        lappend seen [list $b $lvl $what]
+        lappend out [list $b $lvl $what $why]
+    }
+    set landed_cache [list $key $out]
+    return $out
+}
+
+# "REGRESSION (met at the last landing): " when spec/unmet-landed.tsv does not hold BLOCK LEVEL WHAT
+# (a row id or xcheck:NAME), else "": the list says which of its rows CI fails on.
+proc ::soslice::unmet::regression {root block level what} {
+    if {[catch {load_landed $root} l]} { return "" }
+    foreach e $l { if {[lrange $e 0 2] eq [list $block $level $what]} { return "" } }
+    return "REGRESSION (met at the last landing): "
+}
+
+# The gate of a check (KIND check: FAILING are row ids) or of a block's cross-checks (KIND xcheck:
+# FAILING are cross-check names) at LEVEL against spec/unmet-landed.tsv: {regressions stale}, the
+# failing ones the record does not hold, and (with STALE 1: a run of the grid the record is of, the
+# short grid) the ones it holds that are met now.
+proc ::soslice::unmet::landed_gate {block level kind failing {stale 1} {root ""}} {
+    set held {}
+    foreach e [load_landed $root] {
+        lassign $e b lvl what
+        if {$b ne $block || $lvl ne $level} continue
+        if {$kind eq "xcheck" && [string match xcheck:* $what]} { lappend held [string range $what 7 end] }
+        if {$kind eq "check" && ![string match xcheck:* $what]} { lappend held $what }
+    }
+    set failing [lsort -unique $failing]
+    set reg [lmap x $failing { expr {$x in $held ? [continue] : $x} }]
+    set old [expr {$stale ? [lmap x $held { expr {$x in $failing ? [continue] : $x} }] : {}}]
+    return [list $reg $old]
+}
+
+# A check's verdict in CI: "" when it passes, else why it fails. RC and OUT are the check command's
+# exit code and output. A check that could not run fails; a row it fails must be in the unmet list
+# (LISTED 1) and in spec/unmet-landed.tsv (a row met at the last landing and missed now fails CI).
+proc ::soslice::unmet::check_gate {block level grid rc out {listed 1} {root ""}} {
+    if {$rc != 0 && $rc != 1} { return "check exited $rc" }
+    set rows {}
+    foreach line [split $out \n] {
+        if {[regexp "^(\\S+)\\s+$level\\s.*(FAIL|UNMEASURED)" $line -> id]} { lappend rows $id }
+    }
+    set rows [lsort -unique $rows]
+    if {$rc == 1 && ![llength $rows]} { return "check exited 1 with no failing row" }
+    if {$listed && [llength $rows]} {
+        lassign [listed $block $level $grid $out] - missing
+        if {[llength $missing]} { return "not in the unmet list: [join $missing {, }]" }
+    }
+    lassign [landed_gate $block $level check $rows [expr {$grid eq "short"}] $root] reg stale
+    set msg {}
+    if {[llength $reg]} { lappend msg "REGRESSION: met at the last landing, missed now (not in spec/unmet-landed.tsv): [join $reg {, }]" }
+    if {[llength $stale]} { lappend msg "met now but still in spec/unmet-landed.tsv (remove them): [join $stale {, }]" }
+    return [join $msg "; "]
 }
 
 # The rows a check's output shows FAIL or UNMEASURED, and those of them the list lacks:
