@@ -42,7 +42,8 @@ test gates-rows-cli {check -reuse with a table moved just past one row's worst f
     set runs [::soslice::sim::reuse [::soslice::sim::plan $decl sch short] $res]
     lassign [::soslice::check::run $decl $runs $rows sch] - - - table
     set vals [lmap e $table { expr {[lindex $e 0] eq "hysteresis" && [lindex $e 3] in {PASS FAIL} ? [lindex $e 2] : [continue]} }]
-    set worst [tcl::mathfunc::min {*}$vals]
+    # the measured worst on the min side: the least figure (check::extreme, tests/worst.test)
+    set worst [::soslice::check::extreme min $vals]
     set d [tmpdir gates-cli]
     set t [::soslice::readfile [file join $::repo spec spec-table.tsv]]
     set out {}
@@ -79,7 +80,9 @@ foreach block $::ci_blocks {
                 set d [gate_delta $row]
                 foreach side {min max} {
                     if {[dict get $row $side] eq "-"} continue
-                    set worst [expr {$side eq "min" ? [tcl::mathfunc::min {*}$vals] : [tcl::mathfunc::max {*}$vals]}]
+                    # the measured worst on this side: the least figure of a min side, the greatest of a
+                    # max side (check::extreme, held on unequal inputs in both orders by tests/worst.test)
+                    set worst [::soslice::check::extreme $side $vals]
                     # past: a min limit above the lowest figure, a max limit below the highest
                     set sign [expr {$side eq "min" ? 1 : -1}]
                     set verdicts {}

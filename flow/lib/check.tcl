@@ -148,6 +148,18 @@ proc ::soslice::check::run {decl runs rows level} {
     return [list $lines $nfail $nbad $table [lsort -unique $covered] $nnotrun]
 }
 
+# The extreme of VALS on the side of a limit: the least for a min limit (SIDE min), the greatest for a
+# max limit (SIDE max): a row's measured worst figure on that side (tests/gates.test moves the limit
+# just past it; tests/worst.test holds it on unequal inputs in both orders).
+proc ::soslice::check::extreme {side vals} {
+    if {![llength $vals]} { ::soslice::fail "no values" }
+    switch -- $side {
+        min { return [tcl::mathfunc::min {*}$vals] }
+        max { return [tcl::mathfunc::max {*}$vals] }
+        default { ::soslice::fail "side '$side' is min or max" }
+    }
+}
+
 # Worst (least margin) entry per row from a table.
 proc ::soslice::check::worst {table} {
     set w [dict create]

@@ -61,6 +61,59 @@ proc ::soslice::compare::score {w ids rows} {
     return [list $np $nf $nu $rel $relrow]
 }
 
+# The closer to failing of a topology's two levels: the least of the schematic's and the extracted
+# relative margins R1, R2 with its row RR1 or RR2: {rel "row (sch)"|"row (pex)"}.
+proc ::soslice::compare::closest {r1 rr1 r2 rr2} {
+    return [list [expr {min($r1, $r2)}] [expr {$r1 <= $r2 ? "$rr1 (sch)" : "$rr2 (pex)"}]]
+}
+
+# The worst (largest) comparator supply current idd_comp over worst-dicts WLS (the schematic's and
+# the extracted), "" when none measures it: the ranking's cost is area x this current.
+proc ::soslice::compare::worst_current {wls} {
+    set idd ""
+    foreach wl $wls {
+        if {$wl ne "" && [dict exists $wl idd_comp] && [lindex [dict get $wl idd_comp] 3] ne "UNMEASURED"} {
+            set v [lindex [dict get $wl idd_comp] 2]
+            if {$idd eq "" || $v > $idd} { set idd $v }
+        }
+    }
+    return $idd
+}
+
+# The largest |value| of VALS (a plot's worst over the bench conditions at one corner).
+proc ::soslice::compare::peak {vals} {
+    return [tcl::mathfunc::max {*}[lmap v $vals {expr {abs($v)}}]]
+}
+
+# A candidate's cost: area x worst current (1e99 when either is unknown).
+proc ::soslice::compare::cost {c} { expr {[dict get $c area] eq "" || [dict get $c idd] eq "" ? 1e99 : [dict get $c area] * [dict get $c idd]} }
+
+# The ranking of candidates (dicts with nf nu rel area idd), best first: 1) fewest failing +
+# unmeasured rows; 2) robust (every row's margin >= robust x its limit span) before not robust;
+# 3) lower cost = area x worst current (the slice pays both three times).
+proc ::soslice::compare::rank {cand} {
+    return [lsort -command {apply {{x y} {
+        set fx [expr {[dict get $x nf] + [dict get $x nu]}]; set fy [expr {[dict get $y nf] + [dict get $y nu]}]
+        if {$fx != $fy} { return [expr {$fx < $fy ? -1 : 1}] }
+        set rx [expr {[dict get $x rel] >= $::soslice::compare::robust}]
+        set ry [expr {[dict get $y rel] >= $::soslice::compare::robust}]
+        if {$rx != $ry} { return [expr {$rx ? -1 : 1}] }
+        set cx [::soslice::compare::cost $x]; set cy [::soslice::compare::cost $y]
+        if {$cx != $cy} { return [expr {$cx < $cy ? -1 : 1}] }
+        return 0
+    }}} $cand]
+}
+
+# The order by worst relative margin alone (fewest failing + unmeasured rows first, then the
+# largest least relative margin first), shown beside the ranking.
+proc ::soslice::compare::rank_by_margin {cand} {
+    return [lsort -real -decreasing -command {apply {{x y} {
+        set fx [expr {[dict get $x nf] + [dict get $x nu]}]; set fy [expr {[dict get $y nf] + [dict get $y nu]}]
+        if {$fx != $fy} { return [expr {$fx < $fy ? 1 : -1}] }
+        expr {[dict get $x rel] < [dict get $y rel] ? -1 : ([dict get $x rel] > [dict get $y rel] ? 1 : 0)}
+    }}} $cand]
+}
+
 # Per-corner values of a result from results.tsv: dict corner -> list of values.
 proc ::soslice::compare::bycorner {block level result} {
     set p [file join $::soslice::root build $block $level results.tsv]
@@ -114,7 +167,7 @@ proc ::soslice::compare::plots {} {
                 set i 0
                 foreach c [lsort [dict keys $d]] {
                     if {$c ni $corners} { lappend corners $c }
-                    set mx [tcl::mathfunc::max {*}[lmap v [dict get $d $c] {expr {abs($v)}}]]
+                    set mx [peak [dict get $d $c]]
                     append txt "[lsearch $corners $c] [expr {$mx * $scale}]\n"
                 }
                 ::soslice::writefile [file join $dat ${name}_${t}_$lvl.dat] $txt
@@ -218,35 +271,18 @@ proc ::soslice::compare::write {rows grid} {
     foreach {tp blk title} $topos {
         set ws [dict get $w $tp sch]; set wp [dict get $w $tp pex]
         set a [area $blk]
-        set idd ""
-        foreach wl [list $ws $wp] {
-            if {$wl ne "" && [dict exists $wl idd_comp] && [lindex [dict get $wl idd_comp] 3] ne "UNMEASURED"} {
-                set v [lindex [dict get $wl idd_comp] 2]
-                if {$idd eq "" || $v > $idd} { set idd $v }
-            }
-        }
+        set idd [worst_current [list $ws $wp]]
         if {$ws eq "" || $wp eq ""} {
             lappend cand [dict create tp $tp blk $blk title $title np 0 nf 0 nu 99 rel -1e9 rr "not run at both levels" area $a idd $idd]
             continue
         }
         lassign [score $ws $ids $rows] np1 nf1 nu1 r1 rr1
         lassign [score $wp $ids $rows] np2 nf2 nu2 r2 rr2
+        lassign [closest $r1 $rr1 $r2 $rr2] rel rr
         lappend cand [dict create tp $tp blk $blk title $title np [expr {$np1 + $np2}] nf [expr {$nf1 + $nf2}] \
-            nu [expr {$nu1 + $nu2}] rel [expr {min($r1, $r2)}] rr [expr {$r1 <= $r2 ? "$rr1 (sch)" : "$rr2 (pex)"}] area $a idd $idd]
+            nu [expr {$nu1 + $nu2}] rel $rel rr $rr area $a idd $idd]
     }
-    proc cost {c} { expr {[dict get $c area] eq "" || [dict get $c idd] eq "" ? 1e99 : [dict get $c area] * [dict get $c idd]} }
-    # 1) fewest failing + unmeasured rows; 2) robust (every row's margin >= robust x its limit span)
-    # before not robust; 3) lower cost = area x worst current (the slice pays both three times)
-    set ranked [lsort -command {apply {{x y} {
-        set fx [expr {[dict get $x nf] + [dict get $x nu]}]; set fy [expr {[dict get $y nf] + [dict get $y nu]}]
-        if {$fx != $fy} { return [expr {$fx < $fy ? -1 : 1}] }
-        set rx [expr {[dict get $x rel] >= $::soslice::compare::robust}]
-        set ry [expr {[dict get $y rel] >= $::soslice::compare::robust}]
-        if {$rx != $ry} { return [expr {$rx ? -1 : 1}] }
-        set cx [::soslice::compare::cost $x]; set cy [::soslice::compare::cost $y]
-        if {$cx != $cy} { return [expr {$cx < $cy ? -1 : 1}] }
-        return 0
-    }}} $cand]
+    set ranked [rank $cand]
     append t "Ranking rule: (1) fewest failing or unmeasured rows over both levels; (2) *robust* before not:\n"
     append t "every row keeps a margin of at least [expr {int($robust*100)}] % of its limit span (the smallest relative margin, the\n"
     append t "row closest to failing, is shown); (3) the lower cost, area x worst supply current, since the slice\n"
@@ -259,11 +295,7 @@ proc ::soslice::compare::write {rows grid} {
         set rel [dict get $c rel]
         append t "| $k | [dict get $c title] | [dict get $c np] | [dict get $c nf] | [dict get $c nu] | [dict get $c rr] | [expr {$rel < -1e8 ? "-" : [format %.2f $rel]}] | [expr {[dict get $c area] eq "" ? "-" : [format %.0f [dict get $c area]]}] | [expr {[dict get $c idd] eq "" ? "-" : [format %.0f [dict get $c idd]]}] | [expr {[cost $c] >= 1e99 ? "-" : [format %.0f [expr {[cost $c]/1000.0}]]}] |\n"
     }
-    set bymargin [lsort -real -decreasing -command {apply {{x y} {
-        set fx [expr {[dict get $x nf] + [dict get $x nu]}]; set fy [expr {[dict get $y nf] + [dict get $y nu]}]
-        if {$fx != $fy} { return [expr {$fx < $fy ? 1 : -1}] }
-        expr {[dict get $x rel] < [dict get $y rel] ? -1 : ([dict get $x rel] > [dict get $y rel] ? 1 : 0)}
-    }}} $cand]
+    set bymargin [rank_by_margin $cand]
     set win [lindex $ranked 0]
     set wtp [dict get $win tp]
     append t "\nBy worst relative margin alone the order would be: [join [lmap c $bymargin {string toupper [dict get $c tp]}] {, }].\n"

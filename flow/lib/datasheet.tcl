@@ -191,6 +191,13 @@ proc ::soslice::datasheet::cell {w id unit} {
     return [list "[format %.4g $v] $unit[expr {$note ne "" ? " ($note)" : ""}]" $cond "[format %.3g $margin] ($verdict)"]
 }
 
+# The range of a result over the grid: PAIRS a list of {value condition}; returns {least greatest
+# condition-of-the-greatest} (the datasheet's 'min .. max' and 'at max' of a result with no table row).
+proc ::soslice::datasheet::range {pairs} {
+    set l [lsort -real -index 0 $pairs]
+    return [list [lindex $l 0 0] [lindex $l end 0] [lindex $l end 1]]
+}
+
 # Results with no table row (declared with 'report' in block.tcl): range over the grid per value of
 # the bench's free variables, at both levels, read from build/<block>/<level>/results-<grid>.tsv.
 proc ::soslice::datasheet::reports {decl grid} {
@@ -225,8 +232,8 @@ proc ::soslice::datasheet::reports {decl grid} {
             set cells {}
             foreach lvl {sch pex} {
                 if {![dict exists $per $lvl $key]} { lappend cells "not run" "-"; continue }
-                set l [lsort -real -index 0 [dict get $per $lvl $key]]
-                lappend cells "[format %.3g [lindex $l 0 0]] .. [format %.3g [lindex $l end 0]] $u" [lindex $l end 1]
+                lassign [range [dict get $per $lvl $key]] lo hi at
+                lappend cells "[format %.3g $lo] .. [format %.3g $hi] $u" $at
             }
             append t "| [dict get $rp name] | [dict get $rp what] | [expr {$key eq {} ? {-} : $key}] | [join $cells { | }] |\n"
         }

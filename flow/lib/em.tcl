@@ -339,6 +339,45 @@ proc ::soslice::em::judge_wires {items layers} {
     return [list [expr {$bad ? "FAIL" : "PASS"}] [linsert $lines 0 $head]]
 }
 
+# The smallest current (A) a plausible reading could fail at: 0.9 of the smallest single cut or
+# minimum-width wire of any layer of LAYERS (::lefread::layers) with a figure; resistors carrying
+# less are not judged.
+proc ::soslice::em::threshold {layers} {
+    set ithr ""
+    dict for {l d} $layers {
+        if {[dict get $d jdc] eq ""} continue
+        set i [expr {[dict get $d junit] eq "mA/via" ? 0.9 * [dict get $d jdc] : 0.9 * [dict get $d jdc] * [dict get $d width]}]
+        if {$ithr eq "" || $i < $ithr} { set ithr $i }
+    }
+    return [expr {$ithr * 1e-3}]
+}
+
+# The longest device stripe (um) among the NODES that are FET terminals in TERMS (em::terminals:
+# node -> length), "" when none is: a resistor at a terminal is held to that stripe's row of cuts.
+proc ::soslice::em::longest_stripe {terms nodes} {
+    set stripe ""
+    foreach nd $nodes {
+        if {[dict exists $terms $nd]} {
+            set l [dict get $terms $nd]
+            if {$stripe eq "" || $l > $stripe} { set stripe $l }
+        }
+    }
+    return $stripe
+}
+
+# The length of the terminal nearest (Manhattan) to any of the points PTS {x y x y ...} among TPOS
+# {x y length ...} (a net's FET terminals), "" when there is none; the first of equal distances.
+proc ::soslice::em::nearest {tpos pts} {
+    set near ""; set dmin ""
+    foreach {tx ty tl} $tpos {
+        foreach {x y} $pts {
+            set dd [expr {abs($x - $tx) + abs($y - $ty)}]
+            if {$dmin eq "" || $dd < $dmin} { set dmin $dd; set near $tl }
+        }
+    }
+    return $near
+}
+
 # Run the block's em benches and judge its extracted wiring: {verdict lines}; {} when it declares none.
 proc ::soslice::em::wires {decl layers jobs} {
     set block [dict get $decl block]
@@ -375,15 +414,8 @@ proc ::soslice::em::wires {decl layers jobs} {
             dict lappend tpos "$st/[regsub {\.[^.]*$} $nd {}]" {*}[dict get $pos $st $nd] $l
         }
     }
-    # the smallest current a plausible reading could fail at: 0.9 of the smallest single cut or
-    # minimum-width wire of any layer with a figure
-    set ithr ""
-    dict for {l d} $layers {
-        if {[dict get $d jdc] eq ""} continue
-        set i [expr {[dict get $d junit] eq "mA/via" ? 0.9 * [dict get $d jdc] : 0.9 * [dict get $d jdc] * [dict get $d width]}]
-        if {$ithr eq "" || $i < $ithr} { set ithr $i }
-    }
-    set ithr [expr {$ithr * 1e-3}]
+    # the smallest current a plausible reading could fail at (resistors carrying less are skipped)
+    set ithr [threshold $layers]
     set items {}
     foreach r $runs {
         if {[llength [dict get $r errors]]} { ::soslice::fail "em: bench [dict get $r bench] at [dict get $r corner]/[dict get $r temp]/[dict get $r vdd]: [join [dict get $r errors] {; }]" }
@@ -418,24 +450,13 @@ proc ::soslice::em::wires {decl layers jobs} {
         # internal units of 0.005 um (Magic's sky130 grid, magscale 1 2)
         set len [expr {(abs($xa - $xb) + abs($ya - $yb)) * 0.005}]
         # a device terminal at either end: the longer stripe's length (um), else ""
-        set stripe ""
-        foreach nd [list $a $b] {
-            if {[dict exists $terms $st $nd]} {
-                set l [dict get $terms $st $nd]
-                if {$stripe eq "" || $l > $stripe} { set stripe $l }
-            }
-        }
+        set stripe [longest_stripe [expr {[dict exists $terms $st] ? [dict get $terms $st] : {}}] [list $a $b]]
         # the nearest terminal of the same net: a resistor inside a stripe (its diffusion, li1 and
         # contact stack, decided from the layers after the query) is held to that stripe's row
-        set near ""; set dmin ""
+        set near ""
         set net [regsub {\.[^.]*$} $a {}]
         if {[dict exists $tpos "$st/$net"]} {
-            foreach {tx ty tl} [dict get $tpos "$st/$net"] {
-                foreach {x y} [list $xa $ya $xb $yb] {
-                    set dd [expr {abs($x - $tx) + abs($y - $ty)}]
-                    if {$dmin eq "" || $dd < $dmin} { set dmin $dd; set near $tl }
-                }
-            }
+            set near [nearest [dict get $tpos "$st/$net"] [list $xa $ya $xb $yb]]
         }
         lappend judge [list $name $a $b $ohm $amps $len "$where ($st extraction)" $stripe $near]
     }

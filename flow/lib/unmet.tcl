@@ -77,6 +77,16 @@ proc ::soslice::unmet::out_of_reach {root row} {
     return "OUT OF REACH (docs/unmet/$row.md)"
 }
 
+# The worst of a row's failing figures (each {cond value unit verdict margin note}): the least margin,
+# the first of equal ones: the figure the unmet list prints for the row.
+proc ::soslice::unmet::worst_figure {es} {
+    set worst ""
+    foreach e $es {
+        if {$worst eq "" || [lindex $e 4] < [lindex $worst 4]} { set worst $e }
+    }
+    return $worst
+}
+
 # Rows of a check table file -> unmet entries. Each value is judged again against the table in
 # force, so that a limit never passes on a stale verdict.
 proc ::soslice::unmet::from_check {root rows block level grid tsv} {
@@ -92,14 +102,14 @@ proc ::soslice::unmet::from_check {root rows block level grid tsv} {
     set out {}
     set where [rel $root $tsv]
     dict for {id es} $byrow {
-        set nfail 0; set nmeas 0; set worst ""; set unm {}; set notrun {}
+        set nfail 0; set nmeas 0; set fails {}; set unm {}; set notrun {}
         foreach e $es {
             lassign $e cond v unit verdict margin note
             switch -- $verdict {
                 PASS { incr nmeas }
                 FAIL {
                     incr nmeas; incr nfail
-                    if {$worst eq "" || $margin < [lindex $worst 4]} { set worst $e }
+                    lappend fails $e
                 }
                 UNMEASURED { lappend unm "$cond: $note" }
                 NOTRUN { lappend notrun $note }
@@ -107,7 +117,7 @@ proc ::soslice::unmet::from_check {root rows block level grid tsv} {
         }
         set what "$block $level $grid: $id"
         if {$nfail} {
-            lassign $worst cond v unit
+            lassign [worst_figure $fails] cond v unit
             set r [dict get $rows $id]
             set why [format "FAIL %s %s at %s, limit %s..%s %s (%d of %d conditions fail)" [::soslice::check::fmt $v] $unit $cond [dict get $r min] [dict get $r max] $unit $nfail [llength $es]]
             set oor [out_of_reach $root $id]

@@ -216,8 +216,14 @@ proc ::soslice::decode::xmismatch {run how in out {from 0.0} {rhow {nth 2}}} {
     if {$how eq "pair"} {
         return [expr {abs([::soslice::xcheck::stat $r $rhow] - [::soslice::xcheck::stat $f $rhow])}]
     }
-    set a [expr {[::soslice::xcheck::stat $r max] - [::soslice::xcheck::stat $f min]}]
-    set b [expr {[::soslice::xcheck::stat $f max] - [::soslice::xcheck::stat $r min]}]
+    return [::soslice::xcheck::worst_pairing $r $f]
+}
+
+# The worst pairing of any delay of R with any delay of F (two directions' edge delays): the larger
+# of max(R) - min(F) and max(F) - min(R).
+proc ::soslice::xcheck::worst_pairing {r f} {
+    set a [expr {[stat $r max] - [stat $f min]}]
+    set b [expr {[stat $f max] - [stat $r min]}]
     return [expr {max($a, $b)}]
 }
 

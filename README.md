@@ -170,6 +170,12 @@ unmeasured.
 `tests/signoff-gates.test` does the same for DRC (one FEOL and one metal spacing violation), LVS (one
 property error, short, open, swapped pin pair) and the extraction's negative-capacitor rule. CI writes
 every gate's case to `build/tests/gates.txt`; the unmet list holds "every gate proven" until all are.
+`tests/worst.test` holds every worst, least or greatest value the flow judges, reports or lists (the
+check's least margin per row behind the `.worst` files, `full-grid.txt` and the comparison report; the
+datasheet's extremes; the ranking's least relative margin and cost; the unmet list's worst figure; the
+gates' measured worst; the largest supply current and the most loaded wire; the cross-checks' max/min
+decoders) on unequal inputs in every order: a min and max swapped in any of them fails it (issue 34,
+`../shared/cases/c-worst`). It needs no simulation and no results (`tclsh tests/all.tcl -file worst.test`).
 
 ### LEFs a router can use, supply pins sized for their current
 Every committed LEF is read by OpenROAD with the kit's technology LEF: the cell placed alone in a die,
