@@ -44,9 +44,17 @@ yet) and where the evidence is. It is computed from:
   that no figure measures at that level (a bench not run there: `NOT RUN` in the check's summary);
 - `blocks/<block>/full-grid.txt`: the full grid's worst cases.
 A row may stand as "out of reach" only with `docs/unmet/<row>.md` holding its best figure, the
-analysis and three recorded attempts; it stays in the list. CI is green with a non-empty list only
-because the list shows every unmet row: a block's check passes CI when each row it fails is in the
-list (`tests/blocks.test`), and fails when the check could not run.
+analysis and three recorded attempts; it stays in the list.
+
+A regression fails CI even though the list would show it. `spec/unmet-landed.tsv` records what CI's
+checks left unmet at the last landing: block, level, row (or `xcheck:NAME` for a cross-check), and the
+reason (the open issue and best figure, or `docs/unmet/<row>.md`). Every other row and cross-check
+was met then. A block's check passes CI only when each row it fails is both in the list and in that
+record (`tests/blocks.test`). The same holds for each disagreeing cross-check (`tests/crosscheck.test`).
+A row of the record that is met now also fails CI until it leaves the file, so that its next
+regression is caught. A check that could not run fails. The list marks each failing row that the
+record does not hold `REGRESSION (met at the last landing)`. The record is written by hand at a
+landing, from that landing's CI; the table's limits are never touched.
 
 Other targets: `make sim-BLOCK`, `make check-BLOCK` (`GRID=typ|short|full`, `LEVEL=sch|pex`,
 `JOBS=N`), `make layout-BLOCK drc-BLOCK lvs-BLOCK pex-BLOCK lef-BLOCK signoff-BLOCK`, `make spec`
