@@ -131,19 +131,31 @@ namespace eval ::soslice::em {
     }
 }
 
-# the resistors of a flat extracted subcircuit: list of {name a b ohms}; and its port names
+# the resistors of a flat extracted subcircuit: list of {name a b ohms}; and its port names. The
+# input is checked (issue 35: a removed or cut input is never a pass): the file must hold
+# '.subckt BLOCK', its '.ends' and at least one resistor, and every resistor line must read as
+# 'Rname a b ohms' with a positive number.
 proc ::soslice::em::resistors {pexfile block} {
+    if {![file readable $pexfile]} { ::soslice::fail "em: no extracted netlist $pexfile (run the sign-off's pex stage first)" }
     set rs {}
     set ports {}
     set in 0
-    foreach line [split [::soslice::readfile $pexfile] \n] {
+    set ended 0
+    foreach line [split [regsub -all {\n\+} [::soslice::readfile $pexfile] " "] \n] {
         if {[regexp -nocase "^\\.subckt\\s+$block\\s+(.*)$" $line -> p]} { set in 1; set ports [string tolower $p]; continue }
         if {!$in} continue
-        if {[regexp -nocase {^\.ends} $line]} break
-        if {[regexp -nocase {^(r\S*)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$} $line -> n a b v]} {
+        if {[regexp -nocase {^\.ends} $line]} { set ended 1; break }
+        if {[regexp -nocase {^\s*r} $line]} {
+            if {![regexp -nocase {^\s*(r\S*)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$} $line -> n a b v] || ![string is double -strict $v] || $v <= 0} {
+                ::soslice::fail "em: unreadable resistor line in $pexfile: $line"
+            }
             lappend rs [list [string tolower $n] [string tolower $a] [string tolower $b] $v]
         }
     }
+    if {!$in} { ::soslice::fail "em: $pexfile has no '.subckt $block'" }
+    if {!$ended} { ::soslice::fail "em: $pexfile ends inside '.subckt $block' (no .ends: cut short)" }
+    if {![llength $ports]} { ::soslice::fail "em: '.subckt $block' of $pexfile has no pins" }
+    if {![llength $rs]} { ::soslice::fail "em: '.subckt $block' of $pexfile holds no resistor (no wiring to judge)" }
     return [list $rs $ports]
 }
 
@@ -162,8 +174,11 @@ proc ::soslice::em::rawop {path} {
         if {[regexp {^\s*(\d+)\s+(\S+)\s+(\S+)} $line -> i n t]} { lappend names [string tolower $n] $t }
     }
     set nums [regexp -all -inline {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?} $vals]
-    # first number: the point index
+    # first number: the point index; then one value per variable (a cut file is never read)
     set nums [lrange $nums 1 end]
+    if {![llength $names] || [llength $nums] != [llength $names] / 2} {
+        ::soslice::fail "em: $path holds [expr {[llength $names] / 2}] variables and [llength $nums] values (one point of an operating point expected)"
+    }
     set out [dict create]
     foreach {n t} $names v $nums {
         if {$t ne "voltage"} continue
@@ -245,9 +260,11 @@ quit -noprompt
     ::soslice::writefile [file join $w query.log] $out
     if {![regexp {EMQ-DONE} $out]} { ::soslice::fail "em: the Magic layer query failed, see [file join $w query.log]" }
     set res [lrepeat [llength $pts] {}]
+    set seen 0
     foreach line [split $out \n] {
-        if {[regexp {^EMPT\s+(\d+)\s*(.*)$} $line -> k t]} { lset res $k $t }
+        if {[regexp {^EMPT\s+(\d+)\s*(.*)$} $line -> k t]} { lset res $k $t; incr seen }
     }
+    if {$seen != [llength $pts]} { ::soslice::fail "em: the Magic layer query answered $seen of [llength $pts] points, see [file join $w query.log]" }
     return $res
 }
 

@@ -1,6 +1,10 @@
 #!/usr/bin/env tclsh
 # lefcheck.tcl -- can a router use this LEF? (issue 18)
-#   tclsh flow/signoff/lefcheck.tcl LEF CELL OUTDIR
+#   tclsh flow/signoff/lefcheck.tcl LEF CELL OUTDIR ?PINS?
+# 0. the input (issue 35: a removed, emptied or cut LEF is never a pass): the MACRO has at least one
+#    PIN, every RECT line of it reads as 'RECT x0 y0 x1 y1 ;' (a line the reader cannot take, or a
+#    POLYGON it does not read, fails), and with PINS (the netlist's pins; the sign-off's access stage
+#    gives them) its pins are exactly those;
 # 1. every pin rectangle is on a routing layer of the kit's technology LEF and at least its minimum
 #    width (its narrower side);
 # 2. OpenROAD reads the kit's technology LEF and ours and routes one net from each pin of the cell,
@@ -10,8 +14,8 @@
 # Prints "LEFCHECK CELL: PASS|FAIL (...)", writes OUTDIR/lefcheck.txt. Exit 0 pass, 1 fail, 2 bad input.
 set here [file dirname [file normalize [info script]]]
 source [file join $here lefread.tcl]
-if {[llength $argv] != 3} { puts stderr "usage: tclsh flow/signoff/lefcheck.tcl LEF CELL OUTDIR"; exit 2 }
-lassign $argv lef cell outdir
+if {[llength $argv] ni {3 4}} { puts stderr "usage: tclsh flow/signoff/lefcheck.tcl LEF CELL OUTDIR ?PINS?"; exit 2 }
+lassign $argv lef cell outdir want
 set lef [file normalize $lef]; set outdir [file normalize $outdir]
 if {[catch {::lefread::techlef} tlef]} { puts stderr "lefcheck: error: $tlef"; exit 2 }
 if {![file readable $lef]} { puts stderr "lefcheck: error: no LEF $lef"; exit 2 }
@@ -21,6 +25,20 @@ set layers [::lefread::layers $tlef]
 file mkdir $outdir
 set lines {}
 set bad {}
+# 0. the input: pins there, every rectangle line read
+if {![dict size $pins]} { lappend bad "the LEF's MACRO $cell has no PIN" }
+if {[llength $argv] == 4} {
+    set miss [lmap p $want { expr {[dict exists $pins $p] ? [continue] : $p} }]
+    set extra [lmap p [dict keys $pins] { expr {$p in $want ? [continue] : $p} }]
+    if {[llength $miss]} { lappend bad "no PIN for netlist pin(s) [join $miss {, }]" }
+    if {[llength $extra]} { lappend bad "PIN(s) [join $extra {, }] not in the netlist" }
+}
+regexp "(?s)MACRO\\s+$cell\\s*\n(.*?)\nEND\\s+$cell\\y" [::lefread::slurp $lef] -> macro
+foreach line [split $macro \n] {
+    if {[regexp {^\s*(RECT|POLYGON)\M} $line] && ![regexp {^\s*RECT\s+-?[0-9.]+\s+-?[0-9.]+\s+-?[0-9.]+\s+-?[0-9.]+\s*;\s*$} $line]} {
+        lappend bad "unread line in the LEF: [string trim $line]"
+    }
+}
 # 1. width and layer of every pin rectangle
 dict for {p d} $pins {
     if {![llength [dict get $d rects]]} { lappend bad "$p has no RECT"; continue }

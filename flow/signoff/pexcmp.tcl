@@ -47,7 +47,8 @@ proc pexcmp::read_caps {file} {
         if {![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b v]} continue
         if {[string match *=* $v]} { regexp -nocase {c=(\S+)} $line -> v }
         set f [pexcmp::spice_value $v]
-        if {$f eq ""} { puts stderr "pexcmp: cannot read capacitor value in: $line"; continue }
+        # an unread line is never a pass (issue 35)
+        if {$f eq ""} { error "pexcmp: cannot read the capacitor value in $file: $line" }
         lappend caps [list $a $b $f]
     }
     return $caps

@@ -212,11 +212,29 @@ proc need_layout {} {
     if {$redo} { timed layout stage_layout }
 }
 
+# What the checking stages load and read (issue 35): flow/signoff/inputs.tcl. loadcheck D: the .mag
+# files of the stage's copy in D; loadcheck D OUT: what Magic loaded ({problems summary}).
+source [file join $here inputs.tcl]
+proc loadcheck {d {out ""}} {
+    global block netlist
+    if {$out eq ""} { return [list [::soinputs::mag_files $d $block] ""] }
+    return [::soinputs::loaded $d $block [netlist_pins $netlist $block] $out]
+}
+proc loadcheck_script {} { return [::soinputs::script $::block] }
+proc loadcheck_fail {what bad} {
+    puts "$what $::block: FAIL ([::soinputs::reason $bad])"
+    set ::fail 1
+}
+
 proc stage_drc {} {
     global block builddir tech pdk
     set d [stage_dir drc]
-    set s [string map [list @B@ $block] {
+    file delete [file join $d drc.txt] [file join $d loaded.txt]
+    lassign [loadcheck $d] bad
+    if {[llength $bad]} { loadcheck_fail DRC $bad; return }
+    set s [string map [list @B@ $block @LOADCHECK@ [loadcheck_script]] {
 load @B@
+@LOADCHECK@
 set u0 [units]
 units internal
 box 0 0 1um 1um
@@ -239,11 +257,14 @@ puts "SIGNOFF-OK drc"
 }]
     set out [magic_run $d drc_run $s]
     if {![regexp {SIGNOFF-OK drc} $out]} { die "drc $block: magic did not finish, see $d/drc_run.log" }
-    set n 0
-    set whys {}
-    foreach line [split [readfile [file join $d drc.txt]] \n] {
-        if {[regexp {^count (\d+)} $line -> c]} { set n [expr {$n + $c}] }
-        if {[regexp {^why (.*)$} $line -> w]} { lappend whys $w }
+    lassign [loadcheck $d $out] bad loaded
+    if {[llength $bad]} { loadcheck_fail DRC $bad; return }
+    # drc.txt: one line 'count N', then one 'why {RULE} N {{x0 y0 x1 y1} ...}' per rule; any other
+    # line, a second count or none is a failure (an unparsed line is never a pass)
+    lassign [::soinputs::drc_result [file join $d drc.txt]] n whys unparsed
+    if {[llength $unparsed]} {
+        puts "DRC $block: FAIL (unparsed lines in drc.txt: [join [lrange $unparsed 0 2] { | }])"
+        set ::fail 1; return
     }
     # the count per rule from listall is authoritative if larger
     set nl 0
@@ -254,6 +275,7 @@ puts "SIGNOFF-OK drc"
         puts [format "  %4d x %s  at (um) %s" [lindex $w 1] [lindex $w 0] [lindex $w 2]]
     }
     foreach p [planted] { puts "  planted $p" }
+    puts "  loaded $loaded"
     # second opinion: the kit's KLayout deck (informational)
     set deck [file join $tech klayout drc ${pdk}_mr.drc]
     set gds [file join $builddir layout $block.gds]
@@ -324,8 +346,12 @@ proc lvs_reference {netlist block d} {
 proc stage_lvs {} {
     global block builddir tech pdk netlist
     set d [stage_dir lvs]
-    set s [string map [list @B@ $block] {
+    file delete [file join $d loaded.txt] [file join $d $block.lvs.spice]
+    lassign [loadcheck $d] bad
+    if {[llength $bad]} { loadcheck_fail LVS $bad; return }
+    set s [string map [list @B@ $block @LOADCHECK@ [loadcheck_script]] {
 load @B@
+@LOADCHECK@
 select top cell
 extract all
 ext2spice lvs
@@ -334,6 +360,9 @@ puts "SIGNOFF-OK lvs"
 }]
     set out [magic_run $d lvs_run $s]
     if {![regexp {SIGNOFF-OK lvs} $out]} { die "lvs $block: extraction failed, see $d/lvs_run.log" }
+    lassign [loadcheck $d $out] bad
+    if {[llength $bad]} { loadcheck_fail LVS $bad; return }
+    if {![file exists [file join $d $block.lvs.spice]]} { puts "LVS $block: FAIL (Magic wrote no extracted netlist, see $d/lvs_run.log)"; set ::fail 1; return }
     set setup [file join $tech netgen ${pdk}_setup.tcl]
     set rep [file join $d lvs.report]
     file delete $rep [file join $d lvs.json]
@@ -448,8 +477,10 @@ proc pex_style {d key style} {
     file mkdir $w
     foreach f [glob -nocomplain -directory $w *.mag *.ext *.res.ext *.spice] { file delete $f }
     foreach f [glob -directory $d *.mag] { file copy -force $f $w }
-    set s [string map [list @B@ $block @S@ $style] {
+    file delete [file join $w loaded.txt]
+    set s [string map [list @B@ $block @S@ $style @LOADCHECK@ [loadcheck_script]] {
 load @B@
+@LOADCHECK@
 select top cell
 flatten @B@_flat
 load @B@_flat
@@ -468,6 +499,11 @@ puts "SIGNOFF-OK pex"
 }]
     set out [magic_run $w pex_run $s]
     if {![regexp {SIGNOFF-OK pex} $out]} { die "pex $block ($style): magic failed, see $w/pex_run.log" }
+    lassign [loadcheck $w $out] bad
+    if {[llength $bad]} { loadcheck_fail PEX $bad; return "" }
+    foreach f [list ${block}_flat.ext $block.c.spice $block.rc.spice ${block}_flat.res.ext] {
+        if {![file exists [file join $w $f]]} { puts "PEX $block: FAIL (Magic wrote no $f at style $style, see $w/pex_run.log)"; set ::fail 1; return "" }
+    }
     # the substrate node ext2spice writes the ground capacitors to
     set gnd ""
     regexp -line {^substrate\s+"([^"]+)"} [readfile [file join $w ${block}_flat.ext]] -> gnd
@@ -516,12 +552,16 @@ proc stage_pex {} {
     global block builddir netlist pexstyles here
     source [file join $here pexmerge.tcl]
     set d [stage_dir pex]
+    lassign [loadcheck $d] bad
+    if {[llength $bad]} { loadcheck_fail PEX $bad; return }
     set spins [netlist_pins $netlist $block]
     set capcheck {}
     set capfail 0
     file mkdir [file join $builddir pex]
     foreach {key style} $pexstyles {
-        lassign [pex_style $d $key $style] rawf cf gnd msum
+        set r [pex_style $d $key $style]
+        if {$r eq ""} return
+        lassign $r rawf cf gnd msum
         set raw [readfile $rawf]
         set xpins [netlist_pins $rawf ${block}_flat]
         if {[lsort $xpins] ne [lsort $spins]} { die "pex $block: extracted pins {$xpins} differ from netlist pins {$spins}" }
@@ -545,19 +585,23 @@ proc stage_pex {} {
         writefile $outf $txt
         # no negative capacitors
         set nneg 0; set ncap 0; set nres 0; set ctot 0.0
+        set unread {}
         foreach line [split [regsub -all {\n\+} $txt " "] \n] {
             if {[regexp -nocase {^\s*(c\S*)\s+\S+\s+\S+\s+(\S+)} $line -> nm val]} {
-                if {[string match -nocase *=* $val]} continue
+                # a capacitor whose value is not read is never skipped (issue 35)
+                if {[string match -nocase *=* $val]} { regexp -nocase {^c=(\S+)$} $val -> val }
                 set v [parse_value $val]
-                if {$v eq ""} continue
+                if {$v eq ""} { lappend unread $line; continue }
                 incr ncap
                 set ctot [expr {$ctot + $v}]
                 if {$v < 0} { incr nneg; puts "  negative capacitor: $line" }
             } elseif {[regexp -nocase {^\s*r\S*\s} $line]} { incr nres }
         }
         if {$nneg} { puts "PEX $block: FAIL ($nneg negative capacitors) $outf"; set ::fail 1; return }
+        if {[llength $unread]} { puts "PEX $block: FAIL ([llength $unread] capacitor lines not read: [lindex $unread 0]) $outf"; set ::fail 1; return }
+        if {!$ncap || !$nres} { puts "PEX $block: FAIL ($ncap capacitors and $nres resistors extracted at $style) $outf"; set ::fail 1; return }
         # the per-net gate: every net's total capacitance against the C-only extraction
-        set g [pexcmp::gate $cf $outf $gnd 1.0 10.0]
+        if {[catch {pexcmp::gate $cf $outf $gnd 1.0 10.0} g]} { puts "PEX $block: FAIL (the per-net gate could not run: $g)"; set ::fail 1; return }
         lassign [dict get $g worst] wn wr wt wq
         set line [format "%s: %d of %d nets above 1 fF within 10 %% of the C-only extraction, worst %s %s fF against %s fF (x%s)" $key [dict get $g ok] [dict get $g nets] $wn $wt $wr $wq]
         if {[llength [dict get $g bad]] || [llength [dict get $g unmapped]] || ![dict get $g nets]} {
@@ -624,12 +668,13 @@ puts "SIGNOFF-OK lef"
 # Can a router use the LEF? (issue 18) Every pin at least its layer's minimum width, and OpenROAD,
 # with the kit's technology LEF, routes a net to every pin of the cell placed alone (lefcheck.tcl).
 proc stage_access {} {
-    global block builddir viewdir here
+    global block builddir viewdir here netlist
     set lef [file join $viewdir $block.lef]
     if {![file exists $lef]} { die "access $block: no LEF $lef (run the lef stage)" }
     set d [file join $builddir access]
     file delete -force $d
-    lassign [run [file join $builddir access.log] [info nameofexecutable] [file join $here lefcheck.tcl] $lef $block $d] rc out
+    # the netlist's pins: the LEF must hold exactly those (a LEF emptied or cut is no pass)
+    lassign [run [file join $builddir access.log] [info nameofexecutable] [file join $here lefcheck.tcl] $lef $block $d [netlist_pins $netlist $block]] rc out
     if {$rc == 2} { die "access $block: [string trim $out]" }
     regexp -line {^LEFCHECK \S+: (.*)$} $out -> verdict
     puts "ACCESS $block: $verdict"

@@ -1,0 +1,180 @@
+# signoff-inputs.test -- the sign-off gates on their inputs (issues 35, 31, 32): a gate whose input
+# was removed, emptied or cut must fail and say so, never pass on nothing; each case just past its
+# limit fails and the case just inside passes; each test records its gate with gate_record.
+# The runs here build into build/tests/inputs/<block> (-builddir), never into build/<block>.
+source [file join [file dirname [info script]] common.tcl]
+source [file join $::repo flow signoff inputs.tcl]
+source [file join $::repo flow signoff lefread.tcl]
+if {![namespace exists ::soslice::em]} { source [file join $::repo flow lib em.tcl] }
+set ::si_signoff [list [info nameofexecutable] [file join $::repo flow signoff signoff.tcl]]
+set ::si_lefcheck [list [info nameofexecutable] [file join $::repo flow signoff lefcheck.tcl]]
+
+# run a sign-off stage of BLOCK into build/tests/inputs/BLOCK; {rc output}
+proc si_run {stage block args} {
+    set rc [catch {exec {*}$::si_signoff $stage $block -builddir [file join $::repo build tests inputs $block] {*}$args 2>@1} out]
+    regsub {\n?child process exited abnormally$} $out {} out
+    return [list [expr {$rc ? 1 : 0}] $out]
+}
+proc si_line {out pat} { return [lsearch -inline -regexp [split $out \n] $pat] }
+proc si_write {f txt} { set h [open $f w]; puts -nonewline $h $txt; close $h }
+
+# ---------------------------------------------------------------- issue 35: removed inputs
+# The case c-emptylayout (tests/fixtures/c-emptylayout): comp_a's layout replaced, after the layout stage, by a
+# well-formed Magic file with no geometry, then by a zero-byte file, then cut after its 300th line
+# (each newer than layout.tcl, so the stage does not redraw it). DRC, LVS and PEX must each fail and
+# say why; the layout the stage drew passes all three.
+set ::si_empty [::soinputs::slurp [file join $::repo tests fixtures c-emptylayout empty.mag]]
+test inputs-layout-removed {DRC, LVS and PEX fail on comp_a's layout emptied, zero bytes or cut short, and pass on the layout as drawn} -body {
+    set lay [file join $::repo build tests inputs comp_a layout comp_a.mag]
+    set res {}
+    timed "inputs: drc/lvs/pex comp_a on removed layouts" {
+        foreach st {drc lvs pex} {
+            lassign [si_run $st comp_a -klayout 0] rc out
+            lappend res clean-$st $rc
+        }
+        set keep [file join [file dirname $lay] comp_a.mag.drawn]
+        file copy -force $lay $keep
+        set lines [split [string trimright [::soinputs::slurp $keep] \n] \n]
+        foreach {case txt} [list empty $::si_empty zero "" cut [join [lrange $lines 0 299] \n]\n] {
+            si_write $lay $txt
+            foreach st {drc lvs pex} {
+                lassign [si_run $st comp_a -klayout 0] rc out
+                set l [si_line $out "^[string toupper $st] comp_a: "]
+                set why [expr {[regexp {FAIL \((the layout has no geometry|the layout could not be read)} $l -> w] ? $w : $l}]
+                lappend res $case-$st $rc $why
+            }
+        }
+        file copy -force $keep $lay
+        file delete $keep
+    }
+    set want {clean-drc 0 clean-lvs 0 clean-pex 0}
+    foreach {case why} {empty {the layout has no geometry} zero {the layout could not be read} cut {the layout could not be read}} {
+        foreach st {drc lvs pex} { lappend want $case-$st 1 $why }
+    }
+    set det {}
+    foreach {c rc w} [lrange $res 6 end] { lappend det "$c exit $rc ($w)" }
+    gate_record input-layout-comp_a [expr {$res eq $want}] "comp_a's layout emptied, zero bytes, cut after 300 lines: [join $det {, }]; as drawn: DRC, LVS, PEX exit [lindex $res 1] [lindex $res 3] [lindex $res 5]"
+    set res
+} -result [list clean-drc 0 clean-lvs 0 clean-pex 0 \
+    empty-drc 1 {the layout has no geometry} empty-lvs 1 {the layout has no geometry} empty-pex 1 {the layout has no geometry} \
+    zero-drc 1 {the layout could not be read} zero-lvs 1 {the layout could not be read} zero-pex 1 {the layout could not be read} \
+    cut-drc 1 {the layout could not be read} cut-lvs 1 {the layout could not be read} cut-pex 1 {the layout could not be read}]
+
+# One subcell (a device) emptied: the top still has its paint and ports, the hierarchy does not.
+test inputs-subcell-emptied {DRC fails when one device cell of comp_a is emptied (well-formed, no geometry)} -body {
+    set dir [file join $::repo build tests inputs comp_a layout]
+    set f [lindex [lsort [glob -directory $dir sky130_fd_pr__pfet_*.mag]] 0]
+    file copy -force $f $f.drawn
+    si_write $f $::si_empty
+    lassign [si_run drc comp_a -klayout 0] rc out
+    file copy -force $f.drawn $f
+    file delete $f.drawn
+    list $rc [regexp "^DRC comp_a: FAIL \\(the layout has no geometry: cell [file rootname [file tail $f]] has neither paint nor subcell\\)" [si_line $out {^DRC comp_a: }]]
+} -result {1 1}
+
+# The limits of the load check itself, on Magic's report (loaded.txt): one paint layer in the top
+# passes, none fails; a line that is not read fails; Magic's words for a file it could not read fail.
+test inputs-loaded-limits {load check: a cell with one paint layer passes, with none (and no subcell) fails; an unread line or a read error fails} -body {
+    set d [tmpdir inputs-loaded]
+    set ok "LOADCHECK-LOADED\nLOADCHECK-DONE\n"
+    set base "top x\nbbox 0.0 0.0 2.0 3.0\nports {a vdd}\n"
+    set out {}
+    foreach {case txt log} [list \
+        inside "${base}cell x 1 0\n" $ok \
+        past "${base}cell x 0 0\n" $ok \
+        sub-inside "${base}cell x 1 1\ncell y 0 1\ncell z 2 0\n" $ok \
+        sub-past "${base}cell x 1 1\ncell y 0 0\n" $ok \
+        unread "${base}cell x 1 0\npaint x 3\n" $ok \
+        readerr "${base}cell x 1 0\n" "File x contained format error\nCreating new cell\n$ok" \
+        noports "top x\nbbox 0.0 0.0 2.0 3.0\nports {a}\ncell x 1 0\n" $ok \
+        unfinished "${base}cell x 1 0\n" "LOADCHECK-LOADED\n"] {
+        si_write [file join $d loaded.txt] $txt
+        lassign [::soinputs::loaded $d x {a vdd} $log] bad sum
+        lappend out $case [llength $bad]
+    }
+    gate_record input-loaded [expr {$out eq {inside 0 past 1 sub-inside 0 sub-past 1 unread 1 readerr 2 noports 1 unfinished 1}}] "loaded.txt: [join $out { }]"
+    set out
+} -result {inside 0 past 1 sub-inside 0 sub-past 1 unread 1 readerr 2 noports 1 unfinished 1}
+
+test inputs-mag-files {the .mag files: whole passes; zero bytes, a missing '<< end >>' (cut), a non-Magic first line fail} -body {
+    set d [tmpdir inputs-mag]
+    set whole "magic\ntech sky130A\nmagscale 1 2\n<< metal1 >>\nrect 0 0 10 10\n<< end >>\n"
+    set out {}
+    foreach {case txt} [list whole $whole zero "" cut [string range $whole 0 end-11] notmagic "hello\n<< end >>\n"] {
+        si_write [file join $d x.mag] $txt
+        lappend out $case [llength [::soinputs::mag_files $d x]]
+    }
+    file delete [file join $d x.mag]
+    lappend out missing [llength [::soinputs::mag_files $d x]]
+} -result {whole 0 zero 1 cut 1 notmagic 1 missing 1}
+
+# The DRC result file: every line read. Whole: count and rules read; a line that is neither 'count N'
+# nor a whole 'why' line, a second count, a count missing, a rule whose example box is not four
+# numbers: unparsed, the stage fails.
+test inputs-drc-result {the DRC result file: every line parsed; an unknown line, a second or missing count, a bad box fail} -body {
+    set d [tmpdir inputs-drcres]
+    set f [file join $d drc.txt]
+    set why {why {Metal1 spacing < 0.14um (met1.2)} 2 {{48.315 1.115 48.32 1.715} {48.175 1.115 48.18 1.715}}}
+    set out {}
+    foreach {case txt} [list \
+        whole "count 2\n$why\n" \
+        clean "count 0\n" \
+        extra "count 2\n$why\nERROR: something\n" \
+        twocounts "count 0\ncount 2\n$why\n" \
+        nocount "$why\n" \
+        badbox "count 2\n[string map {{48.18 1.715} 48.18} $why]\n" \
+        empty ""] {
+        si_write $f $txt
+        lassign [::soinputs::drc_result $f] n whys unparsed
+        lappend out $case [llength $unparsed]
+    }
+    file delete $f
+    lassign [::soinputs::drc_result $f] n whys unparsed
+    lappend out missing [llength $unparsed]
+    gate_record input-drc-result [expr {$out eq {whole 0 clean 0 extra 1 twocounts 1 nocount 1 badbox 1 empty 1 missing 1}}] [join $out { }]
+    set out
+} -result {whole 0 clean 0 extra 1 twocounts 1 nocount 1 badbox 1 empty 1 missing 1}
+
+# The LEF-access gate on a removed LEF: a MACRO with its pins removed, a pin left out against the
+# netlist's pin list, a RECT line cut: each fails; the committed LEF with its pins passes.
+test inputs-lef-access {LEF access: no PIN, a netlist pin without a PIN, an unread RECT line fail; comp_a's committed LEF passes} -body {
+    set d [tmpdir inputs-lef]
+    set lef [::soinputs::slurp [file join $::repo blocks comp_a comp_a.lef]]
+    set pins {inp inn out vdd vss ibias}
+    # every PIN block removed
+    set nopin [regsub -all {\n\s*PIN (\S+)\s*\n.*?\n\s*END \1\M} $lef ""]
+    # the RECT of the first pin's port cut to three numbers
+    set cut [regsub {(RECT\s+\S+\s+\S+\s+\S+)\s+\S+\s*;} $lef {\1 ;}]
+    set out {}
+    foreach {case txt p} [list inside $lef $pins nopin $nopin $pins onepin $lef [lrange $pins 0 end-1] cut $cut $pins] {
+        si_write [file join $d comp_a.lef] $txt
+        set rc [catch {exec {*}$::si_lefcheck [file join $d comp_a.lef] comp_a [file join $d $case] $p 2>@1} o]
+        lappend out $case [expr {$rc ? 1 : 0}]
+    }
+    gate_record input-lef-access [expr {$out eq {inside 0 nopin 1 onepin 1 cut 1}}] [join $out { }]
+    set out
+} -result {inside 0 nopin 1 onepin 1 cut 1}
+
+# The EM gate's inputs: the extracted netlist (no subckt, cut before .ends, no resistor, an unread
+# resistor line) and the operating point (values cut short) fail; whole files pass.
+test inputs-em {EM inputs: an extracted netlist emptied, cut, without resistors or with an unread resistor line fails; an operating point cut short fails; whole ones pass} -body {
+    set d [tmpdir inputs-em]
+    set f [file join $d x.pex.spice]
+    set whole "* x\n.subckt x a b vss\nR0 a a.n1 12.5\nR1 a.n1 b 3.25\nC0 a vss 1f\n.ends\n"
+    set out {}
+    foreach {case txt} [list inside $whole empty "" cut [string range $whole 0 end-7] nores "* x\n.subckt x a b vss\nC0 a vss 1f\n.ends\n" \
+                            badres [string map {12.5 12.5k} $whole]] {
+        si_write $f $txt
+        lappend out $case [catch {::soslice::em::resistors $f x}]
+    }
+    set deck [file join $d op.spice]
+    set raw [file join $d op.raw]
+    si_write $deck "* two resistors\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nset filetype=ascii\nwrite $raw\n.endc\n.end\n"
+    exec ngspice -b $deck 2>@1
+    lappend out raw [catch {::soslice::em::rawop $raw}]
+    set t [::soinputs::slurp $raw]
+    si_write $raw [string range $t 0 [expr {[string last "\n" [string trimright $t]] - 1}]]
+    lappend out rawcut [catch {::soslice::em::rawop $raw}]
+    gate_record input-em [expr {$out eq {inside 0 empty 1 cut 1 nores 1 badres 1 raw 0 rawcut 1}}] [join $out { }]
+    set out
+} -result {inside 0 empty 1 cut 1 nores 1 badres 1 raw 0 rawcut 1}

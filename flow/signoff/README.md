@@ -11,7 +11,8 @@ writes its script and log into `build/<block>/<stage>/` (build/ is git-ignored),
 failure by hand. Each stage prints one result line and a `TIME <stage> <block>: N s` line. It exits
 non-zero on FAIL.
 
-Files: `signoff.tcl` (driver), `place.tcl` (placement helpers, sourced inside Magic),
+Files: `signoff.tcl` (driver), `inputs.tcl` (what the drc, lvs and pex stages load and read, below),
+`place.tcl` (placement helpers, sourced inside Magic),
 `picture.rb` (KLayout has no Tcl binding, so this 9-line Ruby file is the only non-Tcl script),
 `signoff.mk` (Makefile fragment: `include flow/signoff/signoff.mk` from the top Makefile; every stage
 depends on `layout-%`, so `make -j` never races on the layout).
@@ -28,14 +29,29 @@ depends on `layout-%`, so `make -j` never races on the layout).
 | stage | what it does | passes when |
 |---|---|---|
 | layout | sources `place.tcl`, then `blocks/<block>/layout.tcl`, in Magic. Writes `build/<block>/layout/<block>.mag`, the device cells' `.mag` and `<block>.gds` | every netlist pin is a port label in the layout and every port is a netlist pin. Ports are re-indexed into the netlist's pin order, so the extracted subckt has the schematic's pin order |
-| drc | `drc style drc(full)`, `drc check`, `drc catchup`, `drc list count total` and `drc listall why`. Prints `DRC <block>: N errors` and each rule with up to 3 example boxes in um. The second opinion is the kit's KLayout deck `libs.tech/klayout/drc/sky130A_mr.drc` (`klayout -b -r ... -rd input= -rd top_cell= -rd report= -rd feol=1 -rd beol=1 -rd offgrid=1`), with items per rule counted from the .lyrdb and printed as `DRC-KLAYOUT` (`-klayout 0` leaves it out: the gate tests) | Magic drc(full) finds 0 errors. The KLayout count is only informational. Note: that deck does **not** check the HV rule "MV diffusion in N-well to P-tap >= 0.76 um", which Magic does catch |
-| lvs | `extract all`, then `ext2spice lvs`. Then `netgen -batch lvs "<ext> <block>" "<block>.spice <block>" sky130A_setup.tcl lvs.report -json` | the top cell matches **uniquely**, the report has no "Property errors were found" (netgen still says "Final result: Circuits match uniquely." when properties differ, so the check reads both), "Cell pin lists are equivalent." is present with no pin mismatch, and the extracted top-level pins are exactly the netlist pins. Prints `LVS <block>: PASS\|FAIL (reasons)` and the mismatch or property lines. The reasons come from the top cell's part of the report: `netlists do not match` (netgen's verdict; its pin table is then not judged), `circuits match but not uniquely (N symmetries)`, `property errors`, and, when the circuits match, from the pin table (rows `layout-pin \| schematic-pin **Mismatch**`): `pins swapped: a <-> b` when two pins sit on each other's nets, `pin mismatch: layout x is schematic y` otherwise; `pin P not extracted` / `extra extracted pin P` from the extracted subckt |
-| pex | at each RC-extraction style of the kit's Magic tech (`ngspice()`, `ngspice(hrhc)`, `ngspice(lrlc)`), on the flattened cell: a plain `extract all` and `ext2spice cthresh 0` (the C-only netlist), then `extresist all` and `ext2spice extresist on` (devices and wiring resistance); `pexmerge.tcl` keeps the devices and resistors and replaces every capacitor with those of the C-only netlist (each net's ground C at one node of its resistor network, each coupling C kept between the two nets). Renames the subckt to `<block>` (or wraps it when the pin order differs). Writes `build/<block>/pex/<block>.pex.spice` (nominal), `<block>.pex-hrhc.spice`, `<block>.pex-lrlc.spice` and `capcheck.txt` | the extracted pins equal the netlist pins; no negative capacitors (`PEX <block>: FAIL (N negative capacitors)`); the per-net gate (`pexcmp.tcl`): every net above 1 fF has the total capacitance (ground + coupling) of the C-only extraction within 10 %, at each style (`PEXCAP <block>: PASS\|FAIL`). Prints the R/C counts and total C per style. `extract no all` must not be used: it inflates the coupling caps about 200x in Magic 8.3.629 |
+| drc | `drc style drc(full)`, `drc check`, `drc catchup`, `drc list count total` and `drc listall why`. Prints `DRC <block>: N errors` and each rule with up to 3 example boxes in um. The second opinion is the kit's KLayout deck `libs.tech/klayout/drc/sky130A_mr.drc` (`klayout -b -r ... -rd input= -rd top_cell= -rd report= -rd feol=1 -rd beol=1 -rd offgrid=1`), with items per rule counted from the .lyrdb and printed as `DRC-KLAYOUT` (`-klayout 0` leaves it out: the gate tests) | the layout loaded is whole (below) and Magic drc(full) finds 0 errors; every line of its result file is read (`count N` once, one whole `why` line per rule; any other line fails). Prints `loaded <block>: W x H um, N cells, ...`. The KLayout count is only informational. Note: that deck does **not** check the HV rule "MV diffusion in N-well to P-tap >= 0.76 um", which Magic does catch |
+| lvs | `extract all`, then `ext2spice lvs`. Then `netgen -batch lvs "<ext> <block>" "<block>.spice <block>" sky130A_setup.tcl lvs.report -json` | the layout loaded is whole (below); the top cell matches **uniquely**, the report has no "Property errors were found" (netgen still says "Final result: Circuits match uniquely." when properties differ, so the check reads both), "Cell pin lists are equivalent." is present with no pin mismatch, and the extracted top-level pins are exactly the netlist pins. Prints `LVS <block>: PASS\|FAIL (reasons)` and the mismatch or property lines. The reasons come from the top cell's part of the report: `netlists do not match` (netgen's verdict; its pin table is then not judged), `circuits match but not uniquely (N symmetries)`, `property errors`, and, when the circuits match, from the pin table (rows `layout-pin \| schematic-pin **Mismatch**`): `pins swapped: a <-> b` when two pins sit on each other's nets, `pin mismatch: layout x is schematic y` otherwise; `pin P not extracted` / `extra extracted pin P` from the extracted subckt |
+| pex | at each RC-extraction style of the kit's Magic tech (`ngspice()`, `ngspice(hrhc)`, `ngspice(lrlc)`), on the flattened cell: a plain `extract all` and `ext2spice cthresh 0` (the C-only netlist), then `extresist all` and `ext2spice extresist on` (devices and wiring resistance); `pexmerge.tcl` keeps the devices and resistors and replaces every capacitor with those of the C-only netlist (each net's ground C at one node of its resistor network, each coupling C kept between the two nets). Renames the subckt to `<block>` (or wraps it when the pin order differs). Writes `build/<block>/pex/<block>.pex.spice` (nominal), `<block>.pex-hrhc.spice`, `<block>.pex-lrlc.spice` and `capcheck.txt` | the layout loaded is whole (below); the extracted pins equal the netlist pins; every capacitor line read, at least one capacitor and one resistor; no negative capacitors (`PEX <block>: FAIL (N negative capacitors)`); the per-net gate (`pexcmp.tcl`): every net above 1 fF has the total capacitance (ground + coupling) of the C-only extraction within 10 %, at each style (`PEXCAP <block>: PASS\|FAIL`). Prints the R/C counts and total C per style. `extract no all` must not be used: it inflates the coupling caps about 200x in Magic 8.3.629 |
 | lef | `lef write -hide` into `blocks/<block>/<block>.lef` (a small committed view) | every netlist pin has a `PIN` with a `PORT` and a `RECT` |
-| access | `lefcheck.tcl`: each pin rectangle on a routing layer of the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`) and at least its minimum width; OpenROAD (`lefaccess.tcl`) places the cell alone in a die and routes a net from each pin to the die edge (global, then detailed route, metal1..metal4; supply pins routed as signals) | every pin routed, no DRT-0073 (no access point), zero detailed-route violations |
+| access | `lefcheck.tcl`: each pin rectangle on a routing layer of the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`) and at least its minimum width; OpenROAD (`lefaccess.tcl`) places the cell alone in a die and routes a net from each pin to the die edge (global, then detailed route, metal1..metal4; supply pins routed as signals) | the LEF's pins are exactly the netlist's (a LEF with no PIN fails), every RECT line read; every pin routed, no DRT-0073 (no access point), zero detailed-route violations |
 | area | cell bounding box in um2, written to `build/<block>/area.txt` as `area_um2 <v>` | - |
 | picture | `klayout -zz -r picture.rb` with the kit's .lyp, writes `blocks/<block>/layout.png` | the PNG is under 200 KB |
 | all | every stage in turn (each one runs as its own process). Reports the failed count | no stage failed |
+
+**The layout a stage loads (issue 35).** Magic reads a zero-byte or cut `.mag` as an empty cell
+(`File comp_a contained format error`, `Creating new cell`, or not a word when the cut falls on a line
+end) and finds 0 DRC errors in it; before this check `DRC comp_a: 0 errors` came out for comp_a's
+layout replaced by a Magic file with no geometry and by a zero-byte file. Now the drc, lvs and pex
+stages (`inputs.tcl`) fail with `FAIL (the layout has no geometry: ...)` or `FAIL (the layout could
+not be read: ...)` when: a `.mag` of the stage's copy is empty, does not start with `magic` or does not
+end with `<< end >>` (a cut anywhere loses it); Magic's log says `format error`, `couldn't be read`,
+`Creating new cell` (or its other read errors) while loading; Magic's report of what it loaded
+(`loaded.txt`: the top cell, its bounding box, its ports, every cell of the hierarchy with its number
+of paint layers and subcells) names another top cell, a cell with neither paint nor subcell, or ports
+that are not exactly the netlist's pins; or a line of that report is not read. The EM check
+(`flow/lib/em.tcl`) fails on an extracted netlist without the block's `.subckt`, its `.ends` or a
+resistor, on a resistor line it cannot read, on an operating point with fewer values than variables and
+on a layer query that answers fewer points than asked. Tests: `tests/signoff-inputs.test`.
 
 Every stage except `layout` first remakes the layout when `<block>.mag` is missing, when it is older
 than `layout.tcl`, `place.tcl` or the netlist, or when it was drawn with different faults.
