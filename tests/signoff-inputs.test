@@ -4,6 +4,8 @@
 # The runs here build into build/tests/inputs/<block> (-builddir), never into build/<block>.
 source [file join [file dirname [info script]] common.tcl]
 source [file join $::repo flow signoff inputs.tcl]
+source [file join $::repo flow signoff pexcmp.tcl]
+source [file join $::repo flow signoff rcstyle.tcl]
 source [file join $::repo flow signoff lefread.tcl]
 if {![namespace exists ::soslice::em]} { source [file join $::repo flow lib em.tcl] }
 set ::si_signoff [list [info nameofexecutable] [file join $::repo flow signoff signoff.tcl]]
@@ -178,3 +180,108 @@ test inputs-em {EM inputs: an extracted netlist emptied, cut, without resistors 
     gate_record input-em [expr {$out eq {inside 0 empty 1 cut 1 nores 1 badres 1 raw 0 rawcut 1}}] [join $out { }]
     set out
 } -result {inside 0 empty 1 cut 1 nores 1 badres 1 raw 0 rawcut 1}
+
+# ---------------------------------------------------------------- issue 31: the RC-corner styles
+# A scratch copy of the flow and of BLOCKS (build/tests/inputs/NAME), with PATCH applied when given
+# (git apply, outside this repository); returns the copy's root
+proc si_scratch {name blocks {patch ""}} {
+    set d [file join $::repo build tests inputs $name]
+    file delete -force $d
+    file mkdir [file join $d blocks]
+    file copy [file join $::repo flow] [file join $d flow]
+    foreach b $blocks { file copy [file join $::repo blocks $b] [file join $d blocks $b] }
+    if {$patch ne ""} {
+        exec env GIT_CEILING_DIRECTORIES=[file dirname $d] git -C $d apply $patch 2>@1
+    }
+    return $d
+}
+# the kit's Magic tech file
+proc si_techfile {} {
+    set pdk [expr {[info exists ::env(PDK)] && $::env(PDK) ne "" ? $::env(PDK) : "sky130A"}]
+    return [file join $::env(PDK_ROOT) $pdk libs.tech magic $pdk.tech]
+}
+# run a sign-off stage in a scratch copy; {rc output}
+proc si_srun {root stage block args} {
+    set rc [catch {exec [info nameofexecutable] [file join $root flow signoff signoff.tcl] $stage $block {*}$args 2>@1} out]
+    regsub {\n?child process exited abnormally$} $out {} out
+    return [list [expr {$rc ? 1 : 0}] $out]
+}
+
+# The case c-rcstyle (tests/fixtures): the pex stage's 'extract style' line removed, so the hrhc and
+# lrlc netlists are nominal extractions under those names (PEXCAP passes: both sides share the error).
+# Other inputs of the kind: the style table with hrhc and lrlc exchanged (each netlist named for the
+# other corner). Each must fail PEXRC; the clean flow passes it.
+test inputs-rcstyle-comp_a {PEXRC: comp_a extracted without selecting the style, or with hrhc and lrlc exchanged, fails; the clean flow passes} -body {
+    timed "inputs: pex rcstyle comp_a (dropped, swapped, clean)" {
+        set r1 [si_scratch rc-dropped comp_a [file join $::repo tests fixtures c-rcstyle extract-style-dropped.patch]]
+        lassign [si_srun $r1 pex comp_a] rc1 out1
+        set r2 [si_scratch rc-swapped comp_a]
+        set f [file join $r2 flow signoff signoff.tcl]
+        set t [::soinputs::slurp $f]
+        set t2 [string map {{hrhc ngspice(hrhc) lrlc ngspice(lrlc)} {hrhc ngspice(lrlc) lrlc ngspice(hrhc)}} $t]
+        si_write $f $t2
+        lassign [si_srun $r2 pex comp_a] rc2 out2
+        lassign [si_run pex comp_a] rc3 out3
+    }
+    set l1 [si_line $out1 {^PEXRC comp_a: }]
+    set l2 [si_line $out2 {^PEXRC comp_a: }]
+    set l3 [si_line $out3 {^PEXRC comp_a: }]
+    # the dropped style: Magic's answer, the .ext's style, and every net equal to the nominal
+    set c1 [expr {[regexp {hrhc: Magic's extraction style was 'ngspice\(\)', not ngspice\(hrhc\)} $l1]
+                  && [regexp {x1\.0000} [si_line $out1 {^  hrhc: }]] && [regexp {PEXCAP comp_a: PASS} $out1]}]
+    set c2 [regexp {hrhc: the netlist named hrhc is extracted with style ngspice\(lrlc\)} $l2]
+    set caught [expr {$rc1 == 1 && $c1 && $t2 ne $t && $rc2 == 1 && $c2 && $rc3 == 0 && $l3 eq "PEXRC comp_a: PASS"}]
+    gate_record pex-rcstyle-comp_a $caught "style dropped: exit $rc1 '[string range $l1 0 160]...'; hrhc/lrlc exchanged: exit $rc2; clean: '$l3'"
+    list $rc1 $c1 $rc2 $c2 $rc3 $l3
+} -result {1 1 1 1 0 {PEXRC comp_a: PASS}}
+
+# The limits of the net-by-net comparison, from the kit's tech file (never a number of it copied):
+# a net whose hrhc capacitance equals the nominal fails, one 0.01 % above passes; one past the
+# largest ratio of the style's rules fails, one just under passes; the same for the resistance and
+# for lrlc (down); a net whose resistor network differs is listed, not compared.
+test inputs-rcstyle-limits {PEXRC net by net: hrhc C or R equal to nominal fails, 0.01 % up passes; past the tech's largest ratio fails, just under passes; lrlc likewise down} -body {
+    set tf [si_techfile]
+    set t [::rcstyle::tech $tf ngspice]
+    set eh [::rcstyle::expect $t (hrhc)]
+    set el [::rcstyle::expect $t (lrlc)]
+    set N [dict create a {10e-15 100.0 3} b {20e-15 50.0 2}]
+    set out {}
+    foreach {case E ca ra} [list \
+        h-equal $eh 1.0 1.2 h-inside $eh 1.0001 1.2 h-r-equal $eh 1.2 1.0 h-r-inside $eh 1.2 1.0001 \
+        h-cmax-past $eh [expr {[dict get $eh cmax] * 1.001}] 1.2 h-cmax-inside $eh [expr {[dict get $eh cmax] * 0.999}] 1.2 \
+        h-rmax-past $eh 1.2 [expr {[dict get $eh rmax] * 1.001}] \
+        l-equal $el 1.0 0.8 l-inside $el 0.9999 0.8 l-up $el 1.05 0.8 l-r-equal $el 0.8 1.0 \
+        l-cmin-past $el [expr {[dict get $el cmin] * 0.999}] 0.8 l-cmin-inside $el [expr {[dict get $el cmin] * 1.001}] 0.8] {
+        # net a carries the case; net b moves as the style does
+        set bq [expr {[dict get $E cdir] eq "up" ? 1.2 : 0.8}]
+        set S [dict create a [list [expr {10e-15 * $ca}] [expr {100.0 * $ra}] 3] b [list [expr {20e-15 * $bq}] [expr {50.0 * $bq}] 2]]
+        lappend out $case [llength [dict get [::rcstyle::compare $N $S $E] bad]]
+    }
+    # a resistor network of another size: listed, not compared
+    set S [dict create a {12e-15 120.0 4} b {24e-15 60.0 2}]
+    set c [::rcstyle::compare $N $S $eh]
+    lappend out notr [llength [dict get $c bad]] [dict get $c notr] [dict get $c rnets]
+    set want {h-equal 1 h-inside 0 h-r-equal 1 h-r-inside 0 h-cmax-past 1 h-cmax-inside 0 h-rmax-past 1 l-equal 1 l-inside 0 l-up 1 l-r-equal 1 l-cmin-past 1 l-cmin-inside 0 notr 0 {{a (3/4 resistors)}} 1}
+    gate_record pex-rcstyle-limits [expr {$out eq $want}] "hrhc: C [dict get $eh cdir] x[format %.3f [dict get $eh cmin]]..x[format %.3f [dict get $eh cmax]], R [dict get $eh rdir]; lrlc: C [dict get $el cdir], R [dict get $el rdir]; [join $out { }]"
+    list [dict get $eh cdir] [dict get $eh rdir] [dict get $el cdir] [dict get $el rdir] {*}$out
+} -result {up up down down h-equal 1 h-inside 0 h-r-equal 1 h-r-inside 0 h-cmax-past 1 h-cmax-inside 0 h-rmax-past 1 l-equal 1 l-inside 0 l-up 1 l-r-equal 1 l-cmin-past 1 l-cmin-inside 0 notr 0 {{a (3/4 resistors)}} 1}
+
+# The style Magic used, against the tech: the .ext's style line, its sheet resistances class by class
+# and Magic's own answer; one of them off fails.
+test inputs-rcstyle-used {PEXRC: an .ext whose style line, one sheet resistance or Magic's answer is not the style fails; the extraction as made passes} -body {
+    set ext [file join $::repo build tests inputs comp_a pex hrhc comp_a_flat.ext]
+    if {![file exists $ext]} { si_run pex comp_a }
+    set tf [si_techfile]
+    set t [::rcstyle::tech $tf ngspice]
+    set d [tmpdir inputs-rcused]
+    set txt [::soinputs::slurp $ext]
+    set out {}
+    regexp -line {^resistclasses\s+(\S+)\s+(\S+)} $txt -> r0 r1
+    foreach {case body answer} [list whole $txt ngspice(hrhc) style [regsub -line {^style .*$} $txt {style ngspice()}] ngspice(hrhc) \
+                                   sheet [regsub -line "^(resistclasses \\S+) $r1" $txt "\\1 [expr {$r1 + 1}]"] ngspice(hrhc) \
+                                   answer $txt ngspice() noline [regsub -line {^resistclasses .*$} $txt {}] ngspice(hrhc)] {
+        si_write [file join $d x.ext] $body
+        lappend out $case [llength [::rcstyle::used [file join $d x.ext] $answer ngspice(hrhc) $t (hrhc)]]
+    }
+    set out
+} -result {whole 0 style 1 sheet 1 answer 1 noline 1}

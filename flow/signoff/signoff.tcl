@@ -490,6 +490,8 @@ extract all
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice -o @B@.c.spice
+puts "PEXSTYLE-QUERY"
+extract style
 extresist tolerance 10
 extresist all
 ext2spice extresist on
@@ -515,7 +517,10 @@ puts "SIGNOFF-OK pex"
     set sum [pexmerge::merge [file join $w $block.rc.spice] [file join $w $block.c.spice] \
                  [file join $w ${block}_flat.res.ext] [file join $w $block.raw.pex.spice] $gnd 1]
     if {[regexp {WARNING} $sum]} { die "pex $block ($style): $sum" }
-    return [list [file join $w $block.raw.pex.spice] [file join $w $block.c.spice] $gnd $sum]
+    # the style Magic says it extracted with (issue 31: 'The current style is "ngspice(hrhc)".')
+    set answer ""
+    regexp {PEXSTYLE-QUERY\s*\n[^\n]*?The current style is "([^"]*)"} $out -> answer
+    return [list [file join $w $block.raw.pex.spice] [file join $w $block.c.spice] $gnd $sum $answer [file join $w ${block}_flat.ext]]
 }
 
 # TXT with every capacitor on the nodes of one net scaled by K (the capcut/capraise/capnear fault
@@ -557,11 +562,13 @@ proc stage_pex {} {
     set spins [netlist_pins $netlist $block]
     set capcheck {}
     set capfail 0
+    set rcruns [dict create]
     file mkdir [file join $builddir pex]
     foreach {key style} $pexstyles {
         set r [pex_style $d $key $style]
         if {$r eq ""} return
-        lassign $r rawf cf gnd msum
+        lassign $r rawf cf gnd msum answer ext
+        dict set rcruns $key [list $style $answer $ext $cf $gnd]
         set raw [readfile $rawf]
         set xpins [netlist_pins $rawf ${block}_flat]
         if {[lsort $xpins] ne [lsort $spins]} { die "pex $block: extracted pins {$xpins} differ from netlist pins {$spins}" }
@@ -610,12 +617,63 @@ proc stage_pex {} {
             if {[llength [dict get $g unmapped]]} { append line "; unmapped nodes: [lrange [dict get $g unmapped] 0 4]" }
         }
         lappend capcheck $line
+        dict lappend rcruns $key $outf
         puts [format "PEX %s: %s (%s: %d R, %d C, total C %.3f fF, pins %s)" $block $outf $style $nres $ncap [expr {$ctot*1e15}] $spins]
     }
     set verdict [expr {$capfail ? "FAIL" : "PASS"}]
     writefile [file join $builddir pex capcheck.txt] "PEXCAP $block: $verdict\n[join $capcheck \n]\n"
     puts "PEXCAP $block: $verdict ([join $capcheck { | }])"
     if {$capfail} { set ::fail 1 }
+    pex_rcstyles $rcruns
+}
+
+# The RC-corner styles against the kit's tech file and the nominal extraction (issue 31,
+# flow/signoff/rcstyle.tcl): the style Magic used (its answer, the .ext's style and sheet resistances)
+# at every style, and each corner netlist net by net against the nominal one in the direction and
+# within the ratios of the tech's rules. RUNS: key -> {style answer ext c-only gnd netlist}.
+# Prints "PEXRC <block>: PASS|FAIL (...)", writes build/<block>/pex/rcstyle.txt.
+proc pex_rcstyles {runs} {
+    global block builddir tech pdk here
+    source [file join $here rcstyle.tcl]
+    set lines {}
+    set bad {}
+    set techfile [file join $tech magic $pdk.tech]
+    lassign [dict get $runs nom] - - - ncf gnd nnet
+    if {[catch {
+        set nets [dict create]
+        foreach c [pexcmp::read_caps $ncf] { foreach n [lrange $c 0 1] { dict set nets $n 1 } }
+        set N [::rcstyle::nets $nnet $nets $gnd]
+        set parsed [dict create]
+        dict for {key run} $runs {
+            lassign $run style answer ext cf g outf
+            if {![regexp {^([^(]+)(\(.*\))$} $style -> base variant]} { error "style '$style' is not BASE(VARIANT)" }
+            if {![dict exists $parsed $base]} { dict set parsed $base [::rcstyle::tech $techfile $base] }
+            set t [dict get $parsed $base]
+            # the netlist's name is its style: pex-hrhc.spice is ngspice(hrhc) (the extracted check pairs
+            # the corners with the styles by these names: spec/conditions.tsv rc.pairs)
+            if {$variant ne [expr {$key eq "nom" ? "()" : "($key)"}]} { lappend bad "$key: the netlist named $key is extracted with style $style" }
+            foreach p [::rcstyle::used $ext $answer $style $t $variant] { lappend bad "$key: $p" }
+            if {$key eq "nom"} { lappend lines "$key: extracted with $answer (the .ext's style and sheet resistances checked)"; continue }
+            # the move the netlist's name promises (pex-hrhc.spice: the tech's (hrhc) variant)
+            set e [::rcstyle::expect $t "($key)"]
+            set cmp [::rcstyle::compare $N [::rcstyle::nets $outf $nets $gnd] $e]
+            foreach p [dict get $cmp bad] { lappend bad "$key: $p" }
+            lassign [dict get $cmp cworst] cwn cwq
+            lassign [dict get $cmp rworst] rwn rwq
+            set l [format "%s: extracted with %s; C %s net by net (%d nets above 1 fF, the tech's rules x%.3f..x%.3f), nearest nominal %s x%.4f; R %s (%d nets, x%.3f..x%.3f), nearest %s x%.4f" \
+                       $key $answer [dict get $e cdir] [dict get $cmp cnets] [dict get $e cmin] [dict get $e cmax] $cwn [expr {$cwq eq "" ? 0 : $cwq}] \
+                       [dict get $e rdir] [dict get $cmp rnets] [dict get $e rmin] [dict get $e rmax] $rwn [expr {$rwq eq "" ? 0 : $rwq}]]
+            if {[llength [dict get $cmp notr]]} { append l "; R not compared, Magic's resistor network differs: [join [dict get $cmp notr] {, }]" }
+            lappend lines $l
+        }
+    } err]} { lappend bad "the check could not run: $err" }
+    set verdict [expr {[llength $bad] ? "FAIL" : "PASS"}]
+    set head "PEXRC $block: $verdict"
+    if {[llength $bad]} { append head " ([llength $bad] problems: [join [lrange $bad 0 3] {; }])" }
+    writefile [file join $builddir pex rcstyle.txt] "$head\n[join $lines \n]\n[join [lmap b $bad { string cat {FAIL } $b }] \n]\n"
+    puts $head
+    foreach l $lines { puts "  $l" }
+    if {[llength $bad]} { set ::fail 1 }
 }
 
 proc stage_lef {} {
@@ -763,7 +821,7 @@ foreach st $todo {
 }
 if {$stage eq "all"} {
     # the result lines of every stage, for the datasheet
-    set keep [lsearch -all -inline -regexp [split $::summary \n] {^(DRC|DRC-KLAYOUT|LVS|PEX|PEXCAP|LEF|ACCESS|AREA|PICTURE|TIME) }]
+    set keep [lsearch -all -inline -regexp [split $::summary \n] {^(DRC|DRC-KLAYOUT|LVS|PEX|PEXCAP|PEXRC|LEF|ACCESS|AREA|PICTURE|TIME) }]
     lappend keep "SIGNOFF $block: [expr {$fail ? "$fail stage(s) failed" : "all stages passed"}]"
     writefile [file join $builddir signoff.txt] "[join $keep \n]\n"
 }

@@ -12,6 +12,7 @@ failure by hand. Each stage prints one result line and a `TIME <stage> <block>: 
 non-zero on FAIL.
 
 Files: `signoff.tcl` (driver), `inputs.tcl` (what the drc, lvs and pex stages load and read, below),
+`rcstyle.tcl` (the RC-corner styles against the kit's tech file, below),
 `place.tcl` (placement helpers, sourced inside Magic),
 `picture.rb` (KLayout has no Tcl binding, so this 9-line Ruby file is the only non-Tcl script),
 `signoff.mk` (Makefile fragment: `include flow/signoff/signoff.mk` from the top Makefile; every stage
@@ -31,7 +32,7 @@ depends on `layout-%`, so `make -j` never races on the layout).
 | layout | sources `place.tcl`, then `blocks/<block>/layout.tcl`, in Magic. Writes `build/<block>/layout/<block>.mag`, the device cells' `.mag` and `<block>.gds` | every netlist pin is a port label in the layout and every port is a netlist pin. Ports are re-indexed into the netlist's pin order, so the extracted subckt has the schematic's pin order |
 | drc | `drc style drc(full)`, `drc check`, `drc catchup`, `drc list count total` and `drc listall why`. Prints `DRC <block>: N errors` and each rule with up to 3 example boxes in um. The second opinion is the kit's KLayout deck `libs.tech/klayout/drc/sky130A_mr.drc` (`klayout -b -r ... -rd input= -rd top_cell= -rd report= -rd feol=1 -rd beol=1 -rd offgrid=1`), with items per rule counted from the .lyrdb and printed as `DRC-KLAYOUT` (`-klayout 0` leaves it out: the gate tests) | the layout loaded is whole (below) and Magic drc(full) finds 0 errors; every line of its result file is read (`count N` once, one whole `why` line per rule; any other line fails). Prints `loaded <block>: W x H um, N cells, ...`. The KLayout count is only informational. Note: that deck does **not** check the HV rule "MV diffusion in N-well to P-tap >= 0.76 um", which Magic does catch |
 | lvs | `extract all`, then `ext2spice lvs`. Then `netgen -batch lvs "<ext> <block>" "<block>.spice <block>" sky130A_setup.tcl lvs.report -json` | the layout loaded is whole (below); the top cell matches **uniquely**, the report has no "Property errors were found" (netgen still says "Final result: Circuits match uniquely." when properties differ, so the check reads both), "Cell pin lists are equivalent." is present with no pin mismatch, and the extracted top-level pins are exactly the netlist pins. Prints `LVS <block>: PASS\|FAIL (reasons)` and the mismatch or property lines. The reasons come from the top cell's part of the report: `netlists do not match` (netgen's verdict; its pin table is then not judged), `circuits match but not uniquely (N symmetries)`, `property errors`, and, when the circuits match, from the pin table (rows `layout-pin \| schematic-pin **Mismatch**`): `pins swapped: a <-> b` when two pins sit on each other's nets, `pin mismatch: layout x is schematic y` otherwise; `pin P not extracted` / `extra extracted pin P` from the extracted subckt |
-| pex | at each RC-extraction style of the kit's Magic tech (`ngspice()`, `ngspice(hrhc)`, `ngspice(lrlc)`), on the flattened cell: a plain `extract all` and `ext2spice cthresh 0` (the C-only netlist), then `extresist all` and `ext2spice extresist on` (devices and wiring resistance); `pexmerge.tcl` keeps the devices and resistors and replaces every capacitor with those of the C-only netlist (each net's ground C at one node of its resistor network, each coupling C kept between the two nets). Renames the subckt to `<block>` (or wraps it when the pin order differs). Writes `build/<block>/pex/<block>.pex.spice` (nominal), `<block>.pex-hrhc.spice`, `<block>.pex-lrlc.spice` and `capcheck.txt` | the layout loaded is whole (below); the extracted pins equal the netlist pins; every capacitor line read, at least one capacitor and one resistor; no negative capacitors (`PEX <block>: FAIL (N negative capacitors)`); the per-net gate (`pexcmp.tcl`): every net above 1 fF has the total capacitance (ground + coupling) of the C-only extraction within 10 %, at each style (`PEXCAP <block>: PASS\|FAIL`). Prints the R/C counts and total C per style. `extract no all` must not be used: it inflates the coupling caps about 200x in Magic 8.3.629 |
+| pex | at each RC-extraction style of the kit's Magic tech (`ngspice()`, `ngspice(hrhc)`, `ngspice(lrlc)`), on the flattened cell: a plain `extract all` and `ext2spice cthresh 0` (the C-only netlist), then `extresist all` and `ext2spice extresist on` (devices and wiring resistance); `pexmerge.tcl` keeps the devices and resistors and replaces every capacitor with those of the C-only netlist (each net's ground C at one node of its resistor network, each coupling C kept between the two nets). Renames the subckt to `<block>` (or wraps it when the pin order differs). Writes `build/<block>/pex/<block>.pex.spice` (nominal), `<block>.pex-hrhc.spice`, `<block>.pex-lrlc.spice` and `capcheck.txt` | the layout loaded is whole (below); the extracted pins equal the netlist pins; every capacitor line read, at least one capacitor and one resistor; no negative capacitors (`PEX <block>: FAIL (N negative capacitors)`); the per-net gate (`pexcmp.tcl`): every net above 1 fF has the total capacitance (ground + coupling) of the C-only extraction within 10 %, at each style (`PEXCAP <block>: PASS\|FAIL`); the RC-corner gate (`rcstyle.tcl`, below): each style is the one Magic used and the one the tech file defines, and each corner netlist moves net by net against the nominal one as the tech's rules move (`PEXRC <block>: PASS\|FAIL`, `build/<block>/pex/rcstyle.txt`). Prints the R/C counts and total C per style. `extract no all` must not be used: it inflates the coupling caps about 200x in Magic 8.3.629 |
 | lef | `lef write -hide` into `blocks/<block>/<block>.lef` (a small committed view) | every netlist pin has a `PIN` with a `PORT` and a `RECT` |
 | access | `lefcheck.tcl`: each pin rectangle on a routing layer of the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`) and at least its minimum width; OpenROAD (`lefaccess.tcl`) places the cell alone in a die and routes a net from each pin to the die edge (global, then detailed route, metal1..metal4; supply pins routed as signals) | the LEF's pins are exactly the netlist's (a LEF with no PIN fails), every RECT line read; every pin routed, no DRT-0073 (no access point), zero detailed-route violations |
 | area | cell bounding box in um2, written to `build/<block>/area.txt` as `area_um2 <v>` | - |
@@ -109,6 +110,43 @@ The netgen evidence behind `pins swapped`: with the labels exchanged the report 
 uniquely.`, then the pin table has `inn | inp **Mismatch**` and `inp | inn **Mismatch**`, `Cell pin
 lists for comp_a and comp_a altered to match.` and `Final result: Top level cell failed pin
 matching.` (the JSON only has `(no matching pin)` on the schematic side, so the report is read).
+
+## The RC-corner styles (issue 31)
+
+The per-net gate compares each style's merged netlist with a C-only extraction made in the same Magic
+run at the same style, so an error in the style is in both sides: with the `extract style` line
+dropped (case `c-rcstyle`) the three netlists of comp_a came out identical (300.208 fF each) and
+`PEXCAP comp_a: PASS`. The RC-corner gate (`rcstyle.tcl`) holds each style against the kit's tech
+file (`$PDK_ROOT/$PDK/libs.tech/magic/$PDK.tech`, its `extract` section read by the flow, no number
+copied) and against the nominal extraction:
+1. the style used: Magic's own answer to `extract style` after the extraction, the `style` line of the
+   `.ext` it wrote, and its `resistclasses` line (the sheet resistances it extracted with), which must be
+   the tech's `resist` values of that variant, class by class; and the netlist's name is its style
+   (`pex-hrhc.spice` is `ngspice(hrhc)`: the extracted check pairs the corners with the styles by it);
+2. net by net, each corner netlist against the nominal one: every net's total capacitance (above 1 fF)
+   must move the way the style moves the tech's area, perimeter, overlap and fringe rules (all of them
+   up in `(hrhc)`, x1.121..x2.338; all down in `(lrlc)`, x0.601..x0.916; the flow reads this), strictly
+   (a net equal to nominal fails), and stay within the smallest and largest ratio of the values of the
+   style's capacitance rules (sidewall rules included: hrhc x0.696..x2.338, lrlc x0.526..x1.062);
+   every net's resistance (the sum of its resistors) likewise with the tech's `resist` and `contact`
+   values (hrhc up, x1.000..x3.333; lrlc down, x0.032..x1.000), where Magic built the net's resistor
+   network with the same number of resistors at both styles.
+
+Measured on the ten blocks (all PASS): the nets nearest nominal are the slice's `ridle` at x1.0066
+(hrhc) and the bandgap's `t` at x0.964 (lrlc); the resistances x1.14..x2.6 (hrhc) and x0.53..x0.87
+(lrlc). Limits, stated: (a) the tech's sidewall (same-layer coupling) rules change their offset as well
+as their value, and Magic's sidewall capacitance is `CAP L / (d + OFFSET)` (checked: two metal1 wires
+10 um long, 0.14 um apart: 1.128 fF nominal, 1.343 fF hrhc, 1.271 fF lrlc; 3 um apart: 0.135, 0.120,
+0.113 fF), so at minimum spacing lrlc raises metal1 coupling x1.13 and hrhc lowers poly coupling about
+x0.5: a net whose capacitance were mostly such coupling could move against its style and fail the
+gate although the extraction is right (none does; the report prints the nearest net every run);
+(b) Magic's `extresist` does not always build the same network: in the transceiver the bandgap's
+emitter nets `Xbg.q3e` and `Xbg.qe2` gained or lost one resistor (1.6 to 3.7 kohm) between styles and
+between two runs of the same layout; such a net's resistance is listed as not compared (`R not
+compared, Magic's resistor network differs`), its sheet resistances being checked by 1.
+Tests: `tests/signoff-inputs.test` (`pex-rcstyle-comp_a`: the style dropped, and hrhc and lrlc
+exchanged, fail; `pex-rcstyle-limits`: a net's hrhc C or R equal to nominal fails, 0.01 % above
+passes; past the tech's largest ratio fails, just under passes; lrlc likewise).
 
 ## place.tcl (for comparators and other multi-device cells)
 
