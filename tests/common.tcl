@@ -45,5 +45,5 @@ set ::gates_expected {
     lvs-swap-slice pex-negcap-comp_a pex-cap-comp_a prbs-rdata prbs-ridle lp_idle-rdata lp_idle-ridle
     react-no-activity lef-width lef-access em-density em-wire em-stripe
     input-layout-comp_a input-loaded input-drc-result input-lef-access input-em
-    pex-rcstyle-comp_a pex-rcstyle-limits
+    pex-rcstyle-comp_a pex-rcstyle-limits lvs-pinorder lvs-pinorder-limits
 }

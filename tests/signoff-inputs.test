@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] common.tcl]
 source [file join $::repo flow signoff inputs.tcl]
 source [file join $::repo flow signoff pexcmp.tcl]
 source [file join $::repo flow signoff rcstyle.tcl]
+source [file join $::repo flow signoff pins.tcl]
 source [file join $::repo flow signoff lefread.tcl]
 if {![namespace exists ::soslice::em]} { source [file join $::repo flow lib em.tcl] }
 set ::si_signoff [list [info nameofexecutable] [file join $::repo flow signoff signoff.tcl]]
@@ -182,13 +183,13 @@ test inputs-em {EM inputs: an extracted netlist emptied, cut, without resistors 
 } -result {inside 0 empty 1 cut 1 nores 1 badres 1 raw 0 rawcut 1}
 
 # ---------------------------------------------------------------- issue 31: the RC-corner styles
-# A scratch copy of the flow and of BLOCKS (build/tests/inputs/NAME), with PATCH applied when given
-# (git apply, outside this repository); returns the copy's root
-proc si_scratch {name blocks {patch ""}} {
+# A scratch copy of the flow, of DIRS (e.g. spec) and of BLOCKS (build/tests/inputs/NAME), with PATCH
+# applied when given (git apply, outside this repository); returns the copy's root
+proc si_scratch {name blocks {patch ""} {dirs {}}} {
     set d [file join $::repo build tests inputs $name]
     file delete -force $d
     file mkdir [file join $d blocks]
-    file copy [file join $::repo flow] [file join $d flow]
+    foreach f [concat flow $dirs] { file copy [file join $::repo $f] [file join $d $f] }
     foreach b $blocks { file copy [file join $::repo blocks $b] [file join $d blocks $b] }
     if {$patch ne ""} {
         exec env GIT_CEILING_DIRECTORIES=[file dirname $d] git -C $d apply $patch 2>@1
@@ -285,3 +286,59 @@ test inputs-rcstyle-used {PEXRC: an .ext whose style line, one sheet resistance 
     }
     set out
 } -result {whole 0 style 1 sheet 1 answer 1 noline 1}
+
+# ---------------------------------------------------------------- issue 32: the delivered pin order
+# The cases c-pinorder (tests/fixtures): the slice's .subckt line with rdata and ridle exchanged, and
+# comp_a's with inp and inn exchanged (the slice instantiates comp_a by position). netgen pairs pins by
+# name and the layout follows the netlist's order, so both passed LVS. Each must now fail naming the
+# two pins: the slice's LVS for the first, comp_a's and the slice's for the second; the clean blocks pass.
+test inputs-pinorder-cases {LVS: the slice's rdata/ridle and comp_a's inp/inn exchanged on the .subckt line fail, naming the pins (comp_a's in the slice too); clean comp_a and slice pass} -body {
+    set blocks {slice comp_a bias comp_b comp_c}
+    timed "inputs: lvs pin order (slice, comp_a patched; clean)" {
+        set r1 [si_scratch po-slice $blocks [file join $::repo tests fixtures c-pinorder slice-ports-swapped.patch] spec]
+        lassign [si_srun $r1 lvs slice] rc1 out1
+        set r2 [si_scratch po-comp_a $blocks [file join $::repo tests fixtures c-pinorder comp_a-ports-swapped.patch] spec]
+        lassign [si_srun $r2 lvs comp_a] rc2 out2
+        lassign [si_srun $r2 lvs slice] rc3 out3
+        lassign [si_run lvs comp_a] rc4 out4
+        lassign [si_run lvs slice] rc5 out5
+    }
+    set why {}
+    foreach {rc out b} [list $rc1 $out1 slice $rc2 $out2 comp_a $rc3 $out3 slice $rc4 $out4 comp_a $rc5 $out5 slice] {
+        set l [si_line $out "^LVS $b: "]
+        lappend why $rc [expr {[regexp "^LVS $b: FAIL \\((.*)\\) report " $l -> w] ? $w : [lindex $l 2]}]
+    }
+    gate_record lvs-pinorder [expr {$why eq {1 {pins swapped: rdata <-> ridle; extracted pins swapped: rdata <-> ridle} 1 {pins swapped: inp <-> inn; extracted pins swapped: inp <-> inn} 1 {comp_a pins swapped: inp <-> inn} 0 PASS 0 PASS}}] \
+        "slice rdata/ridle: [lrange $why 0 1]; comp_a inp/inn: [lrange $why 2 3], the slice: [lrange $why 4 5]; clean: [lrange $why 6 9]"
+    set why
+} -result {1 {pins swapped: rdata <-> ridle; extracted pins swapped: rdata <-> ridle} 1 {pins swapped: inp <-> inn; extracted pins swapped: inp <-> inn} 1 {comp_a pins swapped: inp <-> inn} 0 PASS 0 PASS}
+
+# The comparison itself: equal passes; two pins exchanged, three rotated, a pin renamed fail, each with
+# its reason; on netlists: a subcell's swap is named with the subcell, a block without its declaration
+# fails, an include that cannot be read fails (the check cannot run).
+test inputs-pinorder-limits {pin order: as declared passes; one exchange, a rotation, a renamed pin, an undeclared block, an unread include fail} -body {
+    set out {}
+    foreach {case decl actual} {same {a b c d} {a b c d} swap {a b c d} {a c b d} rotate {a b c d} {b c a d} rename {a b c d} {a b c e}} {
+        lappend out $case [::sopins::diff $decl $actual]
+    }
+    set d [tmpdir inputs-pins]
+    foreach {b pins txt} {top {a b} ".include \"../sub/sub.spice\"\n.subckt top a b\nXs a b sub\n.ends\n" sub {x y} ".subckt sub x y\nR1 x y 1k\n.ends\n"} {
+        file mkdir [file join $d blocks $b]
+        si_write [file join $d blocks $b $b.spice] $txt
+        si_write [file join $d blocks $b block.tcl] "pins $pins\n"
+    }
+    set top [file join $d blocks top]
+    set chk [list ::sopins::check [file join $top top.spice] top $top {a b} $::repo]
+    lappend out clean [lindex [{*}$chk] 0]
+    si_write [file join $d blocks sub sub.spice] ".subckt sub y x\nR1 x y 1k\n.ends\n"
+    lappend out subswap [lindex [{*}$chk] 0]
+    si_write [file join $d blocks sub sub.spice] ".subckt sub x y\nR1 x y 1k\n.ends\n"
+    si_write [file join $d blocks top block.tcl] "# no pins\n"
+    lappend out undeclared [string match {declares no pins*} [lindex [{*}$chk] 0 0]]
+    si_write [file join $d blocks top block.tcl] "pins a b\n"
+    file delete [file join $d blocks sub sub.spice]
+    lappend out noinclude [string match {pin order not checked: *cannot be read} [lindex [{*}$chk] 0 0]]
+    set want {same {} swap {pins swapped: b <-> c} rotate {pin order: b c a d, declared a b c d} rename {pins differ: no d; e not declared} clean {} subswap {{sub pins swapped: x <-> y}} undeclared 1 noinclude 1}
+    gate_record lvs-pinorder-limits [expr {$out eq $want}] [join $out { | }]
+    set out
+} -result {same {} swap {pins swapped: b <-> c} rotate {pin order: b c a d, declared a b c d} rename {pins differ: no d; e not declared} clean {} subswap {{sub pins swapped: x <-> y}} undeclared 1 noinclude 1}

@@ -1,6 +1,9 @@
 # bandgap -- PNP bandgap reference (issue 21): current-mode core, self-biased two-stage amplifier,
 # start-up kick on the amplifier's output. Hand analysis: hand-sizing.md. Conditions ([cond NAME])
 # come from spec/conditions.tsv. area_bg comes from the layout (layout.tcl, the sign-off's area stage).
+# the delivered pin order (.subckt bandgap): the LVS stage holds the netlist, and every netlist that
+# defines or includes bandgap, to it; the datasheet prints it
+pins vdd vss vbg
 
 # dc: output and supply current at each grid point; the line sensitivity at the point's corner and
 # temperature over the grid's lowest..highest supply (a DC sweep VLO -> VHI).

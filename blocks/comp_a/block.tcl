@@ -3,6 +3,9 @@
 # Conditions ([cond NAME], [pairs ...]) come from spec/conditions.tsv. The delay rows' loads and edges
 # run as pairs (3.75 ns with 40 ohm, 18.75 ns with 45 ohm): each value of each runs, and the slow pair
 # is the slowest corner of the two (45 ohm || 100 pF raises the bus time constant by 4 % only).
+# the delivered pin order (.subckt comp_a): the LVS stage holds the netlist, and every netlist that
+# defines or includes comp_a, to it; the datasheet prints it
+pins inp inn out vdd vss ibias
 bench hysteresis -file benches/hysteresis.spice -vars [list CM [cond bus.cm]]
 # offset: -pexgrid typ. The offset spread is device threshold/current-factor mismatch (the *_mm model
 # sections); extraction adds wiring R and C, which do not change a slow-ramp trip point, and the

@@ -5,6 +5,9 @@
 # run as pairs (3.75 ns with 40 ohm, 18.75 ns with 45 ohm: each value runs, the slow pair is the slowest).
 # Hysteresis: the trips of a 0.02 mV/ns ramp, each located first by a 0.5 mV/ns triangle (issue 17: the
 # triangle alone read each trip up to ~5 mV late; hysteresis_coarse keeps its value for reference).
+# the delivered pin order (.subckt comp_b): the LVS stage holds the netlist, and every netlist that
+# defines or includes comp_b, to it; the datasheet prints it
+pins inp inn out vdd vss ibias clk
 bench hysteresis -file benches/hysteresis.spice -vars [list CM [cond bus.cm]]
 # Offset: 30 fixed-seed Monte Carlo samples of the *_mm models, a short triangle sampled by the clock.
 # -pexgrid typ: the spread comes from device Vth/beta mismatch, which extraction does not change (the

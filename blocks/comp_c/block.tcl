@@ -5,6 +5,9 @@
 # hysteresis: the static trip points by DC sweeps (benches/hyst.spice; the 0.1 mV/ns ramp it used to
 # read over-read the hysteresis by 26 %, found by the cross-check below). WAVE 1: the ramp waveform
 # for the datasheet's plot (schematic level only; no result is read from it)
+# the delivered pin order (.subckt comp_c): the LVS stage holds the netlist, and every netlist that
+# defines or includes comp_c, to it; the datasheet prints it
+pins inp inn out vdd vss ibias
 bench hysteresis -file benches/hyst.spice -vars [list CM [cond bus.cm] VP 0.05] -levelvars {sch {WAVE 1} pex {WAVE 0}}
 # the same DC sweeps away from the 2 V reference (no table row), with a wider span: above VDD at the
 # low supply (CM 3 V, 2.97 V, sf/-40 C) the trips reach about +-100 mV

@@ -10,6 +10,9 @@
 # benches take the Idle capacitance: the Data one gave a larger phase margin at every one of the 81
 # full-grid points (at least 68.5 deg at 0 mA and 80.9 deg at 2 mA, against 54.6 and 78.6 deg with
 # 25 pF), the same loop gain, and the supply rejection within 0.03 dB (hand-sizing.md sections 6, 7).
+# the delivered pin order (.subckt regulator): the LVS stage holds the netlist, and every netlist that
+# defines or includes regulator, to it; the datasheet prints it
+pins vdd vss vbg vout vsns
 uses bandgap
 
 set vdds  [cond vdds]

@@ -1,5 +1,8 @@
 # sample_inv: the sample block of the flow (a plain 3.3 V inverter). The delays are mapped onto receiver-delay
 # rows so that the checker can be exercised on real simulations.
+# the delivered pin order (.subckt sample_inv): the LVS stage holds the netlist, and every netlist that
+# defines or includes sample_inv, to it; the datasheet prints it
+pins in out vdd vss
 bench delay -file benches/delay.spice -vars {PATTERN tests/cases/alternating.pat RATE {10 40} EDGE {3.75n 18.75n} RLOAD 40 CM 1.65 SWING 2.4}
 bench mc -file benches/mc.spice -mc 1 -grid typ
 figure tpd_fall_10 -bench delay -when {RATE 10} -result tphl

@@ -3,6 +3,9 @@
 # extracted level the bench includes benches/dut_pex_TOPO.inc (only the laid-out winner exists).
 # The laid-out slice (and CI) uses A; `make compare` runs the schematic check with SLICE_TOPO=b/c
 # into build/scratch/slice_topo_<X> (option -tag) for the comparison report.
+# the delivered pin order (.subckt slice): the LVS stage holds the netlist, and every netlist that
+# defines or includes slice, to it; the datasheet prints it
+pins bp bm rdata ridle vdd vss
 set topo [expr {[info exists ::env(SLICE_TOPO)] ? $::env(SLICE_TOPO) : "a"}]
 # the window comparators' outputs: labels c1/c2 in the schematic; the flattened extraction names
 # those nets after the comparator cells' output port

@@ -3,6 +3,9 @@
 # Conditions ([cond NAME]) come from spec/conditions.tsv; area_trx from the layout.
 # Every bench holds the blocks' own netlists at the bench's level ('uses': @DUT_TX@ ...): at schematic
 # level transceiver.spice is only the top cell of the four instances; extracted, the flat cell.
+# the delivered pin order (.subckt transceiver): the LVS stage holds the netlist, and every netlist that
+# defines or includes transceiver, to it; the datasheet prints it
+pins vdd vss txd txen lpreq rdata ridle bp bm
 uses tx regulator bandgap slice
 
 set rloads [cond tx.rload]

@@ -9,6 +9,9 @@
 # as well, a tran deck took 3 min 20 s against 1 min 9 s, and every figure moved by at most 2.6 mV
 # (the Idle common mode: the regulator's own extracted offset) and 3 ps (tt, 40 ohm). Those two
 # blocks' extracted figures are their own checks'; the transceiver (issue 24) holds all of them extracted.
+# the delivered pin order (.subckt tx): the LVS stage holds the netlist, and every netlist that
+# defines or includes tx, to it; the datasheet prints it
+pins vdd vss txd txen lpreq vref bp bm
 uses -level sch regulator bandgap
 
 set rloads [cond tx.rload]

@@ -39,7 +39,7 @@ proc ::soslice::block::load {block {bdir ""}} {
     if {![file readable $decl]} { ::soslice::fail "blocks/$block has no block.tcl" }
     set i [interp create]
     $i eval [list set blockdir $bdir]
-    set ::soslice::block::cur [dict create block $block dir $bdir netlist [file join $bdir $block.spice] benches {} figures {} xchecks {} supplies {} uses {} uselevel {}]
+    set ::soslice::block::cur [dict create block $block dir $bdir netlist [file join $bdir $block.spice] benches {} figures {} xchecks {} supplies {} uses {} uselevel {} pins {}]
     $i alias bench ::soslice::block::decl_bench
     $i alias figure ::soslice::block::decl_figure
     $i alias netlist ::soslice::block::decl_netlist
@@ -49,6 +49,7 @@ proc ::soslice::block::load {block {bdir ""}} {
     $i alias xcheck ::soslice::block::decl_xcheck
     $i alias supply ::soslice::block::decl_supply
     $i alias uses ::soslice::block::decl_uses
+    $i alias pins ::soslice::block::decl_pins
     # [cond NAME]: a condition of the table (spec/conditions.tsv), e.g. -vars [list RLOAD [cond bus.rload]]
     $i alias cond ::soslice::cond::get
     # [pairs {VAR NAME ...}]: cases taking the i-th value of every named condition together, e.g.
@@ -119,6 +120,21 @@ proc ::soslice::block::decl_uses {args} {
         dict lappend cur uses $b
         if {$fixed ne ""} { dict set cur uselevel $b $fixed }
     }
+}
+
+# 'pins P1 P2 ...': the block's delivered pin list, in the order of its .subckt line (issue 32). The
+# netlist cannot be its own reference (the layout follows whatever order it has): the LVS stage holds
+# the .subckt line of the block, and of every block of ours a netlist defines or includes, to this;
+# the datasheet prints it. A block that declares none fails LVS.
+proc ::soslice::block::decl_pins {args} {
+    variable cur
+    if {[llength [dict get $cur pins]]} { ::soslice::fail "pins: declared twice" }
+    if {![llength $args]} { ::soslice::fail "pins: no pin given" }
+    foreach p $args {
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_\[\]<>.]*$} $p]} { ::soslice::fail "pins: '$p' is not a pin name" }
+    }
+    if {[llength [lsort -unique $args]] != [llength $args]} { ::soslice::fail "pins: a pin is named twice in '$args'" }
+    dict set cur pins $args
 }
 
 proc ::soslice::block::decl_netlist {path} {

@@ -215,6 +215,8 @@ proc need_layout {} {
 # What the checking stages load and read (issue 35): flow/signoff/inputs.tcl. loadcheck D: the .mag
 # files of the stage's copy in D; loadcheck D OUT: what Magic loaded ({problems summary}).
 source [file join $here inputs.tcl]
+# the delivered pin order (issue 32): flow/signoff/pins.tcl
+source [file join $here pins.tcl]
 proc loadcheck {d {out ""}} {
     global block netlist
     if {$out eq ""} { return [list [::soinputs::mag_files $d $block] ""] }
@@ -426,6 +428,10 @@ puts "SIGNOFF-OK lvs"
     foreach p $xpins {
         if {$p ni [netlist_pins $netlist $block]} { lappend reasons "extra extracted pin $p" }
     }
+    # the delivered pin order (issue 32): the .subckt line of the block and of every block of ours the
+    # reference defines or includes, against their declarations ('pins' in blocks/<cell>/block.tcl)
+    lassign [::sopins::check $ref $block $::blockdir $xpins $::root] preasons pchecked
+    lappend reasons {*}$preasons
     set reasons [lmap r $reasons { if {[info exists seen($r)]} continue; set seen($r) 1; set r }]
     if {[llength $reasons]} {
         puts "LVS $block: FAIL ([join $reasons {; }]) report $rep"
@@ -435,7 +441,7 @@ puts "SIGNOFF-OK lvs"
         set ::fail 1; return
     }
     regexp {Number of devices:\s*(\d+)} $top -> ndev
-    puts "LVS $block: PASS (unique match, no property errors, pins equivalent; [expr {[info exists ndev] ? $ndev : {?}}] devices)"
+    puts "LVS $block: PASS (unique match, no property errors, pins equivalent; [expr {[info exists ndev] ? $ndev : {?}}] devices; pins in the declared order: [join [lmap c $pchecked { lindex [split $c :] 0 }] {, }])"
 }
 
 proc parse_value {v} {

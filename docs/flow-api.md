@@ -86,6 +86,9 @@ Evaluated by the flow. Commands:
     figure ROWID -decode area          ;# the layout area from the sign-off flow (build/<block>/area.txt)
     figure ROWID -bench NAME -decode prbs  ;# bit errors of Rdata/Ridle (wrdata columns 1, 2) against PATTERN
     uses BLOCK ...                     ;# blocks of ours the benches instantiate: @DUT_<BLOCK>@ (see above)
+    pins P1 P2 ...                     ;# the delivered pin order (.subckt line): the LVS stage holds the
+                                       ;# netlist, and every netlist defining or including the block, to
+                                       ;# it; the datasheet prints it; required for LVS (issue 32)
     supply -bench NAME -result RES ?-when {VAR value ...}?
                                        ;# the block's average supply current (A): 'em BLOCK' holds its
                                        ;# LEF's supply pins against the kit's current density with the

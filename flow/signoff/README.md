@@ -12,7 +12,8 @@ failure by hand. Each stage prints one result line and a `TIME <stage> <block>: 
 non-zero on FAIL.
 
 Files: `signoff.tcl` (driver), `inputs.tcl` (what the drc, lvs and pex stages load and read, below),
-`rcstyle.tcl` (the RC-corner styles against the kit's tech file, below),
+`rcstyle.tcl` (the RC-corner styles against the kit's tech file, below), `pins.tcl` (the delivered
+pin order, below),
 `place.tcl` (placement helpers, sourced inside Magic),
 `picture.rb` (KLayout has no Tcl binding, so this 9-line Ruby file is the only non-Tcl script),
 `signoff.mk` (Makefile fragment: `include flow/signoff/signoff.mk` from the top Makefile; every stage
@@ -31,7 +32,7 @@ depends on `layout-%`, so `make -j` never races on the layout).
 |---|---|---|
 | layout | sources `place.tcl`, then `blocks/<block>/layout.tcl`, in Magic. Writes `build/<block>/layout/<block>.mag`, the device cells' `.mag` and `<block>.gds` | every netlist pin is a port label in the layout and every port is a netlist pin. Ports are re-indexed into the netlist's pin order, so the extracted subckt has the schematic's pin order |
 | drc | `drc style drc(full)`, `drc check`, `drc catchup`, `drc list count total` and `drc listall why`. Prints `DRC <block>: N errors` and each rule with up to 3 example boxes in um. The second opinion is the kit's KLayout deck `libs.tech/klayout/drc/sky130A_mr.drc` (`klayout -b -r ... -rd input= -rd top_cell= -rd report= -rd feol=1 -rd beol=1 -rd offgrid=1`), with items per rule counted from the .lyrdb and printed as `DRC-KLAYOUT` (`-klayout 0` leaves it out: the gate tests) | the layout loaded is whole (below) and Magic drc(full) finds 0 errors; every line of its result file is read (`count N` once, one whole `why` line per rule; any other line fails). Prints `loaded <block>: W x H um, N cells, ...`. The KLayout count is only informational. Note: that deck does **not** check the HV rule "MV diffusion in N-well to P-tap >= 0.76 um", which Magic does catch |
-| lvs | `extract all`, then `ext2spice lvs`. Then `netgen -batch lvs "<ext> <block>" "<block>.spice <block>" sky130A_setup.tcl lvs.report -json` | the layout loaded is whole (below); the top cell matches **uniquely**, the report has no "Property errors were found" (netgen still says "Final result: Circuits match uniquely." when properties differ, so the check reads both), "Cell pin lists are equivalent." is present with no pin mismatch, and the extracted top-level pins are exactly the netlist pins. Prints `LVS <block>: PASS\|FAIL (reasons)` and the mismatch or property lines. The reasons come from the top cell's part of the report: `netlists do not match` (netgen's verdict; its pin table is then not judged), `circuits match but not uniquely (N symmetries)`, `property errors`, and, when the circuits match, from the pin table (rows `layout-pin \| schematic-pin **Mismatch**`): `pins swapped: a <-> b` when two pins sit on each other's nets, `pin mismatch: layout x is schematic y` otherwise; `pin P not extracted` / `extra extracted pin P` from the extracted subckt |
+| lvs | `extract all`, then `ext2spice lvs`. Then `netgen -batch lvs "<ext> <block>" "<block>.spice <block>" sky130A_setup.tcl lvs.report -json` | the layout loaded is whole (below); the top cell matches **uniquely**, the report has no "Property errors were found" (netgen still says "Final result: Circuits match uniquely." when properties differ, so the check reads both), "Cell pin lists are equivalent." is present with no pin mismatch, and the extracted top-level pins are exactly the netlist pins. Prints `LVS <block>: PASS\|FAIL (reasons)` and the mismatch or property lines. The reasons come from the top cell's part of the report: `netlists do not match` (netgen's verdict; its pin table is then not judged), `circuits match but not uniquely (N symmetries)`, `property errors`, and, when the circuits match, from the pin table (rows `layout-pin \| schematic-pin **Mismatch**`): `pins swapped: a <-> b` when two pins sit on each other's nets, `pin mismatch: layout x is schematic y` otherwise; `pin P not extracted` / `extra extracted pin P` from the extracted subckt. The pin order (issue 32, `pins.tcl`): the `.subckt` line of the block, and of every block of ours that the LVS reference defines or includes (the slice: bias, comp_a, comp_b, comp_c; the transceiver: tx, regulator, bandgap, the slice and its cells), must be the order declared by `pins ...` in that block's `block.tcl`, and the extracted subckt the block's: `pins swapped: a <-> b`, `pin order: ..., declared ...`, `pins differ: ...` (prefixed with the cell's name for a cell other than the block), `declares no pins` for a block without the declaration, `pin order not checked: ...` when an include cannot be read |
 | pex | at each RC-extraction style of the kit's Magic tech (`ngspice()`, `ngspice(hrhc)`, `ngspice(lrlc)`), on the flattened cell: a plain `extract all` and `ext2spice cthresh 0` (the C-only netlist), then `extresist all` and `ext2spice extresist on` (devices and wiring resistance); `pexmerge.tcl` keeps the devices and resistors and replaces every capacitor with those of the C-only netlist (each net's ground C at one node of its resistor network, each coupling C kept between the two nets). Renames the subckt to `<block>` (or wraps it when the pin order differs). Writes `build/<block>/pex/<block>.pex.spice` (nominal), `<block>.pex-hrhc.spice`, `<block>.pex-lrlc.spice` and `capcheck.txt` | the layout loaded is whole (below); the extracted pins equal the netlist pins; every capacitor line read, at least one capacitor and one resistor; no negative capacitors (`PEX <block>: FAIL (N negative capacitors)`); the per-net gate (`pexcmp.tcl`): every net above 1 fF has the total capacitance (ground + coupling) of the C-only extraction within 10 %, at each style (`PEXCAP <block>: PASS\|FAIL`); the RC-corner gate (`rcstyle.tcl`, below): each style is the one Magic used and the one the tech file defines, and each corner netlist moves net by net against the nominal one as the tech's rules move (`PEXRC <block>: PASS\|FAIL`, `build/<block>/pex/rcstyle.txt`). Prints the R/C counts and total C per style. `extract no all` must not be used: it inflates the coupling caps about 200x in Magic 8.3.629 |
 | lef | `lef write -hide` into `blocks/<block>/<block>.lef` (a small committed view) | every netlist pin has a `PIN` with a `PORT` and a `RECT` |
 | access | `lefcheck.tcl`: each pin rectangle on a routing layer of the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`) and at least its minimum width; OpenROAD (`lefaccess.tcl`) places the cell alone in a die and routes a net from each pin to the die edge (global, then detailed route, metal1..metal4; supply pins routed as signals) | the LEF's pins are exactly the netlist's (a LEF with no PIN fails), every RECT line read; every pin routed, no DRT-0073 (no access point), zero detailed-route violations |
@@ -110,6 +111,24 @@ The netgen evidence behind `pins swapped`: with the labels exchanged the report 
 uniquely.`, then the pin table has `inn | inp **Mismatch**` and `inp | inn **Mismatch**`, `Cell pin
 lists for comp_a and comp_a altered to match.` and `Final result: Top level cell failed pin
 matching.` (the JSON only has `(no matching pin)` on the schematic side, so the report is read).
+
+## The delivered pin order (issue 32)
+
+netgen pairs pins by name, and the layout stage re-indexes the layout's ports to whatever order the
+netlist's `.subckt` line has, so no step compared the pin order with a reference the damage does not
+also move: with the slice's line made `.subckt slice bp bm ridle rdata vdd vss`, or comp_a's
+`.subckt comp_a inn inp out vdd vss ibias` (case `c-pinorder`), LVS passed (the slice's layout follows
+the damaged list and wires the data comparator's inputs crossed, as the damaged schematic does) while
+every instance and bench connecting the cell by position got the pins exchanged. Each block now
+declares its delivered pin list once, `pins ...` in `blocks/<block>/block.tcl` (read by
+`flow/lib/block.tcl`; set from the landed `.subckt` lines), and the lvs stage (`pins.tcl`) holds the
+`.subckt` lines of the LVS reference and of every file it includes, recursively, to the declarations
+of the blocks they define (a block of ours: a name with a `block.tcl` beside the block's folder or in
+`blocks/`), and the extracted subckt to the block's. The cases now give `LVS slice: FAIL (pins
+swapped: rdata <-> ridle; extracted pins swapped: rdata <-> ridle)`, `LVS comp_a: FAIL (pins swapped:
+inp <-> inn; ...)` and `LVS slice: FAIL (comp_a pins swapped: inp <-> inn)`. The datasheet prints the
+declaration (and refuses a netlist whose line differs). Tests: `tests/signoff-inputs.test`
+(`lvs-pinorder`, `lvs-pinorder-limits`).
 
 ## The RC-corner styles (issue 31)
 
