@@ -212,11 +212,31 @@ proc need_layout {} {
     if {$redo} { timed layout stage_layout }
 }
 
+# What the checking stages load and read (issue 35): flow/signoff/inputs.tcl. loadcheck D: the .mag
+# files of the stage's copy in D; loadcheck D OUT: what Magic loaded ({problems summary}).
+source [file join $here inputs.tcl]
+# the delivered pin order (issue 32): flow/signoff/pins.tcl
+source [file join $here pins.tcl]
+proc loadcheck {d {out ""}} {
+    global block netlist
+    if {$out eq ""} { return [list [::soinputs::mag_files $d $block] ""] }
+    return [::soinputs::loaded $d $block [netlist_pins $netlist $block] $out]
+}
+proc loadcheck_script {} { return [::soinputs::script $::block] }
+proc loadcheck_fail {what bad} {
+    puts "$what $::block: FAIL ([::soinputs::reason $bad])"
+    set ::fail 1
+}
+
 proc stage_drc {} {
     global block builddir tech pdk
     set d [stage_dir drc]
-    set s [string map [list @B@ $block] {
+    file delete [file join $d drc.txt] [file join $d loaded.txt]
+    lassign [loadcheck $d] bad
+    if {[llength $bad]} { loadcheck_fail DRC $bad; return }
+    set s [string map [list @B@ $block @LOADCHECK@ [loadcheck_script]] {
 load @B@
+@LOADCHECK@
 set u0 [units]
 units internal
 box 0 0 1um 1um
@@ -239,11 +259,14 @@ puts "SIGNOFF-OK drc"
 }]
     set out [magic_run $d drc_run $s]
     if {![regexp {SIGNOFF-OK drc} $out]} { die "drc $block: magic did not finish, see $d/drc_run.log" }
-    set n 0
-    set whys {}
-    foreach line [split [readfile [file join $d drc.txt]] \n] {
-        if {[regexp {^count (\d+)} $line -> c]} { set n [expr {$n + $c}] }
-        if {[regexp {^why (.*)$} $line -> w]} { lappend whys $w }
+    lassign [loadcheck $d $out] bad loaded
+    if {[llength $bad]} { loadcheck_fail DRC $bad; return }
+    # drc.txt: one line 'count N', then one 'why {RULE} N {{x0 y0 x1 y1} ...}' per rule; any other
+    # line, a second count or none is a failure (an unparsed line is never a pass)
+    lassign [::soinputs::drc_result [file join $d drc.txt]] n whys unparsed
+    if {[llength $unparsed]} {
+        puts "DRC $block: FAIL (unparsed lines in drc.txt: [join [lrange $unparsed 0 2] { | }])"
+        set ::fail 1; return
     }
     # the count per rule from listall is authoritative if larger
     set nl 0
@@ -254,6 +277,7 @@ puts "SIGNOFF-OK drc"
         puts [format "  %4d x %s  at (um) %s" [lindex $w 1] [lindex $w 0] [lindex $w 2]]
     }
     foreach p [planted] { puts "  planted $p" }
+    puts "  loaded $loaded"
     # second opinion: the kit's KLayout deck (informational)
     set deck [file join $tech klayout drc ${pdk}_mr.drc]
     set gds [file join $builddir layout $block.gds]
@@ -324,8 +348,12 @@ proc lvs_reference {netlist block d} {
 proc stage_lvs {} {
     global block builddir tech pdk netlist
     set d [stage_dir lvs]
-    set s [string map [list @B@ $block] {
+    file delete [file join $d loaded.txt] [file join $d $block.lvs.spice]
+    lassign [loadcheck $d] bad
+    if {[llength $bad]} { loadcheck_fail LVS $bad; return }
+    set s [string map [list @B@ $block @LOADCHECK@ [loadcheck_script]] {
 load @B@
+@LOADCHECK@
 select top cell
 extract all
 ext2spice lvs
@@ -334,6 +362,9 @@ puts "SIGNOFF-OK lvs"
 }]
     set out [magic_run $d lvs_run $s]
     if {![regexp {SIGNOFF-OK lvs} $out]} { die "lvs $block: extraction failed, see $d/lvs_run.log" }
+    lassign [loadcheck $d $out] bad
+    if {[llength $bad]} { loadcheck_fail LVS $bad; return }
+    if {![file exists [file join $d $block.lvs.spice]]} { puts "LVS $block: FAIL (Magic wrote no extracted netlist, see $d/lvs_run.log)"; set ::fail 1; return }
     set setup [file join $tech netgen ${pdk}_setup.tcl]
     set rep [file join $d lvs.report]
     file delete $rep [file join $d lvs.json]
@@ -397,6 +428,10 @@ puts "SIGNOFF-OK lvs"
     foreach p $xpins {
         if {$p ni [netlist_pins $netlist $block]} { lappend reasons "extra extracted pin $p" }
     }
+    # the delivered pin order (issue 32): the .subckt line of the block and of every block of ours the
+    # reference defines or includes, against their declarations ('pins' in blocks/<cell>/block.tcl)
+    lassign [::sopins::check $ref $block $::blockdir $xpins $::root] preasons pchecked
+    lappend reasons {*}$preasons
     set reasons [lmap r $reasons { if {[info exists seen($r)]} continue; set seen($r) 1; set r }]
     if {[llength $reasons]} {
         puts "LVS $block: FAIL ([join $reasons {; }]) report $rep"
@@ -406,7 +441,7 @@ puts "SIGNOFF-OK lvs"
         set ::fail 1; return
     }
     regexp {Number of devices:\s*(\d+)} $top -> ndev
-    puts "LVS $block: PASS (unique match, no property errors, pins equivalent; [expr {[info exists ndev] ? $ndev : {?}}] devices)"
+    puts "LVS $block: PASS (unique match, no property errors, pins equivalent; [expr {[info exists ndev] ? $ndev : {?}}] devices; pins in the declared order: [join [lmap c $pchecked { lindex [split $c :] 0 }] {, }])"
 }
 
 proc parse_value {v} {
@@ -448,8 +483,10 @@ proc pex_style {d key style} {
     file mkdir $w
     foreach f [glob -nocomplain -directory $w *.mag *.ext *.res.ext *.spice] { file delete $f }
     foreach f [glob -directory $d *.mag] { file copy -force $f $w }
-    set s [string map [list @B@ $block @S@ $style] {
+    file delete [file join $w loaded.txt]
+    set s [string map [list @B@ $block @S@ $style @LOADCHECK@ [loadcheck_script]] {
 load @B@
+@LOADCHECK@
 select top cell
 flatten @B@_flat
 load @B@_flat
@@ -459,6 +496,8 @@ extract all
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice -o @B@.c.spice
+puts "PEXSTYLE-QUERY"
+extract style
 extresist tolerance 10
 extresist all
 ext2spice extresist on
@@ -468,6 +507,11 @@ puts "SIGNOFF-OK pex"
 }]
     set out [magic_run $w pex_run $s]
     if {![regexp {SIGNOFF-OK pex} $out]} { die "pex $block ($style): magic failed, see $w/pex_run.log" }
+    lassign [loadcheck $w $out] bad
+    if {[llength $bad]} { loadcheck_fail PEX $bad; return "" }
+    foreach f [list ${block}_flat.ext $block.c.spice $block.rc.spice ${block}_flat.res.ext] {
+        if {![file exists [file join $w $f]]} { puts "PEX $block: FAIL (Magic wrote no $f at style $style, see $w/pex_run.log)"; set ::fail 1; return "" }
+    }
     # the substrate node ext2spice writes the ground capacitors to
     set gnd ""
     regexp -line {^substrate\s+"([^"]+)"} [readfile [file join $w ${block}_flat.ext]] -> gnd
@@ -479,7 +523,10 @@ puts "SIGNOFF-OK pex"
     set sum [pexmerge::merge [file join $w $block.rc.spice] [file join $w $block.c.spice] \
                  [file join $w ${block}_flat.res.ext] [file join $w $block.raw.pex.spice] $gnd 1]
     if {[regexp {WARNING} $sum]} { die "pex $block ($style): $sum" }
-    return [list [file join $w $block.raw.pex.spice] [file join $w $block.c.spice] $gnd $sum]
+    # the style Magic says it extracted with (issue 31: 'The current style is "ngspice(hrhc)".')
+    set answer ""
+    regexp {PEXSTYLE-QUERY\s*\n[^\n]*?The current style is "([^"]*)"} $out -> answer
+    return [list [file join $w $block.raw.pex.spice] [file join $w $block.c.spice] $gnd $sum $answer [file join $w ${block}_flat.ext]]
 }
 
 # TXT with every capacitor on the nodes of one net scaled by K (the capcut/capraise/capnear fault
@@ -516,12 +563,18 @@ proc stage_pex {} {
     global block builddir netlist pexstyles here
     source [file join $here pexmerge.tcl]
     set d [stage_dir pex]
+    lassign [loadcheck $d] bad
+    if {[llength $bad]} { loadcheck_fail PEX $bad; return }
     set spins [netlist_pins $netlist $block]
     set capcheck {}
     set capfail 0
+    set rcruns [dict create]
     file mkdir [file join $builddir pex]
     foreach {key style} $pexstyles {
-        lassign [pex_style $d $key $style] rawf cf gnd msum
+        set r [pex_style $d $key $style]
+        if {$r eq ""} return
+        lassign $r rawf cf gnd msum answer ext
+        dict set rcruns $key [list $style $answer $ext $cf $gnd]
         set raw [readfile $rawf]
         set xpins [netlist_pins $rawf ${block}_flat]
         if {[lsort $xpins] ne [lsort $spins]} { die "pex $block: extracted pins {$xpins} differ from netlist pins {$spins}" }
@@ -545,19 +598,23 @@ proc stage_pex {} {
         writefile $outf $txt
         # no negative capacitors
         set nneg 0; set ncap 0; set nres 0; set ctot 0.0
+        set unread {}
         foreach line [split [regsub -all {\n\+} $txt " "] \n] {
             if {[regexp -nocase {^\s*(c\S*)\s+\S+\s+\S+\s+(\S+)} $line -> nm val]} {
-                if {[string match -nocase *=* $val]} continue
+                # a capacitor whose value is not read is never skipped (issue 35)
+                if {[string match -nocase *=* $val]} { regexp -nocase {^c=(\S+)$} $val -> val }
                 set v [parse_value $val]
-                if {$v eq ""} continue
+                if {$v eq ""} { lappend unread $line; continue }
                 incr ncap
                 set ctot [expr {$ctot + $v}]
                 if {$v < 0} { incr nneg; puts "  negative capacitor: $line" }
             } elseif {[regexp -nocase {^\s*r\S*\s} $line]} { incr nres }
         }
         if {$nneg} { puts "PEX $block: FAIL ($nneg negative capacitors) $outf"; set ::fail 1; return }
+        if {[llength $unread]} { puts "PEX $block: FAIL ([llength $unread] capacitor lines not read: [lindex $unread 0]) $outf"; set ::fail 1; return }
+        if {!$ncap || !$nres} { puts "PEX $block: FAIL ($ncap capacitors and $nres resistors extracted at $style) $outf"; set ::fail 1; return }
         # the per-net gate: every net's total capacitance against the C-only extraction
-        set g [pexcmp::gate $cf $outf $gnd 1.0 10.0]
+        if {[catch {pexcmp::gate $cf $outf $gnd 1.0 10.0} g]} { puts "PEX $block: FAIL (the per-net gate could not run: $g)"; set ::fail 1; return }
         lassign [dict get $g worst] wn wr wt wq
         set line [format "%s: %d of %d nets above 1 fF within 10 %% of the C-only extraction, worst %s %s fF against %s fF (x%s)" $key [dict get $g ok] [dict get $g nets] $wn $wt $wr $wq]
         if {[llength [dict get $g bad]] || [llength [dict get $g unmapped]] || ![dict get $g nets]} {
@@ -566,12 +623,63 @@ proc stage_pex {} {
             if {[llength [dict get $g unmapped]]} { append line "; unmapped nodes: [lrange [dict get $g unmapped] 0 4]" }
         }
         lappend capcheck $line
+        dict lappend rcruns $key $outf
         puts [format "PEX %s: %s (%s: %d R, %d C, total C %.3f fF, pins %s)" $block $outf $style $nres $ncap [expr {$ctot*1e15}] $spins]
     }
     set verdict [expr {$capfail ? "FAIL" : "PASS"}]
     writefile [file join $builddir pex capcheck.txt] "PEXCAP $block: $verdict\n[join $capcheck \n]\n"
     puts "PEXCAP $block: $verdict ([join $capcheck { | }])"
     if {$capfail} { set ::fail 1 }
+    pex_rcstyles $rcruns
+}
+
+# The RC-corner styles against the kit's tech file and the nominal extraction (issue 31,
+# flow/signoff/rcstyle.tcl): the style Magic used (its answer, the .ext's style and sheet resistances)
+# at every style, and each corner netlist net by net against the nominal one in the direction and
+# within the ratios of the tech's rules. RUNS: key -> {style answer ext c-only gnd netlist}.
+# Prints "PEXRC <block>: PASS|FAIL (...)", writes build/<block>/pex/rcstyle.txt.
+proc pex_rcstyles {runs} {
+    global block builddir tech pdk here
+    source [file join $here rcstyle.tcl]
+    set lines {}
+    set bad {}
+    set techfile [file join $tech magic $pdk.tech]
+    lassign [dict get $runs nom] - - - ncf gnd nnet
+    if {[catch {
+        set nets [dict create]
+        foreach c [pexcmp::read_caps $ncf] { foreach n [lrange $c 0 1] { dict set nets $n 1 } }
+        set N [::rcstyle::nets $nnet $nets $gnd]
+        set parsed [dict create]
+        dict for {key run} $runs {
+            lassign $run style answer ext cf g outf
+            if {![regexp {^([^(]+)(\(.*\))$} $style -> base variant]} { error "style '$style' is not BASE(VARIANT)" }
+            if {![dict exists $parsed $base]} { dict set parsed $base [::rcstyle::tech $techfile $base] }
+            set t [dict get $parsed $base]
+            # the netlist's name is its style: pex-hrhc.spice is ngspice(hrhc) (the extracted check pairs
+            # the corners with the styles by these names: spec/conditions.tsv rc.pairs)
+            if {$variant ne [expr {$key eq "nom" ? "()" : "($key)"}]} { lappend bad "$key: the netlist named $key is extracted with style $style" }
+            foreach p [::rcstyle::used $ext $answer $style $t $variant] { lappend bad "$key: $p" }
+            if {$key eq "nom"} { lappend lines "$key: extracted with $answer (the .ext's style and sheet resistances checked)"; continue }
+            # the move the netlist's name promises (pex-hrhc.spice: the tech's (hrhc) variant)
+            set e [::rcstyle::expect $t "($key)"]
+            set cmp [::rcstyle::compare $N [::rcstyle::nets $outf $nets $gnd] $e]
+            foreach p [dict get $cmp bad] { lappend bad "$key: $p" }
+            lassign [dict get $cmp cworst] cwn cwq
+            lassign [dict get $cmp rworst] rwn rwq
+            set l [format "%s: extracted with %s; C %s net by net (%d nets above 1 fF, the tech's rules x%.3f..x%.3f), nearest nominal %s x%.4f; R %s (%d nets, x%.3f..x%.3f), nearest %s x%.4f" \
+                       $key $answer [dict get $e cdir] [dict get $cmp cnets] [dict get $e cmin] [dict get $e cmax] $cwn [expr {$cwq eq "" ? 0 : $cwq}] \
+                       [dict get $e rdir] [dict get $cmp rnets] [dict get $e rmin] [dict get $e rmax] $rwn [expr {$rwq eq "" ? 0 : $rwq}]]
+            if {[llength [dict get $cmp notr]]} { append l "; R not compared, Magic's resistor network differs: [join [dict get $cmp notr] {, }]" }
+            lappend lines $l
+        }
+    } err]} { lappend bad "the check could not run: $err" }
+    set verdict [expr {[llength $bad] ? "FAIL" : "PASS"}]
+    set head "PEXRC $block: $verdict"
+    if {[llength $bad]} { append head " ([llength $bad] problems: [join [lrange $bad 0 3] {; }])" }
+    writefile [file join $builddir pex rcstyle.txt] "$head\n[join $lines \n]\n[join [lmap b $bad { string cat {FAIL } $b }] \n]\n"
+    puts $head
+    foreach l $lines { puts "  $l" }
+    if {[llength $bad]} { set ::fail 1 }
 }
 
 proc stage_lef {} {
@@ -624,12 +732,13 @@ puts "SIGNOFF-OK lef"
 # Can a router use the LEF? (issue 18) Every pin at least its layer's minimum width, and OpenROAD,
 # with the kit's technology LEF, routes a net to every pin of the cell placed alone (lefcheck.tcl).
 proc stage_access {} {
-    global block builddir viewdir here
+    global block builddir viewdir here netlist
     set lef [file join $viewdir $block.lef]
     if {![file exists $lef]} { die "access $block: no LEF $lef (run the lef stage)" }
     set d [file join $builddir access]
     file delete -force $d
-    lassign [run [file join $builddir access.log] [info nameofexecutable] [file join $here lefcheck.tcl] $lef $block $d] rc out
+    # the netlist's pins: the LEF must hold exactly those (a LEF emptied or cut is no pass)
+    lassign [run [file join $builddir access.log] [info nameofexecutable] [file join $here lefcheck.tcl] $lef $block $d [netlist_pins $netlist $block]] rc out
     if {$rc == 2} { die "access $block: [string trim $out]" }
     regexp -line {^LEFCHECK \S+: (.*)$} $out -> verdict
     puts "ACCESS $block: $verdict"
@@ -718,7 +827,7 @@ foreach st $todo {
 }
 if {$stage eq "all"} {
     # the result lines of every stage, for the datasheet
-    set keep [lsearch -all -inline -regexp [split $::summary \n] {^(DRC|DRC-KLAYOUT|LVS|PEX|PEXCAP|LEF|ACCESS|AREA|PICTURE|TIME) }]
+    set keep [lsearch -all -inline -regexp [split $::summary \n] {^(DRC|DRC-KLAYOUT|LVS|PEX|PEXCAP|PEXRC|LEF|ACCESS|AREA|PICTURE|TIME) }]
     lappend keep "SIGNOFF $block: [expr {$fail ? "$fail stage(s) failed" : "all stages passed"}]"
     writefile [file join $builddir signoff.txt] "[join $keep \n]\n"
 }
