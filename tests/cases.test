@@ -55,20 +55,54 @@ proc case_copy {kind file} {
 }
 proc tail_lines {out n} { return [join [lrange [split [string trim $out] \n] end-[expr {$n - 1}] end] \n] }
 
-# ---- c-regress: the check of each touched block at the typical point must fail as a regression
+# ---- c-regress: the check of each touched block at the typical point must fail as a regression.
+# The copies' checks are started together in the background when this file is read (each is a
+# separate flow run in its own copy, so they share the cores instead of waiting for each other);
+# each test then waits for its own (polling once a second, at most 3600 times).
+proc bg_start {dir tag script} {
+    set log [file join $dir $tag.log]
+    set rcf [file join $dir $tag.rc]
+    file delete $rcf
+    set ::env(SOSLICE_CACHE) [::soslice::cache_dir]
+    exec sh -c "( $script ) > '$log' 2>&1; echo \$? > '$rcf'" &
+    return [list $log $rcf]
+}
+proc bg_wait {job} {
+    lassign $job log rcf
+    for {set i 0} {$i < 3600 && ![file exists $rcf]} {incr i} { after 1000 }
+    if {![file exists $rcf]} { return [list 99 "still running after 3600 polls: $log"] }
+    return [list [string trim [::soslice::readfile $rcf]] [::soslice::readfile $log]]
+}
+set ::regress_jobs {}
 foreach patch [lsort [glob -nocomplain -directory [file join $::cases_dir c-regress] *.patch]] {
-    test cases-regress-[file rootname [file tail $patch]] "c-regress [file tail $patch]: the touched block's check at tt fails, naming a row met at the last landing" -body {
+    set name [file rootname [file tail $patch]]
+    # (not started when the run's -match leaves its test out)
+    set wanted 0
+    foreach m [::tcltest::configure -match] { if {[string match $m cases-regress-$name]} { set wanted 1 } }
+    if {!$wanted} continue
+    if {[catch {
         set d [case_copy regress $patch]
         set blocks [lmap b [patch_blocks $patch] { expr {$b in $::ci_blocks && [regexp -line {^\s*figure } [::soslice::readfile [file join $::repo blocks $b block.tcl]]] ? $b : [continue]} }]
-        if {![llength $blocks]} { return "the patch touches no CI block with figures" }
-        set verdicts {}
+        set jobs {}
         foreach b $blocks {
-            lassign [timed "cases: c-regress [file tail $patch] ($b typ)" {
-                # the layout area row reads the copy's own sign-off area (its layout as patched)
-                if {[file exists [file join $d blocks $b layout.tcl]]} { ::soslice::scratch::run $d $::tclsh @flow/signoff/signoff.tcl area $b }
-                ::soslice::scratch::run $d $::tclsh @flow/soslice.tcl check $b -grid typ
-            }] rc out
-            puts [tail_lines $out 1]
+            # the layout area row reads the copy's own sign-off area (its layout as patched)
+            set sc ""
+            if {[file exists [file join $d blocks $b layout.tcl]]} { append sc "'$::tclsh' '$d/flow/signoff/signoff.tcl' area $b >/dev/null 2>&1; " }
+            append sc "'$::tclsh' '$d/flow/soslice.tcl' check $b -grid typ"
+            lappend jobs $b [bg_start $d check-$b $sc]
+        }
+        dict set ::regress_jobs $name [list $d $jobs]
+    } err]} { dict set ::regress_jobs $name [list "" $err] }
+}
+foreach patch [lsort [glob -nocomplain -directory [file join $::cases_dir c-regress] *.patch]] {
+    test cases-regress-[file rootname [file tail $patch]] "c-regress [file tail $patch]: the touched block's check at tt fails, naming a row met at the last landing" -body {
+        lassign [dict get $::regress_jobs [file rootname [file tail $patch]]] d jobs
+        if {$d eq ""} { return "the case could not be planted: $jobs" }
+        if {![llength $jobs]} { return "the patch touches no CI block with figures" }
+        set verdicts {}
+        foreach {b job} $jobs {
+            lassign [timed "cases: c-regress [file tail $patch] ($b typ)" { bg_wait $job }] rc out
+            puts [lsearch -inline -regexp [split $out \n] "^check $b "]
             set why [::soslice::unmet::check_gate $b sch typ $rc $out 0 $d]
             puts "$b: [expr {$why eq "" ? "the gate PASSES" : $why}]"
             # caught: the gate fails as a regression, and on a row with a measured figure out of its
