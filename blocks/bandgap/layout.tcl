@@ -33,9 +33,8 @@
 # gates unconnected).
 # No coordinate is tied to one W/L: sizes come from bandgap.spice, positions from place::bbox/term.
 #
-# Fault hooks (driver -fault NAME; the driver's own drc_feol / drc_metal hooks apply too):
-#   pnp7     one Q2 unit drawn as a dummy (Q2 = 7 units: LVS must fail)
-#   open     the gate strap of MA1 left out (LVS must fail)
+# The tests plant layout faults by patching a scratch copy of this script
+# (tests/cases/faults/bandgap-*.patch); nothing here draws a fault.
 # signal pin directions for the LEF (the sign-off driver sets them on the ports; supplies: use power/ground)
 set ::pin_direction(bandgap) {vbg output}
 
@@ -375,7 +374,6 @@ set pnpmap {
     {D qe2 qe2 qe2 qe2 va q3e qe2 qe2 qe2 qe2 D}
     {D D D D D D D D D D D D}
 }
-if {[place::fault pnp7]} { lset pnpmap 1 1 D }
 set q2 {XQ2a XQ2b XQ2c XQ2d XQ2e XQ2f XQ2g XQ2h}
 set nd 0
 set nq2 0
@@ -405,7 +403,6 @@ set conn [dict merge $conn $sconn]
 
 # the two row-crossing nodes of the resistor chains: drawn after routing (bg::rjump)
 set omit {{XR1_2 gt} {XR1_3 gb} {XR2_14 gt} {XR2_15 gb}}
-if {[place::fault open]} { lappend omit "XMA1 strap" }
 # a top end (row 5) straight up to the bottom end above it (row 6): via1 on each, metal2 between
 proc bg::rjump {lo hi} {
     set a [place::term $lo g_top]

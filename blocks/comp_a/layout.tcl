@@ -11,20 +11,8 @@
 # horizontal metal3 track per channel half it needs, and every track runs left to the net's
 # vertical metal2 trunk, left of the rows. Pins are labelled on the trunks.
 # No coordinate is tied to one W/L: positions come from place::bbox / place::term.
-#
-# Fault hooks (driver -fault NAME; the driver's own drc_feol / drc_metal hooks apply too):
-#   size       M1 halves drawn w=12 instead of 10 (LVS must fail on properties)
-#   spacing    input-pair row squeezed: its devices' guard-ring taps 0.265 um apart, one grid step
-#              under the MV tap spacing 0.27 um (DRC must fail: "MV Diffusion to MV tap spacing
-#              < 0.27um (diff/tap.3)", a FEOL rule, once per pair of neighbours)
-#   spacing_ok the same row with the taps exactly 0.27 um apart (DRC must pass)
-#   size_tol   XM22 drawn w=2.03 instead of 2: +1.5%, the first 0.01 um step past the kit's 1% LVS
-#              tolerance on w (LVS must fail on properties)
-#   size_tol_ok XM22 drawn w=2.02: +1%, netgen's delta 0.995% (LVS must pass)
-#   short      metal3 bridge inp-inn at the trunks (LVS must fail)
-#   short_ok   the same bridge without its via2 on the inn trunk, crossing it (LVS must pass)
-#   open       the stub of M11's gate (hysteresis feedback) left out (LVS must fail)
-#   swap       the pin labels inp and inn exchanged (LVS must fail on the pins only)
+# The tests plant layout faults by patching a scratch copy of this script
+# (tests/cases/faults/comp_a-*.patch); nothing here draws a fault.
 # signal pin directions for the LEF (the sign-off driver sets them on the ports; supplies: use power/ground)
 set ::pin_direction(comp_a) {inp input inn input out output ibias input}
 
@@ -32,16 +20,9 @@ set N sky130_fd_pr__nfet_g5v0d10v5
 set P sky130_fd_pr__pfet_g5v0d10v5
 
 place::start comp_a
-if {[place::fault swap]} { set place::pinswap {inp inn inn inp} }
 
 # ---------------------------------------------------------------- devices
 # inst type w l nf {terminal net ...}     (sd0 sd1 ... left to right; ring = body)
-set wpair 10
-if {[place::fault size]} { set wpair 12 }
-# XM22 (w=2 in the netlist) at the edge of the kit's LVS tolerance on w (1%)
-set w22 2
-if {[place::fault size_tol]} { set w22 2.03 }
-if {[place::fault size_tol_ok]} { set w22 2.02 }
 set rows {}
 lappend rows [list \
     [list XMB0 $N 2.5 2 1 {g ibias sd0 vss sd1 ibias ring vss}] \
@@ -54,13 +35,13 @@ lappend rows [list \
     [list XM13 $N 3 1 1 {g xb sd0 vss sd1 xb ring vss}] \
     [list XM14 $N 3 1 1 {g xa sd0 vss sd1 o1 ring vss}] \
     [list XM15 $N 3 1 1 {g xb sd0 vss sd1 ob ring vss}] \
-    [list XM22 $N $w22 0.5 1 {g o1 sd0 vss sd1 out ring vss}] ]
+    [list XM22 $N 2 0.5 1 {g o1 sd0 vss sd1 out ring vss}] ]
 lappend rows [list \
     [list XMDL $N 10 1 1 {g vss sd0 vss sd1 vss ring vss}] \
-    [list XM1a $N $wpair 1 1 {g inp sd0 tail sd1 da ring vss}] \
+    [list XM1a $N 10 1 1 {g inp sd0 tail sd1 da ring vss}] \
     [list XM2a $N 10 1 1 {g inn sd0 tail sd1 db ring vss}] \
     [list XM2b $N 10 1 1 {g inn sd0 db sd1 tail ring vss}] \
-    [list XM1b $N $wpair 1 1 {g inp sd0 da sd1 tail ring vss}] \
+    [list XM1b $N 10 1 1 {g inp sd0 da sd1 tail ring vss}] \
     [list XMDR $N 10 1 1 {g vss sd0 vss sd1 vss ring vss}] ]
 lappend rows [list \
     [list XM3a $P 10 1 1 {g da sd0 vdd sd1 da ring vdd}] \
@@ -82,34 +63,5 @@ set pinnets {vss vdd inp inn ibias out}
 # bbox gap inside a row: nfet rings 0.3 um; pfet n-wells abut. Channels at least 0.6 um (nfet
 # ring to pfet n-well).
 set gaps {0.3 0.3 0.0}
-foreach {f tapgap} {spacing 0.265 spacing_ok 0.27} {
-    if {![place::fault $f]} continue
-    # row 1 bbox gap that puts the neighbours' ring taps TAPGAP apart (bbox edge to tap edge
-    # read from the devices; the largest pair sum, so that no pair is farther apart)
-    set m 0.0
-    set names [lindex $rowinsts 1]
-    foreach a [lrange $names 0 end-1] b [lrange $names 1 end] {
-        set mr [expr {[lindex [place::bbox $a] 2] - [lindex [place::term $a tap] 2]}]
-        set ml [expr {[lindex [place::term $b tap] 0] - [lindex [place::bbox $b] 0]}]
-        set m [expr {max($m, $mr + $ml)}]
-    }
-    lset gaps 1 [expr {$tapgap - $m}]
-}
 set plan [place::rowplan $rowinsts $conn $gaps 0.6]
-set rowy [dict get $plan rowy]
-set omit {}
-if {[place::fault open]} { lappend omit "XM11 g" }
-set trunkx [place::rowroute $plan $pinnets $omit]
-
-if {[place::fault short]} {
-    # metal3 bridge between the inp and inn trunks, between rows 1 and 2
-    place::bridge [dict get $trunkx inp] [dict get $trunkx inn] [expr {([lindex $rowy 1] + [lindex $rowy 2]) / 2.0}]
-}
-if {[place::fault short_ok]} {
-    # the same metal3 bridge without its via2 on the inn trunk: it only crosses it (no short)
-    set xa [dict get $trunkx inp]
-    set xb [dict get $trunkx inn]
-    set y [expr {([lindex $rowy 1] + [lindex $rowy 2]) / 2.0}]
-    place::via2 $xa $y
-    place::hwire metal3 $y [expr {min($xa, $xb) - 0.185}] [expr {max($xa, $xb) + 0.185}] 0.3
-}
+set trunkx [place::rowroute $plan $pinnets]

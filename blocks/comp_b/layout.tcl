@@ -23,12 +23,8 @@
 # centroid (1 2 2 1) between the tail units. Sizes are read from comp_b.spice, so the layout
 # follows the netlist; no coordinate is tied to one W/L (positions come from place::bbox/term).
 #
-# Fault hooks (driver -fault NAME):
-#   size     one unit of the input device XM1 drawn 1.5x wider (offset; LVS must fail)
-#   spacing  the pfet row pushed down to 0.1 um from the tallest nfet ring (HV n-well to p-tap;
-#            DRC must fail)
-#   short    metal3 bridge between the inp and inn tracks (LVS must fail)
-#   open     gate stub of the hysteresis steering device XMH1 left out (LVS must fail)
+# The tests plant layout faults by patching a scratch copy of this script
+# (tests/cases/faults/comp_b-*.patch); nothing here draws a fault.
 # signal pin directions for the LEF (the sign-off driver sets them on the ports; supplies: use power/ground)
 set ::pin_direction(comp_b) {inp input inn input out output ibias input clk input}
 
@@ -51,7 +47,6 @@ proc W {inst {div 1}} { return [expr {[lindex [dict get $::sz $inst] 0] / double
 proc L {inst} { return [lindex [dict get $::sz $inst] 1] }
 
 set w1 [W XM1 2]
-if {[place::fault size]} { set w1 [expr {1.5 * $w1}] }
 
 # groups: {nfets} {pfets}; each device: inst type w l {terminal net ...}
 set groups [list \
@@ -281,7 +276,6 @@ foreach d $alld {
 }
 set y0 [dict create n [expr {$ytop_n + 0.60}]]
 set ybot_p [expr {[dict get $y0 n] + ($ntn - 1) * $pitch + 0.60}]
-if {[place::fault spacing]} { set ybot_p [expr {$ytop_n + 0.10}] }
 set ytop_p -1e9
 foreach d $alld {
     lassign $d inst type
@@ -312,7 +306,6 @@ foreach row {n p} {
 }
 foreach s $stubs {
     lassign $s net row x inst t
-    if {[place::fault open] && $inst eq "XMH1" && $t eq "g"} continue
     set y [termy $inst $t]
     set yt [ynet $row $net]
     via1s $x $y
@@ -379,14 +372,6 @@ foreach r $railstubs {
     set y [termy $inst $t]
     via1s $x $y
     place::vwire metal2 $x $y [expr {$row eq "n" ? $ryn : $ryp}] $m2w
-}
-
-if {[place::fault short]} {
-    # metal3 bridge between the inp and inn tracks at the left end of the later track
-    set ri [dict get $trackrect n inp]
-    set rn [dict get $trackrect n inn]
-    set xb [expr {max([lindex $ri 0], [lindex $rn 0]) + 0.2}]
-    place::rect metal3 $xb [expr {min([lindex $ri 1], [lindex $rn 1])}] [expr {$xb + 0.3}] [expr {max([lindex $ri 3], [lindex $rn 3])}]
 }
 
 # ---------------------------------------------------------------- net names

@@ -17,11 +17,8 @@
 # Pins are labelled on the trunks. No coordinate is tied to one W/L: positions come from
 # place::bbox / place::term.
 #
-# Fault hooks (driver -fault NAME):
-#   size     one half of the NMOS input device mn1 drawn w=6 instead of 5 (LVS must fail)
-#   spacing  the tp n-well row moved to 0.5 um above the vdd n-well devices (DRC must fail)
-#   short    metal3 bridge inp-inn at the trunks (LVS must fail)
-#   open     the gate stub of one cross-coupled half (hysteresis path) left out (LVS must fail)
+# The tests plant layout faults by patching a scratch copy of this script
+# (tests/cases/faults/comp_c-*.patch); nothing here draws a fault.
 # signal pin directions for the LEF (the sign-off driver sets them on the ports; supplies: use power/ground)
 set ::pin_direction(comp_c) {inp input inn input out output ibias input}
 
@@ -32,8 +29,6 @@ place::start comp_c
 
 # ---------------------------------------------------------------- devices
 # inst type w l {terminal net ...}   (sd0 sd1 left to right; ring = body)
-set wn1 5
-if {[place::fault size]} { set wn1 6 }
 set rows {}
 lappend rows [list \
     [list XMTa  $N 4 2 {g ibias sd0 vss sd1 tn ring vss}] \
@@ -58,7 +53,7 @@ lappend rows [list \
     [list XMDAb $N 6 1 {g a sd0 a sd1 vss ring vss}] \
     [list XMXAb $N 7.5 1 {g b sd0 a sd1 vss ring vss}] ]
 lappend rows [list \
-    [list XMN1a $N $wn1 1 {g inp sd0 tn sd1 dn1 ring vss}] \
+    [list XMN1a $N 5 1 {g inp sd0 tn sd1 dn1 ring vss}] \
     [list XMN2a $N 5 1 {g inn sd0 tn sd1 dn2 ring vss}] \
     [list XMN2b $N 5 1 {g inn sd0 dn2 sd1 tn ring vss}] \
     [list XMN1b $N 5 1 {g inp sd0 dn1 sd1 tn ring vss}] ]
@@ -98,24 +93,4 @@ set gaps [list 0.3 0.3 0.3 0.0 0.0]
 # n-well (vdd) to n-well (tp) 2.0 um HV rule + margin
 set minch [list 0.6 0.6 0.6 0.8 2.6 0.6]
 set plan [place::rowplan $rowinsts $conn $gaps $minch]
-set rowy [dict get $plan rowy]
-if {[place::fault spacing]} {
-    # tp n-well row 0.5 um above the vdd n-well devices under it (HV n-well spacing is 2.0 um)
-    set r4 [lindex $rowinsts 4]
-    set xr [lindex [place::bbox [lindex $r4 end]] 2]
-    set ymax -1e9
-    foreach i [lindex $rowinsts 3] {
-        lassign [place::bbox $i] a b c d
-        if {$a < $xr} { set ymax [expr {max($ymax, $d)}] }
-    }
-    lset rowy 4 [expr {$ymax + 0.5}]
-    place::row $r4 0.0 [lindex $rowy 4] [lindex $gaps 4]
-}
-set omit {}
-if {[place::fault open]} { lappend omit "XMXAa g" }
-set trunkx [place::rowroute $plan $pinnets $omit]
-
-if {[place::fault short]} {
-    # metal3 bridge between the inp and inn trunks, between rows 1 and 2
-    place::bridge [dict get $trunkx inp] [dict get $trunkx inn] [expr {([lindex $rowy 1] + [lindex $rowy 2]) / 2.0}]
-}
+set trunkx [place::rowroute $plan $pinnets]

@@ -46,16 +46,8 @@
 # on the trunks with a via2/via3 stack.
 # No coordinate is tied to one W/L: sizes come from regulator.spice, positions from place::bbox/term.
 #
-# Fault hooks (driver -fault NAME; the driver's own drc_feol / drc_metal hooks apply too):
-#   spacing  a metal4 sliver 0.10 um above the vss bus (DRC must fail)
-#   short    a metal4 strap from the vss bus to the vdd bus at the left end (LVS must fail)
-#   open     the pass device's gate stub left out (LVS must fail)
-#   size     the pass device drawn with fingers 10 % wider (LVS must fail on properties)
-#   em_wire  the output current (2 mA) reaches the vout pin through a 0.3 um metal2 wire (0.84 mA at the
-#            kit's 2.8 mA/um) between two via stacks instead of a 4 um metal4 neck (DRC and LVS pass;
-#            'em regulator' should FAIL on that wire. It does not yet: Magic's R extraction lumps the
-#            neck, both stacks and the wire into one resistor between two metal4 nodes, which
-#            flow/lib/em.tcl lists as lumped, not judged: open work, not run by CI)
+# The tests plant layout faults by patching a scratch copy of this script
+# (tests/cases/faults/regulator-*.patch); nothing here draws a fault.
 # signal pin directions for the LEF (the sign-off driver sets them on the ports; supplies: use power/ground)
 set ::pin_direction(regulator) {vbg input vsns input vout output}
 
@@ -90,9 +82,9 @@ proc reg::nodes {inst} { return [dict get $::net $inst nodes] }
 
 # a FET row entry: NAME drawn as one of PARTS parallel parts of the netlist's INST (each with the
 # netlist's fingers / PARTS), terminals TERMS: {name type w-per-finger l nf terms}
-proc reg::fet {name inst parts terms {w ""}} {
+proc reg::fet {name inst parts terms} {
     set nf [expr {[reg::p $inst nf] / $parts}]
-    if {$w eq ""} { set w [expr {double([reg::p $inst w]) / $parts / $nf}] }
+    set w [expr {double([reg::p $inst w]) / $parts / $nf}]
     return [list $name [reg::p $inst model] $w [reg::p $inst l] $nf $terms]
 }
 # source/drain stripes of an NF-finger device: outer stripes S, alternating with D
@@ -247,9 +239,7 @@ lappend rows [list [reg::fetn XMP3a XMP3 2] [reg::fetn XMP4a XMP4 2] [reg::fetn 
                   [reg::fetn XMPB XMPB] [reg::fetn XMPT XMPT] [reg::fetn XMPN XMPN] [reg::fetn XMPK XMPK]]
 # row 5 (above the capacitors): the pass device (its sources and drains wired by hand: only gate and
 # ring routed), the wake-up pfets
-set wpass ""
-if {[place::fault size]} { set wpass [expr {1.1 * [reg::p XMPP w] / [reg::p XMPP nf]}] }
-set mpp [reg::fet XMPP XMPP 1 [list g [lindex [reg::nodes XMPP] 1] ring [lindex [reg::nodes XMPP] 3]] $wpass]
+set mpp [reg::fet XMPP XMPP 1 [list g [lindex [reg::nodes XMPP] 1] ring [lindex [reg::nodes XMPP] 3]]]
 lappend rows [list $mpp [reg::fetn XMSPa XMSPa] [reg::fetn XMSPb XMSPb]]
 
 set conn [dict create]
@@ -334,7 +324,7 @@ proc reg::stub {x ys yt w ring} {
     place::vwire metal2 $x $ys $yt $w
     place::via1 $x $yt
 }
-proc reg::drawstubs {rowinsts conn tracky w extvar omit} {
+proc reg::drawstubs {rowinsts conn tracky w extvar {omit {}}} {
     upvar 1 $extvar ext
     for {set r 0} {$r < [llength $rowinsts]} {incr r} {
         foreach dir {up down} {
@@ -354,10 +344,8 @@ set hn [dict get $plan hn]
 set tracky [place::tracky $hn $chy $margin $pitch]
 set pintrunks {vbg vsns}
 set trunkx [place::trunkx [place::pinsfirst [list {*}$pintrunks vss vdd] [place::netsof [dict keys $tracky]]] -1.0 $tpitch]
-set omit {}
-if {[place::fault open]} { lappend omit "XMPP g" }
 set ext [dict create]
-reg::drawstubs $rowinsts $conn $tracky $m2w ext $omit
+reg::drawstubs $rowinsts $conn $tracky $m2w ext
 set trunky [dict create]
 place::drawtracks $ext $tracky $trunkx $m3w trunky metal1
 set ytop [lindex [place::cellbbox] 3]
@@ -445,22 +433,9 @@ set vv [list [expr {$x0 + $wcc + 0.5}] [expr {$ycc + 1.0}] [expr {$x0 + $wcc + 2
 reg::via3s $vv
 place::rect metal4 [lindex $vv 0] [lindex $vv 1] [expr {[lindex $tco1 0] + 1.0}] [lindex $vv 3]
 place::rect metal4 [expr {[lindex $tco2 0] + 1.0}] [lindex $tco2 3] [expr {[lindex $tco2 2] - 1.0}] [lindex $tco1 1]
-# the output pin: a 4 um metal4 neck from Co1's top plate to the cell's top edge (under the em_wire
-# fault the neck's middle, from 2.5 um above the capacitors to 3 um under the top edge, is a 0.3 um
-# metal2 wire between two via stacks)
+# the output pin: a 4 um metal4 neck from Co1's top plate to the cell's top edge
 set vpin [list [expr {$x1 + 2.0}] [lindex $tco1 3] [expr {$x1 + 6.0}] [expr {$vddy + $bus / 2}]]
-if {[place::fault em_wire]} {
-    set xn [place::cx $vpin]
-    set ya [expr {$yt + 2.5}]
-    set yz [expr {[lindex $vpin 3] - 3.0}]
-    place::rect metal4 [lindex $vpin 0] [lindex $vpin 1] [lindex $vpin 2] [expr {$ya + 0.25}]
-    reg::stack $xn $ya
-    place::vwire metal2 $xn $ya $yz 0.3
-    reg::stack $xn $yz
-    place::rect metal4 [lindex $vpin 0] [expr {$yz - 0.25}] [lindex $vpin 2] [lindex $vpin 3]
-} else {
-    place::rect metal4 {*}$vpin
-}
+place::rect metal4 {*}$vpin
 place::pin vout metal4 [list [lindex $vpin 0] [expr {[lindex $vpin 3] - 2.0}] [lindex $vpin 2] [lindex $vpin 3]] signal
 
 # ---------------------------------------------------------------- f2 and vref: metal4 to their trunks
@@ -488,13 +463,6 @@ foreach n [dict keys $trunkx] { set xl [expr {min($xl, [dict get $trunkx $n] - 1
 set xend [expr {max($xright, $x1 + $wco + 0.5)}]
 place::hwire metal4 $vssy $xl $xend $bus
 place::hwire metal4 $vddy $xl [expr {$px1 + 0.5}] $bus
-# fault 'spacing': a metal4 sliver 0.10 um above the vss bus (metal4 spacing 0.30 um: DRC must fail)
-if {[place::fault spacing]} {
-    set ys [expr {$vssy + $bus / 2.0 + 0.10}]
-    place::rect metal4 $xl $ys [expr {$xl + 2.0}] [expr {$ys + 0.4}]
-}
-# fault 'short': a metal4 strap from the vss bus up to the vdd bus at the cell's left end (LVS must fail)
-if {[place::fault short]} { place::vwire metal4 [expr {$xl + 0.5}] $vssy $vddy 0.5 }
 foreach {n y} [list vss $vssy vdd $vddy] {
     set x [dict get $trunkx $n]
     lassign [dict get $trunks $n] tx0 ty0 tx1 ty1

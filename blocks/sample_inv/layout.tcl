@@ -3,12 +3,8 @@
 # (the driver sources flow/signoff/place.tcl and cd's into build/<block>/layout).
 # No coordinate below is tied to one W/L: everything is derived from the
 # generated devices' bounding boxes and terminal rectangles.
-#
-# Fault hooks (place::fault NAME, enabled with the driver's -fault NAME):
-#   size    nfet drawn with w=1.2 (layout-only mis-size, LVS must fail)
-#   spacing pfet row pushed too close to the nfet row (DRC must fail)
-#   short   metal1 bridge between in and out (LVS must fail)
-#   open    drain strap (metal2) left out (LVS must fail)
+# The tests plant layout faults by patching a scratch copy of this script
+# (tests/cases/faults/sample_inv-*.patch); nothing here draws a fault.
 # signal pin directions for the LEF (the sign-off driver sets them on the ports; supplies: use power/ground)
 set ::pin_direction(sample_inv) {in input out output}
 
@@ -16,12 +12,10 @@ set wn 1
 set wp 2
 set ln 0.5
 set lp 0.5
-if {[place::fault size]} { set wn 1.2 }
 
 # row gap between the nfet p-tap ring and the pfet n-well (um); the HV
 # rule n-well to MV p-tap must hold, DRC proves it.
 set gap 0.60
-if {[place::fault spacing]} { set gap 0.10 }
 
 set dev [list nf 1 {*}$place::ringed]
 place::start sample_inv
@@ -60,13 +54,8 @@ set dp [place::term XMP d]
 place::via1 [place::cx $dn] [place::cy $dn]
 place::via1 [place::cx $dp] [place::cy $dp]
 set xo [place::cx $dn]
-if {![place::fault open]} {
-    place::vwire metal2 $xo [place::cy $dn] [place::cy $dp] $m1w
-}
+place::vwire metal2 $xo [place::cy $dn] [place::cy $dp] $m1w
 set outrect [list [expr {$xo - $m1w/2}] [place::cy $dn] [expr {$xo + $m1w/2}] [place::cy $dp]]
-if {[place::fault open]} {
-    set outrect [list [expr {$xo - 0.16}] [expr {[place::cy $dp] - 0.16}] [expr {$xo + 0.16}] [expr {[place::cy $dp] + 0.16}]]
-}
 
 # ---- sources to guard ring (body): metal1 from source stripe to ring side
 foreach {inst} {XMN XMP} {
@@ -90,12 +79,6 @@ place::hwire metal1 [place::cy $rt] $x0 $x1 $rw
 set h [expr {$rw / 2}]
 set vssrect [list $x0 [expr {[place::cy $rb] - $h}] $x1 [expr {[place::cy $rb] + $h}]]
 set vddrect [list $x0 [expr {[place::cy $rt] - $h}] $x1 [expr {[place::cy $rt] + $h}]]
-
-if {[place::fault short]} {
-    # metal1 bridge from the gate strap to the drain via landing
-    place::hwire metal1 $yin $xg $xo 0.3
-    place::vwire metal1 $xo [place::cy $dn] $yin 0.32
-}
 
 # ---- pins, names exactly as in sample_inv.spice
 place::pin in  metal2 $inrect  signal

@@ -26,12 +26,8 @@
 # No coordinate is tied to one W/L: positions come from place::bbox / place::term and from the
 # subcells' bounding boxes and port labels.
 #
-# Fault hooks (driver -fault NAME; the subcells are always drawn without faults):
-#   size     Schmitt trigger nfet Xcore_Xflt_XMS4 drawn 1 um narrower (LVS: property error)
-#   spacing  a metal2 sliver 0.1 um from the vss trunk (DRC: metal2 spacing)
-#   short    metal2 bridge between the rdata and ridle trunks (LVS must fail)
-#   open     the gate stub of the Schmitt feedback pfet Xcore_Xflt_XMS3 left out (LVS must fail)
-#   swap     the pin labels bp and bm exchanged on their trunks (LVS must fail on the pins only)
+# The tests plant layout faults by patching a scratch copy of this script
+# (tests/cases/faults/slice-*.patch); nothing here draws a fault.
 # signal pin directions for the LEF (the sign-off driver sets them on the ports; supplies: use power/ground)
 set ::pin_direction(slice) {bp input bm input rdata output ridle output}
 
@@ -40,14 +36,11 @@ namespace eval slice {
 }
 source [file join $slice::dir layout-netlist.tcl]
 
-# draw a subcell by sourcing its own layout script (faults off), then read its bbox and the
+# draw a subcell by sourcing its own layout script, then read its bbox and the
 # rectangles of its port labels (internal units, cell coordinates)
 proc slice::subcell {cell} {
     variable sub
-    set saved [expr {[info exists ::signoff_faults] ? $::signoff_faults : {}}]
-    set ::signoff_faults {}
     set rc [catch {uplevel #0 [list source [place::blockfile $slice::dir $cell layout.tcl]]} err]
-    set ::signoff_faults $saved
     if {$rc} { error "slice: layout of $cell failed: $err" }
     load $cell
     units internal
@@ -108,7 +101,7 @@ proc slice::build {} {
     variable subs
 
     slice::read_netlist [file join $dir slice.spice] slice
-    set pinnets {vss vdd bp bm ridle rdata}   ;# rdata/ridle adjacent: the short fault bridges them
+    set pinnets {vss vdd bp bm ridle rdata}   ;# rdata/ridle adjacent (tests/cases/faults/slice-short.patch bridges them)
     set labelnets {c0 c1 c2 bps bms}
 
     # ------------------------------------------------------------ subcells (their own scripts)
@@ -121,13 +114,11 @@ proc slice::build {} {
 
     # ------------------------------------------------------------ core devices
     place::start slice
-    if {[place::fault swap]} { set place::pinswap {bp bm bm bp} }
     set conn [dict create]
     set row0 {}
     set row1 {}
     foreach d $devs {
         lassign $d inst model w l nf c
-        if {[place::fault size] && [string match *Xflt_XMS4 $inst]} { set w [expr {$w - 1.0}] }
         place::make $inst $model $w $l $nf $place::ringed
         if {[string match -nocase *pfet* $model]} { lappend row1 $inst } else { lappend row0 $inst }
         dict set conn $inst $c
@@ -295,16 +286,11 @@ proc slice::build {} {
     }
 
     # ------------------------------------------------------------ draw the core routing
-    # stubs: the open fault's stub is left out, the direct ones (dkeys) are drawn with the bus
-    set faultomit {}
-    foreach i [dict keys $conn] {
-        if {[place::fault open] && [string match *Xflt_XMS3 $i]} { lappend faultomit "$i g" }
-    }
+    # stubs: the direct ones (dkeys) are drawn with the bus
     set ext [dict create]
     set directf {}
-    foreach ks [place::drawstubs $rowinsts $conn $tracky $m2w ext [concat $faultomit $dkeys]] {
-        lassign $ks key st
-        if {"[lindex $st 3] [lindex $st 4]" ni $faultomit} { lappend directf $st }
+    foreach ks [place::drawstubs $rowinsts $conn $tracky $m2w ext $dkeys] {
+        lappend directf [lindex $ks 1]
     }
     dict for {net xc} $crossx {
         lassign [dict get $cross $net] r k1 k2
@@ -383,19 +369,6 @@ proc slice::build {} {
         if {![dict exists $trunky $n]} { error "slice: pin $n has no trunk" }
     }
 
-    # ------------------------------------------------------------ faults
-    if {[place::fault spacing]} {
-        # (the vss trunk is drawn $supw wide: the sliver sits 0.1 um from its real edge)
-        set xt [dict get $trunkx vss]
-        set hw [expr {($tw + [dict get $wide vss]) / 2.0}]
-        set y [expr {$ybot + 2.0}]
-        place::rect metal2 [expr {$xt - $hw - 0.1 - 0.3}] $y [expr {$xt - $hw - 0.1}] [expr {$y + 0.5}]
-    }
-    if {[place::fault short]} {
-        set xa [dict get $trunkx rdata]
-        set xb [dict get $trunkx ridle]
-        place::hwire metal2 [expr {$ybot + 0.5}] [expr {min($xa,$xb)}] [expr {max($xa,$xb)}] $tw
-    }
     select clear
 }
 

@@ -3,7 +3,7 @@
 # in the top cell. Run by the sign-off driver:  tclsh flow/signoff/signoff.tcl layout transceiver
 #
 # Hierarchy: tx, regulator, bandgap and slice are made here by sourcing their own
-# blocks/<cell>/layout.tcl (faults off), as the slice makes its bias and comp_a cells, so the
+# blocks/<cell>/layout.tcl, as the slice makes its bias and comp_a cells, so the
 # transceiver always follows their current layout. The top cell has no device of its own.
 #
 # Floorplan (y up; the regulator mirrored left-right so that its vbg / vsns pins face the bandgap):
@@ -40,12 +40,8 @@
 # No coordinate is tied to one W/L: every position comes from the subcells' bounding boxes and port
 # labels (read after each subcell's own script has drawn it).
 #
-# Fault hooks (driver -fault NAME; the subcells are drawn without faults except for 'size'):
-#   spacing  a metal3 sliver 0.1 um from the bp wire in channel C (DRC must fail)
-#   short    a metal3 bridge between the rdata and ridle wires in the gap G2 (LVS must fail)
-#   open     the via2 of the vbg link at the bandgap left out (LVS must fail)
-#   size     the tx subcell drawn with its own 'size' fault (its output pfet to bp 10 % wider:
-#            LVS must fail on properties, through the hierarchy)
+# The tests plant layout faults by patching a scratch copy of this script or of a subcell's
+# (tests/cases/faults/transceiver-*.patch); nothing here draws a fault.
 # signal pin directions for the LEF (the sign-off driver sets them on the ports; supplies: use power/ground)
 set ::pin_direction(transceiver) {txd input txen input lpreq input rdata output ridle output bp output bm output}
 
@@ -57,14 +53,11 @@ namespace eval trx {
     array set inst {}
 }
 
-# draw a subcell by sourcing its own layout script with the faults FAULTS (normally none), then read
+# draw a subcell by sourcing its own layout script, then read
 # its bbox and its port label rectangles (um, cell coordinates)
-proc trx::subcell {cell {faults {}}} {
+proc trx::subcell {cell} {
     variable sub
-    set saved [expr {[info exists ::signoff_faults] ? $::signoff_faults : {}}]
-    set ::signoff_faults $faults
     set rc [catch {uplevel #0 [list source [place::blockfile $trx::dir $cell layout.tcl]]} err]
-    set ::signoff_faults $saved
     if {$rc} { error "transceiver: layout of $cell failed: $err" }
     load $cell
     units internal
@@ -145,9 +138,7 @@ proc trx::stack {x y w h {top metal5}} {
 proc trx::build {} {
     variable sub
     # ------------------------------------------------------------ subcells (their own scripts)
-    set txf {}
-    if {[place::fault size]} { set txf {size} }
-    trx::subcell tx $txf
+    trx::subcell tx
     trx::subcell regulator
     trx::subcell bandgap
     trx::subcell slice
@@ -231,7 +222,7 @@ proc trx::build {} {
     place::rect metal2 [lindex $rvbg 0] [expr {$yg - 0.2}] [lindex $rvbg 2] [expr {[lindex $rvbg 1] + 0.3}]
     place::rect metal2 [lindex $bvbg 0] [expr {$yg - 0.2}] [lindex $bvbg 2] [expr {[lindex $bgb 1] + 0.3}]
     trx::v2 $xr $yg
-    if {![place::fault open]} { trx::v2 $xb $yg }
+    trx::v2 $xb $yg
     place::hwire metal3 $yg $xr $xb 0.4
 
     # ------------------------------------------------------------ vref: force (vout) and sense (vsns)
@@ -295,9 +286,6 @@ proc trx::build {} {
     place::rect metal2 [lindex $sbp 0] [expr {$ybp - 0.2}] [lindex $sbp 2] [expr {[lindex $sbp 1] + 0.3}]
     trx::v2 $xsbp $ybp
     place::pin bp metal4 [list 0 $c0 [lindex $bpc 2] $c1]
-    if {[place::fault spacing]} {
-        place::rect metal3 [expr {$xw + 5.0}] [expr {$ybp + 0.15 + 0.1}] [expr {$xw + 7.0}] [expr {$ybp + 0.15 + 0.4}]
-    }
 
     # ------------------------------------------------------------ bm: strap from the column to the top edge
     set bmc [trx::pt Xtx bm]
@@ -329,11 +317,6 @@ proc trx::build {} {
             place::pin $p metal2 [list [expr {$x - 0.2}] [expr {$ytop - 1.0}] [expr {$x + 0.2}] $ytop]
         }
         incr k
-    }
-    if {[place::fault short]} {
-        place::hwire metal3 [expr {$ysl + 20.0}] $xri $xrd 0.3
-        trx::v2 $xri [expr {$ysl + 20.0}]
-        trx::v2 $xrd [expr {$ysl + 20.0}]
     }
 
     # ------------------------------------------------------------ vdd

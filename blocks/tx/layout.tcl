@@ -34,11 +34,8 @@
 # to the buses by via stacks, bp / bm tied to the output columns by metal4 routes in the middle gap.
 # No coordinate is tied to one W/L: sizes come from tx.spice, positions from place::bbox / term.
 #
-# Fault hooks (driver -fault NAME; the driver's own drc_feol / drc_metal hooks apply too):
-#   spacing  a metal4 sliver 0.10 um above the vss bus (DRC must fail)
-#   short    a metal4 strap from the bp column to the vdd bus (LVS must fail)
-#   open     the left pfet's gate line not fed from its pre-driver (LVS must fail)
-#   size     the output pfet to bp drawn with fingers 10 % wider (LVS must fail on properties)
+# The tests plant layout faults by patching a scratch copy of this script
+# (tests/cases/faults/tx-*.patch); nothing here draws a fault.
 set ::pin_direction(tx) {txd input txen input lpreq input vref input bp output bm output}
 
 namespace eval tx {}
@@ -130,7 +127,6 @@ proc tx::parts {role {partw 16.0}} {
         set nf [tx::p $inst nf]
         set m [tx::p $inst m]
         set wf [expr {double([tx::p $inst w]) / $nf}]
-        if {[place::fault size] && $role eq {p bp}} { set wf [expr {1.1 * $wf}] }
         set wf [tx::num $wf]
         set g [lindex [tx::nodes $inst] 1]
         # a stripe shared by two fingers carries 2 Idesign / nf; its via2 cuts (its kind's bands, about
@@ -630,10 +626,6 @@ set xl [tx::x l $udc1]
 set xr [tx::x r $udc1]
 place::rect metal4 $xl $vdd0 $xr $vdd1
 place::rect metal4 $xl $vss0 $xr $vss1
-if {[place::fault spacing]} {
-    set ys [expr {$vss1 + 0.10}]
-    place::rect metal4 [expr {$xl + 10.0}] $ys [expr {$xl + 12.0}] [expr {$ys + 0.4}]
-}
 
 # ---------------------------------------------------------------- trunks, stacks, feeds
 # a via2 + via3 stack from a metal2 trunk at X, Y up to metal4 (metal3 and metal4 pads 0.5 um)
@@ -692,17 +684,12 @@ foreach n {bp bm} y [list $ybp $ybm] side {l r} {
 foreach key [dict keys $gates] {
     lassign [dict get $gates $key] g y glo ghi
     set side [string index $key 0]
-    if {[place::fault open] && $key eq "lp"} continue
     set x [dict get $trunkx $g]
     set xg [tx::x $side $ug]
     place::vwire metal2 $xg [expr {min($y, $glo) - 0.16}] [expr {max($y, $ghi) + 0.16}] 1.0
     tx::stack $x $y
     tx::stack $xg $y
     place::hwire metal4 $y $x $xg 0.5
-}
-if {[place::fault short]} {
-    # bp column straight up into the vdd bus
-    tx::rect l metal4 $udc0 $phi [expr {$udc0 + 1.0}] [expr {$vdd0 + 1.0}]
 }
 
 # ---------------------------------------------------------------- pins

@@ -28,8 +28,7 @@
 #   place::via1 X Y                         metal1-metal2 via centred on X,Y
 #   place::via2 X Y                         metal2-metal3 via centred on X,Y
 #   place::ringtap INST SIDE ?N?            N mcons (with metal1) along a ring side
-#   place::pin NAME LAYER RECT ?USE?        port label (USE signal|power|ground); the
-#                                            names in $place::pinswap are exchanged (swap faults)
+#   place::pin NAME LAYER RECT ?USE?        port label (USE signal|power|ground)
 #   place::netlabel NAME LAYER RECT         net name label (no port)
 #
 # Rows and channels (the routing scheme of bias, comp_a, comp_c and the slice core; see
@@ -56,9 +55,6 @@
 #   place::rowplan ROWINSTS CONN GAPS MINCH ?CHFIX?   plan channels, place the rows -> PLAN
 #   place::rowroute PLAN PINS ?OMIT? ?PINLEN?         draw all the routing of a PLAN -> TRUNKX
 #   $place::wires                           the channel geometry (pitch, widths, margin) in um
-#   place::bridge X1 X2 Y                   metal3 bridge with via2 at both ends (short faults)
-#   place::plant FAULTS                     the driver's generic DRC faults (drc_feol, drc_metal and
-#                                            their _ok twins): shape pairs right of the top cell
 #
 # Devices are drawn by magic::gencell with guard 1 and full_metal 1, the
 # guard ring carrying only locali (viag* 0) so metal1 may cross it.
@@ -76,14 +72,11 @@ namespace eval place {
     array set T {}
     array set L {}
     variable top ""
-    variable pinswap {}  ;# port name -> name drawn instead (swap fault hooks); cleared by start
 }
 
 proc place::start {cell} {
     variable S
     variable top
-    variable pinswap
-    set pinswap {}
     units internal
     load $cell -silent
     set top $cell
@@ -364,8 +357,6 @@ proc place::ringtap {inst side {n 1}} {
 # port label on LAYER covering RECT; ports are numbered in call order, the
 # driver re-indexes them in the netlist's pin order afterwards.
 proc place::pin {name layer r {use signal}} {
-    variable pinswap
-    if {[dict exists $pinswap $name]} { set name [dict get $pinswap $name] }
     units internal
     lassign [place::ilist $r] a b c d
     box ${a}i ${b}i ${c}i ${d}i
@@ -376,11 +367,6 @@ proc place::pin {name layer r {use signal}} {
         ground { port use ground; port class inout }
         default { port use signal; port class inout }
     }
-}
-
-# fault hooks: the driver's -fault NAME options land in ::signoff_faults
-proc place::fault {name} {
-    return [expr {[info exists ::signoff_faults] && ($name in $::signoff_faults)}]
 }
 
 # net name label (no port) on LAYER covering RECT, so the extracted netlist keeps the name
@@ -636,7 +622,7 @@ proc place::stub {x ys yt w {ring 0}} {
 
 # draw the stubs of every row into their channel half's track (TRACKY "k h net" -> y), metal2
 # width W, and widen EXTVAR ("k h net" -> {xmin xmax} of the track's stubs). Stubs whose
-# "inst term" is in OMIT are not drawn (fault hooks, stubs routed elsewhere); they are returned
+# "inst term" is in OMIT are not drawn (stubs routed elsewhere); they are returned
 # as a list of {key stub}.
 proc place::drawstubs {rowinsts conn tracky w extvar {omit {}}} {
     upvar 1 $extvar ext
@@ -723,8 +709,8 @@ namespace eval place {
 
 # plan the channels of the rows ROWINSTS (CONN: inst -> {terminal net}) and place the rows, left
 # ends at x = 0, row k with a bbox gap of GAPS(k) between its devices. MINCH: minimum channel
-# height (one value or one per channel); CHFIX: dict channel -> height that overrides the plan
-# (fault hooks). Returns PLAN, a dict: rowinsts conn gaps hn (nets per channel half), chy
+# height (one value or one per channel); CHFIX: dict channel -> height that overrides the plan.
+# Returns PLAN, a dict: rowinsts conn gaps hn (nets per channel half), chy
 # (channel bottoms), rowy (row bottoms).
 proc place::rowplan {rowinsts conn gaps minch {chfix {}}} {
     variable wires
@@ -762,71 +748,6 @@ proc place::rowroute {plan pins {omit {}} {pinlen ""}} {
     set cb [place::cellbbox]
     place::trunks $trunky $trunkx $tw $pins [expr {[lindex $chy 0] + 0.3}] [expr {[lindex $cb 3] - 0.3}] $pinlen
     return $trunkx
-}
-
-# metal3 bridge 0.3 um wide at Y between two metal2 lines at X1 and X2, with a via2 at each end:
-# the "short" fault hook of layouts routed with place::rowroute (trunk to trunk)
-proc place::bridge {x1 x2 y} {
-    place::via2 $x1 $y
-    place::via2 $x2 $y
-    place::hwire metal3 $y [expr {min($x1, $x2)}] [expr {max($x1, $x2)}] 0.3
-}
-
-# ---------------------------------------------------------------- generic DRC faults
-# The sign-off driver's -fault drc_feol / drc_metal (and the _ok twins) are drawn by the driver in
-# any block's top cell, after its layout.tcl: a pair of shapes one manufacturing grid step
-# (0.005 um) closer than a drc(full) spacing rule allows (exactly one violation), or exactly at
-# the minimum (no error). Each planted fault gets a slot 3 um high, 3 um right of the cell's
-# bounding box (clear of every well and diffusion of the cell). The minimums were measured with
-# drc(full) of the kit's sky130A.tech (flow/signoff/README.md):
-#   drc_feol   two 0.6 x 0.6 um MV n-diffusions (mvndiffusion) 0.295 um apart:
-#              "MV Diffusion spacing < 0.3um (diff/tap.15a)"; drc_feol_ok: 0.300 um apart.
-#              A contacted MV p-tap 0.5 um below them keeps the latch-up rule LU.2 (n-diffusion
-#              within 15 um of a p-tap) and licon.16 (taps contacted) quiet.
-#   drc_metal  two 0.6 x 0.6 um metal1 squares 0.135 um apart: "Metal1 spacing < 0.14um
-#              (met1.2)"; drc_metal_ok: 0.140 um apart. Magic marks both facing edges of the one
-#              violation (the rule's two type lists differ), so it counts 2 error boxes.
-namespace eval place {
-    variable plants {
-        drc_feol     {feol  0.295 0.300 diff/tap.15a}
-        drc_feol_ok  {feol  0.300 0.300 diff/tap.15a}
-        drc_metal    {metal 0.135 0.140 met1.2}
-        drc_metal_ok {metal 0.140 0.140 met1.2}
-    }
-}
-# FAULTS: the driver's fault names (others are ignored). Returns one line per planted fault:
-# "NAME RULE gap G min M region {x0 y0 x1 y1}" (um; the region spans the shape pair).
-proc place::plant {faults} {
-    variable plants
-    set todo [lsearch -all -inline -regexp $faults {^drc_(feol|metal)(_ok)?$}]
-    if {![llength $todo]} { return {} }
-    lassign [place::cellbbox] bx0 by0 bx1 by1
-    set out {}
-    set slot 0
-    foreach f [lsort $todo] {
-        lassign [dict get $plants $f] kind gap min rule
-        set x [expr {$bx1 + 3.0}]
-        set y [expr {$by0 + 1.0 + 3.0 * $slot}]
-        incr slot
-        set xb [expr {$x + 0.6 + $gap}]
-        if {$kind eq "feol"} {
-            # contacted MV p-tap (0.41 um high), 0.5 um below the diffusions
-            place::rect mvpsubdiff $x $y [expr {$x + 1.0}] [expr {$y + 0.41}]
-            place::rect locali [expr {$x + 0.415}] [expr {$y + 0.04}] [expr {$x + 0.585}] [expr {$y + 0.37}]
-            place::rect mvpsubdiffcont [expr {$x + 0.415}] [expr {$y + 0.12}] [expr {$x + 0.585}] [expr {$y + 0.29}]
-            set ys [expr {$y + 0.91}]
-            place::rect mvndiffusion $x $ys [expr {$x + 0.6}] [expr {$ys + 0.6}]
-            place::rect mvndiffusion $xb $ys [expr {$xb + 0.6}] [expr {$ys + 0.6}]
-        } else {
-            set ys $y
-            place::rect metal1 $x $ys [expr {$x + 0.6}] [expr {$ys + 0.6}]
-            place::rect metal1 $xb $ys [expr {$xb + 0.6}] [expr {$ys + 0.6}]
-        }
-        set region [lmap v [list $x $ys [expr {$xb + 0.6}] [expr {$ys + 0.6}]] { format %.3f $v }]
-        lappend out [list $f $rule gap $gap min $min region $region]
-    }
-    select clear
-    return $out
 }
 
 # a file of a sibling block (blocks/<cell>/<name>) of the block whose folder is DIR: next to DIR, else

@@ -3,7 +3,7 @@
 # Targets:  layout-<block> drc-<block> lvs-<block> pex-<block> lef-<block> access-<block>
 #           area-<block> picture-<block> signoff-<block> (all stages)
 # The stages depend on layout-% so "make -j" never races on build/<block>/layout.
-# Optional: SIGNOFF_ARGS="-blockdir /tmp/x/<block> -fault size"
+# Optional: SIGNOFF_ARGS="-blockdir /tmp/x/<block>" (or -builddir DIR, -klayout 0)
 
 SIGNOFF_DIR  := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
 SIGNOFF      ?= tclsh $(SIGNOFF_DIR)/signoff.tcl

@@ -1,19 +1,17 @@
 #!/usr/bin/env tclsh
 # soslice layout sign-off driver.
 #
-#   tclsh flow/signoff/signoff.tcl <stage> <block> ?-blockdir DIR? ?-builddir DIR? ?-fault NAME ...? ?-klayout 0|1?
+#   tclsh flow/signoff/signoff.tcl <stage> <block> ?-blockdir DIR? ?-builddir DIR? ?-klayout 0|1?
 #
 # stages: layout drc lvs pex lef access area picture all
 # -klayout 0 leaves out the DRC stage's informational KLayout second opinion (the gate tests).
-# The driver's own fault hooks (any block): drc_feol, drc_feol_ok, drc_metal, drc_metal_ok (shape
-# pairs drawn by place::plant at the layout stage), negcap (the pex stage negates one capacitor).
 # See flow/signoff/README.md.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 
 proc usage {} {
-    puts stderr "usage: tclsh flow/signoff/signoff.tcl <layout|drc|lvs|pex|lef|access|area|picture|all> <block> ?-blockdir DIR? ?-builddir DIR? ?-fault NAME?... ?-klayout 0|1?"
+    puts stderr "usage: tclsh flow/signoff/signoff.tcl <layout|drc|lvs|pex|lef|access|area|picture|all> <block> ?-blockdir DIR? ?-builddir DIR? ?-klayout 0|1?"
     exit 2
 }
 proc die {msg} { puts stderr "signoff: $msg"; exit 1 }
@@ -22,13 +20,11 @@ if {[llength $argv] < 2} usage
 lassign $argv stage block
 set blockdir [file join $root blocks $block]
 set builddir ""
-set faults {}
 set klayout 1
 foreach {k v} [lrange $argv 2 end] {
     switch -- $k {
         -blockdir { set blockdir [file normalize $v] }
         -builddir { set builddir [file normalize $v] }
-        -fault    { lappend faults $v }
         -klayout  { if {$v ni {0 1}} usage; set klayout $v }
         default   usage
     }
@@ -45,8 +41,8 @@ foreach f [list $rcfile [file join $tech netgen ${pdk}_setup.tcl]] {
     if {![file readable $f]} { puts stderr "signoff: error: kit $pdk has no [file tail $f] (looked for $f)"; exit 2 }
 }
 
-# build directory: build/<block> for the real block; a scratch block dir or a
-# fault run gets its own directory so it never clobbers the real results.
+# build directory: build/<block> for the real block; a scratch block dir gets its own
+# directory so it never clobbers the real results.
 set scratch [expr {$blockdir ne [file normalize [file join $root blocks $block]]}]
 if {$builddir eq ""} {
     set builddir [file join $root build $block]
@@ -54,10 +50,9 @@ if {$builddir eq ""} {
         set tag [string map {/ _ . _} [string trimleft [file dirname $blockdir] /]]
         set builddir [file join $root build scratch $tag $block]
     }
-    if {[llength $faults]} { append builddir "-fault-[join [lsort $faults] -]" }
 }
-# committed views (LEF, PNG) go into the block dir, except for fault runs
-set viewdir [expr {[llength $faults] ? $builddir : $blockdir}]
+# committed views (LEF, PNG) go into the block dir
+set viewdir $blockdir
 set netlist [file join $blockdir $block.spice]
 set layoutdir [file join $builddir layout]
 
@@ -128,23 +123,15 @@ proc stage_dir {name} {
 
 # ---------------------------------------------------------------- stages
 proc stage_layout {} {
-    global here blockdir block layoutdir faults netlist
+    global here blockdir block layoutdir netlist
     file delete -force $layoutdir
     file mkdir $layoutdir
     set pins [netlist_pins $netlist $block]
     set s ""
-    append s "set ::signoff_faults [list $faults]\n"
     append s "source [list [file join $here place.tcl]]\n"
     append s "source [list [file join $blockdir layout.tcl]]\n"
     append s "load $block\n"
     append s {
-# the driver's generic DRC faults (place::plant: drc_feol, drc_metal, their _ok twins)
-set planted [place::plant $::signoff_faults]
-if {[llength $planted]} {
-    set pf [open planted.txt w]
-    foreach p $planted { puts $pf $p }
-    close $pf
-}
 set ports {}
 for {set p [port first]} {$p >= 0 && $p ne ""} {set p [port $p next]} {
     lappend ports [port $p name]
@@ -183,22 +170,13 @@ puts "SIGNOFF-OK layout"
     set out [magic_run $layoutdir layout_run $s]
     if {[regexp {SIGNOFF-ERROR ([^\n]*)} $out -> msg]} { die "layout $block: $msg" }
     if {![regexp {SIGNOFF-OK layout} $out]} { die "layout $block: magic did not finish, see $layoutdir/layout_run.log" }
-    writefile [file join $layoutdir stamp] "faults $faults\n"
+    writefile [file join $layoutdir stamp] "layout\n"
     puts "LAYOUT $block: [file join $layoutdir $block.mag]"
-    foreach p [planted] { puts "  planted $p" }
 }
 
-# the generic DRC faults planted by the layout stage: lines "NAME RULE gap G min M region {...}"
-proc planted {} {
-    global layoutdir
-    set f [file join $layoutdir planted.txt]
-    if {![file exists $f]} { return {} }
-    return [lsearch -all -inline -not -exact [split [readfile $f] \n] ""]
-}
-
-# layout is (re)made when missing or older than its sources / other faults
+# layout is (re)made when missing or older than its sources
 proc need_layout {} {
-    global layoutdir block blockdir here faults
+    global layoutdir block blockdir here
     set mag [file join $layoutdir $block.mag]
     set stamp [file join $layoutdir stamp]
     set redo [expr {![file exists $mag] || ![file exists $stamp]}]
@@ -207,7 +185,6 @@ proc need_layout {} {
         foreach f [list [file join $blockdir layout.tcl] [file join $here place.tcl] [file join $blockdir $block.spice]] {
             if {[file mtime $f] > $t} { set redo 1 }
         }
-        if {[readfile $stamp] ne "faults $faults\n"} { set redo 1 }
     }
     if {$redo} { timed layout stage_layout }
 }
@@ -253,7 +230,6 @@ puts "SIGNOFF-OK drc"
     foreach w $whys {
         puts [format "  %4d x %s  at (um) %s" [lindex $w 1] [lindex $w 0] [lindex $w 2]]
     }
-    foreach p [planted] { puts "  planted $p" }
     # second opinion: the kit's KLayout deck (informational)
     set deck [file join $tech klayout drc ${pdk}_mr.drc]
     set gds [file join $builddir layout $block.gds]
@@ -419,20 +395,6 @@ proc parse_value {v} {
     return [expr {double($num)}]
 }
 
-# TXT with its first positive capacitor value negated (the negcap fault hook)
-proc negate_one_cap {txt} {
-    set out {}
-    set done 0
-    foreach line [split $txt \n] {
-        if {!$done && [regexp -nocase {^(\s*c\S*\s+\S+\s+\S+\s+)(\S+)(.*)$} $line -> head val tail]} {
-            set v [parse_value $val]
-            if {$v ne "" && $v > 0} { set line "$head-$val$tail"; set done 1 }
-        }
-        lappend out $line
-    }
-    return [join $out \n]
-}
-
 # The RC-extraction styles of the kit's Magic tech: nominal and the two RC corners (the extracted
 # check pairs them with the transistor corners, spec/conditions.tsv rc.pairs).
 set pexstyles {nom ngspice() hrhc ngspice(hrhc) lrlc ngspice(lrlc)}
@@ -482,36 +444,6 @@ puts "SIGNOFF-OK pex"
     return [list [file join $w $block.raw.pex.spice] [file join $w $block.c.spice] $gnd $sum]
 }
 
-# TXT with every capacitor on the nodes of one net scaled by K (the capcut/capraise/capnear fault
-# hooks): the net is the one of the largest capacitor to ground whose node is a port (a named net).
-proc scale_net_caps {txt k} {
-    global netlist block
-    set pins [netlist_pins $netlist $block]
-    set best ""; set bv 0
-    foreach line [split $txt \n] {
-        if {[regexp -nocase {^\s*c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b val]} {
-            set v [parse_value $val]
-            if {$v eq ""} continue
-            foreach n [list $a $b] {
-                regsub {\.[ntr][0-9]+$} $n {} base
-                if {$base in $pins && $base ni {vdd vss} && $v > $bv} { set bv $v; set best $base }
-            }
-        }
-    }
-    set out {}
-    foreach line [split $txt \n] {
-        if {$best ne "" && [regexp -nocase {^(\s*c\S*\s+(\S+)\s+(\S+)\s+)(\S+)(.*)$} $line -> head a b val tail]} {
-            set hit 0
-            foreach n [list $a $b] { regsub {\.[ntr][0-9]+$} $n {} base; if {$base eq $best} { set hit 1 } }
-            set v [parse_value $val]
-            if {$hit && $v ne ""} { set line "$head[format %.6g [expr {$v * $k * 1e15}]]f$tail" }
-        }
-        lappend out $line
-    }
-    puts "  fault: every capacitor of net $best scaled by $k"
-    return [join $out \n]
-}
-
 proc stage_pex {} {
     global block builddir netlist pexstyles here
     source [file join $here pexmerge.tcl]
@@ -534,13 +466,6 @@ proc stage_pex {} {
             set txt "$raw\n.subckt $block $spins\nXpex $xpins ${block}_flat\n.ends $block\n"
         }
         set txt "* $block extracted by flow/signoff, style $style: Magic R extraction (extresist) with the capacitance of a C-only extraction (pexmerge.tcl)\n$txt"
-        # fault hooks (issue 15, 16): negcap negates one capacitor (the negative-cap rule must fail);
-        # capcut / capraise scale every capacitor of one net to 85 % / 115 % and capnear to 95 % (the
-        # per-net gate must fail on the first two and pass the third)
-        if {"negcap" in $::faults} { set txt [negate_one_cap $txt] }
-        foreach {f k} {capcut 0.85 capraise 1.15 capnear 0.95} {
-            if {$f in $::faults} { set txt [scale_net_caps $txt $k] }
-        }
         set outf [file join $builddir pex [expr {$key eq "nom" ? "$block.pex.spice" : "$block.pex-$key.spice"}]]
         writefile $outf $txt
         # no negative capacitors
@@ -708,7 +633,7 @@ foreach st $todo {
     if {$stage eq "all"} {
         # keep going over all stages, report the overall status at the end
         set rc [catch {exec [info nameofexecutable] [info script] $st $block -blockdir $blockdir -builddir $builddir \
-                          {*}[concat {*}[lmap f $faults {list -fault $f}]] -klayout $klayout 2>@1} out]
+                          -klayout $klayout 2>@1} out]
         puts $out
         append ::summary $out \n
         if {$rc} { incr fail }
