@@ -2,19 +2,27 @@
 # must fail with the right one-line reason, and, where there is one, a case just inside, which must
 # pass. Each test records its gate with gate_record (tests/common.tcl).
 #
-# The cases are fault hooks (flow/signoff/README.md, "Gate cases"): the driver's own drc_feol,
-# drc_metal (+ _ok) and negcap, and the block hooks of blocks/comp_a/layout.tcl and
-# blocks/slice/layout.tcl. Fault runs build into build/<block>-fault-<names>/ (the driver's
-# choice); the clean runs here into build/tests/gates-clean/<block>, never into build/<block>.
+# The cases are patch files, tests/cases/faults/NAME.patch (flow/signoff/README.md, "Gate cases"):
+# each a deliberate test bug in comp_a's or the slice's layout script or in the extraction's merge
+# (flow/signoff/pexmerge.tcl), applied to a scratch copy of the repository (flow/lib/scratch.tcl,
+# build/copies/gates-NAME/), where the sign-off stage runs; the delivered sources have no fault
+# switch. The clean runs use one unpatched scratch copy (build/copies/gates-clean/), never build/<block>.
 # DRC runs with -klayout 0: the gate is Magic's drc(full) count; KLayout's opinion is informational.
 source [file join [file dirname [info script]] common.tcl]
-set ::gates_signoff [list [info nameofexecutable] [file join $::repo flow signoff signoff.tcl]]
+if {![namespace exists ::soslice::scratch]} { source [file join $::repo flow lib scratch.tcl] }
 
-# run a sign-off stage; returns {rc output} (rc 0 or 1)
-proc gso {args} {
-    set rc [catch {exec {*}$::gates_signoff {*}$args 2>@1} out]
-    regsub {\n?child process exited abnormally$} $out {} out
+# run a sign-off stage in the scratch copy DIR; returns {rc output} (rc 0 or 1)
+proc gso {dir args} {
+    lassign [::soslice::scratch::run $dir [info nameofexecutable] @flow/signoff/signoff.tcl {*}$args] rc out
     return [list [expr {$rc ? 1 : 0}] $out]
+}
+# the patch NAME (tests/cases/faults/NAME.patch) applied to a fresh scratch copy, and the sign-off
+# stage ARGS run there; returns {rc output copy-dir} (a patch that does not apply is an error: the
+# test fails)
+proc gpatch {name args} {
+    set dir [::soslice::scratch::copy gates-$name]
+    ::soslice::scratch::apply $dir [file join $::repo tests cases faults $name.patch]
+    return [list {*}[gso $dir {*}$args] $dir]
 }
 # the first line of OUT matching the regexp PAT ("" if none)
 proc gline {out pat} { return [lsearch -inline -regexp [split $out \n] $pat] }
@@ -28,10 +36,11 @@ proc gdrcrules {out} {
     }
     return $r
 }
-# the planted region {x0 y0 x1 y1} of the driver's DRC fault NAME, from the DRC stage's output
-proc gregion {out name} {
-    set l [lindex [lsearch -all -inline -regexp [split $out \n] "^  planted $name "] end]
-    return [lindex [string trim $l] end]
+# the planted region {x0 y0 x1 y1} (um) of a DRC pair patch, written by the patched layout script of
+# BLOCK into its layout folder in the copy DIR ("" when it is not there)
+proc gregion {dir block} {
+    set f [file join $dir build $block layout planted.txt]
+    return [expr {[file exists $f] ? [string trim [::soslice::readfile $f]] : ""}]
 }
 # 1 when every box of BOXES lies inside REGION (um)
 proc ginside {boxes region} {
@@ -50,10 +59,11 @@ proc glvs {out block} {
     if {[regexp "^LVS $block: PASS" $l]} { return PASS }
     return $l
 }
-# the clean design's stage STAGE of BLOCK, run once per test file (into build/tests/gates-clean)
+# the clean design's stage STAGE of BLOCK, run once per test file in one unpatched scratch copy
 proc gclean {stage block} {
+    if {![info exists ::gates_clean_dir]} { set ::gates_clean_dir [::soslice::scratch::copy gates-clean] }
     if {![info exists ::gates_clean($stage,$block)]} {
-        set ::gates_clean($stage,$block) [gso $stage $block -builddir [file join $::repo build tests gates-clean $block] -klayout 0]
+        set ::gates_clean($stage,$block) [gso $::gates_clean_dir $stage $block -klayout 0]
     }
     return $::gates_clean($stage,$block)
 }
@@ -61,14 +71,14 @@ proc gclean {stage block} {
 # ---------------------------------------------------------------- DRC
 test gates-drc-feol-comp_a {DRC: two MV diffusions 0.295 um apart (diff/tap.15a: 0.30) fail with exactly that one error; 0.300 um passes} -body {
     timed "gates: drc feol comp_a (past, inside)" {
-        lassign [gso drc comp_a -fault drc_feol -klayout 0] rc1 out1
-        lassign [gso drc comp_a -fault drc_feol_ok -klayout 0] rc2 out2
+        lassign [gpatch comp_a-drc_feol drc comp_a -klayout 0] rc1 out1 dir1
+        lassign [gpatch comp_a-drc_feol_ok drc comp_a -klayout 0] rc2 out2
     }
     set l1 [gline $out1 {^DRC comp_a: }]
     set l2 [gline $out2 {^DRC comp_a: }]
     set rules [gdrcrules $out1]
     lassign [lindex $rules 0] n why boxes
-    set in [ginside $boxes [gregion $out1 drc_feol]]
+    set in [ginside $boxes [gregion $dir1 comp_a]]
     set caught [expr {$rc1 == 1 && $l1 eq "DRC comp_a: 1 errors" && [llength $rules] == 1 && $n == 1 && [string match *(diff/tap.15a) $why] && $in
                       && $rc2 == 0 && $l2 eq "DRC comp_a: 0 errors" && ![llength [gdrcrules $out2]]}]
     gate_record drc-feol-comp_a $caught "past (gap 0.295 um): '$l1' $n x $why; inside (gap 0.300 um): '$l2'"
@@ -79,24 +89,24 @@ test gates-drc-feol-comp_a {DRC: two MV diffusions 0.295 um apart (diff/tap.15a:
 # checked from either side): one violation, two error boxes, both inside the planted pair
 test gates-drc-metal-comp_a {DRC: two metal1 squares 0.135 um apart (met1.2: 0.14) fail with that one violation only; 0.140 um passes} -body {
     timed "gates: drc metal comp_a (past, inside)" {
-        lassign [gso drc comp_a -fault drc_metal -klayout 0] rc1 out1
-        lassign [gso drc comp_a -fault drc_metal_ok -klayout 0] rc2 out2
+        lassign [gpatch comp_a-drc_metal drc comp_a -klayout 0] rc1 out1 dir1
+        lassign [gpatch comp_a-drc_metal_ok drc comp_a -klayout 0] rc2 out2
     }
     set l1 [gline $out1 {^DRC comp_a: }]
     set l2 [gline $out2 {^DRC comp_a: }]
     set rules [gdrcrules $out1]
     lassign [lindex $rules 0] n why boxes
-    set in [ginside $boxes [gregion $out1 drc_metal]]
+    set in [ginside $boxes [gregion $dir1 comp_a]]
     set caught [expr {$rc1 == 1 && $l1 eq "DRC comp_a: 2 errors" && [llength $rules] == 1 && $n == 2 && [string match *(met1.2) $why] && $in
                       && $rc2 == 0 && $l2 eq "DRC comp_a: 0 errors" && ![llength [gdrcrules $out2]]}]
     gate_record drc-metal-comp_a $caught "past (gap 0.135 um): '$l1' $n x $why (the two facing edges of one violation); inside (gap 0.140 um): '$l2'"
     list $rc1 $l1 [llength $rules] $n $why $in $rc2 $l2
 } -result {1 {DRC comp_a: 2 errors} 1 2 {Metal1 spacing < 0.14um (met1.2)} 1 0 {DRC comp_a: 0 errors}}
 
-test gates-drc-spacing-comp_a {comp_a's spacing hook (input-pair guard-ring taps 0.265 um apart) fails on the FEOL rule diff/tap.3 only; spacing_ok (0.27 um) passes} -body {
+test gates-drc-spacing-comp_a {comp_a's input-pair row squeezed (guard-ring taps 0.265 um apart) fails on the FEOL rule diff/tap.3 only; taps 0.27 um apart pass} -body {
     timed "gates: drc spacing comp_a (past, inside)" {
-        lassign [gso drc comp_a -fault spacing -klayout 0] rc1 out1
-        lassign [gso drc comp_a -fault spacing_ok -klayout 0] rc2 out2
+        lassign [gpatch comp_a-spacing drc comp_a -klayout 0] rc1 out1
+        lassign [gpatch comp_a-spacing_ok drc comp_a -klayout 0] rc2 out2
     }
     set rules [gdrcrules $out1]
     list $rc1 [regexp {^DRC comp_a: [1-9][0-9]* errors$} [gline $out1 {^DRC comp_a: }]] [lmap r $rules { lindex $r 1 }] $rc2 [gline $out2 {^DRC comp_a: }]
@@ -105,9 +115,9 @@ test gates-drc-spacing-comp_a {comp_a's spacing hook (input-pair guard-ring taps
 # ---------------------------------------------------------------- LVS
 test gates-lvs-property-comp_a {LVS: XM22 w +1.5% (past the kit's 1% tolerance) and the M1 halves w=12 fail on properties; w +1% passes} -body {
     timed "gates: lvs property comp_a (3 runs)" {
-        lassign [gso lvs comp_a -fault size_tol] rc1 out1
-        lassign [gso lvs comp_a -fault size] rc2 out2
-        lassign [gso lvs comp_a -fault size_tol_ok] rc3 out3
+        lassign [gpatch comp_a-size_tol lvs comp_a] rc1 out1
+        lassign [gpatch comp_a-size lvs comp_a] rc2 out2
+        lassign [gpatch comp_a-size_tol_ok lvs comp_a] rc3 out3
     }
     set r1 [glvs $out1 comp_a]; set r2 [glvs $out2 comp_a]; set r3 [glvs $out3 comp_a]
     lassign {? ? ?} wl ws delta
@@ -119,8 +129,8 @@ test gates-lvs-property-comp_a {LVS: XM22 w +1.5% (past the kit's 1% tolerance) 
 
 test gates-lvs-short-comp_a {LVS: a metal3 bridge inp-inn fails (netlists do not match); the same bridge one via short of the inn trunk passes} -body {
     timed "gates: lvs short comp_a (past, inside)" {
-        lassign [gso lvs comp_a -fault short] rc1 out1
-        lassign [gso lvs comp_a -fault short_ok] rc2 out2
+        lassign [gpatch comp_a-short lvs comp_a] rc1 out1
+        lassign [gpatch comp_a-short_ok lvs comp_a] rc2 out2
     }
     set r1 [glvs $out1 comp_a]; set r2 [glvs $out2 comp_a]
     gate_record lvs-short-comp_a [expr {$rc1 == 1 && $r1 eq "netlists do not match; pin inn not extracted" && $rc2 == 0 && $r2 eq "PASS"}] \
@@ -130,7 +140,7 @@ test gates-lvs-short-comp_a {LVS: a metal3 bridge inp-inn fails (netlists do not
 
 test gates-lvs-open-comp_a {LVS: M11's gate stub left out fails (netlists do not match); the clean layout passes} -body {
     timed "gates: lvs open comp_a (past, clean)" {
-        lassign [gso lvs comp_a -fault open] rc1 out1
+        lassign [gpatch comp_a-open lvs comp_a] rc1 out1
         lassign [gclean lvs comp_a] rc2 out2
     }
     set r1 [glvs $out1 comp_a]; set r2 [glvs $out2 comp_a]
@@ -141,7 +151,7 @@ test gates-lvs-open-comp_a {LVS: M11's gate stub left out fails (netlists do not
 
 test gates-lvs-swap-comp_a {LVS: the inp/inn pin labels swapped fail on the pins only (pins swapped: inp <-> inn); the clean layout passes} -body {
     timed "gates: lvs swap comp_a (past, clean)" {
-        lassign [gso lvs comp_a -fault swap] rc1 out1
+        lassign [gpatch comp_a-swap lvs comp_a] rc1 out1
         lassign [gclean lvs comp_a] rc2 out2
     }
     set r1 [glvs $out1 comp_a]; set r2 [glvs $out2 comp_a]
@@ -152,7 +162,7 @@ test gates-lvs-swap-comp_a {LVS: the inp/inn pin labels swapped fail on the pins
 
 test gates-lvs-swap-slice {LVS: the slice's bp/bm pin labels swapped fail on the pins only (pins swapped: bp <-> bm); the clean slice passes} -body {
     timed "gates: lvs swap slice (past, clean)" {
-        lassign [gso lvs slice -fault swap] rc1 out1
+        lassign [gpatch slice-swap lvs slice] rc1 out1
         lassign [gclean lvs slice] rc2 out2
     }
     set r1 [glvs $out1 slice]; set r2 [glvs $out2 slice]
@@ -164,7 +174,7 @@ test gates-lvs-swap-slice {LVS: the slice's bp/bm pin labels swapped fail on the
 # ---------------------------------------------------------------- PEX
 test gates-pex-negcap-comp_a {PEX: one extracted capacitor negated fails (1 negative capacitors); the clean extraction passes} -body {
     timed "gates: pex negcap comp_a (past, clean)" {
-        lassign [gso pex comp_a -fault negcap] rc1 out1
+        lassign [gpatch pex-negcap pex comp_a] rc1 out1
         lassign [gclean pex comp_a] rc2 out2
     }
     set l1 [gline $out1 {^PEX comp_a: }]
@@ -179,9 +189,9 @@ test gates-pex-negcap-comp_a {PEX: one extracted capacitor negated fails (1 nega
 
 test gates-pex-cap-comp_a {PEX per-net gate: one net's capacitance cut to 85 % or raised to 115 % fails, 95 % passes} -body {
     timed "gates: pex per-net capacitance comp_a (85, 115, 95 %)" {
-        lassign [gso pex comp_a -fault capcut] rc1 out1
-        lassign [gso pex comp_a -fault capraise] rc2 out2
-        lassign [gso pex comp_a -fault capnear] rc3 out3
+        lassign [gpatch pex-capcut pex comp_a] rc1 out1
+        lassign [gpatch pex-capraise pex comp_a] rc2 out2
+        lassign [gpatch pex-capnear pex comp_a] rc3 out3
     }
     set l1 [gline $out1 {^PEXCAP comp_a: }]
     set l2 [gline $out2 {^PEXCAP comp_a: }]

@@ -35,14 +35,20 @@ test signoff-3 {the LEF stage fails on a signal pin whose direction the layout d
     list $rc1 $rc2 [regexp {LEF sample_inv: FAIL \(pin roles: in DIRECTION INOUT USE SIGNAL} $out] [regexp {out DIRECTION} $out]
 } -result {0 1 1 0}
 
+# The planted layout faults: each a patch file (tests/cases/faults/sample_inv-FAULT.patch, a deliberate
+# test bug) applied to a scratch copy of the repository, where the stage runs (flow/lib/scratch.tcl);
+# the clean layout passes the same stages (signoff-1).
+if {![namespace exists ::soslice::scratch]} { source [file join $::repo flow lib scratch.tcl] }
 foreach {fault stage pat} {
     spacing drc  {DRC sample_inv: [1-9][0-9]* errors}
     size    lvs  {LVS sample_inv: FAIL.*[Pp]ropert}
     short   lvs  {LVS sample_inv: FAIL}
     open    lvs  {LVS sample_inv: FAIL}
 } {
-    test signoff-fault-$fault "a planted layout fault ($fault) is caught by $stage" -body {
-        lassign [so $stage sample_inv -fault $fault] rc out
-        list $rc [regexp $pat $out]
+    test signoff-fault-$fault "a planted layout fault ($fault, a patch on a scratch copy) is caught by $stage" -body {
+        set dir [::soslice::scratch::copy signoff-sample_inv-$fault]
+        ::soslice::scratch::apply $dir [file join $::repo tests cases faults sample_inv-$fault.patch]
+        lassign [::soslice::scratch::run $dir [info nameofexecutable] @flow/signoff/signoff.tcl $stage sample_inv] rc out
+        list [expr {$rc ? 1 : 0}] [regexp $pat $out]
     } -result {1 1}
 }
