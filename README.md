@@ -65,7 +65,7 @@ parallel; inside a block the flow runs `JOBS` ngspice processes at once.
 | `flow/signoff/` | layout sign-off: Magic layout, `drc(full)`, netgen LVS, extraction, LEF, area, picture (its README) |
 | `flow/bus/` | the PRBS pattern generator |
 | `flow/main.tcl` | the main job |
-| `flow/faults.tcl` | runs the clean design through the benches and sign-off stages the faults use, then plants a block's declared netlist faults and its layout faults, and proves the checks catch them (fails if the clean design fails) |
+| `flow/faults.tcl` | runs the clean design through the benches and sign-off stages the faults use, then plants a block's declared netlist faults and its layout faults (the patches `tests/cases/faults/BLOCK-{spacing,short,open,size}.patch`, each on a scratch copy), and proves the checks catch them (fails if the clean design fails) |
 | `spec/scope.tsv` | the brief's deliverables and the evidence the flow looks for: the unmet list (`make unmet`) |
 | `blocks/<block>/` | one folder per block: netlist `<block>.spice`, `hand-sizing.md`, `benches/`, `block.tcl`, `layout.tcl`, `datasheet.md` |
 | `blocks/bias/` | the shared bias generator (Vgs/R on xhigh_po), four 10 uA outputs |
@@ -168,7 +168,10 @@ and of Ridle into the PRBS decoder and one wrong output into the low-power-idle 
 reaction bench a stand-in slice whose Ridle never falls: t_act must fail with its lower bound, not go
 unmeasured.
 `tests/signoff-gates.test` does the same for DRC (one FEOL and one metal spacing violation), LVS (one
-property error, short, open, swapped pin pair) and the extraction's negative-capacitor rule. CI writes
+property error, short, open, swapped pin pair) and the extraction's negative-capacitor rule. Every
+planted layout or extraction fault is a patch file, `tests/cases/faults/*.patch` (a deliberate test
+bug, saying so in its first lines), applied to a scratch copy of the repository (`flow/lib/scratch.tcl`);
+the delivered layout scripts and sign-off driver have no fault switch. CI writes
 every gate's case to `build/tests/gates.txt`; the unmet list holds "every gate proven" until all are.
 
 ### LEFs a router can use, supply pins sized for their current

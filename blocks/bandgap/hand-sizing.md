@@ -267,8 +267,8 @@ neighbours, the pitch (6.53 um) keeping the n-bases 1.27 um apart (n-well spacin
 it as `sky130_fd_pr__pnp_05v5_W3p40L3p40` (the tech's device rule asks for an emitter area of 11.55
 to 11.57 um2) with the pins in the netlist's order C B E, so netgen matches it as the kit's
 fixed-layout device with no change to the flow or to the kit's setup; netgen merges the parallel
-units and compares their count (`M`): one Q2 unit drawn as a dummy (`-fault pnp7`) fails with
-`M circuit1: 7 circuit2: 8`.
+units and compares their count (`M`): one Q2 unit drawn as a dummy (`tests/cases/faults/bandgap-pnp7.patch`
+on a scratch copy) fails with `M circuit1: 7 circuit2: 8`.
 
 Routing: the channel scheme of the other blocks (`bg::route` in `layout.tcl`), with metal1 tracks
 instead of metal3 (the MIM's bottom plate is metal3, and the capacitors must lie over the rows to

@@ -116,8 +116,10 @@ pfet row M3 M4 M4 M3 M6 M7 M7 M6 (common centroid per matched pair) + M16 M17 M2
 metal2 stubs into split channels, metal3 tracks, metal2 trunks on the left with the pins.
 Sign-off (flow/signoff): DRC 0 errors (Magic drc(full); KLayout deck 0 items), LVS unique match,
 no property errors, 20 devices; area 55.4 x 67.3 um = 3726 um2 (limit 15000).
-Fault hooks: size (M1 halves w=12: LVS property errors), short (inp-inn: LVS fails), open (M11 gate
-stub, the hysteresis feedback: LVS fails), spacing (pair row 0.1 um from the bias row: DRC 4 errors).
+Planted layout faults (patch files `tests/cases/faults/comp_a-*.patch`, applied to scratch copies by
+`tests/signoff-gates.test`): size (M1 halves w=12: LVS property errors), short (inp-inn: LVS fails),
+open (M11 gate stub, the hysteresis feedback: LVS fails), spacing (input-pair ring taps 0.265 um
+apart: DRC 180 errors, diff/tap.3).
 Extracted (pex) re-simulation, first points: hysteresis 41.3 mV (tt); tpd 40 Mbit/s 18.75 ns edges
 8.7 / 9.3 ns (tt), 10.1 / 10.9 ns (ss/125/2.97) rise / fall, mismatch 0.5 / 0.8 ns: the wiring
 (415 fF in all, long metal3 tracks and trunks) roughly doubles the schematic delay, still 3x

@@ -1,6 +1,6 @@
 # flow/signoff: layout sign-off for soslice blocks
 
-    tclsh flow/signoff/signoff.tcl <stage> <block> ?-blockdir DIR? ?-builddir DIR? ?-fault NAME ...? ?-klayout 0|1?
+    tclsh flow/signoff/signoff.tcl <stage> <block> ?-blockdir DIR? ?-builddir DIR? ?-klayout 0|1?
     make layout-<block> drc-<block> lvs-<block> pex-<block> lef-<block> access-<block> area-<block> picture-<block> signoff-<block>
 
 `stage` is one of `layout drc lvs pex lef access area picture all`. The repository root is found from the
@@ -38,47 +38,62 @@ depends on `layout-%`, so `make -j` never races on the layout).
 | all | every stage in turn (each one runs as its own process). Reports the failed count | no stage failed |
 
 Every stage except `layout` first remakes the layout when `<block>.mag` is missing, when it is older
-than `layout.tcl`, `place.tcl` or the netlist, or when it was drawn with different faults.
+than `layout.tcl`, `place.tcl` or the netlist.
 
-## Scratch copies and fault hooks (issue 7)
+## Scratch copies and planted faults (issues 7, 36)
 
 * `-blockdir DIR` runs the flow on a copy of a block directory, e.g.
   `cp -r blocks/sample_inv /tmp/s/ && tclsh flow/signoff/signoff.tcl lvs sample_inv -blockdir /tmp/s/sample_inv`.
   Its results go to `build/scratch/<dir-tag>/<block>/`. `-builddir` overrides that. The real
   `build/<block>` and the committed LEF/PNG are left alone, because LEF and PNG go into the scratch dir.
-* `-fault NAME` (repeatable) puts NAME into `::signoff_faults`. In `layout.tcl`, `place::fault NAME`
-  returns 1 when NAME is set. Fault runs build into `build/<block>-fault-<names>/` and write LEF/PNG
-  there. `sample_inv` implements `size` (nfet drawn w=1.2), `spacing` (p row too close to the n row),
-  `short` (metal1 in-out bridge) and `open` (drain strap missing). Issue 7 can plant faults either
-  by editing a scratch copy's `layout.tcl` or through these hooks.
-* The driver has fault hooks of its own, for any block: `drc_feol`, `drc_metal` and their `_ok`
-  twins (drawn by `place::plant` after the block's `layout.tcl`, at the layout stage) and `negcap`
-  (the pex stage negates the first capacitor of the extracted netlist before its check).
+* The layout scripts, `place.tcl` and this driver draw and check the design only: they have no
+  fault switch. Every layout or extraction fault a test plants is a patch file kept with the tests,
+  `tests/cases/faults/<block>-<fault>.patch` (`pex-<fault>.patch` for the extraction's merge), made
+  with `git diff` from a real edit of the sources. Its first lines say that it is a deliberate test
+  bug, what it does, which test applies it and the line it is expected to make fail. A test copies
+  the repository's files into `build/copies/<name>/` (`flow/lib/scratch.tcl`: its own git repository,
+  the caller's model cache), applies the patch there with `git apply` (a patch without the
+  `DELIBERATE TEST BUG` header is refused) and runs the copy's own driver. `tests/faults.test`
+  (`faults-patches`) checks that every patch has its header and still applies to the sources;
+  `faults-no-switch` that no fault switch is back in `blocks/` or `flow/`.
+* `flow/faults.tcl BLOCK` plants each block's `spacing` (DRC), `short`, `open` and `size` (LVS;
+  `size`: property errors) patches, each in a fresh copy, after the clean layout passed DRC and LVS
+  in an unpatched copy; a block with a layout that lacks one of the four patches fails there.
+  Patches of the blocks CI does not run through `faults.test` (comp_a, comp_b, comp_c, bandgap,
+  transceiver) are applied by `tclsh flow/faults.tcl BLOCK` by hand, or by the gate tests below
+  (the bandgap has an `open` patch only: `faults.tcl bandgap` reports spacing, short and size missed).
+  `bandgap-pnp7` (one Q2 unit drawn as a dummy: `M circuit1: 7 circuit2: 8`) and
+  `regulator-em_wire` (the output current through a 0.3 um metal2 wire: not yet caught, its header
+  says why) are applied by no test.
 
 ## Gate cases (issue 15)
 
 Every gate has a case just past its limit, which must fail with the line below, and where there
 is one a case just inside, which must pass. `tests/signoff-gates.test` runs them (one test per
-gate, 81 s on 2 cores from an empty build, 26 s when the fault layouts are built; DRC with
-`-klayout 0`) and records each with `gate_record`.
+gate; 124 s on 2 shared cores from an empty build, against 121 s with the former switches; DRC with
+`-klayout 0`) and records each with `gate_record`. Each case is the patch `tests/cases/faults/<patch>.patch`
+applied to a scratch copy; the clean cases run in one unpatched copy.
 
-| hook | where | what it draws | gate | expected line |
-|---|---|---|---|---|
-| `drc_feol` | driver (`place::plant`) | two 0.6 x 0.6 um MV n-diffusions 0.295 um apart, 3 um right of the cell, with a contacted MV p-tap 0.5 um below (keeps LU.2 and licon.16 quiet) | drc-feol | `DRC comp_a: 1 errors` + `1 x MV Diffusion spacing < 0.3um (diff/tap.15a)` |
-| `drc_feol_ok` | driver | the same pair 0.300 um apart | drc-feol (inside) | `DRC comp_a: 0 errors` |
-| `drc_metal` | driver | two 0.6 x 0.6 um metal1 squares 0.135 um apart | drc-metal | `DRC comp_a: 2 errors` + `2 x Metal1 spacing < 0.14um (met1.2)`: one violation, Magic marks both facing edges (the rule's type lists differ, so it is checked from either side) |
-| `drc_metal_ok` | driver | the same pair 0.140 um apart | drc-metal (inside) | `DRC comp_a: 0 errors` |
-| `spacing` | comp_a | input-pair row squeezed: neighbouring guard-ring taps 0.265 um apart | (FEOL on real devices) | `DRC comp_a: 180 errors` + `180 x MV Diffusion to MV tap spacing < 0.27um (diff/tap.3)` (5 ring pairs, cut into tiles by the contacts) |
-| `spacing_ok` | comp_a | the taps 0.27 um apart | (inside) | `DRC comp_a: 0 errors` |
-| `size_tol` | comp_a | XM22 w=2.03 (netlist 2): +1.5%, the first 0.01 um step past the kit's 1% tolerance | lvs-property | `LVS comp_a: FAIL (property errors)`, `w circuit1: 2.03 circuit2: 2 (delta=1.49%, cutoff=1%)` |
-| `size_tol_ok` | comp_a | XM22 w=2.02 (netgen's delta 0.995%) | lvs-property (inside) | `LVS comp_a: PASS` |
-| `size` | comp_a | input-pair M1 halves w=12 instead of 10 | lvs-property | `LVS comp_a: FAIL (property errors)` |
-| `short` | comp_a | metal3 bridge inp-inn at the trunks | lvs-short | `LVS comp_a: FAIL (netlists do not match; pin inn not extracted)` |
-| `short_ok` | comp_a | the same bridge without its via2 on the inn trunk (crosses it) | lvs-short (inside) | `LVS comp_a: PASS` |
-| `open` | comp_a | M11's gate stub left out | lvs-open (inside: the clean layout) | `LVS comp_a: FAIL (netlists do not match)` |
-| `swap` | comp_a | pin labels inp and inn exchanged (`place::pinswap`) | lvs-swap (inside: clean) | `LVS comp_a: FAIL (pins swapped: inp <-> inn)` |
-| `swap` | slice | pin labels bp and bm exchanged | lvs-swap slice (inside: clean) | `LVS slice: FAIL (pins swapped: bp <-> bm)` |
-| `negcap` | driver (pex stage) | the first capacitor of the extracted netlist negated | pex-negcap (inside: clean) | `PEX comp_a: FAIL (1 negative capacitors)` |
+| patch | what it changes | gate | expected line |
+|---|---|---|---|
+| `comp_a-drc_feol` | comp_a's layout.tcl: two 0.6 x 0.6 um MV n-diffusions 0.295 um apart, 3 um right of the cell, with a contacted MV p-tap 0.5 um below (keeps LU.2 and licon.16 quiet); the pair's region into `planted.txt` of the copy's layout folder | drc-feol | `DRC comp_a: 1 errors` + `1 x MV Diffusion spacing < 0.3um (diff/tap.15a)`, its box inside the pair |
+| `comp_a-drc_feol_ok` | the same pair 0.300 um apart | drc-feol (inside) | `DRC comp_a: 0 errors` |
+| `comp_a-drc_metal` | comp_a's layout.tcl: two 0.6 x 0.6 um metal1 squares 0.135 um apart | drc-metal | `DRC comp_a: 2 errors` + `2 x Metal1 spacing < 0.14um (met1.2)`: one violation, Magic marks both facing edges (the rule's type lists differ, so it is checked from either side) |
+| `comp_a-drc_metal_ok` | the same pair 0.140 um apart | drc-metal (inside) | `DRC comp_a: 0 errors` |
+| `comp_a-spacing` | the input-pair row's bbox gap 0.3 -> -0.095 um: neighbouring guard-ring taps 0.265 um apart | (FEOL on real devices) | `DRC comp_a: 180 errors` + `180 x MV Diffusion to MV tap spacing < 0.27um (diff/tap.3)` (5 ring pairs, cut into tiles by the contacts) |
+| `comp_a-spacing_ok` | the gap -0.09 um: the taps 0.27 um apart | (inside) | `DRC comp_a: 0 errors` |
+| `comp_a-size_tol` | XM22 w=2.03 (netlist 2): +1.5%, the first 0.01 um step past the kit's 1% tolerance | lvs-property | `LVS comp_a: FAIL (property errors)`, `w circuit1: 2.03 circuit2: 2 (delta=1.49%, cutoff=1%)` |
+| `comp_a-size_tol_ok` | XM22 w=2.02 (netgen's delta 0.995%) | lvs-property (inside) | `LVS comp_a: PASS` |
+| `comp_a-size` | input-pair halves XM1a, XM1b w=12 instead of 10 | lvs-property | `LVS comp_a: FAIL (property errors)` |
+| `comp_a-short` | a metal3 bridge inp-inn at the trunks, via2 on each | lvs-short | `LVS comp_a: FAIL (netlists do not match; pin inn not extracted)` |
+| `comp_a-short_ok` | the same bridge without its via2 on the inn trunk (crosses it) | lvs-short (inside) | `LVS comp_a: PASS` |
+| `comp_a-open` | XM11's gate stub left out | lvs-open (inside: the clean layout) | `LVS comp_a: FAIL (netlists do not match)` |
+| `comp_a-swap` | the port labels inp and inn exchanged (comp_a's script draws each label with the other name) | lvs-swap (inside: clean) | `LVS comp_a: FAIL (pins swapped: inp <-> inn)` |
+| `slice-swap` | the slice's port labels bp and bm exchanged | lvs-swap slice (inside: clean) | `LVS slice: FAIL (pins swapped: bp <-> bm)` |
+| `pex-negcap` | `pexmerge.tcl` writes the merged netlist's first capacitor negated | pex-negcap (inside: clean) | `PEX comp_a: FAIL (1 negative capacitors)` |
+| `pex-capcut` | `pexmerge.tcl` scales every capacitor of one net (the pin net, vdd and vss left out, with the largest single capacitor: comp_a's ibias) to 85 % | pex-cap | `PEXCAP comp_a: FAIL`, each of the 3 styles on ibias alone (x0.850) |
+| `pex-capraise` | the same net to 115 % | pex-cap | `PEXCAP comp_a: FAIL`, each style on ibias alone (x1.150) |
+| `pex-capnear` | the same net to 95 % | pex-cap (inside) | `PEXCAP comp_a: PASS` |
 
 How the DRC minimums were found: Magic 8.3.629 with the kit's `sky130A.tech`, `drc style
 drc(full)`, pairs painted in an empty cell at gaps stepped by 0.005 um: MV n-diffusion pairs give
@@ -110,9 +125,7 @@ so nothing assumes the grid.
     place::rect LAYER x1 y1 x2 y2 ; place::hwire LAYER y x1 x2 w ; place::vwire LAYER x y1 y2 w
     place::mcon x y ; place::via1 x y ; place::via2 x y   ;# contacts with DRC-clean enclosures
     place::ringtap INST SIDE ?N?         ;# N li-m1 contacts on a guard-ring side (ring carries li only)
-    place::pin NAME LAYER RECT ?signal|power|ground?      ;# port label (names in $place::pinswap exchanged)
-    place::fault NAME
-    place::plant FAULTS                  ;# the driver's generic DRC fault pairs (drc_feol, drc_metal, _ok)
+    place::pin NAME LAYER RECT ?signal|power|ground?      ;# port label
 
 Row-and-channel routing, shared by bias, comp_a, comp_c and the slice core (comp_b and the slice
 top use its pieces with routers of their own; the full index with signatures is at the top of
@@ -122,7 +135,7 @@ top use its pieces with routers of their own; the full index with signatures is 
     set plan [place::rowplan $rowinsts $conn {GAP ...} MINCHANNEL]   ;# channels between rows, rows placed
     place::rowroute $plan $pinnets                 ;# stubs (via1/metal2) -> metal3 tracks -> metal2 trunks, pin labels
 
-A block's layout script is then its device table, these calls and its fault hooks (`-fault`).
+A block's layout script is then its device table and these calls.
 
 Terminals are read from the generated device cell itself. Its `.mag` goes into the layout build
 dir, the metal1 and li shapes are grouped by connectivity, and the groups are classified: S/D
@@ -136,7 +149,7 @@ Rules learned on sample_inv (HV devices, guard ring 1):
   "MV diffusion in N-well to P-tap >= 0.76 um" rule.
 * Rings of the same type can sit 0.3 um apart bbox to bbox (checked with a row of 4 nfets, nf 1/2/4/2).
   Their taps lie 0.18 um inside the bbox (the p-well edge), so the limit is the tap-to-tap spacing
-  0.27 um (diff/tap.3) at a bbox gap of -0.09 um (comp_a's `spacing` / `spacing_ok` hooks;
+  0.27 um (diff/tap.3) at a bbox gap of -0.09 um (`tests/cases/faults/comp_a-spacing.patch` / `_ok`;
   `place::term INST tap` gives the tap's outer rectangle).
 * The substrate node of an extracted cell is the net of the nfet rings (vss). No VSUBS pin appears.
 
