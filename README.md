@@ -188,6 +188,31 @@ gates' measured worst; the largest supply current and the most loaded wire; the 
 decoders) on unequal inputs in every order: a min and max swapped in any of them fails it (issue 34,
 `../shared/cases/c-worst`). It needs no simulation and no results (`tclsh tests/all.tcl -file worst.test`).
 
+A gate never passes on input it could not read (`tests/signoff-inputs.test`):
+- DRC, LVS and PEX fail on a layout that is empty, zero bytes or cut short. The checks are: every
+  `.mag` whole; Magic's read errors in its log; and Magic's own report of what it loaded (the top
+  cell, its ports equal to the netlist's pins, and every cell with paint or a subcell).
+- Every line of the DRC result file must parse.
+- LEF access fails on a LEF with no pin, or with pins other than the netlist's.
+- EM fails on a cut extracted netlist or operating point.
+
+LVS also holds the pin order. Each block declares its delivered pins once (`pins ...` in
+`blocks/<block>/block.tcl`). The lvs stage holds three things to those declarations: the block's
+`.subckt` line, the `.subckt` line of every block of ours that its netlist includes (comp_a and the
+bias inside the slice), and the extracted subckt. netgen alone pairs pins by name, and the layout
+follows whatever order the netlist has, so two ports swapped in a `.subckt` line passed before.
+
+`tests/cases.test` plants the independent checker's cases (`tests/fixtures/shared-cases`, copied
+unchanged from `shared/cases`) in scratch copies of the repository, and requires the gate each one
+names to fail there:
+- c-regress: a design change missing a row met at the last landing; the touched block's check at
+  tt/27 C/3.3 V must fail as a regression.
+- c-pinorder: LVS of the block and of every block that holds it.
+- c-rcstyle: the extraction.
+- c-worst: `worst.test`.
+- c-emptylayout: DRC.
+- c-staleview: the committed views' check.
+
 ### LEFs a router can use, supply pins sized for their current
 Every committed LEF is read by OpenROAD with the kit's technology LEF: the cell placed alone in a die,
 one net from each of its pins to the die's edge, global then detailed route on metal1..metal4
@@ -222,7 +247,20 @@ net's resistor network, every coupling capacitor kept once, between its two nets
 extraction alone loses the substrate capacitance of unlabelled nets and counts labelled nets'
 coupling twice (`flow/signoff/README.md` has the cause, the evidence and the numbers). A gate in the
 stage compares every net's total with the C-only extraction at each style and fails when a net above
-1 fF differs by more than 10 % (`build/<block>/pex/capcheck.txt`). The extracted check pairs the
+1 fF differs by more than 10 % (`build/<block>/pex/capcheck.txt`). That gate compares two
+extractions made in the same Magic run with the same style, so it cannot see a wrong style. A second
+gate (`PEXRC`, `flow/signoff/rcstyle.tcl`, `build/<block>/pex/rcstyle.txt`) checks each corner
+netlist against the kit's tech file instead:
+- Magic's own `extract style` answer and the `.ext` file's style line must name the style.
+- The `.ext`'s sheet resistances must equal the tech's values for that style.
+- Net by net, against the nominal netlist, each net's capacitance must move the way the tech's rules
+  for that style move it (hrhc up, lrlc down: strictly, and within the range of the style's rule
+  ratios). So must its resistance, where Magic built the same resistor network.
+
+The case `c-rcstyle` (the style line dropped: three identical netlists) fails it. A limit is written
+in `flow/signoff/README.md`: sidewall rules change their offset too. A net made mostly of
+minimum-spaced same-layer coupling could therefore move against its style; no net does today. The
+extracted check pairs the
 corners with the styles (`spec/conditions.tsv` rc.pairs) by their resistor corner: `_rh` with hrhc,
 `_rl` with lrlc, tt with the nominal style; the check and the datasheets print the style beside the
 corner (`ss_rh/125C/2.97V/hrhc`).
