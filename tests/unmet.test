@@ -176,3 +176,15 @@ test unmet-13 {CI: a check that could not run, or exits 1 with no failing row, f
     set e [string match "*not readable*" [failmsg { ::soslice::unmet::load_landed $r }]]
     list $a $b $c $d $e
 } -result {{check exited 2} {check exited 1 with no failing row} {unmet-landed.tsv:1: 'no_such_row' is neither a row of the table nor xcheck:NAME} {unmet-landed.tsv:1: no reason given for comp_c sch hysteresis} 1}
+
+test unmet-14 {CI: a row no figure measures at a level (NOT RUN there) is unmet there: a regression unless the record holds it} -body {
+    set r [landed_root unmet14 ""]
+    set out "offset_3sigma    pex   -                                                       -  NOT RUN: not run extracted (bench mc: -pexgrid none, reason in block.tcl)\n"
+    set a [::soslice::unmet::check_gate comp_c pex short 0 $out 0 $r]
+    # measured by another figure at the same level: not unmet
+    append out "offset_3sigma    pex   tt/27C/3.3V   14 mV  limit -..30 mV  client -  16  PASS\n"
+    set b [::soslice::unmet::check_gate comp_c pex short 0 $out 0 $r]
+    ::soslice::writefile $r/spec/unmet-landed.tsv "comp_c\tpex\toffset_3sigma\tMonte Carlo not run extracted (block.tcl)\n"
+    set c [::soslice::unmet::check_gate comp_c pex short 0 [lindex [split $out \n] 0] 0 $r]
+    list $a $b $c
+} -result {{REGRESSION: met at the last landing, missed now (not in spec/unmet-landed.tsv): offset_3sigma} {} {}}

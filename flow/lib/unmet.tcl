@@ -429,8 +429,17 @@ proc ::soslice::unmet::landed_gate {block level kind failing {stale 1} {root ""}
 proc ::soslice::unmet::check_gate {block level grid rc out {listed 1} {root ""}} {
     if {$rc != 0 && $rc != 1} { return "check exited $rc" }
     set rows {}
+    set notrun {}
+    set measured {}
     foreach line [split $out \n] {
-        if {[regexp "^(\\S+)\\s+$level\\s.*(FAIL|UNMEASURED)" $line -> id]} { lappend rows $id }
+        if {![regexp "^(\\S+)\\s+$level\\s" $line -> id]} continue
+        if {[regexp {(FAIL|UNMEASURED)} $line]} {
+            lappend rows $id
+        } elseif {[regexp {NOT RUN} $line]} {
+            lappend notrun $id
+        } elseif {[regexp {PASS$} $line]} {
+            lappend measured $id
+        }
     }
     set rows [lsort -unique $rows]
     if {$rc == 1 && ![llength $rows]} { return "check exited 1 with no failing row" }
@@ -438,6 +447,8 @@ proc ::soslice::unmet::check_gate {block level grid rc out {listed 1} {root ""}}
         lassign [listed $block $level $grid $out] - missing
         if {[llength $missing]} { return "not in the unmet list: [join $missing {, }]" }
     }
+    # a row no figure measures at this level (its bench not run here: NOT RUN) is unmet there too
+    foreach id [lsort -unique $notrun] { if {$id ni $measured && $id ni $rows} { lappend rows $id } }
     lassign [landed_gate $block $level check $rows [expr {$grid eq "short"}] $root] reg stale
     set msg {}
     if {[llength $reg]} { lappend msg "REGRESSION: met at the last landing, missed now (not in spec/unmet-landed.tsv): [join $reg {, }]" }
