@@ -183,17 +183,13 @@ test inputs-em {EM inputs: an extracted netlist emptied, cut, without resistors 
 } -result {inside 0 empty 1 cut 1 nores 1 badres 1 raw 0 rawcut 1}
 
 # ---------------------------------------------------------------- issue 31: the RC-corner styles
-# A scratch copy of the flow, of DIRS (e.g. spec) and of BLOCKS (build/tests/inputs/NAME), with PATCH
-# applied when given (git apply, outside this repository); returns the copy's root
+# A scratch copy of the repository (flow/lib/scratch.tcl: build/copies/inputs-NAME) with PATCH (a
+# deliberate test bug) applied when given; returns the copy's root. (BLOCKS and DIRS: the parts the
+# test uses, all of which the copy holds.)
 proc si_scratch {name blocks {patch ""} {dirs {}}} {
-    set d [file join $::repo build tests inputs $name]
-    file delete -force $d
-    file mkdir [file join $d blocks]
-    foreach f [concat flow $dirs] { file copy [file join $::repo $f] [file join $d $f] }
-    foreach b $blocks { file copy [file join $::repo blocks $b] [file join $d blocks $b] }
-    if {$patch ne ""} {
-        exec env GIT_CEILING_DIRECTORIES=[file dirname $d] git -C $d apply $patch 2>@1
-    }
+    if {![namespace exists ::soslice::scratch]} { source [file join $::repo flow lib scratch.tcl] }
+    set d [::soslice::scratch::copy inputs-$name]
+    if {$patch ne ""} { ::soslice::scratch::apply $d $patch }
     return $d
 }
 # the kit's Magic tech file
