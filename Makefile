@@ -5,6 +5,9 @@
 #   make check-BLOCK  simulate and hold every figure against spec/spec-table.tsv
 #   make unmet        the one list of what is unmet or not built (no simulation)
 #   make release      refuses while that list holds a row
+#   make views        write the committed views (LEFs, pictures, datasheets, plots, slice_params.vh,
+#                     reports) from the last results in build/, where they differ (no simulation)
+#   make views-check  compare every committed view with the one made from the last results (fails naming the file)
 # Parallel: make -j N check-comp_a check-comp_b ...; within one block the flow runs JOBS ngspice at once.
 SHELL  := /bin/bash
 TCLSH  ?= tclsh
@@ -17,7 +20,7 @@ FLOW   := $(TCLSH) flow/soslice.tcl
 
 BLOCKS := $(patsubst blocks/%/block.tcl,%,$(wildcard blocks/*/block.tcl))
 
-.PHONY: all main setup test spec models unmet release clean $(addprefix sim-,$(BLOCKS)) $(addprefix check-,$(BLOCKS))
+.PHONY: all main setup test spec models unmet release views views-check clean $(addprefix sim-,$(BLOCKS)) $(addprefix check-,$(BLOCKS))
 
 all: main
 
@@ -38,6 +41,12 @@ unmet:
 
 release:
 	@$(FLOW) unmet -release 1
+
+views:
+	$(TCLSH) flow/main.tcl -only views -views update
+
+views-check:
+	$(TCLSH) flow/main.tcl -only views -views check
 
 sim-%:
 	$(FLOW) sim $* -grid $(GRID) -level $(LEVEL) -j $(JOBS)

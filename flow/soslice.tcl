@@ -7,9 +7,12 @@
 #   tclsh flow/soslice.tcl xcheck BLOCK ?-level sch|pex? ?-j N? ?-reuse 1?
 #   tclsh flow/soslice.tcl em BLOCK [-j N]       (supply pins and extracted wiring against the kit's current density)
 #   tclsh flow/soslice.tcl unmet ?-build DIR? ?-scope FILE? ?-spec FILE? ?-release 1?
+#   tclsh flow/soslice.tcl datasheet BLOCK ?-grid G? ?-update 1?   (views from the last results: made under
+#   tclsh flow/soslice.tcl model slice ?-level pex? ?-update 1?      build/, compared with the committed
+#   tclsh flow/soslice.tcl compare ?-grid G? ?-update 1?             files, written only with -update 1)
 # Exit status: 0 all PASS; 1 a figure FAILed or could not be measured; 2 bad input or tool error.
 set here [file dirname [file normalize [info script]]]
-foreach f {env models spec block sim check bus datasheet model compare unmet xcheck em} { source [file join $here lib $f.tcl] }
+foreach f {env models spec block sim check bus datasheet model compare unmet xcheck em views} { source [file join $here lib $f.tcl] }
 
 proc ::soslice::cli_opts {argv defaults} {
     if {[llength $argv] % 2} { ::soslice::fail "options must come in pairs: $argv" }
@@ -135,11 +138,14 @@ proc ::soslice::main {argv} {
             return [expr {($nfail || $nbad) ? 1 : 0}]
         }
         datasheet {
+            # the datasheet and the plots from the last checks, made under build/ and held against
+            # blocks/BLOCK/ (-update 1: written there where they differ; flow/lib/views.tcl)
             set block [lindex $argv 1]
-            set o [cli_opts [lrange $argv 2 end] [dict create grid short spec ""]]
+            set o [cli_opts [lrange $argv 2 end] [dict create grid short spec "" update 0]]
             set rows [spec::load [dict get $o spec]]
-            puts [datasheet::write [block::load $block] $rows [dict get $o grid]]
-            return 0
+            lassign [datasheet::view [block::load $block] $rows [dict get $o grid] [dict get $o update]] nfail lines
+            puts [join $lines \n]
+            return [expr {$nfail ? 1 : 0}]
         }
         plots {
             # redraw a block's plots from the waveforms of its last schematic check (no simulation)
@@ -154,11 +160,13 @@ proc ::soslice::main {argv} {
             return 0
         }
         model {
-            # blocks/slice/slice_params.vh from the slice's (and its comparator's) measured results
-            set o [cli_opts [lrange $argv 2 end] [dict create level pex]]
+            # blocks/slice/slice_params.vh from the slice's (and its comparator's) measured results,
+            # made into build/slice/view/ and held against the committed file (-update 1: written)
+            set o [cli_opts [lrange $argv 2 end] [dict create level pex update 0]]
             if {[lindex $argv 1] ne "slice"} { fail "model: only the slice has a behavioural model" }
-            puts [model::write_params [dict get $o level]]
-            return 0
+            lassign [model::view [dict get $o level] [dict get $o update]] v line
+            puts $line
+            return [expr {$v eq "FAIL" ? 1 : 0}]
         }
         xcheck {
             # the independent cross-checks of a block's figures (flow/lib/xcheck.tcl): the cross-check
@@ -210,10 +218,12 @@ proc ::soslice::main {argv} {
             return 0
         }
         compare {
-            # reports/comparison.md from the three topologies' and the slice's results
-            set o [cli_opts [lrange $argv 1 end] [dict create grid short spec ""]]
-            puts [compare::write [spec::load [dict get $o spec]] [dict get $o grid]]
-            return 0
+            # reports/comparison.md and its plots from the three topologies' and the slice's results,
+            # made into build/compare/view/ and held against reports/ (-update 1: written there)
+            set o [cli_opts [lrange $argv 1 end] [dict create grid short spec "" update 0]]
+            lassign [compare::view [spec::load [dict get $o spec]] [dict get $o grid] [dict get $o update]] nfail lines
+            puts [join $lines \n]
+            return [expr {$nfail ? 1 : 0}]
         }
         default {
             fail "unknown command '$cmd' (spec, models, sim, check, datasheet, plots, model, xcheck, em, compare, unmet)"

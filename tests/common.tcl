@@ -44,4 +44,5 @@ set ::gates_expected {
     drc-feol-comp_a drc-metal-comp_a lvs-property-comp_a lvs-short-comp_a lvs-open-comp_a lvs-swap-comp_a
     lvs-swap-slice pex-negcap-comp_a pex-cap-comp_a prbs-rdata prbs-ridle lp_idle-rdata lp_idle-ridle
     react-no-activity lef-width lef-access em-density em-wire em-stripe
+    view-lef view-lef-label view-picture view-datasheet view-report
 }

@@ -280,7 +280,7 @@ test flow-15c {plot kinds sweep and histogram: a curve against the wrdata x colu
     # a histogram without -result, and an unknown kind, are refused when block.tcl is read
     set e1 [failmsg { ::soslice::block::decl_plot h2 -bench b -kind histogram }]
     set e2 [failmsg { ::soslice::block::decl_plot h3 -bench b -signals {a} -kind polar }]
-    list [llength $made] [expr {[file size $d/blk/plots/curve.png] > 1000 && [file size $d/blk/plots/hist.png] > 1000}] $counts \
+    list [llength $made] [expr {[file size [lindex $made 0]] > 1000 && [file size [lindex $made 1]] > 1000}] $counts \
         [regexp {using 1:2 with linespoints} $gp] [regexp {result is required} $e1] [regexp {kind must be} $e2]
 } -result {2 1 {1 3 6 2} 1 1 1}
 

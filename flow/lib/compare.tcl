@@ -61,9 +61,10 @@ proc ::soslice::compare::score {w ids rows} {
     return [list $np $nf $nu $rel $relrow]
 }
 
-# Per-corner values of a result from results.tsv: dict corner -> list of values.
-proc ::soslice::compare::bycorner {block level result} {
-    set p [file join $::soslice::root build $block $level results.tsv]
+# Per-corner values of a result from the results of the report's grid (results-<grid>.tsv: results.tsv
+# is the last run of any grid): dict corner -> list of values.
+proc ::soslice::compare::bycorner {block level result grid} {
+    set p [file join $::soslice::root build $block $level results-$grid.tsv]
     set out [dict create]
     foreach r [::soslice::sim::load $p] {
         if {[dict get $r result] ne $result} continue
@@ -72,8 +73,9 @@ proc ::soslice::compare::bycorner {block level result} {
     return $out
 }
 
+# the report's plots are drawn into build/compare/view/plots/ ('view' holds them against reports/plots/)
 proc ::soslice::compare::gnuplot {name script} {
-    set dir [file join $::soslice::root reports plots]
+    set dir [file join [::soslice::build_dir compare view] plots]
     file mkdir $dir
     set png [file join $dir $name.png]
     set gp [file join [::soslice::build_dir compare] $name.gp]
@@ -82,7 +84,7 @@ proc ::soslice::compare::gnuplot {name script} {
     return "plots/$name.png"
 }
 
-proc ::soslice::compare::plots {} {
+proc ::soslice::compare::plots {grid} {
     variable topos
     if {[auto_execok gnuplot] eq ""} { ::soslice::fail "gnuplot is not on PATH (run the README set-up command)" }
     set made {}
@@ -91,7 +93,7 @@ proc ::soslice::compare::plots {} {
     set plots {}
     foreach {t blk title} $topos {
         set vals {}
-        dict for {c l} [bycorner $blk sch offset] { lappend vals {*}$l }
+        dict for {c l} [bycorner $blk sch offset $grid] { lappend vals {*}$l }
         if {![llength $vals]} continue
         ::soslice::writefile [file join $dat off_$t.dat] "[join [lmap v $vals {expr {$v * 1e3}}] \n]\n"
         lappend plots "'[file join $dat off_$t.dat]' using (bin(\$1)):(1.0) smooth freq with boxes fs transparent solid 0.4 title '[string toupper $t] ([llength $vals] samples)'"
@@ -108,7 +110,7 @@ proc ::soslice::compare::plots {} {
         set corners {}
         foreach {t blk title2} $topos {
             foreach lvl {sch pex} {
-                set d [bycorner $blk $lvl $res]
+                set d [bycorner $blk $lvl $res $grid]
                 if {![dict size $d]} continue
                 set txt ""
                 set i 0
@@ -129,7 +131,8 @@ proc ::soslice::compare::plots {} {
     return $made
 }
 
-proc ::soslice::compare::write {rows grid} {
+# The report's text, from this run's results, written to OUT (default build/compare/view/comparison.md).
+proc ::soslice::compare::write {rows grid {out ""}} {
     variable topos
     variable paper
     set ids {}
@@ -209,7 +212,7 @@ proc ::soslice::compare::write {rows grid} {
 
     # plots
     append t "\n## Plots\n\n"
-    foreach pl [plots] { lassign $pl title png; append t "$title\n\n!\[$title\]($png)\n\n" }
+    foreach pl [plots $grid] { lassign $pl title png; append t "$title\n\n!\[$title\]($png)\n\n" }
 
     # recommendation, computed
     variable robust
@@ -299,7 +302,50 @@ proc ::soslice::compare::write {rows grid} {
     } else {
         append t "**this ranking prefers [string toupper $wtp]: the slice layout should be redone with it.**\n"
     }
-    set out [file join $::soslice::root reports comparison.md]
+    if {$out eq ""} { set out [file join [::soslice::build_dir compare view] comparison.md] }
     ::soslice::writefile $out $t
     return $out
+}
+
+# The slice table's columns of topologies B and C (cells 7 and 8 of its rows) replaced by '-': the
+# part of the report made from the slice checks with topologies B and C, which only the main job runs.
+proc ::soslice::compare::mask_topologies {text} {
+    set out {}
+    set in 0
+    foreach line [split $text \n] {
+        if {[string match "## The slice with each topology*" $line]} { set in 1 } \
+        elseif {[string match "## *" $line]} { set in 0 }
+        if {$in && [string match "| *" $line] && ![string match "| row *" $line]} {
+            set c [::soslice::views::cells $line]
+            if {[llength $c] == 8} { set line "| [join [lreplace $c 6 7 - -] { | }] |" }
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+# reports/comparison.md and reports/plots/*.png against the ones made now from this run's results
+# (flow/lib/views.tcl); UPDATE 1 writes them where they differ. When the slice with topology B or C
+# was not run here (CI runs neither; the main job runs both), the report's columns made from them are
+# left out of the comparison (mask_topologies), and the report is not written. Returns {nfail lines}.
+proc ::soslice::compare::view {rows grid update} {
+    file delete -force [file join [::soslice::build_dir compare view] plots]
+    set made [write $rows $grid]
+    set mask ""
+    set lines {}
+    if {[worst slice sch $grid slice_topo_b] eq "" || [worst slice sch $grid slice_topo_c] eq ""} {
+        set mask ::soslice::compare::mask_topologies
+        lappend lines "VIEW reports/comparison.md: the slice with topologies B and C was not run here (the main job runs it): its two columns are not compared"
+    }
+    set nfail 0
+    set pairs [list [file join $::soslice::root reports comparison.md] $made]
+    foreach png [lsort [glob -nocomplain -directory [file join [::soslice::build_dir compare view] plots] *.png]] {
+        lappend pairs [file join $::soslice::root reports plots [file tail $png]] $png
+    }
+    foreach {com new} $pairs {
+        lassign [::soslice::views::settle $com $new $update [expr {$new eq $made ? $mask : ""}]] v line
+        if {$v eq "FAIL"} { incr nfail }
+        lappend lines $line
+    }
+    return [list $nfail $lines]
 }

@@ -2,7 +2,8 @@
 namespace eval ::soslice::datasheet {}
 
 # Plots declared in block.tcl with 'plot NAME -bench B ?-when {..}? -signals {names} -title T':
-# drawn from the bench's wrdata file at tt/27 C/3.3 V (schematic level) into blocks/<block>/plots/.
+# drawn from the bench's wrdata file at tt/27 C/3.3 V (schematic level) into build/<block>/plots/
+# (the committed blocks/<block>/plots/ are compared with them, or written, by the datasheet: view).
 # -kind wave (default): the signals against time (ns); eye (or -eye 1): the first signal folded over
 # two bit times; sweep: the signals against the wrdata file's own x column as it is (a DC sweep's
 # variable, e.g. the temperature; -xlabel names it); histogram: the values of one result of the run
@@ -25,7 +26,7 @@ proc ::soslice::datasheet::plots {decl runs} {
         if {$run eq "" || ($kind ne "histogram" && ![file exists [dict get $run data]])} {
             ::soslice::fail "plot [dict get $p name]: no waveform of bench [dict get $p bench] at tt/27/3.3 (the bench must 'wrdata @WRDATA@ ...')"
         }
-        set png [file join [dict get $decl dir] plots [dict get $p name].png]
+        set png [file join [::soslice::build_dir [dict get $decl block]] plots [dict get $p name].png]
         file mkdir [file dirname $png]
         set cols {}
         set xr ""
@@ -262,7 +263,9 @@ proc ::soslice::datasheet::conditions_text {decl} {
     return $t
 }
 
-proc ::soslice::datasheet::write {decl rows grid} {
+# The datasheet's text, from this run's results, written to OUT (default: build/<block>/view/datasheet.md;
+# 'view' holds it against the committed one).
+proc ::soslice::datasheet::write {decl rows grid {out ""}} {
     set block [dict get $decl block]
     set b [file join $::soslice::root build $block]
     lassign [header [dict get $decl netlist] $block] desc pins
@@ -342,19 +345,47 @@ proc ::soslice::datasheet::write {decl rows grid} {
     append t "\n\n## Layout sign-off\n\n"
     set so [file join $b signoff.txt]
     if {[file readable $so]} {
-        append t "```\n[string map [list $::soslice::root/ {}] [::soslice::readfile $so]]```\n"
+        # the stages' run times (TIME lines) vary from run to run: not a figure of the view
+        set sol [lsearch -all -inline -not -regexp [split [::soslice::readfile $so] \n] {^TIME }]
+        append t "```\n[string map [list $::soslice::root/ {}] [join $sol \n]]```\n"
     } else {
         append t "No layout sign-off results yet.\n"
     }
     if {[file exists [file join [dict get $decl dir] layout.png]]} {
         append t "\n!\[layout\](layout.png)\n"
     }
-    set pl [lsort [glob -nocomplain -directory [file join [dict get $decl dir] plots] *.png]]
+    # the plots the block declares (drawn by its schematic check; 'view' holds them against the committed ones)
+    set pl [lsort [lmap p [expr {[dict exists $decl plots] ? [dict get $decl plots] : {}}] { dict get $p name }]]
     if {[llength $pl]} {
         append t "\n## Waveforms\n\n"
-        foreach p $pl { append t [format "!\[%s\](plots/%s)\n\n" [file rootname [file tail $p]] [file tail $p]] }
+        foreach p $pl { append t [format "!\[%s\](plots/%s.png)\n\n" $p $p] }
     }
-    set out [file join [dict get $decl dir] datasheet.md]
+    if {$out eq ""} { set out [file join $b view datasheet.md] }
     ::soslice::writefile $out $t
     return $out
+}
+
+# The block's committed views made by the flow from this run's results: blocks/<block>/datasheet.md
+# (made again into build/<block>/view/) and the plots its schematic check drew into build/<block>/plots/
+# (blocks/<block>/plots/<name>.png). UPDATE 0: each is compared with the committed file (a difference
+# fails, naming the file: flow/lib/views.tcl); UPDATE 1: the committed file is written where it differs.
+# Returns {nfail lines}.
+proc ::soslice::datasheet::view {decl rows grid update} {
+    set block [dict get $decl block]
+    set made [write $decl $rows $grid]
+    set pairs [list [file join [dict get $decl dir] datasheet.md] $made]
+    if {[dict exists $decl plots]} {
+        foreach p [dict get $decl plots] {
+            set n [dict get $p name].png
+            lappend pairs [file join [dict get $decl dir] plots $n] [file join [::soslice::build_dir $block] plots $n]
+        }
+    }
+    set lines {}
+    set nfail 0
+    foreach {com new} $pairs {
+        lassign [::soslice::views::settle $com $new $update] v line
+        if {$v eq "FAIL"} { incr nfail }
+        lappend lines $line
+    }
+    return [list $nfail $lines]
 }

@@ -1,7 +1,8 @@
 # model.tcl -- the slice's behavioural Verilog model: its parameters from the flow's measurements,
 # and the replay of a SPICE PRBS run through the model (iverilog) for the model-vs-SPICE check.
 #
-#   tclsh flow/soslice.tcl model slice ?-level pex?   writes blocks/slice/slice_params.vh
+#   tclsh flow/soslice.tcl model slice ?-level pex?   makes build/slice/view/slice_params.vh and holds
+#                                                     blocks/slice/slice_params.vh against it (-update 1: writes it)
 #   ::soslice::model::replay DATAFILE VDD             model edges for the bus of a SPICE run
 #   ::soslice::model::compare DATAFILE VDD            {rdata_edges ridle_edges mismatches report}
 namespace eval ::soslice::model {
@@ -128,9 +129,16 @@ proc ::soslice::model::write_params {level {out ""}} {
     append t "// reaction times (bench react10, EDGE 3.75n; T_IDLE excludes the T_HOLD stretch).\n"
     append t "// Units: V and ns. VLP and T_HOLD are design values (blocks/slice/hand-sizing.md).\n"
     dict for {k v} $p { append t [format "parameter real %-8s = %.6g;\n" $k $v] }
-    if {$out eq ""} { set out [file join $::soslice::root blocks slice slice_params.vh] }
+    if {$out eq ""} { set out [file join [::soslice::build_dir slice view] slice_params.vh] }
     ::soslice::writefile $out $t
     return $out
+}
+
+# The committed blocks/slice/slice_params.vh against the one made now from this run's results, every
+# figure as printed (flow/lib/views.tcl); UPDATE 1 writes it where it differs. Returns {verdict line}.
+proc ::soslice::model::view {level update} {
+    set made [write_params $level]
+    return [::soslice::views::settle [file join $::soslice::root blocks slice slice_params.vh] $made $update]
 }
 
 # Replays the bus of a SPICE PRBS run (wrdata columns bp bm) through the model with iverilog.

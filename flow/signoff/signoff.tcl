@@ -1,10 +1,14 @@
 #!/usr/bin/env tclsh
 # soslice layout sign-off driver.
 #
-#   tclsh flow/signoff/signoff.tcl <stage> <block> ?-blockdir DIR? ?-builddir DIR? ?-fault NAME ...? ?-klayout 0|1?
+#   tclsh flow/signoff/signoff.tcl <stage> <block> ?-blockdir DIR? ?-builddir DIR? ?-fault NAME ...? ?-klayout 0|1? ?-update 0|1?
 #
 # stages: layout drc lvs pex lef access area picture all
 # -klayout 0 leaves out the DRC stage's informational KLayout second opinion (the gate tests).
+# -update 1 writes the committed views (blocks/<block>/<block>.lef, layout.png) when they differ from
+# the ones the lef and picture stages make (into build/); without it (CI, the tests) those stages
+# compare and fail on a difference, naming the file (flow/lib/views.tcl; the main job and
+# `make views` update).
 # The driver's own fault hooks (any block): drc_feol, drc_feol_ok, drc_metal, drc_metal_ok (shape
 # pairs drawn by place::plant at the layout stage), negcap (the pex stage negates one capacitor).
 # See flow/signoff/README.md.
@@ -13,7 +17,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 
 proc usage {} {
-    puts stderr "usage: tclsh flow/signoff/signoff.tcl <layout|drc|lvs|pex|lef|access|area|picture|all> <block> ?-blockdir DIR? ?-builddir DIR? ?-fault NAME?... ?-klayout 0|1?"
+    puts stderr "usage: tclsh flow/signoff/signoff.tcl <layout|drc|lvs|pex|lef|access|area|picture|all> <block> ?-blockdir DIR? ?-builddir DIR? ?-fault NAME?... ?-klayout 0|1? ?-update 0|1?"
     exit 2
 }
 proc die {msg} { puts stderr "signoff: $msg"; exit 1 }
@@ -24,12 +28,14 @@ set blockdir [file join $root blocks $block]
 set builddir ""
 set faults {}
 set klayout 1
+set update 0
 foreach {k v} [lrange $argv 2 end] {
     switch -- $k {
         -blockdir { set blockdir [file normalize $v] }
         -builddir { set builddir [file normalize $v] }
         -fault    { lappend faults $v }
         -klayout  { if {$v ni {0 1}} usage; set klayout $v }
+        -update   { if {$v ni {0 1}} usage; set update $v }
         default   usage
     }
 }
@@ -574,12 +580,19 @@ proc stage_pex {} {
     if {$capfail} { set ::fail 1 }
 }
 
+# The LEF is made in build/<block>/lef/ and held against the committed view blocks/<block>/<block>.lef
+# (issue 33): the same text, since both come from the same Magic run on the same layout (a fault run
+# writes its LEF into its build dir, nothing committed). Independently of the text, every pin's label
+# in the layout's GDS lies inside one of that pin's rectangles, on its layer, in the made LEF and in
+# the committed one (lef_labels). -update 1 writes the committed file when it differs.
 proc stage_lef {} {
-    global block builddir netlist viewdir
+    global block builddir netlist viewdir faults here
     set d [stage_dir lef]
     set lef [file join $viewdir $block.lef]
+    set made [file join $d $block.lef]
+    file delete $made
     # the LEF boundary is the bounding box of every layer of the GDS (gds_bbox), with Magic's box
-    set s [string map [list @B@ $block @L@ [file join $d $block.lef] @GB@ [gds_bbox]] {
+    set s [string map [list @B@ $block @L@ $made @GB@ [gds_bbox]] {
 load @B@
 select top cell
 units microns
@@ -592,8 +605,8 @@ lef write @L@ -hide
 puts "SIGNOFF-OK lef"
 }]
     set out [magic_run $d lef_run $s]
-    if {![regexp {SIGNOFF-OK lef} $out] || ![file exists [file join $d $block.lef]]} { die "lef $block: magic failed, see $d/lef_run.log" }
-    set txt [readfile [file join $d $block.lef]]
+    if {![regexp {SIGNOFF-OK lef} $out] || ![file exists $made]} { die "lef $block: magic failed, see $d/lef_run.log" }
+    set txt [readfile $made]
     set bad {}
     foreach p [netlist_pins $netlist $block] {
         if {![regexp "PIN $p\\s*\n(.*?)END $p\\y" $txt -> body] || ![regexp {PORT.*?RECT} $body]} {
@@ -616,9 +629,105 @@ puts "SIGNOFF-OK lef"
         }
     }
     if {[llength $bad]} { puts "LEF $block: FAIL (pin roles: [join $bad {; }])"; set ::fail 1; return }
-    file copy -force [file join $d $block.lef] $lef
     regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} $txt -> w h
-    puts "LEF $block: $lef (SIZE $w x $h um, pins ok)"
+    # the pins' labels of the layout inside their rectangles: the LEF made now
+    set lab [lef_labels $made]
+    if {[llength $lab]} { puts "LEF $block: FAIL ([rel $made]: [join $lab {; }])"; set ::fail 1; return }
+    if {[llength $faults]} {
+        # a fault run: its LEF goes into its own build dir, no committed view is involved
+        file copy -force $made $lef
+    } else {
+        source [file join $here .. lib views.tcl]
+        lassign [::soslice::views::settle $lef $made $::update] verdict vline
+        puts $vline
+        set why {}
+        if {$verdict eq "FAIL"} { lappend why "[rel $lef] differs from the LEF the flow makes now ([rel $made])" }
+        # the committed LEF read on its own against the layout's labels
+        if {[file exists $lef]} {
+            foreach p [lef_labels $lef] { lappend why "[rel $lef]: $p" }
+        }
+        if {[llength $why]} { puts "LEF $block: FAIL ([join $why {; }])"; set ::fail 1; return }
+    }
+    puts "LEF $block: $lef (SIZE $w x $h um, pins ok, every pin's label inside its rectangle)"
+}
+
+proc rel {path} {
+    set p [file normalize $path]
+    if {[string first $::root/ $p] == 0} { return [string range $p [string length $::root/] end] }
+    return $p
+}
+
+# The top cell's port labels of the layout's GDS, read by KLayout: list of {text layer x y} (um) of the
+# texts that sit on a pin box (datatype 16, which Magic writes under a port label only; a plain net
+# label, as on a routing trunk, has none) of the same layer.
+proc gds_labels {} {
+    global block builddir
+    set gds [file join $builddir layout $block.gds]
+    set py [expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}]
+    set script {
+import klayout.db as db, sys
+l = db.Layout()
+l.read(sys.argv[1])
+c = l.cell(sys.argv[2])
+pins = {}
+for li in l.layer_indexes():
+    i = l.get_info(li)
+    if i.datatype == 16:
+        pins[i.layer] = [s.box for s in c.shapes(li).each() if s.is_box()]
+for li in l.layer_indexes():
+    i = l.get_info(li)
+    for s in c.shapes(li).each():
+        if s.is_text():
+            p = db.Point(s.text.x, s.text.y)
+            if any(b.contains(p) for b in pins.get(i.layer, [])):
+                print('%s %d %.4f %.4f' % (s.text_string, i.layer, s.text.x * l.dbu, s.text.y * l.dbu))
+print('END')
+}
+    if {[catch {exec $py -c $script $gds $block 2>@1} out] || [lindex [split [string trim $out] \n] end] ne "END"} {
+        die "$block: KLayout (python module klayout, \$PYTHON_EXE) could not read the labels of $gds: $out"
+    }
+    return [lrange [split [string trim $out] \n] 0 end-1]
+}
+
+# Every netlist pin has a port label in the top cell of the GDS, and each of its port labels lies
+# inside (or on the edge of) a rectangle of that pin, on the label's layer, in LEF (the kit's GDS
+# layers 67..72: li1, met1..met5). The LEF's coordinates are placed on the GDS's by its
+# ORIGIN: the macro's lower-left corner is (-ORIGIN), the GDS bounding box's lower-left corner.
+# Returns the problems found (none: every label inside).
+proc lef_labels {lef} {
+    global block netlist here
+    if {![namespace exists ::lefread]} { source [file join $here lefread.tcl] }
+    set txt [readfile $lef]
+    if {![regexp {ORIGIN\s+(\S+)\s+(\S+)\s*;} $txt -> ox oy]} { return [list "no ORIGIN in the LEF"] }
+    # the GDS read once per run
+    if {![info exists ::gds_read]} { set ::gds_read [list [gds_bbox] [gds_labels]] }
+    lassign $::gds_read bb labels
+    lassign $bb gx0 gy0
+    set sx [expr {$gx0 + $ox}]; set sy [expr {$gy0 + $oy}]
+    if {[catch {::lefread::pins $lef $block} pins]} { return [list $pins] }
+    set lname {67 li1 68 met1 69 met2 70 met3 71 met4 72 met5}
+    set bad {}
+    foreach p [netlist_pins $netlist $block] {
+        set mine [lsearch -all -inline -index 0 -exact $labels $p]
+        if {![llength $mine]} { lappend bad "pin $p has no port label in the top cell of the layout"; continue }
+        if {![dict exists $pins $p]} { lappend bad "pin $p is not in the LEF"; continue }
+        foreach l $mine {
+            lassign $l - ly x y
+            if {![dict exists $lname $ly]} { lappend bad "pin $p: port label on GDS layer $ly, no routing layer of the LEF"; continue }
+            set layer [dict get $lname $ly]
+            set in 0
+            foreach r [dict get $pins $p rects] {
+                lassign $r rl x0 y0 x1 y1
+                if {$rl ne $layer} continue
+                if {$x >= $x0 + $sx - 0.0005 && $x <= $x1 + $sx + 0.0005 && $y >= $y0 + $sy - 0.0005 && $y <= $y1 + $sy + 0.0005} { set in 1; break }
+            }
+            if {!$in} {
+                set rs [lmap r [dict get $pins $p rects] { format "%s %s %s %s %s" {*}$r }]
+                lappend bad [format "pin %s: its label in the layout (%s at %.3f %.3f) lies in none of its rectangles (%s)" $p $layer [expr {$x - $sx}] [expr {$y - $sy}] [join $rs {, }]]
+            }
+        }
+    }
+    return $bad
 }
 
 # Can a router use the LEF? (issue 18) Every pin at least its layer's minimum width, and OpenROAD,
@@ -674,18 +783,31 @@ puts "SIGNOFF-OK area"
     puts [format "AREA %s: %.3f um2 (%.3f x %.3f um) -> %s" $block $a [expr {$x1-$x0}] [expr {$y1-$y0}] $f]
 }
 
+# The layout picture, made in build/<block>/picture/ and held against the committed view
+# blocks/<block>/layout.png byte for byte (KLayout draws the same GDS into the same PNG; issue 33).
+# -update 1 writes the committed file when it differs; a fault run writes into its build dir.
 proc stage_picture {} {
-    global block builddir here tech pdk viewdir
+    global block builddir here tech pdk viewdir faults
     set gds [file join $builddir layout $block.gds]
     set png [file join $viewdir layout.png]
     set lyp [file join $tech klayout tech $pdk.lyp]
     set d [file join $builddir picture]
     file mkdir $d
+    set made [file join $d layout.png]
+    file delete $made
     lassign [run [file join $d klayout.log] klayout -zz -r [file join $here picture.rb] \
-                 -rd input=$gds -rd output=$png -rd lyp=$lyp -rd size=480] rc out
-    if {$rc || ![file exists $png]} { die "picture $block: klayout failed, see $d/klayout.log" }
-    set sz [file size $png]
-    if {$sz > 200000} { die "picture $block: $png is $sz bytes (> 200 KB)" }
+                 -rd input=$gds -rd output=$made -rd lyp=$lyp -rd size=480] rc out
+    if {$rc || ![file exists $made]} { die "picture $block: klayout failed, see $d/klayout.log" }
+    set sz [file size $made]
+    if {$sz > 200000} { die "picture $block: $made is $sz bytes (> 200 KB)" }
+    if {[llength $faults]} {
+        file copy -force $made $png
+    } else {
+        source [file join $here .. lib views.tcl]
+        lassign [::soslice::views::settle $png $made $::update] verdict vline
+        puts $vline
+        if {$verdict eq "FAIL"} { puts "PICTURE $block: FAIL ([rel $png] differs from the picture the flow makes now, [rel $made])"; set ::fail 1; return }
+    }
     puts "PICTURE $block: $png ($sz bytes)"
 }
 
@@ -708,7 +830,7 @@ foreach st $todo {
     if {$stage eq "all"} {
         # keep going over all stages, report the overall status at the end
         set rc [catch {exec [info nameofexecutable] [info script] $st $block -blockdir $blockdir -builddir $builddir \
-                          {*}[concat {*}[lmap f $faults {list -fault $f}]] -klayout $klayout 2>@1} out]
+                          {*}[concat {*}[lmap f $faults {list -fault $f}]] -klayout $klayout -update $update 2>@1} out]
         puts $out
         append ::summary $out \n
         if {$rc} { incr fail }

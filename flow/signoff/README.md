@@ -1,6 +1,6 @@
 # flow/signoff: layout sign-off for soslice blocks
 
-    tclsh flow/signoff/signoff.tcl <stage> <block> ?-blockdir DIR? ?-builddir DIR? ?-fault NAME ...? ?-klayout 0|1?
+    tclsh flow/signoff/signoff.tcl <stage> <block> ?-blockdir DIR? ?-builddir DIR? ?-fault NAME ...? ?-klayout 0|1? ?-update 0|1?
     make layout-<block> drc-<block> lvs-<block> pex-<block> lef-<block> access-<block> area-<block> picture-<block> signoff-<block>
 
 `stage` is one of `layout drc lvs pex lef access area picture all`. The repository root is found from the
@@ -31,10 +31,10 @@ depends on `layout-%`, so `make -j` never races on the layout).
 | drc | `drc style drc(full)`, `drc check`, `drc catchup`, `drc list count total` and `drc listall why`. Prints `DRC <block>: N errors` and each rule with up to 3 example boxes in um. The second opinion is the kit's KLayout deck `libs.tech/klayout/drc/sky130A_mr.drc` (`klayout -b -r ... -rd input= -rd top_cell= -rd report= -rd feol=1 -rd beol=1 -rd offgrid=1`), with items per rule counted from the .lyrdb and printed as `DRC-KLAYOUT` (`-klayout 0` leaves it out: the gate tests) | Magic drc(full) finds 0 errors. The KLayout count is only informational. Note: that deck does **not** check the HV rule "MV diffusion in N-well to P-tap >= 0.76 um", which Magic does catch |
 | lvs | `extract all`, then `ext2spice lvs`. Then `netgen -batch lvs "<ext> <block>" "<block>.spice <block>" sky130A_setup.tcl lvs.report -json` | the top cell matches **uniquely**, the report has no "Property errors were found" (netgen still says "Final result: Circuits match uniquely." when properties differ, so the check reads both), "Cell pin lists are equivalent." is present with no pin mismatch, and the extracted top-level pins are exactly the netlist pins. Prints `LVS <block>: PASS\|FAIL (reasons)` and the mismatch or property lines. The reasons come from the top cell's part of the report: `netlists do not match` (netgen's verdict; its pin table is then not judged), `circuits match but not uniquely (N symmetries)`, `property errors`, and, when the circuits match, from the pin table (rows `layout-pin \| schematic-pin **Mismatch**`): `pins swapped: a <-> b` when two pins sit on each other's nets, `pin mismatch: layout x is schematic y` otherwise; `pin P not extracted` / `extra extracted pin P` from the extracted subckt |
 | pex | at each RC-extraction style of the kit's Magic tech (`ngspice()`, `ngspice(hrhc)`, `ngspice(lrlc)`), on the flattened cell: a plain `extract all` and `ext2spice cthresh 0` (the C-only netlist), then `extresist all` and `ext2spice extresist on` (devices and wiring resistance); `pexmerge.tcl` keeps the devices and resistors and replaces every capacitor with those of the C-only netlist (each net's ground C at one node of its resistor network, each coupling C kept between the two nets). Renames the subckt to `<block>` (or wraps it when the pin order differs). Writes `build/<block>/pex/<block>.pex.spice` (nominal), `<block>.pex-hrhc.spice`, `<block>.pex-lrlc.spice` and `capcheck.txt` | the extracted pins equal the netlist pins; no negative capacitors (`PEX <block>: FAIL (N negative capacitors)`); the per-net gate (`pexcmp.tcl`): every net above 1 fF has the total capacitance (ground + coupling) of the C-only extraction within 10 %, at each style (`PEXCAP <block>: PASS\|FAIL`). Prints the R/C counts and total C per style. `extract no all` must not be used: it inflates the coupling caps about 200x in Magic 8.3.629 |
-| lef | `lef write -hide` into `blocks/<block>/<block>.lef` (a small committed view) | every netlist pin has a `PIN` with a `PORT` and a `RECT` |
+| lef | `lef write -hide` into `build/<block>/lef/<block>.lef`, then held against the committed view `blocks/<block>/<block>.lef` (`VIEW` line; `-update 1` writes it where it differs: README, "Committed views") | every netlist pin has a `PIN` with a `PORT` and a `RECT`; the committed LEF has the same text as the one made now; each port label of the layout's GDS (KLayout) lies inside one of its pin's rectangles, on its layer, in both LEFs |
 | access | `lefcheck.tcl`: each pin rectangle on a routing layer of the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`) and at least its minimum width; OpenROAD (`lefaccess.tcl`) places the cell alone in a die and routes a net from each pin to the die edge (global, then detailed route, metal1..metal4; supply pins routed as signals) | every pin routed, no DRT-0073 (no access point), zero detailed-route violations |
 | area | cell bounding box in um2, written to `build/<block>/area.txt` as `area_um2 <v>` | - |
-| picture | `klayout -zz -r picture.rb` with the kit's .lyp, writes `blocks/<block>/layout.png` | the PNG is under 200 KB |
+| picture | `klayout -zz -r picture.rb` with the kit's .lyp into `build/<block>/picture/layout.png`, held against the committed `blocks/<block>/layout.png` (`-update 1` writes it) | the PNG is under 200 KB; the committed one has the same bytes |
 | all | every stage in turn (each one runs as its own process). Reports the failed count | no stage failed |
 
 Every stage except `layout` first remakes the layout when `<block>.mag` is missing, when it is older
@@ -45,7 +45,8 @@ than `layout.tcl`, `place.tcl` or the netlist, or when it was drawn with differe
 * `-blockdir DIR` runs the flow on a copy of a block directory, e.g.
   `cp -r blocks/sample_inv /tmp/s/ && tclsh flow/signoff/signoff.tcl lvs sample_inv -blockdir /tmp/s/sample_inv`.
   Its results go to `build/scratch/<dir-tag>/<block>/`. `-builddir` overrides that. The real
-  `build/<block>` and the committed LEF/PNG are left alone, because LEF and PNG go into the scratch dir.
+  `build/<block>` and the committed LEF/PNG are left alone: the LEF and PNG judged are the scratch
+  copy's (compared, or written with `-update 1`).
 * `-fault NAME` (repeatable) puts NAME into `::signoff_faults`. In `layout.tcl`, `place::fault NAME`
   returns 1 when NAME is set. Fault runs build into `build/<block>-fault-<names>/` and write LEF/PNG
   there. `sample_inv` implements `size` (nfet drawn w=1.2), `spacing` (p row too close to the n row),
