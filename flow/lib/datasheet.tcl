@@ -139,9 +139,10 @@ proc ::soslice::datasheet::header {netlist block} {
 }
 
 # Per row, from a check table (build/<block>/<level>/check-<grid>.tsv): the extremes of the measured
-# figures and their conditions, and the least margin: dict id -> {lo locond hi hicond margin verdict
+# figures and their conditions (of equal figures, the condition first in the grid's order), and the least margin: dict id -> {lo locond hi hicond margin verdict
 # nunmeasured}.
-proc ::soslice::datasheet::extremes {path rows} {
+proc ::soslice::datasheet::extremes {path rows {grid short}} {
+    set points [expr {[catch {::soslice::block::grid $grid} g] ? {} : $g}]
     set out [dict create]
     if {![file readable $path]} { return $out }
     foreach line [split [::soslice::readfile $path] \n] {
@@ -152,14 +153,33 @@ proc ::soslice::datasheet::extremes {path rows} {
         if {$verdict eq "UNMEASURED"} { incr nu; set vd UNMEASURED }
         if {$verdict in {PASS FAIL} && [string is double -strict $v]} {
             lassign [::soslice::spec::judge [dict get $rows $id] $v] ver mg
-            if {$lo eq "" || $v < $lo} { set lo $v; set lc $cond; set ln $note }
-            if {$hi eq "" || $v > $hi} { set hi $v; set hc $cond; set hn $note }
+            # a tie goes to the condition first in the grid's order (tt first), then in sort order: the
+            # view must not depend on the order the runs finished in (issue 33)
+            if {$lo eq "" || $v < $lo || ($v == $lo && [before $cond $lc $points])} { set lo $v; set lc $cond; set ln $note }
+            if {$hi eq "" || $v > $hi || ($v == $hi && [before $cond $hc $points])} { set hi $v; set hc $cond; set hn $note }
             if {$m eq "" || $mg < $m} { set m $mg }
             if {$ver eq "FAIL" && $vd ne "UNMEASURED"} { set vd FAIL }
         }
         dict set out $id [list $lo $lc $hi $hc $m $vd $nu $ln $hn]
     }
     return $out
+}
+
+# Condition A ('corner/TC/VV...', as the check writes it) comes before B: by its point's place in
+# POINTS (the grid's {corner temp vdd} list), then as text.
+proc ::soslice::datasheet::before {a b points} {
+    set ra [llength $points]; set rb $ra
+    foreach c {a b} {
+        if {[regexp {^([^/ ]+)/(-?[0-9.]+)C/([0-9.]+)V} [set $c] -> k t v]} {
+            set i 0
+            foreach p $points {
+                if {[lindex $p 0] eq $k && [lindex $p 1] == $t && [lindex $p 2] == $v} { set r$c $i; break }
+                incr i
+            }
+        }
+    }
+    if {$ra != $rb} { return [expr {$ra < $rb}] }
+    return [expr {[string compare $a $b] < 0}]
 }
 
 # The datasheet's cell of a row: the extreme on the side of its limit (the max of a max-limited row,
@@ -277,8 +297,8 @@ proc ::soslice::datasheet::write {decl rows grid {out ""}} {
     append t "Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = the extreme on the side of the\nlimit over all conditions: the highest figure of a row with a maximum, the lowest of a row with a minimum, both\nof a window (min .. max); margin = the least over all conditions. Extracted: the condition names the RC-extraction style.\n\n"
     append t "| row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |\n|---|---|---|---|---|---|---|---|---|---|\n"
     set ids [lsort -unique [lmap f [dict get $decl figures] {dict get $f row}]]
-    set schx [extremes [file join $b sch check-$grid.tsv] $rows]
-    set pexx [extremes [file join $b pex check-$grid.tsv] $rows]
+    set schx [extremes [file join $b sch check-$grid.tsv] $rows $grid]
+    set pexx [extremes [file join $b pex check-$grid.tsv] $rows $grid]
     foreach id [dict keys $rows] {
         if {$id ni $ids} continue
         set r [dict get $rows $id]

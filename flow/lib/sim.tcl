@@ -204,9 +204,12 @@ proc ::soslice::sim::dut {decl level {corner tt}} {
     }
 }
 
-# Run all runs with at most $jobs ngspice processes at once. Returns runs with results.
+# Run all runs with at most $jobs ngspice processes at once. Returns runs with results, in the order
+# of RUNS (as 'reuse' does), not in the order they finished: the check's table, and every view made
+# from it (a datasheet's condition of a tie), must not depend on which process ends first (issue 33).
 proc ::soslice::sim::run {runs jobs} {
-    variable pending $runs
+    set n 0
+    variable pending [lmap r $runs { dict set r runidx [incr n] }]
     variable active 0
     variable done {}
     ::soslice::need_tool ngspice
@@ -217,7 +220,8 @@ proc ::soslice::sim::run {runs jobs} {
         }
         vwait ::soslice::sim::active
     }
-    return [merge_mc $done]
+    set done [lsort -command {apply {{a b} { expr {[dict get $a runidx] - [dict get $b runidx]} }}} $done]
+    return [merge_mc [lmap r $done { dict remove $r runidx }]]
 }
 
 # Each ngspice process starts in a run folder of its own, beside its deck (<deck>.run/), whose

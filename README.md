@@ -12,6 +12,7 @@ sized to one frozen specification table and compared. Client's brief:
 
     make            # the main job: full flow of the receiver slice (checks, sign-off, extracted re-check)
                     # (the rival topologies' slices run as informational stages: the report shows their rows)
+                    # and writes the committed views where they differ (see "Committed views")
     make test       # the test suite (what CI runs: .ci/run); ends with 'N passed, N failed'
 
 Both work on a fresh machine of the project's kind: `make setup` (run by `.ci/run` too) checks that
@@ -195,6 +196,37 @@ where a layout's straps cross the stripes inside that region (the transmitter's 
 `blocks/tx/hand-sizing.md`), and a wire Magic lumps with its vias (listed with its current). Its
 gates (a pin 5 nm under the minimum width, a pin no router reaches, a supply current, a wire's, a
 via's and a stripe's current 1 % over the limit) are in `tests/lef.test`.
+
+## Committed views: made by the flow, compared by CI
+The committed views (every `blocks/<block>/<block>.lef` and `layout.png`, the datasheets and their
+plots, `blocks/slice/slice_params.vh`, `reports/comparison.md` and its plots, the transceiver's
+`transceiver_params.vh` and report) are made by the flow into `build/` first. By default (CI, the tests,
+`make lef-BLOCK`, `tclsh flow/soslice.tcl datasheet|model|compare`) the committed file is only
+compared with it (`flow/lib/views.tcl`): a difference fails with a line `VIEW <file>: FAIL` naming the
+file and its first differing line (a table row by its name and the cells that differ). Only an explicit
+update writes them, where they differ: the main job `make`, `make views` (from the last results in
+`build/`, no simulation) or `-update 1` on `signoff.tcl` and on `datasheet`, `model`, `compare`.
+`make views-check` compares every view from the last results and writes nothing: run it after `make`
+on a clean tree to see what CI cannot check (below).
+- LEF: the same text (Magic writes it the same from the same layout); independently of the text, every
+  port label of the layout's GDS (read by KLayout: a text on a pin box) lies inside one of its pin's
+  rectangles, on its layer, in the committed LEF. Pictures and plots: the same bytes (KLayout 0.30.8 and
+  gnuplot 6.0.2 of the machine image draw them the same on every run; another version fails, naming
+  the file). Datasheets, `slice_params.vh` and the reports: the same text, so every figure, verdict and
+  summary as printed. The datasheets no longer print the sign-off stages' run times, the one thing in
+  them that varied from run to run.
+- CI (`tests/views.test`, after `blocks.test` made the results): every layout's LEF and picture (the
+  transceiver's layout is made for it), the datasheets and plots of the blocks in CI and of
+  `sample_inv` (whose short-grid checks it runs), `slice_params.vh`, and `reports/comparison.md` with its
+  plots except the report's two columns of the slice with topologies B and C, which only the main job
+  runs. **Not compared by CI**, only by `make` / `make views-check`: the transceiver's datasheet, plots
+  and `transceiver_params.vh` and `reports/transceiver-comparison.md` (the transceiver is not in CI), and
+  those two columns. `blocks/<block>/full-grid.txt` is the record of the full grid run outside CI
+  (`make check-BLOCK GRID=full`); nothing remakes it. `build/tests/views.txt` lists every committed view
+  as compared by CI or by the main job only; a view in neither fails the test.
+- Gates (`tests/views.test`): a LEF coordinate moved 5 nm, a pin rectangle 5 nm short of its label (at
+  the label it passes the label check), one byte of a picture, the last digit of one datasheet figure,
+  one cell of the report's slice-A column (the same change in the slice-B column is not compared).
 
 ## The extracted netlists
 The pex stage extracts every block at the three RC-extraction styles of the kit's Magic tech:

@@ -90,22 +90,15 @@ extracted worst of those rows covers only what was run.
 ```
 DRC comp_a: 0 errors
 DRC-KLAYOUT comp_a: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc comp_a: 3.7 s
 LVS comp_a: PASS (unique match, no property errors, pins equivalent; 20 devices)
-TIME lvs comp_a: 0.6 s
 PEX comp_a: build/comp_a/pex/comp_a.pex.spice (ngspice(): 793 R, 78 C, total C 300.208 fF, pins inp inn out vdd vss ibias)
 PEX comp_a: build/comp_a/pex/comp_a.pex-hrhc.spice (ngspice(hrhc): 793 R, 78 C, total C 332.265 fF, pins inp inn out vdd vss ibias)
 PEX comp_a: build/comp_a/pex/comp_a.pex-lrlc.spice (ngspice(lrlc): 793 R, 78 C, total C 258.988 fF, pins inp inn out vdd vss ibias)
 PEXCAP comp_a: PASS (nom: 12 of 12 nets above 1 fF within 10 % of the C-only extraction, worst a_258_10392# 34.981 fF against 34.981 fF (x1.000) | hrhc: 12 of 12 nets above 1 fF within 10 % of the C-only extraction, worst a_258_10392# 39.928 fF against 39.928 fF (x1.000) | lrlc: 12 of 12 nets above 1 fF within 10 % of the C-only extraction, worst a_258_10392# 29.123 fF against 29.123 fF (x1.000))
-TIME pex comp_a: 1.4 s
-LEF comp_a: blocks/comp_a/comp_a.lef (SIZE 55.370 x 67.300 um, pins ok)
-TIME lef comp_a: 0.4 s
+LEF comp_a: blocks/comp_a/comp_a.lef (SIZE 55.370 x 67.300 um, pins ok, every pin's label inside its rectangle)
 ACCESS comp_a: PASS (every pin at least its layer's minimum width, 6 of 6 routed, 0 violations)
-TIME access comp_a: 1.1 s
 AREA comp_a: 3726.401 um2 (55.370 x 67.300 um) -> build/comp_a/area.txt
-TIME area comp_a: 0.4 s
 PICTURE comp_a: blocks/comp_a/layout.png (23289 bytes)
-TIME picture comp_a: 1.7 s
 SIGNOFF comp_a: all stages passed
 ```
 

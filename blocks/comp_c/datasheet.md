@@ -50,7 +50,7 @@ of a window (min .. max); margin = the least over all conditions. Extracted: the
 | row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |
 |---|---|---|---|---|---|---|---|---|---|
 | hysteresis | hysteresis of the data comparator (up trip minus down trip) | 20..100 mV | required, no figure | 35.8 .. 39.4 mV | min tt/27C/3.3V; max ss_rh/125C/2.97V | 15.8 (PASS) | 36.6 .. 38.6 mV | min tt/27C/3.3V/nom; max ss_rh/125C/2.97V/hrhc | 16.6 (PASS) |
-| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.06375 .. 0.09665 mV | min ff_rl/-40C/3.63V; max ss_rh/125C/2.97V | 9.9 (PASS) | -0.11 .. -0.11 mV | tt/27C/3.3V/nom | 9.89 (PASS) |
+| offset_mean | input offset, mean of trip-point centre over Monte Carlo | -10..10 mV | team-set | -0.06375 .. 0.09665 mV | min ff_rl/-40C/3.63V; max ss_rh/125C/2.97V | 9.9 (PASS) | -0.1101 .. -0.1101 mV | tt/27C/3.3V/nom | 9.89 (PASS) |
 | offset_3sigma | input offset, 3 sigma over Monte Carlo | -..30 mV | team-set | 16.41 mV (30 samples: 95 % interval 13.07 .. 22.07 mV) | ss_rh/125C/2.97V | 13.6 (PASS) | 13.72 mV (30 samples: 95 % interval 10.93 .. 18.45 mV) | tt/27C/3.3V/nom | 16.3 (PASS) |
 | tpd_fall_10 | receiver delay, falling (negative) edge, 10 Mbit/s | -..30 ns | < 100 ns | 8.067 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 21.9 (PASS) | 16.5 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 13.5 (PASS) |
 | tpd_rise_10 | receiver delay, rising (positive) edge, 10 Mbit/s | -..30 ns | < 100 ns | 8.665 ns | ss_rh/125C/2.97V EDGE=18.75n RLOAD=45 | 21.3 (PASS) | 17.7 ns | ss_rh/125C/2.97V/hrhc EDGE=18.75n RLOAD=45 | 12.3 (PASS) |
@@ -98,22 +98,15 @@ In the full run, `offset` on the corners grid (11 points) (the reason is beside 
 ```
 DRC comp_c: 0 errors
 DRC-KLAYOUT comp_c: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc comp_c: 4.1 s
 LVS comp_c: PASS (unique match, no property errors, pins equivalent; 25 devices)
-TIME lvs comp_c: 0.8 s
 PEX comp_c: build/comp_c/pex/comp_c.pex.spice (ngspice(): 1249 R, 116 C, total C 544.810 fF, pins inp inn out vdd vss ibias)
 PEX comp_c: build/comp_c/pex/comp_c.pex-hrhc.spice (ngspice(hrhc): 1249 R, 116 C, total C 598.937 fF, pins inp inn out vdd vss ibias)
 PEX comp_c: build/comp_c/pex/comp_c.pex-lrlc.spice (ngspice(lrlc): 1249 R, 116 C, total C 472.723 fF, pins inp inn out vdd vss ibias)
 PEXCAP comp_c: PASS (nom: 15 of 15 nets above 1 fF within 10 % of the C-only extraction, worst a_1144_8350# 39.482 fF against 39.482 fF (x1.000) | hrhc: 15 of 15 nets above 1 fF within 10 % of the C-only extraction, worst a_1144_8350# 43.903 fF against 43.903 fF (x1.000) | lrlc: 15 of 15 nets above 1 fF within 10 % of the C-only extraction, worst a_1144_8350# 32.175 fF against 32.175 fF (x1.000))
-TIME pex comp_c: 1.5 s
-LEF comp_c: blocks/comp_c/comp_c.lef (SIZE 78.045 x 96.150 um, pins ok)
-TIME lef comp_c: 0.4 s
+LEF comp_c: blocks/comp_c/comp_c.lef (SIZE 78.045 x 96.150 um, pins ok, every pin's label inside its rectangle)
 ACCESS comp_c: PASS (every pin at least its layer's minimum width, 6 of 6 routed, 0 violations)
-TIME access comp_c: 1.6 s
 AREA comp_c: 7504.027 um2 (78.045 x 96.150 um) -> build/comp_c/area.txt
-TIME area comp_c: 0.4 s
 PICTURE comp_c: blocks/comp_c/layout.png (18055 bytes)
-TIME picture comp_c: 1.7 s
 SIGNOFF comp_c: all stages passed
 ```
 

@@ -112,7 +112,7 @@ of a window (min .. max); margin = the least over all conditions. Extracted: the
 | idd_slice | supply current of the whole slice, average at 40 Mbit/s | -..2000 uA | team-set | 914.9 uA | ff_rl/-40C/3.63V PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.09e+03 (PASS) | 927.5 uA | ff_rl/-40C/3.63V/lrlc PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 1.07e+03 (PASS) |
 | area_slice | layout area of the receiver slice (bounding box) | -..80000 um2 | team-set | 3.321e+04 um2 | layout | 4.68e+04 (PASS) | 3.321e+04 um2 | layout | 4.68e+04 (PASS) |
 | lp_idle | low-power idle (BP = BM = 0 V): outputs defined, Rdata = 1 and Ridle = 1 (1 = correct) | 1..1 bool | Idle_LP gives Rdata = 1, Ridle = 1 | 1 .. 1 bool | tt/27C/3.3V | 0 (PASS) | 1 .. 1 bool | tt/27C/3.3V/nom | 0 (PASS) |
-| bit_errors | bit errors on a PRBS burst (>= 127 bits, Idle/Data/Idle/LP-Idle/Data), Rdata and Ridle decoded | 0..0 bits | zero | 0 .. 0 bits | tt/27C/3.3V RATE=40 PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 0 (PASS) | 0 .. 0 bits | tt/27C/3.3V/nom RATE=40 PATTERN=prbs7_burst.pat RLOAD=40 EDGE=18.75n | 0 (PASS) |
+| bit_errors | bit errors on a PRBS burst (>= 127 bits, Idle/Data/Idle/LP-Idle/Data), Rdata and Ridle decoded | 0..0 bits | zero | 0 .. 0 bits | tt/27C/3.3V RATE=10 PATTERN=prbs7_burst_10.pat RLOAD=40 EDGE=3.75n | 0 (PASS) | 0 .. 0 bits | tt/27C/3.3V/nom RATE=10 PATTERN=prbs7_burst_10.pat RLOAD=40 EDGE=3.75n | 0 (PASS) |
 
 Extracted level: `window_mc` is not run; `datacomp` is not run; `xwindow_mc` is not run; `xdatacomp` is not run (the reason is written beside the bench in `block.tcl`); the
 extracted worst of those rows covers only what was run.
@@ -166,22 +166,15 @@ Range over the short grid (min .. max, and the condition of the max), from the f
 ```
 DRC slice: 0 errors
 DRC-KLAYOUT slice: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc slice: 5.8 s
 LVS slice: PASS (unique match, no property errors, pins equivalent; 55 devices)
-TIME lvs slice: 1.6 s
 PEX slice: build/slice/pex/slice.pex.spice (ngspice(): 4267 R, 623 C, total C 2033.657 fF, pins bp bm rdata ridle vdd vss)
 PEX slice: build/slice/pex/slice.pex-hrhc.spice (ngspice(hrhc): 4267 R, 619 C, total C 2239.799 fF, pins bp bm rdata ridle vdd vss)
 PEX slice: build/slice/pex/slice.pex-lrlc.spice (ngspice(lrlc): 4267 R, 624 C, total C 1719.077 fF, pins bp bm rdata ridle vdd vss)
 PEXCAP slice: PASS (nom: 68 of 68 nets above 1 fF within 10 % of the C-only extraction, worst vdd 677.521 fF against 677.521 fF (x1.000) | hrhc: 68 of 68 nets above 1 fF within 10 % of the C-only extraction, worst Xbias.ib0 65.322 fF against 65.322 fF (x1.000) | lrlc: 68 of 68 nets above 1 fF within 10 % of the C-only extraction, worst Xbias.ib0 50.915 fF against 50.915 fF (x1.000))
-TIME pex slice: 3.7 s
-LEF slice: blocks/slice/slice.lef (SIZE 260.960 x 127.265 um, pins ok)
-TIME lef slice: 0.6 s
+LEF slice: blocks/slice/slice.lef (SIZE 260.960 x 127.265 um, pins ok, every pin's label inside its rectangle)
 ACCESS slice: PASS (every pin at least its layer's minimum width, 6 of 6 routed, 0 violations)
-TIME access slice: 1.3 s
 AREA slice: 33211.074 um2 (260.960 x 127.265 um) -> build/slice/area.txt
-TIME area slice: 0.5 s
 PICTURE slice: blocks/slice/layout.png (13932 bytes)
-TIME picture slice: 2.1 s
 SIGNOFF slice: all stages passed
 ```
 
