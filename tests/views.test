@@ -237,7 +237,7 @@ test views-11 {gate: the comparison report's mask leaves out only the slice B/C 
         set t [::soslice::readfile $made]
         set l [split $t \n]
         set i [lsearch -regexp $l {^## The slice with each topology}]
-        set i [lsearch -start $i -regexp $l {^\| [a-z]}]
+        set i [expr {[lsearch -start $i -regexp $l {^\|---}] + 1}]
         set c [::soslice::views::cells [lindex $l $i]]
         lset c $col "[lindex $c $col]x"
         lset l $i "| [join $c { | }] |"

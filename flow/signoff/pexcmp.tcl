@@ -123,7 +123,10 @@ proc pexcmp::gate {ref test gnd {minff 1.0} {tol 10.0}} {
         set dev [expr {abs($ratio - 1.0) * 100.0}]
         set e [list $n [format %.3f $rt] [format %.3f $tt] [format %.3f $ratio]]
         if {$dev <= $tol} { dict incr out ok } else { dict lappend out bad $e }
-        if {$dev > $worstdev} { set worstdev $dev; dict set out worst $e }
+        # the worst is judged on the figures as printed: below their resolution the sums' rounding
+        # noise (its order follows Magic's output) picked a different net from run to run (issue 33)
+        set pdev [expr {[lindex $e 1] > 0 ? abs([lindex $e 2] / [lindex $e 1] - 1.0) * 100.0 : 1e9}]
+        if {$pdev > $worstdev} { set worstdev $pdev; dict set out worst $e }
     }
     return $out
 }

@@ -117,7 +117,7 @@ LVS bandgap: PASS (unique match, no property errors, pins equivalent; 26 devices
 PEX bandgap: build/bandgap/pex/bandgap.pex.spice (ngspice(): 3237 R, 189 C, total C 3849.960 fF, pins vdd vss vbg)
 PEX bandgap: build/bandgap/pex/bandgap.pex-hrhc.spice (ngspice(hrhc): 3237 R, 189 C, total C 5283.759 fF, pins vdd vss vbg)
 PEX bandgap: build/bandgap/pex/bandgap.pex-lrlc.spice (ngspice(lrlc): 3237 R, 190 C, total C 3355.216 fF, pins vdd vss vbg)
-PEXCAP bandgap: PASS (nom: 46 of 46 nets above 1 fF within 10 % of the C-only extraction, worst va 234.679 fF against 234.679 fF (x1.000) | hrhc: 46 of 46 nets above 1 fF within 10 % of the C-only extraction, worst pg 327.319 fF against 327.319 fF (x1.000) | lrlc: 46 of 46 nets above 1 fF within 10 % of the C-only extraction, worst t 1168.630 fF against 1168.630 fF (x1.000))
+PEXCAP bandgap: PASS (nom: 46 of 46 nets above 1 fF within 10 % of the C-only extraction, worst vdd 778.457 fF against 778.456 fF (x1.000) | hrhc: 46 of 46 nets above 1 fF within 10 % of the C-only extraction, worst a_10932_27658# 5.738 fF against 5.738 fF (x1.000) | lrlc: 46 of 46 nets above 1 fF within 10 % of the C-only extraction, worst a_10932_27658# 4.344 fF against 4.344 fF (x1.000))
 LEF bandgap: blocks/bandgap/bandgap.lef (SIZE 180.185 x 197.610 um, pins ok, every pin's label inside its rectangle)
 ACCESS bandgap: PASS (every pin at least its layer's minimum width, 3 of 3 routed, 0 violations)
 AREA bandgap: 35606.358 um2 (180.185 x 197.610 um) -> build/bandgap/area.txt

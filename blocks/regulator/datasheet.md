@@ -80,7 +80,7 @@ of a window (min .. max); margin = the least over all conditions. Extracted: the
 | row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |
 |---|---|---|---|---|---|---|---|---|---|
 | reg_vout | regulator output (the bus reference), nominal devices | 1.9..2.1 V | 2 V reference (paper 000 II.C) | 1.992 .. 2 V | min ss_rh/125C/2.97V; max tt/27C/3.3V | 0.0921 (PASS) | 1.992 .. 2 V | min ff_rl/-40C/3.63V/lrlc; max tt/27C/3.3V/nom | 0.0922 (PASS) |
-| reg_vout_3sigma | regulator output, 3 sigma over Monte Carlo (with the bandgap) | -..60 mV | no figure | 24.97 mV (30 samples: 95 % interval 19.88 .. 33.58 mV) | tt/27C/3.3V | 35 (PASS) | 26.87 mV (30 samples: 95 % interval 21.4 .. 36.14 mV) | tt/27C/3.3V/nom | 33.1 (PASS) |
+| reg_vout_3sigma | regulator output, 3 sigma over Monte Carlo (with the bandgap) | -..60 mV | no figure | 24.97 mV (30 samples: 95 % interval 19.88 .. 33.58 mV) | tt/27C/3.3V | 35 (PASS) | 26.88 mV (30 samples: 95 % interval 21.4 .. 36.14 mV) | tt/27C/3.3V/nom | 33.1 (PASS) |
 | reg_line | line regulation: \|change of the output\| for VDD 2.97 -> 3.63 V | -..15 mV | no figure | 0.2902 mV | ss_rh/125C/2.97V | 14.7 (PASS) | 0.2827 mV | ss_rh/125C/2.97V/hrhc | 14.7 (PASS) |
 | reg_load | load regulation: \|change of the output\| for load 0 -> 2 mA | -..10 mV | no figure | 2.789 mV | ss_rh/125C/2.97V | 7.21 (PASS) | 2.519 mV | ss_rh/125C/2.97V/hrhc | 7.48 (PASS) |
 | reg_loop_gain | loop gain at low frequency (loop broken in the bench, DC point kept) | 60..- dB | 68.7 dB (paper 000 II.C) | 70.83 dB | ss_rh/125C/2.97V LOAD=2m | 10.8 (PASS) | 71.27 dB | ss_rh/125C/2.97V/hrhc LOAD=2m | 11.3 (PASS) |
@@ -147,22 +147,15 @@ Range over the short grid (min .. max, and the condition of the max), from the f
 ```
 DRC regulator: 0 errors
 DRC-KLAYOUT regulator: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc regulator: 19.7 s
 LVS regulator: PASS (unique match, no property errors, pins equivalent; 28 devices)
-TIME lvs regulator: 2.5 s
 PEX regulator: build/regulator/pex/regulator.pex.spice (ngspice(): 1893 R, 235 C, total C 2083.839 fF, pins vdd vss vbg vout vsns)
 PEX regulator: build/regulator/pex/regulator.pex-hrhc.spice (ngspice(hrhc): 1893 R, 234 C, total C 3658.851 fF, pins vdd vss vbg vout vsns)
 PEX regulator: build/regulator/pex/regulator.pex-lrlc.spice (ngspice(lrlc): 1893 R, 235 C, total C 1609.436 fF, pins vdd vss vbg vout vsns)
-PEXCAP regulator: PASS (nom: 51 of 51 nets above 1 fF within 10 % of the C-only extraction, worst vout 1054.688 fF against 1054.688 fF (x1.000) | hrhc: 51 of 51 nets above 1 fF within 10 % of the C-only extraction, worst f2 254.073 fF against 254.073 fF (x1.000) | lrlc: 51 of 51 nets above 1 fF within 10 % of the C-only extraction, worst vdd 312.414 fF against 312.414 fF (x1.000))
-TIME pex regulator: 4.4 s
-LEF regulator: blocks/regulator/regulator.lef (SIZE 133.800 x 177.330 um, pins ok)
-TIME lef regulator: 1.1 s
+PEXCAP regulator: PASS (nom: 51 of 51 nets above 1 fF within 10 % of the C-only extraction, worst a 78.141 fF against 78.141 fF (x1.000) | hrhc: 51 of 51 nets above 1 fF within 10 % of the C-only extraction, worst a 104.542 fF against 104.542 fF (x1.000) | lrlc: 51 of 51 nets above 1 fF within 10 % of the C-only extraction, worst a 62.336 fF against 62.336 fF (x1.000))
+LEF regulator: blocks/regulator/regulator.lef (SIZE 133.800 x 177.330 um, pins ok, every pin's label inside its rectangle)
 ACCESS regulator: PASS (every pin at least its layer's minimum width, 5 of 5 routed, 0 violations)
-TIME access regulator: 1.7 s
 AREA regulator: 23726.754 um2 (133.800 x 177.330 um) -> build/regulator/area.txt
-TIME area regulator: 0.9 s
 PICTURE regulator: blocks/regulator/layout.png (18634 bytes)
-TIME picture regulator: 3.8 s
 SIGNOFF regulator: all stages passed
 ```
 

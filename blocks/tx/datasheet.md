@@ -175,22 +175,15 @@ Range over the short grid (min .. max, and the condition of the max), from the f
 ```
 DRC tx: 0 errors
 DRC-KLAYOUT tx: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc tx: 16.1 s
 LVS tx: PASS (unique match, no property errors, pins equivalent; 77 devices)
-TIME lvs tx: 4.0 s
 PEX tx: build/tx/pex/tx.pex.spice (ngspice(): 3599 R, 593 C, total C 2224.299 fF, pins vdd vss txd txen lpreq vref bp bm)
 PEX tx: build/tx/pex/tx.pex-hrhc.spice (ngspice(hrhc): 3599 R, 592 C, total C 2527.576 fF, pins vdd vss txd txen lpreq vref bp bm)
 PEX tx: build/tx/pex/tx.pex-lrlc.spice (ngspice(lrlc): 3599 R, 594 C, total C 1909.928 fF, pins vdd vss txd txen lpreq vref bp bm)
-PEXCAP tx: PASS (nom: 44 of 44 nets above 1 fF within 10 % of the C-only extraction, worst bp 305.385 fF against 305.385 fF (x1.000) | hrhc: 44 of 44 nets above 1 fF within 10 % of the C-only extraction, worst vdd 1000.312 fF against 1000.312 fF (x1.000) | lrlc: 44 of 44 nets above 1 fF within 10 % of the C-only extraction, worst vdd 814.722 fF against 814.722 fF (x1.000))
-TIME pex tx: 7.8 s
-LEF tx: blocks/tx/tx.lef (SIZE 158.340 x 218.945 um, pins ok)
-TIME lef tx: 1.2 s
+PEXCAP tx: PASS (nom: 44 of 44 nets above 1 fF within 10 % of the C-only extraction, worst a 21.085 fF against 21.085 fF (x1.000) | hrhc: 44 of 44 nets above 1 fF within 10 % of the C-only extraction, worst a 24.651 fF against 24.651 fF (x1.000) | lrlc: 44 of 44 nets above 1 fF within 10 % of the C-only extraction, worst a 17.391 fF against 17.391 fF (x1.000))
+LEF tx: blocks/tx/tx.lef (SIZE 158.340 x 218.945 um, pins ok, every pin's label inside its rectangle)
 ACCESS tx: PASS (every pin at least its layer's minimum width, 8 of 8 routed, 0 violations)
-TIME access tx: 3.3 s
 AREA tx: 34667.751 um2 (158.340 x 218.945 um) -> build/tx/area.txt
-TIME area tx: 1.0 s
 PICTURE tx: blocks/tx/layout.png (23387 bytes)
-TIME picture tx: 4.2 s
 SIGNOFF tx: all stages passed
 ```
 
