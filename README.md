@@ -113,6 +113,7 @@ conditions test: the transmitter's one transient measures both bit rates, now de
 | `crosscheck.test` | every figure's independent cross-check, tt and ss_rh/125/2.97, both levels; planted errors; area | 12 min | 539 s | 1091 s (comp_b 655 s of it) | 523 s |
 | `blocks.test`: tx (session 9) | sign-off, schematic short grid, extracted short grid (the regulator and bandgap held at schematic level: `uses -level sch`), `em tx` | 9 min | | | measured on 2 shared cores: sign-off 45 s, schematic 79 s, extracted 298 s, em 96 s; cross-checks 86 s (sch) and 201 s (pex, tt only); faults 138 s |
 | `faults.test` | planted faults: sample_inv (5), slice (2 netlist + 4 layout), each after the clean design | 4 min | 165 s | 325 s | 176 s |
+| `views.test` (issue 33) | every committed view against the one made now; sample_inv's sign-off and short checks (its datasheet); 5 gates | 2 min | | | measured on 2 shared cores: 139 s with every layout's LEF and picture stage run again (in CI the blocks signed off by `blocks.test` are read from their `signoff.txt`: ~50 s less; the transceiver's layout: ~25 s more); sample_inv 61 s of it |
 | the rest | gates, sign-off gates, LEF access, models, flow, conditions, unmet | 4 min | 153 s | see the run's stage table | see the run's stage table |
 | **total** | | **< 55 min** | 2226 s (37 min) | 4800 s (80 min) | 2462 s (41 min; bandgap 149 s of blocks.test) |
 
@@ -224,6 +225,12 @@ on a clean tree to see what CI cannot check (below).
   those two columns. `blocks/<block>/full-grid.txt` is the record of the full grid run outside CI
   (`make check-BLOCK GRID=full`); nothing remakes it. `build/tests/views.txt` lists every committed view
   as compared by CI or by the main job only; a view in neither fails the test.
+- A view must not depend on the run that made it: the flow returns a check's runs in their plan order,
+  not the order ngspice finished them (`flow/lib/sim.tcl`); a datasheet gives a tie for the worst to the
+  condition first in the grid's order; the sign-off names the worst net of its capacitance gate by the
+  printed figures (Magic writes the tx's extraction in a different order from run to run; its netlists
+  then differ in order only, and no extracted figure of the tx's datasheet differed at its printed
+  digits in the two runs compared).
 - Gates (`tests/views.test`): a LEF coordinate moved 5 nm, a pin rectangle 5 nm short of its label (at
   the label it passes the label check), one byte of a picture, the last digit of one datasheet figure,
   one cell of the report's slice-A column (the same change in the slice-B column is not compared).
