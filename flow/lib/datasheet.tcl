@@ -2,7 +2,8 @@
 namespace eval ::soslice::datasheet {}
 
 # Plots declared in block.tcl with 'plot NAME -bench B ?-when {..}? -signals {names} -title T':
-# drawn from the bench's wrdata file at tt/27 C/3.3 V (schematic level) into blocks/<block>/plots/.
+# drawn from the bench's wrdata file at tt/27 C/3.3 V (schematic level) into build/<block>/plots/
+# (the committed blocks/<block>/plots/ are compared with them, or written, by the datasheet: view).
 # -kind wave (default): the signals against time (ns); eye (or -eye 1): the first signal folded over
 # two bit times; sweep: the signals against the wrdata file's own x column as it is (a DC sweep's
 # variable, e.g. the temperature; -xlabel names it); histogram: the values of one result of the run
@@ -25,7 +26,7 @@ proc ::soslice::datasheet::plots {decl runs} {
         if {$run eq "" || ($kind ne "histogram" && ![file exists [dict get $run data]])} {
             ::soslice::fail "plot [dict get $p name]: no waveform of bench [dict get $p bench] at tt/27/3.3 (the bench must 'wrdata @WRDATA@ ...')"
         }
-        set png [file join [dict get $decl dir] plots [dict get $p name].png]
+        set png [file join [::soslice::build_dir [dict get $decl block]] plots [dict get $p name].png]
         file mkdir [file dirname $png]
         set cols {}
         set xr ""
@@ -138,9 +139,10 @@ proc ::soslice::datasheet::header {netlist block} {
 }
 
 # Per row, from a check table (build/<block>/<level>/check-<grid>.tsv): the extremes of the measured
-# figures and their conditions, and the least margin: dict id -> {lo locond hi hicond margin verdict
+# figures and their conditions (of equal figures, the condition first in the grid's order), and the least margin: dict id -> {lo locond hi hicond margin verdict
 # nunmeasured}.
-proc ::soslice::datasheet::extremes {path rows} {
+proc ::soslice::datasheet::extremes {path rows {grid short}} {
+    set points [expr {[catch {::soslice::block::grid $grid} g] ? {} : $g}]
     set out [dict create]
     if {![file readable $path]} { return $out }
     foreach line [split [::soslice::readfile $path] \n] {
@@ -151,14 +153,33 @@ proc ::soslice::datasheet::extremes {path rows} {
         if {$verdict eq "UNMEASURED"} { incr nu; set vd UNMEASURED }
         if {$verdict in {PASS FAIL} && [string is double -strict $v]} {
             lassign [::soslice::spec::judge [dict get $rows $id] $v] ver mg
-            if {$lo eq "" || $v < $lo} { set lo $v; set lc $cond; set ln $note }
-            if {$hi eq "" || $v > $hi} { set hi $v; set hc $cond; set hn $note }
+            # a tie goes to the condition first in the grid's order (tt first), then in sort order: the
+            # view must not depend on the order the runs finished in (issue 33)
+            if {$lo eq "" || $v < $lo || ($v == $lo && [before $cond $lc $points])} { set lo $v; set lc $cond; set ln $note }
+            if {$hi eq "" || $v > $hi || ($v == $hi && [before $cond $hc $points])} { set hi $v; set hc $cond; set hn $note }
             if {$m eq "" || $mg < $m} { set m $mg }
             if {$ver eq "FAIL" && $vd ne "UNMEASURED"} { set vd FAIL }
         }
         dict set out $id [list $lo $lc $hi $hc $m $vd $nu $ln $hn]
     }
     return $out
+}
+
+# Condition A ('corner/TC/VV...', as the check writes it) comes before B: by its point's place in
+# POINTS (the grid's {corner temp vdd} list), then as text.
+proc ::soslice::datasheet::before {a b points} {
+    set ra [llength $points]; set rb $ra
+    foreach c {a b} {
+        if {[regexp {^([^/ ]+)/(-?[0-9.]+)C/([0-9.]+)V} [set $c] -> k t v]} {
+            set i 0
+            foreach p $points {
+                if {[lindex $p 0] eq $k && [lindex $p 1] == $t && [lindex $p 2] == $v} { set r$c $i; break }
+                incr i
+            }
+        }
+    }
+    if {$ra != $rb} { return [expr {$ra < $rb}] }
+    return [expr {[string compare $a $b] < 0}]
 }
 
 # The datasheet's cell of a row: the extreme on the side of its limit (the max of a max-limited row,
@@ -269,7 +290,9 @@ proc ::soslice::datasheet::conditions_text {decl} {
     return $t
 }
 
-proc ::soslice::datasheet::write {decl rows grid} {
+# The datasheet's text, from this run's results, written to OUT (default: build/<block>/view/datasheet.md;
+# 'view' holds it against the committed one).
+proc ::soslice::datasheet::write {decl rows grid {out ""}} {
     set block [dict get $decl block]
     set b [file join $::soslice::root build $block]
     lassign [header [dict get $decl netlist] $block] desc pins
@@ -286,8 +309,8 @@ proc ::soslice::datasheet::write {decl rows grid} {
     append t "Limits from `spec/spec-table.tsv`; the client's figure beside ours. Worst = the extreme on the side of the\nlimit over all conditions: the highest figure of a row with a maximum, the lowest of a row with a minimum, both\nof a window (min .. max); margin = the least over all conditions. Extracted: the condition names the RC-extraction style.\n\n"
     append t "| row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |\n|---|---|---|---|---|---|---|---|---|---|\n"
     set ids [lsort -unique [lmap f [dict get $decl figures] {dict get $f row}]]
-    set schx [extremes [file join $b sch check-$grid.tsv] $rows]
-    set pexx [extremes [file join $b pex check-$grid.tsv] $rows]
+    set schx [extremes [file join $b sch check-$grid.tsv] $rows $grid]
+    set pexx [extremes [file join $b pex check-$grid.tsv] $rows $grid]
     foreach id [dict keys $rows] {
         if {$id ni $ids} continue
         set r [dict get $rows $id]
@@ -354,19 +377,47 @@ proc ::soslice::datasheet::write {decl rows grid} {
     append t "\n\n## Layout sign-off\n\n"
     set so [file join $b signoff.txt]
     if {[file readable $so]} {
-        append t "```\n[string map [list $::soslice::root/ {}] [::soslice::readfile $so]]```\n"
+        # the stages' run times (TIME lines) vary from run to run: not a figure of the view
+        set sol [lsearch -all -inline -not -regexp [split [::soslice::readfile $so] \n] {^TIME }]
+        append t "```\n[string map [list $::soslice::root/ {}] [join $sol \n]]```\n"
     } else {
         append t "No layout sign-off results yet.\n"
     }
     if {[file exists [file join [dict get $decl dir] layout.png]]} {
         append t "\n!\[layout\](layout.png)\n"
     }
-    set pl [lsort [glob -nocomplain -directory [file join [dict get $decl dir] plots] *.png]]
+    # the plots the block declares (drawn by its schematic check; 'view' holds them against the committed ones)
+    set pl [lsort [lmap p [expr {[dict exists $decl plots] ? [dict get $decl plots] : {}}] { dict get $p name }]]
     if {[llength $pl]} {
         append t "\n## Waveforms\n\n"
-        foreach p $pl { append t [format "!\[%s\](plots/%s)\n\n" [file rootname [file tail $p]] [file tail $p]] }
+        foreach p $pl { append t [format "!\[%s\](plots/%s.png)\n\n" $p $p] }
     }
-    set out [file join [dict get $decl dir] datasheet.md]
+    if {$out eq ""} { set out [file join $b view datasheet.md] }
     ::soslice::writefile $out $t
     return $out
+}
+
+# The block's committed views made by the flow from this run's results: blocks/<block>/datasheet.md
+# (made again into build/<block>/view/) and the plots its schematic check drew into build/<block>/plots/
+# (blocks/<block>/plots/<name>.png). UPDATE 0: each is compared with the committed file (a difference
+# fails, naming the file: flow/lib/views.tcl); UPDATE 1: the committed file is written where it differs.
+# Returns {nfail lines}.
+proc ::soslice::datasheet::view {decl rows grid update} {
+    set block [dict get $decl block]
+    set made [write $decl $rows $grid]
+    set pairs [list [file join [dict get $decl dir] datasheet.md] $made]
+    if {[dict exists $decl plots]} {
+        foreach p [dict get $decl plots] {
+            set n [dict get $p name].png
+            lappend pairs [file join [dict get $decl dir] plots $n] [file join [::soslice::build_dir $block] plots $n]
+        }
+    }
+    set lines {}
+    set nfail 0
+    foreach {com new} $pairs {
+        lassign [::soslice::views::settle $com $new $update] v line
+        if {$v eq "FAIL"} { incr nfail }
+        lappend lines $line
+    }
+    return [list $nfail $lines]
 }
