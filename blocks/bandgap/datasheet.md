@@ -44,7 +44,7 @@ Hand analysis: blocks/bandgap/hand-sizing.md.
 
 ## Pins
 
-`vdd vss vbg` (order of `.subckt bandgap`)
+`vdd vss vbg` (the declared pin order, `pins` in `block.tcl`; the order of `.subckt bandgap`, held to it by LVS)
 
 ## Conditions
 
@@ -113,11 +113,12 @@ Range over the short grid (min .. max, and the condition of the max), from the f
 ```
 DRC bandgap: 0 errors
 DRC-KLAYOUT bandgap: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-LVS bandgap: PASS (unique match, no property errors, pins equivalent; 26 devices)
+LVS bandgap: PASS (unique match, no property errors, pins equivalent; 26 devices; pins in the declared order: bandgap)
 PEX bandgap: build/bandgap/pex/bandgap.pex.spice (ngspice(): 3237 R, 189 C, total C 3849.960 fF, pins vdd vss vbg)
 PEX bandgap: build/bandgap/pex/bandgap.pex-hrhc.spice (ngspice(hrhc): 3237 R, 189 C, total C 5283.759 fF, pins vdd vss vbg)
 PEX bandgap: build/bandgap/pex/bandgap.pex-lrlc.spice (ngspice(lrlc): 3237 R, 190 C, total C 3355.216 fF, pins vdd vss vbg)
 PEXCAP bandgap: PASS (nom: 46 of 46 nets above 1 fF within 10 % of the C-only extraction, worst vdd 778.457 fF against 778.456 fF (x1.000) | hrhc: 46 of 46 nets above 1 fF within 10 % of the C-only extraction, worst a_10932_27658# 5.738 fF against 5.738 fF (x1.000) | lrlc: 46 of 46 nets above 1 fF within 10 % of the C-only extraction, worst a_10932_27658# 4.344 fF against 4.344 fF (x1.000))
+PEXRC bandgap: PASS
 LEF bandgap: blocks/bandgap/bandgap.lef (SIZE 180.185 x 197.610 um, pins ok, every pin's label inside its rectangle)
 ACCESS bandgap: PASS (every pin at least its layer's minimum width, 3 of 3 routed, 0 violations)
 AREA bandgap: 35606.358 um2 (180.185 x 197.610 um) -> build/bandgap/area.txt

@@ -23,7 +23,7 @@ Hand analysis: hand-sizing.md.
 
 ## Pins
 
-`inp inn out vdd vss ibias` (order of `.subckt comp_a`)
+`inp inn out vdd vss ibias` (the declared pin order, `pins` in `block.tcl`; the order of `.subckt comp_a`, held to it by LVS)
 
 ## Conditions
 
@@ -90,11 +90,12 @@ extracted worst of those rows covers only what was run.
 ```
 DRC comp_a: 0 errors
 DRC-KLAYOUT comp_a: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-LVS comp_a: PASS (unique match, no property errors, pins equivalent; 20 devices)
+LVS comp_a: PASS (unique match, no property errors, pins equivalent; 20 devices; pins in the declared order: comp_a)
 PEX comp_a: build/comp_a/pex/comp_a.pex.spice (ngspice(): 793 R, 78 C, total C 300.208 fF, pins inp inn out vdd vss ibias)
 PEX comp_a: build/comp_a/pex/comp_a.pex-hrhc.spice (ngspice(hrhc): 793 R, 78 C, total C 332.265 fF, pins inp inn out vdd vss ibias)
 PEX comp_a: build/comp_a/pex/comp_a.pex-lrlc.spice (ngspice(lrlc): 793 R, 78 C, total C 258.988 fF, pins inp inn out vdd vss ibias)
 PEXCAP comp_a: PASS (nom: 12 of 12 nets above 1 fF within 10 % of the C-only extraction, worst a_258_10392# 34.981 fF against 34.981 fF (x1.000) | hrhc: 12 of 12 nets above 1 fF within 10 % of the C-only extraction, worst a_258_10392# 39.928 fF against 39.928 fF (x1.000) | lrlc: 12 of 12 nets above 1 fF within 10 % of the C-only extraction, worst a_258_10392# 29.123 fF against 29.123 fF (x1.000))
+PEXRC comp_a: PASS
 LEF comp_a: blocks/comp_a/comp_a.lef (SIZE 55.370 x 67.300 um, pins ok, every pin's label inside its rectangle)
 ACCESS comp_a: PASS (every pin at least its layer's minimum width, 6 of 6 routed, 0 violations)
 AREA comp_a: 3726.401 um2 (55.370 x 67.300 um) -> build/comp_a/area.txt

@@ -22,7 +22,7 @@ Devices: sky130_fd_pr__nfet_g5v0d10v5 / pfet_g5v0d10v5 only
 
 ## Pins
 
-`inp inn out vdd vss ibias clk` (order of `.subckt comp_b`)
+`inp inn out vdd vss ibias clk` (the declared pin order, `pins` in `block.tcl`; the order of `.subckt comp_b`, held to it by LVS)
 
 ## Conditions
 
@@ -101,11 +101,12 @@ Range over the short grid (min .. max, and the condition of the max), from the f
 ```
 DRC comp_b: 0 errors
 DRC-KLAYOUT comp_b: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-LVS comp_b: PASS (unique match, no property errors, pins equivalent; 43 devices)
+LVS comp_b: PASS (unique match, no property errors, pins equivalent; 43 devices; pins in the declared order: comp_b)
 PEX comp_b: build/comp_b/pex/comp_b.pex.spice (ngspice(): 1295 R, 171 C, total C 293.130 fF, pins inp inn out vdd vss ibias clk)
 PEX comp_b: build/comp_b/pex/comp_b.pex-hrhc.spice (ngspice(hrhc): 1295 R, 170 C, total C 335.458 fF, pins inp inn out vdd vss ibias clk)
 PEX comp_b: build/comp_b/pex/comp_b.pex-lrlc.spice (ngspice(lrlc): 1295 R, 172 C, total C 261.457 fF, pins inp inn out vdd vss ibias clk)
 PEXCAP comp_b: PASS (nom: 25 of 25 nets above 1 fF within 10 % of the C-only extraction, worst ck 25.348 fF against 25.348 fF (x1.000) | hrhc: 25 of 25 nets above 1 fF within 10 % of the C-only extraction, worst ck 29.715 fF against 29.715 fF (x1.000) | lrlc: 25 of 25 nets above 1 fF within 10 % of the C-only extraction, worst ck 22.433 fF against 22.433 fF (x1.000))
+PEXRC comp_b: PASS
 LEF comp_b: blocks/comp_b/comp_b.lef (SIZE 104.985 x 31.980 um, pins ok, every pin's label inside its rectangle)
 ACCESS comp_b: PASS (every pin at least its layer's minimum width, 7 of 7 routed, 0 violations)
 AREA comp_b: 3357.420 um2 (104.985 x 31.980 um) -> build/comp_b/area.txt

@@ -30,7 +30,7 @@ Structure (see hand-sizing.md):
 
 ## Pins
 
-`inp inn out vdd vss ibias` (order of `.subckt comp_c`)
+`inp inn out vdd vss ibias` (the declared pin order, `pins` in `block.tcl`; the order of `.subckt comp_c`, held to it by LVS)
 
 ## Conditions
 
@@ -98,11 +98,12 @@ In the full run, `offset` on the corners grid (11 points) (the reason is beside 
 ```
 DRC comp_c: 0 errors
 DRC-KLAYOUT comp_c: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-LVS comp_c: PASS (unique match, no property errors, pins equivalent; 25 devices)
+LVS comp_c: PASS (unique match, no property errors, pins equivalent; 25 devices; pins in the declared order: comp_c)
 PEX comp_c: build/comp_c/pex/comp_c.pex.spice (ngspice(): 1249 R, 116 C, total C 544.810 fF, pins inp inn out vdd vss ibias)
 PEX comp_c: build/comp_c/pex/comp_c.pex-hrhc.spice (ngspice(hrhc): 1249 R, 116 C, total C 598.937 fF, pins inp inn out vdd vss ibias)
 PEX comp_c: build/comp_c/pex/comp_c.pex-lrlc.spice (ngspice(lrlc): 1249 R, 116 C, total C 472.723 fF, pins inp inn out vdd vss ibias)
 PEXCAP comp_c: PASS (nom: 15 of 15 nets above 1 fF within 10 % of the C-only extraction, worst a_1144_8350# 39.482 fF against 39.482 fF (x1.000) | hrhc: 15 of 15 nets above 1 fF within 10 % of the C-only extraction, worst a_1144_8350# 43.903 fF against 43.903 fF (x1.000) | lrlc: 15 of 15 nets above 1 fF within 10 % of the C-only extraction, worst a_1144_8350# 32.175 fF against 32.175 fF (x1.000))
+PEXRC comp_c: PASS
 LEF comp_c: blocks/comp_c/comp_c.lef (SIZE 78.045 x 96.150 um, pins ok, every pin's label inside its rectangle)
 ACCESS comp_c: PASS (every pin at least its layer's minimum width, 6 of 6 routed, 0 violations)
 AREA comp_c: 7504.027 um2 (78.045 x 96.150 um) -> build/comp_c/area.txt

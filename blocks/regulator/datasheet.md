@@ -60,7 +60,7 @@ Hand analysis: blocks/regulator/hand-sizing.md.
 
 ## Pins
 
-`vdd vss vbg vout vsns` (order of `.subckt regulator`)
+`vdd vss vbg vout vsns` (the declared pin order, `pins` in `block.tcl`; the order of `.subckt regulator`, held to it by LVS)
 
 ## Conditions
 
@@ -147,11 +147,12 @@ Range over the short grid (min .. max, and the condition of the max), from the f
 ```
 DRC regulator: 0 errors
 DRC-KLAYOUT regulator: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-LVS regulator: PASS (unique match, no property errors, pins equivalent; 28 devices)
+LVS regulator: PASS (unique match, no property errors, pins equivalent; 28 devices; pins in the declared order: regulator)
 PEX regulator: build/regulator/pex/regulator.pex.spice (ngspice(): 1893 R, 235 C, total C 2083.839 fF, pins vdd vss vbg vout vsns)
 PEX regulator: build/regulator/pex/regulator.pex-hrhc.spice (ngspice(hrhc): 1893 R, 234 C, total C 3658.851 fF, pins vdd vss vbg vout vsns)
 PEX regulator: build/regulator/pex/regulator.pex-lrlc.spice (ngspice(lrlc): 1893 R, 235 C, total C 1609.436 fF, pins vdd vss vbg vout vsns)
 PEXCAP regulator: PASS (nom: 51 of 51 nets above 1 fF within 10 % of the C-only extraction, worst a 78.141 fF against 78.141 fF (x1.000) | hrhc: 51 of 51 nets above 1 fF within 10 % of the C-only extraction, worst a 104.542 fF against 104.542 fF (x1.000) | lrlc: 51 of 51 nets above 1 fF within 10 % of the C-only extraction, worst a 62.336 fF against 62.336 fF (x1.000))
+PEXRC regulator: PASS
 LEF regulator: blocks/regulator/regulator.lef (SIZE 133.800 x 177.330 um, pins ok, every pin's label inside its rectangle)
 ACCESS regulator: PASS (every pin at least its layer's minimum width, 5 of 5 routed, 0 violations)
 AREA regulator: 23726.754 um2 (133.800 x 177.330 um) -> build/regulator/area.txt

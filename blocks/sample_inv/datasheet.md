@@ -15,7 +15,7 @@ pins:
 
 ## Pins
 
-`in out vdd vss` (order of `.subckt sample_inv`)
+`in out vdd vss` (the declared pin order, `pins` in `block.tcl`; the order of `.subckt sample_inv`, held to it by LVS)
 
 ## Conditions
 
@@ -65,11 +65,12 @@ of a window (min .. max); margin = the least over all conditions. Extracted: the
 ```
 DRC sample_inv: 0 errors
 DRC-KLAYOUT sample_inv: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-LVS sample_inv: PASS (unique match, no property errors, pins equivalent; 2 devices)
+LVS sample_inv: PASS (unique match, no property errors, pins equivalent; 2 devices; pins in the declared order: sample_inv)
 PEX sample_inv: build/sample_inv/pex/sample_inv.pex.spice (ngspice(): 57 R, 6 C, total C 5.071 fF, pins in out vdd vss)
 PEX sample_inv: build/sample_inv/pex/sample_inv.pex-hrhc.spice (ngspice(hrhc): 57 R, 6 C, total C 5.753 fF, pins in out vdd vss)
 PEX sample_inv: build/sample_inv/pex/sample_inv.pex-lrlc.spice (ngspice(lrlc): 57 R, 6 C, total C 4.638 fF, pins in out vdd vss)
 PEXCAP sample_inv: PASS (nom: 3 of 3 nets above 1 fF within 10 % of the C-only extraction, worst in 1.643 fF against 1.643 fF (x1.000) | hrhc: 3 of 3 nets above 1 fF within 10 % of the C-only extraction, worst in 2.190 fF against 2.190 fF (x1.000) | lrlc: 3 of 3 nets above 1 fF within 10 % of the C-only extraction, worst in 1.330 fF against 1.330 fF (x1.000))
+PEXRC sample_inv: PASS
 LEF sample_inv: blocks/sample_inv/sample_inv.lef (SIZE 3.080 x 9.155 um, pins ok, every pin's label inside its rectangle)
 ACCESS sample_inv: PASS (every pin at least its layer's minimum width, 4 of 4 routed, 0 violations)
 AREA sample_inv: 28.197 um2 (3.080 x 9.155 um) -> build/sample_inv/area.txt

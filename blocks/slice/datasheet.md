@@ -74,7 +74,7 @@ The laid-out slice: the winner of reports/comparison.md (topology A), whole, one
 
 ## Pins
 
-`bp bm rdata ridle vdd vss` (order of `.subckt slice`)
+`bp bm rdata ridle vdd vss` (the declared pin order, `pins` in `block.tcl`; the order of `.subckt slice`, held to it by LVS)
 
 ## Conditions
 
@@ -166,11 +166,12 @@ Range over the short grid (min .. max, and the condition of the max), from the f
 ```
 DRC slice: 0 errors
 DRC-KLAYOUT slice: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-LVS slice: PASS (unique match, no property errors, pins equivalent; 55 devices)
+LVS slice: PASS (unique match, no property errors, pins equivalent; 55 devices; pins in the declared order: slice, bias, comp_a, comp_b, comp_c)
 PEX slice: build/slice/pex/slice.pex.spice (ngspice(): 4267 R, 623 C, total C 2033.657 fF, pins bp bm rdata ridle vdd vss)
 PEX slice: build/slice/pex/slice.pex-hrhc.spice (ngspice(hrhc): 4267 R, 619 C, total C 2239.799 fF, pins bp bm rdata ridle vdd vss)
 PEX slice: build/slice/pex/slice.pex-lrlc.spice (ngspice(lrlc): 4267 R, 624 C, total C 1719.077 fF, pins bp bm rdata ridle vdd vss)
 PEXCAP slice: PASS (nom: 68 of 68 nets above 1 fF within 10 % of the C-only extraction, worst Xbias.ib0 60.505 fF against 60.505 fF (x1.000) | hrhc: 68 of 68 nets above 1 fF within 10 % of the C-only extraction, worst Xbias.ib0 65.322 fF against 65.322 fF (x1.000) | lrlc: 68 of 68 nets above 1 fF within 10 % of the C-only extraction, worst Xbias.ib0 50.915 fF against 50.915 fF (x1.000))
+PEXRC slice: PASS
 LEF slice: blocks/slice/slice.lef (SIZE 260.960 x 127.265 um, pins ok, every pin's label inside its rectangle)
 ACCESS slice: PASS (every pin at least its layer's minimum width, 6 of 6 routed, 0 violations)
 AREA slice: 33211.074 um2 (260.960 x 127.265 um) -> build/slice/area.txt

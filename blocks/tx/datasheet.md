@@ -79,7 +79,7 @@ Devices and roles (hand analysis: hand-sizing.md):
 
 ## Pins
 
-`vdd vss txd txen lpreq vref bp bm` (order of `.subckt tx`)
+`vdd vss txd txen lpreq vref bp bm` (the declared pin order, `pins` in `block.tcl`; the order of `.subckt tx`, held to it by LVS)
 
 ## Conditions
 
@@ -175,11 +175,12 @@ Range over the short grid (min .. max, and the condition of the max), from the f
 ```
 DRC tx: 0 errors
 DRC-KLAYOUT tx: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-LVS tx: PASS (unique match, no property errors, pins equivalent; 77 devices)
+LVS tx: PASS (unique match, no property errors, pins equivalent; 77 devices; pins in the declared order: tx)
 PEX tx: build/tx/pex/tx.pex.spice (ngspice(): 3599 R, 593 C, total C 2224.299 fF, pins vdd vss txd txen lpreq vref bp bm)
 PEX tx: build/tx/pex/tx.pex-hrhc.spice (ngspice(hrhc): 3599 R, 592 C, total C 2527.576 fF, pins vdd vss txd txen lpreq vref bp bm)
 PEX tx: build/tx/pex/tx.pex-lrlc.spice (ngspice(lrlc): 3599 R, 594 C, total C 1909.928 fF, pins vdd vss txd txen lpreq vref bp bm)
 PEXCAP tx: PASS (nom: 44 of 44 nets above 1 fF within 10 % of the C-only extraction, worst a 21.085 fF against 21.085 fF (x1.000) | hrhc: 44 of 44 nets above 1 fF within 10 % of the C-only extraction, worst a 24.651 fF against 24.651 fF (x1.000) | lrlc: 44 of 44 nets above 1 fF within 10 % of the C-only extraction, worst a 17.391 fF against 17.391 fF (x1.000))
+PEXRC tx: PASS
 LEF tx: blocks/tx/tx.lef (SIZE 158.340 x 218.945 um, pins ok, every pin's label inside its rectangle)
 ACCESS tx: PASS (every pin at least its layer's minimum width, 8 of 8 routed, 0 violations)
 AREA tx: 34667.751 um2 (158.340 x 218.945 um) -> build/tx/area.txt
