@@ -161,8 +161,12 @@ test unmet-12 {CI: a row met at the last landing that fails now is a regression;
     # cross-checks: held by name at their level only
     set e [::soslice::unmet::landed_gate comp_c pex xcheck {hysteresis} 1 $r]
     set f [::soslice::unmet::landed_gate comp_c sch xcheck {hysteresis} 1 $r]
-    list $a $b $c $d $e $f
-} -result {{REGRESSION: met at the last landing, missed now (not in spec/unmet-landed.tsv): hysteresis; met now but still in spec/unmet-landed.tsv (remove them): idd_comp} {} {met now but still in spec/unmet-landed.tsv (remove them): idd_comp} {} {{} {}} {hysteresis {}}}
+    # an entry marked intermittent is held, and not stale when met
+    ::soslice::writefile $r/spec/unmet-landed.tsv "comp_c\tpex\txcheck:hysteresis\tintermittent: one run in two\ncomp_c\tpex\txcheck:tpd\topen issue 99\n"
+    set g [::soslice::unmet::landed_gate comp_c pex xcheck {} 1 $r]
+    set h [::soslice::unmet::landed_gate comp_c pex xcheck {hysteresis tpd} 1 $r]
+    list $a $b $c $d $e $f $g $h
+} -result {{REGRESSION: met at the last landing, missed now (not in spec/unmet-landed.tsv): hysteresis; met now but still in spec/unmet-landed.tsv (remove them): idd_comp} {} {met now but still in spec/unmet-landed.tsv (remove them): idd_comp} {} {{} {}} {hysteresis {}} {{} tpd} {{} {}}}
 
 test unmet-13 {CI: a check that could not run, or exits 1 with no failing row, fails; a malformed record is refused} -body {
     set r [landed_root unmet13 ""]

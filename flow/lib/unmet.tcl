@@ -411,15 +411,21 @@ proc ::soslice::unmet::regression {root block level what} {
 # short grid) the ones it holds that are met now.
 proc ::soslice::unmet::landed_gate {block level kind failing {stale 1} {root ""}} {
     set held {}
+    set steady {}
     foreach e [load_landed $root] {
-        lassign $e b lvl what
+        lassign $e b lvl what why
         if {$b ne $block || $lvl ne $level} continue
-        if {$kind eq "xcheck" && [string match xcheck:* $what]} { lappend held [string range $what 7 end] }
-        if {$kind eq "check" && ![string match xcheck:* $what]} { lappend held $what }
+        if {$kind eq "xcheck" && [string match xcheck:* $what]} { set x [string range $what 7 end] } \
+        elseif {$kind eq "check" && ![string match xcheck:* $what]} { set x $what } \
+        else continue
+        lappend held $x
+        # an entry whose reason starts 'intermittent:' (unmet in some runs of the same sources, the
+        # cause written there) is not judged stale when met
+        if {![string match -nocase "intermittent:*" [string trim $why]]} { lappend steady $x }
     }
     set failing [lsort -unique $failing]
     set reg [lmap x $failing { expr {$x in $held ? [continue] : $x} }]
-    set old [expr {$stale ? [lmap x $held { expr {$x in $failing ? [continue] : $x} }] : {}}]
+    set old [expr {$stale ? [lmap x $steady { expr {$x in $failing ? [continue] : $x} }] : {}}]
     return [list $reg $old]
 }
 
