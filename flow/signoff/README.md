@@ -259,5 +259,11 @@ netlists, maps each subnode back to its net and fails on a net above 1 fF that d
 10 % (tests: one net at 85 % and at 115 % fails, 95 % passes; `tests/signoff-gates.test`).
 Validated on all six blocks at the three styles: every net within print rounding of the C-only
 value, every coupling pair equal; comp_a's extracted delay within 1 % of the C-only netlist's.
+Open: Magic 8.3.629's R extraction (`extresist`) is not repeatable from run to run on the same
+layout: the node numbering and the order of the netlist always differ, and on some nets the resistor
+network itself (the transceiver's bandgap emitter nets `Xbg.q3e`, `Xbg.qe2`: an extra 1.6 to 3.7 kohm
+resistor in some runs, not in others). The RC-style gate lists such a net as `R not compared`; the
+bandgap's extracted Monte Carlo cross-check disagreed by 0.12 mV in one CI run and agreed in another
+(`spec/unmet-landed.tsv`, intermittent). Not mended.
 Open: `extract do resistance` raises the substrate C of the `.ext` by 1-3 % per block (up to 8 % on
 one net); the stage uses the plain extraction's value, which the reviewer's reference uses too.
