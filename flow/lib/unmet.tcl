@@ -18,19 +18,30 @@ proc ::soslice::unmet::scope_path {{root ""}} {
     return [file join $root spec scope.tsv]
 }
 
-# scope.tsv: id <TAB> deliverable <TAB> evidence <TAB> source. Returns a list of dicts.
-proc ::soslice::unmet::load_scope {path} {
-    variable kinds
-    if {![file readable $path]} { ::soslice::fail "scope file $path not readable" }
+# The data lines of a tab-separated file of NF fields ('#' lines and blank lines left out), each as
+# {where fields} with where = file:line; a line of another width fails, naming NAMES.
+proc ::soslice::unmet::tsv_lines {path nf names} {
     set out {}
     set n 0
-    set ids {}
     foreach line [split [::soslice::readfile $path] \n] {
         incr n
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
         set f [split $line \t]
         set where "[file tail $path]:$n"
-        if {[llength $f] != 4} { ::soslice::fail "$where: expected 4 tab-separated fields (id deliverable evidence source), found [llength $f]" }
+        if {[llength $f] != $nf} { ::soslice::fail "$where: expected $nf tab-separated fields ($names), found [llength $f]" }
+        lappend out [list $where $f]
+    }
+    return $out
+}
+
+# scope.tsv: id <TAB> deliverable <TAB> evidence <TAB> source. Returns a list of dicts.
+proc ::soslice::unmet::load_scope {path} {
+    variable kinds
+    if {![file readable $path]} { ::soslice::fail "scope file $path not readable" }
+    set out {}
+    set ids {}
+    foreach wl [tsv_lines $path 4 "id deliverable evidence source"] {
+        lassign $wl where f
         lassign $f id what ev src
         if {$id eq "id"} continue
         if {$id in $ids} { ::soslice::fail "$where: duplicate id '$id'" }
@@ -376,13 +387,8 @@ proc ::soslice::unmet::load_landed {{root ""}} {
     set rows [::soslice::spec::load [file join $root spec spec-table.tsv]]
     set out {}
     set seen {}
-    set n 0
-    foreach line [split [::soslice::readfile $path] \n] {
-        incr n
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        set f [split $line \t]
-        set where "[file tail $path]:$n"
-        if {[llength $f] != 4} { ::soslice::fail "$where: expected 4 tab-separated fields (block level what reason), found [llength $f]" }
+    foreach wl [tsv_lines $path 4 "block level what reason"] {
+        lassign $wl where f
         lassign $f b lvl what why
         if {$b eq "block"} continue
         if {![file exists [file join $root blocks $b block.tcl]]} { ::soslice::fail "$where: no block '$b'" }
