@@ -23,6 +23,9 @@ place::start comp_a
 
 # ---------------------------------------------------------------- devices
 # inst type w l nf {terminal net ...}     (sd0 sd1 ... left to right; ring = body)
+set wpair 10
+# XM22 (w=2 in the netlist) at the edge of the kit's LVS tolerance on w (1%)
+set w22 2
 set rows {}
 lappend rows [list \
     [list XMB0 $N 2.5 2 1 {g ibias sd0 vss sd1 ibias ring vss}] \
@@ -35,13 +38,13 @@ lappend rows [list \
     [list XM13 $N 3 1 1 {g xb sd0 vss sd1 xb ring vss}] \
     [list XM14 $N 3 1 1 {g xa sd0 vss sd1 o1 ring vss}] \
     [list XM15 $N 3 1 1 {g xb sd0 vss sd1 ob ring vss}] \
-    [list XM22 $N 2 0.5 1 {g o1 sd0 vss sd1 out ring vss}] ]
+    [list XM22 $N $w22 0.5 1 {g o1 sd0 vss sd1 out ring vss}] ]
 lappend rows [list \
     [list XMDL $N 10 1 1 {g vss sd0 vss sd1 vss ring vss}] \
-    [list XM1a $N 10 1 1 {g inp sd0 tail sd1 da ring vss}] \
+    [list XM1a $N $wpair 1 1 {g inp sd0 tail sd1 da ring vss}] \
     [list XM2a $N 10 1 1 {g inn sd0 tail sd1 db ring vss}] \
     [list XM2b $N 10 1 1 {g inn sd0 db sd1 tail ring vss}] \
-    [list XM1b $N 10 1 1 {g inp sd0 da sd1 tail ring vss}] \
+    [list XM1b $N $wpair 1 1 {g inp sd0 da sd1 tail ring vss}] \
     [list XMDR $N 10 1 1 {g vss sd0 vss sd1 vss ring vss}] ]
 lappend rows [list \
     [list XM3a $P 10 1 1 {g da sd0 vdd sd1 da ring vdd}] \
