@@ -2,7 +2,7 @@
 // Measured at tt/27 C/3.3 V on the pex netlist: TxD -> Rdata delays fitted (medians) on
 // tt_T27_V3.3_CLOAD100p_TXEDGE1n_RATE10_PATTERNtrxburst10.pat_LP028_LP132_RLOAD40.data; T_ACT = TxEN falling -> Ridle low and T_IDLE = TxEN rising -> Ridle
 // high from bench tran (results tact_10, hold_10, RLOAD 40). Units: ns.
-parameter real TPD_RISE = 13.6452;
-parameter real TPD_FALL = 14.0227;
-parameter real T_ACT    = 218.341;
-parameter real T_IDLE   = 284.592;
+parameter real TPD_RISE = 13.6459;
+parameter real TPD_FALL = 14.0222;
+parameter real T_ACT    = 220.256;
+parameter real T_IDLE   = 284.579;

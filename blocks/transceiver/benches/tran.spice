@@ -3,7 +3,7 @@
 * (as the prbs bench), the controller's inputs ideal PWL ramps lasting TXEDGE/0.8 (10-90 % = TXEDGE).
 * Two frames, each a transmission start sequence (TSS, a run of Data_0 after Idle, TxD falling with TxEN),
 * data, a last Data_0 bit and the return to Idle (TxEN rises), times in ns:
-*   0..100      Idle (after the power-up: optran, every source ramped from 0 over 10 us)
+*   0..100      Idle (from the powered-up Idle: the start, control section)
 *   100         frame 1, 10 Mbit/s: TxEN and TxD fall: TSS of 8 bits (800 ns, longer than the
 *               activity reaction limit 450 ns, so Rdata falls inside it)
 *   900..1700   data 1 0 1 1 0 0 1 0: TxD rises at 900, 1100, 1500 and falls at 1000, 1300, 1600
@@ -58,8 +58,41 @@ cl2 ridle 0 20f
 .control
 set num_threads=1
 option rshunt=1e12 reltol=3e-4
-optran 0 0 0 100n 40u 10u
+* The start (issue 30; hand-sizing.md section 10): the operating point by Newton from the all-zero
+* guess, then gmin stepping, then source stepping (optran 1 1 1: each begins with a new factorization,
+* its pivots chosen anew); the power-up transient (every source ramped from 0 over 10 us) only if all
+* fail. The power-up alone (optran 0 0 0, until issue 30) is one transient from the unpowered circuit
+* whose pivot order KLU keeps through the ramp: on the extracted netlist it blew up at some corners
+* (ff_rl/-40/3.63: every node at MV, 'timestep too small') and did not end at another. Any start may
+* also land on a false root of the kit's xhigh_po model (its resistance falls to zero at ~100 V across
+* a resistor and is negative beyond): nodes at absurd voltages, whose current leaves through the
+* shunts (option rshunt) instead of vss. So the start is held to the powered-up Idle: Rdata and Ridle
+* high, both lines inside the receiver's common-mode range 1.5..2.5 V (the regulator's 2 V through the
+* idle switches, not 0 V as with the bandgap off), and the supply current returning through vss
+* (|i(vdd) + i(vss)| < 1 uA; the shunts carry 12..49 nA); any other start is redone from the power-up
+* (RETRY line), and a redone start that is no Idle either is an error, never a result.
+optran 1 1 1 100n 40u 10u
 tran 0.1n 4000n 0 0.5n
+let rd0 = v(rdata)[0]
+let ri0 = v(ridle)[0]
+let bp0 = v(bp)[0]
+let bm0 = v(bm)[0]
+let ish0 = abs(i(vdd)[0] + i(vss)[0])
+let bad0 = rd0 lt @VDD@/2 or ri0 lt @VDD@/2 or bp0 lt 1.5 or bp0 gt 2.5 or bm0 lt 1.5 or bm0 gt 2.5 or ish0 gt 1u
+if bad0
+  echo RETRY start: Rdata $&rd0 Ridle $&ri0 bp $&bp0 bm $&bm0 V and supply current not through vss $&ish0 A is no powered-up Idle: the power-up instead
+  optran 0 0 0 100n 40u 10u
+  tran 0.1n 4000n 0 0.5n
+  let rd1 = v(rdata)[0]
+  let ri1 = v(ridle)[0]
+  let bp1 = v(bp)[0]
+  let bm1 = v(bm)[0]
+  let ish1 = abs(i(vdd)[0] + i(vss)[0])
+  let bad1 = rd1 lt @VDD@/2 or ri1 lt @VDD@/2 or bp1 lt 1.5 or bp1 gt 2.5 or bm1 lt 1.5 or bm1 gt 2.5 or ish1 gt 1u
+  if bad1
+    echo Error: no powered-up Idle at the start: Rdata $&rd1 Ridle $&ri1 bp $&bp1 bm $&bm1 V and supply current not through vss $&ish1 A
+  end
+end
 let idd = -i(vdd)
 let half = @VDD@/2
 let ub = v(bp) - v(bm)

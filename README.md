@@ -75,7 +75,7 @@ parallel; inside a block the flow runs `JOBS` ngspice processes at once.
 | `blocks/bandgap/` | phase 2: the bandgap reference (parasitic PNPs 1x/8x/1x in a common-centroid array with dummies, xhigh_po ratio, self-biased amplifier, start-up), laid out and signed off, in CI |
 | `blocks/regulator/` | phase 2: the low-dropout regulator making the 2 V bus reference from the bandgap (folded-cascode error amplifier, 200/1 pfet pass device, cascode-compensated with MIM Cc, 20 pF on-chip output MIM, high_po divider with dummies; its benches hold the bandgap: `uses bandgap`), laid out and signed off, in CI; `em regulator` also judges its extracted wiring |
 | `blocks/tx/` | phase 2: the LVDS-like transmitter (paper 000 Fig. 5: an H-bridge of multi-finger pfet/nfet switches around the bus, current-starved pre-drivers for the slewed edges, two idle pfets to the regulator's 2 V, two Idle_LP pull-downs, a decoder of our own gates from TxD, TxEN and the Idle_LP request; its benches hold the regulator and the bandgap: `uses regulator bandgap`), laid out and signed off, in CI; `em tx` judges its extracted wiring at the bridge's tens of mA |
-| `blocks/transceiver/` | phase 2 (issue 24, in progress, not yet in CI): the transceiver laid out whole (the tx, regulator, bandgap and slice cells placed by one script, LVS through the hierarchy), its loopback PRBS benches driven from the pattern's controller inputs (`@TXSTIM@`), node B's receiver on the same bus, the Verilog model `transceiver_model.v` (`model.tcl` fits and checks it edge by edge) and `compare.tcl` (paper 001 Table 6 against the flow's figures, `reports/transceiver-comparison.md`) |
+| `blocks/transceiver/` | phase 2 (issue 24, in progress, not yet in CI): the transceiver laid out whole (the tx, regulator, bandgap and slice cells placed by one script, LVS through the hierarchy), its loopback PRBS benches driven from the pattern's controller inputs (`@TXSTIM@`), node B's receiver on the same bus, the Verilog model `transceiver_model.v` (`model.tcl` fits and checks it edge by edge) and `compare.tcl` (paper 001 Table 6 against the flow's figures, `reports/transceiver-comparison.md`); every bench starts from an operating point held to the powered-up Idle, redone from the power-up otherwise (issue 30: the power-up alone failed on the extracted netlist at ff_rl/-40 C; `hand-sizing.md` section 10); short grid at -j 3: schematic 13 min, extracted 40 min |
 | `blocks/sample_inv/` | the flow's sample block (a plain 3.3 V inverter) that the tests run through the grid and the sign-off |
 | `tests/` | the tcltest suite; `tests/cases/` test inputs we wrote (patterns, decks, a tightened table); `tests/fixtures/` files taken from elsewhere |
 | `.ci/run`, `.ci/setup` | CI entry and machine set-up |

@@ -48,20 +48,20 @@ of a window (min .. max); margin = the least over all conditions. Extracted: the
 
 | row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| trx_bit_errors | bit errors of Rdata/Ridle, PRBS burst Tx -> bus -> Rx with Idle, Data and low-power Idle | 0..0 bits | zero | 0 .. 0 bits | tt/27C/3.3V RATE=10 PATTERN=trx_burst_10.pat LP0=28 LP1=32 RLOAD=40 | 0 (PASS) | 0 .. 0 bits | tt/27C/3.3V/nom RATE=10 PATTERN=trx_burst_10.pat LP0=28 LP1=32 RLOAD=45 | 0 (PASS) |
+| trx_bit_errors | bit errors of Rdata/Ridle, PRBS burst Tx -> bus -> Rx with Idle, Data and low-power Idle | 0..0 bits | zero | 0 .. 0 bits | tt/27C/3.3V RATE=10 PATTERN=trx_burst_10.pat LP0=28 LP1=32 RLOAD=45 | 0 (PASS) | 0 .. 0 bits | tt/27C/3.3V/nom RATE=40 PATTERN=trx_burst_40.pat LP0=59 LP1=68 RLOAD=40 | 0 (PASS) |
 | trx_tpd_fall_10 | TxD -> Rdata delay, falling edge, 10 Mbit/s | -..80 ns | < 100 + < 100 ns (Tx and Rx, paper 001 Tables 4-5) | 9.88 ns | ss_rh/125C/2.97V RLOAD=45 | 70.1 (PASS) | 18.5 ns | ss_rh/125C/2.97V/hrhc RLOAD=45 | 61.5 (PASS) |
-| trx_tpd_rise_10 | TxD -> Rdata delay, rising edge, 10 Mbit/s | -..80 ns | < 100 + < 100 ns (Tx and Rx, paper 001 Tables 4-5) | 9.521 ns | ss_rh/125C/2.97V RLOAD=45 | 70.5 (PASS) | 18 ns | ss_rh/125C/2.97V/hrhc RLOAD=45 | 62 (PASS) |
-| trx_tpd_fall_40 | TxD -> Rdata delay, falling edge, 40 Mbit/s | -..80 ns | < 100 + < 100 ns (10 Mbit/s) | 9.821 ns | ss_rh/125C/2.97V RLOAD=45 | 70.2 (PASS) | 18.32 ns | ss_rh/125C/2.97V/hrhc RLOAD=45 | 61.7 (PASS) |
-| trx_tpd_rise_40 | TxD -> Rdata delay, rising edge, 40 Mbit/s | -..80 ns | < 100 + < 100 ns (10 Mbit/s) | 9.511 ns | ss_rh/125C/2.97V RLOAD=45 | 70.5 (PASS) | 17.98 ns | ss_rh/125C/2.97V/hrhc RLOAD=45 | 62 (PASS) |
-| trx_tpd_mismatch_10 | TxD -> Rdata delay mismatch \|rise - fall\|, 10 Mbit/s | -..7 ns | < 4 + < 5 ns (Tx and Rx) | 0.3645 ns | ss_rh/125C/2.97V RLOAD=40 | 6.64 (PASS) | 0.5589 ns | ss_rh/125C/2.97V/hrhc RLOAD=40 | 6.44 (PASS) |
-| trx_tpd_mismatch_40 | TxD -> Rdata delay mismatch \|rise - fall\|, 40 Mbit/s | -..7 ns | < 4 + < 5 ns (10 Mbit/s) | 0.3149 ns | ss_rh/125C/2.97V RLOAD=40 | 6.69 (PASS) | 0.3956 ns | ss_rh/125C/2.97V/hrhc RLOAD=40 | 6.6 (PASS) |
+| trx_tpd_rise_10 | TxD -> Rdata delay, rising edge, 10 Mbit/s | -..80 ns | < 100 + < 100 ns (Tx and Rx, paper 001 Tables 4-5) | 9.52 ns | ss_rh/125C/2.97V RLOAD=45 | 70.5 (PASS) | 17.99 ns | ss_rh/125C/2.97V/hrhc RLOAD=45 | 62 (PASS) |
+| trx_tpd_fall_40 | TxD -> Rdata delay, falling edge, 40 Mbit/s | -..80 ns | < 100 + < 100 ns (10 Mbit/s) | 9.82 ns | ss_rh/125C/2.97V RLOAD=45 | 70.2 (PASS) | 18.32 ns | ss_rh/125C/2.97V/hrhc RLOAD=45 | 61.7 (PASS) |
+| trx_tpd_rise_40 | TxD -> Rdata delay, rising edge, 40 Mbit/s | -..80 ns | < 100 + < 100 ns (10 Mbit/s) | 9.513 ns | ss_rh/125C/2.97V RLOAD=45 | 70.5 (PASS) | 17.98 ns | ss_rh/125C/2.97V/hrhc RLOAD=45 | 62 (PASS) |
+| trx_tpd_mismatch_10 | TxD -> Rdata delay mismatch \|rise - fall\|, 10 Mbit/s | -..7 ns | < 4 + < 5 ns (Tx and Rx) | 0.3638 ns | ss_rh/125C/2.97V RLOAD=40 | 6.64 (PASS) | 0.5625 ns | ss_rh/125C/2.97V/hrhc RLOAD=40 | 6.44 (PASS) |
+| trx_tpd_mismatch_40 | TxD -> Rdata delay mismatch \|rise - fall\|, 40 Mbit/s | -..7 ns | < 4 + < 5 ns (10 Mbit/s) | 0.3144 ns | ss_rh/125C/2.97V RLOAD=40 | 6.69 (PASS) | 0.3952 ns | ss_rh/125C/2.97V/hrhc RLOAD=40 | 6.6 (PASS) |
 | trx_idd_data | transceiver supply current while sending (Tx, regulator, bandgap, bias, Rx) | -..58 mA | 53 mW / 3.3 V = 16 mA whole chip (paper 001 Table 6) | 44.98 mA | ff_rl/-40C/3.63V RLOAD=40 | 13 (PASS) | 43.79 mA | ff_rl/-40C/3.63V/lrlc RLOAD=40 | 14.2 (PASS) |
-| trx_idd_idle | transceiver supply current in Idle | -..3 mA | no figure | 1.188 mA | ff_rl/-40C/3.63V RLOAD=45 | 1.81 (PASS) | 1.184 mA | ff_rl/-40C/3.63V/lrlc RLOAD=40 | 1.82 (PASS) |
+| trx_idd_idle | transceiver supply current in Idle | -..3 mA | no figure | 1.188 mA | ff_rl/-40C/3.63V RLOAD=40 | 1.81 (PASS) | 1.184 mA | ff_rl/-40C/3.63V/lrlc RLOAD=40 | 1.82 (PASS) |
 | area_trx | transceiver layout area (bounding box) | -..400000 um2 | 0.7392 mm2 (paper 001 Table 6) | 1.9e+05 um2 | layout | 2.1e+05 (PASS) | 1.9e+05 um2 | layout | 2.1e+05 (PASS) |
-| trx_tss_10 | shortest transmission start sequence (Data_0 bits after Idle) of which Rdata shows at least one Data_0 bit, 10 Mbit/s | -..6 bits | no figure (FlexRay TSS: a run of Data_0 after Idle) | 3 bits | ss_rh/125C/2.97V RLOAD=40 | 3 (PASS) | 4 bits | tt/27C/3.3V/nom RLOAD=40 | 2 (PASS) |
+| trx_tss_10 | shortest transmission start sequence (Data_0 bits after Idle) of which Rdata shows at least one Data_0 bit, 10 Mbit/s | -..6 bits | no figure (FlexRay TSS: a run of Data_0 after Idle) | 3 bits | tt/27C/3.3V RLOAD=40 | 3 (PASS) | 4 bits | tt/27C/3.3V/nom RLOAD=40 | 2 (PASS) |
 | trx_tss_40 | shortest transmission start sequence of which Rdata shows at least one Data_0 bit, 40 Mbit/s | -..19 bits | no figure | 9 bits | ss_rh/125C/2.97V RLOAD=40 | 10 (PASS) | 11 bits | ss_rh/125C/2.97V/hrhc RLOAD=40 | 8 (PASS) |
 | trx_d0_hold_10 | time Rdata stays at Data_0 after the bus returns to Idle, 10 Mbit/s | -..400 ns | no figure (idle reaction 50..400 ns) | 188 ns | ss_rh/125C/2.97V RLOAD=45 | 212 (PASS) | 344.4 ns | ss_rh/125C/2.97V/hrhc RLOAD=45 | 55.6 (PASS) |
-| trx_d0_hold_40 | time Rdata stays at Data_0 after the bus returns to Idle, 40 Mbit/s | -..400 ns | no figure (idle reaction 50..400 ns) | 188 ns | ss_rh/125C/2.97V RLOAD=45 | 212 (PASS) | 343.3 ns | ss_rh/125C/2.97V/hrhc RLOAD=45 | 56.7 (PASS) |
+| trx_d0_hold_40 | time Rdata stays at Data_0 after the bus returns to Idle, 40 Mbit/s | -..400 ns | no figure (idle reaction 50..400 ns) | 187.9 ns | ss_rh/125C/2.97V RLOAD=45 | 212 (PASS) | 343.2 ns | ss_rh/125C/2.97V/hrhc RLOAD=45 | 56.8 (PASS) |
 
 Extracted level: `prbsb` runs on the typ grid only; `eye` is not run (the reason is written beside the bench in `block.tcl`); the
 extracted worst of those rows covers only what was run.
@@ -85,22 +85,22 @@ Range over the short grid (min .. max, and the condition of the max), from the f
 ```
 DRC transceiver: 0 errors
 DRC-KLAYOUT transceiver: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc transceiver: 40.7 s
+TIME drc transceiver: 44.8 s
 LVS transceiver: PASS (unique match, no property errors, pins equivalent; 4 devices)
-TIME lvs transceiver: 11.8 s
+TIME lvs transceiver: 12.6 s
 PEX transceiver: build/transceiver/pex/transceiver.pex.spice (ngspice(): 13040 R, 1625 C, total C 10386.200 fF, pins vdd vss txd txen lpreq rdata ridle bp bm)
 PEX transceiver: build/transceiver/pex/transceiver.pex-hrhc.spice (ngspice(hrhc): 13040 R, 1619 C, total C 13940.492 fF, pins vdd vss txd txen lpreq rdata ridle bp bm)
 PEX transceiver: build/transceiver/pex/transceiver.pex-lrlc.spice (ngspice(lrlc): 13040 R, 1628 C, total C 8758.362 fF, pins vdd vss txd txen lpreq rdata ridle bp bm)
 PEXCAP transceiver: PASS (nom: 201 of 201 nets above 1 fF within 10 % of the C-only extraction, worst Xbg.va 234.704 fF against 234.704 fF (x1.000) | hrhc: 201 of 201 nets above 1 fF within 10 % of the C-only extraction, worst Xbg.va 286.413 fF against 286.413 fF (x1.000) | lrlc: 201 of 201 nets above 1 fF within 10 % of the C-only extraction, worst Xbg.o1 184.334 fF against 184.334 fF (x1.000))
-TIME pex transceiver: 23.0 s
+TIME pex transceiver: 24.2 s
 LEF transceiver: blocks/transceiver/transceiver.lef (SIZE 437.300 x 434.555 um, pins ok)
-TIME lef transceiver: 1.2 s
+TIME lef transceiver: 1.5 s
 ACCESS transceiver: PASS (every pin at least its layer's minimum width, 9 of 9 routed, 0 violations)
-TIME access transceiver: 7.0 s
+TIME access transceiver: 5.5 s
 AREA transceiver: 190030.902 um2 (437.300 x 434.555 um) -> build/transceiver/area.txt
-TIME area transceiver: 1.1 s
+TIME area transceiver: 0.8 s
 PICTURE transceiver: blocks/transceiver/layout.png (29298 bytes)
-TIME picture transceiver: 4.5 s
+TIME picture transceiver: 3.2 s
 SIGNOFF transceiver: all stages passed
 ```
 

@@ -156,7 +156,7 @@ the stored runs (the procedure of tests/crosscheck.test): 60 planted, 60 caught 
 | area_trx | 200 000 + routing | 190 031 um2 (437.3 x 434.6 um) | same |
 
 Extracted, the idle filter is slower (the slice's extracted t_act and t_idle run up to 331 and ~300 ns,
-slice datasheet): tact reaches 254 ns at ss_rh/hrhc (1 + (254 - 18)/100 = 3.4), so the 10 Mbit/s TSS needs 4 bits there and the
+slice datasheet): tact reaches 257 ns at ss_rh/hrhc (1 + (257 - 18)/100 = 3.4), so the 10 Mbit/s TSS needs 4 bits there and the
 40 Mbit/s one 11; the Data_0 hold (TxEN -> Ridle high) reaches 344 ns, 56 ns inside its 400 ns limit:
 the tightest row of the transceiver.
 
@@ -186,3 +186,52 @@ a spec change for the lead, not made here.
 
 The phase-2 faults of the Tx (output_missized, idle_drive_opened) and the regulator (the
 compensation removed) are declared in their own blocks.
+
+## 10. The start of every bench (issue 30)
+
+Every bench of the block begins in the powered-up Idle (TxEN high, no Idle_LP request: both lines at
+the regulator's 2 V through the Tx's idle switches, Rdata = Ridle = 1). Until issue 30 the benches
+reached it by ngspice's power-up transient alone (`optran 0 0 0 100n 40u 10u`: every source ramped
+from 0 over 10 us, 40 us in all, no Newton, gmin or source stepping). On the extracted netlist
+(10 130 nodes, KLU) that start is not reliable:
+
+* At ff_rl/-40 C/3.63 V/lrlc with 45 ohm (the prbs deck at 10 Mbit/s and the tran deck) it stops with
+  `Transient op failed, timestep too small`: 8 849 of its 8 863 node voltages are beyond 1 kV (bp
+  -2.4e7 V; `xdut.vss.t5`, 1.5 ohm from the grounded vss pin, at -4.7e6 V): the linear solution blew
+  up; no node is at fault (the node ngspice names changes with any change of the deck: `xdut.vss.t5`,
+  `xdut.vss.t70`, a bandgap PNP). Every node has a DC path to a pin (resistors, device terminals); the
+  same deck starts with Sparse 1.3 instead of KLU, with 40 ohm instead of 45, without rshunt, with
+  gmin = 1e-10, with the 71 resistors below 10 mOhm raised to 10 mOhm, and as a plain transient from
+  0 V with ramped sources: a numerical edge, not a circuit fault. KLU refactors every time point with
+  the pivot order of the ramp's first (unpowered) factorization; a new order only on an exactly
+  singular matrix.
+* Over 30 points (15 corners of the full grid, both loads, this deck's start): 4 blow-ups (ff_rl/-40/
+  3.63/45, ff_rl/-40/2.97/45, ss_rh/-40/2.97/40, ff_rh/-40/3.63/45), one start that is no Idle
+  (tt/-40/3.63/45: Ridle -7 mV, bp 4.25 V, above the supply, no error printed) and one that did not
+  end (tt/-40/3.63/40: stopped after 25 min); 24 good starts; 44 s per start on average (without the
+  one that did not end).
+* A start may also land on a false root of the kit's xhigh_po resistor model: its body resistance is
+  `rbody (1 - bp2 + bp2 sqrt(1 + (bq2 Efac V)^2))` with bp2 = -0.1228, which falls to zero at
+  ~107 V across the slice's 16.2 um level-shift pieces and is negative beyond. Measured: at
+  sf_rl/27/3.63/lrlc, 40 ohm, true gmin stepping "completed" with the level-shift chain's internal
+  nodes at +-2.4e9 V, bp at 4.394 V and 9.4 mA of the supply current leaving through ngspice's node
+  shunts (rshunt = 1e12) instead of vss.
+
+The start now (all five benches, both levels): `optran 1 1 1 100n 40u 10u`, i.e. Newton from the
+all-zero guess, then gmin stepping, then source stepping, each beginning with a new factorization
+(pivots chosen anew); the power-up transient only when all three fail. Then the start is held to the
+powered-up Idle: Rdata and Ridle above VDD/2, both lines inside the receiver's common-mode range
+1.5..2.5 V (a bandgap that did not start leaves them at 0 V) and the supply current returning through
+vss (|i(vdd) + i(vss)| < 1 uA; a good start leaves 12..49 nA in the shunts). Any other start is
+redone from the power-up (a `RETRY` line, which the flow records), and a redone start that is no
+Idle either, or that fails, is an error: the figures of that run are unmeasured, never a result.
+
+Measured with this start (the benches' own control section, the run cut at 20 ns; extracted, each
+corner with its RC style): the prbs deck at all 81 points of the full grid (9 corners x 3 temperatures
+x 3 supplies, the loads alternating) and the tran deck at -40 C at both supply ends of all 9 corners
+(18): every start is the Idle (bp 1.963..1.987 V, 12..49 nA in the shunts), 29 s per start on average
+(the power-up alone: 44 s): 95 by gmin stepping, 2 by source stepping (sf_rl/-40/2.97, both decks),
+one by the power-up after the three failed (sf_rh/-40/2.97/40) and one redone (sf_rl/27/3.63/40: the
+false root above, then the power-up's Idle). The short grid's checks (all benches, the flow's decks):
+schematic 95/95 figures (every start by gmin stepping), extracted 91/91 (ff_rl/-40/3.63/lrlc included,
+both loads; every start by gmin stepping), 0 RETRY; cross-checks 60/60 at both levels.
