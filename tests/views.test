@@ -92,11 +92,20 @@ test views-3 {every committed datasheet and plot of a block in CI equals the one
     set bad
 } -result {}
 
-test views-4 {the committed slice_params.vh equals the one the flow derives now (every parameter as printed)} -body {
+test views-4 {the committed slice_params.vh equals the one the flow derives now (every parameter within 0.1 %, every other line as printed)} -body {
     lassign [timed "views: slice_params.vh" { flowrun model slice -level pex }] rc out
     set v [viewlines $out]
     if {![llength $v]} { return "exit $rc: $out" }
-    views_keep $v
+    set bad [views_keep $v]
+    # the values, made from the extracted runs (which vary from run to run in their last digits):
+    # each within 0.1 % of the one made now (a stale parameter moves by more)
+    set com [::soslice::readfile [file join $::repo blocks slice slice_params.vh]]
+    set made [::soslice::readfile [file join [::soslice::build_dir slice view] slice_params.vh]]
+    foreach {- n a} [regexp -all -inline -line {^parameter real (\S+)\s*=\s*(\S+);} $com] {
+        if {![regexp -line "^parameter real $n\\s*=\\s*(\\S+);" $made -> b]} { lappend bad "$n: not made now"; continue }
+        if {abs($a - $b) > 1e-3 * max(abs($a), abs($b))} { lappend bad "VIEW blocks/slice/slice_params.vh: FAIL: $n committed $a, made now $b (more than 0.1 % apart)" }
+    }
+    set bad
 } -result {}
 
 # CI does not run the slice with topologies B and C (the main job does): the report's two columns made
@@ -126,6 +135,8 @@ test views-6 {every committed view was compared by this run or is one only the m
         set b [expr {[regexp {^blocks/([^/]+)/} $f -> b] ? $b : ""}]
         if {$f in $same} {
             lappend lines "CI    $f[expr {$f eq "reports/comparison.md" && $masked ? " (but its slice B/C columns: main job)" : ""}]"
+        } elseif {[llength [lsearch -all -regexp $::views_seen "^VIEW [string map {. \\.} $f]: not compared: "]]} {
+            lappend lines "MAIN  $f: drawn with the extracted figures, which vary from run to run; 'make' or 'make views-check' compares it"
         } elseif {[string match blocks/*/full-grid.txt $f]} {
             lappend lines "FULL  $f: the record of 'make check-$b GRID=full' (outside CI); printed in the datasheet compared above"
         } elseif {$b ne "" && $b ni $::views_blocks} {

@@ -137,6 +137,8 @@ proc ::soslice::compare::gnuplot {name script} {
     return "plots/$name.png"
 }
 
+# the report's plots drawn with extracted figures too (plots below)
+set ::soslice::compare::extracted_plots {delay_rise delay_fall current}
 proc ::soslice::compare::plots {grid} {
     variable topos
     if {[auto_execok gnuplot] eq ""} { ::soslice::fail "gnuplot is not on PATH (run the README set-up command)" }
@@ -155,7 +157,7 @@ proc ::soslice::compare::plots {grid} {
         lappend made [list "Offset over Monte Carlo (schematic, all grid corners)" [gnuplot offset_hist \
             "bw=1.0\nbin(x)=bw*floor(x/bw)+bw/2\nset boxwidth bw\nset xlabel 'offset (mV)'\nset ylabel 'samples'\nplot [join $plots {, }]\n"]]
     }
-    # delay and current per corner, schematic and extracted
+    # delay and current per corner, schematic and extracted (the plots named in extracted_plots)
     foreach {res name ylabel scale title} {tpr delay_rise "tpd rise (ns)" 1e9 "Rise delay per corner"
                                           tpf delay_fall "tpd fall (ns)" 1e9 "Fall delay per corner"
                                           idd current "supply current (uA)" 1e6 "Comparator current per corner"} {
@@ -375,9 +377,26 @@ proc ::soslice::compare::view {rows grid update} {
         lappend pairs [file join $::soslice::root reports plots [file tail $png]] $png
     }
     foreach {com new} $pairs {
-        lassign [::soslice::views::settle $com $new $update [expr {$new eq $made ? $mask : ""}]] v line
+        set m [expr {$new eq $made ? $mask : ""}]
+        if {!$update} {
+            # compared (not written): the extracted figures vary from run to run in their last digits
+            # (views.tcl, mask_extracted): the report's extracted columns are left out, and so are the
+            # per-corner plots drawn with them (make views writes both)
+            if {$new ne $made && [file rootname [file tail $new]] in $::soslice::compare::extracted_plots} {
+                lappend lines "VIEW [::soslice::views::rel $com]: not compared: drawn with the extracted figures, which vary from run to run in their last digits (make views writes it)"
+                continue
+            }
+            set m [expr {$m eq "" ? "::soslice::views::mask_extracted" : "::soslice::compare::mask_compared"}]
+        }
+        lassign [::soslice::views::settle $com $new $update $m] v line
         if {$v eq "FAIL"} { incr nfail }
         lappend lines $line
     }
     return [list $nfail $lines]
+}
+
+# The report compared in a run without the slice's topologies B and C: their columns and the
+# extracted ones left out.
+proc ::soslice::compare::mask_compared {text} {
+    return [::soslice::views::mask_extracted [mask_topologies $text]]
 }

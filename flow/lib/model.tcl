@@ -138,7 +138,7 @@ proc ::soslice::model::write_params {level {out ""}} {
 # figure as printed (flow/lib/views.tcl); UPDATE 1 writes it where it differs. Returns {verdict line}.
 proc ::soslice::model::view {level update} {
     set made [write_params $level]
-    return [::soslice::views::settle [file join $::soslice::root blocks slice slice_params.vh] $made $update]
+    return [::soslice::views::settle [file join $::soslice::root blocks slice slice_params.vh] $made $update [expr {$update ? "" : "::soslice::views::mask_params"}]]
 }
 
 # Replays the bus of a SPICE PRBS run (wrdata columns bp bm) through the model with iverilog.

@@ -67,6 +67,44 @@ proc ::soslice::views::linediff {a b} {
     return "committed '$pre[clip [string range $a $from end]]', made now '$pre[clip [string range $b $from end]]'"
 }
 
+# The extracted figures of a view left out of a comparison (issue 33): Magic 8.3.629's R extraction
+# is not repeatable from run to run (node order, and on some nets the resistor network), so two runs
+# of the same sources give extracted figures that differ in their last printed digits (measured
+# between two clean-clone CI runs: comp_c's extracted offset_mean -0.1101 and -0.09817 mV, the
+# slice's extracted tpd_rise_10 10.51 and 10.52 ns). In every markdown table, a column whose header
+# names the extracted level ('pex', 'extracted'), and the 'at' / 'at max' / 'margin' columns that
+# follow it, are masked; every other cell and line is compared as printed.
+proc ::soslice::views::mask_extracted {text} {
+    set out {}
+    set cols {}
+    foreach line [split $text \n] {
+        if {![string match |* [string trim $line]]} { set cols {}; lappend out $line; continue }
+        set c [cells $line]
+        if {![llength $cols]} {
+            # a table's header row: which columns are extracted
+            set m 0
+            foreach h $c {
+                if {[regexp -nocase {pex|extracted} $h]} { set m 1 } elseif {$h ni {at {at max} margin}} { set m 0 }
+                lappend cols $m
+            }
+            lappend out $line
+            continue
+        }
+        if {[llength $c] == [llength $cols]} {
+            set c [lmap x $c m $cols { expr {$m && ![string match -* $x] ? "(extracted)" : $x} }]
+            set line "| [join $c { | }] |"
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+
+# slice_params.vh is made from the extracted runs: its values left out here (tests/views.test holds
+# each to 0.1 % of the one made now), its names and every other line compared.
+proc ::soslice::views::mask_params {text} {
+    regsub -all -line {^(parameter real \S+\s*=\s*)[-+0-9.eE]+;} $text {\1~;}
+}
+
 proc ::soslice::views::difference {committed made {mask ""}} {
     if {![file exists $made]} { return "the flow made no [rel $made]" }
     if {![file exists $committed]} { return "not committed (the flow makes [rel $made])" }
