@@ -31,7 +31,7 @@ Hand analysis: blocks/transceiver/hand-sizing.md.
 
 ## Pins
 
-`vdd vss txd txen lpreq rdata ridle bp bm` (order of `.subckt transceiver`)
+`vdd vss txd txen lpreq rdata ridle bp bm` (the declared pin order, `pins` in `block.tcl`; the order of `.subckt transceiver`, held to it by LVS)
 
 ## Conditions
 
@@ -48,7 +48,7 @@ of a window (min .. max); margin = the least over all conditions. Extracted: the
 
 | row | parameter | limit | client | schematic worst | at | margin | extracted worst | at | margin |
 |---|---|---|---|---|---|---|---|---|---|
-| trx_bit_errors | bit errors of Rdata/Ridle, PRBS burst Tx -> bus -> Rx with Idle, Data and low-power Idle | 0..0 bits | zero | 0 .. 0 bits | tt/27C/3.3V RATE=10 PATTERN=trx_burst_10.pat LP0=28 LP1=32 RLOAD=45 | 0 (PASS) | 0 .. 0 bits | tt/27C/3.3V/nom RATE=40 PATTERN=trx_burst_40.pat LP0=59 LP1=68 RLOAD=40 | 0 (PASS) |
+| trx_bit_errors | bit errors of Rdata/Ridle, PRBS burst Tx -> bus -> Rx with Idle, Data and low-power Idle | 0..0 bits | zero | 0 .. 0 bits | tt/27C/3.3V RATE=10 PATTERN=trx_burst_10.pat LP0=28 LP1=32 RLOAD=40 | 0 (PASS) | 0 .. 0 bits | tt/27C/3.3V/nom RATE=10 PATTERN=trx_burst_10.pat LP0=28 LP1=32 RLOAD=40 | 0 (PASS) |
 | trx_tpd_fall_10 | TxD -> Rdata delay, falling edge, 10 Mbit/s | -..80 ns | < 100 + < 100 ns (Tx and Rx, paper 001 Tables 4-5) | 9.88 ns | ss_rh/125C/2.97V RLOAD=45 | 70.1 (PASS) | 18.5 ns | ss_rh/125C/2.97V/hrhc RLOAD=45 | 61.5 (PASS) |
 | trx_tpd_rise_10 | TxD -> Rdata delay, rising edge, 10 Mbit/s | -..80 ns | < 100 + < 100 ns (Tx and Rx, paper 001 Tables 4-5) | 9.52 ns | ss_rh/125C/2.97V RLOAD=45 | 70.5 (PASS) | 17.99 ns | ss_rh/125C/2.97V/hrhc RLOAD=45 | 62 (PASS) |
 | trx_tpd_fall_40 | TxD -> Rdata delay, falling edge, 40 Mbit/s | -..80 ns | < 100 + < 100 ns (10 Mbit/s) | 9.82 ns | ss_rh/125C/2.97V RLOAD=45 | 70.2 (PASS) | 18.32 ns | ss_rh/125C/2.97V/hrhc RLOAD=45 | 61.7 (PASS) |
@@ -85,22 +85,16 @@ Range over the short grid (min .. max, and the condition of the max), from the f
 ```
 DRC transceiver: 0 errors
 DRC-KLAYOUT transceiver: 0 items (informational, sky130A_mr.drc feol+beol+offgrid)
-TIME drc transceiver: 44.8 s
-LVS transceiver: PASS (unique match, no property errors, pins equivalent; 4 devices)
-TIME lvs transceiver: 12.6 s
+LVS transceiver: PASS (unique match, no property errors, pins equivalent; 4 devices; pins in the declared order: transceiver, bandgap, regulator, tx, bias, comp_a, comp_b, comp_c, slice)
 PEX transceiver: build/transceiver/pex/transceiver.pex.spice (ngspice(): 13040 R, 1625 C, total C 10386.200 fF, pins vdd vss txd txen lpreq rdata ridle bp bm)
 PEX transceiver: build/transceiver/pex/transceiver.pex-hrhc.spice (ngspice(hrhc): 13040 R, 1619 C, total C 13940.492 fF, pins vdd vss txd txen lpreq rdata ridle bp bm)
-PEX transceiver: build/transceiver/pex/transceiver.pex-lrlc.spice (ngspice(lrlc): 13040 R, 1628 C, total C 8758.362 fF, pins vdd vss txd txen lpreq rdata ridle bp bm)
-PEXCAP transceiver: PASS (nom: 201 of 201 nets above 1 fF within 10 % of the C-only extraction, worst Xbg.va 234.704 fF against 234.704 fF (x1.000) | hrhc: 201 of 201 nets above 1 fF within 10 % of the C-only extraction, worst Xbg.va 286.413 fF against 286.413 fF (x1.000) | lrlc: 201 of 201 nets above 1 fF within 10 % of the C-only extraction, worst Xbg.o1 184.334 fF against 184.334 fF (x1.000))
-TIME pex transceiver: 24.2 s
-LEF transceiver: blocks/transceiver/transceiver.lef (SIZE 437.300 x 434.555 um, pins ok)
-TIME lef transceiver: 1.5 s
+PEX transceiver: build/transceiver/pex/transceiver.pex-lrlc.spice (ngspice(lrlc): 13041 R, 1628 C, total C 8758.362 fF, pins vdd vss txd txen lpreq rdata ridle bp bm)
+PEXCAP transceiver: PASS (nom: 201 of 201 nets above 1 fF within 10 % of the C-only extraction, worst Xbg.d1 234.099 fF against 234.099 fF (x1.000) | hrhc: 201 of 201 nets above 1 fF within 10 % of the C-only extraction, worst Xbg.d1 286.765 fF against 286.765 fF (x1.000) | lrlc: 201 of 201 nets above 1 fF within 10 % of the C-only extraction, worst Xbg.d1 199.201 fF against 199.201 fF (x1.000))
+PEXRC transceiver: PASS
+LEF transceiver: blocks/transceiver/transceiver.lef (SIZE 437.300 x 434.555 um, pins ok, every pin's label inside its rectangle)
 ACCESS transceiver: PASS (every pin at least its layer's minimum width, 9 of 9 routed, 0 violations)
-TIME access transceiver: 5.5 s
 AREA transceiver: 190030.902 um2 (437.300 x 434.555 um) -> build/transceiver/area.txt
-TIME area transceiver: 0.8 s
 PICTURE transceiver: blocks/transceiver/layout.png (29298 bytes)
-TIME picture transceiver: 3.2 s
 SIGNOFF transceiver: all stages passed
 ```
 
