@@ -269,6 +269,24 @@ on a clean tree to see what CI cannot check (below).
   those two columns. `blocks/<block>/full-grid.txt` is the record of the full grid run outside CI
   (`make check-BLOCK GRID=full`); nothing remakes it. `build/tests/views.txt` lists every committed view
   as compared by CI or by the main job only; a view in neither fails the test.
+- **The extracted figures cannot be compared exactly, in CI or elsewhere.** Magic 8.3.629's R
+  extraction is not repeatable from run to run (the node order, and on some nets the resistor network:
+  `flow/signoff/README.md`). So two runs of the same sources give extracted figures that differ in
+  their last printed digits. Measured between two clean-clone CI runs: comp_c's extracted
+  `offset_mean` was -0.1101 and -0.09817 mV, the slice's extracted `tpd_rise_10` 10.51 and 10.52 ns,
+  the bandgap's extracted `bg_vout_3sigma` 13.28 and 13.32 mV, and `TPD_RISE` of `slice_params.vh`
+  6.58283 and 6.58275 ns. Every schematic figure was the same.
+  A comparison that does not write (CI, `make views-check`) therefore does this:
+  - it leaves out the cells of every table column that names the extracted level (`pex`,
+    `extracted`, with the `at` and `margin` columns after it), in the datasheets and in
+    `reports/comparison.md` (`flow/lib/views.tcl`, `mask_extracted`);
+  - it holds each value of `slice_params.vh` (made from the extracted runs) to 0.1 % of the one made
+    now;
+  - it does not compare the report's three per-corner plots drawn with extracted figures
+    (`delay_rise`, `delay_fall`, `current`; listed as main-job views).
+
+  The extracted columns are the flow's own figures of the run that made them (`make`, `make views`);
+  a stale extracted figure that moved by less than the printed digits' run-to-run spread is not caught.
 - A view must not depend on the run that made it: the flow returns a check's runs in their plan order,
   not the order ngspice finished them (`flow/lib/sim.tcl`); a datasheet gives a tie for the worst to the
   condition first in the grid's order; the sign-off names the worst net of its capacitance gate by the
