@@ -113,7 +113,13 @@ here are slower than CI's own. The table's session-8 column is that four-core ru
 with the transmitter): 5215 s on five cores shared with a helper's runs, 192 passed, 1 failed (the
 conditions test: the transmitter's one transient measures both bit rates, now declared with
 `figure -at`, b17245b); CI's own run of 846a6a8 took 2381 s, and the transmitter adds about 12 min on
-2 cores (its row below).
+2 cores (its row below). Session 10 (a clean clone of e385391, with the regression gate, the shared
+cases, the views, the sign-off input gates and the worst-value tests): 6854 s on eight cores shared
+with a helper's transceiver runs (blocks.test alone 3976 s), 263 passed, 7 failed; the failures were
+mended after it and re-run alone: the bandgap's extracted Monte Carlo cross-check disagreed (now held in
+`spec/unmet-landed.tsv` as intermittent), the input-pair case did not apply to comp_a's layout (its
+width variables named again), and the views' extracted figures differed from the committed ones in
+their last digits (now left out of the comparison: "Committed views").
 
 | stage (tests/…) | what | budget on 2 cores | session 6 | session 7 | session 8 (4 cores) |
 |---|---|---|---|---|---|
@@ -124,6 +130,9 @@ conditions test: the transmitter's one transient measures both bit rates, now de
 | `blocks.test`: tx (session 9) | sign-off, schematic short grid, extracted short grid (the regulator and bandgap held at schematic level: `uses -level sch`), `em tx` | 9 min | | | measured on 2 shared cores: sign-off 45 s, schematic 79 s, extracted 298 s, em 96 s; cross-checks 86 s (sch) and 201 s (pex, tt only); faults 138 s |
 | `faults.test` | planted faults: sample_inv (5), slice (2 netlist + 4 layout), each after the clean design | 4 min | 165 s | 325 s | 176 s |
 | `views.test` (issue 33) | every committed view against the one made now; sample_inv's sign-off and short checks (its datasheet); 5 gates | 2 min | | | measured on 2 shared cores: 139 s with every layout's LEF and picture stage run again (in CI the blocks signed off by `blocks.test` are read from their `signoff.txt`: ~50 s less; the transceiver's layout: ~25 s more); sample_inv 61 s of it |
+| `cases.test` (session 10) | the independent checker's cases in scratch copies: three c-regress checks at tt (run together in the background), LVS of the pin-order cases, pex of the style-dropped case, worst.test of the c-worst copy, DRC of an emptied layout, the stale LEF | 4 min | | | session 10, clean clone of e385391 on 8 cores shared with a helper's transceiver runs: 239 s (the slice's tt check 165 s of it) |
+| `signoff-inputs.test` (session 10) | the sign-off gates on removed or garbled inputs, the RC-style gate, the pin order: each just past and just inside | 1.5 min | | | session 10: 74 s |
+| `worst.test` (session 10) | every worst/least/greatest pick on unequal inputs in every order (no simulation) | 1 s | | | session 10: 0.1 s |
 | the rest | gates, sign-off gates, LEF access, models, flow, conditions, unmet | 4 min | 153 s | see the run's stage table | see the run's stage table |
 | **total** | | **< 55 min** | 2226 s (37 min) | 4800 s (80 min) | 2462 s (41 min; bandgap 149 s of blocks.test) |
 
