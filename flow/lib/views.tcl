@@ -91,7 +91,7 @@ proc ::soslice::views::mask_extracted {text} {
             continue
         }
         if {[llength $c] == [llength $cols]} {
-            set c [lmap x $c m $cols { expr {$m && ![string match -* $x] ? "(extracted)" : $x} }]
+            set c [lmap x $c m $cols { expr {$m && $x ne "-" ? "(extracted)" : $x} }]
             set line "| [join $c { | }] |"
         }
         lappend out $line
