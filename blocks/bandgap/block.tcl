@@ -102,10 +102,10 @@ xcheck tc -ref {bench tc result tc} -x {bench xtc decode {xbox 1}} \
     -tol {1.25 0} -unit ppm/C -plants {x2 half neg {swap box}} \
     -why "the coarse sweep's points include both ends (the minimum at -40 C) but may miss the maximum by half a step: <= |V''|/2 x (7.5 C)^2 = 217 uV = 1.07 ppm/C with |V''| <= 7.7 uV/C2 (the largest second difference of the 5 C curve, sch and pex); the 5 C sweep by (2.5 C)^2: 0.12 ppm/C; reltol 1e-5 against 1e-6: < 0.02 ppm/C: 1.21, taken as 1.25; a half moves 15 ppm/C by 7.5, the box in volts (3 mV = 3000 in ppm units) far more"
 # bg_vout_3sigma: the same 5 first samples (seeds) of the Monte Carlo, each sample's output by a plain
-# op instead of the end of a supply sweep: every sample of the 3-sigma checked to 20 uV (sigma 3..4.5 mV).
+# op instead of the end of a supply sweep: every sample of the 3-sigma checked to 0.5 mV (sigma 3..4.5 mV).
 xcheck vout_mc -ref {bench mc result vbg} -x {bench xmc result vbg_op} -samples 5 \
-    -tol {0.02 0} -unit mV -plants {x2 half neg {swap vos}} \
-    -why "both printed to 6 digits (+-5 uV each) + each operating point's Newton stop (<= 5 uV: the two agreed to the printed digit in 20 of 20 samples, tt and ss_rh, both levels, in scratch runs): 20 uV, 0.5 % of a sample's deviation from the mean (sigma 3.3..4.8 mV); a factor 2, half or sign moves a sample by 0.6 V, the amplifier's offset in its place by 1.2 V"
+    -tol {0.5 0} -unit mV -plants {x2 half neg {swap vos}} \
+    -why "the plain op from zero is stable to 1 uV whatever the solver options; the sweep's last point is not: at the schematic level the two agree to 0.1 uV (48 samples, tt), but on the extracted netlist the sweep's end lands 0..87 uV from the op (48 samples at tt, 5 of them beyond 2 uV; 0.12 mV in a CI run), and it moves by as much when reltol (1e-3..1e-6), abstol, gmin or vntol is changed while the op does not (session 11, scratch runs of one extraction): 0.5 mV, 4x the largest seen and 1/7 of a sample's sigma, so that another seed's sample (5 mV apart on average) still fails; a factor 2, half or sign moves a sample by 0.6 V, the amplifier's offset in its place by 1.2 V"
 # PSRR (reports): the ac analysis (small-signal, exact at the operating point; read at 10 kHz and 1 MHz
 # between points 20 a decade apart) against a 50 mV sine on the supply in a transient at reltol 1e-6,
 # the amplitudes from the flow's one-bin Fourier transform over 3 whole periods.

@@ -54,8 +54,7 @@ was met then. A block's check passes CI only when each row it fails is both in t
 record (`tests/blocks.test`). The same holds for each disagreeing cross-check (`tests/crosscheck.test`).
 A row of the record that is met now also fails CI until it leaves the file, so that its next
 regression is caught (unless its reason starts `intermittent:`, a figure unmet in some runs of the
-same sources, with the cause written there: the bandgap's extracted Monte Carlo cross-check today,
-whose extraction Magic does not repeat exactly from run to run). A check that could not run fails.
+same sources, with the cause written there; none is held so today). A check that could not run fails.
 The list marks each failing row that the record does not hold `REGRESSION (met at the last landing)`. The record is written by hand at a
 landing, from that landing's CI; the table's limits are never touched.
 

@@ -262,8 +262,9 @@ value, every coupling pair equal; comp_a's extracted delay within 1 % of the C-o
 Open: Magic 8.3.629's R extraction (`extresist`) is not repeatable from run to run on the same
 layout: the node numbering and the order of the netlist always differ, and on some nets the resistor
 network itself (the transceiver's bandgap emitter nets `Xbg.q3e`, `Xbg.qe2`: an extra 1.6 to 3.7 kohm
-resistor in some runs, not in others). The RC-style gate lists such a net as `R not compared`; the
-bandgap's extracted Monte Carlo cross-check disagreed by 0.12 mV in one CI run and agreed in another
-(`spec/unmet-landed.tsv`, intermittent). Not mended.
+resistor in some runs, not in others). The RC-style gate lists such a net as `R not compared`. Not mended.
+(The bandgap's extracted Monte Carlo cross-check, which disagreed by 0.12 mV in one CI run and agreed
+in another, was not this: the end point of its supply sweep wanders by up to ~0.1 mV on any one
+extracted netlist, with the solver's options; its tolerance is now set from that, `blocks/bandgap/block.tcl`.)
 Open: `extract do resistance` raises the substrate C of the `.ext` by 1-3 % per block (up to 8 % on
 one net); the stage uses the plain extraction's value, which the reviewer's reference uses too.
