@@ -5,6 +5,17 @@ set here [file dirname [file normalize [info script]]]
 configure -testdir $here -singleproc 1 -verbose {body error} {*}$argv
 # keep the totals: the per-file cleanupTests calls are made inert, the totals printed here
 proc ::tcltest::cleanupTests {args} {}
+# the name of every failing test, printed again beside the counts at the very end (CI's log may show
+# only its tail)
+set ::failed_tests {}
+rename ::tcltest::test ::tcltest::test_counted
+proc ::tcltest::test {name args} {
+    set before $::tcltest::numTests(Failed)
+    set r [uplevel 1 [list ::tcltest::test_counted $name {*}$args]]
+    if {$::tcltest::numTests(Failed) > $before} { lappend ::failed_tests "$name ($::__name)" }
+    return $r
+}
+namespace import -force ::tcltest::*
 set ::t_start [clock milliseconds]
 set ::file_times {}
 foreach f [lsort [glob -directory $here *.test]] {
@@ -16,6 +27,7 @@ foreach f [lsort [glob -directory $here *.test]] {
     lappend ::file_times [list $::__name [expr {([clock milliseconds] - $::__tf) / 1000.0}]]
     if {$srcrc} {
         puts "ERROR sourcing [file tail $f]: $err"
+        lappend ::failed_tests "sourcing [file tail $f]"
         incr ::tcltest::numTests(Failed)
         incr ::tcltest::numTests(Total)
     }
@@ -56,6 +68,7 @@ if {![namespace exists ::soslice::unmet]} {
 }
 if {[catch {::soslice::unmet::format_list [::soslice::unmet::compute]} ul]} {
     puts "\nUNMET: the list could not be computed: $ul"
+    lappend ::failed_tests "the unmet list"
     incr ::tcltest::numTests(Failed)
     incr ::tcltest::numTests(Total)
 } else {
@@ -64,5 +77,6 @@ if {[catch {::soslice::unmet::format_list [::soslice::unmet::compute]} ul]} {
 set p $::tcltest::numTests(Passed)
 set f $::tcltest::numTests(Failed)
 set s $::tcltest::numTests(Skipped)
+if {[llength $::failed_tests]} { puts "\nFAILED: [join $::failed_tests {; }]" }
 puts "\n$p passed, $f failed, $s skipped"
 exit [expr {$f ? 1 : 0}]

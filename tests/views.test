@@ -209,33 +209,72 @@ test views-9 {gate: a committed layout picture with one byte changed fails the p
     list $rc1 $named [regexp {PICTURE sample_inv: FAIL} $out1] $rc2
 } -result {1 1 1 0}
 
-# A datasheet figure changed in its last printed digit: the comparison fails, naming the file, the row
-# and the cell; the datasheet as committed passes (comp_a, made by views-3 from this run's results).
-test views-10 {gate: a committed datasheet with one figure changed by one digit fails, naming file, row and cell; the clean one passes} -body {
+# A datasheet figure moved just past the comparison's tolerance (views.tcl: 2 % of the figure or of
+# its row's limit, for another CPU's arithmetic) fails, naming the file, the row and the column; moved
+# by half of it, and as committed, it passes (comp_a, made by views-3 from this run's results).
+test views-10 {gate: a committed datasheet with one figure moved 1.5x the tolerance fails, naming file, row and column; moved 0.5x, and as committed, it passes} -body {
     set rows [::soslice::spec::load]
     set decl [::soslice::block::load comp_a]
     set d [file join [tmpdir views-ds] comp_a]
     file copy [file join $::repo blocks comp_a] $d
     dict set decl dir $d
-    lassign [::soslice::datasheet::view $decl $rows short 0] n2 l2
-    # the first table row with a figure as its schematic worst (cell 5): its last digit one up (9 -> 8)
-    set l [split [::soslice::readfile [file join $d datasheet.md]] \n]
+    set clean [::soslice::readfile [file join $d datasheet.md]]
+    lassign [::soslice::datasheet::view $decl $rows short 0] n0 l0
+    # the first table row with a figure as its schematic worst (cell 5)
+    set l [split $clean \n]
     set i [lsearch -regexp $l {^\| row \| parameter}]
     while {[incr i] < [llength $l]} {
         set c [::soslice::views::cells [lindex $l $i]]
         if {[regexp {^([-0-9.e+]*[0-9])( .*)?$} [lindex $c 4] -> fig tail]} break
     }
     set row [lindex $c 0]
-    set new [string replace $fig end end [expr {[string index $fig end] == 9 ? 8 : [string index $fig end] + 1}]]
-    lset c 4 "$new$tail"
-    lset l $i "| [join $c { | }] |"
-    ::soslice::writefile [file join $d datasheet.md] [join $l \n]
-    lassign [::soslice::datasheet::view $decl $rows short 0] n1 l1
-    set hit [lsearch -inline -regexp $l1 "datasheet.md: FAIL: differs .*row '$row', cell 5: committed '$new"]
-    puts "  $fig -> $new: $hit"
-    gate_record view-datasheet [expr {$n1 == 1 && $hit ne "" && $n2 == 0}] "$row $fig -> $new: $n1 failed; as committed: $n2 failed"
-    list $n1 [expr {$hit ne ""}] $n2
-} -result {1 1 0}
+    set scale 0
+    foreach n [lindex [::soslice::views::numbers [lindex $c 2]] 0] { set scale [expr {max($scale, abs($n))}] }
+    set out {}
+    foreach k {1.5 0.5} {
+        set new [format %.6g [expr {$fig + $k * [::soslice::views::tolerance $fig $scale]}]]
+        set cc $c
+        lset cc 4 "$new$tail"
+        set ll $l
+        lset ll $i "| [join $cc { | }] |"
+        ::soslice::writefile [file join $d datasheet.md] [join $ll \n]
+        lassign [::soslice::datasheet::view $decl $rows short 0] n1 l1
+        set hit [lsearch -inline -regexp $l1 "datasheet.md: FAIL: differs .*row '$row', 'schematic worst': committed '$new"]
+        puts "  $fig -> $new ($k x the tolerance): $n1 failed: $hit"
+        lappend out $n1 [expr {$hit ne ""}]
+    }
+    gate_record view-datasheet [expr {$out eq {1 1 0 0} && $n0 == 0}] "$row $fig moved 1.5x / 0.5x the tolerance: $out; as committed: $n0 failed"
+    list {*}$out $n0
+} -result {1 1 0 0 0}
+
+# A plot of simulated waveforms is held to its size only (views.tcl: its pixels move on another CPU):
+# a committed plot of another size fails, naming the file; one with other pixels (a byte of its image
+# data changed) passes, as it would from another CPU (comp_c, made by blocks.test).
+test views-12 {gate: a committed plot of another size fails, naming the file; other pixels of the same size pass} -body {
+    set rows [::soslice::spec::load]
+    set decl [::soslice::block::load comp_c]
+    set d [file join [tmpdir views-plot] comp_c]
+    file copy [file join $::repo blocks comp_c] $d
+    dict set decl dir $d
+    set p [file join $d plots delay_40.png]
+    set out {}
+    foreach how {size pixels} {
+        file copy -force [file join $::repo blocks comp_c plots delay_40.png] $p
+        if {$how eq "size"} {
+            file copy -force [file join $::repo blocks comp_c layout.png] $p
+        } else {
+            set h [open $p r+]; fconfigure $h -translation binary
+            seek $h 200; set c [read $h 1]; seek $h 200
+            puts -nonewline $h [binary format c [expr {([scan $c %c] + 1) % 256}]]; close $h
+        }
+        lassign [::soslice::datasheet::view $decl $rows short 0] n l
+        set hit [lsearch -inline -regexp $l "plots/delay_40.png: FAIL: .*not a PNG of the same size"]
+        puts "  $how: $n failed: $hit"
+        lappend out $n [expr {$hit ne ""}]
+    }
+    gate_record view-plot [expr {$out eq {1 1 0 0}}] "another size: [lrange $out 0 1]; other pixels: [lrange $out 2 3]"
+    set out
+} -result {1 1 0 0}
 
 # The report's mask reaches the two columns CI cannot make, nothing else: a figure changed in the
 # slice-A column fails, the same change in the slice-B column is not compared (CI did not run it).

@@ -7,9 +7,22 @@
 # line (a table row: the row and the cells that differ). Only an explicit update (-update 1; the main
 # job `make`, `make views`) writes the committed file, and only when it differs.
 #
-#   ::soslice::views::difference COMMITTED MADE ?MASK?   "" when equal, else what differs (one line)
+#   ::soslice::views::difference COMMITTED MADE ?MASK? ?EXACT?  "" when equal, else what differs (one line)
 #   ::soslice::views::settle COMMITTED MADE UPDATE ?MASK? {same|updated|FAIL LINE}, LINE 'VIEW <file>: ...'
 # MASK: a command prefix applied to both texts before they are compared (a part CI cannot remake).
+#
+# What 'equal' means (a comparison; an update writes whenever a byte differs): a LEF, a layout
+# picture, slice_params.vh's names and every other text line exactly. The simulated figures of a
+# markdown table (datasheets, the comparison report) within a tolerance, and a plot of simulated
+# waveforms by its size only, because the same sources simulate differently on another CPU: glibc picks
+# its exp/log routines by the CPU (FMA/AVX2 or not), and a transient's time steps, a Monte Carlo
+# sample's trip point, a worst case between two nearly equal corners move with them (measured in
+# session 11 with GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,-AVX512F on the schematic short grid of
+# every CI block: most figures equal to the last digit; comp_c's offset_3sigma 11.81 -> 11.87 mV,
+# 7 of its 30 samples moved by up to 0.8 mV; the slice's tpd_rise_40 5.013 -> 5.03 ns and
+# tpd_mismatch_40 0.335 -> 0.321 ns with another worst corner; all four slice plots differ in bytes).
+# (CI's own run of ef8daed failed one test that its log's tail did not name, where a clean clone of the
+# same sources passed all 270 here: this is the one cause found that differs between the machines.)
 namespace eval ::soslice::views {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
@@ -105,10 +118,74 @@ proc ::soslice::views::mask_params {text} {
     regsub -all -line {^(parameter real \S+\s*=\s*)[-+0-9.eE]+;} $text {\1~;}
 }
 
-proc ::soslice::views::difference {committed made {mask ""}} {
+# The tolerance of a simulated figure: 2 % of itself, or 2 % of its table row's limit (the largest
+# number of the row's 'limit' cell), whichever is larger. The largest cross-CPU change measured was
+# 0.5 % of a figure (a Monte Carlo 3-sigma) and 0.4 % of a limit (a delay mismatch, 0.014 ns of 4 ns);
+# a figure near zero (an offset mean of -0.06 mV against +-10 mV) moves by a sample's change, which
+# only the limit's scale bounds. A stale view moved by more is caught (tests/views.test views-10).
+proc ::soslice::views::tolerance {x scale} {
+    expr {max(0.02 * abs($x), 0.02 * abs($scale))}
+}
+
+# A text's numbers (sign, digits, fraction, exponent; '-..30' holds the number 30) and its shape with
+# each number replaced by '#'.
+proc ::soslice::views::numbers {text} {
+    set re {[-+]?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
+    list [regexp -all -inline -- $re $text] [regsub -all -- $re $text "#"]
+}
+
+# Two lines of the same markdown table (HEADER: its header cells) agree: every cell equal in its shape
+# and its numbers within the tolerance, but the 'at' cells (the condition of a worst case, which flips
+# between two nearly equal corners); a line outside a table must be equal. Returns "" or what differs.
+proc ::soslice::views::linesame {a b header} {
+    if {$a eq $b} { return "" }
+    if {![llength $header] || ![string match |* [string trim $a]] || ![string match |* [string trim $b]]} { return [linediff $a $b] }
+    set ca [cells $a]; set cb [cells $b]
+    if {[llength $ca] != [llength $cb] || [llength $ca] != [llength $header]} { return [linediff $a $b] }
+    set scale 0
+    foreach h $header x $ca {
+        if {[string tolower $h] eq "limit"} { foreach n [lindex [numbers $x] 0] { set scale [expr {max($scale, abs($n))}] } }
+    }
+    set d {}
+    foreach h $header x $ca y $cb {
+        if {$x eq $y || [string tolower $h] in {at {at max}}} continue
+        lassign [numbers $x] nx sx
+        lassign [numbers $y] ny sy
+        set ok [expr {$sx eq $sy && [llength $nx] == [llength $ny]}]
+        if {$ok} {
+            foreach p $nx q $ny {
+                if {abs($p - $q) > [tolerance [expr {max(abs($p), abs($q))}] $scale]} { set ok 0; break }
+            }
+        }
+        if {!$ok} { lappend d "'$h': committed '[clip $x]', made now '[clip $y]'" }
+    }
+    if {![llength $d]} { return "" }
+    return "row '[clip [lindex $ca 0]]', [join [lrange $d 0 2] {; }] (beyond 2 % of the figure or of the row's limit)"
+}
+
+# A plot's width and height (its PNG header), or "" when it is not a PNG.
+proc ::soslice::views::png_size {path} {
+    set h [open $path rb]
+    set head [read $h 24]
+    close $h
+    if {[string range $head 0 7] ne "\x89PNG\r\n\x1a\n" || [binary scan $head @16IuIu w ht] != 2} { return "" }
+    return "$w x $ht"
+}
+
+# A plot drawn from simulated waveforms (blocks/*/plots/, reports/plots/), as opposed to a layout picture.
+proc ::soslice::views::plot_file {path} {
+    expr {[string tolower [file extension $path]] eq ".png" && [file tail [file dirname $path]] eq "plots"}
+}
+
+proc ::soslice::views::difference {committed made {mask ""} {exact 0}} {
     if {![file exists $made]} { return "the flow made no [rel $made]" }
     if {![file exists $committed]} { return "not committed (the flow makes [rel $made])" }
     set bin [binary_file $made]
+    if {!$exact && [plot_file $committed]} {
+        set sa [png_size $committed]; set sb [png_size $made]
+        if {$sa ne "" && $sa eq $sb} { return "" }
+        return "the plot is not a PNG of the same size ('$sa' committed, '$sb' made now by [rel $made])"
+    }
     set a [slurp $committed $bin]
     set b [slurp $made $bin]
     if {$mask ne ""} { set a [{*}$mask $a]; set b [{*}$mask $b] }
@@ -116,10 +193,21 @@ proc ::soslice::views::difference {committed made {mask ""}} {
     if {$bin} { return "the bytes differ ([string length $a] committed, [string length $b] made now by [rel $made])" }
     set la [split $a \n]; set lb [split $b \n]
     set first -1
+    set approx [expr {!$exact && [string tolower [file extension $committed]] eq ".md"}]
+    set header {}
     for {set i 0} {$i < max([llength $la], [llength $lb])} {incr i} {
-        if {[lindex $la $i] ne [lindex $lb $i]} { set first $i; break }
+        set x [lindex $la $i]; set y [lindex $lb $i]
+        if {$approx} {
+            # a table's header: the row after it is '|---|...'
+            if {![string match |* [string trim $x]]} { set header {} } elseif {[regexp {^\|\s*---} [string trim [lindex $la $i+1]]]} { set header [cells $x] }
+            set why [linesame $x $y $header]
+        } else {
+            set why [expr {$x eq $y ? "" : [linediff $x $y]}]
+        }
+        if {$why ne ""} { set first $i; break }
     }
-    set what "line [expr {$first + 1}]: [linediff [lindex $la $first] [lindex $lb $first]]"
+    if {$first < 0} { return "" }
+    set what "line [expr {$first + 1}]: $why"
     # how much differs in all: the lines of each that the other does not hold
     set ca [dict create]; set cb [dict create]
     foreach l $la { dict incr ca $l }
@@ -133,9 +221,17 @@ proc ::soslice::views::difference {committed made {mask ""}} {
 
 # Compare (UPDATE 0) or write (UPDATE 1) the committed view from the one made now.
 proc ::soslice::views::settle {committed made update {mask ""}} {
-    set d [difference $committed $made $mask]
+    set d [difference $committed $made $mask $update]
     set name [rel $committed]
-    if {$d eq ""} { return [list same "VIEW $name: same as the one the flow makes now"] }
+    if {$d eq ""} {
+        if {!$update && [plot_file $committed]} {
+            return [list same "VIEW $name: same size as the one the flow makes now (a plot of simulated waveforms: its pixels move on another CPU and are not compared, views.tcl)"]
+        }
+        if {!$update && [string tolower [file extension $committed]] eq ".md"} {
+            return [list same "VIEW $name: same as the one the flow makes now (its figures within 2 % of themselves or of their row's limit, views.tcl)"]
+        }
+        return [list same "VIEW $name: same as the one the flow makes now"]
+    }
     if {![file exists $made]} { return [list FAIL "VIEW $name: FAIL: $d"] }
     if {$update} {
         if {$mask ne "" && [file exists $committed]} {

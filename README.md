@@ -263,11 +263,35 @@ update writes them, where they differ: the main job `make`, `make views` (from t
 on a clean tree to see what CI cannot check (below).
 - LEF: the same text (Magic writes it the same from the same layout); independently of the text, every
   port label of the layout's GDS (read by KLayout: a text on a pin box) lies inside one of its pin's
-  rectangles, on its layer, in the committed LEF. Pictures and plots: the same bytes (KLayout 0.30.8 and
-  gnuplot 6.0.2 of the machine image draw them the same on every run; another version fails, naming
-  the file). Datasheets, `slice_params.vh` and the reports: the same text, so every figure, verdict and
-  summary as printed. The datasheets no longer print the sign-off stages' run times, the one thing in
-  them that varied from run to run.
+  rectangles, on its layer, in the committed LEF. Layout pictures: the same bytes (KLayout 0.30.8 of the
+  machine image draws them the same on every run; another version fails, naming the file).
+  Datasheets and the reports: every line outside a table, every verdict, condition and word as
+  printed; each **schematic figure** in a table within 2 % of itself or of its row's limit (the
+  larger), and the `at` cell (the condition of a worst case) not compared. Plots of simulated
+  waveforms: a PNG of the same size, **their pixels not compared**. The datasheets no longer print the
+  sign-off stages' run times, the one thing in them that varied from run to run.
+- **Why not every figure exactly: the same sources simulate differently on another CPU.** CI's own run
+  of ef8daed failed one test of 270. The tail of its log, all that came back, does not name it (the
+  test run now ends with the names of the failing tests). A clean clone of the same sources passed all
+  270 here. The one cause found that differs between the two machines is the datasheet comparison.
+  glibc picks its `exp`/`log` routines by the CPU (FMA/AVX2 or not). A transient's time steps, a Monte
+  Carlo sample's trip point, and the worst case between two nearly equal corners move with them.
+  Measured in session 11 on the schematic short grid of every CI block, with glibc's other routines
+  forced (`GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,-AVX512F`):
+  - comp_a, the bandgap: every result the same;
+  - comp_b: 3 of 187 results moved (by up to 0.05 uV);
+  - comp_c: 7 of the 30 offset samples at ff_rl/-40 moved by up to 0.8 mV (`offset_3sigma` 11.81 ->
+    11.87 mV);
+  - the slice: `tpd_rise_40` 5.013 -> 5.03 ns, and `tpd_mismatch_40` 0.335 -> 0.321 ns at another
+    worst corner;
+  - the regulator and the tx: 10 and 36 results moved;
+  - all four slice plots and others differ in their bytes.
+
+  With the rule above every datasheet made so matched the committed one. The 2 % is four times the
+  largest change of a figure seen (0.5 %). The limit's share covers a figure near zero (an offset mean
+  of -0.06 mV against +-10 mV), which moves by one sample's change. What this leaves uncaught: a stale
+  schematic figure within that tolerance, a stale worst-case condition whose figure is within it,
+  and a stale plot of the right size.
 - CI (`tests/views.test`, after `blocks.test` made the results): every layout's LEF and picture (the
   transceiver's layout is made for it), the datasheets and plots of the blocks in CI and of
   `sample_inv` (whose short-grid checks it runs), `slice_params.vh`, and `reports/comparison.md` with its
@@ -302,8 +326,9 @@ on a clean tree to see what CI cannot check (below).
   then differ in order only, and no extracted figure of the tx's datasheet differed at its printed
   digits in the two runs compared).
 - Gates (`tests/views.test`): a LEF coordinate moved 5 nm, a pin rectangle 5 nm short of its label (at
-  the label it passes the label check), one byte of a picture, the last digit of one datasheet figure,
-  one cell of the report's slice-A column (the same change in the slice-B column is not compared).
+  the label it passes the label check), one byte of a layout picture, one datasheet figure moved 1.5
+  times its tolerance (moved 0.5 times, it passes), one cell of the report's slice-A column (the same
+  change in the slice-B column is not compared).
 
 ## The extracted netlists
 The pex stage extracts every block at the three RC-extraction styles of the kit's Magic tech:
