@@ -118,7 +118,14 @@ with a helper's transceiver runs (blocks.test alone 3976 s), 263 passed, 7 faile
 mended after it and re-run alone: the bandgap's extracted Monte Carlo cross-check disagreed (now held in
 `spec/unmet-landed.tsv` as intermittent), the input-pair case did not apply to comp_a's layout (its
 width variables named again), and the views' extracted figures differed from the committed ones in
-their last digits (now left out of the comparison: "Committed views").
+their last digits (now left out of the comparison: "Committed views"). Session 11: CI's own run of
+ef8daed took **4338 s (72 min), over the 60-minute budget** (within CI's hard limit of 120 min), 269
+passed, 1 failed. The failing test was not named in the log's tail, and the test run now names every
+failing test after the unmet list. A clean clone of ef8daed here: 5299 s on eight cores shared with
+scratch runs (blocks.test 2475 s, crosscheck.test 1224 s, faults.test 671 s), 270 passed. **The budget
+is not met, and no stage was cut to meet it.** The heaviest stages are the slice's extracted check
+(546 s here), the regulator's (463 s), the slice's planted faults (375 s), and the comp_b and regulator
+extracted cross-checks (247 and 249 s).
 
 | stage (tests/…) | what | budget on 2 cores | session 6 | session 7 | session 8 (4 cores) |
 |---|---|---|---|---|---|
