@@ -113,7 +113,7 @@ proc ::soslice::views::mask_extracted {text} {
 }
 
 # slice_params.vh is made from the extracted runs: its values left out here (tests/views.test holds
-# each to 0.1 % of the one made now), its names and every other line compared.
+# each to 2 % of the one made now, the figures' tolerance), its names and every other line compared.
 proc ::soslice::views::mask_params {text} {
     regsub -all -line {^(parameter real \S+\s*=\s*)[-+0-9.eE]+;} $text {\1~;}
 }

@@ -319,8 +319,9 @@ on a clean tree to see what CI cannot check (below).
   - it leaves out the cells of every table column that names the extracted level (`pex`,
     `extracted`, with the `at` and `margin` columns after it), in the datasheets and in
     `reports/comparison.md` (`flow/lib/views.tcl`, `mask_extracted`);
-  - it holds each value of `slice_params.vh` (made from the extracted runs) to 0.1 % of the one made
-    now;
+  - it holds each value of `slice_params.vh` (made from the extracted runs) to 2 % of the one made
+    now, the figures' tolerance (0.1 % until session 11: with glibc's other exp/log routines `T_IDLE`
+    moved 199.852 -> 200.142 ns, 0.15 %; gate views-4b: 1.5x the tolerance fails, 0.5x passes);
   - it does not compare the report's three per-corner plots drawn with extracted figures
     (`delay_rise`, `delay_fall`, `current`; listed as main-job views).
 
