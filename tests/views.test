@@ -234,15 +234,21 @@ test views-9 {gate: a committed layout picture with one byte changed fails the p
     list $rc1 $named [regexp {PICTURE sample_inv: FAIL} $out1] $rc2
 } -result {1 1 1 0}
 
+# A scratch copy of BLOCK's folder for a datasheet gate: {the table's rows, the block's declaration
+# pointing at the copy, the copy's folder}
+proc views_block {block name} {
+    set d [file join [tmpdir views-$name] $block]
+    file copy [file join $::repo blocks $block] $d
+    set decl [::soslice::block::load $block]
+    dict set decl dir $d
+    list [::soslice::spec::load] $decl $d
+}
+
 # A datasheet figure moved just past the comparison's tolerance (views.tcl: 2 % of the figure or of
 # its row's limit, for another CPU's arithmetic) fails, naming the file, the row and the column; moved
 # by half of it, and as committed, it passes (comp_a, made by views-3 from this run's results).
 test views-10 {gate: a committed datasheet with one figure moved 1.5x the tolerance fails, naming file, row and column; moved 0.5x, and as committed, it passes} -body {
-    set rows [::soslice::spec::load]
-    set decl [::soslice::block::load comp_a]
-    set d [file join [tmpdir views-ds] comp_a]
-    file copy [file join $::repo blocks comp_a] $d
-    dict set decl dir $d
+    lassign [views_block comp_a ds] rows decl d
     set clean [::soslice::readfile [file join $d datasheet.md]]
     lassign [::soslice::datasheet::view $decl $rows short 0] n0 l0
     # the first table row with a figure as its schematic worst (cell 5)
@@ -276,11 +282,7 @@ test views-10 {gate: a committed datasheet with one figure moved 1.5x the tolera
 # a committed plot of another size fails, naming the file; one with other pixels (a byte of its image
 # data changed) passes, as it would from another CPU (comp_c, made by blocks.test).
 test views-12 {gate: a committed plot of another size fails, naming the file; other pixels of the same size pass} -body {
-    set rows [::soslice::spec::load]
-    set decl [::soslice::block::load comp_c]
-    set d [file join [tmpdir views-plot] comp_c]
-    file copy [file join $::repo blocks comp_c] $d
-    dict set decl dir $d
+    lassign [views_block comp_c plot] rows decl d
     set p [file join $d plots delay_40.png]
     set out {}
     foreach how {size pixels} {

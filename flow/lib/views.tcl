@@ -123,8 +123,10 @@ proc ::soslice::views::mask_params {text} {
 # 0.5 % of a figure (a Monte Carlo 3-sigma) and 0.4 % of a limit (a delay mismatch, 0.014 ns of 4 ns);
 # a figure near zero (an offset mean of -0.06 mV against +-10 mV) moves by a sample's change, which
 # only the limit's scale bounds. A stale view moved by more is caught (tests/views.test views-10).
+namespace eval ::soslice::views { variable share 0.02 }
 proc ::soslice::views::tolerance {x scale} {
-    expr {max(0.02 * abs($x), 0.02 * abs($scale))}
+    variable share
+    expr {$share * max(abs($x), abs($scale))}
 }
 
 # A text's numbers (sign, digits, fraction, exponent; '-..30' holds the number 30) and its shape with
