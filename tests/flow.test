@@ -408,3 +408,50 @@ test flow-19 {check -rerun simulates the named bench only and takes the others' 
     list $rc [regexp {check sample_inv sch short: ([0-9]+) figures, \1 PASS} $out] [expr {$before eq $after && [llength $after] > 0}] $dnew [expr {$mnew > 0}] \
          [lindex [flowrun check sample_inv -blockdir $demo -grid short -rerun nobench] 0]
 } -result {0 1 1 0 1 2}
+
+# The sampling clock of topology B written in words (issue 44: the README said 400 MHz where every bench
+# runs 3.125 ns). Every "N MHz" on a line that names a clock (clock, clk, Tclk, latch; or the line before
+# names one) in the README, docs/, the datasheets, netlists, benches, block declarations and reports must
+# be the clock the benches run (::soslice::compare::clock). The hand-sizing notes are left out: they
+# keep the design's history ("the previous 400 MHz").
+if {![namespace exists ::soslice::compare]} {
+    foreach f {datasheet model compare} { source [file join $::repo flow lib $f.tcl] }
+}
+proc clock_claims {root mhz} {
+    set files [concat [list [file join $root README.md]] [glob -nocomplain [file join $root docs *.md]] \
+        [glob -nocomplain [file join $root reports *.md]] [glob -nocomplain [file join $root blocks * datasheet.md]] \
+        [glob -nocomplain [file join $root blocks * *.spice]] [glob -nocomplain [file join $root blocks * block.tcl]] \
+        [glob -nocomplain [file join $root blocks * benches *]] [glob -nocomplain [file join $root flow lib compare.tcl]]]
+    set bad {}
+    foreach f [lsort $files] {
+        set prev ""
+        set n 0
+        foreach line [split [::soslice::readfile $f] \n] {
+            incr n
+            if {[regexp -nocase {clock|\mclk|tclk|latch} "$prev $line"]} {
+                foreach {- v} [regexp -all -inline {([0-9]+(?:\.[0-9]+)?)\s*MHz} $line] {
+                    if {abs($v - $mhz) > 1e-6 * $mhz} { lappend bad "[string range $f [string length $root/] end]:$n: $v MHz" }
+                }
+            }
+            set prev $line
+        }
+    }
+    return $bad
+}
+
+test flow-20 {one sampling clock: the benches run one period, and every clock figure written in the docs, datasheets, netlists and reports is it; a 400 MHz written in a scratch README, or a bench at another period, is named} -body {
+    lassign [::soslice::compare::clock] t mhz
+    set clean [clock_claims $::repo $mhz]
+    # gates: the README's sentence as it was, and one bench run at 2.5 ns, in a scratch copy
+    set d [tmpdir clock]
+    foreach sub {docs reports flow/lib blocks/comp_b/benches blocks/slice/benches} { file mkdir $d/$sub }
+    file copy $::repo/README.md $d/README.md
+    foreach f [glob $::repo/blocks/comp_b/benches/*] { file copy $f $d/blocks/comp_b/benches/ }
+    foreach f [glob $::repo/blocks/slice/benches/*] { file copy $f $d/blocks/slice/benches/ }
+    ::soslice::writefile $d/README.md "[::soslice::readfile $d/README.md]\n| comp_b | B a clocked latch (400 MHz), C ... |\n"
+    set readme [clock_claims $d $mhz]
+    set f $d/blocks/comp_b/benches/hysteresis.spice
+    ::soslice::writefile $f [string map {tclk=3.125n tclk=2.5n} [::soslice::readfile $f]]
+    set bench [catch {::soslice::compare::clock $d} err]
+    list $t $mhz $clean [llength $readme] [regexp {^README.md:[0-9]+: 400 MHz$} [lindex $readme 0]] $bench [regexp {2.5e-0?9 s in hysteresis.spice} $err] [regexp {3.125e-0?9 s in .*offset_mc.spice} $err]
+} -match regexp -result {^3.125e-0?9 320 \{\} 1 1 1 1 1$}

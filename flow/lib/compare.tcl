@@ -5,7 +5,7 @@ namespace eval ::soslice::compare {
     # a topology is robust when every row keeps this fraction of its limit span as margin
     variable robust 0.10
     variable topos {a comp_a "A: reference (preamp + positive-feedback decision + self-biased buffer)"
-                    b comp_b "B: clocked latch (320 MHz sample clock)"
+                    b comp_b "B: clocked latch (@CLK@ MHz sample clock)"
                     c comp_c "C: complementary-input continuous-time, cross-coupled hysteresis"}
     # measured figures of the reference papers (quoted, with the line they come from)
     variable paper {
@@ -15,6 +15,33 @@ namespace eval ::soslice::compare {
         t_idle_react_10 {207 ns    "001 Table 5: idle reaction time"}
         t_act_react_10  {211 ns    "001 Table 5: activity reaction time"}
     }
+}
+
+# The sampling clock of topology B as its benches run it: every `tclk=` of blocks/comp_b/benches and
+# the period of every clock pulse source (`Vclk ... pulse(...)`, its 7th value) of the comp_b and slice
+# benches must be one period; returns {period_s MHz}. An error names the disagreeing files. ROOT: the
+# repository (a scratch copy in the tests).
+proc ::soslice::compare::clock {{root ""}} {
+    if {$root eq ""} { set root $::soslice::root }
+    set periods {}
+    foreach f [lsort [concat [glob -nocomplain [file join $root blocks comp_b benches *]] \
+                             [glob -nocomplain [file join $root blocks slice benches *]]]] {
+        foreach line [split [::soslice::readfile $f] \n] {
+            if {[string match {\**} $line]} continue
+            if {[regexp -nocase {\mtclk\s*=\s*([0-9.eE+-]+)(n?)} $line -> v n]} {
+                dict lappend periods [format %.6g [expr {$v * ($n eq "n" ? 1e-9 : 1.0)}]] [file tail $f]
+            } elseif {[regexp -nocase {^\s*vclk\s+\S+\s+\S+\s+pulse\s*\(([^)]*)\)} $line -> args]} {
+                set p [lindex $args 6]
+                if {[regexp {^([0-9.eE+-]+)(n?)$} $p -> v n]} { dict lappend periods [format %.6g [expr {$v * ($n eq "n" ? 1e-9 : 1.0)}]] [file tail $f] }
+            }
+        }
+    }
+    set ps [lsort -unique -real [dict keys $periods]]
+    if {[llength $ps] != 1} {
+        error "the benches run more than one sampling clock period (or none): [join [lmap {p fs} $periods {string cat "$p s in [lsort -unique $fs]"}] {; }]"
+    }
+    set t [lindex $ps 0]
+    return [list $t [format %.6g [expr {1e-6 / $t}]]]
 }
 
 proc ::soslice::compare::worst {block level grid {tag ""}} {
@@ -188,8 +215,9 @@ proc ::soslice::compare::plots {grid} {
 
 # The report's text, from this run's results, written to OUT (default build/compare/view/comparison.md).
 proc ::soslice::compare::write {rows grid {out ""}} {
-    variable topos
     variable paper
+    # topology B's clock as its benches run it (clock above), not a figure written here
+    set topos [string map [list @CLK@ [lindex [clock] 1]] $::soslice::compare::topos]
     set ids {}
     dict for {id r} $rows { if {[dict get $r scope] in {comparator both}} { lappend ids $id } }
     set t "# Comparator topologies compared\n\n"
