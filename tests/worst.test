@@ -461,3 +461,53 @@ test worst-trx-span {transceiver compare.tcl span: least .. greatest of a row ov
 } -result {{5 .. 12 ns}}
 
 cleanupTests
+
+# ---- pexcmp::gate (flow/signoff/pexcmp.tcl): the per-net capacitance gate of every pex stage (issue 42).
+# Its two picks: the worst net printed in every PEXCAP line (the greatest deviation from x1, either way),
+# and which nets are judged (the greater of a net's two totals above 1 fF). The netlists are written here,
+# their capacitor lines in every order.
+if {![namespace exists ::pexcmp]} { source [file join $::repo flow signoff pexcmp.tcl] }
+# REF and TEST netlists from {net refF testF} (ground capacitors to vss, fF), lines in the given order
+proc capnets {dir name order} {
+    set r ""; set t ""; set k 0
+    foreach e $order {
+        lassign $e n rf tf
+        incr k
+        append r "C$k $n vss ${rf}f\n"
+        append t "C$k $n.n0 vss [expr {$tf / 2.0}]f\nC[incr k 100] $n.t1 vss [expr {$tf / 2.0}]f\n"
+    }
+    ::soslice::writefile $dir/$name.ref.spice $r
+    ::soslice::writefile $dir/$name.test.spice $t
+    list $dir/$name.ref.spice $dir/$name.test.spice
+}
+test worst-pexcmp-gate-worst {pexcmp::gate: the worst net is the one of greatest deviation from x1 (either way), in every order: x0.85 before x0.95, x1.00 and x1.12; x1.20 before x0.85} -body {
+    set d [tmpdir worst-pexcmp]
+    set out {}
+    foreach nets {{{a 30 30} {ibias 26.831 22.806} {c 20 19} {e 10 11.2}} {{a 30 30} {ibias 26.831 22.806} {f 10 12}}} {
+        lappend out [over_orders $nets {
+            lassign [capnets $d w $order] ref test
+            set g [::pexcmp::gate $ref $test vss 1.0 10.0]
+            list [dict get $g worst] [lsort [lmap e [dict get $g bad] { lindex $e 0 }]]
+        }]
+    }
+    set out
+} -result {{{{ibias 26.831 22.806 0.850} {e ibias}}} {{{f 10.000 12.000 1.200} {f ibias}}}}
+
+test worst-pexcmp-gate-nets {pexcmp::gate: a net is judged when its total is above 1 fF in EITHER netlist (5 -> 0.5 fF and 0.5 -> 5 fF judged and failing, 0.5 -> 0.6 fF not), in every order} -body {
+    set d [tmpdir worst-pexcmp]
+    over_orders {{a 10 10} {fell 5 0.5} {rose 0.5 5} {tiny 0.5 0.6}} {
+        lassign [capnets $d n $order] ref test
+        set g [::pexcmp::gate $ref $test vss 1.0 10.0]
+        list [dict get $g nets] [dict get $g ok] [lsort [lmap e [dict get $g judged] { lindex $e 0 }]] [lsort [lmap e [dict get $g bad] { lindex $e 0 }]] [lindex [dict get $g worst] 0]
+    }
+} -result {{3 1 {a fell rose} {fell rose} rose}}
+
+test worst-pexcmp-ground {pexcmp::ground: the node named in the most capacitors when no usual substrate name is there, in every order} -body {
+    over_orders {{a sub 1e-15} {b sub 1e-15} {a b 1e-15} {c sub 1e-15}} { ::pexcmp::ground $order }
+} -result {sub}
+
+test worst-pexcmp-pairs {pexcmp::pairs_bad: a coupling pair is judged when above 1 fF in EITHER netlist (5 -> 0.5 fF and 0.5 -> 5 fF listed, 0.5 -> 0.6 fF not)} -body {
+    set R [dict create pair [dict create a|b 5e-15 c|d 0.5e-15 e|f 0.5e-15 g|h 10e-15]]
+    set T [dict create pair [dict create a|b 0.5e-15 c|d 5e-15 e|f 0.6e-15 g|h 10e-15]]
+    lmap e [::pexcmp::pairs_bad $R $T 1.0 10.0] { lindex $e 0 }
+} -result {a|b c|d}

@@ -99,10 +99,24 @@ proc pexcmp::dsum {d} { set s 0.0; dict for {k v} $d { set s [expr {$s + $v}] };
 
 proc pexcmp::get0 {d args} { if {[dict exists $d {*}$args]} { return [dict get $d {*}$args] } ; return 0.0 }
 
+# The substrate node of a reference netlist's capacitors RCAPS when none is given: the first usual name
+# present (VSUBS vss VSS vgnd VGND gnd GND 0), else the node named in the most capacitors (the first in
+# name order on a tie). tests/worst.test holds the pick in every order.
+proc pexcmp::ground {rcaps} {
+    set count [dict create]
+    foreach c $rcaps { foreach n [lrange $c 0 1] { dict incr count $n } }
+    foreach g {VSUBS vss VSS vgnd VGND gnd GND 0} { if {[dict exists $count $g]} { return $g } }
+    set gnd ""; set best 0
+    foreach n [lsort [dict keys $count]] { if {[dict get $count $n] > $best} { set best [dict get $count $n]; set gnd $n } }
+    return $gnd
+}
+
 # The per-net gate of the pex stage: every net whose total capacitance (ground + coupling) is above
-# MINFF fF in either netlist must be within TOL % of the reference (the C-only extraction). Returns a
-# dict: nets (nets above MINFF), ok (within TOL), worst {net ref test ratio}, bad (list of
-# {net ref test ratio}, fF), unmapped (test nodes that map to no reference net).
+# MINFF fF in either netlist (the greater of its two totals) must be within TOL % of the reference (the
+# C-only extraction). Returns a dict: nets (nets above MINFF), ok (within TOL), worst {net ref test
+# ratio} (the judged net of greatest deviation from x1, either way), bad (list of {net ref test ratio},
+# fF), judged (every judged net's {net ref test ratio}, in name order), unmapped (test nodes that map to
+# no reference net). tests/worst.test holds both picks on unequal nets in every order.
 proc pexcmp::gate {ref test gnd {minff 1.0} {tol 10.0}} {
     set rcaps [read_caps $ref]
     set tcaps [read_caps $test]
@@ -112,7 +126,7 @@ proc pexcmp::gate {ref test gnd {minff 1.0} {tol 10.0}} {
     set T [tally $tcaps $gnd $nets]
     set all [lsort -unique [concat [dict keys [dict get $R gnd]] [dict keys [dict get $R cpl]] \
                                    [dict keys [dict get $T gnd]] [dict keys [dict get $T cpl]]]]
-    set out [dict create nets 0 ok 0 worst {} bad {} unmapped [lsort [dict keys [dict get $T unmapped]]]]
+    set out [dict create nets 0 ok 0 worst {} bad {} judged {} unmapped [lsort [dict keys [dict get $T unmapped]]]]
     set worstdev -1
     foreach n $all {
         if {$n eq $gnd} continue
@@ -123,11 +137,23 @@ proc pexcmp::gate {ref test gnd {minff 1.0} {tol 10.0}} {
         set ratio [expr {$rt > 0 ? $tt / $rt : 1e9}]
         set dev [expr {abs($ratio - 1.0) * 100.0}]
         set e [list $n [format %.3f $rt] [format %.3f $tt] [format %.3f $ratio]]
+        dict lappend out judged $e
         if {$dev <= $tol} { dict incr out ok } else { dict lappend out bad $e }
         # the worst is judged on the figures as printed: below their resolution the sums' rounding
         # noise (its order follows Magic's output) picked a different net from run to run (issue 33)
         set pdev [expr {[lindex $e 1] > 0 ? abs([lindex $e 2] / [lindex $e 1] - 1.0) * 100.0 : 1e9}]
         if {$pdev > $worstdev} { set worstdev $pdev; dict set out worst $e }
+    }
+    return $out
+}
+
+# The coupling pairs (tally's 'pair') that differ by more than TOL % of the reference, among those above
+# MINFF fF in either netlist (the greater of the two): a list of {pair ref test} in fF, in name order.
+proc pexcmp::pairs_bad {R T minff tol} {
+    set out {}
+    foreach k [lsort -unique [concat [dict keys [dict get $R pair]] [dict keys [dict get $T pair]]]] {
+        set a [expr {[pexcmp::get0 $R pair $k]*1e15}]; set b [expr {[pexcmp::get0 $T pair $k]*1e15}]
+        if {max($a,$b) > $minff && abs($b - $a) > $tol/100.0 * $a} { lappend out [list $k $a $b] }
     }
     return $out
 }
@@ -152,65 +178,39 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     set rcaps [pexcmp::read_caps $ref]
     set tcaps [pexcmp::read_caps $test]
-    # REF nets = every node named in REF capacitors
+    if {$gnd eq ""} { set gnd [pexcmp::ground $rcaps] }
     set nets [dict create]
-    set count [dict create]
-    foreach c $rcaps {
-        foreach n [lrange $c 0 1] {
-            dict set nets $n 1
-            dict incr count $n
-        }
-    }
-    if {$gnd eq ""} {
-        # the substrate node ext2spice writes: a usual name if present, else the most connected node
-        foreach g {VSUBS vss VSS vgnd VGND gnd GND 0} { if {[dict exists $nets $g]} { set gnd $g; break } }
-    }
-    if {$gnd eq ""} {
-        set best 0
-        dict for {n k} $count { if {$k > $best} { set best $k; set gnd $n } }
-    }
+    foreach c $rcaps { foreach n [lrange $c 0 1] { dict set nets $n 1 } }
     set R [pexcmp::tally $rcaps $gnd $nets]
     set T [pexcmp::tally $tcaps $gnd $nets]
     if {[dict size [dict get $T unmapped]]} {
         puts "UNMAPPED test nodes (no REF net): [lsort [dict keys [dict get $T unmapped]]]"
     }
-    set all [lsort -unique [concat [dict keys [dict get $R gnd]] [dict keys [dict get $R cpl]] \
-                                   [dict keys [dict get $T gnd]] [dict keys [dict get $T cpl]]]]
-    set all [lsearch -all -inline -not -exact $all $gnd]
+    # the judged nets, the worst and the failing ones: the gate's own picks (one implementation)
+    set g [pexcmp::gate $ref $test $gnd $minff $tol]
+    set bad [lmap e [dict get $g bad] { lindex $e 0 }]
     if {!$quiet} {
         puts [format "%-22s %9s %9s %9s | %9s %9s %9s | %6s" net refGnd refCpl refTot tstGnd tstCpl tstTot ratio]
     }
-    set nbig 0; set nok 0; set worst ""; set worstdev -1
-    set bad {}
-    foreach n $all {
+    foreach e [dict get $g judged] {
+        set n [lindex $e 0]
         set rg [expr {[pexcmp::get0 $R gnd $n]*1e15}]; set rc [expr {[pexcmp::get0 $R cpl $n]*1e15}]
         set tg [expr {[pexcmp::get0 $T gnd $n]*1e15}]; set tc [expr {[pexcmp::get0 $T cpl $n]*1e15}]
-        set rt [expr {$rg + $rc}]; set tt [expr {$tg + $tc}]
-        if {$rt > 0} { set ratio [expr {$tt / $rt}] } elseif {$tt > 0} { set ratio inf } else { set ratio 1.0 }
-        if {$ratio eq "inf"} { set rs inf } else { set rs [format %.3f $ratio] }
-        set flag ""
-        if {$rt > $minff || $tt > $minff} {
-            incr nbig
-            set dev [expr {$ratio eq "inf" ? 1e9 : abs($ratio - 1.0) * 100}]
-            if {$dev <= $tol} { incr nok } else { set flag " <-- [format %.1f $dev]%"; lappend bad $n }
-            if {$dev > $worstdev} { set worstdev $dev; set worst $n }
-        }
+        set flag [expr {$n in $bad ? " <-- [format %.1f [expr {abs([lindex $e 3] - 1.0) * 100}]]%" : ""}]
         if {!$quiet || $flag ne ""} {
-            puts [format "%-22s %9.3f %9.3f %9.3f | %9.3f %9.3f %9.3f | %6s%s" $n $rg $rc $rt $tg $tc $tt $rs $flag]
+            puts [format "%-22s %9.3f %9.3f %9.3f | %9.3f %9.3f %9.3f | %6s%s" $n $rg $rc [expr {$rg + $rc}] $tg $tc [expr {$tg + $tc}] [lindex $e 3] $flag]
         }
     }
+    lassign [dict get $g worst] worst - - wq
+    set worstdev [expr {$wq eq "" ? 0.0 : abs($wq - 1.0) * 100}]
+    set nbig [dict get $g nets]; set nok [dict get $g ok]
     set rG [pexcmp::dsum [dict get $R gnd]]; set tG [pexcmp::dsum [dict get $T gnd]]
     set rP [pexcmp::dsum [dict get $R pair]]; set tP [pexcmp::dsum [dict get $T pair]]
     if {$pairs} {
         set pk [lsort -unique [concat [dict keys [dict get $R pair]] [dict keys [dict get $T pair]]]]
-        set pbad 0
-        foreach k $pk {
-            set a [expr {[pexcmp::get0 $R pair $k]*1e15}]; set b [expr {[pexcmp::get0 $T pair $k]*1e15}]
-            if {max($a,$b) > $minff && abs($b - $a) > $tol/100.0 * $a} {
-                incr pbad
-                puts [format "PAIR %-40s ref %9.3f test %9.3f" $k $a $b]
-            }
-        }
+        set pb [pexcmp::pairs_bad $R $T $minff $tol]
+        set pbad [llength $pb]
+        foreach e $pb { puts [format "PAIR %-40s ref %9.3f test %9.3f" {*}$e] }
         puts "PAIRS: [llength $pk] coupling pairs, $pbad above $minff fF differ by more than $tol %"
     }
     puts [format "TOTALS ground: ref %.2f test %.2f fF; coupling: ref %.2f test %.2f fF; internal (same-net) C in test %.3f fF" \
