@@ -48,10 +48,12 @@ views:
 views-check:
 	$(TCLSH) flow/main.tcl -only views -views check
 
-sim-%:
+# static pattern rules: make skips the implicit-rule search for a .PHONY target, so a plain
+# 'check-%:' never ran ("Nothing to be done for 'check-comp_a'")
+$(addprefix sim-,$(BLOCKS)): sim-%:
 	$(FLOW) sim $* -grid $(GRID) -level $(LEVEL) -j $(JOBS)
 
-check-%:
+$(addprefix check-,$(BLOCKS)): check-%:
 	$(FLOW) check $* -grid $(GRID) -level $(LEVEL) -j $(JOBS)
 
 test:

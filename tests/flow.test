@@ -455,3 +455,18 @@ test flow-20 {one sampling clock: the benches run one period, and every clock fi
     set bench [catch {::soslice::compare::clock $d} err]
     list $t $mhz $clean [llength $readme] [regexp {^README.md:[0-9]+: 400 MHz$} [lindex $readme 0]] $bench [regexp {2.5e-0?9 s in hysteresis.spice} $err] [regexp {3.125e-0?9 s in .*offset_mc.spice} $err]
 } -match regexp -result {^3.125e-0?9 320 \{\} 1 1 1 1 1$}
+
+# The README's `make check-BLOCK` / `make sim-BLOCK` run the flow for every block (they are .PHONY, and
+# make skips the implicit-rule search for a phony target: a plain 'check-%:' rule printed "Nothing to
+# be done" and ran nothing until session 12). make -n prints the command without running it.
+test flow-21 {make check-BLOCK and sim-BLOCK run the flow's check and sim of that block, at the given grid, level and jobs, for every block} -body {
+    set bad {}
+    foreach bt [glob -directory [file join $::repo blocks] */block.tcl] {
+        set b [file tail [file dirname $bt]]
+        foreach {t verb} {check check sim sim} {
+            set out [exec make -s -C $::repo -n $t-$b GRID=short LEVEL=pex JOBS=3 2>@1]
+            if {![regexp "flow/soslice.tcl $verb $b -grid short -level pex -j 3\$" [string trim $out]]} { lappend bad "$t-$b: $out" }
+        }
+    }
+    set bad
+} -result {}
