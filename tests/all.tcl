@@ -60,9 +60,20 @@ if {[info exists ::gates]} {
     close $f
     puts "\n== gates: [lindex $gl end]"
 }
+# the whole test run's wall time and cores (the unmet list's row ci.time, spec/scope.tsv: CI within
+# 60 minutes on 2 cores): written only by a run of every file (a part of the suite proves nothing of it)
+set repo [file dirname $here]
+if {[matchFiles] eq "*.test" && [::tcltest::configure -match] eq "*" && [::tcltest::configure -skip] eq "" && [::tcltest::configure -notfile] eq "l.*.test"} {
+    if {[catch {exec nproc} ncores]} { set ncores 0 }
+    file mkdir [file join $repo build tests]
+    set secs [expr {([clock milliseconds] - $::t_start) / 1000.0}]
+    set wf [open [file join $repo build tests walltime.txt] w]
+    puts $wf "WALLTIME [format %.0f $secs] s cores $ncores [clock format [clock seconds] -format %Y-%m-%dT%H:%M:%S -gmt 1]Z"
+    close $wf
+    puts "\n== whole test run: [format %.0f $secs] s on $ncores cores (the unmet list's ci.time row: within 3600 s on 2 cores)"
+}
 # the one list of what is unmet or not built (flow/lib/unmet.tcl), from this run's results: printed
 # after the stage times and before the counts; a test fails when it cannot be computed
-set repo [file dirname $here]
 if {![namespace exists ::soslice::unmet]} {
     foreach f {env spec block check unmet} { source [file join $repo flow lib $f.tcl] }
 }

@@ -13,6 +13,10 @@
 #                  after its layout stage: the DRC stage must fail on each (issue 35)
 #   c-staleview    a committed LEF that no longer matches the layout: CI's check of the committed
 #                  views must fail, naming the file (issue 33)
+#   c-extview      a committed datasheet's or the report's extracted cell made stale (doubled, a FAIL
+#                  verdict): the committed-view comparison must fail, naming the file and row (issue 39)
+#   c-worst2       the capacitance gate's worst net or its choice of nets swapped min for max: the
+#                  tests of those picks (tests/worst.test) must fail in the copy (issue 42)
 # A case folder of an unknown kind, or a case that cannot be planted (the patch does not apply), fails.
 source [file join [file dirname [info script]] common.tcl]
 if {![namespace exists ::soslice::scratch]} { source [file join $::repo flow lib scratch.tcl] }
@@ -198,7 +202,61 @@ if {[file readable [file join $::cases_dir c-staleview slice.lef]]} {
     } -result {1 1 1}
 }
 
+# ---- c-extview: a stale committed view's extracted cell (a figure doubled, a FAIL verdict); the
+# committed-view comparison the flow makes (datasheet::view for a block's datasheet, compare::view for
+# the report: the same procs `datasheet BLOCK` and `compare` run, views.test) must fail on it, naming the
+# file and the row. The patch is applied to a copy of the committed view (the block's folder, or the
+# reports folder), which the comparison then reads in place of the committed one; the views made now
+# come from this run's results (blocks.test), as in views.test.
+if {![namespace exists ::soslice::compare]} {
+    foreach f {datasheet model compare views} { source [file join $::repo flow lib $f.tcl] }
+}
+foreach patch [lsort [glob -nocomplain -directory [file join $::cases_dir c-extview] *.patch]] {
+    test cases-extview-[file rootname [file tail $patch]] "c-extview [file tail $patch]: the committed-view comparison fails, naming the file and the row" -body {
+        set files [patch_files $patch]
+        if {[llength $files] != 1} { return "the patch changes [llength $files] files, not one committed view: $files" }
+        set f [lindex $files 0]
+        # the row the patch changes: the first cell of its removed table line
+        if {![regexp -line {^-\|\s*([^|]*?)\s*\|} [::soslice::readfile $patch] -> row]} { return "the patch changes no table row" }
+        set d [tmpdir case-extview-[file rootname [file tail $patch]]]
+        set b ""
+        if {[regexp {^blocks/([^/]+)/datasheet\.md$} $f -> b]} {
+            file mkdir $d/blocks
+            file copy [file join $::repo blocks $b] $d/blocks/$b
+        } elseif {$f eq "reports/comparison.md"} {
+            file copy [file join $::repo reports] $d/reports
+        } else {
+            return "not a committed datasheet or report: $f"
+        }
+        exec git -C $d init -q
+        puts "[file tail $patch]: [::soslice::scratch::apply $d $patch {stale committed view}]"
+        set rows [::soslice::spec::load]
+        if {$b ne ""} {
+            set decl [::soslice::block::load $b]
+            dict set decl dir $d/blocks/$b
+            lassign [::soslice::datasheet::view $decl $rows short 0] n lines
+        } else {
+            lassign [::soslice::compare::view $rows short 0 $d] n lines
+        }
+        set hit [lsearch -inline -regexp $lines "^VIEW [string map {. \\.} $f]: FAIL: .*row '[string map {. \\.} $row]'"]
+        puts "$f row $row: $n failed: [expr {$hit eq "" ? [join [lsearch -all -inline -regexp $lines FAIL] {; }] : $hit}]"
+        expr {$n > 0 && $hit ne ""}
+    } -result 1
+}
+
+# ---- c-worst2: the per-net capacitance gate's picks swapped: a CI test must fail in the copy
+# (tests/worst.test holds pexcmp::gate's worst net and its choice of nets on unequal inputs)
+foreach patch [lsort [glob -nocomplain -directory [file join $::cases_dir c-worst2] *.patch]] {
+    test cases-worst2-[file rootname [file tail $patch]] "c-worst2 [file tail $patch]: the tests of the capacitance gate's picks fail" -body {
+        set d [case_copy worst2 $patch]
+        lassign [::soslice::scratch::run $d $::tclsh @tests/all.tcl -file worst.test] rc out
+        set counts [lsearch -inline -regexp [split $out \n] {^[0-9]+ passed, [0-9]+ failed}]
+        puts "worst.test in the copy: $counts; [lsearch -all -inline -regexp [split $out \n] {^FAILED: }]"
+        expr {$rc != 0 && [regexp {^[0-9]+ passed, ([1-9][0-9]*) failed} $counts]}
+    } -result 1
+}
+
 # every case folder is of a kind this file runs
 test cases-kinds "every folder of tests/fixtures/shared-cases is a kind this file plants" -body {
-    lmap k [glob -nocomplain -directory $::cases_dir -type d -tails *] { expr {$k in {c-regress c-pinorder c-rcstyle c-worst c-emptylayout c-staleview} ? [continue] : $k} }
+    lmap k [glob -nocomplain -directory $::cases_dir -type d -tails *] { expr {$k in {c-regress c-pinorder c-rcstyle c-worst c-emptylayout c-staleview c-extview c-worst2} ? [continue] : $k} }
 } -result {}

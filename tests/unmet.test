@@ -125,7 +125,7 @@ test unmet-10 {a malformed scope line or an unknown evidence kind is refused wit
     ::soslice::writefile $b/s1.tsv "id\tdeliverable\tevidence\tsource\nt.x\tsomething\tguess comp_a\ttest\n"
     ::soslice::writefile $b/s2.tsv "id\tdeliverable\tevidence\tsource\nt.x\tsomething\tfile x\n"
     list [failmsg { ::soslice::unmet::load_scope $b/s1.tsv }] [failmsg { ::soslice::unmet::load_scope $b/s2.tsv }]
-} -result {{s1.tsv:2: evidence 'guess comp_a' must start with one of: block signoff check fullgrid measured file fault rows pass xcheck} {s2.tsv:2: expected 4 tab-separated fields (id deliverable evidence source), found 3}}
+} -result {{s1.tsv:2: evidence 'guess comp_a' must start with one of: block signoff check fullgrid measured file fault rows pass xcheck citime} {s2.tsv:2: expected 4 tab-separated fields (id deliverable evidence source), found 3}}
 
 test unmet-11 {CI: every row a check shows FAIL or UNMEASURED must stand in the list (a row left out is caught)} -body {
     set b [tmpdir unmet11]
@@ -192,3 +192,22 @@ test unmet-14 {CI: a row no figure measures at a level (NOT RUN there) is unmet 
     set c [::soslice::unmet::check_gate comp_c pex short 0 [lindex [split $out \n] 0] 0 $r]
     list $a $b $c
 } -result {{REGRESSION: met at the last landing, missed now (not in spec/unmet-landed.tsv): offset_3sigma} {} {}}
+
+# CI's time budget (issue 43: CI took 72 min and more, and the list did not show it): the row ci.time
+# of spec/scope.tsv holds the brief's 60 minutes on the project's 2-core machine; the last whole test
+# run's wall time (build/tests/walltime.txt, tests/all.tcl) 1 s past the limit fails, at the limit it
+# passes, a run on more cores is unmeasured, no timed run is NOT RUN.
+test unmet-15 {CI's wall time: the committed scope holds 3600 s on 2 cores; 3601 s fails, 3600 s passes, a run on 8 cores is unmeasured, none is not run} -body {
+    set ci [lsearch -inline -index 0 [lmap e [::soslice::unmet::load_scope [file join $::repo spec scope.tsv]] { list [dict get $e id] [dict get $e evidence] }] ci.time]
+    set b [tmpdir unmet15]
+    set scope $b/scope.tsv
+    ::soslice::writefile $scope "id\tdeliverable\tevidence\tsource\nt.ci\tCI within 60 min\tcitime 3600 2\ttest\n"
+    set own {{l} { lmap e $l { expr {[string match t.* [lindex $e 0]] ? [lindex [split [lindex $e 1] :] 0] : [continue]} } }}
+    set out [list [apply $own [::soslice::unmet::compute build $b scope $scope]]]
+    foreach {s n} {3601 2 3600 2 3600 1 1000 8} {
+        ::soslice::writefile $b/tests/walltime.txt "WALLTIME $s s cores $n 2026-12-18T00:00:00Z\n"
+        lappend out [apply $own [::soslice::unmet::compute build $b scope $scope]]
+    }
+    gate_record ci-time [expr {[lrange $out 1 2] eq {FAIL {}}}] "3601 s on 2 cores: [lindex $out 1]; 3600 s: [lindex $out 2]"
+    list $ci {*}$out
+} -result {{ci.time {citime 3600 2}} {{NOT RUN here}} FAIL {} {} UNMEASURED}

@@ -278,6 +278,47 @@ test views-10 {gate: a committed datasheet with one figure moved 1.5x the tolera
     list {*}$out $n0
 } -result {1 1 0 0 0}
 
+# The extracted column is compared as the schematic one (issue 39: it was left out, so that a doubled
+# extracted figure or a FAIL verdict passed): an extracted figure moved 1.5x the tolerance fails, naming
+# the row and the column 'extracted worst'; moved 0.5x it passes; its margin cell's verdict turned to
+# FAIL (the figure as committed) fails (comp_a, made by views-3 from this run's results).
+test views-10b {gate: a committed datasheet's extracted figure moved 1.5x the tolerance fails, naming file, row and column; moved 0.5x it passes; its verdict turned to FAIL fails} -body {
+    lassign [views_block comp_a dsx] rows decl d
+    set clean [::soslice::readfile [file join $d datasheet.md]]
+    set l [split $clean \n]
+    set i [lsearch -regexp $l {^\| row \| parameter}]
+    set head [::soslice::views::cells [lindex $l $i]]
+    set col [lsearch $head "extracted worst"]
+    while {[incr i] < [llength $l]} {
+        set c [::soslice::views::cells [lindex $l $i]]
+        if {[regexp {^([-0-9.e+]*[0-9])( .*)?$} [lindex $c $col] -> fig tail] && [regexp {\(PASS\)$} [lindex $c $col+2]]} break
+    }
+    set row [lindex $c 0]
+    set scale 0
+    foreach n [lindex [::soslice::views::numbers [lindex $c 2]] 0] { set scale [expr {max($scale, abs($n))}] }
+    set out {}
+    foreach k {1.5 0.5 verdict} {
+        set cc $c
+        if {$k eq "verdict"} {
+            lset cc $col+2 [string map {PASS FAIL} [lindex $c $col+2]]
+            set want "'margin': committed '[lindex $cc $col+2]'"
+        } else {
+            set new [format %.6g [expr {$fig + $k * [::soslice::views::tolerance $fig $scale]}]]
+            lset cc $col "$new$tail"
+            set want "'extracted worst': committed '$new"
+        }
+        set ll $l
+        lset ll $i "| [join $cc { | }] |"
+        ::soslice::writefile [file join $d datasheet.md] [join $ll \n]
+        lassign [::soslice::datasheet::view $decl $rows short 0] n1 l1
+        set hit [lsearch -inline -regexp $l1 "datasheet.md: FAIL: differs .*row '$row', [string map {( \\( ) \\) . \\.} $want]"]
+        puts "  $row extracted [lindex $c $col] / [lindex $c $col+2], $k: $n1 failed: $hit"
+        lappend out $n1 [expr {$hit ne ""}]
+    }
+    gate_record view-datasheet-extracted [expr {$out eq {1 1 0 0 1 1}}] "$row extracted $fig moved 1.5x / 0.5x the tolerance, verdict FAIL: $out"
+    set out
+} -result {1 1 0 0 1 1}
+
 # A plot of simulated waveforms is held to its size only (views.tcl: its pixels move on another CPU):
 # a committed plot of another size fails, naming the file; one with other pixels (a byte of its image
 # data changed) passes, as it would from another CPU (comp_c, made by blocks.test).

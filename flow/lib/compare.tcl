@@ -164,8 +164,6 @@ proc ::soslice::compare::gnuplot {name script} {
     return "plots/$name.png"
 }
 
-# the report's plots drawn with extracted figures too (plots below)
-set ::soslice::compare::extracted_plots {delay_rise delay_fall current}
 proc ::soslice::compare::plots {grid} {
     variable topos
     if {[auto_execok gnuplot] eq ""} { ::soslice::fail "gnuplot is not on PATH (run the README set-up command)" }
@@ -184,7 +182,7 @@ proc ::soslice::compare::plots {grid} {
         lappend made [list "Offset over Monte Carlo (schematic, all grid corners)" [gnuplot offset_hist \
             "bw=1.0\nbin(x)=bw*floor(x/bw)+bw/2\nset boxwidth bw\nset xlabel 'offset (mV)'\nset ylabel 'samples'\nplot [join $plots {, }]\n"]]
     }
-    # delay and current per corner, schematic and extracted (the plots named in extracted_plots)
+    # delay and current per corner, schematic and extracted
     foreach {res name ylabel scale title} {tpr delay_rise "tpd rise (ns)" 1e9 "Rise delay per corner"
                                           tpf delay_fall "tpd fall (ns)" 1e9 "Fall delay per corner"
                                           idd current "supply current (uA)" 1e6 "Comparator current per corner"} {
@@ -387,10 +385,13 @@ proc ::soslice::compare::mask_topologies {text} {
 }
 
 # reports/comparison.md and reports/plots/*.png against the ones made now from this run's results
-# (flow/lib/views.tcl); UPDATE 1 writes them where they differ. When the slice with topology B or C
-# was not run here (CI runs neither; the main job runs both), the report's columns made from them are
-# left out of the comparison (mask_topologies), and the report is not written. Returns {nfail lines}.
-proc ::soslice::compare::view {rows grid update} {
+# (flow/lib/views.tcl: every figure of both levels within the tolerance, a plot by its size); UPDATE 1
+# writes them where they differ. When the slice with topology B or C was not run here (CI runs
+# neither; the main job runs both), the report's columns made from them are left out of the comparison
+# (mask_topologies), and the report is not written. ROOT: where the committed report lies (the
+# repository; a copy in tests/cases.test). Returns {nfail lines}.
+proc ::soslice::compare::view {rows grid update {root ""}} {
+    if {$root eq ""} { set root $::soslice::root }
     file delete -force [file join [::soslice::build_dir compare view] plots]
     set made [write $rows $grid]
     set mask ""
@@ -400,22 +401,12 @@ proc ::soslice::compare::view {rows grid update} {
         lappend lines "VIEW reports/comparison.md: the slice with topologies B and C was not run here (the main job runs it): its two columns are not compared"
     }
     set nfail 0
-    set pairs [list [file join $::soslice::root reports comparison.md] $made]
+    set pairs [list [file join $root reports comparison.md] $made]
     foreach png [lsort [glob -nocomplain -directory [file join [::soslice::build_dir compare view] plots] *.png]] {
-        lappend pairs [file join $::soslice::root reports plots [file tail $png]] $png
+        lappend pairs [file join $root reports plots [file tail $png]] $png
     }
     foreach {com new} $pairs {
         set m [expr {$new eq $made ? $mask : ""}]
-        if {!$update} {
-            # compared (not written): the extracted figures vary from run to run in their last digits
-            # (views.tcl, mask_extracted): the report's extracted columns are left out, and so are the
-            # per-corner plots drawn with them (make views writes both)
-            if {$new ne $made && [file rootname [file tail $new]] in $::soslice::compare::extracted_plots} {
-                lappend lines "VIEW [::soslice::views::rel $com]: not compared: drawn with the extracted figures, which vary from run to run in their last digits (make views writes it)"
-                continue
-            }
-            set m [expr {$m eq "" ? "::soslice::views::mask_extracted" : "::soslice::compare::mask_compared"}]
-        }
         lassign [::soslice::views::settle $com $new $update $m] v line
         if {$v eq "FAIL"} { incr nfail }
         lappend lines $line
@@ -423,8 +414,3 @@ proc ::soslice::compare::view {rows grid update} {
     return [list $nfail $lines]
 }
 
-# The report compared in a run without the slice's topologies B and C: their columns and the
-# extracted ones left out.
-proc ::soslice::compare::mask_compared {text} {
-    return [::soslice::views::mask_extracted [mask_topologies $text]]
-}

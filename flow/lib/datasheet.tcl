@@ -415,9 +415,8 @@ proc ::soslice::datasheet::view {decl rows grid update} {
     set lines {}
     set nfail 0
     foreach {com new} $pairs {
-        # compared (not written): the extracted figures left out (views.tcl, mask_extracted)
-        set mask [expr {!$update && [string match *.md $com] ? "::soslice::views::mask_extracted" : ""}]
-        lassign [::soslice::views::settle $com $new $update $mask] v line
+        # compared (not written) with every figure of both levels within the tolerance (views.tcl)
+        lassign [::soslice::views::settle $com $new $update] v line
         if {$v eq "FAIL"} { incr nfail }
         lappend lines $line
     }

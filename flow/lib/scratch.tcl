@@ -49,11 +49,13 @@ proc ::soslice::scratch::copy {name {root ""}} {
 # Apply PATCH (a deliberate test bug) to the copy DIR; a patch that does not say so, or does not
 # apply, is an error (the test fails: a case that cannot be planted proves nothing). Returns how it
 # applied.
-proc ::soslice::scratch::apply {dir patch} {
+# SAYS: what the patch's first lines must say it is (default a deliberate test bug; a stale committed
+# view for tests/cases.test's c-extview, whose patches edit a committed view, not the flow).
+proc ::soslice::scratch::apply {dir patch {says "deliberate test bug"}} {
     set t [::soslice::readfile $patch]
     set head [lindex [regexp -inline {^(.*?)(?:\ndiff --git |$)} $t] 1]
-    if {![regexp -nocase {deliberate test bug} $head]} {
-        ::soslice::fail "[file tail $patch]: its first lines do not say it is a deliberate test bug"
+    if {![regexp -nocase $says $head]} {
+        ::soslice::fail "[file tail $patch]: its first lines do not say it is a $says"
     }
     # a case taken from elsewhere (tests/fixtures) was made against an earlier tree: when its context
     # lines no longer match, the lines it removes must still be found (git apply -C1, then -C0)

@@ -7,10 +7,11 @@
 #   blocks/<block>/full-grid.txt             the committed full-grid worst cases
 #   build/<block>/signoff.txt, build/<block>/faults.txt   the last sign-off and planted-fault runs
 #   docs/unmet/<row>.md   an "out of reach" record (best figure, analysis, three attempts)
+#   build/tests/walltime.txt  the last whole test run's wall time and cores (tests/all.tcl)
 # A deliverable leaves the list only when the flow finds its evidence; no state is kept by hand.
 # Each entry of the list: {what why where}.
 namespace eval ::soslice::unmet {
-    variable kinds {block signoff check fullgrid measured file fault rows pass xcheck}
+    variable kinds {block signoff check fullgrid measured file fault rows pass xcheck citime}
 }
 
 proc ::soslice::unmet::scope_path {{root ""}} {
@@ -287,6 +288,25 @@ proc ::soslice::unmet::evidence {root build rows item} {
                 lappend out [list $what "FAIL: [rel $root $f] has no summary line" [rel $root $f]]
             }
             return $out
+        }
+        citime {
+            # CI's time budget (issue 43): the last whole test run (`make test`, what .ci/run runs;
+            # tests/all.tcl writes build/tests/walltime.txt at its end, before this list) within
+            # SECONDS on CORES cores or fewer. A run on more cores than the budget's says nothing of it.
+            lassign $args limit cores
+            set f [file join $build tests walltime.txt]
+            if {![file readable $f]} { return [list [list $what "NOT RUN here: no whole test run timed (make test)" [rel $root $f]]] }
+            if {![regexp -line {^WALLTIME\s+([0-9.]+)\s+s\s+cores\s+([0-9]+)} [::soslice::readfile $f] -> secs n]} {
+                return [list [list $what "FAIL: [rel $root $f] has no WALLTIME line" [rel $root $f]]]
+            }
+            set mins [format %.0f [expr {$secs / 60.0}]]
+            if {$secs > $limit} {
+                return [list [list $what "FAIL: the last whole test run took [format %.0f $secs] s ($mins min) on $n cores, over $limit s" [rel $root $f]]]
+            }
+            if {$n > $cores} {
+                return [list [list $what "UNMEASURED: the last whole test run took [format %.0f $secs] s ($mins min) on $n cores; the budget is for $cores cores" [rel $root $f]]]
+            }
+            return {}
         }
         pass {
             lassign $args p re

@@ -80,37 +80,12 @@ proc ::soslice::views::linediff {a b} {
     return "committed '$pre[clip [string range $a $from end]]', made now '$pre[clip [string range $b $from end]]'"
 }
 
-# The extracted figures of a view left out of a comparison (issue 33): Magic 8.3.629's R extraction
-# is not repeatable from run to run (node order, and on some nets the resistor network), so two runs
-# of the same sources give extracted figures that differ in their last printed digits (measured
-# between two clean-clone CI runs: comp_c's extracted offset_mean -0.1101 and -0.09817 mV, the
-# slice's extracted tpd_rise_10 10.51 and 10.52 ns). In every markdown table, a column whose header
-# names the extracted level ('pex', 'extracted'), and the 'at' / 'at max' / 'margin' columns that
-# follow it, are masked; every other cell and line is compared as printed.
-proc ::soslice::views::mask_extracted {text} {
-    set out {}
-    set cols {}
-    foreach line [split $text \n] {
-        if {![string match |* [string trim $line]]} { set cols {}; lappend out $line; continue }
-        set c [cells $line]
-        if {![llength $cols]} {
-            # a table's header row: which columns are extracted
-            set m 0
-            foreach h $c {
-                if {[regexp -nocase {pex|extracted} $h]} { set m 1 } elseif {$h ni {at {at max} margin}} { set m 0 }
-                lappend cols $m
-            }
-            lappend out $line
-            continue
-        }
-        if {[llength $c] == [llength $cols]} {
-            set c [lmap x $c m $cols { expr {$m && $x ne "-" ? "(extracted)" : $x} }]
-            set line "| [join $c { | }] |"
-        }
-        lappend out $line
-    }
-    return [join $out \n]
-}
+# The extracted figures are compared as the schematic ones are (issue 39; issue 33 had left them out):
+# Magic 8.3.629's R extraction is not repeatable in its element order (two extractions of the same
+# layout made here differ in element order and in the 6th digit of 8 of 5972 raw resistor values; the
+# extracted netlists are equal element for element), and the figures it gives moved by 0.1 % between
+# clean-clone CI runs (the slice's extracted tpd_rise_10 10.51 and 10.52 ns; comp_c's extracted
+# offset_mean -0.1101 and -0.09817 mV, 0.1 % of its 10 mV limit): far inside the tolerance below.
 
 # slice_params.vh is made from the extracted runs: its values left out here (tests/views.test holds
 # each to 2 % of the one made now, the figures' tolerance), its names and every other line compared.
@@ -137,8 +112,10 @@ proc ::soslice::views::numbers {text} {
 }
 
 # Two lines of the same markdown table (HEADER: its header cells) agree: every cell equal in its shape
-# and its numbers within the tolerance, but the 'at' cells (the condition of a worst case, which flips
-# between two nearly equal corners); a line outside a table must be equal. Returns "" or what differs.
+# (its words: a verdict PASS/FAIL, 'unmeasured', a unit) and its numbers within the tolerance, at both
+# levels (schematic and extracted columns alike), but the 'at' cells (the condition of a worst case,
+# which flips between two nearly equal corners); a line outside a table must be equal. Returns "" or
+# what differs.
 proc ::soslice::views::linesame {a b header} {
     if {$a eq $b} { return "" }
     if {![llength $header] || ![string match |* [string trim $a]] || ![string match |* [string trim $b]]} { return [linediff $a $b] }
@@ -149,11 +126,13 @@ proc ::soslice::views::linesame {a b header} {
         if {[string tolower $h] eq "limit"} { foreach n [lindex [numbers $x] 0] { set scale [expr {max($scale, abs($n))}] } }
     }
     set d {}
+    set words 0
     foreach h $header x $ca y $cb {
         if {$x eq $y || [string tolower $h] in {at {at max}}} continue
         lassign [numbers $x] nx sx
         lassign [numbers $y] ny sy
         set ok [expr {$sx eq $sy && [llength $nx] == [llength $ny]}]
+        if {!$ok} { incr words }
         if {$ok} {
             foreach p $nx q $ny {
                 if {abs($p - $q) > [tolerance [expr {max(abs($p), abs($q))}] $scale]} { set ok 0; break }
@@ -162,7 +141,8 @@ proc ::soslice::views::linesame {a b header} {
         if {!$ok} { lappend d "'$h': committed '[clip $x]', made now '[clip $y]'" }
     }
     if {![llength $d]} { return "" }
-    return "row '[clip [lindex $ca 0]]', [join [lrange $d 0 2] {; }] (beyond 2 % of the figure or of the row's limit)"
+    set why [expr {$words ? "its words or verdict differ" : "beyond [format %g [expr {100 * $::soslice::views::share}]] % of the figure or of the row's limit"}]
+    return "row '[clip [lindex $ca 0]]', [join [lrange $d 0 2] {; }] ($why)"
 }
 
 # A plot's width and height (its PNG header), or "" when it is not a PNG.

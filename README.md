@@ -43,7 +43,12 @@ yet) and where the evidence is. It is computed from:
 - the last check of each block and level (`build/<block>/<level>/check-<grid>.tsv`, each value judged
   again against the table in force): every row with a failing or unmeasured figure, and every row
   that no figure measures at that level (a bench not run there: `NOT RUN` in the check's summary);
-- `blocks/<block>/full-grid.txt`: the full grid's worst cases.
+- `blocks/<block>/full-grid.txt`: the full grid's worst cases;
+- `build/tests/walltime.txt`: the last whole test run's wall time and the machine's cores (written by
+  `tests/all.tcl` at the end of a run of every test file, just before it prints the list): the row
+  `ci.time` stays while that run took over 3600 s (`FAIL` with the time), or ran on more than the
+  brief's 2 cores (`UNMEASURED`, with the time: it says nothing of a 2-core machine). The time is the
+  test run's own, without `.ci/setup` (seconds when the tools are installed).
 A row may stand as "out of reach" only with `docs/unmet/<row>.md` holding its best figure, the
 analysis and three recorded attempts; it stays in the list.
 
@@ -118,7 +123,7 @@ with a helper's transceiver runs (blocks.test alone 3976 s), 263 passed, 7 faile
 mended after it and re-run alone: the bandgap's extracted Monte Carlo cross-check disagreed (now held in
 `spec/unmet-landed.tsv` as intermittent), the input-pair case did not apply to comp_a's layout (its
 width variables named again), and the views' extracted figures differed from the committed ones in
-their last digits (now left out of the comparison: "Committed views"). Session 11: CI's own run of
+their last digits (then left out of the comparison; since issue 39 held to the figures' 2 % tolerance: "Committed views"). Session 11: CI's own run of
 ef8daed took **4338 s (72 min), over the 60-minute budget** (within CI's hard limit of 120 min), 269
 passed, 1 failed. The failing test was not named in the log's tail, and the test run now names every
 failing test after the unmet list. A clean clone of ef8daed here: 5299 s on eight cores shared with
@@ -273,8 +278,9 @@ on a clean tree to see what CI cannot check (below).
   rectangles, on its layer, in the committed LEF. Layout pictures: the same bytes (KLayout 0.30.8 of the
   machine image draws them the same on every run; another version fails, naming the file).
   Datasheets and the reports: every line outside a table, every verdict, condition and word as
-  printed; each **schematic figure** in a table within 2 % of itself or of its row's limit (the
-  larger), and the `at` cell (the condition of a worst case) not compared. Plots of simulated
+  printed; each figure in a table, **schematic and extracted alike**, within 2 % of itself or of its
+  row's limit (the larger), and the `at` cell (the condition of a worst case) not compared. A verdict
+  (`PASS`, `FAIL`, `UNMEASURED`) and every word of a cell are compared as printed. Plots of simulated
   waveforms: a PNG of the same size, **their pixels not compared**. The datasheets no longer print the
   sign-off stages' run times, the one thing in them that varied from run to run.
 - **Why not every figure exactly: the same sources simulate differently on another CPU.** CI's own run
@@ -297,7 +303,7 @@ on a clean tree to see what CI cannot check (below).
   With the rule above every datasheet made so matched the committed one. The 2 % is four times the
   largest change of a figure seen (0.5 %). The limit's share covers a figure near zero (an offset mean
   of -0.06 mV against +-10 mV), which moves by one sample's change. What this leaves uncaught: a stale
-  schematic figure within that tolerance, a stale worst-case condition whose figure is within it,
+  figure within that tolerance, a stale worst-case condition whose figure is within it,
   and a stale plot of the right size.
 - CI (`tests/views.test`, after `blocks.test` made the results): every layout's LEF and picture (the
   transceiver's layout is made for it), the datasheets and plots of the blocks in CI and of
@@ -308,25 +314,23 @@ on a clean tree to see what CI cannot check (below).
   those two columns. `blocks/<block>/full-grid.txt` is the record of the full grid run outside CI
   (`make check-BLOCK GRID=full`); nothing remakes it. `build/tests/views.txt` lists every committed view
   as compared by CI or by the main job only; a view in neither fails the test.
-- **The extracted figures cannot be compared exactly, in CI or elsewhere.** Magic 8.3.629's R
-  extraction is not repeatable from run to run (the node order, and on some nets the resistor network:
-  `flow/signoff/README.md`). So two runs of the same sources give extracted figures that differ in
-  their last printed digits. Measured between two clean-clone CI runs: comp_c's extracted
-  `offset_mean` was -0.1101 and -0.09817 mV, the slice's extracted `tpd_rise_10` 10.51 and 10.52 ns,
-  the bandgap's extracted `bg_vout_3sigma` 13.28 and 13.32 mV, and `TPD_RISE` of `slice_params.vh`
-  6.58283 and 6.58275 ns. Every schematic figure was the same.
-  A comparison that does not write (CI, `make views-check`) therefore does this:
-  - it leaves out the cells of every table column that names the extracted level (`pex`,
-    `extracted`, with the `at` and `margin` columns after it), in the datasheets and in
-    `reports/comparison.md` (`flow/lib/views.tcl`, `mask_extracted`);
-  - it holds each value of `slice_params.vh` (made from the extracted runs) to 2 % of the one made
-    now, the figures' tolerance (0.1 % until session 11: with glibc's other exp/log routines `T_IDLE`
-    moved 199.852 -> 200.142 ns, 0.15 %; gate views-4b: 1.5x the tolerance fails, 0.5x passes);
-  - it does not compare the report's three per-corner plots drawn with extracted figures
-    (`delay_rise`, `delay_fall`, `current`; listed as main-job views).
-
-  The extracted columns are the flow's own figures of the run that made them (`make`, `make views`);
-  a stale extracted figure that moved by less than the printed digits' run-to-run spread is not caught.
+- **The extracted figures are compared as the schematic ones are** (issue 39; until then every
+  extracted column, with its `at` and margin cells, was left out, so that a doubled extracted figure or
+  a FAIL verdict in a committed datasheet passed). Magic 8.3.629's R extraction is not repeatable in
+  its element order from run to run (`flow/signoff/README.md`): two extractions of the same layout made
+  here differed in element order and in the 6th digit of 8 of 5972 raw resistor values, and the
+  extracted netlists were equal element for element. The extracted figures it gives moved by far less
+  than the tolerance between two clean-clone CI runs: comp_c's extracted `offset_mean` -0.1101 and
+  -0.09817 mV (0.12 % of its 10 mV limit), the slice's extracted `tpd_rise_10` 10.51 and 10.52 ns
+  (0.1 %), the bandgap's extracted `bg_vout_3sigma` 13.28 and 13.32 mV (0.3 %), and `TPD_RISE` of
+  `slice_params.vh` 6.58283 and 6.58275 ns. `slice_params.vh`, made from the extracted runs, holds each
+  value to 2 % of the one made now (0.1 % until session 11: with glibc's other exp/log routines
+  `T_IDLE` moved 199.852 -> 200.142 ns, 0.15 %; gate views-4b: 1.5x the tolerance fails, 0.5x passes).
+  The report's per-corner plots drawn with extracted figures are held to their size, as every plot.
+  The independent checker's stale extracted cells (`tests/fixtures/shared-cases/c-extview`: the
+  slice's extracted `tpd_fall_10` doubled, the same cell at 31.47 ns with a FAIL verdict, the
+  report's `A pex` cell doubled) each fail the comparison, naming the file and the row
+  (`tests/cases.test`).
 - A view must not depend on the run that made it: the flow returns a check's runs in their plan order,
   not the order ngspice finished them (`flow/lib/sim.tcl`); a datasheet gives a tie for the worst to the
   condition first in the grid's order; the sign-off names the worst net of its capacitance gate by the
@@ -335,8 +339,9 @@ on a clean tree to see what CI cannot check (below).
   digits in the two runs compared).
 - Gates (`tests/views.test`): a LEF coordinate moved 5 nm, a pin rectangle 5 nm short of its label (at
   the label it passes the label check), one byte of a layout picture, one datasheet figure moved 1.5
-  times its tolerance (moved 0.5 times, it passes), one cell of the report's slice-A column (the same
-  change in the slice-B column is not compared).
+  times its tolerance (moved 0.5 times, it passes) in the schematic column and in the extracted one
+  (views-10b; the extracted verdict turned to FAIL fails too), one cell of the report's slice-A column
+  (the same change in the slice-B column is not compared).
 
 ## The extracted netlists
 The pex stage extracts every block at the three RC-extraction styles of the kit's Magic tech:
