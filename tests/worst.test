@@ -460,7 +460,248 @@ test worst-trx-span {transceiver compare.tcl span: least .. greatest of a row ov
     }
 } -result {{5 .. 12 ns}}
 
-cleanupTests
+# ---- the picks audited for issue 42 (other inputs of the same kind): the first or last edge the
+# cross-checks' decoders take, the model's fit, the sign-off's counts and boxes, the extraction's
+# placement of capacitors, the RC-corner report's nearest net, the supplies and loads the benches run
+# at, the transceiver report's spans, and the datasheet's condition of a tie
+
+# ---- xcheck::stat: the last and the k-th edge in time order (decode xdelay HOW last, {nth K})
+test worst-xcheck-stat-order {xcheck::stat: last is the last edge in time order and {nth 2} the second, in both orders} -body {
+    list [::soslice::xcheck::stat {1e-9 2e-9 3e-9} last] [::soslice::xcheck::stat {3e-9 2e-9 1e-9} last] \
+         [::soslice::xcheck::stat {1e-9 2e-9 3e-9 4e-9} {nth 2}] [::soslice::xcheck::stat {4e-9 3e-9 1e-9 2e-9} {nth 2}]
+} -result {3e-9 1e-9 2e-9 3e-9}
+
+# a wrdata file of piecewise-constant columns sampled every STEP from 0 to TEND: each column a list of
+# {from value} steps (the value from that time on), columns as wave_file writes them
+proc step_wave {path tend step args} {
+    set ts {}
+    set cols [lrepeat [llength $args] {}]
+    for {set k 0} {$k * $step <= $tend + 1e-12} {incr k} {
+        set t [expr {$k * $step}]
+        lappend ts $t
+        set i 0
+        foreach c $args {
+            set v ""
+            foreach {from x} $c { if {$t >= $from} { set v $x } }
+            lset cols $i [concat [lindex $cols $i] [list $v]]
+            incr i
+        }
+    }
+    wave_file $path $ts {*}$cols
+}
+
+# ---- xcheck::delays (decode xdelay, xmismatch): each input edge against the FIRST output edge of its
+# direction after it (not a later one)
+test worst-xcheck-delays-first {xcheck::delays: each input edge to the first output edge of the same direction after it (2 and 3, not a later output edge), with an output glitch between} -body {
+    set d [tmpdir worst-delays]
+    # input (differential, through 0) rises at 1, falls at 12, rises at 20; the output (through VDD/2) rises at 3, falls
+    # at 5, rises at 10, falls at 15 and rises at 23
+    step_wave $d/d.data 30 0.5 {0 -1 1 1 12 -1 20 1} {0 0 3 1 5 0 10 1 15 0 23 1}
+    set run [dict create data $d/d.data vdd 1.0 vars {}]
+    lmap x [::soslice::xcheck::delays $run rise 1 2] { format %.2f $x }
+} -result {2.00 3.00}
+
+# ---- decode::xtrip, xtrips: the FIRST trip after FROM (and the K-th), the down trip the first fall
+# after the up trip
+test worst-xcheck-trips-first {decode::xtrip and xtrips: the first rising trip after FROM, the k-th, and the first falling trip after the up trip (up 2, down 5 of 2, 5, 6, 7)} -body {
+    set d [tmpdir worst-trips]
+    # u = t (a ramp); the output rises at 2, falls at 5, rises at 6, falls at 7 (each between samples)
+    set ts {}; set us {}; set os {}
+    for {set k 0} {$k <= 40} {incr k} {
+        set t [expr {$k * 0.25}]
+        lappend ts $t; lappend us $t
+        lappend os [expr {($t > 2.1 && $t < 5.1) || ($t > 6.1 && $t < 7.1) ? 1.0 : 0.0}]
+    }
+    wave_file $d/t.data $ts $us $os
+    set run [dict create data $d/t.data vdd 1.0 vars {}]
+    list [format %.3f [::soslice::decode::xtrip $run 1 2 rise]] [format %.3f [::soslice::decode::xtrip $run 1 2 rise 0 2]] \
+         [format %.3f [::soslice::decode::xtrip $run 1 2 rise 3]] \
+         [format %.3f [::soslice::decode::xtrips $run diff 1 2]] [format %.3f [::soslice::decode::xtrips $run centre 1 2]]
+} -result {2.125 6.125 6.125 -3.000 3.625}
+
+# ---- decode::xsettle: the time of the LAST exit from the band (a ring that leaves it again later)
+test worst-xcheck-settle-last {decode::xsettle: the settling time is from the last sample outside the band (a second excursion at 31..35), not the first} -body {
+    set d [tmpdir worst-settle]
+    step_wave $d/s.data 100 1.0 {0 0.0 11 1.0 31 1.05 36 1.0}
+    format %.2f [::soslice::decode::xsettle [dict create data $d/s.data vdd 3.3 vars {}] 1 0 100 20]
+} -result 35.80
+
+# ---- decode::xloop: the unity-gain frequency and the phase margin at the FIRST fall of |T| through 1
+test worst-xcheck-loop-first {decode::xloop: ugf and pm at the first fall of |T| through 1 (between 1 and 10 Hz), not the second (100..1000 Hz)} -body {
+    set d [tmpdir worst-loop]
+    # a = 0, so T = b / (1 - b): b = T / (1 + T) for T = m e^(jp)
+    set lines {}
+    set pi [expr {acos(-1)}]
+    foreach f {1 10 100 1000 10000} m {10 0.5 2 0.5 0.1} p {-10 -60 -100 -150 -170} {
+        set tr [expr {$m * cos($p * $pi / 180)}]; set ti [expr {$m * sin($p * $pi / 180)}]
+        set dr [expr {1 + $tr}]; set d2 [expr {$dr * $dr + $ti * $ti}]
+        set br [expr {($tr * $dr + $ti * $ti) / $d2}]; set bi [expr {($ti * $dr - $tr * $ti) / $d2}]
+        lappend lines "$f 0 $f 0 $f $br $f $bi"
+    }
+    ::soslice::writefile $d/l.data "[join $lines \n]\n"
+    set run [dict create data $d/l.data vdd 3.3 vars {}]
+    list [format %.3f [::soslice::decode::xloop $run ugf]] [format %.2f [::soslice::decode::xloop $run pm]]
+} -result {5.870 131.57}
+
+# ---- model::fit_delays (slice_params.vh's TPD_RISE, TPD_FALL): each Rdata edge against the LAST uBus
+# zero crossing of its direction before it (a glitch of the bus before the edge: 10 ns, not 18 ns)
+test worst-model-fit-last {model::fit_delays: each Rdata edge from the last uBus crossing of its direction before it (10 ns rise, 12 ns fall), not an earlier one} -body {
+    set d [tmpdir worst-fit]
+    set rd {}; set ub {}
+    for {set c 0} {$c < 8} {incr c} {
+        set t0 [expr {$c * 100}]
+        # uBus rises at t0, falls at t0+4, rises at t0+8; Rdata rises at t0+18; uBus falls at t0+50,
+        # rises at t0+53, falls at t0+56; Rdata falls at t0+68 (each between two 1 ns samples)
+        lappend ub $t0 0.3 [expr {$t0 + 4}] -0.3 [expr {$t0 + 8}] 0.3 [expr {$t0 + 50}] -0.3 [expr {$t0 + 53}] 0.3 [expr {$t0 + 56}] -0.3
+        lappend rd [expr {$t0 + 18}] 3.3 [expr {$t0 + 68}] 0.0
+    }
+    set ts {}; set c1 {}; set c2 {}; set c3 {}; set c4 {}
+    for {set k 0} {$k <= 800} {incr k} {
+        set t [expr {$k + 0.5}]
+        set r 0.0; foreach {from x} $rd { if {$t >= $from} { set r $x } }
+        set u -0.3; foreach {from x} $ub { if {$t >= $from} { set u $x } }
+        lappend ts [expr {$t * 1e-9}]; lappend c1 $r; lappend c2 0.0; lappend c3 [expr {2.0 + $u / 2}]; lappend c4 [expr {2.0 - $u / 2}]
+    }
+    wave_file $d/f.data $ts $c1 $c2 $c3 $c4
+    lmap x [::soslice::model::fit_delays $d/f.data 3.3] { format %.2f $x }
+} -result {10.00 12.00}
+
+# ---- the sign-off's DRC count, LVS top-cell verdict and area boundary (flow/signoff/inputs.tcl)
+if {![namespace exists ::soinputs]} { source [file join $::repo flow signoff inputs.tcl] }
+test worst-signoff-drc-total {soinputs::drc_total: the larger of the count line and the rules' sum, either the larger} -body {
+    set whys {{r1 2 {}} {r2 3 {}}}
+    list [::soinputs::drc_total 0 $whys] [::soinputs::drc_total 7 $whys] [::soinputs::drc_total 5 {}]
+} -result {5 7 5}
+
+test worst-signoff-lvs-top {soinputs::lvs_top: the LAST comparison of the report (the top cell): a subcell's mismatch before it is not the verdict} -body {
+    set sub "Subcircuit summary:\nCircuit 1: comp_a |Circuit 2: comp_a\nNetlists do not match.\n"
+    set top "Subcircuit summary:\nCircuit 1: slice |Circuit 2: slice\nNetlists match uniquely.\nFinal result: Circuits match uniquely.\n"
+    set t [::soinputs::lvs_top "netgen report\n$sub$top"]
+    list [expr {$t eq $top}] [regexp {do not match} $t] [expr {[::soinputs::lvs_top "no summary"] eq "no summary"}]
+} -result {1 0 1}
+
+test worst-signoff-bbox-union {soinputs::bbox_union (the area stage's boundary): the least lower-left and the greatest upper-right of the two boxes, in both orders} -body {
+    set a {0 -1 5 3}; set b {-2 0 4 6}
+    list [::soinputs::bbox_union $a $b] [::soinputs::bbox_union $b $a]
+} -result {{-2 -1 5 6} {-2 -1 5 6}}
+
+# ---- pexmerge (the extracted netlist the extracted check simulates): the nearest subnode, the net a
+# coupling is split over, the anchor node
+if {![namespace exists ::pexmerge]} { source [file join $::repo flow signoff pexmerge.tcl] }
+test worst-pexmerge-nearest {pexmerge::nearest: the subnode of the other net nearest to the node (b.n2 at 1 um, not b.n1 at 5 or b.n3 at 9), in every order} -body {
+    set rn [dict create a.n1 {1 0 0} b.n1 {1 3 4} b.n2 {1 1 0} b.n3 {1 0 9} b.n4 {0 0 0}]
+    set anchor [dict create b b.n1]
+    # b.n4 has no weight line of its own below (not in rn): left out
+    dict unset rn b.n4
+    over_orders {b.n1 b.n2 b.n3 b.n4} { ::pexmerge::nearest a.n1 b $rn [dict create b $order] $anchor }
+} -result b.n2
+
+test worst-pexmerge-split {pexmerge::split_side: a coupling is split over the net with FEWER weighted subnodes, either net named first; as many: the first} -body {
+    set w [dict create a {a.n1 0.5 a.n2 0.3 a.n3 0.2} b {b.n1 1.0} c {c.n1 0.5 c.n2 0.5} e {e.n1 0.5 e.n2 0.5}]
+    list [::pexmerge::split_side $w a b] [::pexmerge::split_side $w b a] [::pexmerge::split_side $w c a] [::pexmerge::split_side $w a c] [::pexmerge::split_side $w c e]
+} -result {{b a} {b a} {c a} {c a} {c e}}
+
+test worst-pexmerge-anchor {pexmerge::anchor: the net's own node when it has one, else its first subnode in sorted order, in every order} -body {
+    list [over_orders {n.n2 n.n10 n.n1} { ::pexmerge::anchor n $order }] [over_orders {n.n2 n n.n1} { ::pexmerge::anchor n $order }] [::pexmerge::anchor n {}]
+} -result {n.n1 n n}
+
+# ---- rcstyle::compare: the PEXRC line's net nearest nominal (the ratio nearest 1), C and R
+if {![namespace exists ::rcstyle]} { source [file join $::repo flow signoff rcstyle.tcl] }
+test worst-rcstyle-nearest {rcstyle::compare: cworst and rworst are the nets whose ratio is nearest 1 (C: b x1.05, not a x0.9 or c x1.6; R: c x1.1), in every order} -body {
+    set E [dict create cdir up cmin 1.0 cmax 2.0 rdir up rmin 1.0 rmax 2.0]
+    set es {{a 10e-15 100.0 9e-15 120.0} {b 20e-15 50.0 21e-15 75.0} {c 30e-15 10.0 48e-15 11.0}}
+    over_orders $es {
+        set N [dict create]; set S [dict create]
+        foreach e $order {
+            lassign $e n c0 r0 c1 r1
+            dict set N $n [list $c0 $r0 2]; dict set S $n [list $c1 $r1 2]
+        }
+        set c [::rcstyle::compare $N $S $E]
+        list [lindex [dict get $c cworst] 0] [lindex [dict get $c rworst] 0]
+    }
+} -result {{b c}}
+
+# ---- cond::least, greatest (block.tcl [least NAME], [greatest NAME]): the grid's lowest and highest
+# supply and the lightest and heaviest load, whatever order spec/conditions.tsv lists them in; the
+# benches that run at them (the bandgap's and the regulator's line and load figures)
+test worst-cond-least-greatest {cond::pick: the least and the greatest value as a number (SPICE suffixes read), in every order} -body {
+    list [over_orders {3.63 2.97 3.3} { list [::soslice::cond::pick least $order] [::soslice::cond::pick greatest $order] }] \
+         [over_orders {2m 0 500u} { list [::soslice::cond::pick least $order] [::soslice::cond::pick greatest $order] }]
+} -result {{{2.97 3.63}} {{0 2m}}}
+
+test worst-block-supplies-loads {bandgap and regulator block.tcl: the line benches run from the lowest to the highest supply, the load ones at the lightest and heaviest load, with conditions.tsv in either order} -body {
+    set d [tmpdir worst-cond]
+    set t [::soslice::readfile [file join $::repo spec conditions.tsv]]
+    set out {}
+    foreach rev {0 1} {
+        set tt $t
+        if {$rev} {
+            regsub -line {^vdds\t([^\t]*)} $tt "vdds\t[lreverse [::soslice::cond::get vdds]]" tt
+            regsub -line {^reg.load\t([^\t]*)} $tt "reg.load\t[lreverse [::soslice::cond::get reg.load]]" tt
+        }
+        ::soslice::writefile $d/conditions.tsv $tt
+        ::soslice::cond::load $d/conditions.tsv
+        try {
+            set bg [::soslice::block::load bandgap]
+            set rg [::soslice::block::load regulator]
+            lappend out [list [::soslice::cond::get vdds] [dict get $bg benches dc vars] [dict get $rg benches dc vars] \
+                [lmap f [dict get $rg figures] { expr {[dict get $f row] in {reg_pm_light reg_pm_heavy} ? [list [dict get $f row] [dict get $f when]] : [continue]} }]]
+        } finally { ::soslice::cond::load }
+    }
+    set out
+} -result {{{2.97 3.3 3.63} {VLO 2.97 VHI 3.63} {LLIGHT 0 LHEAVY 2m VLO 2.97 VHI 3.63} {{reg_pm_light {LOAD 0}} {reg_pm_heavy {LOAD 2m}}}} {{3.63 3.3 2.97} {VLO 2.97 VHI 3.63} {LLIGHT 0 LHEAVY 2m VLO 2.97 VHI 3.63} {{reg_pm_light {LOAD 0}} {reg_pm_heavy {LOAD 2m}}}}}
+
+# ---- blocks/transceiver/compare.tcl: the power span and the supply text (its procs read out of the
+# file, as worst-trx-span does)
+proc trx_proc {name} {
+    set src [::soslice::readfile [file join $::repo blocks transceiver compare.tcl]]
+    set i [string first "\nproc $name " $src]
+    if {$i < 0} { return -code error "no proc $name in blocks/transceiver/compare.tcl" }
+    set def ""
+    foreach line [split [string range $src [expr {$i + 1}] end] \n] {
+        append def $line \n
+        if {[info complete $def]} break
+    }
+    namespace eval ::wtrx $def
+}
+test worst-trx-power {transceiver compare.tcl power: least .. greatest of current x the condition's supply (29.04 at 3.63 V .. 35.64 at 2.97 V), in every order} -body {
+    trx_proc power
+    set d [tmpdir worst-trx-power]
+    over_orders {{tt/27C/3.3V 10} {ss_rh/125C/2.97V 12} {ff_rl/-40C/3.63V 8}} {
+        ::soslice::writefile [file join $d build transceiver sch check-short.tsv] "[join [lmap e $order { join [list trx_idd_data sch {*}$e mA PASS 1 - 20 {}] \t }] \n]\n"
+        with_root $d { ::wtrx::power $d transceiver sch short trx_idd_data }
+    }
+} -result {{29.04 .. 35.64 mW}}
+
+test worst-trx-supply {transceiver compare.tcl supply_text: the typical supply and the lowest .. highest, with conditions.tsv in either order} -body {
+    trx_proc supply_text
+    set d [tmpdir worst-trx-supply]
+    set t [::soslice::readfile [file join $::repo spec conditions.tsv]]
+    set out {}
+    foreach v {{2.97 3.3 3.63} {3.63 3.3 2.97}} {
+        ::soslice::writefile $d/conditions.tsv [regsub -line {^vdds\t[^\t]*} $t "vdds\t$v"]
+        ::soslice::cond::load $d/conditions.tsv
+        try { lappend out [::wtrx::supply_text] } finally { ::soslice::cond::load }
+    }
+    set out
+} -result {{3.3 V (2.97 .. 3.63 V)} {3.3 V (2.97 .. 3.63 V)}}
+
+# ---- datasheet::extremes, before: of equal figures the condition first in the grid's order (issue
+# 33), not the first in text order, whichever line comes first
+test worst-datasheet-tie {datasheet::extremes: of equal figures the condition first in the short grid (ss_rh before ff_rl, against text order), on a max and a min row, in both orders} -body {
+    set rows [dict create tpd_rise_10 [wrow tpd_rise_10 - 30 ns] cmr_high [wrow cmr_high 2.5 - V]]
+    set d [tmpdir worst-ds-tie]
+    set ls {
+        {tpd_rise_10 sch ff_rl/-40C/3.63V 12 ns PASS 18 - 30 {}} {tpd_rise_10 sch ss_rh/125C/2.97V 12 ns PASS 18 - 30 {}} {tpd_rise_10 sch tt/27C/3.3V 9 ns PASS 21 - 30 {}}
+        {cmr_high sch ff_rl/-40C/3.63V 2.9 V PASS 0.4 2.5 - {}} {cmr_high sch ss_rh/125C/2.97V 2.9 V PASS 0.4 2.5 - {}} {cmr_high sch tt/27C/3.3V 3.1 V PASS 0.6 2.5 - {}}
+    }
+    over_orders [lrange $ls 0 2] {
+        ::soslice::writefile $d/check-short.tsv "[join [lmap l [concat $order [lreverse [lrange $ls 3 5]]] { join $l \t }] \n]\n"
+        set x [::soslice::datasheet::extremes $d/check-short.tsv $rows]
+        list [lindex [::soslice::datasheet::xcell $x [dict get $rows tpd_rise_10]] 1] [lindex [::soslice::datasheet::xcell $x [dict get $rows cmr_high]] 1]
+    }
+} -result {{ss_rh/125C/2.97V ss_rh/125C/2.97V}}
+
 
 # ---- pexcmp::gate (flow/signoff/pexcmp.tcl): the per-net capacitance gate of every pex stage (issue 42).
 # Its two picks: the worst net printed in every PEXCAP line (the greatest deviation from x1, either way),
@@ -511,3 +752,5 @@ test worst-pexcmp-pairs {pexcmp::pairs_bad: a coupling pair is judged when above
     set T [dict create pair [dict create a|b 0.5e-15 c|d 5e-15 e|f 0.6e-15 g|h 10e-15]]
     lmap e [::pexcmp::pairs_bad $R $T 1.0 10.0] { lindex $e 0 }
 } -result {a|b c|d}
+
+cleanupTests

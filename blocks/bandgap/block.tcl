@@ -7,8 +7,7 @@ pins vdd vss vbg
 
 # dc: output and supply current at each grid point; the line sensitivity at the point's corner and
 # temperature over the grid's lowest..highest supply (a DC sweep VLO -> VHI).
-set vdds [cond vdds]
-bench dc -file benches/dc.spice -vars [list VLO [lindex $vdds 0] VHI [lindex $vdds end]]
+bench dc -file benches/dc.spice -vars [list VLO [least vdds] VHI [greatest vdds]]
 
 # tc: temperature sweep (bg.tc_temps: from, to, step) at tt/27 C/3.3 V only: the row is measured at
 # tt and 3.3 V (its conditions say so); the box method over the whole sweep.
@@ -60,7 +59,7 @@ plot startup -bench startup -when {RAMP 1u} -signals {vbg vdd pg s o1 va vb} -ti
 # xtran: one power-up transient per ramp (the startup bench's RAMP, WINDOW, HOLD), then two supply
 # plateaus PLAT long at the grid's lowest and highest supply, read by the flow's Tcl decoders.
 bench xtran -file benches/xcheck_tran.spice -role xcheck \
-    -vars [list RAMP [cond bg.ramps] WINDOW 40u HOLD 10u PLAT 20u VLO [lindex $vdds 0] VHI [lindex $vdds end]]
+    -vars [list RAMP [cond bg.ramps] WINDOW 40u HOLD 10u PLAT 20u VLO [least vdds] VHI [greatest vdds]]
 # xtc: the temperature sweep the other way, three times coarser (125 -> -40 C by 15 C), box by Tcl
 bench xtc   -file benches/xcheck_tc.spice -role xcheck -grid typ -vars [list TFROM $tto TTO $tfrom TSTEP [expr {-3 * $tstep}]]
 # xmc: the first samples of the Monte Carlo (spec/conditions.tsv mc.xcheck), the same seeds, each a plain op

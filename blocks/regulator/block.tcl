@@ -15,16 +15,15 @@
 pins vdd vss vbg vout vsns
 uses bandgap
 
-set vdds  [cond vdds]
 set loads [cond reg.load]
-set light [lindex $loads 0]
-set heavy [lindex $loads end]
+set light [least reg.load]
+set heavy [greatest reg.load]
 set cls   25p
 
 # dc: the output at both loads, the load regulation, the quiescent current, the supply current at the
 # heaviest load and the line at the heaviest load over the grid's lowest..highest supply: the ends of
 # three supply sweeps per grid point (dc.spice).
-bench dc -file benches/dc.spice -vars [list LLIGHT $light LHEAVY $heavy VLO [lindex $vdds 0] VHI [lindex $vdds end]]
+bench dc -file benches/dc.spice -vars [list LLIGHT $light LHEAVY $heavy VLO [least vdds] VHI [greatest vdds]]
 
 # loop: Middlebrook's double injection at the sense pin (loop.spice), each load, at every grid point.
 bench loop -file benches/loop.spice -vars [list LOAD $loads CL $cls]
@@ -102,7 +101,7 @@ fault compensation_removed -edit {{\nXCC[^\n]*} {}} -bench loop -expect reg_pm_l
 # xtran: one transient (a power-up at the lightest load from 0 V, load step, supply plateaus), held levels read
 # by the flow's Tcl decoders.
 bench xtran  -file benches/xcheck_tran.spice -role xcheck \
-    -vars [list LLIGHT $light LHEAVY $heavy VLO [lindex $vdds 0] VHI [lindex $vdds end] TA 60u TB 80u TC 100u TD 120u]
+    -vars [list LLIGHT $light LHEAVY $heavy VLO [least vdds] VHI [greatest vdds] TA 60u TB 80u TC 100u TD 120u]
 # xloop: the loop broken at the same wire, the current injected on the divider's side, T in Tcl
 bench xloop  -file benches/xcheck_loop.spice -role xcheck -vars [list LOAD $loads CL $cls]
 # xpsrr: a supply sine from a power-up's operating point, the rejection from the two amplitudes (one-bin

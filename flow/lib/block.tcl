@@ -52,6 +52,10 @@ proc ::soslice::block::load {block {bdir ""}} {
     $i alias pins ::soslice::block::decl_pins
     # [cond NAME]: a condition of the table (spec/conditions.tsv), e.g. -vars [list RLOAD [cond bus.rload]]
     $i alias cond ::soslice::cond::get
+    # [least NAME], [greatest NAME]: the least and the greatest value of a condition as a number (the
+    # grid's lowest and highest supply, the lightest and heaviest load), whatever the file's order
+    $i alias least ::soslice::cond::least
+    $i alias greatest ::soslice::cond::greatest
     # [pairs {VAR NAME ...}]: cases taking the i-th value of every named condition together, e.g.
     # pairs {EDGE bus.edge RLOAD bus.rload} -> {{EDGE 3.75n RLOAD 40} {EDGE 18.75n RLOAD 45}}
     $i alias pairs ::soslice::block::pairs

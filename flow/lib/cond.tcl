@@ -5,6 +5,7 @@
 namespace eval ::soslice::cond {
     variable data
     variable path ""
+    variable here [file dirname [file normalize [info script]]]
 }
 
 proc ::soslice::cond::load {{p ""}} {
@@ -97,9 +98,26 @@ proc ::soslice::cond::row_needs {row} {
     return $n
 }
 
-proc ::soslice::cond::num {v} { return [::soslice::bus::num $v] }
+proc ::soslice::cond::num {v} {
+    # (the numbers are read as the bus source reads them; a block declaration may be loaded without it)
+    if {[info commands ::soslice::bus::num] eq ""} { source [file join $::soslice::cond::here bus.tcl] }
+    return [::soslice::bus::num $v]
+}
 proc ::soslice::cond::nums {l} { lsort -real -unique [lmap v $l { num $v }] }
 proc ::soslice::cond::same {a b} { expr {[nums $a] eq [nums $b]} }
+# The value of condition NAME (a list of numbers, SPICE suffixes allowed) that is the least or the
+# greatest as a number, as the table writes it: the grid's lowest and highest supply, the lightest and
+# heaviest load (block.tcl: [least vdds], [greatest reg.load]), whatever order the file lists them in.
+proc ::soslice::cond::pick {side l} {
+    set best ""
+    foreach v $l {
+        if {$best eq "" || ($side eq "least" ? [num $v] < [num $best] : [num $v] > [num $best])} { set best $v }
+    }
+    if {$best eq ""} { ::soslice::fail "no value to take the $side of" }
+    return $best
+}
+proc ::soslice::cond::least {name} { pick least [get $name] }
+proc ::soslice::cond::greatest {name} { pick greatest [get $name] }
 
 # Violations (a list of lines; none when all agree) of the rows that the blocks measure:
 # 1. each number a row's text names equals the condition data (bus.swing or bus.swing_cmr, bus.edge,

@@ -166,3 +166,27 @@ proc ::soinputs::drc_result {f} {
     if {$n eq ""} { lappend unparsed "(no 'count' line)" }
     return [list $n $whys $unparsed]
 }
+
+# The DRC count the stage reports: the larger of Magic's total (the 'count' line) N and the sum of
+# the per-rule counts of WHYS ({rule n boxes}, drc_result): listall's count is authoritative if larger.
+proc ::soinputs::drc_total {n whys} {
+    set nl 0
+    foreach w $whys { incr nl [lindex $w 1] }
+    return [expr {$nl > $n ? $nl : $n}]
+}
+
+# The top cell's comparison of a netgen report TXT: from its LAST "Subcircuit summary:" on (netgen
+# compares the subcells first and the top cell last); the whole text when there is none.
+proc ::soinputs::lvs_top {txt} {
+    set last [string last "Subcircuit summary:" $txt]
+    return [expr {$last >= 0 ? [string range $txt $last end] : $txt}]
+}
+
+# The box holding both boxes A and B ({x0 y0 x1 y1} each, lower left then upper right): the least
+# lower-left and the greatest upper-right coordinates (the area stage's boundary: Magic's box and the
+# GDS's).
+proc ::soinputs::bbox_union {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    return [list [expr {min($ax0, $bx0)}] [expr {min($ay0, $by0)}] [expr {max($ax1, $bx1)}] [expr {max($ay1, $by1)}]]
+}

@@ -89,6 +89,23 @@ proc pexmerge::nearest {n net rn sub anchor} {
     return $best
 }
 
+# the node a net's capacitance goes to when it is not spread over its subnodes NS: the net's own name
+# when it is one of them (a port or label), else its first subnode in sorted order; the net's name
+# when it has none
+proc pexmerge::anchor {net ns} {
+    if {$net in $ns} { return $net }
+    if {[llength $ns]} { return [lindex [lsort $ns] 0] }
+    return $net
+}
+
+# a coupling capacitor between nets A and B is split over the net with fewer weighted subnodes (WSUB:
+# net -> {node weight ...}), each piece going to the nearest subnode of the other: {split other}
+# (A when both have as many)
+proc pexmerge::split_side {wsub a b} {
+    if {[llength [dict get $wsub $b]] < [llength [dict get $wsub $a]]} { return [list $b $a] }
+    return [list $a $b]
+}
+
 # main entry: returns a summary string
 proc pexmerge::merge {rcfile cfile resext outfile {gnd ""} {lumped 0}} {
     set h [open $rcfile r]; set rctxt [read $h]; close $h
@@ -114,7 +131,8 @@ proc pexmerge::merge {rcfile cfile resext outfile {gnd ""} {lumped 0}} {
     dict for {net -} $nets {
         if {$net eq $gnd} continue
         set ns [expr {[dict exists $sub $net] ? [lsort [dict get $sub $net]] : {}}]
-        if {$net in $ns} { set a $net } elseif {[llength $ns]} { set a [lindex $ns 0] } else { set a $net; lappend absent $net }
+        set a [anchor $net $ns]
+        if {![llength $ns]} { lappend absent $net }
         dict set anchor $net $a
         set wl {}; set wsum 0.0
         if {!$lumped} {
@@ -155,7 +173,7 @@ proc pexmerge::merge {rcfile cfile resext outfile {gnd ""} {lumped 0}} {
     dict for {k f} $p {
         lassign $k a b
         # split over the net with fewer weighted subnodes
-        if {[llength [dict get $wsub $b]] < [llength [dict get $wsub $a]]} { lassign [list $b $a] a b }
+        lassign [split_side $wsub $a $b] a b
         foreach {s w} [dict get $wsub $a] {
             set t [nearest $s $b $rn $sub $anchor]
             set kk [lsort [list $s $t]]

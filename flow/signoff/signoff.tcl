@@ -252,9 +252,7 @@ puts "SIGNOFF-OK drc"
         set ::fail 1; return
     }
     # the count per rule from listall is authoritative if larger
-    set nl 0
-    foreach w $whys { incr nl [lindex $w 1] }
-    if {$nl > $n} { set n $nl }
+    set n [::soinputs::drc_total $n $whys]
     puts "DRC $block: $n errors"
     foreach w $whys {
         puts [format "  %4d x %s  at (um) %s" [lindex $w 1] [lindex $w 0] [lindex $w 2]]
@@ -361,8 +359,7 @@ puts "SIGNOFF-OK lvs"
     # table "Subcircuit pins:" with one row "layout-pin | schematic-pin" per pin, "**Mismatch**"
     # on the rows it could not pair by name, and "Final result: ...")
     set reasons {}
-    set last [string last "Subcircuit summary:" $txt]
-    set top [expr {$last >= 0 ? [string range $txt $last end] : $txt}]
+    set top [::soinputs::lvs_top $txt]
     if {[regexp {Netlists do not match} $top]} {
         lappend reasons "netlists do not match"
     } elseif {[regexp {(?:Netlists|Circuits) match with (\d+) symmetr} $top -> nsym]} {
@@ -803,8 +800,7 @@ puts "SIGNOFF-OK area"
     lassign [readfile [file join $d bbox.txt]] mx0 my0 mx1 my1
     # the boundary holds every layer: Magic's box and the GDS's (the LEF's SIZE, stage_lef)
     lassign [gds_bbox] gx0 gy0 gx1 gy1
-    set x0 [expr {min($mx0, $gx0)}]; set y0 [expr {min($my0, $gy0)}]
-    set x1 [expr {max($mx1, $gx1)}]; set y1 [expr {max($my1, $gy1)}]
+    lassign [::soinputs::bbox_union [list $mx0 $my0 $mx1 $my1] [list $gx0 $gy0 $gx1 $gy1]] x0 y0 x1 y1
     set a [expr {($x1 - $x0) * ($y1 - $y0)}]
     set f [file join $builddir area.txt]
     writefile $f [format "area_um2 %.3f\n" $a]
