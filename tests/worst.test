@@ -753,4 +753,34 @@ test worst-pexcmp-pairs {pexcmp::pairs_bad: a coupling pair is judged when above
     lmap e [::pexcmp::pairs_bad $R $T 1.0 10.0] { lindex $e 0 }
 } -result {a|b c|d}
 
+# ---- the comparison report's recommended topology (compare::recommend, used by compare::write)
+test worst-compare-recommend {compare::recommend: the recommended topology is the first of the ranking (x, not w with a failing row), in every order} -body {
+    set cs [list \
+        [dict create tp x nf 0 nu 0 rel 0.2 area 100 idd 50] \
+        [dict create tp y nf 0 nu 0 rel 0.3 area 100 idd 80] \
+        [dict create tp w nf 1 nu 0 rel 0.5 area 1 idd 1]]
+    over_orders $cs {
+        lassign [::soslice::compare::recommend $order] win ranked bymargin
+        list [dict get $win tp] [lmap c $bymargin { dict get $c tp }]
+    }
+} -result {{x {y x w}}}
+
+# ---- the committed views' tolerance (views.tcl): 2 % of the figure or of the row's limit, the larger;
+# the row's scale is the largest number of its limit cell
+if {![namespace exists ::soslice::views]} { source [file join $::repo flow lib views.tcl] }
+test worst-views-tolerance {views::tolerance and linesame: the larger of the figure and the limit's largest number sets the tolerance, either the larger, either sign} -body {
+    set out {}
+    foreach {x scale} {50 100 100 50 -50 100 -100 -50} { lappend out [::soslice::views::tolerance $x $scale] }
+    set h {row limit worst}
+    # limit 20..100 mV: the scale is 100 (2 mV), not 20 (0.4 mV); 30 -> 31.9 within, 30 -> 32.1 beyond
+    foreach {a b} {30 31.9 30 32.1 31.9 30} {
+        lappend out [expr {[::soslice::views::linesame "| r | 20..100 mV | $a mV |" "| r | 20..100 mV | $b mV |" $h] eq ""}]
+    }
+    # a figure above its limit's scale: 2 % of the figure (200 -> 203.9 within, 204.1 beyond)
+    foreach {a b} {200 203.9 200 204.1} {
+        lappend out [expr {[::soslice::views::linesame "| r | -..10 V | $a V |" "| r | -..10 V | $b V |" $h] eq ""}]
+    }
+    set out
+} -result {2.0 2.0 2.0 2.0 1 0 1 1 0}
+
 cleanupTests

@@ -211,6 +211,13 @@ proc ::soslice::compare::plots {grid} {
     return $made
 }
 
+# The recommendation from the candidates (one dict per topology, as write makes them): {winner ranked
+# bymargin}, the winner the first of the ranking (tests/worst.test worst-compare-recommend).
+proc ::soslice::compare::recommend {cand} {
+    set ranked [rank $cand]
+    list [lindex $ranked 0] $ranked [rank_by_margin $cand]
+}
+
 # The report's text, from this run's results, written to OUT (default build/compare/view/comparison.md).
 proc ::soslice::compare::write {rows grid {out ""}} {
     variable paper
@@ -313,7 +320,7 @@ proc ::soslice::compare::write {rows grid {out ""}} {
         lappend cand [dict create tp $tp blk $blk title $title np [expr {$np1 + $np2}] nf [expr {$nf1 + $nf2}] \
             nu [expr {$nu1 + $nu2}] rel $rel rr $rr area $a idd $idd]
     }
-    set ranked [rank $cand]
+    lassign [recommend $cand] win ranked bymargin
     append t "Ranking rule: (1) fewest failing or unmeasured rows over both levels; (2) *robust* before not:\n"
     append t "every row keeps a margin of at least [expr {int($robust*100)}] % of its limit span (the smallest relative margin, the\n"
     append t "row closest to failing, is shown); (3) the lower cost, area x worst supply current, since the slice\n"
@@ -326,8 +333,6 @@ proc ::soslice::compare::write {rows grid {out ""}} {
         set rel [dict get $c rel]
         append t "| $k | [dict get $c title] | [dict get $c np] | [dict get $c nf] | [dict get $c nu] | [dict get $c rr] | [expr {$rel < -1e8 ? "-" : [format %.2f $rel]}] | [expr {[dict get $c area] eq "" ? "-" : [format %.0f [dict get $c area]]}] | [expr {[dict get $c idd] eq "" ? "-" : [format %.0f [dict get $c idd]]}] | [expr {[cost $c] >= 1e99 ? "-" : [format %.0f [expr {[cost $c]/1000.0}]]}] |\n"
     }
-    set bymargin [rank_by_margin $cand]
-    set win [lindex $ranked 0]
     set wtp [dict get $win tp]
     append t "\nBy worst relative margin alone the order would be: [join [lmap c $bymargin {string toupper [dict get $c tp]}] {, }].\n"
     append t "\n**Recommended: topology [string toupper $wtp]** ([dict get $win title]).\n\n"

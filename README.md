@@ -107,6 +107,23 @@ ngspice process in a run folder of its own beside its deck, `<deck>.run/`, whose
 `num_threads=1`, and where the process writes its side files: ngspice's default two OpenMP threads cost ~1.6x
 the CPU for ~1.2x the speed).
 
+**The 60-minute budget is not met** (issue 43), and the unmet list says so: its row `ci.time`
+(`spec/scope.tsv`, evidence `citime 3600 2`) is judged on the last whole test run's own wall time and
+the machine's cores (`build/tests/walltime.txt`, written by `tests/all.tcl` at the end of a run of
+every file, just before the list), so that no release is cut while it holds. Measured:
+- CI's own run of e083ad9 (session 11's landing): 4823 s (80 min), all passed;
+- the independent checker's run of the same landing on two dedicated cores of an 8-core machine
+  whose other six cores were busy: 10109 s (168 min, over CI's hard limit of 120 min): blocks.test
+  5385 s, crosscheck.test 2849 s, faults.test 627 s, cases.test 461 s, models.test 279 s;
+- session 12's clean clone here: @S12@.
+
+Nothing was cut to meet it. Where the time goes is the simulation of every CI block's short grid at
+both levels (`blocks.test`), of every figure's independent second measurement at both levels
+(`crosscheck.test`), and of the clean design beside each planted fault (`faults.test`); the brief asks
+for all three in CI. Meeting 60 minutes on 2 cores needs about a third of today's simulation work
+(for instance a cheaper extracted netlist for the long transients, or the cross-checks and faults
+reading the check's own runs where they repeat them); none of it is done.
+
 CI's own run of a531819 (session 7's last landing, CI's 2-core machine): **1873 s (31 min)**, 159
 passed, 1 failed (the bandgap's extracted Monte Carlo cross-check: one sample's 'singular matrix'
 warning, recovered by gmin stepping, counted as an error; the log parser now forgives it only when
@@ -205,12 +222,22 @@ planted layout or extraction fault is a patch file, `tests/cases/faults/*.patch`
 bug, saying so in its first lines), applied to a scratch copy of the repository (`flow/lib/scratch.tcl`);
 the delivered layout scripts and sign-off driver have no fault switch. CI writes
 every gate's case to `build/tests/gates.txt`; the unmet list holds "every gate proven" until all are.
-`tests/worst.test` holds every worst, least or greatest value the flow judges, reports or lists (the
-check's least margin per row behind the `.worst` files, `full-grid.txt` and the comparison report; the
-datasheet's extremes; the ranking's least relative margin and cost; the unmet list's worst figure; the
-gates' measured worst; the largest supply current and the most loaded wire; the cross-checks' max/min
-decoders) on unequal inputs in every order: a min and max swapped in any of them fails it (issue 34,
-`../shared/cases/c-worst`). It needs no simulation and no results (`tclsh tests/all.tcl -file worst.test`).
+`tests/worst.test` holds every worst, least, greatest, first or last value the flow judges, reports,
+lists or writes, each test naming the proc it holds: the check's least margin per row behind the
+`.worst` files, `full-grid.txt` and the comparison report; the datasheet's extremes and, of equal
+figures, the condition first in the grid; the ranking's least relative margin and cost, and the
+recommended topology (the first of the ranking); the unmet list's worst figure; the gates' measured
+worst; the largest supply current and the most loaded wire; the cross-checks' max/min and first/last
+edge decoders; the model's fitted delays; the sign-off's DRC count, LVS top-cell verdict and area
+boundary; the extraction's capacitor placement, the per-net capacitance gate's worst net and its
+choice of nets (above 1 fF in either netlist), its ground node and coupling pairs; the RC-corner
+check's nearest net; the lowest/highest supply and lightest/heaviest load the benches run at (taken
+by value, not by the order of `spec/conditions.tsv`); the transceiver report's spans; the committed
+views' tolerance scale. Each on unequal inputs in every order: a min and max swapped in any of them
+fails it (issues 34 and 42, `../shared/cases/c-worst` and `c-worst2`; session 12 audited the flow
+for picks and added 27, each proven to fail on its swap in a scratch copy). Positional picks that are
+not a worst (the first unmeasured condition printed, the first tt PRBS run the model is fitted on)
+and layout geometry are not held there. It needs no simulation and no results (`tclsh tests/all.tcl -file worst.test`).
 
 A gate never passes on input it could not read (`tests/signoff-inputs.test`):
 - DRC, LVS and PEX fail on a layout that is empty, zero bytes or cut short. The checks are: every
@@ -233,9 +260,11 @@ names to fail there:
   tt/27 C/3.3 V must fail as a regression.
 - c-pinorder: LVS of the block and of every block that holds it.
 - c-rcstyle: the extraction.
-- c-worst: `worst.test`.
+- c-worst, c-worst2: `worst.test`.
 - c-emptylayout: DRC.
 - c-staleview: the committed views' check.
+- c-extview: the committed-view comparison of a datasheet or the report with a stale extracted cell
+  (the patch applied to a copy of the committed view), naming the file and the row.
 
 ### LEFs a router can use, supply pins sized for their current
 Every committed LEF is read by OpenROAD with the kit's technology LEF: the cell placed alone in a die,
