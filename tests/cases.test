@@ -32,7 +32,9 @@ foreach line [split [::soslice::readfile [file join $::repo tests cases blocks-i
 
 # the files a patch changes (its 'diff --git a/X b/X' lines)
 proc patch_files {patch} {
-    return [lsort -unique [regexp -all -inline -line {^diff --git a/(\S+) b/\S+$} [::soslice::readfile $patch]] ]
+    set fl {}
+    foreach {- f} [regexp -all -inline -line {^diff --git a/(\S+) b/\S+$} [::soslice::readfile $patch]] { lappend fl $f }
+    return [lsort -unique $fl]
 }
 proc patch_blocks {patch} {
     set bl {}
@@ -229,16 +231,21 @@ foreach patch [lsort [glob -nocomplain -directory [file join $::cases_dir c-extv
             return "not a committed datasheet or report: $f"
         }
         exec git -C $d init -q
-        puts "[file tail $patch]: [::soslice::scratch::apply $d $patch {stale committed view}]"
         set rows [::soslice::spec::load]
         if {$b ne ""} {
             set decl [::soslice::block::load $b]
             dict set decl dir $d/blocks/$b
-            lassign [::soslice::datasheet::view $decl $rows short 0] n lines
+            set cmp [list ::soslice::datasheet::view $decl $rows short 0]
         } else {
-            lassign [::soslice::compare::view $rows short 0 $d] n lines
+            set cmp [list ::soslice::compare::view $rows short 0 $d]
         }
-        set hit [lsearch -inline -regexp $lines "^VIEW [string map {. \\.} $f]: FAIL: .*row '[string map {. \\.} $row]'"]
+        # the copy as committed passes (else the case proves nothing), then the patched one must fail
+        lassign [{*}$cmp] n0 lines0
+        if {$n0} { return "the committed view already differs from the one made now: [lsearch -all -inline -regexp $lines0 FAIL]" }
+        puts "[file tail $patch]: [::soslice::scratch::apply $d $patch {stale committed view}]"
+        lassign [{*}$cmp] n lines
+        # (the VIEW line names the copy's file: .../blocks/slice/datasheet.md)
+        set hit [lsearch -inline -regexp $lines "^VIEW (\\S*/)?[string map {. \\.} $f]: FAIL: .*row '[string map {. \\.} $row]'"]
         puts "$f row $row: $n failed: [expr {$hit eq "" ? [join [lsearch -all -inline -regexp $lines FAIL] {; }] : $hit}]"
         expr {$n > 0 && $hit ne ""}
     } -result 1

@@ -160,8 +160,6 @@ test views-6 {every committed view was compared by this run or is one only the m
         set b [expr {[regexp {^blocks/([^/]+)/} $f -> b] ? $b : ""}]
         if {$f in $same} {
             lappend lines "CI    $f[expr {$f eq "reports/comparison.md" && $masked ? " (but its slice B/C columns: main job)" : ""}]"
-        } elseif {[llength [lsearch -all -regexp $::views_seen "^VIEW [string map {. \\.} $f]: not compared: "]]} {
-            lappend lines "MAIN  $f: drawn with the extracted figures, which vary from run to run; 'make' or 'make views-check' compares it"
         } elseif {[string match blocks/*/full-grid.txt $f]} {
             lappend lines "FULL  $f: the record of 'make check-$b GRID=full' (outside CI); printed in the datasheet compared above"
         } elseif {$b ne "" && $b ni $::views_blocks} {
