@@ -46,6 +46,6 @@ set ::gates_expected {
     react-no-activity lef-width lef-access em-density em-wire em-stripe
     input-layout-comp_a input-loaded input-drc-result input-lef-access input-em
     pex-rcstyle-comp_a pex-rcstyle-limits lvs-pinorder lvs-pinorder-limits
-    view-lef view-lef-label view-picture view-datasheet view-datasheet-extracted view-report view-plot view-params
+    view-lef view-lef-label view-picture view-datasheet view-datasheet-extracted view-datasheet-report view-report view-plot view-params
     ci-time
 }

@@ -317,6 +317,36 @@ test views-10b {gate: a committed datasheet's extracted figure moved 1.5x the to
     set out
 } -result {1 1 0 0 1 1}
 
+# A reported result (no table row, no limit to scale by) is held to 2 % of itself and never tighter
+# than its cross-check's absolute tolerance (datasheet::floors): comp_b's differential kickback at
+# RSRC=10 (~2 uV, known to 1 uV) moved 1.5x that floor fails, naming the row; moved 0.5x it passes.
+test views-10c {gate: a committed datasheet's reported result moved 1.5x its cross-check's absolute tolerance fails, naming the row; 0.5x passes} -body {
+    lassign [views_block comp_b rep] rows decl d
+    set floors [::soslice::datasheet::floors $decl]
+    set clean [::soslice::readfile [file join $d datasheet.md]]
+    set l [split $clean \n]
+    set i [lsearch -regexp $l {^\| kick_diff_pp \| .* \| RSRC=10 \|}]
+    set c [::soslice::views::cells [lindex $l $i]]
+    # the extracted range's first figure (cell 5: 'a .. b mV')
+    regexp {^([-0-9.e+]+)( .*)$} [lindex $c 5] -> fig tail
+    set floor [dict get $floors kick_diff_pp]
+    set out {}
+    foreach k {1.5 0.5} {
+        set new [format %.6g [expr {$fig + $k * max($floor, [::soslice::views::tolerance $fig 0])}]]
+        set cc $c
+        lset cc 5 "$new$tail"
+        set ll $l
+        lset ll $i "| [join $cc { | }] |"
+        ::soslice::writefile [file join $d datasheet.md] [join $ll \n]
+        lassign [::soslice::datasheet::view $decl $rows short 0] n1 l1
+        set hit [lsearch -inline -regexp $l1 "datasheet.md: FAIL: differs .*row 'kick_diff_pp', 'extracted': committed '$new"]
+        puts "  kick_diff_pp extracted $fig -> $new ($k x the floor $floor mV): $n1 failed: $hit"
+        lappend out $n1 [expr {$hit ne ""}]
+    }
+    gate_record view-datasheet-report [expr {$out eq {1 1 0 0}}] "kick_diff_pp $fig moved 1.5x / 0.5x its floor $floor mV: $out"
+    list $floor {*}$out
+} -result {0.001 1 1 0 0}
+
 # A plot of simulated waveforms is held to its size only (views.tcl: its pixels move on another CPU):
 # a committed plot of another size fails, naming the file; one with other pixels (a byte of its image
 # data changed) passes, as it would from another CPU (comp_c, made by blocks.test).

@@ -783,4 +783,16 @@ test worst-views-tolerance {views::tolerance and linesame: the larger of the fig
     set out
 } -result {2.0 2.0 2.0 2.0 1 0 1 1 0}
 
+# ---- datasheet::floors: a reported result's resolution, the least absolute tolerance of its cross-checks
+test worst-datasheet-floors {datasheet::floors: the least of a report's cross-checks' absolute tolerances (in the report's unit), in every order} -body {
+    set xcs [list \
+        [dict create name a ref {bench k result r} tol {0.005 0.01} unit mV] \
+        [dict create name b ref {bench k result r} tol {2e-6 0} unit V] \
+        [dict create name c ref {bench k result other} tol {0.0001 0} unit mV] \
+        [dict create name d ref {bench k result r} tol {0.004 0} unit mV]]
+    over_orders $xcs {
+        ::soslice::datasheet::floors [dict create reports [list [dict create name r bench k result r unit mV]] xchecks $order]
+    }
+} -result {{r 0.002}}
+
 cleanupTests

@@ -402,6 +402,27 @@ proc ::soslice::datasheet::write {decl rows grid {out ""}} {
 # (blocks/<block>/plots/<name>.png). UPDATE 0: each is compared with the committed file (a difference
 # fails, naming the file: flow/lib/views.tcl); UPDATE 1: the committed file is written where it differs.
 # Returns {nfail lines}.
+# The absolute resolution of each reported result of the datasheet (a 'report': no table row, so no
+# limit to scale the comparison's tolerance by), by its name, in its unit: the absolute part of the
+# tolerance of the cross-check whose first measurement is the report's bench and result (the least of
+# them where several are). The committed-view comparison never holds a reported figure tighter than
+# that (views.tcl). A figure of a table row is scaled by its limit instead.
+proc ::soslice::datasheet::floors {decl} {
+    set out [dict create]
+    if {![dict exists $decl reports]} { return $out }
+    foreach r [dict get $decl reports] {
+        foreach xc [dict get $decl xchecks] {
+            set ref [dict get $xc ref]
+            if {[dict get $ref bench] ne [dict get $r bench] || ![dict exists $ref result] || [dict get $ref result] ne [dict get $r result]} continue
+            if {[dict exists $ref expr] || [dict exists $ref stat]} continue
+            # (spec::factor U: the number of U in one SI unit)
+            set v [expr {abs([lindex [dict get $xc tol] 0]) * [::soslice::spec::factor [dict get $r unit]] / [::soslice::spec::factor [dict get $xc unit]]}]
+            if {![dict exists $out [dict get $r name]] || $v < [dict get $out [dict get $r name]]} { dict set out [dict get $r name] $v }
+        }
+    }
+    return $out
+}
+
 proc ::soslice::datasheet::view {decl rows grid update} {
     set block [dict get $decl block]
     set made [write $decl $rows $grid]
@@ -416,7 +437,7 @@ proc ::soslice::datasheet::view {decl rows grid update} {
     set nfail 0
     foreach {com new} $pairs {
         # compared (not written) with every figure of both levels within the tolerance (views.tcl)
-        lassign [::soslice::views::settle $com $new $update] v line
+        lassign [::soslice::views::settle $com $new $update "" [floors $decl]] v line
         if {$v eq "FAIL"} { incr nfail }
         lappend lines $line
     }

@@ -94,7 +94,10 @@ proc ::soslice::views::mask_params {text} {
 }
 
 # The tolerance of a simulated figure: 2 % of itself, or 2 % of its table row's limit (the largest
-# number of the row's 'limit' cell), whichever is larger. The largest cross-CPU change measured was
+# number of the row's 'limit' cell), whichever is larger; and never below the absolute part of the
+# figure's own cross-check tolerance where the datasheet passes it (a figure at the simulator's
+# resolution, e.g. comp_b's differential kickback of ~2 uV, known to 1 uV by its cross-check, moved
+# 0.00181 -> 0.00159 mV between two extractions of the same layout). The largest cross-CPU change measured was
 # 0.5 % of a figure (a Monte Carlo 3-sigma) and 0.4 % of a limit (a delay mismatch, 0.014 ns of 4 ns);
 # a figure near zero (an offset mean of -0.06 mV against +-10 mV) moves by a sample's change, which
 # only the limit's scale bounds. A stale view moved by more is caught (tests/views.test views-10).
@@ -116,7 +119,7 @@ proc ::soslice::views::numbers {text} {
 # levels (schematic and extracted columns alike), but the 'at' cells (the condition of a worst case,
 # which flips between two nearly equal corners); a line outside a table must be equal. Returns "" or
 # what differs.
-proc ::soslice::views::linesame {a b header} {
+proc ::soslice::views::linesame {a b header {floors {}}} {
     if {$a eq $b} { return "" }
     if {![llength $header] || ![string match |* [string trim $a]] || ![string match |* [string trim $b]]} { return [linediff $a $b] }
     set ca [cells $a]; set cb [cells $b]
@@ -125,6 +128,9 @@ proc ::soslice::views::linesame {a b header} {
     foreach h $header x $ca {
         if {[string tolower $h] eq "limit"} { foreach n [lindex [numbers $x] 0] { set scale [expr {max($scale, abs($n))}] } }
     }
+    # the figure's own resolution: the absolute part of its cross-check's tolerance (FLOORS, by the
+    # row's first cell, in the cell's unit; datasheet::floors)
+    set floor [expr {[dict exists $floors [lindex $ca 0]] ? [dict get $floors [lindex $ca 0]] : 0.0}]
     set d {}
     set words 0
     foreach h $header x $ca y $cb {
@@ -135,13 +141,13 @@ proc ::soslice::views::linesame {a b header} {
         if {!$ok} { incr words }
         if {$ok} {
             foreach p $nx q $ny {
-                if {abs($p - $q) > [tolerance [expr {max(abs($p), abs($q))}] $scale]} { set ok 0; break }
+                if {abs($p - $q) > max($floor, [tolerance [expr {max(abs($p), abs($q))}] $scale])} { set ok 0; break }
             }
         }
         if {!$ok} { lappend d "'$h': committed '[clip $x]', made now '[clip $y]'" }
     }
     if {![llength $d]} { return "" }
-    set why [expr {$words ? "its words or verdict differ" : "beyond [format %g [expr {100 * $::soslice::views::share}]] % of the figure or of the row's limit"}]
+    set why [expr {$words ? "its words or verdict differ" : "beyond [format %g [expr {100 * $::soslice::views::share}]] % of the figure or of the row's limit[expr {$floor > 0 ? " and its cross-check's absolute tolerance $floor" : ""}]"}]
     return "row '[clip [lindex $ca 0]]', [join [lrange $d 0 2] {; }] ($why)"
 }
 
@@ -159,7 +165,7 @@ proc ::soslice::views::plot_file {path} {
     expr {[string tolower [file extension $path]] eq ".png" && [file tail [file dirname $path]] eq "plots"}
 }
 
-proc ::soslice::views::difference {committed made {mask ""} {exact 0}} {
+proc ::soslice::views::difference {committed made {mask ""} {exact 0} {floors {}}} {
     if {![file exists $made]} { return "the flow made no [rel $made]" }
     if {![file exists $committed]} { return "not committed (the flow makes [rel $made])" }
     set bin [binary_file $made]
@@ -182,7 +188,7 @@ proc ::soslice::views::difference {committed made {mask ""} {exact 0}} {
         if {$approx} {
             # a table's header: the row after it is '|---|...'
             if {![string match |* [string trim $x]]} { set header {} } elseif {[regexp {^\|\s*---} [string trim [lindex $la $i+1]]]} { set header [cells $x] }
-            set why [linesame $x $y $header]
+            set why [linesame $x $y $header $floors]
         } else {
             set why [expr {$x eq $y ? "" : [linediff $x $y]}]
         }
@@ -202,8 +208,8 @@ proc ::soslice::views::difference {committed made {mask ""} {exact 0}} {
 }
 
 # Compare (UPDATE 0) or write (UPDATE 1) the committed view from the one made now.
-proc ::soslice::views::settle {committed made update {mask ""}} {
-    set d [difference $committed $made $mask $update]
+proc ::soslice::views::settle {committed made update {mask ""} {floors {}}} {
+    set d [difference $committed $made $mask $update $floors]
     set name [rel $committed]
     if {$d eq ""} {
         if {!$update && [plot_file $committed]} {

@@ -309,7 +309,12 @@ on a clean tree to see what CI cannot check (below).
   Datasheets and the reports: every line outside a table, every verdict, condition and word as
   printed; each figure in a table, **schematic and extracted alike**, within 2 % of itself or of its
   row's limit (the larger), and the `at` cell (the condition of a worst case) not compared. A verdict
-  (`PASS`, `FAIL`, `UNMEASURED`) and every word of a cell are compared as printed. Plots of simulated
+  (`PASS`, `FAIL`, `UNMEASURED`) and every word of a cell are compared as printed. A reported result
+  without a table row (no limit to scale by) is never held tighter than the absolute part of its own
+  cross-check's tolerance (`datasheet::floors`; gate views-10c): comp_b's differential kickback at
+  RSRC=10, about 2 uV and known to 1 uV by its cross-check, moved 0.00181 -> 0.00159 mV between two
+  extractions of the same layout. Such a figure, at the simulator's resolution, is not held to a
+  factor of 2 downwards: its half is within that 1 uV. Plots of simulated
   waveforms: a PNG of the same size, **their pixels not compared**. The datasheets no longer print the
   sign-off stages' run times, the one thing in them that varied from run to run.
 - **Why not every figure exactly: the same sources simulate differently on another CPU.** CI's own run
