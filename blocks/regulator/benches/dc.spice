@@ -10,8 +10,12 @@
 * currents' sum and a transient's charge over time agree). The voltages: each operating point is the
 * state of a power-up (ngspice optran: every source ramped from 0 over 10 us, the transient's state
 * at 60 us, 17 time constants of the slowest settling, the reference filter, after the ramp) at
-* reltol 1e-4 (1e-5 gave the same figures within 1 uV at twice the time), not a Newton solution:
-* Newton's stopping rule is loose in
+* reltol 1e-5. optran hands back the transient's last time point as the state,
+* with no DC Newton solution after it: the state is known to that point's Newton stop (reltol x 2 V).
+* At reltol 1e-4 (0.2 mV) the extracted power-up states moved with the netlist's element order: the
+* line figure by 7.6 uV between two extractions (tt), mc.spice's samples by 3.7..7.4 uV and one CI
+* run's by 0.19 mV (issue 40), against the cross-checks' 20..50 uV; 1e-5 costs about twice the time.
+* Not a Newton solution from zero: Newton's stopping rule is loose in
 * these two high-gain loops (the bandgap's and the regulator's). Ends of supply sweeps at reltol 1e-3
 * put the bandgap's output 3.7 mV off at fs_rl/-40/2.97 and two such sweeps (one per load) 3.4 mV
 * apart, a load figure of 7.96 mV where the power-up gives 1.89 mV (with vbg the same at both loads to
@@ -67,7 +71,7 @@ echo RESULT idd_heavy $&idd_heavy
 * the voltages: power-ups (optran)
 reset
 alter vctl dc=@LLIGHT@
-option reltol=1e-4 vntol=1e-7 rshunt=1e15
+option reltol=1e-5 vntol=1e-8 rshunt=1e15
 optran 0 0 0 100n 60u 10u
 * 1. the grid point, lightest load
 op

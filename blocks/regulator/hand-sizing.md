@@ -247,14 +247,14 @@ chains (6 xhigh_po units of 40..70 um). Hand estimate ~25 000 um2 (row <= 50 000
 
 ## 13. Benches and cross-checks
 
-| figure | first measurement (bench) | second (cross-check bench, decoder) | agreement measured (sch, tt and ss_rh) |
+| figure | first measurement (bench) | second (cross-check bench, decoder) | agreement measured (sch and pex, tt and ss_rh) |
 |---|---|---|---|
-| reg_vout, reg_iq | dc: power-up states (optran, each condition apart); iq: a supply sweep's end | xtran: held plateaus of one transient (xmean) | 0.4..4 uV; < 0.1 nA |
-| reg_load, reg_line | dc: two power-up states | xtran: two held plateaus (xlevels) | 0.4..1.6 uV; 1.7..7.4 uV |
+| reg_vout, reg_iq | dc: power-up states (optran at reltol 1e-5, each condition apart); iq: a supply sweep's end | xtran: held plateaus of one transient (xmean) | 0.3..5 uV; < 0.1 nA (extracted: 9.5 nA at tt) |
+| reg_load, reg_line | dc: two power-up states | xtran: two held plateaus (xlevels) | 1.0..4.9 uV; 0.001..9.8 uV |
 | reg_loop_gain, reg_pm_* | loop: Middlebrook, current into vout, 40 pts/dec, ngspice | xloop: current into vsns, T = (b - a)/(1 + a - b) in Tcl, 20 pts/dec | <= 0.007 dB, <= 0.02 deg |
 | reg_psrr_10k, _1m | psrr: ac analysis | xpsrr: 50 mV supply sine, one-bin Fourier in Tcl | 0.004..0.025 dB |
 | reg_tstart | startup: last sample outside 1 % of the DC point (a power-up state) | xstart: Tcl settling finder (xsettle) | 4..9 ns |
-| reg_vout_3sigma | mc: power-up states, 30 samples | xmc: ends of supply sweeps, the same 5 seeds | 20 uV per sample |
+| reg_vout_3sigma | mc: power-up states (reltol 1e-5), 30 samples | xmc: ends of supply sweeps, the same 5 seeds | <= 10 uV printed (extracted: 0.01..9.3 uV, 15 samples; issue 40) |
 | step_over/_under/_settle (reports) | step: ngspice vectors, 2 ns steps | xstep: 1 ns steps, reltol 1e-5, Tcl (xpeak, xsettle) | 0.02..1.6 mV; 0.1..1.6 ns |
 
 Each declaration's `-why` holds its tolerance budget; all 54 planted errors (factor 2, half, sign, a
@@ -271,8 +271,13 @@ made a 7.96 mV load figure out of 1.89 mV (first full-grid run). So: the ac benc
 xloop) take Newton at reltol 1e-5 with `rshunt` 1 pA/V (Newton finds the equilibrium of an unstable
 loop too: the planted fault) and fall back to a power-up (`optran`) when that does not regulate;
 the DC voltage figures (dc, mc, startup's final value) are the states of power-ups (optran: every
-source ramped over 10 us, the state at 60 us, reltol 1e-4), which agree with held transient levels
-to a few uV; the supply current comes from a sweep's end, since at a power-up's state ngspice reports
+source ramped over 10 us, the state at 60 us; reltol 1e-5 in dc and mc, 1e-4 in startup, whose 1 %
+band does not feel it), which agree with held transient levels to a few uV. optran hands back the
+transient's last time point, with no DC Newton solution after it, so the state is known to that
+point's Newton stop, reltol x 2 V: at 1e-4 (0.2 mV) the extracted states moved with the netlist's
+element order (3.6..3.8 uV either side of the converged state, 5 extractions; the vout_mc
+cross-check's two methods 0.19 mV apart on one sample in a CI run, issue 40); at 1e-5 they stay
+within 0.1 uV (scratch, tt). The supply current comes from a sweep's end, since at a power-up's state ngspice reports
 the sources' currents 6.5 uA high (73.1 against 66.6 uA at tt). Every operating point is held
 against vout = vbg x 18/11 within 10 mV (and the bandgap's output against the first point's): a
 state elsewhere is an error, never a figure.
