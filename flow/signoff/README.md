@@ -266,5 +266,12 @@ resistor in some runs, not in others). The RC-style gate lists such a net as `R 
 (The bandgap's extracted Monte Carlo cross-check, which disagreed by 0.12 mV in one CI run and agreed
 in another, was not this: the end point of its supply sweep wanders by up to ~0.1 mV on any one
 extracted netlist, with the solver's options; its tolerance is now set from that, `blocks/bandgap/block.tcl`.)
+The regulator's extracted vout_mc cross-check (0.19 mV apart in one CI run, issue 40) was not the
+extraction either: its power-up states come from ngspice's optran, which returns the transient's last
+point, known only to its Newton stop (reltol x 2 V: 0.2 mV at reltol 1e-4), and which moved with the
+netlist's element order; `dc.spice` and `mc.spice` now run it at reltol 1e-5 (the same within 0.03 uV
+over five extractions; the sweep's end, the second measurement, the same within 0.03 uV on all five).
+It costs ~1.9x the time of those two benches on the extracted netlist (`blocks/regulator/hand-sizing.md`
+section 13).
 Open: `extract do resistance` raises the substrate C of the `.ext` by 1-3 % per block (up to 8 % on
 one net); the stage uses the plain extraction's value, which the reviewer's reference uses too.
