@@ -38,39 +38,52 @@ clb2 ridleb 0 20f
 .control
 set num_threads=1
 option rshunt=1e12
-* The start (issue 30; hand-sizing.md section 10): the operating point by Newton from the all-zero
-* guess, then gmin stepping, then source stepping (optran 1 1 1: each begins with a new factorization,
-* its pivots chosen anew); the power-up transient (every source ramped from 0 over 10 us) only if all
-* fail. The power-up alone (optran 0 0 0, until issue 30) is one transient from the unpowered circuit
-* whose pivot order KLU keeps through the ramp: on the extracted netlist it blew up at some corners
-* (ff_rl/-40/3.63: every node at MV, 'timestep too small') and did not end at another. Any start may
-* also land on a false root of the kit's xhigh_po model (its resistance falls to zero at ~100 V across
-* a resistor and is negative beyond): nodes at absurd voltages, whose current leaves through the
-* shunts (option rshunt) instead of vss. So the start is held to the powered-up Idle: Rdata and Ridle
-* high, both lines inside the receiver's common-mode range 1.5..2.5 V (the regulator's 2 V through the
-* idle switches, not 0 V as with the bandgap off), and the supply current returning through vss
-* (|i(vdd) + i(vss)| < 1 uA; the shunts carry 12..49 nA); any other start is redone from the power-up
-* (RETRY line), and a redone start that is no Idle either is an error, never a result.
-optran 1 1 1 100n 40u 10u
+* The start (issues 30, 41; hand-sizing.md section 10): the operating point by source stepping, a DC
+* power-up (optran 0 0 1: every source raised from 0 in steps, each step's solution the next one's
+* guess: a path from the unpowered circuit that stays at physical voltages), and the power-up
+* transient (every source ramped from 0 over 10 us, 40 us in all) only when the stepping fails. Not
+* Newton from the all-zero guess nor gmin stepping first: on the extracted netlist their iterates
+* reach the kit's xhigh_po model beyond ~107 V across a piece, where its resistance falls to zero and
+* below, and gmin stepping then ends on such a false root (the level shift's output at 169 kV, both
+* lines at -0.83 V; or bp at 4.37 V with mA through the node shunts): at ff_rl/-40 C/3.63 V 8 of 12
+* starts with 45 ohm, on 5 of 6 extractions (issue 41). The start is held to the powered-up Idle: Rdata and Ridle
+* high and both lines inside the receiver's common-mode range 1.5..2.5 V at the start, and the
+* supply current returning through vss: |i(vdd) + i(vss)| averaged over 50..90 ns, before the first
+* stimulus edge, < 1 uA (a false root's current leaves through the node shunts, option rshunt; a good
+* start leaves ~30 nA there. Not at the start itself: the power-up transient's last 100 ns step
+* leaves up to 21 uA of capacitor current there, < 0.4 uA 0.2 ns later; nor the largest value: the
+* integration's own ripple reaches +-1 uA around the mean). Any other start is redone by gmin
+* stepping (RETRY line; its false roots fail the same test), and a redone start that is no Idle
+* either is an error, never a result. itl2 = 200 (ngspice's default 50): the Newton iterations
+* each source step may take before the step is cut; 50 left the stepping failing at 7 of 60
+* measured starts (the power-up transient then started them), 200 at 1 of the 4 of those tried.
+option itl2=200
+optran 0 0 1 100n 40u 10u
 tran 0.1n @TSTOP@ 0 1n
 let rd0 = v(rdata)[0]
 let ri0 = v(ridle)[0]
 let bp0 = v(bp)[0]
 let bm0 = v(bm)[0]
-let ish0 = abs(i(vdd)[0] + i(vss)[0])
-let bad0 = rd0 lt @VDD@/2 or ri0 lt @VDD@/2 or bp0 lt 1.5 or bp0 gt 2.5 or bm0 lt 1.5 or bm0 gt 2.5 or ish0 gt 1u
+let ishw0 = i(vdd) + i(vss)
+meas tran ishm0 avg ishw0 from=50n to=90n
+let ish0 = abs(ishm0)
+let tend0 = vecmax(time)
+let bad0 = rd0 lt @VDD@/2 or ri0 lt @VDD@/2 or bp0 lt 1.5 or bp0 gt 2.5 or bm0 lt 1.5 or bm0 gt 2.5 or ish0 gt 1u or tend0 lt 90n
 if bad0
-  echo RETRY start: Rdata $&rd0 Ridle $&ri0 bp $&bp0 bm $&bm0 V and supply current not through vss $&ish0 A is no powered-up Idle: the power-up instead
-  optran 0 0 0 100n 40u 10u
+  echo RETRY start: Rdata $&rd0 Ridle $&ri0 bp $&bp0 bm $&bm0 V and supply current not through vss $&ish0 A (50..90 ns) is no powered-up Idle: gmin stepping instead
+  optran 0 1 0 100n 40u 10u
   tran 0.1n @TSTOP@ 0 1n
   let rd1 = v(rdata)[0]
   let ri1 = v(ridle)[0]
   let bp1 = v(bp)[0]
   let bm1 = v(bm)[0]
-  let ish1 = abs(i(vdd)[0] + i(vss)[0])
-  let bad1 = rd1 lt @VDD@/2 or ri1 lt @VDD@/2 or bp1 lt 1.5 or bp1 gt 2.5 or bm1 lt 1.5 or bm1 gt 2.5 or ish1 gt 1u
+  let ishw1 = i(vdd) + i(vss)
+  meas tran ishm1 avg ishw1 from=50n to=90n
+  let ish1 = abs(ishm1)
+  let tend1 = vecmax(time)
+  let bad1 = rd1 lt @VDD@/2 or ri1 lt @VDD@/2 or bp1 lt 1.5 or bp1 gt 2.5 or bm1 lt 1.5 or bm1 gt 2.5 or ish1 gt 1u or tend1 lt 90n
   if bad1
-    echo Error: no powered-up Idle at the start: Rdata $&rd1 Ridle $&ri1 bp $&bp1 bm $&bm1 V and supply current not through vss $&ish1 A
+    echo Error: no powered-up Idle at the start: Rdata $&rd1 Ridle $&ri1 bp $&bp1 bm $&bm1 V and supply current not through vss $&ish1 A (50..90 ns)
   end
 end
 let ub = v(bp) - v(bm)
