@@ -56,10 +56,9 @@ option rshunt=1e12 reltol=1e-4 method=gear
 * leaves up to 21 uA of capacitor current there, < 0.4 uA 0.2 ns later; nor the largest value: the
 * integration's own ripple reaches +-1 uA around the mean). Any other start is redone by gmin
 * stepping (RETRY line; its false roots fail the same test), and a redone start that is no Idle
-* either is an error, never a result. itl2 = 200 (ngspice's default 50): the Newton iterations
-* each source step may take before the step is cut; 50 left the stepping failing at 7 of 60
-* measured starts (the power-up transient then started them), 200 at 1 of the 4 of those tried.
-option itl2=200
+* either is an error, never a result. ngspice's iteration limit per source step stays at its
+* default (itl2 = 50): with 200 a step's Newton iterations reached a false root (bp -0.86 V, 38 mA
+* through the shunts) at 2 of 32 measured starts, with 50 at none of 60.
 optran 0 0 1 100n 40u 10u
 tran 20p 4000n 0 0.2n
 let rd0 = v(rdata)[0]
