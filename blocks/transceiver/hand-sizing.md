@@ -187,7 +187,7 @@ a spec change for the lead, not made here.
 The phase-2 faults of the Tx (output_missized, idle_drive_opened) and the regulator (the
 compensation removed) are declared in their own blocks.
 
-## 10. The start of every bench (issue 30)
+## 10. The start of every bench (issues 30, 41)
 
 Every bench of the block begins in the powered-up Idle (TxEN high, no Idle_LP request: both lines at
 the regulator's 2 V through the Tx's idle switches, Rdata = Ridle = 1). Until issue 30 the benches
@@ -217,21 +217,66 @@ from 0 over 10 us, 40 us in all, no Newton, gmin or source stepping). On the ext
   nodes at +-2.4e9 V, bp at 4.394 V and 9.4 mA of the supply current leaving through ngspice's node
   shunts (rshunt = 1e12) instead of vss.
 
-The start now (all five benches, both levels): `optran 1 1 1 100n 40u 10u`, i.e. Newton from the
-all-zero guess, then gmin stepping, then source stepping, each beginning with a new factorization
-(pivots chosen anew); the power-up transient only when all three fail. Then the start is held to the
-powered-up Idle: Rdata and Ridle above VDD/2, both lines inside the receiver's common-mode range
-1.5..2.5 V (a bandgap that did not start leaves them at 0 V) and the supply current returning through
-vss (|i(vdd) + i(vss)| < 1 uA; a good start leaves 12..49 nA in the shunts). Any other start is
-redone from the power-up (a `RETRY` line, which the flow records), and a redone start that is no
-Idle either, or that fails, is an error: the figures of that run are unmeasured, never a result.
+The start of issue 30 (`optran 1 1 1 100n 40u 10u`: Newton from the all-zero guess, then gmin
+stepping, then source stepping, each with a new factorization; the power-up transient as the RETRY)
+still left the extracted transceiver unmeasured on a clean clone (issue 41: ff_rl/-40/3.63/lrlc,
+40 ohm, gmin stepping on a false root with bp at 4.37 V and 9.4 mA through the shunts, the power-up on
+lines at -0.8 V). The extraction is made anew on each machine and Magic writes its elements in
+another order each time, so the linear solver pivots otherwise and a start that works on one
+extraction is not shown to work on another. Measured on six extractions of the same layout (each a
+run of the pex stage, kept outside the repository), the old start cut at 20 ns, at ff_rl/-40 C/3.63 V
+with the tran and the prbs decks at both loads (24 starts):
 
-Measured with this start (the benches' own control section, the run cut at 20 ns; extracted, each
-corner with its RC style): the prbs deck at all 81 points of the full grid (9 corners x 3 temperatures
-x 3 supplies, the loads alternating) and the tran deck at -40 C at both supply ends of all 9 corners
-(18): every start is the Idle (bp 1.963..1.987 V, 12..49 nA in the shunts), 29 s per start on average
-(the power-up alone: 44 s): 95 by gmin stepping, 2 by source stepping (sf_rl/-40/2.97, both decks),
-one by the power-up after the three failed (sf_rh/-40/2.97/40) and one redone (sf_rl/27/3.63/40: the
-false root above, then the power-up's Idle). The short grid's checks (all benches, the flow's decks):
-schematic 95/95 figures (every start by gmin stepping), extracted 91/91 (ff_rl/-40/3.63/lrlc included,
-both loads; every start by gmin stepping), 0 RETRY; cross-checks 60/60 at both levels.
+* Newton from the all-zero guess converged in none.
+* of the 12 starts with 45 ohm (all 12 with 40 ohm were good here), 2 did not end within 15 min and
+  gmin stepping ended on a false root at 8 (both decks; on 5 of the 6 extractions): the level
+  shift's output `Xrx.bps` at 169 kV (an xhigh_po piece of the level shift far beyond the voltage
+  where its resistance is zero, above), the lines at -0.828 and -0.755 V, 2.2 uA through the shunts;
+  the same root to 10 uV on every extraction that found it.
+* the power-up transient (the RETRY) after those 8: one `timestep too small`; the 7 others ended on the
+  Idle (the nodes compared, vbg, vref, pg and bp, within 0.06 mV of a DC start's Idle on other
+  extractions), but 4 of them failed the Idle test: the current not through vss, taken at the start
+  itself, was 2.1..21 uA. That is no false root: the transient's last 100 ns step leaves capacitor
+  current in the solution it hands over; two 0.1 ns steps later it is below 0.4 uA, and ~30 nA after
+  50 ns.
+* source stepping alone reached the Idle at 23 of the 24 starts; at the 24th (one extraction, tran,
+  45 ohm) it failed (also with Sparse 1.3, and with 10 or 50 fixed steps instead of ngspice's
+  adaptive ones), without a false root; the power-up transient after it reached the Idle.
+
+Why source stepping: it is a DC power-up. Every source is raised from 0 in steps and each step's
+solution is the next one's first guess, so the path starts at the unpowered circuit and follows its
+solution as the supply rises; a false root of the xhigh_po model lies beyond ~107 V across a piece,
+far from that path. Newton from the all-zero guess at full supply, and gmin stepping (the sources at
+full value from the first step, the nodes held near 0 V by large shunts that are then taken away),
+take steps that reach it (an explanation of the measurements above, not traced step by step).
+
+The start now (all five benches, both levels; issue 41): `optran 0 0 1 100n 40u 10u`, i.e. source
+stepping, and the power-up transient (every source ramped from 0 over 10 us, 40 us in all) only when
+the stepping fails. Then the start is held to the powered-up Idle: Rdata and Ridle above VDD/2 and both
+lines inside the receiver's common-mode range 1.5..2.5 V at the start (a bandgap that did not start
+leaves them at 0 V), and the supply current returning through vss: |i(vdd) + i(vss)| averaged over
+50..90 ns, before the first stimulus edge of every bench (tran and xtran 100 ns, prbs, prbsb and eye
+>= 100 ns), below 1 uA, and the run at least that long. Averaged, not taken at the start (the power-up
+transient's capacitor current, above) nor as the largest value over the window (the integration's
+ripple reaches +-1 uA around a mean of ~30 nA at a good start). A false root's current through the
+shunts is DC and stays. Any other start is redone by gmin stepping (`optran 0 1 0`, a `RETRY` line,
+which the flow records; its false roots fail the same test), and a redone start that is no Idle
+either, or that fails, is an error: the figures of that run are unmeasured, never a result.
+
+Measured with this start (the benches' own control section, the run cut at 100 ns; ngspice's default
+itl2, below): 60 starts, all the powered-up Idle at the first start, no RETRY: the 24 above (6 extractions,
+ff_rl/-40/3.63/lrlc, tran and prbs decks, both loads) and the tran deck with both loads on two of the
+extractions at nine more points (sf_rl/27/3.63, where issue 30 met the false root; ff_rh/-40/3.63;
+ss_rh/-40/2.97; tt/-40/3.63; ff_rl/-40/2.97; sf_rh/-40/2.97; sf_rl/-40/2.97; tt/27/3.3;
+ss_rh/125/2.97; each with its RC style): 53 by source stepping, 7 by the power-up transient after the
+stepping failed; bp 1.969..1.980 V, the current not through vss 9..45 nA (50..90 ns). 37 s per start
+on average over the first 16 (28..95 s; three at once on three cores), the old start's good ones
+17..39 s.
+With ngspice's iteration limit per source step (itl2, default 50) raised to 200, 3 of 4 of those 7
+tried completed the stepping (ff_rl/-40/3.63/45 tran, sf_rl/-40/2.97/45, ss_rh/-40/2.97/40; the 4th,
+tt/27/3.3/40 on one extraction, not even with 1000), but a step's Newton iterations may then wander:
+in the extracted short grid with 200 (18 runs, 91 of 91 figures measured and passing, 17 starts by
+the stepping, one by the power-up transient, 0 RETRY, 1953 s at -j 3) and 14 more cut starts
+(ff_rl/-40/3.63 on extractions 1..4), 2 of the 32 ended on a false root (extraction 1, 40 ohm, tran
+and prbs: bp -0.86 V, 38 and 57 mA through the shunts; both caught by the Idle test and started by
+the RETRY's gmin stepping). With 50 no start of the 60 did. So the benches keep ngspice's default.
