@@ -280,3 +280,8 @@ the stepping, one by the power-up transient, 0 RETRY, 1953 s at -j 3) and 14 mor
 (ff_rl/-40/3.63 on extractions 1..4), 2 of the 32 ended on a false root (extraction 1, 40 ohm, tran
 and prbs: bp -0.86 V, 38 and 57 mA through the shunts; both caught by the Idle test and started by
 the RETRY's gmin stepping). With 50 no start of the 60 did. So the benches keep ngspice's default.
+
+The current limit of the Idle test, measured just past it (the tran deck's start, schematic,
+tt/27/3.3, 40 ohm, a resistor planted from vdd to ground beside the bench): 3.667 MOhm (0.904 uA not
+through vss over 50..90 ns) passes; 3.143 MOhm (1.054 uA) fails the start, the RETRY's too, and the
+run prints the error.
