@@ -285,3 +285,8 @@ The current limit of the Idle test, measured just past it (the tran deck's start
 tt/27/3.3, 40 ohm, a resistor planted from vdd to ground beside the bench): 3.667 MOhm (0.904 uA not
 through vss over 50..90 ns) passes; 3.143 MOhm (1.054 uA) fails the start, the RETRY's too, and the
 run prints the error.
+
+The extracted short grid with this start (`check transceiver -level pex -grid short`, -j 3, the
+sixth extraction): 18 runs, 0 with errors, 91 of 91 figures measured and passing, 0 RETRY; 14 starts
+by the stepping, 4 by the power-up transient after it (tt/27/3.3 prbs 45 ohm at both rates, tran
+45 ohm at tt/27/3.3 and ss_rh/125/2.97); 2121 s.
