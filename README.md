@@ -90,7 +90,7 @@ parallel; inside a block the flow runs `JOBS` ngspice processes at once.
 | `blocks/bandgap/` | phase 2: the bandgap reference (parasitic PNPs 1x/8x/1x in a common-centroid array with dummies, xhigh_po ratio, self-biased amplifier, start-up), laid out and signed off, in CI |
 | `blocks/regulator/` | phase 2: the low-dropout regulator making the 2 V bus reference from the bandgap (folded-cascode error amplifier, 200/1 pfet pass device, cascode-compensated with MIM Cc, 20 pF on-chip output MIM, high_po divider with dummies; its benches hold the bandgap: `uses bandgap`), laid out and signed off, in CI; `em regulator` also judges its extracted wiring |
 | `blocks/tx/` | phase 2: the LVDS-like transmitter (paper 000 Fig. 5: an H-bridge of multi-finger pfet/nfet switches around the bus, current-starved pre-drivers for the slewed edges, two idle pfets to the regulator's 2 V, two Idle_LP pull-downs, a decoder of our own gates from TxD, TxEN and the Idle_LP request; its benches hold the regulator and the bandgap: `uses regulator bandgap`), laid out and signed off, in CI; `em tx` judges its extracted wiring at the bridge's tens of mA |
-| `blocks/transceiver/` | phase 2 (issue 24, in progress, not yet in CI): the transceiver laid out whole (the tx, regulator, bandgap and slice cells placed by one script, LVS through the hierarchy), its loopback PRBS benches driven from the pattern's controller inputs (`@TXSTIM@`), node B's receiver on the same bus, the Verilog model `transceiver_model.v` (`model.tcl` fits and checks it edge by edge) and `compare.tcl` (paper 001 Table 6 against the flow's figures, `reports/transceiver-comparison.md`); every bench starts from an operating point held to the powered-up Idle, redone from the power-up otherwise (issue 30: the power-up alone failed on the extracted netlist at ff_rl/-40 C; `hand-sizing.md` section 10); short grid at -j 3: schematic 13 min, extracted 40 min |
+| `blocks/transceiver/` | phase 2 (issue 24, in progress, not yet in CI): the transceiver laid out whole (the tx, regulator, bandgap and slice cells placed by one script, LVS through the hierarchy), its loopback PRBS benches driven from the pattern's controller inputs (`@TXSTIM@`), node B's receiver on the same bus, the Verilog model `transceiver_model.v` (`model.tcl` fits and checks it edge by edge) and `compare.tcl` (paper 001 Table 6 against the flow's figures, `reports/transceiver-comparison.md`); every bench starts by source stepping, a DC power-up (`optran 0 0 1`; the power-up transient only when the stepping fails), held to the powered-up Idle (Rdata, Ridle high and both lines at 1.5..2.5 V at the start; the supply current through vss, averaged over 50..90 ns, under 1 uA) and redone by gmin stepping otherwise, an error if that is no Idle either (issues 30 and 41: Newton from zero and gmin stepping ended on a false root of the kit's xhigh_po model on 5 of 6 extractions at ff_rl/-40 C/45 ohm, and the extraction's element order differs on every machine; the new start measured on 6 extractions and 10 corners: 60 of 60 starts the Idle, none redone; `hand-sizing.md` section 10); no test of CI plants a leak past the Idle test's 1 uA (measured by hand: 0.90 uA passes, 1.05 uA fails); short grid at -j 3: schematic 13 min (not re-timed), extracted 35 min (91 of 91 figures, session 12) |
 | `blocks/sample_inv/` | the flow's sample block (a plain 3.3 V inverter) that the tests run through the grid and the sign-off |
 | `tests/` | the tcltest suite; `tests/cases/` test inputs we wrote (patterns, decks, a tightened table, the planted layout and extraction faults `faults/*.patch`); `tests/fixtures/` files taken from elsewhere (`shared-cases/`: the independent checker's cases, planted by `tests/cases.test`) |
 | `.ci/run`, `.ci/setup` | CI entry and machine set-up |
