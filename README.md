@@ -115,7 +115,11 @@ every file, just before the list), so that no release is cut while it holds. Mea
 - the independent checker's run of the same landing on two dedicated cores of an 8-core machine
   whose other six cores were busy: 10109 s (168 min, over CI's hard limit of 120 min): blocks.test
   5385 s, crosscheck.test 2849 s, faults.test 627 s, cases.test 461 s, models.test 279 s;
-- session 12's clean clone here: @S12@.
+- session 12's clean clone of 81ade1e here: 6711 s (112 min) on five cores of an 8-core machine whose
+  other three ran the transceiver's checks, 307 passed, 0 failed: blocks.test 3513 s (the regulator's
+  extracted check 869 s, with its power-ups now at reltol 1e-5 (issue 40); the slice's 668 s;
+  comp_b's 335 s), crosscheck.test 1559 s (regulator extracted 405 s, comp_b extracted 320 s),
+  faults.test 557 s, cases.test 288 s, models.test 188 s.
 
 Nothing was cut to meet it. Where the time goes is the simulation of every CI block's short grid at
 both levels (`blocks.test`), of every figure's independent second measurement at both levels
