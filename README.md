@@ -124,7 +124,8 @@ every file, just before the list), so that no release is cut while it holds. Mea
 Nothing was cut to meet it. Where the time goes is the simulation of every CI block's short grid at
 both levels (`blocks.test`), of every figure's independent second measurement at both levels
 (`crosscheck.test`), and of the clean design beside each planted fault (`faults.test`); the brief asks
-for all three in CI. Meeting 60 minutes on 2 cores needs about a third of today's simulation work
+for all three in CI. Meeting 60 minutes on 2 cores needs three quarters (CI's own machine: 3600 of
+4823 s) to a third (the checker's busy one: 3600 of 10109 s) of today's simulation work
 (for instance a cheaper extracted netlist for the long transients, or the cross-checks and faults
 reading the check's own runs where they repeat them); none of it is done.
 
