@@ -28,12 +28,11 @@ proc ::soslice::compare::clock {{root ""}} {
                              [glob -nocomplain [file join $root blocks slice benches *]]]] {
         foreach line [split [::soslice::readfile $f] \n] {
             if {[string match {\**} $line]} continue
-            if {[regexp -nocase {\mtclk\s*=\s*([0-9.eE+-]+)(n?)} $line -> v n]} {
-                dict lappend periods [format %.6g [expr {$v * ($n eq "n" ? 1e-9 : 1.0)}]] [file tail $f]
-            } elseif {[regexp -nocase {^\s*vclk\s+\S+\s+\S+\s+pulse\s*\(([^)]*)\)} $line -> args]} {
-                set p [lindex $args 6]
-                if {[regexp {^([0-9.eE+-]+)(n?)$} $p -> v n]} { dict lappend periods [format %.6g [expr {$v * ($n eq "n" ? 1e-9 : 1.0)}]] [file tail $f] }
-            }
+            # (SPICE numbers read as the bus source reads them, ::soslice::bus::num)
+            set p ""
+            if {[regexp -nocase {\mtclk\s*=\s*([0-9.eE+-]+[a-z]*)} $line -> p]} {
+            } elseif {[regexp -nocase {^\s*vclk\s+\S+\s+\S+\s+pulse\s*\(([^)]*)\)} $line -> args]} { set p [lindex $args 6] }
+            if {$p ne "" && ![catch {::soslice::bus::num $p} v]} { dict lappend periods [format %.6g $v] [file tail $f] }
         }
     }
     set ps [lsort -unique -real [dict keys $periods]]

@@ -397,11 +397,6 @@ proc ::soslice::datasheet::write {decl rows grid {out ""}} {
     return $out
 }
 
-# The block's committed views made by the flow from this run's results: blocks/<block>/datasheet.md
-# (made again into build/<block>/view/) and the plots its schematic check drew into build/<block>/plots/
-# (blocks/<block>/plots/<name>.png). UPDATE 0: each is compared with the committed file (a difference
-# fails, naming the file: flow/lib/views.tcl); UPDATE 1: the committed file is written where it differs.
-# Returns {nfail lines}.
 # The absolute resolution of each reported result of the datasheet (a 'report': no table row, so no
 # limit to scale the comparison's tolerance by), by its name, in its unit: the absolute part of the
 # tolerance of the cross-check whose first measurement is the report's bench and result (the least of
@@ -423,6 +418,11 @@ proc ::soslice::datasheet::floors {decl} {
     return $out
 }
 
+# The block's committed views made by the flow from this run's results: blocks/<block>/datasheet.md
+# (made again into build/<block>/view/) and the plots its schematic check drew into build/<block>/plots/
+# (blocks/<block>/plots/<name>.png). UPDATE 0: each is compared with the committed file (a difference
+# fails, naming the file: flow/lib/views.tcl); UPDATE 1: the committed file is written where it differs.
+# Returns {nfail lines}.
 proc ::soslice::datasheet::view {decl rows grid update} {
     set block [dict get $decl block]
     set made [write $decl $rows $grid]
